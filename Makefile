@@ -1,0 +1,39 @@
+# reskew build plumbing.  Never use -march=native here.
+PYTHON_BASE ?= /root/.pyenv/versions/3.12.1/bin/python3.12
+VENV        := .venv
+PY          := $(VENV)/bin/python
+UV          := $(VENV)/bin/uv
+UV_VERSION  := 0.13.15
+IHP_GDSFACTORY := ihp-gdsfactory==2.0.1
+
+.PHONY: venv lib test clean lock
+
+venv: $(VENV)/.stamp
+
+$(VENV)/.stamp: pyproject.toml requirements.lock
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install -q uv==$(UV_VERSION)
+	$(UV) pip install --python $(PY) -r requirements.lock
+	$(UV) pip install --python $(PY) --no-deps $(IHP_GDSFACTORY)
+	$(UV) pip install --python $(PY) --no-deps -e .
+	touch $@
+
+# Regenerate the fully pinned lock file from pyproject.toml (needs the venv's uv).
+lock: $(UV)
+	$(UV) pip compile pyproject.toml --python-version 3.12 -o requirements.lock
+
+$(UV):
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install -q uv==$(UV_VERSION)
+
+lib: venv
+	$(VENV)/bin/reskew lib
+
+# pytest's own exit status is recorded in build/pytest.rc (make itself
+# would turn any failure into 2); .ci/run exits with it.
+test: venv
+	@mkdir -p build; rm -f build/pytest.rc
+	$(PY) -m pytest -q tests; rc=$$?; echo $$rc > build/pytest.rc; exit $$rc
+
+clean:
+	rm -rf build/

@@ -1,0 +1,1 @@
+"""Drawing stage: geometry on the kit's layers from a placement."""

@@ -1,0 +1,1 @@
+"""Netlist stage: logic functions as transistor networks, and their sizing."""

@@ -1,0 +1,131 @@
+"""Sizing by the equivalent-inverter method, and skew.
+
+Unit inverter: an n device of UNIT_NMOS_WIDTH and a p device `ratio` times
+wider, where `ratio` is the Wp/Wn that gives equal rise and fall delay,
+measured by benches/inverter_ratio.py with ngspice (result committed beside
+the bench).  Every device is upsized by its series stack factor so that each
+network's worst path matches the unit inverter.
+
+Skew is made by DOWNSIZING THE RESET NETWORK by S (the evaluation network
+keeps the balanced gate's size):
+  LS (fast fall): the pull-down evaluates, so the pull-up is divided by S;
+  HS (fast rise): the pull-up evaluates, so the pull-down is divided by S.
+This keeps input capacitance and area down, as in logical-effort skewed
+gates.  A reset device is never drawn narrower than one contact fits
+(Cnt_a + 2*Cnt_c); where that floor binds, the plan states the skew reached.
+x2 doubles every width.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import yaml
+
+from .. import ReskewError
+from ..rules import Rules
+from .topology import Function, Transistor, cell_networks, get_function
+
+RATIO_RESULT = Path(__file__).resolve().parents[2] / "benches" / "inverter_ratio.result.yaml"
+
+# The x1 unit nmos width (µm).  Chosen so that the balanced x1 NAND2 and NOR2
+# (2 units of n in series / 2 * ratio units of p in series) fit one 3.78 µm
+# row without folding; x1 cells then match the kit's x1 width.
+UNIT_NMOS_WIDTH = 0.40
+
+SKEWS = ("ls", "hs")
+STRENGTHS = (1, 2, 3)
+DRIVES = (1, 2)
+
+
+def inverter_ratio() -> float:
+    """Wp/Wn for equal rise/fall, as measured by the committed bench."""
+    if not RATIO_RESULT.is_file():
+        raise ReskewError(f"inverter ratio not measured: run benches/inverter_ratio.py ({RATIO_RESULT} missing)")
+    return float(yaml.safe_load(RATIO_RESULT.read_text())["ratio"])
+
+
+@dataclass(frozen=True)
+class SizedDevice:
+    name: str
+    kind: str
+    gate: str
+    source: str
+    drain: str
+    width: float       # total width, µm
+    length: float      # µm
+    role: str          # 'evaluate', 'reset' or 'balanced'
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    """Everything later stages need about one cell: plain data."""
+    name: str
+    function: str
+    skew: str | None   # None at S = 1
+    s: int
+    drive: int
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    devices: tuple[SizedDevice, ...]
+    ratio: float
+    notes: tuple[str, ...] = ()
+
+
+def cell_name(function: str, skew: str, s: int, drive: int) -> str:
+    tag = "s1" if s == 1 else f"{skew}{s}"
+    return f"rsm_{function}_{tag}_x{drive}"
+
+
+def check_request(function: str, skew: str, s: int, drive: int) -> Function:
+    fn = get_function(function)
+    if s not in STRENGTHS:
+        raise ReskewError(f"skew ratio S={s} is outside 1..3")
+    if drive not in DRIVES:
+        raise ReskewError(f"drive x{drive} is not offered (use 1 or 2)")
+    if skew not in SKEWS:
+        raise ReskewError(f"skew '{skew}' is unknown (use ls or hs)")
+    return fn
+
+
+def size_cell(function: str, skew: str, s: int, drive: int, rules: Rules) -> CellSpec:
+    fn = check_request(function, skew, s, drive)
+    ratio = inverter_ratio()
+    length = max(rules.Gat_a1, rules.Gat_a2)
+    floor = rules.Cnt_a + 2 * rules.Cnt_c
+    pdn, pun = cell_networks(fn)
+    reset_kind = None if s == 1 else ("p" if skew == "ls" else "n")
+    devices: list[SizedDevice] = []
+    notes: list[str] = []
+    for t in pdn + pun:
+        unit = UNIT_NMOS_WIDTH * (1.0 if t.kind == "n" else ratio)
+        width = unit * t.stack * drive
+        role = "balanced"
+        if reset_kind is not None:
+            role = "reset" if t.kind == reset_kind else "evaluate"
+            if role == "reset":
+                width /= s
+        width = rules.snap_up(width)
+        if width < floor:
+            notes.append(f"{t.name} width {width:.3f} raised to the contact floor {floor:.3f}")
+            width = rules.snap_up(floor)
+        devices.append(SizedDevice(t.name, t.kind, t.gate, t.source, t.drain, width, length, role))
+    return CellSpec(
+        name=cell_name(function, skew, s, drive), function=function,
+        skew=None if s == 1 else skew, s=s, drive=drive,
+        inputs=fn.inputs, outputs=(fn.output,), devices=tuple(devices),
+        ratio=ratio, notes=tuple(notes))
+
+
+def plan_text(spec: CellSpec) -> str:
+    lines = [f"cell {spec.name}: function {spec.function}, "
+             f"{'balanced' if spec.s == 1 else spec.skew.upper()} S={spec.s}, drive x{spec.drive}",
+             f"  unit inverter: Wn={UNIT_NMOS_WIDTH:.3f} um, Wp/Wn={spec.ratio:.3f} (benches/inverter_ratio.py)",
+             "  skew by downsizing the reset network by S",
+             f"  {'device':6} {'type':13} {'gate':5} {'source':6} {'drain':6} {'W/um':>6} {'L/um':>5}  role"]
+    for d in spec.devices:
+        dev = "sg13_lv_nmos" if d.kind == "n" else "sg13_lv_pmos"
+        lines.append(f"  {d.name:6} {dev:13} {d.gate:5} {d.source:6} {d.drain:6} {d.width:6.3f} {d.length:5.3f}  {d.role}")
+    lines += [f"  note: {n}" for n in spec.notes]
+    return "\n".join(lines)

@@ -1,0 +1,1 @@
+"""Placement stage: gate order along Euler paths, folding, row template."""

@@ -1,0 +1,80 @@
+"""The generator from end to end: request -> sizing -> placement -> drawing.
+
+`build(...)` returns plain data (spec, placement, geometry, CDL text);
+`write(...)` puts GDS and CDL under build/; `cell(...)` returns a gdsfactory
+Component for use from Python (gdsfactory is imported only there: it is slow).
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ReskewError
+from .drawing.geometry import CellGeometry, draw
+from .netlist.sizing import CellSpec, size_cell
+from .placement.euler import Placement, place
+from .placement.row import RowTemplate, row_frame
+from .rules import Rules, load_rules
+from .views.cdl import cdl_text
+
+BUILD = Path("build")
+
+
+@dataclass(frozen=True)
+class BuiltCell:
+    spec: CellSpec
+    placement: Placement
+    geometry: CellGeometry
+    cdl: str
+
+    @property
+    def name(self) -> str:
+        return self.spec.name
+
+
+def build(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: int = 1,
+          rules: Rules | None = None) -> BuiltCell:
+    rules = rules or load_rules()
+    if height != 1:
+        raise ReskewError(f"height {height}: only single-height cells are built so far")
+    spec = size_cell(function, skew, s, drive, rules)
+    frame = row_frame(rules)
+    placement = place(spec, frame, rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_c))
+    geometry = draw(placement, spec.inputs, spec.outputs, rules, frame, RowTemplate())
+    return BuiltCell(spec, placement, geometry, cdl_text(spec, placement.drawn))
+
+
+def write(built: BuiltCell, out: Path = BUILD) -> tuple[Path, Path]:
+    from .drawing.gds import write_gds
+
+    gds = out / "gds" / f"{built.name}.gds"
+    cdl = out / "cdl" / f"{built.name}.cdl"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    cdl.parent.mkdir(parents=True, exist_ok=True)
+    write_gds(built.geometry, gds)
+    cdl.write_text(built.cdl)
+    return gds, cdl
+
+
+def cell(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: int = 1,
+         rules: Rules | None = None):
+    """The cell as a gdsfactory Component (ports on its pins' Metal1)."""
+    import gdsfactory as gf
+    import klayout.db as kdb
+
+    from .drawing.gds import add_to_layout, new_layout
+
+    built = build(function, skew, s, drive, height, rules)
+    layout = new_layout()
+    kcell = add_to_layout(layout, built.geometry)
+    tmp = kdb.Layout()
+    tmp.dbu = layout.dbu
+    c = gf.Component(built.name)
+    for li in layout.layer_indexes():
+        info = layout.get_info(li)
+        target = c.kcl.layer(info.layer, info.datatype)
+        c.shapes(target).insert(kcell.shapes(li))
+    c.info["cdl"] = built.cdl
+    c.info["width_um"] = built.geometry.width / 1000
+    return c

@@ -1,0 +1,1 @@
+"""Views: CDL, GDS (and later LEF, Verilog, Liberty, datasheets)."""
