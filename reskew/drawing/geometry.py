@@ -107,7 +107,9 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
         raise ReskewError(f"{placement.cell}: cells with {len(outputs)} outputs are not drawn yet")
     # centre of the output crossing bar: Metal1 and Via1 clear of the last column
     bar_x = last_x + _snap(max(strap_w + m1_sp, via + nm(r.V1_b)), g)
+    m2_margin = _snap(r.Mn_b / 2 * 1000, g)     # Metal2 keeps half a space from the cell edge
     right = max(bar_x + strap_w // 2 + _snap(r.M1_b / 2 * 1000, g),
+                bar_x + via // 2 + m2_end + m2_margin,
                 last_x + half_diff + _snap(r.Act_b / 2 * 1000, g))
     W = -(-right // site) * site
     geo.width = W
@@ -277,8 +279,13 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
             length = xs_t[-1] - xs_t[0] + via + 2 * m2_end
             min_m2 = _snap(r.Mn_d / (m2_w / 1000) * 1000, g)
             extra = max(0, min_m2 - length)
-            x0 = xs_t[0] - via // 2 - m2_end - extra // 2
-            geo.add("Metal2", (x0, ty - m2_w // 2, x0 + length + extra, ty - m2_w // 2 + m2_w))
+            x0 = max(m2_margin, xs_t[0] - via // 2 - m2_end - extra // 2 // g * g)
+            x1 = x0 + length + extra
+            if x1 > W - m2_margin:
+                x0, x1 = x0 - (x1 - (W - m2_margin)), W - m2_margin
+            if x0 < m2_margin:
+                raise ReskewError(f"{placement.cell}: Metal2 track of {net} does not fit the cell")
+            geo.add("Metal2", (x0, ty - m2_w // 2, x1, ty - m2_w // 2 + m2_w))
             for sx, _, _ in fixed:
                 geo.add("Via1", _centred(sx, ty, via, via))
             # replace straps with stretched ones

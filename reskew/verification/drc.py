@@ -6,6 +6,7 @@ The runner's exit code is not trusted: violations are counted from the
 
 from __future__ import annotations
 
+import re
 import subprocess
 import xml.etree.ElementTree as ET
 from collections import Counter
@@ -15,9 +16,12 @@ from .. import ReskewError
 from .kit import kit_env, kit_python, tech
 
 
-def violations_in(run_dir: Path) -> Counter:
-    """Rule name -> count over every .lyrdb report in a run folder."""
-    counts: Counter = Counter()
+_POINT = re.compile(r"\(?(-?[0-9.]+),(-?[0-9.]+)")
+
+
+def markers_in(run_dir: Path) -> list[tuple[str, float, float]]:
+    """Every violation as (rule, x, y) in µm, from the .lyrdb reports."""
+    markers = []
     reports = list(Path(run_dir).rglob("*.lyrdb"))
     if not reports:
         raise ReskewError(f"DRC wrote no report in {run_dir}")
@@ -25,11 +29,35 @@ def violations_in(run_dir: Path) -> Counter:
         root = ET.parse(rep).getroot()
         for item in root.iter("item"):
             cat = item.findtext("category", "").strip().strip("'")
-            counts[cat] += 1
-    return counts
+            value = " ".join(v.text or "" for v in item.iter("value"))
+            m = _POINT.search(value.split(":", 1)[-1])
+            x, y = (float(m.group(1)), float(m.group(2))) if m else (float("nan"), float("nan"))
+            markers.append((cat, x, y))
+    return markers
 
 
-def run_drc(gds: Path, run_dir: Path, topcell: str | None = None, extra: tuple[str, ...] = ()) -> Counter:
+def violations_in(run_dir: Path) -> Counter:
+    """Rule name -> count over every .lyrdb report in a run folder."""
+    return Counter(rule for rule, _, _ in markers_in(run_dir))
+
+
+def attribute(markers, regions) -> dict[str, Counter]:
+    """Violations per labelled region (regions: [(label, klayout Box in nm)])."""
+    out: dict[str, Counter] = {label: Counter() for label, _ in regions}
+    out["(outside every region)"] = Counter()
+    for rule, x, y in markers:
+        px, py = round(x * 1000), round(y * 1000)
+        for label, box in regions:
+            if box.left <= px <= box.right and box.bottom <= py <= box.top:
+                out[label][rule] += 1
+                break
+        else:
+            out["(outside every region)"][rule] += 1
+    return out
+
+
+def run_drc(gds: Path, run_dir: Path, topcell: str | None = None, extra: tuple[str, ...] = ()) -> list:
+    """Run the kit's DRC; returns markers [(rule, x, y)]."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.rglob("*.lyrdb"):
@@ -40,4 +68,7 @@ def run_drc(gds: Path, run_dir: Path, topcell: str | None = None, extra: tuple[s
         cmd.append(f"--topcell={topcell}")
     proc = subprocess.run(cmd, capture_output=True, text=True, env=kit_env(), cwd=run_dir)
     (run_dir / "drc.log").write_text(proc.stdout + proc.stderr)
-    return violations_in(run_dir)
+    markers = markers_in(run_dir)
+    if proc.returncode not in (0, 1):
+        raise ReskewError(f"kit DRC failed to run (exit {proc.returncode}); see {run_dir / 'drc.log'}")
+    return markers

@@ -1,0 +1,131 @@
+"""`reskew rules|synth|lib|verify`: the command line.
+
+Bad input (unknown cell, impossible request, unusable rules, missing kit)
+is reported in one line on stderr with exit status 2, and nothing is written.
+"""
+
+from __future__ import annotations
+
+import sys
+import time
+from pathlib import Path
+
+import click
+
+from . import ReskewError
+
+
+def _fail(exc: Exception):
+    click.echo(f"reskew: error: {exc}", err=True)
+    sys.exit(2)
+
+
+class _Group(click.Group):
+    def invoke(self, ctx):
+        try:
+            return super().invoke(ctx)
+        except ReskewError as exc:
+            _fail(exc)
+
+
+@click.group(cls=_Group)
+def main():
+    """reskew-mill: monotonic static CMOS cells for IHP SG13G2."""
+
+
+@main.command()
+@click.option("--from-kit", is_flag=True, required=True, help="Read the rule values from the kit in $PDK_ROOT.")
+def rules(from_kit):
+    """Write the rule table (YAML) to stdout."""
+    from .rules.from_kit import dump_table, table_from_kit
+
+    click.echo(dump_table(table_from_kit()), nl=False)
+
+
+def _kit_present():
+    from .verification.kit import pdk_root
+
+    pdk_root()
+
+
+@main.command()
+@click.argument("function")
+@click.option("--skew", type=str, default="ls", show_default=True, help="ls (fast fall) or hs (fast rise).")
+@click.option("--s", "s", type=int, default=1, show_default=True, help="Skew ratio S, 1..3.")
+@click.option("--drive", type=int, default=1, show_default=True, help="Drive, 1 or 2.")
+@click.option("--rules", "rules_path", type=str, default=None, help="Rule table (default: rules/sg13g2.yaml).")
+@click.option("--plan", is_flag=True, help="Print the sizing and placement plan, write nothing.")
+@click.option("--out", type=click.Path(path_type=Path), default=Path("build"), show_default=True)
+def synth(function, skew, s, drive, rules_path, plan, out):
+    """Generate one cell: build/gds/<cell>.gds and build/cdl/<cell>.cdl."""
+    from .netlist.sizing import plan_text
+    from .rules import load_rules
+    from .synth import build, write
+
+    _kit_present()
+    table = load_rules(rules_path)
+    built = build(function.lower(), skew.lower(), s, drive, rules=table)
+    if plan:
+        click.echo(plan_text(built.spec))
+        click.echo(placement_text(built))
+        return
+    gds, cdl = write(built, out)
+    click.echo(gds)
+    click.echo(cdl)
+
+
+def placement_text(built) -> str:
+    p = built.placement
+    lines = [f"  placement: fold x{p.fold}, {len(p.strips)} strip(s), width "
+             f"{built.geometry.width / 1000:.2f} um ({built.geometry.width // 480} sites)"]
+    for i, strip in enumerate(p.strips):
+        lines.append(f"  strip {i}: gates {' '.join(g.input for g in strip.gates)}")
+        lines.append(f"    n diffusion: {' | '.join(strip.n_nets)}")
+        lines.append(f"    p diffusion: {' | '.join(strip.p_nets)}")
+    lines += [f"  note: {n}" for n in p.notes]
+    return "\n".join(lines)
+
+
+@main.command()
+@click.option("--set", "set_path", type=str, default=None, help="Cell set (default: cells.toml).")
+@click.option("--rules", "rules_path", type=str, default=None)
+@click.option("--out", type=click.Path(path_type=Path), default=Path("build"), show_default=True)
+def lib(set_path, rules_path, out):
+    """Build every cell of the set (GDS and CDL)."""
+    from rich.progress import track
+
+    from .library import load_set
+    from .rules import load_rules
+    from .synth import build, write
+
+    _kit_present()
+    table = load_rules(rules_path)
+    requests = load_set(set_path)
+    built = []
+    t0 = time.perf_counter()
+    for req in track(requests, description="synthesising"):
+        built.append(build(req.function, req.skew, req.s, req.drive, rules=table))
+    for b in built:
+        write(b, out)
+    click.echo(f"{len(built)} cells written under {out}/gds and {out}/cdl in {time.perf_counter() - t0:.2f} s")
+
+
+@main.command()
+@click.option("--set", "set_path", type=str, default=None)
+@click.option("--rules", "rules_path", type=str, default=None)
+@click.option("--out", type=click.Path(path_type=Path), default=Path("build"), show_default=True)
+@click.option("--report", type=click.Path(path_type=Path), default=None, help="Write the cell report (Markdown).")
+def verify(set_path, rules_path, out, report):
+    """Kit DRC (alone and in abutment arrays) and kit LVS of every cell."""
+    from .verification.signoff import verify_library
+
+    _kit_present()
+    result = verify_library(set_path, rules_path, out, report, echo=click.echo)
+    if not result.clean:
+        click.echo("verification FAILED", err=True)
+        sys.exit(1)
+    click.echo("verification passed: every cell DRC clean (alone and abutted) and LVS clean")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,113 @@
+"""Layouts for DRC: each cell alone, and abutment arrays.
+
+Arrays: our cells side by side; each of our cells between the kit's
+sg13g2_inv_1 and sg13g2_nand2_1 (read from the kit's GDS now, never copied
+into the repo); and rows mirrored about VSS and about VDD, so that every cell
+meets its neighbours the way a placer may put them.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .kit import stdcell_gds
+
+KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_nand2_1")
+SPACING = 5000   # nm between separate test structures
+
+
+@dataclass
+class TestChip:
+    layout: kdb.Layout
+    top: kdb.Cell
+    regions: list = field(default_factory=list)   # (label, kdb.Box) for attributing violations
+
+
+def _import_cell(target: kdb.Layout, source: kdb.Layout, name: str) -> kdb.Cell:
+    existing = target.cell(name)
+    if existing is not None:
+        return existing
+    src = source.cell(name)
+    new = target.create_cell(name)
+    new.copy_tree(src)
+    return new
+
+
+def build_chip(gds_files: list[Path], arrays: bool = True) -> TestChip:
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("RESKEW_DRC_TOP")
+    chip = TestChip(layout, top)
+    ours = []
+    for f in gds_files:
+        src = kdb.Layout()
+        src.read(str(f))
+        ours.append(_import_cell(layout, src, src.top_cell().name))
+
+    def place_row(cells, x0, y0, mirror=False):
+        x = x0
+        for c in cells:
+            w = _width(c)
+            trans = kdb.Trans(kdb.Trans.M0, x, y0) if mirror else kdb.Trans(x, y0)
+            top.insert(kdb.CellInstArray(c.cell_index(), trans))
+            x += w
+        return x
+
+    y = 0
+    x = 0
+    for c in ours:   # each alone
+        top.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(x, y)))
+        chip.regions.append((c.name, kdb.Box(x, y - 500, x + _width(c), y + 4300)))
+        x += _width(c) + SPACING
+    if not arrays:
+        return chip
+
+    kit = kdb.Layout()
+    kit.read(str(stdcell_gds()))
+    neighbours = [_import_cell(layout, kit, n) for n in KIT_NEIGHBOURS]
+    row_h = 3780
+
+    def region(label, x0, x1, y0, y1):
+        chip.regions.append((label, kdb.Box(x0, y0 - 500, x1, y1 + 500)))
+
+    # our cells side by side
+    y = 2 * row_h + SPACING
+    end = place_row(ours, 0, y)
+    region("abut: ours side by side", 0, end, y, y + row_h)
+    # each of ours between kit cells
+    y += row_h + SPACING
+    seq = [neighbours[0]]
+    for i, c in enumerate(ours):
+        seq += [c, neighbours[(i + 1) % 2]]
+    end = place_row(seq, 0, y)
+    region("abut: ours between kit cells", 0, end, y, y + row_h)
+    # mirrored about VSS: a normal row over a row flipped about its VSS rail
+    y += 2 * row_h + SPACING
+    mixed = [c for pair in zip(ours, (neighbours * len(ours))[:len(ours)]) for c in pair]
+    end1 = place_row(mixed, 0, y)
+    end2 = place_row(list(reversed(mixed)), 0, y, mirror=True)
+    region("abut: rows mirrored about VSS", 0, max(end1, end2), y - row_h, y + row_h)
+    # mirrored about VDD: a normal row under a row flipped about its VDD rail
+    y += row_h + SPACING
+    end1 = place_row(mixed, 0, y)
+    end2 = place_row(list(reversed(mixed)), 0, y + 2 * row_h, mirror=True)
+    region("abut: rows mirrored about VDD", 0, max(end1, end2), y, y + 2 * row_h)
+    return chip
+
+
+def _width(cell: kdb.Cell) -> int:
+    """Cell width from its prBoundary (189/4), as placers see it."""
+    layout = cell.layout()
+    li = layout.find_layer(189, 4)
+    if li is not None and not cell.bbox_per_layer(li).empty():
+        return cell.bbox_per_layer(li).width()
+    return cell.bbox().width()
+
+
+def write_chip(chip: TestChip, path: Path) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    chip.layout.write(str(path))
+    return path
