@@ -33,6 +33,13 @@ class BuiltCell:
         return self.spec.name
 
 
+def cell_name_for(request) -> str:
+    """The cell name of a library request (function, skew, s, drive)."""
+    from .netlist.sizing import cell_name
+
+    return cell_name(request.function, request.skew, request.s, request.drive)
+
+
 def build(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: int = 1,
           rules: Rules | None = None) -> BuiltCell:
     rules = rules or load_rules()

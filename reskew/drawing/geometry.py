@@ -109,7 +109,7 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
     bar_x = last_x + _snap(max(strap_w + m1_sp, via + nm(r.V1_b)), g)
     m2_margin = _snap(r.Mn_b / 2 * 1000, g)     # Metal2 keeps half a space from the cell edge
     right = max(bar_x + strap_w // 2 + _snap(r.M1_b / 2 * 1000, g),
-                bar_x + via // 2 + m2_end + m2_margin,
+                bar_x + via // 2 + nm(r.Mn_c) + m2_margin,
                 last_x + half_diff + _snap(r.Act_b / 2 * 1000, g))
     W = -(-right // site) * site
     geo.width = W
@@ -276,7 +276,12 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
                 raise ReskewError(f"{placement.cell}: net {net} has no common Metal2 track in the {row} row")
             level += 1
             xs_t = sorted(sx for sx, _, _ in fixed)
-            length = xs_t[-1] - xs_t[0] + via + 2 * m2_end
+            # At the output bar (the rightmost terminal) the track ends with Mn_c
+            # beside the Via1 and a pad gives the Mn_c1 endcaps above and below.
+            right_end = nm(r.Mn_c) if xs_t[-1] == bar_x else m2_end
+            if xs_t[-1] == bar_x:
+                geo.add("Metal2", _centred(bar_x, ty, via + 2 * nm(r.Mn_c), via + 2 * m2_end, g))
+            length = xs_t[-1] - xs_t[0] + via + m2_end + right_end
             min_m2 = _snap(r.Mn_d / (m2_w / 1000) * 1000, g)
             extra = max(0, min_m2 - length)
             x0 = max(m2_margin, xs_t[0] - via // 2 - m2_end - extra // 2 // g * g)

@@ -108,6 +108,9 @@ def _width(cell: kdb.Cell) -> int:
 
 
 def write_chip(chip: TestChip, path: Path) -> Path:
+    """Write the chip flattened: the kit's deep-mode DRC reports markers in each
+    cell's own coordinates, so only a flat chip lets a marker name its place."""
     path.parent.mkdir(parents=True, exist_ok=True)
+    chip.top.flatten(-1, True)
     chip.layout.write(str(path))
     return path

@@ -1,7 +1,9 @@
 """The kit's KLayout LVS (run_lvs.py --run_mode=deep) against our CDL.
 
-run_lvs.py exits 0 even when the netlists differ, so the verdict is read
-from its log: PASS only with "Netlists match" and Status PASS.
+run_lvs.py exits 0 even when the netlists differ, and (measured here) its
+summary table can still say "Status PASS" then; so the verdict is read from
+KLayout's own comparison line: PASS only with "Netlists match." and no
+"Netlists don't match".
 """
 
 from __future__ import annotations
@@ -31,8 +33,12 @@ def run_lvs(gds: Path, cdl: Path, run_dir: Path) -> LvsResult:
     text = proc.stdout + proc.stderr
     log.write_text(text)
     matched = "Congratulations! Netlists match." in text
-    status_pass = any("| Status" in line and "PASS" in line for line in text.splitlines())
-    failed_line = next((line.split("|")[2].strip() for line in text.splitlines()
-                        if "| Outcome" in line), "no outcome line in the LVS log")
-    passed = matched and status_pass
-    return LvsResult(Path(gds).stem, passed, "netlists match" if passed else failed_line, log)
+    mismatched = "Netlists don't match" in text
+    passed = matched and not mismatched
+    if passed:
+        detail = "netlists match"
+    elif mismatched:
+        detail = "netlists do not match"
+    else:
+        detail = f"LVS did not complete (exit {proc.returncode}); see {log}"
+    return LvsResult(Path(gds).stem, passed, detail, log)

@@ -1,0 +1,4 @@
+kit:
+  Act_a:
+    value: wide
+library: {}

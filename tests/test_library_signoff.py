@@ -1,0 +1,59 @@
+"""Gate: every library cell is clean in the kit's DRC (alone and in every
+abutment array) and passes the kit's LVS against our CDL; cells are
+generated fast enough."""
+
+import pytest
+
+from conftest import ROOT
+from reskew.library import load_set
+from reskew.synth import cell_name_for
+from reskew.verification.signoff import verify_library
+
+REQUESTS = load_set()
+NAMES = [cell_name_for(r) for r in REQUESTS]
+ARRAYS = ["abut: ours side by side", "abut: ours between kit cells",
+          "abut: rows mirrored about VSS", "abut: rows mirrored about VDD"]
+
+
+@pytest.fixture(scope="module")
+def signoff(tmp_path_factory):
+    out = tmp_path_factory.mktemp("signoff")
+    return verify_library(None, None, out, None, echo=lambda *a: None)
+
+
+def test_the_set_is_the_twenty_cells():
+    assert len(NAMES) == 20 and len(set(NAMES)) == 20
+    assert "rsm_nand2_s1_x1" in NAMES and "rsm_nor2_hs3_x2" in NAMES
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_cell_drc_clean_alone(signoff, name):
+    row = next(r for r in signoff.rows if r.name == name)
+    assert row.drc == {}, f"{name}: kit DRC {row.drc}"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_cell_lvs_pass(signoff, name):
+    row = next(r for r in signoff.rows if r.name == name)
+    assert row.lvs_ok, f"{name}: kit LVS {row.lvs}"
+
+
+@pytest.mark.parametrize("array", ARRAYS)
+def test_abutment_array_drc_clean(signoff, array):
+    assert array in signoff.arrays
+    assert signoff.arrays[array] == {}, f"{array}: kit DRC {signoff.arrays[array]}"
+
+
+def test_nothing_outside_the_checked_regions(signoff):
+    assert signoff.arrays.get("(outside every region)") == {}
+
+
+def test_generation_time(signoff):
+    total = sum(r.seconds for r in signoff.rows)
+    assert total < 10.0, f"all 20 cells took {total:.2f} s (target < 10 s)"
+
+
+def test_s1_x1_no_wider_than_kit_x1(signoff):
+    for r in signoff.rows:
+        if "_s1_x1" in r.name:
+            assert r.width_nm <= 1920, f"{r.name} is {r.width_nm / 1000} um wide"

@@ -1,0 +1,40 @@
+"""Euler-path placement and folding."""
+
+from reskew.netlist.sizing import size_cell
+from reskew.placement.euler import place
+from reskew.placement.row import row_frame
+
+
+def placed(kit_rules, *req):
+    frame = row_frame(kit_rules)
+    return place(size_cell(*req, kit_rules), frame, kit_rules.Cnt_a + 2 * kit_rules.Cnt_c), frame
+
+
+def shared_diffusion_ok(strip):
+    # one net per diffusion column on each row: neighbours share it by construction
+    return len(strip.n_nets) == len(strip.gates) + 1 == len(strip.p_nets)
+
+
+def test_nand2_is_one_unbroken_strip(kit_rules):
+    p, _ = placed(kit_rules, "nand2", "ls", 1, 1)
+    assert p.fold == 1 and len(p.strips) == 1 and shared_diffusion_ok(p.strips[0])
+    s = p.strips[0]
+    assert [g.input for g in s.gates] in (["A", "B"], ["B", "A"])
+    assert {s.n_nets[0], s.n_nets[-1]} == {"VSS", "Y"}
+    assert s.p_nets[1] == "VDD"
+
+
+def test_x2_folds_into_alternating_copies(kit_rules):
+    p, frame = placed(kit_rules, "nor2", "ls", 1, 2)
+    assert p.fold == 2 and len(p.strips) == 1
+    inputs = [g.input for g in p.strips[0].gates]
+    assert inputs == inputs[::-1]            # copies reversed to share their end diffusion
+    assert max(g.p_width for g in p.strips[0].gates) <= frame.p_budget
+
+
+def test_fingers_sum_to_the_sized_width(kit_rules):
+    spec = size_cell("nand2", "ls", 1, 2, kit_rules)
+    p, _ = placed(kit_rules, "nand2", "ls", 1, 2)
+    for d in spec.devices:
+        drawn = sum(c[5] for c in p.drawn if c[0].split("_")[0] == d.name)
+        assert abs(drawn - d.width) < 0.011

@@ -1,0 +1,77 @@
+"""Gate: the geometry follows the rule table.
+
+Tightening a width-setting rule (Cnt_f, contact to gate) must widen the
+drawn diffusion of every cell (the outline, a whole number of sites, never
+shrinks and grows in total) and leave it clean in the kit's DRC at the kit's values; loosening
+a rule below the kit's value (Cnt_f, and V1_b, Via1 space) must make every
+regenerated cell fail the kit's DRC on exactly that rule.
+"""
+
+import pytest
+
+from reskew.drawing.gds import add_to_layout, new_layout
+from reskew.library import load_set
+from reskew.synth import build
+from reskew.verification.arrays import build_chip, write_chip
+from reskew.verification.drc import attribute, run_drc
+
+REQUESTS = load_set()
+
+
+def build_set(rules, prefix=""):
+    cells = []
+    for r in REQUESTS:
+        b = build(r.function, r.skew, r.s, r.drive, rules=rules)
+        b.geometry.name = prefix + b.geometry.name
+        cells.append(b)
+    return cells
+
+
+def activ_extent(geo):
+    boxes = [b for b in geo.shapes["Activ"] if b[1] > 0 and b[3] < geo.height]   # not the ties
+    return max(b[2] for b in boxes) - min(b[0] for b in boxes)
+
+
+def write_each(cells, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for b in cells:
+        layout = new_layout()
+        add_to_layout(layout, b.geometry)
+        p = folder / f"{b.geometry.name}.gds"
+        layout.write(str(p))
+        paths.append(p)
+    return paths
+
+
+def test_tightened_contact_to_gate_makes_cells_wider_and_clean(kit_rules, tmp_path):
+    tight = kit_rules.with_values(Cnt_f=kit_rules.Cnt_f + 0.05)
+    base = {b.name: b for b in build_set(kit_rules)}
+    cells = build_set(tight)
+    for b in cells:
+        old = base[b.name].geometry
+        assert activ_extent(b.geometry) > activ_extent(old), f"{b.name}: diffusion did not widen"
+        assert b.geometry.width >= old.width, f"{b.name}: outline shrank"
+    assert sum(b.geometry.width for b in cells) > sum(b.geometry.width for b in base.values())
+    chip = build_chip(write_each(cells, tmp_path / "gds"), arrays=True)
+    gds = write_chip(chip, tmp_path / "drc" / "chip.gds")
+    per_region = attribute(run_drc(gds, gds.parent, chip.top.name), chip.regions)
+    assert all(not v for v in per_region.values()), {k: v for k, v in per_region.items() if v}
+
+
+@pytest.fixture(scope="module")
+def loosened(kit_rules, tmp_path_factory):
+    tmp = tmp_path_factory.mktemp("loose")
+    cnt = build_set(kit_rules.with_values(Cnt_f=kit_rules.Cnt_f - 0.05), "cntf_")
+    via = build_set(kit_rules.with_values(V1_b=kit_rules.V1_b - 0.07), "v1b_")
+    chip = build_chip(write_each(cnt + via, tmp / "gds"), arrays=False)
+    gds = write_chip(chip, tmp / "drc" / "chip.gds")
+    return attribute(run_drc(gds, gds.parent, chip.top.name), chip.regions)
+
+
+@pytest.mark.parametrize("prefix, rule", [("cntf_", "Cnt.f"), ("v1b_", "V1.b")])
+def test_loosened_rule_fails_kit_drc_on_that_rule(loosened, prefix, rule):
+    cells = [k for k in loosened if k.startswith(prefix)]
+    assert len(cells) == len(REQUESTS)
+    for name in cells:
+        assert loosened[name].get(rule, 0) > 0, f"{name}: {dict(loosened[name])}"

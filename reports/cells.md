@@ -6,26 +6,26 @@ on the cell alone; LVS: the kit's `run_lvs.py --run_mode=deep` against our CDL.
 
 | cell | sites | µm² | kit cell | kit µm² | ratio | transistors (W µm per finger) | DRC | LVS | gen s |
 |---|---|---|---|---|---|---|---|---|---|
-| rsm_nand2_s1_x1 | 5 | 9.072 | sg13g2_nand2_1 | 7.258 | 1.25 | n:A=0.800, p:A=0.605, n:B=0.800, p:B=0.605 | 0 errors | PASS | 0.013 |
-| rsm_nand2_s1_x2 | 7 | 12.701 | sg13g2_nand2_2 | 10.886 | 1.17 | n:A=0.800, p:A=0.605, n:B=0.800, p:B=0.605, n:B=0.800, p:B=0.605, n:A=0.800, p:A=0.605 | 0 errors | PASS | 0.010 |
-| rsm_nand2_ls2_x1 | 5 | 9.072 | sg13g2_nand2_1 | 7.258 | 1.25 | n:A=0.800, p:A=0.305, n:B=0.800, p:B=0.305 | 0 errors | PASS | 0.012 |
-| rsm_nand2_ls2_x2 | 7 | 12.701 | sg13g2_nand2_2 | 10.886 | 1.17 | n:A=0.800, p:A=0.305, n:B=0.800, p:B=0.305, n:B=0.800, p:B=0.305, n:A=0.800, p:A=0.305 | 0 errors | PASS | 0.011 |
-| rsm_nand2_ls3_x1 | 5 | 9.072 | sg13g2_nand2_1 | 7.258 | 1.25 | n:A=0.800, p:A=0.300, n:B=0.800, p:B=0.300 | 0 errors | PASS | 0.009 |
+| rsm_nand2_s1_x1 | 4 | 7.258 | sg13g2_nand2_1 | 7.258 | 1.00 | n:A=0.800, p:A=0.605, n:B=0.800, p:B=0.605 | 0 errors | PASS | 0.010 |
+| rsm_nand2_s1_x2 | 7 | 12.701 | sg13g2_nand2_2 | 10.886 | 1.17 | n:A=0.800, p:A=0.605, n:B=0.800, p:B=0.605, n:B=0.800, p:B=0.605, n:A=0.800, p:A=0.605 | 0 errors | PASS | 0.009 |
+| rsm_nand2_ls2_x1 | 4 | 7.258 | sg13g2_nand2_1 | 7.258 | 1.00 | n:A=0.800, p:A=0.305, n:B=0.800, p:B=0.305 | 0 errors | PASS | 0.008 |
+| rsm_nand2_ls2_x2 | 7 | 12.701 | sg13g2_nand2_2 | 10.886 | 1.17 | n:A=0.800, p:A=0.305, n:B=0.800, p:B=0.305, n:B=0.800, p:B=0.305, n:A=0.800, p:A=0.305 | 0 errors | PASS | 0.008 |
+| rsm_nand2_ls3_x1 | 4 | 7.258 | sg13g2_nand2_1 | 7.258 | 1.00 | n:A=0.800, p:A=0.300, n:B=0.800, p:B=0.300 | 0 errors | PASS | 0.008 |
 | rsm_nand2_ls3_x2 | 7 | 12.701 | sg13g2_nand2_2 | 10.886 | 1.17 | n:A=0.800, p:A=0.300, n:B=0.800, p:B=0.300, n:B=0.800, p:B=0.300, n:A=0.800, p:A=0.300 | 0 errors | PASS | 0.010 |
-| rsm_nand2_hs2_x1 | 5 | 9.072 | sg13g2_nand2_1 | 7.258 | 1.25 | n:A=0.400, p:A=0.605, n:B=0.400, p:B=0.605 | 0 errors | PASS | 0.009 |
-| rsm_nand2_hs2_x2 | 5 | 9.072 | sg13g2_nand2_2 | 10.886 | 0.83 | n:A=0.800, p:A=1.205, n:B=0.800, p:B=1.205 | 0 errors | PASS | 0.010 |
-| rsm_nand2_hs3_x1 | 5 | 9.072 | sg13g2_nand2_1 | 7.258 | 1.25 | n:A=0.300, p:A=0.605, n:B=0.300, p:B=0.605 | 0 errors | PASS | 0.010 |
-| rsm_nand2_hs3_x2 | 5 | 9.072 | sg13g2_nand2_2 | 10.886 | 0.83 | n:A=0.535, p:A=1.205, n:B=0.535, p:B=1.205 | 0 errors | PASS | 0.010 |
-| rsm_nor2_s1_x1 | 5 | 9.072 | sg13g2_nor2_1 | 7.258 | 1.25 | n:A=0.400, p:A=1.205, n:B=0.400, p:B=1.205 | 0 errors | PASS | 0.013 |
-| rsm_nor2_s1_x2 | 7 | 12.701 | sg13g2_nor2_2 | 10.886 | 1.17 | n:A=0.400, p:A=1.205, n:B=0.400, p:B=1.205, n:B=0.400, p:B=1.205, n:A=0.400, p:A=1.205 | 0 errors | PASS | 0.017 |
-| rsm_nor2_ls2_x1 | 5 | 9.072 | sg13g2_nor2_1 | 7.258 | 1.25 | n:A=0.400, p:A=0.605, n:B=0.400, p:B=0.605 | 0 errors | PASS | 0.010 |
-| rsm_nor2_ls2_x2 | 5 | 9.072 | sg13g2_nor2_2 | 10.886 | 0.83 | n:A=0.800, p:A=1.205, n:B=0.800, p:B=1.205 | 0 errors | PASS | 0.010 |
-| rsm_nor2_ls3_x1 | 5 | 9.072 | sg13g2_nor2_1 | 7.258 | 1.25 | n:A=0.400, p:A=0.405, n:B=0.400, p:B=0.405 | 0 errors | PASS | 0.010 |
-| rsm_nor2_ls3_x2 | 5 | 9.072 | sg13g2_nor2_2 | 10.886 | 0.83 | n:A=0.800, p:A=0.805, n:B=0.800, p:B=0.805 | 0 errors | PASS | 0.012 |
-| rsm_nor2_hs2_x1 | 5 | 9.072 | sg13g2_nor2_1 | 7.258 | 1.25 | n:A=0.300, p:A=1.205, n:B=0.300, p:B=1.205 | 0 errors | PASS | 0.012 |
-| rsm_nor2_hs2_x2 | 7 | 12.701 | sg13g2_nor2_2 | 10.886 | 1.17 | n:A=0.300, p:A=1.205, n:B=0.300, p:B=1.205, n:B=0.300, p:B=1.205, n:A=0.300, p:A=1.205 | 0 errors | PASS | 0.010 |
-| rsm_nor2_hs3_x1 | 5 | 9.072 | sg13g2_nor2_1 | 7.258 | 1.25 | n:A=0.300, p:A=1.205, n:B=0.300, p:B=1.205 | 0 errors | PASS | 0.010 |
-| rsm_nor2_hs3_x2 | 7 | 12.701 | sg13g2_nor2_2 | 10.886 | 1.17 | n:A=0.300, p:A=1.205, n:B=0.300, p:B=1.205, n:B=0.300, p:B=1.205, n:A=0.300, p:A=1.205 | 0 errors | PASS | 0.010 |
+| rsm_nand2_hs2_x1 | 4 | 7.258 | sg13g2_nand2_1 | 7.258 | 1.00 | n:A=0.400, p:A=0.605, n:B=0.400, p:B=0.605 | 0 errors | PASS | 0.011 |
+| rsm_nand2_hs2_x2 | 4 | 7.258 | sg13g2_nand2_2 | 10.886 | 0.67 | n:A=0.800, p:A=1.205, n:B=0.800, p:B=1.205 | 0 errors | PASS | 0.012 |
+| rsm_nand2_hs3_x1 | 4 | 7.258 | sg13g2_nand2_1 | 7.258 | 1.00 | n:A=0.300, p:A=0.605, n:B=0.300, p:B=0.605 | 0 errors | PASS | 0.012 |
+| rsm_nand2_hs3_x2 | 4 | 7.258 | sg13g2_nand2_2 | 10.886 | 0.67 | n:A=0.535, p:A=1.205, n:B=0.535, p:B=1.205 | 0 errors | PASS | 0.009 |
+| rsm_nor2_s1_x1 | 4 | 7.258 | sg13g2_nor2_1 | 7.258 | 1.00 | n:A=0.400, p:A=1.205, n:B=0.400, p:B=1.205 | 0 errors | PASS | 0.009 |
+| rsm_nor2_s1_x2 | 7 | 12.701 | sg13g2_nor2_2 | 10.886 | 1.17 | n:A=0.400, p:A=1.205, n:B=0.400, p:B=1.205, n:B=0.400, p:B=1.205, n:A=0.400, p:A=1.205 | 0 errors | PASS | 0.014 |
+| rsm_nor2_ls2_x1 | 4 | 7.258 | sg13g2_nor2_1 | 7.258 | 1.00 | n:A=0.400, p:A=0.605, n:B=0.400, p:B=0.605 | 0 errors | PASS | 0.009 |
+| rsm_nor2_ls2_x2 | 4 | 7.258 | sg13g2_nor2_2 | 10.886 | 0.67 | n:A=0.800, p:A=1.205, n:B=0.800, p:B=1.205 | 0 errors | PASS | 0.015 |
+| rsm_nor2_ls3_x1 | 4 | 7.258 | sg13g2_nor2_1 | 7.258 | 1.00 | n:A=0.400, p:A=0.405, n:B=0.400, p:B=0.405 | 0 errors | PASS | 0.009 |
+| rsm_nor2_ls3_x2 | 4 | 7.258 | sg13g2_nor2_2 | 10.886 | 0.67 | n:A=0.800, p:A=0.805, n:B=0.800, p:B=0.805 | 0 errors | PASS | 0.011 |
+| rsm_nor2_hs2_x1 | 4 | 7.258 | sg13g2_nor2_1 | 7.258 | 1.00 | n:A=0.300, p:A=1.205, n:B=0.300, p:B=1.205 | 0 errors | PASS | 0.011 |
+| rsm_nor2_hs2_x2 | 7 | 12.701 | sg13g2_nor2_2 | 10.886 | 1.17 | n:A=0.300, p:A=1.205, n:B=0.300, p:B=1.205, n:B=0.300, p:B=1.205, n:A=0.300, p:A=1.205 | 0 errors | PASS | 0.011 |
+| rsm_nor2_hs3_x1 | 4 | 7.258 | sg13g2_nor2_1 | 7.258 | 1.00 | n:A=0.300, p:A=1.205, n:B=0.300, p:B=1.205 | 0 errors | PASS | 0.012 |
+| rsm_nor2_hs3_x2 | 7 | 12.701 | sg13g2_nor2_2 | 10.886 | 1.17 | n:A=0.300, p:A=1.205, n:B=0.300, p:B=1.205, n:B=0.300, p:B=1.205, n:A=0.300, p:A=1.205 | 0 errors | PASS | 0.011 |
 
 ## Abutment arrays (kit DRC)
 
@@ -70,5 +70,5 @@ on the cell alone; LVS: the kit's `run_lvs.py --run_mode=deep` against our CDL.
 
 ## Times
 
-- generating all 20 cells (GDS + CDL): 0.22 s; slowest cell 0.017 s
-- whole verification (build, one DRC run, LVS on 8 cores): 31.9 s
+- generating all 20 cells (GDS + CDL): 0.21 s; slowest cell 0.015 s
+- whole verification (build, one DRC run, LVS on 8 cores): 25.6 s
