@@ -66,22 +66,34 @@ def write(built: BuiltCell, out: Path = BUILD) -> tuple[Path, Path]:
 
 def cell(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: int = 1,
          rules: Rules | None = None):
-    """The cell as a gdsfactory Component (ports on its pins' Metal1)."""
-    import gdsfactory as gf
-    import klayout.db as kdb
+    """The cell as a gdsfactory Component (ports on its pins' Metal1).
 
+    The IHP PDK of ihp-gdsfactory is activated if no PDK is active (gdsfactory
+    needs one for ports; importing it takes about 16-26 s).
+    """
+    import gdsfactory as gf
+
+    try:
+        gf.get_active_pdk()
+    except ValueError:
+        import ihp
+
+        ihp.PDK.activate()
     from .drawing.gds import add_to_layout, new_layout
 
     built = build(function, skew, s, drive, height, rules)
     layout = new_layout()
     kcell = add_to_layout(layout, built.geometry)
-    tmp = kdb.Layout()
-    tmp.dbu = layout.dbu
     c = gf.Component(built.name)
     for li in layout.layer_indexes():
         info = layout.get_info(li)
         target = c.kcl.layer(info.layer, info.datatype)
         c.shapes(target).insert(kcell.shapes(li))
+    dbu = layout.dbu
+    for pin, boxes in built.geometry.pins.items():
+        x0, y0, x1, y1 = boxes[0]
+        c.add_port(name=pin, center=((x0 + x1) / 2 * dbu, (y0 + y1) / 2 * dbu),
+                   width=round((x1 - x0) * dbu, 3), orientation=90, layer=(8, 0), port_type="electrical")
     c.info["cdl"] = built.cdl
     c.info["width_um"] = built.geometry.width / 1000
     return c
