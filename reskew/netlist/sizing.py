@@ -70,6 +70,7 @@ class CellSpec:
     outputs: tuple[str, ...]
     devices: tuple[SizedDevice, ...]
     ratio: float
+    logic: tuple[tuple[str, str], ...] = ()   # (output, boolean in Liberty syntax: ! & | and parentheses)
     notes: tuple[str, ...] = ()
 
 
@@ -115,7 +116,7 @@ def size_cell(function: str, skew: str, s: int, drive: int, rules: Rules) -> Cel
         name=cell_name(function, skew, s, drive), function=function,
         skew=None if s == 1 else skew, s=s, drive=drive,
         inputs=fn.inputs, outputs=(fn.output,), devices=tuple(devices),
-        ratio=ratio, notes=tuple(notes))
+        ratio=ratio, logic=((fn.output, fn.logic),), notes=tuple(notes))
 
 
 def plan_text(spec: CellSpec) -> str:
