@@ -54,17 +54,18 @@ def _kit_present():
 @click.option("--s", "s", type=int, default=1, show_default=True, help="Skew ratio S, 1..3.")
 @click.option("--drive", type=int, default=1, show_default=True, help="Drive, 1 or 2.")
 @click.option("--rules", "rules_path", type=str, default=None, help="Rule table (default: rules/sg13g2.yaml).")
+@click.option("--clocked", is_flag=True, help="Clocked-precharge variant (pin CLK for LS, CLKN for HS).")
 @click.option("--plan", is_flag=True, help="Print the sizing and placement plan, write nothing.")
 @click.option("--out", type=click.Path(path_type=Path), default=Path("build"), show_default=True)
-def synth(function, skew, s, drive, rules_path, plan, out):
+def synth(function, skew, s, drive, rules_path, clocked, plan, out):
     """Generate one cell: build/gds/<cell>.gds and build/cdl/<cell>.cdl."""
     from .netlist.sizing import plan_text
     from .rules import load_rules
-    from .synth import build, write
+    from .synth import build, build_request, write
 
     _kit_present()
     table = load_rules(rules_path)
-    built = build(function.lower(), skew.lower(), s, drive, rules=table)
+    built = build(function.lower(), skew.lower(), s, drive, rules=table, clocked=clocked)
     if plan:
         click.echo(plan_text(built.spec))
         click.echo(placement_text(built))
@@ -96,7 +97,7 @@ def lib(set_path, rules_path, out):
 
     from .library import load_set
     from .rules import load_rules
-    from .synth import build, write
+    from .synth import build, build_request, write
 
     _kit_present()
     table = load_rules(rules_path)
@@ -104,7 +105,7 @@ def lib(set_path, rules_path, out):
     built = []
     t0 = time.perf_counter()
     for req in track(requests, description="synthesising"):
-        built.append(build(req.function, req.skew, req.s, req.drive, rules=table))
+        built.append(build_request(req, table))
     for b in built:
         write(b, out)
     click.echo(f"{len(built)} cells written under {out}/gds and {out}/cdl in {time.perf_counter() - t0:.2f} s")

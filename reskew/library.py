@@ -18,15 +18,17 @@ class Request:
     skew: str
     s: int
     drive: int
+    clocked: bool = False
 
 
-def parse_variant(variant: str) -> tuple[str, int]:
+def parse_variant(variant: str) -> tuple[str, int, bool]:
+    """'s1' -> balanced; 'ls2' / 'hs3' -> skewed; a trailing 'c' -> clocked precharge."""
     if variant == "s1":
-        return "ls", 1
-    m = re.fullmatch(r"(ls|hs)([0-9]+)", variant)
+        return "ls", 1, False
+    m = re.fullmatch(r"(ls|hs)([0-9]+)(c?)", variant)
     if not m:
-        raise ReskewError(f"variant '{variant}' is not s1 or ls<S>/hs<S>")
-    return m.group(1), int(m.group(2))
+        raise ReskewError(f"variant '{variant}' is not s1 or ls<S>/hs<S>[c]")
+    return m.group(1), int(m.group(2)), m.group(3) == "c"
 
 
 def load_set(path: str | Path | None = None) -> list[Request]:
@@ -41,9 +43,9 @@ def load_set(path: str | Path | None = None) -> list[Request]:
     for group in data.get("group", []):
         for fn in group["functions"]:
             for v in group["variants"]:
-                skew, s = parse_variant(v)
+                skew, s, clocked = parse_variant(v)
                 for d in group["drives"]:
-                    out.append(Request(fn, skew, s, int(d)))
+                    out.append(Request(fn, skew, s, int(d), clocked))
     if not out:
         raise ReskewError(f"cell set file {p} names no cells")
     return out

@@ -13,7 +13,7 @@ from pathlib import Path
 from . import ReskewError
 from .drawing.geometry import CellGeometry, draw
 from .netlist.sizing import CellSpec, size_cell
-from .placement.euler import Placement, place
+from .placement.euler import Placement, placements
 from .placement.row import RowTemplate, row_frame
 from .rules import Rules, load_rules
 from .views.cdl import cdl_text
@@ -37,19 +37,36 @@ def cell_name_for(request) -> str:
     """The cell name of a library request (function, skew, s, drive)."""
     from .netlist.sizing import cell_name
 
-    return cell_name(request.function, request.skew, request.s, request.drive)
+    return cell_name(request.function, request.skew, request.s, request.drive, request.clocked)
 
 
 def build(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: int = 1,
-          rules: Rules | None = None) -> BuiltCell:
+          rules: Rules | None = None, clocked: bool = False) -> BuiltCell:
     rules = rules or load_rules()
     if height != 1:
         raise ReskewError(f"height {height}: only single-height cells are built so far")
-    spec = size_cell(function, skew, s, drive, rules)
+    spec = size_cell(function, skew, s, drive, rules, clocked)
     frame = row_frame(rules)
-    placement = place(spec, frame, rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_c))
-    geometry = draw(placement, spec.inputs, spec.outputs, rules, frame, RowTemplate())
+    placement, geometry = _narrowest(spec, rules, frame)
     return BuiltCell(spec, placement, geometry, cdl_text(spec, placement.drawn))
+
+
+def _narrowest(spec, rules: Rules, frame):
+    """Draw every candidate placement; keep the narrowest that routes."""
+    best, last_error = None, None
+    for placement in placements(spec, frame, rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_c)):
+        for bias in (0, 1, -1):
+            try:
+                geometry = draw(placement, spec.inputs, spec.outputs, rules, frame, RowTemplate(), bias)
+            except ReskewError as exc:
+                last_error = exc
+                continue
+            if best is None or geometry.width < best[1].width:
+                best = (placement, geometry)
+            break
+    if best is None:
+        raise last_error
+    return best
 
 
 def write(built: BuiltCell, out: Path = BUILD) -> tuple[Path, Path]:
@@ -65,7 +82,7 @@ def write(built: BuiltCell, out: Path = BUILD) -> tuple[Path, Path]:
 
 
 def cell(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: int = 1,
-         rules: Rules | None = None):
+         rules: Rules | None = None, clocked: bool = False):
     """The cell as a gdsfactory Component (ports on its pins' Metal1).
 
     The IHP PDK of ihp-gdsfactory is activated if no PDK is active (gdsfactory
@@ -81,7 +98,7 @@ def cell(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: in
         ihp.PDK.activate()
     from .drawing.gds import add_to_layout, new_layout
 
-    built = build(function, skew, s, drive, height, rules)
+    built = build(function, skew, s, drive, height, rules, clocked)
     layout = new_layout()
     kcell = add_to_layout(layout, built.geometry)
     c = gf.Component(built.name)
@@ -97,3 +114,8 @@ def cell(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: in
     c.info["cdl"] = built.cdl
     c.info["width_um"] = built.geometry.width / 1000
     return c
+
+
+def build_request(request, rules: Rules | None = None) -> BuiltCell:
+    """Build one cell of a library set (a reskew.library.Request)."""
+    return build(request.function, request.skew, request.s, request.drive, rules=rules, clocked=request.clocked)

@@ -21,9 +21,12 @@ def signoff(tmp_path_factory):
     return verify_library(None, None, out, None, echo=lambda *a: None)
 
 
-def test_the_set_is_the_twenty_cells():
-    assert len(NAMES) == 20 and len(set(NAMES)) == 20
-    assert "rsm_nand2_s1_x1" in NAMES and "rsm_nor2_hs3_x2" in NAMES
+def test_the_set_holds_every_cell_of_the_issues():
+    # NAND2/NOR2 (20), NAND3/4, NOR3, AOI/OAI21/22 (70), clocked NAND2/NOR2 (16), PG2 blocks (8)
+    assert len(NAMES) == 114 and len(set(NAMES)) == 114
+    for name in ("rsm_nand2_s1_x1", "rsm_nor2_hs3_x2", "rsm_oai22_ls3_x2", "rsm_nand2_ls2c_x1",
+                 "rsm_nor2_hs3c_x2", "rsm_pg2_ls2_x1", "rsm_pg2_hs3_x2"):
+        assert name in NAMES
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -49,11 +52,12 @@ def test_nothing_outside_the_checked_regions(signoff):
 
 
 def test_generation_time(signoff):
-    total = sum(r.seconds for r in signoff.rows)
-    assert total < 10.0, f"all 20 cells took {total:.2f} s (target < 10 s)"
+    first20 = [r for r in signoff.rows if r.function in ("nand2", "nor2") and "c_x" not in r.name]
+    total = sum(r.seconds for r in first20)
+    assert len(first20) == 20 and total < 10.0, f"the 20 NAND2/NOR2 cells took {total:.2f} s (target < 10 s)"
 
 
-def test_s1_x1_no_wider_than_kit_x1(signoff):
+def test_nand2_nor2_s1_x1_no_wider_than_kit_x1(signoff):
     for r in signoff.rows:
-        if "_s1_x1" in r.name:
+        if r.name in ("rsm_nand2_s1_x1", "rsm_nor2_s1_x1"):
             assert r.width_nm <= 1920, f"{r.name} is {r.width_nm / 1000} um wide"

@@ -16,7 +16,7 @@ def test_dual_and_depth():
 
 def test_nand2_networks():
     pdn, pun = cell_networks(get_function("nand2"))
-    assert [(t.gate, t.source, t.drain, t.stack) for t in pdn] == [("A", "VSS", "n1", 2), ("B", "n1", "Y", 2)]
+    assert [(t.gate, t.source, t.drain, t.stack) for t in pdn] == [("A", "VSS", "n_1", 2), ("B", "n_1", "Y", 2)]
     assert {(t.gate, t.source, t.drain, t.stack) for t in pun} == {("A", "VDD", "Y", 1), ("B", "VDD", "Y", 1)}
 
 

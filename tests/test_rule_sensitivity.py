@@ -11,7 +11,7 @@ import pytest
 
 from reskew.drawing.gds import add_to_layout, new_layout
 from reskew.library import load_set
-from reskew.synth import build
+from reskew.synth import build_request
 from reskew.verification.arrays import build_chip, write_chip
 from reskew.verification.drc import attribute, run_drc
 
@@ -21,7 +21,7 @@ REQUESTS = load_set()
 def build_set(rules, prefix=""):
     cells = []
     for r in REQUESTS:
-        b = build(r.function, r.skew, r.s, r.drive, rules=rules)
+        b = build_request(r, rules)
         b.geometry.name = prefix + b.geometry.name
         cells.append(b)
     return cells

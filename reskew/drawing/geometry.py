@@ -16,6 +16,7 @@ Coordinates are integers in database units (1 nm).
 from __future__ import annotations
 
 import math
+from itertools import permutations
 from dataclasses import dataclass, field
 
 from .. import ReskewError
@@ -65,8 +66,47 @@ def _snap(v: float, g: int) -> int:
     return int(math.ceil(v / g - 1e-9)) * g
 
 
+class Metal2Plan:
+    """Metal2 and Via1 shapes with their nets, so that each new track or link
+    is placed only where it keeps Mn_b (and V1_b) from every other net."""
+
+    def __init__(self, m2_space, via_space, width, height, margin):
+        self.rects, self.vias = [], []
+        self.m2_space, self.via_space = m2_space, via_space
+        self.box = (margin, margin, width - margin, height - margin)
+
+    @staticmethod
+    def _near(a, b, space):
+        dx = max(a[0] - b[2], b[0] - a[2])
+        dy = max(a[1] - b[3], b[1] - a[3])
+        return dx < space and dy < space
+
+    def fits(self, net, rects, vias) -> bool:
+        for r_ in rects:
+            if r_[0] < self.box[0] or r_[2] > self.box[2] or r_[1] < self.box[1] or r_[3] > self.box[3]:
+                return False
+            for n, o in self.rects:
+                touching = max(r_[0] - o[2], o[0] - r_[2]) <= 0 and max(r_[1] - o[3], o[1] - r_[3]) <= 0
+                if self._near(r_, o, self.m2_space) and not (n == net and touching):
+                    return False
+        return not any(self._near(v, o, self.via_space) for v in vias for n, o in self.vias if o != v)
+
+    def add(self, net, rects, vias):
+        self.rects += [(net, r_) for r_ in rects]
+        self.vias += [(net, v) for v in vias if (net, v) not in self.vias]
+
+    def remove(self, net, rects, vias):
+        for r_ in rects:
+            self.rects.remove((net, r_))
+        for v in vias:
+            if (net, v) in self.vias:
+                self.vias.remove((net, v))
+
+
 def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
-         template: RowTemplate = RowTemplate()) -> CellGeometry:
+         template: RowTemplate = RowTemplate(), pad_bias: int = 0) -> CellGeometry:
+    """Draw a placement; pad_bias -1/0/+1 puts the gate-contact row low, in the
+    middle or high in the gap (more room for the pmos or the nmos row's tracks)."""
     global GRID_NM
     r = rules
     g = nm(r.grid)
@@ -75,8 +115,6 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
         raise ReskewError(f"{placement.cell}: drawing of {template.rows}-row templates is not built yet")
     H = nm(r.row_height)
     site = nm(r.site_width)
-    P = nm(frame.pitch)
-    L = nm(max(r.Gat_a1, r.Gat_a2))
     cnt = nm(r.Cnt_a)
     cnt_sp = nm(r.Cnt_b)
     cnt_enc = nm(r.Cnt_c)
@@ -93,33 +131,46 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
     geo = CellGeometry(placement.cell, 0, H)
     rails = template.rails
 
-    # ---- x positions: strips of columns, then one crossing bar per output ----
+    # ---- x positions: [left output bar] strips of columns [right output bar] ----
+    if len(outputs) > 2:
+        raise ReskewError(f"{placement.cell}: {len(outputs)} outputs; at most two crossing bars fit a row")
+    m2_margin = _snap(r.Mn_b / 2 * 1000, g)     # Metal2 keeps half a space from the cell edge
+    bar_gap = _snap(max(strap_w + m1_sp, via + nm(r.V1_b)), g)   # bar to the nearest column centre
+    bar_edge = max(strap_w // 2 + _snap(r.M1_b / 2 * 1000, g),  # bar centre to the cell edge
+                   via // 2 + nm(r.Mn_c) + m2_margin)
+    bars = {}                                    # output -> bar x
+    left_margin = _snap(r.Act_b / 2 * 1000, g) + half_diff
+    if len(outputs) == 2:
+        bars[outputs[1]] = bar_edge
+        left_margin = max(left_margin, bar_edge + bar_gap)
     cols = []        # per strip: list of column x
-    x = _snap(r.Act_b / 2 * 1000, g) + half_diff
+    x = left_margin
     for k, strip in enumerate(placement.strips):
         if k:
             x += 2 * half_diff + nm(r.Act_b)
-        xs = [x + i * P for i in range(len(strip.gates) + 1)]
+        xs = [x]
+        for gate in strip.gates:   # contacted pitch for each gate's own length
+            xs.append(xs[-1] + _snap((r.Cnt_a + 2 * r.Cnt_f + gate.length) * 1000, g))
         cols.append(xs)
         x = xs[-1]
     last_x = x
-    if len(outputs) > 1:
-        raise ReskewError(f"{placement.cell}: cells with {len(outputs)} outputs are not drawn yet")
-    # centre of the output crossing bar: Metal1 and Via1 clear of the last column
-    bar_x = last_x + _snap(max(strap_w + m1_sp, via + nm(r.V1_b)), g)
-    m2_margin = _snap(r.Mn_b / 2 * 1000, g)     # Metal2 keeps half a space from the cell edge
-    right = max(bar_x + strap_w // 2 + _snap(r.M1_b / 2 * 1000, g),
-                bar_x + via // 2 + nm(r.Mn_c) + m2_margin,
-                last_x + half_diff + _snap(r.Act_b / 2 * 1000, g))
+    bars[outputs[0]] = last_x + bar_gap
+    right = max(bars[outputs[0]] + bar_edge, last_x + half_diff + _snap(r.Act_b / 2 * 1000, g))
     W = -(-right // site) * site
     geo.width = W
+    bar_x = bars[outputs[0]]
 
     # ---- y positions ----
     yn0 = nm(frame.n_bottom)
     yp1 = nm(frame.p_top)
     yn1_max = yn0 + nm(placement.n_height)
     yp0_min = yp1 - nm(placement.p_height)
-    y_pad = (yn1_max + yp0_min) // 2 // g * g
+    pad_h_ = nm(frame.pad_h)
+    pad_reach = _snap(r.M1_c1 * 1000 - r.Cnt_c * 1000 + r.M1_b * 1000, g) + pad_h_ - (pad_h_ // 2) // g * g
+    lowest, highest = yn1_max + pad_reach, yp0_min - pad_reach
+    if highest < lowest:
+        raise ReskewError(f"{placement.cell}: the gap between the diffusions is too small for the gate contacts")
+    y_pad = {0: (lowest + highest) // 2 // g * g, -1: -(-lowest // g) * g, 1: highest // g * g}[pad_bias]
     pad_w, pad_h = nm(frame.pad_w), nm(frame.pad_h)
     tie = nm(frame.tie_half)
     rail = nm(r.rail_width)
@@ -154,7 +205,7 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
                 net_cols.setdefault(net, []).append((row, si, j))
 
     def needs_contact(net):
-        return net in SUPPLIES or net in outputs or len(net_cols[net]) > 1
+        return net is not None and (net in SUPPLIES or net in outputs or len(net_cols[net]) > 1)
 
     straps = {"n": [], "p": []}   # (net, x, y0, y1)
     gate_x = []                   # (input, x)
@@ -162,20 +213,37 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
         xs = cols[si]
         for i, gate in enumerate(strip.gates):
             x0, x1 = xs[i], xs[i + 1]
-            wn, wp = nm(gate.n_width), nm(gate.p_width)
-            ext_l = half_diff if i == 0 else 0
-            ext_r = half_diff if i == len(strip.gates) - 1 else 0
-            geo.add("Activ", (x0 - ext_l, yn0, x1 + ext_r, yn0 + wn))
-            geo.add("Activ", (x0 - ext_l, yp1 - wp, x1 + ext_r, yp1))
+            gates = strip.gates
+            for row, width in (("n", gate.n_width), ("p", gate.p_width)):
+                if not width:
+                    continue          # a hole: no device of this row under this gate
+
+                def has(k, row=row):
+                    return 0 <= k < len(gates) and (gates[k].n_width if row == "n" else gates[k].p_width) > 0
+
+                # beyond each gate edge: to the column, and at least Act_c at the
+                # gate's full width (the neighbour may be narrower)
+                gate_half = (nm(gate.length) // 2) // g * g
+                act_c = nm(r.Act_c)
+                ext_l = max(0 if has(i - 1) else half_diff, act_c - ((x1 - x0) // 2 - gate_half))
+                ext_r = max(0 if has(i + 1) else half_diff, act_c - ((x1 - x0) // 2 - gate_half))
+                w = nm(width)
+                geo.add("Activ", (x0 - ext_l, yn0, x1 + ext_r, yn0 + w) if row == "n"
+                        else (x0 - ext_l, yp1 - w, x1 + ext_r, yp1))
             gx = (x0 + x1) // 2
             gate_x.append((gate.input, gx))
-            geo.add("GatPoly", (gx - L // 2, yn0 - nm(r.Gat_c), gx - L // 2 + L, yp1 + nm(r.Gat_c)))
+            Lg = nm(gate.length)
+            poly_half = (cnt + 2 * nm(r.Cnt_d)) // 2
+            y_lo = yn0 - nm(r.Gat_c) if gate.n_width else y_pad - poly_half
+            y_hi = yp1 + nm(r.Gat_c) if gate.p_width else y_pad + poly_half
+            geo.add("GatPoly", (gx - (Lg // 2) // g * g, y_lo, gx - (Lg // 2) // g * g + Lg, y_hi))
         for row, nets in (("n", strip.n_nets), ("p", strip.p_nets)):
             for j, net in enumerate(nets):
                 if not needs_contact(net):
                     continue
                 widths = [nm(strip.gates[k].n_width if row == "n" else strip.gates[k].p_width)
                           for k in (j - 1, j) if 0 <= k < len(strip.gates)]
+                widths = [w for w in widths if w > 0]
                 h = min(widths)
                 lo = yn0 if row == "n" else yp1 - h
                 count = max(1, (h - 2 * cnt_enc + cnt_sp) // (cnt + cnt_sp))
@@ -221,82 +289,119 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
             geo.add_pin(name, bridge)
         else:
             links.append((name, xs_in))
-    for k, (name, xs_in) in enumerate(links):
-        for a_name, a in links[:k]:
-            if not (xs_in[-1] < a[0] or a[-1] < xs_in[0]):
-                raise ReskewError(f"{placement.cell}: inputs {a_name} and {name} both need a gap link over "
-                                  f"the same columns; this router cannot draw that")
-        for gx in xs_in:
-            geo.add("Via1", _centred(gx, y_pad, via, via))
-        geo.add("Metal2", (xs_in[0] - via // 2 - m2_end, y_pad - m2_w // 2,
-                           xs_in[-1] + via // 2 + m2_end, y_pad - m2_w // 2 + m2_w))
+    # ---- Metal2: input links and row tracks, placed against what is there ----
+    m2 = Metal2Plan(m2_sp, nm(r.V1_b), W, H, m2_margin)
+    pitch2 = m2_w + m2_sp
+    # Nested links: innermost first, at the pad row or at levels alternating
+    # above and below it; a level's stubs must not cross a link already drawn.
+    for name, xs_in in sorted(links, key=lambda t: t[1][-1] - t[1][0]):
+        for k in range(0, 9):
+            level = (k + 1) // 2 * (1 if k % 2 else -1)
+            y = y_pad + level * pitch2
+            rects = [(xs_in[0] - via // 2 - m2_end, y - m2_w // 2, xs_in[-1] + via // 2 + m2_end, y - m2_w // 2 + m2_w)]
+            for gx in xs_in:
+                if level:
+                    # a stub from the pad's Via1 to the link: endcaps on its sides,
+                    # so it ends Mn_c past the Via1 at the pad and keeps the gap clear
+                    stub_w = via + 2 * m2_end
+                    if level > 0:
+                        y0s, y1s = y_pad - via // 2 - nm(r.Mn_c), y + m2_w // 2
+                    else:
+                        y0s, y1s = y - m2_w // 2, y_pad - via // 2 + via + nm(r.Mn_c)
+                    rects.append((gx - stub_w // 2 // g * g, y0s, gx - stub_w // 2 // g * g + stub_w, y1s))
+            vias = [_centred(gx, y_pad, via, via, g) for gx in xs_in]
+            if m2.fits(name, rects, vias):
+                m2.add(name, rects, vias)
+                break
+        else:
+            raise ReskewError(f"{placement.cell}: no Metal2 level free for the link of input {name}")
 
-    # ---- nets inside the nmos and pmos rows: Metal2 tracks ----
-    out = outputs[0]
-    tracks = {}
-    for row in ("n", "p"):
-        lo_lim = nm(r.rail_width / 2 + r.M1_b) if row == "n" else nm(frame.p_bottom) - (m1_end - cnt_enc)
-        hi_lim = yn0 + nm(frame.n_budget) + (m1_end - cnt_enc) if row == "n" else H - nm(r.rail_width / 2 + r.M1_b)
-        nets = sorted({s[0] for s in straps[row] if s[0] not in SUPPLIES})
-        level = 0
-        for net in nets:
-            terms = [s for s in straps[row] if s[0] == net]
-            if net == out:
-                terms = terms + [(net, bar_x, None, None)]
-            if len(terms) < 2:
-                continue
-            need = via + 2 * via_end1
-            # Each strap is stretched, if short, to carry a Via1 and M1_d of area.
-            min_len = max(need, _snap(r.M1_d / frame.strap_w * 1000, g))
+    # Row nets: each net's track is the free y nearest its rail at which every
+    # terminal strap can be stretched (within the row's Metal1 limits) to hold a Via1.
+    need = via + 2 * via_end1
+    min_len = max(need, _snap(r.M1_d / frame.strap_w * 1000, g))
+    pad_lo, pad_hi = y_pad - pad_h // 2 - m1_sp, y_pad - pad_h // 2 + pad_h + m1_sp
+    limits = {"n": (nm(r.rail_width / 2 + r.M1_b), pad_lo), "p": (pad_hi, H - nm(r.rail_width / 2 + r.M1_b))}
+    def track_options(row, net, terms):
+        """Every way to draw this net's track, nearest the rail first."""
+        lo_lim, hi_lim = limits[row]
+        candidates = range(-(-(lo_lim + need // 2) // g) * g, hi_lim - need // 2 + 1, g)
+        if row == "p":
+            candidates = reversed(candidates)
+        for ty in candidates:
             fixed = []
-            for (n_, sx, y0, y1) in terms:
+            for (_, sx, y0, y1) in terms:
                 if y0 is None:
                     fixed.append((sx, None, None))
                     continue
-                if y1 - y0 < min_len:
-                    grow = min_len - (y1 - y0)
+                y0, y1 = min(y0, ty - need // 2), max(y1, ty + need // 2)
+                if y1 - y0 < min_len:   # Metal1 area: grow toward the rail
                     if row == "n":
-                        y0 = max(lo_lim, y0 - grow)
-                        y1 = max(y1, y0 + min_len)
+                        y0 = y1 - min_len
                     else:
-                        y1 = min(hi_lim, y1 + grow)
-                        y0 = min(y0, y1 - min_len)
-                    if y1 > hi_lim or y0 < lo_lim:
-                        raise ReskewError(f"{placement.cell}: no room for a Via1 on net {net}")
+                        y1 = y0 + min_len
                 fixed.append((sx, y0, y1))
-            spans = [(a, b) for _, a, b in fixed if a is not None]
-            lows = [a + need // 2 for a, _ in spans]
-            highs = [b - need // 2 for _, b in spans]
-            if row == "n":
-                ty = max(lows) + level * (m2_w + m2_sp)
-            else:
-                ty = min(highs) - level * (m2_w + m2_sp)
-            ty = ty // g * g
-            if ty > min(highs) or ty < max(lows):
-                raise ReskewError(f"{placement.cell}: net {net} has no common Metal2 track in the {row} row")
-            level += 1
+            if any(a_ is not None and (a_ < lo_lim or b_ > hi_lim) for _, a_, b_ in fixed):
+                continue
             xs_t = sorted(sx for sx, _, _ in fixed)
-            # At the output bar (the rightmost terminal) the track ends with Mn_c
-            # beside the Via1 and a pad gives the Mn_c1 endcaps above and below.
-            right_end = nm(r.Mn_c) if xs_t[-1] == bar_x else m2_end
-            if xs_t[-1] == bar_x:
-                geo.add("Metal2", _centred(bar_x, ty, via + 2 * nm(r.Mn_c), via + 2 * m2_end, g))
-            length = xs_t[-1] - xs_t[0] + via + m2_end + right_end
-            min_m2 = _snap(r.Mn_d / (m2_w / 1000) * 1000, g)
-            extra = max(0, min_m2 - length)
-            x0 = max(m2_margin, xs_t[0] - via // 2 - m2_end - extra // 2 // g * g)
-            x1 = x0 + length + extra
-            if x1 > W - m2_margin:
-                x0, x1 = x0 - (x1 - (W - m2_margin)), W - m2_margin
-            if x0 < m2_margin:
-                raise ReskewError(f"{placement.cell}: Metal2 track of {net} does not fit the cell")
-            geo.add("Metal2", (x0, ty - m2_w // 2, x1, ty - m2_w // 2 + m2_w))
-            for sx, _, _ in fixed:
-                geo.add("Via1", _centred(sx, ty, via, via))
-            # replace straps with stretched ones
-            straps[row] = [s for s in straps[row] if s[0] != net] + \
+            pads, ends = [], []
+            for x_end in (xs_t[0], xs_t[-1]):
+                at_bar = net in bars and x_end == bars[net]
+                ends.append(nm(r.Mn_c) if at_bar else m2_end)
+                if at_bar:
+                    pads.append(_centred(x_end, ty, via + 2 * nm(r.Mn_c), via + 2 * m2_end, g))
+            length = xs_t[-1] - xs_t[0] + via + ends[0] + ends[1]
+            extra = max(0, _snap(r.Mn_d / (m2_w / 1000) * 1000, g) - length)
+            base = xs_t[0] - via // 2 - ends[0]
+            vias = [_centred(sx, ty, via, via, g) for sx, _, _ in fixed]
+            # Metal2 area: lengthen to the right, to the left, both ways, or thicken
+            shapes = []
+            for x0 in dict.fromkeys((base, base - extra, base - extra // 2 // g * g)):
+                x0 = min(max(m2_margin, x0), W - m2_margin - length - extra)
+                shapes.append((x0, ty - m2_w // 2, x0 + length + extra, ty - m2_w // 2 + m2_w))
+            if extra:
+                thick = _snap(r.Mn_d * 1e6 / length, 2 * g)
+                shapes.append((base, ty - thick // 2, base + length, ty - thick // 2 + thick))
+            for shape in shapes:
+                yield ty, fixed, pads + [shape], vias
+
+    def route_row(row, nets):
+        """Place the row's tracks in some order of nets (backtracking over orders)."""
+        for order in permutations(nets):
+            placed = []
+            for net in order:
+                terms = [s_ for s_ in straps[row] if s_[0] == net]
+                for ty, fixed, rects, vias in track_options(row, net, terms):
+                    if m2.fits(net, rects, vias):
+                        m2.add(net, rects, vias)
+                        placed.append((net, ty, fixed, rects, vias))
+                        break
+                else:
+                    break
+            if len(placed) == len(order):
+                return placed
+            for net, _, _, rects, vias in placed:
+                m2.remove(net, rects, vias)
+        raise ReskewError(f"{placement.cell}: the {row} row nets {', '.join(nets)} find no free Metal2 tracks")
+
+    tracks = {}
+    for row in ("n", "p"):
+        nets = []
+        for net in sorted({s_[0] for s_ in straps[row] if s_[0] not in SUPPLIES}):
+            count = sum(1 for s_ in straps[row] if s_[0] == net) + (1 if net in bars else 0)
+            if count >= 2:
+                nets.append(net)
+        for net in nets:
+            if net in bars:
+                straps[row].append((net, bars[net], None, None))
+        for net, ty, fixed, _, _ in route_row(row, nets):
+            straps[row] = [s_ for s_ in straps[row] if s_[0] != net] + \
                 [(net, sx, y0, y1) for sx, y0, y1 in fixed if y0 is not None]
             tracks[(row, net)] = ty
+        straps[row] = [s_ for s_ in straps[row] if s_[2] is not None]
+    for layer, boxes in (("Metal2", m2.rects), ("Via1", m2.vias)):
+        for _, box in boxes:
+            geo.add(layer, box)
 
     for row in ("n", "p"):
         for net, sx, y0, y1 in straps[row]:
@@ -305,17 +410,18 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
             if net in outputs:
                 geo.add_pin(net, box)
 
-    # ---- the output crossing bar ----
-    tn, tp = tracks.get(("n", out)), tracks.get(("p", out))
-    if tn is None or tp is None:
-        raise ReskewError(f"{placement.cell}: output {out} is missing from a diffusion row")
-    bar = (bar_x - strap_w // 2, tn - via // 2 - via_end1, bar_x - strap_w // 2 + strap_w, tp + via // 2 + via_end1)
-    geo.add("Metal1", bar)
-    geo.add_pin(out, bar)
-    geo.labels[out] = (bar_x, y_pad)
-    geo.pin_use[out] = "output"
-    for y in (tn, tp):
-        geo.add("Via1", _centred(bar_x, y, via, via))
+    # ---- one crossing bar per output ----
+    for out, bx in bars.items():
+        tn, tp = tracks.get(("n", out)), tracks.get(("p", out))
+        if tn is None or tp is None:
+            raise ReskewError(f"{placement.cell}: output {out} is missing from a diffusion row")
+        bar = (bx - strap_w // 2, tn - via // 2 - via_end1, bx - strap_w // 2 + strap_w, tp + via // 2 + via_end1)
+        geo.add("Metal1", bar)
+        geo.add_pin(out, bar)
+        geo.labels[out] = (bx, y_pad)
+        geo.pin_use[out] = "output"
+        for y in (tn, tp):
+            geo.add("Via1", _centred(bx, y, via, via))
 
     for pin, boxes in geo.pins.items():
         for b in boxes:

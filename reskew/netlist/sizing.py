@@ -34,6 +34,12 @@ RATIO_RESULT = Path(__file__).resolve().parents[2] / "benches" / "inverter_ratio
 # row without folding; x1 cells then match the kit's x1 width.
 UNIT_NMOS_WIDTH = 0.40
 
+# Precharge devices of clocked cells: a stack of two, longer than the logic
+# devices (less leakage in standby, and a stack of two leaks less again).
+# Width and length were chosen with benches/precharge.py (see its result).
+PRECHARGE_LENGTH_FACTOR = 2      # L = 2 x the logic gate length
+PRECHARGE_WIDTH = 0.80           # µm at x1, per device of the stack
+
 SKEWS = ("ls", "hs")
 STRENGTHS = (1, 2, 3)
 DRIVES = (1, 2)
@@ -74,32 +80,35 @@ class CellSpec:
     notes: tuple[str, ...] = ()
 
 
-def cell_name(function: str, skew: str, s: int, drive: int) -> str:
+def cell_name(function: str, skew: str, s: int, drive: int, clocked: bool = False) -> str:
     tag = "s1" if s == 1 else f"{skew}{s}"
-    return f"rsm_{function}_{tag}_x{drive}"
+    return f"rsm_{function}_{tag}{'c' if clocked else ''}_x{drive}"
 
 
-def check_request(function: str, skew: str, s: int, drive: int) -> Function:
-    fn = get_function(function)
+def check_request(function: str, skew: str, s: int, drive: int, clocked: bool = False) -> Function:
+    fn = get_function(function, skew, clocked)
+    if (clocked or function == "pg2") and s == 1:
+        kind = "clocked-precharge cells" if clocked else "pg2 blocks"
+        raise ReskewError(f"{kind} are offered at S = 2 and 3 only (they are skewed by nature)")
     if s not in STRENGTHS:
         raise ReskewError(f"skew ratio S={s} is outside 1..3")
     if drive not in DRIVES:
         raise ReskewError(f"drive x{drive} is not offered (use 1 or 2)")
-    if skew not in SKEWS:
-        raise ReskewError(f"skew '{skew}' is unknown (use ls or hs)")
     return fn
 
 
-def size_cell(function: str, skew: str, s: int, drive: int, rules: Rules) -> CellSpec:
-    fn = check_request(function, skew, s, drive)
+def size_cell(function: str, skew: str, s: int, drive: int, rules: Rules, clocked: bool = False) -> CellSpec:
+    if skew not in SKEWS:
+        raise ReskewError(f"skew '{skew}' is unknown (use ls or hs)")
+    fn = check_request(function, skew, s, drive, clocked)
     ratio = inverter_ratio()
     length = max(rules.Gat_a1, rules.Gat_a2)
     floor = rules.Cnt_a + 2 * rules.Cnt_c
-    pdn, pun = cell_networks(fn)
     reset_kind = None if s == 1 else ("p" if skew == "ls" else "n")
     devices: list[SizedDevice] = []
     notes: list[str] = []
-    for t in pdn + pun:
+    transistors = [t for _, pdn, pun in cell_networks(fn) for t in pdn + pun]
+    for t in transistors:
         unit = UNIT_NMOS_WIDTH * (1.0 if t.kind == "n" else ratio)
         width = unit * t.stack * drive
         role = "balanced"
@@ -112,18 +121,29 @@ def size_cell(function: str, skew: str, s: int, drive: int, rules: Rules) -> Cel
             notes.append(f"{t.name} width {width:.3f} raised to the contact floor {floor:.3f}")
             width = rules.snap_up(floor)
         devices.append(SizedDevice(t.name, t.kind, t.gate, t.source, t.drain, width, length, role))
+    inputs = fn.inputs
+    if fn.clock:
+        clk = fn.clock
+        supply = "VDD" if clk.kind == "p" else "VSS"
+        nodes = [supply] + [f"c{clk.kind}{k + 1}" for k in range(clk.stack - 1)] + [fn.output]
+        for k in range(clk.stack):
+            devices.append(SizedDevice(f"M{clk.kind.upper()}C{k}", clk.kind, clk.pin, nodes[k], nodes[k + 1],
+                                       rules.snap_up(PRECHARGE_WIDTH * drive), rules.snap_up(length * PRECHARGE_LENGTH_FACTOR),
+                                       "precharge"))
+        inputs = inputs + (clk.pin,)
     return CellSpec(
-        name=cell_name(function, skew, s, drive), function=function,
+        name=cell_name(function, skew, s, drive, clocked), function=function,
         skew=None if s == 1 else skew, s=s, drive=drive,
-        inputs=fn.inputs, outputs=(fn.output,), devices=tuple(devices),
-        ratio=ratio, logic=((fn.output, fn.logic),), notes=tuple(notes))
+        inputs=inputs, outputs=tuple(o for o, _ in fn.outputs), devices=tuple(devices),
+        ratio=ratio, logic=fn.logic, notes=tuple(notes))
 
 
 def plan_text(spec: CellSpec) -> str:
     lines = [f"cell {spec.name}: function {spec.function}, "
              f"{'balanced' if spec.s == 1 else spec.skew.upper()} S={spec.s}, drive x{spec.drive}",
              f"  unit inverter: Wn={UNIT_NMOS_WIDTH:.3f} um, Wp/Wn={spec.ratio:.3f} (benches/inverter_ratio.py)",
-             "  skew by downsizing the reset network by S",
+             "  skew by downsizing the reset network by S" + (
+                 "; precharge stack of two, longer L" if any(d.role == "precharge" for d in spec.devices) else ""),
              f"  {'device':6} {'type':13} {'gate':5} {'source':6} {'drain':6} {'W/um':>6} {'L/um':>5}  role"]
     for d in spec.devices:
         dev = "sg13_lv_nmos" if d.kind == "n" else "sg13_lv_pmos"

@@ -15,25 +15,72 @@ from .. import ReskewError
 
 
 @dataclass(frozen=True)
+class Clock:
+    """A precharge network: a stack of `stack` devices on one clock pin.
+
+    kind 'p': PMOS from VDD pulls the output high while the clock is 0 (LS);
+    kind 'n': NMOS to VSS pulls the output low while the clock is 1 (HS).
+    """
+    pin: str
+    kind: str
+    stack: int = 2
+
+
+@dataclass(frozen=True)
 class Function:
     name: str
-    pulldown: str          # series/parallel expression of the n network
+    outputs: tuple[tuple[str, str], ...]   # (output pin, pull-down expression)
     inputs: tuple[str, ...]
-    output: str = "Y"
-    logic: str = ""        # Liberty/Verilog style boolean of the output
+    logic: tuple[tuple[str, str], ...]     # (output pin, Liberty boolean)
+    clock: Clock | None = None
+
+    @property
+    def output(self) -> str:
+        return self.outputs[0][0]
+
+
+def _gate(name, pulldown, inputs, logic, out="Y", clock=None):
+    return Function(name, ((out, pulldown),), inputs, ((out, logic),), clock)
 
 
 FUNCTIONS: dict[str, Function] = {
-    "nand2": Function("nand2", "A*B", ("A", "B"), logic="!(A&B)"),
-    "nor2": Function("nor2", "A+B", ("A", "B"), logic="!(A|B)"),
+    "nand2": _gate("nand2", "A*B", ("A", "B"), "!(A&B)"),
+    "nand3": _gate("nand3", "A*B*C", ("A", "B", "C"), "!(A&B&C)"),
+    "nand4": _gate("nand4", "A*B*C*D", ("A", "B", "C", "D"), "!(A&B&C&D)"),
+    "nor2": _gate("nor2", "A+B", ("A", "B"), "!(A|B)"),
+    "nor3": _gate("nor3", "A+B+C", ("A", "B", "C"), "!(A|B|C)"),
+    "aoi21": _gate("aoi21", "A1*A2+B1", ("A1", "A2", "B1"), "!((A1&A2)|B1)"),
+    "oai21": _gate("oai21", "(A1+A2)*B1", ("A1", "A2", "B1"), "!((A1|A2)&B1)"),
+    "aoi22": _gate("aoi22", "A1*A2+B1*B2", ("A1", "A2", "B1", "B2"), "!((A1&A2)|(B1&B2))"),
+    "oai22": _gate("oai22", "(A1+A2)*(B1+B2)", ("A1", "A2", "B1", "B2"), "!((A1|A2)&(B1|B2))"),
+    # Radix-2 lookahead: LS takes true inputs and gives active-low outputs,
+    # HS takes active-low inputs and gives true outputs.
+    "pg2_ls": Function("pg2_ls", (("GN", "G1+P1*G0"), ("PN", "P1*P0")), ("G1", "P1", "G0", "P0"),
+                       (("GN", "!(G1|(P1&G0))"), ("PN", "!(P1&P0)"))),
+    "pg2_hs": Function("pg2_hs", (("G", "G1N*(P1N+G0N)"), ("P", "P1N+P0N")), ("G1N", "P1N", "G0N", "P0N"),
+                       (("G", "!(G1N&(P1N|G0N))"), ("P", "!(P1N|P0N)"))),
+}
+
+# Clocked-precharge variants: the same logic plus a precharge stack.
+CLOCKED = {
+    ("nand2", "ls"): Function("nand2", (("Y", "A*B"),), ("A", "B"), (("Y", "!(A&B)"),), Clock("CLK", "p")),
+    ("nor2", "ls"): Function("nor2", (("Y", "A+B"),), ("A", "B"), (("Y", "!(A|B)"),), Clock("CLK", "p")),
+    ("nand2", "hs"): Function("nand2", (("Y", "A*B"),), ("A", "B"), (("Y", "!(A&B)"),), Clock("CLKN", "n")),
+    ("nor2", "hs"): Function("nor2", (("Y", "A+B"),), ("A", "B"), (("Y", "!(A|B)"),), Clock("CLKN", "n")),
 }
 
 
-def get_function(name: str) -> Function:
+def get_function(name: str, skew: str | None = None, clocked: bool = False) -> Function:
+    if name == "pg2" and skew in ("ls", "hs"):
+        name = f"pg2_{skew}"
+    if clocked:
+        if (name, skew) not in CLOCKED:
+            raise ReskewError(f"no clocked-precharge variant of '{name}' ({skew or 'no skew'})")
+        return CLOCKED[(name, skew)]
     try:
         return FUNCTIONS[name]
     except KeyError:
-        known = ", ".join(sorted(FUNCTIONS))
+        known = ", ".join(sorted({k.split("_")[0] for k in FUNCTIONS}))
         raise ReskewError(f"unknown cell function '{name}' (known: {known})") from None
 
 
@@ -109,7 +156,7 @@ class Transistor:
     stack: float       # resistance share: width = unit * stack (equivalent inverter)
 
 
-def network(tree, kind: str, supply: str, output: str) -> list[Transistor]:
+def network(tree, kind: str, supply: str, output: str, prefix: str = "") -> list[Transistor]:
     """Transistors of a series/parallel tree between supply and output.
 
     Each transistor's `stack` is the factor by which it is upsized so that
@@ -121,11 +168,13 @@ def network(tree, kind: str, supply: str, output: str) -> list[Transistor]:
 
     def fresh() -> str:
         counter["node"] += 1
-        return f"{kind}{counter['node']}"
+        # an underscore keeps inner nodes apart from pin names (SPICE ignores case: p1 == P1)
+        return f"{prefix}{kind}_{counter['node']}"
 
     def build(node, lo: str, hi: str, share: float):
         if isinstance(node, str):
-            out.append(Transistor(f"M{kind.upper()}{len(out)}", kind, node, lo, hi, share))
+            tag = prefix.rstrip("_").upper()
+            out.append(Transistor(f"M{kind.upper()}{tag}{len(out)}", kind, node, lo, hi, share))
             return
         op, kids = node
         if op == "p":
@@ -141,8 +190,15 @@ def network(tree, kind: str, supply: str, output: str) -> list[Transistor]:
     return out
 
 
-def cell_networks(function: Function) -> tuple[list[Transistor], list[Transistor]]:
-    """(pull-down, pull-up) transistors of a single-output complementary gate."""
-    pdn = parse(function.pulldown)
-    return (network(pdn, "n", "VSS", function.output),
-            network(dual(pdn), "p", "VDD", function.output))
+def cell_networks(function: Function) -> list[tuple[str, list[Transistor], list[Transistor]]]:
+    """(output, pull-down, pull-up) transistors for each output of the cell.
+
+    Inner nodes and device names of the second and later outputs carry a
+    prefix (g1_, ...) so that every name in the cell is unique.
+    """
+    out = []
+    for k, (pin, expr) in enumerate(function.outputs):
+        prefix = "" if k == 0 else f"{pin.lower()}_"
+        pdn = parse(expr)
+        out.append((pin, network(pdn, "n", "VSS", pin, prefix), network(dual(pdn), "p", "VDD", pin, prefix)))
+    return out

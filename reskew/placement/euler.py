@@ -12,7 +12,7 @@ fold factor is the least F for which the widest n and p fingers fit the row.
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from itertools import permutations
 
 from .. import ReskewError
@@ -24,20 +24,23 @@ MAX_FOLD = 4
 
 @dataclass(frozen=True)
 class Gate:
-    """One poly column: the input it carries and its n and p fingers."""
+    """One poly column: the input it carries, its n and p fingers (width 0:
+    no device in that row, the diffusion has a hole there) and its length."""
     input: str
     n_width: float
     p_width: float
-    n_device: str
-    p_device: str
+    n_device: str | None
+    p_device: str | None
+    length: float
 
 
 @dataclass(frozen=True)
 class Strip:
-    """A run of gates on shared diffusion; nets[i] lies left of gates[i]."""
+    """A run of gates on shared diffusion; nets[i] lies left of gates[i]
+    (None where that row has no diffusion at that column)."""
     gates: tuple[Gate, ...]
-    n_nets: tuple[str, ...]
-    p_nets: tuple[str, ...]
+    n_nets: tuple[str | None, ...]
+    p_nets: tuple[str | None, ...]
 
 
 @dataclass(frozen=True)
@@ -47,57 +50,114 @@ class Placement:
     fold: int
     n_height: float          # Activ height of the nmos row
     p_height: float
-    drawn: list              # one card per drawn finger: (name, kind, gate, a, b, width)
+    drawn: list              # one card per drawn finger: (name, kind, gate, a, b, width, length)
     notes: tuple[str, ...]
 
 
-def _pairs(spec: CellSpec):
-    by_input = {}
+@dataclass(frozen=True)
+class Column:
+    """A gate column before placement: an n and a p device on one input
+    (either may be absent, e.g. a precharge device has no partner)."""
+    input: str
+    n: object | None
+    p: object | None
+
+
+def columns(spec: CellSpec) -> list[Column]:
+    """Pair each input's n and p devices within each output's networks."""
+    cols = []
+    groups: dict[tuple, dict[str, list]] = {}
     for d in spec.devices:
-        by_input.setdefault(d.gate, {})[d.kind] = d
-    for name, pair in by_input.items():
-        if set(pair) != {"n", "p"}:
-            raise ReskewError(f"{spec.cell if hasattr(spec, 'cell') else spec.name}: input {name} lacks an n/p pair")
-    return by_input
+        # devices of one output network share a name tag (MN0 / MNGN0 ...); precharge devices stand alone
+        tag = "precharge" if d.role == "precharge" else d.name[2:].rstrip("0123456789")
+        groups.setdefault((tag, d.gate), {"n": [], "p": []})[d.kind].append(d)
+    for (tag, gate), pair in groups.items():
+        ns, ps = pair["n"], pair["p"]
+        for k in range(max(len(ns), len(ps))):
+            cols.append(Column(gate, ns[k] if k < len(ns) else None, ps[k] if k < len(ps) else None))
+    return cols
 
 
-def _best_order(spec: CellSpec):
-    """Order and orientation of inputs with the fewest diffusion breaks."""
-    pairs = _pairs(spec)
-    names = sorted(pairs)
-    best = None
-    for perm in permutations(names):
-        # states: (breaks, n_end, p_end, path) ; path entries (input, n_flip, p_flip, broken_before)
-        states = [(0, None, None, ())]
-        for name in perm:
-            dn, dp = pairs[name]["n"], pairs[name]["p"]
-            nxt = []
-            for breaks, n_end, p_end, path in states:
-                for nf in (False, True):
-                    n_l, n_r = (dn.drain, dn.source) if nf else (dn.source, dn.drain)
-                    for pf in (False, True):
-                        p_l, p_r = (dp.drain, dp.source) if pf else (dp.source, dp.drain)
-                        joined = n_end == n_l and p_end == p_l
-                        cost = breaks + (0 if joined or n_end is None else 1)
-                        nxt.append((cost, n_r, p_r, path + ((name, nf, pf, not joined and n_end is not None),)))
-            # keep the cheapest per end state
-            keep = {}
-            for st in nxt:
-                k = (st[1], st[2])
-                if k not in keep or st[0] < keep[k][0]:
-                    keep[k] = st
-            states = list(keep.values())
-        for st in states:
-            if best is None or st[0] < best[0]:
-                best = st
-    return best, pairs
+def _ends(dev, flip):
+    if dev is None:
+        return None, None
+    return (dev.drain, dev.source) if flip else (dev.source, dev.drain)
 
 
-def place(spec: CellSpec, frame: RowFrame, finger_floor: float) -> Placement:
+def _joins(left_end, right_start):
+    """Diffusion of one row joins across a boundary, or a hole makes it free."""
+    return left_end is None or right_start is None or left_end == right_start
+
+
+def _best_orders(cols: list[Column], limit: int = 24):
+    """Orders and orientations of columns with the fewest diffusion breaks.
+
+    Exhaustive over orders (cells have few columns); per order a dynamic
+    programme over device orientations keeps the cheapest path per end state.
+    Returns (breaks, [paths]) with up to `limit` distinct cheapest paths, so
+    that the router can try another where one does not route.
+    """
+    best_cost, paths = None, []
+    for perm in permutations(range(len(cols))):
+        states = {(None, None): (0, ())}
+        first = True
+        for idx in perm:
+            col = cols[idx]
+            nxt = {}
+            for (n_end, p_end), (cost, path) in states.items():
+                for nf in ((False, True) if col.n else (False,)):
+                    n_l, n_r = _ends(col.n, nf)
+                    for pf in ((False, True) if col.p else (False,)):
+                        p_l, p_r = _ends(col.p, pf)
+                        joined = first or (_joins(n_end, n_l) and _joins(p_end, p_l))
+                        c = cost + (0 if joined else 1)
+                        key = (n_r, p_r)
+                        if key not in nxt or c < nxt[key][0]:
+                            nxt[key] = (c, path + ((idx, nf, pf),))
+            states = nxt
+            first = False
+            if best_cost is not None and min(v[0] for v in states.values()) > best_cost:
+                break
+        else:
+            for cost, path in states.values():
+                if best_cost is None or cost < best_cost:
+                    best_cost, paths = cost, [path]
+                elif cost == best_cost and len(paths) < limit and path not in paths:
+                    paths.append(path)
+    return best_cost, paths
+
+
+FOLD_STYLES = ("copies", "fingers")
+
+
+def placements(spec: CellSpec, frame: RowFrame, finger_floor: float):
+    """Every candidate placement: each cheapest Euler path, each fold style.
+
+    'copies' folds by replicating the whole gate (copies alternately reversed);
+    'fingers' puts each device's fingers side by side (shares diffusion when the
+    fold is odd).  The drawing stage keeps the narrowest that routes.
+    """
+    cols = columns(spec)
+    if len(cols) > 9:
+        raise ReskewError(f"{spec.name}: {len(cols)} gate columns are too many for the exhaustive Euler search")
+    breaks, paths = _best_orders(cols)
+    for path in paths:
+        for style in FOLD_STYLES:
+            p = place(spec, frame, finger_floor, cols, breaks, path, style)
+            yield p
+            if p.fold == 1:
+                break
+
+
+def place(spec: CellSpec, frame: RowFrame, finger_floor: float, cols=None, breaks=None, path=None,
+          style: str = "copies") -> Placement:
     """Order, fold and finger the cell; fingers never narrower than one contact fits."""
-    (breaks, _, _, path), pairs = _best_order(spec)
-    max_n = max(d.width for d in spec.devices if d.kind == "n")
-    max_p = max(d.width for d in spec.devices if d.kind == "p")
+    if cols is None:
+        cols = columns(spec)
+        breaks, paths = _best_orders(cols, limit=1)
+        path = paths[0]
+    max_n = max((d.width for d in spec.devices if d.kind == "n"), default=0)
+    max_p = max((d.width for d in spec.devices if d.kind == "p"), default=0)
     fold = next((f for f in range(1, MAX_FOLD + 1)
                  if max_n / f <= frame.n_budget + 1e-9 and max_p / f <= frame.p_budget + 1e-9), None)
     if fold is None:
@@ -109,62 +169,75 @@ def place(spec: CellSpec, frame: RowFrame, finger_floor: float) -> Placement:
     if fold > 1:
         notes.append(f"folded x{fold}: widest n {max_n:.2f} / p {max_p:.2f} um exceed the row's "
                      f"n {frame.n_budget:.2f} / p {frame.p_budget:.2f} um")
-
     shared = set(spec.outputs) | {"VSS", "VDD"}
-
-    def finger(name, nf, pf, copy):
-        """One copy's gate; its inner nodes are its own (a copy is a whole gate)."""
-        dn, dp = pairs[name]["n"], pairs[name]["p"]
-
-        def node(n):
-            return n if fold == 1 or n in shared else f"{n}_{copy}"
-
-        def dev(d):
-            return d if fold == 1 else f"{d}_{copy}"
-
-        g = Gate(name, round(dn.width / fold, 6), round(dp.width / fold, 6), dev(dn.name), dev(dp.name))
-        n_l, n_r = (dn.drain, dn.source) if nf else (dn.source, dn.drain)
-        p_l, p_r = (dp.drain, dp.source) if pf else (dp.source, dp.drain)
-        return g, node(n_l), node(n_r), node(p_l), node(p_r)
-
-    sequence = []   # (gate, n_l, n_r, p_l, p_r)
-    for copy in range(fold):
-        items = [finger(*e[:3], copy) for e in path]
-        if copy % 2:
-            items = [(g, nr, nl, pr, pl) for g, nl, nr, pl, pr in reversed(items)]
-        sequence.extend(items)
-
-    strips, cur = [], None
-    for g, nl, nr, pl, pr in sequence:
-        if cur and cur["n"][-1] == nl and cur["p"][-1] == pl:
-            cur["g"].append(g); cur["n"].append(nr); cur["p"].append(pr)
-        else:
-            if cur:
-                strips.append(cur)
-            cur = {"g": [g], "n": [nl, nr], "p": [pl, pr]}
-    strips.append(cur)
-    # widths are snapped to the grid per finger
     grid = frame.grid
 
     def snap(w):
         return round(-(-round(w / grid, 6) // 1) * grid, 6)
+
     def finger_width(w, device):
-        if snap(w) < finger_floor - 1e-9:
+        if w and snap(w) < finger_floor - 1e-9:
             note = f"{device} fingers widened to the contact floor {finger_floor:.3f} um"
             if note not in notes:
                 notes.append(note)
             return finger_floor
         return snap(w)
 
-    strips = tuple(Strip(tuple(Gate(g.input, finger_width(g.n_width, g.n_device), finger_width(g.p_width, g.p_device),
-                                    g.n_device, g.p_device) for g in s["g"]),
-                         tuple(s["n"]), tuple(s["p"])) for s in strips)
-    # Each drawn finger as a device card: (name, kind, gate, source, drain, width).
+    def finger(idx, nf, pf, copy):
+        """One copy's column; a copy's inner nodes are its own (a copy is a whole gate)."""
+        col = cols[idx]
+
+        def node(n):
+            return n if n is None or fold == 1 or n in shared else f"{n}_{copy}"
+
+        def dev(d):
+            return None if d is None else (d.name if fold == 1 else f"{d.name}_{copy}")
+
+        length = (col.n or col.p).length
+        g = Gate(col.input, finger_width(col.n.width / fold, dev(col.n)) if col.n else 0.0,
+                 finger_width(col.p.width / fold, dev(col.p)) if col.p else 0.0, dev(col.n), dev(col.p), length)
+        n_l, n_r = _ends(col.n, nf)
+        p_l, p_r = _ends(col.p, pf)
+        return g, node(n_l), node(n_r), node(p_l), node(p_r)
+
+    sequence = []
+    if style == "copies":
+        for copy in range(fold):
+            items = [finger(*e, copy) for e in path]
+            if copy % 2:
+                items = [(g, nr, nl, pr, pl) for g, nl, nr, pl, pr in reversed(items)]
+            sequence.extend(items)
+    else:
+        for idx, nf, pf in path:
+            for k in range(fold):
+                g, nl, nr, pl, pr = finger(idx, nf, pf, 0)
+                g = replace(g, n_device=g.n_device and f"{g.n_device.split('_')[0]}_{k}",
+                            p_device=g.p_device and f"{g.p_device.split('_')[0]}_{k}")
+                sequence.append((g, nr, nl, pr, pl) if k % 2 else (g, nl, nr, pl, pr))
+    if style == "fingers" and fold > 1:
+        notes.append("fingers of each device side by side")
+
+    strips, cur = [], None
+    for g, nl, nr, pl, pr in sequence:
+        if cur and _joins(cur["n"][-1], nl) and _joins(cur["p"][-1], pl):
+            cur["g"].append(g)
+            cur["n"][-1] = cur["n"][-1] or nl
+            cur["p"][-1] = cur["p"][-1] or pl
+            cur["n"].append(nr)
+            cur["p"].append(pr)
+        else:
+            if cur:
+                strips.append(cur)
+            cur = {"g": [g], "n": [nl, nr], "p": [pl, pr]}
+    strips.append(cur)
+    strips = tuple(Strip(tuple(s["g"]), tuple(s["n"]), tuple(s["p"])) for s in strips)
     drawn = []
     for s in strips:
         for i, g in enumerate(s.gates):
-            drawn.append((g.n_device, "n", g.input, s.n_nets[i], s.n_nets[i + 1], g.n_width))
-            drawn.append((g.p_device, "p", g.input, s.p_nets[i], s.p_nets[i + 1], g.p_width))
+            if g.n_device:
+                drawn.append((g.n_device, "n", g.input, s.n_nets[i], s.n_nets[i + 1], g.n_width, g.length))
+            if g.p_device:
+                drawn.append((g.p_device, "p", g.input, s.p_nets[i], s.p_nets[i + 1], g.p_width, g.length))
     n_height = max(g.n_width for s in strips for g in s.gates)
     p_height = max(g.p_width for s in strips for g in s.gates)
     return Placement(spec.name, strips, fold, n_height, p_height, drawn, tuple(notes))

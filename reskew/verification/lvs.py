@@ -3,11 +3,13 @@
 run_lvs.py exits 0 even when the netlists differ, and (measured here) its
 summary table can still say "Status PASS" then; so the verdict is read from
 KLayout's own comparison line: PASS only with "Netlists match." and no
-"Netlists don't match".
+"Netlists don't match".  The run folder is emptied first: the runner's
+summary also quotes errors from older logs left in its folder (measured).
 """
 
 from __future__ import annotations
 
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,7 +27,10 @@ class LvsResult:
 
 def run_lvs(gds: Path, cdl: Path, run_dir: Path) -> LvsResult:
     run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
+    # A fresh folder each time: the runner also reports errors from older logs it finds there.
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
     cmd = [kit_python(), str(tech() / "klayout/tech/lvs/run_lvs.py"), f"--layout={Path(gds).resolve()}",
            f"--netlist={Path(cdl).resolve()}", f"--run_dir={run_dir}", "--run_mode=deep"]
     proc = subprocess.run(cmd, capture_output=True, text=True, env=kit_env(), cwd=run_dir)
