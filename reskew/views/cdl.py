@@ -20,11 +20,9 @@ def cdl_text(spec: CellSpec, drawn: list) -> str:
     info = " ".join([f"{p}:I" for p in spec.inputs] + [f"{p}:O" for p in spec.outputs] + ["VDD:B", "VSS:B"])
     lines = [f"* {spec.name}: {spec.function}, written by reskew-mill from its transistor description",
              f".SUBCKT {spec.name} {' '.join(pins)}", f"*.PININFO {info}"]
-    length = {d.name: d.length for d in spec.devices}
-    for k, (name, kind, gate, a, b, width) in enumerate(drawn):
-        base = name.split("_")[0]
+    for k, (name, kind, gate, a, b, width, length) in enumerate(drawn):
         bulk = "VSS" if kind == "n" else "VDD"
         lines.append(f"M{k} {b} {gate} {a} {bulk} {DEVICE[kind]} "
-                     f"w={_um(width)} l={_um(length[base])} ng=1 m=1")
+                     f"w={_um(width)} l={_um(length)} ng=1 m=1")
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
