@@ -1,0 +1,123 @@
+"""Parasitic extraction with klayout-pex (kpex --2.5D) of one cell's GDS.
+
+`extract(cell, gds, cdl, out)` runs kpex in build/pex/<cell>/ and returns the
+path of a netlist ngspice reads as is: kpex names internal nets `\\$6` and
+devices `X$1`; both are renamed (`$` starts an inline comment in ngspice).
+The result is cached: kpex is skipped when the GDS and CDL are unchanged.
+
+`kit_cell(name, out)` copies one cell of the kit's sg13g2_stdcell (GDS cell
+and CDL subcircuit) under build/kit/ so that it is extracted and simulated
+with exactly the same benches as ours.
+"""
+
+from __future__ import annotations
+
+import hashlib
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .. import ReskewError
+from .kit import kit_env, pdk_root, stdcell_gds
+
+KPEX_ARGS = ["--pdk", "ihp_sg13g2", "--2.5D"]
+
+
+def _kpex() -> str:
+    import sys
+
+    cand = Path(sys.executable).parent / "kpex"
+    if cand.is_file():
+        return str(cand)
+    exe = shutil.which("kpex")
+    if not exe:
+        raise ReskewError("kpex (klayout-pex) not found next to the Python or on PATH")
+    return exe
+
+
+def sanitize(text: str) -> str:
+    """kpex netlist -> ngspice-safe text (no `$`, no backslashes)."""
+    text = text.replace("\\$", "n_")
+    text = re.sub(r"(?m)^X\$", "X_", text)
+    return text.replace("$", "_")
+
+
+def subckt_ports(text: str, name: str) -> list[str]:
+    """Port names of `.SUBCKT name ...` (continuation lines followed)."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        parts = line.split()
+        if len(parts) >= 2 and parts[0].upper() == ".SUBCKT" and parts[1] == name:
+            ports = parts[2:]
+            for cont in lines[i + 1:]:
+                if not cont.startswith("+"):
+                    break
+                ports += cont[1:].split()
+            return [p for p in ports if "=" not in p]
+    raise ReskewError(f"no .SUBCKT {name} in the extracted netlist")
+
+
+def _digest(*paths: Path) -> str:
+    h = hashlib.sha256()
+    for p in paths:
+        h.update(p.read_bytes())
+    h.update(" ".join(KPEX_ARGS).encode())
+    return h.hexdigest()
+
+
+def extract(cell: str, gds: Path, cdl: Path, out: Path = Path("build")) -> Path:
+    """kpex --2.5D on one cell; returns build/pex/<cell>/<cell>.pex.spice."""
+    gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
+    if not gds.is_file() or not cdl.is_file():
+        raise ReskewError(f"{cell}: GDS or CDL missing ({gds}, {cdl}): build the cell first")
+    run = (Path(out) / "pex" / cell).resolve()
+    final = run / f"{cell}.pex.spice"
+    stamp = run / "inputs.sha256"
+    key = _digest(gds, cdl)
+    if final.is_file() and stamp.is_file() and stamp.read_text() == key:
+        return final
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    cmd = [_kpex(), "extract", *KPEX_ARGS, "--gds", str(gds), "--schematic", str(cdl),
+           "--cell", cell, "--out-dir", str(run), "-o", f"{cell}.spice"]
+    p = subprocess.run(cmd, cwd=run, env=kit_env(), capture_output=True, text=True)
+    (run / "kpex.stdout").write_text(p.stdout + p.stderr)
+    found = sorted(run.glob(f"**/{cell}_k25d_pex_netlist.spice"))
+    if p.returncode != 0 or not found:
+        raise ReskewError(f"{cell}: kpex failed (rc {p.returncode}), see {run / 'kpex.stdout'}")
+    text = sanitize(found[0].read_text())
+    subckt_ports(text, cell)
+    if not re.search(r"(?m)^X\S*\s.*sg13_lv_[np]mos", text):
+        raise ReskewError(f"{cell}: the extracted netlist has no transistors ({found[0]})")
+    final.write_text(text)
+    stamp.write_text(key)
+    return final
+
+
+def kit_cell(name: str, out: Path = Path("build")) -> tuple[Path, Path]:
+    """The kit's cell `name` as its own GDS and CDL under build/kit/."""
+    import klayout.db as kdb
+
+    d = (Path(out) / "kit").resolve()
+    d.mkdir(parents=True, exist_ok=True)
+    gds, cdl = d / f"{name}.gds", d / f"{name}.cdl"
+    if not gds.is_file():
+        layout = kdb.Layout()
+        layout.read(str(stdcell_gds()))
+        src = layout.cell(name)
+        if src is None:
+            raise ReskewError(f"kit cell {name} not in {stdcell_gds()}")
+        keep = kdb.Layout()
+        keep.dbu = layout.dbu
+        tgt = keep.create_cell(name)
+        tgt.copy_tree(src)
+        keep.write(str(gds))
+    if not cdl.is_file():
+        src = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
+        m = re.search(rf"(?ms)^\.SUBCKT {re.escape(name)} .*?^\.ENDS", src.read_text())
+        if not m:
+            raise ReskewError(f"kit cell {name} not in {src}")
+        cdl.write_text(m.group(0) + "\n")
+    return gds, cdl
