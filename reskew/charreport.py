@@ -1,0 +1,167 @@
+"""reports/characterisation.md: our cells against their nearest kit cells, logical
+effort of the S = 1 NAND2/NOR2, and the time the library takes.  Every number
+comes from the runs made here (our benches on kpex netlists) or, marked so,
+from the kit's own Liberty.
+"""
+
+from __future__ import annotations
+
+import os
+import platform
+import time
+from dataclasses import asdict
+from pathlib import Path
+
+from . import char as ch
+from .verification import simulate as sim
+
+LE_FANOUTS = (1, 2, 3, 4, 5, 6)
+
+
+def _summary(r: dict) -> dict:
+    """Worst (largest) over the arcs at the common point; eval/reset by the cell's skew."""
+    info = r["info"]
+    ev, rs = ch.eval_edge(info)
+    pts = [ch.point(e, *ch.COMMON) for e in r["arcs"]]
+    caps = ch.pin_caps(r)
+    v = r["corner"]["vdd"]
+    load = ch.COMMON[1]
+    return {"eval": ev, "d_eval": max(p[ev]["delay"] for p in pts), "t_eval": max(p[ev]["transition"] for p in pts),
+            "d_reset": max(p[rs]["delay"] for p in pts), "t_reset": max(p[rs]["transition"] for p in pts),
+            "cin": max(max(c) for c in caps.values()),
+            "leak": sum(s["leakage"] for s in r["static"]) / len(r["static"]),
+            # energy drawn from VDD per output cycle (rise + fall), load included
+            "energy": max(p["rise"]["energy"] + p["fall"]["energy"] + load * v * v for p in pts)}
+
+
+def _kit_lib_summary(name: str, ev: str) -> dict:
+    k = ch.kit_liberty_cell(name)
+    rs = "rise" if ev == "fall" else "fall"
+    tabs = list(k["timing"].values())
+    return {"d_eval": max(t[f"cell_{ev}"][1][1] for t in tabs), "t_eval": max(t[f"{ev}_transition"][1][1] for t in tabs),
+            "d_reset": max(t[f"cell_{rs}"][1][1] for t in tabs), "t_reset": max(t[f"{rs}_transition"][1][1] for t in tabs),
+            "cin": max(k["caps"].values()), "leak": k["leakage"], "area": k["area"]}
+
+
+def _fit_slope(xs, ys) -> tuple[float, float]:
+    n = len(xs)
+    mx, my = sum(xs) / n, sum(ys) / n
+    sxx = sum((x - mx) ** 2 for x in xs)
+    slope = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
+    return slope, my - slope * mx
+
+
+def logical_effort(entries: dict, common: dict, out: Path) -> dict:
+    """entries: name -> characterise() entry; common: name -> result at COMMON.
+    Delay (mean of rise and fall, 50 %) against electrical fanout h = C_load / C_in
+    at input slew 0.0966 ns; g = slope / slope of the inverter."""
+    jobs, owners = [], []
+    c = sim.corner("typ")
+    for name, r in common.items():
+        caps = ch.pin_caps(r)
+        net = Path(out) / "pex" / name / f"{name}.pex.spice"
+        for e in r["arcs"]:
+            cin = sum(caps[e["related"]]) / 2
+            pts = [(ch.COMMON[0], round(h * cin, 6)) for h in LE_FANOUTS]
+            jobs.append((ch._job_arc, (name, str(net), asdict(c),
+                                       (e["related"], e["output"], tuple(e["side"].items()),
+                                        e["out_at_low"], e["out_at_high"]),
+                                       pts, r["info"]["outputs"], str(out / "sim"))))
+            owners.append((name, e["related"], cin))
+    res = ch._run(jobs, sim.cpu_count(), "logical effort", None)
+    fits = {}
+    for (name, pin, cin), pts in zip(owners, res):
+        ys = [(p["rise"]["delay"] + p["fall"]["delay"]) / 2 for p in pts]
+        slope, icpt = _fit_slope(list(LE_FANOUTS), ys)
+        fits[(name, pin)] = {"slope": slope, "intercept": icpt, "cin": cin}
+    return fits
+
+
+def write_report(path: Path, ours: dict, kit_common: dict, fits: dict, timing: dict, inv: str) -> None:
+    L = ["# Characterisation", "",
+         "Written by `reskew char --report` from the runs made by this code; re-run it to regenerate.", "",
+         "Method: each cell's GDS is extracted with klayout-pex (`kpex --2.5D`, transistors and parasitic",
+         "capacitances), and ngspice runs the benches of `reskew/verification/simulate.py` on that netlist,",
+         "ports connected by name: linear input ramps whose 20-80 % time is the table's slew, delay 50-50 %,",
+         "transition 20-80 % (the kit's Liberty conventions), both output edges of every arc in one run,",
+         "energy from each copy's own VDD source, input capacitance from the charge the input edge draws.",
+         "Side inputs: the first vector (binary order) that makes the output sensitive to the switching input.",
+         "", "## Against the nearest kit cell (typ: mos_tt, 1.20 V, 25 C; slew 0.0966 ns, load 0.0234 pF)", "",
+         "Per cell the worst (largest) value over its arcs. Evaluation edge: fall for LS and S = 1, rise for HS;",
+         "the reset edge is the other one. *kit (ours)* is the kit cell extracted and simulated with exactly the",
+         "same benches; *kit (lib)* is the value in the kit's own `sg13g2_stdcell_typ_1p20V_25C.lib` (its leakage",
+         "is `cell_leakage_power`, ours the mean over the input states). Energy: drawn from VDD over one rise",
+         "plus one fall of the output, load included.", "",
+         "| cell | source | area um2 | eval | d_eval ps | t_eval ps | d_reset ps | t_reset ps | Cin fF | leak pW | energy fJ |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name in sorted(ours):
+        r = ours[name]
+        s = _summary(r)
+        L.append(f"| {name} | ours | {r['info']['area']:.3f} | {s['eval']} | {s['d_eval'] * 1e3:.1f} | "
+                 f"{s['t_eval'] * 1e3:.1f} | {s['d_reset'] * 1e3:.1f} | {s['t_reset'] * 1e3:.1f} | "
+                 f"{s['cin'] * 1e3:.3f} | {s['leak']:.1f} | {s['energy'] * 1e3:.2f} |")
+        kit = ch.nearest_kit_cell(r["info"])
+        if kit and kit in kit_common:
+            kr = kit_common[kit]
+            ks = _summary({**kr, "info": {**kr["info"], "skew": r["info"]["skew"], "s": r["info"]["s"]}})
+            L.append(f"| ↳ {kit} | kit (ours) | {kr['info']['area']:.3f} | {ks['eval']} | {ks['d_eval'] * 1e3:.1f} | "
+                     f"{ks['t_eval'] * 1e3:.1f} | {ks['d_reset'] * 1e3:.1f} | {ks['t_reset'] * 1e3:.1f} | "
+                     f"{ks['cin'] * 1e3:.3f} | {ks['leak']:.1f} | {ks['energy'] * 1e3:.2f} |")
+            kl = _kit_lib_summary(kit, s["eval"])
+            L.append(f"| ↳ {kit} | kit (lib) | {kl['area']:.3f} | {s['eval']} | {kl['d_eval'] * 1e3:.1f} | "
+                     f"{kl['t_eval'] * 1e3:.1f} | {kl['d_reset'] * 1e3:.1f} | {kl['t_reset'] * 1e3:.1f} | "
+                     f"{kl['cin'] * 1e3:.3f} | {kl['leak']:.1f} | — |")
+        else:
+            L.append("| ↳ (no kit cell of this function) | | | | | | | | | | |")
+    L += ["", "## Logical effort of the S = 1 NAND2 and NOR2", "",
+          f"Delay (mean of the rise and fall 50 % delays, input slew 0.0966 ns, typ) against electrical fanout",
+          f"h = C_load / C_in for h = {', '.join(map(str, LE_FANOUTS))}, least-squares line per input; g = slope / slope",
+          f"of the reference inverter. The library has no inverter of its own, so the reference is the kit's",
+          f"`{inv}` (Wp/Wn = 1.12/0.74 = 1.51, our sizing ratio is 1.505), extracted and simulated the same way.",
+          "", "| cell | input | C_in fF | slope ps/h | parasitic ps | g measured | g textbook |", "|---|---|---|---|---|---|---|"]
+    inv_fit = [f for (n, _p), f in fits.items() if n == inv]
+    inv_slope = inv_fit[0]["slope"] if inv_fit else float("nan")
+    for (n, p), f in sorted(fits.items()):
+        book = "1" if n == inv else "4/3" if "nand2" in n else "5/3" if "nor2" in n else ""
+        L.append(f"| {n} | {p} | {f['cin'] * 1e3:.3f} | {f['slope'] * 1e3:.2f} | {f['intercept'] * 1e3:.1f} | "
+                 f"{f['slope'] / inv_slope:.3f} | {book} |")
+    L += ["", "## Time", "",
+          f"Whole library ({timing['cells']} cells) at {timing['corners']}, fresh (no cache): extraction + operating points",
+          f"+ transient benches, **{timing['seconds']:.0f} s on {timing['workers']} processes** "
+          f"({timing['cpus']} cores, {platform.processor() or platform.machine()}).", ""]
+    for line in timing.get("extra", []):
+        L.append(line)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L) + "\n")
+
+
+def _timings(out: Path) -> dict:
+    import json
+
+    recs = [json.loads(p.read_text()) for p in sorted((Path(out) / "char").glob("timing_*.json"))]
+    two = [r for r in recs if "," in r["corners"] or "slow" in r["corners"] and "typ" in r["corners"]]
+    if not two:
+        return {"cells": 0, "corners": "typ,slow", "seconds": float("nan"), "workers": 0, "cpus": 0,
+                "extra": ["No fresh whole-library run at both corners is recorded under build/char."]}
+    best = max(two, key=lambda r: r["workers"])
+    extra = ["All fresh whole-library runs recorded (build/char/timing_*.json):", "",
+             "| cells | corners | processes | cores visible | seconds | date |", "|---|---|---|---|---|---|"]
+    extra += [f"| {r['cells']} | {r['corners']} | {r['workers']} | {r['cpus']} | {r['seconds']:.0f} | {r['date']} |"
+              for r in recs]
+    return {**best, "extra": extra}
+
+
+def run_report(set_path, rules_path, out: Path, report: Path, echo=print) -> Path:
+    timing = _timings(out)
+    cells = ch.built_cells(set_path, rules_path, out)
+    c = sim.corner("typ")
+    ours = ch.characterise(cells, [c], out, echo=echo)[c.tag]
+    kit_names = sorted({k for k in (ch.nearest_kit_cell(x["info"]) for x in cells) if k})
+    inv = "sg13g2_inv_1"
+    kit_entries = [ch.kit_cell_entry(n, out) for n in kit_names + [inv]]
+    kit_common = ch.characterise(kit_entries, [c], out, points=[ch.COMMON], echo=echo)[c.tag]
+    le_common = {n: ours[n] for n in ("rsm_nand2_s1_x1", "rsm_nor2_s1_x1") if n in ours}
+    le_common.update({n: kit_common[n] for n in ("sg13g2_nand2_1", "sg13g2_nor2_1", inv) if n in kit_common})
+    fits = logical_effort({}, le_common, out)
+    write_report(report, ours, kit_common, fits, timing, inv)
+    return report

@@ -1,0 +1,135 @@
+"""Liberty (NLDM) text from characterisation results (plain dicts, see reskew.char).
+
+Units and conventions are the kit's: ns, pF, pJ (internal energy per
+transition), pW, delay at 50 %, slews 20-80 %, the 7 x 7 template on the
+kit's index values.  Numbers are written with 5 significant digits, so the
+text is stable against last-digit noise of the simulator.  The only line that
+changes from run to run is `date`.
+"""
+
+from __future__ import annotations
+
+import datetime
+
+from .. import char as ch
+
+TEMPLATE = "TIMING_DELAY_7x7ds1"
+POWER_TEMPLATE = "POWER_7x7ds1"
+
+
+def num(x: float) -> str:
+    if abs(x) < 1e-12:
+        return "0"
+    return f"{x:.5g}"
+
+
+def _values(rows) -> list[str]:
+    out = ["values ( \\"]
+    for i, r in enumerate(rows):
+        end = ", \\" if i < len(rows) - 1 else " \\"
+        out.append(f'  "{", ".join(num(v) for v in r)}"{end}')
+    out.append(");")
+    return out
+
+
+def _table(kind: str, template: str, rows) -> list[str]:
+    lines = [f"{kind} ({template}) {{",
+             f'  index_1 ("{", ".join(num(v) for v in ch.INDEX_SLEW)}");',
+             f'  index_2 ("{", ".join(num(v) for v in ch.INDEX_LOAD)}");']
+    lines += ["  " + l for l in _values(rows)]
+    return lines + ["}"]
+
+
+def _indent(lines, n):
+    return [" " * n + l if l else l for l in lines]
+
+
+def liberty_function(expr: str) -> str:
+    """Liberty syntax of a logic string (& -> *, | -> +)."""
+    return expr.replace("&", "*").replace("|", "+")
+
+
+def cell_text(r: dict) -> list[str]:
+    info = r["info"]
+    name = r["cell"]
+    vdd = r["corner"]["vdd"]
+    leaks = [(s["vector"], s["leakage"]) for s in r["static"]]
+    caps = ch.pin_caps(r)
+    L = [f"cell ({name}) {{", f"  area : {num(info['area'])};",
+         f'  cell_footprint : "{info["function"]}";',
+         f"  cell_leakage_power : {num(sum(v for _, v in leaks) / len(leaks))};"]
+    for vec, v in leaks:
+        L += ["  leakage_power () {", f"    value : {num(v)};", f'    when : "{ch.when_text(vec)}";', "  }"]
+    L += ['  pg_pin (VDD) {', '    pg_type : primary_power;', '    voltage_name : "VDD";', '  }',
+          '  pg_pin (VSS) {', '    pg_type : primary_ground;', '    voltage_name : "VSS";', '  }']
+    for p in info["inputs"]:
+        cr, cf = caps.get(p, (0.0, 0.0))
+        L += [f"  pin ({p}) {{", '    direction : "input";', '    related_power_pin : "VDD";',
+              '    related_ground_pin : "VSS";', f"    max_transition : {num(ch.INDEX_SLEW[-1])};",
+              f"    capacitance : {num((cr + cf) / 2)};", f"    rise_capacitance : {num(cr)};",
+              f"    fall_capacitance : {num(cf)};", "  }"]
+    for o in info["outputs"]:
+        L += [f"  pin ({o}) {{", '    direction : "output";', '    related_power_pin : "VDD";',
+              '    related_ground_pin : "VSS";']
+        if info["logic"].get(o):
+            L.append(f'    function : "{liberty_function(info["logic"][o])}";')
+        L += [f"    min_capacitance : {num(ch.INDEX_LOAD[0])};", f"    max_capacitance : {num(ch.INDEX_LOAD[-1])};"]
+        for e in r["arcs"]:
+            if e["output"] != o:
+                continue
+            side = ", ".join(f"{k}={v}" for k, v in e["side"].items()) or "none"
+            t = [f"/* side inputs held at {side} */", "timing () {", f'  related_pin : "{e["related"]}";',
+                 f"  timing_sense : {e['sense']};", "  timing_type : combinational;"]
+            for kind, edge, q in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "transition"),
+                                  ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "transition")):
+                t += _indent(_table(kind, TEMPLATE, ch.table(e, edge, q)), 2)
+            t.append("}")
+            t += ["internal_power () {", f'  related_pin : "{e["related"]}";']
+            for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+                t += _indent(_table(kind, POWER_TEMPLATE, ch.table(e, edge, "energy")), 2)
+            t.append("}")
+            L += _indent(t, 4)
+        L.append("  }")
+    L.append("}")
+    del vdd
+    return L
+
+
+def liberty_text(results: dict, corner, date: str | None = None) -> str:
+    """One library: `results` maps cell name -> result dict (one corner)."""
+    name = ch.library_name(corner)
+    date = date or datetime.date.today().isoformat()
+    slew = ", ".join(num(v) for v in ch.INDEX_SLEW)
+    load = ", ".join(num(v) for v in ch.INDEX_LOAD)
+    L = ["/* reskew-mill monotonic static CMOS cells for IHP SG13G2: characterised by reskew char",
+         f"   with ngspice ({corner.model}) on klayout-pex 2.5D netlists of the generated layouts. */",
+         f"library ({name}) {{",
+         '  comment : "reskew-mill";', f'  date : "{date}";', '  revision : "1";',
+         "  delay_model : table_lookup;", "  capacitive_load_unit (1,pf);", '  current_unit : "1uA";',
+         '  leakage_power_unit : "1pW";', '  pulling_resistance_unit : "1kohm";', '  time_unit : "1ns";',
+         '  voltage_unit : "1V";', "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;",
+         "  default_inout_pin_cap : 0.006;", "  default_input_pin_cap : 0.006;",
+         "  default_output_pin_cap : 0;", f"  default_max_transition : {num(ch.INDEX_SLEW[-1])};",
+         "  default_max_capacitance : 0.3;",
+         "  input_threshold_pct_fall : 50;", "  input_threshold_pct_rise : 50;",
+         f"  nom_process : 1;", f"  nom_temperature : {num(corner.temp)};", f"  nom_voltage : {num(corner.vdd)};",
+         "  output_threshold_pct_fall : 50;", "  output_threshold_pct_rise : 50;",
+         "  slew_derate_from_library : 1;", "  slew_lower_threshold_pct_fall : 20;",
+         "  slew_lower_threshold_pct_rise : 20;", "  slew_upper_threshold_pct_fall : 80;",
+         "  slew_upper_threshold_pct_rise : 80;",
+         f'  voltage_map (VDD, {num(corner.vdd)});', '  voltage_map (VSS, 0);',
+         f"  operating_conditions ({name}) {{", "    process : 1;", f"    temperature : {num(corner.temp)};",
+         f"    voltage : {num(corner.vdd)};", "  }", f"  default_operating_conditions : {name};",
+         f"  lu_table_template ({TEMPLATE}) {{", "    variable_1 : input_net_transition;",
+         "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{slew}");', f'    index_2 ("{load}");',
+         "  }", f"  power_lut_template ({POWER_TEMPLATE}) {{", "    variable_1 : input_transition_time;",
+         "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{slew}");', f'    index_2 ("{load}");',
+         "  }"]
+    for cell in sorted(results):
+        L += _indent(cell_text(results[cell]), 2)
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+def strip_date(text: str) -> str:
+    return "\n".join(l for l in text.splitlines() if not l.strip().startswith("date :"))

@@ -1,0 +1,53 @@
+"""Verilog functional models with `specify` path delays from the typ Liberty.
+
+One module per cell: `assign` of each output's function (CellSpec.logic),
+VDD/VSS as inout ports, as in the kit's models; a pin absent from the logic
+(a clock) is a port with no effect on the function.  The specify block has
+one path per characterised arc, delays (rise, fall) in ns at the report's
+common point (input slew 0.0966 ns, load 0.0234 pF) of the typ library.
+"""
+
+from __future__ import annotations
+
+import re
+
+from .. import char as ch
+
+
+def verilog_expr(expr: str) -> str:
+    e = expr.replace("!", "~").replace("*", "&").replace("+", "|")
+    return re.sub(r"\s+", " ", e).strip()
+
+
+def module_text(result: dict) -> str:
+    info = result["info"]
+    name = result["cell"]
+    ins, outs = info["inputs"], info["outputs"]
+    ports = outs + ins + ["VDD", "VSS"]
+    L = [f"// {name}: {info['function']}, skew {info.get('skew') or 'balanced'} S={info.get('s')}, "
+         f"x{info.get('drive')}", f"module {name} ({', '.join(ports)});"]
+    L += [f"  output {o};" for o in outs] + [f"  input {i};" for i in ins] + ["  inout VDD, VSS;"]
+    for o in outs:
+        expr = info["logic"].get(o)
+        L.append(f"  assign {o} = {verilog_expr(expr)};" if expr else f"  assign {o} = 1'bx;")
+    if result["arcs"]:
+        L.append("  specify")
+        for e in result["arcs"]:
+            try:
+                p = ch.point(e, *ch.COMMON)
+            except KeyError:
+                continue
+            pol = {"positive_unate": "+", "negative_unate": "-"}.get(e["sense"], "")
+            L.append(f"    ({e['related']} {pol}=> {e['output']}) = "
+                     f"({p['rise']['delay']:.4f}, {p['fall']['delay']:.4f});")
+        L.append("  endspecify")
+    L.append("endmodule")
+    return "\n".join(L) + "\n"
+
+
+def verilog_text(results: dict) -> str:
+    """The library's models, from one corner's results (typ)."""
+    head = ["// reskew-mill functional models; specify delays (ns) from the typ Liberty",
+            "// at input slew 0.0966 ns, load 0.0234 pF.  Written by reskew; do not edit.",
+            "`timescale 1ns/1ps", ""]
+    return "\n".join(head) + "\n".join(module_text(results[c]) for c in sorted(results))
