@@ -91,8 +91,13 @@ def placement_text(built) -> str:
 @click.option("--set", "set_path", type=str, default=None, help="Cell set (default: cells.toml).")
 @click.option("--rules", "rules_path", type=str, default=None)
 @click.option("--out", type=click.Path(path_type=Path), default=Path("build"), show_default=True)
-def lib(set_path, rules_path, out):
-    """Build every cell of the set (GDS and CDL)."""
+@click.option("--views", "views_text", type=str, default="gds,cdl", show_default=True,
+              help="all, or some of gds,cdl,lef,pex,lib,v,datasheet (lib: typ and slow).")
+def lib(set_path, rules_path, out, views_text):
+    """Build every cell of the set (GDS and CDL) and the views asked for."""
+    from .char import parse_views
+
+    views = parse_views(views_text)
     from rich.progress import track
 
     from .library import load_set
@@ -109,6 +114,51 @@ def lib(set_path, rules_path, out):
     for b in built:
         write(b, out)
     click.echo(f"{len(built)} cells written under {out}/gds and {out}/cdl in {time.perf_counter() - t0:.2f} s")
+    if set(views) - {"gds", "cdl"}:
+        _views(built, views, out, "typ,slow", 1.2, False)
+
+
+def _views(built, views, out, corner_text, vdd, fresh, jobs=None):
+    from .char import cell_info, make_views, parse_corners
+
+    corners = parse_corners(corner_text, vdd)
+    cells = [{"name": b.name, "gds": out / "gds" / f"{b.name}.gds", "cdl": out / "cdl" / f"{b.name}.cdl",
+              "info": cell_info(b), "built": b} for b in built]
+    written = make_views(cells, views, out, corners, fresh=fresh, echo=click.echo, workers=jobs)
+    for kind, paths in written.items():
+        if isinstance(paths, list):
+            click.echo(f"{kind}: {len(paths)} file(s), e.g. {paths[0]}" if paths else f"{kind}: none")
+    if "seconds" in written:
+        click.echo(f"characterised {len(cells)} cells at {corner_text} in {written['seconds']:.1f} s "
+                   f"on {written['workers']} processes ({written['fresh']} cell-corners simulated, "
+                   f"the rest from build/char)")
+
+
+@main.command()
+@click.option("--set", "set_path", type=str, default=None, help="Cell set (default: cells.toml).")
+@click.option("--rules", "rules_path", type=str, default=None)
+@click.option("--out", type=click.Path(path_type=Path), default=Path("build"), show_default=True)
+@click.option("--corner", "corner_text", type=str, default="typ,slow", show_default=True,
+              help="typ (mos_tt, VDD, 25 C) and/or slow (mos_ss, 0.9 VDD, 125 C).")
+@click.option("--vdd", type=float, default=1.2, show_default=True, help="Nominal supply (V).")
+@click.option("--fresh", is_flag=True, help="Ignore the cached results under build/char.")
+@click.option("--jobs", type=int, default=None, help="Parallel processes (default: every core).")
+@click.option("--report", type=click.Path(path_type=Path), default=None,
+              help="Also write the characterisation report (Markdown).")
+def char(set_path, rules_path, out, corner_text, vdd, fresh, jobs, report):
+    """Characterise the set: kpex extraction, ngspice benches, lib/*.lib and lib/rsm.v."""
+    from .char import built_cells, parse_corners
+
+    _kit_present()
+    parse_corners(corner_text, vdd)
+    if jobs is not None and jobs < 1:
+        _fail(ValueError(f"--jobs {jobs}: must be at least 1"))
+    cells = built_cells(set_path, rules_path, out)
+    _views([c["built"] for c in cells], ["lib", "v"], out, corner_text, vdd, fresh, jobs)
+    if report:
+        from .charreport import run_report
+
+        click.echo(f"report: {run_report(set_path, rules_path, out, report)}")
 
 
 @main.command()
