@@ -15,7 +15,8 @@ def test_dual_and_depth():
 
 
 def test_nand2_networks():
-    pdn, pun = cell_networks(get_function("nand2"))
+    [(out, pdn, pun)] = cell_networks(get_function("nand2"))
+    assert out == "Y"
     assert [(t.gate, t.source, t.drain, t.stack) for t in pdn] == [("A", "VSS", "n_1", 2), ("B", "n_1", "Y", 2)]
     assert {(t.gate, t.source, t.drain, t.stack) for t in pun} == {("A", "VDD", "Y", 1), ("B", "VDD", "Y", 1)}
 
@@ -46,6 +47,46 @@ def test_x2_doubles(kit_rules):
     x1, x2 = widths(size_cell("nand2", "hs", 2, 1, kit_rules)), widths(size_cell("nand2", "hs", 2, 2, kit_rules))
     for k in x1:
         assert x2[k] == pytest.approx(2 * x1[k], abs=0.01) or x1[k] == pytest.approx(0.3)
+
+
+def test_aoi21_stack_factors():
+    [(_, pdn, pun)] = cell_networks(get_function("aoi21"))
+    assert {t.gate: t.stack for t in pdn} == {"A1": 2, "A2": 2, "B1": 1}
+    assert {t.gate: t.stack for t in pun} == {"A1": 2, "A2": 2, "B1": 2}
+
+
+def test_pg2_has_two_outputs_with_own_inner_nodes(kit_rules):
+    spec = size_cell("pg2", "ls", 2, 1, kit_rules)
+    assert spec.outputs == ("GN", "PN") and spec.inputs == ("G1", "P1", "G0", "P0")
+    nodes = {n for d in spec.devices for n in (d.source, d.drain)}
+    assert {"GN", "PN", "VDD", "VSS"} <= nodes
+    # inner node names never collide with pins, SPICE being case-blind (p1 == P1)
+    assert not {n.lower() for n in nodes} & {p.lower() for p in spec.inputs}
+    hs = size_cell("pg2", "hs", 3, 1, kit_rules)
+    assert hs.outputs == ("G", "P") and hs.inputs == ("G1N", "P1N", "G0N", "P0N")
+
+
+def test_clocked_cells_add_a_longer_precharge_stack(kit_rules):
+    ls = size_cell("nand2", "ls", 2, 1, kit_rules, clocked=True)
+    pre = [d for d in ls.devices if d.role == "precharge"]
+    assert ls.name == "rsm_nand2_ls2c_x1" and ls.inputs[-1] == "CLK"
+    assert len(pre) == 2 and all(d.kind == "p" and d.gate == "CLK" for d in pre)
+    assert all(d.length > max(kit_rules.Gat_a1, kit_rules.Gat_a2) for d in pre)
+    assert pre[0].source == "VDD" and pre[-1].drain == "Y" and pre[0].drain == pre[1].source
+    hs = size_cell("nor2", "hs", 3, 2, kit_rules, clocked=True)
+    pre = [d for d in hs.devices if d.role == "precharge"]
+    assert hs.inputs[-1] == "CLKN" and all(d.kind == "n" and d.gate == "CLKN" for d in pre)
+    assert pre[0].source == "VSS"
+
+
+@pytest.mark.parametrize("args, kwargs, message", [
+    (("pg2", "ls", 1, 1), {}, "offered at S = 2 and 3 only"),
+    (("nand2", "ls", 1, 1), {"clocked": True}, "offered at S = 2 and 3 only"),
+    (("aoi21", "ls", 2, 1), {"clocked": True}, "no clocked-precharge variant of 'aoi21'"),
+])
+def test_bad_skewed_only_requests(kit_rules, args, kwargs, message):
+    with pytest.raises(ReskewError, match=message):
+        size_cell(*args, kit_rules, **kwargs)
 
 
 @pytest.mark.parametrize("args, message", [

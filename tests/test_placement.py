@@ -38,3 +38,22 @@ def test_fingers_sum_to_the_sized_width(kit_rules):
     for d in spec.devices:
         drawn = sum(c[5] for c in p.drawn if c[0].split("_")[0] == d.name)
         assert abs(drawn - d.width) < 0.011
+
+
+def test_clocked_cell_has_a_diffusion_hole_under_the_precharge_gates(kit_rules):
+    p, _ = placed(kit_rules, "nand2", "ls", 2, 1)
+    frame = row_frame(kit_rules)
+    spec = size_cell("nand2", "ls", 2, 1, kit_rules, clocked=True)
+    p = place(spec, frame, kit_rules.Cnt_a + 2 * kit_rules.Cnt_c)
+    clk = [g for s in p.strips for g in s.gates if g.input == "CLK"]
+    assert len(clk) == 2 and all(g.n_width == 0 and g.n_device is None for g in clk)
+    assert all(g.length == 2 * max(kit_rules.Gat_a1, kit_rules.Gat_a2) for g in clk)
+
+
+def test_candidates_cover_both_fold_styles(kit_rules):
+    from reskew.placement.euler import placements
+
+    spec = size_cell("nand3", "ls", 1, 2, kit_rules)
+    styles = {("fingers of each device side by side" in p.notes) for p in
+              placements(spec, row_frame(kit_rules), kit_rules.Cnt_a + 2 * kit_rules.Cnt_c)}
+    assert styles == {True, False}

@@ -2,9 +2,10 @@
 
 Tightening a width-setting rule (Cnt_f, contact to gate) must widen the
 drawn diffusion of every cell (the outline, a whole number of sites, never
-shrinks and grows in total) and leave it clean in the kit's DRC at the kit's values; loosening
-a rule below the kit's value (Cnt_f, and V1_b, Via1 space) must make every
-regenerated cell fail the kit's DRC on exactly that rule.
+shrinks and grows in total) and leave it clean in the kit's DRC at the kit's
+values.  Loosening a rule below the kit's value (Cnt_f, contact to gate;
+Cnt_c, Activ enclosure of Cont) must move every cell and make each fail the
+kit's DRC on exactly that rule.
 """
 
 import pytest
@@ -59,19 +60,32 @@ def test_tightened_contact_to_gate_makes_cells_wider_and_clean(kit_rules, tmp_pa
     assert all(not v for v in per_region.values()), {k: v for k, v in per_region.items() if v}
 
 
+LOOSENED = {"cntf_": ("Cnt_f", 0.05, "Cnt.f"), "cntc_": ("Cnt_c", 0.04, "Cnt.c")}
+
+
 @pytest.fixture(scope="module")
 def loosened(kit_rules, tmp_path_factory):
+    """Each loosened table's cells, which of them the rule moved, and their DRC."""
     tmp = tmp_path_factory.mktemp("loose")
-    cnt = build_set(kit_rules.with_values(Cnt_f=kit_rules.Cnt_f - 0.05), "cntf_")
-    via = build_set(kit_rules.with_values(V1_b=kit_rules.V1_b - 0.07), "v1b_")
-    chip = build_chip(write_each(cnt + via, tmp / "gds"), arrays=False)
+    base = {b.name: b.geometry.shapes for b in build_set(kit_rules)}
+    cells, moved = [], set()
+    for prefix, (rule, less, _) in LOOSENED.items():
+        for b in build_set(kit_rules.with_values(**{rule: getattr(kit_rules, rule) - less}), prefix):
+            cells.append(b)
+            if b.geometry.shapes != base[b.name]:
+                moved.add(b.geometry.name)
+    chip = build_chip(write_each(cells, tmp / "gds"), arrays=False)
     gds = write_chip(chip, tmp / "drc" / "chip.gds")
-    return attribute(run_drc(gds, gds.parent, chip.top.name), chip.regions)
+    return moved, attribute(run_drc(gds, gds.parent, chip.top.name), chip.regions)
 
 
-@pytest.mark.parametrize("prefix, rule", [("cntf_", "Cnt.f"), ("v1b_", "V1.b")])
-def test_loosened_rule_fails_kit_drc_on_that_rule(loosened, prefix, rule):
-    cells = [k for k in loosened if k.startswith(prefix)]
+@pytest.mark.parametrize("prefix", LOOSENED)
+def test_loosened_rule_fails_kit_drc_on_that_rule(loosened, prefix):
+    """Both rules set geometry in every cell: every cell moves and fails on that rule."""
+    moved, drc = loosened
+    _, _, check = LOOSENED[prefix]
+    cells = [k for k in drc if k.startswith(prefix)]
     assert len(cells) == len(REQUESTS)
+    assert set(cells) <= moved
     for name in cells:
-        assert loosened[name].get(rule, 0) > 0, f"{name}: {dict(loosened[name])}"
+        assert drc[name].get(check, 0) > 0, f"{name}: {dict(drc[name])}"
