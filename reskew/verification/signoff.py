@@ -74,6 +74,8 @@ def nearest_kit_cell(function: str, drive: int, sizes: dict) -> str | None:
 def width_reason(row) -> str:
     """What sets the cell's width, from its placement notes."""
     reasons = [n for n in row.notes if n.startswith(("folded", "no common Euler"))]
+    if any(role == "precharge" for *_, role in row.devices):
+        reasons.append("two precharge gates (stack of two, 2x length) beside the logic gates")
     return "; ".join(reasons) if reasons else "contacted gate pitch (Gat_a1 + 2 Cnt_f + Cnt_a) per gate plus the output bar"
 
 
@@ -85,10 +87,12 @@ def build_all(set_path, rules_path, out: Path):
     for req in load_set(set_path):
         t0 = time.perf_counter()
         b = build_request(req, table)
+        roles = {d.name: d.role for d in b.spec.devices}
         gds, cdl = write(b, out)
         seconds = time.perf_counter() - t0
         rows.append(CellRow(b.name, req.function, req.drive, b.geometry.width, b.geometry.height,
-                            [(c[0], c[1], c[2], c[5], c[6]) for c in b.placement.drawn],
+                            [(c[0], c[1], c[2], c[5], c[6], roles.get(c[0].split("_")[0], ""))
+                             for c in b.placement.drawn],
                             b.placement.notes + b.spec.notes, seconds))
         files.append((b.name, gds, cdl))
     return rows, files
@@ -146,7 +150,8 @@ def write_report(result: LibraryResult, path: Path) -> None:
         else:
             kw = None
             kit_cols = "none in the kit | – | –"
-        devs = ", ".join(f"{k}:{g}={w:.3f}" for _, k, g, w, *_ in r.devices)
+        devs = ", ".join(f"{k}:{g}={w:.3f}" + (f"/L{ln:.2f}" if role == "precharge" else "")
+                         for _, k, g, w, ln, role in r.devices)
         drc = "0 errors" if not r.drc else " ".join(f"{k}:{v}" for k, v in r.drc.items())
         lines.append(f"| {r.name} | {r.width_nm // 480} | {area:.3f} | {kit_cols} | {devs} | {drc} | "
                      f"{'PASS' if r.lvs_ok else 'FAIL: ' + r.lvs} | {r.seconds:.3f} |")

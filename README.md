@@ -46,15 +46,31 @@ b = synth.build("nand2", "ls", 2, 1)                         # plain data: sizin
 
 ## Cells
 
-Names: `rsm_<function>_<ls|hs><S>_x<drive>`; at S = 1 LS and HS are the same balanced cell, `rsm_<function>_s1_x<drive>`.
-Pins follow the kit: inputs `A`, `B`, output `Y`, supplies `VDD`, `VSS`.
+Names: `rsm_<function>_<ls|hs><S>[c]_x<drive>`; at S = 1 LS and HS are the same balanced cell, `rsm_<function>_s1_x<drive>`;
+`c` marks the clocked-precharge variant. The set is `cells.toml` (114 cells). Pins follow the kit's names.
 
-| function | pins | Y | cells |
+| function | inputs → outputs | logic | variants × drives |
 |---|---|---|---|
-| nand2 | A B → Y | !(A·B) | s1, ls2, ls3, hs2, hs3 × x1, x2 |
-| nor2 | A B → Y | !(A+B) | s1, ls2, ls3, hs2, hs3 × x1, x2 |
+| nand2 | A B → Y | Y = !(A·B) | s1 ls2 ls3 hs2 hs3 × x1 x2 |
+| nand3 | A B C → Y | Y = !(A·B·C) | s1 ls2 ls3 hs2 hs3 × x1 x2 |
+| nand4 | A B C D → Y | Y = !(A·B·C·D) | s1 ls2 ls3 hs2 hs3 × x1 x2 |
+| nor2 | A B → Y | Y = !(A+B) | s1 ls2 ls3 hs2 hs3 × x1 x2 |
+| nor3 | A B C → Y | Y = !(A+B+C) | s1 ls2 ls3 hs2 hs3 × x1 x2 |
+| aoi21 | A1 A2 B1 → Y | Y = !(A1·A2 + B1) | s1 ls2 ls3 hs2 hs3 × x1 x2 |
+| oai21 | A1 A2 B1 → Y | Y = !((A1+A2)·B1) | s1 ls2 ls3 hs2 hs3 × x1 x2 |
+| aoi22 | A1 A2 B1 B2 → Y | Y = !(A1·A2 + B1·B2) | s1 ls2 ls3 hs2 hs3 × x1 x2 |
+| oai22 | A1 A2 B1 B2 → Y | Y = !((A1+A2)·(B1+B2)) | s1 ls2 ls3 hs2 hs3 × x1 x2 |
+| nand2 clocked LS | A B CLK → Y | Y = !(A·B); PMOS precharge stack pulls Y high while CLK = 0 | ls2c ls3c × x1 x2 |
+| nor2 clocked LS | A B CLK → Y | Y = !(A+B); PMOS precharge stack pulls Y high while CLK = 0 | ls2c ls3c × x1 x2 |
+| nand2 clocked HS | A B CLKN → Y | Y = !(A·B); NMOS precharge stack pulls Y low while CLKN = 1 | hs2c hs3c × x1 x2 |
+| nor2 clocked HS | A B CLKN → Y | Y = !(A+B); NMOS precharge stack pulls Y low while CLKN = 1 | hs2c hs3c × x1 x2 |
+| pg2 LS (`rsm_pg2_ls<S>_x<d>`) | G1 P1 G0 P0 → GN PN | GN = !(G1 + P1·G0), PN = !(P1·P0) | ls2 ls3 × x1 x2 |
+| pg2 HS (`rsm_pg2_hs<S>_x<d>`) | G1N P1N G0N P0N → G P | G = !(G1N·(P1N + G0N)), P = !(P1N + P0N) | hs2 hs3 × x1 x2 |
 
-Results per cell (width, area against the kit cell, transistor sizes, DRC, LVS, generation time): `reports/cells.md`.
+Precharge devices are a stack of two with twice the logic gate length (0.26 µm), W = `PRECHARGE_WIDTH` per x1
+(`reskew/netlist/sizing.py`; the plan prints W and L). Results per cell (width, area against the nearest kit cell,
+transistor sizes, DRC, LVS, generation time, and every missed width target with what sets the width):
+`reports/cells.md`.
 
 ## How a cell is made (package `reskew`, one folder per stage)
 
@@ -70,16 +86,21 @@ Results per cell (width, area against the kit cell, transistor sizes, DRC, LVS, 
    **Skew is made by downsizing the reset network by S** (the evaluation network keeps the balanced size):
    LS divides the pull-up, HS the pull-down. A device is never drawn narrower than one contact needs
    (Cnt_a + 2·Cnt_c = 0.30 µm); where that floor binds, the plan and the report say so. x2 doubles every width.
-3. **placement** (`reskew/placement`): one order of gates that is an Euler trail in both diffusion graphs (searched
-   over all orders, fewest breaks first; a break is stated in the plan), so each poly gate is one straight line over
-   both diffusions and neighbours share diffusion. A gate too wide for the row is folded: the whole gate is replicated,
-   copies alternately reversed so they share their end diffusion. The row template (`RowTemplate`: rows, rails) is a
+3. **placement** (`reskew/placement`): gate columns pair each input's n and p device (a precharge device stands alone
+   and leaves a hole in the other diffusion). One order of columns that is an Euler trail in both diffusion graphs
+   (searched over all orders, fewest breaks first; a break is stated in the plan), so each poly gate is one straight
+   line over both diffusions and neighbours share diffusion. A gate too wide for the row is folded, in one of two
+   styles: the whole gate replicated (copies alternately reversed so they share their end diffusion) or each device's
+   fingers side by side. Every cheapest Euler path in both styles is a candidate; the narrowest that routes is kept. The row template (`RowTemplate`: rows, rails) is a
    parameter; the NWell edge is fixed library-wide (as the kit's), so every cell abuts every other and the kit's.
 4. **drawing** (`reskew/drawing`): geometry on the kit layers (Activ, GatPoly, Cont, Metal1, Via1, Metal2, pSD, NWell,
    prBoundary 189/4, Metal1 pin 8/2 and text 8/25). Metal1 rails centred on y = 0 (VSS) and 3.78 (VDD), substrate and
    well ties under them with contacts at every site centre, as the kit's cells do. Gate contacts sit in the gap between
    the diffusions, each under a Metal1 pad big enough for a router's Via1; the output crosses from nmos to pmos on a
-   Metal1 bar beyond the last column; same-net columns within a row are joined by Metal2 tracks.
+   Metal1 bar beyond the last column (a second output: beyond the first column); same-net columns within a row are joined
+   by Metal2 tracks, and copies of an input on distant gates by Metal2 links (nested links on levels above and below
+   the contact row, stubs clear of each other). A small Metal2 planner places each track at the free height nearest its
+   rail, keeping Mn_b and V1_b to every other net, and backtracks over the order of nets.
 5. **views** (`reskew/views`): CDL written from the (folded) transistor description with `sg13_lv_nmos`/`sg13_lv_pmos`
    and their w, l, ng; a PNG plot of a cell (`reskew.views.plot.plot_gds`).
 6. **verification** (`reskew/verification`): the kit's `run_drc.py --no_density` on one flattened layout holding every
