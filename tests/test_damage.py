@@ -1,0 +1,74 @@
+"""Damaged copies must be caught by the check named for them.
+
+Each damage falls on a cell chosen with a seed taken from the commit, so the
+checks are not tuned to one cell; the seed and the cells are printed."""
+
+import random
+
+import pytest
+
+from reskew.library import load_set
+from reskew.synth import build_request, cell_name_for, write
+from reskew.verification.damage import commit_seed, cut_gate, remove_gate_contact, spacing_cut, swap_labels
+from reskew.verification.drc import run_drc, violations_in
+from reskew.verification.lvs import run_lvs
+
+SEED = commit_seed()
+REQUESTS = load_set()
+ASYMMETRIC = {"aoi21": ("A1", "B1"), "oai21": ("A1", "B1"), "aoi22": ("A1", "B2"), "oai22": ("A2", "B1"),
+              "pg2": None}
+
+
+def pick(rng, requests):
+    req = rng.choice(requests)
+    return req, cell_name_for(req)
+
+
+@pytest.fixture(scope="module")
+def rng():
+    print(f"damage seed {SEED} (from the commit)")
+    return random.Random(SEED)
+
+
+def built(req, tmp_path):
+    b = build_request(req)
+    gds, cdl = write(b, tmp_path)
+    return b, gds, cdl
+
+
+def test_spacing_cut_fails_kit_drc(rng, tmp_path, kit_rules):
+    req, name = pick(rng, REQUESTS)
+    b, gds, _ = built(req, tmp_path)
+    dmg = spacing_cut(gds, tmp_path / "damaged" / f"{name}.gds", space_nm=round(kit_rules.M1_b * 1000) - 60,
+                      rule_nm=round(kit_rules.M1_b * 1000), rng=rng)
+    print(f"{dmg.kind}: {dmg.cell}: {dmg.detail}")
+    run_drc(dmg.gds, tmp_path / "drc")
+    counts = violations_in(tmp_path / "drc")
+    assert counts.get("M1.b", 0) > 0, f"{name}: damaged copy not caught: {dict(counts)}"
+
+
+def test_removed_contact_fails_lvs(rng, tmp_path):
+    req, name = pick(rng, REQUESTS)
+    b, gds, cdl = built(req, tmp_path)
+    assert run_lvs(gds, cdl, tmp_path / "lvs_ok").passed
+    dmg = remove_gate_contact(gds, tmp_path / "damaged" / f"{name}.gds", rng)
+    print(f"{dmg.kind}: {dmg.cell}: {dmg.detail}")
+    assert not run_lvs(dmg.gds, cdl, tmp_path / "lvs").passed
+
+
+def test_swapped_inputs_fail_lvs(rng, tmp_path):
+    asym = [r for r in REQUESTS if r.function in ASYMMETRIC]
+    req, name = pick(rng, asym)
+    a, b_ = ASYMMETRIC[req.function] or (("G1", "G0") if req.skew == "ls" else ("G1N", "G0N"))
+    b, gds, cdl = built(req, tmp_path)
+    dmg = swap_labels(gds, tmp_path / "damaged" / f"{name}.gds", a, b_)
+    print(f"{dmg.kind}: {dmg.cell}: {dmg.detail}")
+    assert not run_lvs(dmg.gds, cdl, tmp_path / "lvs").passed
+
+
+def test_cut_gate_fails_lvs(rng, tmp_path):
+    req, name = pick(rng, REQUESTS)
+    b, gds, cdl = built(req, tmp_path)
+    dmg = cut_gate(gds, tmp_path / "damaged" / f"{name}.gds", rng)
+    print(f"{dmg.kind}: {dmg.cell}: {dmg.detail}")
+    assert not run_lvs(dmg.gds, cdl, tmp_path / "lvs").passed
