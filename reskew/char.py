@@ -170,6 +170,11 @@ def _job_arc(name, netlist, corner, arc, points, outputs, out):
     return sim.simulate_arc(name, Path(netlist), sim.Corner(**corner), a, points, outputs, Path(out))
 
 
+def _netlist_content(net) -> str:
+    """The extracted netlist without its comment lines (kpex writes the date there)."""
+    return "\n".join(l for l in Path(net).read_text().splitlines() if not l.startswith("*"))
+
+
 def _source_digest() -> str:
     h = hashlib.sha256()
     for p in (Path(__file__), Path(sim.__file__)):
@@ -216,7 +221,7 @@ def characterise(cells: list[dict], corners: list[sim.Corner], out: Path = Path(
         todo = []
         for cell, net in zip(cells, nets):
             for c in corners:
-                key = hashlib.sha256((Path(net).read_text() + json.dumps(asdict(c)) + _source_digest()
+                key = hashlib.sha256((_netlist_content(net) + json.dumps(asdict(c)) + _source_digest()
                                       + json.dumps([points, cell["info"]], sort_keys=True)).encode()).hexdigest()
                 path = out / "char" / library_name(c) / f"{cell['name']}.json"
                 if cache and grid and not fresh and path.is_file():

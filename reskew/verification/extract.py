@@ -58,10 +58,25 @@ def subckt_ports(text: str, name: str) -> list[str]:
     raise ReskewError(f"no .SUBCKT {name} in the extracted netlist")
 
 
+def _gds_content(data: bytes) -> bytes:
+    """GDS bytes without the dates of BGNLIB/BGNSTR (a rewrite of the same layout
+    must not look like a new layout)."""
+    out, i = bytearray(), 0
+    while i + 4 <= len(data):
+        n = int.from_bytes(data[i:i + 2], "big")
+        if n < 4:
+            break
+        rec = data[i + 2]
+        out += data[i:i + 4] if rec in (0x01, 0x05) else data[i:i + n]
+        i += n
+    return bytes(out)
+
+
 def _digest(*paths: Path) -> str:
     h = hashlib.sha256()
     for p in paths:
-        h.update(p.read_bytes())
+        b = p.read_bytes()
+        h.update(_gds_content(b) if p.suffix == ".gds" else b)
     h.update(" ".join(KPEX_ARGS).encode())
     return h.hexdigest()
 

@@ -115,23 +115,30 @@ class Arc:
 
 
 def step_ceiling(points) -> float:
-    """ns.  ngspice's step ceiling (tstep caps it) for one deck.  Measured at
-    the fastest point (slew 18.6 ps, 1 fF): 10 ps moved the 20-80 % output
-    transition by 8 % against 1 ps, so fast ramps get slew/30 (>= 1 ps);
-    a deck whose loads are all >= 60 fF has output edges of >= 0.3 ns and
-    takes >= 10 ps; never above 20 ps."""
-    ceil = max(0.001, min(s for s, _ in points) / 30)
-    if min(l for _, l in points) >= 0.06:
-        ceil = max(ceil, 0.01)
-    return min(0.02, ceil)
+    """ns: ngspice's step ceiling (tstep caps it) for one deck.
+
+    Only the output edge needs it: the input is a PWL ramp (its corners are
+    breakpoints and a threshold crossing on a straight line interpolates
+    exactly).  The fastest output edge at a load is at least about
+    16 ps + 1.5 ns/pF x load here; the ceiling is 1/12 of the fastest in the
+    deck, 1..30 ps (accuracy against a 0.5 ps ceiling: see the README)."""
+    edge = min(0.016 + 1.5 * l for _, l in points)
+    return min(0.03, max(0.001, edge / 12))
 
 
 def deck_groups(points) -> list[list]:
-    """Points split into decks: each slew below 0.3 ns alone, the slower ones
-    together; loads below 60 fF apart from the larger ones (every deck costs
-    about 0.25 s of ngspice start-up, every copy its share of the steps)."""
+    """Points split into decks.  Every copy in a deck shares the step of the
+    fastest output edge (set by the smallest load) and the window of the
+    slowest ramp and the largest load; every deck also costs about 0.25 s of
+    ngspice start-up.  So: four load classes (1 fF / < 60 fF / < 150 fF /
+    larger); within the two light classes, slews grouped by ramp length."""
     def key(p):
-        return (p[0] if p[0] < 0.3 else 1e9, p[1] >= 0.06)
+        s, l = p
+        if l < 0.005:
+            return (0, 0 if s < 0.3 else 1 if s < 1.0 else 2)
+        if l < 0.06:
+            return (1, 0 if s < 0.7 else 1)
+        return (2 if l < 0.15 else 3, 0)
     return [[p for p in points if key(p) == k] for k in sorted({key(p) for p in points})]
 
 
@@ -181,6 +188,7 @@ def arc_bench(cell: str, netlist: Path, c: Corner, arc: Arc, points: list, outpu
             lines.append(f".measure tran s{n}_{k} find i(Vdd{k}) at={t1 - 0.001}n")
             lines.append(f".measure tran qi{n}_{k} integ i(Vin{k}) from={t0}n to={t1}n")
             lines.append(f".measure tran v{n}_{k} find v(out{k}) at={t1 - 0.001}n")
+            lines.append(f".measure tran w{n}_{k} find v(out{k}) at={t0}n")
     # Step ceiling: a fraction of the fastest input ramp, 1..20 ps (see step_ceiling).
     lines += [f".tran {step_ceiling(points):.4g}n {tend:.6g}n", ".end"]
     return "\n".join(lines) + "\n", t2, tend
@@ -221,7 +229,7 @@ def _simulate_group(cell, netlist, c, arc, points, outputs, out, settle):
                           f"(window {settle / 2:g} ns)")
     res = []
     for k, (slew, load) in enumerate(points):
-        need = [f"{q}{n}_{k}" for q in ("d", "t", "q", "s", "qi") for n in (1, 2)]
+        need = [f"{q}{n}_{k}" for q in ("d", "t", "q", "s", "qi", "v", "w") for n in (1, 2)]
         miss = [x for x in need if x not in m]
         if miss:
             raise ReskewError(f"{cell}: measure(s) {miss} failed for {arc.related}->{arc.output} "
@@ -233,7 +241,9 @@ def _simulate_group(cell, netlist, c, arc, points, outputs, out, settle):
             q = -(m[f"q{n}_{k}"] - m[f"s{n}_{k}"] * (t1 - t0) * 1e-9)
             energy = q * v * 1e12                      # pJ
             if eout == "rise":
-                energy -= load * 1e-12 * v * v * 1e12  # the load's C V^2 is switching power
+                # the charge that went into the load (its C V^2 is switching power); the
+                # swing actually reached in the window, so a not quite settled edge is fair
+                energy -= load * (m[f"v{n}_{k}"] - m[f"w{n}_{k}"]) * v
             edges[eout] = {"delay": m[f"d{n}_{k}"] * 1e9, "transition": m[f"t{n}_{k}"] * 1e9,
                            "energy": energy, "input_charge": abs(m[f"qi{n}_{k}"]),
                            "input_edge": "rise" if n == 1 else "fall"}
