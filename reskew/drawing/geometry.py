@@ -72,6 +72,7 @@ class Metal2Plan:
 
     def __init__(self, m2_space, via_space, width, height, margin):
         self.rects, self.vias = [], []
+        self.reserved = []   # (net, box): kept free for a router's Via1 landing on a pin
         self.m2_space, self.via_space = m2_space, via_space
         self.box = (margin, margin, width - margin, height - margin)
 
@@ -85,7 +86,7 @@ class Metal2Plan:
         for r_ in rects:
             if r_[0] < self.box[0] or r_[2] > self.box[2] or r_[1] < self.box[1] or r_[3] > self.box[3]:
                 return False
-            for n, o in self.rects:
+            for n, o in self.rects + self.reserved:
                 touching = max(r_[0] - o[2], o[0] - r_[2]) <= 0 and max(r_[1] - o[3], o[1] - r_[3]) <= 0
                 if self._near(r_, o, self.m2_space) and not (n == net and touching):
                     return False
@@ -291,6 +292,10 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
             links.append((name, xs_in))
     # ---- Metal2: input links and row tracks, placed against what is there ----
     m2 = Metal2Plan(m2_sp, nm(r.V1_b), W, H, m2_margin)
+    # Over every gate pad, room for a router's Via1 and its Metal2 landing
+    # (Via1 + Mn_c1 endcaps wide, Mn_a tall) that no other net may crowd.
+    for name, gx in gate_x:
+        m2.reserved.append((name, _centred(gx, y_pad, via + 2 * m2_end, m2_w, g)))
     pitch2 = m2_w + m2_sp
     # Nested links: innermost first, at the pad row or at levels alternating
     # above and below it; a level's stubs must not cross a link already drawn.
