@@ -95,7 +95,12 @@ def extract(cell: str, gds: Path, cdl: Path, out: Path = Path("build")) -> Path:
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
-    cmd = [_kpex(), "extract", *KPEX_ARGS, "--gds", str(gds), "--schematic", str(cdl),
+    # kpex reads its own copies: build/gds may be rewritten by another run meanwhile
+    shutil.copy(gds, run / "input.gds")
+    shutil.copy(cdl, run / "input.cdl")
+    if _digest(run / "input.gds", run / "input.cdl") != key:
+        raise ReskewError(f"{cell}: GDS/CDL changed while being copied; run again")
+    cmd = [_kpex(), "extract", *KPEX_ARGS, "--gds", str(run / "input.gds"), "--schematic", str(run / "input.cdl"),
            "--cell", cell, "--out-dir", str(run), "-o", f"{cell}.spice"]
     p = subprocess.run(cmd, cwd=run, env=kit_env(), capture_output=True, text=True)
     (run / "kpex.stdout").write_text(p.stdout + p.stderr)
