@@ -63,7 +63,11 @@ def corner(name: str, vdd_nominal: float = 1.2) -> Corner:
 def _run_dir(out: Path) -> Path:
     out.mkdir(parents=True, exist_ok=True)
     run = Path(tempfile.mkdtemp(prefix="ng.", dir=out))
-    shutil.copy(tech() / "ngspice" / ".spiceinit", run / ".spiceinit")
+    # The kit's .spiceinit, with one thread per ngspice: by default ngspice runs its
+    # device evaluation on 2 threads that spin; with several runs in parallel on a
+    # busy machine that made each deck ~10x slower (measured).
+    kit = (tech() / "ngspice" / ".spiceinit").read_text()
+    (run / ".spiceinit").write_text("set num_threads=1\n" + kit)
     return run
 
 
