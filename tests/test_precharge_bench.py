@@ -1,0 +1,47 @@
+"""Precharge of one clocked cell finishes within half a 1 GHz period (ngspice).
+
+Runs benches/precharge.py for one cell: by default the slowest one measured
+(rsm_nand2_ls2c_x1: the LS PMOS stack is the weak case).  Another cell is
+chosen with the environment variable PRECHARGE_CELL=NAME (a pytest option
+would need conftest.py); the bench itself takes `--cell NAME`.
+"""
+import importlib.util
+import os
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "precharge.py"
+SLOWEST = "rsm_nand2_ls2c_x1"
+
+
+def _bench():
+    spec = importlib.util.spec_from_file_location("precharge_bench", BENCH)
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = mod  # worker processes unpickle functions by module name
+    spec.loader.exec_module(mod)
+    return mod
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+def test_precharge_within_half_period():
+    bench = _bench()
+    if not (bench.TECH / ".spiceinit").is_file():
+        pytest.skip(f"IHP kit not found under {bench.TECH}")
+    cell = os.environ.get("PRECHARGE_CELL", SLOWEST)
+    cells = bench.build_cells({cell})
+    run = bench.make_run_dir()
+    rows, errs = bench.measure(cells, run)
+    r = rows[cell]
+    assert not errs, f"ngspice problems (logs in {run}): {errs}"
+    assert r["t_stack_ps"] is not None, "measurement (a) precharge stack alone is missing"
+    assert r["t_cell_ps"] is not None, "measurement (b) whole cell is missing"
+    assert r["t_stack_ps"] < bench.LIMIT_PS, (
+        f"{cell}: precharge stack alone takes {r['t_stack_ps']} ps (W={r['w_um']} um, L={r['l_um']} um), "
+        f"limit {bench.LIMIT_PS} ps")
+    assert r["t_cell_ps"] < bench.LIMIT_PS, (
+        f"{cell}: precharge of the whole cell takes {r['t_cell_ps']} ps, limit {bench.LIMIT_PS} ps")
+    shutil.rmtree(run)
