@@ -118,13 +118,14 @@ def lib(set_path, rules_path, out, views_text):
         _views(built, views, out, "typ,slow", 1.2, False)
 
 
-def _views(built, views, out, corner_text, vdd, fresh, jobs=None):
+def _views(built, views, out, corner_text, vdd, fresh, jobs=None, lib_dir=None):
     from .char import cell_info, make_views, parse_corners
 
     corners = parse_corners(corner_text, vdd)
     cells = [{"name": b.name, "gds": out / "gds" / f"{b.name}.gds", "cdl": out / "cdl" / f"{b.name}.cdl",
               "info": cell_info(b), "built": b} for b in built]
-    written = make_views(cells, views, out, corners, fresh=fresh, echo=click.echo, workers=jobs)
+    extra = {"lib_dir": lib_dir} if lib_dir else {}
+    written = make_views(cells, views, out, corners, fresh=fresh, echo=click.echo, workers=jobs, **extra)
     for kind, paths in written.items():
         if isinstance(paths, list):
             click.echo(f"{kind}: {len(paths)} file(s), e.g. {paths[0]}" if paths else f"{kind}: none")
@@ -145,7 +146,9 @@ def _views(built, views, out, corner_text, vdd, fresh, jobs=None):
 @click.option("--jobs", type=int, default=None, help="Parallel processes (default: every core).")
 @click.option("--report", type=click.Path(path_type=Path), default=None,
               help="Also write the characterisation report (Markdown).")
-def char(set_path, rules_path, out, corner_text, vdd, fresh, jobs, report):
+@click.option("--lib-dir", type=click.Path(path_type=Path), default=None,
+              help="Where the .lib/.v files go (default: the repository's lib/).")
+def char(set_path, rules_path, out, corner_text, vdd, fresh, jobs, report, lib_dir):
     """Characterise the set: kpex extraction, ngspice benches, lib/*.lib and lib/rsm.v."""
     from .char import built_cells, parse_corners
 
@@ -154,7 +157,7 @@ def char(set_path, rules_path, out, corner_text, vdd, fresh, jobs, report):
     if jobs is not None and jobs < 1:
         _fail(ValueError(f"--jobs {jobs}: must be at least 1"))
     cells = built_cells(set_path, rules_path, out)
-    _views([c["built"] for c in cells], ["lib", "v"], out, corner_text, vdd, fresh, jobs)
+    _views([c["built"] for c in cells], ["lib", "v"], out, corner_text, vdd, fresh, jobs, lib_dir)
     if report:
         from .charreport import run_report
 
