@@ -52,7 +52,7 @@ def datasheet(result: dict, layout_png: Path, out: Path, kit: dict | None = None
         vec = rows[outs[0]][k][0]
         vals = ["x" if rows[o][k][1] is None else str(rows[o][k][1]) for o in outs]
         lines.append("   " + " ".join(str(vec[p]) for p in ins) + " | " + " ".join(vals))
-        if k > 17:
+        if k >= 9:
             lines.append("   ...")
             break
     ax.text(0, 1, "\n".join(lines), va="top", family="monospace", fontsize=6.5)
