@@ -47,7 +47,10 @@ def test_clocked_cell_has_a_diffusion_hole_under_the_precharge_gates(kit_rules):
     p = place(spec, frame, kit_rules.Cnt_a + 2 * kit_rules.Cnt_c)
     clk = [g for s in p.strips for g in s.gates if g.input == "CLK"]
     assert len(clk) == 2 and all(g.n_width == 0 and g.n_device is None for g in clk)
-    assert all(g.length == 2 * max(kit_rules.Gat_a1, kit_rules.Gat_a2) for g in clk)
+    from reskew.netlist.sizing import PRECHARGE_SIZE
+
+    length = kit_rules.snap_up(PRECHARGE_SIZE["p"][1] * max(kit_rules.Gat_a1, kit_rules.Gat_a2))
+    assert all(g.length == length > max(kit_rules.Gat_a1, kit_rules.Gat_a2) for g in clk)
 
 
 def test_candidates_cover_both_fold_styles(kit_rules):

@@ -35,10 +35,13 @@ RATIO_RESULT = Path(__file__).resolve().parents[2] / "benches" / "inverter_ratio
 UNIT_NMOS_WIDTH = 0.40
 
 # Precharge devices of clocked cells: a stack of two, longer than the logic
-# devices (less leakage in standby, and a stack of two leaks less again).
-# Width and length were chosen with benches/precharge.py (see its result).
-PRECHARGE_LENGTH_FACTOR = 2      # L = 2 x the logic gate length
-PRECHARGE_WIDTH = 0.80           # µm at x1, per device of the stack
+# devices (less leakage in standby; a stack of two leaks less again).
+# (W per device at x1 in µm, L as a multiple of the logic length), per kind.
+# Chosen with benches/precharge.py so that the stack alone precharges
+# 0.0234 pF within the 500 ps reset half of a 1 GHz clock at typ (result in
+# benches/precharge.result.yaml): the PMOS stack (LS) needs more width at a
+# shorter length than the NMOS stack (HS).
+PRECHARGE_SIZE = {"p": (1.20, 1.3), "n": (0.80, 2.0)}
 
 SKEWS = ("ls", "hs")
 STRENGTHS = (1, 2, 3)
@@ -126,10 +129,10 @@ def size_cell(function: str, skew: str, s: int, drive: int, rules: Rules, clocke
         clk = fn.clock
         supply = "VDD" if clk.kind == "p" else "VSS"
         nodes = [supply] + [f"c{clk.kind}{k + 1}" for k in range(clk.stack - 1)] + [fn.output]
+        width, factor = PRECHARGE_SIZE[clk.kind]
         for k in range(clk.stack):
             devices.append(SizedDevice(f"M{clk.kind.upper()}C{k}", clk.kind, clk.pin, nodes[k], nodes[k + 1],
-                                       rules.snap_up(PRECHARGE_WIDTH * drive), rules.snap_up(length * PRECHARGE_LENGTH_FACTOR),
-                                       "precharge"))
+                                       rules.snap_up(width * drive), rules.snap_up(length * factor), "precharge"))
         inputs = inputs + (clk.pin,)
     return CellSpec(
         name=cell_name(function, skew, s, drive, clocked), function=function,
