@@ -72,3 +72,24 @@ def test_cut_gate_fails_lvs(rng, tmp_path):
     dmg = cut_gate(gds, tmp_path / "damaged" / f"{name}.gds", rng)
     print(f"{dmg.kind}: {dmg.cell}: {dmg.detail}")
     assert not run_lvs(dmg.gds, cdl, tmp_path / "lvs").passed
+
+
+def test_cut_gate_fails_the_post_extraction_function_check(rng, tmp_path):
+    """The same kind of damage, on a cell chosen by the seed, found by ngspice on
+    the kpex netlist against Icarus on the cell's Verilog model."""
+    from reskew.char import cell_info
+    from reskew.verification.function import check_function
+    from reskew.views.verilog import module_text
+
+    # an unfolded cell: in a folded one the cut copy's twin still does the work
+    unfolded = [r for r in REQUESTS if r.drive == 1 and build_request(r).placement.fold == 1]
+    req, name = pick(rng, unfolded)
+    b, gds, cdl = built(req, tmp_path)
+    models = tmp_path / "model.v"
+    models.write_text("`timescale 1ns/1ps\n" + module_text({"cell": b.name, "info": cell_info(b), "arcs": []}))
+    good = check_function([b], models, corners=("typ",), out=tmp_path / "good")
+    assert all(r.passed for r in good), [r.failures[:3] for r in good]
+    dmg = cut_gate(gds, tmp_path / "damaged" / f"{name}.gds", rng)
+    print(f"{dmg.kind}: {dmg.cell}: {dmg.detail} (function check)")
+    bad = check_function([b], models, corners=("typ",), out=tmp_path / "bad", layouts={b.name: dmg.gds})
+    assert any(not r.passed for r in bad), f"{name}: cut gate not seen by the function check"
