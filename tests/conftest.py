@@ -17,3 +17,11 @@ def kit_rules():
 def pytest_configure(config):
     os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     os.environ["PDK"] = "ihp-sg13g2"
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """Write reports/signoff.md when the whole sign-off ran in this session."""
+    import signoff
+
+    if signoff.complete():
+        signoff.write_report()

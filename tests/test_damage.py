@@ -26,8 +26,17 @@ def pick(rng, requests):
 
 @pytest.fixture(scope="module")
 def rng():
+    import signoff as registry
+
     print(f"damage seed {SEED} (from the commit)")
+    registry.RESULTS["seed"] = SEED
     return random.Random(SEED)
+
+
+def record(dmg, check, caught):
+    import signoff as registry
+
+    registry.RESULTS["damage"].append((f"{dmg.kind} ({dmg.detail})", dmg.cell, check, caught))
 
 
 def built(req, tmp_path):
@@ -44,6 +53,7 @@ def test_spacing_cut_fails_kit_drc(rng, tmp_path, kit_rules):
     print(f"{dmg.kind}: {dmg.cell}: {dmg.detail}")
     run_drc(dmg.gds, tmp_path / "drc")
     counts = violations_in(tmp_path / "drc")
+    record(dmg, "kit DRC M1.b", counts.get("M1.b", 0) > 0)
     assert counts.get("M1.b", 0) > 0, f"{name}: damaged copy not caught: {dict(counts)}"
 
 
@@ -53,7 +63,9 @@ def test_removed_contact_fails_lvs(rng, tmp_path):
     assert run_lvs(gds, cdl, tmp_path / "lvs_ok").passed
     dmg = remove_gate_contact(gds, tmp_path / "damaged" / f"{name}.gds", rng)
     print(f"{dmg.kind}: {dmg.cell}: {dmg.detail}")
-    assert not run_lvs(dmg.gds, cdl, tmp_path / "lvs").passed
+    caught = not run_lvs(dmg.gds, cdl, tmp_path / "lvs").passed
+    record(dmg, "kit LVS", caught)
+    assert caught
 
 
 def test_swapped_inputs_fail_lvs(rng, tmp_path):
@@ -63,7 +75,9 @@ def test_swapped_inputs_fail_lvs(rng, tmp_path):
     b, gds, cdl = built(req, tmp_path)
     dmg = swap_labels(gds, tmp_path / "damaged" / f"{name}.gds", a, b_)
     print(f"{dmg.kind}: {dmg.cell}: {dmg.detail}")
-    assert not run_lvs(dmg.gds, cdl, tmp_path / "lvs").passed
+    caught = not run_lvs(dmg.gds, cdl, tmp_path / "lvs").passed
+    record(dmg, "kit LVS", caught)
+    assert caught
 
 
 def test_cut_gate_fails_lvs(rng, tmp_path):
@@ -71,7 +85,9 @@ def test_cut_gate_fails_lvs(rng, tmp_path):
     b, gds, cdl = built(req, tmp_path)
     dmg = cut_gate(gds, tmp_path / "damaged" / f"{name}.gds", rng)
     print(f"{dmg.kind}: {dmg.cell}: {dmg.detail}")
-    assert not run_lvs(dmg.gds, cdl, tmp_path / "lvs").passed
+    caught = not run_lvs(dmg.gds, cdl, tmp_path / "lvs").passed
+    record(dmg, "kit LVS", caught)
+    assert caught
 
 
 def test_cut_gate_fails_the_post_extraction_function_check(rng, tmp_path):
@@ -92,4 +108,6 @@ def test_cut_gate_fails_the_post_extraction_function_check(rng, tmp_path):
     dmg = cut_gate(gds, tmp_path / "damaged" / f"{name}.gds", rng)
     print(f"{dmg.kind}: {dmg.cell}: {dmg.detail} (function check)")
     bad = check_function([b], models, corners=("typ",), out=tmp_path / "bad", layouts={b.name: dmg.gds})
-    assert any(not r.passed for r in bad), f"{name}: cut gate not seen by the function check"
+    caught = any(not r.passed for r in bad)
+    record(dmg, "post-extraction function (typ)", caught)
+    assert caught, f"{name}: cut gate not seen by the function check"

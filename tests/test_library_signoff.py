@@ -17,8 +17,17 @@ ARRAYS = ["abut: ours side by side", "abut: ours between kit cells",
 
 @pytest.fixture(scope="module")
 def signoff(tmp_path_factory):
+    import signoff as registry
+
     out = tmp_path_factory.mktemp("signoff")
-    return verify_library(None, None, out, None, echo=lambda *a: None)
+    with registry.stage("build every cell, kit DRC (alone + arrays), kit LVS"):
+        result = verify_library(None, None, out, None, echo=lambda *a: None)
+    arrays_clean = not any(result.arrays.values())
+    for r in result.rows:
+        c = registry.cell(r.name)
+        c["drc"] = ("clean" if arrays_clean else "clean alone; an array fails") if not r.drc else f"FAIL {r.drc}"
+        c["lvs"] = "PASS" if r.lvs_ok else f"FAIL {r.lvs}"
+    return result
 
 
 def test_the_set_holds_every_cell_of_the_issues():

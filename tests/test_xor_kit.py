@@ -10,8 +10,16 @@ from reskew.verification.xor import xor_against_kit
 
 
 def test_no_cell_equals_a_kit_cell(tmp_path):
+    import signoff as registry
+
     files = [write(build_request(r), tmp_path)[0] for r in load_set()]
-    pairs = xor_against_kit(files)
+    with registry.stage("XOR against the kit's cells"):
+        pairs = xor_against_kit(files)
+    for f in files:
+        mine = [p for p in pairs if p.ours == f.stem]
+        equal = [p.kit for p in mine if p.equal]
+        registry.cell(f.stem)["xor"] = (f"EQUAL to {equal}" if equal else
+                                        f"differs from {len(mine)} kit cell(s)" if mine else "no kit cell of its size")
     assert pairs, "no kit cell of the same size was compared"
     equal = [(p.ours, p.kit) for p in pairs if p.equal]
     assert not equal, equal

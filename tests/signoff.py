@@ -1,0 +1,62 @@
+"""What the sign-off tests saw, gathered in one place for reports/signoff.md.
+
+Tests put their results here; the session's end writes the report (only when
+the whole sign-off ran: every part present)."""
+
+import time
+from collections import defaultdict
+from pathlib import Path
+
+RESULTS = {
+    "cells": {},         # cell -> {"drc": ..., "lvs": ..., "typ": ..., "slow": ..., "xor": ...}
+    "damage": [],        # (damage, cell, check, caught)
+    "stages": defaultdict(float),   # stage -> seconds
+    "seed": None,
+}
+REPORT = Path(__file__).resolve().parents[1] / "reports" / "signoff.md"
+PARTS = ("drc", "lvs", "typ", "slow", "xor")
+
+
+class stage:
+    """Time a stage: `with stage("kit DRC"): ...`."""
+
+    def __init__(self, name):
+        self.name = name
+
+    def __enter__(self):
+        self.t0 = time.perf_counter()
+
+    def __exit__(self, *exc):
+        RESULTS["stages"][self.name] += time.perf_counter() - self.t0
+
+
+def cell(name):
+    return RESULTS["cells"].setdefault(name, {})
+
+
+def complete() -> bool:
+    cells = RESULTS["cells"]
+    return bool(cells) and all(all(p in c for p in PARTS) for c in cells.values()) and RESULTS["damage"]
+
+
+def write_report(path: Path = REPORT):
+    cells = RESULTS["cells"]
+    lines = ["# Sign-off", "",
+             "Written by `make test` (tests/signoff.py) on a full run. Per cell: the kit's DRC (`--no_density`, alone and",
+             "in the abutment arrays), the kit's KLayout LVS against our CDL, the post-extraction function check (klayout-pex",
+             "2.5D netlist in ngspice against the Verilog model in Icarus, every vector from reset, full swing) at typ",
+             "(mos_tt, 1.20 V, 25 °C) and slow (mos_ss, 1.08 V, 125 °C), and the XOR against every kit cell of its size.", "",
+             "| cell | DRC | LVS | function typ | function slow | XOR vs kit |", "|---|---|---|---|---|---|"]
+    ok = defaultdict(int)
+    for name in sorted(cells):
+        c = cells[name]
+        lines.append(f"| {name} | " + " | ".join(c.get(p, "not run") for p in PARTS) + " |")
+        for p in PARTS:
+            ok[p] += c.get(p, "").startswith(("PASS", "clean", "0 errors", "differs", "no kit cell"))
+    lines += ["", "Totals (passing / cells): " + ", ".join(f"{p} {ok[p]}/{len(cells)}" for p in PARTS), "",
+              f"## Damaged copies (seed {RESULTS['seed']}, from the commit)", "",
+              "| damage | cell | check | caught |", "|---|---|---|---|"]
+    lines += [f"| {d} | {c} | {chk} | {'yes' if caught else 'NO'} |" for d, c, chk, caught in RESULTS["damage"]]
+    lines += ["", "## Stage times (this run)", "", "| stage | seconds |", "|---|---|"]
+    lines += [f"| {s} | {t:.1f} |" for s, t in RESULTS["stages"].items()]
+    path.write_text("\n".join(lines) + "\n")

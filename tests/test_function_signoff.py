@@ -1,0 +1,42 @@
+"""Gate: every cell works after extraction, at typ and slow.
+
+klayout-pex (2.5D) netlist of each cell in ngspice, every input vector from
+reset (tests/cases/vectors), outputs sampled at full swing, against Icarus on
+the committed Verilog models (lib/rsm.v) with the same vectors."""
+
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+from reskew.library import load_set
+from reskew.synth import build_request, cell_name_for
+from reskew.verification.function import check_function
+
+MODELS = ROOT / "lib" / "rsm.v"
+NAMES = [cell_name_for(r) for r in load_set()]
+
+
+@pytest.fixture(scope="module")
+def results():
+    import signoff as registry
+
+    assert MODELS.is_file(), f"{MODELS} missing: run `reskew lib --views verilog` (make lib)"
+    cells = [build_request(r) for r in load_set()]
+    with registry.stage("extraction (kpex) + function at typ and slow"):
+        res = check_function(cells, MODELS, corners=("typ", "slow"), out=Path("build"))
+    for name in NAMES:
+        for corner in ("typ", "slow"):
+            mine = [r for r in res if r.cell == name and r.corner == corner]
+            bad = [f for r in mine for f in r.failures]
+            registry.cell(name)[corner] = (f"PASS ({sum(r.samples for r in mine)} samples)" if mine and not bad
+                                           else f"FAIL {bad[:2]}")
+    return res
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_cell_function_after_extraction(results, name):
+    mine = [r for r in results if r.cell == name]
+    assert {r.corner for r in mine} == {"typ", "slow"}
+    for r in mine:
+        assert r.passed, f"{name} {r.corner} {r.polarity}: {r.failures[:4]}"
