@@ -38,3 +38,5 @@ test: venv
 
 clean:
 	rm -rf build/
+
+include flows/block.mk

@@ -1,0 +1,26 @@
+# The all-cells block: every single-height reskew cell, placed and routed by ORFS (platform ihp-sg13g2).
+# Run by `make block` (reskew/flows/block.py), which passes RSM_BUILD (the generated Verilog, the merged
+# GDS), RSM_LIB_DIR (our LEF and Liberty) and RSM_FLOW_DIR (this folder) on the make command line.
+export DESIGN_NAME     = allcells
+export DESIGN_NICKNAME = allcells
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES = $(RSM_BUILD)/allcells.v
+export SDC_FILE      = $(RSM_FLOW_DIR)/constraint.sdc
+
+# Our cells: LEF, merged GDS, typ and slow Liberty (ADDITIONAL_LIBS is ignored on this platform).
+export ADDITIONAL_LEFS      = $(RSM_LIB_DIR)/rsm.lef
+export ADDITIONAL_GDS       = $(RSM_BUILD)/rsm_cells.gds
+export ADDITIONAL_TYP_LIBS  = $(RSM_LIB_DIR)/rsm_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(RSM_LIB_DIR)/rsm_slow_1p08V_125C.lib
+
+# The tools never pick our cells on their own (buffers, resizing): only the netlist's instances are ours,
+# and those are dont_touch (PRE_FLOORPLAN hook) so no repair step swaps them for a kit cell.
+export DONT_USE_CELLS += rsm_*
+export PRE_FLOORPLAN_TCL = $(RSM_FLOW_DIR)/dont_touch.tcl
+
+# A core narrower than ~55-60 um fails the power grid (PDN-0185): 60 x 60 um core in a 96.5 x 98.3 um die (rings need ~18 um).
+export DIE_AREA  = 0 0 96.48 98.28
+export CORE_AREA = 18.24 18.9 78.24 79.38
+
+export PLACE_DENSITY = 0.60

@@ -1,0 +1,1 @@
+"""Flows that use the library in a real design (OpenROAD-flow-scripts)."""

@@ -1,0 +1,625 @@
+"""The all-cells block: every single-height cell of cells.toml in one design,
+placed and routed by OpenROAD-flow-scripts, signed off with the kit's DRC and
+LVS and timed with OpenSTA.
+
+    python -m reskew.flows.block [--report reports/block.md]      (`make block`)
+
+Steps (each timed; the first one that fails stops the run with its name and
+its first error line, and everything written before it stays in place):
+
+  cells     builds every cell, merges the GDS into one file, concatenates the CDL
+  check     every cell has a MACRO in the LEF (with the cell's pins) that is the one the views code
+            writes from the layout just drawn, and a cell in the typ and slow Liberty
+  verilog   the gate-level netlist (see `netlist`)
+  synth .. finish   ORFS stages, platform ihp-sg13g2, config flows/allcells/config.mk
+  drc       kit run_drc.py --no_density --topcell on 6_final.gds
+  lvs       kit run_lvs.py on 6_final.gds against write_cdl -include_fillers + our CDL + the kit's CDL
+  sta       OpenSTA, typ and slow, with the flow's SPEF
+
+Nothing is hand-placed: the netlist only says which cells connect to which.
+"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import ReskewError
+
+ROOT = Path(__file__).resolve().parents[2]
+FLOW_DIR = ROOT / "flows" / "allcells"
+LIB_DIR = ROOT / "lib"
+DESIGN = "allcells"
+PLATFORM = "ihp-sg13g2"
+ROW_HEIGHT_NM = 3780
+TYP_LIB = "rsm_typ_1p20V_25C.lib"
+SLOW_LIB = "rsm_slow_1p08V_125C.lib"
+LEF = "rsm.lef"
+CLOCK_INVERTER = ("sg13g2_inv_1", "A", "Y")     # the kit's, makes clkn for the HS clocked cells
+ORFS_STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
+STAGE_WIDTH = 10                                # cells per logic stage
+N_INPUTS = 16
+
+
+class StepError(ReskewError):
+    def __init__(self, step: str, line: str, log: Path | None = None):
+        self.step, self.line, self.log = step, line, log
+        where = f" (log: {log})" if log else ""
+        super().__init__(f"step '{step}' failed: {line}{where}")
+
+
+# ---- the cells -----------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    function: str
+    skew: str            # "ls", "hs" or "bal" (S = 1)
+    clocked: bool
+    inputs: tuple        # data inputs, in the spec's order
+    clocks: tuple        # CLK / CLKN (inputs absent from the logic)
+    outputs: tuple
+    width_um: float
+    height_um: float
+
+
+def _variables(expr: str) -> set[str]:
+    return set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expr))
+
+
+def cell_of(built) -> Cell:
+    return _cell(built.spec, built.geometry.width / 1000, built.geometry.height / 1000)
+
+
+def spec_cells(set_path=None) -> list[Cell]:
+    """The cells of the set from their sizing alone (names and pins; no drawing, fast)."""
+    from ..library import load_set
+    from ..netlist.sizing import size_cell
+    from ..rules import load_rules
+
+    rules = load_rules()
+    return [_cell(size_cell(r.function, r.skew, r.s, r.drive, rules, r.clocked), 0.0, 0.0)
+            for r in load_set(set_path)]
+
+
+def _cell(spec, width_um: float, height_um: float) -> Cell:
+    logic = dict(spec.logic)
+    used = set().union(*(_variables(e) for e in logic.values()))
+    inputs = tuple(p for p in spec.inputs if p in used)
+    clocks = tuple(p for p in spec.inputs if p not in used)
+    skew = "bal" if spec.s == 1 else spec.skew
+    return Cell(spec.name, spec.function, skew, bool(clocks), inputs, clocks, tuple(spec.outputs),
+                width_um, height_um)
+
+
+def _build_one(args):
+    req, out = args
+    from ..synth import build_request, write
+    from ..views.lef import macro_text
+
+    built = build_request(req)
+    if out is not None:
+        write(built, out)
+    return cell_of(built), built.geometry.height, macro_text(built.geometry)
+
+
+def build_cells(set_path=None, out: Path | None = None, workers: int = 1,
+                exclude=()) -> tuple[list[Cell], dict[str, str]]:
+    """Every single-height cell of the set (GDS and CDL written under out/gds, out/cdl if out),
+    and each one's LEF MACRO as the views code writes it from the layout just drawn."""
+    from ..library import load_set
+    from ..synth import cell_name_for
+
+    jobs = [(r, out) for r in load_set(set_path) if cell_name_for(r) not in exclude]
+    if workers > 1:
+        with ProcessPoolExecutor(workers) as pool:
+            res = list(pool.map(_build_one, jobs))
+    else:
+        res = [_build_one(j) for j in jobs]
+    keep = [(c, m) for c, h, m in res if h == ROW_HEIGHT_NM]
+    return [c for c, _ in keep], {c.name: m for c, m in keep}
+
+
+# ---- the netlist ---------------------------------------------------------------------------------
+
+@dataclass
+class Netlist:
+    text: str
+    stages: list = field(default_factory=list)     # [(kind, [instance names])]
+    instances: dict = field(default_factory=dict)  # instance -> (cell, {pin: net})
+    inputs: int = 0
+    outputs: int = 0
+
+
+def _chunks(items: list, n: int) -> list[list]:
+    """items split into n nearly equal consecutive chunks (n >= 1)."""
+    q, r = divmod(len(items), n)
+    out, i = [], 0
+    for k in range(n):
+        size = q + (1 if k < r else 0)
+        out.append(items[i:i + size])
+        i += size
+    return [c for c in out if c]
+
+
+def stage_plan(cells: list[Cell], width: int = STAGE_WIDTH) -> list[tuple[str, list[Cell]]]:
+    """Balanced cells first (fed by the inputs), then LS and HS stages alternating,
+    so every skewed cell's data inputs come from the other skew's stage."""
+    bal = [c for c in cells if c.skew == "bal"]
+    ls = [c for c in cells if c.skew == "ls"]
+    hs = [c for c in cells if c.skew == "hs"]
+    plan = [("bal", ch) for ch in _chunks(bal, max(1, -(-len(bal) // width)))]
+    n = max(-(-len(ls) // width), -(-len(hs) // width), 1)
+    ls_ch, hs_ch = _chunks(ls, n), _chunks(hs, n)
+    for k in range(n):
+        if k < len(ls_ch):
+            plan.append(("ls", ls_ch[k]))
+        if k < len(hs_ch):
+            plan.append(("hs", hs_ch[k]))
+    return plan
+
+
+def netlist(cells: list[Cell], width: int = STAGE_WIDTH, n_inputs: int = N_INPUTS,
+            design: str = DESIGN) -> Netlist:
+    """Gate-level Verilog: stage k's data inputs are stage k-1's outputs (each used at least
+    once where the stage has as many inputs as the previous one has outputs), stage 0 reads
+    din; an output nothing reads becomes a bit of dout.  Clocked LS cells read the port clk,
+    clocked HS cells clkn, made from clk by the kit's inverter."""
+    plan = stage_plan(cells, width)
+    sources = [f"din[{i}]" for i in range(n_inputs)]
+    readers: dict[str, int] = {s: 0 for s in sources}
+    instances: dict[str, tuple[Cell, dict]] = {}
+    stages = []
+    all_outputs: list[str] = []
+    for k, (kind, group) in enumerate(plan):
+        names = []
+        new_sources = []
+        for j, c in enumerate(group):
+            inst = f"s{k}_{kind}_{j}"
+            conn: dict[str, str] = {}
+            for p in c.inputs:
+                taken = set(conn.values())
+                free = [s for s in sources if s not in taken] or sources
+                pick = min(free, key=lambda s: (readers[s], sources.index(s)))
+                readers[pick] += 1
+                conn[p] = pick
+            for p in c.clocks:
+                conn[p] = "clkn" if p.upper() == "CLKN" else "clk"
+            for o in c.outputs:
+                net = f"n_{inst}_{o}"
+                conn[o] = net
+                new_sources.append(net)
+                readers[net] = 0
+            instances[inst] = (c, conn)
+            names.append(inst)
+        stages.append((kind, names))
+        all_outputs += new_sources
+        sources = new_sources
+    unread = [n for n in all_outputs if readers[n] == 0]
+    rename = {n: f"dout[{i}]" for i, n in enumerate(unread)}
+    uses_clkn = any(n == "clkn" for _, conn in instances.values() for n in conn.values())
+    L = [f"// {design}: every single-height reskew cell, generated by reskew.flows.block from cells.toml.",
+         "// Do not edit: regenerate.", f"module {design} (clk, din, dout);", "  input clk;",
+         f"  input [{n_inputs - 1}:0] din;", f"  output [{len(unread) - 1}:0] dout;"]
+    if uses_clkn:
+        L.append("  wire clkn;")
+    L += [f"  wire {n};" for n in all_outputs if n not in rename]
+    if uses_clkn:
+        cell, a, y = CLOCK_INVERTER
+        L.append(f"  {cell} u_clkinv (.{a}(clk), .{y}(clkn));")
+    for inst, (c, conn) in instances.items():
+        conn = {p: rename.get(n, n) for p, n in conn.items()}
+        instances[inst] = (c, conn)
+        pins = ", ".join(f".{p}({n})" for p, n in conn.items())
+        L.append(f"  {c.name} {inst} ({pins});")
+    L.append("endmodule")
+    return Netlist("\n".join(L) + "\n", stages, instances, n_inputs, len(unread))
+
+
+# ---- views: are they there? ---------------------------------------------------------------------
+
+def lef_macro_blocks(text: str) -> dict[str, str]:
+    """MACRO name -> its text, MACRO line to END line inclusive."""
+    return {m.group(1): m.group(0) + "\n" for m in
+            re.finditer(r"^MACRO (\S+)\n.*?^END \1$", text, re.M | re.S)}
+
+
+def check_lef_current(macros: dict[str, str], lef: Path) -> None:
+    """The LEF must describe the layouts drawn now (the GDS the flow streams in)."""
+    have = lef_macro_blocks(lef.read_text())
+    stale = sorted(n for n, t in macros.items() if have.get(n) != t)
+    if stale:
+        raise StepError("check", f"{lef} is out of date with the layouts of {len(stale)} cell(s) "
+                        f"({', '.join(stale[:4])}{' ...' if len(stale) > 4 else ''}): "
+                        "rerun `reskew lib --views lef`")
+
+
+def lef_macros(path: Path) -> dict[str, set[str]]:
+    macros: dict[str, set[str]] = {}
+    cur = None
+    for line in path.read_text().splitlines():
+        w = line.split()
+        if len(w) >= 2 and w[0] == "MACRO":
+            cur = w[1]
+            macros[cur] = set()
+        elif len(w) >= 2 and w[0] == "PIN" and cur:
+            macros[cur].add(w[1])
+        elif len(w) >= 2 and w[0] == "END" and w[1] == cur:
+            cur = None
+    return macros
+
+
+def liberty_cells(path: Path) -> set[str]:
+    return set(re.findall(r"^\s*cell\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)", path.read_text(), re.M))
+
+
+def check_views(cells: list[Cell], lib_dir: Path) -> None:
+    lef = lib_dir / LEF
+    if not lef.is_file():
+        raise StepError("check", f"no LEF: {lef} is missing")
+    macros = lef_macros(lef)
+    for c in cells:
+        if c.name not in macros:
+            raise StepError("check", f"{c.name} has no MACRO in {lef}")
+        missing = set(c.inputs + c.clocks + c.outputs) - macros[c.name]
+        if missing:
+            raise StepError("check", f"{c.name}: LEF macro lacks pin(s) {' '.join(sorted(missing))}")
+    for lib in (TYP_LIB, SLOW_LIB):
+        p = lib_dir / lib
+        if not p.is_file():
+            raise StepError("check", f"no Liberty: {p} is missing")
+        have = liberty_cells(p)
+        for c in cells:
+            if c.name not in have:
+                raise StepError("check", f"{c.name} has no cell in {p}")
+
+
+# ---- running things ------------------------------------------------------------------------------
+
+_ERR = re.compile(r"(\[ERROR [A-Z]+-\d+\].*|^\s*Error[: ].*|^\s*ERROR[: ].*|.*\berror: .*|"
+                  r"^Traceback.*|.*[Ee]xception.*)")
+
+
+def first_error(text: str) -> str:
+    for line in text.splitlines():
+        if _ERR.search(line) and not re.search(r"\b0 errors?\b", line):
+            return line.strip()
+    tail = [l for l in text.splitlines() if l.strip()]
+    return tail[-1].strip() if tail else "(no output)"
+
+
+def run_step(step: str, cmd: list[str], log: Path, env=None, cwd=None) -> str:
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as fh:
+        proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, text=True, env=env, cwd=cwd)
+    text = log.read_text()
+    if proc.returncode != 0:
+        raise StepError(step, first_error(text), log)
+    return text
+
+
+def merge_gds(gds_files: list[Path], out: Path) -> None:
+    import klayout.db as db
+
+    lay = db.Layout()
+    for f in gds_files:
+        lay.read(str(f))
+    names = {c.name for c in lay.each_cell()}
+    want = {f.stem for f in gds_files}
+    if names != want:
+        raise StepError("cells", f"merged GDS holds cells {sorted(names ^ want)} unexpectedly")
+    lay.write(str(out))
+
+
+@dataclass
+class Result:
+    times: dict = field(default_factory=dict)
+    cells: list = field(default_factory=list)
+    netlist: Netlist | None = None
+    design: dict = field(default_factory=dict)
+    drc: dict | None = None
+    lvs: str | None = None
+    sta: dict = field(default_factory=dict)
+    router_drc: int | None = None
+    cores: int = 1
+    error: StepError | None = None
+
+
+class Block:
+    def __init__(self, out: Path, lib_dir: Path = LIB_DIR, set_path=None, cores: int | None = None,
+                 echo=print, config: Path = FLOW_DIR / "config.mk", make_vars: dict | None = None,
+                 exclude=()):
+        self.exclude = set(exclude)
+        self.out = Path(out).resolve()
+        self.lib_dir = Path(lib_dir).resolve()
+        self.set_path = set_path
+        self.cores = cores or len(os.sched_getaffinity(0))
+        self.echo = echo
+        self.config = Path(config).resolve()
+        self.make_vars = make_vars or {}
+        self.r = Result(cores=self.cores)
+        self.work = self.out / "orfs"
+        self.results = self.work / "results" / PLATFORM / DESIGN / "base"
+        self.logs = self.out / "logs"
+
+    # -- steps --
+    def _timed(self, name, fn):
+        t0 = time.perf_counter()
+        try:
+            return fn()
+        finally:
+            self.r.times[name] = time.perf_counter() - t0
+            self.echo(f"block: {name:9s} {self.r.times[name]:7.1f} s")
+
+    def step_check(self):
+        check_views(self.r.cells, self.lib_dir)
+        check_lef_current(self.macros, self.lib_dir / LEF)
+
+    def step_cells(self):
+        cells_dir = self.out / "cells"
+        if cells_dir.exists():
+            shutil.rmtree(cells_dir)
+        self.r.cells, self.macros = build_cells(self.set_path, cells_dir, self.cores, self.exclude)
+        gds = [cells_dir / "gds" / f"{c.name}.gds" for c in self.r.cells]
+        merge_gds(gds, self.out / "rsm_cells.gds")
+        (self.out / "rsm_cells.cdl").write_text(
+            "".join((cells_dir / "cdl" / f"{c.name}.cdl").read_text() + "\n" for c in self.r.cells))
+
+    def step_verilog(self):
+        self.r.netlist = netlist(self.r.cells)
+        (self.out / f"{DESIGN}.v").write_text(self.r.netlist.text)
+
+    def _make(self, target: str):
+        flow = os.environ.get("FLOW_HOME")
+        if not flow:
+            raise StepError(target, "FLOW_HOME is not set (OpenROAD-flow-scripts)")
+        env = dict(os.environ, TMPDIR="/tmp")
+        vars_ = {"DESIGN_CONFIG": str(self.config), "WORK_HOME": str(self.work), "NUM_CORES": str(self.cores),
+                 "RSM_BUILD": str(self.out), "RSM_LIB_DIR": str(self.lib_dir), "RSM_FLOW_DIR": str(FLOW_DIR)}
+        vars_.update(self.make_vars)
+        cmd = ["make", "-f", str(Path(flow) / "Makefile"), *(f"{k}={v}" for k, v in vars_.items()), target]
+        run_step(target, cmd, self.logs / f"{target}.log", env=env, cwd=flow)
+
+    def step_drc(self):
+        from ..verification.drc import run_drc
+
+        gds = self.results / "6_final.gds"
+        markers = run_drc(gds, self.out / "drc", topcell=DESIGN)
+        counts: dict[str, int] = {}
+        for rule, _, _ in markers:
+            counts[rule] = counts.get(rule, 0) + 1
+        self.r.drc = counts
+
+    def _openroad(self, step: str, tcl: str) -> str:
+        script = self.out / f"{step}.tcl"
+        script.write_text(tcl)
+        return run_step(step, ["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                        self.logs / f"{step}.log", env=dict(os.environ, TMPDIR="/tmp"))
+
+    def step_lvs(self):
+        from ..verification.kit import pdk_root
+        from ..verification.lvs import run_lvs
+
+        kit_cdl = platform_dir() / "cdl" / "sg13g2_stdcell.cdl"
+        ours = self.out / "rsm_cells.cdl"
+        flow_cdl = self.out / f"{DESIGN}_flow.cdl"
+        text = self._openroad("lvs_netlist", f"""
+read_db {self.results / '6_final.odb'}
+write_cdl -include_fillers -masters {{{kit_cdl} {ours}}} {flow_cdl}
+report_design_area
+set n 0
+foreach inst [[ord::get_db_block] getInsts] {{
+  puts "INST [[$inst getMaster] getName]"
+}}
+""")
+        self._design_stats(text)
+        full = self.out / f"{DESIGN}_lvs.cdl"
+        full.write_text(flow_cdl.read_text() + "\n" + ours.read_text() + "\n" + kit_cdl.read_text())
+        res = run_lvs(self.results / "6_final.gds", full, self.out / "lvs")
+        self.r.lvs = "PASS" if res.passed else f"FAIL ({res.detail})"
+        if not res.passed:
+            raise StepError("lvs", f"{res.detail}; see {res.log}")
+        del pdk_root
+
+    def _design_stats(self, text: str):
+        m = re.search(r"Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization", text)
+        masters: dict[str, int] = {}
+        for line in text.splitlines():
+            if line.startswith("INST "):
+                masters[line[5:].strip()] = masters.get(line[5:].strip(), 0) + 1
+        ours = {k: v for k, v in masters.items() if k.startswith("rsm_")}
+        fill = {k: v for k, v in masters.items() if re.match(r"sg13g2_(fill|decap)", k)}
+        kit = {k: v for k, v in masters.items() if k not in ours and k not in fill}
+        self.r.design.update(area=float(m.group(1)) if m else None, util=float(m.group(2)) if m else None,
+                             ours=ours, kit=kit, fill=fill,
+                             our_area=sum(c.width_um * c.height_um for c in self.r.cells))
+
+    def step_sta(self):
+        plat = platform_dir()
+        for corner, kit_lib, our_lib in (("typ", "sg13g2_stdcell_typ_1p20V_25C.lib", TYP_LIB),
+                                         ("slow", "sg13g2_stdcell_slow_1p08V_125C.lib", SLOW_LIB)):
+            tcl = f"""
+read_liberty {plat / 'lib' / kit_lib}
+read_liberty {self.lib_dir / our_lib}
+read_verilog {self.results / '6_final.v'}
+link_design {DESIGN}
+read_sdc {self.results / '6_final.sdc'}
+read_spef {self.results / '6_final.spef'}
+report_checks -path_delay max -group_path_count 1 -fields {{slew cap input_pins}} -digits 3
+report_worst_slack -max -digits 3
+report_check_types -max_slew -max_capacitance -violators
+"""
+            script = self.out / f"sta_{corner}.tcl"
+            script.write_text(tcl)
+            text = run_step("sta", ["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            self.logs / f"sta_{corner}.log")
+            self.r.sta[corner] = parse_sta(text)
+            if self.r.sta[corner]["arrival"] is None:
+                raise StepError("sta", f"no path reported at {corner}; see {self.logs / f'sta_{corner}.log'}")
+
+    def router_violations(self) -> int | None:
+        rpt = self.work / "reports" / PLATFORM / DESIGN / "base" / "5_route_drc.rpt"
+        if not rpt.exists():
+            return None
+        return sum(1 for l in rpt.read_text().splitlines() if l.startswith("violation type"))
+
+    # -- the whole thing --
+    def run(self) -> Result:
+        self.out.mkdir(parents=True, exist_ok=True)
+        if self.work.exists():
+            shutil.rmtree(self.work)     # a fresh flow run each time (ORFS is timestamp-driven)
+        for d in ("drc", "lvs"):
+            if (self.out / d).exists():
+                shutil.rmtree(self.out / d)
+        t0 = time.perf_counter()
+        try:
+            self._timed("cells", self.step_cells)
+            self._timed("check", self.step_check)
+            self._timed("verilog", self.step_verilog)
+            for s in ORFS_STEPS:
+                self._timed(s, lambda s=s: self._make(s))
+            self.r.router_drc = self.router_violations()
+            if self.r.router_drc:
+                raise StepError("route", f"{self.r.router_drc} violation(s) left by the detailed router")
+            self._timed("drc", self.step_drc)
+            if self.r.drc:
+                first = ", ".join(f"{k}: {v}" for k, v in sorted(self.r.drc.items()))
+                raise StepError("drc", f"kit DRC: {sum(self.r.drc.values())} error(s) ({first})")
+            self._timed("lvs", self.step_lvs)
+            self._timed("sta", self.step_sta)
+        except StepError as exc:
+            self.r.error = exc
+        self.r.times["total"] = time.perf_counter() - t0
+        return self.r
+
+
+def platform_dir() -> Path:
+    flow = os.environ.get("FLOW_HOME")
+    if not flow:
+        raise StepError("setup", "FLOW_HOME is not set (OpenROAD-flow-scripts)")
+    return Path(flow) / "platforms" / PLATFORM
+
+
+# ---- STA report ----------------------------------------------------------------------------------
+
+_PATH_LINE = re.compile(r"^\s*(-?[0-9.]+)\s+(?:-?[0-9.]+\s+)*?(-?[0-9.]+)\s+([\^v])\s+(\S+)\s+\((\S+)\)")
+
+
+def parse_sta(text: str) -> dict:
+    """Start, end, arrival, required, slack and the cells on the worst path (pins in order)."""
+    out = {"start": None, "end": None, "arrival": None, "required": None, "slack": None, "path": []}
+    m = re.search(r"Startpoint: (\S+)", text)
+    out["start"] = m.group(1) if m else None
+    m = re.search(r"Endpoint: (\S+)", text)
+    out["end"] = m.group(1) if m else None
+    m = re.search(r"^\s*(-?[0-9.]+)\s+data arrival time", text, re.M)
+    out["arrival"] = float(m.group(1)) if m else None
+    m = re.search(r"^\s*(-?[0-9.]+)\s+data required time", text, re.M)
+    out["required"] = float(m.group(1)) if m else None
+    m = re.search(r"^\s*(-?[0-9.]+)\s+slack", text, re.M)
+    out["slack"] = float(m.group(1)) if m else None
+    body = text.split("data arrival time")[0]
+    seen = []
+    for line in body.splitlines():
+        m = re.search(r"\s([^\s()]+)/([A-Za-z0-9_]+) \(([A-Za-z0-9_]+)\)\s*$", line)
+        if m:
+            inst, pin, cell = m.groups()
+            t = re.findall(r"-?[0-9]+\.[0-9]+", line)
+            seen.append({"inst": inst, "pin": pin, "cell": cell, "time": float(t[-2]) if len(t) >= 2 else None})
+    out["path"] = seen
+    return out
+
+
+# ---- report --------------------------------------------------------------------------------------
+
+def report_text(r: Result, out: Path) -> str:
+    d = r.design
+    L = ["# The all-cells block (issue 5)", "",
+         "Written by `make block` (`python -m reskew.flows.block --report reports/block.md`) from its own run; "
+         "every number below comes from that run.", ""]
+    if r.error:
+        L += [f"**FAILED** at step `{r.error.step}`: {r.error.line}", ""]
+    n = r.netlist
+    L += ["## Design", "",
+          f"- Netlist: `{DESIGN}` generated from `cells.toml` by `reskew.flows.block.netlist`: "
+          f"{len(r.cells)} single-height cells, each instantiated once, in {len(n.stages) if n else '?'} stages "
+          f"({' → '.join(k for k, _ in n.stages) if n else ''}); {n.inputs if n else '?'} data inputs, "
+          f"{n.outputs if n else '?'} outputs, clock port `clk` (clocked LS cells' CLK; the HS cells' CLKN "
+          f"through the kit's `sg13g2_inv_1`).",
+          "- Flow: OpenROAD-flow-scripts, platform ihp-sg13g2, `flows/allcells/config.mk` "
+          "(die 95 × 95 µm, core 60 × 60 µm), our LEF, merged GDS, typ and slow Liberty; "
+          f"NUM_CORES = {r.cores}.",
+          ""]
+    if d:
+        L += [f"- Instances of our cells after routing: {sum(d['ours'].values())} "
+              f"({len(d['ours'])} distinct of {len(r.cells)} in the set)",
+              f"- Kit cells (besides fill/decap): "
+              f"{', '.join(f'{k} × {v}' for k, v in sorted(d['kit'].items())) or 'none'}",
+              f"- Fill/decap (kit): {', '.join(f'{k} × {v}' for k, v in sorted(d['fill'].items())) or 'none'}",
+              f"- Area of our cells: {d['our_area']:.1f} µm²; design area (OpenROAD `report_design_area`, "
+              f"without fill): {d['area']} µm², utilisation {d['util']} % of the 3600 µm² core", ""]
+    L += ["## Sign-off", "",
+          f"- Detailed router: {r.router_drc if r.router_drc is not None else '?'} violations "
+          "(`5_route_drc.rpt`)",
+          f"- Kit DRC (`run_drc.py --no_density --topcell={DESIGN}` on `6_final.gds`): "
+          + ("not run" if r.drc is None else f"{sum(r.drc.values())} errors"
+             + (f" ({', '.join(f'{k}: {v}' for k, v in sorted(r.drc.items()))})" if r.drc else "")),
+          f"- Kit LVS (`run_lvs.py --run_mode=deep` against `write_cdl -include_fillers` + our CDL + "
+          f"the platform's `sg13g2_stdcell.cdl`): {r.lvs or 'not run'}", ""]
+    for corner, lib in (("typ", TYP_LIB), ("slow", SLOW_LIB)):
+        s = r.sta.get(corner)
+        if not s:
+            continue
+        L += [f"## Worst path, {corner} (`lib/{lib}` + the kit's {corner} Liberty, the flow's SPEF)", "",
+              f"From `{s['start']}` to `{s['end']}`: arrival {s['arrival']} ns, required {s['required']} ns, "
+              f"slack {s['slack']} ns.", "", "| pin | cell | arrival (ns) |", "|---|---|---|"]
+        for p in s["path"]:
+            L.append(f"| {p['inst']}/{p['pin']} | {p['cell']} | {p['time']} |")
+        L.append("")
+    L += ["## Wall time per step", "", "| step | s |", "|---|---|"]
+    L += [f"| {k} | {v:.1f} |" for k, v in r.times.items()]
+    L.append("")
+    return "\n".join(L)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m reskew.flows.block", description=__doc__.split("\n")[0])
+    ap.add_argument("--out", type=Path, default=ROOT / "build" / "block")
+    ap.add_argument("--lib-dir", type=Path, default=LIB_DIR)
+    ap.add_argument("--set", dest="set_path", default=None)
+    ap.add_argument("--cores", type=int, default=None)
+    ap.add_argument("--report", type=Path, default=None)
+    ap.add_argument("--exclude", action="append", default=[], metavar="CELLS",
+                    help="leave these cells out (comma separated; diagnosis only: the block is every cell)")
+    ap.add_argument("--make", action="append", default=[], metavar="VAR=VALUE",
+                    help="extra variable for the ORFS make command line (repeatable)")
+    a = ap.parse_args(argv)
+    extra = dict(v.split("=", 1) for v in a.make)
+    exclude = [n for x in a.exclude for n in re.split(r"[,\s]+", x) if n]
+    try:
+        r = Block(a.out, a.lib_dir, a.set_path, a.cores, make_vars=extra, exclude=exclude).run()
+    except ReskewError as exc:
+        print(f"block: error: {exc}", file=sys.stderr)
+        return 2
+    if a.report:
+        a.report.parent.mkdir(parents=True, exist_ok=True)
+        a.report.write_text(report_text(r, a.out))
+        print(f"block: report {a.report}")
+    if r.error:
+        print(f"block: {r.error}", file=sys.stderr)
+        return 1
+    print(f"block: done in {r.times['total']:.1f} s: kit DRC 0 errors, LVS {r.lvs}, worst slack typ "
+          f"{r.sta['typ']['slack']} ns, slow {r.sta['slow']['slack']} ns")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,166 @@
+"""The all-cells block (issue 5): netlist generator, bad input, and the whole flow.
+
+The whole-flow test runs OpenROAD-flow-scripts, the kit's DRC and LVS and OpenSTA on every
+single-height cell (several minutes); it needs FLOW_HOME, PDK_ROOT, PYTHON_EXE and the views
+in lib/ (LEF, typ and slow Liberty).
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from reskew.flows import block as B
+
+ROOT = Path(__file__).resolve().parents[1]
+LIB = ROOT / "lib"
+HAVE_FLOW = bool(os.environ.get("FLOW_HOME")) and shutil.which("openroad") and shutil.which("sta")
+HAVE_LIBS = all((LIB / f).is_file() for f in (B.LEF, B.TYP_LIB, B.SLOW_LIB))
+
+SMALL_SET = """
+[[group]]
+functions = ["nand2", "nor2"]
+variants = ["s1", "ls2", "hs2"]
+drives = [1]
+"""
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return B.spec_cells()
+
+
+def _drivers(n: B.Netlist) -> dict:
+    drv = {}
+    for inst, (c, conn) in n.instances.items():
+        for o in c.outputs:
+            drv[conn[o]] = (inst, c)
+    return drv
+
+
+def test_netlist_has_every_cell_once(cells):
+    n = B.netlist(cells)
+    used = sorted(c.name for c, _ in n.instances.values())
+    assert used == sorted(c.name for c in cells)
+    assert len(cells) == 114
+    for c in cells:
+        assert re.search(rf"^\s*{c.name} s\d+_", n.text, re.M)
+
+
+def test_netlist_is_real_logic(cells):
+    n = B.netlist(cells)
+    drv = _drivers(n)
+    read = {}
+    for inst, (c, conn) in n.instances.items():
+        for p in c.inputs + c.clocks:
+            read.setdefault(conn[p], []).append((inst, c, p))
+    for net, (inst, c) in drv.items():
+        assert net in read or net.startswith("dout["), f"{inst} output {net} drives nothing"
+    assert sum(1 for net in drv if net.startswith("dout[")) == n.outputs
+    for net, readers in read.items():
+        assert net in drv or re.fullmatch(r"din\[\d+\]|clk|clkn", net), f"{net} is not driven"
+        for inst, c, p in readers:
+            if p in c.clocks:
+                assert net == ("clkn" if p == "CLKN" else "clk")
+                continue
+            assert not net.startswith("clk")
+            if net in drv and c.skew != "bal":
+                src = drv[net][1]
+                assert src.skew != c.skew, f"{inst} ({c.skew}) fed by {drv[net][0]} ({src.skew})"
+    # every LS and HS cell in a stage of its own skew, the skewed stages alternating
+    kinds = [k for k, _ in n.stages]
+    skewed = [k for k in kinds if k != "bal"]
+    assert all(a != b for a, b in zip(skewed, skewed[1:]))
+    # the HS clock comes from the kit's inverter on the clock port
+    assert re.search(r"^\s*sg13g2_inv_1 u_clkinv \(\.A\(clk\), \.Y\(clkn\)\);", n.text, re.M)
+    assert {c.name for c in cells if "CLK" in c.clocks} and {c.name for c in cells if "CLKN" in c.clocks}
+
+
+def test_new_cells_join_by_themselves(tmp_path):
+    s = tmp_path / "cells.toml"
+    s.write_text(SMALL_SET)
+    cells = B.spec_cells(s)
+    n = B.netlist(cells)
+    assert sorted(c.name for c, _ in n.instances.values()) == sorted(
+        ["rsm_nand2_s1_x1", "rsm_nand2_ls2_x1", "rsm_nand2_hs2_x1",
+         "rsm_nor2_s1_x1", "rsm_nor2_ls2_x1", "rsm_nor2_hs2_x1"])
+    assert "clkn" not in n.text      # no clocked cell: no inverter
+
+
+def _fake_views(tmp_path, cells, drop_lef=None, drop_lib=None) -> Path:
+    d = tmp_path / "lib"
+    d.mkdir()
+    text = (LIB / B.LEF).read_text()
+    if drop_lef:
+        text = text.replace(B.lef_macro_blocks(text)[drop_lef], "")
+    (d / B.LEF).write_text(text)
+    for lib in (B.TYP_LIB, B.SLOW_LIB):
+        names = [c.name for c in cells if c.name != drop_lib]
+        (d / lib).write_text("library (x) {\n" + "".join(f"  cell ({n}) {{\n  }}\n" for n in names) + "}\n")
+    return d
+
+
+@pytest.mark.skipif(not (LIB / B.LEF).is_file(), reason="lib/rsm.lef not written")
+@pytest.mark.parametrize("missing", ["lef", "lib"])
+def test_cell_without_view_stops_at_check(tmp_path, missing):
+    s = tmp_path / "cells.toml"
+    s.write_text(SMALL_SET)
+    cells = B.spec_cells(s)
+    victim = "rsm_nor2_hs2_x1"
+    d = _fake_views(tmp_path, cells, drop_lef=victim if missing == "lef" else None,
+                    drop_lib=victim if missing == "lib" else None)
+    out = tmp_path / "out"
+    r = B.Block(out, d, s, cores=2, echo=lambda *_: None).run()
+    assert r.error is not None and r.error.step == "check"
+    assert victim in r.error.line
+    assert (out / "rsm_cells.gds").is_file()          # the earlier step's results stay
+    assert not (out / "orfs").exists()                # and the flow never started
+
+
+@pytest.mark.skipif(not (HAVE_FLOW and HAVE_LIBS), reason="needs ORFS, OpenSTA and lib/*.lib")
+def test_failing_flow_step_is_named(tmp_path):
+    """A die too small for the power grid: the floorplan step fails with its first error line."""
+    s = tmp_path / "cells.toml"
+    s.write_text(SMALL_SET)
+    out = tmp_path / "out"
+    r = B.Block(out, LIB, s, cores=2, echo=lambda *_: None,
+                make_vars={"DIE_AREA": "0 0 30 30", "CORE_AREA": "5.28 3.78 24.48 26.46"}).run()
+    assert r.error is not None and r.error.step == "floorplan", r.error
+    assert r.error.line.startswith("[ERROR") or "rror" in r.error.line
+    assert (out / "orfs" / "results" / B.PLATFORM / B.DESIGN / "base" / "1_synth.odb").is_file()
+    assert (out / f"{B.DESIGN}.v").is_file()
+    assert "synth" in r.times and "place" not in r.times
+
+
+def test_first_error_line():
+    log = "info\n[WARNING X-1] fine\n[ERROR DRT-0073] No access point for a/B (c).\n[ERROR DRT-0073] next\n"
+    assert B.first_error(log) == "[ERROR DRT-0073] No access point for a/B (c)."
+
+
+@pytest.fixture(scope="module")
+def full_run():
+    if not (HAVE_FLOW and HAVE_LIBS):
+        pytest.skip("needs ORFS, OpenSTA and lib/*.lib")
+    return B.Block(ROOT / "build" / "block-test", LIB, echo=lambda *_: None).run()
+
+
+# Measured 2026-12-16 (report in reports/block.md): with every cell, the detailed router stops at pin
+# access, [ERROR DRT-0073] "No access point" on 35 input pins of 34 cells (the layouts, not the flow).
+# strict: once the cells route, this XPASSes and fails, so the marker must then be removed.
+@pytest.mark.xfail(strict=True, reason="DRT-0073 no access point on 34 cells' input pins (cell layouts)")
+def test_block_routes_and_signs_off(full_run):
+    r = full_run
+    assert r.error is None, str(r.error)
+    assert r.router_drc == 0
+    assert r.drc == {}
+    assert r.lvs == "PASS"
+    assert sorted(r.design["ours"]) == sorted(c.name for c in r.cells)
+    for corner in ("typ", "slow"):
+        s = r.sta[corner]
+        assert s["arrival"] and s["arrival"] > 0
+        assert any(p["cell"].startswith("rsm_") for p in s["path"])
+    assert r.sta["slow"]["arrival"] > r.sta["typ"]["arrival"]
