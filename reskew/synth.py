@@ -53,20 +53,25 @@ def build(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: i
 
 def _narrowest(spec, rules: Rules, frame):
     """Draw every candidate placement; keep the narrowest that routes."""
-    best, last_error = None, None
-    for placement in placements(spec, frame, rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_c)):
-        for bias in (0, 1, -1):
-            try:
-                geometry = draw(placement, spec.inputs, spec.outputs, rules, frame, RowTemplate(), bias)
-            except ReskewError as exc:
-                last_error = exc
-                continue
-            if best is None or geometry.width < best[1].width:
-                best = (placement, geometry)
-            break
-    if best is None:
-        raise last_error
-    return best
+    last_error = None
+    # Router access over every gate pad, for a Via1 landing either way, first;
+    # then one access pad per input; then a horizontal landing only.
+    for both_ways, reserve_all in ((True, True), (True, False), (False, True), (False, False)):
+        best = None
+        for placement in placements(spec, frame, rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_c)):
+            for bias in (0, 1, -1):
+                try:
+                    geometry = draw(placement, spec.inputs, spec.outputs, rules, frame, RowTemplate(), bias,
+                                    reserve_all, both_ways)
+                except ReskewError as exc:
+                    last_error = exc
+                    continue
+                if best is None or geometry.width < best[1].width:
+                    best = (placement, geometry)
+                break
+        if best is not None:
+            return best
+    raise last_error
 
 
 def write(built: BuiltCell, out: Path = BUILD) -> tuple[Path, Path]:

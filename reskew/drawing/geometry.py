@@ -105,7 +105,8 @@ class Metal2Plan:
 
 
 def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
-         template: RowTemplate = RowTemplate(), pad_bias: int = 0) -> CellGeometry:
+         template: RowTemplate = RowTemplate(), pad_bias: int = 0, reserve_all_pads: bool = True,
+         reserve_both_ways: bool = True) -> CellGeometry:
     """Draw a placement; pad_bias -1/0/+1 puts the gate-contact row low, in the
     middle or high in the gap (more room for the pmos or the nmos row's tracks)."""
     global GRID_NM
@@ -292,10 +293,16 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
             links.append((name, xs_in))
     # ---- Metal2: input links and row tracks, placed against what is there ----
     m2 = Metal2Plan(m2_sp, nm(r.V1_b), W, H, m2_margin)
-    # Over every gate pad, room for a router's Via1 and its Metal2 landing
-    # (Via1 + Mn_c1 endcaps wide, Mn_a tall) that no other net may crowd.
+    # Over every gate pad, room for a router's Via1 with its Metal2 landing in
+    # either direction (Via1 + Mn_c1 endcaps, both ways) that no other net may crowd.
+    # (All pads, or where that leaves no room, one pad per input; a landing both
+    # ways, or where that leaves no room, the horizontal one only.)
+    reserved_inputs = set()
     for name, gx in gate_x:
-        m2.reserved.append((name, _centred(gx, y_pad, via + 2 * m2_end, m2_w, g)))
+        if reserve_all_pads or name not in reserved_inputs:
+            tall = via + 2 * m2_end if reserve_both_ways else m2_w
+            m2.reserved.append((name, _centred(gx, y_pad, via + 2 * m2_end, tall, g)))
+            reserved_inputs.add(name)
     pitch2 = m2_w + m2_sp
     # Nested links: innermost first, at the pad row or at levels alternating
     # above and below it; a level's stubs must not cross a link already drawn.
