@@ -141,12 +141,39 @@ def placements(spec: CellSpec, frame: RowFrame, finger_floor: float):
     if len(cols) > 9:
         raise ReskewError(f"{spec.name}: {len(cols)} gate columns are too many for the exhaustive Euler search")
     breaks, paths = _best_orders(cols)
-    for path in paths:
+    candidates = [(breaks, path) for path in paths]
+    if len(spec.outputs) > 1:
+        # Each output's network on its own, the second output's on the left next
+        # to its bar: the tracks of the two outputs then need not overlap.
+        groups = []
+        for out in reversed(spec.outputs):
+            idx = [i for i, c in enumerate(cols) if _output_of(c, spec) == out]
+            b, ps = _best_orders([cols[i] for i in idx], limit=4)
+            groups.append([(b, tuple((idx[k], nf, pf) for k, nf, pf in path)) for path in ps])
+        for left in groups[0]:
+            for right in groups[1]:
+                candidates.append((left[0] + right[0] + 1, left[1] + right[1]))
+    for n_breaks, path in candidates:
         for style in FOLD_STYLES:
-            p = place(spec, frame, finger_floor, cols, breaks, path, style)
+            p = place(spec, frame, finger_floor, cols, n_breaks, path, style)
             yield p
             if p.fold == 1:
                 break
+
+
+def _output_of(col: Column, spec: CellSpec) -> str:
+    """The output whose networks a column's devices belong to."""
+    dev = col.n or col.p
+    nodes = {dev.source, dev.drain}
+    for out in spec.outputs:
+        if out in nodes:
+            return out
+    # an inner device: follow the name tag shared by one output's networks
+    tag = dev.name[2:].rstrip("0123456789")
+    for out in spec.outputs[1:]:
+        if tag == out.upper():
+            return out
+    return spec.outputs[0]
 
 
 def place(spec: CellSpec, frame: RowFrame, finger_floor: float, cols=None, breaks=None, path=None,
