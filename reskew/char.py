@@ -126,16 +126,26 @@ def truth_tables(info: dict, static: list[dict], vdd: float) -> dict:
     return out
 
 
-def find_arcs(info: dict, truth: dict) -> list[sim.Arc]:
+def find_arcs(info: dict, truth: dict, static: list[dict] | None = None) -> list[sim.Arc]:
+    """The first sensitising side vector (binary order) per input and output,
+    skipping vectors in which either state draws a contention current (more
+    than 1000 x the median leakage: a clocked cell's precharge fighting its
+    evaluation network)."""
+    fight = set()
+    if static:
+        leaks = sorted(st["leakage"] for st in static)
+        median = leaks[len(leaks) // 2]
+        fight = {tuple(sorted(st["vector"].items())) for st in static
+                 if st["leakage"] > 1000 * max(median, 1.0)}
     arcs = []
     for o in info["outputs"]:
         table = {tuple(sorted(v.items())): val for v, val in truth[o]}
         for p in info["inputs"]:
             others = [q for q in info["inputs"] if q != p]
             for side in vectors(others):
-                lo = table[tuple(sorted({**side, p: 0}.items()))]
-                hi = table[tuple(sorted({**side, p: 1}.items()))]
-                if lo is not None and hi is not None and lo != hi:
+                k0, k1 = tuple(sorted({**side, p: 0}.items())), tuple(sorted({**side, p: 1}.items()))
+                lo, hi = table[k0], table[k1]
+                if lo is not None and hi is not None and lo != hi and k0 not in fight and k1 not in fight:
                     arcs.append(sim.Arc(p, o, tuple(side.items()), lo, hi))
                     break
     return arcs
@@ -175,15 +185,23 @@ def _netlist_content(net) -> str:
     return "\n".join(l for l in Path(net).read_text().splitlines() if not l.startswith("*"))
 
 
+# Bump when the choice of arcs, vectors or points changes (the bench code itself,
+# simulate.py, is hashed whole).
+CHAR_VERSION = "2"
+
+
 def _source_digest() -> str:
-    h = hashlib.sha256()
-    for p in (Path(__file__), Path(sim.__file__)):
-        h.update(p.read_bytes())
+    h = hashlib.sha256(CHAR_VERSION.encode())
+    h.update(Path(sim.__file__).read_bytes())
     return h.hexdigest()[:16]
 
 
-def _run(jobs, workers, label, progress):
-    """jobs: list of (fn, args); returns results in order, with a progress bar."""
+def _run(jobs, workers, label, progress, on_done=None, errors=None):
+    """jobs: list of (fn, args); returns results in order, with a progress bar.
+
+    `on_done(i, result)` is called as each job ends.  With an `errors` list, a
+    failing job is recorded there (index, message) and the others go on;
+    without, the first failure is raised."""
     results = [None] * len(jobs)
     if not jobs:
         return results
@@ -192,7 +210,16 @@ def _run(jobs, workers, label, progress):
         futs = {pool.submit(fn, *args): i for i, (fn, args) in enumerate(jobs)}
         from concurrent.futures import as_completed
         for f in as_completed(futs):
-            results[futs[f]] = f.result()
+            i = futs[f]
+            try:
+                results[i] = f.result()
+            except Exception as exc:   # noqa: BLE001 - reported per job
+                if errors is None:
+                    raise
+                errors.append((i, str(exc)))
+            else:
+                if on_done:
+                    on_done(i, results[i])
             if progress:
                 progress.advance(task)
     return results
@@ -237,7 +264,7 @@ def characterise(cells: list[dict], corners: list[sim.Corner], out: Path = Path(
         for (cell, net, c, key, path), static in zip(todo, statics):
             info = cell["info"]
             truth = truth_tables(info, static, c.vdd)
-            arcs = find_arcs(info, truth)
+            arcs = find_arcs(info, truth, static)
             for a in arcs:
                 for grp in sim.deck_groups(points):
                     jobs.append((_job_arc, (cell["name"], net, asdict(c),
@@ -251,20 +278,46 @@ def characterise(cells: list[dict], corners: list[sim.Corner], out: Path = Path(
                           "out_at_low": a.out_at_low, "out_at_high": a.out_at_high,
                           "sense": sense(info, truth, a.related, a.output), "points": []} for a in arcs],
                 "_path": str(path)}
-        arc_res = _run(jobs, workers, "transient benches", progress)
-    for (name, tag, a, grp), res in zip(owners, arc_res):
-        r = results[tag][name]
-        for entry in r["arcs"]:
-            if entry["related"] == a.related and entry["output"] == a.output:
-                entry["points"] += res
-    for tag in results:
-        for name, r in results[tag].items():
+        pending = {}
+        for name, tag, _a, _g in owners:
+            pending[(name, tag)] = pending.get((name, tag), 0) + 1
+
+        def save(tag, name):
+            r = results[tag][name]
             path = r.pop("_path", None)
             for entry in r["arcs"]:
                 entry["points"].sort(key=lambda p: (p["slew"], p["load"]))
             if path and grid and cache:
                 Path(path).parent.mkdir(parents=True, exist_ok=True)
                 Path(path).write_text(json.dumps(r, indent=1, sort_keys=True))
+
+        def done(i, res):
+            name, tag, a, _grp = owners[i]
+            for entry in results[tag][name]["arcs"]:
+                if entry["related"] == a.related and entry["output"] == a.output:
+                    entry["points"] += res
+            pending[(name, tag)] -= 1
+            if pending[(name, tag)] == 0 and (name, tag) not in failed:
+                save(tag, name)
+
+        errors, failed = [], set()
+
+        def on_done(i, res):
+            done(i, res)
+
+        _run(jobs, workers, "transient benches", progress, on_done, errors)
+        for i, msg in errors:
+            failed.add(owners[i][:2])
+        for tag in results:
+            for name, r in list(results[tag].items()):
+                if (name, tag) in failed:
+                    del results[tag][name]
+                elif "_path" in r:
+                    save(tag, name)
+        if errors:
+            msgs = sorted({msg for _i, msg in errors})
+            raise ReskewError(f"characterisation failed for {len(failed)} cell-corner(s) (the others are "
+                              f"cached under {out / 'char'}): " + " | ".join(msgs[:3]))
     results["_seconds"] = time.perf_counter() - t0
     results["_fresh"] = len(todo)
     results["_workers"] = workers
