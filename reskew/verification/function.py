@@ -11,10 +11,12 @@ VDD) and equal to what the Verilog model gives for the same inputs.
 
 from __future__ import annotations
 
+import os
 import re
 import shutil
 import subprocess
 import tempfile
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -187,6 +189,13 @@ def compare(cell: str, corner: sim.Corner, polarity: str, outs: list[str], sampl
     return res
 
 
+def _extract_job(args):
+    from .extract import extract
+
+    name, gds, cdl, out = args
+    return str(extract(name, Path(gds), Path(cdl), Path(out)))
+
+
 def _job(args):
     cell, netlist, corner_name, ins, outs, seq, work = args
     corner = sim.corner(corner_name)
@@ -201,18 +210,19 @@ def check_function(built_cells: list, models: Path, corners=("typ", "slow"), out
     """Every cell x polarity x corner: extracted netlist in ngspice against the model in Icarus.
 
     `layouts` maps a cell name to another GDS to extract (a damaged copy)."""
-    import os
-    from concurrent.futures import ProcessPoolExecutor
-
     from ..synth import write
-    from .extract import extract
 
     work = Path(out) / "function"
-    cases, nets = [], {}
+    cases, nets, to_extract = [], {}, []
     for b in built_cells:
         gds, cdl = write(b, Path(out))
         gds = Path((layouts or {}).get(b.name, gds))
-        nets[b.name] = extract(b.name, gds, cdl, Path(out) / ("damaged" if layouts and b.name in layouts else ""))
+        to_extract.append((b.name, str(gds), str(cdl),
+                           str(Path(out) / ("damaged" if layouts and b.name in layouts else ""))))
+    with ProcessPoolExecutor(max_workers=workers or os.cpu_count() or 2) as pool:   # kpex, one cell per core
+        for (name, *_), path in zip(to_extract, pool.map(_extract_job, to_extract)):
+            nets[name] = Path(path)
+    for b in built_cells:
         clocked = any(d.role == "precharge" for d in b.spec.devices)
         for pol in polarities(b):
             seq = read_sequence(vector_file(b.spec.function, pol, clocked))
