@@ -177,6 +177,19 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
 - `run_drc.py --drc_json` values are overridden by the kit's default JSON (the deck merges the default on top), so a
   loosened table is tested by drawing with it and checking with the kit's own values, as a user's layout would be.
 
+## Sign-off checks (in `make test`)
+
+- **Post-extraction function** (`reskew/verification/function.py`): each cell extracted with klayout-pex (2.5D), simulated
+  in ngspice at typ (mos_tt, 1.20 V, 25 °C) and slow (mos_ss, 1.08 V, 125 °C) with every input vector, each from the
+  inputs' reset values and, for clocked cells, from the precharge phase (`tests/cases/vectors/`, written by
+  `make_vectors.py`); outputs sampled at full swing (< 10 % / > 90 % VDD) must equal Icarus on the Verilog models.
+- **No cell equals a kit cell** (`reskew/verification/xor.py`): XOR of Activ, GatPoly, Metal1 against every kit cell of
+  the same outline; a copied kit cell is shown to be caught.
+- **Damaged copies** (`reskew/verification/damage.py`, cells chosen by a seed from the commit, printed): a Metal1 gap cut
+  below M1.b → kit DRC M1.b; a gate's only contact removed, two inputs swapped, a gate cut → kit LVS fails; a gate cut
+  → the function check fails.
+- A full run writes `reports/signoff.md` (per cell DRC / LVS / function typ / slow / XOR, damages, stage times).
+
 ## Tests (`make test`)
 
 Gates: every cell clean in the kit's DRC alone and in every abutment array, and LVS PASS; tightening Cnt_f widens
