@@ -29,6 +29,7 @@ $(UV):
 lib: venv
 	$(VENV)/bin/reskew lib
 	$(VENV)/bin/reskew verify --report reports/cells.md
+	$(VENV)/bin/reskew lib --views all
 
 # pytest's own exit status is recorded in build/pytest.rc (make itself
 # would turn any failure into 2); .ci/run exits with it.

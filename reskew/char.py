@@ -59,8 +59,10 @@ def vectors(pins) -> list[dict]:
     return [{p: (k >> (n - 1 - i)) & 1 for i, p in enumerate(pins)} for k in range(2 ** n)]
 
 
-def when_text(vec: dict) -> str:
-    return "&".join(p if v else f"!{p}" for p, v in vec.items())
+def when_text(vec: dict, order=None) -> str:
+    """`A&!B` in the pin order given (a JSON round trip sorts dict keys)."""
+    keys = [p for p in (order or []) if p in vec] + [p for p in vec if p not in (order or [])]
+    return "&".join(p if vec[p] else f"!{p}" for p in keys)
 
 
 # ---- what a cell is, as plain data ----------------------------------------

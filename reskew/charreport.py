@@ -113,6 +113,13 @@ def write_report(path: Path, ours: dict, kit_common: dict, fits: dict, timing: d
                      f"{kl['cin'] * 1e3:.3f} | {kl['leak']:.1f} | — |")
         else:
             L.append("| ↳ (no kit cell of this function) | | | | | | | | | | |")
+    noclk = [n for n, r in sorted(ours.items()) if ch.clock_pins(r["info"])
+             and not any(e["related"] in ch.clock_pins(r["info"]) for e in r["arcs"])]
+    if noclk:
+        L += ["", f"**Clocked cells without a clock arc ({len(noclk)}):** {', '.join(noclk)}. In every state in which the",
+              "clock changes the output, the extracted netlist's operating point is a contention state (precharge",
+              "fighting the evaluation network: output not at a rail, supply current > 1000 x the median leakage),",
+              "so no CLK/CLKN -> output arc is characterised; their data arcs are (clock in the evaluate state)."]
     L += ["", "## Logical effort of the S = 1 NAND2 and NOR2", "",
           f"Delay (mean of the rise and fall 50 % delays, input slew 0.0966 ns, typ) against electrical fanout",
           f"h = C_load / C_in for h = {', '.join(map(str, LE_FANOUTS))}, least-squares line per input; g = slope / slope",
@@ -144,10 +151,19 @@ def _timings(out: Path) -> dict:
         return {"cells": 0, "corners": "typ,slow", "seconds": float("nan"), "workers": 0, "cpus": 0,
                 "extra": ["No fresh whole-library run at both corners is recorded under build/char."]}
     best = max(two, key=lambda r: r["workers"])
-    extra = ["All fresh whole-library runs recorded (build/char/timing_*.json):", "",
-             "| cells | corners | processes | cores visible | seconds | date |", "|---|---|---|---|---|---|"]
-    extra += [f"| {r['cells']} | {r['corners']} | {r['workers']} | {r['cpus']} | {r['seconds']:.0f} | {r['date']} |"
-              for r in recs]
+    extra = ["All fresh runs recorded (build/char/timing_*.json; CPU = user + system of the whole command, "
+             "where measured with /usr/bin/time):", "",
+             "| cells | corners | processes | cores visible | wall s | CPU s | date | note |",
+             "|---|---|---|---|---|---|---|---|"]
+    extra += [f"| {r['cells']} | {r['corners']} | {r['workers']} | {r['cpus']} | {r['seconds']:.0f} | "
+              f"{r.get('cpu_seconds', float('nan')):.0f} | {r['date']} | {r.get('note', '')} |" for r in recs]
+    full = [r for r in recs if r.get("cpu_seconds") and r["cells"] == best["cells"]]
+    if full:
+        cpu = full[0]["cpu_seconds"]
+        verdict = "met" if cpu / 2 < 1200 else "NOT met"
+        extra += ["", f"Target: the whole library at both corners in under 20 minutes on 2 cores: **{verdict}**. "
+                  f"The whole-library run used {cpu:.0f} CPU-seconds, so 2 cores need at least {cpu / 2:.0f} s "
+                  f"({cpu / 2 / 3600:.1f} h) (an estimate: CPU time / 2, not a 2-core run of the whole library)."]
     return {**best, "extra": extra}
 
 

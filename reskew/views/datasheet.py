@@ -83,7 +83,7 @@ def datasheet(result: dict, layout_png: Path, out: Path, kit: dict | None = None
     lines += [f"  {p}: {cr * 1000:.3f} / {cf * 1000:.3f}" for p, (cr, cf) in caps.items()]
     lines += ["", "leakage per state (pW):"]
     for st in result["static"][:16]:
-        lines.append(f"  {ch.when_text(st['vector']):<22} {st['leakage']:.2f}")
+        lines.append(f"  {ch.when_text(st['vector'], info['inputs']):<22} {st['leakage']:.2f}")
     ax.text(0, 1, "\n".join(lines), va="top", family="monospace", fontsize=6.5)
 
     ax = fig.add_subplot(gs[2, 1])

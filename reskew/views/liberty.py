@@ -59,7 +59,7 @@ def cell_text(r: dict) -> list[str]:
          f'  cell_footprint : "{info["function"]}";',
          f"  cell_leakage_power : {num(sum(v for _, v in leaks) / len(leaks))};"]
     for vec, v in leaks:
-        L += ["  leakage_power () {", f"    value : {num(v)};", f'    when : "{ch.when_text(vec)}";', "  }"]
+        L += ["  leakage_power () {", f"    value : {num(v)};", f'    when : "{ch.when_text(vec, info["inputs"])}";', "  }"]
     L += ['  pg_pin (VDD) {', '    pg_type : primary_power;', '    voltage_name : "VDD";', '  }',
           '  pg_pin (VSS) {', '    pg_type : primary_ground;', '    voltage_name : "VSS";', '  }']
     for p in info["inputs"]:
@@ -77,7 +77,7 @@ def cell_text(r: dict) -> list[str]:
         for e in r["arcs"]:
             if e["output"] != o:
                 continue
-            side = ", ".join(f"{k}={v}" for k, v in e["side"].items()) or "none"
+            side = ", ".join(f"{k}={e['side'][k]}" for k in info["inputs"] if k in e["side"]) or "none"
             t = [f"/* side inputs held at {side} */", "timing () {", f'  related_pin : "{e["related"]}";',
                  f"  timing_sense : {e['sense']};", "  timing_type : combinational;"]
             for kind, edge, q in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "transition"),
