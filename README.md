@@ -179,6 +179,8 @@ characterisation of a sample** (a balanced x1 NAND2, an HS3 x2 cell, the cell wi
 clocked cell, the first multi-output cell; both corners; every line but the date): regenerating the whole library would exceed the CI budget (see
 `reports/characterisation.md` for the measured times). **One arc of every cell** (rotating arc and table point) is
 re-simulated fresh at typ and must agree with the committed table within 10 %.
+Measured with `taskset -c 0,1`: `tests/test_views_char.py` takes 315 s on 2 cores with the extractions already in
+`build/pex`; on a clean checkout the 114 extractions add about 350 s (8 took 24.4 s on 2 cores).
 
 ## Traps in the kit's tools (measured here)
 
