@@ -25,3 +25,13 @@ def pytest_sessionfinish(session, exitstatus):
 
     if signoff.complete():
         signoff.write_report()
+
+
+@pytest.fixture(scope="session")
+def library_gds(tmp_path_factory):
+    """Every cell of cells.toml built once from source for this session: name -> GDS path."""
+    from reskew.library import load_set
+    from reskew.synth import build_request, write
+
+    out = tmp_path_factory.mktemp("library_gds")
+    return {p.stem: p for p in (write(build_request(r), out)[0] for r in load_set())}

@@ -9,7 +9,7 @@ import pytest
 
 from reskew.library import load_set
 from reskew.synth import build_request, cell_name_for, write
-from reskew.verification.damage import commit_seed, cut_gate, remove_gate_contact, spacing_cut, swap_labels
+from reskew.verification.damage import Damage, commit_seed, cut_gate, remove_gate_contact, spacing_cut, swap_labels
 from reskew.verification.drc import run_drc, violations_in
 from reskew.verification.lvs import run_lvs
 
@@ -111,3 +111,56 @@ def test_cut_gate_fails_the_post_extraction_function_check(rng, tmp_path):
     caught = any(not r.passed for r in bad)
     record(dmg, "post-extraction function (typ)", caught)
     assert caught, f"{name}: cut gate not seen by the function check"
+
+
+def test_moved_lef_pin_fails_the_lef_against_gds_check(rng, tmp_path, kit_rules):
+    """The committed LEF describes a seeded cell's GDS; with one pin's PORT moved by
+    one site it does not."""
+    from pathlib import Path
+
+    from reskew.verification.lefcheck import check_lef, move_pin
+
+    lef = (Path(__file__).resolve().parents[1] / "lib" / "rsm.lef").read_text()
+    req, name = pick(rng, REQUESTS)
+    b, gds, _ = built(req, tmp_path)
+    assert check_lef(lef, {name: gds})[name] == [], "the committed LEF must describe the cell"
+    pins = [p for p, use in b.geometry.pin_use.items() if use in ("input", "output")]
+    pin = rng.choice(pins)
+    damaged = move_pin(lef, name, pin, kit_rules.site_width)
+    problems = check_lef(damaged, {name: gds})[name]
+    caught = bool(problems)
+    record(Damage("LEF pin moved off its Metal1", name, f"pin {pin} shifted one site", gds), "LEF against GDS",
+           caught)
+    print(f"LEF pin moved: {name}.{pin}: {problems[:2]}")
+    assert caught
+
+
+def test_halved_liberty_delay_fails_the_resimulation_check(rng, tmp_path):
+    """One delay table of a seeded cell's arc halved in a copy of the committed typ
+    Liberty: the re-simulation check (every arc of that cell) must reject it, and
+    accept the undamaged table."""
+    from pathlib import Path
+
+    from reskew import char as ch
+    from reskew.verification import simulate as sim
+    from reskew.verification.resim import arcs_of, cell_blocks, halve_delay_table, resimulate
+
+    corner = sim.corner("typ")
+    lib = (Path(__file__).resolve().parents[1] / "lib" / f"{ch.library_name(corner)}.lib").read_text()
+    req, name = pick(rng, REQUESTS)
+    b, gds, cdl = built(req, tmp_path)
+    cell = {"name": name, "gds": gds, "cdl": cdl, "info": ch.cell_info(b)}
+    arcs = arcs_of(cell_blocks(lib)[name], cell["info"])
+    k = rng.randrange(len(arcs))
+    kind = rng.choice(("cell_rise", "cell_fall"))
+    build = Path(__file__).resolve().parents[1] / "build"
+    good = resimulate(lib, [cell], corner, build, tmp_path / "sim", every_arc=True)
+    assert all(f.ok for f in good), [str(f) for f in good if not f.ok]
+    damaged = halve_delay_table(lib, name, k, kind)
+    assert damaged != lib
+    bad = resimulate(damaged, [cell], corner, build, tmp_path / "sim", every_arc=True)
+    caught = any(not f.ok for f in bad)
+    record(Damage("Liberty delay halved", name, f"{kind} of arc {arcs[k]['related']}->{arcs[k]['output']}", gds),
+           "re-simulation (typ)", caught)
+    print(f"Liberty halved: {name} {kind} arc {k}: {[str(f) for f in bad if not f.ok]}")
+    assert caught

@@ -118,51 +118,13 @@ def test_committed_liberty_equals_fresh_characterisation(cells):
         assert head(liberty_text(res[c.tag], c)) == head(_lib_path(c).read_text())
 
 
-def _table_value(block: str, related: str, kind: str, i: int, j: int) -> float:
-    m = re.search(rf'related_pin : "{related}";.*?{kind} \(\w+\) \{{.*?values \((.*?)\);', block, re.S)
-    rows = re.findall(r'"([^"]+)"', m.group(1))
-    return float(rows[i].split(",")[j])
-
-
 def test_one_arc_per_cell_resimulated_within_10_percent(cells):
     """Every cell: one arc (rotating), one table point (rotating), fresh single-point run, typ."""
-    c = CORNERS[0]
-    blocks = _cell_blocks(_lib_path(c).read_text())
-    jobs, picks = [], []
-    nets = ch._run([(ch._job_extract, (x["name"], str(x["gds"]), str(x["cdl"]), str(BUILD))) for x in cells],
-                   sim.cpu_count(), "extract", None)
-    for k, (cell, net) in enumerate(zip(cells, nets)):
-        blk = blocks[cell["name"]]
-        arcs = re.findall(r"/\* side inputs held at (.*?) \*/\s*timing \(\) \{\s*related_pin : \"(\w+)\";", blk)
-        outs = re.findall(r"(?m)^    pin \((\w+)\) \{\s*direction : \"output\"", blk)
-        assert arcs, cell["name"]
-        side_txt, rel = arcs[k % len(arcs)]
-        side = tuple((p, int(v)) for p, v in re.findall(r"(\w+)=(\d)", side_txt))
-        # the output this timing group belongs to
-        pos = blk.index(f'related_pin : "{rel}"', blk.index(f"side inputs held at {side_txt}"))
-        out = [o for o in outs if blk.rfind(f"pin ({o})", 0, pos) >= 0]
-        out = max(out, key=lambda o: blk.rfind(f"pin ({o})", 0, pos))
-        from reskew.char import evaluate
-        expr = cell["info"]["logic"].get(out)
-        vec = dict(side)
-        lo = evaluate(expr, {**vec, rel: 0}) if expr else None
-        hi = evaluate(expr, {**vec, rel: 1}) if expr else None
-        if lo is None:   # a clock pin: the direction from the sense in the table
-            sense = re.search(r"timing_sense : (\w+);", blk[pos:]).group(1)
-            lo, hi = (1, 0) if sense == "negative_unate" else (0, 1)
-        i, j = (2 + k) % 7, (3 + 2 * k) % 7
-        jobs.append((ch._job_arc, (cell["name"], net, ch.asdict(c), (rel, out, side, lo, hi),
-                                   [(ch.INDEX_SLEW[i], ch.INDEX_LOAD[j])], cell["info"]["outputs"],
-                                   str(OUT / "sim"))))
-        picks.append((cell["name"], rel, blk[pos:], i, j))
-    res = ch._run(jobs, sim.cpu_count(), "re-simulate", None)
-    bad = []
-    for (name, rel, blk, i, j), r in zip(picks, res):
-        for kind, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
-            want = _table_value(blk, rel, kind, i, j)
-            got = r[0][edge]["delay"]
-            if abs(got - want) > 0.10 * want:
-                bad.append(f"{name} {rel} {kind}[{i}][{j}]: table {want}, fresh {got:.5g}")
+    from reskew.verification.resim import resimulate
+
+    findings = resimulate(_lib_path(CORNERS[0]).read_text(), cells, CORNERS[0], BUILD, OUT / "sim")
+    assert {f.probe.cell for f in findings} == {c["name"] for c in cells}
+    bad = [str(f) for f in findings if not f.ok]
     assert not bad, "\n".join(bad)
 
 

@@ -3,16 +3,14 @@ check does find equality when it is there."""
 
 import klayout.db as kdb
 
-from reskew.library import load_set
-from reskew.synth import build_request, write
 from reskew.verification.kit import stdcell_gds
 from reskew.verification.xor import xor_against_kit
 
 
-def test_no_cell_equals_a_kit_cell(tmp_path):
+def test_no_cell_equals_a_kit_cell(library_gds):
     import signoff as registry
 
-    files = [write(build_request(r), tmp_path)[0] for r in load_set()]
+    files = list(library_gds.values())
     with registry.stage("XOR against the kit's cells"):
         pairs = xor_against_kit(files)
     for f in files:
