@@ -35,3 +35,14 @@ def library_gds(tmp_path_factory):
 
     out = tmp_path_factory.mktemp("library_gds")
     return {p.stem: p for p in (write(build_request(r), out)[0] for r in load_set())}
+
+
+def pytest_terminal_summary(terminalreporter):
+    """Print the time each sign-off stage took (also written to reports/signoff.md)."""
+    import signoff
+
+    stages = signoff.RESULTS["stages"]
+    if stages:
+        terminalreporter.section("sign-off stage times")
+        for name, seconds in stages.items():
+            terminalreporter.write_line(f"{seconds:8.1f} s  {name}")
