@@ -199,10 +199,19 @@ Measured with `taskset -c 0,1`: `tests/test_views_char.py` takes 315 s on 2 core
   `make_vectors.py`); outputs sampled at full swing (< 10 % / > 90 % VDD) must equal Icarus on the Verilog models.
 - **No cell equals a kit cell** (`reskew/verification/xor.py`): XOR of Activ, GatPoly, Metal1 against every kit cell of
   the same outline; a copied kit cell is shown to be caught.
+- **LEF against GDS** (`reskew/verification/lefcheck.py`): the GDS rebuilt from source is read with KLayout, its nets
+  extracted (`LayoutToNetlist`: diffusion, GatPoly, Cont, Metal1, Via1, Metal2, names from the Metal1 labels), and
+  every macro of the committed `lib/rsm.lef` must match: each PIN's PORT equal to its net's metal per layer, OBS on
+  the other metal only, SIZE equal to the prBoundary. Independent of the LEF writer, which works on the drawing's data.
+- **Re-simulation** (`reskew/verification/resim.py`): arcs read back from a Liberty file (related pin, output, the
+  side inputs in the comment before each timing group), one table point simulated fresh, cell_rise/cell_fall within
+  10 %. `make test` probes one arc of every cell; the damage test probes every arc of its cell.
 - **Damaged copies** (`reskew/verification/damage.py`, cells chosen by a seed from the commit, printed): a Metal1 gap cut
   below M1.b → kit DRC M1.b; a gate's only contact removed, two inputs swapped, a gate cut → kit LVS fails; a gate cut
-  → the function check fails.
-- A full run writes `reports/signoff.md` (per cell DRC / LVS / function typ / slow / XOR, damages, stage times).
+  → the function check fails; a LEF pin's PORT moved by one site → the LEF-against-GDS check fails; one delay table of
+  one arc halved in a copy of the typ Liberty → the re-simulation check fails (and passes on the undamaged copy).
+- The test run ends with the time each sign-off stage took (also in `reports/signoff.md`).
+- A full run writes `reports/signoff.md` (per cell DRC / LVS / LEF vs GDS / function typ / slow / XOR, damages, stage times).
 
 ## Tests (`make test`)
 
