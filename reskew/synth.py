@@ -52,12 +52,15 @@ def build(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: i
 
 
 def _narrowest(spec, rules: Rules, frame):
-    """Draw every candidate placement; keep the narrowest that routes."""
+    """Draw every candidate placement; keep the narrowest that routes and leaves every
+    input a Metal2 escape (drawing/access.py), else the narrowest that routes."""
+    from .drawing.access import pocketed_inputs
+
     last_error = None
     # Router access over every gate pad, for a Via1 landing either way, first;
     # then one access pad per input; then a horizontal landing only.
     for both_ways, reserve_all in ((True, True), (True, False), (False, True), (False, False)):
-        best = None
+        drawn = []
         for placement in placements(spec, frame, rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_c)):
             for bias in (0, 1, -1):
                 try:
@@ -66,11 +69,15 @@ def _narrowest(spec, rules: Rules, frame):
                 except ReskewError as exc:
                     last_error = exc
                     continue
-                if best is None or geometry.width < best[1].width:
-                    best = (placement, geometry)
+                drawn.append((placement, geometry))
                 break
-        if best is not None:
-            return best
+        if drawn:
+            # stable: among equal widths the first candidate, as before
+            drawn.sort(key=lambda pg: pg[1].width)
+            for placement, geometry in drawn:
+                if not pocketed_inputs(geometry, rules):
+                    return placement, geometry
+            return drawn[0]
     raise last_error
 
 
