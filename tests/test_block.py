@@ -42,6 +42,22 @@ def _drivers(n: B.Netlist) -> dict:
     return drv
 
 
+def _kit_source(n: B.Netlist, net: str) -> tuple[str, int]:
+    """Follow a net back through the kit's clock buffers/inverter: (port, inversions)."""
+    inv = 0
+    by_out = {conn[pin]: (cell, conn) for cell, conn in n.kit.values()
+              for pin in (B.CLOCK_BUFFER[2], B.CLOCK_INVERTER[2]) if pin in conn}
+    while net in by_out:
+        cell, conn = by_out[net]
+        if cell == B.CLOCK_INVERTER[0]:
+            inv += 1
+            net = conn[B.CLOCK_INVERTER[1]]
+        else:
+            assert cell == B.CLOCK_BUFFER[0]
+            net = conn[B.CLOCK_BUFFER[1]]
+    return net, inv
+
+
 def test_netlist_has_every_cell_once(cells):
     n = B.netlist(cells)
     used = sorted(c.name for c, _ in n.instances.values())
@@ -54,20 +70,27 @@ def test_netlist_has_every_cell_once(cells):
 def test_netlist_is_real_logic(cells):
     n = B.netlist(cells)
     drv = _drivers(n)
+    kit_out = {conn[p] for cell, conn in n.kit.values() for p in ("X", "Y") if p in conn}
     read = {}
     for inst, (c, conn) in n.instances.items():
         for p in c.inputs + c.clocks:
             read.setdefault(conn[p], []).append((inst, c, p))
+    for inst, (cell, conn) in n.kit.items():
+        read.setdefault(conn["A"], []).append((inst, None, "A"))
     for net, (inst, c) in drv.items():
         assert net in read or net.startswith("dout["), f"{inst} output {net} drives nothing"
     assert sum(1 for net in drv if net.startswith("dout[")) == n.outputs
     for net, readers in read.items():
-        assert net in drv or re.fullmatch(r"din\[\d+\]|clk|clkn", net), f"{net} is not driven"
+        assert net in drv or net in kit_out or re.fullmatch(r"din\[\d+\]|clk", net), f"{net} is not driven"
+        # the kit Liberty's default_max_fanout: the resizer may not buffer nets of dont_touch cells
+        assert len(readers) <= B.MAX_FANOUT, f"{net} has {len(readers)} loads"
         for inst, c, p in readers:
-            if p in c.clocks:
-                assert net == ("clkn" if p == "CLKN" else "clk")
+            if c is None:
                 continue
-            assert not net.startswith("clk")
+            if p in c.clocks:     # CLK from the port clk, CLKN its inverse, through kit cells only
+                assert _kit_source(n, net) == ("clk", 1 if p == "CLKN" else 0), (inst, p, net)
+                continue
+            assert net not in kit_out and net != "clk"
             if net in drv and c.skew != "bal":
                 src = drv[net][1]
                 assert src.skew != c.skew, f"{inst} ({c.skew}) fed by {drv[net][0]} ({src.skew})"
@@ -75,9 +98,19 @@ def test_netlist_is_real_logic(cells):
     kinds = [k for k, _ in n.stages]
     skewed = [k for k in kinds if k != "bal"]
     assert all(a != b for a, b in zip(skewed, skewed[1:]))
-    # the HS clock comes from the kit's inverter on the clock port
-    assert re.search(r"^\s*sg13g2_inv_1 u_clkinv \(\.A\(clk\), \.Y\(clkn\)\);", n.text, re.M)
     assert {c.name for c in cells if "CLK" in c.clocks} and {c.name for c in cells if "CLKN" in c.clocks}
+    # only the kit's inverter and buffers besides our cells
+    assert {cell for cell, _ in n.kit.values()} <= {B.CLOCK_INVERTER[0], B.CLOCK_BUFFER[0]}
+
+
+def test_fanout_tree_splits_and_keeps_the_limit():
+    kit = {}
+    nets = B._fanout_tree("x", list(range(70)), kit, limit=8)
+    assert all(nets.count(v) <= 8 for v in set(nets)) and "x" not in nets
+    feeds = [conn["A"] for _, conn in kit.values()]
+    assert all(feeds.count(v) <= 8 for v in set(feeds))
+    assert len(set(kit)) == len(kit) == 9 + 2           # 9 leaf buffers fed by 2, fed by x
+    assert B._fanout_tree("y", [1, 2, 3], {}) == ["y"] * 3
 
 
 def test_new_cells_join_by_themselves(tmp_path):
@@ -148,10 +181,11 @@ def full_run():
     return B.Block(ROOT / "build" / "block-test", LIB, echo=lambda *_: None).run()
 
 
-# Measured 2026-12-16 (report in reports/block.md): with every cell, the detailed router stops at pin
-# access, [ERROR DRT-0073] "No access point" on 35 input pins of 34 cells (the layouts, not the flow).
-# strict: once the cells route, this XPASSes and fails, so the marker must then be removed.
-@pytest.mark.xfail(strict=True, reason="DRT-0073 no access point on 34 cells' input pins (cell layouts)")
+# The whole target (issue 5): 0 router violations, 0 kit DRC errors, LVS PASS, a worst path through our
+# cells at typ and slow, all in under 8 minutes (measured on 2 cores: see reports/block.md).
+BUDGET_S = 8 * 60
+
+
 def test_block_routes_and_signs_off(full_run):
     r = full_run
     assert r.error is None, str(r.error)
@@ -164,3 +198,4 @@ def test_block_routes_and_signs_off(full_run):
         assert s["arrival"] and s["arrival"] > 0
         assert any(p["cell"].startswith("rsm_") for p in s["path"])
     assert r.sta["slow"]["arrival"] > r.sta["typ"]["arrival"]
+    assert r.times["total"] < BUDGET_S, f"{r.times['total']:.0f} s"
