@@ -99,6 +99,15 @@ def _rect_line(b: kdb.Box) -> str:
 def macro_text(geo, inputs=None, outputs=None) -> str:
     t = trace_nets(geo)
     nets, layers = t["nets"], t["layers"]
+    # Via1 cuts go into the LEF too (with their pin, or as OBS): the router must keep its own
+    # Via1 the cut space from them (measured: without them it dropped Via1 onto and next to
+    # the cells' cuts, kit DRC V1.a / V1.b / M2.c1 on the routed block).
+    cuts = sorted(set(geo.shapes.get("Via1", [])))
+    def cuts_of(m2_indices):
+        reg = kdb.Region()
+        for i in m2_indices:
+            reg.insert(layers["m2"][i])
+        return [c for c in cuts if not (kdb.Region(kdb.Box(*c)) & reg).is_empty()]
     L = [f"MACRO {geo.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {geo.name} 0 0 ;",
          f"  SIZE {_um(geo.width)} BY {_um(geo.height)} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
     order = [p for p, u in geo.pin_use.items() if u in ("input", "output")]
@@ -125,9 +134,14 @@ def macro_text(geo, inputs=None, outputs=None) -> str:
             L.append("      LAYER Metal2 ;")
             for i in sorted(n["m2"]):
                 L += [f"        {_rect_line(b)}" for b in _rects(layers["m2"][i])]
+            pin_cuts = cuts_of(n["m2"])
+            if pin_cuts:
+                L.append("      LAYER Via1 ;")
+                L += [f"        {_rect_line(kdb.Box(*c))}" for c in sorted(pin_cuts)]
         L += ["    END", f"  END {pin}"]
     obs1 = [i for i in range(len(layers["m1"])) if i not in used_m1]
     obs2 = [i for i in range(len(layers["m2"])) if i not in used_m2]
+    obs_cuts = sorted(cuts_of(obs2))
     if obs1 or obs2:
         L.append("  OBS")
         for name, idx, key in (("Metal1", obs1, "m1"), ("Metal2", obs2, "m2")):
@@ -135,6 +149,9 @@ def macro_text(geo, inputs=None, outputs=None) -> str:
                 L.append(f"    LAYER {name} ;")
                 for i in idx:
                     L += [f"      {_rect_line(b)}" for b in _rects(layers[key][i])]
+        if obs_cuts:
+            L.append("    LAYER Via1 ;")
+            L += [f"      {_rect_line(kdb.Box(*c))}" for c in obs_cuts]
         L.append("  END")
     L.append(f"END {geo.name}")
     return "\n".join(L) + "\n"
