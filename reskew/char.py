@@ -189,13 +189,22 @@ def _netlist_content(net) -> str:
 
 # Bump when the choice of arcs, vectors or points changes (the bench code itself,
 # simulate.py, is hashed whole).
-CHAR_VERSION = "2"
+CHAR_VERSION = "3"
 
 
 def _source_digest() -> str:
     h = hashlib.sha256(CHAR_VERSION.encode())
     h.update(Path(sim.__file__).read_bytes())
     return h.hexdigest()[:16]
+
+
+def _cpu_seconds() -> float:
+    """User + system time of this process and of every finished child (the worker pools,
+    and through them kpex and ngspice)."""
+    import resource
+
+    return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
+                                                  resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def _run(jobs, workers, label, progress, on_done=None, errors=None):
@@ -238,6 +247,7 @@ def characterise(cells: list[dict], corners: list[sim.Corner], out: Path = Path(
     from rich.progress import BarColumn, Progress, TextColumn, TimeElapsedColumn
 
     workers = workers or sim.cpu_count()
+    cpu0 = _cpu_seconds()
     grid = points is None
     points = [(s, l) for s in INDEX_SLEW for l in INDEX_LOAD] if grid else list(points)
     out = Path(out)
@@ -245,6 +255,11 @@ def characterise(cells: list[dict], corners: list[sim.Corner], out: Path = Path(
     results: dict = {c.tag: {} for c in corners}
     with Progress(TextColumn("{task.description:<28}"), BarColumn(), TextColumn("{task.completed}/{task.total}"),
                   TimeElapsedColumn(), transient=False) as progress:
+        from .verification.extract import _digest
+
+        stamps = [out / "pex" / c["name"] / "inputs.sha256" for c in cells]
+        extracted = sum(1 for c, st in zip(cells, stamps) if not st.is_file()
+                                    or st.read_text() != _digest(Path(c["gds"]), Path(c["cdl"])))
         nets = _run([(_job_extract, (c["name"], str(c["gds"]), str(c["cdl"]), str(out))) for c in cells],
                     workers, "extracting (kpex 2.5D)", progress)
         todo = []
@@ -321,8 +336,10 @@ def characterise(cells: list[dict], corners: list[sim.Corner], out: Path = Path(
             raise ReskewError(f"characterisation failed for {len(failed)} cell-corner(s) (the others are "
                               f"cached under {out / 'char'}): " + " | ".join(msgs[:3]))
     results["_seconds"] = time.perf_counter() - t0
+    results["_cpu_seconds"] = _cpu_seconds() - cpu0
     results["_fresh"] = len(todo)
     results["_workers"] = workers
+    results["_extracted"] = extracted
     return results
 
 
@@ -528,14 +545,20 @@ def make_views(cells: list[dict], views: list[str], out: Path, corners: list[sim
         cs = list(corners) if "lib" in views else [sim.corner("typ")]
         if ("v" in views or "datasheet" in views) and "typ" not in [c.name for c in cs]:
             cs.append(sim.corner("typ"))
+        import os
+
+        load0 = os.getloadavg()[0]
         res = characterise(cells, cs, out, fresh=fresh, echo=echo, workers=workers)
         written["seconds"] = res["_seconds"]
         written["workers"] = res["_workers"]
         written["fresh"] = res["_fresh"]
         if res["_fresh"] == len(cells) * len(cs):
             record = {"cells": len(cells), "corners": ",".join(c.tag for c in cs), "seconds": res["_seconds"],
-                      "workers": res["_workers"], "cpus": sim.cpu_count(),
-                      "date": time.strftime("%Y-%m-%d %H:%M")}
+                      "workers": res["_workers"], "cpus": sim.cpu_count(), "cpu_seconds": res["_cpu_seconds"],
+                      "date": time.strftime("%Y-%m-%d %H:%M"),
+                      "note": f"load average {load0:.1f} at the start, {os.getloadavg()[0]:.1f} at the end "
+                              f"(8-core machine shared with other sessions); extraction "
+                              f"{'included' if res.get('_extracted') == len(cells) else 'partly cached'}"}
             rec = out / "char" / f"timing_{len(cs)}corners_{res['_workers']}proc.json"
             rec.parent.mkdir(parents=True, exist_ok=True)
             rec.write_text(json.dumps(record, indent=1))

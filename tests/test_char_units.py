@@ -47,3 +47,21 @@ def test_bad_views_and_corners_are_one_line_exit_2():
         p = _cli(*args)
         assert p.returncode == 2, (args, p.stderr)
         assert len(p.stderr.strip().splitlines()) == 1, p.stderr
+
+
+def test_breakpoints_fit_ngspice_alter_lines():
+    """ngspice silently ignores a much longer `alter` line (measured: the breakpoints of a
+    6,500-character line did not take), so they are spread over several sources."""
+    import pytest
+
+    from reskew import ReskewError
+    from reskew.verification import simulate as sim
+
+    bps = [0.1 + 0.0007 * i for i in range(1500)]
+    pwls = sim._breakpoint_pwls(bps)
+    assert len(pwls) == sim.BP_SOURCES and max(len(p) for p in pwls) < 4000
+    used = [p for p in pwls if p != "0n 0 1n 0"]
+    times = sorted(float(t[:-1]) for p in used for t in p.split()[0::2] if float(t[:-1]) > 0)
+    assert len(used) == 10 and times == pytest.approx(bps, rel=1e-6)
+    with pytest.raises(ReskewError):
+        sim._breakpoint_pwls([0.1 * i for i in range(1, sim.BP_SOURCES * sim.BP_PER_SOURCE + 2)])

@@ -116,6 +116,13 @@ def test_committed_liberty_equals_fresh_characterisation(cells):
         # the header too (all but the date line)
         head = lambda t: strip_date(t.split("\n  cell (")[0])
         assert head(liberty_text(res[c.tag], c)) == head(_lib_path(c).read_text())
+    # and the same cells' Verilog modules (specify delays from the typ results)
+    from reskew.views.verilog import module_text
+
+    committed_v = (LIB / "rsm.v").read_text()
+    for cell in picked:
+        fresh_module = module_text(res[CORNERS[0].tag][cell["name"]]).strip()
+        assert fresh_module in committed_v, f"{cell['name']}: Verilog module differs from a fresh run"
 
 
 def _table_value(block: str, related: str, kind: str, i: int, j: int) -> float:

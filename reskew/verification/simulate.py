@@ -6,12 +6,14 @@ slew / 0.6, so its 20-80 % time is the table's index value); energies from
 each copy's own supply source.  Ports of the extracted netlist are connected
 by name (kpex reorders them).
 
-`arc_bench` builds ONE deck holding one copy of the cell per (slew, load)
-point: each copy has its own input ramp, load and VDD source, so one
-transient gives a whole 7x7 table.  The input rises at T1 and falls at T2, so
-both edges of the arc are measured in the same run.  The window is checked:
-if an output has not settled to within 2 % of its rail before the next edge
-or the end, the run is repeated with a window twice as long.
+`simulate_arc` runs every (slew, load) point of an arc in ONE ngspice process
+(`arc_session`): one copy of the cell, its load and input ramp altered
+between transients, so the models load once per arc and every point gets its
+own window and steps.  The input rises at T1 and falls at T2, so both output
+edges of the arc come from one transient.  Steps: see EDGE_DIV below (fine
+only around the output edges, located by a first coarse pass).  The window
+is checked: if an output has not settled to within 2 % of its rail before
+the next edge or the end, that point is rerun with a window twice as long.
 
 `static_bench` is one `.op` with one copy per input vector: leakage from each
 copy's VDD source and the DC output levels (the cell's truth table as the
@@ -32,7 +34,7 @@ from .. import ReskewError
 from .extract import subckt_ports
 from .kit import kit_env, tech
 
-BENCH_VERSION = "1"
+BENCH_VERSION = "2"
 SLEW_LO, SLEW_HI = 0.2, 0.8
 T1 = 0.1  # ns: first input edge starts here
 
@@ -80,8 +82,9 @@ def run_ngspice(deck: str, out: Path, keep: bool = False) -> str:
                        capture_output=True, text=True)
     log = p.stdout + "\n" + p.stderr
     (run / "bench.log").write_text(log)
+    # a measure that finds no crossing is not an error of the run: the caller sees it missing
     bad = [l for l in log.splitlines()
-           if re.match(r"\s*error", l, re.I) or "fatal" in l.lower()
+           if (re.match(r"\s*error", l, re.I) and not re.match(r"\s*error: measure", l, re.I)) or "fatal" in l.lower()
            or re.search(r"\b(singular|timestep too small)\b", l, re.I)]
     if p.returncode != 0 or bad:
         raise ReskewError(f"ngspice failed (rc {p.returncode}) in {run}: {'; '.join(bad[:3])}")
@@ -118,141 +121,246 @@ class Arc:
     out_at_high: int             # with related = 1
 
 
-def step_ceiling(points) -> float:
-    """ns: ngspice's step ceiling (tstep caps it) for one deck.
-
-    Only the output edge needs it: the input is a PWL ramp (its corners are
-    breakpoints and a threshold crossing on a straight line interpolates
-    exactly).  The fastest output edge at a load is at least about
-    16 ps + 1.5 ns/pF x load here; the ceiling is 1/12 of the fastest in the
-    deck, 1..30 ps (accuracy against a 0.5 ps ceiling: see the README)."""
-    edge = min(0.016 + 1.5 * l for _, l in points)
-    return min(0.03, max(0.001, edge / 12))
+# Step control (measured against a 0.5 ps ceiling everywhere: see benches/char_accuracy.py).
+# A fixed step ceiling over the whole window spends almost every step on an idle output,
+# so the step is forced small only around each output edge: breakpoints (a dummy PWL
+# source's corners; ngspice lands on each and restarts at a tenth of the spacing) every
+# transition / EDGE_DIV over the edge, and at most window / IDLE_STEPS elsewhere.
+EDGE_DIV = 5.0        # breakpoint spacing = 20-80 % transition / EDGE_DIV
+EDGE_ACCEPT = 4.0     # ... accepted when the spacing used was <= transition / EDGE_ACCEPT
+IDLE_STEPS = 80       # step ceiling away from the edges: window / IDLE_STEPS
+LOCATE_STEPS = 40     # ... in the first pass, which only locates the edges
+MAX_PASSES = 8
+# A zone spans the 10-90 % crossings the last pass found, widened on each side by
+# ZONE_WIDEN_EDGE x (their distance) + ZONE_WIDEN_STEP x (the step that pass had there).
+# Its crossings must fall inside the zone of the pass that measures them, so these
+# only trade passes against zone length.
+ZONE_WIDEN_EDGE = 0.5
+ZONE_WIDEN_STEP = 1.0
 
 
 def deck_groups(points) -> list[list]:
-    """Points split into decks.  Every copy in a deck shares the step of the
-    fastest output edge (set by the smallest load) and the window of the
-    slowest ramp and the largest load; every deck also costs about 0.25 s of
-    ngspice start-up.  So: four load classes (1 fF / < 60 fF / < 150 fF /
-    larger); within the two light classes, slews grouped by ramp length."""
-    def key(p):
-        s, l = p
-        if l < 0.005:
-            return (0, 0 if s < 0.3 else 1 if s < 1.0 else 2)
-        if l < 0.06:
-            return (1, 0 if s < 0.7 else 1)
-        return (2 if l < 0.15 else 3, 0)
-    return [[p for p in points if key(p) == k] for k in sorted({key(p) for p in points})]
+    """One session (one ngspice process) runs all points of an arc, one copy at a time."""
+    return [list(points)]
 
 
 def settle_window(points, c: "Corner") -> float:
-    """ns: first guess of the time an output needs to settle (doubled on a miss)."""
-    guess = 2.0 + 40.0 * max(l for _, l in points)
+    """ns: first guess of the time an output needs to settle (doubled on a miss).
+    Generous, as the number of steps away from the edges does not depend on it (window /
+    IDLE_STEPS): with half of it, the stack nodes of rsm_nor2_hs3_x2 had not settled before
+    the second edge, whose delay moved by 1.1 % at 1 fF (slow) against this window."""
+    guess = 4.0 + 80.0 * max(l for _, l in points)
     return guess * (1.6 if c.model == "mos_ss" else 1.0)
 
 
-def arc_bench(cell: str, netlist: Path, c: Corner, arc: Arc, points: list, outputs: list,
-              settle: float) -> tuple[str, float, float]:
-    """The deck for one arc at every (slew ns, load pF) point; returns (deck, T2, Tend)."""
+@dataclass
+class _Point:
+    """One (slew, load) point of an arc and what the passes so far learnt about it."""
+    slew: float
+    load: float
+    settle: float                 # ns after each input ramp
+    windows: dict                 # edge n -> (start ns, end ns, spacing ns): fine-step zone
+    tries: int = 0                # settle-window doublings
+    result: dict | None = None
+    fixed_step: float | None = None   # reference runs: this ceiling everywhere, no zones
+
+    @property
+    def ramp(self) -> float:
+        return self.slew / (SLEW_HI - SLEW_LO)
+
+    @property
+    def t2(self) -> float:
+        return T1 + self.ramp + self.settle
+
+    @property
+    def tend(self) -> float:
+        return self.t2 + self.ramp + self.settle
+
+    @property
+    def tmax(self) -> float:
+        return self.fixed_step or self.tend / (IDLE_STEPS if self.windows else LOCATE_STEPS)
+
+
+RAMP_DIV = 10.0       # breakpoints every ramp / RAMP_DIV along each input ramp (its charge)
+
+
+def _breakpoints(pt: _Point) -> list[float]:
+    ts = []
+    zones = [pt.windows[n] for n in sorted(pt.windows)]
+    if pt.fixed_step is None and pt.windows:     # not in the first pass, which only locates the edges
+        zones += [(t, t + pt.ramp, pt.ramp / RAMP_DIV) for t in (T1, pt.t2)]
+    for a, b, h in zones:
+        n = max(2, int((b - a) / h) + 1)
+        ts += [a + (b - a) * i / (n - 1) for i in range(n)]
+    ts = sorted(t for t in ts if 0 < t < pt.tend)
+    out = []
+    for t in ts:                     # strictly increasing (windows may touch)
+        if not out or t > out[-1] + 1e-6:
+            out.append(t)
+    return out
+
+
+BP_SOURCES = 16      # dummy PWL sources that carry the breakpoints
+BP_PER_SOURCE = 150  # ngspice silently ignores an `alter` line much longer than ~4000 characters
+
+
+def _breakpoint_pwls(bps: list[float]) -> list[str]:
+    """The PWL vectors of the BP_SOURCES dummy sources: a corner at every breakpoint
+    (the value toggles by 1 uV so that no corner is redundant)."""
+    if len(bps) > BP_SOURCES * BP_PER_SOURCE:
+        raise ReskewError(f"{len(bps)} breakpoints: more than the {BP_SOURCES * BP_PER_SOURCE} the bench holds")
+    out = []
+    for j in range(BP_SOURCES):
+        chunk = bps[j * BP_PER_SOURCE:(j + 1) * BP_PER_SOURCE]
+        pairs = [(0.0, 0.0)] + [(t, 0.0 if i % 2 else 1e-6) for i, t in enumerate(chunk)]
+        if not chunk:
+            pairs.append((1.0, 0.0))
+        out.append(" ".join(f"{t:.7g}n {x:g}" for t, x in pairs))
+    return out
+
+
+def arc_session(cell: str, netlist: Path, c: Corner, arc: Arc, pts: list, outputs: list) -> str:
+    """ONE deck (one ngspice process) that runs one transient per point, one copy of the
+    cell each: the load, input ramp and breakpoints are altered between runs."""
     text = Path(netlist).read_text()
     ports = subckt_ports(text, cell)
-    rmax = max(s for s, _ in points) / (SLEW_HI - SLEW_LO)
-    t2 = T1 + rmax + settle
-    tend = t2 + rmax + settle
     v = c.vdd
     lines = _header(netlist, c, f"{cell} arc {arc.related}->{arc.output} at {c.tag}")
-    side = dict(arc.side)
-    for k, (slew, load) in enumerate(points):
-        r = slew / (SLEW_HI - SLEW_LO)
-        conn = {"VSS": "0", "VDD": f"vdd{k}", arc.related: f"in{k}"}
-        for p, val in side.items():
-            conn[p] = "vhi" if val else "vlo"
-        for o in outputs:
-            conn[o] = f"out{k}" if o == arc.output else f"oth{k}_{o}"
-        lines.append(f"Vdd{k} vdd{k} 0 {{vdd}}")
-        lines.append(f"Vin{k} in{k} 0 PWL(0 0 {T1}n 0 {T1 + r:.6g}n {v} {t2}n {v} {t2 + r:.6g}n 0)")
-        lines.append(_instance(f"dut{k}", cell, ports, conn))
-        lines.append(f"Cl{k} out{k} 0 {load}p")
-        for o in outputs:
-            if o != arc.output:
-                lines.append(f"Co{k}_{o} oth{k}_{o} 0 1f")
-    # Output edges: edge 1 (input rises) and edge 2 (input falls).
+    conn = {"VSS": "0", "VDD": "vdd0", arc.related: "in0"}
+    for p, val in dict(arc.side).items():
+        conn[p] = "vhi" if val else "vlo"
+    for o in outputs:
+        conn[o] = "out0" if o == arc.output else f"oth0_{o}"
+    lines += ["Vdd0 vdd0 0 {vdd}", f"Vin0 in0 0 PWL(0 0 1n 0 2n {v})", _instance("dut0", cell, ports, conn),
+              "Cl0 out0 0 1f"]
+    for j in range(BP_SOURCES):
+        lines += [f"Vbp{j} bp{j} 0 PWL(0 0 1n 0)", f"Rbp{j} bp{j} 0 1meg"]
+    for o in outputs:
+        if o != arc.output:
+            lines.append(f"Co0_{o} oth0_{o} 0 1f")
     e1 = "rise" if arc.out_at_high > arc.out_at_low else "fall"
     e2 = "fall" if e1 == "rise" else "rise"
     lo, hi, mid = SLEW_LO * v, SLEW_HI * v, 0.5 * v
-    for k in range(len(points)):
+    # Static supply current of the cell with the input low and high (the state after each
+    # output edge), from operating points: subtracted from the energy over the window.
+    lines += [".control", f"alter @vin0[pwl] = [ 0 {v} 1n {v} ]", "op", "let ihigh = i(vdd0)", "print ihigh",
+              f"alter @vin0[pwl] = [ 0 0 1n 0 ]", "op", "let ilow = i(vdd0)", "print ilow", "destroy all"]
+    for k, pt in enumerate(pts):
+        r, t2, tend = pt.ramp, pt.t2, pt.tend
+        lines += [f"alter cl0 = {pt.load}p",
+                  f"alter @vin0[pwl] = [ 0 0 {T1}n 0 {T1 + r:.7g}n {v} {t2:.7g}n {v} {t2 + r:.7g}n 0 ]"]
+        lines += [f"alter @vbp{j}[pwl] = [ {pwl} ]" for j, pwl in enumerate(_breakpoint_pwls(_breakpoints(pt)))]
+        lines += [
+                  f"tran {pt.tmax / 10:.5g}n {tend:.7g}n 0 {pt.tmax:.5g}n"]
         for n, (ein, eout, t0, t1) in enumerate((("rise", e1, T1, t2), ("fall", e2, t2, tend)), 1):
-            lines.append(f".measure tran d{n}_{k} trig v(in{k}) val={mid} {ein}=1 "
-                         f"targ v(out{k}) val={mid} {eout}=1")
             a, b = (lo, hi) if eout == "rise" else (hi, lo)
-            lines.append(f".measure tran t{n}_{k} trig v(out{k}) val={a} {eout}=1 "
-                         f"targ v(out{k}) val={b} {eout}=1")
-            lines.append(f".measure tran q{n}_{k} integ i(Vdd{k}) from={t0}n to={t1}n")
-            lines.append(f".measure tran s{n}_{k} find i(Vdd{k}) at={t1 - 0.001}n")
-            lines.append(f".measure tran qi{n}_{k} integ i(Vin{k}) from={t0}n to={t1}n")
-            lines.append(f".measure tran v{n}_{k} find v(out{k}) at={t1 - 0.001}n")
-            lines.append(f".measure tran w{n}_{k} find v(out{k}) at={t0}n")
-    # Step ceiling: a fraction of the fastest input ramp, 1..20 ps (see step_ceiling).
-    lines += [f".tran {step_ceiling(points):.4g}n {tend:.6g}n", ".end"]
-    return "\n".join(lines) + "\n", t2, tend
+            a10, b90 = ((0.1 * v, 0.9 * v) if eout == "rise" else (0.9 * v, 0.1 * v))
+            lines += [f"meas tran d{n}_{k} trig v(in0) val={mid} {ein}=1 targ v(out0) val={mid} {eout}=1",
+                      f"meas tran t{n}_{k} trig v(out0) val={a} {eout}=1 targ v(out0) val={b} {eout}=1",
+                      f"meas tran c{n}_{k} when v(out0)={a10} {eout}=1",
+                      f"meas tran e{n}_{k} when v(out0)={b90} {eout}=1",
+                      f"meas tran q{n}_{k} integ i(Vdd0) from={t0:.7g}n to={t1:.7g}n",
+                      f"meas tran qi{n}_{k} integ i(Vin0) from={t0:.7g}n to={t1:.7g}n",
+                      f"meas tran v{n}_{k} find v(out0) at={t1 - 0.001:.7g}n",
+                      f"meas tran w{n}_{k} find v(out0) at={t0:.7g}n"]
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def simulate_arc(cell: str, netlist: Path, c: Corner, arc: Arc, points: list, outputs: list,
-                 out: Path, settle: float | None = None) -> list[dict]:
+                 out: Path, settle: float | None = None, reference_step: float | None = None,
+                 settle_scale: float = 1.0) -> list[dict]:
     """Per point: delay/transition of both output edges (ns), internal energy (pJ), input charge (C).
 
-    One deck per input slew and load class (small < 60 fF <= large): the step
-    ceiling follows the slew, the window the load."""
-    res = {}
-    for group in deck_groups(points):
-        win = settle or settle_window(group, c)
-        for p, r in zip(group, _simulate_group(cell, netlist, c, arc, group, outputs, out, win)):
-            res[p] = r
-    return [res[p] for p in points]
+    `reference_step` (ns): one plain pass with that step ceiling over the whole
+    window instead (the accuracy reference; still retried until settled);
+    `settle_scale` lengthens the first-guess windows (the reference's).
 
-
-def _simulate_group(cell, netlist, c, arc, points, outputs, out, settle):
+    Passes, each one ngspice session over the points not yet done: the first
+    with the idle step ceiling only, each next with breakpoints every
+    transition / EDGE_DIV over each output edge as the last pass located it
+    (10-90 % crossing, widened by the 10-90 % time plus twice the step that
+    pass had there).  A point is done when both edges were measured inside
+    their zones with a spacing <= transition / EDGE_ACCEPT and the output
+    settled (2 % of VDD) before the next edge and the end; an unsettled
+    output doubles that point's window (at most 3 times)."""
+    pts = [_Point(s, l, settle_scale * (settle or settle_window([(s, l)], c)), {}, fixed_step=reference_step)
+           for s, l in points]
     v = c.vdd
     e1_rise = arc.out_at_high > arc.out_at_low
-    for _attempt in range(4):
-        deck, t2, tend = arc_bench(cell, netlist, c, arc, points, outputs, settle)
-        m = _measures(run_ngspice(deck, out))
-        ok = True
-        for k in range(len(points)):
-            want1 = v if e1_rise else 0.0
-            want2 = v - want1
-            for n, want in ((1, want1), (2, want2)):
-                if f"v{n}_{k}" not in m or abs(m[f"v{n}_{k}"] - want) > 0.02 * v:
-                    ok = False
-        if ok:
+    for _pass in range(MAX_PASSES):
+        todo = [p for p in pts if p.result is None]
+        if not todo:
             break
-        settle *= 2
-    else:
-        raise ReskewError(f"{cell}: {arc.related}->{arc.output} output never settles at {c.tag} "
-                          f"(window {settle / 2:g} ns)")
-    res = []
-    for k, (slew, load) in enumerate(points):
-        need = [f"{q}{n}_{k}" for q in ("d", "t", "q", "s", "qi", "v", "w") for n in (1, 2)]
-        miss = [x for x in need if x not in m]
-        if miss:
-            raise ReskewError(f"{cell}: measure(s) {miss} failed for {arc.related}->{arc.output} "
-                              f"at slew {slew}, load {load}, {c.tag}")
-        edges = {}
-        for n, (t0, t1) in ((1, (T1, t2)), (2, (t2, tend))):
-            eout = ("rise" if e1_rise else "fall") if n == 1 else ("fall" if e1_rise else "rise")
-            # Charge drawn from VDD in the window, less the static current after the edge.
-            q = -(m[f"q{n}_{k}"] - m[f"s{n}_{k}"] * (t1 - t0) * 1e-9)
-            energy = q * v * 1e12                      # pJ
-            if eout == "rise":
-                # the charge that went into the load (its C V^2 is switching power); the
-                # swing actually reached in the window, so a not quite settled edge is fair
-                energy -= load * (m[f"v{n}_{k}"] - m[f"w{n}_{k}"]) * v
-            edges[eout] = {"delay": m[f"d{n}_{k}"] * 1e9, "transition": m[f"t{n}_{k}"] * 1e9,
-                           "energy": energy, "input_charge": abs(m[f"qi{n}_{k}"]),
-                           "input_edge": "rise" if n == 1 else "fall"}
-        res.append({"slew": slew, "load": load, **edges})
-    return res
+        log = run_ngspice(arc_session(cell, netlist, c, arc, todo, outputs), out)
+        m = _measures(log)
+        rows = [int(x) for x in re.findall(r"No\. of Data Rows : (\d+)", log)][2:]   # after the two .op
+        if len(rows) != len(todo):
+            raise ReskewError(f"{cell}: {len(rows)} transients ran for {len(todo)} points ({arc.related}->"
+                              f"{arc.output}, {c.tag})")
+        for pt, n_rows in zip(todo, rows):
+            if n_rows < len(_breakpoints(pt)):      # an alter that did not take
+                raise ReskewError(f"{cell}: {n_rows} time points for {len(_breakpoints(pt))} breakpoints "
+                                  f"(slew {pt.slew}, load {pt.load}, {c.tag})")
+        for k, pt in enumerate(todo):
+            settled = True
+            for n, want in ((1, v if e1_rise else 0.0), (2, 0.0 if e1_rise else v)):
+                if f"v{n}_{k}" not in m or abs(m[f"v{n}_{k}"] - want) > 0.02 * v:
+                    settled = False
+            if not settled:
+                if pt.tries >= 3:
+                    raise ReskewError(f"{cell}: {arc.related}->{arc.output} output never settles at {c.tag} "
+                                      f"(slew {pt.slew}, load {pt.load}, window {pt.settle:g} ns)")
+                pt.settle *= 2
+                pt.tries += 1
+                pt.windows = {}
+                continue
+            need = [f"{q}{n}_{k}" for q in ("d", "t", "c", "e", "q", "qi", "v", "w") for n in (1, 2)]
+            miss = [x for x in need if x not in m]
+            if miss:
+                raise ReskewError(f"{cell}: measure(s) {miss} failed for {arc.related}->{arc.output} "
+                                  f"at slew {pt.slew}, load {pt.load}, {c.tag}")
+            done, windows = True, {}
+            for n in (1, 2):
+                a, b = sorted((m[f"c{n}_{k}"] * 1e9, m[f"e{n}_{k}"] * 1e9))
+                trans = m[f"t{n}_{k}"] * 1e9
+                old = pt.windows.get(n)
+                inside = old is not None and old[0] <= a and b <= old[1]
+                if not (inside and old[2] <= trans / EDGE_ACCEPT):
+                    done = False
+                step = old[2] if inside else pt.tmax
+                widen = ZONE_WIDEN_EDGE * (b - a) + ZONE_WIDEN_STEP * step
+                windows[n] = (max(0.0, a - widen), min(pt.tend, b + widen), max(trans / EDGE_DIV, 1e-4))
+            if done or reference_step:
+                pt.result = _point_result(m, k, pt, e1_rise, v, (m["ihigh"], m["ilow"]))
+            else:
+                pt.windows = windows
+    left = [p for p in pts if p.result is None]
+    if left:
+        raise ReskewError(f"{cell}: {arc.related}->{arc.output} at {c.tag}: the output edge was not resolved "
+                          f"in {MAX_PASSES} passes at {[(p.slew, p.load) for p in left][:3]}")
+    return [p.result for p in pts]
+
+
+def _point_result(m: dict, k: int, pt: _Point, e1_rise: bool, v: float, static: tuple) -> dict:
+    """static: VDD source current (A, ngspice's sign) with the input high, low."""
+    edges = {}
+    for n, (t0, t1) in ((1, (T1, pt.t2)), (2, (pt.t2, pt.tend))):
+        eout = ("rise" if e1_rise else "fall") if n == 1 else ("fall" if e1_rise else "rise")
+        # Charge drawn from VDD in the window, less the static current of the state after
+        # the edge (an operating point: the current at the window's end would still hold
+        # the tail of a slow edge)
+        q = -(m[f"q{n}_{k}"] - static[n - 1] * (t1 - t0) * 1e-9)
+        energy = q * v * 1e12                      # pJ
+        if eout == "rise":
+            # the charge that went into the load (its C V^2 is switching power); the
+            # swing actually reached in the window, so a not quite settled edge is fair
+            energy -= pt.load * (m[f"v{n}_{k}"] - m[f"w{n}_{k}"]) * v
+        edges[eout] = {"delay": m[f"d{n}_{k}"] * 1e9, "transition": m[f"t{n}_{k}"] * 1e9,
+                       "energy": energy, "input_charge": abs(m[f"qi{n}_{k}"]),
+                       "input_edge": "rise" if n == 1 else "fall"}
+    return {"slew": pt.slew, "load": pt.load, **edges}
 
 
 def static_bench(cell: str, netlist: Path, c: Corner, inputs: list, outputs: list) -> str:
