@@ -558,7 +558,9 @@ def make_views(cells: list[dict], views: list[str], out: Path, corners: list[sim
                       "date": time.strftime("%Y-%m-%d %H:%M"),
                       "note": f"load average {load0:.1f} at the start, {os.getloadavg()[0]:.1f} at the end "
                               f"(8-core machine shared with other sessions); extraction "
-                              f"{'included' if res.get('_extracted') == len(cells) else 'partly cached'}"}
+                              + ("included" if res.get("_extracted") == len(cells) else
+                                 "cached, not included" if not res.get("_extracted") else
+                                 f"of {res.get('_extracted')} cells included")}
             rec = out / "char" / f"timing_{len(cs)}corners_{res['_workers']}proc.json"
             rec.parent.mkdir(parents=True, exist_ok=True)
             rec.write_text(json.dumps(record, indent=1))

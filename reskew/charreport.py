@@ -140,9 +140,10 @@ def write_report(path: Path, ours: dict, kit_common: dict, fits: dict, timing: d
         L.append(f"| {n} | {p} | {f['cin'] * 1e3:.3f} | {f['slope'] * 1e3:.2f} | {f['intercept'] * 1e3:.1f} | "
                  f"{f['slope'] / inv_slope:.3f} | {book} |")
     L += ["", "## Time", "",
-          f"Whole library ({timing['cells']} cells) at {timing['corners']}, fresh (no cache): extraction + operating points",
-          f"+ transient benches, **{timing['seconds']:.0f} s on {timing['workers']} processes** "
-          f"({timing['cpus']} cores, {platform.processor() or platform.machine()}).", ""]
+          f"Whole library ({timing['cells']} cells) at {timing['corners']}, no cached results: extraction (unless the",
+          f"note says it was cached) + operating points + transient benches, **{timing['seconds']:.0f} s on "
+          f"{timing['workers']} processes** ({timing['cpus']} cores, {platform.processor() or platform.machine()}; "
+          f"{timing.get('note', '')}).", ""]
     for line in timing.get("extra", []):
         L.append(line)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -157,15 +158,16 @@ def _timings(out: Path) -> dict:
     if not two:
         return {"cells": 0, "corners": "typ,slow", "seconds": float("nan"), "workers": 0, "cpus": 0,
                 "extra": ["No fresh whole-library run at both corners is recorded under build/char."]}
-    best = max(two, key=lambda r: r["workers"])
+    now = [r for r in two if not r.get("before")] or two     # "before": a run of an earlier version, listed only
+    best = max(now, key=lambda r: (r["cells"], r["date"]))
     extra = ["All fresh runs recorded (build/char/timing_*.json; CPU = user + system of the whole command, "
              "where measured with /usr/bin/time):", "",
              "| cells | corners | processes | cores visible | wall s | CPU s | date | note |",
              "|---|---|---|---|---|---|---|---|"]
     extra += [f"| {r['cells']} | {r['corners']} | {r['workers']} | {r['cpus']} | {r['seconds']:.0f} | "
               f"{r.get('cpu_seconds', float('nan')):.0f} | {r['date']} | {r.get('note', '')} |" for r in recs]
-    two_core = [r for r in recs if r["cpus"] == 2 and r["cells"] == best["cells"]]
-    full = [r for r in recs if r.get("cpu_seconds") and r["cells"] == best["cells"]]
+    two_core = [r for r in now if r["cpus"] == 2 and r["cells"] == best["cells"]]
+    full = [r for r in now if r.get("cpu_seconds") and r["cells"] == best["cells"]]
     if two_core:
         r = two_core[-1]
         verdict = "met" if r["seconds"] < 1200 else "NOT met"
@@ -174,9 +176,14 @@ def _timings(out: Path) -> dict:
                   f"CPU-s; {r.get('note', '')})."]
     elif full:
         cpu = full[0]["cpu_seconds"]
+        ext = [r for r in recs if r["corners"] == "(extraction only)" and r.get("cpu_seconds")]
+        plus = ""
+        if "cached, not included" in full[0].get("note", "") and ext:
+            cpu += ext[-1]["cpu_seconds"]
+            plus = f" (with the {ext[-1]['cpu_seconds']:.0f} CPU-seconds of the extractions it reused)"
         verdict = "met" if cpu / 2 < 1200 else "NOT met"
         extra += ["", f"Target: the whole library at both corners in under 20 minutes on 2 cores: **{verdict}**. "
-                  f"The whole-library run used {cpu:.0f} CPU-seconds, so 2 cores need at least {cpu / 2:.0f} s "
+                  f"The whole-library run used {cpu:.0f} CPU-seconds{plus}, so 2 cores need at least {cpu / 2:.0f} s "
                   f"({cpu / 2 / 3600:.1f} h) (an estimate: CPU time / 2, not a 2-core run of the whole library)."]
     return {**best, "extra": extra}
 
