@@ -10,9 +10,9 @@ module rsm_aoi21_hs2_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.1941, 0.2827);
-    (A2 -=> Y) = (0.1903, 0.2785);
-    (B1 -=> Y) = (0.1451, 0.1943);
+    (A1 -=> Y) = (0.1942, 0.2827);
+    (A2 -=> Y) = (0.1904, 0.2785);
+    (B1 -=> Y) = (0.1451, 0.1944);
   endspecify
 endmodule
 
@@ -25,8 +25,8 @@ module rsm_aoi21_hs2_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.1319, 0.1905);
-    (A2 -=> Y) = (0.1275, 0.1844);
+    (A1 -=> Y) = (0.1321, 0.1905);
+    (A2 -=> Y) = (0.1277, 0.1844);
     (B1 -=> Y) = (0.0983, 0.1280);
   endspecify
 endmodule
@@ -40,9 +40,9 @@ module rsm_aoi21_hs3_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.1919, 0.3561);
-    (A2 -=> Y) = (0.1891, 0.3517);
-    (B1 -=> Y) = (0.1447, 0.1939);
+    (A1 -=> Y) = (0.1920, 0.3561);
+    (A2 -=> Y) = (0.1892, 0.3517);
+    (B1 -=> Y) = (0.1448, 0.1939);
   endspecify
 endmodule
 
@@ -55,8 +55,8 @@ module rsm_aoi21_hs3_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.1298, 0.2353);
-    (A2 -=> Y) = (0.1265, 0.2286);
+    (A1 -=> Y) = (0.1300, 0.2353);
+    (A2 -=> Y) = (0.1267, 0.2286);
     (B1 -=> Y) = (0.0980, 0.1276);
   endspecify
 endmodule
@@ -70,8 +70,8 @@ module rsm_aoi21_ls2_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.3470, 0.1489);
-    (A2 -=> Y) = (0.3305, 0.1459);
+    (A1 -=> Y) = (0.3473, 0.1489);
+    (A2 -=> Y) = (0.3307, 0.1459);
     (B1 -=> Y) = (0.2445, 0.1565);
   endspecify
 endmodule
@@ -85,9 +85,9 @@ module rsm_aoi21_ls2_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.2247, 0.1055);
-    (A2 -=> Y) = (0.2058, 0.1013);
-    (B1 -=> Y) = (0.1527, 0.1067);
+    (A1 -=> Y) = (0.2249, 0.1054);
+    (A2 -=> Y) = (0.2060, 0.1013);
+    (B1 -=> Y) = (0.1528, 0.1068);
   endspecify
 endmodule
 
@@ -100,9 +100,9 @@ module rsm_aoi21_ls3_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.4881, 0.1459);
-    (A2 -=> Y) = (0.4634, 0.1429);
-    (B1 -=> Y) = (0.3396, 0.1549);
+    (A1 -=> Y) = (0.4885, 0.1459);
+    (A2 -=> Y) = (0.4637, 0.1428);
+    (B1 -=> Y) = (0.3397, 0.1549);
   endspecify
 endmodule
 
@@ -115,9 +115,9 @@ module rsm_aoi21_ls3_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.3076, 0.1026);
-    (A2 -=> Y) = (0.2793, 0.0986);
-    (B1 -=> Y) = (0.2042, 0.1054);
+    (A1 -=> Y) = (0.3078, 0.1026);
+    (A2 -=> Y) = (0.2795, 0.0986);
+    (B1 -=> Y) = (0.2043, 0.1054);
   endspecify
 endmodule
 
@@ -130,9 +130,9 @@ module rsm_aoi21_s1_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.2031, 0.1585);
-    (A2 -=> Y) = (0.1949, 0.1553);
-    (B1 -=> Y) = (0.1471, 0.1611);
+    (A1 -=> Y) = (0.2032, 0.1585);
+    (A2 -=> Y) = (0.1951, 0.1553);
+    (B1 -=> Y) = (0.1471, 0.1612);
   endspecify
 endmodule
 
@@ -145,9 +145,9 @@ module rsm_aoi21_s1_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.1409, 0.1146);
-    (A2 -=> Y) = (0.1317, 0.1103);
-    (B1 -=> Y) = (0.1003, 0.1106);
+    (A1 -=> Y) = (0.1410, 0.1146);
+    (A2 -=> Y) = (0.1319, 0.1103);
+    (B1 -=> Y) = (0.1002, 0.1106);
   endspecify
 endmodule
 
@@ -161,10 +161,10 @@ module rsm_aoi22_hs2_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.1693, 0.3039);
-    (A2 -=> Y) = (0.1665, 0.2996);
+    (A1 -=> Y) = (0.1695, 0.3039);
+    (A2 -=> Y) = (0.1666, 0.2996);
     (B1 -=> Y) = (0.1520, 0.2670);
-    (B2 -=> Y) = (0.1491, 0.2623);
+    (B2 -=> Y) = (0.1491, 0.2624);
   endspecify
 endmodule
 
@@ -178,10 +178,10 @@ module rsm_aoi22_hs2_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.1229, 0.2151);
-    (A2 -=> Y) = (0.1196, 0.2090);
-    (B1 -=> Y) = (0.1069, 0.1764);
-    (B2 -=> Y) = (0.1041, 0.1709);
+    (A1 -=> Y) = (0.1231, 0.2151);
+    (A2 -=> Y) = (0.1198, 0.2090);
+    (B1 -=> Y) = (0.1069, 0.1765);
+    (B2 -=> Y) = (0.1042, 0.1709);
   endspecify
 endmodule
 
@@ -195,10 +195,10 @@ module rsm_aoi22_hs3_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.1673, 0.3833);
-    (A2 -=> Y) = (0.1652, 0.3788);
+    (A1 -=> Y) = (0.1675, 0.3833);
+    (A2 -=> Y) = (0.1654, 0.3788);
     (B1 -=> Y) = (0.1502, 0.3341);
-    (B2 -=> Y) = (0.1480, 0.3291);
+    (B2 -=> Y) = (0.1480, 0.3292);
   endspecify
 endmodule
 
@@ -212,8 +212,8 @@ module rsm_aoi22_hs3_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.1209, 0.2666);
-    (A2 -=> Y) = (0.1184, 0.2599);
+    (A1 -=> Y) = (0.1210, 0.2666);
+    (A2 -=> Y) = (0.1186, 0.2599);
     (B1 -=> Y) = (0.1051, 0.2150);
     (B2 -=> Y) = (0.1031, 0.2089);
   endspecify
@@ -229,10 +229,10 @@ module rsm_aoi22_ls2_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.2909, 0.1554);
-    (A2 -=> Y) = (0.2784, 0.1523);
-    (B1 -=> Y) = (0.2670, 0.1472);
-    (B2 -=> Y) = (0.2548, 0.1439);
+    (A1 -=> Y) = (0.2911, 0.1554);
+    (A2 -=> Y) = (0.2786, 0.1523);
+    (B1 -=> Y) = (0.2671, 0.1472);
+    (B2 -=> Y) = (0.2549, 0.1439);
   endspecify
 endmodule
 
@@ -246,10 +246,10 @@ module rsm_aoi22_ls2_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.1990, 0.1132);
-    (A2 -=> Y) = (0.1849, 0.1091);
+    (A1 -=> Y) = (0.1992, 0.1131);
+    (A2 -=> Y) = (0.1850, 0.1091);
     (B1 -=> Y) = (0.1782, 0.1047);
-    (B2 -=> Y) = (0.1655, 0.1008);
+    (B2 -=> Y) = (0.1656, 0.1008);
   endspecify
 endmodule
 
@@ -263,10 +263,10 @@ module rsm_aoi22_ls3_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.4019, 0.1508);
-    (A2 -=> Y) = (0.3831, 0.1478);
-    (B1 -=> Y) = (0.3724, 0.1453);
-    (B2 -=> Y) = (0.3540, 0.1420);
+    (A1 -=> Y) = (0.4021, 0.1508);
+    (A2 -=> Y) = (0.3833, 0.1478);
+    (B1 -=> Y) = (0.3725, 0.1453);
+    (B2 -=> Y) = (0.3541, 0.1420);
   endspecify
 endmodule
 
@@ -280,10 +280,10 @@ module rsm_aoi22_ls3_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.2660, 0.1086);
-    (A2 -=> Y) = (0.2447, 0.1047);
+    (A1 -=> Y) = (0.2661, 0.1086);
+    (A2 -=> Y) = (0.2449, 0.1047);
     (B1 -=> Y) = (0.2407, 0.1027);
-    (B2 -=> Y) = (0.2214, 0.0990);
+    (B2 -=> Y) = (0.2215, 0.0990);
   endspecify
 endmodule
 
@@ -297,10 +297,10 @@ module rsm_aoi22_s1_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.1776, 0.1696);
-    (A2 -=> Y) = (0.1715, 0.1663);
+    (A1 -=> Y) = (0.1778, 0.1696);
+    (A2 -=> Y) = (0.1717, 0.1663);
     (B1 -=> Y) = (0.1596, 0.1529);
-    (B2 -=> Y) = (0.1536, 0.1495);
+    (B2 -=> Y) = (0.1536, 0.1496);
   endspecify
 endmodule
 
@@ -314,8 +314,8 @@ module rsm_aoi22_s1_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.1313, 0.1275);
-    (A2 -=> Y) = (0.1245, 0.1232);
+    (A1 -=> Y) = (0.1315, 0.1275);
+    (A2 -=> Y) = (0.1247, 0.1232);
     (B1 -=> Y) = (0.1146, 0.1103);
     (B2 -=> Y) = (0.1085, 0.1063);
   endspecify
@@ -329,7 +329,7 @@ module rsm_nand2_hs2_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1810, 0.2525);
+    (A -=> Y) = (0.1811, 0.2525);
     (B -=> Y) = (0.1776, 0.2487);
   endspecify
 endmodule
@@ -356,7 +356,7 @@ module rsm_nand2_hs2c_x1 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1853, 0.2589);
+    (A -=> Y) = (0.1854, 0.2588);
     (B -=> Y) = (0.1817, 0.2547);
   endspecify
 endmodule
@@ -370,7 +370,7 @@ module rsm_nand2_hs2c_x2 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1276, 0.1693);
+    (A -=> Y) = (0.1277, 0.1693);
     (B -=> Y) = (0.1240, 0.1650);
   endspecify
 endmodule
@@ -384,7 +384,7 @@ module rsm_nand2_hs3_x1 (Y, A, B, VDD, VSS);
   assign Y = ~(A&B);
   specify
     (A -=> Y) = (0.1790, 0.3159);
-    (B -=> Y) = (0.1765, 0.3118);
+    (B -=> Y) = (0.1765, 0.3119);
   endspecify
 endmodule
 
@@ -438,7 +438,7 @@ module rsm_nand2_ls2_x1 (Y, A, B, VDD, VSS);
   assign Y = ~(A&B);
   specify
     (A -=> Y) = (0.3224, 0.1417);
-    (B -=> Y) = (0.3072, 0.1389);
+    (B -=> Y) = (0.3073, 0.1389);
   endspecify
 endmodule
 
@@ -464,8 +464,8 @@ module rsm_nand2_ls2c_x1 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.3309, 0.1453);
-    (B -=> Y) = (0.3156, 0.1424);
+    (A -=> Y) = (0.3310, 0.1453);
+    (B -=> Y) = (0.3156, 0.1423);
   endspecify
 endmodule
 
@@ -478,7 +478,7 @@ module rsm_nand2_ls2c_x2 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.2183, 0.1033);
+    (A -=> Y) = (0.2184, 0.1033);
     (B -=> Y) = (0.2009, 0.0996);
   endspecify
 endmodule
@@ -518,8 +518,8 @@ module rsm_nand2_ls3c_x1 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.3352, 0.1453);
-    (B -=> Y) = (0.3196, 0.1423);
+    (A -=> Y) = (0.3354, 0.1453);
+    (B -=> Y) = (0.3197, 0.1423);
   endspecify
 endmodule
 
@@ -532,7 +532,7 @@ module rsm_nand2_ls3c_x2 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.2209, 0.1032);
+    (A -=> Y) = (0.2210, 0.1032);
     (B -=> Y) = (0.2032, 0.0996);
   endspecify
 endmodule
@@ -545,7 +545,7 @@ module rsm_nand2_s1_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1893, 0.1448);
+    (A -=> Y) = (0.1893, 0.1449);
     (B -=> Y) = (0.1817, 0.1418);
   endspecify
 endmodule
@@ -559,7 +559,7 @@ module rsm_nand2_s1_x2 (Y, A, B, VDD, VSS);
   assign Y = ~(A&B);
   specify
     (A -=> Y) = (0.1288, 0.1006);
-    (B -=> Y) = (0.1200, 0.0967);
+    (B -=> Y) = (0.1201, 0.0968);
   endspecify
 endmodule
 
@@ -602,7 +602,7 @@ module rsm_nand3_hs3_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C);
   specify
-    (A -=> Y) = (0.1861, 0.3590);
+    (A -=> Y) = (0.1862, 0.3590);
     (B -=> Y) = (0.1830, 0.3552);
     (C -=> Y) = (0.1794, 0.3459);
   endspecify
@@ -618,7 +618,7 @@ module rsm_nand3_hs3_x2 (Y, A, B, C, VDD, VSS);
   assign Y = ~(A&B&C);
   specify
     (A -=> Y) = (0.1251, 0.2086);
-    (B -=> Y) = (0.1221, 0.2054);
+    (B -=> Y) = (0.1222, 0.2054);
     (C -=> Y) = (0.1183, 0.1968);
   endspecify
 endmodule
@@ -692,8 +692,8 @@ module rsm_nand3_s1_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C);
   specify
-    (A -=> Y) = (0.2125, 0.1594);
-    (B -=> Y) = (0.2010, 0.1544);
+    (A -=> Y) = (0.2126, 0.1593);
+    (B -=> Y) = (0.2011, 0.1544);
     (C -=> Y) = (0.1878, 0.1436);
   endspecify
 endmodule
@@ -709,7 +709,7 @@ module rsm_nand3_s1_x2 (Y, A, B, C, VDD, VSS);
   specify
     (A -=> Y) = (0.1495, 0.1084);
     (B -=> Y) = (0.1392, 0.1047);
-    (C -=> Y) = (0.1265, 0.0957);
+    (C -=> Y) = (0.1266, 0.0956);
   endspecify
 endmodule
 
@@ -724,9 +724,9 @@ module rsm_nand4_hs2_x1 (Y, A, B, C, D, VDD, VSS);
   assign Y = ~(A&B&C&D);
   specify
     (A -=> Y) = (0.2084, 0.2607);
-    (B -=> Y) = (0.2025, 0.2565);
-    (C -=> Y) = (0.1955, 0.2483);
-    (D -=> Y) = (0.1875, 0.2351);
+    (B -=> Y) = (0.2026, 0.2566);
+    (C -=> Y) = (0.1955, 0.2484);
+    (D -=> Y) = (0.1876, 0.2351);
   endspecify
 endmodule
 
@@ -740,10 +740,10 @@ module rsm_nand4_hs2_x2 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.1489, 0.1796);
-    (B -=> Y) = (0.1432, 0.1745);
+    (A -=> Y) = (0.1488, 0.1796);
+    (B -=> Y) = (0.1432, 0.1746);
     (C -=> Y) = (0.1359, 0.1648);
-    (D -=> Y) = (0.1268, 0.1486);
+    (D -=> Y) = (0.1268, 0.1487);
   endspecify
 endmodule
 
@@ -757,10 +757,10 @@ module rsm_nand4_hs3_x1 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.1979, 0.3706);
-    (B -=> Y) = (0.1942, 0.3661);
-    (C -=> Y) = (0.1896, 0.3574);
-    (D -=> Y) = (0.1845, 0.3433);
+    (A -=> Y) = (0.1980, 0.3706);
+    (B -=> Y) = (0.1942, 0.3662);
+    (C -=> Y) = (0.1897, 0.3574);
+    (D -=> Y) = (0.1845, 0.3434);
   endspecify
 endmodule
 
@@ -775,8 +775,8 @@ module rsm_nand4_hs3_x2 (Y, A, B, C, D, VDD, VSS);
   assign Y = ~(A&B&C&D);
   specify
     (A -=> Y) = (0.1385, 0.2432);
-    (B -=> Y) = (0.1350, 0.2376);
-    (C -=> Y) = (0.1304, 0.2272);
+    (B -=> Y) = (0.1350, 0.2377);
+    (C -=> Y) = (0.1305, 0.2273);
     (D -=> Y) = (0.1242, 0.2089);
   endspecify
 endmodule
@@ -793,8 +793,8 @@ module rsm_nand4_ls2_x1 (Y, A, B, C, D, VDD, VSS);
   specify
     (A -=> Y) = (0.2470, 0.1706);
     (B -=> Y) = (0.2332, 0.1655);
-    (C -=> Y) = (0.2171, 0.1557);
-    (D -=> Y) = (0.1982, 0.1399);
+    (C -=> Y) = (0.2172, 0.1557);
+    (D -=> Y) = (0.1983, 0.1399);
   endspecify
 endmodule
 
@@ -811,7 +811,7 @@ module rsm_nand4_ls2_x2 (Y, A, B, C, D, VDD, VSS);
     (A -=> Y) = (0.1813, 0.1254);
     (B -=> Y) = (0.1689, 0.1207);
     (C -=> Y) = (0.1539, 0.1115);
-    (D -=> Y) = (0.1353, 0.0962);
+    (D -=> Y) = (0.1354, 0.0962);
   endspecify
 endmodule
 
@@ -827,8 +827,8 @@ module rsm_nand4_ls3_x1 (Y, A, B, C, D, VDD, VSS);
   specify
     (A -=> Y) = (0.2470, 0.1706);
     (B -=> Y) = (0.2332, 0.1655);
-    (C -=> Y) = (0.2171, 0.1557);
-    (D -=> Y) = (0.1982, 0.1399);
+    (C -=> Y) = (0.2172, 0.1557);
+    (D -=> Y) = (0.1983, 0.1399);
   endspecify
 endmodule
 
@@ -845,7 +845,7 @@ module rsm_nand4_ls3_x2 (Y, A, B, C, D, VDD, VSS);
     (A -=> Y) = (0.1813, 0.1254);
     (B -=> Y) = (0.1689, 0.1207);
     (C -=> Y) = (0.1539, 0.1115);
-    (D -=> Y) = (0.1353, 0.0962);
+    (D -=> Y) = (0.1354, 0.0962);
   endspecify
 endmodule
 
@@ -862,7 +862,7 @@ module rsm_nand4_s1_x1 (Y, A, B, C, D, VDD, VSS);
     (A -=> Y) = (0.2440, 0.1707);
     (B -=> Y) = (0.2305, 0.1656);
     (C -=> Y) = (0.2147, 0.1559);
-    (D -=> Y) = (0.1961, 0.1401);
+    (D -=> Y) = (0.1962, 0.1401);
   endspecify
 endmodule
 
@@ -876,10 +876,10 @@ module rsm_nand4_s1_x2 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.1793, 0.1256);
-    (B -=> Y) = (0.1671, 0.1208);
-    (C -=> Y) = (0.1524, 0.1116);
-    (D -=> Y) = (0.1341, 0.0963);
+    (A -=> Y) = (0.1793, 0.1255);
+    (B -=> Y) = (0.1672, 0.1208);
+    (C -=> Y) = (0.1524, 0.1117);
+    (D -=> Y) = (0.1342, 0.0963);
   endspecify
 endmodule
 
@@ -891,8 +891,8 @@ module rsm_nor2_hs2_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1848, 0.2053);
-    (B -=> Y) = (0.1814, 0.1955);
+    (A -=> Y) = (0.1849, 0.2053);
+    (B -=> Y) = (0.1815, 0.1955);
   endspecify
 endmodule
 
@@ -905,7 +905,7 @@ module rsm_nor2_hs2_x2 (Y, A, B, VDD, VSS);
   assign Y = ~(A|B);
   specify
     (A -=> Y) = (0.1211, 0.1388);
-    (B -=> Y) = (0.1167, 0.1281);
+    (B -=> Y) = (0.1167, 0.1280);
   endspecify
 endmodule
 
@@ -918,7 +918,7 @@ module rsm_nor2_hs2c_x1 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1891, 0.2094);
+    (A -=> Y) = (0.1893, 0.2094);
     (B -=> Y) = (0.1856, 0.1996);
   endspecify
 endmodule
@@ -932,7 +932,7 @@ module rsm_nor2_hs2c_x2 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1274, 0.1451);
+    (A -=> Y) = (0.1275, 0.1451);
     (B -=> Y) = (0.1221, 0.1338);
   endspecify
 endmodule
@@ -945,8 +945,8 @@ module rsm_nor2_hs3_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1848, 0.2053);
-    (B -=> Y) = (0.1814, 0.1955);
+    (A -=> Y) = (0.1849, 0.2053);
+    (B -=> Y) = (0.1815, 0.1955);
   endspecify
 endmodule
 
@@ -959,7 +959,7 @@ module rsm_nor2_hs3_x2 (Y, A, B, VDD, VSS);
   assign Y = ~(A|B);
   specify
     (A -=> Y) = (0.1211, 0.1388);
-    (B -=> Y) = (0.1167, 0.1281);
+    (B -=> Y) = (0.1167, 0.1280);
   endspecify
 endmodule
 
@@ -972,7 +972,7 @@ module rsm_nor2_hs3c_x1 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1891, 0.2094);
+    (A -=> Y) = (0.1893, 0.2094);
     (B -=> Y) = (0.1856, 0.1996);
   endspecify
 endmodule
@@ -986,7 +986,7 @@ module rsm_nor2_hs3c_x2 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1274, 0.1451);
+    (A -=> Y) = (0.1275, 0.1451);
     (B -=> Y) = (0.1221, 0.1338);
   endspecify
 endmodule
@@ -999,8 +999,8 @@ module rsm_nor2_ls2_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.3181, 0.1597);
-    (B -=> Y) = (0.3145, 0.1564);
+    (A -=> Y) = (0.3182, 0.1597);
+    (B -=> Y) = (0.3147, 0.1564);
   endspecify
 endmodule
 
@@ -1012,7 +1012,7 @@ module rsm_nor2_ls2_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1929, 0.1063);
+    (A -=> Y) = (0.1931, 0.1063);
     (B -=> Y) = (0.1890, 0.1031);
   endspecify
 endmodule
@@ -1026,8 +1026,8 @@ module rsm_nor2_ls2c_x1 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.3278, 0.1639);
-    (B -=> Y) = (0.3238, 0.1604);
+    (A -=> Y) = (0.3281, 0.1639);
+    (B -=> Y) = (0.3241, 0.1604);
   endspecify
 endmodule
 
@@ -1040,7 +1040,7 @@ module rsm_nor2_ls2c_x2 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.2072, 0.1158);
+    (A -=> Y) = (0.2073, 0.1158);
     (B -=> Y) = (0.2016, 0.1120);
   endspecify
 endmodule
@@ -1053,7 +1053,7 @@ module rsm_nor2_ls3_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.4463, 0.1567);
+    (A -=> Y) = (0.4465, 0.1567);
     (B -=> Y) = (0.4428, 0.1546);
   endspecify
 endmodule
@@ -1066,8 +1066,8 @@ module rsm_nor2_ls3_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.2621, 0.1036);
-    (B -=> Y) = (0.2582, 0.1016);
+    (A -=> Y) = (0.2623, 0.1036);
+    (B -=> Y) = (0.2583, 0.1016);
   endspecify
 endmodule
 
@@ -1080,7 +1080,7 @@ module rsm_nor2_ls3c_x1 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.4606, 0.1609);
+    (A -=> Y) = (0.4607, 0.1609);
     (B -=> Y) = (0.4565, 0.1586);
   endspecify
 endmodule
@@ -1094,8 +1094,8 @@ module rsm_nor2_ls3c_x2 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.2822, 0.1129);
-    (B -=> Y) = (0.2757, 0.1104);
+    (A -=> Y) = (0.2824, 0.1129);
+    (B -=> Y) = (0.2758, 0.1104);
   endspecify
 endmodule
 
@@ -1107,8 +1107,8 @@ module rsm_nor2_s1_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1864, 0.1684);
-    (B -=> Y) = (0.1829, 0.1611);
+    (A -=> Y) = (0.1866, 0.1684);
+    (B -=> Y) = (0.1829, 0.1612);
   endspecify
 endmodule
 
@@ -1120,8 +1120,8 @@ module rsm_nor2_s1_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1225, 0.1176);
-    (B -=> Y) = (0.1180, 0.1097);
+    (A -=> Y) = (0.1226, 0.1176);
+    (B -=> Y) = (0.1181, 0.1097);
   endspecify
 endmodule
 
@@ -1134,9 +1134,9 @@ module rsm_nor3_hs2_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.2105, 0.1429);
-    (B -=> Y) = (0.2059, 0.1368);
-    (C -=> Y) = (0.1903, 0.1283);
+    (A -=> Y) = (0.2108, 0.1429);
+    (B -=> Y) = (0.2061, 0.1368);
+    (C -=> Y) = (0.1904, 0.1283);
   endspecify
 endmodule
 
@@ -1149,8 +1149,8 @@ module rsm_nor3_hs2_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.1398, 0.1262);
-    (B -=> Y) = (0.1364, 0.1189);
+    (A -=> Y) = (0.1401, 0.1262);
+    (B -=> Y) = (0.1366, 0.1189);
     (C -=> Y) = (0.1222, 0.1081);
   endspecify
 endmodule
@@ -1164,9 +1164,9 @@ module rsm_nor3_hs3_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.2105, 0.1429);
-    (B -=> Y) = (0.2059, 0.1368);
-    (C -=> Y) = (0.1903, 0.1283);
+    (A -=> Y) = (0.2108, 0.1429);
+    (B -=> Y) = (0.2061, 0.1368);
+    (C -=> Y) = (0.1904, 0.1283);
   endspecify
 endmodule
 
@@ -1179,8 +1179,8 @@ module rsm_nor3_hs3_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.1398, 0.1262);
-    (B -=> Y) = (0.1364, 0.1189);
+    (A -=> Y) = (0.1401, 0.1262);
+    (B -=> Y) = (0.1366, 0.1189);
     (C -=> Y) = (0.1222, 0.1081);
   endspecify
 endmodule
@@ -1194,9 +1194,9 @@ module rsm_nor3_ls2_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.3393, 0.1704);
-    (B -=> Y) = (0.3364, 0.1661);
-    (C -=> Y) = (0.3235, 0.1604);
+    (A -=> Y) = (0.3396, 0.1704);
+    (B -=> Y) = (0.3368, 0.1661);
+    (C -=> Y) = (0.3236, 0.1604);
   endspecify
 endmodule
 
@@ -1209,8 +1209,8 @@ module rsm_nor3_ls2_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.2144, 0.1205);
-    (B -=> Y) = (0.2098, 0.1164);
+    (A -=> Y) = (0.2147, 0.1205);
+    (B -=> Y) = (0.2099, 0.1164);
     (C -=> Y) = (0.1940, 0.1102);
   endspecify
 endmodule
@@ -1224,8 +1224,8 @@ module rsm_nor3_ls3_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.4729, 0.1642);
-    (B -=> Y) = (0.4699, 0.1614);
+    (A -=> Y) = (0.4732, 0.1642);
+    (B -=> Y) = (0.4701, 0.1614);
     (C -=> Y) = (0.4573, 0.1578);
   endspecify
 endmodule
@@ -1239,9 +1239,9 @@ module rsm_nor3_ls3_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.2840, 0.1101);
-    (B -=> Y) = (0.2810, 0.1079);
-    (C -=> Y) = (0.2674, 0.1045);
+    (A -=> Y) = (0.2843, 0.1101);
+    (B -=> Y) = (0.2812, 0.1080);
+    (C -=> Y) = (0.2675, 0.1045);
   endspecify
 endmodule
 
@@ -1254,9 +1254,9 @@ module rsm_nor3_s1_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.2105, 0.1429);
-    (B -=> Y) = (0.2059, 0.1368);
-    (C -=> Y) = (0.1903, 0.1283);
+    (A -=> Y) = (0.2108, 0.1429);
+    (B -=> Y) = (0.2061, 0.1368);
+    (C -=> Y) = (0.1904, 0.1283);
   endspecify
 endmodule
 
@@ -1269,8 +1269,8 @@ module rsm_nor3_s1_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.1398, 0.1262);
-    (B -=> Y) = (0.1364, 0.1189);
+    (A -=> Y) = (0.1401, 0.1262);
+    (B -=> Y) = (0.1366, 0.1189);
     (C -=> Y) = (0.1222, 0.1081);
   endspecify
 endmodule
@@ -1284,9 +1284,9 @@ module rsm_oai21_hs2_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.1925, 0.2801);
+    (A1 -=> Y) = (0.1926, 0.2801);
     (A2 -=> Y) = (0.1889, 0.2656);
-    (B1 -=> Y) = (0.1784, 0.2495);
+    (B1 -=> Y) = (0.1785, 0.2495);
   endspecify
 endmodule
 
@@ -1299,7 +1299,7 @@ module rsm_oai21_hs2_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.1306, 0.1892);
+    (A1 -=> Y) = (0.1308, 0.1892);
     (A2 -=> Y) = (0.1255, 0.1727);
     (B1 -=> Y) = (0.1185, 0.1564);
   endspecify
@@ -1314,8 +1314,8 @@ module rsm_oai21_hs3_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.1898, 0.3512);
-    (A2 -=> Y) = (0.1863, 0.3319);
+    (A1 -=> Y) = (0.1900, 0.3513);
+    (A2 -=> Y) = (0.1864, 0.3319);
     (B1 -=> Y) = (0.1773, 0.3130);
   endspecify
 endmodule
@@ -1329,8 +1329,8 @@ module rsm_oai21_hs3_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.1281, 0.2322);
-    (A2 -=> Y) = (0.1231, 0.2101);
+    (A1 -=> Y) = (0.1283, 0.2322);
+    (A2 -=> Y) = (0.1232, 0.2102);
     (B1 -=> Y) = (0.1176, 0.1910);
   endspecify
 endmodule
@@ -1344,9 +1344,9 @@ module rsm_oai21_ls2_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.3504, 0.1506);
+    (A1 -=> Y) = (0.3505, 0.1506);
     (A2 -=> Y) = (0.3463, 0.1476);
-    (B1 -=> Y) = (0.3075, 0.1386);
+    (B1 -=> Y) = (0.3076, 0.1386);
   endspecify
 endmodule
 
@@ -1359,7 +1359,7 @@ module rsm_oai21_ls2_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.2270, 0.1071);
+    (A1 -=> Y) = (0.2271, 0.1071);
     (A2 -=> Y) = (0.2209, 0.1038);
     (B1 -=> Y) = (0.1889, 0.0943);
   endspecify
@@ -1374,8 +1374,8 @@ module rsm_oai21_ls3_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.4952, 0.1480);
-    (A2 -=> Y) = (0.4910, 0.1460);
+    (A1 -=> Y) = (0.4955, 0.1480);
+    (A2 -=> Y) = (0.4911, 0.1460);
     (B1 -=> Y) = (0.3102, 0.1381);
   endspecify
 endmodule
@@ -1389,7 +1389,7 @@ module rsm_oai21_ls3_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.3131, 0.1047);
+    (A1 -=> Y) = (0.3133, 0.1047);
     (A2 -=> Y) = (0.3061, 0.1025);
     (B1 -=> Y) = (0.1900, 0.0938);
   endspecify
@@ -1404,9 +1404,9 @@ module rsm_oai21_s1_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.2033, 0.1591);
-    (A2 -=> Y) = (0.1993, 0.1526);
-    (B1 -=> Y) = (0.1825, 0.1421);
+    (A1 -=> Y) = (0.2034, 0.1591);
+    (A2 -=> Y) = (0.1994, 0.1526);
+    (B1 -=> Y) = (0.1826, 0.1421);
   endspecify
 endmodule
 
@@ -1419,7 +1419,7 @@ module rsm_oai21_s1_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.1409, 0.1158);
+    (A1 -=> Y) = (0.1410, 0.1158);
     (A2 -=> Y) = (0.1355, 0.1086);
     (B1 -=> Y) = (0.1220, 0.0978);
   endspecify
@@ -1435,10 +1435,10 @@ module rsm_oai22_hs2_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.1984, 0.2896);
-    (A2 -=> Y) = (0.1948, 0.2752);
-    (B1 -=> Y) = (0.1909, 0.2769);
-    (B2 -=> Y) = (0.1870, 0.2622);
+    (A1 -=> Y) = (0.1985, 0.2896);
+    (A2 -=> Y) = (0.1949, 0.2753);
+    (B1 -=> Y) = (0.1911, 0.2769);
+    (B2 -=> Y) = (0.1871, 0.2622);
   endspecify
 endmodule
 
@@ -1452,10 +1452,10 @@ module rsm_oai22_hs2_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.1384, 0.2016);
+    (A1 -=> Y) = (0.1385, 0.2015);
     (A2 -=> Y) = (0.1334, 0.1853);
     (B1 -=> Y) = (0.1301, 0.1871);
-    (B2 -=> Y) = (0.1253, 0.1717);
+    (B2 -=> Y) = (0.1254, 0.1717);
   endspecify
 endmodule
 
@@ -1469,9 +1469,9 @@ module rsm_oai22_hs3_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.1950, 0.3622);
+    (A1 -=> Y) = (0.1952, 0.3623);
     (A2 -=> Y) = (0.1915, 0.3431);
-    (B1 -=> Y) = (0.1893, 0.3488);
+    (B1 -=> Y) = (0.1895, 0.3488);
     (B2 -=> Y) = (0.1856, 0.3292);
   endspecify
 endmodule
@@ -1486,10 +1486,10 @@ module rsm_oai22_hs3_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.1351, 0.2467);
+    (A1 -=> Y) = (0.1352, 0.2467);
     (A2 -=> Y) = (0.1302, 0.2249);
-    (B1 -=> Y) = (0.1285, 0.2309);
-    (B2 -=> Y) = (0.1239, 0.2101);
+    (B1 -=> Y) = (0.1286, 0.2309);
+    (B2 -=> Y) = (0.1240, 0.2101);
   endspecify
 endmodule
 
@@ -1503,10 +1503,10 @@ module rsm_oai22_ls2_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.3664, 0.1566);
-    (A2 -=> Y) = (0.3623, 0.1536);
-    (B1 -=> Y) = (0.3353, 0.1465);
-    (B2 -=> Y) = (0.3307, 0.1433);
+    (A1 -=> Y) = (0.3666, 0.1566);
+    (A2 -=> Y) = (0.3624, 0.1536);
+    (B1 -=> Y) = (0.3356, 0.1465);
+    (B2 -=> Y) = (0.3308, 0.1433);
   endspecify
 endmodule
 
@@ -1520,9 +1520,9 @@ module rsm_oai22_ls2_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.2467, 0.1144);
+    (A1 -=> Y) = (0.2468, 0.1144);
     (A2 -=> Y) = (0.2409, 0.1111);
-    (B1 -=> Y) = (0.2135, 0.1035);
+    (B1 -=> Y) = (0.2137, 0.1035);
     (B2 -=> Y) = (0.2080, 0.1005);
   endspecify
 endmodule
@@ -1537,9 +1537,9 @@ module rsm_oai22_ls3_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.5167, 0.1534);
+    (A1 -=> Y) = (0.5169, 0.1534);
     (A2 -=> Y) = (0.5125, 0.1514);
-    (B1 -=> Y) = (0.4697, 0.1434);
+    (B1 -=> Y) = (0.4699, 0.1434);
     (B2 -=> Y) = (0.4648, 0.1412);
   endspecify
 endmodule
@@ -1554,10 +1554,10 @@ module rsm_oai22_ls3_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.3403, 0.1113);
-    (A2 -=> Y) = (0.3332, 0.1090);
-    (B1 -=> Y) = (0.2896, 0.1004);
-    (B2 -=> Y) = (0.2833, 0.0985);
+    (A1 -=> Y) = (0.3404, 0.1113);
+    (A2 -=> Y) = (0.3333, 0.1090);
+    (B1 -=> Y) = (0.2898, 0.1004);
+    (B2 -=> Y) = (0.2834, 0.0985);
   endspecify
 endmodule
 
@@ -1571,9 +1571,9 @@ module rsm_oai22_s1_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.2122, 0.1660);
+    (A1 -=> Y) = (0.2123, 0.1660);
     (A2 -=> Y) = (0.2084, 0.1595);
-    (B1 -=> Y) = (0.1971, 0.1557);
+    (B1 -=> Y) = (0.1973, 0.1557);
     (B2 -=> Y) = (0.1930, 0.1491);
   endspecify
 endmodule
@@ -1588,9 +1588,9 @@ module rsm_oai22_s1_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.1523, 0.1242);
+    (A1 -=> Y) = (0.1524, 0.1242);
     (A2 -=> Y) = (0.1470, 0.1172);
-    (B1 -=> Y) = (0.1361, 0.1130);
+    (B1 -=> Y) = (0.1363, 0.1130);
     (B2 -=> Y) = (0.1312, 0.1064);
   endspecify
 endmodule
@@ -1608,10 +1608,10 @@ module rsm_pg2_hs2_x1 (G, P, G1N, P1N, G0N, P0N, VDD, VSS);
   assign P = ~(P1N|P0N);
   specify
     (G1N -=> G) = (0.1862, 0.2617);
-    (P1N -=> G) = (0.1899, 0.2755);
-    (G0N -=> G) = (0.1853, 0.2598);
-    (P1N -=> P) = (0.1840, 0.2045);
-    (P0N -=> P) = (0.1805, 0.1946);
+    (P1N -=> G) = (0.1900, 0.2755);
+    (G0N -=> G) = (0.1854, 0.2598);
+    (P1N -=> P) = (0.1841, 0.2045);
+    (P0N -=> P) = (0.1806, 0.1946);
   endspecify
 endmodule
 
@@ -1628,9 +1628,9 @@ module rsm_pg2_hs2_x2 (G, P, G1N, P1N, G0N, P0N, VDD, VSS);
   assign P = ~(P1N|P0N);
   specify
     (G1N -=> G) = (0.1272, 0.1706);
-    (P1N -=> G) = (0.1278, 0.1835);
-    (G0N -=> G) = (0.1225, 0.1668);
-    (P1N -=> P) = (0.1225, 0.1405);
+    (P1N -=> G) = (0.1279, 0.1835);
+    (G0N -=> G) = (0.1226, 0.1668);
+    (P1N -=> P) = (0.1226, 0.1405);
     (P0N -=> P) = (0.1173, 0.1293);
   endspecify
 endmodule
@@ -1648,10 +1648,10 @@ module rsm_pg2_hs3_x1 (G, P, G1N, P1N, G0N, P0N, VDD, VSS);
   assign P = ~(P1N|P0N);
   specify
     (G1N -=> G) = (0.1834, 0.3263);
-    (P1N -=> G) = (0.1883, 0.3468);
+    (P1N -=> G) = (0.1884, 0.3468);
     (G0N -=> G) = (0.1839, 0.3259);
-    (P1N -=> P) = (0.1840, 0.2045);
-    (P0N -=> P) = (0.1805, 0.1946);
+    (P1N -=> P) = (0.1841, 0.2045);
+    (P0N -=> P) = (0.1806, 0.1947);
   endspecify
 endmodule
 
@@ -1667,10 +1667,10 @@ module rsm_pg2_hs3_x2 (G, P, G1N, P1N, G0N, P0N, VDD, VSS);
   assign G = ~(G1N&(P1N|G0N));
   assign P = ~(P1N|P0N);
   specify
-    (G1N -=> G) = (0.1244, 0.2064);
-    (P1N -=> G) = (0.1263, 0.2261);
+    (G1N -=> G) = (0.1245, 0.2064);
+    (P1N -=> G) = (0.1264, 0.2260);
     (G0N -=> G) = (0.1212, 0.2036);
-    (P1N -=> P) = (0.1225, 0.1405);
+    (P1N -=> P) = (0.1226, 0.1405);
     (P0N -=> P) = (0.1173, 0.1293);
   endspecify
 endmodule
@@ -1687,11 +1687,11 @@ module rsm_pg2_ls2_x1 (GN, PN, G1, P1, G0, P0, VDD, VSS);
   assign GN = ~(G1|(P1&G0));
   assign PN = ~(P1&P0);
   specify
-    (G1 -=> GN) = (0.2680, 0.1665);
-    (P1 -=> GN) = (0.3419, 0.1460);
-    (G0 -=> GN) = (0.3253, 0.1429);
+    (G1 -=> GN) = (0.2682, 0.1665);
+    (P1 -=> GN) = (0.3420, 0.1460);
+    (G0 -=> GN) = (0.3255, 0.1429);
     (P1 -=> PN) = (0.3225, 0.1418);
-    (P0 -=> PN) = (0.3072, 0.1389);
+    (P0 -=> PN) = (0.3073, 0.1389);
   endspecify
 endmodule
 
@@ -1707,8 +1707,8 @@ module rsm_pg2_ls2_x2 (GN, PN, G1, P1, G0, P0, VDD, VSS);
   assign GN = ~(G1|(P1&G0));
   assign PN = ~(P1&P0);
   specify
-    (G1 -=> GN) = (0.1736, 0.1175);
-    (P1 -=> GN) = (0.2210, 0.1038);
+    (G1 -=> GN) = (0.1738, 0.1175);
+    (P1 -=> GN) = (0.2211, 0.1038);
     (G0 -=> GN) = (0.2019, 0.0995);
     (P1 -=> PN) = (0.2061, 0.0983);
     (P0 -=> PN) = (0.1885, 0.0943);
@@ -1727,9 +1727,9 @@ module rsm_pg2_ls3_x1 (GN, PN, G1, P1, G0, P0, VDD, VSS);
   assign GN = ~(G1|(P1&G0));
   assign PN = ~(P1&P0);
   specify
-    (G1 -=> GN) = (0.3686, 0.1618);
-    (P1 -=> GN) = (0.4818, 0.1438);
-    (G0 -=> GN) = (0.4569, 0.1408);
+    (G1 -=> GN) = (0.3688, 0.1618);
+    (P1 -=> GN) = (0.4819, 0.1438);
+    (G0 -=> GN) = (0.4570, 0.1408);
     (P1 -=> PN) = (0.3267, 0.1418);
     (P0 -=> PN) = (0.3112, 0.1388);
   endspecify
@@ -1747,7 +1747,7 @@ module rsm_pg2_ls3_x2 (GN, PN, G1, P1, G0, P0, VDD, VSS);
   assign GN = ~(G1|(P1&G0));
   assign PN = ~(P1&P0);
   specify
-    (G1 -=> GN) = (0.2288, 0.1129);
+    (G1 -=> GN) = (0.2291, 0.1129);
     (P1 -=> GN) = (0.3034, 0.1017);
     (G0 -=> GN) = (0.2745, 0.0976);
     (P1 -=> PN) = (0.2085, 0.0983);
