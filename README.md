@@ -133,21 +133,38 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
 - **Extraction** (`reskew/verification/extract.py`): `kpex --pdk ihp_sg13g2 --2.5D` per cell under
   `build/pex/<cell>/`, names made ngspice-safe (`$`), skipped when GDS and CDL are unchanged.
 - **Benches** (`reskew/verification/simulate.py`): ngspice on the extracted netlist, ports by name, `PDK=ihp-sg13g2`,
-  `OMP_NUM_THREADS=1` (runs go in parallel instead). One deck holds one copy of the cell per (slew, load) point with
-  its own ramp, load and VDD source; the input rises then falls, so both output edges of the arc (evaluation and
-  reset) come from one run. Slews are the kit's 20-80 % index values (linear ramp of slew/0.6), delays 50-50 %.
-  Decks are split by load class (1 fF / < 60 fF / < 150 fF / larger) and, for the two light classes, by ramp
-  length; the step ceiling is 1/12 of the fastest output edge the deck's smallest load allows (1..30 ps; the input
-  ramp needs none: its corners are breakpoints). Against a 0.5 ps ceiling, all 98 delays and transitions of one arc
-  of rsm_nand2_ls2_x1 agreed within 0.2 % (a ceiling of slew/10 was off by 13 % at 1 fF). An output that has not
-  settled (2 % of VDD) before the next edge reruns the deck with a window twice as long. Each ngspice runs on one
-  thread (`set num_threads=1` before the kit's `.spiceinit`): its default 2 spinning threads made parallel runs
-  about 10x slower on a busy machine.
+  `OMP_NUM_THREADS=1` (runs go in parallel instead). Slews are the kit's 20-80 % index values (linear ramp of
+  slew/0.6), delays 50-50 %. **One ngspice process per arc and corner** runs all 49 (slew, load) points, one copy of
+  the cell at a time (load and input ramp changed by `alter` between transients: the models load once per arc, and
+  each point has its own window and steps). The input rises then falls, so both output edges (evaluation and reset)
+  come from one transient. **Steps are forced small only around the output edges**: a first pass with a step ceiling
+  of window/40 locates each edge (10-90 % crossings); the next puts ngspice breakpoints (corners of dummy PWL sources)
+  every 20-80 % transition / 5 over each edge (its 10-90 % span, widened by half of it and one step of the locating
+  pass) and every ramp / 10 along the input ramps, window/80 elsewhere; a point is accepted when both edges fell inside
+  their zones and the spacing was ≤ transition / 4, else it gets another pass. ngspice's tolerances are the kit's
+  defaults (not touched). Measured before: a step ceiling of 1/12 of the fastest possible edge over the whole window
+  put most steps on idle outputs (one arc of rsm_nand2_ls2_x1, typ: 127,500 copy-time-points before, 23,300 time
+  points now). ngspice silently ignores an `alter` line longer than about 4,000 characters (the
+  breakpoints did not take, the results were the coarse ones): breakpoints are spread over 16 sources of ≤ 150
+  corners, and every transient must report at least as many time points as it had breakpoints, else the run fails.
+  **Accuracy** (`benches/char_accuracy.py` → `benches/char_accuracy.result.md`): against a 0.5 ps step ceiling over
+  the same windows, all 49 points of one arc of 6 cell-corners (x1 and x2, LS3/HS3 slow reset edges, a clocked
+  cell, typ and slow), worst: delay 0.87 %, transition 0.46 %, energy 0.43 % of one output cycle's energy
+  (≤ 0.07 fJ), input charge 2.2 % (pin capacitances use the 0.0966 ns / 23.4 fF point only). The windows matter
+  on their own: with the windows of the previous benches (half of today's) delays moved by up to 1.1 % at 1 fF
+  (the stack nodes of rsm_nor2_hs3_x2 not yet settled at the second edge), so they were doubled (the steps away from
+  the edges are window/80 whatever the window, so this costs little). Energy (`internal_power`): charge drawn from VDD over
+  the window less the static current of the state after the edge (from two operating points in the same session:
+  the current at the window's end, used before, still held the tail of a slow edge: 5 fJ off on a 0.3 pF reset), less
+  the load's C·V² on a rise. An output that has not settled (2 % of VDD) before the next edge or the end reruns that
+  point with a window twice as long (at most 3 times). Each ngspice runs on one thread (`set num_threads=1` before the
+  kit's `.spiceinit`): its default 2 spinning threads made parallel runs about 10x slower on a busy machine.
 - **Arcs** (`reskew/char.py`): every input to every output it can change, side inputs = the first vector (binary
   order) that sensitises it. The output functions are `CellSpec.logic`; a `.op` of every input vector on the
   extracted netlist gives leakage per state and the DC truth table, which must equal the logic (a layout computing
   another function fails characterisation). An input absent from the logic (CLK/CLKN) takes its truth table from the
-  DC levels, so clocked cells get CLK → Y arcs (and there must be a clock state where the DC table equals the logic).
+  DC levels (and there must be a clock state where the DC table equals the logic); states drawing a contention current
+  (> 1000 × the median leakage) sensitise no arc, which leaves clocked cells without CLK → Y arcs (see below).
 - **Liberty** (`reskew/views/liberty.py`): the kit's units, thresholds and 7 × 7 index values; per arc
   `cell_rise/fall`, `rise/fall_transition`, `internal_power` (energy from VDD per output edge less the load's C·V²
   on a rise, less the static current), `leakage_power` per state with `when`, input pin capacitance
@@ -161,14 +178,29 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
 - Results are cached as JSON per cell and corner in `build/char/<library>/`, written as each cell finishes (keyed by
   the extracted netlist, the corner, `simulate.py`, `char.CHAR_VERSION` and the points); `--fresh` ignores the
   cache; a cell whose bench fails is reported and the others are kept.
-- **Measured** (`reports/characterisation.md`, regenerated by `reskew char --report ...`): the whole library
-  (114 cells) at typ and slow took 2998 s wall on 8 processes, 18,602 CPU-s, on a machine shared with other jobs;
-  4 cells at both corners took 72 s on 2 cores (`taskset -c 0,1 ... --jobs 2`). The target of the whole library
-  in 20 minutes on 2 cores is **not met** (CPU time / 2 ≈ 2.6 h).
-- **Not done:** clocked cells have no CLK/CLKN → Y arc: in every state where the clock changes the output, the
-  extracted cell's operating point is contention (precharge fighting evaluation), so only their data arcs are
-  characterised (listed in the report). Runs use every core the process may use
-  (`sched_getaffinity`, so `taskset` is honoured) with a rich progress bar.
+- **Measured** (`reports/characterisation.md`, regenerated by `reskew char --report ...`; the machine was shared
+  with other sessions throughout, load average 5-31 on 8 cores): the whole library (114 cells) at typ and slow,
+  no cached results, took **5,740 CPU-s** (1,895 s wall on 4 processes, `taskset -c 4-7 --jobs 4`, extractions
+  reused) against **18,602 CPU-s** before this step control (3.2 x less); the 114 extractions (`kpex`, whose
+  kit LVS runset takes ~4 of its ~6-10 s per cell) took 1,219 CPU-s (1,376 s wall on `taskset -c 0,1`). On one arc,
+  back to back on one core: rsm_nand2_ls2_x1 8.95 → 2.43 CPU-s (typ), 11.8 → 2.9 (slow); rsm_aoi22_hs3_x2 45.1 → 10.5
+  (typ). The target of the whole library in 20 minutes on 2 cores is **not met**: (5,740 + 1,219) CPU-s / 2 ≈ 58 min
+  (an estimate from CPU time; a 2-core wall run of the whole library was not made: cores 0-1 were shared with two
+  other sessions' P&R and DRC runs, and the session's deadline came first). The fresh library agrees with the one
+  from the previous benches: over all delay entries median 0.03 %, 99th percentile 0.7 %, worst 1.6 % (rsm_aoi21_hs3_x2
+  A2, slow: the longer window changed the second edge's start) except entries under 3 ps, which moved by ≤ 0.15 ps;
+  transitions median 0.14 %, worst 1.6 %. `lib/rsm.lef` is unchanged (no geometry changed; its gate passes).
+- **Clocked cells have no CLK/CLKN → Y arc, and none is added** (checked, measured on the extracted
+  rsm_nand2_ls2c_x1, slew 0.0966 ns, load 0.0234 pF). The precharge stack is in parallel with the static pull-up,
+  so the clock moves Y only when the evaluation network is on (A = B = 1): CLK falling then leaves Y at 0.180 V (typ;
+  0.169 V slow), drawing 84 µA (typ; 50 µA slow) — contention, not an edge. With the data inputs at their reset
+  values, as a monotonic pipeline precharges, Y is already high through the static network and CLK falling changes
+  nothing (Y stays at VDD). What the clock does is speed the data inputs' own reset: A falling alone resets Y in
+  331 ps (typ; 511 ps slow), A and CLK falling together in 178 ps (typ; 255 ps slow). That is a two-input event, and
+  a Liberty arc has one related pin: stating it as CLK → Y would describe an edge the clock alone cannot make. So only
+  the data arcs (clock in the evaluate state) are characterised, and the reset-edge tables of a clocked cell are
+  those without the clock's help (pessimistic). Runs use every core the process may use (`sched_getaffinity`, so
+  `taskset` is honoured) with a rich progress bar.
 
 Gates in `make test` (`tests/test_views_char.py`), and what was chosen to stay inside CI's budget:
 the committed LEF equals the one regenerated from the layouts (whole library, cheap); OpenROAD reads the kit's tech
@@ -176,11 +208,13 @@ and cell LEF and ours with no warning; OpenSTA reads both Liberty files with no 
 each committed Liberty lists exactly the cells of `cells.toml`; Icarus (with and without `-gspecify`) and Yosys read
 `lib/rsm.v`, which has a path for every arc of the typ Liberty. **The committed Liberty is compared with a fresh
 characterisation of a sample** (a balanced x1 NAND2, an HS3 x2 cell, the cell with the most inputs, the first
-clocked cell, the first multi-output cell; both corners; every line but the date): regenerating the whole library would exceed the CI budget (see
-`reports/characterisation.md` for the measured times). **One arc of every cell** (rotating arc and table point) is
+clocked cell, the first multi-output cell; both corners; every line but the date; and the sample's modules of
+`lib/rsm.v`): regenerating the whole library would take about 58 min on 2 cores (6,960 CPU-s with the extractions,
+see above), the whole of CI's 60-minute budget. **One arc of every cell** (rotating arc and table point) is
 re-simulated fresh at typ and must agree with the committed table within 10 %.
-Measured with `taskset -c 0,1`: `tests/test_views_char.py` takes 315 s on 2 cores with the extractions already in
-`build/pex`; on a clean checkout the 114 extractions add about 350 s (8 took 24.4 s on 2 cores).
+Measured with `taskset -c 0,1` (shared machine): `tests/test_views_char.py` + `tests/test_char_units.py` take
+225 s on 2 cores (333 CPU-s; was 315 s; load average 8-11) with the extractions already in `build/pex`; on a clean checkout the 114 extractions add
+about 10-20 min (1,219 CPU-s measured, see above).
 
 ## Traps in the kit's tools (measured here)
 
