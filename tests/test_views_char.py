@@ -2,8 +2,9 @@
 
 Economy (CI has 2 cores and 60 minutes for everything): the committed Liberty
 is compared against a FRESH characterisation of a sample of five cells of
-different kinds (see sample(); both corners) -- the whole library would take
-longer than the CI budget allows.
+different kinds (see sample(); both corners; Liberty and Verilog) -- the whole
+library took 5,740 CPU-s plus 1,219 for its extractions (reports/
+characterisation.md), about 58 minutes on CI's 2 cores: its whole budget.
 The cell list of each committed Liberty must still equal the cell set.  The
 LEF is regenerated whole (no simulation needed).  One arc of EVERY cell is
 re-simulated at one point of its table (typ) and must agree within 10 %.
@@ -116,6 +117,13 @@ def test_committed_liberty_equals_fresh_characterisation(cells):
         # the header too (all but the date line)
         head = lambda t: strip_date(t.split("\n  cell (")[0])
         assert head(liberty_text(res[c.tag], c)) == head(_lib_path(c).read_text())
+    # and the same cells' Verilog modules (specify delays from the typ results)
+    from reskew.views.verilog import module_text
+
+    committed_v = (LIB / "rsm.v").read_text()
+    for cell in picked:
+        fresh_module = module_text(res[CORNERS[0].tag][cell["name"]]).strip()
+        assert fresh_module in committed_v, f"{cell['name']}: Verilog module differs from a fresh run"
 
 
 def test_one_arc_per_cell_resimulated_within_10_percent(cells):
