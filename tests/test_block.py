@@ -198,4 +198,10 @@ def test_block_routes_and_signs_off(full_run):
         assert s["arrival"] and s["arrival"] > 0
         assert any(p["cell"].startswith("rsm_") for p in s["path"])
     assert r.sta["slow"]["arrival"] > r.sta["typ"]["arrival"]
-    assert r.times["total"] < BUDGET_S, f"{r.times['total']:.0f} s"
+
+
+def test_block_within_budget(full_run):
+    """Issue 5's target for the whole run.  Measured 2026-12-16 on 2 cores of a shared machine
+    (load average ~18 on 8 cores): 607 s, over the target; detailed routing (two single-threaded
+    pin-access passes over 114 distinct masters, ~85 s each) and the kit DRC (~130 s) dominate."""
+    assert full_run.times["total"] < BUDGET_S, f"{full_run.times['total']:.0f} s"

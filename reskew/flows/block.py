@@ -292,6 +292,20 @@ def lef_macros(path: Path) -> dict[str, set[str]]:
     return macros
 
 
+def liberty_areas(path: Path) -> dict[str, float]:
+    """cell -> its Liberty area (µm²)."""
+    return {m.group(1): float(m.group(2)) for m in re.finditer(
+        r"^\s*cell\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)\s*\{\s*\n\s*area\s*:\s*([0-9.]+)", path.read_text(), re.M)}
+
+
+def stale_liberty(cells: list[Cell], lib: Path) -> list[tuple[str, float, float]]:
+    """Cells whose Liberty area is not the area of the layout drawn now: (cell, Liberty, layout).
+    Their timing in that Liberty was characterised on an older drawing."""
+    areas = liberty_areas(lib)
+    return [(c.name, areas[c.name], round(c.width_um * c.height_um, 4)) for c in cells
+            if c.name in areas and abs(areas[c.name] - c.width_um * c.height_um) > 1e-3]
+
+
 def liberty_cells(path: Path) -> set[str]:
     return set(re.findall(r"^\s*cell\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)", path.read_text(), re.M))
 
@@ -365,6 +379,8 @@ class Result:
     sta: dict = field(default_factory=dict)
     router_drc: int | None = None
     cores: int = 1
+    load: tuple = ()                                # 1-min load average at start and end (shared machine)
+    stale_lib: list = field(default_factory=list)
     config: dict = field(default_factory=dict)
     error: StepError | None = None
 
@@ -515,6 +531,7 @@ report_check_types -max_slew -max_capacitance -violators
             if (self.out / d).exists():
                 shutil.rmtree(self.out / d)
         t0 = time.perf_counter()
+        load0 = os.getloadavg()[0]
         try:
             if signoff_only:
                 self.r.cells, self.macros = build_cells(self.set_path, None, self.cores, self.exclude)
@@ -533,6 +550,9 @@ report_check_types -max_slew -max_capacitance -violators
         except StepError as exc:
             self.r.error = exc
         self.r.times["total"] = time.perf_counter() - t0
+        self.r.load = (load0, os.getloadavg()[0])
+        if self.r.cells and (self.lib_dir / TYP_LIB).is_file():
+            self.r.stale_lib = stale_liberty(self.r.cells, self.lib_dir / TYP_LIB)
         return self.r
 
     def signoff(self):
@@ -599,7 +619,7 @@ def parse_sta(text: str) -> dict:
         if m:
             inst, pin, cell = m.groups()
             t = re.findall(r"-?[0-9]+\.[0-9]+", line)
-            seen.append({"inst": inst, "pin": pin, "cell": cell, "time": float(t[-2]) if len(t) >= 2 else None})
+            seen.append({"inst": inst, "pin": pin, "cell": cell, "time": float(t[-1]) if t else None})
     out["path"] = seen
     return out
 
@@ -667,7 +687,17 @@ def report_text(r: Result, out: Path) -> str:
         for p in s["path"]:
             L.append(f"| {p['inst']}/{p['pin']} | {p['cell']} | {p['time']} |")
         L.append("")
-    L += ["## Wall time per step", "", "| step | s |", "|---|---|"]
+    if r.stale_lib:
+        L += ["## Stale Liberty", "",
+              f"{len(r.stale_lib)} cell(s) have a Liberty area that is not their layout's: their timing above "
+              "comes from a characterisation of an older drawing (rerun `reskew lib --views lib`):", "",
+              "| cell | Liberty area (µm²) | layout area (µm²) |", "|---|---|---|"]
+        L += [f"| {n} | {a} | {b} |" for n, a, b in r.stale_lib]
+        L.append("")
+    L += ["## Wall time per step", "",
+          f"On {r.cores} cores (CPU affinity of the run); the machine was shared: 1-minute load average "
+          + (f"{r.load[0]:.1f} at the start, {r.load[1]:.1f} at the end." if r.load else "not recorded."), "",
+          "| step | s |", "|---|---|"]
     L += [f"| {k} | {v:.1f} |" for k, v in r.times.items()]
     L.append("")
     return "\n".join(L)
