@@ -210,3 +210,15 @@ Gates: every cell clean in the kit's DRC alone and in every abutment array, and 
 every cell's diffusion and stays DRC-clean; loosening Cnt_f or V1_b below the kit's value makes every cell fail the
 kit's DRC on that rule; each bad-input case (one line, exit 2, nothing written); LVS detects a wrong netlist; S = 1 x1
 cells no wider than the kit's x1 cell (1.92 µm); `reskew synth` under 1 s wall; all 20 cells generated under 10 s.
+
+## The all-cells block (`make block`, also in `make test`)
+
+`reskew/flows/block.py` generates `allcells` from `cells.toml` (every single-height cell once, LS/HS stages
+alternating, clocked cells on `clk` / `clkn` through kit buffers and the kit's inverter, no net above the kit's
+max fanout), checks that `lib/rsm.lef` matches the layouts and that both Liberty files hold every cell, runs
+OpenROAD-flow-scripts (`flows/allcells/`, platform ihp-sg13g2, kit fill/decap), then the kit's DRC
+(`--no_density`), the kit's LVS (flow CDL with fillers + our CDL + the kit's CDL) and OpenSTA at typ and slow
+with the flow's SPEF, side by side.  It writes `reports/block.md`; a failing step stops the run with its name
+and first error line, earlier results stay under `build/block/`.  `--signoff-only` reruns the last three.
+Cells are drawn so that every input pad has a Metal2 escape (`reskew/drawing/access.py`), and the LEF carries
+the cells' Via1 cuts: both were needed for a clean route and a clean kit DRC of the routed block.
