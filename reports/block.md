@@ -1,97 +1,121 @@
-# The all-cells block (issue 5) — status: NOT signed off yet
+# The all-cells block (issue 5)
 
-`make block` (`python -m reskew.flows.block --report reports/block.md`) rewrites this file from its own run.
-This version was written by hand from development runs on 2026-12-16, because the run cannot finish yet:
-
-1. **Blocker (cell layouts): the detailed router finds no access point on 35 input pins of 34 cells.**
-2. `lib/rsm_typ_1p20V_25C.lib` / `lib/rsm_slow_1p08V_125C.lib` did not exist yet, and the committed `lib/rsm.lef`
-   (8538ac0) is older than the layouts (ceab50f changed the precharge devices): the flow's `check` step stops on both.
-
-The development runs therefore used a stand-in Liberty (same cells and pins, made-up delays; under `build/`, not
-committed) and a LEF regenerated from the current layouts with `reskew.char.write_lef` (under `build/`). No DRC,
-LVS or timing numbers exist yet: every step after routing is untested on the real block.
+Written by `make block` (`python -m reskew.flows.block --report reports/block.md`) from its own run; every number below comes from that run.
 
 ## Design
 
-- `allcells`, generated from `cells.toml` by `reskew.flows.block.netlist`: 114 single-height cells, each once,
-  in 12 stages (bal → bal → ls → hs → ls → hs → ls → hs → ls → hs → ls → hs); 16 inputs `din`, 13 outputs `dout`
-  (every output nothing else reads), port `clk` to the clocked LS cells' CLK, and `clkn` from the kit's
-  `sg13g2_inv_1` to the clocked HS cells' CLKN. Every skewed cell's data inputs come from the other skew's stage.
-- ORFS, platform ihp-sg13g2, `flows/allcells/config.mk`: die 96.48 × 98.28 µm, core 60 × 60.48 µm
-  (a 95 × 95 die fails: `[ERROR PDN-0351] PDN rings do not fit inside the die area ... 0.84 um in Y`),
-  our cells `dont_touch` and `DONT_USE`, kit fill/decap.
-- Area of our cells: 1836.2 µm² (51 % of the core before buffers).
+- Netlist: `allcells` generated from `cells.toml` by `reskew.flows.block.netlist`: 114 single-height cells, each instantiated once, in 12 stages (bal → bal → ls → hs → ls → hs → ls → hs → ls → hs → ls → hs); 16 data inputs, 13 outputs, clock port `clk` (clocked LS cells' CLK; the HS cells' CLKN through the kit's `sg13g2_inv_1`).
+- Flow: OpenROAD-flow-scripts, platform ihp-sg13g2, `flows/allcells/config.mk` (die area 96.48 × 98.28 µm, core area 60.00 × 60.48 µm, place density 0.60), our LEF, merged GDS, typ and slow Liberty; kit fill/decap; NUM_CORES = 2.
 
-## Router: no access point (run with all 114 cells, 2 cores)
-
-`[ERROR DRT-0073] No access point for <inst>/<pin> (<cell>)`, first one `s0_bal_3/B (rsm_nor2_s1_x2)`; all 35:
-
-- `rsm_aoi21_hs2_x2` pin B1
-- `rsm_aoi21_hs3_x2` pin B1
-- `rsm_aoi21_ls2_x2` pin B1
-- `rsm_aoi21_ls3_x2` pin B1
-- `rsm_aoi21_s1_x2` pin B1
-- `rsm_nand2_hs3c_x2` pin CLKN
-- `rsm_nand2_ls3c_x2` pin CLK
-- `rsm_nand3_hs2_x2` pin C
-- `rsm_nand3_ls2_x1` pin C
-- `rsm_nand3_ls3_x1` pin C
-- `rsm_nand3_s1_x1` pin C
-- `rsm_nand4_hs2_x2` pin D
-- `rsm_nand4_hs3_x2` pin D
-- `rsm_nand4_ls2_x1` pin D
-- `rsm_nand4_ls3_x1` pin D
-- `rsm_nand4_s1_x1` pin D
-- `rsm_nor2_hs2_x2` pin B
-- `rsm_nor2_hs2c_x2` pin CLKN
-- `rsm_nor2_hs3_x2` pin B
-- `rsm_nor2_hs3c_x2` pin CLKN
-- `rsm_nor2_ls2c_x2` pin CLK
-- `rsm_nor2_s1_x2` pin B
-- `rsm_nor3_hs2_x1` pin C
-- `rsm_nor3_hs3_x1` pin C
-- `rsm_nor3_ls2_x2` pin C
-- `rsm_nor3_s1_x1` pin C
-- `rsm_oai21_ls2_x2` pin B1
-- `rsm_oai21_ls3_x2` pin B1
-- `rsm_oai21_s1_x2` pin A2
-- `rsm_oai22_ls2_x2` pin B1
-- `rsm_pg2_hs2_x1` pin G1N
-- `rsm_pg2_hs3_x1` pin G1N
-- `rsm_pg2_ls2_x1` pin G1
-- `rsm_pg2_ls3_x1` pin G1
-
-Pin access depends on the neighbourhood: with those 34 cells left out (`--exclude`, diagnosis only),
-`rsm_nand2_ls2c_x2`/CLK failed the same way in the new placement.
-
-What one of them looks like (`rsm_nor2_s1_x2`, from its LEF): B's Metal1 pad is x 0.875–1.675, y 1.330–1.645.
-A's Metal2 link runs over it at y 1.795–1.995 (x 0.365–2.185), and Y's Metal2 bar runs under it at
-y 0.585–0.785 (x 0.11–2.805). A Via1 on B (tech LEF: Metal1 ±0.145 × ±0.105, Metal2 ±0.145 × ±0.10) fits only
-for y 1.435–1.485, and from there a vertical Metal2 wire (the preferred direction) cannot leave without crossing
-one of the two bars. The clocked cells' CLK/CLKN pads are likewise between Y's two Metal2 bars.
-This is in the cell drawing (reskew/drawing), so the LEF was left as written.
-
-## Wall time per step (2 cores, `--cores 2`, all 114 cells, stand-in Liberty)
-
-| step | s |
-|---|---|
-| check | 2.0 |
-| cells | 15.3 |
-| verilog | 0.0 |
-| synth | 8.2 |
-| floorplan | 13.7 |
-| place | 15.4 |
-| cts | 8.7 |
-| route | 42.2 (stopped at pin access) |
-| total | 106 |
+- Instances of our cells after routing: 114 (114 distinct of 114 in the set)
+- Kit cells (besides fill/decap): sg13g2_buf_2 × 2, sg13g2_inv_1 × 1
+- Fill/decap (kit): sg13g2_decap_4 × 30, sg13g2_decap_8 × 93, sg13g2_fill_1 × 46, sg13g2_fill_2 × 38
+- Area of our cells: 1985.0 µm²; design area (OpenROAD `report_design_area`, without fill): 2009.0 µm², utilisation 55.0 % of the core
 
 ## Sign-off
 
-- Detailed router: did not run (pin access)
-- Kit DRC: not run
-- Kit LVS: not run
-- OpenSTA typ / slow: not run
+- Detailed router: 0 violations (`5_route_drc.rpt`)
+- Kit DRC (`run_drc.py --no_density --topcell=allcells` on `6_final.gds`): 0 errors
+- Kit LVS (`run_lvs.py --run_mode=deep` against `write_cdl -include_fillers` + our CDL + the kit's `libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl`): PASS
 
-With the 35 cells left out (79 cells, 3 cores, diagnosis only) pin access passed and detailed routing ran, but it
-was still at 5 violations in the 6th ("stubborn tiles") iteration after more than 8 minutes, when this report was
-written; the violations were not yet reported by the router.
+## Worst path, typ (`lib/rsm_typ_1p20V_25C.lib` + the kit's typ Liberty, the flow's SPEF)
+
+From `din[8]` to `dout[11]`: arrival 3.959 ns, required 4.0 ns, slack 0.041 ns.
+
+| pin | cell | arrival (ns) |
+|---|---|---|
+| s0_bal_4/A | rsm_nand3_s1_x1 | 0.032 |
+| s0_bal_4/Y | rsm_nand3_s1_x1 | 0.225 |
+| s1_bal_1/A2 | rsm_aoi21_s1_x1 | 0.226 |
+| s1_bal_1/Y | rsm_aoi21_s1_x1 | 0.4 |
+| s2_ls_0/B | rsm_nand2_ls2_x1 | 0.402 |
+| s2_ls_0/Y | rsm_nand2_ls2_x1 | 0.653 |
+| s3_hs_0/A | rsm_nand2_hs2_x1 | 0.654 |
+| s3_hs_0/Y | rsm_nand2_hs2_x1 | 1.009 |
+| s4_ls_0/A | rsm_nand3_ls3_x1 | 1.01 |
+| s4_ls_0/Y | rsm_nand3_ls3_x1 | 1.315 |
+| s5_hs_0/A | rsm_nand3_hs3_x1 | 1.316 |
+| s5_hs_0/Y | rsm_nand3_hs3_x1 | 1.677 |
+| s6_ls_0/A1 | rsm_aoi21_ls2_x1 | 1.678 |
+| s6_ls_0/Y | rsm_aoi21_ls2_x1 | 2.082 |
+| s7_hs_6/B1 | rsm_oai21_hs3_x1 | 2.083 |
+| s7_hs_6/Y | rsm_oai21_hs3_x1 | 2.429 |
+| s8_ls_4/A1 | rsm_oai22_ls3_x1 | 2.429 |
+| s8_ls_4/Y | rsm_oai22_ls3_x1 | 2.977 |
+| s9_hs_1/A1 | rsm_aoi22_hs3_x2 | 2.979 |
+| s9_hs_1/Y | rsm_aoi22_hs3_x2 | 3.369 |
+| s10_ls_7/P1 | rsm_pg2_ls3_x1 | 3.37 |
+| s10_ls_7/GN | rsm_pg2_ls3_x1 | 3.738 |
+| s11_hs_8/G1N | rsm_pg2_hs3_x2 | 3.739 |
+| s11_hs_8/G | rsm_pg2_hs3_x2 | 3.958 |
+
+## Worst path, slow (`lib/rsm_slow_1p08V_125C.lib` + the kit's slow Liberty, the flow's SPEF)
+
+From `din[8]` to `dout[11]`: arrival 6.409 ns, required 4.0 ns, slack -2.409 ns.
+
+| pin | cell | arrival (ns) |
+|---|---|---|
+| s0_bal_4/A | rsm_nand3_s1_x1 | 0.051 |
+| s0_bal_4/Y | rsm_nand3_s1_x1 | 0.354 |
+| s1_bal_1/A2 | rsm_aoi21_s1_x1 | 0.355 |
+| s1_bal_1/Y | rsm_aoi21_s1_x1 | 0.634 |
+| s2_ls_0/B | rsm_nand2_ls2_x1 | 0.635 |
+| s2_ls_0/Y | rsm_nand2_ls2_x1 | 1.033 |
+| s3_hs_0/A | rsm_nand2_hs2_x1 | 1.034 |
+| s3_hs_0/Y | rsm_nand2_hs2_x1 | 1.614 |
+| s4_ls_0/A | rsm_nand3_ls3_x1 | 1.616 |
+| s4_ls_0/Y | rsm_nand3_ls3_x1 | 2.11 |
+| s5_hs_0/A | rsm_nand3_hs3_x1 | 2.111 |
+| s5_hs_0/Y | rsm_nand3_hs3_x1 | 2.707 |
+| s6_ls_0/A1 | rsm_aoi21_ls2_x1 | 2.709 |
+| s6_ls_0/Y | rsm_aoi21_ls2_x1 | 3.353 |
+| s7_hs_6/B1 | rsm_oai21_hs3_x1 | 3.355 |
+| s7_hs_6/Y | rsm_oai21_hs3_x1 | 3.921 |
+| s8_ls_4/A1 | rsm_oai22_ls3_x1 | 3.921 |
+| s8_ls_4/Y | rsm_oai22_ls3_x1 | 4.792 |
+| s9_hs_1/A1 | rsm_aoi22_hs3_x2 | 4.794 |
+| s9_hs_1/Y | rsm_aoi22_hs3_x2 | 5.447 |
+| s10_ls_7/P1 | rsm_pg2_ls3_x1 | 5.448 |
+| s10_ls_7/GN | rsm_pg2_ls3_x1 | 6.032 |
+| s11_hs_8/G1N | rsm_pg2_hs3_x2 | 6.033 |
+| s11_hs_8/G | rsm_pg2_hs3_x2 | 6.409 |
+
+## Stale Liberty
+
+13 cell(s) have a Liberty area that is not their layout's: their timing above comes from a characterisation of an older drawing (rerun `reskew lib --views lib`):
+
+| cell | Liberty area (µm²) | layout area (µm²) |
+|---|---|---|
+| rsm_nand2_s1_x2 | 12.701 | 14.5152 |
+| rsm_nand2_ls2_x2 | 12.701 | 14.5152 |
+| rsm_nand2_ls3_x2 | 12.701 | 14.5152 |
+| rsm_nor2_s1_x2 | 12.701 | 14.5152 |
+| rsm_nor2_hs2_x2 | 12.701 | 14.5152 |
+| rsm_nor2_hs3_x2 | 12.701 | 14.5152 |
+| rsm_nand3_hs2_x2 | 16.33 | 19.9584 |
+| rsm_nand2_ls2c_x2 | 19.958 | 25.4016 |
+| rsm_nand2_ls3c_x2 | 19.958 | 25.4016 |
+| rsm_nand2_hs2c_x2 | 21.773 | 27.216 |
+| rsm_nand2_hs3c_x2 | 21.773 | 27.216 |
+| rsm_pg2_hs2_x1 | 14.515 | 16.3296 |
+| rsm_pg2_hs3_x1 | 14.515 | 16.3296 |
+
+## Wall time per step
+
+On 2 cores (CPU affinity of the run); the machine was shared: 1-minute load average 10.8 at the start, 7.2 at the end.
+
+| step | s |
+|---|---|
+| cells | 128.1 |
+| check | 0.3 |
+| verilog | 0.0 |
+| synth | 14.2 |
+| floorplan | 19.2 |
+| place | 24.5 |
+| cts | 14.6 |
+| route | 279.7 |
+| finish | 25.9 |
+| sta | 2.1 |
+| lvs | 43.1 |
+| drc | 138.7 |
+| total | 645.2 |
