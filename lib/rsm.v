@@ -370,8 +370,8 @@ module rsm_nand2_hs2c_x2 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1277, 0.1693);
-    (B -=> Y) = (0.1240, 0.1650);
+    (A -=> Y) = (0.1270, 0.1686);
+    (B -=> Y) = (0.1229, 0.1626);
   endspecify
 endmodule
 
@@ -424,8 +424,8 @@ module rsm_nand2_hs3c_x2 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1258, 0.2067);
-    (B -=> Y) = (0.1231, 0.2022);
+    (A -=> Y) = (0.1251, 0.2057);
+    (B -=> Y) = (0.1220, 0.1991);
   endspecify
 endmodule
 
@@ -450,8 +450,8 @@ module rsm_nand2_ls2_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.2040, 0.0974);
-    (B -=> Y) = (0.1870, 0.0940);
+    (A -=> Y) = (0.2048, 0.0979);
+    (B -=> Y) = (0.1874, 0.0940);
   endspecify
 endmodule
 
@@ -478,8 +478,8 @@ module rsm_nand2_ls2c_x2 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.2184, 0.1033);
-    (B -=> Y) = (0.2009, 0.0996);
+    (A -=> Y) = (0.2160, 0.1024);
+    (B -=> Y) = (0.1982, 0.0983);
   endspecify
 endmodule
 
@@ -504,8 +504,8 @@ module rsm_nand2_ls3_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.2064, 0.0974);
-    (B -=> Y) = (0.1891, 0.0940);
+    (A -=> Y) = (0.2072, 0.0978);
+    (B -=> Y) = (0.1895, 0.0939);
   endspecify
 endmodule
 
@@ -532,8 +532,8 @@ module rsm_nand2_ls3c_x2 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.2210, 0.1032);
-    (B -=> Y) = (0.2032, 0.0996);
+    (A -=> Y) = (0.2185, 0.1024);
+    (B -=> Y) = (0.2004, 0.0983);
   endspecify
 endmodule
 
@@ -558,8 +558,8 @@ module rsm_nand2_s1_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1288, 0.1006);
-    (B -=> Y) = (0.1201, 0.0968);
+    (A -=> Y) = (0.1286, 0.1007);
+    (B -=> Y) = (0.1202, 0.0966);
   endspecify
 endmodule
 
@@ -587,9 +587,9 @@ module rsm_nand3_hs2_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C);
   specify
-    (A -=> Y) = (0.1320, 0.1643);
-    (B -=> Y) = (0.1272, 0.1605);
-    (C -=> Y) = (0.1208, 0.1504);
+    (A -=> Y) = (0.1330, 0.1666);
+    (B -=> Y) = (0.1278, 0.1617);
+    (C -=> Y) = (0.1213, 0.1506);
   endspecify
 endmodule
 
@@ -904,8 +904,8 @@ module rsm_nor2_hs2_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1211, 0.1388);
-    (B -=> Y) = (0.1167, 0.1280);
+    (A -=> Y) = (0.1217, 0.1394);
+    (B -=> Y) = (0.1166, 0.1284);
   endspecify
 endmodule
 
@@ -958,8 +958,8 @@ module rsm_nor2_hs3_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1211, 0.1388);
-    (B -=> Y) = (0.1167, 0.1280);
+    (A -=> Y) = (0.1217, 0.1394);
+    (B -=> Y) = (0.1166, 0.1284);
   endspecify
 endmodule
 
@@ -1120,8 +1120,8 @@ module rsm_nor2_s1_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1226, 0.1176);
-    (B -=> Y) = (0.1181, 0.1097);
+    (A -=> Y) = (0.1232, 0.1180);
+    (B -=> Y) = (0.1180, 0.1100);
   endspecify
 endmodule
 
@@ -1607,11 +1607,11 @@ module rsm_pg2_hs2_x1 (G, P, G1N, P1N, G0N, P0N, VDD, VSS);
   assign G = ~(G1N&(P1N|G0N));
   assign P = ~(P1N|P0N);
   specify
-    (G1N -=> G) = (0.1862, 0.2617);
-    (P1N -=> G) = (0.1900, 0.2755);
-    (G0N -=> G) = (0.1854, 0.2598);
-    (P1N -=> P) = (0.1841, 0.2045);
-    (P0N -=> P) = (0.1806, 0.1946);
+    (G1N -=> G) = (0.1863, 0.2617);
+    (P1N -=> G) = (0.1883, 0.2732);
+    (G0N -=> G) = (0.1848, 0.2590);
+    (P1N -=> P) = (0.1851, 0.2055);
+    (P0N -=> P) = (0.1815, 0.1956);
   endspecify
 endmodule
 
@@ -1648,10 +1648,10 @@ module rsm_pg2_hs3_x1 (G, P, G1N, P1N, G0N, P0N, VDD, VSS);
   assign P = ~(P1N|P0N);
   specify
     (G1N -=> G) = (0.1834, 0.3263);
-    (P1N -=> G) = (0.1884, 0.3468);
-    (G0N -=> G) = (0.1839, 0.3259);
-    (P1N -=> P) = (0.1841, 0.2045);
-    (P0N -=> P) = (0.1806, 0.1947);
+    (P1N -=> G) = (0.1869, 0.3437);
+    (G0N -=> G) = (0.1833, 0.3248);
+    (P1N -=> P) = (0.1851, 0.2055);
+    (P0N -=> P) = (0.1815, 0.1956);
   endspecify
 endmodule
 

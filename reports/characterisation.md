@@ -88,7 +88,7 @@ plus one fall of the output, load included.
 | rsm_nand2_hs2c_x1 | ours | 12.701 | rise | 185.4 | 195.9 | 258.8 | 277.3 | 2.369 | 55578783.5 | 39.56 |
 | ↳ sg13g2_nand2_1 | kit (ours) | 7.258 | rise | 123.3 | 108.8 | 156.8 | 141.7 | 4.239 | 58.6 | 40.49 |
 | ↳ sg13g2_nand2_1 | kit (lib) | 7.258 | rise | 133.5 | 115.4 | 165.6 | 146.4 | 2.978 | 81.2 | — |
-| rsm_nand2_hs2c_x2 | ours | 21.773 | rise | 127.7 | 111.2 | 169.3 | 154.7 | 5.779 | 111157566.9 | 45.78 |
+| rsm_nand2_hs2c_x2 | ours | 27.216 | rise | 127.0 | 111.8 | 168.6 | 154.7 | 4.615 | 111157566.9 | 45.71 |
 | ↳ sg13g2_nand2_2 | kit (ours) | 10.886 | rise | 90.2 | 65.1 | 110.8 | 80.8 | 8.133 | 116.5 | 46.49 |
 | ↳ sg13g2_nand2_2 | kit (lib) | 10.886 | rise | 133.5 | 115.5 | 170.2 | 151.7 | 5.713 | 160.6 | — |
 | rsm_nand2_hs3_x1 | ours | 7.258 | rise | 179.0 | 188.5 | 315.9 | 351.7 | 2.189 | 30.4 | 37.94 |
@@ -100,43 +100,43 @@ plus one fall of the output, load included.
 | rsm_nand2_hs3c_x1 | ours | 12.701 | rise | 183.4 | 194.5 | 324.3 | 363.4 | 2.148 | 55578782.8 | 39.16 |
 | ↳ sg13g2_nand2_1 | kit (ours) | 7.258 | rise | 123.3 | 108.8 | 156.8 | 141.7 | 4.239 | 58.6 | 40.49 |
 | ↳ sg13g2_nand2_1 | kit (lib) | 7.258 | rise | 133.5 | 115.4 | 165.6 | 146.4 | 2.978 | 81.2 | — |
-| rsm_nand2_hs3c_x2 | ours | 21.773 | rise | 125.8 | 109.9 | 206.7 | 202.4 | 5.336 | 111157565.5 | 45.00 |
+| rsm_nand2_hs3c_x2 | ours | 27.216 | rise | 125.1 | 110.3 | 205.7 | 202.3 | 4.178 | 111157565.5 | 44.90 |
 | ↳ sg13g2_nand2_2 | kit (ours) | 10.886 | rise | 90.2 | 65.1 | 110.8 | 80.8 | 8.133 | 116.5 | 46.49 |
 | ↳ sg13g2_nand2_2 | kit (lib) | 10.886 | rise | 133.5 | 115.5 | 170.2 | 151.7 | 5.713 | 160.6 | — |
 | rsm_nand2_ls2_x1 | ours | 7.258 | fall | 141.7 | 127.1 | 322.4 | 370.9 | 2.742 | 23.8 | 39.18 |
 | ↳ sg13g2_nand2_1 | kit (ours) | 7.258 | fall | 156.8 | 141.7 | 123.3 | 108.8 | 4.239 | 58.6 | 40.49 |
 | ↳ sg13g2_nand2_1 | kit (lib) | 7.258 | fall | 165.6 | 146.4 | 133.5 | 115.4 | 2.978 | 81.2 | — |
-| rsm_nand2_ls2_x2 | ours | 12.701 | fall | 97.4 | 70.9 | 204.0 | 202.1 | 5.710 | 47.6 | 43.75 |
+| rsm_nand2_ls2_x2 | ours | 14.515 | fall | 97.9 | 70.8 | 204.8 | 203.5 | 5.345 | 47.6 | 43.94 |
 | ↳ sg13g2_nand2_2 | kit (ours) | 10.886 | fall | 110.8 | 80.8 | 90.2 | 65.1 | 8.133 | 116.5 | 46.49 |
 | ↳ sg13g2_nand2_2 | kit (lib) | 10.886 | fall | 170.2 | 151.7 | 133.5 | 115.5 | 5.713 | 160.6 | — |
 | rsm_nand2_ls2c_x1 | ours | 12.701 | fall | 145.3 | 131.7 | 331.0 | 383.2 | 2.691 | 12634691.2 | 40.51 |
 | ↳ sg13g2_nand2_1 | kit (ours) | 7.258 | fall | 156.8 | 141.7 | 123.3 | 108.8 | 4.239 | 58.6 | 40.49 |
 | ↳ sg13g2_nand2_1 | kit (lib) | 7.258 | fall | 165.6 | 146.4 | 133.5 | 115.4 | 2.978 | 81.2 | — |
-| rsm_nand2_ls2c_x2 | ours | 19.958 | fall | 103.3 | 76.2 | 218.4 | 219.7 | 6.505 | 25269382.4 | 47.70 |
+| rsm_nand2_ls2c_x2 | ours | 25.402 | fall | 102.4 | 75.8 | 216.0 | 219.5 | 5.279 | 25269382.4 | 47.32 |
 | ↳ sg13g2_nand2_2 | kit (ours) | 10.886 | fall | 110.8 | 80.8 | 90.2 | 65.1 | 8.133 | 116.5 | 46.49 |
 | ↳ sg13g2_nand2_2 | kit (lib) | 10.886 | fall | 170.2 | 151.7 | 133.5 | 115.5 | 5.713 | 160.6 | — |
 | rsm_nand2_ls3_x1 | ours | 7.258 | fall | 141.7 | 127.1 | 326.6 | 375.5 | 2.738 | 23.5 | 39.17 |
 | ↳ sg13g2_nand2_1 | kit (ours) | 7.258 | fall | 156.8 | 141.7 | 123.3 | 108.8 | 4.239 | 58.6 | 40.49 |
 | ↳ sg13g2_nand2_1 | kit (lib) | 7.258 | fall | 165.6 | 146.4 | 133.5 | 115.4 | 2.978 | 81.2 | — |
-| rsm_nand2_ls3_x2 | ours | 12.701 | fall | 97.4 | 70.9 | 206.4 | 205.4 | 5.691 | 47.0 | 43.74 |
+| rsm_nand2_ls3_x2 | ours | 14.515 | fall | 97.8 | 70.8 | 207.2 | 206.2 | 5.329 | 47.0 | 43.91 |
 | ↳ sg13g2_nand2_2 | kit (ours) | 10.886 | fall | 110.8 | 80.8 | 90.2 | 65.1 | 8.133 | 116.5 | 46.49 |
 | ↳ sg13g2_nand2_2 | kit (lib) | 10.886 | fall | 170.2 | 151.7 | 133.5 | 115.5 | 5.713 | 160.6 | — |
 | rsm_nand2_ls3c_x1 | ours | 12.701 | fall | 145.3 | 131.7 | 335.4 | 388.7 | 2.693 | 12634691.0 | 40.49 |
 | ↳ sg13g2_nand2_1 | kit (ours) | 7.258 | fall | 156.8 | 141.7 | 123.3 | 108.8 | 4.239 | 58.6 | 40.49 |
 | ↳ sg13g2_nand2_1 | kit (lib) | 7.258 | fall | 165.6 | 146.4 | 133.5 | 115.4 | 2.978 | 81.2 | — |
-| rsm_nand2_ls3c_x2 | ours | 19.958 | fall | 103.2 | 76.2 | 221.0 | 222.9 | 6.487 | 25269382.0 | 47.67 |
+| rsm_nand2_ls3c_x2 | ours | 25.402 | fall | 102.4 | 75.8 | 218.5 | 222.6 | 5.261 | 25269382.0 | 47.29 |
 | ↳ sg13g2_nand2_2 | kit (ours) | 10.886 | fall | 110.8 | 80.8 | 90.2 | 65.1 | 8.133 | 116.5 | 46.49 |
 | ↳ sg13g2_nand2_2 | kit (lib) | 10.886 | fall | 170.2 | 151.7 | 133.5 | 115.5 | 5.713 | 160.6 | — |
 | rsm_nand2_s1_x1 | ours | 7.258 | fall | 144.9 | 129.6 | 189.3 | 196.6 | 3.287 | 38.4 | 40.10 |
 | ↳ sg13g2_nand2_1 | kit (ours) | 7.258 | fall | 156.8 | 141.7 | 123.3 | 108.8 | 4.239 | 58.6 | 40.49 |
 | ↳ sg13g2_nand2_1 | kit (lib) | 7.258 | fall | 165.6 | 146.4 | 133.5 | 115.4 | 2.978 | 81.2 | — |
-| rsm_nand2_s1_x2 | ours | 12.701 | fall | 100.6 | 72.8 | 128.8 | 109.1 | 7.018 | 76.9 | 45.58 |
+| rsm_nand2_s1_x2 | ours | 14.515 | fall | 100.7 | 72.6 | 128.6 | 109.5 | 6.423 | 76.9 | 45.63 |
 | ↳ sg13g2_nand2_2 | kit (ours) | 10.886 | fall | 110.8 | 80.8 | 90.2 | 65.1 | 8.133 | 116.5 | 46.49 |
 | ↳ sg13g2_nand2_2 | kit (lib) | 10.886 | fall | 170.2 | 151.7 | 133.5 | 115.5 | 5.713 | 160.6 | — |
 | rsm_nand3_hs2_x1 | ours | 9.072 | rise | 192.3 | 201.0 | 252.6 | 260.3 | 2.849 | 34.6 | 40.93 |
 | ↳ sg13g2_nand3_1 | kit (ours) | 9.072 | rise | 129.3 | 116.2 | 220.2 | 215.6 | 4.237 | 60.4 | 43.50 |
 | ↳ sg13g2_nand3_1 | kit (lib) | 9.072 | rise | 139.6 | 121.4 | 223.8 | 213.6 | 3.009 | 87.2 | — |
-| rsm_nand3_hs2_x2 | ours | 16.330 | rise | 132.0 | 113.9 | 164.3 | 142.3 | 6.108 | 69.1 | 47.61 |
+| rsm_nand3_hs2_x2 | ours | 19.958 | rise | 133.0 | 115.6 | 166.6 | 142.8 | 5.543 | 69.1 | 48.30 |
 | ↳ sg13g2_nand3_1 | kit (ours) | 9.072 | rise | 129.3 | 116.2 | 220.2 | 215.6 | 4.237 | 60.4 | 43.50 |
 | ↳ sg13g2_nand3_1 | kit (lib) | 9.072 | rise | 139.6 | 121.4 | 223.8 | 213.6 | 3.009 | 87.2 | — |
 | rsm_nand3_hs3_x1 | ours | 9.072 | rise | 186.2 | 195.6 | 359.0 | 396.2 | 2.413 | 32.0 | 39.61 |
@@ -196,7 +196,7 @@ plus one fall of the output, load included.
 | rsm_nor2_hs2_x1 | ours | 7.258 | rise | 184.9 | 194.3 | 205.3 | 204.2 | 3.285 | 50.3 | 40.29 |
 | ↳ sg13g2_nor2_1 | kit (ours) | 7.258 | rise | 199.0 | 210.4 | 109.5 | 81.9 | 4.185 | 54.0 | 40.62 |
 | ↳ sg13g2_nor2_1 | kit (lib) | 7.258 | rise | 204.0 | 209.5 | 123.2 | 93.2 | 3.041 | 82.9 | — |
-| rsm_nor2_hs2_x2 | ours | 12.701 | rise | 121.1 | 105.4 | 138.8 | 113.3 | 6.613 | 100.6 | 45.87 |
+| rsm_nor2_hs2_x2 | ours | 14.515 | rise | 121.7 | 105.2 | 139.4 | 114.1 | 6.445 | 100.6 | 46.15 |
 | ↳ sg13g2_nor2_2 | kit (ours) | 10.886 | rise | 131.7 | 114.6 | 83.4 | 51.1 | 8.094 | 107.9 | 47.28 |
 | ↳ sg13g2_nor2_2 | kit (lib) | 10.886 | rise | 136.9 | 120.2 | 92.0 | 62.2 | 5.803 | 165.9 | — |
 | rsm_nor2_hs2c_x1 | ours | 12.701 | rise | 189.3 | 199.8 | 209.4 | 210.1 | 3.246 | 16656196.2 | 41.43 |
@@ -208,7 +208,7 @@ plus one fall of the output, load included.
 | rsm_nor2_hs3_x1 | ours | 7.258 | rise | 184.9 | 194.3 | 205.3 | 204.2 | 3.285 | 50.3 | 40.29 |
 | ↳ sg13g2_nor2_1 | kit (ours) | 7.258 | rise | 199.0 | 210.4 | 109.5 | 81.9 | 4.185 | 54.0 | 40.62 |
 | ↳ sg13g2_nor2_1 | kit (lib) | 7.258 | rise | 204.0 | 209.5 | 123.2 | 93.2 | 3.041 | 82.9 | — |
-| rsm_nor2_hs3_x2 | ours | 12.701 | rise | 121.1 | 105.4 | 138.8 | 113.3 | 6.613 | 100.6 | 45.87 |
+| rsm_nor2_hs3_x2 | ours | 14.515 | rise | 121.7 | 105.2 | 139.4 | 114.1 | 6.445 | 100.6 | 46.15 |
 | ↳ sg13g2_nor2_2 | kit (ours) | 10.886 | rise | 131.7 | 114.6 | 83.4 | 51.1 | 8.094 | 107.9 | 47.28 |
 | ↳ sg13g2_nor2_2 | kit (lib) | 10.886 | rise | 136.9 | 120.2 | 92.0 | 62.2 | 5.803 | 165.9 | — |
 | rsm_nor2_hs3c_x1 | ours | 12.701 | rise | 189.3 | 199.8 | 209.4 | 210.1 | 3.246 | 16656196.2 | 41.43 |
@@ -244,7 +244,7 @@ plus one fall of the output, load included.
 | rsm_nor2_s1_x1 | ours | 7.258 | fall | 168.4 | 156.0 | 186.6 | 195.3 | 3.504 | 51.7 | 40.64 |
 | ↳ sg13g2_nor2_1 | kit (ours) | 7.258 | fall | 109.5 | 81.9 | 199.0 | 210.4 | 4.185 | 54.0 | 40.62 |
 | ↳ sg13g2_nor2_1 | kit (lib) | 7.258 | fall | 123.2 | 93.2 | 204.0 | 209.5 | 3.041 | 82.9 | — |
-| rsm_nor2_s1_x2 | ours | 12.701 | fall | 117.6 | 87.5 | 122.6 | 106.6 | 7.049 | 103.3 | 46.49 |
+| rsm_nor2_s1_x2 | ours | 14.515 | fall | 118.0 | 88.2 | 123.2 | 106.4 | 6.878 | 103.3 | 46.78 |
 | ↳ sg13g2_nor2_2 | kit (ours) | 10.886 | fall | 83.4 | 51.1 | 131.7 | 114.6 | 8.094 | 107.9 | 47.28 |
 | ↳ sg13g2_nor2_2 | kit (lib) | 10.886 | fall | 92.0 | 62.2 | 136.9 | 120.2 | 5.803 | 165.9 | — |
 | rsm_nor3_hs2_x1 | ours | 19.958 | rise | 210.8 | 209.8 | 142.9 | 120.7 | 5.328 | 75.7 | 48.70 |
@@ -327,11 +327,11 @@ plus one fall of the output, load included.
 | ↳ (no kit cell of this function) | | | | | | | | | | |
 | rsm_oai22_s1_x2 | ours | 25.402 | fall | 124.2 | 87.7 | 152.4 | 135.2 | 8.601 | 196.5 | 60.22 |
 | ↳ (no kit cell of this function) | | | | | | | | | | |
-| rsm_pg2_hs2_x1 | ours | 14.515 | rise | 190.0 | 198.2 | 275.5 | 290.6 | 6.847 | 108.8 | 48.86 |
+| rsm_pg2_hs2_x1 | ours | 16.330 | rise | 188.3 | 197.4 | 273.2 | 289.9 | 6.410 | 108.8 | 48.81 |
 | ↳ (no kit cell of this function) | | | | | | | | | | |
 | rsm_pg2_hs2_x2 | ours | 32.659 | rise | 127.9 | 112.1 | 183.5 | 169.0 | 12.623 | 217.6 | 63.23 |
 | ↳ (no kit cell of this function) | | | | | | | | | | |
-| rsm_pg2_hs3_x1 | ours | 14.515 | rise | 188.4 | 197.1 | 346.8 | 380.3 | 6.611 | 107.1 | 48.52 |
+| rsm_pg2_hs3_x1 | ours | 16.330 | rise | 186.9 | 196.3 | 343.7 | 378.9 | 6.194 | 107.1 | 48.48 |
 | ↳ (no kit cell of this function) | | | | | | | | | | |
 | rsm_pg2_hs3_x2 | ours | 32.659 | rise | 126.4 | 110.8 | 226.0 | 219.8 | 12.225 | 214.2 | 62.59 |
 | ↳ (no kit cell of this function) | | | | | | | | | | |
@@ -378,13 +378,14 @@ of the reference inverter. The library has no inverter of its own, so the refere
 ## Time
 
 Whole library (114 cells) at typ_1p20V_25C,slow_1p08V_125C, no cached results: extraction (unless the
-note says it was cached) + operating points + transient benches, **1895 s on 4 processes** (4 cores, x86_64; load average 17.0 at the start, 5.5 at the end (8-core machine shared with other sessions); extraction cached, not included (114 netlists reused: see the extraction-only row); taskset -c 4-7 --jobs 4, not 2 cores, to finish before the session's deadline).
+note says it was cached) + operating points + transient benches, **1170 s on 8 processes** (8 cores, x86_64; load average 7.7 at the start, 7.1 at the end (8-core machine shared with other sessions); extraction of 13 cells included).
 
 All fresh runs recorded (build/char/timing_*.json; CPU = user + system of the whole command, where measured with /usr/bin/time):
 
 | cells | corners | processes | cores visible | wall s | CPU s | date | note |
 |---|---|---|---|---|---|---|---|
 | 114 | typ_1p20V_25C,slow_1p08V_125C | 4 | 4 | 1895 | 5740 | 2026-12-16 06:49 | load average 17.0 at the start, 5.5 at the end (8-core machine shared with other sessions); extraction cached, not included (114 netlists reused: see the extraction-only row); taskset -c 4-7 --jobs 4, not 2 cores, to finish before the session's deadline |
+| 114 | typ_1p20V_25C,slow_1p08V_125C | 8 | 8 | 1170 | 6318 | 2026-12-16 07:19 | load average 7.7 at the start, 7.1 at the end (8-core machine shared with other sessions); extraction of 13 cells included |
 | 114 | typ_1p20V_25C,slow_1p08V_125C | 8 | 8 | 2998 | 18602 | 2026-12-16 04:52 | before: commit 0d1c776 (fixed step ceiling over whole multi-copy decks), from its report; load average 10-30 |
 | 114 | (extraction only) | 2 | 2 | 1376 | 1219 | 2026-12-16 05:51 | kpex --2.5D of all 114 cells, taskset -c 0,1, /usr/bin/time: user 1155 s + system 64 s; load average 9-31; the same extractions the run above reused |
 
