@@ -12,8 +12,9 @@ from pathlib import Path
 
 from . import ReskewError
 from .drawing.geometry import CellGeometry, draw
-from .netlist.sizing import CellSpec, size_cell
-from .placement.euler import Placement, placements
+from .netlist.sizing import CellSpec, size_cell, split_rows
+from .netlist.topology import rows_of
+from .placement.euler import Placement, placements, stacked_placement
 from .placement.row import RowTemplate, row_frame
 from .rules import Rules, load_rules
 from .views.cdl import cdl_text
@@ -40,18 +41,27 @@ def cell_name_for(request) -> str:
     return cell_name(request.function, request.skew, request.s, request.drive, request.clocked)
 
 
-def build(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: int = 1,
+def build(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: int | None = None,
           rules: Rules | None = None, clocked: bool = False) -> BuiltCell:
+    """height: rows the cell spans; None takes the function's own (rows_of)."""
     rules = rules or load_rules()
-    if height != 1:
-        raise ReskewError(f"height {height}: only single-height cells are built so far")
+    rows = rows_of(function)
+    if height is not None and height != rows:
+        raise ReskewError(f"height {height}: {function} is drawn on {rows} row(s)")
     spec = size_cell(function, skew, s, drive, rules, clocked)
     frame = row_frame(rules)
-    placement, geometry = _narrowest(spec, rules, frame)
+    if rows == 1:
+        placement, geometry = _narrowest(spec, rules, frame, RowTemplate())
+        return BuiltCell(spec, placement, geometry, cdl_text(spec, placement.drawn))
+    # Two rows: each holds a whole copy of the gate at half of every width
+    # (the rows are in parallel), drawn once and mirrored about the VDD rail.
+    row_spec = split_rows(spec, rows, rules)
+    placement, geometry = _narrowest(row_spec, rules, frame, RowTemplate(2, ("VSS", "VDD", "VSS")))
+    placement = stacked_placement(placement, rows, spec)
     return BuiltCell(spec, placement, geometry, cdl_text(spec, placement.drawn))
 
 
-def _narrowest(spec, rules: Rules, frame):
+def _narrowest(spec, rules: Rules, frame, template: RowTemplate):
     """Draw every candidate placement; keep the narrowest that routes."""
     last_error = None
     # Router access over every gate pad, for a Via1 landing either way, first;
@@ -61,7 +71,7 @@ def _narrowest(spec, rules: Rules, frame):
         for placement in placements(spec, frame, rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_c)):
             for bias in (0, 1, -1):
                 try:
-                    geometry = draw(placement, spec.inputs, spec.outputs, rules, frame, RowTemplate(), bias,
+                    geometry = draw(placement, spec.inputs, spec.outputs, rules, frame, template, bias,
                                     reserve_all, both_ways)
                 except ReskewError as exc:
                     last_error = exc
@@ -86,7 +96,7 @@ def write(built: BuiltCell, out: Path = BUILD) -> tuple[Path, Path]:
     return gds, cdl
 
 
-def cell(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: int = 1,
+def cell(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: int | None = None,
          rules: Rules | None = None, clocked: bool = False):
     """The cell as a gdsfactory Component (ports on its pins' Metal1).
 

@@ -108,13 +108,54 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
          template: RowTemplate = RowTemplate(), pad_bias: int = 0, reserve_all_pads: bool = True,
          reserve_both_ways: bool = True) -> CellGeometry:
     """Draw a placement; pad_bias -1/0/+1 puts the gate-contact row low, in the
-    middle or high in the gap (more room for the pmos or the nmos row's tracks)."""
+    middle or high in the gap (more room for the pmos or the nmos row's tracks).
+
+    A two-row template (VSS, VDD, VSS) draws the placement in the lower row and
+    its mirror image about the shared VDD rail in the upper row: the two rows
+    are parallel copies of the whole gate.  Each poly gate runs straight on
+    through the middle rail (the n+ well tie is cut where it crosses), so an
+    input is one poly line over both rows; each output rises on Metal2 over its
+    crossing bar into the other row."""
+    if template.rows == 1:
+        if template.rails != ("VSS", "VDD"):
+            raise ReskewError(f"{placement.cell}: a one-row template has rails VSS, VDD (bottom to top)")
+        return _draw_row(placement, inputs, outputs, rules, frame, pad_bias, reserve_all_pads,
+                         reserve_both_ways, shared_top=False)
+    if template.rows == 2 and template.rails == ("VSS", "VDD", "VSS"):
+        row = _draw_row(placement, inputs, outputs, rules, frame, pad_bias, reserve_all_pads,
+                        reserve_both_ways, shared_top=True)
+        return _stack_mirrored(row)
+    raise ReskewError(f"{placement.cell}: row template {template.rows} rows {'/'.join(template.rails)} "
+                      "is not drawn (two rows must be VSS, VDD, VSS)")
+
+
+def _stack_mirrored(row: CellGeometry) -> CellGeometry:
+    """The row and its mirror image about its top (VDD) rail, as one cell."""
+    H = row.height
+
+    def flip(b):
+        return (b[0], 2 * H - b[3], b[2], 2 * H - b[1])
+
+    geo = CellGeometry(row.name, row.width, 2 * H, pin_use=dict(row.pin_use), labels=dict(row.labels))
+    for layer, boxes in row.shapes.items():
+        if layer == "prBoundary":
+            continue
+        geo.shapes[layer] = list(boxes) + [flip(b) for b in boxes]
+    geo.shapes["prBoundary"] = [(0, 0, row.width, 2 * H)]
+    for pin, boxes in row.pins.items():
+        geo.pins[pin] = list(boxes) + [flip(b) for b in boxes]
+    return geo
+
+
+def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame, pad_bias: int,
+              reserve_all_pads: bool, reserve_both_ways: bool, shared_top: bool) -> CellGeometry:
+    """One row.  shared_top: the row's VDD rail is shared with a mirrored copy
+    above (gates run through it, outputs rise over it on Metal2)."""
     global GRID_NM
     r = rules
     g = nm(r.grid)
     GRID_NM = g
-    if template.rows != 1:
-        raise ReskewError(f"{placement.cell}: drawing of {template.rows}-row templates is not built yet")
+    template = RowTemplate()
     H = nm(r.row_height)
     site = nm(r.site_width)
     cnt = nm(r.Cnt_a)
@@ -140,11 +181,20 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
     bar_gap = _snap(max(strap_w + m1_sp, via + nm(r.V1_b)), g)   # bar to the nearest column centre
     bar_edge = max(strap_w // 2 + _snap(r.M1_b / 2 * 1000, g),  # bar centre to the cell edge
                    via // 2 + nm(r.Mn_c) + m2_margin)
+    if shared_top:   # a riser over the bar keeps Mn_b from any track ending at the nearest column
+        bar_gap = max(bar_gap, _snap(via / 2 + m2_end + m2_sp + m2_w / 2, g))
     bars = {}                                    # output -> bar x
     left_margin = _snap(r.Act_b / 2 * 1000, g) + half_diff
     if len(outputs) == 2:
         bars[outputs[1]] = bar_edge
         left_margin = max(left_margin, bar_edge + bar_gap)
+    if shared_top:
+        # the well tie left of the first gate (cut at the gate) keeps Act_d
+        tie_piece = _snap(r.Act_d / (2 * frame.tie_half) * 1000, g)
+        first = placement.strips[0].gates[0]
+        first_pitch = _snap((r.Cnt_a + 2 * r.Cnt_f + first.length) * 1000, g)
+        left_margin = max(left_margin, tie_piece + nm(r.Gat_d) + (nm(first.length) // 2) // g * g
+                          + (nm(first.length) - (nm(first.length) // 2) // g * g) - first_pitch // 2)
     cols = []        # per strip: list of column x
     x = left_margin
     for k, strip in enumerate(placement.strips):
@@ -158,6 +208,10 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
     last_x = x
     bars[outputs[0]] = last_x + bar_gap
     right = max(bars[outputs[0]] + bar_edge, last_x + half_diff + _snap(r.Act_b / 2 * 1000, g))
+    if shared_top:
+        last = placement.strips[-1].gates[-1]
+        last_pitch = _snap((r.Cnt_a + 2 * r.Cnt_f + last.length) * 1000, g)
+        right = max(right, last_x - last_pitch // 2 + nm(last.length) + nm(r.Gat_d) + tie_piece)
     W = -(-right // site) * site
     geo.width = W
     bar_x = bars[outputs[0]]
@@ -184,10 +238,11 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
         geo.add_pin(net, (0, y - rail // 2, W, y + rail // 2))
         geo.labels[net] = (W // 2, y)
         geo.pin_use[net] = "ground" if net == "VSS" else "power"
-        geo.add("Activ", (0, y - tie, W, y + tie))
-        for k in range(W // site):
-            cx = k * site + site // 2
-            geo.add("Cont", _centred(cx, y, cnt, cnt))
+        if not (shared_top and y == H):      # a shared rail's tie is cut by the gates: drawn below
+            geo.add("Activ", (0, y - tie, W, y + tie))
+            for k in range(W // site):
+                cx = k * site + site // 2
+                geo.add("Cont", _centred(cx, y, cnt, cnt))
         if net == "VSS":
             ext = nm(r.pSD_c1)
             geo.add("pSD", (-ext, y - tie - ext, W + ext, y + tie + ext))
@@ -211,6 +266,7 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
 
     straps = {"n": [], "p": []}   # (net, x, y0, y1)
     gate_x = []                   # (input, x)
+    poly_cols = []                # (x0, x1) of each gate's poly
     for si, strip in enumerate(placement.strips):
         xs = cols[si]
         for i, gate in enumerate(strip.gates):
@@ -238,7 +294,14 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
             poly_half = (cnt + 2 * nm(r.Cnt_d)) // 2
             y_lo = yn0 - nm(r.Gat_c) if gate.n_width else y_pad - poly_half
             y_hi = yp1 + nm(r.Gat_c) if gate.p_width else y_pad + poly_half
-            geo.add("GatPoly", (gx - (Lg // 2) // g * g, y_lo, gx - (Lg // 2) // g * g + Lg, y_hi))
+            if shared_top:
+                if not gate.p_width:
+                    raise ReskewError(f"{placement.cell}: a gate without a pmos device cannot run through "
+                                      "the shared rail")
+                y_hi = H                      # on through the rail into the mirrored row
+            poly_x0 = gx - (Lg // 2) // g * g
+            poly_cols.append((poly_x0, poly_x0 + Lg))
+            geo.add("GatPoly", (poly_x0, y_lo, poly_x0 + Lg, y_hi))
         for row, nets in (("n", strip.n_nets), ("p", strip.p_nets)):
             for j, net in enumerate(nets):
                 if not needs_contact(net):
@@ -263,6 +326,9 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
                     else:
                         y1 = H
                 straps[row].append((net, xs[j], y0, y1))
+
+    if shared_top:
+        _cut_tie(geo, r, g, W, H, tie, poly_cols)
 
     # ---- gate pads, bridges and links ----
     poly_pad = cnt + 2 * nm(r.Cnt_d)
@@ -303,6 +369,12 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
             tall = via + 2 * m2_end if reserve_both_ways else m2_w
             m2.reserved.append((name, _centred(gx, y_pad, via + 2 * m2_end, tall, g)))
             reserved_inputs.add(name)
+    if shared_top:
+        # each output's riser: Metal2 over its crossing bar from the gate-contact
+        # row to the shared rail (the mirrored row's riser continues it)
+        for out, bx in bars.items():
+            x0 = bx - m2_w // 2 // g * g
+            m2.rects.append((out, (x0, y_pad, x0 + m2_w, H)))
     pitch2 = m2_w + m2_sp
     # Nested links: innermost first, at the pad row or at levels alternating
     # above and below it; a level's stubs must not cross a link already drawn.
@@ -439,3 +511,40 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
         for b in boxes:
             geo.add("Metal1.pin", b)
     return geo
+
+
+def _cut_tie(geo: CellGeometry, r: Rules, g: int, W: int, H: int, tie: int, poly_cols) -> None:
+    """The n+ well tie under a shared VDD rail, cut Gat_d clear of every gate
+    that runs through it.  Contacts: at the site centres where they fit (as in
+    an uncut tie), else one centred in the piece; a contact keeps Cnt_c inside
+    its piece, max(Cnt_f, Gat_d + Cnt_c) from the poly and half of Cnt_b from
+    the cell edge (a neighbour's contact may sit as close on its side)."""
+    cnt, site = nm(r.Cnt_a), nm(r.site_width)
+    gap = nm(r.Gat_d)
+    edge_clear = max(nm(r.Cnt_c), _snap(r.Cnt_b / 2 * 1000, g))
+    pieces, x = [], 0
+    for x0, x1 in sorted(poly_cols):
+        pieces.append((x, x0 - gap, x > 0))
+        x = x1 + gap
+    pieces.append((x, W, x > 0))
+    for a, b, cut_left in pieces:
+        if b - a <= 0:
+            continue
+        cut_right = b < W
+        if (b - a < nm(r.Act_a) or (b - a) * 2 * tie < r.Act_d * 1e6) and (cut_left and cut_right):
+            continue            # too small for Activ between two gates: no tie there
+        if b - a < nm(r.Act_a) or (b - a) * 2 * tie < r.Act_d * 1e6:
+            raise ReskewError(f"{geo.name}: well-tie piece at the cell edge below Act_a / Act_d")
+        geo.add("Activ", (a, H - tie, b, H + tie))
+        lo = a + (nm(r.Cnt_c) if cut_left else edge_clear)
+        hi = b - (nm(r.Cnt_c) if cut_right else edge_clear)
+        if cut_left:
+            lo = max(lo, a - gap + nm(r.Cnt_f))
+        if cut_right:
+            hi = min(hi, b + gap - nm(r.Cnt_f))
+        centres = [k * site + site // 2 for k in range(W // site)]
+        placed = [cx for cx in centres if lo <= cx - cnt // 2 and cx - cnt // 2 + cnt <= hi]
+        if not placed and hi - lo >= cnt:
+            placed = [(lo + hi) // 2 // g * g]
+        for cx in placed:
+            geo.add("Cont", _centred(cx, H, cnt, cnt))

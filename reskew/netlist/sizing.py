@@ -25,7 +25,7 @@ import yaml
 
 from .. import ReskewError
 from ..rules import Rules
-from .topology import Function, Transistor, cell_networks, get_function
+from .topology import ONLY_SKEW, Function, Transistor, cell_networks, get_function
 
 RATIO_RESULT = Path(__file__).resolve().parents[2] / "benches" / "inverter_ratio.result.yaml"
 
@@ -90,8 +90,10 @@ def cell_name(function: str, skew: str, s: int, drive: int, clocked: bool = Fals
 
 def check_request(function: str, skew: str, s: int, drive: int, clocked: bool = False) -> Function:
     fn = get_function(function, skew, clocked)
-    if (clocked or function == "pg2") and s == 1:
-        kind = "clocked-precharge cells" if clocked else "pg2 blocks"
+    if function in ONLY_SKEW and skew != ONLY_SKEW[function]:
+        raise ReskewError(f"{function} is offered as {ONLY_SKEW[function].upper()} only")
+    if (clocked or function in ("pg2", "pg4", "nor6")) and s == 1:
+        kind = "clocked-precharge cells" if clocked else f"{function} blocks"
         raise ReskewError(f"{kind} are offered at S = 2 and 3 only (they are skewed by nature)")
     if s not in STRENGTHS:
         raise ReskewError(f"skew ratio S={s} is outside 1..3")
@@ -139,6 +141,21 @@ def size_cell(function: str, skew: str, s: int, drive: int, rules: Rules, clocke
         skew=None if s == 1 else skew, s=s, drive=drive,
         inputs=inputs, outputs=tuple(o for o, _ in fn.outputs), devices=tuple(devices),
         ratio=ratio, logic=fn.logic, notes=tuple(notes))
+
+
+def split_rows(spec: CellSpec, rows: int, rules: Rules) -> CellSpec:
+    """The share of a multi-row cell drawn in each row: every device at 1/rows
+    of its width (the rows are parallel copies), never under the contact floor."""
+    floor = rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_c)
+    devices, notes = [], list(spec.notes)
+    for d in spec.devices:
+        w = rules.snap_up(d.width / rows)
+        if w < floor:
+            notes.append(f"{d.name}: {rows} rows of {w:.3f} um raised to the contact floor {floor:.3f} "
+                         f"(drawn {rows * floor:.3f} um in all, sized {d.width:.3f})")
+            w = floor
+        devices.append(replace(d, width=w))
+    return replace(spec, devices=tuple(devices), notes=tuple(notes))
 
 
 def plan_text(spec: CellSpec) -> str:

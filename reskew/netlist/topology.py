@@ -59,7 +59,27 @@ FUNCTIONS: dict[str, Function] = {
                        (("GN", "!(G1|(P1&G0))"), ("PN", "!(P1&P0)"))),
     "pg2_hs": Function("pg2_hs", (("G", "G1N*(P1N+G0N)"), ("P", "P1N+P0N")), ("G1N", "P1N", "G0N", "P0N"),
                        (("G", "!(G1N&(P1N|G0N))"), ("P", "!(P1N|P0N)"))),
+    # Double-height cells (two rows, VSS outer rails, VDD shared in the middle).
+    # NOR6: the wide parallel pull-down is what makes an LS NOR fast.
+    "nor6": _gate("nor6", "A+B+C+D+E+F", ("A", "B", "C", "D", "E", "F"), "!(A|B|C|D|E|F)"),
+    # Radix-4 lookahead, factored: G3 + P3*(G2 + P2*(G1 + P1*G0)), the dual for HS.
+    "pg4_ls": Function("pg4_ls", (("GN", "G3+P3*(G2+P2*(G1+P1*G0))"), ("PN", "P3*P2*P1*P0")),
+                       ("G3", "P3", "G2", "P2", "G1", "P1", "G0", "P0"),
+                       (("GN", "!(G3|(P3&G2)|(P3&P2&G1)|(P3&P2&P1&G0))"), ("PN", "!(P3&P2&P1&P0)"))),
+    "pg4_hs": Function("pg4_hs", (("G", "G3N*(P3N+G2N*(P2N+G1N*(P1N+G0N)))"), ("P", "P3N+P2N+P1N+P0N")),
+                       ("G3N", "P3N", "G2N", "P2N", "G1N", "P1N", "G0N", "P0N"),
+                       (("G", "!(G3N&(P3N|(G2N&(P2N|(G1N&(P1N|G0N))))))"), ("P", "!(P3N|P2N|P1N|P0N)"))),
 }
+
+# Functions drawn on two rows (RowTemplate rows=2); every other one on one row.
+DOUBLE_HEIGHT = {"nor6", "pg4"}
+# Double-height functions offered at one skew only.
+ONLY_SKEW = {"nor6": "ls"}
+
+
+def rows_of(name: str) -> int:
+    """How many rows a function's cell spans."""
+    return 2 if name in DOUBLE_HEIGHT else 1
 
 # Clocked-precharge variants: the same logic plus a precharge stack.
 CLOCKED = {
@@ -71,8 +91,8 @@ CLOCKED = {
 
 
 def get_function(name: str, skew: str | None = None, clocked: bool = False) -> Function:
-    if name == "pg2" and skew in ("ls", "hs"):
-        name = f"pg2_{skew}"
+    if name in ("pg2", "pg4") and skew in ("ls", "hs"):
+        name = f"{name}_{skew}"
     if clocked:
         if (name, skew) not in CLOCKED:
             raise ReskewError(f"no clocked-precharge variant of '{name}' ({skew or 'no skew'})")

@@ -138,10 +138,14 @@ def placements(spec: CellSpec, frame: RowFrame, finger_floor: float):
     fold is odd).  The drawing stage keeps the narrowest that routes.
     """
     cols = columns(spec)
-    if len(cols) > 9:
+    candidates = []
+    if len(cols) <= 9:
+        breaks, paths = _best_orders(cols)
+        candidates = [(breaks, path) for path in paths]
+    elif len(spec.outputs) == 1 or any(
+            sum(1 for c in cols if _output_of(c, spec) == out) > 9 for out in spec.outputs):
         raise ReskewError(f"{spec.name}: {len(cols)} gate columns are too many for the exhaustive Euler search")
-    breaks, paths = _best_orders(cols)
-    candidates = [(breaks, path) for path in paths]
+    # (more than 9 columns over two outputs: each output's network is searched on its own, below)
     if len(spec.outputs) > 1:
         # Each output's network on its own, the second output's on the left next
         # to its bar: the tracks of the two outputs then need not overlap.
@@ -268,3 +272,19 @@ def place(spec: CellSpec, frame: RowFrame, finger_floor: float, cols=None, break
     n_height = max(g.n_width for s in strips for g in s.gates)
     p_height = max(g.p_width for s in strips for g in s.gates)
     return Placement(spec.name, strips, fold, n_height, p_height, drawn, tuple(notes))
+
+
+def stacked_placement(row: Placement, rows: int, spec: CellSpec) -> Placement:
+    """A placement drawn once per row (rows mirrored, in parallel): the drawn
+    cards of every row, each row's inner nodes and device names its own
+    (suffix _r<k>, k >= 1).  Strips stay those of one row."""
+    shared = set(spec.outputs) | {"VSS", "VDD"}
+    drawn = list(row.drawn)
+    for k in range(1, rows):
+        def node(n, k=k):
+            return n if n in shared else f"{n}_r{k}"
+        drawn += [(f"{name}_r{k}", kind, gate, node(a), node(b), w, ln)
+                  for name, kind, gate, a, b, w, ln in row.drawn]
+    notes = row.notes + (f"{rows} rows: each a whole copy of the gate at 1/{rows} of every width, "
+                         "mirrored about the shared VDD rail; gates run through it, outputs rise on Metal2",)
+    return replace(row, drawn=drawn, notes=notes)

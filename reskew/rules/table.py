@@ -20,7 +20,7 @@ DEFAULT_RULES_PATH = Path(__file__).resolve().parents[2] / "rules" / "sg13g2.yam
 
 # Kit rules the generator draws with.  A table lacking one of these is an error.
 REQUIRED_KIT_RULES = (
-    "Act_a", "Act_b", "Act_c",
+    "Act_a", "Act_b", "Act_c", "Act_d",
     "Gat_a", "Gat_b", "Gat_c", "Gat_d",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f",
     "M1_a", "M1_b", "M1_c1", "M1_d",
