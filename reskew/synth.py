@@ -57,7 +57,7 @@ def build(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: i
     # (the rows are in parallel), drawn once and mirrored about the VDD rail.
     row_spec = split_rows(spec, rows, rules)
     placement, geometry = _narrowest(row_spec, rules, frame, RowTemplate(2, ("VSS", "VDD", "VSS")))
-    placement = stacked_placement(placement, rows, spec)
+    placement = stacked_placement(placement, rows, spec, row_spec.notes[len(spec.notes):])
     return BuiltCell(spec, placement, geometry, cdl_text(spec, placement.drawn))
 
 

@@ -274,7 +274,7 @@ def place(spec: CellSpec, frame: RowFrame, finger_floor: float, cols=None, break
     return Placement(spec.name, strips, fold, n_height, p_height, drawn, tuple(notes))
 
 
-def stacked_placement(row: Placement, rows: int, spec: CellSpec) -> Placement:
+def stacked_placement(row: Placement, rows: int, spec: CellSpec, split_notes=()) -> Placement:
     """A placement drawn once per row (rows mirrored, in parallel): the drawn
     cards of every row, each row's inner nodes and device names its own
     (suffix _r<k>, k >= 1).  Strips stay those of one row."""
@@ -286,5 +286,6 @@ def stacked_placement(row: Placement, rows: int, spec: CellSpec) -> Placement:
         drawn += [(f"{name}_r{k}", kind, gate, node(a), node(b), w, ln)
                   for name, kind, gate, a, b, w, ln in row.drawn]
     notes = row.notes + (f"{rows} rows: each a whole copy of the gate at 1/{rows} of every width, "
-                         "mirrored about the shared VDD rail; gates run through it, outputs rise on Metal2",)
+                         "mirrored about the shared VDD rail; gates run through it, outputs rise on Metal2",) \
+        + tuple(split_notes)
     return replace(row, drawn=drawn, notes=notes)

@@ -36,16 +36,28 @@ def _import_cell(target: kdb.Layout, source: kdb.Layout, name: str) -> kdb.Cell:
     return new
 
 
-def build_chip(gds_files: list[Path], arrays: bool = True) -> TestChip:
+def build_chip(gds_files: list[Path], arrays: bool = True, single_neighbours: list[Path] = ()) -> TestChip:
+    """Cells of two rows (7.56 µm) go alone and into the double-height arrays;
+    single-height cells into the arrays below.  single_neighbours: our
+    single-height cells to put beside the double-height ones (default: the
+    single-height cells among gds_files)."""
     layout = kdb.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("RESKEW_DRC_TOP")
     chip = TestChip(layout, top)
-    ours = []
+    every = []
     for f in gds_files:
         src = kdb.Layout()
         src.read(str(f))
-        ours.append(_import_cell(layout, src, src.top_cell().name))
+        every.append(_import_cell(layout, src, src.top_cell().name))
+    ours = [c for c in every if _height(c) <= ROW_H]
+    tall = [c for c in every if _height(c) > ROW_H]
+    neighbours_ours = []
+    for f in single_neighbours:
+        src = kdb.Layout()
+        src.read(str(f))
+        neighbours_ours.append(_import_cell(layout, src, src.top_cell().name))
+    neighbours_ours = neighbours_ours or ours[:2]
 
     def place_row(cells, x0, y0, mirror=False):
         x = x0
@@ -58,9 +70,9 @@ def build_chip(gds_files: list[Path], arrays: bool = True) -> TestChip:
 
     y = 0
     x = 0
-    for c in ours:   # each alone
+    for c in every:   # each alone
         top.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(x, y)))
-        chip.regions.append((c.name, kdb.Box(x, y - 500, x + _width(c), y + 4300)))
+        chip.regions.append((c.name, kdb.Box(x, y - 500, x + _width(c), y + _height(c) + 520)))
         x += _width(c) + SPACING
     if not arrays:
         return chip
@@ -68,7 +80,11 @@ def build_chip(gds_files: list[Path], arrays: bool = True) -> TestChip:
     kit = kdb.Layout()
     kit.read(str(stdcell_gds()))
     neighbours = [_import_cell(layout, kit, n) for n in KIT_NEIGHBOURS]
-    row_h = 3780
+    row_h = ROW_H
+    if not ours:
+        if tall:
+            _double_height_arrays(chip, tall, neighbours, neighbours_ours, 2 * row_h + SPACING)
+        return chip
 
     def region(label, x0, x1, y0, y1):
         chip.regions.append((label, kdb.Box(x0, y0 - 500, x1, y1 + 500)))
@@ -95,7 +111,63 @@ def build_chip(gds_files: list[Path], arrays: bool = True) -> TestChip:
     end1 = place_row(mixed, 0, y)
     end2 = place_row(list(reversed(mixed)), 0, y + 2 * row_h, mirror=True)
     region("abut: rows mirrored about VDD", 0, max(end1, end2), y, y + 2 * row_h)
+    if tall:
+        _double_height_arrays(chip, tall, neighbours, neighbours_ours, y + 3 * row_h + SPACING)
     return chip
+
+
+def _double_height_arrays(chip: TestChip, tall, kit_cells, our_singles, y0: int) -> None:
+    """Two-row cells as a placer puts them, on an R0 row (VSS below) and the MX
+    row above it (VDD below, VSS on top): beside single-height cells of the kit
+    and of ours in both rows (the upper one flipped), all side by side, and
+    a second band stacked on the first (sharing its top VSS rail); a row
+    flipped about VSS below the stack and a normal row on top of it."""
+    top = chip.top
+    singles = [c for pair in zip(kit_cells, (our_singles * 2)[:len(kit_cells)]) for c in pair] or list(kit_cells)
+
+    def put(c, x, y, flip=False):
+        trans = kdb.Trans(kdb.Trans.M0, x, y) if flip else kdb.Trans(x, y)
+        top.insert(kdb.CellInstArray(c.cell_index(), trans))
+        return x + _width(c)
+
+    def band(y, rotate):
+        x = 0
+        for i, d in enumerate(tall):
+            s = singles[(i + rotate) % len(singles)]
+            put(s, x, y)                       # lower row, R0
+            x = put(s, x, y + 2 * ROW_H, flip=True)   # upper row, flipped (VDD below)
+            x = put(d, x, y)
+        for d in tall:                         # all side by side
+            x = put(d, x, y)
+        s = singles[rotate % len(singles)]
+        put(s, x, y)
+        return put(s, x, y + 2 * ROW_H, flip=True)
+
+    end = 0
+    x = 0
+    for c in singles * 2:                      # a row flipped about VSS below the stack
+        x = put(c, x, y0, flip=True)
+    end = max(end, x)
+    end = max(end, band(y0, 0))
+    end = max(end, band(y0 + 2 * ROW_H, 1))
+    x = 0
+    for c in singles * 2:                      # a normal row on top (VSS shared with the band's top)
+        x = put(c, x, y0 + 4 * ROW_H)
+    end = max(end, x)
+    chip.regions.append(("abut: double-height beside and between rows",
+                         kdb.Box(0, y0 - ROW_H - 500, end, y0 + 5 * ROW_H + 500)))
+
+
+ROW_H = 3780   # nm, the kit's row (CoreSite height)
+
+
+def _height(cell: kdb.Cell) -> int:
+    """Cell height from its prBoundary (189/4)."""
+    layout = cell.layout()
+    li = layout.find_layer(189, 4)
+    if li is not None and not cell.bbox_per_layer(li).empty():
+        return cell.bbox_per_layer(li).height()
+    return cell.bbox().height()
 
 
 def _width(cell: kdb.Cell) -> int:
