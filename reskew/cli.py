@@ -93,7 +93,9 @@ def placement_text(built) -> str:
 @click.option("--out", type=click.Path(path_type=Path), default=Path("build"), show_default=True)
 @click.option("--views", "views_text", type=str, default="gds,cdl", show_default=True,
               help="all, or some of gds,cdl,lef,pex,lib,v,datasheet (lib: typ and slow).")
-def lib(set_path, rules_path, out, views_text):
+@click.option("--lib-dir", type=click.Path(path_type=Path), default=None,
+              help="Where the .lef/.lib/.v files go (default: the repository's lib/).")
+def lib(set_path, rules_path, out, views_text, lib_dir):
     """Build every cell of the set (GDS and CDL) and the views asked for."""
     from .char import parse_views
 
@@ -115,7 +117,7 @@ def lib(set_path, rules_path, out, views_text):
         write(b, out)
     click.echo(f"{len(built)} cells written under {out}/gds and {out}/cdl in {time.perf_counter() - t0:.2f} s")
     if set(views) - {"gds", "cdl"}:
-        _views(built, views, out, "typ,slow", 1.2, False)
+        _views(built, views, out, "typ,slow", 1.2, False, lib_dir=lib_dir)
 
 
 def _views(built, views, out, corner_text, vdd, fresh, jobs=None, lib_dir=None):

@@ -57,3 +57,62 @@ def test_nor6_offered_as_ls_only_and_not_on_one_row(kit_rules):
         build("nor6", "hs", 2, 1, rules=kit_rules)
     with pytest.raises(ReskewError, match="drawn on 2 row"):
         build("nor6", "ls", 2, 1, height=1, rules=kit_rules)
+
+
+def test_committed_dh_lef_equals_regenerated(kit_rules):
+    from reskew.views.lef import lef_text
+
+    geos = [build(r.function, r.skew, r.s, r.drive, rules=kit_rules).geometry for r in REQUESTS]
+    assert (ROOT / "lib" / "dh" / "rsm.lef").read_text() == lef_text(geos)
+
+
+def _openroad(tmp_path, body: str) -> str:
+    import subprocess
+
+    from reskew.verification.kit import pdk_root
+
+    lefdir = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lef"
+    tcl = tmp_path / "run.tcl"
+    tcl.write_text(f"read_lef {lefdir / 'sg13g2_tech.lef'}\nread_lef {lefdir / 'sg13g2_stdcell.lef'}\n"
+                   f"read_lef {ROOT / 'lib' / 'dh' / 'rsm.lef'}\n{body}\nexit\n")
+    p = subprocess.run(["openroad", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                       timeout=300, cwd=tmp_path)
+    log = p.stdout + p.stderr
+    assert p.returncode == 0, log
+    return log
+
+
+def test_openroad_reads_dh_lef_without_warning(tmp_path):
+    log = _openroad(tmp_path, "")
+    assert "created 4 library cells" in log
+    bad = [l for l in log.splitlines() if "WARNING" in l or "ERROR" in l]
+    assert not bad, "\n".join(bad)
+
+
+def test_openroad_places_dh_cells_with_rails_aligned(tmp_path):
+    """initialize_floorplan -additional_sites: every two-row instance stands on
+    a row whose bottom rail is VSS (an R0 CoreSite row), so its VSS/VDD/VSS
+    rails meet the single-height rows'; check_placement is clean."""
+    body = f"""read_verilog {ROOT / 'tests' / 'cases' / 'dh_place.v'}
+link_design top
+initialize_floorplan -die_area {{0 0 40 40}} -core_area {{5 5 35 35}} -site CoreSite -additional_sites rsm_DoubleSite
+make_tracks
+place_pins -hor_layers Metal3 -ver_layers Metal2
+global_placement -density 0.5
+detailed_placement
+check_placement -verbose
+set block [ord::get_db_block]
+foreach inst [$block getInsts] {{
+  puts "INST [$inst getName] [[$inst getMaster] getHeight] [lindex [$inst getLocation] 1] [$inst getOrient]"
+}}
+foreach row [$block getRows] {{
+  puts "ROW [[$row getSite] getName] [lindex [$row getOrigin] 1] [$row getOrient]"
+}}"""
+    log = _openroad(tmp_path, body)
+    assert "ERROR" not in log and "DPL-" not in log.replace("[INFO DPL", ""), log
+    vss_bottom = {int(y) for site, y, o in
+                  (l.split()[1:] for l in log.splitlines() if l.startswith("ROW ")) if site == "CoreSite" and o == "R0"}
+    tall = [l.split()[1:] for l in log.splitlines() if l.startswith("INST ") and l.split()[2] == "7560"]
+    assert len(tall) == 4
+    for name, _, y, orient in tall:
+        assert int(y) in vss_bottom, f"{name} at y={y} ({orient}) does not start on a VSS-below row"

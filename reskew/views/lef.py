@@ -14,6 +14,16 @@ from __future__ import annotations
 import klayout.db as kdb
 
 SITE = "CoreSite"
+# The site of two-row cells (VSS, VDD, VSS): 0.48 x 7.56, declared by our LEF.
+# OpenROAD places such a cell only on rows of this site, given to
+# initialize_floorplan -additional_sites (ORFS: ADDITIONAL_SITES), and always
+# on an R0 row (VSS below), so its rails meet the rows'.
+DOUBLE_SITE = "rsm_DoubleSite"
+
+
+def site_of(height: int, row_height: int = 3780) -> str:
+    """The site a macro of this height (nm) stands on."""
+    return DOUBLE_SITE if height == 2 * row_height else SITE
 
 
 def _region(boxes) -> kdb.Region:
@@ -100,7 +110,7 @@ def macro_text(geo, inputs=None, outputs=None) -> str:
     t = trace_nets(geo)
     nets, layers = t["nets"], t["layers"]
     L = [f"MACRO {geo.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {geo.name} 0 0 ;",
-         f"  SIZE {_um(geo.width)} BY {_um(geo.height)} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
+         f"  SIZE {_um(geo.width)} BY {_um(geo.height)} ;", "  SYMMETRY X Y ;", f"  SITE {site_of(geo.height)} ;"]
     order = [p for p, u in geo.pin_use.items() if u in ("input", "output")]
     order += [p for p, u in geo.pin_use.items() if u in ("power", "ground")]
     used_m1, used_m2 = set(), set()
@@ -148,5 +158,8 @@ def lef_text(geos, site=(480, 3780)) -> str:
     L = ["# reskew-mill cells for IHP SG13G2, written by `reskew lib --views lef` from the layouts.",
          "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
          f"SITE {SITE}", "  CLASS CORE ;", "  SYMMETRY Y ;", f"  SIZE {site_w} BY {site_h} ;", f"END {SITE}", ""]
+    if any(site_of(g.height, site[1]) == DOUBLE_SITE for g in geos):
+        L += [f"SITE {DOUBLE_SITE}", "  CLASS CORE ;", "  SYMMETRY Y ;",
+              f"  SIZE {site_w} BY {_um(2 * site[1])} ;", f"END {DOUBLE_SITE}", ""]
     body = [macro_text(g) for g in sorted(geos, key=lambda g: g.name)]
     return "\n".join(L) + "\n".join(body) + "END LIBRARY\n"
