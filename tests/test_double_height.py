@@ -116,3 +116,20 @@ foreach row [$block getRows] {{
     assert len(tall) == 4
     for name, _, y, orient in tall:
         assert int(y) in vss_bottom, f"{name} at y={y} ({orient}) does not start on a VSS-below row"
+
+
+def test_dh_function_after_extraction(tmp_path, kit_rules):
+    """Each NOR6 extracted (kpex 2.5D) and simulated with all 64 vectors from
+    reset at typ and slow equals Icarus on its Verilog model."""
+    from reskew.char import cell_info
+    from reskew.verification.function import check_function
+    from reskew.views.verilog import module_text
+
+    cells = [build(r.function, r.skew, r.s, r.drive, rules=kit_rules) for r in REQUESTS]
+    models = tmp_path / "models.v"
+    models.write_text("`timescale 1ns/1ps\n" + "".join(
+        module_text({"cell": b.name, "info": cell_info(b), "arcs": []}) for b in cells))
+    res = check_function(cells, models, corners=("typ", "slow"), out=tmp_path, workers=2)
+    assert {(r.cell, r.corner) for r in res} == {(b.name, c) for b in cells for c in ("typ", "slow")}
+    for r in res:
+        assert r.passed, f"{r.cell} {r.corner}: {r.failures[:4]}"

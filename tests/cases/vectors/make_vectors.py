@@ -21,6 +21,8 @@ FUNCTIONS = {
 }
 CLOCKED = {"nand2": ["A", "B"], "nor2": ["A", "B"]}
 PG2 = {"ls": ["G1", "P1", "G0", "P0"], "hs": ["G1N", "P1N", "G0N", "P0N"]}
+# Double-height cells (cells_dh.toml): NOR6 is offered as LS only.
+NOR6 = {"ls": ["A", "B", "C", "D", "E", "F"]}
 
 
 def write(name: str, pins: list[str], polarity: str, clock: str | None = None):
@@ -46,6 +48,8 @@ def main():
         write(f"{fn}c", pins, "hs", "CLKN")
     for pol, pins in PG2.items():
         write("pg2", pins, pol)
+    for pol, pins in NOR6.items():
+        write("nor6", pins, pol)
 
 
 if __name__ == "__main__":
