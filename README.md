@@ -76,6 +76,72 @@ within the 500 ps reset half-period: worst 451 ps (LS x1) and 271 ps (HS x1); wi
 transistor sizes, DRC, LVS, generation time, and every missed width target with what sets the width):
 `reports/cells.md`.
 
+## Double-height cells (`cells_dh.toml`, issue 7)
+
+```sh
+reskew lib --set cells_dh.toml --views lef --lib-dir lib/dh        # build/gds, build/cdl, lib/dh/rsm.lef
+reskew verify --set cells_dh.toml --report reports/cells_dh.md     # kit DRC alone + double-height arrays, kit LVS
+reskew char --set cells_dh.toml --lib-dir lib/dh --report reports/characterisation_dh.md
+```
+
+| function | inputs → outputs | logic | variants × drives | state |
+|---|---|---|---|---|
+| nor6 (LS only) | A B C D E F → Y | Y = !(A+B+C+D+E+F) | ls2 ls3 × x1 x2 | built, DRC/LVS/function clean |
+| pg4 LS | G3 P3 G2 P2 G1 P1 G0 P0 → GN PN | GN = !(G3 + P3·G2 + P3·P2·G1 + P3·P2·P1·G0), PN = !(P3·P2·P1·P0) | ls2 ls3 × x1 x2 | **not built** (see below) |
+| pg4 HS | G3N P3N G2N P2N G1N P1N G0N P0N → G P | G = !(G3N·(P3N + G2N·(P2N + G1N·(P1N + G0N)))), P = !(P3N+P2N+P1N+P0N) | hs2 hs3 × x1 x2 | **not built** |
+
+- **Row template** `RowTemplate(2, ("VSS", "VDD", "VSS"))`: 7.56 µm, VSS on both outer rails, VDD on the middle one.
+  The lower row is drawn as a single-height row (same frame, same fixed NWell edge, same ties) and mirrored about the
+  VDD rail into the upper row, so the cell meets single-height rows on both sides (R0 below, MX above) and is itself
+  symmetric about its middle. The two rows are **parallel copies of the whole gate at half of every width**
+  (`sizing.split_rows`; a half under the contact floor is raised to it, and the plan says so), each row with its own
+  inner nodes. **Each poly gate runs straight on through the middle rail**, so an input is one poly line over both
+  rows (pads in both gaps); the n+ well tie under the middle rail is cut Gat_d clear of every gate (pieces below Act_d
+  between two gates are left out; the first and last gate keep Act_d of tie to the cell edge; contacts at the site
+  centres where they keep Cnt_c/Cnt_f, else one centred). **Each output rises on Metal2** over its crossing bar from the
+  gate-contact row to the middle rail (the mirror continues it); the bar keeps Mn_b from any track of the last column.
+- **Site**: the LEF declares `SITE rsm_DoubleSite` (0.48 × 7.56, CLASS CORE, SYMMETRY Y) next to `CoreSite`; two-row
+  macros name it. OpenROAD reads `lib/dh/rsm.lef` after the kit's LEF with no warning. With
+  `initialize_floorplan -site CoreSite -additional_sites rsm_DoubleSite` it makes rows of both sites; the test places
+  the four NOR6 with the kit's inv_1/nand2_1 (global + detailed placement, `check_placement` clean) and checks that
+  every two-row instance starts on an R0 `CoreSite` row (VSS below). OpenROAD also uses MX double rows; since the cell
+  is mirror-symmetric about its VDD rail, an MX instance has the same rails (VSS, VDD, VSS).
+- **Verification**: `arrays.py` puts two-row cells alone and into one more array: in both bands each cell between
+  single-height cells (kit inv_1/nand2_1 and two of ours; the upper row flipped), all of them side by side, a second
+  band stacked on the first (sharing its top VSS), a single row flipped about VSS below and a normal row above.
+  Results per cell: `reports/cells_dh.md`; characterisation: `reports/characterisation_dh.md`,
+  `lib/dh/rsm_typ_1p20V_25C.lib`, `lib/dh/rsm_slow_1p08V_125C.lib`, `lib/dh/rsm.v`.
+- **Gates** (`tests/test_double_height.py`, in `make test`): kit DRC 0 alone and in the array, kit LVS PASS, rails
+  VSS/VDD/VSS, NOR6 refused as HS and on one row, committed `lib/dh/rsm.lef` = regenerated, OpenROAD reads it without
+  warnings and places the cells on VSS-below rows, post-extraction function (64 vectors, typ and slow). Measured with
+  `taskset -c 0,1` on the shared machine: DRC/LVS part 78 s, function part 157 s, the LEF/OpenROAD part 5 s.
+- **pg4 is not built.** In the two-copies scheme the lower row's nmos row must carry Metal2 tracks for GN, PN and the
+  two inner nodes of the factored pull-down (n_1, n_2: each joins three devices, so it appears twice on any Euler
+  path); for HS the nmos row needs G, P, n_1, n_2, n_3. The nmos row (0.96 µm of diffusion budget, Metal2 track
+  pitch 0.41 µm) has room for about two, and every placement and fold style fails with "the n row nets ... find no
+  free Metal2 tracks" (LS x1 and all HS cells, after 40-90 s of search each; LS x2 gave no answer within 900 s). The GN network alone on one row at full width (LS) fails the same way at x1 and x2 ("n row nets GN, n_1_0, n_2_0, n_3_0").
+  Ways on, not done: the factored pull-down's nmos row needs three to five Metal2 tracks where about two fit, so
+  the drawer needs more routing room there (Metal1 straps joining an inner node's columns inside the nmos row, or
+  tracks on another metal); one output per row on its own does not help (the GN network alone fails, above).
+- **Folding them into `cells.toml`** (not done here, so that every existing test keeps passing unchanged):
+  add the group of `cells_dh.toml` to `cells.toml`; regenerate `lib/rsm.lef` (it will then declare both sites),
+  `lib/rsm_*.lib` and `lib/rsm.v` (`make lib`, or `reskew char` for the Liberty) and delete `lib/dh/`;
+  in `tests/test_library_signoff.py` raise the count 114 -> 118 and add
+  `"abut: double-height beside and between rows"` to `ARRAYS` (with single cells in the set the array uses the
+  first two of them as our neighbours); the function vectors `tests/cases/vectors/nor6_ls.txt` exist already;
+  `tests/test_double_height.py` can then read `cells.toml` (its tests are a subset). NOR6 is symmetric in its
+  inputs, so the damage test's label swap must not pick it (it picks only the functions in `ASYMMETRIC`).
+  `damage.cut_gate` picks any gate pad and cuts the poly 0.12 µm below it, assuming the nmos lies below: for an
+  upper-row pad of a two-row cell the nmos lies above and the cut falls on the shared line between the rows
+  (both parts still carry a pad labelled with the input). Not tried here: make it cut toward the pad's own nmos.
+- **Block (`reskew/flows/block.py`, not edited here)**: `build_cells` keeps only cells of `ROW_HEIGHT_NM`, so the
+  NOR6 would be silently left out of the all-cells block. To include them: keep cells of 3780 and 7560 nm; in
+  `flows/allcells/config.mk` set `export ADDITIONAL_SITES = rsm_DoubleSite` (ORFS `floorplan.tcl` passes it as
+  `initialize_floorplan -additional_sites`; the platform's `tapcell.tcl` only runs `cut_rows`); the LEF that declares
+  the site must be in `ADDITIONAL_LEFS`, the GDS in the merged GDS, the Liberty in `ADDITIONAL_TYP_LIBS`/`_SLOW_LIBS`;
+  after routing, check each two-row instance's y against the R0 CoreSite rows (as the test here does) since
+  `check_placement` would not report swapped rails.
+
 ## How a cell is made (package `reskew`, one folder per stage)
 
 1. **rules** (`reskew/rules`): `rules/sg13g2.yaml` holds the DRC values the kit's runner uses (the tech JSON
