@@ -43,6 +43,64 @@ def _kit_lib_summary(name: str, ev: str) -> dict:
             "cin": max(k["caps"].values()), "leak": k["leakage"], "area": k["area"]}
 
 
+def _interp(table, slew: float, load: float) -> float:
+    """Bilinear in a kit 7 x 7 table (index: ch.INDEX_SLEW x ch.INDEX_LOAD, the kit's
+    TIMING_DELAY_7x7ds1 template); clamped to the last interval at the ends."""
+    def where(axis, v):
+        k = max(0, min(len(axis) - 2, next((i for i in range(len(axis) - 1) if v <= axis[i + 1]), len(axis) - 2)))
+        return k, (v - axis[k]) / (axis[k + 1] - axis[k])
+    i, u = where(ch.INDEX_SLEW, slew)
+    j, w = where(ch.INDEX_LOAD, load)
+    return ((1 - u) * (1 - w) * table[i][j] + u * (1 - w) * table[i + 1][j]
+            + (1 - u) * w * table[i][j + 1] + u * w * table[i + 1][j + 1])
+
+
+# The kit cells that build a function of ours the kit has no one cell for:
+# (first stage, second stage, how many first stages, the second stage's inverting edge).
+KIT_CHAINS = {
+    "nor6": [("sg13g2_nor3_1", "sg13g2_and2_1", 2, "the same function (NOR6)"),
+             ("sg13g2_nor3_1", "sg13g2_nand2_1", 2, "the issue's alternative; it computes OR6, the complement")],
+}
+
+
+def chain_eval_delay(first: str, second: str, slew: float, load: float) -> dict:
+    """Evaluate-edge (output fall of the LS NOR) delay of first -> second from the
+    kit's typ Liberty: the first stage's worst input falls its output into the
+    second stage's input capacitance; that edge (its transition) drives the
+    second stage into `load`.  Delays add; 50 % thresholds as the kit's."""
+    a, b = ch.kit_liberty_cell(first), ch.kit_liberty_cell(second)
+    cin_b = max(b["caps"].values())
+    d1 = max(_interp(t["cell_fall"], slew, cin_b) for t in a["timing"].values())
+    t1 = max(_interp(t["fall_transition"], slew, cin_b) for t in a["timing"].values())
+    second_edge = "fall" if second.startswith("sg13g2_and") else "rise"   # and2 keeps the edge, nand2 inverts it
+    d2 = max(_interp(t[f"cell_{second_edge}"], t1, load) for t in b["timing"].values())
+    return {"d1": d1, "t1": t1, "d2": d2, "delay": d1 + d2, "edge": second_edge,
+            "area": a["area"], "area2": b["area"]}
+
+
+def composite_section(ours: dict) -> list[str]:
+    rows = [(n, r) for n, r in sorted(ours.items()) if r["info"]["function"] in KIT_CHAINS]
+    if not rows:
+        return []
+    slew, load = ch.COMMON
+    L = ["", "## Against the kit cells that build the same function (typ, slew 0.0966 ns, load 0.0234 pF)", "",
+         "The kit has no one cell of these functions. Ours: worst arc from our benches on the kpex netlist.",
+         "Kit chain: from the kit's own typ Liberty (not simulated here): the first stage's worst arc into the",
+         "second stage's largest input capacitance, its output transition into the second stage, into the",
+         "common load; delays added. Evaluate edge: the LS NOR's output fall (one input rising).", "",
+         "| cell | area um2 | eval delay ps | kit chain | chain area um2 | chain eval delay ps (stage 1 + stage 2) | area ratio | delay ratio |",
+         "|---|---|---|---|---|---|---|---|"]
+    for name, r in rows:
+        s = _summary(r)
+        for first, second, count, what in KIT_CHAINS[r["info"]["function"]]:
+            c = chain_eval_delay(first, second, slew, load)
+            area = count * c["area"] + c["area2"]
+            L.append(f"| {name} | {r['info']['area']:.3f} | {s['d_eval'] * 1e3:.1f} | {first} x{count} + {second} "
+                     f"({what}; output {c['edge']}s) | {area:.3f} | {c['delay'] * 1e3:.1f} ({c['d1'] * 1e3:.1f} + "
+                     f"{c['d2'] * 1e3:.1f}) | {r['info']['area'] / area:.2f} | {s['d_eval'] / c['delay']:.2f} |")
+    return L
+
+
 def _fit_slope(xs, ys) -> tuple[float, float]:
     n = len(xs)
     mx, my = sum(xs) / n, sum(ys) / n
@@ -113,6 +171,7 @@ def write_report(path: Path, ours: dict, kit_common: dict, fits: dict, timing: d
                      f"{kl['cin'] * 1e3:.3f} | {kl['leak']:.1f} | — |")
         else:
             L.append("| ↳ (no kit cell of this function) | | | | | | | | | | |")
+    L += composite_section(ours)
     noclk = [n for n, r in sorted(ours.items()) if ch.clock_pins(r["info"])
              and not any(e["related"] in ch.clock_pins(r["info"]) for e in r["arcs"])]
     if noclk:

@@ -133,3 +133,31 @@ def test_dh_function_after_extraction(tmp_path, kit_rules):
     assert {(r.cell, r.corner) for r in res} == {(b.name, c) for b in cells for c in ("typ", "slow")}
     for r in res:
         assert r.passed, f"{r.cell} {r.corner}: {r.failures[:4]}"
+
+
+@pytest.mark.parametrize("lib", ["rsm_typ_1p20V_25C.lib", "rsm_slow_1p08V_125C.lib"])
+def test_dh_liberty_read_by_opensta_and_lists_the_set(tmp_path, lib):
+    """The committed double-height Liberty (reskew char --set cells_dh.toml --lib-dir lib/dh)
+    names exactly the set's cells and OpenSTA reads it with no error or warning."""
+    import re
+    import subprocess
+
+    path = ROOT / "lib" / "dh" / lib
+    assert set(re.findall(r"(?m)^  cell \((\w+)\)", path.read_text())) == set(NAMES)
+    tcl = tmp_path / "sta.tcl"
+    tcl.write_text(f"read_liberty {path}\nputs \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
+    p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
+    log = p.stdout + p.stderr
+    assert p.returncode == 0, log
+    assert not [l for l in log.splitlines() if re.search(r"\b(error|warning)\b", l, re.I)], log
+    assert f"CELLS {len(NAMES)}" in log
+
+
+def test_dh_verilog_read_by_icarus(tmp_path):
+    import subprocess
+
+    v = ROOT / "lib" / "dh" / "rsm.v"
+    for flags in ([], ["-gspecify"]):
+        p = subprocess.run(["iverilog", *flags, "-o", str(tmp_path / "dh.vvp"), str(v)], capture_output=True, text=True)
+        assert p.returncode == 0 and "error" not in (p.stdout + p.stderr).lower(), p.stdout + p.stderr
+    assert all(f"module {n}" in v.read_text() for n in NAMES)
