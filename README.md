@@ -140,7 +140,11 @@ reskew char --set cells_dh.toml --lib-dir lib/dh --report reports/characterisati
   `initialize_floorplan -additional_sites`; the platform's `tapcell.tcl` only runs `cut_rows`); the LEF that declares
   the site must be in `ADDITIONAL_LEFS`, the GDS in the merged GDS, the Liberty in `ADDITIONAL_TYP_LIBS`/`_SLOW_LIBS`;
   after routing, check each two-row instance's y against the R0 CoreSite rows (as the test here does) since
-  `check_placement` would not report swapped rails.
+  `check_placement` would not report swapped rails. Shown on a small block, `flows/dhdemo` (four NOR6 + kit gates,
+  `ADDITIONAL_SITES = rsm_DoubleSite`): routed, 4/4 two-row instances on VSS-below rows, kit DRC 0, kit LVS match
+  (`reports/dh_block.md`, checked by `flows/dhdemo/check.py`; not in `make test`). It also found that the
+  dont_touch hook must `global_connect` VDD/VSS first: global_connect skips dont_touch instances (ODB-0383), which
+  leaves their supplies unconnected and fails LVS; `flows/allcells/dont_touch.tcl` has the same hook.
 
 ## How a cell is made (package `reskew`, one folder per stage)
 
