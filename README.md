@@ -114,7 +114,8 @@ reskew char --set cells_dh.toml --lib-dir lib/dh --report reports/characterisati
 - **Gates** (`tests/test_double_height.py`, in `make test`): kit DRC 0 alone and in the array, kit LVS PASS, rails
   VSS/VDD/VSS, NOR6 refused as HS and on one row, committed `lib/dh/rsm.lef` = regenerated, OpenROAD reads it without
   warnings and places the cells on VSS-below rows, post-extraction function (64 vectors, typ and slow). Measured with
-  `taskset -c 0,1` on the shared machine: DRC/LVS part 78 s, function part 157 s, the LEF/OpenROAD part 5 s.
+  `taskset -c 0,1` on the shared machine: DRC/LVS part 78 s, function part 157 s, LEF/OpenROAD/Liberty/Verilog
+  part 5 s; the whole file with the other quick unit tests about 315 s.
 - **pg4 is not built.** In the two-copies scheme the lower row's nmos row must carry Metal2 tracks for GN, PN and the
   two inner nodes of the factored pull-down (n_1, n_2: each joins three devices, so it appears twice on any Euler
   path); for HS the nmos row needs G, P, n_1, n_2, n_3. The nmos row (0.96 µm of diffusion budget, Metal2 track
