@@ -117,6 +117,21 @@ MACRO rsm_nor6_ls2_x1
         RECT 3.77 6.73 3.97 6.775 ;
         RECT 0.21 6.775 3.97 6.975 ;
         RECT 3.77 6.975 3.97 7.02 ;
+      LAYER Via1 ;
+        RECT 0.26 0.59 0.45 0.78 ;
+        RECT 0.26 6.78 0.45 6.97 ;
+        RECT 1.28 0.59 1.47 0.78 ;
+        RECT 1.28 6.78 1.47 6.97 ;
+        RECT 2.3 0.59 2.49 0.78 ;
+        RECT 2.3 6.78 2.49 6.97 ;
+        RECT 3.32 0.59 3.51 0.78 ;
+        RECT 3.32 3.14 3.51 3.33 ;
+        RECT 3.32 4.23 3.51 4.42 ;
+        RECT 3.32 6.78 3.51 6.97 ;
+        RECT 3.775 0.59 3.965 0.78 ;
+        RECT 3.775 3.14 3.965 3.33 ;
+        RECT 3.775 4.23 3.965 4.42 ;
+        RECT 3.775 6.78 3.965 6.97 ;
     END
   END Y
   PIN VSS
@@ -261,6 +276,31 @@ MACRO rsm_nor6_ls2_x2
         RECT 9.38 6.73 9.58 6.775 ;
         RECT 0.21 6.775 9.58 6.975 ;
         RECT 9.38 6.975 9.58 7.02 ;
+      LAYER Via1 ;
+        RECT 0.26 0.59 0.45 0.78 ;
+        RECT 0.26 6.78 0.45 6.97 ;
+        RECT 1.28 0.59 1.47 0.78 ;
+        RECT 1.28 6.78 1.47 6.97 ;
+        RECT 2.3 0.59 2.49 0.78 ;
+        RECT 2.3 6.78 2.49 6.97 ;
+        RECT 3.32 0.59 3.51 0.78 ;
+        RECT 3.32 6.78 3.51 6.97 ;
+        RECT 4.34 0.59 4.53 0.78 ;
+        RECT 4.34 6.78 4.53 6.97 ;
+        RECT 5.36 0.59 5.55 0.78 ;
+        RECT 5.36 6.78 5.55 6.97 ;
+        RECT 6.38 0.59 6.57 0.78 ;
+        RECT 6.38 6.78 6.57 6.97 ;
+        RECT 7.4 0.59 7.59 0.78 ;
+        RECT 7.4 6.78 7.59 6.97 ;
+        RECT 8.42 0.59 8.61 0.78 ;
+        RECT 8.42 3.14 8.61 3.33 ;
+        RECT 8.42 4.23 8.61 4.42 ;
+        RECT 8.42 6.78 8.61 6.97 ;
+        RECT 9.385 0.59 9.575 0.78 ;
+        RECT 9.385 3.14 9.575 3.33 ;
+        RECT 9.385 4.23 9.575 4.42 ;
+        RECT 9.385 6.78 9.575 6.97 ;
     END
   END Y
   PIN VSS
@@ -347,6 +387,37 @@ MACRO rsm_nor6_ls2_x2
       RECT 2.25 4.635 4.58 4.835 ;
       RECT 5.31 4.635 7.64 4.835 ;
       RECT 6.84 5.045 9.17 5.245 ;
+    LAYER Via1 ;
+      RECT 0.77 3.14 0.96 3.33 ;
+      RECT 0.77 4.23 0.96 4.42 ;
+      RECT 1.79 3.14 1.98 3.33 ;
+      RECT 1.79 4.23 1.98 4.42 ;
+      RECT 2.3 2.73 2.49 2.92 ;
+      RECT 2.3 4.64 2.49 4.83 ;
+      RECT 2.81 3.14 3 3.33 ;
+      RECT 2.81 4.23 3 4.42 ;
+      RECT 3.32 2.73 3.51 2.92 ;
+      RECT 3.32 4.64 3.51 4.83 ;
+      RECT 3.83 3.14 4.02 3.33 ;
+      RECT 3.83 4.23 4.02 4.42 ;
+      RECT 4.34 2.73 4.53 2.92 ;
+      RECT 4.34 4.64 4.53 4.83 ;
+      RECT 4.85 3.14 5.04 3.33 ;
+      RECT 4.85 4.23 5.04 4.42 ;
+      RECT 5.36 2.73 5.55 2.92 ;
+      RECT 5.36 4.64 5.55 4.83 ;
+      RECT 5.87 3.14 6.06 3.33 ;
+      RECT 5.87 4.23 6.06 4.42 ;
+      RECT 6.38 2.73 6.57 2.92 ;
+      RECT 6.38 4.64 6.57 4.83 ;
+      RECT 6.89 2.32 7.08 2.51 ;
+      RECT 6.89 5.05 7.08 5.24 ;
+      RECT 7.4 2.73 7.59 2.92 ;
+      RECT 7.4 4.64 7.59 4.83 ;
+      RECT 7.91 2.32 8.1 2.51 ;
+      RECT 7.91 5.05 8.1 5.24 ;
+      RECT 8.93 2.32 9.12 2.51 ;
+      RECT 8.93 5.05 9.12 5.24 ;
   END
 END rsm_nor6_ls2_x2
 
@@ -453,6 +524,21 @@ MACRO rsm_nor6_ls3_x1
         RECT 3.77 6.73 3.97 6.775 ;
         RECT 0.21 6.775 3.97 6.975 ;
         RECT 3.77 6.975 3.97 7.02 ;
+      LAYER Via1 ;
+        RECT 0.26 0.59 0.45 0.78 ;
+        RECT 0.26 6.78 0.45 6.97 ;
+        RECT 1.28 0.59 1.47 0.78 ;
+        RECT 1.28 6.78 1.47 6.97 ;
+        RECT 2.3 0.59 2.49 0.78 ;
+        RECT 2.3 6.78 2.49 6.97 ;
+        RECT 3.32 0.59 3.51 0.78 ;
+        RECT 3.32 3.14 3.51 3.33 ;
+        RECT 3.32 4.23 3.51 4.42 ;
+        RECT 3.32 6.78 3.51 6.97 ;
+        RECT 3.775 0.59 3.965 0.78 ;
+        RECT 3.775 3.14 3.965 3.33 ;
+        RECT 3.775 4.23 3.965 4.42 ;
+        RECT 3.775 6.78 3.965 6.97 ;
     END
   END Y
   PIN VSS
@@ -587,6 +673,21 @@ MACRO rsm_nor6_ls3_x2
         RECT 3.77 6.73 3.97 6.775 ;
         RECT 0.21 6.775 3.97 6.975 ;
         RECT 3.77 6.975 3.97 7.02 ;
+      LAYER Via1 ;
+        RECT 0.26 0.59 0.45 0.78 ;
+        RECT 0.26 6.78 0.45 6.97 ;
+        RECT 1.28 0.59 1.47 0.78 ;
+        RECT 1.28 6.78 1.47 6.97 ;
+        RECT 2.3 0.59 2.49 0.78 ;
+        RECT 2.3 6.78 2.49 6.97 ;
+        RECT 3.32 0.59 3.51 0.78 ;
+        RECT 3.32 3.14 3.51 3.33 ;
+        RECT 3.32 4.23 3.51 4.42 ;
+        RECT 3.32 6.78 3.51 6.97 ;
+        RECT 3.775 0.59 3.965 0.78 ;
+        RECT 3.775 3.14 3.965 3.33 ;
+        RECT 3.775 4.23 3.965 4.42 ;
+        RECT 3.775 6.78 3.965 6.97 ;
     END
   END Y
   PIN VSS
