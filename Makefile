@@ -1,4 +1,4 @@
-# reskew build plumbing.  Never use -march=native here.
+# reskew build plumbing.  No host-specific CPU tuning flags (gcc 12.2 miscompiles with them on some hosts).
 PYTHON_BASE ?= /root/.pyenv/versions/3.12.1/bin/python3.12
 VENV        := .venv
 PY          := $(VENV)/bin/python
