@@ -19,6 +19,7 @@ import pytest
 
 from reskew import char as ch
 from reskew.verification import simulate as sim
+from reskew.verification.resim import cell_blocks
 from reskew.views.liberty import cell_text, liberty_text, strip_date
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,15 +36,6 @@ def cells():
 
 def _lib_path(c):
     return LIB / f"{ch.library_name(c)}.lib"
-
-
-def _cell_blocks(text: str) -> dict:
-    """cell name -> its text block (from '  cell (' to the line before the next one)."""
-    body = text.rstrip()
-    assert body.endswith("\n}"), "library not closed"
-    body = body[:-2]
-    parts = re.split(r"(?m)^(?=  cell \()", body)
-    return {re.match(r"  cell \((\w+)\)", p).group(1): p.rstrip() for p in parts[1:]}
 
 
 def sample(cells):
@@ -102,7 +94,7 @@ def test_opensta_reads_liberty(corner):
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda c: c.tag)
 def test_committed_liberty_lists_every_cell(cells, corner):
-    names = set(_cell_blocks(_lib_path(corner).read_text()))
+    names = set(cell_blocks(_lib_path(corner).read_text()))
     assert names == {c["name"] for c in cells}
 
 
@@ -110,8 +102,8 @@ def test_committed_liberty_equals_fresh_characterisation(cells):
     picked = sample(cells)
     res = ch.characterise(picked, CORNERS, BUILD, fresh=True, cache=False)
     for c in CORNERS:
-        committed = _cell_blocks(_lib_path(c).read_text())
-        fresh = _cell_blocks(strip_date(liberty_text(res[c.tag], c)))
+        committed = cell_blocks(_lib_path(c).read_text())
+        fresh = cell_blocks(strip_date(liberty_text(res[c.tag], c)))
         for cell in picked:
             assert fresh[cell["name"]] == committed[cell["name"]], f"{cell['name']} at {c.tag} differs"
         # the header too (all but the date line)
@@ -150,7 +142,7 @@ def test_icarus_and_yosys_read_verilog():
 def test_verilog_paths_match_typ_liberty():
     """Every arc of the typ Liberty has a specify path, and every cell a module."""
     text = (LIB / "rsm.v").read_text()
-    blocks = _cell_blocks(_lib_path(CORNERS[0]).read_text())
+    blocks = cell_blocks(_lib_path(CORNERS[0]).read_text())
     for name, blk in blocks.items():
         m = re.search(rf"(?s)module {name} \(.*?endmodule", text)
         assert m, name

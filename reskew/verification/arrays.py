@@ -161,22 +161,21 @@ def _double_height_arrays(chip: TestChip, tall, kit_cells, our_singles, y0: int)
 ROW_H = 3780   # nm, the kit's row (CoreSite height)
 
 
-def _height(cell: kdb.Cell) -> int:
-    """Cell height from its prBoundary (189/4)."""
+def _outline(cell: kdb.Cell) -> kdb.Box:
+    """Cell outline from its prBoundary (189/4), as placers see it; else its bbox."""
     layout = cell.layout()
     li = layout.find_layer(189, 4)
     if li is not None and not cell.bbox_per_layer(li).empty():
-        return cell.bbox_per_layer(li).height()
-    return cell.bbox().height()
+        return cell.bbox_per_layer(li)
+    return cell.bbox()
+
+
+def _height(cell: kdb.Cell) -> int:
+    return _outline(cell).height()
 
 
 def _width(cell: kdb.Cell) -> int:
-    """Cell width from its prBoundary (189/4), as placers see it."""
-    layout = cell.layout()
-    li = layout.find_layer(189, 4)
-    if li is not None and not cell.bbox_per_layer(li).empty():
-        return cell.bbox_per_layer(li).width()
-    return cell.bbox().width()
+    return _outline(cell).width()
 
 
 def write_chip(chip: TestChip, path: Path) -> Path:
