@@ -5,6 +5,14 @@ path of a netlist ngspice reads as is: kpex names internal nets `\\$6` and
 devices `X$1`; both are renamed (`$` starts an inline comment in ngspice).
 The result is cached: kpex is skipped when the GDS and CDL are unchanged.
 
+The fingers of one folded transistor come out of kpex as separate devices on
+the same nets; `merge_fingers` turns each such group into one instance with
+m = n (same per-finger W and L, each net's junction area and perimeter kept).
+That is the same circuit for the PSP model, which multiplies a device's
+currents, charges and junctions by m, and ngspice spends about 70 % of a
+bench in the model's evaluation (measured with perf), so the benches run on
+the merged netlist: 1220 devices become 736 over the library.
+
 `kit_cell(name, out)` copies one cell of the kit's sg13g2_stdcell (GDS cell
 and CDL subcircuit) under build/kit/ so that it is extracted and simulated
 with exactly the same benches as ours.
@@ -22,6 +30,7 @@ from .. import ReskewError
 from .kit import kit_env, pdk_root, stdcell_gds
 
 KPEX_ARGS = ["--pdk", "ihp_sg13g2", "--2.5D"]
+NETLIST_FORM = "fingers merged v1"   # part of the cache key: a change here redoes the netlist
 
 
 def _kpex() -> str:
@@ -41,6 +50,64 @@ def sanitize(text: str) -> str:
     text = text.replace("\\$", "n_")
     text = re.sub(r"(?m)^X\$", "X_", text)
     return text.replace("$", "_")
+
+
+_MOS_PARAMS = {"w", "l", "as", "ad", "ps", "pd"}
+
+
+def _joined_lines(text: str) -> list[str]:
+    out: list[str] = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def merge_fingers(text: str) -> str:
+    """Parallel fingers (same gate, bulk, model, W, L and the same two nets) -> one
+    instance with m = n.  Each net keeps its total junction area and perimeter: a
+    finger's source and drain may face either way, so areas are summed per net and
+    divided by n.  A device with other parameters or with source = drain is kept as is."""
+    groups: dict[tuple, list] = {}
+    body: list = []
+    for line in _joined_lines(text):
+        parts = line.split()
+        params = dict(p.split("=", 1) for p in parts[6:] if "=" in p) if len(parts) > 6 else {}
+        is_mos = (len(parts) > 6 and parts[0][:1].upper() == "X" and parts[5].startswith("sg13_")
+                  and set(params) == _MOS_PARAMS and len(params) == len(parts) - 6 and parts[1] != parts[3])
+        if not is_mos:
+            body.append(line)
+            continue
+        d, g, s_, b, model = parts[1:6]
+        key = (g, b, model, frozenset((d, s_)), params["w"], params["l"])
+        if key not in groups:
+            groups[key] = []
+            body.append(key)
+        groups[key].append((parts[0], d, s_, params))
+    out = []
+    for item in body:
+        if isinstance(item, str):
+            out.append(item)
+            continue
+        fingers = groups[item]
+        name, d0, s0, p0 = fingers[0]
+        if len(fingers) == 1:
+            out.append(f"{name} {d0} {item[0]} {s0} {item[1]} {item[2]} "
+                       + " ".join(f"{k}={v}" for k, v in p0.items()))
+            continue
+        area = {d0: 0.0, s0: 0.0}
+        perim = {d0: 0.0, s0: 0.0}
+        for _, d, s_, p in fingers:
+            area[d] += float(p["ad"])
+            perim[d] += float(p["pd"])
+            area[s_] += float(p["as"])
+            perim[s_] += float(p["ps"])
+        n = len(fingers)
+        out.append(f"{name} {d0} {item[0]} {s0} {item[1]} {item[2]} w={p0['w']} l={p0['l']} m={n} "
+                   f"as={area[s0] / n:.6g} ad={area[d0] / n:.6g} ps={perim[s0] / n:.6g} pd={perim[d0] / n:.6g}")
+    return "\n".join(out) + "\n"
 
 
 def subckt_ports(text: str, name: str) -> list[str]:
@@ -78,6 +145,7 @@ def _digest(*paths: Path) -> str:
         b = p.read_bytes()
         h.update(_gds_content(b) if p.suffix == ".gds" else b)
     h.update(" ".join(KPEX_ARGS).encode())
+    h.update(NETLIST_FORM.encode())
     return h.hexdigest()
 
 
@@ -111,7 +179,7 @@ def extract(cell: str, gds: Path, cdl: Path, out: Path = Path("build")) -> Path:
     subckt_ports(text, cell)
     if not re.search(r"(?m)^X\S*\s.*sg13_lv_[np]mos", text):
         raise ReskewError(f"{cell}: the extracted netlist has no transistors ({found[0]})")
-    final.write_text(text)
+    final.write_text(merge_fingers(text))
     stamp.write_text(key)
     return final
 
