@@ -35,7 +35,7 @@ lib: venv
 # would turn any failure into 2); .ci/run exits with it.
 test: venv
 	@mkdir -p build; rm -f build/pytest.rc
-	$(PY) -m pytest -q tests; rc=$$?; echo $$rc > build/pytest.rc; exit $$rc
+	$(PY) -m pytest -q --durations=30 tests; rc=$$?; echo $$rc > build/pytest.rc; exit $$rc
 
 clean:
 	rm -rf build/
