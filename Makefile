@@ -10,12 +10,15 @@ IHP_GDSFACTORY := ihp-gdsfactory==2.0.1
 
 venv: $(VENV)/.stamp
 
+# Byte-code is compiled at install: with PYTHONDONTWRITEBYTECODE set (as on this machine) every Python process
+# would otherwise compile what it imports (measured: a kpex run 5.5 s -> 2.7 s without its LVS step).
 $(VENV)/.stamp: pyproject.toml requirements.lock
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PY) -m pip install -q uv==$(UV_VERSION)
-	$(UV) pip install --python $(PY) -r requirements.lock
-	$(UV) pip install --python $(PY) --no-deps $(IHP_GDSFACTORY)
+	$(UV) pip install --python $(PY) --compile-bytecode -r requirements.lock
+	$(UV) pip install --python $(PY) --compile-bytecode --no-deps $(IHP_GDSFACTORY)
 	$(UV) pip install --python $(PY) --no-deps -e .
+	$(PY) -m compileall -q reskew
 	touch $@
 
 # Regenerate the fully pinned lock file from pyproject.toml (needs the venv's uv).
