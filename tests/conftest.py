@@ -37,6 +37,24 @@ def library_gds(tmp_path_factory):
     return {p.stem: p for p in (write(build_request(r), out)[0] for r in load_set())}
 
 
+@pytest.fixture(scope="session")
+def library_signoff(tmp_path_factory):
+    """Every cell of cells.toml built, kit DRC (alone and in every abutment array) and kit LVS,
+    once per session (the library and the double-height tests read it)."""
+    import signoff as registry
+    from reskew.verification.signoff import verify_library
+
+    out = tmp_path_factory.mktemp("signoff")
+    with registry.stage("build every cell, kit DRC (alone + arrays), kit LVS"):
+        result = verify_library(None, None, out, None, echo=lambda *a: None)
+    arrays_clean = not any(result.arrays.values())
+    for r in result.rows:
+        c = registry.cell(r.name)
+        c["drc"] = ("clean" if arrays_clean else "clean alone; an array fails") if not r.drc else f"FAIL {r.drc}"
+        c["lvs"] = "PASS" if r.lvs_ok else f"FAIL {r.lvs}"
+    return result
+
+
 def pytest_terminal_summary(terminalreporter):
     """Print the time each sign-off stage took (also written to reports/signoff.md)."""
     import signoff

@@ -1,7 +1,7 @@
 """The all-cells block (issue 5): netlist generator, bad input, and the whole flow.
 
 The whole-flow test runs OpenROAD-flow-scripts, the kit's DRC and LVS and OpenSTA on every
-single-height cell (several minutes); it needs FLOW_HOME, PDK_ROOT, PYTHON_EXE and the views
+cell (one row or two) (several minutes); it needs FLOW_HOME, PDK_ROOT, PYTHON_EXE and the views
 in lib/ (LEF, typ and slow Liberty).
 """
 
@@ -15,6 +15,7 @@ from pathlib import Path
 import pytest
 
 from reskew.flows import block as B
+from reskew.library import load_set
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "lib"
@@ -62,7 +63,8 @@ def test_netlist_has_every_cell_once(cells):
     n = B.netlist(cells)
     used = sorted(c.name for c, _ in n.instances.values())
     assert used == sorted(c.name for c in cells)
-    assert len(cells) == 114
+    assert len(cells) == len(load_set())
+    assert {"rsm_nor6_ls2_x1", "rsm_nand2_s1_x1"} <= set(used)     # two-row cells are in it too
     for c in cells:
         assert re.search(rf"^\s*{c.name} s\d+_", n.text, re.M)
 
@@ -169,6 +171,31 @@ def test_failing_flow_step_is_named(tmp_path):
     assert "synth" in r.times and "place" not in r.times
 
 
+def test_rows_check_finds_a_two_row_instance_off_a_vss_below_row():
+    """Step "rows": an instance taller than a row must start where an R0 CoreSite row starts."""
+    text = "\n".join(["ROW CoreSite 18900 R0", "ROW CoreSite 22680 MX", "ROW CoreSite 26460 R0",
+                      "ROW rsm_DoubleSite 18900 R0", "ROW rsm_DoubleSite 22680 MX",
+                      "TALL u1 18900 R0", "TALL u2 26460 MX", "TALL u3 22680 MX", "junk"])
+    tall, bad = B.misaligned_instances(text)
+    assert [t[0] for t in tall] == ["u1", "u2", "u3"]
+    assert bad == [("u3", 22680, "MX")]
+
+
+def test_cell_of_a_height_without_rows_stops_the_run(monkeypatch, tmp_path):
+    """A cell the flow has no rows for is an error, never left out of the block."""
+    s = tmp_path / "cells.toml"
+    s.write_text(SMALL_SET)
+    real = B._build_one
+
+    def three_rows(args):
+        cell, height, macro = real(args)
+        return cell, 3 * B.ROW_HEIGHT_NM if cell.name == "rsm_nor2_hs2_x1" else height, macro
+
+    monkeypatch.setattr(B, "_build_one", three_rows)
+    with pytest.raises(B.StepError, match="rsm_nor2_hs2_x1 \\(11340 nm\\)"):
+        B.build_cells(s)
+
+
 def test_first_error_line():
     log = "info\n[WARNING X-1] fine\n[ERROR DRT-0073] No access point for a/B (c).\n[ERROR DRT-0073] next\n"
     assert B.first_error(log) == "[ERROR DRT-0073] No access point for a/B (c)."
@@ -193,6 +220,8 @@ def test_block_routes_and_signs_off(full_run):
     assert r.drc == {}
     assert r.lvs == "PASS"
     assert sorted(r.design["ours"]) == sorted(c.name for c in r.cells)
+    two_row = [c for c in r.cells if c.height_um > B.ROW_HEIGHT_NM / 1000]
+    assert two_row and r.rows == {"tall": len(two_row), "misaligned": []}
     for corner in ("typ", "slow"):
         s = r.sta[corner]
         assert s["arrival"] and s["arrival"] > 0

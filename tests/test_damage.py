@@ -8,6 +8,7 @@ import random
 import pytest
 
 from reskew.library import load_set
+from reskew.netlist.topology import rows_of
 from reskew.synth import build_request, cell_name_for, write
 from reskew.verification.damage import Damage, commit_seed, cut_gate, remove_gate_contact, spacing_cut, swap_labels
 from reskew.verification.drc import run_drc, violations_in
@@ -90,6 +91,30 @@ def test_cut_gate_fails_lvs(rng, tmp_path):
     assert caught
 
 
+def test_cut_gate_goes_toward_the_pads_own_nmos_in_both_rows(tmp_path):
+    """In a two-row cell the upper row is mirrored, so an upper-row pad's nmos lies
+    above it: the cut must fall between the pad and that nmos, and LVS must see it."""
+    from reskew.verification.damage import _load, nmos_gate_pads
+
+    req = next((r for r in REQUESTS if rows_of(r.function) == 2), None)
+    assert req is not None, "cells.toml holds no two-row cell"
+    b, gds, cdl = built(req, tmp_path)
+    layout, cell = _load(gds)
+    pads = nmos_gate_pads(layout, cell)
+    row_h = b.geometry.height // 2
+    assert {side for pad, side in pads} == {-1, 1}
+    assert all((side < 0) == (pad.center().y < row_h) for pad, side in pads), pads
+
+    class UpperPad:
+        """Picks the first pad of the upper row (nmos above)."""
+        def choice(self, items):
+            return next(i for i in items if i[1] > 0)
+
+    dmg = cut_gate(gds, tmp_path / "damaged" / f"{b.name}.gds", UpperPad())
+    assert "nmos above" in dmg.detail
+    assert not run_lvs(dmg.gds, cdl, tmp_path / "lvs").passed, dmg.detail
+
+
 def test_cut_gate_fails_the_post_extraction_function_check(rng, tmp_path):
     """The same kind of damage, on a cell chosen by the seed, found by ngspice on
     the kpex netlist against Icarus on the cell's Verilog model."""
@@ -97,8 +122,10 @@ def test_cut_gate_fails_the_post_extraction_function_check(rng, tmp_path):
     from reskew.verification.function import check_function
     from reskew.views.verilog import module_text
 
-    # an unfolded cell: in a folded one the cut copy's twin still does the work
-    unfolded = [r for r in REQUESTS if r.drive == 1 and build_request(r).placement.fold == 1]
+    # an unfolded single-row cell: in a folded or a two-row one (its rows are parallel copies
+    # of the gate) the cut copy's twin still does the work
+    unfolded = [r for r in REQUESTS if r.drive == 1 and rows_of(r.function) == 1
+                and build_request(r).placement.fold == 1]
     req, name = pick(rng, unfolded)
     b, gds, cdl = built(req, tmp_path)
     models = tmp_path / "model.v"

@@ -1,51 +1,39 @@
-"""Gate for the double-height cells of cells_dh.toml: each is clean in the
-kit's DRC alone and in the double-height arrays (beside our and the kit's
-single-height rows, stacked, under and over single rows), passes the kit's
-LVS, and has the two-row rail order VSS / VDD / VSS."""
+"""What only the double-height cells of cells.toml (functions drawn on two rows)
+must show besides the library-wide gates: each is 7.56 µm high with the rails
+VSS / VDD / VSS, names the LEF's two-row site, and OpenROAD puts every one on a
+VSS-below row.  Their kit DRC (alone and in the double-height array), kit LVS,
+post-extraction function, LEF, Liberty and Verilog are checked with every other
+cell (test_library_signoff, test_function_signoff, test_views_char)."""
+
+import re
 
 import pytest
 
 from conftest import ROOT
 from reskew import ReskewError
 from reskew.library import load_set
-from reskew.synth import build, cell_name_for
-from reskew.verification.signoff import verify_library
+from reskew.netlist.topology import rows_of
+from reskew.synth import build, build_request, cell_name_for
+from reskew.views.lef import DOUBLE_SITE
 
-DH_SET = ROOT / "cells_dh.toml"
-REQUESTS = load_set(DH_SET)
+REQUESTS = [r for r in load_set() if rows_of(r.function) == 2]
 NAMES = [cell_name_for(r) for r in REQUESTS]
 
 
-@pytest.fixture(scope="module")
-def dh_signoff(tmp_path_factory):
-    out = tmp_path_factory.mktemp("dh")
-    return verify_library(DH_SET, None, out, None, echo=lambda *a: None)
+def test_the_set_holds_double_height_cells():
+    assert {"rsm_nor6_ls2_x1", "rsm_nor6_ls2_x2", "rsm_nor6_ls3_x1", "rsm_nor6_ls3_x2"} <= set(NAMES)
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_dh_cell_drc_clean_alone(dh_signoff, name):
-    row = next(r for r in dh_signoff.rows if r.name == name)
+def test_dh_cell_is_two_rows_in_the_signoff(library_signoff, name):
+    row = next(r for r in library_signoff.rows if r.name == name)
     assert row.height_nm == 7560
-    assert row.drc == {}, f"{name}: kit DRC {row.drc}"
 
 
-@pytest.mark.parametrize("name", NAMES)
-def test_dh_cell_lvs_pass(dh_signoff, name):
-    row = next(r for r in dh_signoff.rows if r.name == name)
-    assert row.lvs_ok, f"{name}: kit LVS {row.lvs}"
-
-
-def test_dh_arrays_drc_clean(dh_signoff):
-    label = "abut: double-height beside and between rows"
-    assert label in dh_signoff.arrays
-    assert dh_signoff.arrays[label] == {}, dh_signoff.arrays[label]
-    assert dh_signoff.arrays.get("(outside every region)") == {}
-
-
-@pytest.mark.parametrize("req", REQUESTS[:1])
-def test_rails_vss_vdd_vss(req, kit_rules):
-    b = build(req.function, req.skew, req.s, req.drive, rules=kit_rules)
-    g = b.geometry
+@pytest.mark.parametrize("req", [next(r for r in REQUESTS if r.function == f)
+                                 for f in sorted({r.function for r in REQUESTS})], ids=lambda r: r.function)
+def test_rails_vss_vdd_vss(req):
+    g = build_request(req).geometry
     centre = {net: sorted({(b[1] + b[3]) // 2 for b in g.pins[net] if b[2] - b[0] == g.width})
               for net in ("VSS", "VDD")}
     assert centre["VSS"] == [0, 7560] and centre["VDD"] == [3780]
@@ -59,11 +47,16 @@ def test_nor6_offered_as_ls_only_and_not_on_one_row(kit_rules):
         build("nor6", "ls", 2, 1, height=1, rules=kit_rules)
 
 
-def test_committed_dh_lef_equals_regenerated(kit_rules):
-    from reskew.views.lef import lef_text
+def test_lef_declares_the_two_row_site_and_the_dh_macros_name_it():
 
-    geos = [build(r.function, r.skew, r.s, r.drive, rules=kit_rules).geometry for r in REQUESTS]
-    assert (ROOT / "lib" / "dh" / "rsm.lef").read_text() == lef_text(geos)
+    from reskew.flows.block import lef_macro_blocks
+
+    text = (ROOT / "lib" / "rsm.lef").read_text()
+    assert re.search(rf"^SITE {DOUBLE_SITE}\n.*?^  SIZE 0\.48 BY 7\.56 ;.*?^END {DOUBLE_SITE}$", text, re.M | re.S)
+    macros = lef_macro_blocks(text)
+    for name, block in macros.items():
+        site = DOUBLE_SITE if name in NAMES else "CoreSite"
+        assert f"  SITE {site} ;" in block, f"{name} does not name {site}"
 
 
 def _openroad(tmp_path, body: str) -> str:
@@ -74,7 +67,7 @@ def _openroad(tmp_path, body: str) -> str:
     lefdir = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lef"
     tcl = tmp_path / "run.tcl"
     tcl.write_text(f"read_lef {lefdir / 'sg13g2_tech.lef'}\nread_lef {lefdir / 'sg13g2_stdcell.lef'}\n"
-                   f"read_lef {ROOT / 'lib' / 'dh' / 'rsm.lef'}\n{body}\nexit\n")
+                   f"read_lef {ROOT / 'lib' / 'rsm.lef'}\n{body}\nexit\n")
     p = subprocess.run(["openroad", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
                        timeout=300, cwd=tmp_path)
     log = p.stdout + p.stderr
@@ -82,82 +75,43 @@ def _openroad(tmp_path, body: str) -> str:
     return log
 
 
-def test_openroad_reads_dh_lef_without_warning(tmp_path):
-    log = _openroad(tmp_path, "")
-    assert "created 4 library cells" in log
-    bad = [l for l in log.splitlines() if "WARNING" in l or "ERROR" in l]
-    assert not bad, "\n".join(bad)
+def placement_netlist() -> str:
+    """Every double-height cell of the set in a chain, with the kit's inv_1 and nand2_1 beside them."""
+    from reskew.flows.block import spec_cells
+
+    cells = [c for c in spec_cells() if c.name in NAMES]
+    ports, lines, prev = ["a"], [], "a"
+    for k, c in enumerate(cells):
+        conn = {p: (prev if j == 0 else "a") for j, p in enumerate(c.inputs)}
+        conn.update({p: "a" for p in c.clocks})
+        conn.update({o: f"n{k}_{o}" for o in c.outputs})
+        prev = conn[c.outputs[0]]
+        lines.append(f"{c.name} u{k} ({', '.join(f'.{p}({n})' for p, n in conn.items())});")
+    lines += [f"sg13g2_inv_1 i1 (.A({prev}), .Y(y1));", f"sg13g2_nand2_1 i2 (.A({prev}), .B(a), .Y(y2));"]
+    nets = sorted({n for l in lines for n in re.findall(r"\((n\d+_\w+)\)", l)})
+    return ("module top (a, y1, y2);\ninput a;\noutput y1, y2;\n" + "".join(f"wire {n};\n" for n in nets)
+            + "\n".join(lines) + "\nendmodule\n")
 
 
 def test_openroad_places_dh_cells_with_rails_aligned(tmp_path):
     """initialize_floorplan -additional_sites: every two-row instance stands on
     a row whose bottom rail is VSS (an R0 CoreSite row), so its VSS/VDD/VSS
-    rails meet the single-height rows'; check_placement is clean."""
-    body = f"""read_verilog {ROOT / 'tests' / 'cases' / 'dh_place.v'}
+    rails meet the single-height rows'; check_placement is clean.  The same
+    check as the all-cells block's step "rows" (reskew.flows.block)."""
+    from reskew.flows.block import ROW_PLACEMENT_TCL, misaligned_instances
+
+    (tmp_path / "top.v").write_text(placement_netlist())
+    body = f"""read_verilog {tmp_path / 'top.v'}
 link_design top
-initialize_floorplan -die_area {{0 0 40 40}} -core_area {{5 5 35 35}} -site CoreSite -additional_sites rsm_DoubleSite
+initialize_floorplan -die_area {{0 0 40 40}} -core_area {{5 5 35 35}} -site CoreSite -additional_sites {DOUBLE_SITE}
 make_tracks
 place_pins -hor_layers Metal3 -ver_layers Metal2
 global_placement -density 0.5
 detailed_placement
 check_placement -verbose
-set block [ord::get_db_block]
-foreach inst [$block getInsts] {{
-  puts "INST [$inst getName] [[$inst getMaster] getHeight] [lindex [$inst getLocation] 1] [$inst getOrient]"
-}}
-foreach row [$block getRows] {{
-  puts "ROW [[$row getSite] getName] [lindex [$row getOrigin] 1] [$row getOrient]"
-}}"""
+{ROW_PLACEMENT_TCL}"""
     log = _openroad(tmp_path, body)
     assert "ERROR" not in log and "DPL-" not in log.replace("[INFO DPL", ""), log
-    vss_bottom = {int(y) for site, y, o in
-                  (l.split()[1:] for l in log.splitlines() if l.startswith("ROW ")) if site == "CoreSite" and o == "R0"}
-    tall = [l.split()[1:] for l in log.splitlines() if l.startswith("INST ") and l.split()[2] == "7560"]
-    assert len(tall) == 4
-    for name, _, y, orient in tall:
-        assert int(y) in vss_bottom, f"{name} at y={y} ({orient}) does not start on a VSS-below row"
-
-
-def test_dh_function_after_extraction(tmp_path, kit_rules):
-    """Each NOR6 extracted (kpex 2.5D) and simulated with all 64 vectors from
-    reset at typ and slow equals Icarus on its Verilog model."""
-    from reskew.char import cell_info
-    from reskew.verification.function import check_function
-    from reskew.views.verilog import module_text
-
-    cells = [build(r.function, r.skew, r.s, r.drive, rules=kit_rules) for r in REQUESTS]
-    models = tmp_path / "models.v"
-    models.write_text("`timescale 1ns/1ps\n" + "".join(
-        module_text({"cell": b.name, "info": cell_info(b), "arcs": []}) for b in cells))
-    res = check_function(cells, models, corners=("typ", "slow"), out=tmp_path, workers=2)
-    assert {(r.cell, r.corner) for r in res} == {(b.name, c) for b in cells for c in ("typ", "slow")}
-    for r in res:
-        assert r.passed, f"{r.cell} {r.corner}: {r.failures[:4]}"
-
-
-@pytest.mark.parametrize("lib", ["rsm_typ_1p20V_25C.lib", "rsm_slow_1p08V_125C.lib"])
-def test_dh_liberty_read_by_opensta_and_lists_the_set(tmp_path, lib):
-    """The committed double-height Liberty (reskew char --set cells_dh.toml --lib-dir lib/dh)
-    names exactly the set's cells and OpenSTA reads it with no error or warning."""
-    import re
-    import subprocess
-
-    path = ROOT / "lib" / "dh" / lib
-    assert set(re.findall(r"(?m)^  cell \((\w+)\)", path.read_text())) == set(NAMES)
-    tcl = tmp_path / "sta.tcl"
-    tcl.write_text(f"read_liberty {path}\nputs \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
-    p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
-    log = p.stdout + p.stderr
-    assert p.returncode == 0, log
-    assert not [l for l in log.splitlines() if re.search(r"\b(error|warning)\b", l, re.I)], log
-    assert f"CELLS {len(NAMES)}" in log
-
-
-def test_dh_verilog_read_by_icarus(tmp_path):
-    import subprocess
-
-    v = ROOT / "lib" / "dh" / "rsm.v"
-    for flags in ([], ["-gspecify"]):
-        p = subprocess.run(["iverilog", *flags, "-o", str(tmp_path / "dh.vvp"), str(v)], capture_output=True, text=True)
-        assert p.returncode == 0 and "error" not in (p.stdout + p.stderr).lower(), p.stdout + p.stderr
-    assert all(f"module {n}" in v.read_text() for n in NAMES)
+    tall, bad = misaligned_instances(log)
+    assert len(tall) == len(NAMES)
+    assert not bad, f"not on a VSS-below row: {bad}"

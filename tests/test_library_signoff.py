@@ -6,35 +6,40 @@ import pytest
 
 from conftest import ROOT
 from reskew.library import load_set
+from reskew.netlist.topology import rows_of
 from reskew.synth import cell_name_for
-from reskew.verification.signoff import verify_library
 
 REQUESTS = load_set()
 NAMES = [cell_name_for(r) for r in REQUESTS]
 ARRAYS = ["abut: ours side by side", "abut: ours between kit cells",
           "abut: rows mirrored about VSS", "abut: rows mirrored about VDD"]
+if any(rows_of(r.function) == 2 for r in REQUESTS):
+    # two-row cells beside our and the kit's single-height cells, stacked, under and over single rows
+    ARRAYS.append("abut: double-height beside and between rows")
 
 
-@pytest.fixture(scope="module")
-def signoff(tmp_path_factory):
-    import signoff as registry
+def _groups_size(path) -> int:
+    """Cells the set file declares: functions x variants x drives, summed over its groups
+    (read from the file itself, not through load_set)."""
+    import tomllib
 
-    out = tmp_path_factory.mktemp("signoff")
-    with registry.stage("build every cell, kit DRC (alone + arrays), kit LVS"):
-        result = verify_library(None, None, out, None, echo=lambda *a: None)
-    arrays_clean = not any(result.arrays.values())
-    for r in result.rows:
-        c = registry.cell(r.name)
-        c["drc"] = ("clean" if arrays_clean else "clean alone; an array fails") if not r.drc else f"FAIL {r.drc}"
-        c["lvs"] = "PASS" if r.lvs_ok else f"FAIL {r.lvs}"
-    return result
+    groups = tomllib.loads(path.read_text())["group"]
+    return sum(len(g["functions"]) * len(g["variants"]) * len(g["drives"]) for g in groups)
+
+
+@pytest.fixture
+def signoff(library_signoff):
+    return library_signoff
 
 
 def test_the_set_holds_every_cell_of_the_issues():
-    # NAND2/NOR2 (20), NAND3/4, NOR3, AOI/OAI21/22 (70), clocked NAND2/NOR2 (16), PG2 blocks (8)
-    assert len(NAMES) == 114 and len(set(NAMES)) == 114
+    # NAND2/NOR2 (20), NAND3/4, NOR3, AOI/OAI21/22 (70), clocked NAND2/NOR2 (16), PG2 blocks (8),
+    # double-height LS NOR6 (4): 118 when this was written; the count is the set file's own
+    expected = _groups_size(ROOT / "cells.toml")
+    assert expected >= 118
+    assert len(NAMES) == expected and len(set(NAMES)) == expected
     for name in ("rsm_nand2_s1_x1", "rsm_nor2_hs3_x2", "rsm_oai22_ls3_x2", "rsm_nand2_ls2c_x1",
-                 "rsm_nor2_hs3c_x2", "rsm_pg2_ls2_x1", "rsm_pg2_hs3_x2"):
+                 "rsm_nor2_hs3c_x2", "rsm_pg2_ls2_x1", "rsm_pg2_hs3_x2", "rsm_nor6_ls2_x1", "rsm_nor6_ls3_x2"):
         assert name in NAMES
 
 

@@ -1,4 +1,4 @@
-# The all-cells block: every single-height reskew cell, placed and routed by ORFS (platform ihp-sg13g2).
+# The all-cells block: every reskew cell (one row or two), placed and routed by ORFS (platform ihp-sg13g2).
 # Run by `make block` (reskew/flows/block.py), which passes RSM_BUILD (the generated Verilog, the merged
 # GDS), RSM_LIB_DIR (our LEF and Liberty) and RSM_FLOW_DIR (this folder) on the make command line.
 export DESIGN_NAME     = allcells
@@ -13,6 +13,10 @@ export ADDITIONAL_LEFS      = $(RSM_LIB_DIR)/rsm.lef
 export ADDITIONAL_GDS       = $(RSM_BUILD)/rsm_cells.gds
 export ADDITIONAL_TYP_LIBS  = $(RSM_LIB_DIR)/rsm_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(RSM_LIB_DIR)/rsm_slow_1p08V_125C.lib
+# Two-row cells name the LEF's rsm_DoubleSite (declared in rsm.lef): initialize_floorplan -additional_sites
+# makes rows of it beside the CoreSite rows, each starting on an R0 (VSS below) row.  block.py checks after
+# routing that every two-row instance stands on one (step "rows").
+export ADDITIONAL_SITES     = rsm_DoubleSite
 
 # The tools never pick our cells on their own (buffers, resizing): only the netlist's instances are ours,
 # and those are dont_touch (PRE_FLOORPLAN hook) so no repair step swaps them for a kit cell.

@@ -116,26 +116,54 @@ def swap_labels(gds: Path, out: Path, a: str, b: str) -> Damage:
     return Damage("two inputs swapped", cell.name, f"{a} <-> {b}", _save(layout, out))
 
 
-def cut_gate(gds: Path, out: Path, rng: random.Random, gap_nm: int = 60) -> Damage:
-    """Break one poly gate between its contact pad and the nmos diffusion, so the
-    nmos device's gate floats (an inner node cut)."""
-    layout, cell = _load(gds)
+def nmos_gate_pads(layout, cell) -> list[tuple[kdb.Box, int]]:
+    """Every gate contact pad whose poly runs unbroken to an nmos gate, with the
+    side that nmos lies on (-1 below, +1 above): the nearest nmos along the gate
+    line.  In a two-row cell an upper-row pad has its nmos above (the row is
+    mirrored); a precharge PMOS gate reaches no nmos and is left out."""
     poly = _region(layout, cell, "GatPoly").merged()
     activ = _region(layout, cell, "Activ")
+    nmos_gates = poly & (activ - _region(layout, cell, "NWell"))
     cont = _region(layout, cell, "Cont")
-    pads = [p.bbox() for p in cont.each() if not (kdb.Region(p) & poly).is_empty()
-            and (kdb.Region(p) & activ).is_empty()]
-    # only gates that reach down to an nmos device (a precharge PMOS gate does not)
-    pads = [b for b in pads if not (poly & kdb.Region(kdb.Box(b.center().x - 5, b.bottom - 200,
-                                                               b.center().x + 5, b.bottom - 150))).is_empty()]
-    pad = rng.choice(pads)
-    # the gate line below the pad: the poly just under the pad's poly enclosure
+    top = cell.bbox().top
+    found = []
+    for p in cont.each():
+        pad = p.bbox()
+        if (kdb.Region(p) & poly).is_empty() or not (kdb.Region(p) & activ).is_empty():
+            continue
+        x = pad.center().x
+        best = None
+        for side in (-1, 1):
+            span = kdb.Box(x - 5, 0, x + 5, pad.bottom) if side < 0 else kdb.Box(x - 5, pad.top, x + 5, top)
+            gates = [g.bbox() for g in (nmos_gates & kdb.Region(span)).each()]
+            if not gates:
+                continue
+            gate = max(gates, key=lambda b: b.top) if side < 0 else min(gates, key=lambda b: b.bottom)
+            run = (kdb.Box(x - 5, gate.top, x + 5, pad.bottom) if side < 0
+                   else kdb.Box(x - 5, pad.top, x + 5, gate.bottom))
+            if run.height() > 0 and (kdb.Region(run) - poly).is_empty():   # poly unbroken pad -> gate
+                if best is None or run.height() < best[1]:
+                    best = (side, run.height())
+        if best is not None:
+            found.append((pad, best[0]))
+    return found
+
+
+def cut_gate(gds: Path, out: Path, rng: random.Random, gap_nm: int = 60) -> Damage:
+    """Break one poly gate between its contact pad and the pad's own nmos
+    diffusion (below it, or above it in the upper row of a two-row cell), so
+    the nmos device's gate floats (an inner node cut)."""
+    layout, cell = _load(gds)
+    poly = _region(layout, cell, "GatPoly").merged()
+    pads = nmos_gate_pads(layout, cell)
+    if not pads:
+        raise ValueError(f"{cell.name}: no gate pad reaches an nmos")
+    pad, side = rng.choice(pads)
     x = pad.center().x
-    below = [p.bbox() for p in (poly & kdb.Region(kdb.Box(x - 5, 0, x + 5, pad.bottom))).each()]
-    if not below:
-        raise ValueError(f"{cell.name}: no gate below the pad at x={x}")
-    line = max(below, key=lambda b: b.top)
-    y = pad.bottom - 120   # below the pad's poly, above the nmos Activ
-    cut = kdb.Box(line.left - 200, y - gap_nm, line.right + 200, y)
+    # just past the pad's poly enclosure, toward the nmos Activ
+    y = pad.bottom - 120 if side < 0 else pad.top + 120
+    cut = kdb.Box(x - 205, y - gap_nm, x + 205, y) if side < 0 else kdb.Box(x - 205, y, x + 205, y + gap_nm)
     _replace(layout, cell, "GatPoly", poly - kdb.Region(cut))
-    return Damage("inner node cut (poly break)", cell.name, f"gate at x={x} cut at y={y}", _save(layout, out))
+    toward = "below" if side < 0 else "above"
+    return Damage("inner node cut (poly break)", cell.name,
+                  f"gate at x={x} cut at y={y} (nmos {toward} the pad)", _save(layout, out))

@@ -21,7 +21,7 @@ FUNCTIONS = {
 }
 CLOCKED = {"nand2": ["A", "B"], "nor2": ["A", "B"]}
 PG2 = {"ls": ["G1", "P1", "G0", "P0"], "hs": ["G1N", "P1N", "G0N", "P0N"]}
-# Double-height cells (cells_dh.toml): NOR6 is offered as LS only.
+# Double-height cells (two rows): NOR6 is offered as LS only.
 NOR6 = {"ls": ["A", "B", "C", "D", "E", "F"]}
 
 

@@ -1,8 +1,0 @@
-# combinational: a virtual clock times input -> output paths
-current_design dhdemo
-set clk_period 4.0
-create_clock -name vclk -period $clk_period
-set_input_delay  0 -clock vclk [all_inputs]
-set_output_delay 0 -clock vclk [all_outputs]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
-set_load 0.005 [all_outputs]
