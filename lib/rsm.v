@@ -56,7 +56,7 @@ module rsm_aoi21_hs3_x2 (Y, A1, A2, B1, VDD, VSS);
   assign Y = ~((A1&A2)|B1);
   specify
     (A1 -=> Y) = (0.1300, 0.2353);
-    (A2 -=> Y) = (0.1267, 0.2286);
+    (A2 -=> Y) = (0.1266, 0.2286);
     (B1 -=> Y) = (0.0980, 0.1276);
   endspecify
 endmodule
@@ -85,7 +85,7 @@ module rsm_aoi21_ls2_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.2249, 0.1054);
+    (A1 -=> Y) = (0.2249, 0.1055);
     (A2 -=> Y) = (0.2060, 0.1013);
     (B1 -=> Y) = (0.1528, 0.1068);
   endspecify
@@ -146,7 +146,7 @@ module rsm_aoi21_s1_x2 (Y, A1, A2, B1, VDD, VSS);
   assign Y = ~((A1&A2)|B1);
   specify
     (A1 -=> Y) = (0.1410, 0.1146);
-    (A2 -=> Y) = (0.1319, 0.1103);
+    (A2 -=> Y) = (0.1318, 0.1103);
     (B1 -=> Y) = (0.1002, 0.1106);
   endspecify
 endmodule
@@ -246,7 +246,7 @@ module rsm_aoi22_ls2_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.1992, 0.1131);
+    (A1 -=> Y) = (0.1992, 0.1132);
     (A2 -=> Y) = (0.1850, 0.1091);
     (B1 -=> Y) = (0.1782, 0.1047);
     (B2 -=> Y) = (0.1656, 0.1008);
@@ -587,7 +587,7 @@ module rsm_nand3_hs2_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C);
   specify
-    (A -=> Y) = (0.1330, 0.1666);
+    (A -=> Y) = (0.1330, 0.1667);
     (B -=> Y) = (0.1278, 0.1617);
     (C -=> Y) = (0.1213, 0.1506);
   endspecify
@@ -633,7 +633,7 @@ module rsm_nand3_ls2_x1 (Y, A, B, C, VDD, VSS);
   assign Y = ~(A&B&C);
   specify
     (A -=> Y) = (0.2150, 0.1592);
-    (B -=> Y) = (0.2033, 0.1542);
+    (B -=> Y) = (0.2033, 0.1543);
     (C -=> Y) = (0.1899, 0.1435);
   endspecify
 endmodule
@@ -663,7 +663,7 @@ module rsm_nand3_ls3_x1 (Y, A, B, C, VDD, VSS);
   assign Y = ~(A&B&C);
   specify
     (A -=> Y) = (0.2150, 0.1592);
-    (B -=> Y) = (0.2033, 0.1542);
+    (B -=> Y) = (0.2033, 0.1543);
     (C -=> Y) = (0.1899, 0.1435);
   endspecify
 endmodule
@@ -740,7 +740,7 @@ module rsm_nand4_hs2_x2 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.1488, 0.1796);
+    (A -=> Y) = (0.1489, 0.1796);
     (B -=> Y) = (0.1432, 0.1746);
     (C -=> Y) = (0.1359, 0.1648);
     (D -=> Y) = (0.1268, 0.1487);
@@ -775,8 +775,8 @@ module rsm_nand4_hs3_x2 (Y, A, B, C, D, VDD, VSS);
   assign Y = ~(A&B&C&D);
   specify
     (A -=> Y) = (0.1385, 0.2432);
-    (B -=> Y) = (0.1350, 0.2377);
-    (C -=> Y) = (0.1305, 0.2273);
+    (B -=> Y) = (0.1350, 0.2376);
+    (C -=> Y) = (0.1305, 0.2272);
     (D -=> Y) = (0.1242, 0.2089);
   endspecify
 endmodule
@@ -791,9 +791,9 @@ module rsm_nand4_ls2_x1 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.2470, 0.1706);
+    (A -=> Y) = (0.2470, 0.1705);
     (B -=> Y) = (0.2332, 0.1655);
-    (C -=> Y) = (0.2172, 0.1557);
+    (C -=> Y) = (0.2171, 0.1558);
     (D -=> Y) = (0.1983, 0.1399);
   endspecify
 endmodule
@@ -825,9 +825,9 @@ module rsm_nand4_ls3_x1 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.2470, 0.1706);
+    (A -=> Y) = (0.2470, 0.1705);
     (B -=> Y) = (0.2332, 0.1655);
-    (C -=> Y) = (0.2172, 0.1557);
+    (C -=> Y) = (0.2171, 0.1558);
     (D -=> Y) = (0.1983, 0.1399);
   endspecify
 endmodule
@@ -860,7 +860,7 @@ module rsm_nand4_s1_x1 (Y, A, B, C, D, VDD, VSS);
   assign Y = ~(A&B&C&D);
   specify
     (A -=> Y) = (0.2440, 0.1707);
-    (B -=> Y) = (0.2305, 0.1656);
+    (B -=> Y) = (0.2305, 0.1657);
     (C -=> Y) = (0.2147, 0.1559);
     (D -=> Y) = (0.1962, 0.1401);
   endspecify
@@ -876,9 +876,9 @@ module rsm_nand4_s1_x2 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.1793, 0.1255);
+    (A -=> Y) = (0.1793, 0.1256);
     (B -=> Y) = (0.1672, 0.1208);
-    (C -=> Y) = (0.1524, 0.1117);
+    (C -=> Y) = (0.1524, 0.1116);
     (D -=> Y) = (0.1342, 0.0963);
   endspecify
 endmodule
@@ -1134,7 +1134,7 @@ module rsm_nor3_hs2_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.2108, 0.1429);
+    (A -=> Y) = (0.2109, 0.1429);
     (B -=> Y) = (0.2061, 0.1368);
     (C -=> Y) = (0.1904, 0.1283);
   endspecify
@@ -1164,7 +1164,7 @@ module rsm_nor3_hs3_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.2108, 0.1429);
+    (A -=> Y) = (0.2109, 0.1429);
     (B -=> Y) = (0.2061, 0.1368);
     (C -=> Y) = (0.1904, 0.1283);
   endspecify
@@ -1209,8 +1209,8 @@ module rsm_nor3_ls2_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.2147, 0.1205);
-    (B -=> Y) = (0.2099, 0.1164);
+    (A -=> Y) = (0.2148, 0.1205);
+    (B -=> Y) = (0.2100, 0.1164);
     (C -=> Y) = (0.1940, 0.1102);
   endspecify
 endmodule
@@ -1254,7 +1254,7 @@ module rsm_nor3_s1_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.2108, 0.1429);
+    (A -=> Y) = (0.2109, 0.1429);
     (B -=> Y) = (0.2061, 0.1368);
     (C -=> Y) = (0.1904, 0.1283);
   endspecify
@@ -1272,6 +1272,90 @@ module rsm_nor3_s1_x2 (Y, A, B, C, VDD, VSS);
     (A -=> Y) = (0.1401, 0.1262);
     (B -=> Y) = (0.1366, 0.1189);
     (C -=> Y) = (0.1222, 0.1081);
+  endspecify
+endmodule
+
+// rsm_nor6_ls2_x1: nor6, skew ls S=2, x1
+module rsm_nor6_ls2_x1 (Y, A, B, C, D, E, F, VDD, VSS);
+  output Y;
+  input A;
+  input B;
+  input C;
+  input D;
+  input E;
+  input F;
+  inout VDD, VSS;
+  assign Y = ~(A|B|C|D|E|F);
+  specify
+    (A -=> Y) = (0.4556, 0.1594);
+    (B -=> Y) = (0.4535, 0.1583);
+    (C -=> Y) = (0.4435, 0.1557);
+    (D -=> Y) = (0.4255, 0.1512);
+    (E -=> Y) = (0.3988, 0.1448);
+    (F -=> Y) = (0.3590, 0.1366);
+  endspecify
+endmodule
+
+// rsm_nor6_ls2_x2: nor6, skew ls S=2, x2
+module rsm_nor6_ls2_x2 (Y, A, B, C, D, E, F, VDD, VSS);
+  output Y;
+  input A;
+  input B;
+  input C;
+  input D;
+  input E;
+  input F;
+  inout VDD, VSS;
+  assign Y = ~(A|B|C|D|E|F);
+  specify
+    (A -=> Y) = (0.3338, 0.1234);
+    (B -=> Y) = (0.3309, 0.1234);
+    (C -=> Y) = (0.3195, 0.1219);
+    (D -=> Y) = (0.2985, 0.1183);
+    (E -=> Y) = (0.2678, 0.1122);
+    (F -=> Y) = (0.2211, 0.1031);
+  endspecify
+endmodule
+
+// rsm_nor6_ls3_x1: nor6, skew ls S=3, x1
+module rsm_nor6_ls3_x1 (Y, A, B, C, D, E, F, VDD, VSS);
+  output Y;
+  input A;
+  input B;
+  input C;
+  input D;
+  input E;
+  input F;
+  inout VDD, VSS;
+  assign Y = ~(A|B|C|D|E|F);
+  specify
+    (A -=> Y) = (0.6105, 0.1472);
+    (B -=> Y) = (0.6084, 0.1467);
+    (C -=> Y) = (0.5984, 0.1452);
+    (D -=> Y) = (0.5807, 0.1425);
+    (E -=> Y) = (0.5544, 0.1384);
+    (F -=> Y) = (0.5149, 0.1331);
+  endspecify
+endmodule
+
+// rsm_nor6_ls3_x2: nor6, skew ls S=3, x2
+module rsm_nor6_ls3_x2 (Y, A, B, C, D, E, F, VDD, VSS);
+  output Y;
+  input A;
+  input B;
+  input C;
+  input D;
+  input E;
+  input F;
+  inout VDD, VSS;
+  assign Y = ~(A|B|C|D|E|F);
+  specify
+    (A -=> Y) = (0.3874, 0.1414);
+    (B -=> Y) = (0.3853, 0.1408);
+    (C -=> Y) = (0.3754, 0.1387);
+    (D -=> Y) = (0.3571, 0.1346);
+    (E -=> Y) = (0.3304, 0.1284);
+    (F -=> Y) = (0.2896, 0.1201);
   endspecify
 endmodule
 
@@ -1419,7 +1503,7 @@ module rsm_oai21_s1_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.1410, 0.1158);
+    (A1 -=> Y) = (0.1411, 0.1157);
     (A2 -=> Y) = (0.1355, 0.1086);
     (B1 -=> Y) = (0.1220, 0.0978);
   endspecify
@@ -1520,9 +1604,9 @@ module rsm_oai22_ls2_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.2468, 0.1144);
+    (A1 -=> Y) = (0.2468, 0.1143);
     (A2 -=> Y) = (0.2409, 0.1111);
-    (B1 -=> Y) = (0.2137, 0.1035);
+    (B1 -=> Y) = (0.2136, 0.1035);
     (B2 -=> Y) = (0.2080, 0.1005);
   endspecify
 endmodule
@@ -1628,7 +1712,7 @@ module rsm_pg2_hs2_x2 (G, P, G1N, P1N, G0N, P0N, VDD, VSS);
   assign P = ~(P1N|P0N);
   specify
     (G1N -=> G) = (0.1272, 0.1706);
-    (P1N -=> G) = (0.1279, 0.1835);
+    (P1N -=> G) = (0.1280, 0.1835);
     (G0N -=> G) = (0.1226, 0.1668);
     (P1N -=> P) = (0.1226, 0.1405);
     (P0N -=> P) = (0.1173, 0.1293);
@@ -1668,7 +1752,7 @@ module rsm_pg2_hs3_x2 (G, P, G1N, P1N, G0N, P0N, VDD, VSS);
   assign P = ~(P1N|P0N);
   specify
     (G1N -=> G) = (0.1245, 0.2064);
-    (P1N -=> G) = (0.1264, 0.2260);
+    (P1N -=> G) = (0.1265, 0.2261);
     (G0N -=> G) = (0.1212, 0.2036);
     (P1N -=> P) = (0.1226, 0.1405);
     (P0N -=> P) = (0.1173, 0.1293);
