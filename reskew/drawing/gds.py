@@ -20,7 +20,7 @@ def add_to_layout(layout: kdb.Layout, geo: CellGeometry) -> kdb.Cell:
         li = layout.layer(*LAYERS[name])
         cell.shapes(li).insert(reg)
     text_layer = layout.layer(*LAYERS["Metal1.text"])
-    for pin, (x, y) in geo.labels.items():
+    for pin, (x, y) in list(geo.labels.items()) + list(geo.rail_labels):
         cell.shapes(text_layer).insert(kdb.Text(pin, kdb.Trans(x, y)))
     return cell
 

@@ -39,6 +39,9 @@ class CellGeometry:
     shapes: dict = field(default_factory=dict)      # layer -> [(x0, y0, x1, y1)]
     pins: dict = field(default_factory=dict)        # pin -> [(x0, y0, x1, y1)] on Metal1
     labels: dict = field(default_factory=dict)      # pin -> (x, y)
+    # more labels of a pin drawn in separate pieces joined only outside the cell (the upper VSS rail of a
+    # two-row cell): [(pin, (x, y))]; the GDS labels every piece so a reader of the metal alone sees its net
+    rail_labels: list = field(default_factory=list)
     pin_use: dict = field(default_factory=dict)     # pin -> 'input' | 'output' | 'power' | 'ground'
 
     def add(self, layer: str, box):
@@ -137,6 +140,9 @@ def _stack_mirrored(row: CellGeometry) -> CellGeometry:
         return (b[0], 2 * H - b[3], b[2], 2 * H - b[1])
 
     geo = CellGeometry(row.name, row.width, 2 * H, pin_use=dict(row.pin_use), labels=dict(row.labels))
+    # a supply rail mirrored to a rail of its own (VSS at the bottom -> VSS at the top) gets its own label
+    geo.rail_labels = [(pin, (x, 2 * H - y)) for pin, (x, y) in row.labels.items()
+                       if row.pin_use.get(pin) in ("power", "ground") and 2 * H - y != y]
     for layer, boxes in row.shapes.items():
         if layer == "prBoundary":
             continue

@@ -98,10 +98,11 @@ def layout_nets(gds: Path) -> tuple[dict, dict, kdb.Box, float]:
     l2n.extract_netlist()
     circuit = next(l2n.netlist().each_circuit_top_down())
     nets = {}
-    for net in circuit.each_net():
+    for net in circuit.each_net():      # pieces labelled alike (the two VSS rails of a two-row cell) are one pin
         if net.name:
-            nets[net.name] = {"Metal1": l2n.shapes_of_net(net, m1, True).merged(),
-                              "Metal2": l2n.shapes_of_net(net, m2, True).merged()}
+            have = nets.setdefault(net.name, {"Metal1": kdb.Region(), "Metal2": kdb.Region()})
+            have["Metal1"] = (have["Metal1"] + l2n.shapes_of_net(net, m1, True)).merged()
+            have["Metal2"] = (have["Metal2"] + l2n.shapes_of_net(net, m2, True)).merged()
     whole = {name: kdb.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged() for name in METALS}
     boundary = kdb.Region(top.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"]))).bbox()
     return nets, whole, boundary, layout.dbu
