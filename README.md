@@ -48,7 +48,7 @@ b = synth.build("nand2", "ls", 2, 1)                         # plain data: sizin
 ## Cells
 
 Names: `rsm_<function>_<ls|hs><S>[c]_x<drive>`; at S = 1 LS and HS are the same balanced cell, `rsm_<function>_s1_x<drive>`;
-`c` marks the clocked-precharge variant. The set is `cells.toml` (114 cells). Pins follow the kit's names.
+`c` marks the clocked-precharge variant. The set is `cells.toml` (118 cells: 114 of one row, 4 of two rows). Pins follow the kit's names.
 
 | function | inputs → outputs | logic | variants × drives |
 |---|---|---|---|
@@ -67,6 +67,7 @@ Names: `rsm_<function>_<ls|hs><S>[c]_x<drive>`; at S = 1 LS and HS are the same 
 | nor2 clocked HS | A B CLKN → Y | Y = !(A+B); NMOS precharge stack pulls Y low while CLKN = 1 | hs2c hs3c × x1 x2 |
 | pg2 LS (`rsm_pg2_ls<S>_x<d>`) | G1 P1 G0 P0 → GN PN | GN = !(G1 + P1·G0), PN = !(P1·P0) | ls2 ls3 × x1 x2 |
 | pg2 HS (`rsm_pg2_hs<S>_x<d>`) | G1N P1N G0N P0N → G P | G = !(G1N·(P1N + G0N)), P = !(P1N + P0N) | hs2 hs3 × x1 x2 |
+| nor6 LS, two rows (`rsm_nor6_ls<S>_x<d>`) | A B C D E F → Y | Y = !(A+B+C+D+E+F) | ls2 ls3 × x1 x2 |
 
 Precharge devices are a stack of two, longer than the logic devices (`PRECHARGE_SIZE` in `reskew/netlist/sizing.py`;
 the plan prints W and L): PMOS (LS) W = 1.20 µm, L = 0.17 µm; NMOS (HS) W = 0.80 µm, L = 0.26 µm per x1 device.
@@ -76,17 +77,16 @@ within the 500 ps reset half-period: worst 451 ps (LS x1) and 271 ps (HS x1); wi
 transistor sizes, DRC, LVS, generation time, and every missed width target with what sets the width):
 `reports/cells.md`.
 
-## Double-height cells (`cells_dh.toml`, issue 7)
+## Double-height cells (issue 7)
 
-```sh
-reskew lib --set cells_dh.toml --views lef --lib-dir lib/dh        # build/gds, build/cdl, lib/dh/rsm.lef
-reskew verify --set cells_dh.toml --report reports/cells_dh.md     # kit DRC alone + double-height arrays, kit LVS
-reskew char --set cells_dh.toml --lib-dir lib/dh --report reports/characterisation_dh.md
-```
+Functions drawn on two rows (`DOUBLE_HEIGHT` in `reskew/netlist/topology.py`) are ordinary members of `cells.toml`
+(today the group `nor6` × `ls2 ls3` × `x1 x2`): `reskew lib`, `reskew verify`, `reskew char`, `make test` and
+`make block` treat them like every other cell, with nothing per cell. A new two-row function (e.g. the radix-4
+P/G cells below, once they can be drawn) joins by adding its group to `cells.toml`.
 
 | function | inputs → outputs | logic | variants × drives | state |
 |---|---|---|---|---|
-| nor6 (LS only) | A B C D E F → Y | Y = !(A+B+C+D+E+F) | ls2 ls3 × x1 x2 | built, DRC/LVS/function clean |
+| nor6 (LS only) | A B C D E F → Y | Y = !(A+B+C+D+E+F) | ls2 ls3 × x1 x2 | in `cells.toml`, DRC/LVS/function clean, in the all-cells block |
 | pg4 LS | G3 P3 G2 P2 G1 P1 G0 P0 → GN PN | GN = !(G3 + P3·G2 + P3·P2·G1 + P3·P2·P1·G0), PN = !(P3·P2·P1·P0) | ls2 ls3 × x1 x2 | **not built** (see below) |
 | pg4 HS | G3N P3N G2N P2N G1N P1N G0N P0N → G P | G = !(G3N·(P3N + G2N·(P2N + G1N·(P1N + G0N)))), P = !(P3N+P2N+P1N+P0N) | hs2 hs3 × x1 x2 | **not built** |
 
@@ -100,22 +100,35 @@ reskew char --set cells_dh.toml --lib-dir lib/dh --report reports/characterisati
   between two gates are left out; the first and last gate keep Act_d of tie to the cell edge; contacts at the site
   centres where they keep Cnt_c/Cnt_f, else one centred). **Each output rises on Metal2** over its crossing bar from the
   gate-contact row to the middle rail (the mirror continues it); the bar keeps Mn_b from any track of the last column.
-- **Site**: the LEF declares `SITE rsm_DoubleSite` (0.48 × 7.56, CLASS CORE, SYMMETRY Y) next to `CoreSite`; two-row
-  macros name it. OpenROAD reads `lib/dh/rsm.lef` after the kit's LEF with no warning. With
-  `initialize_floorplan -site CoreSite -additional_sites rsm_DoubleSite` it makes rows of both sites; the test places
-  the four NOR6 with the kit's inv_1/nand2_1 (global + detailed placement, `check_placement` clean) and checks that
-  every two-row instance starts on an R0 `CoreSite` row (VSS below). OpenROAD also uses MX double rows; since the cell
-  is mirror-symmetric about its VDD rail, an MX instance has the same rails (VSS, VDD, VSS).
-- **Verification**: `arrays.py` puts two-row cells alone and into one more array: in both bands each cell between
-  single-height cells (kit inv_1/nand2_1 and two of ours; the upper row flipped), all of them side by side, a second
-  band stacked on the first (sharing its top VSS), a single row flipped about VSS below and a normal row above.
-  Results per cell: `reports/cells_dh.md`; characterisation: `reports/characterisation_dh.md`,
-  `lib/dh/rsm_typ_1p20V_25C.lib`, `lib/dh/rsm_slow_1p08V_125C.lib`, `lib/dh/rsm.v`.
-- **Gates** (`tests/test_double_height.py`, in `make test`): kit DRC 0 alone and in the array, kit LVS PASS, rails
-  VSS/VDD/VSS, NOR6 refused as HS and on one row, committed `lib/dh/rsm.lef` = regenerated, OpenROAD reads it without
-  warnings and places the cells on VSS-below rows, post-extraction function (64 vectors, typ and slow). Measured with
-  `taskset -c 0,1` on the shared machine: DRC/LVS part 78 s, function part 157 s, LEF/OpenROAD/Liberty/Verilog
-  part 5 s; the whole file with the other quick unit tests about 315 s.
+  The two VSS rails are not joined by metal inside the cell (only through the substrate ties, and by the rows in a
+  block): each carries its own `VSS` label (`CellGeometry.rail_labels`), and the LEF's VSS pin holds both rails.
+  The LEF-against-GDS check (`reskew/verification/lefcheck.py`) takes every piece labelled with a pin's name as that
+  pin; without the upper label it found that rail "neither pin nor OBS" in all four NOR6.
+- **Site**: `lib/rsm.lef` declares `SITE rsm_DoubleSite` (0.48 × 7.56, CLASS CORE, SYMMETRY Y) next to `CoreSite`
+  whenever the set holds a cell twice the row height (`reskew/views/lef.py`, `site_of`); two-row macros name it.
+  OpenROAD reads the LEF after the kit's with no warning. With `initialize_floorplan -site CoreSite
+  -additional_sites rsm_DoubleSite` it makes rows of both sites and puts a two-row cell only on a double row that
+  starts on an R0 `CoreSite` row (VSS below). OpenROAD also uses MX double rows; since the cell is mirror-symmetric
+  about its VDD rail, an MX instance has the same rails (VSS, VDD, VSS).
+- **Verification**: `arrays.py` puts two-row cells alone and into one more array,
+  `"abut: double-height beside and between rows"`: in both bands each cell between single-height cells (kit
+  inv_1/nand2_1 and the first two of ours; the upper row flipped), all of them side by side, a second band stacked
+  on the first (sharing its top VSS), a single row flipped about VSS below and a normal row above. Results per cell
+  are in `reports/cells.md`, `reports/characterisation.md` and `reports/signoff.md` with every other cell.
+- **Tests**: the library-wide gates cover them (`tests/test_library_signoff.py`: kit DRC alone and in every array
+  including the double-height one, kit LVS; `tests/test_lef_against_gds.py`: LEF against each rebuilt GDS;
+  `tests/test_function_signoff.py`: post-extraction function with
+  `tests/cases/vectors/nor6_ls.txt`; `tests/test_views_char.py`: LEF = regenerated, Liberty and Verilog lists).
+  `tests/test_double_height.py` reads the two-row cells from `cells.toml` and checks only what is theirs: 7.56 µm
+  in the sign-off, rails VSS/VDD/VSS (one cell per function), NOR6 refused as HS and on one row, the LEF's two-row
+  site named by exactly the two-row macros, and OpenROAD placing all of them (with kit inv_1/nand2_1) on VSS-below
+  rows with `check_placement` clean (the same check as the block's step `rows`).
+- **Damage test**: `damage.cut_gate` cuts a gate between its pad and the pad's own nmos, the nearest nmos gate along
+  the unbroken poly line (`damage.nmos_gate_pads`): below the pad in a single row and in the lower row of a two-row
+  cell, above it in the upper (mirrored) row; on the 114 single-height cells it picks exactly the pads the earlier
+  "nmos below" rule picked. The post-extraction function variant of that damage picks only unfolded single-row cells
+  (in a folded or two-row cell the cut copy's twin still does the work). The label swap picks only the functions in
+  `ASYMMETRIC` (not NOR6, which is symmetric in its inputs).
 - **pg4 is not built.** In the two-copies scheme the lower row's nmos row must carry Metal2 tracks for GN, PN and the
   two inner nodes of the factored pull-down (n_1, n_2: each joins three devices, so it appears twice on any Euler
   path); for HS the nmos row needs G, P, n_1, n_2, n_3. The nmos row (0.96 µm of diffusion budget, Metal2 track
@@ -124,28 +137,6 @@ reskew char --set cells_dh.toml --lib-dir lib/dh --report reports/characterisati
   Ways on, not done: the factored pull-down's nmos row needs three to five Metal2 tracks where about two fit, so
   the drawer needs more routing room there (Metal1 straps joining an inner node's columns inside the nmos row, or
   tracks on another metal); one output per row on its own does not help (the GN network alone fails, above).
-- **Folding them into `cells.toml`** (not done here, so that every existing test keeps passing unchanged):
-  add the group of `cells_dh.toml` to `cells.toml`; regenerate `lib/rsm.lef` (it will then declare both sites),
-  `lib/rsm_*.lib` and `lib/rsm.v` (`make lib`, or `reskew char` for the Liberty) and delete `lib/dh/`;
-  in `tests/test_library_signoff.py` raise the count 114 -> 118 and add
-  `"abut: double-height beside and between rows"` to `ARRAYS` (with single cells in the set the array uses the
-  first two of them as our neighbours); the function vectors `tests/cases/vectors/nor6_ls.txt` exist already;
-  `tests/test_double_height.py` can then read `cells.toml` (its tests are a subset). NOR6 is symmetric in its
-  inputs, so the damage test's label swap must not pick it (it picks only the functions in `ASYMMETRIC`).
-  `damage.cut_gate` picks any gate pad and cuts the poly 0.12 µm below it, assuming the nmos lies below: for an
-  upper-row pad of a two-row cell the nmos lies above and the cut falls on the shared line between the rows
-  (both parts still carry a pad labelled with the input). Not tried here: make it cut toward the pad's own nmos.
-- **Block (`reskew/flows/block.py`, not edited here)**: `build_cells` keeps only cells of `ROW_HEIGHT_NM`, so the
-  NOR6 would be silently left out of the all-cells block. To include them: keep cells of 3780 and 7560 nm; in
-  `flows/allcells/config.mk` set `export ADDITIONAL_SITES = rsm_DoubleSite` (ORFS `floorplan.tcl` passes it as
-  `initialize_floorplan -additional_sites`; the platform's `tapcell.tcl` only runs `cut_rows`); the LEF that declares
-  the site must be in `ADDITIONAL_LEFS`, the GDS in the merged GDS, the Liberty in `ADDITIONAL_TYP_LIBS`/`_SLOW_LIBS`;
-  after routing, check each two-row instance's y against the R0 CoreSite rows (as the test here does) since
-  `check_placement` would not report swapped rails. Shown on a small block, `flows/dhdemo` (four NOR6 + kit gates,
-  `ADDITIONAL_SITES = rsm_DoubleSite`): routed, 4/4 two-row instances on VSS-below rows, kit DRC 0, kit LVS match
-  (`reports/dh_block.md`, checked by `flows/dhdemo/check.py`; not in `make test`). It also found that the
-  dont_touch hook must `global_connect` VDD/VSS first: global_connect skips dont_touch instances (ODB-0383), which
-  leaves their supplies unconnected and fails LVS; `flows/allcells/dont_touch.tcl` has the same hook.
 
 ## How a cell is made (package `reskew`, one folder per stage)
 
@@ -327,12 +318,28 @@ cells no wider than the kit's x1 cell (1.92 µm); `reskew synth` under 1 s wall;
 
 ## The all-cells block (`make block`, also in `make test`)
 
-`reskew/flows/block.py` generates `allcells` from `cells.toml` (every single-height cell once, LS/HS stages
+`reskew/flows/block.py` generates `allcells` from `cells.toml` (every cell once, one row or two, LS/HS stages
 alternating, clocked cells on `clk` / `clkn` through kit buffers and the kit's inverter, no net above the kit's
 max fanout), checks that `lib/rsm.lef` matches the layouts and that both Liberty files hold every cell, runs
 OpenROAD-flow-scripts (`flows/allcells/`, platform ihp-sg13g2, kit fill/decap), then the kit's DRC
 (`--no_density`), the kit's LVS (flow CDL with fillers + our CDL + the kit's CDL) and OpenSTA at typ and slow
 with the flow's SPEF, side by side.  It writes `reports/block.md`; a failing step stops the run with its name
-and first error line, earlier results stay under `build/block/`.  `--signoff-only` reruns the last three.
+and first error line, earlier results stay under `build/block/`.  `--signoff-only` reruns the last three
+(and `rows`).
+
+Two-row cells: `build_cells` keeps the cells of every height the flow has rows for (`SITES`: 3.78 µm on
+`CoreSite`, 7.56 µm on `rsm_DoubleSite`); a cell of any other height stops the run at step `cells` instead of
+being left out. `flows/allcells/config.mk` sets `ADDITIONAL_SITES = rsm_DoubleSite` (ORFS `floorplan.tcl` passes
+it to `initialize_floorplan -additional_sites`; the platform's `tapcell.tcl` only runs `cut_rows`); the one
+`lib/rsm.lef` (in `ADDITIONAL_LEFS`) declares the site, the merged GDS and the Liberty files hold the two-row cells
+like the others. After routing, step `rows` reads `6_final.odb` and fails the run (so `make block` and
+`tests/test_block.py`) unless every instance taller than a row starts on an R0 `CoreSite` row, VSS below:
+`check_placement` would not report a two-row cell with its rails swapped. The `dont_touch` hook
+(`flows/allcells/dont_touch.tcl`) runs `global_connect` first: global_connect skips dont_touch instances
+(ODB-0383), which would leave their supplies unconnected and fail LVS.
+Last run (`reports/block.md`, 6 cores): 118 cells (4 two-row NOR6), router 0 violations, 4 of 4 two-row instances
+on VSS-below rows, kit DRC 0, kit LVS PASS, 401 s. With the NOR6 stage the generated netlist has 14 stages instead
+of 12, and the worst path no longer fits the SDC's 4 ns virtual clock (slack −0.725 ns typ, −3.624 ns slow; the
+block's gates do not include timing).
 Cells are drawn so that every input pad has a Metal2 escape (`reskew/drawing/access.py`), and the LEF carries
 the cells' Via1 cuts: both were needed for a clean route and a clean kit DRC of the routed block.
