@@ -123,8 +123,12 @@ def test_cut_gate_fails_the_post_extraction_function_check(rng, tmp_path):
     from reskew.views.verilog import module_text
 
     # an unfolded single-row cell: in a folded or a two-row one (its rows are parallel copies
-    # of the gate) the cut copy's twin still does the work
-    unfolded = [r for r in REQUESTS if r.drive == 1 and rows_of(r.function) == 1
+    # of the gate) the cut copy's twin still does the work.  And a cell the check drives with
+    # rising inputs (LS or balanced), whose nmos network evaluates: an HS cell's nmos only resets
+    # an output that the reset phase already left low, so a dead nmos is not seen (measured on
+    # rsm_pg2_hs3_x1: 4 of its 5 nmos gate cuts pass the function check; every cut of
+    # rsm_pg2_ls3_x1 and rsm_aoi21_s1_x1 is caught)
+    unfolded = [r for r in REQUESTS if r.drive == 1 and rows_of(r.function) == 1 and r.skew != "hs"
                 and build_request(r).placement.fold == 1]
     req, name = pick(rng, unfolded)
     b, gds, cdl = built(req, tmp_path)
