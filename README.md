@@ -338,7 +338,7 @@ like the others. After routing, step `rows` reads `6_final.odb` and fails the ru
 (`flows/allcells/dont_touch.tcl`) runs `global_connect` first: global_connect skips dont_touch instances
 (ODB-0383), which would leave their supplies unconnected and fail LVS.
 Last run (`reports/block.md`, 6 cores): 118 cells (4 two-row NOR6), router 0 violations, 4 of 4 two-row instances
-on VSS-below rows, kit DRC 0, kit LVS PASS, 401 s. With the NOR6 stage the generated netlist has 14 stages instead
+on VSS-below rows, kit DRC 0, kit LVS PASS, 429 s (load average 12-19). With the NOR6 stage the generated netlist has 14 stages instead
 of 12, and the worst path no longer fits the SDC's 4 ns virtual clock (slack −0.725 ns typ, −3.624 ns slow; the
 block's gates do not include timing).
 Cells are drawn so that every input pad has a Metal2 escape (`reskew/drawing/access.py`), and the LEF carries

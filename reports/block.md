@@ -91,21 +91,21 @@ From `din[4]` to `dout[10]`: arrival 7.624 ns, required 4.0 ns, slack -3.624 ns.
 
 ## Wall time per step
 
-On 6 cores (CPU affinity of the run); the machine was shared: 1-minute load average 6.0 at the start, 5.8 at the end.
+On 6 cores (CPU affinity of the run); the machine was shared: 1-minute load average 18.6 at the start, 12.3 at the end.
 
 | step | s |
 |---|---|
-| cells | 19.5 |
-| check | 0.2 |
+| cells | 19.9 |
+| check | 0.1 |
 | verilog | 0.0 |
-| synth | 10.3 |
-| floorplan | 14.9 |
-| place | 40.1 |
-| cts | 8.6 |
-| route | 183.2 |
-| finish | 20.0 |
-| rows | 0.2 |
-| sta | 0.7 |
-| lvs | 20.2 |
-| drc | 103.5 |
-| total | 400.7 |
+| synth | 5.9 |
+| floorplan | 9.3 |
+| place | 36.9 |
+| cts | 8.0 |
+| route | 170.5 |
+| finish | 17.7 |
+| rows | 0.1 |
+| sta | 0.6 |
+| lvs | 19.1 |
+| drc | 160.8 |
+| total | 429.2 |
