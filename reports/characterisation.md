@@ -277,6 +277,14 @@ plus one fall of the output, load included.
 | rsm_nor3_s1_x2 | ours | 21.773 | fall | 126.2 | 95.2 | 140.1 | 118.0 | 9.619 | 145.6 | 59.35 |
 | ↳ sg13g2_nor3_2 | kit (ours) | 16.330 | fall | 87.4 | 55.3 | 193.3 | 183.4 | 8.115 | 101.0 | 53.61 |
 | ↳ sg13g2_nor3_2 | kit (lib) | 16.330 | fall | 128.3 | 97.8 | 301.9 | 321.9 | 5.760 | 185.7 | — |
+| rsm_nor6_ls2_x1 | ours | 32.659 | fall | 159.4 | 147.1 | 455.6 | 480.3 | 5.545 | 62.0 | 61.01 |
+| ↳ (no kit cell of this function) | | | | | | | | | | |
+| rsm_nor6_ls2_x2 | ours | 76.205 | fall | 123.4 | 101.2 | 333.8 | 304.0 | 10.779 | 124.0 | 91.28 |
+| ↳ (no kit cell of this function) | | | | | | | | | | |
+| rsm_nor6_ls3_x1 | ours | 32.659 | fall | 147.2 | 133.8 | 610.5 | 680.8 | 4.454 | 41.9 | 54.65 |
+| ↳ (no kit cell of this function) | | | | | | | | | | |
+| rsm_nor6_ls3_x2 | ours | 32.659 | fall | 141.4 | 122.8 | 387.4 | 388.8 | 7.063 | 82.0 | 68.96 |
+| ↳ (no kit cell of this function) | | | | | | | | | | |
 | rsm_oai21_hs2_x1 | ours | 9.072 | rise | 192.6 | 200.5 | 280.1 | 285.7 | 3.425 | 58.4 | 41.87 |
 | ↳ sg13g2_o21ai_1 | kit (ours) | 9.072 | rise | 252.6 | 266.5 | 169.1 | 152.0 | 4.577 | 69.2 | 44.11 |
 | ↳ sg13g2_o21ai_1 | kit (lib) | 9.072 | rise | 256.0 | 262.5 | 176.6 | 154.8 | 3.372 | 126.6 | — |
@@ -343,6 +351,24 @@ plus one fall of the output, load included.
 | ↳ (no kit cell of this function) | | | | | | | | | | |
 | rsm_pg2_ls3_x2 | ours | 32.659 | fall | 112.9 | 86.4 | 303.4 | 328.4 | 9.607 | 105.6 | 46.74 |
 | ↳ (no kit cell of this function) | | | | | | | | | | |
+
+## Against the kit cells that build the same function (typ, slew 0.0966 ns, load 0.0234 pF)
+
+The kit has no one cell of these functions. Ours: worst arc from our benches on the kpex netlist.
+Kit chain: from the kit's own typ Liberty (not simulated here): the first stage's worst arc into the
+second stage's largest input capacitance, its output transition into the second stage, into the
+common load; delays added. Evaluate edge: the LS NOR's output fall (one input rising).
+
+| cell | area um2 | eval delay ps | kit chain | chain area um2 | chain eval delay ps (stage 1 + stage 2) | area ratio | delay ratio |
+|---|---|---|---|---|---|---|---|
+| rsm_nor6_ls2_x1 | 32.659 | 159.4 | sg13g2_nor3_1 x2 + sg13g2_and2_1 (the same function (NOR6); output falls) | 27.216 | 191.3 (63.6 + 127.7) | 1.20 | 0.83 |
+| rsm_nor6_ls2_x1 | 32.659 | 159.4 | sg13g2_nor3_1 x2 + sg13g2_nand2_1 (the issue's alternative; it computes OR6, the complement; output rises) | 25.402 | 167.2 (64.9 + 102.3) | 1.29 | 0.95 |
+| rsm_nor6_ls2_x2 | 76.205 | 123.4 | sg13g2_nor3_1 x2 + sg13g2_and2_1 (the same function (NOR6); output falls) | 27.216 | 191.3 (63.6 + 127.7) | 2.80 | 0.65 |
+| rsm_nor6_ls2_x2 | 76.205 | 123.4 | sg13g2_nor3_1 x2 + sg13g2_nand2_1 (the issue's alternative; it computes OR6, the complement; output rises) | 25.402 | 167.2 (64.9 + 102.3) | 3.00 | 0.74 |
+| rsm_nor6_ls3_x1 | 32.659 | 147.2 | sg13g2_nor3_1 x2 + sg13g2_and2_1 (the same function (NOR6); output falls) | 27.216 | 191.3 (63.6 + 127.7) | 1.20 | 0.77 |
+| rsm_nor6_ls3_x1 | 32.659 | 147.2 | sg13g2_nor3_1 x2 + sg13g2_nand2_1 (the issue's alternative; it computes OR6, the complement; output rises) | 25.402 | 167.2 (64.9 + 102.3) | 1.29 | 0.88 |
+| rsm_nor6_ls3_x2 | 32.659 | 141.4 | sg13g2_nor3_1 x2 + sg13g2_and2_1 (the same function (NOR6); output falls) | 27.216 | 191.3 (63.6 + 127.7) | 1.20 | 0.74 |
+| rsm_nor6_ls3_x2 | 32.659 | 141.4 | sg13g2_nor3_1 x2 + sg13g2_nand2_1 (the issue's alternative; it computes OR6, the complement; output rises) | 25.402 | 167.2 (64.9 + 102.3) | 1.29 | 0.85 |
 
 **Clocked cells without a clock arc (16):** rsm_nand2_hs2c_x1, rsm_nand2_hs2c_x2, rsm_nand2_hs3c_x1, rsm_nand2_hs3c_x2, rsm_nand2_ls2c_x1, rsm_nand2_ls2c_x2, rsm_nand2_ls3c_x1, rsm_nand2_ls3c_x2, rsm_nor2_hs2c_x1, rsm_nor2_hs2c_x2, rsm_nor2_hs3c_x1, rsm_nor2_hs3c_x2, rsm_nor2_ls2c_x1, rsm_nor2_ls2c_x2, rsm_nor2_ls3c_x1, rsm_nor2_ls3c_x2. In every state in which the
 clock changes the output, the extracted netlist's operating point is a contention state (precharge
