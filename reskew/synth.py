@@ -57,7 +57,7 @@ def build(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: i
     # (the rows are in parallel), drawn once and mirrored about the VDD rail.
     row_spec = split_rows(spec, rows, rules)
     placement, geometry = _narrowest(row_spec, rules, frame, RowTemplate(2, ("VSS", "VDD", "VSS")))
-    placement = stacked_placement(placement, rows, spec, row_spec.notes[len(spec.notes):])
+    placement = stacked_placement(placement, rows, spec, row_spec.notes[len(spec.notes):] + tuple(geometry.notes))
     return BuiltCell(spec, placement, geometry, cdl_text(spec, placement.drawn))
 
 
@@ -71,7 +71,7 @@ def _narrowest(spec, rules: Rules, frame, template: RowTemplate):
     # then one access pad per input; then a horizontal landing only.
     for both_ways, reserve_all in ((True, True), (True, False), (False, True), (False, False)):
         drawn = []
-        for placement in placements(spec, frame, rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_c)):
+        for placement in placements(spec, frame, rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_c), template.rows):
             for bias in (0, 1, -1):
                 try:
                     geometry = draw(placement, spec.inputs, spec.outputs, rules, frame, template, bias,

@@ -84,7 +84,7 @@ def _openroad(tmp_path, body: str) -> str:
 
 def test_openroad_reads_dh_lef_without_warning(tmp_path):
     log = _openroad(tmp_path, "")
-    assert "created 4 library cells" in log
+    assert f"created {len(NAMES)} library cells" in log
     bad = [l for l in log.splitlines() if "WARNING" in l or "ERROR" in l]
     assert not bad, "\n".join(bad)
 

@@ -15,6 +15,7 @@ Coordinates are integers in database units (1 nm).
 
 from __future__ import annotations
 
+import itertools
 import math
 from itertools import permutations
 from dataclasses import dataclass, field
@@ -40,6 +41,7 @@ class CellGeometry:
     pins: dict = field(default_factory=dict)        # pin -> [(x0, y0, x1, y1)] on Metal1
     labels: dict = field(default_factory=dict)      # pin -> (x, y)
     pin_use: dict = field(default_factory=dict)     # pin -> 'input' | 'output' | 'power' | 'ground'
+    notes: list = field(default_factory=list)       # what the drawing had to do beyond the plain scheme
 
     def add(self, layer: str, box):
         x0, y0, x1, y1 = box
@@ -122,11 +124,86 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
         return _draw_row(placement, inputs, outputs, rules, frame, pad_bias, reserve_all_pads,
                          reserve_both_ways, shared_top=False)
     if template.rows == 2 and template.rails == ("VSS", "VDD", "VSS"):
-        row = _draw_row(placement, inputs, outputs, rules, frame, pad_bias, reserve_all_pads,
-                        reserve_both_ways, shared_top=True)
-        return _stack_mirrored(row)
+        try:
+            row = _draw_row(placement, inputs, outputs, rules, frame, pad_bias, reserve_all_pads,
+                            reserve_both_ways, shared_top=True)
+            return _stack_mirrored(row)
+        except ReskewError as exc:
+            return _stack_split_links(placement, inputs, outputs, rules, frame, pad_bias, reserve_all_pads,
+                                      reserve_both_ways, exc)
     raise ReskewError(f"{placement.cell}: row template {template.rows} rows {'/'.join(template.rails)} "
                       "is not drawn (two rows must be VSS, VDD, VSS)")
+
+
+def _stack_split_links(placement, inputs, outputs, rules, frame, pad_bias, reserve_all_pads,
+                       reserve_both_ways, first_error) -> CellGeometry:
+    """Two rows whose Metal2 input links are shared out between them.
+
+    Every poly gate runs through both rows, so two gates of one input need
+    joining only once in the cell: each link is drawn in one row, which frees
+    Metal2 room in both for the row tracks.  Tried only where the mirrored
+    pair (every link in both rows) does not route, so a cell that routed that
+    way is drawn as before.  The rows differ only in their links (and what
+    they let the tracks do); rails, ties, wells and devices stay mirror images."""
+    linked = _linked_inputs(placement)
+    if len(linked) < 2:
+        raise first_error
+    drawn, last = {}, first_error
+
+    def row_with(subset):
+        if subset not in drawn:
+            try:
+                drawn[subset] = _draw_row(placement, inputs, outputs, rules, frame, pad_bias, reserve_all_pads,
+                                          reserve_both_ways, shared_top=True, link_inputs=set(subset))
+            except ReskewError as exc:
+                drawn[subset] = exc
+        return drawn[subset]
+
+    for k in range(len(linked) // 2, 0, -1):
+        for lower_links in itertools.combinations(linked, k):
+            upper_links = tuple(n_ for n_ in linked if n_ not in lower_links)
+            for a, b in ((lower_links, upper_links), (upper_links, lower_links)):
+                lower, upper = row_with(a), row_with(b)
+                if isinstance(lower, ReskewError) or isinstance(upper, ReskewError):
+                    last = lower if isinstance(lower, ReskewError) else upper
+                    continue
+                geo = _stack_pair(lower, upper)
+                geo.notes.append(f"input links drawn once: {', '.join(a) or 'none'} in the lower row, "
+                                 f"{', '.join(b) or 'none'} in the upper (the mirrored pair has no Metal2 room)")
+                return geo
+    raise ReskewError(f"{last} (also with the input links shared out between the two rows)")
+
+
+def _linked_inputs(placement: Placement) -> tuple[str, ...]:
+    """Inputs whose gates are not neighbours, so that a Metal2 link joins them."""
+    order = [g.input for s_ in placement.strips for g in s_.gates]
+    out = []
+    for name in dict.fromkeys(order):
+        at = [k for k, i in enumerate(order) if i == name]
+        if len(at) > 1 and any(b - a > 1 for a, b in zip(at, at[1:])):
+            out.append(name)
+    return tuple(out)
+
+
+def _stack_pair(lower: CellGeometry, upper: CellGeometry) -> CellGeometry:
+    """Two rows of one placement: `lower` as drawn, `upper` mirrored above it."""
+    if lower.width != upper.width:
+        raise ReskewError(f"{lower.name}: rows of different widths")
+    H = lower.height
+
+    def flip(b):
+        return (b[0], 2 * H - b[3], b[2], 2 * H - b[1])
+
+    geo = CellGeometry(lower.name, lower.width, 2 * H, pin_use=dict(lower.pin_use), labels=dict(lower.labels),
+                       notes=[f"lower row: {n_}" for n_ in lower.notes] + [f"upper row: {n_}" for n_ in upper.notes])
+    for layer in dict.fromkeys(list(lower.shapes) + list(upper.shapes)):
+        if layer == "prBoundary":
+            continue
+        geo.shapes[layer] = list(lower.shapes.get(layer, [])) + [flip(b) for b in upper.shapes.get(layer, [])]
+    geo.shapes["prBoundary"] = [(0, 0, lower.width, 2 * H)]
+    for pin in dict.fromkeys(list(lower.pins) + list(upper.pins)):
+        geo.pins[pin] = list(lower.pins.get(pin, [])) + [flip(b) for b in upper.pins.get(pin, [])]
+    return geo
 
 
 def _stack_mirrored(row: CellGeometry) -> CellGeometry:
@@ -136,7 +213,8 @@ def _stack_mirrored(row: CellGeometry) -> CellGeometry:
     def flip(b):
         return (b[0], 2 * H - b[3], b[2], 2 * H - b[1])
 
-    geo = CellGeometry(row.name, row.width, 2 * H, pin_use=dict(row.pin_use), labels=dict(row.labels))
+    geo = CellGeometry(row.name, row.width, 2 * H, pin_use=dict(row.pin_use), labels=dict(row.labels),
+                       notes=list(row.notes))
     for layer, boxes in row.shapes.items():
         if layer == "prBoundary":
             continue
@@ -148,7 +226,8 @@ def _stack_mirrored(row: CellGeometry) -> CellGeometry:
 
 
 def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame, pad_bias: int,
-              reserve_all_pads: bool, reserve_both_ways: bool, shared_top: bool) -> CellGeometry:
+              reserve_all_pads: bool, reserve_both_ways: bool, shared_top: bool,
+              link_inputs: set | None = None) -> CellGeometry:
     """One row.  shared_top: the row's VDD rail is shared with a mirrored copy
     above (gates run through it, outputs rise over it on Metal2)."""
     global GRID_NM
@@ -356,7 +435,8 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
             geo.add("Metal1", bridge)
             geo.add_pin(name, bridge)
         else:
-            links.append((name, xs_in))
+            if link_inputs is None or name in link_inputs:   # else the other row links them
+                links.append((name, xs_in))
     # ---- Metal2: input links and row tracks, placed against what is there ----
     m2 = Metal2Plan(m2_sp, nm(r.V1_b), W, H, m2_margin)
     # Over every gate pad, room for a router's Via1 with its Metal2 landing in
@@ -450,23 +530,85 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
                 yield ty, fixed, pads + [shape], vias
 
     def route_row(row, nets):
-        """Place the row's tracks in some order of nets (backtracking over orders)."""
-        for order in permutations(nets):
-            placed = []
-            for net in order:
+        """Place the row's tracks in some order of nets (backtracking over orders).
+
+        Depth first over the orders in the order itertools.permutations gives
+        them; an order's prefix that leaves a net no track is not extended
+        (each net's track depends only on the nets placed before it), so the
+        first order that routes is the one the plain walk over every
+        permutation finds, without retrying the prefixes that failed."""
+        def extend(placed, rest):
+            if not rest:
+                return placed
+            for k, net in enumerate(rest):
                 terms = [s_ for s_ in straps[row] if s_[0] == net]
                 for ty, fixed, rects, vias in track_options(row, net, terms):
                     if m2.fits(net, rects, vias):
                         m2.add(net, rects, vias)
-                        placed.append((net, ty, fixed, rects, vias))
                         break
                 else:
-                    break
-            if len(placed) == len(order):
-                return placed
-            for net, _, _, rects, vias in placed:
+                    continue
+                done = extend(placed + [(net, ty, fixed, rects, vias)], rest[:k] + rest[k + 1:])
+                if done is not None:
+                    return done
                 m2.remove(net, rects, vias)
+            return None
+
+        placed = extend([], list(nets))
+        if placed is not None:
+            return placed
         raise ReskewError(f"{placement.cell}: the {row} row nets {', '.join(nets)} find no free Metal2 tracks")
+
+    m1_w = nm(r.M1_a)
+    pad_y0 = _centred(0, y_pad, pad_w, pad_h)[1]
+
+    def _route_with_jumpers(row, nets, straps, limits, route_row, first_error):
+        """Route the row with some inner nets joined by a horizontal Metal1 jumper
+        instead of a Metal2 track.  The jumper lies between the row's diffusion
+        straps and the gate-contact row (M1_b from both), so the tracks of the
+        other nets must keep their straps M1_b below (n) or above (p) it.
+        Jumpered nets' spans must not share a column; larger sets are tried first."""
+        terms = {n_: sorted(sx for s_n, sx, y0, _ in straps[row] if s_n == n_ and y0 is not None)
+                 for n_ in nets}
+        inner = [n_ for n_ in nets if n_ not in outputs and len(terms[n_]) >= 2]
+        real = [s_ for s_ in straps[row] if s_[2] is not None]
+        # as near the gate pads as M1_b allows: the most room for the tracks
+        if row == "n":
+            jy1 = pad_y0 - m1_sp
+            jy0 = jy1 - m1_w
+            room = jy0 - m1_sp >= max(s_[3] for s_ in real)
+        else:
+            jy0 = pad_y0 + pad_h + m1_sp
+            jy1 = jy0 + m1_w
+            room = jy1 + m1_sp <= min(s_[2] for s_ in real)
+        if not room or not inner:
+            raise first_error
+        sets = []
+        for k in range(len(inner), 0, -1):
+            for chosen in itertools.combinations(inner, k):
+                spans = sorted((terms[n_][0], terms[n_][-1]) for n_ in chosen)
+                if all(a[1] < b[0] for a, b in zip(spans, spans[1:])):
+                    sets.append(chosen)
+        saved = limits[row]
+        limits[row] = (saved[0], jy0 - m1_sp) if row == "n" else (jy1 + m1_sp, saved[1])
+        try:
+            for chosen in sets:
+                try:
+                    routed = route_row(row, [n_ for n_ in nets if n_ not in chosen])
+                except ReskewError:
+                    continue
+                for n_ in chosen:
+                    xs_j = terms[n_]
+                    geo.add("Metal1", (xs_j[0] - strap_w // 2, jy0, xs_j[-1] - strap_w // 2 + strap_w, jy1))
+                    straps[row][:] = [(sn, sx, min(y0, jy0), max(y1, jy1)) if sn == n_ and y0 is not None
+                                      else (sn, sx, y0, y1) for sn, sx, y0, y1 in straps[row]]
+                geo.notes.append(f"{row} row: {', '.join(chosen)} joined by Metal1 jumpers "
+                                 "(no Metal2 room for every track)")
+                return routed
+        finally:
+            limits[row] = saved
+        raise ReskewError(f"{placement.cell}: the {row} row nets {', '.join(nets)} find no free Metal2 tracks, "
+                          "with or without Metal1 jumpers")
 
     tracks = {}
     for row in ("n", "p"):
@@ -478,7 +620,13 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
         for net in nets:
             if net in bars:
                 straps[row].append((net, bars[net], None, None))
-        for net, ty, fixed, _, _ in route_row(row, nets):
+        try:
+            routed = route_row(row, nets)
+        except ReskewError as exc:
+            # Only where Metal2 alone does not route (so every cell that routed
+            # before is drawn as before): join some inner nets on Metal1 jumpers.
+            routed = _route_with_jumpers(row, nets, straps, limits, route_row, exc)
+        for net, ty, fixed, _, _ in routed:
             straps[row] = [s_ for s_ in straps[row] if s_[0] != net] + \
                 [(net, sx, y0, y1) for sx, y0, y1 in fixed if y0 is not None]
             tracks[(row, net)] = ty

@@ -130,14 +130,23 @@ def _best_orders(cols: list[Column], limit: int = 24):
 FOLD_STYLES = ("copies", "fingers")
 
 
-def placements(spec: CellSpec, frame: RowFrame, finger_floor: float):
+def placements(spec: CellSpec, frame: RowFrame, finger_floor: float, rows: int = 1):
     """Every candidate placement: each cheapest Euler path, each fold style.
 
     'copies' folds by replicating the whole gate (copies alternately reversed);
     'fingers' puts each device's fingers side by side (shares diffusion when the
     fold is odd).  The drawing stage keeps the narrowest that routes.
+    A multi-output cell on two rows takes its candidates from `crowding_orders`.
     """
     cols = columns(spec)
+    if rows > 1 and len(spec.outputs) > 1:
+        for n_breaks, path in crowding_orders(spec, frame, finger_floor, cols):
+            for style in FOLD_STYLES:
+                p = place(spec, frame, finger_floor, cols, n_breaks, path, style)
+                yield p
+                if p.fold == 1:
+                    break
+        return
     candidates = []
     if len(cols) <= 9:
         breaks, paths = _best_orders(cols)
@@ -289,3 +298,76 @@ def stacked_placement(row: Placement, rows: int, spec: CellSpec, split_notes=())
                          "mirrored about the shared VDD rail; gates run through it, outputs rise on Metal2",) \
         + tuple(split_notes)
     return replace(row, drawn=drawn, notes=notes)
+
+
+def _orient(cols: list[Column], order) -> tuple[int, tuple]:
+    """The cheapest device orientations for one order of columns: (breaks, path)."""
+    states = {(None, None): (0, ())}
+    for k, idx in enumerate(order):
+        col, nxt = cols[idx], {}
+        for (n_end, p_end), (cost, path) in states.items():
+            for nf in ((False, True) if col.n else (False,)):
+                n_l, n_r = _ends(col.n, nf)
+                for pf in ((False, True) if col.p else (False,)):
+                    p_l, p_r = _ends(col.p, pf)
+                    c = cost + (0 if k == 0 or (_joins(n_end, n_l) and _joins(p_end, p_l)) else 1)
+                    if (n_r, p_r) not in nxt or c < nxt[(n_r, p_r)][0]:
+                        nxt[(n_r, p_r)] = (c, path + ((idx, nf, pf),))
+        states = nxt
+    return min(states.values())
+
+
+CROWDING_CANDIDATES = 6
+
+
+def crowding_orders(spec: CellSpec, frame: RowFrame, finger_floor: float, cols: list[Column],
+                    keep: int = CROWDING_CANDIDATES) -> list[tuple[int, tuple]]:
+    """Orders for a two-output cell whose rows are short of Metal2 room (the
+    two-row pg4): each output's network searched on its own (every order, the
+    fewest breaks and one more), the second output's on the left, ranked by
+    crowding, then breaks.  Crowding = for each diffusion row the most
+    multi-contact nets (inner nodes, outputs with their bar) whose spans
+    overlap at one column, plus the inputs whose gates need a Metal2 link:
+    what the tracks and links must find room for."""
+    groups = []
+    for out in reversed(spec.outputs):
+        idx = [i for i, c in enumerate(cols) if _output_of(c, spec) == out]
+        by_breaks: dict[int, list] = {}
+        for perm in permutations(idx):
+            b, path = _orient(cols, perm)
+            by_breaks.setdefault(b, []).append(path)
+        least = min(by_breaks)
+        groups.append(by_breaks[least] + by_breaks.get(least + 1, []))
+    ranked = []
+    for left in groups[0]:
+        for right in groups[1]:
+            path = left + right
+            ranked.append((_crowding(spec, place(spec, frame, finger_floor, cols, None, path, "fingers")), path))
+    ranked.sort(key=lambda t: t[0])
+    return [(crowd[1], path) for crowd, path in ranked[:keep]]
+
+
+def _crowding(spec: CellSpec, p: Placement) -> tuple[int, int]:
+    first, second = spec.outputs[0], spec.outputs[1]
+    spans = {"n": {}, "p": {}}
+    gates, x = [], 0
+    for s in p.strips:
+        for row, nets in (("n", s.n_nets), ("p", s.p_nets)):
+            for j, net in enumerate(nets):
+                if net and net not in ("VSS", "VDD"):
+                    spans[row].setdefault(net, set()).add(x + j)
+        gates += [(g.input, x + j) for j, g in enumerate(s.gates)]
+        x += len(s.gates) + 2
+    crowd = 0
+    for nets in spans.values():
+        intervals = []
+        for net, at in nets.items():
+            at = set(at) | ({x + 1} if net == first else set()) | ({-2} if net == second else set())
+            if len(at) > 1:
+                intervals.append((min(at), max(at)))
+        crowd += max((sum(1 for a, b in intervals if a <= c <= b) for c, _ in intervals), default=0)
+    by_input: dict[str, list[int]] = {}
+    for name, at in gates:
+        by_input.setdefault(name, []).append(at)
+    crowd += sum(1 for at in by_input.values() if len(at) > 1 and max(at) - min(at) > 1)
+    return crowd, len(p.strips) - 1

@@ -23,6 +23,8 @@ CLOCKED = {"nand2": ["A", "B"], "nor2": ["A", "B"]}
 PG2 = {"ls": ["G1", "P1", "G0", "P0"], "hs": ["G1N", "P1N", "G0N", "P0N"]}
 # Double-height cells (cells_dh.toml): NOR6 is offered as LS only.
 NOR6 = {"ls": ["A", "B", "C", "D", "E", "F"]}
+PG4 = {"ls": ["G3", "P3", "G2", "P2", "G1", "P1", "G0", "P0"],
+       "hs": ["G3N", "P3N", "G2N", "P2N", "G1N", "P1N", "G0N", "P0N"]}
 
 
 def write(name: str, pins: list[str], polarity: str, clock: str | None = None):
@@ -50,6 +52,8 @@ def main():
         write("pg2", pins, pol)
     for pol, pins in NOR6.items():
         write("nor6", pins, pol)
+    for pol, pins in PG4.items():
+        write("pg4", pins, pol)
 
 
 if __name__ == "__main__":
