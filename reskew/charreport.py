@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import os
 import platform
+import re
 import time
 from dataclasses import asdict
 from pathlib import Path
@@ -101,6 +102,73 @@ def composite_section(ours: dict) -> list[str]:
     return L
 
 
+# Functions compared with the kit cells Yosys maps them to (`synth; abc -liberty`
+# with the kit's typ Liberty), timed by OpenSTA on the kit's own Liberty.
+KIT_MAPPED = {"pg4"}
+
+
+def mapped_kit_timing(info: dict, slew: float, load: float, work: Path) -> dict:
+    """Yosys-map the cell's logic onto the kit's typ Liberty; OpenSTA gives the
+    worst arrival of the evaluate edge (LS: an output falling, HS: rising) at any
+    output, inputs ramped with `slew`, every output loaded with `load` (pF)."""
+    import subprocess
+
+    from .verification.kit import pdk_root
+
+    lib = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    work.mkdir(parents=True, exist_ok=True)
+    name = f"{info['function']}_{info['skew']}"
+    ins, outs = info["inputs"], info["outputs"]
+    (work / f"{name}.v").write_text(
+        f"module {name}({', '.join(f'input {p}' for p in ins)}, {', '.join(f'output {p}' for p in outs)});\n"
+        + "".join(f"assign {o} = {info['logic'][o]};\n" for o in outs) + "endmodule\n")
+    ys = subprocess.run(["yosys", "-q", "-p", f"read_verilog {work / name}.v; synth -top {name}; "
+                         f"abc -liberty {lib}; opt_clean; write_verilog -noattr {work / name}_mapped.v; "
+                         f"tee -o {work / name}_stat.txt stat -liberty {lib}"],
+                        capture_output=True, text=True, timeout=300)
+    if ys.returncode:
+        raise RuntimeError(f"yosys failed on {name}: {ys.stderr[-400:]}")
+    cells = re.findall(r"(?m)^\s+(\d+)\s+[0-9.]+\s+(sg13g2_\w+)", (work / f"{name}_stat.txt").read_text())
+    ev = ch.eval_edge(info)[0]
+    tcl = work / f"{name}.tcl"
+    tcl.write_text(f"read_liberty {lib}\nread_verilog {work / name}_mapped.v\nlink_design {name}\n"
+                   f"create_clock -name v -period 100\nset_input_delay 0 -clock v [all_inputs]\n"
+                   f"set_output_delay 0 -clock v [all_outputs]\nset_input_transition {slew} [all_inputs]\n"
+                   f"set_load {load} [all_outputs]\n"
+                   + "".join(f"puts \"ARRIVAL {o} [get_property [lindex [find_timing_paths -path_delay max "
+                             f"-{ev}_to [get_ports {o}]] 0] slack]\"\n" for o in outs) + "exit\n")
+    sta = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
+    # slack = period - arrival (output delay 0, inputs at 0)
+    arrivals = {o: 100 - float(v) for o, v in re.findall(r"ARRIVAL (\w+) ([0-9.eE+-]+)", sta.stdout)}
+    if set(arrivals) != set(outs):
+        raise RuntimeError(f"OpenSTA gave no arrival for {name}: {sta.stdout[-400:]} {sta.stderr[-400:]}")
+    area = sum(int(n) * ch.kit_liberty_cell(c)["area"] for n, c in cells)
+    return {"cells": [(c, int(n)) for n, c in cells], "area": area, "arrivals": arrivals, "edge": ev}
+
+
+def mapped_section(ours: dict, work: Path) -> list[str]:
+    rows = [(n, r) for n, r in sorted(ours.items()) if r["info"]["function"] in KIT_MAPPED]
+    if not rows:
+        return []
+    slew, load = ch.COMMON
+    L = ["", "## Against the kit cells Yosys maps the same function to (typ, slew 0.0966 ns, load 0.0234 pF)", "",
+         "The kit has no one cell of these functions. Kit: the cell's logic (`function` of our Liberty) mapped by",
+         "Yosys (`synth; abc -liberty` with the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`), timed by OpenSTA on the",
+         "same Liberty (inputs ramped with the common slew, each output loaded with the common load): the worst",
+         "arrival of the evaluate edge at any output. Ours: worst arc from our benches on the kpex netlist.", "",
+         "| cell | area um2 | eval | eval delay ps | kit cells (Yosys/abc) | kit area um2 | kit eval delay ps | area ratio | delay ratio |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    for name, r in rows:
+        s = _summary(r)
+        k = mapped_kit_timing(r["info"], slew, load, work / "kit_mapped")
+        kit_cells = " + ".join(c + (f" x{n}" if n > 1 else "") for c, n in k["cells"])
+        d_kit = max(k["arrivals"].values())      # ns, as the kit's Liberty
+        L.append(f"| {name} | {r['info']['area']:.3f} | {s['eval']} | {s['d_eval'] * 1e3:.1f} | {kit_cells} | "
+                 f"{k['area']:.3f} | {d_kit * 1e3:.1f} | {r['info']['area'] / k['area']:.2f} | "
+                 f"{s['d_eval'] / d_kit:.2f} |")
+    return L
+
+
 def _fit_slope(xs, ys) -> tuple[float, float]:
     n = len(xs)
     mx, my = sum(xs) / n, sum(ys) / n
@@ -172,6 +240,7 @@ def write_report(path: Path, ours: dict, kit_common: dict, fits: dict, timing: d
         else:
             L.append("| ↳ (no kit cell of this function) | | | | | | | | | | |")
     L += composite_section(ours)
+    L += mapped_section(ours, Path("build") / "char")
     noclk = [n for n, r in sorted(ours.items()) if ch.clock_pins(r["info"])
              and not any(e["related"] in ch.clock_pins(r["info"]) for e in r["arcs"])]
     if noclk:

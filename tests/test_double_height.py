@@ -17,9 +17,16 @@ NAMES = [cell_name_for(r) for r in REQUESTS]
 
 
 @pytest.fixture(scope="module")
-def dh_signoff(tmp_path_factory):
+def dh_built(kit_rules):
+    """Every cell of the set built once for all the tests here (a pg4 takes
+    about 40-50 s to draw: its access modes and candidates are searched)."""
+    return {cell_name_for(r): build(r.function, r.skew, r.s, r.drive, rules=kit_rules) for r in REQUESTS}
+
+
+@pytest.fixture(scope="module")
+def dh_signoff(tmp_path_factory, dh_built):
     out = tmp_path_factory.mktemp("dh")
-    return verify_library(DH_SET, None, out, None, echo=lambda *a: None)
+    return verify_library(DH_SET, None, out, None, echo=lambda *a: None, built=dh_built)
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -59,10 +66,25 @@ def test_nor6_offered_as_ls_only_and_not_on_one_row(kit_rules):
         build("nor6", "ls", 2, 1, height=1, rules=kit_rules)
 
 
-def test_committed_dh_lef_equals_regenerated(kit_rules):
+def test_pg4_refused_on_one_row_and_at_s1(kit_rules):
+    with pytest.raises(ReskewError, match="drawn on 2 row"):
+        build("pg4", "ls", 2, 1, height=1, rules=kit_rules)
+    with pytest.raises(ReskewError, match="S = 2 and 3 only"):
+        build("pg4", "hs", 1, 1, rules=kit_rules)
+
+
+def test_pg4_route_notes_say_what_was_needed(dh_built):
+    """A pg4 that needed Metal1 jumpers or links drawn once says so in its plan
+    (the report's notes); a NOR6 routes as the plain mirrored pair."""
+    for name, b in dh_built.items():
+        extra = [n for n in b.placement.notes if "jumpers" in n or "links drawn once" in n]
+        assert bool(extra) == ("pg4" in name), (name, b.placement.notes)
+
+
+def test_committed_dh_lef_equals_regenerated(dh_built):
     from reskew.views.lef import lef_text
 
-    geos = [build(r.function, r.skew, r.s, r.drive, rules=kit_rules).geometry for r in REQUESTS]
+    geos = [dh_built[n].geometry for n in NAMES]
     assert (ROOT / "lib" / "dh" / "rsm.lef").read_text() == lef_text(geos)
 
 
@@ -118,14 +140,14 @@ foreach row [$block getRows] {{
         assert int(y) in vss_bottom, f"{name} at y={y} ({orient}) does not start on a VSS-below row"
 
 
-def test_dh_function_after_extraction(tmp_path, kit_rules):
-    """Each NOR6 extracted (kpex 2.5D) and simulated with all 64 vectors from
-    reset at typ and slow equals Icarus on its Verilog model."""
+def test_dh_function_after_extraction(tmp_path, dh_built):
+    """Each cell extracted (kpex 2.5D) and simulated with every input vector from
+    reset (NOR6: 64, pg4: 256) at typ and slow equals Icarus on its Verilog model."""
     from reskew.char import cell_info
     from reskew.verification.function import check_function
     from reskew.views.verilog import module_text
 
-    cells = [build(r.function, r.skew, r.s, r.drive, rules=kit_rules) for r in REQUESTS]
+    cells = [dh_built[n] for n in NAMES]
     models = tmp_path / "models.v"
     models.write_text("`timescale 1ns/1ps\n" + "".join(
         module_text({"cell": b.name, "info": cell_info(b), "arcs": []}) for b in cells))

@@ -140,12 +140,10 @@ def placements(spec: CellSpec, frame: RowFrame, finger_floor: float, rows: int =
     """
     cols = columns(spec)
     if rows > 1 and len(spec.outputs) > 1:
+        # (folded: each output's copies side by side; the whole-gate copies and the
+        # fingers styles found no route for pg4 x2 in 15 min of search)
         for n_breaks, path in crowding_orders(spec, frame, finger_floor, cols):
-            for style in FOLD_STYLES:
-                p = place(spec, frame, finger_floor, cols, n_breaks, path, style)
-                yield p
-                if p.fold == 1:
-                    break
+            yield place(spec, frame, finger_floor, cols, n_breaks, path, "group copies")
         return
     candidates = []
     if len(cols) <= 9:
@@ -247,6 +245,23 @@ def place(spec: CellSpec, frame: RowFrame, finger_floor: float, cols=None, break
             if copy % 2:
                 items = [(g, nr, nl, pr, pl) for g, nl, nr, pl, pr in reversed(items)]
             sequence.extend(items)
+    elif style == "group copies":
+        # each output's run of columns folded on its own (its copies side by
+        # side), so that an output's copies and their tracks stay together
+        runs: list[list] = []
+        for e in path:
+            out = _output_of(cols[e[0]], spec)
+            if not runs or runs[-1][0] != out:
+                runs.append([out, []])
+            runs[-1][1].append(e)
+        for _, run in runs:
+            for copy in range(fold):
+                items = [finger(*e, copy) for e in run]
+                if copy % 2:
+                    items = [(g, nr, nl, pr, pl) for g, nl, nr, pl, pr in reversed(items)]
+                sequence.extend(items)
+        if fold > 1:
+            notes.append("each output's network folded as whole copies side by side")
     else:
         for idx, nf, pf in path:
             for k in range(fold):
@@ -342,7 +357,7 @@ def crowding_orders(spec: CellSpec, frame: RowFrame, finger_floor: float, cols: 
     for left in groups[0]:
         for right in groups[1]:
             path = left + right
-            ranked.append((_crowding(spec, place(spec, frame, finger_floor, cols, None, path, "fingers")), path))
+            ranked.append((_crowding(spec, place(spec, frame, finger_floor, cols, None, path, "group copies")), path))
     ranked.sort(key=lambda t: t[0])
     return [(crowd[1], path) for crowd, path in ranked[:keep]]
 

@@ -66,7 +66,17 @@ KIT_EQUIVALENT = {
 # issue's nor3_1 x2 + nand2_1 gives the complement, OR6, at the same count).
 KIT_COMPOSITE = {
     "nor6": ("sg13g2_nor3_1", "sg13g2_nor3_1", "sg13g2_and2_1"),
+    # pg4: what Yosys maps the logic to (`synth; abc -liberty` on the kit's typ Liberty,
+    # charreport.mapped_kit_timing; keyed by function and skew: LS and HS differ)
+    "pg4_ls": ("sg13g2_a21o_1", "sg13g2_a221oi_1", "sg13g2_and3_1", "sg13g2_nand2_1"),
+    "pg4_hs": ("sg13g2_nand2b_1", "sg13g2_nand3_1", "sg13g2_nor4_1", "sg13g2_o21ai_1", "sg13g2_or4_1"),
 }
+
+
+def composite_key(function: str, cell: str) -> str:
+    """KIT_COMPOSITE's key of a cell: function_skew where the skews map differently."""
+    skew = "hs" if "_hs" in cell else "ls"
+    return f"{function}_{skew}" if f"{function}_{skew}" in KIT_COMPOSITE else function
 
 
 def kit_alternative(function: str, drive: int, sizes: dict) -> tuple[str, float] | None:
@@ -100,14 +110,16 @@ def width_reason(row) -> str:
     return "; ".join(reasons) if reasons else "contacted gate pitch (Gat_a1 + 2 Cnt_f + Cnt_a) per gate plus the output bar"
 
 
-def build_all(set_path, rules_path, out: Path):
-    from ..synth import build_request, write
+def build_all(set_path, rules_path, out: Path, built: dict | None = None):
+    """Build (or take from `built`, cell name -> BuiltCell, already built with the
+    same rules) every cell of the set and write its GDS and CDL."""
+    from ..synth import build_request, cell_name_for, write
 
     table = load_rules(rules_path)
     rows, files = [], []
     for req in load_set(set_path):
         t0 = time.perf_counter()
-        b = build_request(req, table)
+        b = (built or {}).get(cell_name_for(req)) or build_request(req, table)
         roles = {d.name: d.role for d in b.spec.devices}
         gds, cdl = write(b, out)
         seconds = time.perf_counter() - t0
@@ -133,9 +145,10 @@ def _single_neighbours(rows, rules_path, out: Path) -> list[Path]:
 
 
 def verify_library(set_path=None, rules_path=None, out: Path = Path("build"), report: Path | None = None,
-                   echo=print) -> LibraryResult:
+                   echo=print, built: dict | None = None) -> LibraryResult:
+    """built: cells already built (name -> BuiltCell), so a caller that needs them too builds them once."""
     t_start = time.perf_counter()
-    rows, files = build_all(set_path, rules_path, out)
+    rows, files = build_all(set_path, rules_path, out, built)
     echo(f"built {len(rows)} cells in {sum(r.seconds for r in rows):.2f} s")
     chip = build_chip([g for _, g, _ in files], arrays=True,
                       single_neighbours=_single_neighbours(rows, rules_path, out))
@@ -181,7 +194,7 @@ def write_report(result: LibraryResult, path: Path) -> None:
     for r in result.rows:
         area = r.width_nm * r.height_nm / 1e6
         kname = nearest_kit_cell(r.function, r.drive, kit)
-        alternative = kit_alternative(r.function, r.drive, kit)
+        alternative = kit_alternative(composite_key(r.function, r.name), r.drive, kit)
         if kname:
             kw, kh = kit[kname]
             kit_cols = f"{kname} | {kw * kh:.3f} | {area / (kw * kh):.2f}"

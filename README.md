@@ -87,8 +87,8 @@ reskew char --set cells_dh.toml --lib-dir lib/dh --report reports/characterisati
 | function | inputs → outputs | logic | variants × drives | state |
 |---|---|---|---|---|
 | nor6 (LS only) | A B C D E F → Y | Y = !(A+B+C+D+E+F) | ls2 ls3 × x1 x2 | built, DRC/LVS/function clean |
-| pg4 LS | G3 P3 G2 P2 G1 P1 G0 P0 → GN PN | GN = !(G3 + P3·G2 + P3·P2·G1 + P3·P2·P1·G0), PN = !(P3·P2·P1·P0) | ls2 ls3 × x1 x2 | **not built** (see below) |
-| pg4 HS | G3N P3N G2N P2N G1N P1N G0N P0N → G P | G = !(G3N·(P3N + G2N·(P2N + G1N·(P1N + G0N)))), P = !(P3N+P2N+P1N+P0N) | hs2 hs3 × x1 x2 | **not built** |
+| pg4 LS | G3 P3 G2 P2 G1 P1 G0 P0 → GN PN | GN = !(G3 + P3·G2 + P3·P2·G1 + P3·P2·P1·G0), PN = !(P3·P2·P1·P0) | ls2 ls3 × x1 (x2 not built) | x1 built, DRC/LVS/function clean (see below) |
+| pg4 HS | G3N P3N G2N P2N G1N P1N G0N P0N → G P | G = !(G3N·(P3N + G2N·(P2N + G1N·(P1N + G0N)))), P = !(P3N+P2N+P1N+P0N) | hs2 hs3 × x1 (x2 not built) | x1 built, DRC/LVS/function clean |
 
 - **Row template** `RowTemplate(2, ("VSS", "VDD", "VSS"))`: 7.56 µm, VSS on both outer rails, VDD on the middle one.
   The lower row is drawn as a single-height row (same frame, same fixed NWell edge, same ties) and mirrored about the
@@ -116,14 +116,35 @@ reskew char --set cells_dh.toml --lib-dir lib/dh --report reports/characterisati
   warnings and places the cells on VSS-below rows, post-extraction function (64 vectors, typ and slow). Measured with
   `taskset -c 0,1` on the shared machine: DRC/LVS part 78 s, function part 157 s, LEF/OpenROAD/Liberty/Verilog
   part 5 s; the whole file with the other quick unit tests about 315 s.
-- **pg4 is not built.** In the two-copies scheme the lower row's nmos row must carry Metal2 tracks for GN, PN and the
-  two inner nodes of the factored pull-down (n_1, n_2: each joins three devices, so it appears twice on any Euler
-  path); for HS the nmos row needs G, P, n_1, n_2, n_3. The nmos row (0.96 µm of diffusion budget, Metal2 track
-  pitch 0.41 µm) has room for about two, and every placement and fold style fails with "the n row nets ... find no
-  free Metal2 tracks" (LS x1 and all HS cells, after 40-90 s of search each; LS x2 gave no answer within 900 s). The GN network alone on one row at full width (LS) fails the same way at x1 and x2 ("n row nets GN, n_1_0, n_2_0, n_3_0").
-  Ways on, not done: the factored pull-down's nmos row needs three to five Metal2 tracks where about two fit, so
-  the drawer needs more routing room there (Metal1 straps joining an inner node's columns inside the nmos row, or
-  tracks on another metal); one output per row on its own does not help (the GN network alone fails, above).
+- **pg4 (x1 built; x2 not built, see below).** In the plain two-copies scheme each row must route GN, PN, the inner
+  nodes of the factored network (LS nmos: n_1, n_2; LS pmos: p_1, p_2, p_3; HS the other way round) and three
+  Metal2 links (P3, P2, P1 each drive a gate of the GN and of the PN network), and about two Metal2 tracks fit per
+  diffusion row. Three additions to the drawer make it route; each is tried **only where the drawing without it
+  fails**, so every cell that routed before is drawn exactly as before (all 114 single-height cells and the 4 NOR6
+  compared before and after, polygons per layer and CDL: identical):
+  1. **Metal1 jumpers** (`geometry._route_with_jumpers`): inner nets of a diffusion row joined by a horizontal
+     Metal1 line (M1_a wide) between the row's straps and the gate-contact row, M1_b from both; the jumpered net's
+     straps rise (n) or drop (p) to it, every other net's Metal2 track keeps its straps M1_b clear of it. Nets whose
+     spans share no column can share the jumper line; the most nets first.
+  2. **Input links drawn once** (`geometry._stack_split_links`): every gate runs through both rows, so two gates of
+     one input need joining only once in the cell. The links are shared out between the rows (each row otherwise
+     as the mirror of the other: rails, ties, wells, devices and pads are mirror images; the Metal1/Metal2 routing of
+     the two rows may differ).
+  3. **Crowding-ranked orders** (`euler.crowding_orders`, only for a two-output cell on two rows): each output's
+     network searched over every order (fewest breaks and one more), the second output's on the left; ranked by
+     crowding (per diffusion row the most multi-contact net spans over one column, plus the Metal2 links), then
+     breaks; the best 6 are drawn. The track router now walks the net orders depth first, dropping an order's
+     prefix once a net finds no track (the same first order as the full walk over every permutation, found sooner).
+  Result: `rsm_pg4_{ls2,ls3,hs2,hs3}_x1`, 16 sites (7.68 µm) x 7.56 µm = 58.06 µm², one diffusion break per row;
+  LS: the pmos row's p_2, p_3 on jumpers, P1 linked in the lower row and P2, P3 in the upper; HS: n_2, n_3 on jumpers
+  in the upper row, the links shared the same way (each cell's notes in `reports/cells_dh.md`). Kit DRC 0 alone and
+  in the arrays, kit LVS match, post-extraction function with all 256 vectors at typ and slow. Only the router access
+  mode "one pad per input, horizontal Via1 landing" routes them (the modes reserving every pad, or both landing
+  directions, fail), so generating one takes 40-55 s (every candidate is first tried in the stricter modes).
+  Against the kit (Yosys `synth; abc -liberty` on the kit's typ Liberty): LS maps to a21o_1 + a221oi_1 + and3_1 +
+  nand2_1 = 47.17 µm², HS to nand2b_1 + nand3_1 + nor4_1 + o21ai_1 + or4_1 = 52.62 µm²; delays in
+  `reports/characterisation_dh.md`.
+  **x2 is not built**: PG4_X2_STATUS
 - **Folding them into `cells.toml`** (not done here, so that every existing test keeps passing unchanged):
   add the group of `cells_dh.toml` to `cells.toml`; regenerate `lib/rsm.lef` (it will then declare both sites),
   `lib/rsm_*.lib` and `lib/rsm.v` (`make lib`, or `reskew char` for the Liberty) and delete `lib/dh/`;

@@ -6,10 +6,14 @@ on the cell alone; LVS: the kit's `run_lvs.py --run_mode=deep` against our CDL.
 
 | cell | sites | µm² | nearest kit cell | kit µm² | ratio | transistors (W µm per finger) | DRC | LVS | gen s |
 |---|---|---|---|---|---|---|---|---|---|
-| rsm_nor6_ls2_x1 | 9 | 32.659 | sg13g2_nor3_1 x2 + sg13g2_and2_1 | 27.216 | 1.20 | n:A=0.300, p:A=0.905, n:B=0.300, p:B=0.905, n:C=0.300, p:C=0.905, n:D=0.300, p:D=0.905, n:E=0.300, p:E=0.905, n:F=0.300, p:F=0.905, n:A=0.300, p:A=0.905, n:B=0.300, p:B=0.905, n:C=0.300, p:C=0.905, n:D=0.300, p:D=0.905, n:E=0.300, p:E=0.905, n:F=0.300, p:F=0.905 | 0 errors | PASS | 0.031 |
-| rsm_nor6_ls2_x2 | 21 | 76.205 | sg13g2_nor3_1 x2 + sg13g2_and2_1 | 27.216 | 2.80 | n:A=0.300, p:A=0.905, n:A=0.300, p:A=0.905, n:B=0.300, p:B=0.905, n:B=0.300, p:B=0.905, n:C=0.300, p:C=0.905, n:C=0.300, p:C=0.905, n:D=0.300, p:D=0.905, n:D=0.300, p:D=0.905, n:E=0.300, p:E=0.905, n:E=0.300, p:E=0.905, n:F=0.300, p:F=0.905, n:F=0.300, p:F=0.905, n:A=0.300, p:A=0.905, n:A=0.300, p:A=0.905, n:B=0.300, p:B=0.905, n:B=0.300, p:B=0.905, n:C=0.300, p:C=0.905, n:C=0.300, p:C=0.905, n:D=0.300, p:D=0.905, n:D=0.300, p:D=0.905, n:E=0.300, p:E=0.905, n:E=0.300, p:E=0.905, n:F=0.300, p:F=0.905, n:F=0.300, p:F=0.905 | 0 errors | PASS | 0.149 |
-| rsm_nor6_ls3_x1 | 9 | 32.659 | sg13g2_nor3_1 x2 + sg13g2_and2_1 | 27.216 | 1.20 | n:A=0.300, p:A=0.605, n:B=0.300, p:B=0.605, n:C=0.300, p:C=0.605, n:D=0.300, p:D=0.605, n:E=0.300, p:E=0.605, n:F=0.300, p:F=0.605, n:A=0.300, p:A=0.605, n:B=0.300, p:B=0.605, n:C=0.300, p:C=0.605, n:D=0.300, p:D=0.605, n:E=0.300, p:E=0.605, n:F=0.300, p:F=0.605 | 0 errors | PASS | 0.051 |
-| rsm_nor6_ls3_x2 | 9 | 32.659 | sg13g2_nor3_1 x2 + sg13g2_and2_1 | 27.216 | 1.20 | n:A=0.400, p:A=1.205, n:B=0.400, p:B=1.205, n:C=0.400, p:C=1.205, n:D=0.400, p:D=1.205, n:E=0.400, p:E=1.205, n:F=0.400, p:F=1.205, n:A=0.400, p:A=1.205, n:B=0.400, p:B=1.205, n:C=0.400, p:C=1.205, n:D=0.400, p:D=1.205, n:E=0.400, p:E=1.205, n:F=0.400, p:F=1.205 | 0 errors | PASS | 0.051 |
+| rsm_nor6_ls2_x1 | 9 | 32.659 | sg13g2_nor3_1 x2 + sg13g2_and2_1 | 27.216 | 1.20 | n:A=0.300, p:A=0.905, n:B=0.300, p:B=0.905, n:C=0.300, p:C=0.905, n:D=0.300, p:D=0.905, n:E=0.300, p:E=0.905, n:F=0.300, p:F=0.905, n:A=0.300, p:A=0.905, n:B=0.300, p:B=0.905, n:C=0.300, p:C=0.905, n:D=0.300, p:D=0.905, n:E=0.300, p:E=0.905, n:F=0.300, p:F=0.905 | 0 errors | PASS | 0.144 |
+| rsm_nor6_ls2_x2 | 21 | 76.205 | sg13g2_nor3_1 x2 + sg13g2_and2_1 | 27.216 | 2.80 | n:A=0.300, p:A=0.905, n:A=0.300, p:A=0.905, n:B=0.300, p:B=0.905, n:B=0.300, p:B=0.905, n:C=0.300, p:C=0.905, n:C=0.300, p:C=0.905, n:D=0.300, p:D=0.905, n:D=0.300, p:D=0.905, n:E=0.300, p:E=0.905, n:E=0.300, p:E=0.905, n:F=0.300, p:F=0.905, n:F=0.300, p:F=0.905, n:A=0.300, p:A=0.905, n:A=0.300, p:A=0.905, n:B=0.300, p:B=0.905, n:B=0.300, p:B=0.905, n:C=0.300, p:C=0.905, n:C=0.300, p:C=0.905, n:D=0.300, p:D=0.905, n:D=0.300, p:D=0.905, n:E=0.300, p:E=0.905, n:E=0.300, p:E=0.905, n:F=0.300, p:F=0.905, n:F=0.300, p:F=0.905 | 0 errors | PASS | 2.184 |
+| rsm_nor6_ls3_x1 | 9 | 32.659 | sg13g2_nor3_1 x2 + sg13g2_and2_1 | 27.216 | 1.20 | n:A=0.300, p:A=0.605, n:B=0.300, p:B=0.605, n:C=0.300, p:C=0.605, n:D=0.300, p:D=0.605, n:E=0.300, p:E=0.605, n:F=0.300, p:F=0.605, n:A=0.300, p:A=0.605, n:B=0.300, p:B=0.605, n:C=0.300, p:C=0.605, n:D=0.300, p:D=0.605, n:E=0.300, p:E=0.605, n:F=0.300, p:F=0.605 | 0 errors | PASS | 0.057 |
+| rsm_nor6_ls3_x2 | 9 | 32.659 | sg13g2_nor3_1 x2 + sg13g2_and2_1 | 27.216 | 1.20 | n:A=0.400, p:A=1.205, n:B=0.400, p:B=1.205, n:C=0.400, p:C=1.205, n:D=0.400, p:D=1.205, n:E=0.400, p:E=1.205, n:F=0.400, p:F=1.205, n:A=0.400, p:A=1.205, n:B=0.400, p:B=1.205, n:C=0.400, p:C=1.205, n:D=0.400, p:D=1.205, n:E=0.400, p:E=1.205, n:F=0.400, p:F=1.205 | 0 errors | PASS | 0.061 |
+| rsm_pg4_ls2_x1 | 16 | 58.061 | sg13g2_a21o_1 + sg13g2_a221oi_1 + sg13g2_and3_1 + sg13g2_nand2_1 | 47.174 | 1.23 | n:P0=0.800, p:P0=0.300, n:P1=0.800, p:P1=0.300, n:P2=0.800, p:P2=0.300, n:P3=0.800, p:P3=0.300, n:G3=0.300, p:G3=0.605, n:G2=0.300, p:G2=0.605, n:P3=0.800, p:P3=0.300, n:P2=0.800, p:P2=0.305, n:G1=0.400, p:G1=0.605, n:G0=0.800, p:G0=0.605, n:P1=0.800, p:P1=0.605, n:P0=0.800, p:P0=0.300, n:P1=0.800, p:P1=0.300, n:P2=0.800, p:P2=0.300, n:P3=0.800, p:P3=0.300, n:G3=0.300, p:G3=0.605, n:G2=0.300, p:G2=0.605, n:P3=0.800, p:P3=0.300, n:P2=0.800, p:P2=0.305, n:G1=0.400, p:G1=0.605, n:G0=0.800, p:G0=0.605, n:P1=0.800, p:P1=0.605 | 0 errors | PASS | 54.785 |
+| rsm_pg4_ls3_x1 | 16 | 58.061 | sg13g2_a21o_1 + sg13g2_a221oi_1 + sg13g2_and3_1 + sg13g2_nand2_1 | 47.174 | 1.23 | n:P0=0.800, p:P0=0.300, n:P1=0.800, p:P1=0.300, n:P2=0.800, p:P2=0.300, n:P3=0.800, p:P3=0.300, n:G3=0.300, p:G3=0.405, n:G2=0.300, p:G2=0.405, n:P3=0.800, p:P3=0.300, n:P2=0.800, p:P2=0.300, n:G1=0.400, p:G1=0.405, n:G0=0.800, p:G0=0.405, n:P1=0.800, p:P1=0.405, n:P0=0.800, p:P0=0.300, n:P1=0.800, p:P1=0.300, n:P2=0.800, p:P2=0.300, n:P3=0.800, p:P3=0.300, n:G3=0.300, p:G3=0.405, n:G2=0.300, p:G2=0.405, n:P3=0.800, p:P3=0.300, n:P2=0.800, p:P2=0.300, n:G1=0.400, p:G1=0.405, n:G0=0.800, p:G0=0.405, n:P1=0.800, p:P1=0.405 | 0 errors | PASS | 49.922 |
+| rsm_pg4_hs2_x1 | 16 | 58.061 | sg13g2_nand2b_1 + sg13g2_nand3_1 + sg13g2_nor4_1 + sg13g2_o21ai_1 + sg13g2_or4_1 | 52.618 | 1.10 | n:P0N=0.300, p:P0N=1.205, n:P1N=0.300, p:P1N=1.205, n:P2N=0.300, p:P2N=1.205, n:P3N=0.300, p:P3N=1.205, n:G3N=0.400, p:G3N=0.305, n:G2N=0.400, p:G2N=0.405, n:P3N=0.300, p:P3N=1.205, n:P2N=0.300, p:P2N=1.205, n:G1N=0.400, p:G1N=0.605, n:G0N=0.400, p:G0N=1.205, n:P1N=0.400, p:P1N=1.205, n:P0N=0.300, p:P0N=1.205, n:P1N=0.300, p:P1N=1.205, n:P2N=0.300, p:P2N=1.205, n:P3N=0.300, p:P3N=1.205, n:G3N=0.400, p:G3N=0.305, n:G2N=0.400, p:G2N=0.405, n:P3N=0.300, p:P3N=1.205, n:P2N=0.300, p:P2N=1.205, n:G1N=0.400, p:G1N=0.605, n:G0N=0.400, p:G0N=1.205, n:P1N=0.400, p:P1N=1.205 | 0 errors | PASS | 41.780 |
+| rsm_pg4_hs3_x1 | 16 | 58.061 | sg13g2_nand2b_1 + sg13g2_nand3_1 + sg13g2_nor4_1 + sg13g2_o21ai_1 + sg13g2_or4_1 | 52.618 | 1.10 | n:P0N=0.300, p:P0N=1.205, n:P1N=0.300, p:P1N=1.205, n:P2N=0.300, p:P2N=1.205, n:P3N=0.300, p:P3N=1.205, n:G3N=0.300, p:G3N=0.305, n:G2N=0.300, p:G2N=0.405, n:P3N=0.300, p:P3N=1.205, n:P2N=0.300, p:P2N=1.205, n:G1N=0.300, p:G1N=0.605, n:G0N=0.300, p:G0N=1.205, n:P1N=0.300, p:P1N=1.205, n:P0N=0.300, p:P0N=1.205, n:P1N=0.300, p:P1N=1.205, n:P2N=0.300, p:P2N=1.205, n:P3N=0.300, p:P3N=1.205, n:G3N=0.300, p:G3N=0.305, n:G2N=0.300, p:G2N=0.405, n:P3N=0.300, p:P3N=1.205, n:P2N=0.300, p:P2N=1.205, n:G1N=0.300, p:G1N=0.605, n:G0N=0.300, p:G0N=1.205, n:P1N=0.300, p:P1N=1.205 | 0 errors | PASS | 33.841 |
 
 ## Width targets missed
 
@@ -55,8 +59,74 @@ exceed our row's diffusion budget (n 0.96 µm, p 1.225 µm, set by the fixed NWe
 - rsm_nor6_ls3_x1: MN4: 2 rows of 0.200 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.400)
 - rsm_nor6_ls3_x1: MN5: 2 rows of 0.200 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.400)
 - rsm_nor6_ls3_x2: 2 rows: each a whole copy of the gate at 1/2 of every width, mirrored about the shared VDD rail; gates run through it, outputs rise on Metal2
+- rsm_pg4_ls2_x1: no common Euler path: strip broken 1 time(s)
+- rsm_pg4_ls2_x1: 2 rows: each a whole copy of the gate at 1/2 of every width, mirrored about the shared VDD rail; gates run through it, outputs rise on Metal2
+- rsm_pg4_ls2_x1: MN0: 2 rows of 0.200 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.400)
+- rsm_pg4_ls2_x1: MN2: 2 rows of 0.270 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.535)
+- rsm_pg4_ls2_x1: MP1: 2 rows of 0.205 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.405)
+- rsm_pg4_ls2_x1: MPPN0: 2 rows of 0.155 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.305)
+- rsm_pg4_ls2_x1: MPPN1: 2 rows of 0.155 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.305)
+- rsm_pg4_ls2_x1: MPPN2: 2 rows of 0.155 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.305)
+- rsm_pg4_ls2_x1: MPPN3: 2 rows of 0.155 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.305)
+- rsm_pg4_ls2_x1: lower row: p row: p_2, p_3 joined by Metal1 jumpers (no Metal2 room for every track)
+- rsm_pg4_ls2_x1: upper row: p row: p_2, p_3 joined by Metal1 jumpers (no Metal2 room for every track)
+- rsm_pg4_ls2_x1: input links drawn once: P1 in the lower row, P2, P3 in the upper (the mirrored pair has no Metal2 room)
+- rsm_pg4_ls3_x1: no common Euler path: strip broken 1 time(s)
+- rsm_pg4_ls3_x1: 2 rows: each a whole copy of the gate at 1/2 of every width, mirrored about the shared VDD rail; gates run through it, outputs rise on Metal2
+- rsm_pg4_ls3_x1: MN0: 2 rows of 0.200 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.400)
+- rsm_pg4_ls3_x1: MN2: 2 rows of 0.270 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.535)
+- rsm_pg4_ls3_x1: MP1: 2 rows of 0.150 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.300)
+- rsm_pg4_ls3_x1: MP3: 2 rows of 0.205 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.405)
+- rsm_pg4_ls3_x1: MPPN0: 2 rows of 0.150 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.300)
+- rsm_pg4_ls3_x1: MPPN1: 2 rows of 0.150 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.300)
+- rsm_pg4_ls3_x1: MPPN2: 2 rows of 0.150 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.300)
+- rsm_pg4_ls3_x1: MPPN3: 2 rows of 0.150 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.300)
+- rsm_pg4_ls3_x1: lower row: p row: p_2, p_3 joined by Metal1 jumpers (no Metal2 room for every track)
+- rsm_pg4_ls3_x1: upper row: p row: p_2, p_3 joined by Metal1 jumpers (no Metal2 room for every track)
+- rsm_pg4_ls3_x1: input links drawn once: P1 in the lower row, P2, P3 in the upper (the mirrored pair has no Metal2 room)
+- rsm_pg4_ls3_x1: MP1 width 0.270 raised to the contact floor 0.300
+- rsm_pg4_ls3_x1: MPPN0 width 0.205 raised to the contact floor 0.300
+- rsm_pg4_ls3_x1: MPPN1 width 0.205 raised to the contact floor 0.300
+- rsm_pg4_ls3_x1: MPPN2 width 0.205 raised to the contact floor 0.300
+- rsm_pg4_ls3_x1: MPPN3 width 0.205 raised to the contact floor 0.300
+- rsm_pg4_hs2_x1: no common Euler path: strip broken 1 time(s)
+- rsm_pg4_hs2_x1: 2 rows: each a whole copy of the gate at 1/2 of every width, mirrored about the shared VDD rail; gates run through it, outputs rise on Metal2
+- rsm_pg4_hs2_x1: MN1: 2 rows of 0.150 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.300)
+- rsm_pg4_hs2_x1: MN3: 2 rows of 0.200 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.400)
+- rsm_pg4_hs2_x1: MNP0: 2 rows of 0.150 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.300)
+- rsm_pg4_hs2_x1: MNP1: 2 rows of 0.150 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.300)
+- rsm_pg4_hs2_x1: MNP2: 2 rows of 0.150 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.300)
+- rsm_pg4_hs2_x1: MNP3: 2 rows of 0.150 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.300)
+- rsm_pg4_hs2_x1: upper row: n row: n_2, n_3 joined by Metal1 jumpers (no Metal2 room for every track)
+- rsm_pg4_hs2_x1: input links drawn once: P1N in the lower row, P2N, P3N in the upper (the mirrored pair has no Metal2 room)
+- rsm_pg4_hs2_x1: MN1 width 0.270 raised to the contact floor 0.300
+- rsm_pg4_hs2_x1: MNP0 width 0.200 raised to the contact floor 0.300
+- rsm_pg4_hs2_x1: MNP1 width 0.200 raised to the contact floor 0.300
+- rsm_pg4_hs2_x1: MNP2 width 0.200 raised to the contact floor 0.300
+- rsm_pg4_hs2_x1: MNP3 width 0.200 raised to the contact floor 0.300
+- rsm_pg4_hs3_x1: no common Euler path: strip broken 1 time(s)
+- rsm_pg4_hs3_x1: 2 rows: each a whole copy of the gate at 1/2 of every width, mirrored about the shared VDD rail; gates run through it, outputs rise on Metal2
+- rsm_pg4_hs3_x1: MN0: 2 rows of 0.270 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.535)
+- rsm_pg4_hs3_x1: MN1: 2 rows of 0.150 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.300)
+- rsm_pg4_hs3_x1: MN2: 2 rows of 0.270 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.535)
+- rsm_pg4_hs3_x1: MN3: 2 rows of 0.150 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.300)
+- rsm_pg4_hs3_x1: MN4: 2 rows of 0.270 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.535)
+- rsm_pg4_hs3_x1: MN5: 2 rows of 0.270 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.535)
+- rsm_pg4_hs3_x1: MN6: 2 rows of 0.270 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.535)
+- rsm_pg4_hs3_x1: MNP0: 2 rows of 0.150 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.300)
+- rsm_pg4_hs3_x1: MNP1: 2 rows of 0.150 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.300)
+- rsm_pg4_hs3_x1: MNP2: 2 rows of 0.150 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.300)
+- rsm_pg4_hs3_x1: MNP3: 2 rows of 0.150 um raised to the contact floor 0.300 (drawn 0.600 um in all, sized 0.300)
+- rsm_pg4_hs3_x1: upper row: n row: n_2, n_3 joined by Metal1 jumpers (no Metal2 room for every track)
+- rsm_pg4_hs3_x1: input links drawn once: P1N in the lower row, P2N, P3N in the upper (the mirrored pair has no Metal2 room)
+- rsm_pg4_hs3_x1: MN1 width 0.180 raised to the contact floor 0.300
+- rsm_pg4_hs3_x1: MN3 width 0.270 raised to the contact floor 0.300
+- rsm_pg4_hs3_x1: MNP0 width 0.135 raised to the contact floor 0.300
+- rsm_pg4_hs3_x1: MNP1 width 0.135 raised to the contact floor 0.300
+- rsm_pg4_hs3_x1: MNP2 width 0.135 raised to the contact floor 0.300
+- rsm_pg4_hs3_x1: MNP3 width 0.135 raised to the contact floor 0.300
 
 ## Times
 
-- generating all 4 cells (GDS + CDL): 0.28 s; slowest cell 0.149 s
-- whole verification (build, one DRC run, LVS on 8 cores): 36.6 s
+- generating all 8 cells (GDS + CDL): 182.77 s; slowest cell 54.785 s
+- whole verification (build, one DRC run, LVS on 8 cores): 222.9 s

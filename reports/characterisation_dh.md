@@ -21,11 +21,19 @@ plus one fall of the output, load included.
 |---|---|---|---|---|---|---|---|---|---|---|
 | rsm_nor6_ls2_x1 | ours | 32.659 | fall | 159.4 | 147.1 | 455.6 | 480.3 | 5.545 | 62.0 | 61.01 |
 | ↳ (no kit cell of this function) | | | | | | | | | | |
-| rsm_nor6_ls2_x2 | ours | 76.205 | fall | 123.4 | 101.2 | 333.7 | 304.1 | 10.779 | 124.0 | 91.29 |
+| rsm_nor6_ls2_x2 | ours | 76.205 | fall | 123.4 | 101.2 | 333.8 | 304.0 | 10.779 | 124.0 | 91.28 |
 | ↳ (no kit cell of this function) | | | | | | | | | | |
 | rsm_nor6_ls3_x1 | ours | 32.659 | fall | 147.2 | 133.8 | 610.5 | 680.8 | 4.454 | 41.9 | 54.65 |
 | ↳ (no kit cell of this function) | | | | | | | | | | |
 | rsm_nor6_ls3_x2 | ours | 32.659 | fall | 141.4 | 122.8 | 387.4 | 388.8 | 7.063 | 82.0 | 68.96 |
+| ↳ (no kit cell of this function) | | | | | | | | | | |
+| rsm_pg4_hs2_x1 | ours | 58.061 | rise | 241.2 | 254.9 | 338.7 | 359.3 | 13.851 | 231.3 | 89.07 |
+| ↳ (no kit cell of this function) | | | | | | | | | | |
+| rsm_pg4_hs3_x1 | ours | 58.061 | rise | 237.8 | 250.7 | 430.9 | 466.4 | 13.425 | 228.7 | 88.69 |
+| ↳ (no kit cell of this function) | | | | | | | | | | |
+| rsm_pg4_ls2_x1 | ours | 58.061 | fall | 188.7 | 176.2 | 465.0 | 527.3 | 11.610 | 120.3 | 58.55 |
+| ↳ (no kit cell of this function) | | | | | | | | | | |
+| rsm_pg4_ls3_x1 | ours | 58.061 | fall | 181.6 | 167.4 | 620.7 | 733.8 | 10.959 | 100.8 | 57.89 |
 | ↳ (no kit cell of this function) | | | | | | | | | | |
 
 ## Against the kit cells that build the same function (typ, slew 0.0966 ns, load 0.0234 pF)
@@ -46,6 +54,20 @@ common load; delays added. Evaluate edge: the LS NOR's output fall (one input ri
 | rsm_nor6_ls3_x2 | 32.659 | 141.4 | sg13g2_nor3_1 x2 + sg13g2_and2_1 (the same function (NOR6); output falls) | 27.216 | 191.3 (63.6 + 127.7) | 1.20 | 0.74 |
 | rsm_nor6_ls3_x2 | 32.659 | 141.4 | sg13g2_nor3_1 x2 + sg13g2_nand2_1 (the issue's alternative; it computes OR6, the complement; output rises) | 25.402 | 167.2 (64.9 + 102.3) | 1.29 | 0.85 |
 
+## Against the kit cells Yosys maps the same function to (typ, slew 0.0966 ns, load 0.0234 pF)
+
+The kit has no one cell of these functions. Kit: the cell's logic (`function` of our Liberty) mapped by
+Yosys (`synth; abc -liberty` with the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`), timed by OpenSTA on the
+same Liberty (inputs ramped with the common slew, each output loaded with the common load): the worst
+arrival of the evaluate edge at any output. Ours: worst arc from our benches on the kpex netlist.
+
+| cell | area um2 | eval | eval delay ps | kit cells (Yosys/abc) | kit area um2 | kit eval delay ps | area ratio | delay ratio |
+|---|---|---|---|---|---|---|---|---|
+| rsm_pg4_hs2_x1 | 58.061 | rise | 241.2 | sg13g2_nand2b_1 + sg13g2_nand3_1 + sg13g2_nor4_1 + sg13g2_o21ai_1 + sg13g2_or4_1 | 52.618 | 408.7 | 1.10 | 0.59 |
+| rsm_pg4_hs3_x1 | 58.061 | rise | 237.8 | sg13g2_nand2b_1 + sg13g2_nand3_1 + sg13g2_nor4_1 + sg13g2_o21ai_1 + sg13g2_or4_1 | 52.618 | 408.7 | 1.10 | 0.58 |
+| rsm_pg4_ls2_x1 | 58.061 | fall | 188.7 | sg13g2_a21o_1 + sg13g2_a221oi_1 + sg13g2_and3_1 + sg13g2_nand2_1 | 47.174 | 307.4 | 1.23 | 0.61 |
+| rsm_pg4_ls3_x1 | 58.061 | fall | 181.6 | sg13g2_a21o_1 + sg13g2_a221oi_1 + sg13g2_and3_1 + sg13g2_nand2_1 | 47.174 | 307.4 | 1.23 | 0.59 |
+
 ## Logical effort of the S = 1 NAND2 and NOR2
 
 Delay (mean of the rise and fall 50 % delays, input slew 0.0966 ns, typ) against electrical fanout
@@ -59,13 +81,13 @@ of the reference inverter. The library has no inverter of its own, so the refere
 
 ## Time
 
-Whole library (4 cells) at typ_1p20V_25C,slow_1p08V_125C, no cached results: extraction (unless the
-note says it was cached) + operating points + transient benches, **601 s on 4 processes** (8 cores, x86_64; load average 10.7 at the start, 12.8 at the end (8-core machine shared with other sessions); extraction included).
+Whole library (8 cells) at typ_1p20V_25C,slow_1p08V_125C, no cached results: extraction (unless the
+note says it was cached) + operating points + transient benches, **2120 s on 2 processes** (6 cores, x86_64; load average 9.6 at the start, 15.5 at the end (8-core machine shared with other sessions); extraction included).
 
 All fresh runs recorded (build/char/timing_*.json; CPU = user + system of the whole command, where measured with /usr/bin/time):
 
 | cells | corners | processes | cores visible | wall s | CPU s | date | note |
 |---|---|---|---|---|---|---|---|
-| 4 | typ_1p20V_25C,slow_1p08V_125C | 4 | 8 | 601 | 1118 | 2026-12-16 07:14 | load average 10.7 at the start, 12.8 at the end (8-core machine shared with other sessions); extraction included |
+| 8 | typ_1p20V_25C,slow_1p08V_125C | 2 | 6 | 2120 | 3930 | 2026-12-16 10:09 | load average 9.6 at the start, 15.5 at the end (8-core machine shared with other sessions); extraction included |
 
-Target: the whole library at both corners in under 20 minutes on 2 cores: **met**. The whole-library run used 1118 CPU-seconds, so 2 cores need at least 559 s (0.2 h) (an estimate: CPU time / 2, not a 2-core run of the whole library).
+Target: the whole library at both corners in under 20 minutes on 2 cores: **NOT met**. The whole-library run used 3930 CPU-seconds, so 2 cores need at least 1965 s (0.5 h) (an estimate: CPU time / 2, not a 2-core run of the whole library).
