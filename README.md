@@ -119,9 +119,10 @@ reskew char --set cells_dh.toml --lib-dir lib/dh --report reports/characterisati
 - **pg4 (x1 built; x2 not built, see below).** In the plain two-copies scheme each row must route GN, PN, the inner
   nodes of the factored network (LS nmos: n_1, n_2; LS pmos: p_1, p_2, p_3; HS the other way round) and three
   Metal2 links (P3, P2, P1 each drive a gate of the GN and of the PN network), and about two Metal2 tracks fit per
-  diffusion row. Three additions to the drawer make it route; each is tried **only where the drawing without it
-  fails**, so every cell that routed before is drawn exactly as before (all 114 single-height cells and the 4 NOR6
-  compared before and after, polygons per layer and CDL: identical):
+  diffusion row. Three additions make it route. The first two are tried **only where the drawing without them
+  fails**, the third only for a two-output cell on two rows (pg4 alone), so every cell that routed before is drawn
+  exactly as before (all 114 single-height cells and the 4 NOR6 built before and after, merged polygons per layer,
+  labels and CDL hashed: identical):
   1. **Metal1 jumpers** (`geometry._route_with_jumpers`): inner nets of a diffusion row joined by a horizontal
      Metal1 line (M1_a wide) between the row's straps and the gate-contact row, M1_b from both; the jumpered net's
      straps rise (n) or drop (p) to it, every other net's Metal2 track keeps its straps M1_b clear of it. Nets whose
@@ -133,18 +134,26 @@ reskew char --set cells_dh.toml --lib-dir lib/dh --report reports/characterisati
   3. **Crowding-ranked orders** (`euler.crowding_orders`, only for a two-output cell on two rows): each output's
      network searched over every order (fewest breaks and one more), the second output's on the left; ranked by
      crowding (per diffusion row the most multi-contact net spans over one column, plus the Metal2 links), then
-     breaks; the best 6 are drawn. The track router now walks the net orders depth first, dropping an order's
+     breaks; the best 6 are drawn (folded: each output's network as its own copies side by side). The track router now walks the net orders depth first, dropping an order's
      prefix once a net finds no track (the same first order as the full walk over every permutation, found sooner).
   Result: `rsm_pg4_{ls2,ls3,hs2,hs3}_x1`, 16 sites (7.68 µm) x 7.56 µm = 58.06 µm², one diffusion break per row;
   LS: the pmos row's p_2, p_3 on jumpers, P1 linked in the lower row and P2, P3 in the upper; HS: n_2, n_3 on jumpers
   in the upper row, the links shared the same way (each cell's notes in `reports/cells_dh.md`). Kit DRC 0 alone and
-  in the arrays, kit LVS match, post-extraction function with all 256 vectors at typ and slow. Only the router access
-  mode "one pad per input, horizontal Via1 landing" routes them (the modes reserving every pad, or both landing
-  directions, fail), so generating one takes 40-55 s (every candidate is first tried in the stricter modes).
+  in the arrays, kit LVS match, post-extraction function with all 256 vectors at typ and slow. With every gate pad
+  reserved for a router's Via1 landing both ways (the first access mode tried) none of the 6 candidates routes
+  (measured on ls2/ls3 x1), so a looser mode is used and generating one takes 40-55 s (every candidate is first
+  tried, and fails, in the stricter modes).
   Against the kit (Yosys `synth; abc -liberty` on the kit's typ Liberty): LS maps to a21o_1 + a221oi_1 + and3_1 +
   nand2_1 = 47.17 µm², HS to nand2b_1 + nand3_1 + nor4_1 + o21ai_1 + or4_1 = 52.62 µm²; delays in
   `reports/characterisation_dh.md`.
-  **x2 is not built**: PG4_X2_STATUS
+  **x2 is not built.** At x2 every half-width nmos device (1.6 µm) is folded x2, so a row holds 22 gate columns
+  and each of P3, P2, P1 drives four gates. With the whole-gate copies or the fingers style no x2 variant gave an
+  answer within 15 min of search; with each output's network folded as its own copies ("group copies", now the style
+  for this case) one drawing of `rsm_pg4_hs2_x2` took 379 s and failed with "no Metal2 level free for the link of
+  input P3N (also with the input links shared out between the two rows)"; `rsm_pg4_ls2_x2` gave no answer for its
+  first drawing in 10 min. Ways on, not tried: links for an input's four gates on Metal1 jumpers too (the same
+  channel as the inner nets), or gates of one input made neighbours (Metal1 bridge, no link), e.g.
+  the PN chain's P3 next to the GN network's P3, paid for with diffusion breaks.
 - **Folding them into `cells.toml`** (not done here, so that every existing test keeps passing unchanged):
   add the group of `cells_dh.toml` to `cells.toml`; regenerate `lib/rsm.lef` (it will then declare both sites),
   `lib/rsm_*.lib` and `lib/rsm.v` (`make lib`, or `reskew char` for the Liberty) and delete `lib/dh/`;
