@@ -112,10 +112,14 @@ reskew char --set cells_dh.toml --lib-dir lib/dh --report reports/characterisati
   Results per cell: `reports/cells_dh.md`; characterisation: `reports/characterisation_dh.md`,
   `lib/dh/rsm_typ_1p20V_25C.lib`, `lib/dh/rsm_slow_1p08V_125C.lib`, `lib/dh/rsm.v`.
 - **Gates** (`tests/test_double_height.py`, in `make test`): kit DRC 0 alone and in the array, kit LVS PASS, rails
-  VSS/VDD/VSS, NOR6 refused as HS and on one row, committed `lib/dh/rsm.lef` = regenerated, OpenROAD reads it without
-  warnings and places the cells on VSS-below rows, post-extraction function (64 vectors, typ and slow). Measured with
-  `taskset -c 0,1` on the shared machine: DRC/LVS part 78 s, function part 157 s, LEF/OpenROAD/Liberty/Verilog
-  part 5 s; the whole file with the other quick unit tests about 315 s.
+  VSS/VDD/VSS, NOR6 refused as HS and on one row, pg4 refused on one row and at S = 1, pg4's plan notes its jumpers
+  and shared-out links (NOR6's none), committed `lib/dh/rsm.lef` = regenerated, OpenROAD reads it without
+  warnings and places the NOR6 on VSS-below rows, post-extraction function (NOR6 64 vectors, pg4 256, typ and slow),
+  committed Liberty/Verilog read by OpenSTA/Icarus. Every cell is built once per run (`dh_built`, handed to
+  `verify_library(built=...)`). Measured with the NOR6 only (`taskset -c 0,1`, shared machine): DRC/LVS part 78 s,
+  function part 157 s, LEF/OpenROAD/Liberty/Verilog part 5 s. With the 4 pg4 (`taskset -c 4,5`, shared machine,
+  28 tests): 619 s wall, 1,036 CPU-s: building the 8 cells + DRC + LVS 220 s (the 4 pg4 take ~190 s to draw),
+  function 396 s (pg4: 8 cell-corners of 512 phases each), the rest 2 s. So pg4 adds about 380 s to this file.
 - **pg4 (x1 built; x2 not built, see below).** In the plain two-copies scheme each row must route GN, PN, the inner
   nodes of the factored network (LS nmos: n_1, n_2; LS pmos: p_1, p_2, p_3; HS the other way round) and three
   Metal2 links (P3, P2, P1 each drive a gate of the GN and of the PN network), and about two Metal2 tracks fit per
@@ -143,9 +147,12 @@ reskew char --set cells_dh.toml --lib-dir lib/dh --report reports/characterisati
   reserved for a router's Via1 landing both ways (the first access mode tried) none of the 6 candidates routes
   (measured on ls2/ls3 x1), so a looser mode is used and generating one takes 40-55 s (every candidate is first
   tried, and fails, in the stricter modes).
-  Against the kit (Yosys `synth; abc -liberty` on the kit's typ Liberty): LS maps to a21o_1 + a221oi_1 + and3_1 +
-  nand2_1 = 47.17 µm², HS to nand2b_1 + nand3_1 + nor4_1 + o21ai_1 + or4_1 = 52.62 µm²; delays in
-  `reports/characterisation_dh.md`.
+  Against the kit (Yosys `synth; abc -liberty` on the kit's typ Liberty; `charreport.mapped_kit_timing`): LS maps
+  to a21o_1 + a221oi_1 + and3_1 + nand2_1 = 47.17 µm² (ours 1.23x), HS to nand2b_1 + nand3_1 + nor4_1 + o21ai_1 +
+  or4_1 = 52.62 µm² (ours 1.10x). Evaluate-edge delay at typ, slew 0.0966 ns, load 0.0234 pF (worst arc, ours
+  extracted; kit: OpenSTA on its Liberty, worst output): LS2/LS3 x1 188.7/181.6 ps (fall) against 307.4 ps,
+  HS2/HS3 x1 241.2/237.8 ps (rise) against 408.7 ps (`reports/characterisation_dh.md`). The reset edges are slower
+  (LS2 465 ps, LS3 621 ps, HS2 339 ps, HS3 431 ps), as skewing intends.
   **x2 is not built.** At x2 every half-width nmos device (1.6 µm) is folded x2, so a row holds 22 gate columns
   and each of P3, P2, P1 drives four gates. With the whole-gate copies or the fingers style no x2 variant gave an
   answer within 15 min of search; with each output's network folded as its own copies ("group copies", now the style
