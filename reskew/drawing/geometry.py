@@ -80,18 +80,21 @@ class Metal2Plan:
 
     @staticmethod
     def _near(a, b, space):
-        dx = max(a[0] - b[2], b[0] - a[2])
-        dy = max(a[1] - b[3], b[1] - a[3])
-        return dx < space and dy < space
+        # max(dx1, dx2) < space and max(dy1, dy2) < space, without the max() calls (hot path)
+        return (a[0] - b[2] < space and b[0] - a[2] < space
+                and a[1] - b[3] < space and b[1] - a[3] < space)
 
     def fits(self, net, rects, vias) -> bool:
+        space = self.m2_space
         for r_ in rects:
             if r_[0] < self.box[0] or r_[2] > self.box[2] or r_[1] < self.box[1] or r_[3] > self.box[3]:
                 return False
             for n, o in self.rects + self.reserved:
-                touching = max(r_[0] - o[2], o[0] - r_[2]) <= 0 and max(r_[1] - o[3], o[1] - r_[3]) <= 0
-                if self._near(r_, o, self.m2_space) and not (n == net and touching):
-                    return False
+                if self._near(r_, o, space):
+                    touching = (r_[0] - o[2] <= 0 and o[0] - r_[2] <= 0
+                                and r_[1] - o[3] <= 0 and o[1] - r_[3] <= 0)
+                    if not (n == net and touching):
+                        return False
         return not any(self._near(v, o, self.via_space) for v in vias for n, o in self.vias if o != v)
 
     def add(self, net, rects, vias):
@@ -486,6 +489,9 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
     min_len = max(need, _snap(r.M1_d / frame.strap_w * 1000, g))
     pad_lo, pad_hi = y_pad - pad_h // 2 - m1_sp, y_pad - pad_h // 2 + pad_h + m1_sp
     limits = {"n": (nm(r.rail_width / 2 + r.M1_b), pad_lo), "p": (pad_hi, H - nm(r.rail_width / 2 + r.M1_b))}
+    mn_c = nm(r.Mn_c)
+    area_len = _snap(r.Mn_d / (m2_w / 1000) * 1000, g)   # Metal2 length for Mn_d at the track width
+
     def track_options(row, net, terms):
         """Every way to draw this net's track, nearest the rail first."""
         lo_lim, hi_lim = limits[row]
@@ -511,11 +517,11 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
             pads, ends = [], []
             for x_end in (xs_t[0], xs_t[-1]):
                 at_bar = net in bars and x_end == bars[net]
-                ends.append(nm(r.Mn_c) if at_bar else m2_end)
+                ends.append(mn_c if at_bar else m2_end)
                 if at_bar:
-                    pads.append(_centred(x_end, ty, via + 2 * nm(r.Mn_c), via + 2 * m2_end, g))
+                    pads.append(_centred(x_end, ty, via + 2 * mn_c, via + 2 * m2_end, g))
             length = xs_t[-1] - xs_t[0] + via + ends[0] + ends[1]
-            extra = max(0, _snap(r.Mn_d / (m2_w / 1000) * 1000, g) - length)
+            extra = max(0, area_len - length)
             base = xs_t[0] - via // 2 - ends[0]
             vias = [_centred(sx, ty, via, via, g) for sx, _, _ in fixed]
             # Metal2 area: lengthen to the right, to the left, both ways, or thicken
