@@ -172,6 +172,11 @@ reskew char --set cells_dh.toml --lib-dir lib/dh --report reports/characterisati
   `damage.cut_gate` picks any gate pad and cuts the poly 0.12 µm below it, assuming the nmos lies below: for an
   upper-row pad of a two-row cell the nmos lies above and the cut falls on the shared line between the rows
   (both parts still carry a pad labelled with the input). Not tried here: make it cut toward the pad's own nmos.
+  The pg4 group (its own `[[group]]` in `cells_dh.toml`, vectors `pg4_ls.txt`/`pg4_hs.txt`) folds in the same way
+  (count +4); note that each pg4 takes ~40 s to draw (every `make lib`/signoff build) and 8 cell-corners of
+  256-vector function checks (~100 s each on one core); pg4 is asymmetric in its inputs (a candidate for the
+  damage test's label swap), and its two rows differ in their Metal1/Metal2 routing (links shared out, jumpers), so
+  a damage on one row's link is not mirrored in the other.
 - **Block (`reskew/flows/block.py`, not edited here)**: `build_cells` keeps only cells of `ROW_HEIGHT_NM`, so the
   NOR6 would be silently left out of the all-cells block. To include them: keep cells of 3780 and 7560 nm; in
   `flows/allcells/config.mk` set `export ADDITIONAL_SITES = rsm_DoubleSite` (ORFS `floorplan.tcl` passes it as
