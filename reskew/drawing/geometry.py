@@ -17,7 +17,6 @@ from __future__ import annotations
 
 import itertools
 import math
-from itertools import permutations
 from dataclasses import dataclass, field
 
 from .. import ReskewError
