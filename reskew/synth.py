@@ -1,6 +1,9 @@
 """The generator from end to end: request -> sizing -> placement -> drawing.
 
-`build(...)` returns plain data (spec, placement, geometry, CDL text);
+`build(...)` returns plain data (spec, placement, geometry, CDL text), kept in
+a cache under build/cellcache/ keyed by the request, every rule value and the
+source of every stage that draws (a two-row pg4 takes ~45 s to draw, and one
+test run builds the library several times); a changed rule or source is a miss.
 `write(...)` puts GDS and CDL under build/; `cell(...)` returns a gdsfactory
 Component for use from Python (gdsfactory is imported only there: it is slow).
 """
@@ -41,10 +44,59 @@ def cell_name_for(request) -> str:
     return cell_name(request.function, request.skew, request.s, request.drive, request.clocked)
 
 
+CACHE = BUILD / "cellcache"
+_SOURCE_DIGEST: str | None = None
+
+
+def _source_digest() -> str:
+    """Digest of the code a drawing depends on (every module of the package but the
+    views after CDL, verification and flows, which only read a drawing)."""
+    global _SOURCE_DIGEST
+    if _SOURCE_DIGEST is None:
+        import hashlib
+
+        root = Path(__file__).parent
+        h = hashlib.sha256()
+        for f in sorted(root.rglob("*.py")):
+            rel = f.relative_to(root).as_posix()
+            if rel.split("/")[0] in ("verification", "flows") or rel in ("char.py", "charreport.py", "cli.py"):
+                continue
+            h.update(rel.encode() + b"\0" + f.read_bytes())
+        _SOURCE_DIGEST = h.hexdigest()
+    return _SOURCE_DIGEST
+
+
+def _cache_key(*request, rules: Rules) -> str:
+    import hashlib
+    import json
+
+    text = json.dumps([list(request), sorted(rules.values.items()), _source_digest()], default=str)
+    return hashlib.sha256(text.encode()).hexdigest()[:32]
+
+
 def build(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: int | None = None,
           rules: Rules | None = None, clocked: bool = False) -> BuiltCell:
     """height: rows the cell spans; None takes the function's own (rows_of)."""
+    import os
+    import pickle
+
     rules = rules or load_rules()
+    path = CACHE / f"{_cache_key(function, skew, s, drive, height, clocked, rules=rules)}.pkl"
+    if path.is_file():
+        try:
+            return pickle.loads(path.read_bytes())
+        except Exception:        # a damaged entry is rebuilt
+            pass
+    built = _build(function, skew, s, drive, height, rules, clocked)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_bytes(pickle.dumps(built))
+    os.replace(tmp, path)          # parallel builders of one cell write the same bytes
+    return built
+
+
+def _build(function: str, skew: str, s: int, drive: int, height: int | None, rules: Rules,
+           clocked: bool) -> BuiltCell:
     rows = rows_of(function)
     if height is not None and height != rows:
         raise ReskewError(f"height {height}: {function} is drawn on {rows} row(s)")
@@ -57,7 +109,7 @@ def build(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: i
     # (the rows are in parallel), drawn once and mirrored about the VDD rail.
     row_spec = split_rows(spec, rows, rules)
     placement, geometry = _narrowest(row_spec, rules, frame, RowTemplate(2, ("VSS", "VDD", "VSS")))
-    placement = stacked_placement(placement, rows, spec, row_spec.notes[len(spec.notes):])
+    placement = stacked_placement(placement, rows, spec, row_spec.notes[len(spec.notes):] + tuple(geometry.notes))
     return BuiltCell(spec, placement, geometry, cdl_text(spec, placement.drawn))
 
 
@@ -71,7 +123,7 @@ def _narrowest(spec, rules: Rules, frame, template: RowTemplate):
     # then one access pad per input; then a horizontal landing only.
     for both_ways, reserve_all in ((True, True), (True, False), (False, True), (False, False)):
         drawn = []
-        for placement in placements(spec, frame, rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_c)):
+        for placement in placements(spec, frame, rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_c), template.rows):
             for bias in (0, 1, -1):
                 try:
                     geometry = draw(placement, spec.inputs, spec.outputs, rules, frame, template, bias,

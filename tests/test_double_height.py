@@ -21,7 +21,8 @@ NAMES = [cell_name_for(r) for r in REQUESTS]
 
 
 def test_the_set_holds_double_height_cells():
-    assert {"rsm_nor6_ls2_x1", "rsm_nor6_ls2_x2", "rsm_nor6_ls3_x1", "rsm_nor6_ls3_x2"} <= set(NAMES)
+    assert {"rsm_nor6_ls2_x1", "rsm_nor6_ls2_x2", "rsm_nor6_ls3_x1", "rsm_nor6_ls3_x2",
+            "rsm_pg4_ls2_x1", "rsm_pg4_ls3_x1", "rsm_pg4_hs2_x1", "rsm_pg4_hs3_x1"} <= set(NAMES)
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -115,3 +116,20 @@ check_placement -verbose
     tall, bad = misaligned_instances(log)
     assert len(tall) == len(NAMES)
     assert not bad, f"not on a VSS-below row: {bad}"
+
+
+def test_pg4_refused_on_one_row_and_at_s1(kit_rules):
+    with pytest.raises(ReskewError, match="drawn on 2 row"):
+        build("pg4", "ls", 2, 1, height=1, rules=kit_rules)
+    with pytest.raises(ReskewError, match="S = 2 and 3 only"):
+        build("pg4", "hs", 1, 1, rules=kit_rules)
+
+
+def test_pg4_route_notes_say_what_was_needed(kit_rules):
+    """A pg4 that needed Metal1 jumpers or links drawn once says so in its plan
+    (the report's notes); a NOR6 routes as the plain mirrored pair.  (Builds come
+    from the build cache the library-wide tests filled.)"""
+    for r in REQUESTS:
+        b = build(r.function, r.skew, r.s, r.drive, rules=kit_rules)
+        extra = [n for n in b.placement.notes if "jumpers" in n or "links drawn once" in n]
+        assert bool(extra) == (r.function == "pg4"), (b.name, b.placement.notes)

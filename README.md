@@ -87,8 +87,8 @@ P/G cells below, once they can be drawn) joins by adding its group to `cells.tom
 | function | inputs → outputs | logic | variants × drives | state |
 |---|---|---|---|---|
 | nor6 (LS only) | A B C D E F → Y | Y = !(A+B+C+D+E+F) | ls2 ls3 × x1 x2 | in `cells.toml`, DRC/LVS/function clean, in the all-cells block |
-| pg4 LS | G3 P3 G2 P2 G1 P1 G0 P0 → GN PN | GN = !(G3 + P3·G2 + P3·P2·G1 + P3·P2·P1·G0), PN = !(P3·P2·P1·P0) | ls2 ls3 × x1 x2 | **not built** (see below) |
-| pg4 HS | G3N P3N G2N P2N G1N P1N G0N P0N → G P | G = !(G3N·(P3N + G2N·(P2N + G1N·(P1N + G0N)))), P = !(P3N+P2N+P1N+P0N) | hs2 hs3 × x1 x2 | **not built** |
+| pg4 LS | G3 P3 G2 P2 G1 P1 G0 P0 → GN PN | GN = !(G3 + P3·G2 + P3·P2·G1 + P3·P2·P1·G0), PN = !(P3·P2·P1·P0) | ls2 ls3 × x1 (x2 not built) | x1 in `cells.toml`, DRC/LVS/function clean, in the all-cells block (see below) |
+| pg4 HS | G3N P3N G2N P2N G1N P1N G0N P0N → G P | G = !(G3N·(P3N + G2N·(P2N + G1N·(P1N + G0N)))), P = !(P3N+P2N+P1N+P0N) | hs2 hs3 × x1 (x2 not built) | x1 in `cells.toml`, DRC/LVS/function clean, in the all-cells block |
 
 - **Row template** `RowTemplate(2, ("VSS", "VDD", "VSS"))`: 7.56 µm, VSS on both outer rails, VDD on the middle one.
   The lower row is drawn as a single-height row (same frame, same fixed NWell edge, same ties) and mirrored about the
@@ -129,14 +129,47 @@ P/G cells below, once they can be drawn) joins by adding its group to `cells.tom
   "nmos below" rule picked. The post-extraction function variant of that damage picks only unfolded single-row cells
   (in a folded or two-row cell the cut copy's twin still does the work). The label swap picks only the functions in
   `ASYMMETRIC` (not NOR6, which is symmetric in its inputs).
-- **pg4 is not built.** In the two-copies scheme the lower row's nmos row must carry Metal2 tracks for GN, PN and the
-  two inner nodes of the factored pull-down (n_1, n_2: each joins three devices, so it appears twice on any Euler
-  path); for HS the nmos row needs G, P, n_1, n_2, n_3. The nmos row (0.96 µm of diffusion budget, Metal2 track
-  pitch 0.41 µm) has room for about two, and every placement and fold style fails with "the n row nets ... find no
-  free Metal2 tracks" (LS x1 and all HS cells, after 40-90 s of search each; LS x2 gave no answer within 900 s). The GN network alone on one row at full width (LS) fails the same way at x1 and x2 ("n row nets GN, n_1_0, n_2_0, n_3_0").
-  Ways on, not done: the factored pull-down's nmos row needs three to five Metal2 tracks where about two fit, so
-  the drawer needs more routing room there (Metal1 straps joining an inner node's columns inside the nmos row, or
-  tracks on another metal); one output per row on its own does not help (the GN network alone fails, above).
+- **pg4 (x1 built; x2 not built, see below).** In the plain two-copies scheme each row must route GN, PN, the inner
+  nodes of the factored network (LS nmos: n_1, n_2; LS pmos: p_1, p_2, p_3; HS the other way round) and three
+  Metal2 links (P3, P2, P1 each drive a gate of the GN and of the PN network), and about two Metal2 tracks fit per
+  diffusion row. Three additions make it route. The first two are tried **only where the drawing without them
+  fails**, the third only for a two-output cell on two rows (pg4 alone), so every cell that routed before is drawn
+  exactly as before (all 114 single-height cells and the 4 NOR6 built before and after, merged polygons per layer,
+  labels and CDL hashed: identical):
+  1. **Metal1 jumpers** (`geometry._route_with_jumpers`): inner nets of a diffusion row joined by a horizontal
+     Metal1 line (M1_a wide) between the row's straps and the gate-contact row, M1_b from both; the jumpered net's
+     straps rise (n) or drop (p) to it, every other net's Metal2 track keeps its straps M1_b clear of it. Nets whose
+     spans share no column can share the jumper line; the most nets first.
+  2. **Input links drawn once** (`geometry._stack_split_links`): every gate runs through both rows, so two gates of
+     one input need joining only once in the cell. The links are shared out between the rows (each row otherwise
+     as the mirror of the other: rails, ties, wells, devices and pads are mirror images; the Metal1/Metal2 routing of
+     the two rows may differ).
+  3. **Crowding-ranked orders** (`euler.crowding_orders`, only for a two-output cell on two rows): each output's
+     network searched over every order (fewest breaks and one more), the second output's on the left; ranked by
+     crowding (per diffusion row the most multi-contact net spans over one column, plus the Metal2 links), then
+     breaks; the best 6 are drawn (folded: each output's network as its own copies side by side). The track router now walks the net orders depth first, dropping an order's
+     prefix once a net finds no track (the same first order as the full walk over every permutation, found sooner).
+  Result: `rsm_pg4_{ls2,ls3,hs2,hs3}_x1`, 16 sites (7.68 µm) x 7.56 µm = 58.06 µm², one diffusion break per row;
+  LS: the pmos row's p_2, p_3 on jumpers, P1 linked in the lower row and P2, P3 in the upper; HS: n_2, n_3 on jumpers
+  in the upper row, the links shared the same way (each cell's notes in `reports/cells.md`). Kit DRC 0 alone and
+  in the arrays, kit LVS match, post-extraction function with all 256 vectors at typ and slow. With every gate pad
+  reserved for a router's Via1 landing both ways (the first access mode tried) none of the 6 candidates routes
+  (measured on ls2/ls3 x1), so a looser mode is used and generating one takes 40-55 s (every candidate is first
+  tried, and fails, in the stricter modes).
+  Against the kit (Yosys `synth; abc -liberty` on the kit's typ Liberty; `charreport.mapped_kit_timing`): LS maps
+  to a21o_1 + a221oi_1 + and3_1 + nand2_1 = 47.17 µm² (ours 1.23x), HS to nand2b_1 + nand3_1 + nor4_1 + o21ai_1 +
+  or4_1 = 52.62 µm² (ours 1.10x). Evaluate-edge delay at typ, slew 0.0966 ns, load 0.0234 pF (worst arc, ours
+  extracted; kit: OpenSTA on its Liberty, worst output): LS2/LS3 x1 188.7/181.6 ps (fall) against 307.4 ps,
+  HS2/HS3 x1 241.2/237.8 ps (rise) against 408.7 ps (`reports/characterisation.md`). The reset edges are slower
+  (LS2 465 ps, LS3 621 ps, HS2 339 ps, HS3 431 ps), as skewing intends.
+  **x2 is not built.** At x2 every half-width nmos device (1.6 µm) is folded x2, so a row holds 22 gate columns
+  and each of P3, P2, P1 drives four gates. With the whole-gate copies or the fingers style no x2 variant gave an
+  answer within 15 min of search; with each output's network folded as its own copies ("group copies", now the style
+  for this case) one drawing of `rsm_pg4_hs2_x2` took 379 s and failed with "no Metal2 level free for the link of
+  input P3N (also with the input links shared out between the two rows)"; `rsm_pg4_ls2_x2` gave no answer for its
+  first drawing in 10 min. Ways on, not tried: links for an input's four gates on Metal1 jumpers too (the same
+  channel as the inner nets), or gates of one input made neighbours (Metal1 bridge, no link), e.g.
+  the PN chain's P3 next to the GN network's P3, paid for with diffusion breaks.
 
 ## How a cell is made (package `reskew`, one folder per stage)
 
