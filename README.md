@@ -48,7 +48,7 @@ b = synth.build("nand2", "ls", 2, 1)                         # plain data: sizin
 ## Cells
 
 Names: `rsm_<function>_<ls|hs><S>[c]_x<drive>`; at S = 1 LS and HS are the same balanced cell, `rsm_<function>_s1_x<drive>`;
-`c` marks the clocked-precharge variant. The set is `cells.toml` (118 cells: 114 of one row, 4 of two rows). Pins follow the kit's names.
+`c` marks the clocked-precharge variant. The set is `cells.toml` (122 cells: 114 of one row, 8 of two rows: 4 NOR6 and 4 radix-4 P/G blocks). Pins follow the kit's names.
 
 | function | inputs → outputs | logic | variants × drives |
 |---|---|---|---|
@@ -68,6 +68,8 @@ Names: `rsm_<function>_<ls|hs><S>[c]_x<drive>`; at S = 1 LS and HS are the same 
 | pg2 LS (`rsm_pg2_ls<S>_x<d>`) | G1 P1 G0 P0 → GN PN | GN = !(G1 + P1·G0), PN = !(P1·P0) | ls2 ls3 × x1 x2 |
 | pg2 HS (`rsm_pg2_hs<S>_x<d>`) | G1N P1N G0N P0N → G P | G = !(G1N·(P1N + G0N)), P = !(P1N + P0N) | hs2 hs3 × x1 x2 |
 | nor6 LS, two rows (`rsm_nor6_ls<S>_x<d>`) | A B C D E F → Y | Y = !(A+B+C+D+E+F) | ls2 ls3 × x1 x2 |
+| pg4 LS, two rows (`rsm_pg4_ls<S>_x1`) | G3 P3 G2 P2 G1 P1 G0 P0 → GN PN | GN = !(G3 + P3·G2 + P3·P2·G1 + P3·P2·P1·G0), PN = !(P3·P2·P1·P0) | ls2 ls3 × x1 |
+| pg4 HS, two rows (`rsm_pg4_hs<S>_x1`) | G3N P3N G2N P2N G1N P1N G0N P0N → G P | the dual: G = !(G3N·(P3N + G2N·(P2N + G1N·(P1N + G0N)))), P = !(P3N+P2N+P1N+P0N) | hs2 hs3 × x1 |
 
 Precharge devices are a stack of two, longer than the logic devices (`PRECHARGE_SIZE` in `reskew/netlist/sizing.py`;
 the plan prints W and L): PMOS (LS) W = 1.20 µm, L = 0.17 µm; NMOS (HS) W = 0.80 µm, L = 0.26 µm per x1 device.
@@ -80,9 +82,9 @@ transistor sizes, DRC, LVS, generation time, and every missed width target with 
 ## Double-height cells (issue 7)
 
 Functions drawn on two rows (`DOUBLE_HEIGHT` in `reskew/netlist/topology.py`) are ordinary members of `cells.toml`
-(today the group `nor6` × `ls2 ls3` × `x1 x2`): `reskew lib`, `reskew verify`, `reskew char`, `make test` and
-`make block` treat them like every other cell, with nothing per cell. A new two-row function (e.g. the radix-4
-P/G cells below, once they can be drawn) joins by adding its group to `cells.toml`.
+(the groups `nor6` × `ls2 ls3` × `x1 x2` and `pg4` × `ls2 ls3 hs2 hs3` × `x1`): `reskew lib`, `reskew verify`,
+`reskew char`, `make test` and `make block` treat them like every other cell, with nothing per cell. A new two-row
+function joins by adding its group to `cells.toml`.
 
 | function | inputs → outputs | logic | variants × drives | state |
 |---|---|---|---|---|
