@@ -561,7 +561,7 @@ def make_views(cells: list[dict], views: list[str], out: Path, corners: list[sim
                               + ("included" if res.get("_extracted") == len(cells) else
                                  "cached, not included" if not res.get("_extracted") else
                                  f"of {res.get('_extracted')} cells included")}
-            rec = out / "char" / f"timing_{len(cs)}corners_{res['_workers']}proc.json"
+            rec = out / "char" / f"timing_{len(cs)}corners_{res['_workers']}proc_{time.strftime('%Y%m%d-%H%M')}.json"
             rec.parent.mkdir(parents=True, exist_ok=True)
             rec.write_text(json.dumps(record, indent=1))
         typ = next((c for c in cs if c.name == "typ"), None)

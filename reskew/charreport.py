@@ -287,14 +287,16 @@ def _timings(out: Path) -> dict:
         return {"cells": 0, "corners": "typ,slow", "seconds": float("nan"), "workers": 0, "cpus": 0,
                 "extra": ["No fresh whole-library run at both corners is recorded under build/char."]}
     now = [r for r in two if not r.get("before")] or two     # "before": a run of an earlier version, listed only
-    best = max(now, key=lambda r: (r["cells"], r["date"]))
+    # the headline: a run that paid for its extractions (the whole cost), then the most cells, the newest
+    best = max(now, key=lambda r: ("extraction included" in r.get("note", ""), r["cells"], r["date"]))
     extra = ["All fresh runs recorded (build/char/timing_*.json; CPU = user + system of the whole command, "
              "where measured with /usr/bin/time):", "",
              "| cells | corners | processes | cores visible | wall s | CPU s | date | note |",
              "|---|---|---|---|---|---|---|---|"]
     extra += [f"| {r['cells']} | {r['corners']} | {r['workers']} | {r['cpus']} | {r['seconds']:.0f} | "
               f"{r.get('cpu_seconds', float('nan')):.0f} | {r['date']} | {r.get('note', '')} |" for r in recs]
-    two_core = [r for r in now if r["cpus"] == 2 and r["cells"] == best["cells"]]
+    two_core = [r for r in now if r["cpus"] == 2 and r["cells"] == best["cells"]
+                and "extraction included" in r.get("note", "")]
     full = [r for r in now if r.get("cpu_seconds") and r["cells"] == best["cells"]]
     if two_core:
         r = two_core[-1]

@@ -29,6 +29,12 @@ PHASE_NS = 2.0      # length of each reset/evaluate phase
 EDGE_NS = 0.05      # input edges
 SAMPLE_NS = 0.1     # sample this long before a phase ends
 LOAD_FF = 5.0       # a small load (about one input of a neighbour)
+# Step ceiling of the transient.  ngspice's default (the 10 ps print step) spent most
+# of a run on settled phases; every PWL corner is a breakpoint, so the edges are still
+# resolved.  Measured on rsm_pg4_ls2_x1 at typ (512 phases): 60.0 s -> 17.6 s, and no
+# sampled level moved by more than 0.19 mV (a 200 ps ceiling: 10.5 s, 4.9 mV) against
+# the 120 mV between a full-swing level and its 10 % / 90 % threshold.
+STEP_CEILING_NS = 0.05
 
 
 @dataclass(frozen=True)
@@ -154,7 +160,7 @@ def spice_samples(cell: str, netlist: Path, corner: sim.Corner, ins: list[str], 
         lines.append(f"C{o} out_{o} 0 {LOAD_FF}f")
     lines.append(sim._instance("dut", cell, ports, conn))
     stop = len(seq.phases) * PHASE_NS
-    lines += [f".tran 10p {stop:.3f}n", ".control", "run"]
+    lines += [f".tran 10p {stop:.3f}n 0 {STEP_CEILING_NS}n", ".control", "run"]
     for i in range(len(seq.phases)):
         t = (i + 1) * PHASE_NS - SAMPLE_NS
         for k, o in enumerate(outs):

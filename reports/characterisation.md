@@ -351,6 +351,14 @@ plus one fall of the output, load included.
 | ↳ (no kit cell of this function) | | | | | | | | | | |
 | rsm_pg2_ls3_x2 | ours | 32.659 | fall | 112.9 | 86.4 | 303.4 | 328.4 | 9.607 | 105.6 | 46.74 |
 | ↳ (no kit cell of this function) | | | | | | | | | | |
+| rsm_pg4_hs2_x1 | ours | 58.061 | rise | 241.2 | 254.9 | 338.7 | 359.3 | 13.851 | 231.3 | 89.07 |
+| ↳ (no kit cell of this function) | | | | | | | | | | |
+| rsm_pg4_hs3_x1 | ours | 58.061 | rise | 237.8 | 250.7 | 430.9 | 466.4 | 13.425 | 228.7 | 88.69 |
+| ↳ (no kit cell of this function) | | | | | | | | | | |
+| rsm_pg4_ls2_x1 | ours | 58.061 | fall | 188.7 | 176.2 | 465.0 | 527.3 | 11.610 | 120.3 | 58.55 |
+| ↳ (no kit cell of this function) | | | | | | | | | | |
+| rsm_pg4_ls3_x1 | ours | 58.061 | fall | 181.6 | 167.4 | 620.7 | 733.8 | 10.959 | 100.8 | 57.89 |
+| ↳ (no kit cell of this function) | | | | | | | | | | |
 
 ## Against the kit cells that build the same function (typ, slew 0.0966 ns, load 0.0234 pF)
 
@@ -369,6 +377,20 @@ common load; delays added. Evaluate edge: the LS NOR's output fall (one input ri
 | rsm_nor6_ls3_x1 | 32.659 | 147.2 | sg13g2_nor3_1 x2 + sg13g2_nand2_1 (the issue's alternative; it computes OR6, the complement; output rises) | 25.402 | 167.2 (64.9 + 102.3) | 1.29 | 0.88 |
 | rsm_nor6_ls3_x2 | 32.659 | 141.4 | sg13g2_nor3_1 x2 + sg13g2_and2_1 (the same function (NOR6); output falls) | 27.216 | 191.3 (63.6 + 127.7) | 1.20 | 0.74 |
 | rsm_nor6_ls3_x2 | 32.659 | 141.4 | sg13g2_nor3_1 x2 + sg13g2_nand2_1 (the issue's alternative; it computes OR6, the complement; output rises) | 25.402 | 167.2 (64.9 + 102.3) | 1.29 | 0.85 |
+
+## Against the kit cells Yosys maps the same function to (typ, slew 0.0966 ns, load 0.0234 pF)
+
+The kit has no one cell of these functions. Kit: the cell's logic (`function` of our Liberty) mapped by
+Yosys (`synth; abc -liberty` with the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`), timed by OpenSTA on the
+same Liberty (inputs ramped with the common slew, each output loaded with the common load): the worst
+arrival of the evaluate edge at any output. Ours: worst arc from our benches on the kpex netlist.
+
+| cell | area um2 | eval | eval delay ps | kit cells (Yosys/abc) | kit area um2 | kit eval delay ps | area ratio | delay ratio |
+|---|---|---|---|---|---|---|---|---|
+| rsm_pg4_hs2_x1 | 58.061 | rise | 241.2 | sg13g2_nand2b_1 + sg13g2_nand3_1 + sg13g2_nor4_1 + sg13g2_o21ai_1 + sg13g2_or4_1 | 52.618 | 408.7 | 1.10 | 0.59 |
+| rsm_pg4_hs3_x1 | 58.061 | rise | 237.8 | sg13g2_nand2b_1 + sg13g2_nand3_1 + sg13g2_nor4_1 + sg13g2_o21ai_1 + sg13g2_or4_1 | 52.618 | 408.7 | 1.10 | 0.58 |
+| rsm_pg4_ls2_x1 | 58.061 | fall | 188.7 | sg13g2_a21o_1 + sg13g2_a221oi_1 + sg13g2_and3_1 + sg13g2_nand2_1 | 47.174 | 307.4 | 1.23 | 0.61 |
+| rsm_pg4_ls3_x1 | 58.061 | fall | 181.6 | sg13g2_a21o_1 + sg13g2_a221oi_1 + sg13g2_and3_1 + sg13g2_nand2_1 | 47.174 | 307.4 | 1.23 | 0.59 |
 
 **Clocked cells without a clock arc (16):** rsm_nand2_hs2c_x1, rsm_nand2_hs2c_x2, rsm_nand2_hs3c_x1, rsm_nand2_hs3c_x2, rsm_nand2_ls2c_x1, rsm_nand2_ls2c_x2, rsm_nand2_ls3c_x1, rsm_nand2_ls3c_x2, rsm_nor2_hs2c_x1, rsm_nor2_hs2c_x2, rsm_nor2_hs3c_x1, rsm_nor2_hs3c_x2, rsm_nor2_ls2c_x1, rsm_nor2_ls2c_x2, rsm_nor2_ls3c_x1, rsm_nor2_ls3c_x2. In every state in which the
 clock changes the output, the extracted netlist's operating point is a contention state (precharge
@@ -411,6 +433,7 @@ All fresh runs recorded (build/char/timing_*.json; CPU = user + system of the wh
 | cells | corners | processes | cores visible | wall s | CPU s | date | note |
 |---|---|---|---|---|---|---|---|
 | 114 | typ_1p20V_25C,slow_1p08V_125C | 2 | 2 | 2780 | 5442 | 2026-12-16 09:24 | taskset -c 0,1 (2 cores), fingers merged; the other 6 cores ran two helper sessions' jobs (load average 1.2 at the start, 6.1 at the end): extraction 12:12, operating points 0:46, transients 33:20; extraction included |
+| 118 | typ_1p20V_25C,slow_1p08V_125C | 2 | 2 | 2557 | 4881 | 2026-12-16 11:10 | taskset -c 0,1 (2 cores), fingers merged, byte-code compiled; extraction cached, not included; the other 6 cores ran this session's own reskew lib/verify (load average 4.0 at the start, 2.0 at the end, 8-12 during) |
 | 114 | typ_1p20V_25C,slow_1p08V_125C | 4 | 4 | 1895 | 5740 | 2026-12-16 06:49 | load average 17.0 at the start, 5.5 at the end (8-core machine shared with other sessions); extraction cached, not included (114 netlists reused: see the extraction-only row); taskset -c 4-7 --jobs 4, not 2 cores, to finish before the session's deadline; before the folded fingers were merged (netlist of every finger) |
 | 114 | typ_1p20V_25C,slow_1p08V_125C | 8 | 8 | 1170 | 6318 | 2026-12-16 07:19 | load average 7.7 at the start, 7.1 at the end (8-core machine shared with other sessions); extraction of 13 cells included; before the folded fingers were merged (netlist of every finger) |
 | 114 | typ_1p20V_25C,slow_1p08V_125C | 8 | 8 | 2998 | 18602 | 2026-12-16 04:52 | before: commit 0d1c776 (fixed step ceiling over whole multi-copy decks), from its report; load average 10-30 |
