@@ -45,6 +45,10 @@ c = synth.cell("nand2", skew="ls", s=2, drive=1, height=1)   # a gdsfactory Comp
 b = synth.build("nand2", "ls", 2, 1)                         # plain data: sizing spec, placement, geometry, CDL text
 ```
 
+`synth.build` keeps each drawn cell in `build/cellcache/`, keyed by the request, every rule value and the source of
+the drawing stages (a changed rule or drawing module is a miss; `tests/test_build_cache.py`): a pg4 takes ~45 s to
+draw and one test run builds the library several times.
+
 ## Cells
 
 Names: `rsm_<function>_<ls|hs><S>[c]_x<drive>`; at S = 1 LS and HS are the same balanced cell, `rsm_<function>_s1_x<drive>`;
@@ -333,6 +337,8 @@ about 12 min on 2 cores (see above).
   in ngspice at typ (mos_tt, 1.20 V, 25 °C) and slow (mos_ss, 1.08 V, 125 °C) with every input vector, each from the
   inputs' reset values and, for clocked cells, from the precharge phase (`tests/cases/vectors/`, written by
   `make_vectors.py`); outputs sampled at full swing (< 10 % / > 90 % VDD) must equal Icarus on the Verilog models.
+  The transient's step ceiling is 50 ps (every input corner is a breakpoint): against ngspice's default 10 ps it
+  cut rsm_pg4_ls2_x1's typ run from 60.0 s to 17.6 s and moved no sampled level by more than 0.19 mV.
 - **No cell equals a kit cell** (`reskew/verification/xor.py`): XOR of Activ, GatPoly, Metal1 against every kit cell of
   the same outline; a copied kit cell is shown to be caught.
 - **LEF against GDS** (`reskew/verification/lefcheck.py`): the GDS rebuilt from source is read with KLayout, its nets
