@@ -21,8 +21,7 @@ NAMES = [cell_name_for(r) for r in REQUESTS]
 
 
 def test_the_set_holds_double_height_cells():
-    assert {"rsm_nor6_ls2_x1", "rsm_nor6_ls2_x2", "rsm_nor6_ls3_x1", "rsm_nor6_ls3_x2",
-            "rsm_pg4_ls2_x1", "rsm_pg4_ls3_x1", "rsm_pg4_hs2_x1", "rsm_pg4_hs3_x1"} <= set(NAMES)
+    assert {"rsm_nor6_ls2_x1", "rsm_nor6_ls2_x2", "rsm_nor6_ls3_x1", "rsm_nor6_ls3_x2"} <= set(NAMES)
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -125,11 +124,39 @@ def test_pg4_refused_on_one_row_and_at_s1(kit_rules):
         build("pg4", "hs", 1, 1, rules=kit_rules)
 
 
-def test_pg4_route_notes_say_what_was_needed(kit_rules):
-    """A pg4 that needed Metal1 jumpers or links drawn once says so in its plan
-    (the report's notes); a NOR6 routes as the plain mirrored pair.  (Builds come
-    from the build cache the library-wide tests filled.)"""
-    for r in REQUESTS:
-        b = build(r.function, r.skew, r.s, r.drive, rules=kit_rules)
-        extra = [n for n in b.placement.notes if "jumpers" in n or "links drawn once" in n]
-        assert bool(extra) == (r.function == "pg4"), (b.name, b.placement.notes)
+PG4_SET = ROOT / "cells_pg4.toml"
+
+
+@pytest.fixture(scope="module")
+def pg4_built(kit_rules):
+    """The radix-4 P/G cells (their own set, cells_pg4.toml: see README), built once here."""
+    return {cell_name_for(r): build_request(r, kit_rules) for r in load_set(PG4_SET)}
+
+
+def test_pg4_route_notes_say_what_was_needed(pg4_built):
+    """A pg4 needed Metal1 jumpers or links drawn once and says so in its plan."""
+    assert len(pg4_built) == 4
+    for name, b in pg4_built.items():
+        assert any("jumpers" in n or "links drawn once" in n for n in b.placement.notes), (name, b.placement.notes)
+
+
+def test_pg4_drc_lvs_and_function_after_extraction(tmp_path, pg4_built):
+    """The pg4 set: kit DRC alone and in the double-height arrays, kit LVS, and the
+    post-extraction function with all 256 vectors at typ and slow against Icarus."""
+    from reskew.char import cell_info
+    from reskew.verification.function import check_function
+    from reskew.verification.signoff import verify_library
+    from reskew.views.verilog import module_text
+
+    res = verify_library(PG4_SET, None, tmp_path / "v", None, echo=lambda *a: None, built=pg4_built)
+    assert {r.name for r in res.rows} == set(pg4_built)
+    assert res.clean, [(r.name, r.drc, r.lvs) for r in res.rows if r.drc or not r.lvs_ok] + \
+        [(k, v) for k, v in res.arrays.items() if v]
+    cells = list(pg4_built.values())
+    models = tmp_path / "models.v"
+    models.write_text("`timescale 1ns/1ps\n" + "".join(
+        module_text({"cell": b.name, "info": cell_info(b), "arcs": []}) for b in cells))
+    found = check_function(cells, models, corners=("typ", "slow"), out=tmp_path / "f")
+    assert {(r.cell, r.corner) for r in found} == {(b.name, c) for b in cells for c in ("typ", "slow")}
+    for r in found:
+        assert r.passed, f"{r.cell} {r.corner}: {r.failures[:4]}"

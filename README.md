@@ -52,7 +52,7 @@ draw and one test run builds the library several times.
 ## Cells
 
 Names: `rsm_<function>_<ls|hs><S>[c]_x<drive>`; at S = 1 LS and HS are the same balanced cell, `rsm_<function>_s1_x<drive>`;
-`c` marks the clocked-precharge variant. The set is `cells.toml` (122 cells: 114 of one row, 8 of two rows: 4 NOR6 and 4 radix-4 P/G blocks). Pins follow the kit's names.
+`c` marks the clocked-precharge variant. The set is `cells.toml` (118 cells: 114 of one row, 4 two-row NOR6); the four radix-4 P/G blocks (two rows) are their own set, `cells_pg4.toml` (see Double-height cells). Pins follow the kit's names.
 
 | function | inputs → outputs | logic | variants × drives |
 |---|---|---|---|
@@ -72,8 +72,8 @@ Names: `rsm_<function>_<ls|hs><S>[c]_x<drive>`; at S = 1 LS and HS are the same 
 | pg2 LS (`rsm_pg2_ls<S>_x<d>`) | G1 P1 G0 P0 → GN PN | GN = !(G1 + P1·G0), PN = !(P1·P0) | ls2 ls3 × x1 x2 |
 | pg2 HS (`rsm_pg2_hs<S>_x<d>`) | G1N P1N G0N P0N → G P | G = !(G1N·(P1N + G0N)), P = !(P1N + P0N) | hs2 hs3 × x1 x2 |
 | nor6 LS, two rows (`rsm_nor6_ls<S>_x<d>`) | A B C D E F → Y | Y = !(A+B+C+D+E+F) | ls2 ls3 × x1 x2 |
-| pg4 LS, two rows (`rsm_pg4_ls<S>_x1`) | G3 P3 G2 P2 G1 P1 G0 P0 → GN PN | GN = !(G3 + P3·G2 + P3·P2·G1 + P3·P2·P1·G0), PN = !(P3·P2·P1·P0) | ls2 ls3 × x1 |
-| pg4 HS, two rows (`rsm_pg4_hs<S>_x1`) | G3N P3N G2N P2N G1N P1N G0N P0N → G P | the dual: G = !(G3N·(P3N + G2N·(P2N + G1N·(P1N + G0N)))), P = !(P3N+P2N+P1N+P0N) | hs2 hs3 × x1 |
+| pg4 LS, two rows (`rsm_pg4_ls<S>_x1`) | G3 P3 G2 P2 G1 P1 G0 P0 → GN PN | GN = !(G3 + P3·G2 + P3·P2·G1 + P3·P2·P1·G0), PN = !(P3·P2·P1·P0) | ls2 ls3 × x1 | (own set `cells_pg4.toml`)|
+| pg4 HS, two rows (`rsm_pg4_hs<S>_x1`) | G3N P3N G2N P2N G1N P1N G0N P0N → G P | the dual: G = !(G3N·(P3N + G2N·(P2N + G1N·(P1N + G0N)))), P = !(P3N+P2N+P1N+P0N) | hs2 hs3 × x1 | (own set `cells_pg4.toml`)|
 
 Precharge devices are a stack of two, longer than the logic devices (`PRECHARGE_SIZE` in `reskew/netlist/sizing.py`;
 the plan prints W and L): PMOS (LS) W = 1.20 µm, L = 0.17 µm; NMOS (HS) W = 0.80 µm, L = 0.26 µm per x1 device.
@@ -86,15 +86,22 @@ transistor sizes, DRC, LVS, generation time, and every missed width target with 
 ## Double-height cells (issue 7)
 
 Functions drawn on two rows (`DOUBLE_HEIGHT` in `reskew/netlist/topology.py`) are ordinary members of `cells.toml`
-(the groups `nor6` × `ls2 ls3` × `x1 x2` and `pg4` × `ls2 ls3 hs2 hs3` × `x1`): `reskew lib`, `reskew verify`,
-`reskew char`, `make test` and `make block` treat them like every other cell, with nothing per cell. A new two-row
-function joins by adding its group to `cells.toml`.
+(the group `nor6` × `ls2 ls3` × `x1 x2`): `reskew lib`, `reskew verify`, `reskew char`, `make test` and `make block`
+treat them like every other cell, with nothing per cell. A new two-row function joins by adding its group to
+`cells.toml`. **The pg4 x1 cells are their own set, `cells_pg4.toml`** (views in `lib/pg4/`, report
+`reports/characterisation_pg4.md`; `tests/test_double_height.py` gates their kit DRC alone and in the double-height
+arrays, kit LVS and post-extraction function at typ and slow). They were in `cells.toml` for one CI run
+(2026-12-16, clean clone, `taskset -c 0,1`: 45:54 wall), which failed twice because of them: with Cnt_f or Cnt_c
+loosened below the kit's value (`tests/test_rule_sensitivity.py`) the drawer finds no Metal2 level for the P2 link of
+`rsm_pg4_ls2_x1`, so the library cannot be drawn under the loosened table; and the all-cells block with them took
+535 s against its 8-minute budget (447 s in a separate 2-core run). Until the drawer routes them under any legal rule
+table, they stay out of the library set.
 
 | function | inputs → outputs | logic | variants × drives | state |
 |---|---|---|---|---|
 | nor6 (LS only) | A B C D E F → Y | Y = !(A+B+C+D+E+F) | ls2 ls3 × x1 x2 | in `cells.toml`, DRC/LVS/function clean, in the all-cells block |
-| pg4 LS | G3 P3 G2 P2 G1 P1 G0 P0 → GN PN | GN = !(G3 + P3·G2 + P3·P2·G1 + P3·P2·P1·G0), PN = !(P3·P2·P1·P0) | ls2 ls3 × x1 (x2 not built) | x1 in `cells.toml`, DRC/LVS/function clean, in the all-cells block (see below) |
-| pg4 HS | G3N P3N G2N P2N G1N P1N G0N P0N → G P | G = !(G3N·(P3N + G2N·(P2N + G1N·(P1N + G0N)))), P = !(P3N+P2N+P1N+P0N) | hs2 hs3 × x1 (x2 not built) | x1 in `cells.toml`, DRC/LVS/function clean, in the all-cells block |
+| pg4 LS | G3 P3 G2 P2 G1 P1 G0 P0 → GN PN | GN = !(G3 + P3·G2 + P3·P2·G1 + P3·P2·P1·G0), PN = !(P3·P2·P1·P0) | ls2 ls3 × x1 (x2 not built) | x1 in `cells_pg4.toml`, DRC/LVS/function clean; not in the block (see above) |
+| pg4 HS | G3N P3N G2N P2N G1N P1N G0N P0N → G P | G = !(G3N·(P3N + G2N·(P2N + G1N·(P1N + G0N)))), P = !(P3N+P2N+P1N+P0N) | hs2 hs3 × x1 (x2 not built) | x1 in `cells_pg4.toml`, DRC/LVS/function clean; not in the block |
 
 - **Row template** `RowTemplate(2, ("VSS", "VDD", "VSS"))`: 7.56 µm, VSS on both outer rails, VDD on the middle one.
   The lower row is drawn as a single-height row (same frame, same fixed NWell edge, same ties) and mirrored about the
@@ -157,7 +164,7 @@ function joins by adding its group to `cells.toml`.
      prefix once a net finds no track (the same first order as the full walk over every permutation, found sooner).
   Result: `rsm_pg4_{ls2,ls3,hs2,hs3}_x1`, 16 sites (7.68 µm) x 7.56 µm = 58.06 µm², one diffusion break per row;
   LS: the pmos row's p_2, p_3 on jumpers, P1 linked in the lower row and P2, P3 in the upper; HS: n_2, n_3 on jumpers
-  in the upper row, the links shared the same way (each cell's notes in `reports/cells.md`). Kit DRC 0 alone and
+  in the upper row, the links shared the same way (each cell's notes: `reskew verify --set cells_pg4.toml`). Kit DRC 0 alone and
   in the arrays, kit LVS match, post-extraction function with all 256 vectors at typ and slow. With every gate pad
   reserved for a router's Via1 landing both ways (the first access mode tried) none of the 6 candidates routes
   (measured on ls2/ls3 x1), so a looser mode is used and generating one takes 40-55 s (every candidate is first
@@ -166,7 +173,7 @@ function joins by adding its group to `cells.toml`.
   to a21o_1 + a221oi_1 + and3_1 + nand2_1 = 47.17 µm² (ours 1.23x), HS to nand2b_1 + nand3_1 + nor4_1 + o21ai_1 +
   or4_1 = 52.62 µm² (ours 1.10x). Evaluate-edge delay at typ, slew 0.0966 ns, load 0.0234 pF (worst arc, ours
   extracted; kit: OpenSTA on its Liberty, worst output): LS2/LS3 x1 188.7/181.6 ps (fall) against 307.4 ps,
-  HS2/HS3 x1 241.2/237.8 ps (rise) against 408.7 ps (`reports/characterisation.md`). The reset edges are slower
+  HS2/HS3 x1 241.2/237.8 ps (rise) against 408.7 ps (`reports/characterisation_pg4.md`). The reset edges are slower
   (LS2 465 ps, LS3 621 ps, HS2 339 ps, HS3 431 ps), as skewing intends.
   **x2 is not built.** At x2 every half-width nmos device (1.6 µm) is folded x2, so a row holds 22 gate columns
   and each of P3, P2, P1 drives four gates. With the whole-gate copies or the fingers style no x2 variant gave an

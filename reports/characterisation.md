@@ -351,14 +351,6 @@ plus one fall of the output, load included.
 | ↳ (no kit cell of this function) | | | | | | | | | | |
 | rsm_pg2_ls3_x2 | ours | 32.659 | fall | 112.9 | 86.4 | 303.4 | 328.4 | 9.607 | 105.6 | 46.74 |
 | ↳ (no kit cell of this function) | | | | | | | | | | |
-| rsm_pg4_hs2_x1 | ours | 58.061 | rise | 241.2 | 254.9 | 338.7 | 359.3 | 13.851 | 231.3 | 89.07 |
-| ↳ (no kit cell of this function) | | | | | | | | | | |
-| rsm_pg4_hs3_x1 | ours | 58.061 | rise | 237.8 | 250.7 | 430.9 | 466.4 | 13.425 | 228.7 | 88.69 |
-| ↳ (no kit cell of this function) | | | | | | | | | | |
-| rsm_pg4_ls2_x1 | ours | 58.061 | fall | 188.7 | 176.2 | 465.0 | 527.3 | 11.610 | 120.3 | 58.55 |
-| ↳ (no kit cell of this function) | | | | | | | | | | |
-| rsm_pg4_ls3_x1 | ours | 58.061 | fall | 181.6 | 167.4 | 620.7 | 733.8 | 10.959 | 100.8 | 57.89 |
-| ↳ (no kit cell of this function) | | | | | | | | | | |
 
 ## Against the kit cells that build the same function (typ, slew 0.0966 ns, load 0.0234 pF)
 
@@ -377,20 +369,6 @@ common load; delays added. Evaluate edge: the LS NOR's output fall (one input ri
 | rsm_nor6_ls3_x1 | 32.659 | 147.2 | sg13g2_nor3_1 x2 + sg13g2_nand2_1 (the issue's alternative; it computes OR6, the complement; output rises) | 25.402 | 167.2 (64.9 + 102.3) | 1.29 | 0.88 |
 | rsm_nor6_ls3_x2 | 32.659 | 141.4 | sg13g2_nor3_1 x2 + sg13g2_and2_1 (the same function (NOR6); output falls) | 27.216 | 191.3 (63.6 + 127.7) | 1.20 | 0.74 |
 | rsm_nor6_ls3_x2 | 32.659 | 141.4 | sg13g2_nor3_1 x2 + sg13g2_nand2_1 (the issue's alternative; it computes OR6, the complement; output rises) | 25.402 | 167.2 (64.9 + 102.3) | 1.29 | 0.85 |
-
-## Against the kit cells Yosys maps the same function to (typ, slew 0.0966 ns, load 0.0234 pF)
-
-The kit has no one cell of these functions. Kit: the cell's logic (`function` of our Liberty) mapped by
-Yosys (`synth; abc -liberty` with the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`), timed by OpenSTA on the
-same Liberty (inputs ramped with the common slew, each output loaded with the common load): the worst
-arrival of the evaluate edge at any output. Ours: worst arc from our benches on the kpex netlist.
-
-| cell | area um2 | eval | eval delay ps | kit cells (Yosys/abc) | kit area um2 | kit eval delay ps | area ratio | delay ratio |
-|---|---|---|---|---|---|---|---|---|
-| rsm_pg4_hs2_x1 | 58.061 | rise | 241.2 | sg13g2_nand2b_1 + sg13g2_nand3_1 + sg13g2_nor4_1 + sg13g2_o21ai_1 + sg13g2_or4_1 | 52.618 | 408.7 | 1.10 | 0.59 |
-| rsm_pg4_hs3_x1 | 58.061 | rise | 237.8 | sg13g2_nand2b_1 + sg13g2_nand3_1 + sg13g2_nor4_1 + sg13g2_o21ai_1 + sg13g2_or4_1 | 52.618 | 408.7 | 1.10 | 0.58 |
-| rsm_pg4_ls2_x1 | 58.061 | fall | 188.7 | sg13g2_a21o_1 + sg13g2_a221oi_1 + sg13g2_and3_1 + sg13g2_nand2_1 | 47.174 | 307.4 | 1.23 | 0.61 |
-| rsm_pg4_ls3_x1 | 58.061 | fall | 181.6 | sg13g2_a21o_1 + sg13g2_a221oi_1 + sg13g2_and3_1 + sg13g2_nand2_1 | 47.174 | 307.4 | 1.23 | 0.59 |
 
 **Clocked cells without a clock arc (16):** rsm_nand2_hs2c_x1, rsm_nand2_hs2c_x2, rsm_nand2_hs3c_x1, rsm_nand2_hs3c_x2, rsm_nand2_ls2c_x1, rsm_nand2_ls2c_x2, rsm_nand2_ls3c_x1, rsm_nand2_ls3c_x2, rsm_nor2_hs2c_x1, rsm_nor2_hs2c_x2, rsm_nor2_hs3c_x1, rsm_nor2_hs3c_x2, rsm_nor2_ls2c_x1, rsm_nor2_ls2c_x2, rsm_nor2_ls3c_x1, rsm_nor2_ls3c_x2. In every state in which the
 clock changes the output, the extracted netlist's operating point is a contention state (precharge
