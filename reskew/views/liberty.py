@@ -33,9 +33,9 @@ def _values(rows) -> list[str]:
 
 
 def _table(kind: str, template: str, rows) -> list[str]:
-    lines = [f"{kind} ({template}) {{",
-             f'  index_1 ("{", ".join(num(v) for v in ch.INDEX_SLEW)}");',
-             f'  index_2 ("{", ".join(num(v) for v in ch.INDEX_LOAD)}");']
+    """A table on its template's own index values, which it inherits (Liberty's rule
+    when a table names no index): the kit's index in every table doubled the file."""
+    lines = [f"{kind} ({template}) {{"]
     lines += ["  " + l for l in _values(rows)]
     return lines + ["}"]
 
