@@ -129,7 +129,8 @@ PG4_SET = ROOT / "cells_pg4.toml"
 
 @pytest.fixture(scope="module")
 def pg4_built(kit_rules):
-    """The radix-4 P/G cells (their own set, cells_pg4.toml: see README), built once here."""
+    """The radix-4 P/G cells (their own set, cells_pg4.toml: see README); verify_library
+    gets the same drawings from synth's build cache."""
     return {cell_name_for(r): build_request(r, kit_rules) for r in load_set(PG4_SET)}
 
 
@@ -148,7 +149,7 @@ def test_pg4_drc_lvs_and_function_after_extraction(tmp_path, pg4_built):
     from reskew.verification.signoff import verify_library
     from reskew.views.verilog import module_text
 
-    res = verify_library(PG4_SET, None, tmp_path / "v", None, echo=lambda *a: None, built=pg4_built)
+    res = verify_library(PG4_SET, None, tmp_path / "v", None, echo=lambda *a: None)
     assert {r.name for r in res.rows} == set(pg4_built)
     assert res.clean, [(r.name, r.drc, r.lvs) for r in res.rows if r.drc or not r.lvs_ok] + \
         [(k, v) for k, v in res.arrays.items() if v]

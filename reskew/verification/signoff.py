@@ -110,16 +110,16 @@ def width_reason(row) -> str:
     return "; ".join(reasons) if reasons else "contacted gate pitch (Gat_a1 + 2 Cnt_f + Cnt_a) per gate plus the output bar"
 
 
-def build_all(set_path, rules_path, out: Path, built: dict | None = None):
-    """Build (or take from `built`, cell name -> BuiltCell, already built with the
-    same rules) every cell of the set and write its GDS and CDL."""
-    from ..synth import build_request, cell_name_for, write
+def build_all(set_path, rules_path, out: Path):
+    """Build every cell of the set (a cell built before comes from synth's cache) and
+    write its GDS and CDL."""
+    from ..synth import build_request, write
 
     table = load_rules(rules_path)
     rows, files = [], []
     for req in load_set(set_path):
         t0 = time.perf_counter()
-        b = (built or {}).get(cell_name_for(req)) or build_request(req, table)
+        b = build_request(req, table)
         roles = {d.name: d.role for d in b.spec.devices}
         gds, cdl = write(b, out)
         seconds = time.perf_counter() - t0
@@ -145,10 +145,9 @@ def _single_neighbours(rows, rules_path, out: Path) -> list[Path]:
 
 
 def verify_library(set_path=None, rules_path=None, out: Path = Path("build"), report: Path | None = None,
-                   echo=print, built: dict | None = None) -> LibraryResult:
-    """built: cells already built (name -> BuiltCell), so a caller that needs them too builds them once."""
+                   echo=print) -> LibraryResult:
     t_start = time.perf_counter()
-    rows, files = build_all(set_path, rules_path, out, built)
+    rows, files = build_all(set_path, rules_path, out)
     echo(f"built {len(rows)} cells in {sum(r.seconds for r in rows):.2f} s")
     chip = build_chip([g for _, g, _ in files], arrays=True,
                       single_neighbours=_single_neighbours(rows, rules_path, out))
