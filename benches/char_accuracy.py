@@ -4,7 +4,7 @@
 For a few cells (x1 and x2, the slow reset edges of LS3/HS3, a clocked cell,
 both corners) one arc is simulated at all 49 (slew, load) points twice with
 `reskew.verification.simulate.simulate_arc`: as the library is characterised
-(fine steps only around the edges, see EDGE_DIV / IDLE_STEPS) and as the
+(ngspice's own step control made strict, see STEP_OPTIONS / IDLE_STEPS) and as the
 reference (a 0.5 ps step ceiling over the whole window, the same windows:
 this measures the step control; the windows' own effect is in
 simulate.settle_window's docstring).  Writes benches/char_accuracy.result.md with the worst differences:

@@ -182,6 +182,12 @@ def _job_arc(name, netlist, corner, arc, points, outputs, out):
     return sim.simulate_arc(name, Path(netlist), sim.Corner(**corner), a, points, outputs, Path(out))
 
 
+def _job_arcs(name, netlist, corner, arcs, points, outputs, out):
+    """Every arc of one cell at one corner, in one ngspice session."""
+    a = [sim.Arc(x[0], x[1], tuple(tuple(y) for y in x[2]), x[3], x[4]) for x in arcs]
+    return sim.simulate_arcs(name, Path(netlist), sim.Corner(**corner), a, points, outputs, Path(out))
+
+
 def _netlist_content(net) -> str:
     """The extracted netlist without its comment lines (kpex writes the date there)."""
     return "\n".join(l for l in Path(net).read_text().splitlines() if not l.startswith("*"))
@@ -189,7 +195,7 @@ def _netlist_content(net) -> str:
 
 # Bump when the choice of arcs, vectors or points changes (the bench code itself,
 # simulate.py, is hashed whole).
-CHAR_VERSION = "3"
+CHAR_VERSION = "4"
 
 
 def _source_digest() -> str:
@@ -282,12 +288,10 @@ def characterise(cells: list[dict], corners: list[sim.Corner], out: Path = Path(
             info = cell["info"]
             truth = truth_tables(info, static, c.vdd)
             arcs = find_arcs(info, truth, static)
-            for a in arcs:
-                for grp in sim.deck_groups(points):
-                    jobs.append((_job_arc, (cell["name"], net, asdict(c),
-                                            (a.related, a.output, a.side, a.out_at_low, a.out_at_high),
-                                            grp, info["outputs"], str(out / "sim"))))
-                    owners.append((cell["name"], c.tag, a, grp))
+            jobs.append((_job_arcs, (cell["name"], net, asdict(c),
+                                     [(a.related, a.output, a.side, a.out_at_low, a.out_at_high) for a in arcs],
+                                     points, info["outputs"], str(out / "sim"))))
+            owners.append((cell["name"], c.tag, arcs))
             results[c.tag][cell["name"]] = {
                 "key": key, "cell": cell["name"], "corner": asdict(c), "info": info, "static": static,
                 "truth": {o: [[v, val] for v, val in rows] for o, rows in truth.items()},
@@ -295,9 +299,6 @@ def characterise(cells: list[dict], corners: list[sim.Corner], out: Path = Path(
                           "out_at_low": a.out_at_low, "out_at_high": a.out_at_high,
                           "sense": sense(info, truth, a.related, a.output), "points": []} for a in arcs],
                 "_path": str(path)}
-        pending = {}
-        for name, tag, _a, _g in owners:
-            pending[(name, tag)] = pending.get((name, tag), 0) + 1
 
         def save(tag, name):
             r = results[tag][name]
@@ -309,14 +310,17 @@ def characterise(cells: list[dict], corners: list[sim.Corner], out: Path = Path(
                 Path(path).write_text(json.dumps(r, indent=1, sort_keys=True))
 
         def done(i, res):
-            name, tag, a, _grp = owners[i]
-            for entry in results[tag][name]["arcs"]:
-                if entry["related"] == a.related and entry["output"] == a.output:
-                    entry["points"] += res
-            pending[(name, tag)] -= 1
-            if pending[(name, tag)] == 0 and (name, tag) not in failed:
-                save(tag, name)
+            name, tag, arcs = owners[i]
+            for a, pts in zip(arcs, res):
+                for entry in results[tag][name]["arcs"]:
+                    if entry["related"] == a.related and entry["output"] == a.output:
+                        entry["points"] += pts
+            save(tag, name)
 
+        # The longest sessions first, so that no core is left with one long cell at the end
+        # (cost ~ arcs x devices; the netlist's size stands for its devices).
+        order = sorted(range(len(jobs)), key=lambda i: -len(owners[i][2]) * Path(jobs[i][1][1]).stat().st_size)
+        jobs, owners = [jobs[i] for i in order], [owners[i] for i in order]
         errors, failed = [], set()
 
         def on_done(i, res):

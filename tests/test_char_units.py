@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+from pathlib import Path
 
 from reskew import char as ch
 
@@ -49,19 +50,24 @@ def test_bad_views_and_corners_are_one_line_exit_2():
         assert len(p.stderr.strip().splitlines()) == 1, p.stderr
 
 
-def test_breakpoints_fit_ngspice_alter_lines():
-    """ngspice silently ignores a much longer `alter` line (measured: the breakpoints of a
-    6,500-character line did not take), so they are spread over several sources."""
+def test_input_ramp_corners_lie_on_the_ramp_and_fit_an_alter_line():
+    """The related input's PWL: RAMP_DIV + 1 corners on each linear ramp (they bound the
+    step along it) and strictly increasing times; ngspice silently ignores a much longer
+    `alter` line (measured: one of 6,500 characters did not take)."""
     import pytest
 
-    from reskew import ReskewError
     from reskew.verification import simulate as sim
 
-    bps = [0.1 + 0.0007 * i for i in range(1500)]
-    pwls = sim._breakpoint_pwls(bps)
-    assert len(pwls) == sim.BP_SOURCES and max(len(p) for p in pwls) < 4000
-    used = [p for p in pwls if p != "0n 0 1n 0"]
-    times = sorted(float(t[:-1]) for p in used for t in p.split()[0::2] if float(t[:-1]) > 0)
-    assert len(used) == 10 and times == pytest.approx(bps, rel=1e-6)
-    with pytest.raises(ReskewError):
-        sim._breakpoint_pwls([0.1 * i for i in range(1, sim.BP_SOURCES * sim.BP_PER_SOURCE + 2)])
+    pt = sim._Point(0.6408, 0.0234, 5.0)
+    pwl = sim._input_pwl(pt, 1.2)
+    times = [t for t, _ in pwl]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert len(pwl) == 2 * (sim.RAMP_DIV + 1) + 1
+    for t, x in pwl:
+        if sim.T1 <= t <= sim.T1 + pt.ramp:
+            assert x == pytest.approx(1.2 * (t - sim.T1) / pt.ramp, abs=1e-9)
+        elif pt.t2 <= t <= pt.t2 + pt.ramp:
+            assert x == pytest.approx(1.2 * (1 - (t - pt.t2) / pt.ramp), abs=1e-9)
+    deck = sim.arc_session("folded_inv", Path(__file__).parent / "cases" / "netlists" / "folded_inv.spice", sim.corner("typ"),
+                           [(sim.Arc("A", "Y", (), 1, 0), [pt])], ["Y"])
+    assert max(len(l) for l in deck.splitlines()) < 4000

@@ -121,22 +121,21 @@ class Arc:
     out_at_high: int             # with related = 1
 
 
-# Step control (measured against a 0.5 ps ceiling everywhere: see benches/char_accuracy.py).
-# A fixed step ceiling over the whole window spends almost every step on an idle output,
-# so the step is forced small only around each output edge: breakpoints (a dummy PWL
-# source's corners; ngspice lands on each and restarts at a tenth of the spacing) every
-# transition / EDGE_DIV over the edge, and at most window / IDLE_STEPS elsewhere.
-EDGE_DIV = 5.0        # breakpoint spacing = 20-80 % transition / EDGE_DIV
-EDGE_ACCEPT = 4.0     # ... accepted when the spacing used was <= transition / EDGE_ACCEPT
-IDLE_STEPS = 80       # step ceiling away from the edges: window / IDLE_STEPS
-LOCATE_STEPS = 40     # ... in the first pass, which only locates the edges
-MAX_PASSES = 8
-# A zone spans the 10-90 % crossings the last pass found, widened on each side by
-# ZONE_WIDEN_EDGE x (their distance) + ZONE_WIDEN_STEP x (the step that pass had there).
-# Its crossings must fall inside the zone of the pass that measures them, so these
-# only trade passes against zone length.
-ZONE_WIDEN_EDGE = 0.5
-ZONE_WIDEN_STEP = 1.0
+# Step control (measured against a 0.5 ps ceiling everywhere: benches/char_accuracy.py).
+# One transient per point, its steps chosen by ngspice's truncation-error control, made
+# strict enough to follow a fast output edge: with its default charge floor (chgtol
+# 1e-14 C) the error estimate of a node of a few fF is always "small", so ngspice strode
+# over the edges (delays 20 % off).  STEP_OPTIONS sets the floor below any node's charge
+# and tightens trtol/reltol; the step is then fine where charges move and coarse where
+# they do not, with no pass that first locates the edges.  The ceiling away from the
+# edges is window / IDLE_STEPS, and each input ramp has RAMP_DIV corners (breakpoints).
+# Against the reference, over its 6 cases (98 edges each) this is as close as the former
+# two-pass zone control on every quantity and closer on delay (benches/char_accuracy.result.md),
+# in about 0.7 x its time.
+STEP_OPTIONS = "chgtol=1e-18 trtol=0.5 reltol=2e-4"
+IDLE_STEPS = 30       # step ceiling: window / IDLE_STEPS
+RAMP_DIV = 4          # corners along each input ramp
+MAX_SETTLE_TRIES = 3  # window doublings for an output that has not settled
 
 
 def deck_groups(points) -> list[list]:
@@ -155,14 +154,13 @@ def settle_window(points, c: "Corner") -> float:
 
 @dataclass
 class _Point:
-    """One (slew, load) point of an arc and what the passes so far learnt about it."""
+    """One (slew, load) point of an arc."""
     slew: float
     load: float
     settle: float                 # ns after each input ramp
-    windows: dict                 # edge n -> (start ns, end ns, spacing ns): fine-step zone
     tries: int = 0                # settle-window doublings
     result: dict | None = None
-    fixed_step: float | None = None   # reference runs: this ceiling everywhere, no zones
+    fixed_step: float | None = None   # reference runs: this ceiling everywhere, default options
 
     @property
     def ramp(self) -> float:
@@ -178,172 +176,133 @@ class _Point:
 
     @property
     def tmax(self) -> float:
-        return self.fixed_step or self.tend / (IDLE_STEPS if self.windows else LOCATE_STEPS)
+        return self.fixed_step or self.tend / IDLE_STEPS
 
 
-RAMP_DIV = 10.0       # breakpoints every ramp / RAMP_DIV along each input ramp (its charge)
+def _input_pwl(pt: _Point, v: float) -> list[tuple[float, float]]:
+    """The related input: low, a linear rise at T1, high, a linear fall at t2; each ramp
+    with RAMP_DIV corners on its line (breakpoints that bound the step along it)."""
+    pairs = [(0.0, 0.0)]
+    for t0, a, b in ((T1, 0.0, v), (pt.t2, v, 0.0)):
+        for i in range(int(RAMP_DIV) + 1):
+            f = i / RAMP_DIV
+            pairs.append((t0 + f * pt.ramp, a + (b - a) * f))
+    return pairs
 
 
-def _breakpoints(pt: _Point) -> list[float]:
-    ts = []
-    zones = [pt.windows[n] for n in sorted(pt.windows)]
-    if pt.fixed_step is None and pt.windows:     # not in the first pass, which only locates the edges
-        zones += [(t, t + pt.ramp, pt.ramp / RAMP_DIV) for t in (T1, pt.t2)]
-    for a, b, h in zones:
-        n = max(2, int((b - a) / h) + 1)
-        ts += [a + (b - a) * i / (n - 1) for i in range(n)]
-    ts = sorted(t for t in ts if 0 < t < pt.tend)
-    out = []
-    for t in ts:                     # strictly increasing (windows may touch)
-        if not out or t > out[-1] + 1e-6:
-            out.append(t)
-    return out
-
-
-BP_SOURCES = 16      # dummy PWL sources that carry the breakpoints
-BP_PER_SOURCE = 150  # ngspice silently ignores an `alter` line much longer than ~4000 characters
-
-
-def _breakpoint_pwls(bps: list[float]) -> list[str]:
-    """The PWL vectors of the BP_SOURCES dummy sources: a corner at every breakpoint
-    (the value toggles by 1 uV so that no corner is redundant)."""
-    if len(bps) > BP_SOURCES * BP_PER_SOURCE:
-        raise ReskewError(f"{len(bps)} breakpoints: more than the {BP_SOURCES * BP_PER_SOURCE} the bench holds")
-    out = []
-    for j in range(BP_SOURCES):
-        chunk = bps[j * BP_PER_SOURCE:(j + 1) * BP_PER_SOURCE]
-        pairs = [(0.0, 0.0)] + [(t, 0.0 if i % 2 else 1e-6) for i, t in enumerate(chunk)]
-        if not chunk:
-            pairs.append((1.0, 0.0))
-        out.append(" ".join(f"{t:.7g}n {x:g}" for t, x in pairs))
-    return out
-
-
-def arc_session(cell: str, netlist: Path, c: Corner, arc: Arc, pts: list, outputs: list) -> str:
-    """ONE deck (one ngspice process) that runs one transient per point, one copy of the
-    cell each: the load, input ramp and breakpoints are altered between runs."""
+def arc_session(cell: str, netlist: Path, c: Corner, work: list, outputs: list) -> str:
+    """ONE deck (one ngspice process) for several arcs of a cell: `work` is a list of
+    (arc, points).  Every input has its own source and every output its own load;
+    between transients the sources of the arc's inputs, the load and the step options
+    are altered, so the models load once per cell and corner."""
     text = Path(netlist).read_text()
     ports = subckt_ports(text, cell)
     v = c.vdd
-    lines = _header(netlist, c, f"{cell} arc {arc.related}->{arc.output} at {c.tag}")
-    conn = {"VSS": "0", "VDD": "vdd0", arc.related: "in0"}
-    for p, val in dict(arc.side).items():
-        conn[p] = "vhi" if val else "vlo"
+    inputs = sorted({a.related for a, _ in work} | {p for a, _ in work for p, _ in a.side})
+    lines = _header(netlist, c, f"{cell} arcs at {c.tag}")
+    conn = {"VSS": "0", "VDD": "vdd0"}
+    for p in inputs:
+        conn[p] = f"in_{p}"
+        lines.append(f"Vin_{p} in_{p} 0 PWL(0 0 1n 0 2n {v})")
     for o in outputs:
-        conn[o] = "out0" if o == arc.output else f"oth0_{o}"
-    lines += ["Vdd0 vdd0 0 {vdd}", f"Vin0 in0 0 PWL(0 0 1n 0 2n {v})", _instance("dut0", cell, ports, conn),
-              "Cl0 out0 0 1f"]
-    for j in range(BP_SOURCES):
-        lines += [f"Vbp{j} bp{j} 0 PWL(0 0 1n 0)", f"Rbp{j} bp{j} 0 1meg"]
-    for o in outputs:
-        if o != arc.output:
-            lines.append(f"Co0_{o} oth0_{o} 0 1f")
-    e1 = "rise" if arc.out_at_high > arc.out_at_low else "fall"
-    e2 = "fall" if e1 == "rise" else "rise"
+        conn[o] = f"out_{o}"
+        lines.append(f"Cl_{o} out_{o} 0 1f")
+    lines += ["Vdd0 vdd0 0 {vdd}", _instance("dut0", cell, ports, conn)]
+    if not all(pt.fixed_step for _a, pts in work for pt in pts):
+        lines.append(f".option {STEP_OPTIONS}")
+    lines.append(".control")
     lo, hi, mid = SLEW_LO * v, SLEW_HI * v, 0.5 * v
-    # Static supply current of the cell with the input low and high (the state after each
-    # output edge), from operating points: subtracted from the energy over the window.
-    lines += [".control", f"alter @vin0[pwl] = [ 0 {v} 1n {v} ]", "op", "let ihigh = i(vdd0)", "print ihigh",
-              f"alter @vin0[pwl] = [ 0 0 1n 0 ]", "op", "let ilow = i(vdd0)", "print ilow", "destroy all"]
-    for k, pt in enumerate(pts):
-        r, t2, tend = pt.ramp, pt.t2, pt.tend
-        lines += [f"alter cl0 = {pt.load}p",
-                  f"alter @vin0[pwl] = [ 0 0 {T1}n 0 {T1 + r:.7g}n {v} {t2:.7g}n {v} {t2 + r:.7g}n 0 ]"]
-        lines += [f"alter @vbp{j}[pwl] = [ {pwl} ]" for j, pwl in enumerate(_breakpoint_pwls(_breakpoints(pt)))]
-        lines += [
-                  f"tran {pt.tmax / 10:.5g}n {tend:.7g}n 0 {pt.tmax:.5g}n"]
-        for n, (ein, eout, t0, t1) in enumerate((("rise", e1, T1, t2), ("fall", e2, t2, tend)), 1):
-            a, b = (lo, hi) if eout == "rise" else (hi, lo)
-            a10, b90 = ((0.1 * v, 0.9 * v) if eout == "rise" else (0.9 * v, 0.1 * v))
-            lines += [f"meas tran d{n}_{k} trig v(in0) val={mid} {ein}=1 targ v(out0) val={mid} {eout}=1",
-                      f"meas tran t{n}_{k} trig v(out0) val={a} {eout}=1 targ v(out0) val={b} {eout}=1",
-                      f"meas tran c{n}_{k} when v(out0)={a10} {eout}=1",
-                      f"meas tran e{n}_{k} when v(out0)={b90} {eout}=1",
-                      f"meas tran q{n}_{k} integ i(Vdd0) from={t0:.7g}n to={t1:.7g}n",
-                      f"meas tran qi{n}_{k} integ i(Vin0) from={t0:.7g}n to={t1:.7g}n",
-                      f"meas tran v{n}_{k} find v(out0) at={t1 - 0.001:.7g}n",
-                      f"meas tran w{n}_{k} find v(out0) at={t0:.7g}n"]
-        lines.append("destroy all")
+    for j, (arc, pts) in enumerate(work):
+        src, out = f"vin_{arc.related}", f"out_{arc.output}"
+        for p, val in arc.side:
+            lines.append(f"alter @vin_{p}[pwl] = [ 0 {v if val else 0} 1n {v if val else 0} ]")
+        for o in outputs:
+            lines.append(f"alter cl_{o} = 1f")
+        e1 = "rise" if arc.out_at_high > arc.out_at_low else "fall"
+        e2 = "fall" if e1 == "rise" else "rise"
+        # Static supply current of the cell with the input high and low (the state after
+        # each output edge), from operating points: subtracted from the energy over the window.
+        lines += [f"alter @{src}[pwl] = [ 0 {v} 1n {v} ]", "op", f"let ihigh_{j} = i(vdd0)", f"print ihigh_{j}",
+                  f"alter @{src}[pwl] = [ 0 0 1n 0 ]", "op", f"let ilow_{j} = i(vdd0)", f"print ilow_{j}",
+                  "destroy all"]
+        for k, pt in enumerate(pts):
+            t2, tend = pt.t2, pt.tend
+            pwl = " ".join(f"{t:.7g}n {x:.6g}" for t, x in _input_pwl(pt, v))
+            lines += [f"alter cl_{arc.output} = {pt.load}p", f"alter @{src}[pwl] = [ {pwl} ]",
+                      f"tran {pt.tmax / 10:.5g}n {tend:.7g}n 0 {pt.tmax:.5g}n"]
+            for n, (ein, eout, t0, t1) in enumerate((("rise", e1, T1, t2), ("fall", e2, t2, tend)), 1):
+                a, b = (lo, hi) if eout == "rise" else (hi, lo)
+                tag = f"{n}_{j}_{k}"
+                lines += [f"meas tran d{tag} trig v(in_{arc.related}) val={mid} {ein}=1 targ v({out}) val={mid} {eout}=1",
+                          f"meas tran t{tag} trig v({out}) val={a} {eout}=1 targ v({out}) val={b} {eout}=1",
+                          f"meas tran q{tag} integ i(Vdd0) from={t0:.7g}n to={t1:.7g}n",
+                          f"meas tran qi{tag} integ i({src}) from={t0:.7g}n to={t1:.7g}n",
+                          f"meas tran v{tag} find v({out}) at={t1 - 0.001:.7g}n",
+                          f"meas tran w{tag} find v({out}) at={t0:.7g}n"]
+            lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def simulate_arcs(cell: str, netlist: Path, c: Corner, arcs: list, points: list, outputs: list,
+                  out: Path, settle: float | None = None, reference_step: float | None = None,
+                  settle_scale: float = 1.0) -> list[list[dict]]:
+    """Per arc, per point: delay/transition of both output edges (ns), internal energy
+    (pJ), input charge (C).  All arcs in one ngspice session.
+
+    `reference_step` (ns): that step ceiling over the whole window and ngspice's default
+    options instead (the accuracy reference); `settle_scale` lengthens the first-guess
+    windows (the reference's).  A point whose output has not settled (2 % of VDD) before
+    the next edge or the end is rerun with its window doubled (at most MAX_SETTLE_TRIES
+    times), in one more session with the other such points."""
+    work = [(arc, [_Point(s, l, settle_scale * (settle or settle_window([(s, l)], c)), fixed_step=reference_step)
+                   for s, l in points]) for arc in arcs]
+    v = c.vdd
+    for _try in range(MAX_SETTLE_TRIES + 1):
+        todo = [(arc, [p for p in pts if p.result is None]) for arc, pts in work]
+        todo = [(arc, pts) for arc, pts in todo if pts]
+        if not todo:
+            break
+        log = run_ngspice(arc_session(cell, netlist, c, todo, outputs), out)
+        m = _measures(log)
+        rows = [int(x) for x in re.findall(r"No\. of Data Rows : (\d+)", log)]
+        want = sum(2 + len(pts) for _a, pts in todo)
+        if len(rows) != want:
+            raise ReskewError(f"{cell}: {len(rows)} analyses ran for {want} ({c.tag})")
+        i = 0
+        for j, (arc, pts) in enumerate(todo):
+            tran_rows, i = rows[i + 2:i + 2 + len(pts)], i + 2 + len(pts)
+            e1_rise = arc.out_at_high > arc.out_at_low
+            for k, (pt, n_rows) in enumerate(zip(pts, tran_rows)):
+                if n_rows < len(_input_pwl(pt, v)):      # an alter that did not take
+                    raise ReskewError(f"{cell}: {n_rows} time points for the {len(_input_pwl(pt, v))} corners "
+                                      f"of the input (slew {pt.slew}, load {pt.load}, {c.tag})")
+                settled = all(f"v{n}_{j}_{k}" in m and abs(m[f"v{n}_{j}_{k}"] - want_v) <= 0.02 * v
+                              for n, want_v in ((1, v if e1_rise else 0.0), (2, 0.0 if e1_rise else v)))
+                if not settled:
+                    if pt.tries >= MAX_SETTLE_TRIES:
+                        raise ReskewError(f"{cell}: {arc.related}->{arc.output} output never settles at {c.tag} "
+                                          f"(slew {pt.slew}, load {pt.load}, window {pt.settle:g} ns)")
+                    pt.settle *= 2
+                    pt.tries += 1
+                    continue
+                miss = [f"{q}{n}_{j}_{k}" for q in ("d", "t", "q", "qi", "v", "w") for n in (1, 2)
+                        if f"{q}{n}_{j}_{k}" not in m]
+                if miss:
+                    raise ReskewError(f"{cell}: measure(s) {miss} failed for {arc.related}->{arc.output} "
+                                      f"at slew {pt.slew}, load {pt.load}, {c.tag}")
+                pt.result = _point_result(m, f"{j}_{k}", pt, e1_rise, v, (m[f"ihigh_{j}"], m[f"ilow_{j}"]))
+    return [[p.result for p in pts] for _a, pts in work]
 
 
 def simulate_arc(cell: str, netlist: Path, c: Corner, arc: Arc, points: list, outputs: list,
                  out: Path, settle: float | None = None, reference_step: float | None = None,
                  settle_scale: float = 1.0) -> list[dict]:
-    """Per point: delay/transition of both output edges (ns), internal energy (pJ), input charge (C).
-
-    `reference_step` (ns): one plain pass with that step ceiling over the whole
-    window instead (the accuracy reference; still retried until settled);
-    `settle_scale` lengthens the first-guess windows (the reference's).
-
-    Passes, each one ngspice session over the points not yet done: the first
-    with the idle step ceiling only, each next with breakpoints every
-    transition / EDGE_DIV over each output edge as the last pass located it
-    (10-90 % crossing, widened by the 10-90 % time plus twice the step that
-    pass had there).  A point is done when both edges were measured inside
-    their zones with a spacing <= transition / EDGE_ACCEPT and the output
-    settled (2 % of VDD) before the next edge and the end; an unsettled
-    output doubles that point's window (at most 3 times)."""
-    pts = [_Point(s, l, settle_scale * (settle or settle_window([(s, l)], c)), {}, fixed_step=reference_step)
-           for s, l in points]
-    v = c.vdd
-    e1_rise = arc.out_at_high > arc.out_at_low
-    for _pass in range(MAX_PASSES):
-        todo = [p for p in pts if p.result is None]
-        if not todo:
-            break
-        log = run_ngspice(arc_session(cell, netlist, c, arc, todo, outputs), out)
-        m = _measures(log)
-        rows = [int(x) for x in re.findall(r"No\. of Data Rows : (\d+)", log)][2:]   # after the two .op
-        if len(rows) != len(todo):
-            raise ReskewError(f"{cell}: {len(rows)} transients ran for {len(todo)} points ({arc.related}->"
-                              f"{arc.output}, {c.tag})")
-        for pt, n_rows in zip(todo, rows):
-            if n_rows < len(_breakpoints(pt)):      # an alter that did not take
-                raise ReskewError(f"{cell}: {n_rows} time points for {len(_breakpoints(pt))} breakpoints "
-                                  f"(slew {pt.slew}, load {pt.load}, {c.tag})")
-        for k, pt in enumerate(todo):
-            settled = True
-            for n, want in ((1, v if e1_rise else 0.0), (2, 0.0 if e1_rise else v)):
-                if f"v{n}_{k}" not in m or abs(m[f"v{n}_{k}"] - want) > 0.02 * v:
-                    settled = False
-            if not settled:
-                if pt.tries >= 3:
-                    raise ReskewError(f"{cell}: {arc.related}->{arc.output} output never settles at {c.tag} "
-                                      f"(slew {pt.slew}, load {pt.load}, window {pt.settle:g} ns)")
-                pt.settle *= 2
-                pt.tries += 1
-                pt.windows = {}
-                continue
-            need = [f"{q}{n}_{k}" for q in ("d", "t", "c", "e", "q", "qi", "v", "w") for n in (1, 2)]
-            miss = [x for x in need if x not in m]
-            if miss:
-                raise ReskewError(f"{cell}: measure(s) {miss} failed for {arc.related}->{arc.output} "
-                                  f"at slew {pt.slew}, load {pt.load}, {c.tag}")
-            done, windows = True, {}
-            for n in (1, 2):
-                a, b = sorted((m[f"c{n}_{k}"] * 1e9, m[f"e{n}_{k}"] * 1e9))
-                trans = m[f"t{n}_{k}"] * 1e9
-                old = pt.windows.get(n)
-                inside = old is not None and old[0] <= a and b <= old[1]
-                if not (inside and old[2] <= trans / EDGE_ACCEPT):
-                    done = False
-                step = old[2] if inside else pt.tmax
-                widen = ZONE_WIDEN_EDGE * (b - a) + ZONE_WIDEN_STEP * step
-                windows[n] = (max(0.0, a - widen), min(pt.tend, b + widen), max(trans / EDGE_DIV, 1e-4))
-            if done or reference_step:
-                pt.result = _point_result(m, k, pt, e1_rise, v, (m["ihigh"], m["ilow"]))
-            else:
-                pt.windows = windows
-    left = [p for p in pts if p.result is None]
-    if left:
-        raise ReskewError(f"{cell}: {arc.related}->{arc.output} at {c.tag}: the output edge was not resolved "
-                          f"in {MAX_PASSES} passes at {[(p.slew, p.load) for p in left][:3]}")
-    return [p.result for p in pts]
+    """One arc: see simulate_arcs."""
+    return simulate_arcs(cell, netlist, c, [arc], points, outputs, out, settle, reference_step, settle_scale)[0]
 
 
-def _point_result(m: dict, k: int, pt: _Point, e1_rise: bool, v: float, static: tuple) -> dict:
+def _point_result(m: dict, k: str, pt: _Point, e1_rise: bool, v: float, static: tuple) -> dict:
     """static: VDD source current (A, ngspice's sign) with the input high, low."""
     edges = {}
     for n, (t0, t1) in ((1, (T1, pt.t2)), (2, (pt.t2, pt.tend))):

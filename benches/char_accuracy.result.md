@@ -5,11 +5,11 @@ Worst difference over the 98 edges: delay, transition and input charge relative 
 
 | cell | corner | arc | delay | transition | energy (fJ) | input charge | s fast | s ref |
 |---|---|---|---|---|---|---|---|---|
-| rsm_nand2_ls2_x1 | typ | A->Y | 0.86 % at (2.5074, 0.001) fall | 0.46 % at (0.6408, 0.001) fall | 0.13 % (0.01) at (0.0966, 0.001) fall | 1.22 % at (0.6408, 0.0234) | 6.3 | 453.0 |
-| rsm_nand2_ls2_x1 | slow | A->Y | 0.31 % at (2.5074, 0.001) fall | 0.36 % at (1.263, 0.001) fall | 0.13 % (0.01) at (0.174, 0.001) fall | 2.04 % at (0.0186, 0.3) | 6.4 | 592.4 |
-| rsm_nor2_hs3_x2 | typ | A->Y | 0.87 % at (2.5074, 0.001) rise | 0.45 % at (0.6408, 0.001) rise | 0.43 % (0.07) at (0.3294, 0.001) fall | 1.12 % at (0.3294, 0.001) | 11.3 | 706.4 |
-| rsm_nor2_hs3_x2 | slow | A->Y | 0.19 % at (1.263, 0.001) rise | 0.44 % at (1.263, 0.039) rise | 0.42 % (0.05) at (0.3294, 0.001) fall | 1.14 % at (0.3294, 0.001) | 13.4 | 982.7 |
-| rsm_aoi21_ls3_x1 | slow | A1->Y | 0.27 % at (2.5074, 0.001) fall | 0.30 % at (0.0966, 0.0234) fall | 0.15 % (0.01) at (0.3294, 0.001) fall | 2.23 % at (0.0186, 0.108) | 7.1 | 813.3 |
-| rsm_nand2_ls2c_x1 | typ | A->Y | 0.33 % at (2.5074, 0.001) fall | 0.41 % at (0.6408, 0.001) fall | 0.12 % (0.02) at (2.5074, 0.001) rise | 1.35 % at (0.6408, 0.001) | 9.3 | 552.3 |
+| rsm_nand2_ls2_x1 | typ | A->Y | 0.40 % at (2.5074, 0.001) fall | 0.48 % at (2.5074, 0.108) rise | 0.02 % (0.00) at (1.263, 0.001) fall | 0.65 % at (0.0186, 0.3) | 2.3 | 166.2 |
+| rsm_nand2_ls2_x1 | slow | A->Y | 0.11 % at (0.6408, 0.18) fall | 0.47 % at (1.263, 0.001) rise | 0.03 % (0.00) at (0.0186, 0.001) rise | 0.44 % at (0.6408, 0.18) | 2.2 | 340.6 |
+| rsm_nor2_hs3_x2 | typ | A->Y | 0.15 % at (0.0186, 0.18) rise | 0.44 % at (0.3294, 0.0234) rise | 0.08 % (0.02) at (1.263, 0.001) rise | 0.56 % at (0.0186, 0.3) | 2.6 | 195.0 |
+| rsm_nor2_hs3_x2 | slow | A->Y | 0.14 % at (0.174, 0.18) rise | 0.45 % at (0.6408, 0.0234) rise | 0.04 % (0.02) at (2.5074, 0.039) rise | 0.45 % at (0.0186, 0.3) | 2.6 | 317.4 |
+| rsm_aoi21_ls3_x1 | slow | A1->Y | 0.07 % at (2.5074, 0.001) fall | 0.38 % at (1.263, 0.001) rise | 0.02 % (0.00) at (0.0186, 0.001) rise | 0.50 % at (0.0186, 0.108) | 3.6 | 486.6 |
+| rsm_nand2_ls2c_x1 | typ | A->Y | 0.21 % at (2.5074, 0.001) fall | 0.44 % at (1.263, 0.001) rise | 0.02 % (0.01) at (2.5074, 0.0234) rise | 0.30 % at (1.263, 0.3) | 3.3 | 336.4 |
 
-Worst over all cases: delay 0.87 %, transition 0.46 %, energy 0.43 %, input_charge 2.23 %
+Worst over all cases: delay 0.40 %, transition 0.48 %, energy 0.08 %, input_charge 0.65 %
