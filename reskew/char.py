@@ -173,6 +173,16 @@ def _job_extract(name, gds, cdl, out):
     return str(extract(name, Path(gds), Path(cdl), Path(out)))
 
 
+def extract_cells(cells: list[dict], out: Path, workers: int, progress=None) -> list[str]:
+    """kpex netlists of `cells` (batched: see verification.extract.extract_many)."""
+    from .verification.extract import extract_many
+
+    task = progress.add_task("extracting (kpex 2.5D)", total=len(cells)) if progress else None
+    nets = extract_many([(c["name"], c["gds"], c["cdl"], out) for c in cells], workers,
+                        (lambda n: progress.advance(task, n)) if progress else None)
+    return [str(n) for n in nets]
+
+
 def _job_static(name, netlist, corner, inputs, outputs, out):
     return sim.simulate_static(name, Path(netlist), sim.Corner(**corner), inputs, outputs, Path(out))
 
@@ -266,8 +276,7 @@ def characterise(cells: list[dict], corners: list[sim.Corner], out: Path = Path(
         stamps = [out / "pex" / c["name"] / "inputs.sha256" for c in cells]
         extracted = sum(1 for c, st in zip(cells, stamps) if not st.is_file()
                                     or st.read_text() != _digest(Path(c["gds"]), Path(c["cdl"])))
-        nets = _run([(_job_extract, (c["name"], str(c["gds"]), str(c["cdl"]), str(out))) for c in cells],
-                    workers, "extracting (kpex 2.5D)", progress)
+        nets = extract_cells(cells, out, workers, progress)
         todo = []
         for cell, net in zip(cells, nets):
             for c in corners:
@@ -582,6 +591,5 @@ def characterise_extract_only(cells: list[dict], out: Path) -> list[Path]:
     from rich.progress import Progress
 
     with Progress() as progress:
-        nets = _run([(_job_extract, (c["name"], str(c["gds"]), str(c["cdl"]), str(out))) for c in cells],
-                    sim.cpu_count(), "extracting (kpex 2.5D)", progress)
+        nets = extract_cells(cells, out, sim.cpu_count(), progress)
     return [Path(n) for n in nets]

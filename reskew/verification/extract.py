@@ -149,39 +149,144 @@ def _digest(*paths: Path) -> str:
     return h.hexdigest()
 
 
+def _lvs_params() -> str:
+    """The script parameters kpex passes to its PEX-LVS deck (thr 1: one core per job)."""
+    from klayout_pex.klayout.lvs_runner import LVSRunner
+
+    return ";".join(f"{k}={'1' if k == 'thr' else v}" for k, v in LVSRunner.SCRIPT_PARAMETERS.items())
+
+
+def _lvs_deck() -> Path:
+    from klayout_pex.pdk_config import PDK
+
+    return Path(PDK.IHP_SG13G2.config.pex_lvs_script_path)
+
+
+def _kpex_in_process(argv: list[str], log: Path) -> int:
+    """kpex's own command line, run in this process (its imports and KLayout's start-up
+    paid once per batch); its console output goes to `log`."""
+    import contextlib
+    import io
+
+    from klayout_pex.kpex_cli import KpexCLI
+
+    buf = io.StringIO()
+    code = 0
+    with contextlib.redirect_stdout(buf), contextlib.redirect_stderr(buf):
+        try:
+            KpexCLI().main(["kpex", *argv])
+        except SystemExit as exc:
+            code = exc.code if isinstance(exc.code, int) else 1
+        except Exception as exc:   # noqa: BLE001 - reported as this cell's failure
+            buf.write(f"\n{type(exc).__name__}: {exc}\n")
+            code = 1
+    log.write_text(buf.getvalue())
+    return code
+
+
+def extract_batch(items: list) -> list[str]:
+    """kpex --2.5D on several cells: items are (cell, gds, cdl, out).  Cached cells are
+    returned as they are; the others get kpex's PEX-LVS deck in ONE KLayout process
+    (pex_lvs_batch.rb, the parameters kpex itself passes) and then kpex on each database
+    (--lvsdb), in this process.  Same netlists as one kpex run per cell, in about half the
+    time.  Returns the netlist paths (build/pex/<cell>/<cell>.pex.spice) in order;
+    raises on the first cell that failed, after the others are done."""
+    results, todo = [None] * len(items), []
+    for i, (cell, gds, cdl, out) in enumerate(items):
+        gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
+        if not gds.is_file() or not cdl.is_file():
+            raise ReskewError(f"{cell}: GDS or CDL missing ({gds}, {cdl}): build the cell first")
+        run = (Path(out) / "pex" / cell).resolve()
+        final, stamp, key = run / f"{cell}.pex.spice", run / "inputs.sha256", _digest(gds, cdl)
+        if final.is_file() and stamp.is_file() and stamp.read_text() == key:
+            results[i] = str(final)
+            continue
+        if run.exists():
+            shutil.rmtree(run)
+        run.mkdir(parents=True)
+        # kpex reads its own copies: build/gds may be rewritten by another run meanwhile
+        shutil.copy(gds, run / "input.gds")
+        shutil.copy(cdl, run / "input.cdl")
+        if _digest(run / "input.gds", run / "input.cdl") != key:
+            raise ReskewError(f"{cell}: GDS/CDL changed while being copied; run again")
+        todo.append((i, cell, run, key))
+    if not todo:
+        return results
+    jobs = todo[0][2] / "lvs_batch.txt"
+    jobs.write_text("".join(f"{r / 'input.gds'}|{r / f'{c}.lvsdb.gz'}|{r / f'{c}_extracted.cir'}|"
+                            f"{r / 'input.cdl'}|{r / 'lvs.status'}\n" for _i, c, r, _k in todo))
+    cmd = ["klayout", "-b", "-r", str(Path(__file__).with_name("pex_lvs_batch.rb")), "-rd", f"deck={_lvs_deck()}",
+           "-rd", f"jobs={jobs}", "-rd", f"params={_lvs_params()}"]
+    p = subprocess.run(cmd, env=kit_env(), capture_output=True, text=True)
+    errors = []
+    for i, cell, run, key in todo:
+        (run / "lvs.log").write_text(p.stdout + p.stderr if len(todo) == 1 else f"(batch log in {jobs.parent})")
+        status = (run / "lvs.status").read_text().strip() if (run / "lvs.status").is_file() else "not run"
+        if not status.startswith("ok") or not (run / f"{cell}.lvsdb.gz").is_file():
+            errors.append(f"{cell}: kpex's PEX-LVS deck failed ({status}; KLayout rc {p.returncode})")
+            continue
+        code = _kpex_in_process(["extract", *KPEX_ARGS, "--lvsdb", str(run / f"{cell}.lvsdb.gz"), "--cell", cell,
+                                 "--out-dir", str(run), "-o", f"{cell}.spice"], run / "kpex.stdout")
+        found = sorted(run.glob(f"**/{cell}_k25d_pex_netlist.spice"))
+        if code != 0 or not found:
+            errors.append(f"{cell}: kpex failed (exit {code}), see {run / 'kpex.stdout'}")
+            continue
+        text = sanitize(found[0].read_text())
+        subckt_ports(text, cell)
+        if not re.search(r"(?m)^X\S*\s.*sg13_lv_[np]mos", text):
+            errors.append(f"{cell}: the extracted netlist has no transistors ({found[0]})")
+            continue
+        final = run / f"{cell}.pex.spice"
+        final.write_text(merge_fingers(text))
+        (run / "inputs.sha256").write_text(key)
+        results[i] = str(final)
+    if p.returncode != 0 and len(errors) == len(todo):
+        errors.append(f"KLayout: {(p.stderr or p.stdout).strip().splitlines()[-1:]}")
+    if errors:
+        raise ReskewError("; ".join(errors))
+    return results
+
+
+def extract_many(items: list, workers: int = 1, progress=None) -> list[Path]:
+    """extract_batch over `workers` processes, in batches of at most BATCH cells (a
+    batch pays one KLayout start-up and one kpex import).  `progress(n)` is called
+    with the number of cells of each batch as it ends."""
+    from concurrent.futures import ProcessPoolExecutor, as_completed
+
+    items = [tuple(map(str, it)) for it in items]
+    n = max(1, min(len(items), max(workers, -(-len(items) // BATCH))))
+    chunks = [list(range(k, len(items), n)) for k in range(n)]
+    out: list = [None] * len(items)
+    if n == 1 or workers == 1:
+        for ch in chunks:
+            for i, path in zip(ch, extract_batch([items[i] for i in ch])):
+                out[i] = Path(path)
+            if progress:
+                progress(len(ch))
+        return out
+    errors = []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futs = {pool.submit(extract_batch, [items[i] for i in ch]): ch for ch in chunks}
+        for f in as_completed(futs):
+            ch = futs[f]
+            try:
+                for i, path in zip(ch, f.result()):
+                    out[i] = Path(path)
+            except ReskewError as exc:
+                errors.append(str(exc))
+            if progress:
+                progress(len(ch))
+    if errors:
+        raise ReskewError("; ".join(errors))
+    return out
+
+
+BATCH = 8     # cells per KLayout / kpex process
+
+
 def extract(cell: str, gds: Path, cdl: Path, out: Path = Path("build")) -> Path:
     """kpex --2.5D on one cell; returns build/pex/<cell>/<cell>.pex.spice."""
-    gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
-    if not gds.is_file() or not cdl.is_file():
-        raise ReskewError(f"{cell}: GDS or CDL missing ({gds}, {cdl}): build the cell first")
-    run = (Path(out) / "pex" / cell).resolve()
-    final = run / f"{cell}.pex.spice"
-    stamp = run / "inputs.sha256"
-    key = _digest(gds, cdl)
-    if final.is_file() and stamp.is_file() and stamp.read_text() == key:
-        return final
-    if run.exists():
-        shutil.rmtree(run)
-    run.mkdir(parents=True)
-    # kpex reads its own copies: build/gds may be rewritten by another run meanwhile
-    shutil.copy(gds, run / "input.gds")
-    shutil.copy(cdl, run / "input.cdl")
-    if _digest(run / "input.gds", run / "input.cdl") != key:
-        raise ReskewError(f"{cell}: GDS/CDL changed while being copied; run again")
-    cmd = [_kpex(), "extract", *KPEX_ARGS, "--gds", str(run / "input.gds"), "--schematic", str(run / "input.cdl"),
-           "--cell", cell, "--out-dir", str(run), "-o", f"{cell}.spice"]
-    p = subprocess.run(cmd, cwd=run, env=kit_env(), capture_output=True, text=True)
-    (run / "kpex.stdout").write_text(p.stdout + p.stderr)
-    found = sorted(run.glob(f"**/{cell}_k25d_pex_netlist.spice"))
-    if p.returncode != 0 or not found:
-        raise ReskewError(f"{cell}: kpex failed (rc {p.returncode}), see {run / 'kpex.stdout'}")
-    text = sanitize(found[0].read_text())
-    subckt_ports(text, cell)
-    if not re.search(r"(?m)^X\S*\s.*sg13_lv_[np]mos", text):
-        raise ReskewError(f"{cell}: the extracted netlist has no transistors ({found[0]})")
-    final.write_text(merge_fingers(text))
-    stamp.write_text(key)
-    return final
+    return Path(extract_batch([(cell, gds, cdl, out)])[0])
 
 
 def kit_cell(name: str, out: Path = Path("build")) -> tuple[Path, Path]:

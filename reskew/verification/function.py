@@ -195,13 +195,6 @@ def compare(cell: str, corner: sim.Corner, polarity: str, outs: list[str], sampl
     return res
 
 
-def _extract_job(args):
-    from .extract import extract
-
-    name, gds, cdl, out = args
-    return str(extract(name, Path(gds), Path(cdl), Path(out)))
-
-
 def _job(args):
     cell, netlist, corner_name, ins, outs, seq, work = args
     corner = sim.corner(corner_name)
@@ -225,9 +218,10 @@ def check_function(built_cells: list, models: Path, corners=("typ", "slow"), out
         gds = Path((layouts or {}).get(b.name, gds))
         to_extract.append((b.name, str(gds), str(cdl),
                            str(Path(out) / ("damaged" if layouts and b.name in layouts else ""))))
-    with ProcessPoolExecutor(max_workers=workers or os.cpu_count() or 2) as pool:   # kpex, one cell per core
-        for (name, *_), path in zip(to_extract, pool.map(_extract_job, to_extract)):
-            nets[name] = Path(path)
+    from .extract import extract_many
+
+    for (name, *_), path in zip(to_extract, extract_many(to_extract, workers or os.cpu_count() or 2)):
+        nets[name] = Path(path)
     for b in built_cells:
         clocked = any(d.role == "precharge" for d in b.spec.devices)
         for pol in polarities(b):

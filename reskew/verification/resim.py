@@ -107,8 +107,7 @@ def resimulate(lib_text: str, cells: list[dict], corner: sim.Corner, build: Path
                every_arc: bool = False, workers: int | None = None) -> list[Finding]:
     """Fresh single-point runs of the probes; a Finding per delay compared."""
     workers = workers or sim.cpu_count()
-    nets = ch._run([(ch._job_extract, (x["name"], str(x["gds"]), str(x["cdl"]), str(build))) for x in cells],
-                   workers, "extract", None)
+    nets = ch.extract_cells(cells, build, workers)
     net_of = {x["name"]: n for x, n in zip(cells, nets)}
     outputs_of = {x["name"]: x["info"]["outputs"] for x in cells}
     ps = probes(lib_text, cells, every_arc)

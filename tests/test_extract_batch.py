@@ -1,0 +1,49 @@
+"""Batched extraction (one KLayout process for kpex's PEX-LVS deck, kpex in-process on
+each database) gives the netlist kpex gives on its own, and a bad cell is named while
+the others of its batch still come out.  About 20 s."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from reskew import ReskewError, synth
+from reskew.verification.extract import KPEX_ARGS, _kpex, extract_batch, merge_fingers, sanitize
+from reskew.verification.kit import kit_env
+
+
+def _body(text):
+    return [l for l in text.splitlines() if not l.startswith("*")]
+
+
+def test_batch_equals_kpex_alone_and_names_a_bad_cell(tmp_path):
+    good = [synth.build("nand2", "ls", 2, 1), synth.build("aoi21", "hs", 3, 2)]
+    items = []
+    for b in good:
+        gds, cdl = synth.write(b, tmp_path)
+        items.append((b.name, gds, cdl, tmp_path / "batch"))
+    nets = extract_batch(items)
+
+    # kpex on its own, with its own LVS run, on the first cell
+    name, gds, cdl, _ = items[0]
+    run = tmp_path / "alone"
+    run.mkdir()
+    p = subprocess.run([_kpex(), "extract", *KPEX_ARGS, "--gds", str(gds), "--schematic", str(cdl), "--cell", name,
+                        "--out-dir", str(run), "-o", f"{name}.spice"], cwd=run, env=kit_env(),
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout[-2000:]
+    alone = sorted(run.glob(f"**/{name}_k25d_pex_netlist.spice"))[0]
+    assert _body(merge_fingers(sanitize(alone.read_text()))) == _body(Path(nets[0]).read_text())
+    assert re.search(r"(?m)^C", Path(nets[1]).read_text())          # parasitics are there
+
+    # a GDS that does not hold its cell: that cell is named, the other is extracted
+    bad = tmp_path / "bad.gds"
+    shutil.copy(items[1][1], bad)
+    mixed = [("rsm_nand2_ls2_x1", bad, items[0][2], tmp_path / "mixed"), (*items[1][:3], tmp_path / "mixed")]
+    with pytest.raises(ReskewError, match="rsm_nand2_ls2_x1") as err:
+        extract_batch(mixed)
+    msg = str(err.value)
+    assert msg.startswith("rsm_nand2_ls2_x1: ") and not re.search(r"(^|; )rsm_aoi21_hs3_x2: ", msg), msg
+    assert (tmp_path / "mixed" / "pex" / "rsm_aoi21_hs3_x2" / "rsm_aoi21_hs3_x2.pex.spice").is_file()
