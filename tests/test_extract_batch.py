@@ -18,12 +18,15 @@ def _body(text):
     return [l for l in text.splitlines() if not l.startswith("*")]
 
 
-def test_batch_equals_kpex_alone_and_names_a_bad_cell(tmp_path):
+def test_batch_equals_kpex_alone_and_names_a_bad_cell(tmp_path, monkeypatch):
     good = [synth.build("nand2", "ls", 2, 1), synth.build("aoi21", "hs", 3, 2)]
     items = []
     for b in good:
         gds, cdl = synth.write(b, tmp_path)
         items.append((b.name, gds, cdl, tmp_path / "batch"))
+    cwd = tmp_path / "cwd"
+    cwd.mkdir()
+    monkeypatch.chdir(cwd)          # kpex runs in this process: it must write nothing here
     nets = extract_batch(items)
 
     # kpex on its own, with its own LVS run, on the first cell
@@ -37,6 +40,7 @@ def test_batch_equals_kpex_alone_and_names_a_bad_cell(tmp_path):
     alone = sorted(run.glob(f"**/{name}_k25d_pex_netlist.spice"))[0]
     assert _body(merge_fingers(sanitize(alone.read_text()))) == _body(Path(nets[0]).read_text())
     assert re.search(r"(?m)^C", Path(nets[1]).read_text())          # parasitics are there
+    assert not list(cwd.iterdir())
 
     # a GDS that does not hold its cell: that cell is named, the other is extracted
     bad = tmp_path / "bad.gds"

@@ -226,7 +226,7 @@ def extract_batch(items: list) -> list[str]:
             errors.append(f"{cell}: kpex's PEX-LVS deck failed ({status}; KLayout rc {p.returncode})")
             continue
         code = _kpex_in_process(["extract", *KPEX_ARGS, "--lvsdb", str(run / f"{cell}.lvsdb.gz"), "--cell", cell,
-                                 "--out-dir", str(run), "-o", f"{cell}.spice"], run / "kpex.stdout")
+                                 "--out-dir", str(run), "-o", str(run / f"{cell}.spice")], run / "kpex.stdout")
         found = sorted(run.glob(f"**/{cell}_k25d_pex_netlist.spice"))
         if code != 0 or not found:
             errors.append(f"{cell}: kpex failed (exit {code}), see {run / 'kpex.stdout'}")

@@ -238,34 +238,43 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   ANTENNAGATEAREA = gate area (GatPoly over Activ) on an input's net, ANTENNADIFFAREA = diffusion area on an output's
   net. The file declares `SITE CoreSite` itself (OpenDB keeps sites per LEF library; without it every macro
   "references unknown site CoreSite"); read after the kit's LEF, OpenROAD only notes the duplicate site (INFO).
-- **Extraction** (`reskew/verification/extract.py`): `kpex --pdk ihp_sg13g2 --2.5D` per cell under
-  `build/pex/<cell>/`, names made ngspice-safe (`$`), skipped when GDS and CDL are unchanged. The fingers of a
+- **Extraction** (`reskew/verification/extract.py`): klayout-pex `--2.5D` for each cell under
+  `build/pex/<cell>/`, names made ngspice-safe (`$`), skipped when GDS and CDL are unchanged. **In batches**
+  (`extract_many`, up to 8 cells a batch, one batch per core at a time): kpex's own PEX-LVS deck
+  (`klayout_pex/pdk/ihp-sg13g2/.../sg13g2.lvs`, with the script parameters kpex itself passes, read from kpex's
+  `LVSRunner`) runs for every cell of the batch in ONE KLayout process (`pex_lvs_batch.rb`), and kpex then runs
+  in-process on each database (`--lvsdb`). kpex run once per cell started KLayout twice and imported itself each
+  time: ~6 s a cell on an idle core, of which the LVS subprocess was 4.4 s; batched, ~2.4 s a cell. The netlists are
+  the same (`tests/test_extract_batch.py` compares one against a plain `kpex` run, and checks that a bad cell of a
+  batch is named while the others come out). The fingers of a
   folded transistor (same gate, bulk, W, L and the same two nets) are merged into one instance with `m = n`, each
   net keeping its total junction area and perimeter: the same circuit for PSP (which scales currents, charges and
   junctions by m), and ngspice spends ~70 % of a bench evaluating PSP (`perf`). Over the library 1,220 devices
   become 736 (`tests/test_extract_merge.py` pins the junction sums and that both forms simulate alike).
 - **Benches** (`reskew/verification/simulate.py`): ngspice on the extracted netlist, ports by name, `PDK=ihp-sg13g2`,
   `OMP_NUM_THREADS=1` (runs go in parallel instead). Slews are the kit's 20-80 % index values (linear ramp of
-  slew/0.6), delays 50-50 %. **One ngspice process per arc and corner** runs all 49 (slew, load) points, one copy of
-  the cell at a time (load and input ramp changed by `alter` between transients: the models load once per arc, and
-  each point has its own window and steps). The input rises then falls, so both output edges (evaluation and reset)
-  come from one transient. **Steps are forced small only around the output edges**: a first pass with a step ceiling
-  of window/40 locates each edge (10-90 % crossings); the next puts ngspice breakpoints (corners of dummy PWL sources)
-  every 20-80 % transition / 5 over each edge (its 10-90 % span, widened by half of it and one step of the locating
-  pass) and every ramp / 10 along the input ramps, window/80 elsewhere; a point is accepted when both edges fell inside
-  their zones and the spacing was ≤ transition / 4, else it gets another pass. ngspice's tolerances are the kit's
-  defaults (not touched). Measured before: a step ceiling of 1/12 of the fastest possible edge over the whole window
-  put most steps on idle outputs (one arc of rsm_nand2_ls2_x1, typ: 127,500 copy-time-points before, 23,300 time
-  points now). ngspice silently ignores an `alter` line longer than about 4,000 characters (the
-  breakpoints did not take, the results were the coarse ones): breakpoints are spread over 16 sources of ≤ 150
-  corners, and every transient must report at least as many time points as it had breakpoints, else the run fails.
+  slew/0.6), delays 50-50 %. **One ngspice process per cell and corner** runs every arc at all 49 (slew, load)
+  points, one transient at a time: every input has its own source and every output its own load, changed by
+  `alter` between transients (the models load once per cell and corner; each point has its own window and steps).
+  The related input rises then falls, so both output edges (evaluation and reset) come from one transient.
+  **Steps: ngspice's own truncation-error control, made strict** (`STEP_OPTIONS`: `chgtol=1e-18 trtol=0.5
+  reltol=2e-4`), one pass per point. With the default charge floor (`chgtol` 1e-14 C) the error estimate of a node
+  of a few fF always looked small and ngspice strode over the output edges (delays up to 20 % off, measured); with
+  the floor below any node's charge the steps are fine where charges move and coarse where they do not. The ceiling
+  away from the edges is window/30, and each input ramp carries 5 corners on its line (breakpoints). This replaced a
+  two-pass scheme (a coarse pass locating each edge, then breakpoints of dummy sources over it, often a third pass):
+  over the accuracy cases below it is as close on every quantity and closer on delay, in about 0.7 × its time.
+  Stronger settings were measured and not taken: `trtol=1` or `reltol=3e-4` saved ~10 % and doubled the
+  transition error; `bypass` and `method=gear` saved nothing. Every transient must report at least as many time
+  points as its input has corners, else the run fails (an `alter` that did not take).
   **Accuracy** (`benches/char_accuracy.py` → `benches/char_accuracy.result.md`): against a 0.5 ps step ceiling over
   the same windows, all 49 points of one arc of 6 cell-corners (x1 and x2, LS3/HS3 slow reset edges, a clocked
-  cell, typ and slow), worst: delay 0.87 %, transition 0.46 %, energy 0.43 % of one output cycle's energy
-  (≤ 0.07 fJ), input charge 2.2 % (pin capacitances use the 0.0966 ns / 23.4 fF point only). The windows matter
+  cell, typ and slow), worst: delay 0.40 %, transition 0.48 %, energy 0.08 % of one output cycle's energy
+  (≤ 0.02 fJ), input charge 0.65 % (pin capacitances use the 0.0966 ns / 23.4 fF point only); the former two-pass
+  scheme, on the same netlists: 1.50 %, 0.46 %, 0.44 %, 2.23 %. The windows matter
   on their own: with the windows of the previous benches (half of today's) delays moved by up to 1.1 % at 1 fF
   (the stack nodes of rsm_nor2_hs3_x2 not yet settled at the second edge), so they were doubled (the steps away from
-  the edges are window/80 whatever the window, so this costs little). Energy (`internal_power`): charge drawn from VDD over
+  the edges are window/30 whatever the window, so this costs little). Energy (`internal_power`): charge drawn from VDD over
   the window less the static current of the state after the edge (from two operating points in the same session:
   the current at the window's end, used before, still held the tail of a slow edge: 5 fJ off on a 0.3 pF reset), less
   the load's C·V² on a rise. An output that has not settled (2 % of VDD) before the next edge or the end reruns that
