@@ -11,8 +11,8 @@ module rsm_aoi21_hs2_x1 (Y, A1, A2, B1, VDD, VSS);
   assign Y = ~((A1&A2)|B1);
   specify
     (A1 -=> Y) = (0.1942, 0.2827);
-    (A2 -=> Y) = (0.1904, 0.2785);
-    (B1 -=> Y) = (0.1451, 0.1944);
+    (A2 -=> Y) = (0.1905, 0.2785);
+    (B1 -=> Y) = (0.1452, 0.1947);
   endspecify
 endmodule
 
@@ -26,8 +26,8 @@ module rsm_aoi21_hs2_x2 (Y, A1, A2, B1, VDD, VSS);
   assign Y = ~((A1&A2)|B1);
   specify
     (A1 -=> Y) = (0.1321, 0.1905);
-    (A2 -=> Y) = (0.1277, 0.1844);
-    (B1 -=> Y) = (0.0983, 0.1280);
+    (A2 -=> Y) = (0.1277, 0.1845);
+    (B1 -=> Y) = (0.0983, 0.1281);
   endspecify
 endmodule
 
@@ -40,9 +40,9 @@ module rsm_aoi21_hs3_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.1920, 0.3561);
-    (A2 -=> Y) = (0.1892, 0.3517);
-    (B1 -=> Y) = (0.1448, 0.1939);
+    (A1 -=> Y) = (0.1921, 0.3562);
+    (A2 -=> Y) = (0.1894, 0.3517);
+    (B1 -=> Y) = (0.1449, 0.1943);
   endspecify
 endmodule
 
@@ -56,8 +56,8 @@ module rsm_aoi21_hs3_x2 (Y, A1, A2, B1, VDD, VSS);
   assign Y = ~((A1&A2)|B1);
   specify
     (A1 -=> Y) = (0.1300, 0.2353);
-    (A2 -=> Y) = (0.1266, 0.2286);
-    (B1 -=> Y) = (0.0980, 0.1276);
+    (A2 -=> Y) = (0.1267, 0.2286);
+    (B1 -=> Y) = (0.0980, 0.1277);
   endspecify
 endmodule
 
@@ -70,9 +70,9 @@ module rsm_aoi21_ls2_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.3473, 0.1489);
-    (A2 -=> Y) = (0.3307, 0.1459);
-    (B1 -=> Y) = (0.2445, 0.1565);
+    (A1 -=> Y) = (0.3472, 0.1490);
+    (A2 -=> Y) = (0.3309, 0.1459);
+    (B1 -=> Y) = (0.2446, 0.1566);
   endspecify
 endmodule
 
@@ -86,8 +86,8 @@ module rsm_aoi21_ls2_x2 (Y, A1, A2, B1, VDD, VSS);
   assign Y = ~((A1&A2)|B1);
   specify
     (A1 -=> Y) = (0.2249, 0.1055);
-    (A2 -=> Y) = (0.2060, 0.1013);
-    (B1 -=> Y) = (0.1528, 0.1068);
+    (A2 -=> Y) = (0.2061, 0.1014);
+    (B1 -=> Y) = (0.1528, 0.1067);
   endspecify
 endmodule
 
@@ -100,9 +100,9 @@ module rsm_aoi21_ls3_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.4885, 0.1459);
-    (A2 -=> Y) = (0.4637, 0.1428);
-    (B1 -=> Y) = (0.3397, 0.1549);
+    (A1 -=> Y) = (0.4884, 0.1459);
+    (A2 -=> Y) = (0.4640, 0.1429);
+    (B1 -=> Y) = (0.3398, 0.1550);
   endspecify
 endmodule
 
@@ -116,8 +116,8 @@ module rsm_aoi21_ls3_x2 (Y, A1, A2, B1, VDD, VSS);
   assign Y = ~((A1&A2)|B1);
   specify
     (A1 -=> Y) = (0.3078, 0.1026);
-    (A2 -=> Y) = (0.2795, 0.0986);
-    (B1 -=> Y) = (0.2043, 0.1054);
+    (A2 -=> Y) = (0.2797, 0.0986);
+    (B1 -=> Y) = (0.2046, 0.1054);
   endspecify
 endmodule
 
@@ -130,9 +130,9 @@ module rsm_aoi21_s1_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.2032, 0.1585);
-    (A2 -=> Y) = (0.1951, 0.1553);
-    (B1 -=> Y) = (0.1471, 0.1612);
+    (A1 -=> Y) = (0.2033, 0.1585);
+    (A2 -=> Y) = (0.1952, 0.1553);
+    (B1 -=> Y) = (0.1472, 0.1614);
   endspecify
 endmodule
 
@@ -146,8 +146,8 @@ module rsm_aoi21_s1_x2 (Y, A1, A2, B1, VDD, VSS);
   assign Y = ~((A1&A2)|B1);
   specify
     (A1 -=> Y) = (0.1410, 0.1146);
-    (A2 -=> Y) = (0.1318, 0.1103);
-    (B1 -=> Y) = (0.1002, 0.1106);
+    (A2 -=> Y) = (0.1319, 0.1103);
+    (B1 -=> Y) = (0.1003, 0.1107);
   endspecify
 endmodule
 
@@ -162,9 +162,9 @@ module rsm_aoi22_hs2_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   assign Y = ~((A1&A2)|(B1&B2));
   specify
     (A1 -=> Y) = (0.1695, 0.3039);
-    (A2 -=> Y) = (0.1666, 0.2996);
-    (B1 -=> Y) = (0.1520, 0.2670);
-    (B2 -=> Y) = (0.1491, 0.2624);
+    (A2 -=> Y) = (0.1667, 0.2997);
+    (B1 -=> Y) = (0.1520, 0.2671);
+    (B2 -=> Y) = (0.1492, 0.2626);
   endspecify
 endmodule
 
@@ -180,8 +180,8 @@ module rsm_aoi22_hs2_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   specify
     (A1 -=> Y) = (0.1231, 0.2151);
     (A2 -=> Y) = (0.1198, 0.2090);
-    (B1 -=> Y) = (0.1069, 0.1765);
-    (B2 -=> Y) = (0.1042, 0.1709);
+    (B1 -=> Y) = (0.1069, 0.1766);
+    (B2 -=> Y) = (0.1041, 0.1709);
   endspecify
 endmodule
 
@@ -195,10 +195,10 @@ module rsm_aoi22_hs3_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.1675, 0.3833);
+    (A1 -=> Y) = (0.1676, 0.3833);
     (A2 -=> Y) = (0.1654, 0.3788);
-    (B1 -=> Y) = (0.1502, 0.3341);
-    (B2 -=> Y) = (0.1480, 0.3292);
+    (B1 -=> Y) = (0.1502, 0.3344);
+    (B2 -=> Y) = (0.1481, 0.3292);
   endspecify
 endmodule
 
@@ -212,10 +212,10 @@ module rsm_aoi22_hs3_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.1210, 0.2666);
+    (A1 -=> Y) = (0.1211, 0.2666);
     (A2 -=> Y) = (0.1186, 0.2599);
-    (B1 -=> Y) = (0.1051, 0.2150);
-    (B2 -=> Y) = (0.1031, 0.2089);
+    (B1 -=> Y) = (0.1051, 0.2152);
+    (B2 -=> Y) = (0.1031, 0.2092);
   endspecify
 endmodule
 
@@ -231,8 +231,8 @@ module rsm_aoi22_ls2_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   specify
     (A1 -=> Y) = (0.2911, 0.1554);
     (A2 -=> Y) = (0.2786, 0.1523);
-    (B1 -=> Y) = (0.2671, 0.1472);
-    (B2 -=> Y) = (0.2549, 0.1439);
+    (B1 -=> Y) = (0.2671, 0.1473);
+    (B2 -=> Y) = (0.2550, 0.1440);
   endspecify
 endmodule
 
@@ -249,7 +249,7 @@ module rsm_aoi22_ls2_x2 (Y, A1, A2, B1, B2, VDD, VSS);
     (A1 -=> Y) = (0.1992, 0.1132);
     (A2 -=> Y) = (0.1850, 0.1091);
     (B1 -=> Y) = (0.1782, 0.1047);
-    (B2 -=> Y) = (0.1656, 0.1008);
+    (B2 -=> Y) = (0.1655, 0.1008);
   endspecify
 endmodule
 
@@ -266,7 +266,7 @@ module rsm_aoi22_ls3_x1 (Y, A1, A2, B1, B2, VDD, VSS);
     (A1 -=> Y) = (0.4021, 0.1508);
     (A2 -=> Y) = (0.3833, 0.1478);
     (B1 -=> Y) = (0.3725, 0.1453);
-    (B2 -=> Y) = (0.3541, 0.1420);
+    (B2 -=> Y) = (0.3546, 0.1421);
   endspecify
 endmodule
 
@@ -280,10 +280,10 @@ module rsm_aoi22_ls3_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.2661, 0.1086);
+    (A1 -=> Y) = (0.2662, 0.1087);
     (A2 -=> Y) = (0.2449, 0.1047);
     (B1 -=> Y) = (0.2407, 0.1027);
-    (B2 -=> Y) = (0.2215, 0.0990);
+    (B2 -=> Y) = (0.2218, 0.0990);
   endspecify
 endmodule
 
@@ -298,9 +298,9 @@ module rsm_aoi22_s1_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   assign Y = ~((A1&A2)|(B1&B2));
   specify
     (A1 -=> Y) = (0.1778, 0.1696);
-    (A2 -=> Y) = (0.1717, 0.1663);
-    (B1 -=> Y) = (0.1596, 0.1529);
-    (B2 -=> Y) = (0.1536, 0.1496);
+    (A2 -=> Y) = (0.1717, 0.1664);
+    (B1 -=> Y) = (0.1596, 0.1530);
+    (B2 -=> Y) = (0.1537, 0.1496);
   endspecify
 endmodule
 
@@ -329,8 +329,8 @@ module rsm_nand2_hs2_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1811, 0.2525);
-    (B -=> Y) = (0.1776, 0.2487);
+    (A -=> Y) = (0.1811, 0.2528);
+    (B -=> Y) = (0.1777, 0.2489);
   endspecify
 endmodule
 
@@ -342,8 +342,8 @@ module rsm_nand2_hs2_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1202, 0.1508);
-    (B -=> Y) = (0.1165, 0.1476);
+    (A -=> Y) = (0.1202, 0.1509);
+    (B -=> Y) = (0.1165, 0.1477);
   endspecify
 endmodule
 
@@ -356,8 +356,8 @@ module rsm_nand2_hs2c_x1 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1854, 0.2588);
-    (B -=> Y) = (0.1817, 0.2547);
+    (A -=> Y) = (0.1854, 0.2592);
+    (B -=> Y) = (0.1818, 0.2548);
   endspecify
 endmodule
 
@@ -370,8 +370,8 @@ module rsm_nand2_hs2c_x2 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1270, 0.1686);
-    (B -=> Y) = (0.1229, 0.1626);
+    (A -=> Y) = (0.1270, 0.1688);
+    (B -=> Y) = (0.1229, 0.1628);
   endspecify
 endmodule
 
@@ -383,8 +383,8 @@ module rsm_nand2_hs3_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1790, 0.3159);
-    (B -=> Y) = (0.1765, 0.3119);
+    (A -=> Y) = (0.1790, 0.3162);
+    (B -=> Y) = (0.1768, 0.3121);
   endspecify
 endmodule
 
@@ -396,8 +396,8 @@ module rsm_nand2_hs3_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1175, 0.2082);
-    (B -=> Y) = (0.1152, 0.2045);
+    (A -=> Y) = (0.1175, 0.2083);
+    (B -=> Y) = (0.1153, 0.2046);
   endspecify
 endmodule
 
@@ -410,8 +410,8 @@ module rsm_nand2_hs3c_x1 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1834, 0.3243);
-    (B -=> Y) = (0.1807, 0.3199);
+    (A -=> Y) = (0.1834, 0.3248);
+    (B -=> Y) = (0.1810, 0.3201);
   endspecify
 endmodule
 
@@ -424,8 +424,8 @@ module rsm_nand2_hs3c_x2 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1251, 0.2057);
-    (B -=> Y) = (0.1220, 0.1991);
+    (A -=> Y) = (0.1251, 0.2058);
+    (B -=> Y) = (0.1220, 0.1993);
   endspecify
 endmodule
 
@@ -437,8 +437,8 @@ module rsm_nand2_ls2_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.3224, 0.1417);
-    (B -=> Y) = (0.3073, 0.1389);
+    (A -=> Y) = (0.3224, 0.1419);
+    (B -=> Y) = (0.3080, 0.1389);
   endspecify
 endmodule
 
@@ -451,7 +451,7 @@ module rsm_nand2_ls2_x2 (Y, A, B, VDD, VSS);
   assign Y = ~(A&B);
   specify
     (A -=> Y) = (0.2048, 0.0979);
-    (B -=> Y) = (0.1874, 0.0940);
+    (B -=> Y) = (0.1877, 0.0940);
   endspecify
 endmodule
 
@@ -464,8 +464,8 @@ module rsm_nand2_ls2c_x1 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.3310, 0.1453);
-    (B -=> Y) = (0.3156, 0.1423);
+    (A -=> Y) = (0.3309, 0.1455);
+    (B -=> Y) = (0.3158, 0.1424);
   endspecify
 endmodule
 
@@ -478,7 +478,7 @@ module rsm_nand2_ls2c_x2 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.2160, 0.1024);
+    (A -=> Y) = (0.2160, 0.1025);
     (B -=> Y) = (0.1982, 0.0983);
   endspecify
 endmodule
@@ -491,8 +491,8 @@ module rsm_nand2_ls3_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.3266, 0.1417);
-    (B -=> Y) = (0.3112, 0.1388);
+    (A -=> Y) = (0.3266, 0.1418);
+    (B -=> Y) = (0.3114, 0.1389);
   endspecify
 endmodule
 
@@ -504,8 +504,8 @@ module rsm_nand2_ls3_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.2072, 0.0978);
-    (B -=> Y) = (0.1895, 0.0939);
+    (A -=> Y) = (0.2071, 0.0978);
+    (B -=> Y) = (0.1899, 0.0939);
   endspecify
 endmodule
 
@@ -518,8 +518,8 @@ module rsm_nand2_ls3c_x1 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.3354, 0.1453);
-    (B -=> Y) = (0.3197, 0.1423);
+    (A -=> Y) = (0.3353, 0.1454);
+    (B -=> Y) = (0.3199, 0.1424);
   endspecify
 endmodule
 
@@ -533,7 +533,7 @@ module rsm_nand2_ls3c_x2 (Y, A, B, CLK, VDD, VSS);
   assign Y = ~(A&B);
   specify
     (A -=> Y) = (0.2185, 0.1024);
-    (B -=> Y) = (0.2004, 0.0983);
+    (B -=> Y) = (0.2006, 0.0983);
   endspecify
 endmodule
 
@@ -546,7 +546,7 @@ module rsm_nand2_s1_x1 (Y, A, B, VDD, VSS);
   assign Y = ~(A&B);
   specify
     (A -=> Y) = (0.1893, 0.1449);
-    (B -=> Y) = (0.1817, 0.1418);
+    (B -=> Y) = (0.1821, 0.1420);
   endspecify
 endmodule
 
@@ -558,8 +558,8 @@ module rsm_nand2_s1_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1286, 0.1007);
-    (B -=> Y) = (0.1202, 0.0966);
+    (A -=> Y) = (0.1286, 0.1008);
+    (B -=> Y) = (0.1203, 0.0967);
   endspecify
 endmodule
 
@@ -572,9 +572,9 @@ module rsm_nand3_hs2_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C);
   specify
-    (A -=> Y) = (0.1923, 0.2526);
+    (A -=> Y) = (0.1923, 0.2527);
     (B -=> Y) = (0.1874, 0.2491);
-    (C -=> Y) = (0.1817, 0.2403);
+    (C -=> Y) = (0.1821, 0.2404);
   endspecify
 endmodule
 
@@ -589,7 +589,7 @@ module rsm_nand3_hs2_x2 (Y, A, B, C, VDD, VSS);
   specify
     (A -=> Y) = (0.1330, 0.1667);
     (B -=> Y) = (0.1278, 0.1617);
-    (C -=> Y) = (0.1213, 0.1506);
+    (C -=> Y) = (0.1213, 0.1507);
   endspecify
 endmodule
 
@@ -602,9 +602,9 @@ module rsm_nand3_hs3_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C);
   specify
-    (A -=> Y) = (0.1862, 0.3590);
-    (B -=> Y) = (0.1830, 0.3552);
-    (C -=> Y) = (0.1794, 0.3459);
+    (A -=> Y) = (0.1862, 0.3592);
+    (B -=> Y) = (0.1830, 0.3555);
+    (C -=> Y) = (0.1797, 0.3462);
   endspecify
 endmodule
 
@@ -617,8 +617,8 @@ module rsm_nand3_hs3_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C);
   specify
-    (A -=> Y) = (0.1251, 0.2086);
-    (B -=> Y) = (0.1222, 0.2054);
+    (A -=> Y) = (0.1252, 0.2087);
+    (B -=> Y) = (0.1221, 0.2055);
     (C -=> Y) = (0.1183, 0.1968);
   endspecify
 endmodule
@@ -632,9 +632,9 @@ module rsm_nand3_ls2_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C);
   specify
-    (A -=> Y) = (0.2150, 0.1592);
+    (A -=> Y) = (0.2150, 0.1593);
     (B -=> Y) = (0.2033, 0.1543);
-    (C -=> Y) = (0.1899, 0.1435);
+    (C -=> Y) = (0.1900, 0.1435);
   endspecify
 endmodule
 
@@ -648,8 +648,8 @@ module rsm_nand3_ls2_x2 (Y, A, B, C, VDD, VSS);
   assign Y = ~(A&B&C);
   specify
     (A -=> Y) = (0.1833, 0.1068);
-    (B -=> Y) = (0.1688, 0.1030);
-    (C -=> Y) = (0.1516, 0.0941);
+    (B -=> Y) = (0.1688, 0.1031);
+    (C -=> Y) = (0.1517, 0.0941);
   endspecify
 endmodule
 
@@ -662,9 +662,9 @@ module rsm_nand3_ls3_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C);
   specify
-    (A -=> Y) = (0.2150, 0.1592);
+    (A -=> Y) = (0.2150, 0.1593);
     (B -=> Y) = (0.2033, 0.1543);
-    (C -=> Y) = (0.1899, 0.1435);
+    (C -=> Y) = (0.1900, 0.1435);
   endspecify
 endmodule
 
@@ -678,8 +678,8 @@ module rsm_nand3_ls3_x2 (Y, A, B, C, VDD, VSS);
   assign Y = ~(A&B&C);
   specify
     (A -=> Y) = (0.1833, 0.1068);
-    (B -=> Y) = (0.1688, 0.1030);
-    (C -=> Y) = (0.1516, 0.0941);
+    (B -=> Y) = (0.1688, 0.1031);
+    (C -=> Y) = (0.1517, 0.0941);
   endspecify
 endmodule
 
@@ -692,9 +692,9 @@ module rsm_nand3_s1_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C);
   specify
-    (A -=> Y) = (0.2126, 0.1593);
-    (B -=> Y) = (0.2011, 0.1544);
-    (C -=> Y) = (0.1878, 0.1436);
+    (A -=> Y) = (0.2126, 0.1594);
+    (B -=> Y) = (0.2010, 0.1544);
+    (C -=> Y) = (0.1880, 0.1436);
   endspecify
 endmodule
 
@@ -707,9 +707,9 @@ module rsm_nand3_s1_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C);
   specify
-    (A -=> Y) = (0.1495, 0.1084);
+    (A -=> Y) = (0.1495, 0.1085);
     (B -=> Y) = (0.1392, 0.1047);
-    (C -=> Y) = (0.1266, 0.0956);
+    (C -=> Y) = (0.1265, 0.0957);
   endspecify
 endmodule
 
@@ -723,10 +723,10 @@ module rsm_nand4_hs2_x1 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.2084, 0.2607);
-    (B -=> Y) = (0.2026, 0.2566);
+    (A -=> Y) = (0.2084, 0.2608);
+    (B -=> Y) = (0.2025, 0.2566);
     (C -=> Y) = (0.1955, 0.2484);
-    (D -=> Y) = (0.1876, 0.2351);
+    (D -=> Y) = (0.1876, 0.2352);
   endspecify
 endmodule
 
@@ -742,7 +742,7 @@ module rsm_nand4_hs2_x2 (Y, A, B, C, D, VDD, VSS);
   specify
     (A -=> Y) = (0.1489, 0.1796);
     (B -=> Y) = (0.1432, 0.1746);
-    (C -=> Y) = (0.1359, 0.1648);
+    (C -=> Y) = (0.1359, 0.1649);
     (D -=> Y) = (0.1268, 0.1487);
   endspecify
 endmodule
@@ -757,10 +757,10 @@ module rsm_nand4_hs3_x1 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.1980, 0.3706);
-    (B -=> Y) = (0.1942, 0.3662);
-    (C -=> Y) = (0.1897, 0.3574);
-    (D -=> Y) = (0.1845, 0.3434);
+    (A -=> Y) = (0.1979, 0.3708);
+    (B -=> Y) = (0.1942, 0.3663);
+    (C -=> Y) = (0.1897, 0.3575);
+    (D -=> Y) = (0.1846, 0.3435);
   endspecify
 endmodule
 
@@ -774,9 +774,9 @@ module rsm_nand4_hs3_x2 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.1385, 0.2432);
-    (B -=> Y) = (0.1350, 0.2376);
-    (C -=> Y) = (0.1305, 0.2272);
+    (A -=> Y) = (0.1385, 0.2433);
+    (B -=> Y) = (0.1350, 0.2377);
+    (C -=> Y) = (0.1305, 0.2273);
     (D -=> Y) = (0.1242, 0.2089);
   endspecify
 endmodule
@@ -791,10 +791,10 @@ module rsm_nand4_ls2_x1 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.2470, 0.1705);
+    (A -=> Y) = (0.2470, 0.1706);
     (B -=> Y) = (0.2332, 0.1655);
     (C -=> Y) = (0.2171, 0.1558);
-    (D -=> Y) = (0.1983, 0.1399);
+    (D -=> Y) = (0.1983, 0.1400);
   endspecify
 endmodule
 
@@ -825,10 +825,10 @@ module rsm_nand4_ls3_x1 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.2470, 0.1705);
+    (A -=> Y) = (0.2470, 0.1706);
     (B -=> Y) = (0.2332, 0.1655);
     (C -=> Y) = (0.2171, 0.1558);
-    (D -=> Y) = (0.1983, 0.1399);
+    (D -=> Y) = (0.1983, 0.1400);
   endspecify
 endmodule
 
@@ -862,7 +862,7 @@ module rsm_nand4_s1_x1 (Y, A, B, C, D, VDD, VSS);
     (A -=> Y) = (0.2440, 0.1707);
     (B -=> Y) = (0.2305, 0.1657);
     (C -=> Y) = (0.2147, 0.1559);
-    (D -=> Y) = (0.1962, 0.1401);
+    (D -=> Y) = (0.1961, 0.1401);
   endspecify
 endmodule
 
@@ -877,9 +877,9 @@ module rsm_nand4_s1_x2 (Y, A, B, C, D, VDD, VSS);
   assign Y = ~(A&B&C&D);
   specify
     (A -=> Y) = (0.1793, 0.1256);
-    (B -=> Y) = (0.1672, 0.1208);
-    (C -=> Y) = (0.1524, 0.1116);
-    (D -=> Y) = (0.1342, 0.0963);
+    (B -=> Y) = (0.1671, 0.1208);
+    (C -=> Y) = (0.1524, 0.1117);
+    (D -=> Y) = (0.1341, 0.0963);
   endspecify
 endmodule
 
@@ -891,8 +891,8 @@ module rsm_nor2_hs2_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1849, 0.2053);
-    (B -=> Y) = (0.1815, 0.1955);
+    (A -=> Y) = (0.1851, 0.2053);
+    (B -=> Y) = (0.1815, 0.1957);
   endspecify
 endmodule
 
@@ -905,7 +905,7 @@ module rsm_nor2_hs2_x2 (Y, A, B, VDD, VSS);
   assign Y = ~(A|B);
   specify
     (A -=> Y) = (0.1217, 0.1394);
-    (B -=> Y) = (0.1166, 0.1284);
+    (B -=> Y) = (0.1167, 0.1285);
   endspecify
 endmodule
 
@@ -918,8 +918,8 @@ module rsm_nor2_hs2c_x1 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1893, 0.2094);
-    (B -=> Y) = (0.1856, 0.1996);
+    (A -=> Y) = (0.1894, 0.2094);
+    (B -=> Y) = (0.1857, 0.1997);
   endspecify
 endmodule
 
@@ -932,7 +932,7 @@ module rsm_nor2_hs2c_x2 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1275, 0.1451);
+    (A -=> Y) = (0.1276, 0.1451);
     (B -=> Y) = (0.1221, 0.1338);
   endspecify
 endmodule
@@ -945,8 +945,8 @@ module rsm_nor2_hs3_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1849, 0.2053);
-    (B -=> Y) = (0.1815, 0.1955);
+    (A -=> Y) = (0.1851, 0.2053);
+    (B -=> Y) = (0.1815, 0.1957);
   endspecify
 endmodule
 
@@ -959,7 +959,7 @@ module rsm_nor2_hs3_x2 (Y, A, B, VDD, VSS);
   assign Y = ~(A|B);
   specify
     (A -=> Y) = (0.1217, 0.1394);
-    (B -=> Y) = (0.1166, 0.1284);
+    (B -=> Y) = (0.1167, 0.1285);
   endspecify
 endmodule
 
@@ -972,8 +972,8 @@ module rsm_nor2_hs3c_x1 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1893, 0.2094);
-    (B -=> Y) = (0.1856, 0.1996);
+    (A -=> Y) = (0.1894, 0.2094);
+    (B -=> Y) = (0.1857, 0.1997);
   endspecify
 endmodule
 
@@ -986,7 +986,7 @@ module rsm_nor2_hs3c_x2 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1275, 0.1451);
+    (A -=> Y) = (0.1276, 0.1451);
     (B -=> Y) = (0.1221, 0.1338);
   endspecify
 endmodule
@@ -999,8 +999,8 @@ module rsm_nor2_ls2_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.3182, 0.1597);
-    (B -=> Y) = (0.3147, 0.1564);
+    (A -=> Y) = (0.3185, 0.1597);
+    (B -=> Y) = (0.3148, 0.1565);
   endspecify
 endmodule
 
@@ -1013,7 +1013,7 @@ module rsm_nor2_ls2_x2 (Y, A, B, VDD, VSS);
   assign Y = ~(A|B);
   specify
     (A -=> Y) = (0.1931, 0.1063);
-    (B -=> Y) = (0.1890, 0.1031);
+    (B -=> Y) = (0.1891, 0.1031);
   endspecify
 endmodule
 
@@ -1026,8 +1026,8 @@ module rsm_nor2_ls2c_x1 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.3281, 0.1639);
-    (B -=> Y) = (0.3241, 0.1604);
+    (A -=> Y) = (0.3282, 0.1639);
+    (B -=> Y) = (0.3241, 0.1606);
   endspecify
 endmodule
 
@@ -1040,8 +1040,8 @@ module rsm_nor2_ls2c_x2 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.2073, 0.1158);
-    (B -=> Y) = (0.2016, 0.1120);
+    (A -=> Y) = (0.2075, 0.1158);
+    (B -=> Y) = (0.2017, 0.1120);
   endspecify
 endmodule
 
@@ -1053,8 +1053,8 @@ module rsm_nor2_ls3_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.4465, 0.1567);
-    (B -=> Y) = (0.4428, 0.1546);
+    (A -=> Y) = (0.4470, 0.1567);
+    (B -=> Y) = (0.4433, 0.1547);
   endspecify
 endmodule
 
@@ -1066,8 +1066,8 @@ module rsm_nor2_ls3_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.2623, 0.1036);
-    (B -=> Y) = (0.2583, 0.1016);
+    (A -=> Y) = (0.2625, 0.1036);
+    (B -=> Y) = (0.2585, 0.1016);
   endspecify
 endmodule
 
@@ -1080,8 +1080,8 @@ module rsm_nor2_ls3c_x1 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.4607, 0.1609);
-    (B -=> Y) = (0.4565, 0.1586);
+    (A -=> Y) = (0.4611, 0.1609);
+    (B -=> Y) = (0.4568, 0.1588);
   endspecify
 endmodule
 
@@ -1094,7 +1094,7 @@ module rsm_nor2_ls3c_x2 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.2824, 0.1129);
+    (A -=> Y) = (0.2826, 0.1129);
     (B -=> Y) = (0.2758, 0.1104);
   endspecify
 endmodule
@@ -1107,8 +1107,8 @@ module rsm_nor2_s1_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1866, 0.1684);
-    (B -=> Y) = (0.1829, 0.1612);
+    (A -=> Y) = (0.1868, 0.1684);
+    (B -=> Y) = (0.1830, 0.1614);
   endspecify
 endmodule
 
@@ -1135,7 +1135,7 @@ module rsm_nor3_hs2_x1 (Y, A, B, C, VDD, VSS);
   assign Y = ~(A|B|C);
   specify
     (A -=> Y) = (0.2109, 0.1429);
-    (B -=> Y) = (0.2061, 0.1368);
+    (B -=> Y) = (0.2062, 0.1368);
     (C -=> Y) = (0.1904, 0.1283);
   endspecify
 endmodule
@@ -1149,9 +1149,9 @@ module rsm_nor3_hs2_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.1401, 0.1262);
+    (A -=> Y) = (0.1401, 0.1263);
     (B -=> Y) = (0.1366, 0.1189);
-    (C -=> Y) = (0.1222, 0.1081);
+    (C -=> Y) = (0.1223, 0.1081);
   endspecify
 endmodule
 
@@ -1165,7 +1165,7 @@ module rsm_nor3_hs3_x1 (Y, A, B, C, VDD, VSS);
   assign Y = ~(A|B|C);
   specify
     (A -=> Y) = (0.2109, 0.1429);
-    (B -=> Y) = (0.2061, 0.1368);
+    (B -=> Y) = (0.2062, 0.1368);
     (C -=> Y) = (0.1904, 0.1283);
   endspecify
 endmodule
@@ -1179,9 +1179,9 @@ module rsm_nor3_hs3_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.1401, 0.1262);
+    (A -=> Y) = (0.1401, 0.1263);
     (B -=> Y) = (0.1366, 0.1189);
-    (C -=> Y) = (0.1222, 0.1081);
+    (C -=> Y) = (0.1223, 0.1081);
   endspecify
 endmodule
 
@@ -1194,9 +1194,9 @@ module rsm_nor3_ls2_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.3396, 0.1704);
+    (A -=> Y) = (0.3398, 0.1704);
     (B -=> Y) = (0.3368, 0.1661);
-    (C -=> Y) = (0.3236, 0.1604);
+    (C -=> Y) = (0.3238, 0.1605);
   endspecify
 endmodule
 
@@ -1209,9 +1209,9 @@ module rsm_nor3_ls2_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.2148, 0.1205);
-    (B -=> Y) = (0.2100, 0.1164);
-    (C -=> Y) = (0.1940, 0.1102);
+    (A -=> Y) = (0.2148, 0.1206);
+    (B -=> Y) = (0.2101, 0.1165);
+    (C -=> Y) = (0.1941, 0.1102);
   endspecify
 endmodule
 
@@ -1224,9 +1224,9 @@ module rsm_nor3_ls3_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.4732, 0.1642);
-    (B -=> Y) = (0.4701, 0.1614);
-    (C -=> Y) = (0.4573, 0.1578);
+    (A -=> Y) = (0.4734, 0.1642);
+    (B -=> Y) = (0.4704, 0.1614);
+    (C -=> Y) = (0.4576, 0.1578);
   endspecify
 endmodule
 
@@ -1239,9 +1239,9 @@ module rsm_nor3_ls3_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.2843, 0.1101);
-    (B -=> Y) = (0.2812, 0.1080);
-    (C -=> Y) = (0.2675, 0.1045);
+    (A -=> Y) = (0.2844, 0.1101);
+    (B -=> Y) = (0.2814, 0.1079);
+    (C -=> Y) = (0.2676, 0.1045);
   endspecify
 endmodule
 
@@ -1255,7 +1255,7 @@ module rsm_nor3_s1_x1 (Y, A, B, C, VDD, VSS);
   assign Y = ~(A|B|C);
   specify
     (A -=> Y) = (0.2109, 0.1429);
-    (B -=> Y) = (0.2061, 0.1368);
+    (B -=> Y) = (0.2062, 0.1368);
     (C -=> Y) = (0.1904, 0.1283);
   endspecify
 endmodule
@@ -1269,9 +1269,9 @@ module rsm_nor3_s1_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.1401, 0.1262);
+    (A -=> Y) = (0.1401, 0.1263);
     (B -=> Y) = (0.1366, 0.1189);
-    (C -=> Y) = (0.1222, 0.1081);
+    (C -=> Y) = (0.1223, 0.1081);
   endspecify
 endmodule
 
@@ -1287,12 +1287,12 @@ module rsm_nor6_ls2_x1 (Y, A, B, C, D, E, F, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C|D|E|F);
   specify
-    (A -=> Y) = (0.4556, 0.1594);
-    (B -=> Y) = (0.4535, 0.1583);
-    (C -=> Y) = (0.4435, 0.1557);
+    (A -=> Y) = (0.4557, 0.1594);
+    (B -=> Y) = (0.4535, 0.1584);
+    (C -=> Y) = (0.4436, 0.1557);
     (D -=> Y) = (0.4255, 0.1512);
-    (E -=> Y) = (0.3988, 0.1448);
-    (F -=> Y) = (0.3590, 0.1366);
+    (E -=> Y) = (0.3989, 0.1448);
+    (F -=> Y) = (0.3589, 0.1366);
   endspecify
 endmodule
 
@@ -1308,12 +1308,12 @@ module rsm_nor6_ls2_x2 (Y, A, B, C, D, E, F, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C|D|E|F);
   specify
-    (A -=> Y) = (0.3338, 0.1234);
+    (A -=> Y) = (0.3337, 0.1234);
     (B -=> Y) = (0.3309, 0.1234);
-    (C -=> Y) = (0.3195, 0.1219);
-    (D -=> Y) = (0.2985, 0.1183);
+    (C -=> Y) = (0.3194, 0.1219);
+    (D -=> Y) = (0.2983, 0.1183);
     (E -=> Y) = (0.2678, 0.1122);
-    (F -=> Y) = (0.2211, 0.1031);
+    (F -=> Y) = (0.2212, 0.1031);
   endspecify
 endmodule
 
@@ -1329,12 +1329,12 @@ module rsm_nor6_ls3_x1 (Y, A, B, C, D, E, F, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C|D|E|F);
   specify
-    (A -=> Y) = (0.6105, 0.1472);
-    (B -=> Y) = (0.6084, 0.1467);
-    (C -=> Y) = (0.5984, 0.1452);
-    (D -=> Y) = (0.5807, 0.1425);
-    (E -=> Y) = (0.5544, 0.1384);
-    (F -=> Y) = (0.5149, 0.1331);
+    (A -=> Y) = (0.6106, 0.1472);
+    (B -=> Y) = (0.6085, 0.1468);
+    (C -=> Y) = (0.5985, 0.1453);
+    (D -=> Y) = (0.5805, 0.1425);
+    (E -=> Y) = (0.5543, 0.1384);
+    (F -=> Y) = (0.5150, 0.1331);
   endspecify
 endmodule
 
@@ -1350,12 +1350,12 @@ module rsm_nor6_ls3_x2 (Y, A, B, C, D, E, F, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C|D|E|F);
   specify
-    (A -=> Y) = (0.3874, 0.1414);
-    (B -=> Y) = (0.3853, 0.1408);
-    (C -=> Y) = (0.3754, 0.1387);
+    (A -=> Y) = (0.3875, 0.1414);
+    (B -=> Y) = (0.3853, 0.1409);
+    (C -=> Y) = (0.3753, 0.1387);
     (D -=> Y) = (0.3571, 0.1346);
-    (E -=> Y) = (0.3304, 0.1284);
-    (F -=> Y) = (0.2896, 0.1201);
+    (E -=> Y) = (0.3303, 0.1284);
+    (F -=> Y) = (0.2895, 0.1201);
   endspecify
 endmodule
 
@@ -1370,7 +1370,7 @@ module rsm_oai21_hs2_x1 (Y, A1, A2, B1, VDD, VSS);
   specify
     (A1 -=> Y) = (0.1926, 0.2801);
     (A2 -=> Y) = (0.1889, 0.2656);
-    (B1 -=> Y) = (0.1785, 0.2495);
+    (B1 -=> Y) = (0.1786, 0.2496);
   endspecify
 endmodule
 
@@ -1383,9 +1383,9 @@ module rsm_oai21_hs2_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.1308, 0.1892);
-    (A2 -=> Y) = (0.1255, 0.1727);
-    (B1 -=> Y) = (0.1185, 0.1564);
+    (A1 -=> Y) = (0.1307, 0.1892);
+    (A2 -=> Y) = (0.1256, 0.1728);
+    (B1 -=> Y) = (0.1186, 0.1565);
   endspecify
 endmodule
 
@@ -1398,9 +1398,9 @@ module rsm_oai21_hs3_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.1900, 0.3513);
-    (A2 -=> Y) = (0.1864, 0.3319);
-    (B1 -=> Y) = (0.1773, 0.3130);
+    (A1 -=> Y) = (0.1899, 0.3513);
+    (A2 -=> Y) = (0.1863, 0.3320);
+    (B1 -=> Y) = (0.1774, 0.3131);
   endspecify
 endmodule
 
@@ -1413,9 +1413,9 @@ module rsm_oai21_hs3_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.1283, 0.2322);
-    (A2 -=> Y) = (0.1232, 0.2102);
-    (B1 -=> Y) = (0.1176, 0.1910);
+    (A1 -=> Y) = (0.1282, 0.2322);
+    (A2 -=> Y) = (0.1232, 0.2101);
+    (B1 -=> Y) = (0.1177, 0.1910);
   endspecify
 endmodule
 
@@ -1430,7 +1430,7 @@ module rsm_oai21_ls2_x1 (Y, A1, A2, B1, VDD, VSS);
   specify
     (A1 -=> Y) = (0.3505, 0.1506);
     (A2 -=> Y) = (0.3463, 0.1476);
-    (B1 -=> Y) = (0.3076, 0.1386);
+    (B1 -=> Y) = (0.3081, 0.1386);
   endspecify
 endmodule
 
@@ -1445,7 +1445,7 @@ module rsm_oai21_ls2_x2 (Y, A1, A2, B1, VDD, VSS);
   specify
     (A1 -=> Y) = (0.2271, 0.1071);
     (A2 -=> Y) = (0.2209, 0.1038);
-    (B1 -=> Y) = (0.1889, 0.0943);
+    (B1 -=> Y) = (0.1892, 0.0943);
   endspecify
 endmodule
 
@@ -1458,9 +1458,9 @@ module rsm_oai21_ls3_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.4955, 0.1480);
-    (A2 -=> Y) = (0.4911, 0.1460);
-    (B1 -=> Y) = (0.3102, 0.1381);
+    (A1 -=> Y) = (0.4954, 0.1480);
+    (A2 -=> Y) = (0.4910, 0.1461);
+    (B1 -=> Y) = (0.3108, 0.1381);
   endspecify
 endmodule
 
@@ -1473,9 +1473,9 @@ module rsm_oai21_ls3_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.3133, 0.1047);
+    (A1 -=> Y) = (0.3132, 0.1047);
     (A2 -=> Y) = (0.3061, 0.1025);
-    (B1 -=> Y) = (0.1900, 0.0938);
+    (B1 -=> Y) = (0.1901, 0.0938);
   endspecify
 endmodule
 
@@ -1489,8 +1489,8 @@ module rsm_oai21_s1_x1 (Y, A1, A2, B1, VDD, VSS);
   assign Y = ~((A1|A2)&B1);
   specify
     (A1 -=> Y) = (0.2034, 0.1591);
-    (A2 -=> Y) = (0.1994, 0.1526);
-    (B1 -=> Y) = (0.1826, 0.1421);
+    (A2 -=> Y) = (0.1994, 0.1527);
+    (B1 -=> Y) = (0.1827, 0.1421);
   endspecify
 endmodule
 
@@ -1503,7 +1503,7 @@ module rsm_oai21_s1_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.1411, 0.1157);
+    (A1 -=> Y) = (0.1410, 0.1158);
     (A2 -=> Y) = (0.1355, 0.1086);
     (B1 -=> Y) = (0.1220, 0.0978);
   endspecify
@@ -1520,9 +1520,9 @@ module rsm_oai22_hs2_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   assign Y = ~((A1|A2)&(B1|B2));
   specify
     (A1 -=> Y) = (0.1985, 0.2896);
-    (A2 -=> Y) = (0.1949, 0.2753);
-    (B1 -=> Y) = (0.1911, 0.2769);
-    (B2 -=> Y) = (0.1871, 0.2622);
+    (A2 -=> Y) = (0.1948, 0.2753);
+    (B1 -=> Y) = (0.1912, 0.2770);
+    (B2 -=> Y) = (0.1872, 0.2623);
   endspecify
 endmodule
 
@@ -1536,9 +1536,9 @@ module rsm_oai22_hs2_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.1385, 0.2015);
-    (A2 -=> Y) = (0.1334, 0.1853);
-    (B1 -=> Y) = (0.1301, 0.1871);
+    (A1 -=> Y) = (0.1385, 0.2016);
+    (A2 -=> Y) = (0.1335, 0.1853);
+    (B1 -=> Y) = (0.1302, 0.1871);
     (B2 -=> Y) = (0.1254, 0.1717);
   endspecify
 endmodule
@@ -1553,10 +1553,10 @@ module rsm_oai22_hs3_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.1952, 0.3623);
-    (A2 -=> Y) = (0.1915, 0.3431);
-    (B1 -=> Y) = (0.1895, 0.3488);
-    (B2 -=> Y) = (0.1856, 0.3292);
+    (A1 -=> Y) = (0.1951, 0.3623);
+    (A2 -=> Y) = (0.1916, 0.3432);
+    (B1 -=> Y) = (0.1896, 0.3488);
+    (B2 -=> Y) = (0.1858, 0.3293);
   endspecify
 endmodule
 
@@ -1572,8 +1572,8 @@ module rsm_oai22_hs3_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   specify
     (A1 -=> Y) = (0.1352, 0.2467);
     (A2 -=> Y) = (0.1302, 0.2249);
-    (B1 -=> Y) = (0.1286, 0.2309);
-    (B2 -=> Y) = (0.1240, 0.2101);
+    (B1 -=> Y) = (0.1287, 0.2309);
+    (B2 -=> Y) = (0.1240, 0.2102);
   endspecify
 endmodule
 
@@ -1587,10 +1587,10 @@ module rsm_oai22_ls2_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.3666, 0.1566);
+    (A1 -=> Y) = (0.3665, 0.1566);
     (A2 -=> Y) = (0.3624, 0.1536);
-    (B1 -=> Y) = (0.3356, 0.1465);
-    (B2 -=> Y) = (0.3308, 0.1433);
+    (B1 -=> Y) = (0.3357, 0.1466);
+    (B2 -=> Y) = (0.3311, 0.1434);
   endspecify
 endmodule
 
@@ -1606,8 +1606,8 @@ module rsm_oai22_ls2_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   specify
     (A1 -=> Y) = (0.2468, 0.1143);
     (A2 -=> Y) = (0.2409, 0.1111);
-    (B1 -=> Y) = (0.2136, 0.1035);
-    (B2 -=> Y) = (0.2080, 0.1005);
+    (B1 -=> Y) = (0.2138, 0.1035);
+    (B2 -=> Y) = (0.2082, 0.1005);
   endspecify
 endmodule
 
@@ -1621,10 +1621,10 @@ module rsm_oai22_ls3_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.5169, 0.1534);
+    (A1 -=> Y) = (0.5168, 0.1534);
     (A2 -=> Y) = (0.5125, 0.1514);
-    (B1 -=> Y) = (0.4699, 0.1434);
-    (B2 -=> Y) = (0.4648, 0.1412);
+    (B1 -=> Y) = (0.4703, 0.1434);
+    (B2 -=> Y) = (0.4653, 0.1412);
   endspecify
 endmodule
 
@@ -1640,8 +1640,8 @@ module rsm_oai22_ls3_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   specify
     (A1 -=> Y) = (0.3404, 0.1113);
     (A2 -=> Y) = (0.3333, 0.1090);
-    (B1 -=> Y) = (0.2898, 0.1004);
-    (B2 -=> Y) = (0.2834, 0.0985);
+    (B1 -=> Y) = (0.2899, 0.1005);
+    (B2 -=> Y) = (0.2835, 0.0985);
   endspecify
 endmodule
 
@@ -1656,9 +1656,9 @@ module rsm_oai22_s1_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   assign Y = ~((A1|A2)&(B1|B2));
   specify
     (A1 -=> Y) = (0.2123, 0.1660);
-    (A2 -=> Y) = (0.2084, 0.1595);
-    (B1 -=> Y) = (0.1973, 0.1557);
-    (B2 -=> Y) = (0.1930, 0.1491);
+    (A2 -=> Y) = (0.2084, 0.1596);
+    (B1 -=> Y) = (0.1975, 0.1557);
+    (B2 -=> Y) = (0.1932, 0.1491);
   endspecify
 endmodule
 
@@ -1675,7 +1675,7 @@ module rsm_oai22_s1_x2 (Y, A1, A2, B1, B2, VDD, VSS);
     (A1 -=> Y) = (0.1524, 0.1242);
     (A2 -=> Y) = (0.1470, 0.1172);
     (B1 -=> Y) = (0.1363, 0.1130);
-    (B2 -=> Y) = (0.1312, 0.1064);
+    (B2 -=> Y) = (0.1313, 0.1064);
   endspecify
 endmodule
 
@@ -1691,11 +1691,11 @@ module rsm_pg2_hs2_x1 (G, P, G1N, P1N, G0N, P0N, VDD, VSS);
   assign G = ~(G1N&(P1N|G0N));
   assign P = ~(P1N|P0N);
   specify
-    (G1N -=> G) = (0.1863, 0.2617);
+    (G1N -=> G) = (0.1862, 0.2618);
     (P1N -=> G) = (0.1883, 0.2732);
-    (G0N -=> G) = (0.1848, 0.2590);
+    (G0N -=> G) = (0.1849, 0.2591);
     (P1N -=> P) = (0.1851, 0.2055);
-    (P0N -=> P) = (0.1815, 0.1956);
+    (P0N -=> P) = (0.1816, 0.1958);
   endspecify
 endmodule
 
@@ -1711,11 +1711,11 @@ module rsm_pg2_hs2_x2 (G, P, G1N, P1N, G0N, P0N, VDD, VSS);
   assign G = ~(G1N&(P1N|G0N));
   assign P = ~(P1N|P0N);
   specify
-    (G1N -=> G) = (0.1272, 0.1706);
-    (P1N -=> G) = (0.1280, 0.1835);
-    (G0N -=> G) = (0.1226, 0.1668);
+    (G1N -=> G) = (0.1272, 0.1707);
+    (P1N -=> G) = (0.1279, 0.1835);
+    (G0N -=> G) = (0.1226, 0.1669);
     (P1N -=> P) = (0.1226, 0.1405);
-    (P0N -=> P) = (0.1173, 0.1293);
+    (P0N -=> P) = (0.1174, 0.1293);
   endspecify
 endmodule
 
@@ -1731,11 +1731,11 @@ module rsm_pg2_hs3_x1 (G, P, G1N, P1N, G0N, P0N, VDD, VSS);
   assign G = ~(G1N&(P1N|G0N));
   assign P = ~(P1N|P0N);
   specify
-    (G1N -=> G) = (0.1834, 0.3263);
-    (P1N -=> G) = (0.1869, 0.3437);
-    (G0N -=> G) = (0.1833, 0.3248);
+    (G1N -=> G) = (0.1834, 0.3264);
+    (P1N -=> G) = (0.1868, 0.3437);
+    (G0N -=> G) = (0.1835, 0.3250);
     (P1N -=> P) = (0.1851, 0.2055);
-    (P0N -=> P) = (0.1815, 0.1956);
+    (P0N -=> P) = (0.1815, 0.1958);
   endspecify
 endmodule
 
@@ -1751,11 +1751,11 @@ module rsm_pg2_hs3_x2 (G, P, G1N, P1N, G0N, P0N, VDD, VSS);
   assign G = ~(G1N&(P1N|G0N));
   assign P = ~(P1N|P0N);
   specify
-    (G1N -=> G) = (0.1245, 0.2064);
-    (P1N -=> G) = (0.1265, 0.2261);
-    (G0N -=> G) = (0.1212, 0.2036);
+    (G1N -=> G) = (0.1244, 0.2064);
+    (P1N -=> G) = (0.1264, 0.2261);
+    (G0N -=> G) = (0.1212, 0.2037);
     (P1N -=> P) = (0.1226, 0.1405);
-    (P0N -=> P) = (0.1173, 0.1293);
+    (P0N -=> P) = (0.1174, 0.1293);
   endspecify
 endmodule
 
@@ -1771,9 +1771,9 @@ module rsm_pg2_ls2_x1 (GN, PN, G1, P1, G0, P0, VDD, VSS);
   assign GN = ~(G1|(P1&G0));
   assign PN = ~(P1&P0);
   specify
-    (G1 -=> GN) = (0.2682, 0.1665);
-    (P1 -=> GN) = (0.3420, 0.1460);
-    (G0 -=> GN) = (0.3255, 0.1429);
+    (G1 -=> GN) = (0.2683, 0.1665);
+    (P1 -=> GN) = (0.3420, 0.1461);
+    (G0 -=> GN) = (0.3257, 0.1430);
     (P1 -=> PN) = (0.3225, 0.1418);
     (P0 -=> PN) = (0.3073, 0.1389);
   endspecify
@@ -1792,10 +1792,10 @@ module rsm_pg2_ls2_x2 (GN, PN, G1, P1, G0, P0, VDD, VSS);
   assign PN = ~(P1&P0);
   specify
     (G1 -=> GN) = (0.1738, 0.1175);
-    (P1 -=> GN) = (0.2211, 0.1038);
-    (G0 -=> GN) = (0.2019, 0.0995);
+    (P1 -=> GN) = (0.2210, 0.1038);
+    (G0 -=> GN) = (0.2020, 0.0995);
     (P1 -=> PN) = (0.2061, 0.0983);
-    (P0 -=> PN) = (0.1885, 0.0943);
+    (P0 -=> PN) = (0.1887, 0.0943);
   endspecify
 endmodule
 
@@ -1811,11 +1811,11 @@ module rsm_pg2_ls3_x1 (GN, PN, G1, P1, G0, P0, VDD, VSS);
   assign GN = ~(G1|(P1&G0));
   assign PN = ~(P1&P0);
   specify
-    (G1 -=> GN) = (0.3688, 0.1618);
-    (P1 -=> GN) = (0.4819, 0.1438);
-    (G0 -=> GN) = (0.4570, 0.1408);
+    (G1 -=> GN) = (0.3690, 0.1618);
+    (P1 -=> GN) = (0.4819, 0.1439);
+    (G0 -=> GN) = (0.4574, 0.1408);
     (P1 -=> PN) = (0.3267, 0.1418);
-    (P0 -=> PN) = (0.3112, 0.1388);
+    (P0 -=> PN) = (0.3117, 0.1389);
   endspecify
 endmodule
 
@@ -1833,8 +1833,8 @@ module rsm_pg2_ls3_x2 (GN, PN, G1, P1, G0, P0, VDD, VSS);
   specify
     (G1 -=> GN) = (0.2291, 0.1129);
     (P1 -=> GN) = (0.3034, 0.1017);
-    (G0 -=> GN) = (0.2745, 0.0976);
+    (G0 -=> GN) = (0.2747, 0.0976);
     (P1 -=> PN) = (0.2085, 0.0983);
-    (P0 -=> PN) = (0.1907, 0.0943);
+    (P0 -=> PN) = (0.1908, 0.0943);
   endspecify
 endmodule
