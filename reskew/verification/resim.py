@@ -42,7 +42,9 @@ class Finding:
 
     @property
     def ok(self) -> bool:
-        return abs(self.fresh - self.table) <= TOLERANCE * self.table
+        """Within TOLERANCE of the table's value; of its magnitude, as a delay can be
+        negative (an input slower than the output: the output's 50 % comes first)."""
+        return abs(self.fresh - self.table) <= TOLERANCE * abs(self.table)
 
     def __str__(self) -> str:
         p = self.probe
