@@ -3,8 +3,8 @@
 Economy (CI has 2 cores and 60 minutes for everything): the committed Liberty
 is compared against a FRESH characterisation of a sample of five cells of
 different kinds (see sample(); both corners; Liberty and Verilog) -- the whole
-library took 5,740 CPU-s plus 1,219 for its extractions (reports/
-characterisation.md), about 58 minutes on CI's 2 cores: its whole budget.
+library takes 3,527 CPU-s with its extractions (reports/characterisation.md),
+about 30 minutes on CI's 2 cores, and the rest of the suite about 35.
 The cell list of each committed Liberty must still equal the cell set.  The
 LEF is regenerated whole (no simulation needed).  One arc of EVERY cell is
 re-simulated at one point of its table (typ) and must agree within 10 %.
