@@ -140,6 +140,14 @@ def placements(spec: CellSpec, frame: RowFrame, finger_floor: float, rows: int =
     """
     cols = columns(spec)
     if rows > 1 and len(spec.outputs) > 1:
+        if _fold(spec, frame) % 2 == 0:
+            # Folded evenly: each device's fingers side by side on orders made for
+            # that (`crowding_loop_orders`), so that an input's gates of one network
+            # are neighbours and need no Metal2 link (the whole-gate copies, also
+            # per output, found no route for pg4 x2: README)
+            for n_breaks, path in crowding_loop_orders(spec, frame, finger_floor, cols):
+                yield place(spec, frame, finger_floor, cols, n_breaks, path, "fingers")
+            return
         # (folded: each output's copies side by side; the whole-gate copies and the
         # fingers styles found no route for pg4 x2 in 15 min of search)
         for n_breaks, path in crowding_orders(spec, frame, finger_floor, cols):
@@ -187,6 +195,18 @@ def _output_of(col: Column, spec: CellSpec) -> str:
     return spec.outputs[0]
 
 
+def _fold(spec: CellSpec, frame: RowFrame) -> int:
+    """The least fold for which the widest n and p fingers fit the row."""
+    max_n = max((d.width for d in spec.devices if d.kind == "n"), default=0)
+    max_p = max((d.width for d in spec.devices if d.kind == "p"), default=0)
+    fold = next((f for f in range(1, MAX_FOLD + 1)
+                 if max_n / f <= frame.n_budget + 1e-9 and max_p / f <= frame.p_budget + 1e-9), None)
+    if fold is None:
+        raise ReskewError(f"{spec.name}: widths n {max_n:.2f} / p {max_p:.2f} um do not fit "
+                          f"{MAX_FOLD} folds of the row (n {frame.n_budget:.2f}, p {frame.p_budget:.2f} um)")
+    return fold
+
+
 def place(spec: CellSpec, frame: RowFrame, finger_floor: float, cols=None, breaks=None, path=None,
           style: str = "copies") -> Placement:
     """Order, fold and finger the cell; fingers never narrower than one contact fits."""
@@ -196,11 +216,7 @@ def place(spec: CellSpec, frame: RowFrame, finger_floor: float, cols=None, break
         path = paths[0]
     max_n = max((d.width for d in spec.devices if d.kind == "n"), default=0)
     max_p = max((d.width for d in spec.devices if d.kind == "p"), default=0)
-    fold = next((f for f in range(1, MAX_FOLD + 1)
-                 if max_n / f <= frame.n_budget + 1e-9 and max_p / f <= frame.p_budget + 1e-9), None)
-    if fold is None:
-        raise ReskewError(f"{spec.name}: widths n {max_n:.2f} / p {max_p:.2f} um do not fit "
-                          f"{MAX_FOLD} folds of the row (n {frame.n_budget:.2f}, p {frame.p_budget:.2f} um)")
+    fold = _fold(spec, frame)
     notes = []
     if breaks:
         notes.append(f"no common Euler path: strip broken {breaks} time(s)")
@@ -386,3 +402,49 @@ def _crowding(spec: CellSpec, p: Placement) -> tuple[int, int]:
         by_input.setdefault(name, []).append(at)
     crowd += sum(1 for at in by_input.values() if len(at) > 1 and max(at) - min(at) > 1)
     return crowd, len(p.strips) - 1
+
+
+def _orient_loops(cols: list[Column], order) -> tuple[int, tuple]:
+    """The cheapest orientations of an order of columns each drawn as an even
+    number of fingers side by side ('fingers' style): a device then starts and
+    ends on the same node (X g Y g X), its orientation choosing that node, so
+    two columns join where they choose the same node in both rows."""
+    states = {(None, None): (0, ())}
+    for k, idx in enumerate(order):
+        col, nxt = cols[idx], {}
+        for (n_end, p_end), (cost, path) in states.items():
+            for nf in ((False, True) if col.n else (False,)):
+                n_at = _ends(col.n, nf)[0]
+                for pf in ((False, True) if col.p else (False,)):
+                    p_at = _ends(col.p, pf)[0]
+                    c = cost + (0 if k == 0 or (_joins(n_end, n_at) and _joins(p_end, p_at)) else 1)
+                    key = (n_at if col.n else n_end, p_at if col.p else p_end)
+                    if key not in nxt or c < nxt[key][0]:
+                        nxt[key] = (c, path + ((idx, nf, pf),))
+        states = nxt
+    return min(states.values())
+
+
+def crowding_loop_orders(spec: CellSpec, frame: RowFrame, finger_floor: float, cols: list[Column],
+                         keep: int = CROWDING_CANDIDATES) -> list[tuple[int, tuple]]:
+    """As `crowding_orders`, for an even fold drawn in the 'fingers' style:
+    each output's network searched over every order with the orientations of
+    `_orient_loops` (the fewest breaks only: with every device doubled, pg4 x2's
+    pull-down alone has 1,824 such orders), the second output's on the left,
+    ranked by crowding."""
+    groups = []
+    for out in reversed(spec.outputs):
+        idx = [i for i, c in enumerate(cols) if _output_of(c, spec) == out]
+        by_breaks: dict[int, list] = {}
+        for perm in permutations(idx):
+            b, path = _orient_loops(cols, perm)
+            by_breaks.setdefault(b, []).append(path)
+        groups.append(by_breaks[min(by_breaks)])
+    ranked = []
+    for left in groups[0]:
+        for right in groups[1]:
+            path = left + right
+            p = place(spec, frame, finger_floor, cols, None, path, "fingers")
+            ranked.append((_crowding(spec, p), path))
+    ranked.sort(key=lambda t: t[0])
+    return [(crowd[1], path) for crowd, path in ranked[:keep]]
