@@ -120,14 +120,30 @@ def _narrowest(spec, rules: Rules, frame, template: RowTemplate):
 
     last_error = None
     # Router access over every gate pad, for a Via1 landing either way, first;
-    # then one access pad per input; then a horizontal landing only.
-    for both_ways, reserve_all in ((True, True), (True, False), (False, True), (False, False)):
+    # then one access pad per input; then a horizontal landing only.  Only where
+    # none of these routes: the same again with the gates beside a linked input
+    # spread to the pitch of two link stubs (drawing.geometry.draw, link_room), so
+    # every cell that routed without it is drawn as before.
+    # Where the rows would fold, and fold less with the pmos lent the room a short
+    # nmos row leaves (placement.row.lend_to_pmos), that frame is tried before the spread.
+    modes = ((True, True), (True, False), (False, True), (False, False))
+    floor = rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_c)
+    stages = [(frame, False)]
+    lent = _lent_frame(spec, rules, frame, floor)
+    if lent is not None:
+        stages += [(lent, False), (lent, True)]
+    stages.append((frame, True))
+    cache = {}
+    for (use_frame, link_room), (both_ways, reserve_all) in ((st, m) for st in stages for m in modes):
+        if id(use_frame) not in cache:
+            cache[id(use_frame)] = list(placements(spec, use_frame, floor, template.rows))
+        candidates = cache[id(use_frame)]
         drawn = []
-        for placement in placements(spec, frame, rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_c), template.rows):
+        for placement in candidates:
             for bias in (0, 1, -1):
                 try:
-                    geometry = draw(placement, spec.inputs, spec.outputs, rules, frame, template, bias,
-                                    reserve_all, both_ways)
+                    geometry = draw(placement, spec.inputs, spec.outputs, rules, use_frame, template, bias,
+                                    reserve_all, both_ways, link_room)
                 except ReskewError as exc:
                     last_error = exc
                     continue
@@ -141,6 +157,26 @@ def _narrowest(spec, rules: Rules, frame, template: RowTemplate):
                     return placement, geometry
             return drawn[0]
     raise last_error
+
+
+def _lent_frame(spec, rules: Rules, frame, floor: float):
+    """`lend_to_pmos` at the least fold that then fits, if that is less than the
+    frame's own fold; else None."""
+    from .placement.euler import MAX_FOLD
+    from .placement.row import lend_to_pmos
+
+    max_n = max((d.width for d in spec.devices if d.kind == "n"), default=0)
+    max_p = max((d.width for d in spec.devices if d.kind == "p"), default=0)
+
+    def fits(f, fr):
+        return max_n / f <= fr.n_budget + 1e-9 and max_p / f <= fr.p_budget + 1e-9
+
+    own = next((f for f in range(1, MAX_FOLD + 1) if fits(f, frame)), None)
+    for f in range(1, (own or MAX_FOLD + 1)):
+        lent = lend_to_pmos(frame, rules, max(rules.snap_up(max_n / f), floor if max_n else 0))
+        if fits(f, lent):
+            return lent
+    return None
 
 
 def write(built: BuiltCell, out: Path = BUILD) -> tuple[Path, Path]:

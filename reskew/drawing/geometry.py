@@ -113,9 +113,13 @@ class Metal2Plan:
 
 def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
          template: RowTemplate = RowTemplate(), pad_bias: int = 0, reserve_all_pads: bool = True,
-         reserve_both_ways: bool = True) -> CellGeometry:
+         reserve_both_ways: bool = True, link_room: bool = False) -> CellGeometry:
     """Draw a placement; pad_bias -1/0/+1 puts the gate-contact row low, in the
     middle or high in the gap (more room for the pmos or the nmos row's tracks).
+    link_room: every diffusion column between two gates of different inputs, one
+    of them Metal2-linked, is widened to the pitch two link stubs need side by
+    side (`_link_stub_pitch`); the synthesiser asks for it only where no drawing
+    routes without it.
 
     A two-row template (VSS, VDD, VSS) draws the placement in the lower row and
     its mirror image about the shared VDD rail in the upper row: the two rows
@@ -127,21 +131,21 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
         if template.rails != ("VSS", "VDD"):
             raise ReskewError(f"{placement.cell}: a one-row template has rails VSS, VDD (bottom to top)")
         return _draw_row(placement, inputs, outputs, rules, frame, pad_bias, reserve_all_pads,
-                         reserve_both_ways, shared_top=False)
+                         reserve_both_ways, shared_top=False, link_room=link_room)
     if template.rows == 2 and template.rails == ("VSS", "VDD", "VSS"):
         try:
             row = _draw_row(placement, inputs, outputs, rules, frame, pad_bias, reserve_all_pads,
-                            reserve_both_ways, shared_top=True)
+                            reserve_both_ways, shared_top=True, link_room=link_room)
             return _stack_mirrored(row)
         except ReskewError as exc:
             return _stack_split_links(placement, inputs, outputs, rules, frame, pad_bias, reserve_all_pads,
-                                      reserve_both_ways, exc)
+                                      reserve_both_ways, exc, link_room)
     raise ReskewError(f"{placement.cell}: row template {template.rows} rows {'/'.join(template.rails)} "
                       "is not drawn (two rows must be VSS, VDD, VSS)")
 
 
 def _stack_split_links(placement, inputs, outputs, rules, frame, pad_bias, reserve_all_pads,
-                       reserve_both_ways, first_error) -> CellGeometry:
+                       reserve_both_ways, first_error, link_room=False) -> CellGeometry:
     """Two rows whose Metal2 input links are shared out between them.
 
     Every poly gate runs through both rows, so two gates of one input need
@@ -159,7 +163,8 @@ def _stack_split_links(placement, inputs, outputs, rules, frame, pad_bias, reser
         if subset not in drawn:
             try:
                 drawn[subset] = _draw_row(placement, inputs, outputs, rules, frame, pad_bias, reserve_all_pads,
-                                          reserve_both_ways, shared_top=True, link_inputs=set(subset))
+                                          reserve_both_ways, shared_top=True, link_inputs=set(subset),
+                                          link_room=link_room)
             except ReskewError as exc:
                 drawn[subset] = exc
         return drawn[subset]
@@ -177,6 +182,12 @@ def _stack_split_links(placement, inputs, outputs, rules, frame, pad_bias, reser
                                  f"{', '.join(b) or 'none'} in the upper (the mirrored pair has no Metal2 room)")
                 return geo
     raise ReskewError(f"{last} (also with the input links shared out between the two rows)")
+
+
+def _link_stub_pitch(r: Rules, g: int) -> int:
+    """Gate-to-gate pitch at which a link's Metal2 stub over one gate pad (Via1
+    with Mn_c1 endcaps both ways) keeps Mn_b from the same over its neighbour."""
+    return _snap((r.V1_a + 2 * r.Mn_c1 + r.Mn_b) * 1000, g)
 
 
 def _linked_inputs(placement: Placement) -> tuple[str, ...]:
@@ -238,9 +249,11 @@ def _stack_mirrored(row: CellGeometry) -> CellGeometry:
 
 def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame, pad_bias: int,
               reserve_all_pads: bool, reserve_both_ways: bool, shared_top: bool,
-              link_inputs: set | None = None) -> CellGeometry:
+              link_inputs: set | None = None, link_room: bool = False) -> CellGeometry:
     """One row.  shared_top: the row's VDD rail is shared with a mirrored copy
-    above (gates run through it, outputs rise over it on Metal2)."""
+    above (gates run through it, outputs rise over it on Metal2).  link_room:
+    see `draw` (every linked input of the placement counts, whichever row
+    draws its link, so that the two rows of a cell keep one set of columns)."""
     global GRID_NM
     r = rules
     g = nm(r.grid)
@@ -287,12 +300,19 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
                           + (nm(first.length) - (nm(first.length) // 2) // g * g) - first_pitch // 2)
     cols = []        # per strip: list of column x
     x = left_margin
+    linked = set(_linked_inputs(placement)) if link_room else set()
     for k, strip in enumerate(placement.strips):
         if k:
             x += 2 * half_diff + nm(r.Act_b)
         xs = [x]
-        for gate in strip.gates:   # contacted pitch for each gate's own length
-            xs.append(xs[-1] + _snap((r.Cnt_a + 2 * r.Cnt_f + gate.length) * 1000, g))
+        for i, gate in enumerate(strip.gates):   # contacted pitch for each gate's own length
+            pitch = _snap((r.Cnt_a + 2 * r.Cnt_f + gate.length) * 1000, g)
+            # a gate beside one of another input, either linked: both gates take the stub pitch
+            # (each stays centred between its contact columns), so their centres are that far apart
+            beside = [strip.gates[j] for j in (i - 1, i + 1) if 0 <= j < len(strip.gates)]
+            if any(o.input != gate.input and {gate.input, o.input} & linked for o in beside):
+                pitch = max(pitch, _link_stub_pitch(r, g))
+            xs.append(xs[-1] + pitch)
         cols.append(xs)
         x = xs[-1]
     last_x = x

@@ -9,7 +9,7 @@ pmos diffusion (VDD side).
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from ..rules import Rules
 
@@ -87,3 +87,11 @@ def row_frame(r: Rules) -> RowFrame:
         n_top=n_top, p_bottom=round(p_bottom, 6), grid=r.grid,
         gap_min=r.snap_up(gap_min), pad_w=r.snap_up(pad_w), pad_h=pad_h,
         strap_w=r.snap_up(strap_w), pitch=r.snap_up(pitch))
+
+
+def lend_to_pmos(frame: RowFrame, r: Rules, n_height: float) -> RowFrame:
+    """The frame with the pmos diffusion allowed down to NW_c inside the fixed
+    well edge, as far as an nmos row of n_height (its widest finger) leaves the
+    gap (gap_min) free: a row whose nmos is short lends its room to the pmos."""
+    lowest = max(r.nwell_edge + r.NW_c, frame.n_bottom + n_height + frame.gap_min)
+    return replace(frame, p_bottom=round(max(r.snap_up(lowest), 0), 6)) if lowest < frame.p_bottom else frame
