@@ -588,10 +588,41 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
                 m2.remove(net, rects, vias)
             return None
 
-        placed = extend([], list(nets))
-        if placed is not None:
-            return placed
-        raise ReskewError(f"{placement.cell}: the {row} row nets {', '.join(nets)} find no free Metal2 tracks")
+        placed = []
+        for group in independent(row, nets):
+            done = extend([], group)
+            if done is None:
+                for net, _, _, rects, vias in placed:
+                    m2.remove(net, rects, vias)
+                raise ReskewError(f"{placement.cell}: the {row} row nets {', '.join(nets)} find no free Metal2 tracks")
+            placed += done
+        return placed
+
+    def independent(row, nets):
+        """The nets in groups whose tracks cannot come within Mn_b of each other's
+        (the x extent of every track option of a net, widened by the space, meets
+        no other group's), each in the given order: the depth-first walk per group
+        finds the same tracks as over all the nets, and a group that fails is not
+        retried for every order of the others."""
+        spans = []
+        for net in nets:
+            terms = [s_ for s_ in straps[row] if s_[0] == net]
+            x0s, x1s = [], []
+            for _, _, rects, _ in track_options(row, net, terms):
+                x0s += [b[0] for b in rects]
+                x1s += [b[2] for b in rects]
+            if not x0s:                  # no option at all: the walk reports it
+                return [list(nets)]
+            spans.append([min(x0s) - m2_sp, max(x1s) + m2_sp, [net]])
+        merged = []
+        for a in sorted(spans, key=lambda t: t[0]):
+            if merged and a[0] < merged[-1][1]:
+                merged[-1][1] = max(merged[-1][1], a[1])
+                merged[-1][2] += a[2]
+            else:
+                merged.append(a)
+        groups = [[n_ for n_ in nets if n_ in m[2]] for m in merged]
+        return sorted(groups, key=lambda grp: nets.index(grp[0]))
 
     m1_w = nm(r.M1_a)
     pad_y0 = _centred(0, y_pad, pad_w, pad_h)[1]
