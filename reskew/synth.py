@@ -147,6 +147,10 @@ def _narrowest(spec, rules: Rules, frame, template: RowTemplate):
                 except ReskewError as exc:
                     last_error = exc
                     continue
+                if use_frame is not frame:
+                    geometry.notes.append(f"pmos diffusion down to {use_frame.p_bottom:.3f} um (NW_c inside the "
+                                          f"well edge; the frame's {frame.p_bottom:.3f}): the short nmos row lends "
+                                          "its room, so the pmos folds less")
                 drawn.append((placement, geometry))
                 break
         if drawn:

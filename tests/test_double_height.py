@@ -161,3 +161,27 @@ def test_pg4_drc_lvs_and_function_after_extraction(tmp_path, pg4_built):
     assert {(r.cell, r.corner) for r in found} == {(b.name, c) for b in cells for c in ("typ", "slow")}
     for r in found:
         assert r.passed, f"{r.cell} {r.corner}: {r.failures[:4]}"
+
+
+def test_short_nmos_row_lends_room_to_pmos(kit_rules):
+    """With Cnt_c loosened the gap grows and the HS pg4's pmos (1.205 um a row)
+    would fold; its nmos is short, so the pmos may reach down to NW_c inside the
+    fixed well edge and stays one finger.  At the kit's values no pg4 x1 takes
+    that frame (they are drawn as before).  (ms: no drawing.)"""
+    from reskew.netlist.sizing import size_cell, split_rows
+    from reskew.placement.euler import _fold
+    from reskew.placement.row import row_frame
+    from reskew.synth import _lent_frame
+
+    def lent_of(rules, skew):
+        spec = split_rows(size_cell("pg4", skew, 2, 1, rules), 2, rules)
+        frame = row_frame(rules)
+        return spec, frame, _lent_frame(spec, rules, frame, rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_c))
+
+    for skew in ("ls", "hs"):
+        assert lent_of(kit_rules, skew)[2] is None
+    loose = kit_rules.with_values(Cnt_c=kit_rules.Cnt_c - 0.04)
+    spec, frame, lent = lent_of(loose, "hs")
+    assert _fold(spec, frame) == 2 and lent is not None and _fold(spec, lent) == 1
+    assert lent.p_bottom >= loose.nwell_edge + loose.NW_c - 1e-9
+    assert lent.p_bottom - (lent.n_bottom + max(d.width for d in spec.devices if d.kind == "n")) >= lent.gap_min - 1e-9

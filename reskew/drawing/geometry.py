@@ -301,6 +301,7 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
     cols = []        # per strip: list of column x
     x = left_margin
     linked = set(_linked_inputs(placement)) if link_room else set()
+    spread = []
     for k, strip in enumerate(placement.strips):
         if k:
             x += 2 * half_diff + nm(r.Act_b)
@@ -311,11 +312,16 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
             # (each stays centred between its contact columns), so their centres are that far apart
             beside = [strip.gates[j] for j in (i - 1, i + 1) if 0 <= j < len(strip.gates)]
             if any(o.input != gate.input and {gate.input, o.input} & linked for o in beside):
+                if _link_stub_pitch(r, g) > pitch:
+                    spread.append(gate.input)
                 pitch = max(pitch, _link_stub_pitch(r, g))
             xs.append(xs[-1] + pitch)
         cols.append(xs)
         x = xs[-1]
     last_x = x
+    if spread:
+        geo.notes.append(f"{len(spread)} gates beside a linked input spread from the contacted pitch to "
+                         f"{_link_stub_pitch(r, g)} nm, the pitch of two link stubs (no Metal2 room otherwise)")
     bars[outputs[0]] = last_x + bar_gap
     right = max(bars[outputs[0]] + bar_edge, last_x + half_diff + _snap(r.Act_b / 2 * 1000, g))
     if shared_top:
