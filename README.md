@@ -92,10 +92,12 @@ treat them like every other cell, with nothing per cell. A new two-row function 
 `reports/characterisation_pg4.md`; `tests/test_double_height.py` gates their kit DRC alone and in the double-height
 arrays, kit LVS and post-extraction function at typ and slow). They were in `cells.toml` for one CI run
 (2026-12-16, clean clone, `taskset -c 0,1`: 45:54 wall), which failed twice because of them: with Cnt_f or Cnt_c
-loosened below the kit's value (`tests/test_rule_sensitivity.py`) the drawer finds no Metal2 level for the P2 link of
-`rsm_pg4_ls2_x1`, so the library cannot be drawn under the loosened table; and the all-cells block with them took
-535 s against its 8-minute budget (447 s in a separate 2-core run). Until the drawer routes them under any legal rule
-table, they stay out of the library set.
+loosened below the kit's value (`tests/test_rule_sensitivity.py`) the drawer found no Metal2 level for the P2 link of
+`rsm_pg4_ls2_x1`, so the library could not be drawn under the loosened table; and the all-cells block with them took
+535 s against its 8-minute budget (447 s in a separate 2-core run). The first is fixed (branch pg4b, below: the four
+x1 route under Cnt_f - 0.05, Cnt_c - 0.04 and Cnt_f + 0.05, and `tests/test_rule_sensitivity.py` with them added to
+`cells.toml` passes: 3 passed in 656 s, one process on 4 cores, no build cache); they stay their own set because
+their x2 drives are still not built and the block's budget was not measured again.
 
 | function | inputs → outputs | logic | variants × drives | state |
 |---|---|---|---|---|
@@ -177,12 +179,42 @@ table, they stay out of the library set.
   (LS2 465 ps, LS3 621 ps, HS2 339 ps, HS3 431 ps), as skewing intends.
   **x2 is not built.** At x2 every half-width nmos device (1.6 µm) is folded x2, so a row holds 22 gate columns
   and each of P3, P2, P1 drives four gates. With the whole-gate copies or the fingers style no x2 variant gave an
-  answer within 15 min of search; with each output's network folded as its own copies ("group copies", now the style
-  for this case) one drawing of `rsm_pg4_hs2_x2` took 379 s and failed with "no Metal2 level free for the link of
+  answer within 15 min of search; with each output's network folded as its own copies ("group copies", the style
+  for this case before pg4b) one drawing of `rsm_pg4_hs2_x2` took 379 s and failed with "no Metal2 level free for the link of
   input P3N (also with the input links shared out between the two rows)"; `rsm_pg4_ls2_x2` gave no answer for its
   first drawing in 10 min. Ways on, not tried: links for an input's four gates on Metal1 jumpers too (the same
   channel as the inner nets), or gates of one input made neighbours (Metal1 bridge, no link), e.g.
   the PN chain's P3 next to the GN network's P3, paid for with diffusion breaks.
+  **Under other rule tables (branch pg4b).** Three more steps, each tried only where nothing before it routes
+  (`synth._narrowest`), so the 118 cells of `cells.toml` and the four pg4 x1 at the kit's values hash identically
+  (`benches/geometry_hash.py`, before and after):
+  4. **Link room** (`draw(..., link_room)`): with Cnt_f 0.05 below the kit's value the contacted pitch (0.41 µm) is
+     narrower than two link stubs side by side need (V1_a + 2·Mn_c1 + Mn_b = 0.50 µm), so no link level was free.
+     Every gate beside a gate of another input, one of them linked, takes the stub pitch; the other gates keep the
+     contacted pitch (so the cell still fails Cnt.f under that table, as the test wants). The plan says how many.
+     16 sites, as at the kit's values.
+  5. **A short nmos row lends its room to the pmos** (`row.lend_to_pmos`): with Cnt_c 0.04 below, the strap overhang
+     grows, `gap_min` with it, and the pmos budget falls to 1.185 µm: the HS pg4's 1.205 µm pmos folds x2, and no
+     folded drawing routes. Where the widest nmos finger leaves the gap free, the pmos may reach down to NW_c inside
+     the fixed well edge (here 2.06 instead of 2.155 µm), and the cell stays one finger; tried before step 4.
+     The LS pg4 need neither under Cnt_c - 0.04. With Cnt_f 0.05 above the kit's value all four route as before
+     (18 sites). One drawing each, uncached, two at a time on 4 cores (ls2/ls3/hs2/hs3 x1): Cnt_f - 0.05
+     16.7/25.5/15.8/13.7 s, Cnt_c - 0.04 17.2/22.7/38.5/63.6 s, Cnt_f + 0.05 27.4/25.4/17.0/8.9 s.
+  6. **Independent track groups** (router): the nets of a row whose track options cannot come within Mn_b of each
+     other are walked depth first group by group (same tracks: the hashes above); a crowded row now fails in about
+     0.5 s instead of walking every order of 8 nets for minutes.
+  **x2, measured on pg4b (still not built).** With an even fold the two-row two-output cells now take "fingers"
+  placements (`euler.crowding_loop_orders`: each device as X g Y g X, orders searched for those loops, 5 breaks),
+  which leave only the three P links, but the inner nodes then span strips: each diffusion row needs about three
+  Metal2 levels plus the links. Of the best 300 such orders (by crowding) of `rsm_pg4_hs2_x2`, none routes its
+  tracks even with no link drawn (bias 0, +1, -1); of `rsm_pg4_ls2_x2`'s best 14 none either (and its first
+  candidates not at pad positions a quarter, half and three quarters of the way low either). A whole drawing now
+  fails in 52 s (hs2_x2) / 181 s (ls2_x2).
+  The group copies (the earlier style) route their tracks with no links drawn (ls2_x2: 6 of 6 candidates at bias 0
+  or -1, 0.1 s), but need 6 links (P3, P2, P1 over both networks, G0, G1, G2 between the copies): with the links cut
+  into pieces between consecutive gates (12 pieces) and shared out greedily between the rows, no candidate routed
+  (bias -1: "no Metal2 level for P3" after 30 s; bias 0: over 120 s), so that code was not kept. Ways on, not
+  tried: Metal3 for the joins between the copies; the pieces assigned by a search rather than greedily.
 
 ## How a cell is made (package `reskew`, one folder per stage)
 
