@@ -96,7 +96,8 @@ loosened below the kit's value (`tests/test_rule_sensitivity.py`) the drawer fou
 `rsm_pg4_ls2_x1`, so the library could not be drawn under the loosened table; and the all-cells block with them took
 535 s against its 8-minute budget (447 s in a separate 2-core run). The first is fixed (branch pg4b, below: the four
 x1 route under Cnt_f - 0.05, Cnt_c - 0.04 and Cnt_f + 0.05, and `tests/test_rule_sensitivity.py` with them added to
-`cells.toml` passes: 3 passed in 656 s, one process on 4 cores, no build cache); they stay their own set because
+`cells.toml` passes: 3 passed in 656 s, against 285 s for the 118 cells, one process on 4 cores, no build
+cache); they stay their own set because
 their x2 drives are still not built and the block's budget was not measured again.
 
 | function | inputs → outputs | logic | variants × drives | state |
