@@ -51,3 +51,20 @@ def test_batch_equals_kpex_alone_and_names_a_bad_cell(tmp_path, monkeypatch):
     msg = str(err.value)
     assert msg.startswith("rsm_nand2_ls2_x1: ") and not re.search(r"(^|; )rsm_aoi21_hs3_x2: ", msg), msg
     assert (tmp_path / "mixed" / "pex" / "rsm_aoi21_hs3_x2" / "rsm_aoi21_hs3_x2.pex.spice").is_file()
+
+
+def test_kpex_in_process_leaves_logging_as_it_was(tmp_path):
+    """kpex renames level 0 to "ALL" when imported; left so, jax (imported by ihp-gdsfactory
+    in the same process) refused to import and synth.cell failed after an extraction."""
+    import logging
+
+    from reskew.verification.extract import _kpex_in_process
+
+    before = {n: logging.getLevelName(n) for n in (0, 10, 20, 30, 40, 50)}
+    root = logging.getLogger()
+    handlers = list(root.handlers)
+    code = _kpex_in_process(["extract", "--no-such-option"], tmp_path / "kpex.stdout")
+    assert code != 0
+    assert {n: logging.getLevelName(n) for n in before} == before
+    assert logging.getLevelName(0) == "NOTSET"
+    assert root.handlers == handlers

@@ -28,3 +28,8 @@ export DIE_AREA  = 0 0 96.48 98.28
 export CORE_AREA = 18.24 18.9 78.24 79.38
 
 export PLACE_DENSITY = 0.60
+
+# pdngen drops a via stack (with a Metal2 pad) at every stripe/rail crossing and does not look at standard
+# cells; a two-row cell's output crosses its middle VDD rail on Metal2.  After the last placement change,
+# the stacks that would meet a cell's Metal2 are taken out (the report counts them).
+export PRE_DETAIL_ROUTE_TCL = $(RSM_FLOW_DIR)/pdn_clear.tcl

@@ -388,6 +388,7 @@ class Result:
     lvs: str | None = None
     sta: dict = field(default_factory=dict)
     router_drc: int | None = None
+    grid_stacks_removed: list | None = None         # flows/allcells/pdn_clear.tcl: one line per stack
     rows: dict | None = None                        # multi-row instances: {"tall": n, "misaligned": [...]}
     cores: int = 1
     load: tuple = ()                                # 1-min load average at start and end (shared machine)
@@ -541,6 +542,15 @@ report_check_types -max_slew -max_capacitance -violators
             return None
         return sum(1 for l in rpt.read_text().splitlines() if l.startswith("violation type"))
 
+    def grid_stacks_removed(self) -> list | None:
+        """The power-grid via stacks that flows/allcells/pdn_clear.tcl took out because they met a
+        cell's Metal2 (pdngen does not look at standard cells)."""
+        log = self.work / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.log"
+        if not log.exists():
+            return None
+        return [l.split("reskew: removed the ", 1)[1] for l in log.read_text().splitlines()
+                if l.startswith("reskew: removed the ")]
+
     # -- the whole thing --
     def run(self, signoff_only: bool = False) -> Result:
         """The whole flow; signoff_only reruns DRC, LVS and STA on the results already in place."""
@@ -563,6 +573,7 @@ report_check_types -max_slew -max_capacitance -violators
                 for s in ORFS_STEPS:
                     self._timed(s, lambda s=s: self._make(s))
             self.r.router_drc = self.router_violations()
+            self.r.grid_stacks_removed = self.grid_stacks_removed()
             if self.r.router_drc and not signoff_only:
                 raise StepError("route", f"{self.r.router_drc} violation(s) left by the detailed router "
                                 f"(first: {self.first_router_violation()})")
@@ -719,6 +730,11 @@ def report_text(r: Result, out: Path) -> str:
     L += ["## Sign-off", "",
           f"- Detailed router: {r.router_drc if r.router_drc is not None else '?'} violations "
           "(`5_route_drc.rpt`)",
+          "- Power-grid via stacks taken out before detailed routing because they met a cell's Metal2 "
+          "(`flows/allcells/pdn_clear.tcl`; pdngen does not look at standard cells, and a two-row cell's "
+          "output crosses its middle VDD rail on Metal2): "
+          + ("not run" if r.grid_stacks_removed is None else
+             f"{len(r.grid_stacks_removed)}" + (f" ({'; '.join(r.grid_stacks_removed)})" if r.grid_stacks_removed else "")),
           "- Two-row instances on a VSS-below row (bottom on an R0 `CoreSite` row, read from `6_final.odb`): "
           + ("not checked" if r.rows is None else
              f"{r.rows['tall'] - len(r.rows['misaligned'])} of {r.rows['tall']}"

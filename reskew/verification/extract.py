@@ -20,6 +20,7 @@ with exactly the same benches as ours.
 
 from __future__ import annotations
 
+import contextlib
 import hashlib
 import re
 import shutil
@@ -151,13 +152,15 @@ def _digest(*paths: Path) -> str:
 
 def _lvs_params() -> str:
     """The script parameters kpex passes to its PEX-LVS deck (thr 1: one core per job)."""
-    from klayout_pex.klayout.lvs_runner import LVSRunner
+    with _logging_kept():
+        from klayout_pex.klayout.lvs_runner import LVSRunner
 
     return ";".join(f"{k}={'1' if k == 'thr' else v}" for k, v in LVSRunner.SCRIPT_PARAMETERS.items())
 
 
 def _lvs_deck() -> Path:
-    from klayout_pex.pdk_config import PDK
+    with _logging_kept():
+        from klayout_pex.pdk_config import PDK
 
     return Path(PDK.IHP_SG13G2.config.pex_lvs_script_path)
 
@@ -168,11 +171,13 @@ def _kpex_in_process(argv: list[str], log: Path) -> int:
     import contextlib
     import io
 
-    from klayout_pex.kpex_cli import KpexCLI
+    with _logging_kept():
+        from klayout_pex.kpex_cli import KpexCLI
 
     buf = io.StringIO()
     code = 0
-    with contextlib.redirect_stdout(buf), contextlib.redirect_stderr(buf):
+    with contextlib.redirect_stdout(buf), contextlib.redirect_stderr(buf), _logging_kept():
+        _kpex_level_names()     # kpex's own names while it runs (its log filters go by them)
         try:
             KpexCLI().main(["kpex", *argv])
         except SystemExit as exc:
@@ -182,6 +187,38 @@ def _kpex_in_process(argv: list[str], log: Path) -> int:
             code = 1
     log.write_text(buf.getvalue())
     return code
+
+
+def _kpex_level_names() -> None:
+    import logging
+
+    from klayout_pex.log.logger import LogLevel
+
+    for level in LogLevel:
+        logging.addLevelName(level.value, level.name)
+
+
+@contextlib.contextmanager
+def _logging_kept():
+    """Give the process's logging back as kpex found it.  kpex renames the standard levels
+    (logging.addLevelName: level 0 becomes "ALL") and sets up the root logger; in the same
+    process jax (imported later by ihp-gdsfactory) then takes "ALL" as its default level
+    and refuses to import (measured: synth.cell failed after an in-process extraction)."""
+    import logging
+
+    names = (dict(logging._levelToName), dict(logging._nameToLevel))   # noqa: SLF001 - no public API
+    root = logging.getLogger()
+    level, handlers = root.level, list(root.handlers)
+    try:
+        yield
+    finally:
+        with logging._lock:                                              # noqa: SLF001
+            logging._levelToName.clear()
+            logging._levelToName.update(names[0])
+            logging._nameToLevel.clear()
+            logging._nameToLevel.update(names[1])
+        root.setLevel(level)
+        root.handlers[:] = handlers
 
 
 def extract_batch(items: list) -> list[str]:

@@ -430,6 +430,18 @@ like the others. After routing, step `rows` reads `6_final.odb` and fails the ru
 `check_placement` would not report a two-row cell with its rails swapped. The `dont_touch` hook
 (`flows/allcells/dont_touch.tcl`) runs `global_connect` first: global_connect skips dont_touch instances
 (ODB-0383), which would leave their supplies unconnected and fail LVS.
+**Power-grid stacks over a two-row cell's output.** The platform's grid (`pdn.tcl`) drops a via stack
+(Via1 … TopVia1, with a Metal2 pad as wide as the 2.2 µm stripe) wherever a TopMetal1 stripe crosses a Metal1
+rail, and pdngen does not look at standard cells for obstructions. A two-row cell takes each output across its
+middle VDD rail on Metal2, so a stripe landing on that column shorts the output to VDD: measured on the main of
+2026-12-16, whose placement put `rsm_nor6_ls2_x1` under the VDD stripe at x = 69.64 µm (kit LVS: "Netlists don't
+match", the NOR6's Y joined to VDD; the runs before had simply not placed one there). The hook
+`flows/allcells/pdn_clear.tcl` (`PRE_DETAIL_ROUTE_TCL`, after CTS and every repair, so after the last placement
+change) removes each grid stack whose Metal2 comes within Metal2 spacing of a placed instance's Metal2 (pins and
+OBS from the LEF); the rail keeps its other stacks and the ring at both ends. `reports/block.md` lists every stack
+removed. **A user placing our two-row cells under another grid needs the same step** (or a grid without stacks
+on the middle rails); the cell-side cure, joining the rows' outputs under the rail instead of over it (as the
+inputs' poly already is), is not built.
 Last run (`reports/block.md`, 6 cores): 118 cells (4 two-row NOR6), router 0 violations, 4 of 4 two-row instances
 on VSS-below rows, kit DRC 0, kit LVS PASS, 429 s (load average 12-19). With the NOR6 stage the generated netlist has 14 stages instead
 of 12, and the worst path no longer fits the SDC's 4 ns virtual clock (slack −0.725 ns typ, −3.624 ns slow; the
