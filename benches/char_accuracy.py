@@ -95,6 +95,9 @@ def main():
     ap.add_argument("--jobs", type=int, default=3)
     args = ap.parse_args()
     cells = _cells({n for n, _ in CASES})
+    from reskew import char as ch
+    for cell in cells.values():      # once, here: two jobs of one cell would extract it side by side
+        ch._job_extract(cell["name"], str(cell["gds"]), str(cell["cdl"]), str(OUT))
     jobs = [(cells[n], c, m) for n, c in CASES for m in ("ref", "fast")]   # the long ones first
     with ProcessPoolExecutor(args.jobs) as pool:
         res = list(pool.map(_case, *zip(*jobs)))

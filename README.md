@@ -341,7 +341,7 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   the transients: ~75 % of an ngspice run is the PSP model's evaluation and the libm calls it makes (`perf`:
   `eval_0` 53 %, `pow`/`log`/`exp` 19 %), and a transient needs its ~400 time points (~170 around each output
   edge) for the accuracy above; looser step settings that were measured saved ~10 % and doubled the transition
-  error. The new library agrees with the one before (two-pass steps) within 0.6 % on every transition table and
+  error. Measured again (2026-12-16, this session) against the library's own settings, every arc of 8 cells (nand2_ls2_x1, nor2_hs3_x2, aoi21_ls3_x1, nand2_ls2c_x1, oai22_s1_x2, pg2_ls2_x1, nor3_hs2_x1 at typ and slow): `trtol=1 reltol=3e-4` takes 23-27 % off the transients' CPU (nor3_hs2_x1, oai22_s1_x2, both corners, same core) with delays within 0.9 % (0.4 ps where a delay is under 10 ps) and transitions within 1.3 %; `trtol=0.7` takes about 17 % off. Even the former leaves the whole library at about 24 min on 2 cores (extraction 4:23 + operating points 0:46 + transients 25:17 × 0.75), so the settings were not changed. Recompiling the kit's own `psp103.va` with this machine's OpenVAF gave identical results 7 % faster (not used: the kit's compiled model is what the kit ships). The new library agrees with the one before (two-pass steps) within 0.6 % on every transition table and
   within 1.9 % of every delay above 10 ps (typ); below that the differences are under 0.2 ps.
 - **Clocked cells have no CLK/CLKN → Y arc, and none is added** (checked, measured on the extracted
   rsm_nand2_ls2c_x1, slew 0.0966 ns, load 0.0234 pF). The precharge stack is in parallel with the static pull-up,
