@@ -442,9 +442,10 @@ OBS from the LEF); the rail keeps its other stacks and the ring at both ends. `r
 removed. **A user placing our two-row cells under another grid needs the same step** (or a grid without stacks
 on the middle rails); the cell-side cure, joining the rows' outputs under the rail instead of over it (as the
 inputs' poly already is), is not built.
-Last run (`reports/block.md`, 6 cores): 118 cells (4 two-row NOR6), router 0 violations, 4 of 4 two-row instances
-on VSS-below rows, kit DRC 0, kit LVS PASS, 429 s (load average 12-19). With the NOR6 stage the generated netlist has 14 stages instead
-of 12, and the worst path no longer fits the SDC's 4 ns virtual clock (slack −0.725 ns typ, −3.624 ns slow; the
+Last run (`reports/block.md`, 2 cores by `taskset -c 2,3 make block`, load average 11-14): 118 cells (4 two-row
+NOR6), 1 grid via stack taken out (over `rsm_nor6_ls2_x1`'s Y), router 0 violations, 4 of 4 two-row instances on
+VSS-below rows, kit DRC 0, kit LVS PASS, 395 s. With the NOR6 stage the generated netlist has 14 stages instead
+of 12, and the worst path no longer fits the SDC's 4 ns virtual clock (slack −0.817 ns typ, −3.796 ns slow; the
 block's gates do not include timing).
 Cells are drawn so that every input pad has a Metal2 escape (`reskew/drawing/access.py`), and the LEF carries
 the cells' Via1 cuts: both were needed for a clean route and a clean kit DRC of the routed block.
