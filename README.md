@@ -362,8 +362,13 @@ each committed Liberty lists exactly the cells of `cells.toml`; Icarus (with and
 `lib/rsm.v`, which has a path for every arc of the typ Liberty. **The committed Liberty is compared with a fresh
 characterisation of a sample** (a balanced x1 NAND2, an HS3 x2 cell, the cell with the most inputs, the first
 clocked cell, the first multi-output cell; both corners; every line but the date; and the sample's modules of
-`lib/rsm.v`): regenerating the whole library takes 46 min on 2 cores (measured, see above), most of CI's
-60-minute budget. **One arc of every cell** (rotating arc and table point) is
+`lib/rsm.v`): regenerating the whole library takes 30 min on 2 cores (measured, see above), half of CI's
+60-minute budget. **Every cell at the common point** (slew 0.0966 ns, load 0.0234 pF; both corners): a fresh
+one-point run (which gives that point bit for bit as the whole-grid run does, checked on rsm_aoi21_ls3_x1)
+of every arc, with leakage per state and pin capacitances, rendered by the Liberty writer with the other 48
+points of each table taken from the committed file, must print every cell block exactly as committed, and the
+regenerated `lib/rsm.v` (its specify delays are that point) must equal the committed file; about 200 CPU-s with
+the extractions cached; a delay moved by 0.03 % in one table of one cell is caught. **One arc of every cell** (rotating arc and table point) is
 re-simulated fresh at typ and must agree with the committed table within 10 %.
 Measured with `taskset -c 0,1` (shared machine): `tests/test_views_char.py` + `tests/test_char_units.py` take
 225 s on 2 cores (333 CPU-s; was 315 s; load average 8-11) with the extractions already in `build/pex`; on a clean checkout the 114 extractions add
