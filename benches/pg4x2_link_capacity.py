@@ -16,6 +16,8 @@ cannot hold it with more); each drawing gets `--limit` seconds (SIGALRM).
 Measured 2026-12-16 (one core each, candidate 0; see README):
   ls2 bias -1: any one link routes, no two (4.1 s; 8.9 s on a loaded core); ls2 bias 0: any two, no three (226 s);
   hs2 bias 1: any two, no three (257 s); hs2 bias 0 and -1: no row tracks even with no link.
+  ls3: bias 0 at most two (362 s), -1 at most one (8.2 s), +1 no tracks; hs3: bias +1 at most two
+  (419 s, one drawing over 20 s), 0 and -1 no tracks.
   Six inputs need a link (P3, P2, P1 across both networks; G0, G1, G2 between the copies),
   so no split of them between two rows routes.
 """
