@@ -216,6 +216,16 @@ their x2 drives are still not built and the block's budget was not measured agai
   into pieces between consecutive gates (12 pieces) and shared out greedily between the rows, no candidate routed
   (bias -1: "no Metal2 level for P3" after 30 s; bias 0: over 120 s), so that code was not kept. Ways on, not
   tried: Metal3 for the joins between the copies; the pieces assigned by a search rather than greedily.
+  **x2, measured again (this session, `benches/pg4x2_link_capacity.py`).** One row of the group-copies style
+  (candidate 0, loosest access mode, shared top rail), every subset of the six links drawn: at most **two links
+  fit a row** (ls2_x2 bias 0: any two, no three, 226 s; bias -1: one; hs2_x2 bias +1: two; ls3/hs3 the same), and
+  no split of the six between the two rows routes. Also measured, no route: whole-gate copies with the path
+  mirrored (P1N/P1 find no Metal2 level, 25-78 s); each input's GN and PN gates made neighbours (40,320 orders,
+  best 4 breaks a copy: the row tracks do not route even with no link); GN as fingers and PN as copies (3,648
+  combinations, 3 links: the best 20 do not route their tracks); GN cut into segments drawn copy-then-reversed
+  (792 candidates, 3 s each: hs2 none routes its tracks, ls2 one, which then fits no link); input links on the
+  Metal1 jumper channel (one link a channel, and it narrows the row's tracks: no gain, not kept). What is left:
+  Metal3 for the links (the rule table has no Via2/Metal3 rules yet; LEF OBS and the LEF check would need them).
 
 ## How a cell is made (package `reskew`, one folder per stage)
 
