@@ -10,7 +10,8 @@ from pathlib import Path
 import pytest
 
 from reskew import ReskewError, synth
-from reskew.verification.extract import KPEX_ARGS, _kpex, extract_batch, merge_fingers, sanitize
+from reskew.verification.extract import (KPEX_ARGS, _kpex, extract_batch, merge_fingers, ports_in_order, sanitize,
+                                         subckt_ports)
 from reskew.verification.kit import kit_env
 
 
@@ -38,7 +39,10 @@ def test_batch_equals_kpex_alone_and_names_a_bad_cell(tmp_path, monkeypatch):
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stdout[-2000:]
     alone = sorted(run.glob(f"**/{name}_k25d_pex_netlist.spice"))[0]
-    assert _body(merge_fingers(sanitize(alone.read_text()))) == _body(Path(nets[0]).read_text())
+    order = subckt_ports(Path(cdl).read_text(), name)
+    assert subckt_ports(Path(nets[0]).read_text(), name) == order        # the schematic's port order
+    assert _body(merge_fingers(ports_in_order(sanitize(alone.read_text()), name, order))) == \
+        _body(Path(nets[0]).read_text())
     assert re.search(r"(?m)^C", Path(nets[1]).read_text())          # parasitics are there
     assert not list(cwd.iterdir())
 
@@ -68,3 +72,15 @@ def test_kpex_in_process_leaves_logging_as_it_was(tmp_path):
     assert {n: logging.getLevelName(n) for n in before} == before
     assert logging.getLevelName(0) == "NOTSET"
     assert root.handlers == handlers
+
+
+def test_ports_in_order_reorders_only_the_subckt_line():
+    """kpex's port order is not stable between runs (seen in CI: `A B Y VDD VSS` against
+    `Y A B VDD VSS` for the same layout); the netlist takes the schematic's order, and a
+    netlist whose ports are not the schematic's is refused."""
+    text = ".SUBCKT c A B Y VDD\n+ VSS\nX_1 Y A VSS VSS sg13_lv_nmos w=1e-06 l=1.3e-07\n.ENDS c\n"
+    out = ports_in_order(text, "c", ["Y", "A", "B", "VDD", "VSS"])
+    assert out.splitlines()[0] == ".SUBCKT c Y A B VDD VSS"
+    assert out.splitlines()[1:] == text.splitlines()[2:]
+    with pytest.raises(ReskewError, match="not the schematic"):
+        ports_in_order(text, "c", ["Y", "A", "B", "VDD", "VSS", "CLK"])

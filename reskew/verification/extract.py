@@ -31,7 +31,7 @@ from .. import ReskewError
 from .kit import kit_env, pdk_root, stdcell_gds
 
 KPEX_ARGS = ["--pdk", "ihp_sg13g2", "--2.5D"]
-NETLIST_FORM = "fingers merged v1"   # part of the cache key: a change here redoes the netlist
+NETLIST_FORM = "fingers merged, ports in schematic order v2"   # part of the cache key: a change here redoes the netlist
 
 
 def _kpex() -> str:
@@ -109,6 +109,33 @@ def merge_fingers(text: str) -> str:
         out.append(f"{name} {d0} {item[0]} {s0} {item[1]} {item[2]} w={p0['w']} l={p0['l']} m={n} "
                    f"as={area[s0] / n:.6g} ad={area[d0] / n:.6g} ps={perim[s0] / n:.6g} pd={perim[d0] / n:.6g}")
     return "\n".join(out) + "\n"
+
+
+def ports_in_order(text: str, name: str, order: list[str]) -> str:
+    """The `.SUBCKT name` line with its ports in `order` (the schematic's).  kpex takes the
+    port order of KLayout's extracted circuit, which is not stable: one cell came out as
+    `A B Y VDD VSS` in one run and `Y A B VDD VSS` in another (the same layout, CI on 2 cores).
+    Benches connect ports by name, but the netlist is a cache key and the order of first
+    appearance numbers the simulator's nodes, so it is fixed here."""
+    ports = subckt_ports(text, name)
+    if sorted(ports) != sorted(order):
+        raise ReskewError(f"{name}: extracted ports {ports} are not the schematic's {order}")
+    lines, out, skip = text.splitlines(), [], False
+    for line in lines:
+        parts = line.split()
+        if len(parts) >= 2 and parts[0].upper() == ".SUBCKT" and parts[1] == name:
+            params = [p for p in parts[2:] if "=" in p]
+            out.append(" ".join([parts[0], name, *order, *params]))
+            skip = True
+            continue
+        if skip and line.startswith("+"):
+            params = [p for p in line[1:].split() if "=" in p]
+            if params:
+                out[-1] += " " + " ".join(params)
+            continue
+        skip = False
+        out.append(line)
+    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
 
 
 def subckt_ports(text: str, name: str) -> list[str]:
@@ -268,8 +295,8 @@ def extract_batch(items: list) -> list[str]:
         if code != 0 or not found:
             errors.append(f"{cell}: kpex failed (exit {code}), see {run / 'kpex.stdout'}")
             continue
-        text = sanitize(found[0].read_text())
-        subckt_ports(text, cell)
+        text = ports_in_order(sanitize(found[0].read_text()), cell,
+                              subckt_ports((run / "input.cdl").read_text(), cell))
         if not re.search(r"(?m)^X\S*\s.*sg13_lv_[np]mos", text):
             errors.append(f"{cell}: the extracted netlist has no transistors ({found[0]})")
             continue
