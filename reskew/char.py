@@ -189,13 +189,17 @@ def _job_static(name, netlist, corner, inputs, outputs, out):
 
 def _job_arc(name, netlist, corner, arc, points, outputs, out):
     a = sim.Arc(arc[0], arc[1], tuple(tuple(x) for x in arc[2]), arc[3], arc[4])
-    return sim.simulate_arc(name, Path(netlist), sim.Corner(**corner), a, points, outputs, Path(out))
+    return sim.simulate_arc(name, Path(netlist), sim.Corner(**corner), a, points, outputs, Path(out),
+                            strict_points=[COMMON])     # as _job_arcs
 
 
 def _job_arcs(name, netlist, corner, arcs, points, outputs, out):
-    """Every arc of one cell at one corner, in one ngspice session."""
+    """Every arc of one cell at one corner, in one ngspice session.  The common point runs
+    with the strict step options (pin capacitances, Verilog delays and the report come
+    from it); the other table points with the library's (simulate.STEP_OPTIONS)."""
     a = [sim.Arc(x[0], x[1], tuple(tuple(y) for y in x[2]), x[3], x[4]) for x in arcs]
-    return sim.simulate_arcs(name, Path(netlist), sim.Corner(**corner), a, points, outputs, Path(out))
+    return sim.simulate_arcs(name, Path(netlist), sim.Corner(**corner), a, points, outputs, Path(out),
+                             strict_points=[COMMON])
 
 
 def _netlist_content(net) -> str:

@@ -14,7 +14,7 @@ RESULTS = {
     "seed": None,
 }
 REPORT = Path(__file__).resolve().parents[1] / "reports" / "signoff.md"
-PARTS = ("drc", "lvs", "lef", "typ", "slow", "xor")
+PARTS = ("drc", "lvs", "lef", "typ", "slow", "xor", "lib")
 
 
 class stage:
@@ -46,13 +46,16 @@ def write_report(path: Path = REPORT):
              "in the abutment arrays), the kit's KLayout LVS against our CDL, the post-extraction function check (klayout-pex",
              "2.5D netlist in ngspice against the Verilog model in Icarus, every vector from reset, full swing) at typ",
              "(mos_tt, 1.20 V, 25 °C) and slow (mos_ss, 1.08 V, 125 °C), and the XOR against every kit cell of its size.", "",
-             "| cell | DRC | LVS | LEF vs GDS | function typ | function slow | XOR vs kit |", "|---|---|---|---|---|---|---|"]
+             "Liberty/Verilog: the cell characterised fresh (extraction, every arc at all 49 points, typ and slow) prints",
+             "exactly as the committed `lib/*.lib` and `lib/rsm.v`.", "",
+             "| cell | DRC | LVS | LEF vs GDS | function typ | function slow | XOR vs kit | Liberty/Verilog vs fresh |",
+             "|---|---|---|---|---|---|---|---|"]
     ok = defaultdict(int)
     for name in sorted(cells):
         c = cells[name]
         lines.append(f"| {name} | " + " | ".join(c.get(p, "not run") for p in PARTS) + " |")
         for p in PARTS:
-            ok[p] += c.get(p, "").startswith(("PASS", "clean", "matches", "0 errors", "differs", "no kit cell"))
+            ok[p] += c.get(p, "").startswith(("PASS", "clean", "matches", "0 errors", "differs", "no kit cell", "equal"))
     lines += ["", "Totals (passing / cells): " + ", ".join(f"{p} {ok[p]}/{len(cells)}" for p in PARTS), "",
               f"## Damaged copies (seed {RESULTS['seed']}, from the commit)", "",
               "| damage | cell | check | caught |", "|---|---|---|---|"]

@@ -83,3 +83,27 @@ def test_resimulation_tolerance_holds_for_negative_delays():
     assert Finding(probe, "cell_fall", -0.010664, -0.0105).ok
     assert not Finding(probe, "cell_fall", -0.010664 / 2, -0.010664).ok
     assert not Finding(probe, "cell_fall", 0.2, 0.1).ok and Finding(probe, "cell_fall", 0.2, 0.21).ok
+
+
+def test_each_transient_runs_with_its_points_step_options():
+    """The table points run with STEP_OPTIONS and the strict points (the common point, where pin
+    capacitances come from) with STRICT_OPTIONS; `option` holds until changed, so every transient
+    sets its own, and a one-point run of the common point is the same transient as in the grid."""
+    from reskew import char as ch
+    from reskew.verification import simulate as sim
+
+    assert sim.STEP_OPTIONS != sim.STRICT_OPTIONS
+    points = [(0.0186, 0.001), ch.COMMON, (2.5074, 0.3)]
+    strict = {(round(s, 9), round(l, 9)) for s, l in [ch.COMMON]}
+    work = [(sim.Arc("A", "Y", (), 1, 0),
+             [sim._Point(s, l, 5.0, strict=(round(s, 9), round(l, 9)) in strict) for s, l in points])]
+    deck = sim.arc_session("folded_inv", Path(__file__).parent / "cases" / "netlists" / "folded_inv.spice",
+                           sim.corner("typ"), work, ["Y"]).splitlines()
+    trans = [i for i, l in enumerate(deck) if l.startswith("tran ")]
+    assert len(trans) == 3
+    assert [deck[i - 1] for i in trans] == [f"option {sim.STEP_OPTIONS}", f"option {sim.STRICT_OPTIONS}",
+                                            f"option {sim.STEP_OPTIONS}"]
+    one = sim.arc_session("folded_inv", Path(__file__).parent / "cases" / "netlists" / "folded_inv.spice",
+                          sim.corner("typ"), [(work[0][0], [work[0][1][1]])], ["Y"]).splitlines()
+    i = next(i for i, l in enumerate(one) if l.startswith("tran "))
+    assert one[i - 1] == f"option {sim.STRICT_OPTIONS}" and one[i] == deck[trans[1]]

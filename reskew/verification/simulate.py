@@ -121,18 +121,27 @@ class Arc:
     out_at_high: int             # with related = 1
 
 
-# Step control (measured against a 0.5 ps ceiling everywhere: benches/char_accuracy.py).
+# Step control (measured against a 0.49 ps ceiling everywhere: benches/char_accuracy.py).
 # One transient per point, its steps chosen by ngspice's truncation-error control, made
 # strict enough to follow a fast output edge: with its default charge floor (chgtol
 # 1e-14 C) the error estimate of a node of a few fF is always "small", so ngspice strode
-# over the edges (delays 20 % off).  STEP_OPTIONS sets the floor below any node's charge
-# and tightens trtol/reltol; the step is then fine where charges move and coarse where
-# they do not, with no pass that first locates the edges.  The ceiling away from the
-# edges is window / IDLE_STEPS, and each input ramp has RAMP_DIV corners (breakpoints).
-# Against the reference, over its 6 cases (98 edges each) this is as close as the former
-# two-pass zone control on every quantity and closer on delay (benches/char_accuracy.result.md),
-# in about 0.7 x its time.
-STEP_OPTIONS = "chgtol=1e-18 trtol=0.5 reltol=2e-4"
+# over the edges (delays 20 % off).  The options set the floor well below an output
+# node's charge and tighten trtol/reltol; the step is then fine where charges move and
+# coarse where they do not, with no pass that first locates the edges.  The ceiling away
+# from the edges is window / IDLE_STEPS, and each input ramp has RAMP_DIV corners.
+# Two settings, chosen per transient:
+# - STEP_OPTIONS, every table point: charge floor 1e-16 C (0.1 fF at 1 V).  Against the
+#   reference (6 cases, 98 edges each): delay within 0.63 %, transition 0.79 %, internal
+#   energy 0.84 % of a cycle's energy; 30 % fewer Newton iterations than STRICT_OPTIONS.
+#   The floor mostly trims the exponential tails after an edge, where a floor of 1e-18
+#   kept relative accuracy on an ever smaller charge.
+# - STRICT_OPTIONS, the points asked for as strict (the characterisation's common point,
+#   where pin capacitances, the Verilog delays and the report's numbers are taken): floor
+#   1e-18 C.  An input's charge is a small integral of a current that rings under a coarse
+#   floor: 4 % off at the common point with STEP_OPTIONS, 0.04 % with these (delay 0.40 %,
+#   transition 0.48 %, energy 0.08 % everywhere).
+STEP_OPTIONS = "chgtol=1e-16 trtol=0.5 reltol=2e-4"
+STRICT_OPTIONS = "chgtol=1e-18 trtol=0.5 reltol=2e-4"
 IDLE_STEPS = 30       # step ceiling: window / IDLE_STEPS
 RAMP_DIV = 4          # corners along each input ramp
 MAX_SETTLE_TRIES = 3  # window doublings for an output that has not settled
@@ -161,6 +170,14 @@ class _Point:
     tries: int = 0                # settle-window doublings
     result: dict | None = None
     fixed_step: float | None = None   # reference runs: this ceiling everywhere, default options
+    strict: bool = False              # STRICT_OPTIONS instead of STEP_OPTIONS
+
+    @property
+    def options(self) -> str | None:
+        """The step options of this point's transient (None: ngspice's defaults)."""
+        if self.fixed_step:
+            return None
+        return STRICT_OPTIONS if self.strict else STEP_OPTIONS
 
     @property
     def ramp(self) -> float:
@@ -208,6 +225,8 @@ def arc_session(cell: str, netlist: Path, c: Corner, work: list, outputs: list) 
         conn[o] = f"out_{o}"
         lines.append(f"Cl_{o} out_{o} 0 1f")
     lines += ["Vdd0 vdd0 0 {vdd}", _instance("dut0", cell, ports, conn)]
+    # Operating points converge under reltol, which both settings share; each transient
+    # sets its own step options (the last `option` holds until changed).
     if not all(pt.fixed_step for _a, pts in work for pt in pts):
         lines.append(f".option {STEP_OPTIONS}")
     lines.append(".control")
@@ -228,8 +247,10 @@ def arc_session(cell: str, netlist: Path, c: Corner, work: list, outputs: list) 
         for k, pt in enumerate(pts):
             t2, tend = pt.t2, pt.tend
             pwl = " ".join(f"{t:.7g}n {x:.6g}" for t, x in _input_pwl(pt, v))
-            lines += [f"alter cl_{arc.output} = {pt.load}p", f"alter @{src}[pwl] = [ {pwl} ]",
-                      f"tran {pt.tmax / 10:.5g}n {tend:.7g}n 0 {pt.tmax:.5g}n"]
+            lines += [f"alter cl_{arc.output} = {pt.load}p", f"alter @{src}[pwl] = [ {pwl} ]"]
+            if pt.options:
+                lines.append(f"option {pt.options}")
+            lines += [f"tran {pt.tmax / 10:.5g}n {tend:.7g}n 0 {pt.tmax:.5g}n"]
             for n, (ein, eout, t0, t1) in enumerate((("rise", e1, T1, t2), ("fall", e2, t2, tend)), 1):
                 a, b = (lo, hi) if eout == "rise" else (hi, lo)
                 tag = f"{n}_{j}_{k}"
@@ -246,16 +267,19 @@ def arc_session(cell: str, netlist: Path, c: Corner, work: list, outputs: list) 
 
 def simulate_arcs(cell: str, netlist: Path, c: Corner, arcs: list, points: list, outputs: list,
                   out: Path, settle: float | None = None, reference_step: float | None = None,
-                  settle_scale: float = 1.0) -> list[list[dict]]:
+                  settle_scale: float = 1.0, strict_points=()) -> list[list[dict]]:
     """Per arc, per point: delay/transition of both output edges (ns), internal energy
-    (pJ), input charge (C).  All arcs in one ngspice session.
+    (pJ), input charge (C).  All arcs in one ngspice session.  Points in
+    `strict_points` run with STRICT_OPTIONS, the others with STEP_OPTIONS.
 
     `reference_step` (ns): that step ceiling over the whole window and ngspice's default
     options instead (the accuracy reference); `settle_scale` lengthens the first-guess
     windows (the reference's).  A point whose output has not settled (2 % of VDD) before
     the next edge or the end is rerun with its window doubled (at most MAX_SETTLE_TRIES
     times), in one more session with the other such points."""
-    work = [(arc, [_Point(s, l, settle_scale * (settle or settle_window([(s, l)], c)), fixed_step=reference_step)
+    strict = {(round(s, 9), round(l, 9)) for s, l in strict_points}
+    work = [(arc, [_Point(s, l, settle_scale * (settle or settle_window([(s, l)], c)), fixed_step=reference_step,
+                          strict=(round(s, 9), round(l, 9)) in strict)
                    for s, l in points]) for arc in arcs]
     v = c.vdd
     for _try in range(MAX_SETTLE_TRIES + 1):
@@ -297,9 +321,10 @@ def simulate_arcs(cell: str, netlist: Path, c: Corner, arcs: list, points: list,
 
 def simulate_arc(cell: str, netlist: Path, c: Corner, arc: Arc, points: list, outputs: list,
                  out: Path, settle: float | None = None, reference_step: float | None = None,
-                 settle_scale: float = 1.0) -> list[dict]:
+                 settle_scale: float = 1.0, strict_points=()) -> list[dict]:
     """One arc: see simulate_arcs."""
-    return simulate_arcs(cell, netlist, c, [arc], points, outputs, out, settle, reference_step, settle_scale)[0]
+    return simulate_arcs(cell, netlist, c, [arc], points, outputs, out, settle, reference_step, settle_scale,
+                         strict_points)[0]
 
 
 def _point_result(m: dict, k: str, pt: _Point, e1_rise: bool, v: float, static: tuple) -> dict:

@@ -300,21 +300,31 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   points, one transient at a time: every input has its own source and every output its own load, changed by
   `alter` between transients (the models load once per cell and corner; each point has its own window and steps).
   The related input rises then falls, so both output edges (evaluation and reset) come from one transient.
-  **Steps: ngspice's own truncation-error control, made strict** (`STEP_OPTIONS`: `chgtol=1e-18 trtol=0.5
-  reltol=2e-4`), one pass per point. With the default charge floor (`chgtol` 1e-14 C) the error estimate of a node
-  of a few fF always looked small and ngspice strode over the output edges (delays up to 20 % off, measured); with
-  the floor below any node's charge the steps are fine where charges move and coarse where they do not. The ceiling
-  away from the edges is window/30, and each input ramp carries 5 corners on its line (breakpoints). This replaced a
-  two-pass scheme (a coarse pass locating each edge, then breakpoints of dummy sources over it, often a third pass):
-  over the accuracy cases below it is as close on every quantity and closer on delay, in about 0.7 × its time.
-  Stronger settings were measured and not taken: `trtol=1` or `reltol=3e-4` saved ~10 % and doubled the
-  transition error; `bypass` and `method=gear` saved nothing. Every transient must report at least as many time
+  **Steps: ngspice's own truncation-error control, made strict, in two settings** (each transient sets its own
+  with `option`): every table point with `STEP_OPTIONS` (`chgtol=1e-16 trtol=0.5 reltol=2e-4`), the common point
+  (0.0966 ns, 23.4 fF: pin capacitances, the Verilog delays and the report come from it) with `STRICT_OPTIONS`
+  (`chgtol=1e-18`, the rest the same). With the default charge floor (`chgtol` 1e-14 C) the error estimate of a
+  node of a few fF always looked small and ngspice strode over the output edges (delays up to 20 % off, measured);
+  with the floor well below an output node's charge the steps are fine where charges move and coarse where they
+  do not. The floor of 1e-18 C (the library's setting until 2026-12-16) kept relative accuracy on the ever smaller
+  charge of each exponential tail after an edge; 1e-16 C (0.1 fF at 1 V) trims those tails: 30 % fewer Newton
+  iterations (246k against 346k over the accuracy cases below) for delays within 0.63 % of the reference. An
+  input's charge is a small integral of a current that rings under the coarser floor (4 % off at the common
+  point), so the common point keeps the strict floor (0.04 %). The ceiling away from the edges is window/30, and
+  each input ramp carries 5 corners on its line (breakpoints).
+  This replaced a two-pass scheme (a coarse pass locating each edge, then breakpoints of dummy sources over it,
+  often a third pass). Other settings measured (Newton iterations over the 6 accuracy cases; worst delay /
+  transition / energy): `chgtol=1e-17` 0.43/0.80/0.47 %; `chgtol=3e-16` 213.6k, 0.83/1.20/1.67 %; `chgtol=1e-16`
+  with one corner per ramp 233.1k, 0.60/0.91/1.02 %; `trtol=1` or `reltol=3e-4` doubled the transition error for
+  ~10 %; a charge floor proportional to the load ruined the input charge (84 %) and energy (2-4 %); `bypass` and
+  `method=gear` saved nothing; changing options during a stopped transient (`stop when` … `option` … `resume`)
+  has no effect (ngspice reads them when an analysis starts). Every transient must report at least as many time
   points as its input has corners, else the run fails (an `alter` that did not take).
-  **Accuracy** (`benches/char_accuracy.py` → `benches/char_accuracy.result.md`): against a 0.5 ps step ceiling over
-  the same windows, all 49 points of one arc of 6 cell-corners (x1 and x2, LS3/HS3 slow reset edges, a clocked
-  cell, typ and slow), worst: delay 0.40 %, transition 0.48 %, energy 0.08 % of one output cycle's energy
-  (≤ 0.02 fJ), input charge 0.65 % (pin capacitances use the 0.0966 ns / 23.4 fF point only); the former two-pass
-  scheme, on the same netlists: 1.50 %, 0.46 %, 0.44 %, 2.23 %. The windows matter
+  **Accuracy** (`benches/char_accuracy.py` → `benches/char_accuracy.result.md`): against a 0.49 ps step ceiling
+  over the same windows (0.5 ps stops ngspice 45 with "Timestep too small" on one ramp corner), all 49 points of one
+  arc of 6 cell-corners (x1 and x2, LS3/HS3 slow reset edges, a clocked cell, typ and slow), worst: delay 0.63 %,
+  transition 0.79 %, energy 0.84 % of one output cycle's energy (≤ 0.92 fJ), input charge at the common point
+  0.04 %; with the strict floor everywhere (the library before): 0.40 %, 0.48 %, 0.08 %, 0.04 %. The windows matter
   on their own: with the windows of the previous benches (half of today's) delays moved by up to 1.1 % at 1 fF
   (the stack nodes of rsm_nor2_hs3_x2 not yet settled at the second edge), so they were doubled (the steps away from
   the edges are window/30 whatever the window, so this costs little). Energy (`internal_power`): charge drawn from VDD over
@@ -343,16 +353,24 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   the extracted netlist, the corner, `simulate.py`, `char.CHAR_VERSION` and the points); `--fresh` ignores the
   cache; a cell whose bench fails is reported and the others are kept.
 - **Measured** (`reports/characterisation.md`, regenerated by `reskew char --report ...`): the whole library
-  (118 cells) at typ and slow, nothing cached (`build/pex` removed, `--fresh`), on **2 cores**
-  (`taskset -c 2,3 reskew char --fresh --jobs 2`; the other cores ran a 2-core CI run and a helper's jobs) took
-  **1,780 s wall (29.7 min), 3,527 CPU-s**: extraction 4:23, operating points and transients 25:17. The run before
-  (114 cells, per-cell kpex, two-pass step control) took 2,780 s / 5,442 CPU-s (extraction 12 min, transients
-  33 min); before the fingers were merged about 6,960 CPU-s. **The 20-minute target is not met.** What is left is
-  the transients: ~75 % of an ngspice run is the PSP model's evaluation and the libm calls it makes (`perf`:
-  `eval_0` 53 %, `pow`/`log`/`exp` 19 %), and a transient needs its ~400 time points (~170 around each output
-  edge) for the accuracy above; looser step settings that were measured saved ~10 % and doubled the transition
-  error. Measured again (2026-12-16, this session) against the library's own settings, every arc of 8 cells (nand2_ls2_x1, nor2_hs3_x2, aoi21_ls3_x1, nand2_ls2c_x1, oai22_s1_x2, pg2_ls2_x1, nor3_hs2_x1 at typ and slow): `trtol=1 reltol=3e-4` takes 23-27 % off the transients' CPU (nor3_hs2_x1, oai22_s1_x2, both corners, same core) with delays within 0.9 % (0.4 ps where a delay is under 10 ps) and transitions within 1.3 %; `trtol=0.7` takes about 17 % off. Even the former leaves the whole library at about 24 min on 2 cores (extraction 4:23 + operating points 0:46 + transients 25:17 × 0.75), so the settings were not changed. Recompiling the kit's own `psp103.va` with this machine's OpenVAF gave identical results 7 % faster (not used: the kit's compiled model is what the kit ships). The new library agrees with the one before (two-pass steps) within 0.6 % on every transition table and
-  within 1.9 % of every delay above 10 ps (typ); below that the differences are under 0.2 ps.
+  (118 cells) at typ and slow, nothing cached (every netlist extracted again, `--fresh`), on **2 cores**
+  (`taskset -c 0,1 reskew char --fresh --jobs 2`, 2026-12-16, this 8-core machine shared with this session's own
+  jobs, load average 3-9): **1,137 s wall (19.0 min), 2,238 CPU-s** with the final code, and 921 s / 1,818 CPU-s
+  in an earlier run of the same step options (beside a 2-core CI run). **The 20-minute target is met**, with less
+  margin than those numbers suggest on a busy machine. The former options (floor 1e-18 C at every point), run at the
+  same time on two other cores: 1,425 s / 2,820 CPU-s; on the machine of the session before, 1,780 s / 3,527 CPU-s
+  (load average 9). Earlier runs: 2,780 s / 5,442 CPU-s (114 cells, per-cell kpex, two-pass step control), about
+  6,960 CPU-s before the fingers were merged. What the time goes to: ~75 % of an ngspice run is the PSP model's
+  evaluation and the libm calls it makes (`perf`: `eval_0` 52 %, `pow`/`log`/`exp` 16 %), at ~2.6 Newton
+  iterations per time point; the step options set the number of time points.
+  **What the change of options did to the library** (the committed tables before and after, every table point):
+  delays and transitions of 20 ps or more moved by at most 0.9 % (delay / transition: typ 0.78 % / 0.86 %, slow
+  0.89 % / 0.87 %), smaller ones by at most 0.22 ps; the common point (pin capacitances, `lib/rsm.v`, the report's comparison) did not move at all;
+  internal energies: 161 of 73,696 table points moved by more than 1 fJ, the largest by 4.4 fJ
+  (`rsm_pg2_hs2_x1` P rise at 0.3 pF, where the load's C·V² is 432 fJ): at heavy loads the internal energy is a
+  small difference of large numbers, and that point's table value went from 10.2 to 5.8 fJ. Recompiling the kit's
+  own `psp103.va` with this machine's OpenVAF gave identical results 7 % faster (measured by the session before;
+  not used: the kit's compiled model is what the kit ships).
 - **Clocked cells have no CLK/CLKN → Y arc, and none is added** (checked, measured on the extracted
   rsm_nand2_ls2c_x1, slew 0.0966 ns, load 0.0234 pF). The precharge stack is in parallel with the static pull-up,
   so the clock moves Y only when the evaluation network is on (A = B = 1): CLK falling then leaves Y at 0.180 V (typ;
@@ -365,24 +383,17 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   those without the clock's help (pessimistic). Runs use every core the process may use (`sched_getaffinity`, so
   `taskset` is honoured) with a rich progress bar.
 
-Gates in `make test` (`tests/test_views_char.py`), and what was chosen to stay inside CI's budget:
+Gates in `make test` (`tests/test_views_char.py`):
 the committed LEF equals the one regenerated from the layouts (whole library, cheap); OpenROAD reads the kit's tech
 and cell LEF and ours with no warning; OpenSTA reads both Liberty files with no error or warning and sees every cell;
 each committed Liberty lists exactly the cells of `cells.toml`; Icarus (with and without `-gspecify`) and Yosys read
-`lib/rsm.v`, which has a path for every arc of the typ Liberty. **The committed Liberty is compared with a fresh
-characterisation of a sample** (a balanced x1 NAND2, an HS3 x2 cell, the cell with the most inputs, the first
-clocked cell, the first multi-output cell; both corners; every line but the date; and the sample's modules of
-`lib/rsm.v`): regenerating the whole library takes 30 min on 2 cores (measured, see above), half of CI's
-60-minute budget. **Every cell at the common point** (slew 0.0966 ns, load 0.0234 pF; both corners): a fresh
-one-point run (which gives that point bit for bit as the whole-grid run does, checked on rsm_aoi21_ls3_x1)
-of every arc, with leakage per state and pin capacitances, rendered by the Liberty writer with the other 48
-points of each table taken from the committed file, must print every cell block exactly as committed, and the
-regenerated `lib/rsm.v` (its specify delays are that point) must equal the committed file; about 200 CPU-s with
-the extractions cached; a delay moved by 0.03 % in one table of one cell is caught. **One arc of every cell** (rotating arc and table point) is
+`lib/rsm.v`, which has a path for every arc of the typ Liberty. **The committed Liberty files and `lib/rsm.v` are
+compared with a fresh characterisation of every cell** (`--fresh`: nothing from `build/char`; every arc at all 49
+points, leakage per state, pin capacitances, typ and slow; every cell block and the header, all but the date line;
+the whole Verilog file). Each cell's outcome is a column of `reports/signoff.md`; the run's time is a stage there.
+This replaced, on 2026-12-16, a five-cell sample plus a one-point run of every cell, which were what fitted CI's
+60 minutes while the library took ~30 min on 2 cores. **One arc of every cell** (rotating arc and table point) is
 re-simulated fresh at typ and must agree with the committed table within 10 %.
-Measured with `taskset -c 0,1` (shared machine): `tests/test_views_char.py` + `tests/test_char_units.py` take
-225 s on 2 cores (333 CPU-s; was 315 s; load average 8-11) with the extractions already in `build/pex`; on a clean checkout the 114 extractions add
-about 12 min on 2 cores (see above).
 
 ## Traps in the kit's tools (measured here)
 
@@ -401,6 +412,10 @@ about 12 min on 2 cores (see above).
   `make_vectors.py`); outputs sampled at full swing (< 10 % / > 90 % VDD) must equal Icarus on the Verilog models.
   The transient's step ceiling is 50 ps (every input corner is a breakpoint): against ngspice's default 10 ps it
   cut rsm_pg4_ls2_x1's typ run from 60.0 s to 17.6 s and moved no sampled level by more than 0.19 mV.
+- **Every view rebuilt and compared** (`tests/test_views_char.py`): every cell's GDS and CDL are rebuilt from source
+  (the DRC/LVS stage), the LEF is regenerated whole, and every cell is characterised fresh (extraction, operating
+  points, every arc at all 49 points, typ and slow): both Liberty files and `lib/rsm.v` must print exactly as
+  committed (all but the date line). One column of `reports/signoff.md` per cell; its time is a stage there.
 - **No cell equals a kit cell** (`reskew/verification/xor.py`): XOR of Activ, GatPoly, Metal1 against every kit cell of
   the same outline; a copied kit cell is shown to be caught.
 - **LEF against GDS** (`reskew/verification/lefcheck.py`): the GDS rebuilt from source is read with KLayout, its nets

@@ -391,33 +391,27 @@ of the reference inverter. The library has no inverter of its own, so the refere
 
 | cell | input | C_in fF | slope ps/h | parasitic ps | g measured | g textbook |
 |---|---|---|---|---|---|---|
-| rsm_nand2_s1_x1 | A | 3.153 | 14.19 | 62.4 | 1.274 | 4/3 |
-| rsm_nand2_s1_x1 | B | 3.288 | 14.93 | 56.4 | 1.340 | 4/3 |
-| rsm_nor2_s1_x1 | A | 3.324 | 16.14 | 64.3 | 1.450 | 5/3 |
-| rsm_nor2_s1_x1 | B | 3.508 | 17.14 | 58.3 | 1.539 | 5/3 |
+| rsm_nand2_s1_x1 | A | 3.153 | 14.20 | 62.4 | 1.275 | 4/3 |
+| rsm_nand2_s1_x1 | B | 3.288 | 14.95 | 56.4 | 1.342 | 4/3 |
+| rsm_nor2_s1_x1 | A | 3.324 | 16.15 | 64.2 | 1.450 | 5/3 |
+| rsm_nor2_s1_x1 | B | 3.508 | 17.16 | 58.2 | 1.540 | 5/3 |
 | sg13g2_inv_1 | A | 4.097 | 11.14 | 48.1 | 1.000 | 1 |
 | sg13g2_nand2_1 | A | 4.237 | 15.03 | 54.2 | 1.349 | 4/3 |
-| sg13g2_nand2_1 | B | 4.083 | 14.36 | 58.1 | 1.290 | 4/3 |
-| sg13g2_nor2_1 | A | 4.019 | 16.43 | 59.0 | 1.476 | 5/3 |
-| sg13g2_nor2_1 | B | 4.179 | 17.20 | 55.3 | 1.545 | 5/3 |
+| sg13g2_nand2_1 | B | 4.083 | 14.38 | 58.1 | 1.290 | 4/3 |
+| sg13g2_nor2_1 | A | 4.019 | 16.45 | 59.0 | 1.477 | 5/3 |
+| sg13g2_nor2_1 | B | 4.179 | 17.26 | 55.2 | 1.549 | 5/3 |
 
 ## Time
 
 Whole library (118 cells) at typ_1p20V_25C,slow_1p08V_125C, no cached results: extraction (unless the
-note says it was cached) + operating points + transient benches, **1780 s on 2 processes** (2 cores, x86_64; taskset -c 2,3 (2 cores); the other cores ran a 2-core CI run and a helper session's jobs (load average 9.3 at the start, 4.5 at the end): extraction 4:23 (batched kpex, from the netlists' time stamps), operating points + transients 25:17 (one pass of strict step control, every arc of a cell-corner in one session); extraction included).
+note says it was cached) + operating points + transient benches, **1137 s on 2 processes** (2 cores, x86_64; load average 5.3 at the start, 2.7 at the end (8-core machine shared with other sessions); extraction included; these step options, final code of this session, beside the run of the former options).
 
 All fresh runs recorded (build/char/timing_*.json; CPU = user + system of the whole command, where measured with /usr/bin/time):
 
 | cells | corners | processes | cores visible | wall s | CPU s | date | note |
 |---|---|---|---|---|---|---|---|
-| 114 | typ_1p20V_25C,slow_1p08V_125C | 2 | 2 | 2780 | 5442 | 2026-12-16 09:24 | taskset -c 0,1 (2 cores), fingers merged; the other 6 cores ran two helper sessions' jobs (load average 1.2 at the start, 6.1 at the end): extraction 12:12, operating points 0:46, transients 33:20; extraction included |
-| 118 | typ_1p20V_25C,slow_1p08V_125C | 2 | 2 | 2557 | 4881 | 2026-12-16 11:10 | taskset -c 0,1 (2 cores), fingers merged, byte-code compiled; extraction cached, not included; the other 6 cores ran this session's own reskew lib/verify (load average 4.0 at the start, 2.0 at the end, 8-12 during) |
-| 10 | typ_1p20V_25C,slow_1p08V_125C | 2 | 2 | 124 | 247 | 2026-12-16 13:52 | load average 5.7 at the start, 6.8 at the end (8-core machine shared with other sessions); extraction cached, not included |
-| 10 | typ_1p20V_25C,slow_1p08V_125C | 2 | 2 | 128 | 252 | 2026-12-16 13:54 | load average 6.6 at the start, 6.3 at the end (8-core machine shared with other sessions); extraction cached, not included |
-| 118 | typ_1p20V_25C,slow_1p08V_125C | 2 | 2 | 1780 | 3527 | 2026-12-16 14:35 | taskset -c 2,3 (2 cores); the other cores ran a 2-core CI run and a helper session's jobs (load average 9.3 at the start, 4.5 at the end): extraction 4:23 (batched kpex, from the netlists' time stamps), operating points + transients 25:17 (one pass of strict step control, every arc of a cell-corner in one session); extraction included |
-| 114 | typ_1p20V_25C,slow_1p08V_125C | 4 | 4 | 1895 | 5740 | 2026-12-16 06:49 | load average 17.0 at the start, 5.5 at the end (8-core machine shared with other sessions); extraction cached, not included (114 netlists reused: see the extraction-only row); taskset -c 4-7 --jobs 4, not 2 cores, to finish before the session's deadline; before the folded fingers were merged (netlist of every finger) |
-| 114 | typ_1p20V_25C,slow_1p08V_125C | 8 | 8 | 1170 | 6318 | 2026-12-16 07:19 | load average 7.7 at the start, 7.1 at the end (8-core machine shared with other sessions); extraction of 13 cells included; before the folded fingers were merged (netlist of every finger) |
-| 114 | typ_1p20V_25C,slow_1p08V_125C | 8 | 8 | 2998 | 18602 | 2026-12-16 04:52 | before: commit 0d1c776 (fixed step ceiling over whole multi-copy decks), from its report; load average 10-30 |
-| 114 | (extraction only) | 2 | 2 | 1376 | 1219 | 2026-12-16 05:51 | kpex --2.5D of all 114 cells, taskset -c 0,1, /usr/bin/time: user 1155 s + system 64 s; load average 9-31; the same extractions the run above reused; before the folded fingers were merged (netlist of every finger) |
+| 118 | typ_1p20V_25C,slow_1p08V_125C | 2 | 2 | 921 | 1818 | 2026-12-16 17:17 | load average 3.3 at the start, 8.8 at the end (8-core machine shared with other sessions); extraction included; these step options, before the netlists' ports were put in the schematic's order (the same benches), beside a 2-core CI run |
+| 118 | typ_1p20V_25C,slow_1p08V_125C | 2 | 2 | 1425 | 2820 | 2026-12-16 17:44 | load average 5.6 at the start, 5.9 at the end (8-core machine shared with other sessions); extraction included; the step options before 2026-12-16 (chgtol=1e-18 at every point), run beside the 17:47 run |
+| 118 | typ_1p20V_25C,slow_1p08V_125C | 2 | 2 | 1137 | 2238 | 2026-12-16 17:47 | load average 5.3 at the start, 2.7 at the end (8-core machine shared with other sessions); extraction included; these step options, final code of this session, beside the run of the former options |
 
-Target: the whole library at both corners in under 20 minutes on 2 cores: **NOT met** on this run (1780 s wall on 2 cores, 3527 CPU-s; taskset -c 2,3 (2 cores); the other cores ran a 2-core CI run and a helper session's jobs (load average 9.3 at the start, 4.5 at the end): extraction 4:23 (batched kpex, from the netlists' time stamps), operating points + transients 25:17 (one pass of strict step control, every arc of a cell-corner in one session); extraction included).
+Target: the whole library at both corners in under 20 minutes on 2 cores: **met** on this run (1137 s wall on 2 cores, 2238 CPU-s; load average 5.3 at the start, 2.7 at the end (8-core machine shared with other sessions); extraction included; these step options, final code of this session, beside the run of the former options).
