@@ -149,7 +149,7 @@ def test_cell_without_view_stops_at_check(tmp_path, missing):
     d = _fake_views(tmp_path, cells, drop_lef=victim if missing == "lef" else None,
                     drop_lib=victim if missing == "lib" else None)
     out = tmp_path / "out"
-    r = B.Block(out, d, s, cores=2, echo=lambda *_: None).run()
+    r = B.Block(out, d, s, cores=2, echo=lambda *_: None, extra_sets=()).run()
     assert r.error is not None and r.error.step == "check"
     assert victim in r.error.line
     assert (out / "rsm_cells.gds").is_file()          # the earlier step's results stay
@@ -162,7 +162,7 @@ def test_failing_flow_step_is_named(tmp_path):
     s = tmp_path / "cells.toml"
     s.write_text(SMALL_SET)
     out = tmp_path / "out"
-    r = B.Block(out, LIB, s, cores=2, echo=lambda *_: None,
+    r = B.Block(out, LIB, s, cores=2, echo=lambda *_: None, extra_sets=(),
                 make_vars={"DIE_AREA": "0 0 30 30", "CORE_AREA": "5.28 3.78 24.48 26.46"}).run()
     assert r.error is not None and r.error.step == "floorplan", r.error
     assert r.error.line.startswith("[ERROR") or "rror" in r.error.line
@@ -194,6 +194,27 @@ def test_cell_of_a_height_without_rows_stops_the_run(monkeypatch, tmp_path):
     monkeypatch.setattr(B, "_build_one", three_rows)
     with pytest.raises(B.StepError, match="rsm_nor2_hs2_x1 \\(11340 nm\\)"):
         B.build_cells(s)
+
+
+@pytest.mark.skipif(not all((d / B.LEF).is_file() and (d / B.TYP_LIB).is_file() for _s, d in B.EXTRA_SETS),
+                    reason="extra sets' views not written")
+def test_extra_sets_join_the_library_views():
+    """The block reads one LEF and one Liberty per corner: the library's with the extra sets' macros and
+    cells added, every site declared once, and every cell of every set there exactly once."""
+    from reskew.verification.resim import cell_blocks
+
+    main = (LIB / B.LEF).read_text()
+    extras = [(d / B.LEF).read_text() for _s, d in B.EXTRA_SETS]
+    lef = B.combined_lef(main, extras)
+    want = list(B.lef_macro_blocks(main)) + [n for t in extras for n in B.lef_macro_blocks(t)]
+    assert list(B.lef_macro_blocks(lef)) == want and len(set(want)) == len(want)
+    assert lef.count("SITE CoreSite\n") == main.count("SITE CoreSite\n") == 1
+    assert lef.rstrip().endswith("END LIBRARY")
+    for lib in (B.TYP_LIB, B.SLOW_LIB):
+        text = B.combined_liberty((LIB / lib).read_text(), [(d / lib).read_text() for _s, d in B.EXTRA_SETS])
+        names = list(cell_blocks(text))
+        assert names == list(cell_blocks((LIB / lib).read_text())) + \
+            [n for _s, d in B.EXTRA_SETS for n in cell_blocks((d / lib).read_text())]
 
 
 def test_first_error_line():

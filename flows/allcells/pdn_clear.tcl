@@ -1,17 +1,23 @@
-# ORFS PRE_DETAIL_ROUTE hook: power-grid via stacks that would touch a placed cell's Metal2 are taken out.
+# ORFS PRE_DETAIL_ROUTE hook: power-grid via stacks that would touch a placed cell's Metal2 or Metal3 are
+# taken out.
 #
-# Why: the platform's grid drops a via stack (Via1 .. TopVia1, with a Metal2 pad as wide as the stripe) at
-# every crossing of a TopMetal1 stripe with a Metal1 rail, and pdngen does not look at standard cells for
-# obstructions.  Our two-row cells carry each output on Metal2 across their middle (VDD) rail, so a stripe
-# that lands on that column shorts the output to VDD (measured: rsm_nor6_ls2_x1 Y = VDD in the kit's LVS of
-# the all-cells block).  Run after the last placement change (CTS and the repairs are done), the stack at
-# such a crossing is removed; the rail keeps its other stacks and the ring connections at both ends.
+# Why: the platform's grid drops a via stack (Via1 .. TopVia1, with a Metal2 pad as wide as the stripe and
+# pads on the layers above) at every crossing of a TopMetal1 stripe with a Metal1 rail, and pdngen does not
+# look at standard cells for obstructions.  Our two-row cells carry each output on Metal2 across their middle
+# (VDD) rail, so a stripe that lands on that column shorts the output to VDD (measured: rsm_nor6_ls2_x1 Y =
+# VDD in the kit's LVS of the all-cells block); the pg4 x2 cells run input links on Metal3.  Run after the
+# last placement change (CTS and the repairs are done), the stack at such a crossing is removed; the rail
+# keeps its other stacks and the ring connections at both ends.
 # Prints one line per stack removed and the total, so the report can say how many.
 
 set block [ord::get_db_block]
 set tech [ord::get_db_tech]
-set m2 [$tech findLayer Metal2]
-set m2_space [$m2 getSpacing]
+# The layers checked, each with its own spacing.
+set rsm_layers {}
+foreach name {Metal2 Metal3} {
+  set l [$tech findLayer $name]
+  dict set rsm_layers $l [$l getSpacing]
+}
 
 proc rsm_orient_box {orient x0 y0 x1 y1} {
   switch $orient {
@@ -23,7 +29,8 @@ proc rsm_orient_box {orient x0 y0 x1 y1} {
   }
 }
 
-# Every Metal2 shape of every placed instance (pins and obstructions), in block coordinates, with its net.
+# Every Metal2/Metal3 shape of every placed instance (pins and obstructions), in block coordinates, with
+# its layer and net.
 set cell_m2 {}
 foreach inst [$block getInsts] {
   set master [$inst getMaster]
@@ -36,15 +43,15 @@ foreach inst [$block getInsts] {
     set netname [expr {$net eq "NULL" ? "" : [$net getName]}]
     foreach mp [[$it getMTerm] getMPins] {
       foreach b [$mp getGeometry] {
-        if {[$b getTechLayer] eq $m2} {
-          lappend shapes [list $netname [$b xMin] [$b yMin] [$b xMax] [$b yMax]]
+        if {[dict exists $rsm_layers [$b getTechLayer]]} {
+          lappend shapes [list $netname [$b getTechLayer] [$b xMin] [$b yMin] [$b xMax] [$b yMax]]
         }
       }
     }
   }
   foreach b [$master getObstructions] {
-    if {[$b getTechLayer] eq $m2} {
-      lappend shapes [list "" [$b xMin] [$b yMin] [$b xMax] [$b yMax]]
+    if {[dict exists $rsm_layers [$b getTechLayer]]} {
+      lappend shapes [list "" [$b getTechLayer] [$b xMin] [$b yMin] [$b xMax] [$b yMax]]
     }
   }
   if {$shapes eq {}} { continue }
@@ -53,22 +60,28 @@ foreach inst [$block getInsts] {
   set dx [expr {[$bb xMin] - $ox0}]
   set dy [expr {[$bb yMin] - $oy0}]
   foreach s $shapes {
-    lassign $s netname x0 y0 x1 y1
+    lassign $s netname layer x0 y0 x1 y1
     lassign [rsm_orient_box $orient $x0 $y0 $x1 $y1] a0 b0 a1 b1
-    lappend cell_m2 [list $netname [$inst getName] [expr {$a0 + $dx}] [expr {$b0 + $dy}] [expr {$a1 + $dx}] [expr {$b1 + $dy}]]
+    lappend cell_m2 [list $netname $layer [$inst getName] [expr {$a0 + $dx}] [expr {$b0 + $dy}] [expr {$a1 + $dx}] [expr {$b1 + $dy}]]
   }
 }
 
-# The Metal2 boxes of a grid via, in block coordinates (empty for a via without Metal2).
-proc rsm_via_m2_boxes {sb m2} {
+# The boxes of a grid via or pad on the checked layers, in block coordinates: {layer x0 y0 x1 y1} each.
+proc rsm_grid_boxes {sb layers} {
+  if {![$sb isVia]} {
+    if {[dict exists $layers [$sb getTechLayer]]} {
+      return [list [list [$sb getTechLayer] [$sb xMin] [$sb yMin] [$sb xMax] [$sb yMax]]]
+    }
+    return {}
+  }
   set v [$sb getTechVia]
   if {$v eq "NULL"} { set v [$sb getBlockVia] }
   if {$v eq "NULL"} { return {} }
   lassign [$sb getViaXY] vx vy
   set out {}
   foreach b [$v getBoxes] {
-    if {[$b getTechLayer] eq $m2} {
-      lappend out [list [expr {[$b xMin] + $vx}] [expr {[$b yMin] + $vy}] [expr {[$b xMax] + $vx}] [expr {[$b yMax] + $vy}]]
+    if {[dict exists $layers [$b getTechLayer]]} {
+      lappend out [list [$b getTechLayer] [expr {[$b xMin] + $vx}] [expr {[$b yMin] + $vy}] [expr {[$b xMax] + $vx}] [expr {[$b yMax] + $vy}]]
     }
   }
   return $out
@@ -94,15 +107,18 @@ foreach netname {VDD VSS} {
     }
     dict for {key sbs} $stacks {
       set hit ""
-      foreach sb $sbs {
-        foreach vb [rsm_via_m2_boxes $sb $m2] {
-          lassign $vb x0 y0 x1 y1
-          set x0 [expr {$x0 - $m2_space}]; set y0 [expr {$y0 - $m2_space}]
-          set x1 [expr {$x1 + $m2_space}]; set y1 [expr {$y1 + $m2_space}]
+      set grid $sbs
+      if {[dict exists $pads $key]} { lappend grid {*}[dict get $pads $key] }
+      foreach sb $grid {
+        foreach vb [rsm_grid_boxes $sb $rsm_layers] {
+          lassign $vb layer x0 y0 x1 y1
+          set space [dict get $rsm_layers $layer]
+          set x0 [expr {$x0 - $space}]; set y0 [expr {$y0 - $space}]
+          set x1 [expr {$x1 + $space}]; set y1 [expr {$y1 + $space}]
           foreach s $cell_m2 {
-            lassign $s snet sinst a0 b0 a1 b1
-            if {$snet eq $netname} { continue }
-            if {$a0 < $x1 && $a1 > $x0 && $b0 < $y1 && $b1 > $y0} { set hit "$sinst ($snet)"; break }
+            lassign $s snet slayer sinst a0 b0 a1 b1
+            if {$snet eq $netname || $slayer ne $layer} { continue }
+            if {$a0 < $x1 && $a1 > $x0 && $b0 < $y1 && $b1 > $y0} { set hit "$sinst ($snet, [$layer getName])"; break }
           }
           if {$hit ne ""} { break }
         }
@@ -114,9 +130,9 @@ foreach netname {VDD VSS} {
           foreach sb [dict get $pads $key] { odb::dbSBox_destroy $sb }
         }
         incr removed
-        puts "reskew: removed the $netname grid stack at $key (dbu): its Metal2 meets $hit"
+        puts "reskew: removed the $netname grid stack at $key (dbu): its metal meets $hit"
       }
     }
   }
 }
-puts "reskew: $removed grid via stack(s) removed over cells' Metal2"
+puts "reskew: $removed grid via stack(s) removed over cells' Metal2/Metal3"

@@ -1,4 +1,5 @@
-"""The all-cells block: every cell of cells.toml (one row or two) in one design,
+"""The all-cells block: every cell of cells.toml (one row or two), and of the extra sets
+(EXTRA_SETS: cells_pg4.toml), in one design,
 placed and routed by OpenROAD-flow-scripts, signed off with the kit's DRC and
 LVS and timed with OpenSTA.
 
@@ -392,24 +393,53 @@ class Result:
     rows: dict | None = None                        # multi-row instances: {"tall": n, "misaligned": [...]}
     cores: int = 1
     load: tuple = ()                                # 1-min load average at start and end (shared machine)
+    sets: list = field(default_factory=list)        # the set files the cells came from
     stale_lib: list = field(default_factory=list)
     config: dict = field(default_factory=dict)
     error: StepError | None = None
 
 
+# Cell sets with views of their own that the block places beside the library (set file, views folder):
+# the radix-4 P/G blocks (README, "Double-height cells").  Their LEF macros and Liberty cells join the
+# library's in one LEF and one Liberty per corner under the block's folder (step "check").
+EXTRA_SETS = ((ROOT / "cells_pg4.toml", LIB_DIR / "pg4"),)
+
+
+def combined_lef(main: str, extras: list[str]) -> str:
+    """The library's LEF with the MACROs of the others added before END LIBRARY (their SITEs are the
+    library's own, declared once)."""
+    macros = "".join(m + "\n" for t in extras for m in lef_macro_blocks(t).values())
+    head, tail = main.rstrip().rsplit("END LIBRARY", 1)
+    return head + macros + "END LIBRARY" + tail + "\n"
+
+
+def combined_liberty(main: str, extras: list[str]) -> str:
+    """The library's Liberty with the cell groups of the others added (same writer, same templates)."""
+    from ..verification.resim import cell_blocks
+
+    blocks = "".join(b + "\n" for t in extras for b in cell_blocks(t).values())
+    body = main.rstrip()
+    return body[:-1] + blocks + "}\n"
+
+
 class Block:
     def __init__(self, out: Path, lib_dir: Path = LIB_DIR, set_path=None, cores: int | None = None,
                  echo=print, config: Path = FLOW_DIR / "config.mk", make_vars: dict | None = None,
-                 exclude=()):
+                 exclude=(), extra_sets=EXTRA_SETS):
         self.exclude = set(exclude)
         self.out = Path(out).resolve()
-        self.lib_dir = Path(lib_dir).resolve()
+        self.set_lib_dir = Path(lib_dir).resolve()
+        # (set file, its views folder) for the library and every extra set; with extra sets the flow
+        # reads combined views (written by step "check")
+        self.sets = [(set_path, self.set_lib_dir)] + [(Path(a), Path(b).resolve()) for a, b in extra_sets]
+        self.lib_dir = self.out / "views" if len(self.sets) > 1 else self.set_lib_dir
         self.set_path = set_path
         self.cores = cores or len(os.sched_getaffinity(0))
         self.echo = echo
         self.config = Path(config).resolve()
         self.make_vars = make_vars or {}
-        self.r = Result(cores=self.cores, config=config_values(self.config, self.make_vars))
+        self.r = Result(cores=self.cores, config=config_values(self.config, self.make_vars),
+                        sets=[Path(p).name if p else "cells.toml" for p, _d in self.sets])
         self.work = self.out / "orfs"
         self.results = self.work / "results" / PLATFORM / DESIGN / "base"
         self.logs = self.out / "logs"
@@ -424,14 +454,29 @@ class Block:
             self.echo(f"block: {name:9s} {self.r.times[name]:7.1f} s")
 
     def step_check(self):
-        check_views(self.r.cells, self.lib_dir)
-        check_lef_current(self.macros, self.lib_dir / LEF)
+        for (_set, lib_dir), (cells, macros) in zip(self.sets, self.per_set):
+            check_views(cells, lib_dir)
+            check_lef_current(macros, lib_dir / LEF)
+        if len(self.sets) > 1:
+            self.lib_dir.mkdir(parents=True, exist_ok=True)
+            main, extra = self.sets[0][1], [d for _s, d in self.sets[1:]]
+            (self.lib_dir / LEF).write_text(combined_lef((main / LEF).read_text(),
+                                                         [(d / LEF).read_text() for d in extra]))
+            for lib in (TYP_LIB, SLOW_LIB):
+                (self.lib_dir / lib).write_text(combined_liberty((main / lib).read_text(),
+                                                                 [(d / lib).read_text() for d in extra]))
+
+    def _build_sets(self, out):
+        self.per_set = [build_cells(set_path, out, self.cores, self.exclude) for set_path, _d in self.sets]
+        cells = [c for cs, _m in self.per_set for c in cs]
+        macros = {n: m for _cs, ms in self.per_set for n, m in ms.items()}
+        return cells, macros
 
     def step_cells(self):
         cells_dir = self.out / "cells"
         if cells_dir.exists():
             shutil.rmtree(cells_dir)
-        self.r.cells, self.macros = build_cells(self.set_path, cells_dir, self.cores, self.exclude)
+        self.r.cells, self.macros = self._build_sets(cells_dir)
         gds = [cells_dir / "gds" / f"{c.name}.gds" for c in self.r.cells]
         merge_gds(gds, self.out / "rsm_cells.gds")
         (self.out / "rsm_cells.cdl").write_text(
@@ -564,7 +609,7 @@ report_check_types -max_slew -max_capacitance -violators
         load0 = os.getloadavg()[0]
         try:
             if signoff_only:
-                self.r.cells, self.macros = build_cells(self.set_path, None, self.cores, self.exclude)
+                self.r.cells, self.macros = self._build_sets(None)
                 self.r.netlist = netlist(self.r.cells)
             else:
                 self._timed("cells", self.step_cells)
@@ -709,7 +754,7 @@ def report_text(r: Result, out: Path) -> str:
         L += [f"**FAILED** at step `{r.error.step}`: {r.error.line}", ""]
     n = r.netlist
     L += ["## Design", "",
-          f"- Netlist: `{DESIGN}` generated from `cells.toml` by `reskew.flows.block.netlist`: "
+          f"- Netlist: `{DESIGN}` generated from `{'` + `'.join(r.sets or ['cells.toml'])}` by `reskew.flows.block.netlist`: "
           f"{len(r.cells)} cells ({sum(1 for c in r.cells if c.height_um * 1000 > ROW_HEIGHT_NM + 1)} of them "
           f"two rows high, site `{SITES[2 * ROW_HEIGHT_NM]}`), each instantiated once, in {len(n.stages) if n else '?'} stages "
           f"({' → '.join(k for k, _ in n.stages) if n else ''}); {n.inputs if n else '?'} data inputs, "
@@ -730,9 +775,9 @@ def report_text(r: Result, out: Path) -> str:
     L += ["## Sign-off", "",
           f"- Detailed router: {r.router_drc if r.router_drc is not None else '?'} violations "
           "(`5_route_drc.rpt`)",
-          "- Power-grid via stacks taken out before detailed routing because they met a cell's Metal2 "
-          "(`flows/allcells/pdn_clear.tcl`; pdngen does not look at standard cells, and a two-row cell's "
-          "output crosses its middle VDD rail on Metal2): "
+          "- Power-grid via stacks taken out before detailed routing because they met a cell's Metal2 or "
+          "Metal3 (`flows/allcells/pdn_clear.tcl`; pdngen does not look at standard cells, a two-row cell's "
+          "output crosses its middle VDD rail on Metal2, and a pg4 x2 links inputs on Metal3): "
           + ("not run" if r.grid_stacks_removed is None else
              f"{len(r.grid_stacks_removed)}" + (f" ({'; '.join(r.grid_stacks_removed)})" if r.grid_stacks_removed else "")),
           "- Two-row instances on a VSS-below row (bottom on an R0 `CoreSite` row, read from `6_final.odb`): "
@@ -779,6 +824,8 @@ def main(argv=None) -> int:
     ap.add_argument("--report", type=Path, default=None)
     ap.add_argument("--signoff-only", action="store_true",
                     help="rerun kit DRC, LVS and STA on the flow results already under --out")
+    ap.add_argument("--no-extra-sets", action="store_true",
+                    help="only the library's set, without " + ", ".join(str(a.name) for a, _ in EXTRA_SETS))
     ap.add_argument("--exclude", action="append", default=[], metavar="CELLS",
                     help="leave these cells out (comma separated; diagnosis only: the block is every cell)")
     ap.add_argument("--make", action="append", default=[], metavar="VAR=VALUE",
@@ -787,7 +834,8 @@ def main(argv=None) -> int:
     extra = dict(v.split("=", 1) for v in a.make)
     exclude = [n for x in a.exclude for n in re.split(r"[,\s]+", x) if n]
     try:
-        r = Block(a.out, a.lib_dir, a.set_path, a.cores, make_vars=extra, exclude=exclude).run(a.signoff_only)
+        r = Block(a.out, a.lib_dir, a.set_path, a.cores, make_vars=extra, exclude=exclude,
+                  extra_sets=() if a.no_extra_sets else EXTRA_SETS).run(a.signoff_only)
     except ReskewError as exc:
         print(f"block: error: {exc}", file=sys.stderr)
         return 2

@@ -441,9 +441,12 @@ cells no wider than the kit's x1 cell (1.92 µm); `reskew synth` under 1 s wall;
 
 ## The all-cells block (`make block`, also in `make test`)
 
-`reskew/flows/block.py` generates `allcells` from `cells.toml` (every cell once, one row or two, LS/HS stages
+`reskew/flows/block.py` generates `allcells` from `cells.toml` and the extra sets (`EXTRA_SETS`: `cells_pg4.toml`,
+views in `lib/pg4/`; `--no-extra-sets` leaves them out) (every cell once, one row or two, LS/HS stages
 alternating, clocked cells on `clk` / `clkn` through kit buffers and the kit's inverter, no net above the kit's
-max fanout), checks that `lib/rsm.lef` matches the layouts and that both Liberty files hold every cell, runs
+max fanout), checks that each set's LEF (`lib/rsm.lef`, `lib/pg4/rsm.lef`) matches the layouts and that each
+set's Liberty files hold its cells, joins them into one LEF and one Liberty per corner under `build/block/views/`
+(the library's file with the other sets' macros and cell groups added; `combined_lef`, `combined_liberty`), runs
 OpenROAD-flow-scripts (`flows/allcells/`, platform ihp-sg13g2, kit fill/decap), then the kit's DRC
 (`--no_density`), the kit's LVS (flow CDL with fillers + our CDL + the kit's CDL) and OpenSTA at typ and slow
 with the flow's SPEF, side by side.  It writes `reports/block.md`; a failing step stops the run with its name
@@ -467,8 +470,9 @@ middle VDD rail on Metal2, so a stripe landing on that column shorts the output 
 2026-12-16, whose placement put `rsm_nor6_ls2_x1` under the VDD stripe at x = 69.64 µm (kit LVS: "Netlists don't
 match", the NOR6's Y joined to VDD; the runs before had simply not placed one there). The hook
 `flows/allcells/pdn_clear.tcl` (`PRE_DETAIL_ROUTE_TCL`, after CTS and every repair, so after the last placement
-change) removes each grid stack whose Metal2 comes within Metal2 spacing of a placed instance's Metal2 (pins and
-OBS from the LEF); the rail keeps its other stacks and the ring at both ends. `reports/block.md` lists every stack
+change) removes each grid stack whose Metal2 or Metal3 (vias and the stack's pads) comes within that layer's
+spacing of a placed instance's Metal2 or Metal3 (pins and OBS from the LEF; Metal3 since the pg4 x2 link inputs on
+it); the rail keeps its other stacks and the ring at both ends. `reports/block.md` lists every stack
 removed. **A user placing our two-row cells under another grid needs the same step** (or a grid without stacks
 on the middle rails); the cell-side cure, joining the rows' outputs under the rail instead of over it (as the
 inputs' poly already is), is not built.
