@@ -53,8 +53,11 @@ def test_merged_netlist_simulates_like_the_fingers(tmp_path):
     arc = sim.Arc("A", "Y", (), 1, 0)
     pts = [(0.0966, 0.0234), (0.6408, 0.108)]
     c = sim.corner("typ")
-    a = sim.simulate_arc("folded_inv", raw, c, arc, pts, ["Y"], tmp_path)
-    b = sim.simulate_arc("folded_inv", merged, c, arc, pts, ["Y"], tmp_path)
+    # both forms with the strict step options: this compares two netlists of one circuit, so the
+    # simulator's own error must stay well below the 1 % asked of them (with the table points' options,
+    # the internal energy at 0.108 pF differed by 1.0 % between the forms: 0.11 fJ of a 155 fJ C.V^2)
+    a = sim.simulate_arc("folded_inv", raw, c, arc, pts, ["Y"], tmp_path, strict_points=pts)
+    b = sim.simulate_arc("folded_inv", merged, c, arc, pts, ["Y"], tmp_path, strict_points=pts)
     for pa, pb in zip(a, b):
         for edge in ("rise", "fall"):
             for q in ("delay", "transition", "energy"):
