@@ -476,10 +476,11 @@ it); the rail keeps its other stacks and the ring at both ends. `reports/block.m
 removed. **A user placing our two-row cells under another grid needs the same step** (or a grid without stacks
 on the middle rails); the cell-side cure, joining the rows' outputs under the rail instead of over it (as the
 inputs' poly already is), is not built.
-Last run (`reports/block.md`, 2 cores by `taskset -c 2,3 make block`, load average 11-14): 118 cells (4 two-row
-NOR6), 1 grid via stack taken out (over `rsm_nor6_ls2_x1`'s Y), router 0 violations, 4 of 4 two-row instances on
-VSS-below rows, kit DRC 0, kit LVS PASS, 395 s. With the NOR6 stage the generated netlist has 14 stages instead
-of 12, and the worst path no longer fits the SDC's 4 ns virtual clock (slack −0.817 ns typ, −3.796 ns slow; the
+Last run (`reports/block.md`, 2 cores by `taskset -c 2,3 python -m reskew.flows.block --report reports/block.md`,
+2026-12-16, beside a 2-core CI run and a helper's jobs): 122 cells (118 of `cells.toml` and the 4 pg4 x1 of
+`cells_pg4.toml`; 8 two-row), 1 grid via stack taken out (over `rsm_nor6_ls2_x1`'s Y, instance s12_ls_3), router 0
+violations, 8 of 8 two-row instances on VSS-below rows, kit DRC 0, kit LVS PASS, 332 s. The generated netlist has
+14 stages, and the worst path does not fit the SDC's 4 ns virtual clock (slack −0.799 ns typ, −3.782 ns slow; the
 block's gates do not include timing).
 Cells are drawn so that every input pad has a Metal2 escape (`reskew/drawing/access.py`), and the LEF carries
 the cells' Via1 cuts: both were needed for a clean route and a clean kit DRC of the routed block.
