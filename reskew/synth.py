@@ -116,6 +116,7 @@ def _build(function: str, skew: str, s: int, drive: int, height: int | None, rul
 def _narrowest(spec, rules: Rules, frame, template: RowTemplate):
     """Draw every candidate placement; keep the narrowest that routes and leaves every
     input a Metal2 escape (drawing/access.py), else the narrowest that routes."""
+    from .drawing.access import pocketed_inputs
 
     last_error = None
     # Router access over every gate pad, for a Via1 landing either way, first;
@@ -153,42 +154,13 @@ def _narrowest(spec, rules: Rules, frame, template: RowTemplate):
                 drawn.append((placement, geometry))
                 break
         if drawn:
-            return _keep(drawn, rules)
-    # Only where none of the above routes (so every cell that routed before is drawn
-    # as before): a two-output cell on two rows, its networks folded as whole copies
-    # per output, with its input links on Metal3 (drawing.geometry._metal3_links).
-    if template.rows == 2 and len(spec.outputs) > 1:
-        from .placement.euler import group_copy_placements
-
-        candidates = list(group_copy_placements(spec, frame, floor))
-        for both_ways, reserve_all in modes:
-            drawn = []
-            for placement in candidates:
-                for bias in (0, 1, -1):
-                    try:
-                        geometry = draw(placement, spec.inputs, spec.outputs, rules, frame, template, bias,
-                                        reserve_all, both_ways, m3_links=True)
-                    except ReskewError as exc:
-                        last_error = exc
-                        continue
-                    drawn.append((placement, geometry))
-                    break
-            if drawn:
-                return _keep(drawn, rules)
+            # stable: among equal widths the first candidate, as before
+            drawn.sort(key=lambda pg: pg[1].width)
+            for placement, geometry in drawn:
+                if not pocketed_inputs(geometry, rules):
+                    return placement, geometry
+            return drawn[0]
     raise last_error
-
-
-def _keep(drawn, rules: Rules):
-    """Of the drawings that route: the narrowest that leaves every input a Metal2
-    escape, else the narrowest."""
-    from .drawing.access import pocketed_inputs
-
-    # stable: among equal widths the first candidate, as before
-    drawn.sort(key=lambda pg: pg[1].width)
-    for placement, geometry in drawn:
-        if not pocketed_inputs(geometry, rules):
-            return placement, geometry
-    return drawn[0]
 
 
 def _lent_frame(spec, rules: Rules, frame, floor: float):

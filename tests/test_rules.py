@@ -43,35 +43,3 @@ def test_bad_tables(case, message):
 def test_unknown_rule_attribute_is_named(kit_rules):
     with pytest.raises(RulesError, match="lacks rule Foo_z"):
         kit_rules.Foo_z
-
-
-def test_via2_metal3_rules_are_read_from_the_kit(kit_rules):
-    """Via2/Metal3 (the Metal3 input links of pg4 x2): Vn_* as the kit's DRC JSON
-    has them (its deck applies them to Via2..Via4), the Metal3 enclosure, endcap
-    and area of Via2 from its maximal deck's text; each named as the kit names it
-    and equal to the kit's value."""
-    import json
-    import re
-
-    from reskew.rules.from_kit import kit_tech_dir
-
-    tech = kit_tech_dir()
-    merged = {}
-    for path in (tech / "klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json",
-                 tech / "klayout/tech/drc/rule_decks/sg13g2_tech_default.json"):
-        merged.update(json.loads(path.read_text())["drc_rules"])
-    table = yaml.safe_load((ROOT / "rules" / "sg13g2.yaml").read_text())["kit"]
-    for name in ("Vn_a", "Vn_b", "Vn_c", "Vn_c1"):
-        assert name in REQUIRED_RULES
-        assert getattr(kit_rules, name) == pytest.approx(float(merged[name])), name
-        assert table[name]["source"] == "kit DRC JSON"
-    deck = (tech / "klayout/tech/drc/rule_decks/sg13g2_maximal.drc").read_text()
-    for name in ("M3_c", "M3_c1", "M3_d"):
-        assert name in REQUIRED_RULES
-        stated = re.search(rf'output\("{name.replace("_", ".")}", "[^"]*= ([0-9.]+)"', deck)
-        assert stated, name
-        assert getattr(kit_rules, name) == pytest.approx(float(stated.group(1))), name
-        assert table[name]["source"] == "kit maximal DRC deck text"
-    # Metal3 width and space are the kit's Mn_a / Mn_b (its deck checks Metal2..Metal5 with them)
-    assert kit_rules.Mn_a == pytest.approx(float(merged["Mn_a"]))
-    assert kit_rules.Mn_b == pytest.approx(float(merged["Mn_b"]))

@@ -113,15 +113,13 @@ class Metal2Plan:
 
 def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
          template: RowTemplate = RowTemplate(), pad_bias: int = 0, reserve_all_pads: bool = True,
-         reserve_both_ways: bool = True, link_room: bool = False, m3_links: bool = False) -> CellGeometry:
+         reserve_both_ways: bool = True, link_room: bool = False) -> CellGeometry:
     """Draw a placement; pad_bias -1/0/+1 puts the gate-contact row low, in the
     middle or high in the gap (more room for the pmos or the nmos row's tracks).
     link_room: every diffusion column between two gates of different inputs, one
     of them Metal2-linked, is widened to the pitch two link stubs need side by
     side (`_link_stub_pitch`); the synthesiser asks for it only where no drawing
     routes without it.
-    m3_links (two rows only): every input link on Metal3 (`_metal3_links`) instead
-    of a Metal2 level; the synthesiser asks for it only where nothing else routes.
 
     A two-row template (VSS, VDD, VSS) draws the placement in the lower row and
     its mirror image about the shared VDD rail in the upper row: the two rows
@@ -129,8 +127,6 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
     through the middle rail (the n+ well tie is cut where it crosses), so an
     input is one poly line over both rows; each output rises on Metal2 over its
     crossing bar into the other row."""
-    if m3_links and template.rows != 2:
-        raise ReskewError(f"{placement.cell}: Metal3 input links are drawn only on two rows")
     if template.rows == 1:
         if template.rails != ("VSS", "VDD"):
             raise ReskewError(f"{placement.cell}: a one-row template has rails VSS, VDD (bottom to top)")
@@ -139,17 +135,17 @@ def draw(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame,
     if template.rows == 2 and template.rails == ("VSS", "VDD", "VSS"):
         try:
             row = _draw_row(placement, inputs, outputs, rules, frame, pad_bias, reserve_all_pads,
-                            reserve_both_ways, shared_top=True, link_room=link_room, m3_links=m3_links)
+                            reserve_both_ways, shared_top=True, link_room=link_room)
             return _stack_mirrored(row)
         except ReskewError as exc:
             return _stack_split_links(placement, inputs, outputs, rules, frame, pad_bias, reserve_all_pads,
-                                      reserve_both_ways, exc, link_room, m3_links)
+                                      reserve_both_ways, exc, link_room)
     raise ReskewError(f"{placement.cell}: row template {template.rows} rows {'/'.join(template.rails)} "
                       "is not drawn (two rows must be VSS, VDD, VSS)")
 
 
 def _stack_split_links(placement, inputs, outputs, rules, frame, pad_bias, reserve_all_pads,
-                       reserve_both_ways, first_error, link_room=False, m3_links=False) -> CellGeometry:
+                       reserve_both_ways, first_error, link_room=False) -> CellGeometry:
     """Two rows whose Metal2 input links are shared out between them.
 
     Every poly gate runs through both rows, so two gates of one input need
@@ -168,7 +164,7 @@ def _stack_split_links(placement, inputs, outputs, rules, frame, pad_bias, reser
             try:
                 drawn[subset] = _draw_row(placement, inputs, outputs, rules, frame, pad_bias, reserve_all_pads,
                                           reserve_both_ways, shared_top=True, link_inputs=set(subset),
-                                          link_room=link_room, m3_links=m3_links)
+                                          link_room=link_room)
             except ReskewError as exc:
                 drawn[subset] = exc
         return drawn[subset]
@@ -183,64 +179,9 @@ def _stack_split_links(placement, inputs, outputs, rules, frame, pad_bias, reser
                     continue
                 geo = _stack_pair(lower, upper)
                 geo.notes.append(f"input links drawn once: {', '.join(a) or 'none'} in the lower row, "
-                                 f"{', '.join(b) or 'none'} in the upper (the mirrored pair has no "
-                                 f"{'Metal2/Metal3' if m3_links else 'Metal2'} room)")
+                                 f"{', '.join(b) or 'none'} in the upper (the mirrored pair has no Metal2 room)")
                 return geo
     raise ReskewError(f"{last} (also with the input links shared out between the two rows)")
-
-
-def _metal3_links(geo: CellGeometry, links, m2: Metal2Plan, r: Rules, g: int, W: int, H: int,
-                  y_pad: int) -> Metal2Plan:
-    """Input links on Metal3, for a two-row cell whose links find no Metal2 level.
-
-    Each link is a horizontal Metal3 line; at each of its gate pads a Via1 on
-    the pad's Metal1, a vertical Metal2 stub from the pad to the line's height
-    and a Via2 there (at the pad row itself: Via2 stacked on Via1).  Links on
-    one layer alone cross each other's stubs (pg4 x2's links interleave), so
-    the stubs are Metal2 and only the lines Metal3.  Lines at the pad row or at
-    levels alternating above and below it (shortest link first); a level is
-    taken where the line keeps Mn_b on Metal3 and the stubs keep Mn_b (and
-    V1_b) on Metal2 from what is there.  Stubs are stretched along y to the
-    Metal2 area where they are short.  Placed before the row tracks, which then
-    route around the stubs (m2).  Returns the Metal3/Via2 plan."""
-    via, m2_end, m2_side = nm(r.V1_a), nm(r.Mn_c1), nm(r.Mn_c)
-    v2, v2_end, v2_side = nm(r.Vn_a), nm(r.Vn_c1), nm(r.Vn_c)   # Via2; Metal2 endcap/enclosure of Via2
-    m3_side, m3_end = nm(r.M3_c), nm(r.M3_c1)                    # Metal3 enclosure and endcap of Via2
-    m3_w = max(nm(r.Mn_a), v2 + 2 * m3_side)      # the kit's Mn_* rules hold for Metal2..Metal5
-    m3 = Metal2Plan(nm(r.Mn_b), nm(r.Vn_b), W, H, _snap(r.Mn_b / 2 * 1000, g))
-    stub_w = max(nm(r.Mn_a), via + 2 * m2_side, v2 + 2 * v2_side)
-    stub_min = _snap(r.Mn_d * 1e6 / stub_w, g)   # Metal2 area
-    pitch3 = m3_w + nm(r.Mn_b)
-    levels = 2 * (H // pitch3) + 1
-    for name, xs_in in sorted(links, key=lambda t: t[1][-1] - t[1][0]):
-        via1s = [_centred(gx, y_pad, via, via, g) for gx in xs_in]
-        for k in range(levels):
-            level = (k + 1) // 2 * (1 if k % 2 else -1)
-            y = y_pad + level * pitch3
-            via2s = [_centred(gx, y, v2, v2, g) for gx in xs_in]
-            y0l = y - m3_w // 2 // g * g
-            line = (xs_in[0] - v2 // 2 - m3_end, y0l, xs_in[-1] + v2 // 2 + m3_end, y0l + m3_w)
-            if not m3.fits(name, [line], via2s):
-                continue
-            lo = min(y_pad - via // 2 - m2_end, y - v2 // 2 - v2_end)
-            hi = max(y_pad - via // 2 + via + m2_end, y - v2 // 2 + v2 + v2_end)
-            short = max(0, stub_min - (hi - lo))
-            # stretch a short stub away from the pad row (level 0: both ways, up, down)
-            spans = ([(lo - short // 2 // g * g, hi + short - short // 2 // g * g), (lo, hi + short),
-                      (lo - short, hi)] if level == 0 else [(lo, hi + short)] if level > 0 else [(lo - short, hi)])
-            for y0s, y1s in dict.fromkeys(spans):
-                stubs = [(gx - stub_w // 2 // g * g, y0s, gx - stub_w // 2 // g * g + stub_w, y1s) for gx in xs_in]
-                if m2.fits(name, stubs, via1s):
-                    m2.add(name, stubs, via1s)
-                    m3.add(name, [line], via2s)
-                    break
-            else:
-                continue
-            break
-        else:
-            raise ReskewError(f"{geo.name}: no Metal3 level free for the link of input {name}")
-    geo.notes.append(f"input links on Metal3 ({', '.join(n_ for n_, _ in links)}): no Metal2 level for them")
-    return m3
 
 
 def _link_stub_pitch(r: Rules, g: int) -> int:
@@ -308,7 +249,7 @@ def _stack_mirrored(row: CellGeometry) -> CellGeometry:
 
 def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame, pad_bias: int,
               reserve_all_pads: bool, reserve_both_ways: bool, shared_top: bool,
-              link_inputs: set | None = None, link_room: bool = False, m3_links: bool = False) -> CellGeometry:
+              link_inputs: set | None = None, link_room: bool = False) -> CellGeometry:
     """One row.  shared_top: the row's VDD rail is shared with a mirrored copy
     above (gates run through it, outputs rise over it on Metal2).  link_room:
     see `draw` (every linked input of the placement counts, whichever row
@@ -552,10 +493,6 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
             x0 = bx - m2_w // 2 // g * g
             m2.rects.append((out, (x0, y_pad, x0 + m2_w, H)))
     pitch2 = m2_w + m2_sp
-    m3 = None
-    if m3_links and links:
-        m3 = _metal3_links(geo, links, m2, r, g, W, H, y_pad)
-        links = []
     # Nested links: innermost first, at the pad row or at levels alternating
     # above and below it; a level's stubs must not cross a link already drawn.
     for name, xs_in in sorted(links, key=lambda t: t[1][-1] - t[1][0]):
@@ -765,8 +702,7 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
                 [(net, sx, y0, y1) for sx, y0, y1 in fixed if y0 is not None]
             tracks[(row, net)] = ty
         straps[row] = [s_ for s_ in straps[row] if s_[2] is not None]
-    for layer, boxes in (("Metal2", m2.rects), ("Via1", m2.vias)) + \
-            ((("Metal3", m3.rects), ("Via2", m3.vias)) if m3 else ()):
+    for layer, boxes in (("Metal2", m2.rects), ("Via1", m2.vias)):
         for _, box in boxes:
             geo.add(layer, box)
 

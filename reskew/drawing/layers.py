@@ -9,8 +9,6 @@ LAYERS = {
     "Metal1.text": (8, 25),
     "Via1": (19, 0),
     "Metal2": (10, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
     "pSD": (14, 0),
     "NWell": (31, 0),
     "prBoundary": (189, 4),

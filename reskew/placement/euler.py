@@ -180,16 +180,6 @@ def placements(spec: CellSpec, frame: RowFrame, finger_floor: float, rows: int =
                 break
 
 
-def group_copy_placements(spec: CellSpec, frame: RowFrame, finger_floor: float):
-    """The 'group copies' candidates of a two-output cell (each output's network
-    folded as whole copies side by side, orders from `crowding_orders`), at any
-    fold: the style whose row tracks route for pg4 x2, whose six input links
-    then need Metal3 (drawing.geometry, m3_links)."""
-    cols = columns(spec)
-    for n_breaks, path in crowding_orders(spec, frame, finger_floor, cols):
-        yield place(spec, frame, finger_floor, cols, n_breaks, path, "group copies")
-
-
 def _output_of(col: Column, spec: CellSpec) -> str:
     """The output whose networks a column's devices belong to."""
     dev = col.n or col.p

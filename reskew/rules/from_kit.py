@@ -3,8 +3,7 @@
 DRC values come from the same JSON files the kit's DRC runner reads, merged
 the way its deck merges them (ihp-sg13g2.drc: tech JSON, then the default
 JSON on top).  A rule the generator needs that neither JSON carries (M2.c1,
-Metal2 endcap of Via1; M3.c, M3.c1, M3.d, Metal3 enclosure, endcap and area
-of Via2) is read from the value the kit's maximal deck states.
+Metal2 endcap of Via1) is read from the value the kit's maximal deck states.
 Library conventions (site, row height, rail width, grid) are read from the
 kit's LEF files, so our cells share the kit's row.
 """
@@ -118,8 +117,7 @@ def table_from_kit() -> dict:
     texts = _deck_texts(tech)
     kit: dict[str, dict] = {}
     for name in REQUIRED_KIT_RULES:
-        # Vn_* (Via2..Via4 in the kit's JSON): a rule the deck states only for Via2 (V2.c1) is read from there
-        desc, deck_value = texts.get(name) or texts.get(name.replace("Vn_", "V2_"), ("", None))
+        desc, deck_value = texts.get(name, ("", None))
         value = values.get(name, deck_value)
         if value is None:
             raise RulesError(f"the kit states no value for rule {name}")

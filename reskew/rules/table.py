@@ -28,11 +28,6 @@ REQUIRED_KIT_RULES = (
     "Mn_a", "Mn_b", "Mn_c", "Mn_c1", "Mn_d",
     "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i", "pSD_j",
     "NW_c", "NW_d", "NW_e", "Gat_a1", "Gat_a2",
-    # Via2 and Metal3 (input links of the two-row pg4 x2 on Metal3).  The kit's JSON names Via2..Via4 rules
-    # Vn_* and Metal2..Metal5 rules Mn_* (its deck applies them to each of those layers: Metal3 width and
-    # space are Mn_a, Mn_b); Metal3's own enclosure of Via2 and its area are stated in the maximal deck.
-    "Vn_a", "Vn_b", "Vn_c", "Vn_c1",
-    "M3_c", "M3_c1", "M3_d",
 )
 # Library conventions (shared with sg13g2_stdcell so that cells abut).
 REQUIRED_LIBRARY_RULES = (

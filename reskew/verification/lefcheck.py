@@ -3,7 +3,7 @@
 Independent of the LEF writer (reskew/views/lef.py works on the drawing's own
 data): this reads the GDS file with KLayout, extracts its nets with
 `kdb.LayoutToNetlist` (diffusion = Activ less GatPoly, GatPoly, Cont, Metal1,
-Via1, Metal2, Via2, Metal3; names from the Metal1 labels) and compares, per macro:
+Via1, Metal2; names from the Metal1 labels) and compares, per macro:
   - SIZE with the prBoundary;
   - each PIN's PORT shapes, per layer, with the metal of the net carrying that
     pin's label: the two regions must be equal (a PORT rect moved, grown or
@@ -23,7 +23,7 @@ import klayout.db as kdb
 
 from ..drawing.layers import LAYERS
 
-METALS = {"Metal1": "m1", "Metal2": "m2", "Metal3": "m3"}
+METALS = {"Metal1": "m1", "Metal2": "m2"}
 
 
 @dataclass
@@ -84,28 +84,25 @@ def layout_nets(gds: Path) -> tuple[dict, dict, kdb.Box, float]:
     get = lambda name: l2n.make_layer(layout.layer(*LAYERS[name]), name)
     activ, poly, cont = get("Activ"), get("GatPoly"), get("Cont")
     m1, via1, m2 = get("Metal1"), get("Via1"), get("Metal2")
-    via2, m3 = get("Via2"), get("Metal3")
     diff = activ - poly
     l2n.register(diff, "diff")
     labels = l2n.make_text_layer(layout.layer(*LAYERS["Metal1.text"]), "m1_labels")
-    for lay in (diff, poly, cont, m1, via1, m2, via2, m3):
+    for lay in (diff, poly, cont, m1, via1, m2):
         l2n.connect(lay)
     l2n.connect(diff, cont)
     l2n.connect(poly, cont)
     l2n.connect(cont, m1)
     l2n.connect(m1, via1)
     l2n.connect(via1, m2)
-    l2n.connect(m2, via2)
-    l2n.connect(via2, m3)
     l2n.connect(m1, labels)
     l2n.extract_netlist()
     circuit = next(l2n.netlist().each_circuit_top_down())
     nets = {}
     for net in circuit.each_net():      # pieces labelled alike (the two VSS rails of a two-row cell) are one pin
         if net.name:
-            have = nets.setdefault(net.name, {layer: kdb.Region() for layer in METALS})
-            for layer, lay in (("Metal1", m1), ("Metal2", m2), ("Metal3", m3)):
-                have[layer] = (have[layer] + l2n.shapes_of_net(net, lay, True)).merged()
+            have = nets.setdefault(net.name, {"Metal1": kdb.Region(), "Metal2": kdb.Region()})
+            have["Metal1"] = (have["Metal1"] + l2n.shapes_of_net(net, m1, True)).merged()
+            have["Metal2"] = (have["Metal2"] + l2n.shapes_of_net(net, m2, True)).merged()
     whole = {name: kdb.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged() for name in METALS}
     boundary = kdb.Region(top.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"]))).bbox()
     return nets, whole, boundary, layout.dbu

@@ -1,9 +1,9 @@
 """LEF macros written from a cell's layout (CellGeometry), never by hand.
 
 Nets are traced through the drawn layers (diffusion = Activ less GatPoly,
-GatPoly, Cont, Metal1, Via1, Metal2, Via2, Metal3) with klayout.db regions, so that
-  - each pin's PORT is every Metal1 (and Metal2, Metal3) shape of its net;
-  - OBS is every other Metal1/Metal2/Metal3 shape (internal nets);
+GatPoly, Cont, Metal1, Via1, Metal2) with klayout.db regions, so that
+  - each pin's PORT is every Metal1 (and Metal2) shape of its net;
+  - OBS is every other Metal1/Metal2 shape (internal nets);
   - ANTENNAGATEAREA of an input is the gate area (GatPoly over Activ) its net
     drives, ANTENNADIFFAREA of an output the diffusion area on its net.
 Rails (VDD/VSS) are POWER/GROUND with SHAPE ABUTMENT, as in the kit's LEF.
@@ -34,18 +34,15 @@ def _region(boxes) -> kdb.Region:
 
 
 def trace_nets(geo) -> dict:
-    """{'nets': pin -> {'m1', 'm2', 'm3': indices into layers, 'gate_area': um2, 'diff_area': um2},
-    'layers': {'diff', 'poly', 'm1', 'm2', 'm3': merged polygons}}."""
+    """pin -> {'Metal1': [boxes], 'Metal2': [boxes], 'gate_area': um2, 'diff_area': um2}."""
     sh = geo.shapes
     act, poly = _region(sh.get("Activ", [])), _region(sh.get("GatPoly", []))
     diff = (act - poly).merged()
     gate = (act & poly).merged()
     cont, via = _region(sh.get("Cont", [])), _region(sh.get("Via1", []))
-    via2 = _region(sh.get("Via2", []))
     layers = {"diff": list(diff.each()), "poly": list(poly.merged().each()),
               "m1": list(_region(sh.get("Metal1", [])).merged().each()),
-              "m2": list(_region(sh.get("Metal2", [])).merged().each()),
-              "m3": list(_region(sh.get("Metal3", [])).merged().each())}
+              "m2": list(_region(sh.get("Metal2", [])).merged().each())}
     nodes = [(k, i) for k, polys in layers.items() for i in range(len(polys))]
     parent = {n: n for n in nodes}
 
@@ -76,11 +73,6 @@ def trace_nets(geo) -> dict:
         for a in touching("m1", vr):
             for b in touching("m2", vr):
                 join(a, b)
-    for v in via2.each():
-        vr = kdb.Region(v)
-        for a in touching("m2", vr):
-            for b in touching("m3", vr):
-                join(a, b)
     nets = {}
     for pin, boxes in geo.pins.items():
         pr = _region(boxes)
@@ -96,7 +88,6 @@ def trace_nets(geo) -> dict:
             if k == "diff":
                 diffs.insert(layers["diff"][i])
         nets[pin] = {"m1": {i for k, i in members if k == "m1"}, "m2": {i for k, i in m2},
-                     "m3": {i for k, i in members if k == "m3"},
                      "gate_area": (gate & polys).area() / 1e6, "diff_area": diffs.area() / 1e6}
     return {"nets": nets, "layers": layers}
 
@@ -121,26 +112,22 @@ def macro_text(geo, inputs=None, outputs=None) -> str:
     # Via1 cuts go into the LEF too (with their pin, or as OBS): the router must keep its own
     # Via1 the cut space from them (measured: without them it dropped Via1 onto and next to
     # the cells' cuts, kit DRC V1.a / V1.b / M2.c1 on the routed block).
-    # (Via2 likewise: the cuts of Metal3 input links, under the metal whose net they are on.)
     cuts = sorted(set(geo.shapes.get("Via1", [])))
-    cuts2 = sorted(set(geo.shapes.get("Via2", [])))
-
-    def cuts_of(m2_indices, key="m2", of=cuts):
+    def cuts_of(m2_indices):
         reg = kdb.Region()
         for i in m2_indices:
-            reg.insert(layers[key][i])
-        return [c for c in of if not (kdb.Region(kdb.Box(*c)) & reg).is_empty()]
+            reg.insert(layers["m2"][i])
+        return [c for c in cuts if not (kdb.Region(kdb.Box(*c)) & reg).is_empty()]
     L = [f"MACRO {geo.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {geo.name} 0 0 ;",
          f"  SIZE {_um(geo.width)} BY {_um(geo.height)} ;", "  SYMMETRY X Y ;", f"  SITE {site_of(geo.height)} ;"]
     order = [p for p, u in geo.pin_use.items() if u in ("input", "output")]
     order += [p for p, u in geo.pin_use.items() if u in ("power", "ground")]
-    used_m1, used_m2, used_m3 = set(), set(), set()
+    used_m1, used_m2 = set(), set()
     for pin in order:
         use = geo.pin_use[pin]
         n = nets[pin]
         used_m1 |= n["m1"]
         used_m2 |= n["m2"]
-        used_m3 |= n["m3"]
         L.append(f"  PIN {pin}")
         if use in ("power", "ground"):
             L += ["    DIRECTION INOUT ;", f"    USE {use.upper()} ;", "    SHAPE ABUTMENT ;"]
@@ -161,23 +148,13 @@ def macro_text(geo, inputs=None, outputs=None) -> str:
             if pin_cuts:
                 L.append("      LAYER Via1 ;")
                 L += [f"        {_rect_line(kdb.Box(*c))}" for c in sorted(pin_cuts)]
-        if n["m3"]:
-            L.append("      LAYER Metal3 ;")
-            for i in sorted(n["m3"]):
-                L += [f"        {_rect_line(b)}" for b in _rects(layers["m3"][i])]
-            pin_cuts2 = cuts_of(n["m3"], "m3", cuts2)
-            if pin_cuts2:
-                L.append("      LAYER Via2 ;")
-                L += [f"        {_rect_line(kdb.Box(*c))}" for c in sorted(pin_cuts2)]
         L += ["    END", f"  END {pin}"]
     obs1 = [i for i in range(len(layers["m1"])) if i not in used_m1]
     obs2 = [i for i in range(len(layers["m2"])) if i not in used_m2]
-    obs3 = [i for i in range(len(layers["m3"])) if i not in used_m3]
     obs_cuts = sorted(cuts_of(obs2))
-    obs_cuts2 = sorted(cuts_of(obs3, "m3", cuts2))
-    if obs1 or obs2 or obs3:
+    if obs1 or obs2:
         L.append("  OBS")
-        for name, idx, key in (("Metal1", obs1, "m1"), ("Metal2", obs2, "m2"), ("Metal3", obs3, "m3")):
+        for name, idx, key in (("Metal1", obs1, "m1"), ("Metal2", obs2, "m2")):
             if idx:
                 L.append(f"    LAYER {name} ;")
                 for i in idx:
@@ -185,9 +162,6 @@ def macro_text(geo, inputs=None, outputs=None) -> str:
         if obs_cuts:
             L.append("    LAYER Via1 ;")
             L += [f"      {_rect_line(kdb.Box(*c))}" for c in obs_cuts]
-        if obs_cuts2:
-            L.append("    LAYER Via2 ;")
-            L += [f"      {_rect_line(kdb.Box(*c))}" for c in obs_cuts2]
         L.append("  END")
     L.append(f"END {geo.name}")
     return "\n".join(L) + "\n"
