@@ -97,14 +97,26 @@ loosened below the kit's value (`tests/test_rule_sensitivity.py`) the drawer fou
 535 s against its 8-minute budget (447 s in a separate 2-core run). The first is fixed (branch pg4b, below: the four
 x1 route under Cnt_f - 0.05, Cnt_c - 0.04 and Cnt_f + 0.05, and `tests/test_rule_sensitivity.py` with them added to
 `cells.toml` passes: 3 passed in 656 s, against 285 s for the 118 cells, one process on 4 cores, no build
-cache); they stay their own set because
-their x2 drives are still not built and the block's budget was not measured again.
+cache). They stay their own set because their views would make CI's whole-library characterisation (every cell
+fresh at typ and slow, 842 s on 2 cores for the 118) much longer: the four pg4 x1 alone cost about 50 CPU-min with
+the former step options. **The all-cells block places them beside the library** (`EXTRA_SETS` in
+`reskew/flows/block.py`, `make block` and `tests/test_block.py`): 122 cells on 2 cores in 301-332 s, router 0,
+8/8 two-row instances on VSS-below rows, kit DRC 0, kit LVS PASS (`reports/block.md`).
+**pg4 x2 with Metal3 links (measured 2026-12-16, not landed).** A helper's branch (merged as 4f59362 and reverted
+in 137a858, so it is in the history) adds the kit's Via2/Metal3 rules to the rule table (`reskew rules
+--from-kit`), draws the six input links of a pg4 x2 on Metal3 (Via1 on the pad, a Metal2 stub, Via2, a Metal3
+line), tried only after every Metal2 stage fails (the 118 cells and the pg4 x1 hash identically), and teaches the
+LEF writer and the LEF-against-GDS check Via2/Metal3. Its commit 5d48228 records the four x2 kit-DRC clean alone and in the
+double-height array, kit LVS match and function at typ and slow (not rerun on main). Not landed because one x2 drawing took over
+15 min on one core here (`rsm_pg4_ls2_x2`, cold build cache: every earlier stage runs and fails before the Metal3
+fallback), so `tests/test_double_height.py` on the pg4 set would add about 30 min to CI on 2 cores. Next: go
+straight to the Metal3 style for a two-row two-output x2.
 
 | function | inputs → outputs | logic | variants × drives | state |
 |---|---|---|---|---|
 | nor6 (LS only) | A B C D E F → Y | Y = !(A+B+C+D+E+F) | ls2 ls3 × x1 x2 | in `cells.toml`, DRC/LVS/function clean, in the all-cells block |
-| pg4 LS | G3 P3 G2 P2 G1 P1 G0 P0 → GN PN | GN = !(G3 + P3·G2 + P3·P2·G1 + P3·P2·P1·G0), PN = !(P3·P2·P1·P0) | ls2 ls3 × x1 (x2 not built) | x1 in `cells_pg4.toml`, DRC/LVS/function clean; not in the block (see above) |
-| pg4 HS | G3N P3N G2N P2N G1N P1N G0N P0N → G P | G = !(G3N·(P3N + G2N·(P2N + G1N·(P1N + G0N)))), P = !(P3N+P2N+P1N+P0N) | hs2 hs3 × x1 (x2 not built) | x1 in `cells_pg4.toml`, DRC/LVS/function clean; not in the block |
+| pg4 LS | G3 P3 G2 P2 G1 P1 G0 P0 → GN PN | GN = !(G3 + P3·G2 + P3·P2·G1 + P3·P2·P1·G0), PN = !(P3·P2·P1·P0) | ls2 ls3 × x1 (x2 not landed) | x1 in `cells_pg4.toml`, DRC/LVS/function clean; in the all-cells block (extra set) |
+| pg4 HS | G3N P3N G2N P2N G1N P1N G0N P0N → G P | G = !(G3N·(P3N + G2N·(P2N + G1N·(P1N + G0N)))), P = !(P3N+P2N+P1N+P0N) | hs2 hs3 × x1 (x2 not landed) | x1 in `cells_pg4.toml`, DRC/LVS/function clean; in the all-cells block (extra set) |
 
 - **Row template** `RowTemplate(2, ("VSS", "VDD", "VSS"))`: 7.56 µm, VSS on both outer rails, VDD on the middle one.
   The lower row is drawn as a single-height row (same frame, same fixed NWell edge, same ties) and mirrored about the
@@ -430,7 +442,13 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
   → the function check fails; a LEF pin's PORT moved by one site → the LEF-against-GDS check fails; one delay table of
   one arc halved in a copy of the typ Liberty → the re-simulation check fails (and passes on the undamaged copy).
 - The test run ends with the time each sign-off stage took (also in `reports/signoff.md`).
-- A full run writes `reports/signoff.md` (per cell DRC / LVS / LEF vs GDS / function typ / slow / XOR, damages, stage times).
+- A full run writes `reports/signoff.md` (per cell DRC / LVS / LEF vs GDS / function typ / slow / XOR / Liberty and
+  Verilog against a fresh characterisation, damages, stage times).
+- **Time on 2 cores** (clean clone, `CI=true taskset -c 0,1 bash .ci/run`, 2026-12-16, on the 8-core machine beside
+  other jobs): 38:33 wall with the whole-library characterisation (commit c766050: 471 passed, 1 failed, the
+  failure mended in the next commit); the fresh characterisation of every cell took 842 s of it, the cells' build
+  + DRC + LVS 314 s, extraction + function 263 s, the block 261 s. Before the whole library was compared (a 5-cell
+  sample and a one-point run of every cell instead): 26:01 wall.
 
 ## Tests (`make test`)
 
