@@ -72,8 +72,8 @@ Names: `rsm_<function>_<ls|hs><S>[c]_x<drive>`; at S = 1 LS and HS are the same 
 | pg2 LS (`rsm_pg2_ls<S>_x<d>`) | G1 P1 G0 P0 → GN PN | GN = !(G1 + P1·G0), PN = !(P1·P0) | ls2 ls3 × x1 x2 |
 | pg2 HS (`rsm_pg2_hs<S>_x<d>`) | G1N P1N G0N P0N → G P | G = !(G1N·(P1N + G0N)), P = !(P1N + P0N) | hs2 hs3 × x1 x2 |
 | nor6 LS, two rows (`rsm_nor6_ls<S>_x<d>`) | A B C D E F → Y | Y = !(A+B+C+D+E+F) | ls2 ls3 × x1 x2 |
-| pg4 LS, two rows (`rsm_pg4_ls<S>_x1`) | G3 P3 G2 P2 G1 P1 G0 P0 → GN PN | GN = !(G3 + P3·G2 + P3·P2·G1 + P3·P2·P1·G0), PN = !(P3·P2·P1·P0) | ls2 ls3 × x1 | (own set `cells_pg4.toml`)|
-| pg4 HS, two rows (`rsm_pg4_hs<S>_x1`) | G3N P3N G2N P2N G1N P1N G0N P0N → G P | the dual: G = !(G3N·(P3N + G2N·(P2N + G1N·(P1N + G0N)))), P = !(P3N+P2N+P1N+P0N) | hs2 hs3 × x1 | (own set `cells_pg4.toml`)|
+| pg4 LS, two rows (`rsm_pg4_ls<S>_x<d>`) | G3 P3 G2 P2 G1 P1 G0 P0 → GN PN | GN = !(G3 + P3·G2 + P3·P2·G1 + P3·P2·P1·G0), PN = !(P3·P2·P1·P0) | ls2 ls3 × x1 x2 | (own set `cells_pg4.toml`)|
+| pg4 HS, two rows (`rsm_pg4_hs<S>_x<d>`) | G3N P3N G2N P2N G1N P1N G0N P0N → G P | the dual: G = !(G3N·(P3N + G2N·(P2N + G1N·(P1N + G0N)))), P = !(P3N+P2N+P1N+P0N) | hs2 hs3 × x1 x2 | (own set `cells_pg4.toml`)|
 
 Precharge devices are a stack of two, longer than the logic devices (`PRECHARGE_SIZE` in `reskew/netlist/sizing.py`;
 the plan prints W and L): PMOS (LS) W = 1.20 µm, L = 0.17 µm; NMOS (HS) W = 0.80 µm, L = 0.26 µm per x1 device.
@@ -88,7 +88,7 @@ transistor sizes, DRC, LVS, generation time, and every missed width target with 
 Functions drawn on two rows (`DOUBLE_HEIGHT` in `reskew/netlist/topology.py`) are ordinary members of `cells.toml`
 (the group `nor6` × `ls2 ls3` × `x1 x2`): `reskew lib`, `reskew verify`, `reskew char`, `make test` and `make block`
 treat them like every other cell, with nothing per cell. A new two-row function joins by adding its group to
-`cells.toml`. **The pg4 x1 cells are their own set, `cells_pg4.toml`** (views in `lib/pg4/`, report
+`cells.toml`. **The pg4 cells (x1 and x2) are their own set, `cells_pg4.toml`** (views in `lib/pg4/`, report
 `reports/characterisation_pg4.md`; `tests/test_double_height.py` gates their kit DRC alone and in the double-height
 arrays, kit LVS and post-extraction function at typ and slow). They were in `cells.toml` for one CI run
 (2026-12-16, clean clone, `taskset -c 0,1`: 45:54 wall), which failed twice because of them: with Cnt_f or Cnt_c
@@ -97,14 +97,17 @@ loosened below the kit's value (`tests/test_rule_sensitivity.py`) the drawer fou
 535 s against its 8-minute budget (447 s in a separate 2-core run). The first is fixed (branch pg4b, below: the four
 x1 route under Cnt_f - 0.05, Cnt_c - 0.04 and Cnt_f + 0.05, and `tests/test_rule_sensitivity.py` with them added to
 `cells.toml` passes: 3 passed in 656 s, against 285 s for the 118 cells, one process on 4 cores, no build
-cache); they stay their own set because
-their x2 drives are still not built and the block's budget was not measured again.
+cache); they stay their own set because the block's budget was not measured again with them, and because a pg4 x2
+takes 13-41 min of one core to draw from an empty build cache (every Metal2 style is tried, and fails, before the
+Metal3 links: below). **CI cost:** from a clean clone `tests/test_double_height.py` now draws the four x2 too
+(about 114 min of one core, measured one build each, below), far over CI's 60-minute budget unless
+`build/cellcache/` is kept between runs; not measured in a CI run.
 
 | function | inputs → outputs | logic | variants × drives | state |
 |---|---|---|---|---|
 | nor6 (LS only) | A B C D E F → Y | Y = !(A+B+C+D+E+F) | ls2 ls3 × x1 x2 | in `cells.toml`, DRC/LVS/function clean, in the all-cells block |
-| pg4 LS | G3 P3 G2 P2 G1 P1 G0 P0 → GN PN | GN = !(G3 + P3·G2 + P3·P2·G1 + P3·P2·P1·G0), PN = !(P3·P2·P1·P0) | ls2 ls3 × x1 (x2 not built) | x1 in `cells_pg4.toml`, DRC/LVS/function clean; not in the block (see above) |
-| pg4 HS | G3N P3N G2N P2N G1N P1N G0N P0N → G P | G = !(G3N·(P3N + G2N·(P2N + G1N·(P1N + G0N)))), P = !(P3N+P2N+P1N+P0N) | hs2 hs3 × x1 (x2 not built) | x1 in `cells_pg4.toml`, DRC/LVS/function clean; not in the block |
+| pg4 LS | G3 P3 G2 P2 G1 P1 G0 P0 → GN PN | GN = !(G3 + P3·G2 + P3·P2·G1 + P3·P2·P1·G0), PN = !(P3·P2·P1·P0) | ls2 ls3 × x1 x2 | in `cells_pg4.toml`, DRC/LVS/function clean (x2: input links on Metal3); not in the block (see above) |
+| pg4 HS | G3N P3N G2N P2N G1N P1N G0N P0N → G P | G = !(G3N·(P3N + G2N·(P2N + G1N·(P1N + G0N)))), P = !(P3N+P2N+P1N+P0N) | hs2 hs3 × x1 x2 | in `cells_pg4.toml`, DRC/LVS/function clean (x2: input links on Metal3); not in the block |
 
 - **Row template** `RowTemplate(2, ("VSS", "VDD", "VSS"))`: 7.56 µm, VSS on both outer rails, VDD on the middle one.
   The lower row is drawn as a single-height row (same frame, same fixed NWell edge, same ties) and mirrored about the
@@ -145,7 +148,7 @@ their x2 drives are still not built and the block's budget was not measured agai
   "nmos below" rule picked. The post-extraction function variant of that damage picks only unfolded single-row cells
   (in a folded or two-row cell the cut copy's twin still does the work). The label swap picks only the functions in
   `ASYMMETRIC` (not NOR6, which is symmetric in its inputs).
-- **pg4 (x1 built; x2 not built, see below).** In the plain two-copies scheme each row must route GN, PN, the inner
+- **pg4 (x1 on Metal2; x2 with its input links on Metal3, see below).** In the plain two-copies scheme each row must route GN, PN, the inner
   nodes of the factored network (LS nmos: n_1, n_2; LS pmos: p_1, p_2, p_3; HS the other way round) and three
   Metal2 links (P3, P2, P1 each drive a gate of the GN and of the PN network), and about two Metal2 tracks fit per
   diffusion row. Three additions make it route. The first two are tried **only where the drawing without them
@@ -176,9 +179,9 @@ their x2 drives are still not built and the block's budget was not measured agai
   to a21o_1 + a221oi_1 + and3_1 + nand2_1 = 47.17 µm² (ours 1.23x), HS to nand2b_1 + nand3_1 + nor4_1 + o21ai_1 +
   or4_1 = 52.62 µm² (ours 1.10x). Evaluate-edge delay at typ, slew 0.0966 ns, load 0.0234 pF (worst arc, ours
   extracted; kit: OpenSTA on its Liberty, worst output): LS2/LS3 x1 188.7/181.6 ps (fall) against 307.4 ps,
-  HS2/HS3 x1 241.2/237.8 ps (rise) against 408.7 ps (`reports/characterisation_pg4.md`). The reset edges are slower
+  HS2/HS3 x1 241.2/237.7 ps (rise) against 408.7 ps (`reports/characterisation_pg4.md`). The reset edges are slower
   (LS2 465 ps, LS3 621 ps, HS2 339 ps, HS3 431 ps), as skewing intends.
-  **x2 is not built.** At x2 every half-width nmos device (1.6 µm) is folded x2, so a row holds 22 gate columns
+  **x2 on Metal2 alone: not built** (history; x2 is built with Metal3 links, at the end of this list). At x2 every half-width nmos device (1.6 µm) is folded x2, so a row holds 22 gate columns
   and each of P3, P2, P1 drives four gates. With the whole-gate copies or the fingers style no x2 variant gave an
   answer within 15 min of search; with each output's network folded as its own copies ("group copies", the style
   for this case before pg4b) one drawing of `rsm_pg4_hs2_x2` took 379 s and failed with "no Metal2 level free for the link of
@@ -204,7 +207,7 @@ their x2 drives are still not built and the block's budget was not measured agai
   6. **Independent track groups** (router): the nets of a row whose track options cannot come within Mn_b of each
      other are walked depth first group by group (same tracks: the hashes above); a crowded row now fails in about
      0.5 s instead of walking every order of 8 nets for minutes.
-  **x2, measured on pg4b (still not built).** With an even fold the two-row two-output cells now take "fingers"
+  **x2, measured on pg4b (not built on Metal2).** With an even fold the two-row two-output cells now take "fingers"
   placements (`euler.crowding_loop_orders`: each device as X g Y g X, orders searched for those loops, 5 breaks),
   which leave only the three P links, but the inner nodes then span strips: each diffusion row needs about three
   Metal2 levels plus the links. Of the best 300 such orders (by crowding) of `rsm_pg4_hs2_x2`, none routes its
@@ -224,8 +227,42 @@ their x2 drives are still not built and the block's budget was not measured agai
   best 4 breaks a copy: the row tracks do not route even with no link); GN as fingers and PN as copies (3,648
   combinations, 3 links: the best 20 do not route their tracks); GN cut into segments drawn copy-then-reversed
   (792 candidates, 3 s each: hs2 none routes its tracks, ls2 one, which then fits no link); input links on the
-  Metal1 jumper channel (one link a channel, and it narrows the row's tracks: no gain, not kept). What is left:
-  Metal3 for the links (the rule table has no Via2/Metal3 rules yet; LEF OBS and the LEF check would need them).
+  Metal1 jumper channel (one link a channel, and it narrows the row's tracks: no gain, not kept).
+  **x2 built: input links on Metal3 (branch pg4m3).** The rule table now holds the kit's Via2/Metal3 rules
+  (`reskew rules --from-kit`: Vn_a, Vn_b, Vn_c, Vn_c1 from the kit's JSON, whose deck applies them to Via2..Via4;
+  M3_c, M3_c1, M3_d, Metal3's enclosure, endcap and area of Via2, from the maximal deck's text; Metal3 width and
+  space are the kit's Mn_a/Mn_b, which its deck checks on Metal2..Metal5), layers Via2 29/0 and Metal3 30/0.
+  A link is a horizontal Metal3 line; at each of its gate pads a Via1 on the pad, a vertical Metal2 stub (Mn_a
+  wide, stretched to Mn_d) up or down to the line and a Via2 there (`geometry._metal3_links`). Metal3 alone was
+  tried first and does not route: the six links interleave along the row (P3 at 0.9/4.5/9.1/10.6 µm, P2 at
+  1.4/4.0/7.5/12.1 µm, ...), so on one layer each link's stubs cross the others' lines (measured on ls2_x2: "no
+  Metal3 level free for P3"). With Metal2 stubs the lines cross freely, and the row's Metal2 keeps only the stubs.
+  **Tried only where nothing before routes** (the last stage of `synth._narrowest`, for a two-row two-output cell):
+  each output's network folded as whole copies (`euler.group_copy_placements`, the 6 best orders of
+  `crowding_orders`), the four access modes in turn, the links on Metal3, drawn in both rows or else shared out
+  between them (`_stack_split_links`). `benches/geometry_hash.py` over `cells.toml` and `cells_pg4.toml` (x1) before
+  and after: all 122 cells identical; `lib/rsm.lef` and `lib/pg4/rsm.lef` (x1) regenerate unchanged.
+  Result, all four: 32 sites (15.36 µm) x 7.56 µm = 116.12 µm² (twice the x1), 5 diffusion breaks a row,
+  P3, P2, P1 linked on Metal3 in the lower row and G0, G1, G2 in the upper (HS: the N inputs), the pmos (LS) / nmos (HS) row's inner nets on Metal1
+  jumpers; 18 Via2 each. Kit DRC 0 alone and in the double-height array, kit LVS match, post-extraction function
+  with all 256 vectors at typ and slow (`reskew verify --set cells_pg4.toml`, `tests/test_double_height.py`).
+  Characterised with the x1 (`reskew lib --set cells_pg4.toml --views all --lib-dir lib/pg4`, then `reskew char
+  --set cells_pg4.toml --lib-dir lib/pg4 --report reports/characterisation_pg4.md`; 8 cells, typ and slow, nothing
+  cached: 2,240 s wall, 6,582 CPU-s on 4 cores, `taskset -c 4-7`). Evaluate edge at typ, slew 0.0966 ns, load
+  0.0234 pF (worst arc): LS2/LS3 x2 148.8/142.7 ps (fall), HS2/HS3 x2 186.6/177.4 ps (rise), against x1's
+  188.7/181.6 and 241.2/237.7 ps; reset edges LS2 350 ps, LS3 440 ps, HS2 259 ps, HS3 319 ps; input pins about
+  twice the x1's (22.4-28.4 fF worst). Against the kit's Yosys mapping (307.4 / 408.7 ps): area 2.46x (LS) /
+  2.21x (HS), delay 0.43-0.48x. The x1 rows of the report and Liberty moved in the 4th digit (e.g. HS3 x1
+  237.8 -> 237.7 ps): their layouts are unchanged (hashes above); the committed pg4 views predated the
+  characterisation's strict step control (ea36328), and were regenerated with it.
+  Drawing time from an empty cache (`reskew synth pg4 ... --drive 2`, one core each, four at a time on 4 cores):
+  ls2 21:24, ls3 13:03, hs2 40:55, hs3 38:49 (min:s wall, 1,270/781/2,414/2,281 CPU-s): every Metal2 stage fails
+  first, then all 6 group-copies candidates are drawn with Metal3 links (one such drawing took 16 s to 375 s,
+  measured on ls2_x2); how the time splits between the two was not measured.
+  The LEF carries the Metal3 and the Via2 cuts (PORT of the linked input, or OBS), and the LEF-against-GDS check
+  extracts through Via2/Metal3 (`tests/test_double_height.py`: `lib/pg4/rsm.lef` describes each rebuilt GDS; a
+  PORT without its Metal3 is caught). A router sees Metal3 in these cells' input pins: a block with them must
+  route Metal3 around them (the LEF says where).
 
 ## How a cell is made (package `reskew`, one folder per stage)
 
@@ -248,7 +285,8 @@ their x2 drives are still not built and the block's budget was not measured agai
    styles: the whole gate replicated (copies alternately reversed so they share their end diffusion) or each device's
    fingers side by side. Every cheapest Euler path in both styles is a candidate; the narrowest that routes is kept. The row template (`RowTemplate`: rows, rails) is a
    parameter; the NWell edge is fixed library-wide (as the kit's), so every cell abuts every other and the kit's.
-4. **drawing** (`reskew/drawing`): geometry on the kit layers (Activ, GatPoly, Cont, Metal1, Via1, Metal2, pSD, NWell,
+4. **drawing** (`reskew/drawing`): geometry on the kit layers (Activ, GatPoly, Cont, Metal1, Via1, Metal2, pSD, NWell;
+   Via2 and Metal3 only for the input links of pg4 x2,
    prBoundary 189/4, Metal1 pin 8/2 and text 8/25). Metal1 rails centred on y = 0 (VSS) and 3.78 (VDD), substrate and
    well ties under them with contacts at every site centre, as the kit's cells do. Gate contacts sit in the gap between
    the diffusions, each under a Metal1 pad big enough for a router's Via1; the output crosses from nmos to pmos on a
@@ -277,7 +315,8 @@ Committed (small text, regenerated by the commands above): `lib/rsm.lef`, `lib/r
 output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
 
 - **LEF** (`reskew/views/lef.py`): written from the layout. Nets are traced through diffusion, poly, Cont, Metal1,
-  Via1, Metal2 (klayout.db regions): each pin's PORT is all Metal1/Metal2 of its net, OBS all other Metal1/Metal2,
+  Via1, Metal2, Via2, Metal3 (klayout.db regions): each pin's PORT is all Metal1/Metal2/Metal3 of its net, OBS all
+  other Metal1/Metal2/Metal3 (Via1 and Via2 cuts with the metal they are on),
   ANTENNAGATEAREA = gate area (GatPoly over Activ) on an input's net, ANTENNADIFFAREA = diffusion area on an output's
   net. The file declares `SITE CoreSite` itself (OpenDB keeps sites per LEF library; without it every macro
   "references unknown site CoreSite"); read after the kit's LEF, OpenROAD only notes the duplicate site (INFO).
@@ -404,7 +443,7 @@ about 12 min on 2 cores (see above).
 - **No cell equals a kit cell** (`reskew/verification/xor.py`): XOR of Activ, GatPoly, Metal1 against every kit cell of
   the same outline; a copied kit cell is shown to be caught.
 - **LEF against GDS** (`reskew/verification/lefcheck.py`): the GDS rebuilt from source is read with KLayout, its nets
-  extracted (`LayoutToNetlist`: diffusion, GatPoly, Cont, Metal1, Via1, Metal2, names from the Metal1 labels), and
+  extracted (`LayoutToNetlist`: diffusion, GatPoly, Cont, Metal1, Via1, Metal2, Via2, Metal3, names from the Metal1 labels), and
   every macro of the committed `lib/rsm.lef` must match: each PIN's PORT equal to its net's metal per layer, OBS on
   the other metal only, SIZE equal to the prBoundary. Independent of the LEF writer, which works on the drawing's data.
 - **Re-simulation** (`reskew/verification/resim.py`): arcs read back from a Liberty file (related pin, output, the
