@@ -257,8 +257,15 @@ Metal3 links: below). **CI cost:** from a clean clone `tests/test_double_height.
   characterisation's strict step control (ea36328), and were regenerated with it.
   Drawing time from an empty cache (`reskew synth pg4 ... --drive 2`, one core each, four at a time on 4 cores):
   ls2 21:24, ls3 13:03, hs2 40:55, hs3 38:49 (min:s wall, 1,270/781/2,414/2,281 CPU-s): every Metal2 stage fails
-  first, then all 6 group-copies candidates are drawn with Metal3 links (one such drawing took 16 s to 375 s,
-  measured on ls2_x2); how the time splits between the two was not measured.
+  first, then all 6 group-copies candidates are drawn with Metal3 links. **The Metal3 stage alone** (the same
+  loop run on its own, four cells at a time on 4 cores, 2026-12-16): ls3_x2 797 s in all, about as much as its
+  whole drawing, of which the first candidate routes at bias 0 in 16.4 s and the five others take the rest
+  (115 s and 57 s routing, 230 s + 126 s + 206 s failing); ls2_x2's first candidate routes in 20.7 s, hs2/hs3_x2's
+  at bias +1 after bias 0 fails (107 + 19 s, 93 + 19 s), their second candidate's bias 0 alone fails in 655/592 s
+  (runs stopped there). So most of an x2's drawing is drawing candidates after one has routed; all four keep
+  candidate 0 (the narrowest-first sort is stable and all are 32 sites). Not changed here.
+  **Main reverted the merge of this branch (137a858) for this drawing time**; merging `pg4m3` again brings only the
+  commits after 5d48228 (these views and notes) unless that revert is reverted first.
   The LEF carries the Metal3 and the Via2 cuts (PORT of the linked input, or OBS), and the LEF-against-GDS check
   extracts through Via2/Metal3 (`tests/test_double_height.py`: `lib/pg4/rsm.lef` describes each rebuilt GDS; a
   PORT without its Metal3 is caught). A router sees Metal3 in these cells' input pins: a block with them must
