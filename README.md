@@ -263,7 +263,8 @@ Metal3 links: below). **CI cost:** from a clean clone `tests/test_double_height.
   (115 s and 57 s routing, 230 s + 126 s + 206 s failing); ls2_x2's first candidate routes in 20.7 s, hs2/hs3_x2's
   at bias +1 after bias 0 fails (107 + 19 s, 93 + 19 s), their second candidate's bias 0 alone fails in 655/592 s
   (runs stopped there). So most of an x2's drawing is drawing candidates after one has routed; all four keep
-  candidate 0 (the narrowest-first sort is stable and all are 32 sites). Not changed here.
+  candidate 0 in the strictest access mode, bias 0 (LS) / +1 (HS) (checked: that drawing equals the built cell
+  shape for shape). Not changed here.
   **Main reverted the merge of this branch (137a858) for this drawing time**; merging `pg4m3` again brings only the
   commits after 5d48228 (these views and notes) unless that revert is reverted first.
   The LEF carries the Metal3 and the Via2 cuts (PORT of the linked input, or OBS), and the LEF-against-GDS check
