@@ -106,11 +106,15 @@ the former step options. **The all-cells block places them beside the library** 
 in 137a858, so it is in the history) adds the kit's Via2/Metal3 rules to the rule table (`reskew rules
 --from-kit`), draws the six input links of a pg4 x2 on Metal3 (Via1 on the pad, a Metal2 stub, Via2, a Metal3
 line), tried only after every Metal2 stage fails (the 118 cells and the pg4 x1 hash identically), and teaches the
-LEF writer and the LEF-against-GDS check Via2/Metal3. Its commit 5d48228 records the four x2 kit-DRC clean alone and in the
-double-height array, kit LVS match and function at typ and slow (not rerun on main). Not landed because one x2 drawing took over
-15 min on one core here (`rsm_pg4_ls2_x2`, cold build cache: every earlier stage runs and fails before the Metal3
-fallback), so `tests/test_double_height.py` on the pg4 set would add about 30 min to CI on 2 cores. Next: go
-straight to the Metal3 style for a two-row two-output x2.
+LEF writer and the LEF-against-GDS check Via2/Metal3. The helper measured the four x2 kit-DRC clean alone and in the
+double-height array, kit LVS match and function at typ and slow (256 vectors; not rerun on main), 15.36 × 7.56 µm
+= 116.12 µm² each, evaluate-edge delay at typ LS2/LS3 148.8/142.7 ps, HS2/HS3 186.6/177.4 ps (its views and report
+are commits 39abe95..de5938f, kept in the history by merge ee55287 with the tree unchanged). Not landed because drawing them takes too long
+for CI: 21, 13, 41 and 39 min on one core each (ls2, ls3, hs2, hs3 x2, empty build cache; every earlier stage runs
+and fails before the Metal3 fallback, and the fallback then draws all six candidates although the first one
+routes in 16-126 s), about 114 core-minutes that `tests/test_double_height.py` would add to CI. Next: for a
+two-row two-output even-fold cell try the Metal3 style first and stop at the first candidate that routes (no
+existing cell is of that kind), then `git revert 137a858` and cherry-pick 39abe95 d8a5d47 de5938f.
 
 | function | inputs → outputs | logic | variants × drives | state |
 |---|---|---|---|---|
