@@ -448,11 +448,11 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
 - The test run ends with the time each sign-off stage took (also in `reports/signoff.md`).
 - A full run writes `reports/signoff.md` (per cell DRC / LVS / LEF vs GDS / function typ / slow / XOR / Liberty and
   Verilog against a fresh characterisation, damages, stage times).
-- **Time on 2 cores** (clean clone, `CI=true taskset -c 0,1 bash .ci/run`, 2026-12-16, on the 8-core machine beside
-  other jobs): 38:33 wall with the whole-library characterisation (commit c766050: 471 passed, 1 failed, the
-  failure mended in the next commit); the fresh characterisation of every cell took 842 s of it, the cells' build
-  + DRC + LVS 314 s, extraction + function 263 s, the block 261 s. Before the whole library was compared (a 5-cell
-  sample and a one-point run of every cell instead): 26:01 wall.
+- **Time on 2 cores** (clean clone, `CI=true taskset -c 2,3 bash .ci/run`, 2026-12-16, on the 8-core machine beside
+  other jobs): **36:07 wall, 473 passed, 0 failed** (commit 137a858, the code of this README): the fresh
+  characterisation of every cell 605 s, the cells' build + DRC + LVS 399 s, extraction + function 185 s, the block
+  (122 cells) 424 s. The run before it (c766050, `taskset -c 0,1`): 38:33, 471 passed, 1 failed (mended since); before
+  the whole library was compared (a 5-cell sample and a one-point run of every cell instead): 26:01.
 
 ## Tests (`make test`)
 
