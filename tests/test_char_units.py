@@ -94,9 +94,8 @@ def test_each_transient_runs_with_its_points_step_options():
 
     assert sim.STEP_OPTIONS != sim.STRICT_OPTIONS
     points = [(0.0186, 0.001), ch.COMMON, (2.5074, 0.3)]
-    strict = {(round(s, 9), round(l, 9)) for s, l in [ch.COMMON]}
     work = [(sim.Arc("A", "Y", (), 1, 0),
-             [sim._Point(s, l, 5.0, strict=(round(s, 9), round(l, 9)) in strict) for s, l in points])]
+             [sim._Point(s, l, 5.0, strict=sim.point_key(s, l) == sim.point_key(*ch.COMMON)) for s, l in points])]
     deck = sim.arc_session("folded_inv", Path(__file__).parent / "cases" / "netlists" / "folded_inv.spice",
                            sim.corner("typ"), work, ["Y"]).splitlines()
     trans = [i for i, l in enumerate(deck) if l.startswith("tran ")]

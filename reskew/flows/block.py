@@ -428,12 +428,10 @@ class Block:
                  exclude=(), extra_sets=EXTRA_SETS):
         self.exclude = set(exclude)
         self.out = Path(out).resolve()
-        self.set_lib_dir = Path(lib_dir).resolve()
         # (set file, its views folder) for the library and every extra set; with extra sets the flow
         # reads combined views (written by step "check")
-        self.sets = [(set_path, self.set_lib_dir)] + [(Path(a), Path(b).resolve()) for a, b in extra_sets]
-        self.lib_dir = self.out / "views" if len(self.sets) > 1 else self.set_lib_dir
-        self.set_path = set_path
+        self.sets = [(set_path, Path(lib_dir).resolve())] + [(Path(a), Path(b).resolve()) for a, b in extra_sets]
+        self.lib_dir = self.out / "views" if len(self.sets) > 1 else self.sets[0][1]
         self.cores = cores or len(os.sched_getaffinity(0))
         self.echo = echo
         self.config = Path(config).resolve()
@@ -589,7 +587,7 @@ report_check_types -max_slew -max_capacitance -violators
 
     def grid_stacks_removed(self) -> list | None:
         """The power-grid via stacks that flows/allcells/pdn_clear.tcl took out because they met a
-        cell's Metal2 (pdngen does not look at standard cells)."""
+        cell's Metal2 or Metal3 (pdngen does not look at standard cells)."""
         log = self.work / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.log"
         if not log.exists():
             return None

@@ -111,46 +111,37 @@ def merge_fingers(text: str) -> str:
     return "\n".join(out) + "\n"
 
 
+def _subckt_header(lines: list[str], name: str) -> tuple[int, int, list[str], list[str]]:
+    """Where `.SUBCKT name ...` stands in `lines` (first line, one past its last continuation
+    line) with its ports and its parameters (`k=v`)."""
+    for i, line in enumerate(lines):
+        parts = line.split()
+        if len(parts) >= 2 and parts[0].upper() == ".SUBCKT" and parts[1] == name:
+            words, end = parts[2:], i + 1
+            while end < len(lines) and lines[end].startswith("+"):
+                words += lines[end][1:].split()
+                end += 1
+            return i, end, [w for w in words if "=" not in w], [w for w in words if "=" in w]
+    raise ReskewError(f"no .SUBCKT {name} in the extracted netlist")
+
+
 def ports_in_order(text: str, name: str, order: list[str]) -> str:
     """The `.SUBCKT name` line with its ports in `order` (the schematic's).  kpex takes the
     port order of KLayout's extracted circuit, which is not stable: one cell came out as
     `A B Y VDD VSS` in one run and `Y A B VDD VSS` in another (the same layout, CI on 2 cores).
     Benches connect ports by name, but the netlist is a cache key and the order of first
     appearance numbers the simulator's nodes, so it is fixed here."""
-    ports = subckt_ports(text, name)
+    lines = text.splitlines()
+    start, end, ports, params = _subckt_header(lines, name)
     if sorted(ports) != sorted(order):
         raise ReskewError(f"{name}: extracted ports {ports} are not the schematic's {order}")
-    lines, out, skip = text.splitlines(), [], False
-    for line in lines:
-        parts = line.split()
-        if len(parts) >= 2 and parts[0].upper() == ".SUBCKT" and parts[1] == name:
-            params = [p for p in parts[2:] if "=" in p]
-            out.append(" ".join([parts[0], name, *order, *params]))
-            skip = True
-            continue
-        if skip and line.startswith("+"):
-            params = [p for p in line[1:].split() if "=" in p]
-            if params:
-                out[-1] += " " + " ".join(params)
-            continue
-        skip = False
-        out.append(line)
-    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
+    head = " ".join([lines[start].split()[0], name, *order, *params])
+    return "\n".join(lines[:start] + [head] + lines[end:]) + ("\n" if text.endswith("\n") else "")
 
 
 def subckt_ports(text: str, name: str) -> list[str]:
     """Port names of `.SUBCKT name ...` (continuation lines followed)."""
-    lines = text.splitlines()
-    for i, line in enumerate(lines):
-        parts = line.split()
-        if len(parts) >= 2 and parts[0].upper() == ".SUBCKT" and parts[1] == name:
-            ports = parts[2:]
-            for cont in lines[i + 1:]:
-                if not cont.startswith("+"):
-                    break
-                ports += cont[1:].split()
-            return [p for p in ports if "=" not in p]
-    raise ReskewError(f"no .SUBCKT {name} in the extracted netlist")
+    return _subckt_header(text.splitlines(), name)[2]
 
 
 def _gds_content(data: bytes) -> bytes:

@@ -265,6 +265,11 @@ def arc_session(cell: str, netlist: Path, c: Corner, work: list, outputs: list) 
     return "\n".join(lines) + "\n"
 
 
+def point_key(slew: float, load: float) -> tuple[float, float]:
+    """A (slew, load) point as a set key, whatever rounding its floats came through."""
+    return round(slew, 9), round(load, 9)
+
+
 def simulate_arcs(cell: str, netlist: Path, c: Corner, arcs: list, points: list, outputs: list,
                   out: Path, settle: float | None = None, reference_step: float | None = None,
                   settle_scale: float = 1.0, strict_points=()) -> list[list[dict]]:
@@ -277,9 +282,9 @@ def simulate_arcs(cell: str, netlist: Path, c: Corner, arcs: list, points: list,
     windows (the reference's).  A point whose output has not settled (2 % of VDD) before
     the next edge or the end is rerun with its window doubled (at most MAX_SETTLE_TRIES
     times), in one more session with the other such points."""
-    strict = {(round(s, 9), round(l, 9)) for s, l in strict_points}
+    strict = {point_key(s, l) for s, l in strict_points}
     work = [(arc, [_Point(s, l, settle_scale * (settle or settle_window([(s, l)], c)), fixed_step=reference_step,
-                          strict=(round(s, 9), round(l, 9)) in strict)
+                          strict=point_key(s, l) in strict)
                    for s, l in points]) for arc in arcs]
     v = c.vdd
     for _try in range(MAX_SETTLE_TRIES + 1):
