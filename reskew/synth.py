@@ -45,6 +45,15 @@ def cell_name_for(request) -> str:
 
 
 CACHE = BUILD / "cellcache"
+
+
+def cache_dir() -> Path:
+    """Where drawn cells are kept: $RESKEW_CELLCACHE when set (the tests put it in their own
+    temporary folder, so that a test run writes nothing into the checkout), else CACHE."""
+    import os
+
+    env = os.environ.get("RESKEW_CELLCACHE")
+    return Path(env) if env else CACHE
 _SOURCE_DIGEST: str | None = None
 
 
@@ -81,7 +90,7 @@ def build(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: i
     import pickle
 
     rules = rules or load_rules()
-    path = CACHE / f"{_cache_key(function, skew, s, drive, height, clocked, rules=rules)}.pkl"
+    path = cache_dir() / f"{_cache_key(function, skew, s, drive, height, clocked, rules=rules)}.pkl"
     if path.is_file():
         try:
             return pickle.loads(path.read_bytes())

@@ -19,6 +19,21 @@ def pytest_configure(config):
     os.environ["PDK"] = "ihp-sg13g2"
 
 
+@pytest.fixture(scope="session", autouse=True)
+def _cell_cache_out_of_the_checkout(tmp_path_factory):
+    """Drawn cells are cached in this session's temporary folder (also for the CLI's
+    subprocesses, through the environment): a test run writes nothing into the checkout."""
+    os.environ["RESKEW_CELLCACHE"] = str(tmp_path_factory.mktemp("cellcache"))
+    yield
+
+
+@pytest.fixture(scope="session")
+def work_dir(tmp_path_factory):
+    """One folder per session for GDS/CDL, extractions and benches that several tests share
+    (the function check and the characterisation extract every cell once, here)."""
+    return tmp_path_factory.mktemp("build")
+
+
 def pytest_sessionfinish(session, exitstatus):
     """Write reports/signoff.md when the whole sign-off ran in this session."""
     import signoff

@@ -6,7 +6,7 @@ from reskew.rules import load_rules
 
 
 def test_cache_hit_equals_a_fresh_build(tmp_path, monkeypatch):
-    monkeypatch.setattr(synth, "CACHE", tmp_path)
+    monkeypatch.setenv("RESKEW_CELLCACHE", str(tmp_path))
     first = synth.build("nand2", "ls", 2, 1)
     assert len(list(tmp_path.glob("*.pkl"))) == 1
     assert synth.build("nand2", "ls", 2, 1) == first
