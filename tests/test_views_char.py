@@ -25,14 +25,26 @@ from reskew.views.liberty import cell_text, liberty_text, strip_date
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "lib"
-BUILD = ROOT / "build"          # GDS/CDL/extraction shared with `make lib` (cached by content)
-OUT = BUILD / "test_views"
 CORNERS = [sim.corner("typ"), sim.corner("slow")]
+HANG_S = 1800       # a tool that has not exited by then is reported as hung (a guard, not a gate)
+
+
+def run_tool(cmd, **kw):
+    try:
+        return subprocess.run(cmd, capture_output=True, text=True, timeout=HANG_S, **kw)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"{cmd[0]} hung (no exit after {HANG_S} s): {' '.join(map(str, cmd))}")
 
 
 @pytest.fixture(scope="module")
-def cells():
-    return ch.built_cells(out=BUILD)
+def cells(work_dir):
+    """Every cell drawn into the session's work folder (the function check extracts there too)."""
+    return ch.built_cells(out=work_dir)
+
+
+@pytest.fixture
+def out(tmp_path):
+    return tmp_path
 
 
 def _lib_path(c):
@@ -45,15 +57,14 @@ def test_committed_lef_equals_regenerated(cells):
     assert (LIB / "rsm.lef").read_text() == lef_text([c["built"].geometry for c in cells])
 
 
-def test_openroad_reads_lef_without_warning():
+def test_openroad_reads_lef_without_warning(out):
     from reskew.verification.kit import pdk_root
 
     lefdir = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lef"
-    OUT.mkdir(parents=True, exist_ok=True)
-    tcl = OUT / "read_lef.tcl"
+    tcl = out / "read_lef.tcl"
     tcl.write_text(f"read_lef {lefdir / 'sg13g2_tech.lef'}\nread_lef {lefdir / 'sg13g2_stdcell.lef'}\n"
                    f"read_lef {LIB / 'rsm.lef'}\nexit\n")
-    p = subprocess.run(["openroad", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
+    p = run_tool(["openroad", "-no_splash", "-exit", str(tcl)], cwd=out)
     log = p.stdout + p.stderr
     assert p.returncode == 0, log
     assert "created" in log and "rsm.lef" in log
@@ -62,12 +73,11 @@ def test_openroad_reads_lef_without_warning():
 
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda c: c.tag)
-def test_opensta_reads_liberty(corner):
+def test_opensta_reads_liberty(corner, out):
     path = _lib_path(corner)
-    OUT.mkdir(parents=True, exist_ok=True)
-    tcl = OUT / f"sta_{corner.tag}.tcl"
+    tcl = out / f"sta_{corner.tag}.tcl"
     tcl.write_text(f"read_liberty {path}\nputs \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
-    p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
+    p = run_tool(["sta", "-no_splash", "-exit", str(tcl)], cwd=out)
     log = p.stdout + p.stderr
     assert p.returncode == 0, log
     bad = [l for l in log.splitlines() if re.search(r"\b(error|warning)\b", l, re.I)]
@@ -82,28 +92,40 @@ def test_committed_liberty_lists_every_cell(cells, corner):
     assert names == {c["name"] for c in cells}
 
 
-def test_committed_views_equal_a_fresh_characterisation_of_every_cell(cells):
+@pytest.fixture(scope="module")
+def fresh(cells, work_dir):
+    """Every cell characterised fresh at typ and slow (extraction shared with the function check)."""
+    import signoff as registry
+
+    with registry.stage("characterisation of every cell, typ + slow, fresh; Liberty and Verilog compared"):
+        return ch.characterise(cells, CORNERS, work_dir, fresh=True)
+
+
+def test_committed_views_equal_a_fresh_characterisation_of_every_cell(cells, fresh):
     """Issue 6, check 1: every cell rebuilt from source and characterised fresh at typ and
     slow (nothing taken from build/char) must print exactly as the committed Liberty files
     (every cell block and the header, all but the date line) and lib/rsm.v.  Each cell's
     outcome goes into reports/signoff.md."""
     import signoff as registry
+    from reskew.views.liberty import first_difference
     from reskew.views.verilog import module_text, verilog_text
 
-    with registry.stage("characterisation of every cell, typ + slow, fresh; Liberty and Verilog compared"):
-        res = ch.characterise(cells, CORNERS, BUILD, fresh=True)
+    res = fresh
     print(f"\nfresh characterisation: {len(cells)} cells x {len(CORNERS)} corners in {res['_seconds']:.0f} s wall, "
           f"{res['_cpu_seconds']:.0f} CPU-s, {res['_workers']} processes")
     differ = {c["name"]: [] for c in cells}
+    first = {}
     head = lambda t: strip_date(t.split("\n  cell (")[0])
     for c in CORNERS:
         text, committed_text = liberty_text(res[c.tag], c), _lib_path(c).read_text()
-        assert head(text) == head(committed_text), f"{c.tag}: Liberty header differs from a fresh run"
-        committed, fresh = cell_blocks(committed_text), cell_blocks(strip_date(text))
-        assert set(fresh) == set(committed) == set(differ)
-        for name in fresh:
-            if fresh[name] != committed[name]:
+        assert head(text) == head(committed_text), \
+            f"{c.tag}: Liberty header differs from a fresh run: {first_difference(head(committed_text), head(text))}"
+        committed, new = cell_blocks(committed_text), cell_blocks(strip_date(text))
+        assert set(new) == set(committed) == set(differ)
+        for name in new:
+            if new[name] != committed[name]:
                 differ[name].append(c.tag)
+                first.setdefault(name, f"{c.tag}: {first_difference(committed[name], new[name])}")
     typ = {n: r for n, r in res[CORNERS[0].tag].items() if not n.startswith("_")}
     committed_v = (LIB / "rsm.v").read_text()
     for name, r in typ.items():
@@ -113,28 +135,44 @@ def test_committed_views_equal_a_fresh_characterisation_of_every_cell(cells):
         registry.cell(name)["lib"] = (f"DIFFERS ({', '.join(where)})" if where
                                       else "equal (typ, slow, Verilog)")
     bad = {n: w for n, w in differ.items() if w}
-    assert not bad, f"{len(bad)} cell(s) differ from a fresh characterisation: {dict(list(bad.items())[:5])}"
+    assert not bad, (f"{len(bad)} cell(s) differ from a fresh characterisation: {dict(list(bad.items())[:5])}; "
+                     "first differing entries:\n" + "\n".join(f"  {v}" for v in list(first.values())[:5]))
     assert verilog_text(typ) == committed_v
 
 
-def test_one_arc_per_cell_resimulated_within_10_percent(cells):
+ALONE = ("rsm_pg2_ls2_x2", "rsm_aoi21_s1_x2")     # the two cells a 2-core CI run once found different
+
+
+@pytest.mark.parametrize("name", ALONE)
+def test_a_cell_alone_prints_as_inside_the_whole_run(cells, fresh, name, tmp_path):
+    """Reproducible characterisation: the cell extracted alone (its own KLayout process, no batch) and
+    characterised by one process in a folder of its own prints exactly as inside the whole-library run
+    (batched extraction, every core), at both corners."""
+    from reskew.views.liberty import cell_text, first_difference
+
+    cell = next(c for c in cells if c["name"] == name)
+    alone = ch.characterise([cell], CORNERS, tmp_path, workers=1, fresh=True, cache=False)
+    for c in CORNERS:
+        a, b = "\n".join(cell_text(fresh[c.tag][name])), "\n".join(cell_text(alone[c.tag][name]))
+        assert a == b, f"{c.tag}: {first_difference(a, b)}"
+
+
+def test_one_arc_per_cell_resimulated_within_10_percent(cells, work_dir, out):
     """Every cell: one arc (rotating), one table point (rotating), fresh single-point run, typ."""
     from reskew.verification.resim import resimulate
 
-    findings = resimulate(_lib_path(CORNERS[0]).read_text(), cells, CORNERS[0], BUILD, OUT / "sim")
+    findings = resimulate(_lib_path(CORNERS[0]).read_text(), cells, CORNERS[0], work_dir, out / "sim")
     assert {f.probe.cell for f in findings} == {c["name"] for c in cells}
     bad = [str(f) for f in findings if not f.ok]
     assert not bad, "\n".join(bad)
 
 
-def test_icarus_and_yosys_read_verilog():
+def test_icarus_and_yosys_read_verilog(out):
     v = LIB / "rsm.v"
-    OUT.mkdir(parents=True, exist_ok=True)
     for flags in ([], ["-gspecify"]):
-        p = subprocess.run(["iverilog", *flags, "-o", str(OUT / "rsm.vvp"), str(v)], capture_output=True, text=True)
+        p = run_tool(["iverilog", *flags, "-o", str(out / "rsm.vvp"), str(v)], cwd=out)
         assert p.returncode == 0 and "error" not in (p.stdout + p.stderr).lower(), p.stdout + p.stderr
-    p = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify {v}; hierarchy; stat"],
-                       capture_output=True, text=True, timeout=300)
+    p = run_tool(["yosys", "-q", "-p", f"read_verilog -specify {v}; hierarchy; stat"], cwd=out)
     assert p.returncode == 0, p.stdout + p.stderr
 
 

@@ -179,6 +179,34 @@ def verify_library(set_path=None, rules_path=None, out: Path = Path("build"), re
     return result
 
 
+@dataclass(frozen=True)
+class WidthMiss:
+    cell: str
+    sites: int
+    kit_cell: str
+    kit_sites: int
+    allowed: int
+    reason: str
+
+
+def width_misses(rows, kit=None) -> list[WidthMiss]:
+    """x1 cells wider than issue 3's target: S = 1 no wider than the nearest kit x1 cell, S = 2/3 at
+    most one site wider (reports/cells.md lists them; reports/unmet.md carries each as a row)."""
+    kit = kit if kit is not None else kit_cell_sizes()
+    site_um = load_rules().site_width
+    out = []
+    for r in rows:
+        kname = nearest_kit_cell(r.function, r.drive, kit)
+        if not kname or r.drive != 1 or not kname.endswith("_1"):
+            continue
+        kit_sites = round(kit[kname][0] / site_um)
+        allowed = kit_sites + (0 if "_s1_" in r.name else 1)
+        sites = round(r.width_nm / 1000 / site_um)
+        if sites > allowed:
+            out.append(WidthMiss(r.name, sites, kname, kit_sites, allowed, width_reason(r)))
+    return out
+
+
 def write_report(result: LibraryResult, path: Path) -> None:
     kit = kit_cell_sizes()
     lines = ["# Cells", "",
@@ -189,7 +217,8 @@ def write_report(result: LibraryResult, path: Path) -> None:
              "on the cell alone; LVS: the kit's `run_lvs.py --run_mode=deep` against our CDL.", "",
              "| cell | sites | µm² | nearest kit cell | kit µm² | ratio | transistors (W µm per finger) | DRC | LVS | gen s |",
              "|---|---|---|---|---|---|---|---|---|---|"]
-    misses = []
+    misses = [f"| {m.cell} | {m.sites} | {m.kit_cell} {m.kit_sites} | +{m.sites - m.allowed} | {m.reason} |"
+              for m in width_misses(result.rows, kit)]
     for r in result.rows:
         area = r.width_nm * r.height_nm / 1e6
         kname = nearest_kit_cell(r.function, r.drive, kit)
@@ -208,11 +237,6 @@ def write_report(result: LibraryResult, path: Path) -> None:
         drc = "0 errors" if not r.drc else " ".join(f"{k}:{v}" for k, v in r.drc.items())
         lines.append(f"| {r.name} | {r.width_nm // 480} | {area:.3f} | {kit_cols} | {devs} | {drc} | "
                      f"{'PASS' if r.lvs_ok else 'FAIL: ' + r.lvs} | {r.seconds:.3f} |")
-        if kw and r.drive == 1 and kname.endswith("_1"):
-            allowed = round(kw / 0.48) + (0 if "_s1_" in r.name else 1)
-            sites = r.width_nm // 480
-            if sites > allowed:
-                misses.append(f"| {r.name} | {sites} | {kname} {round(kw / 0.48)} | +{sites - allowed} | {width_reason(r)} |")
     lines += ["", "## Width targets missed", "",
               "Target: S = 1 x1 cells no wider than the nearest kit x1 cell, S = 2/3 x1 at most one site wider.",
               "Our x1 devices follow the equivalent-inverter method (unit nmos 0.40 µm, pmos x ratio; a stack of k",

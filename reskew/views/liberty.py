@@ -133,3 +133,47 @@ def liberty_text(results: dict, corner, date: str | None = None) -> str:
 
 def strip_date(text: str) -> str:
     return "\n".join(l for l in text.splitlines() if not l.strip().startswith("date :"))
+
+
+def first_difference(committed: str, fresh: str) -> str | None:
+    """Where two Liberty texts (or two cell blocks) first differ, as a library designer reads it:
+    the group path (cell, pin, timing arc, table), the table index (slew row, load column) and both
+    values; None when they are equal.  The date line is ignored."""
+    import re
+
+    a, b = strip_date(committed).splitlines(), strip_date(fresh).splitlines()
+    path: list[str] = []
+    row = -1
+    related = ""
+    for k in range(max(len(a), len(b))):
+        la, lb = (a[k] if k < len(a) else "<end>"), (b[k] if k < len(b) else "<end>")
+        line = la.strip()
+        if la != lb:
+            where = " / ".join(path) or "library"
+            m_a, m_b = re.search(r'"([^"]+)"', la), re.search(r'"([^"]+)"', lb)
+            if row >= 0 and m_a and m_b and la.strip().startswith('"'):
+                va, vb = m_a.group(1).split(", "), m_b.group(1).split(", ")
+                col = next((j for j, (x, y) in enumerate(zip(va, vb)) if x != y), min(len(va), len(vb)))
+                get = lambda v: v[col] if col < len(v) else "<none>"
+                return (f"{where}: index [{row}][{col}] (slew {ch.INDEX_SLEW[row]} ns, load "
+                        f"{ch.INDEX_LOAD[col] if col < len(ch.INDEX_LOAD) else '?'} pF): committed {get(va)}, "
+                        f"fresh {get(vb)}")
+            return f"{where}: committed `{la.strip()}`, fresh `{lb.strip()}` (line {k + 1})"
+        if line.endswith("{"):
+            name = line[:-1].strip()
+            if name.startswith("timing ()") or name.startswith("internal_power ()"):
+                name = name.split()[0]
+            path.append(name)
+            row = -1
+        elif line.startswith("related_pin"):
+            related = line.split(":", 1)[1].strip(' ";')
+            path[-1] = f"{path[-1]} {related}"
+        elif line.startswith("values ("):
+            row = 0
+        elif row >= 0 and line.startswith('"'):
+            row += 1
+        elif line.startswith("}"):
+            if path:
+                path.pop()
+            row = -1
+    return None

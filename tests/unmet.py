@@ -1,0 +1,150 @@
+"""reports/unmet.md, the one list of figures not met today: read it, and measure each figure.
+
+Each row names a figure, its target, the measured value, where it is measured and the issue it belongs
+to.  `missed_*` functions return, for one family of figures, {figure: measured text} of the figures
+that miss their target now; tests/test_unmet.py compares them with the list (conftest prints it)."""
+
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+UNMET = ROOT / "reports" / "unmet.md"
+COLUMNS = ("figure", "target", "measured", "where measured", "issue")
+
+
+def read_rows(text: str) -> dict[str, dict]:
+    """figure -> its row (a dict over COLUMNS), from the first Markdown table of `text`."""
+    lines = [l.strip() for l in text.splitlines() if l.strip().startswith("|")]
+    if len(lines) < 2:
+        raise ValueError("no table")
+    head = [c.strip() for c in lines[0].strip("|").split("|")]
+    if tuple(head) != COLUMNS:
+        raise ValueError(f"columns {head}, expected {list(COLUMNS)}")
+    rows = {}
+    for line in lines[2:]:
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if len(cells) != len(COLUMNS) or not all(cells):
+            raise ValueError(f"row with an empty or missing column: {line}")
+        row = dict(zip(COLUMNS, cells))
+        if row["figure"] in rows:
+            raise ValueError(f"figure listed twice: {row['figure']}")
+        rows[row["figure"]] = row
+    return rows
+
+
+def unmet_rows() -> dict[str, dict]:
+    return read_rows(UNMET.read_text())
+
+
+def compare(listed: dict[str, dict], missed: dict[str, str], family: str, same=None) -> list[str]:
+    """Problems of one family of figures (names starting with `family`): a missed figure not listed, a
+    listed one that is met, a listed value other than the measured one (`same(listed, measured)`,
+    default: equal text)."""
+    same = same or (lambda a, b: a == b)
+    mine = {f: r for f, r in listed.items() if f.startswith(family)}
+    problems = [f"missed but not listed: {f} (measured {v})" for f, v in missed.items() if f not in mine]
+    problems += [f"listed but met: {f} (listed {r['measured']})" for f, r in mine.items() if f not in missed]
+    problems += [f"{f}: listed {mine[f]['measured']}, measured {v}" for f, v in missed.items()
+                 if f in mine and not same(mine[f]["measured"], v)]
+    return problems
+
+
+# ---- the families ------------------------------------------------------------------------------------
+
+WIDTH = "width "
+
+
+def missed_widths(rows) -> dict[str, str]:
+    """Issue 3's width targets over the sign-off's rows (verification.signoff.width_misses)."""
+    from reskew.verification.signoff import width_misses
+
+    return {f"{WIDTH}{m.cell}": f"{m.sites} sites" for m in width_misses(rows)}
+
+
+BLOCK_SLACK = "all-cells block worst slack"
+
+
+def missed_block_slack(run) -> dict[str, str]:
+    """The all-cells block's worst slack at each corner against its clock (target: not negative)."""
+    out = {}
+    for corner in ("typ", "slow"):
+        slack = run.sta[corner]["slack"]
+        if slack < 0:
+            out[f"{BLOCK_SLACK}, {corner}"] = f"{slack:.3f} ns"
+    return out
+
+
+def same_slack(listed: str, measured: str, tolerance_ns: float = 0.05) -> bool:
+    """A listed slack agrees with the run's within `tolerance_ns` (both written as '<x> ns')."""
+    def value(text):
+        m = re.fullmatch(r"(-?[0-9.]+) ns", text.strip())
+        return float(m.group(1)) if m else None
+
+    a, b = value(listed), value(measured)
+    return a is not None and b is not None and abs(round((a - b) * 1000)) <= round(tolerance_ns * 1000)  # in ps
+
+
+# Figures measured by a bench (speed is never asserted in a test): name -> (result file, cores the
+# target is stated for, or None for any).  Each result file holds target_s, measured_s and cores.
+BENCHES = {
+    "time: all-cells block flow": ("benches/block_time.result.yaml", 2),
+    "time: whole-library characterisation": ("benches/char_time.result.yaml", 2),
+    "time: reskew synth of one cell": ("benches/synth_time.result.yaml", None),
+    "time: generating the 20 NAND2/NOR2 cells": ("benches/generation_time.result.yaml", None),
+}
+BENCH = "time: "
+
+
+def bench_result(path: str) -> dict:
+    import yaml
+
+    f = ROOT / path
+    if not f.is_file():
+        raise FileNotFoundError(f"{path} missing: run its bench (benches/{Path(path).name.split('.')[0]}.py)")
+    return yaml.safe_load(f.read_text())
+
+
+def missed_benches(results: dict[str, dict] | None = None) -> dict[str, str]:
+    """Figures of the bench results whose measured time is not under the target.  A result measured
+    on other cores than its target names is refused (it says nothing about the target)."""
+    out = {}
+    for figure, (path, cores) in BENCHES.items():
+        r = (results or {}).get(figure) or bench_result(path)
+        if cores is not None and r["cores"] != cores:
+            raise ValueError(f"{path}: measured on {r['cores']} cores, the target is for {cores}: "
+                             f"run the bench under taskset with {cores} cores")
+        if not r["measured_s"] < r["target_s"]:
+            out[figure] = f"{r['measured_s']:g} s"
+    return out
+
+
+PG4_X2 = "pg4 x2 cells in cells_pg4.toml"
+
+
+def missed_pg4_x2() -> dict[str, str]:
+    """Issue 7 asks for the radix-4 P/G blocks at x1 and x2 (LS and HS, S = 2 and 3: four x2 cells)."""
+    from reskew.library import load_set
+
+    x2 = [r for r in load_set(ROOT / "cells_pg4.toml") if r.function == "pg4" and r.drive == 2]
+    return {} if len(x2) >= 4 else {PG4_X2: f"{len(x2)} of 4"}
+
+
+CLOCK_ARCS = "clocked cells with a clock arc in the typ Liberty"
+
+
+def missed_clock_arcs() -> dict[str, str]:
+    """Issue 15: every clocked cell has a CLK -> Y (LS) or CLKN -> Y (HS) timing arc."""
+    from reskew.char import LIB_PREFIX
+    from reskew.library import load_set
+    from reskew.synth import cell_name_for
+    from reskew.verification.resim import cell_blocks
+
+    clocked = [cell_name_for(r) for r in load_set() if r.clocked]
+    blocks = cell_blocks((ROOT / "lib" / f"{LIB_PREFIX}_typ_1p20V_25C.lib").read_text())
+    with_arc = [n for n in clocked if re.search(r'related_pin : "CLKN?"', blocks[n])]
+    return {} if len(with_arc) == len(clocked) else {CLOCK_ARCS: f"{len(with_arc)} of {len(clocked)}"}
+
+
+FAMILIES = (WIDTH, BLOCK_SLACK, BENCH, PG4_X2, CLOCK_ARCS)
