@@ -71,9 +71,15 @@ def library_signoff(tmp_path_factory):
 
 
 def pytest_terminal_summary(terminalreporter):
-    """Print the time each sign-off stage took (also written to reports/signoff.md)."""
+    """Print the damage tests' seeds and cells, and the time each sign-off stage took
+    (both also written to reports/signoff.md)."""
     import signoff
 
+    seeds = signoff.RESULTS["seeds"]
+    if seeds:
+        terminalreporter.section(f"damage seeds (commit seed {signoff.RESULTS['commit_seed']})")
+        for test, s in seeds.items():
+            terminalreporter.write_line(f"{s['seed']:20d}  {test} -> {s.get('cell', '(no cell drawn)')}")
     stages = signoff.RESULTS["stages"]
     if stages:
         terminalreporter.section("sign-off stage times")

@@ -9,9 +9,10 @@ from pathlib import Path
 
 RESULTS = {
     "cells": {},         # cell -> {"drc": ..., "lvs": ..., "typ": ..., "slow": ..., "xor": ...}
-    "damage": [],        # (damage, cell, check, caught)
+    "damage": [],        # (test, seed, damage, cell, check, caught)
     "stages": defaultdict(float),   # stage -> seconds
-    "seed": None,
+    "commit_seed": None,  # damage.commit_seed() of this checkout
+    "seeds": {},         # damage test -> {"seed": its own seed, "cell": the cell it drew}
 }
 REPORT = Path(__file__).resolve().parents[1] / "reports" / "signoff.md"
 PARTS = ("drc", "lvs", "lef", "typ", "slow", "xor", "lib")
@@ -57,9 +58,10 @@ def write_report(path: Path = REPORT):
         for p in PARTS:
             ok[p] += c.get(p, "").startswith(("PASS", "clean", "matches", "0 errors", "differs", "no kit cell", "equal"))
     lines += ["", "Totals (passing / cells): " + ", ".join(f"{p} {ok[p]}/{len(cells)}" for p in PARTS), "",
-              f"## Damaged copies (seed {RESULTS['seed']}, from the commit)", "",
-              "| damage | cell | check | caught |", "|---|---|---|---|"]
-    lines += [f"| {d} | {c} | {chk} | {'yes' if caught else 'NO'} |" for d, c, chk, caught in RESULTS["damage"]]
+              f"## Damaged copies (commit seed {RESULTS['commit_seed']}; each test's own seed from it and its name)",
+              "", "| test | seed | damage | cell | check | caught |", "|---|---|---|---|---|---|"]
+    lines += [f"| {t} | {seed} | {d} | {c} | {chk} | {'yes' if caught else 'NO'} |"
+              for t, seed, d, c, chk, caught in RESULTS["damage"]]
     lines += ["", "## Stage times (this run)", "", "| stage | seconds |", "|---|---|"]
     lines += [f"| {s} | {t:.1f} |" for s, t in RESULTS["stages"].items()]
     path.write_text("\n".join(lines) + "\n")

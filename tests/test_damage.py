@@ -1,7 +1,10 @@
 """Damaged copies must be caught by the check named for them.
 
 Each damage falls on a cell chosen with a seed taken from the commit, so the
-checks are not tuned to one cell; the seed and the cells are printed."""
+checks are not tuned to one cell.  Every test draws from its own generator,
+seeded by (commit seed, test name) (damage.seed_for_test), so a test's cell does
+not depend on which tests ran before it; the seeds and the cells are printed
+(and listed in pytest's terminal summary and in the sign-off report)."""
 
 import random
 
@@ -10,34 +13,51 @@ import pytest
 from reskew.library import load_set
 from reskew.netlist.topology import rows_of
 from reskew.synth import build_request, cell_name_for, write
-from reskew.verification.damage import Damage, commit_seed, cut_gate, remove_gate_contact, spacing_cut, swap_labels
+from reskew.verification.damage import (Damage, commit_seed, cut_gate, remove_gate_contact, seed_for_test,
+                                       spacing_cut, swap_labels)
 from reskew.verification.drc import run_drc, violations_in
 from reskew.verification.lvs import run_lvs
 
-SEED = commit_seed()
 REQUESTS = load_set()
 ASYMMETRIC = {"aoi21": ("A1", "B1"), "oai21": ("A1", "B1"), "aoi22": ("A1", "B2"), "oai22": ("A2", "B1"),
               "pg2": None}
 
 
 def pick(rng, requests):
+    import signoff as registry
+
     req = rng.choice(requests)
-    return req, cell_name_for(req)
+    name = cell_name_for(req)
+    registry.RESULTS["seeds"][rng.test]["cell"] = name
+    print(f"{rng.test}: seed {rng.seed_value} -> {name}")
+    return req, name
 
 
-@pytest.fixture(scope="module")
-def rng():
+@pytest.fixture(scope="session")
+def commit():
+    return commit_seed()    # raises (the test errors) when git or `git rev-parse HEAD` fails
+
+
+@pytest.fixture
+def rng(request, commit):
+    """This test's own generator, seeded by (commit seed, test name)."""
     import signoff as registry
 
-    print(f"damage seed {SEED} (from the commit)")
-    registry.RESULTS["seed"] = SEED
-    return random.Random(SEED)
+    test = request.node.name
+    seed = seed_for_test(commit, test)
+    r = random.Random(seed)
+    r.test, r.seed_value = test, seed
+    registry.RESULTS["commit_seed"] = commit
+    registry.RESULTS["seeds"][test] = {"seed": seed}
+    print(f"{test}: seed {seed} (commit seed {commit})")
+    return r
 
 
-def record(dmg, check, caught):
+def record(rng, dmg, check, caught):
     import signoff as registry
 
-    registry.RESULTS["damage"].append((f"{dmg.kind} ({dmg.detail})", dmg.cell, check, caught))
+    registry.RESULTS["damage"].append((rng.test, rng.seed_value, f"{dmg.kind} ({dmg.detail})", dmg.cell, check,
+                                       caught))
 
 
 def built(req, tmp_path):
@@ -54,7 +74,7 @@ def test_spacing_cut_fails_kit_drc(rng, tmp_path, kit_rules):
     print(f"{dmg.kind}: {dmg.cell}: {dmg.detail}")
     run_drc(dmg.gds, tmp_path / "drc")
     counts = violations_in(tmp_path / "drc")
-    record(dmg, "kit DRC M1.b", counts.get("M1.b", 0) > 0)
+    record(rng, dmg, "kit DRC M1.b", counts.get("M1.b", 0) > 0)
     assert counts.get("M1.b", 0) > 0, f"{name}: damaged copy not caught: {dict(counts)}"
 
 
@@ -65,7 +85,7 @@ def test_removed_contact_fails_lvs(rng, tmp_path):
     dmg = remove_gate_contact(gds, tmp_path / "damaged" / f"{name}.gds", rng)
     print(f"{dmg.kind}: {dmg.cell}: {dmg.detail}")
     caught = not run_lvs(dmg.gds, cdl, tmp_path / "lvs").passed
-    record(dmg, "kit LVS", caught)
+    record(rng, dmg, "kit LVS", caught)
     assert caught
 
 
@@ -77,7 +97,7 @@ def test_swapped_inputs_fail_lvs(rng, tmp_path):
     dmg = swap_labels(gds, tmp_path / "damaged" / f"{name}.gds", a, b_)
     print(f"{dmg.kind}: {dmg.cell}: {dmg.detail}")
     caught = not run_lvs(dmg.gds, cdl, tmp_path / "lvs").passed
-    record(dmg, "kit LVS", caught)
+    record(rng, dmg, "kit LVS", caught)
     assert caught
 
 
@@ -87,7 +107,7 @@ def test_cut_gate_fails_lvs(rng, tmp_path):
     dmg = cut_gate(gds, tmp_path / "damaged" / f"{name}.gds", rng)
     print(f"{dmg.kind}: {dmg.cell}: {dmg.detail}")
     caught = not run_lvs(dmg.gds, cdl, tmp_path / "lvs").passed
-    record(dmg, "kit LVS", caught)
+    record(rng, dmg, "kit LVS", caught)
     assert caught
 
 
@@ -140,7 +160,7 @@ def test_cut_gate_fails_the_post_extraction_function_check(rng, tmp_path):
     print(f"{dmg.kind}: {dmg.cell}: {dmg.detail} (function check)")
     bad = check_function([b], models, corners=("typ",), out=tmp_path / "bad", layouts={b.name: dmg.gds})
     caught = any(not r.passed for r in bad)
-    record(dmg, "post-extraction function (typ)", caught)
+    record(rng, dmg, "post-extraction function (typ)", caught)
     assert caught, f"{name}: cut gate not seen by the function check"
 
 
@@ -160,7 +180,7 @@ def test_moved_lef_pin_fails_the_lef_against_gds_check(rng, tmp_path, kit_rules)
     damaged = move_pin(lef, name, pin, kit_rules.site_width)
     problems = check_lef(damaged, {name: gds})[name]
     caught = bool(problems)
-    record(Damage("LEF pin moved off its Metal1", name, f"pin {pin} shifted one site", gds), "LEF against GDS",
+    record(rng, Damage("LEF pin moved off its Metal1", name, f"pin {pin} shifted one site", gds), "LEF against GDS",
            caught)
     print(f"LEF pin moved: {name}.{pin}: {problems[:2]}")
     assert caught
@@ -191,7 +211,7 @@ def test_halved_liberty_delay_fails_the_resimulation_check(rng, tmp_path):
     assert damaged != lib
     bad = resimulate(damaged, [cell], corner, build, tmp_path / "sim", every_arc=True)
     caught = any(not f.ok for f in bad)
-    record(Damage("Liberty delay halved", name, f"{kind} of arc {arcs[k]['related']}->{arcs[k]['output']}", gds),
+    record(rng, Damage("Liberty delay halved", name, f"{kind} of arc {arcs[k]['related']}->{arcs[k]['output']}", gds),
            "re-simulation (typ)", caught)
     print(f"Liberty halved: {name} {kind} arc {k}: {[str(f) for f in bad if not f.ok]}")
     assert caught

@@ -7,13 +7,16 @@ build/gds) and says what it did.
 
 from __future__ import annotations
 
+import hashlib
 import random
+import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
 
+from .. import ReskewError
 from ..drawing.layers import LAYERS
 
 
@@ -26,13 +29,28 @@ class Damage:
 
 
 def commit_seed(repo: Path | None = None) -> int:
-    """A seed from the checked-out commit, so each commit damages other cells."""
+    """A seed from the checked-out commit, so each commit damages other cells.
+
+    A missing git, a folder that is not a git checkout, or any other failure of
+    `git rev-parse HEAD` is an error: a seed made up here (say 0) would damage the
+    same cells on every commit without anyone noticing."""
+    where = repo or Path(__file__).resolve().parents[2]
     try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True,
-                              cwd=repo or Path(__file__).resolve().parents[2], check=True).stdout.strip()
-        return int(head[:12], 16)
-    except (subprocess.CalledProcessError, FileNotFoundError, ValueError):
-        return 0
+        p = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, cwd=where)
+    except FileNotFoundError as exc:
+        raise ReskewError(f"commit seed: git is not on PATH ({exc}); the damage tests need the commit") from exc
+    head = p.stdout.strip()
+    if p.returncode != 0 or not re.fullmatch(r"[0-9a-f]{40}([0-9a-f]{24})?", head):
+        raise ReskewError(f"commit seed: `git rev-parse HEAD` in {where} failed (rc {p.returncode}): "
+                          f"{(p.stderr.strip() or head or 'no output').splitlines()[0]}")
+    return int(head[:12], 16)
+
+
+def seed_for_test(commit: int, test: str) -> int:
+    """The seed of one damage test: a stable digest of (commit seed, test name), so a test
+    damages the same cell whichever tests ran before it (Python's own hash() is salted
+    per process and would not do)."""
+    return int(hashlib.sha256(f"{commit}:{test}".encode()).hexdigest()[:16], 16)
 
 
 def _load(gds: Path):
