@@ -3,7 +3,6 @@
 import os
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
@@ -23,17 +22,14 @@ def run(args, env=None, cwd=ROOT):
 
 
 def test_synth_writes_gds_and_cdl_and_prints_paths(tmp_path):
-    run(["synth", "nand2", "--plan"])   # warm-up: a fresh checkout compiles its bytecode once
-    t0 = time.perf_counter()
+    # its wall time is measured in benches/synth_time.py, not here
     p = run(["synth", "nand2", "--skew", "ls", "--s", "2", "--drive", "1", "--out", str(tmp_path)])
-    wall = time.perf_counter() - t0
     assert p.returncode == 0, p.stderr
     gds, cdl = tmp_path / "gds" / "rsm_nand2_ls2_x1.gds", tmp_path / "cdl" / "rsm_nand2_ls2_x1.cdl"
     assert p.stdout.split() == [str(gds), str(cdl)]
     assert gds.stat().st_size > 0
     text = cdl.read_text()
     assert ".SUBCKT rsm_nand2_ls2_x1 Y A B VDD VSS" in text and "sg13_lv_nmos" in text and "sg13_lv_pmos" in text
-    assert wall < 1.0, f"reskew synth took {wall:.2f} s (target < 1 s)"
 
 
 def test_plan_prints_sizes_and_writes_nothing(tmp_path):
