@@ -32,30 +32,32 @@ def die(msg):
 
 
 def make_run_dir():
-    """Temp run folder under build/ (git-ignored) holding the kit .spiceinit.
+    """A temporary folder (the system's, never the checkout) for this sweep's runs."""
+    return Path(tempfile.mkdtemp(prefix="inverter_ratio."))
 
-    ngspice reads .spiceinit only from its working folder; it loads the PSP
-    OSDI models and puts the model folder on sourcepath.
-    """
-    (REPO / "build").mkdir(exist_ok=True)
-    run = Path(tempfile.mkdtemp(prefix="inverter_ratio.", dir=REPO / "build"))
+
+def spiceinit():
+    """`set num_threads=1`, then the kit's .spiceinit (it loads the PSP OSDI models and
+    puts the model folder on sourcepath); without the kit's file, the same by hand."""
     kit = TECH / ".spiceinit"
     if kit.is_file():
-        shutil.copy(kit, run / ".spiceinit")
+        lines = [kit.read_text()]
     else:
         lines = [f"setcs sourcepath = ( $sourcepath {TECH / 'models'} )"]
         lines += [f"osdi '{p}'" for p in sorted((TECH / "osdi").glob("*.osdi"))]
-        (run / ".spiceinit").write_text("\n".join(lines) + "\n")
-    return run
+    return "set num_threads=1\n" + "\n".join(lines) + "\n"
 
 
 def simulate(run, ratio, deck_text, env):
-    """Run one point; return {measure: seconds}, or exit on any failure."""
+    """Run one point in its own folder under `run`; return {measure: seconds}, or exit on
+    any failure.  ngspice reads .spiceinit only from its working folder."""
     wp_um = WN_UM * ratio
     text, n = re.subn(r"(?m)^\.param wn=.*$",
                       f".param wn={WN_UM}u wp={wp_um:.6f}u", deck_text)
     if n != 1:
         die("could not find the '.param wn=... wp=...' line in the deck")
+    run = Path(tempfile.mkdtemp(prefix=f"ratio_{ratio:.4f}.", dir=run))
+    (run / ".spiceinit").write_text(spiceinit())
     deck = run / "inverter_ratio.sp"
     deck.write_text(text)
     p = subprocess.run(["ngspice", "-b", deck.name], cwd=run, env=env,
@@ -92,7 +94,7 @@ def main():
         die("ngspice not on PATH")
     # The shell may carry PDK=sky130A; the kit .spiceinit builds its OSDI
     # paths from $PDK_ROOT/$PDK, so force the IHP kit here.
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
     deck_text = DECK.read_text()
     run = make_run_dir()
 

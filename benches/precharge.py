@@ -21,7 +21,10 @@ falling).  Clock: 1 ns period, 50 % duty, 50 ps edges.
 
 Writes benches/precharge.result.yaml, prints a table, and exits non-zero if
 any cell fails 500 ps or any .measure is missing (ngspice -b prints "failed"
-and still exits 0, so the log is scanned).
+and still exits 0, so the log is scanned).  Each ngspice run has its own
+folder under a temporary folder (kept, and printed, only on failure) with the
+kit's .spiceinit after `set num_threads=1`, and OMP_NUM_THREADS=1; the runs go
+in parallel on the cores this process may use (taskset).
 
 Options:
   --cell NAME     only that cell (repeatable); result is not written
@@ -168,17 +171,27 @@ def deck(cell, pins, cards, mode, skew):
 # --------------------------------------------------------------------------
 # running
 
-def make_run_dir():
-    (REPO / "build").mkdir(exist_ok=True)
-    run = Path(tempfile.mkdtemp(prefix="precharge.", dir=REPO / "build"))
-    shutil.copy(TECH / ".spiceinit", run / ".spiceinit")
-    return run
+def make_run_dir(base: Path | None = None) -> Path:
+    """The folder this measurement's runs go under: a fresh temporary folder (in `base`
+    when given, e.g. a test's tmp_path; else the system's), never the checkout."""
+    if base is not None:
+        Path(base).mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix="precharge.", dir=base))
+
+
+def ngspice_run_dir(run: Path, key: str) -> Path:
+    """One folder per ngspice run, under `run`, holding the kit's .spiceinit preceded by
+    `set num_threads=1` (as reskew.verification.simulate._run_dir): ngspice reads
+    .spiceinit from its working folder, and parallel runs must not share one."""
+    folder = Path(tempfile.mkdtemp(prefix=f"{key}.", dir=run))
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + (TECH / ".spiceinit").read_text())
+    return folder
 
 
 def simulate(job):
-    """Run one deck; return (key, {measure: value} or None, error text)."""
+    """Run one deck in its own folder; return (key, {measure: value} or None, error text)."""
     key, run, text = job
-    run = Path(run)
+    run = ngspice_run_dir(Path(run), key)
     f = run / f"{key}.sp"
     f.write_text(text)
     # one thread each: the OSDI models use OpenMP, and 8 ngspice x 8 threads thrash
@@ -233,7 +246,7 @@ def measure(cells, run, tag=""):
         for mode in ("stack", "cell"):
             jobs.append((f"{cell}{tag}.{mode}", str(run), deck(cell, pins, cards, mode, skew)))
     res, errs = {}, {}
-    with ProcessPoolExecutor(max_workers=os.cpu_count() or 1) as ex:
+    with ProcessPoolExecutor(max_workers=cores()) as ex:
         for key, meas, err in ex.map(simulate, jobs):
             if meas is None:
                 errs[key] = err
@@ -262,6 +275,14 @@ def measure(cells, run, tag=""):
                           t_stack_ps=None if ta is None else round(ta, 1),
                           t_cell_ps=None if tb is None else round(tb, 1), ok=ok)
     return rows, errs
+
+
+def cores() -> int:
+    """Cores this process may use (taskset affinity), not the machine's count."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 def ngspice_version():

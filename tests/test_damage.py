@@ -186,7 +186,7 @@ def test_moved_lef_pin_fails_the_lef_against_gds_check(rng, tmp_path, kit_rules)
     assert caught
 
 
-def test_halved_liberty_delay_fails_the_resimulation_check(rng, tmp_path):
+def test_halved_liberty_delay_fails_the_resimulation_check(rng, tmp_path, work_dir):
     """One delay table of a seeded cell's arc halved in a copy of the committed typ
     Liberty: the re-simulation check (every arc of that cell) must reject it, and
     accept the undamaged table."""
@@ -204,12 +204,11 @@ def test_halved_liberty_delay_fails_the_resimulation_check(rng, tmp_path):
     arcs = arcs_of(cell_blocks(lib)[name], cell["info"])
     k = rng.randrange(len(arcs))
     kind = rng.choice(("cell_rise", "cell_fall"))
-    build = Path(__file__).resolve().parents[1] / "build"
-    good = resimulate(lib, [cell], corner, build, tmp_path / "sim", every_arc=True)
+    good = resimulate(lib, [cell], corner, work_dir, tmp_path / "sim", every_arc=True)
     assert all(f.ok for f in good), [str(f) for f in good if not f.ok]
     damaged = halve_delay_table(lib, name, k, kind)
     assert damaged != lib
-    bad = resimulate(damaged, [cell], corner, build, tmp_path / "sim", every_arc=True)
+    bad = resimulate(damaged, [cell], corner, work_dir, tmp_path / "sim", every_arc=True)
     caught = any(not f.ok for f in bad)
     record(rng, Damage("Liberty delay halved", name, f"{kind} of arc {arcs[k]['related']}->{arcs[k]['output']}", gds),
            "re-simulation (typ)", caught)

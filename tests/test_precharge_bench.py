@@ -3,7 +3,9 @@
 Runs benches/precharge.py for one cell: by default the slowest one measured
 (rsm_nand2_ls2c_x1: the LS PMOS stack is the weak case).  Another cell is
 chosen with the environment variable PRECHARGE_CELL=NAME (a pytest option
-would need conftest.py); the bench itself takes `--cell NAME`.
+would need conftest.py); the bench itself takes `--cell NAME`.  A missing
+ngspice or kit is a failure.  The runs go under the test's own tmp_path, one
+folder per ngspice run.
 """
 import importlib.util
 import os
@@ -26,14 +28,15 @@ def _bench():
     return mod
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
-def test_precharge_within_half_period():
+def test_precharge_within_half_period(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not on PATH: the precharge bench needs it", pytrace=False)
     bench = _bench()
     if not (bench.TECH / ".spiceinit").is_file():
-        pytest.skip(f"IHP kit not found under {bench.TECH}")
+        pytest.fail(f"IHP kit not found: no {bench.TECH / '.spiceinit'} (PDK_ROOT={bench.PDK_ROOT})", pytrace=False)
     cell = os.environ.get("PRECHARGE_CELL", SLOWEST)
     cells = bench.build_cells({cell})
-    run = bench.make_run_dir()
+    run = bench.make_run_dir(tmp_path)    # one folder per ngspice run under it
     rows, errs = bench.measure(cells, run)
     r = rows[cell]
     assert not errs, f"ngspice problems (logs in {run}): {errs}"
@@ -44,4 +47,3 @@ def test_precharge_within_half_period():
         f"limit {bench.LIMIT_PS} ps")
     assert r["t_cell_ps"] < bench.LIMIT_PS, (
         f"{cell}: precharge of the whole cell takes {r['t_cell_ps']} ps, limit {bench.LIMIT_PS} ps")
-    shutil.rmtree(run)
