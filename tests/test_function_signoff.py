@@ -2,12 +2,9 @@
 
 klayout-pex (2.5D) netlist of each cell in ngspice, every input vector from
 reset (tests/cases/vectors), outputs sampled at full swing, against Icarus on
-the Verilog models with the same vectors: the committed lib/rsm.v, or where
-the library's views have not been written yet, the same models (module text
-from reskew.views.verilog, without the specify delays, which do not change the
-sampled function) written under build/."""
-
-from pathlib import Path
+the committed Verilog models lib/rsm.v with the same vectors.  A missing
+lib/rsm.v is a failure (run make lib); GDS, CDL, extractions and benches go
+into the session's work_dir, never into the checkout."""
 
 import pytest
 
@@ -21,21 +18,14 @@ NAMES = [cell_name_for(r) for r in load_set()]
 
 
 @pytest.fixture(scope="module")
-def results():
+def results(work_dir):
     import signoff as registry
 
+    if not MODELS.is_file():
+        pytest.fail(f"lib/rsm.v missing: run make lib (looked for {MODELS})", pytrace=False)
     cells = [build_request(r) for r in load_set()]
-    models = MODELS
-    if not models.is_file():
-        from reskew.char import cell_info
-        from reskew.views.verilog import module_text
-
-        models = Path("build") / "function_models.v"
-        models.parent.mkdir(parents=True, exist_ok=True)
-        models.write_text("`timescale 1ns/1ps\n" + "".join(
-            module_text({"cell": b.name, "info": cell_info(b), "arcs": []}) for b in cells))
     with registry.stage("extraction (kpex) + function at typ and slow"):
-        res = check_function(cells, models, corners=("typ", "slow"), out=Path("build"))
+        res = check_function(cells, MODELS, corners=("typ", "slow"), out=work_dir)
     for name in NAMES:
         for corner in ("typ", "slow"):
             mine = [r for r in res if r.cell == name and r.corner == corner]

@@ -1,6 +1,7 @@
 """Gate: every library cell is clean in the kit's DRC (alone and in every
-abutment array) and passes the kit's LVS against our CDL.  How fast cells
-are generated is measured in benches/generation_time.py, not here."""
+abutment array, the double-height one included) and passes the kit's LVS
+against our CDL.  How fast cells are generated is measured in
+benches/generation_time.py, not here."""
 
 import pytest
 
@@ -12,10 +13,9 @@ from reskew.synth import cell_name_for
 REQUESTS = load_set()
 NAMES = [cell_name_for(r) for r in REQUESTS]
 ARRAYS = ["abut: ours side by side", "abut: ours between kit cells",
-          "abut: rows mirrored about VSS", "abut: rows mirrored about VDD"]
-if any(rows_of(r.function) == 2 for r in REQUESTS):
-    # two-row cells beside our and the kit's single-height cells, stacked, under and over single rows
-    ARRAYS.append("abut: double-height beside and between rows")
+          "abut: rows mirrored about VSS", "abut: rows mirrored about VDD",
+          # two-row cells beside our and the kit's single-height cells, stacked, under and over single rows
+          "abut: double-height beside and between rows"]
 
 
 def _groups_size(path) -> int:
@@ -41,6 +41,13 @@ def test_the_set_holds_every_cell_of_the_issues():
     for name in ("rsm_nand2_s1_x1", "rsm_nor2_hs3_x2", "rsm_oai22_ls3_x2", "rsm_nand2_ls2c_x1",
                  "rsm_nor2_hs3c_x2", "rsm_pg2_ls2_x1", "rsm_pg2_hs3_x2", "rsm_nor6_ls2_x1", "rsm_nor6_ls3_x2"):
         assert name in NAMES
+
+
+def test_the_set_holds_two_row_cells():
+    """The double-height abutment array is checked on every run: the library must hold
+    two-row cells for it to mean anything."""
+    two_row = [n for r, n in zip(REQUESTS, NAMES) if rows_of(r.function) == 2]
+    assert two_row, "cells.toml holds no two-row cell: the double-height abutment array cannot be checked"
 
 
 @pytest.mark.parametrize("name", NAMES)
