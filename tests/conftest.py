@@ -34,12 +34,28 @@ def work_dir(tmp_path_factory):
     return tmp_path_factory.mktemp("build")
 
 
+def pytest_addoption(parser):
+    parser.addoption("--signoff-report", metavar="PATH", default=None,
+                     help="write the sign-off report to PATH at the session's end (make signoff passes "
+                          "reports/signoff.md); the whole sign-off must have run. Without it nothing is written.")
+
+
 def pytest_sessionfinish(session, exitstatus):
-    """Write reports/signoff.md when the whole sign-off ran in this session."""
+    """Write the sign-off report to --signoff-report PATH, only when that option is given.
+    Asked for a report when the whole sign-off did not run: nothing is written and the
+    session fails (the reason is in the terminal summary)."""
     import signoff
 
-    if signoff.complete():
-        signoff.write_report()
+    path = session.config.getoption("--signoff-report")
+    if path is None:
+        return
+    gaps = signoff.missing()
+    if gaps:
+        signoff.RESULTS["report"] = f"NOT written to {path}: the sign-off is incomplete: " + "; ".join(gaps)
+        session.exitstatus = pytest.ExitCode.TESTS_FAILED
+        return
+    signoff.write_report(Path(path))
+    signoff.RESULTS["report"] = f"written to {path}"
 
 
 @pytest.fixture(scope="session")
@@ -72,7 +88,7 @@ def library_signoff(tmp_path_factory):
 
 def pytest_terminal_summary(terminalreporter):
     """Print the damage tests' seeds and cells, and the time each sign-off stage took
-    (both also written to reports/signoff.md)."""
+    (both also in the sign-off report), and whether the report was written."""
     import signoff
 
     seeds = signoff.RESULTS["seeds"]
@@ -85,3 +101,6 @@ def pytest_terminal_summary(terminalreporter):
         terminalreporter.section("sign-off stage times")
         for name, seconds in stages.items():
             terminalreporter.write_line(f"{seconds:8.1f} s  {name}")
+    if "report" in signoff.RESULTS:
+        terminalreporter.section("sign-off report")
+        terminalreporter.write_line(signoff.RESULTS["report"])

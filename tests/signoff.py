@@ -1,7 +1,9 @@
-"""What the sign-off tests saw, gathered in one place for reports/signoff.md.
+"""What the sign-off tests saw, gathered in one place for the sign-off report.
 
-Tests put their results here; the session's end writes the report (only when
-the whole sign-off ran: every part present)."""
+Tests put their results here; the session's end writes the report only when
+pytest is given `--signoff-report PATH` (`make signoff` passes
+reports/signoff.md), and then only when the whole sign-off ran (every part
+present); without the option nothing is written."""
 
 import time
 from collections import defaultdict
@@ -14,7 +16,6 @@ RESULTS = {
     "commit_seed": None,  # damage.commit_seed() of this checkout
     "seeds": {},         # damage test -> {"seed": its own seed, "cell": the cell it drew}
 }
-REPORT = Path(__file__).resolve().parents[1] / "reports" / "signoff.md"
 PARTS = ("drc", "lvs", "lef", "typ", "slow", "xor", "lib")
 
 
@@ -35,18 +36,31 @@ def cell(name):
     return RESULTS["cells"].setdefault(name, {})
 
 
-def complete() -> bool:
+def missing() -> list[str]:
+    """What the sign-off lacks in this session (empty: the whole sign-off ran)."""
     cells = RESULTS["cells"]
-    return bool(cells) and all(all(p in c for p in PARTS) for c in cells.values()) and RESULTS["damage"]
+    gaps = [] if cells else ["no cell results"]
+    for p in PARTS:
+        lacking = sorted(n for n, c in cells.items() if p not in c)
+        if lacking:
+            gaps.append(f"{p} for {len(lacking)} cells (e.g. {lacking[0]})")
+    if not RESULTS["damage"]:
+        gaps.append("no damaged copies")
+    return gaps
 
 
-def write_report(path: Path = REPORT):
+def complete() -> bool:
+    return not missing()
+
+
+def write_report(path: Path):
     cells = RESULTS["cells"]
     lines = ["# Sign-off", "",
-             "Written by `make test` (tests/signoff.py) on a full run. Per cell: the kit's DRC (`--no_density`, alone and",
-             "in the abutment arrays), the kit's KLayout LVS against our CDL, the post-extraction function check (klayout-pex",
-             "2.5D netlist in ngspice against the Verilog model in Icarus, every vector from reset, full swing) at typ",
-             "(mos_tt, 1.20 V, 25 °C) and slow (mos_ss, 1.08 V, 125 °C), and the XOR against every kit cell of its size.", "",
+             "Written by `make signoff` (pytest `--signoff-report`, tests/signoff.py) on a full run. Per cell: the",
+             "kit's DRC (`--no_density`, alone and in the abutment arrays), the kit's KLayout LVS against our CDL, the",
+             "post-extraction function check (klayout-pex 2.5D netlist in ngspice against the Verilog model in Icarus,",
+             "every vector from reset, full swing) at typ (mos_tt, 1.20 V, 25 °C) and slow (mos_ss, 1.08 V, 125 °C), and",
+             "the XOR against every kit cell of its size.", "",
              "Liberty/Verilog: the cell characterised fresh (extraction, every arc at all 49 points, typ and slow) prints",
              "exactly as the committed `lib/*.lib` and `lib/rsm.v`.", "",
              "| cell | DRC | LVS | LEF vs GDS | function typ | function slow | XOR vs kit | Liberty/Verilog vs fresh |",
