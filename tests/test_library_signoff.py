@@ -1,6 +1,7 @@
 """Gate: every library cell is clean in the kit's DRC (alone and in every
-abutment array) and passes the kit's LVS against our CDL; cells are
-generated fast enough."""
+abutment array, the double-height one included) and passes the kit's LVS
+against our CDL.  How fast cells are generated is measured in
+benches/generation_time.py, not here."""
 
 import pytest
 
@@ -12,10 +13,9 @@ from reskew.synth import cell_name_for
 REQUESTS = load_set()
 NAMES = [cell_name_for(r) for r in REQUESTS]
 ARRAYS = ["abut: ours side by side", "abut: ours between kit cells",
-          "abut: rows mirrored about VSS", "abut: rows mirrored about VDD"]
-if any(rows_of(r.function) == 2 for r in REQUESTS):
-    # two-row cells beside our and the kit's single-height cells, stacked, under and over single rows
-    ARRAYS.append("abut: double-height beside and between rows")
+          "abut: rows mirrored about VSS", "abut: rows mirrored about VDD",
+          # two-row cells beside our and the kit's single-height cells, stacked, under and over single rows
+          "abut: double-height beside and between rows"]
 
 
 def _groups_size(path) -> int:
@@ -43,6 +43,13 @@ def test_the_set_holds_every_cell_of_the_issues():
         assert name in NAMES
 
 
+def test_the_set_holds_two_row_cells():
+    """The double-height abutment array is checked on every run: the library must hold
+    two-row cells for it to mean anything."""
+    two_row = [n for r, n in zip(REQUESTS, NAMES) if rows_of(r.function) == 2]
+    assert two_row, "cells.toml holds no two-row cell: the double-height abutment array cannot be checked"
+
+
 @pytest.mark.parametrize("name", NAMES)
 def test_cell_drc_clean_alone(signoff, name):
     row = next(r for r in signoff.rows if r.name == name)
@@ -65,10 +72,10 @@ def test_nothing_outside_the_checked_regions(signoff):
     assert signoff.arrays.get("(outside every region)") == {}
 
 
-def test_generation_time(signoff):
+def test_the_twenty_nand2_nor2_cells_are_built(signoff):
+    # their generation time is measured in benches/generation_time.py, not here
     first20 = [r for r in signoff.rows if r.function in ("nand2", "nor2") and "c_x" not in r.name]
-    total = sum(r.seconds for r in first20)
-    assert len(first20) == 20 and total < 10.0, f"the 20 NAND2/NOR2 cells took {total:.2f} s (target < 10 s)"
+    assert len(first20) == 20, [r.name for r in first20]
 
 
 def test_nand2_nor2_s1_x1_no_wider_than_kit_x1(signoff):
