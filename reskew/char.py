@@ -2,7 +2,7 @@
 
 Stage split: `verification.extract` and `verification.simulate` run the tools;
 this module decides what to run (arcs, vectors, index points), runs it in
-parallel (os.cpu_count() processes, rich progress bar) and returns one plain
+parallel (one process per core this process may use, rich progress bar) and returns one plain
 dict per cell and corner, cached as JSON under build/char/<library>/.  The
 views (Liberty, Verilog, datasheet) are written from those dicts only.
 

@@ -11,7 +11,6 @@ VDD) and equal to what the Verilog model gives for the same inputs.
 
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
@@ -220,7 +219,7 @@ def check_function(built_cells: list, models: Path, corners=("typ", "slow"), out
                            str(Path(out) / ("damaged" if layouts and b.name in layouts else ""))))
     from .extract import extract_many
 
-    for (name, *_), path in zip(to_extract, extract_many(to_extract, workers or os.cpu_count() or 2)):
+    for (name, *_), path in zip(to_extract, extract_many(to_extract, workers or sim.cpu_count())):
         nets[name] = Path(path)
     for b in built_cells:
         clocked = any(d.role == "precharge" for d in b.spec.devices)
@@ -234,7 +233,7 @@ def check_function(built_cells: list, models: Path, corners=("typ", "slow"), out
     args = [(cases[k][0], str(nets[cases[k][0]]), corner, cases[k][1], cases[k][2], cases[k][3], str(work / "spice"))
             for k, corner in jobs]
     results = []
-    with ProcessPoolExecutor(max_workers=workers or os.cpu_count() or 2) as pool:
+    with ProcessPoolExecutor(max_workers=workers or sim.cpu_count()) as pool:
         for (k, corner), (samples, err) in zip(jobs, pool.map(_job, args)):
             cell, ins, outs, seq, pol = cases[k]
             if samples is None:

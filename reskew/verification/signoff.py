@@ -7,7 +7,6 @@ in the abutment arrays (one KLayout run for all), and with the kit's LVS
 
 from __future__ import annotations
 
-import os
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -20,6 +19,7 @@ from .arrays import build_chip, write_chip
 from .drc import attribute, run_drc
 from .kit import pdk_root
 from .lvs import run_lvs
+from .simulate import cpu_count
 
 
 @dataclass
@@ -163,7 +163,7 @@ def verify_library(set_path=None, rules_path=None, out: Path = Path("build"), re
         else:
             arrays[label] = dict(counts)
     echo(f"kit LVS on {len(files)} cells ...")
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+    with ThreadPoolExecutor(max_workers=cpu_count()) as pool:
         results = list(pool.map(lambda f: run_lvs(f[1], f[2], out / "verify" / "lvs" / f[0]), files))
     for res in results:
         by_name[res.cell].lvs = res.detail
@@ -255,6 +255,6 @@ def write_report(result: LibraryResult, path: Path) -> None:
     lines += ["", "## Times", "",
               f"- generating all {len(result.rows)} cells (GDS + CDL): {total_gen:.2f} s; slowest cell "
               f"{max(r.seconds for r in result.rows):.3f} s",
-              f"- whole verification (build, one DRC run, LVS on {os.cpu_count()} cores): {result.seconds_total:.1f} s"]
+              f"- whole verification (build, one DRC run, LVS on {cpu_count()} cores): {result.seconds_total:.1f} s"]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
