@@ -104,3 +104,20 @@ def pytest_terminal_summary(terminalreporter):
     if "report" in signoff.RESULTS:
         terminalreporter.section("sign-off report")
         terminalreporter.write_line(signoff.RESULTS["report"])
+    _print_unmet(terminalreporter)
+
+
+def _print_unmet(terminalreporter):
+    """The one list of unmet figures (reports/unmet.md), at the end of every run: CI's log shows it
+    (tests/test_unmet.py checks that it is the list of what is missed)."""
+    import unmet
+
+    try:
+        rows = unmet.unmet_rows()
+    except (OSError, ValueError) as exc:
+        terminalreporter.section("unmet figures")
+        terminalreporter.write_line(f"reports/unmet.md unreadable: {exc}")
+        return
+    terminalreporter.section(f"unmet figures: {len(rows)} (reports/unmet.md)")
+    for f, r in rows.items():
+        terminalreporter.write_line(f"{f}: {r['measured']} (target {r['target']}; {r['issue']})")
