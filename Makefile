@@ -36,12 +36,16 @@ python-base:
 # Byte-code of the installed packages is compiled at install: with PYTHONDONTWRITEBYTECODE set (as on this
 # machine) every Python process would otherwise compile what it imports (measured: a kpex run 5.5 s -> 2.7 s
 # without its LVS step).  reskew's own byte-code is not written: it would land in the checkout.
+# pip runs with a PATH of the system's folders alone: it asks `rustc --version` for its user-agent, and
+# rustup's rustc proxy would write ~/.rustup/settings.toml.  setuptools' editable build leaves
+# reskew.egg-info in the checkout: the installed metadata is in the venv, so it goes.
 $(VENV)/.stamp: pyproject.toml requirements.lock | python-base
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(PY) -m pip install -q uv==$(UV_VERSION)
+	PATH=/usr/bin:/bin $(PY) -m pip install -q uv==$(UV_VERSION)
 	$(UV) pip install --python $(PY) --compile-bytecode -r requirements.lock
 	$(UV) pip install --python $(PY) --compile-bytecode --no-deps $(IHP_GDSFACTORY)
 	$(UV) pip install --python $(PY) --no-deps -e .
+	rm -rf reskew.egg-info
 	touch $@
 
 # Regenerate the fully pinned lock file from pyproject.toml (needs the venv's uv).
@@ -50,7 +54,7 @@ lock: $(UV)
 
 $(UV): | python-base
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(PY) -m pip install -q uv==$(UV_VERSION)
+	PATH=/usr/bin:/bin $(PY) -m pip install -q uv==$(UV_VERSION)
 
 lib: venv
 	$(VENV)/bin/reskew lib
