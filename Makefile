@@ -17,6 +17,7 @@ PY          := $(VENV)/bin/python
 UV          := $(VENV)/bin/uv
 UV_VERSION  := 0.13.15
 IHP_GDSFACTORY := ihp-gdsfactory==2.0.1
+SYSPATH     := PATH=/usr/bin:/bin
 # What a developer runs: `make test TESTS=tests/test_rules.py` (any pytest arguments).
 TESTS       ?= tests
 PYTEST      := $(PY) -m pytest -q -p no:cacheprovider --durations=30
@@ -36,12 +37,12 @@ python-base:
 # Byte-code of the installed packages is compiled at install: with PYTHONDONTWRITEBYTECODE set (as on this
 # machine) every Python process would otherwise compile what it imports (measured: a kpex run 5.5 s -> 2.7 s
 # without its LVS step).  reskew's own byte-code is not written: it would land in the checkout.
-# pip runs with a PATH of the system's folders alone: it asks `rustc --version` for its user-agent, and
-# rustup's rustc proxy would write ~/.rustup/settings.toml.  setuptools' editable build leaves
+# venv (its ensurepip) and pip run with a PATH of the system's folders alone: pip asks `rustc --version`
+# for its user-agent, and rustup's rustc proxy (~/.cargo/bin here) would write ~/.rustup/settings.toml.  setuptools' editable build leaves
 # reskew.egg-info in the checkout: the installed metadata is in the venv, so it goes.
 $(VENV)/.stamp: pyproject.toml requirements.lock | python-base
-	$(PYTHON_BASE) -m venv $(VENV)
-	PATH=/usr/bin:/bin $(PY) -m pip install -q uv==$(UV_VERSION)
+	$(SYSPATH) $(PYTHON_BASE) -m venv $(VENV)
+	$(SYSPATH) $(PY) -m pip install -q uv==$(UV_VERSION)
 	$(UV) pip install --python $(PY) --compile-bytecode -r requirements.lock
 	$(UV) pip install --python $(PY) --compile-bytecode --no-deps $(IHP_GDSFACTORY)
 	$(UV) pip install --python $(PY) --no-deps -e .
@@ -53,8 +54,8 @@ lock: $(UV)
 	$(UV) pip compile pyproject.toml --python-version 3.12 -o requirements.lock
 
 $(UV): | python-base
-	$(PYTHON_BASE) -m venv $(VENV)
-	PATH=/usr/bin:/bin $(PY) -m pip install -q uv==$(UV_VERSION)
+	$(SYSPATH) $(PYTHON_BASE) -m venv $(VENV)
+	$(SYSPATH) $(PY) -m pip install -q uv==$(UV_VERSION)
 
 lib: venv
 	$(VENV)/bin/reskew lib
