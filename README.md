@@ -9,13 +9,22 @@ generated from a rule table read from the kit and a transistor-level description
 ```sh
 make lib    # main job: makes the venv if missing, builds every cell of cells.toml, verifies them, writes reports/cells.md,
             # then every view (`reskew lib --views all`: LEF, extraction, Liberty typ/slow, Verilog, datasheets; cached)
-make test   # makes the venv if missing and runs every test (pytest)
+make test   # makes the venv if missing and runs every test (pytest); TESTS=tests/test_rules.py runs a part
 ```
 
 Both need the kit at `$PDK_ROOT` (default `/opt/pdk`, with `ihp-sg13g2` under it) and `$PYTHON_EXE`, the Python
-the kit's `run_drc.py`/`run_lvs.py` run with (it has klayout, pandas, docopt). `.ci/run` calls `make test`.
+the kit's `run_drc.py`/`run_lvs.py` run with (it has klayout, pandas, docopt). `make signoff` is `make test` on the
+whole suite that also rewrites `reports/signoff.md` (nothing else rewrites it). pytest writes no `.pytest_cache`
+and no byte-code into the checkout.
 
-The venv is Python 3.12 (pyenv's 3.12.1, `python3.12 -m venv`), packages installed with `uv` from the fully pinned
+`.ci/run` installs the Debian packages the tests use (git, make, time, klayout), names in one line whatever else is
+missing (ngspice, Icarus, Yosys, OpenROAD, OpenSTA, `$FLOW_HOME`, `$PYTHON_EXE` with klayout, the kit, Python 3.12)
+and exits 2, runs `make test` with `PDK=ihp-sg13g2` and exits with pytest's status (also 5, no test ran), fails if
+the run wrote anything into the checkout but `.venv/` and `build/` (`pytest.rc` and the package caches), and ends
+by printing `reports/unmet.md`.
+
+The venv is Python 3.12 (pyenv's 3.12 by `pyenv prefix 3.12`, else `python3.12` on PATH; no path under a home folder,
+and uv's and pip's caches are in `build/`, so an empty `HOME` works), packages installed with `uv` from the fully pinned
 `requirements.lock` (made from `pyproject.toml` by `make lock`), then `ihp-gdsfactory==2.0.1` with `--no-deps`.
 Substitution: **scikit-rf is pinned to 1.13.0**, not the newest 2.x: `sax` (required by `gplugins[sax]~=2.1.0`)
 accepts only `scikit-rf>=1.8,<2`.
