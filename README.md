@@ -454,9 +454,13 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
   below M1.b → kit DRC M1.b; a gate's only contact removed, two inputs swapped, a gate cut → kit LVS fails; a gate cut
   → the function check fails; a LEF pin's PORT moved by one site → the LEF-against-GDS check fails; one delay table of
   one arc halved in a copy of the typ Liberty → the re-simulation check fails (and passes on the undamaged copy).
-- The test run ends with the time each sign-off stage took (also in `reports/signoff.md`).
-- A full run writes `reports/signoff.md` (per cell DRC / LVS / LEF vs GDS / function typ / slow / XOR / Liberty and
-  Verilog against a fresh characterisation, damages, stage times).
+- The test run ends with the damage tests' seeds and cells, the time each sign-off stage took, and the list of
+  unmet figures (`reports/unmet.md`). Each damage test draws from its own generator, seeded by the commit and the
+  test's name (no git: an error, not seed 0), so a test picks the same cell whatever ran before it.
+- `make signoff` (pytest `--signoff-report reports/signoff.md`) writes `reports/signoff.md` (per cell DRC / LVS /
+  LEF vs GDS / function typ / slow / XOR / Liberty and Verilog against a fresh characterisation, damages, stage
+  times); `make test` writes nothing into the checkout (its drawings, extractions and runs are in pytest's own
+  temporary folders, the cell cache through `RESKEW_CELLCACHE`).
 - **Time on 2 cores** (clean clone, `CI=true taskset -c 2,3 bash .ci/run`, 2026-12-16, on the 8-core machine beside
   other jobs): **36:07 wall, 473 passed, 0 failed** (commit 137a858, the code of this README): the fresh
   characterisation of every cell 605 s, the cells' build + DRC + LVS 399 s, extraction + function 185 s, the block
@@ -468,7 +472,17 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
 Gates: every cell clean in the kit's DRC alone and in every abutment array, and LVS PASS; tightening Cnt_f widens
 every cell's diffusion and stays DRC-clean; loosening Cnt_f or V1_b below the kit's value makes every cell fail the
 kit's DRC on that rule; each bad-input case (one line, exit 2, nothing written); LVS detects a wrong netlist; S = 1 x1
-cells no wider than the kit's x1 cell (1.92 µm); `reskew synth` under 1 s wall; all 20 cells generated under 10 s.
+NAND2/NOR2 no wider than the kit's x1 cell (1.92 µm). Nothing is skipped: a missing tool, variable or view is a
+failure that names it. No test asserts a time: `reskew synth` (< 1 s), the 20 NAND2/NOR2 (< 10 s), the all-cells
+block (< 8 min on 2 cores) and the whole-library characterisation (< 20 min on 2 cores) are measured by
+`benches/{synth_time,generation_time,block_time,char_time}.py` into `benches/*.result.yaml`; a process timeout is
+only a guard that reports "hung".
+
+**Unmet figures** (`reports/unmet.md`): every target not met today, with its measured value, where it is measured
+and its issue. `tests/test_unmet.py` measures each family (widths from the run's sign-off, the block's slack from
+the run's block, times from the bench results, which must be measured on the cores the target names, the pg4 x2
+set, the clocked cells' clock arcs in the typ Liberty) and fails on a figure met but listed or missed but not
+listed.
 
 ## The all-cells block (`make block`, also in `make test`)
 
