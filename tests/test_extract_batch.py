@@ -10,8 +10,8 @@ from pathlib import Path
 import pytest
 
 from reskew import ReskewError, synth
-from reskew.verification.extract import (KPEX_ARGS, _kpex, extract_batch, merge_fingers, ports_in_order, sanitize,
-                                         subckt_ports)
+from reskew.verification.extract import (KPEX_ARGS, _kpex, canonical_netlist, extract_batch, merge_fingers,
+                                         ports_in_order, sanitize, subckt_ports)
 from reskew.verification.kit import kit_env
 
 
@@ -41,7 +41,7 @@ def test_batch_equals_kpex_alone_and_names_a_bad_cell(tmp_path, monkeypatch):
     alone = sorted(run.glob(f"**/{name}_k25d_pex_netlist.spice"))[0]
     order = subckt_ports(Path(cdl).read_text(), name)
     assert subckt_ports(Path(nets[0]).read_text(), name) == order        # the schematic's port order
-    assert _body(merge_fingers(ports_in_order(sanitize(alone.read_text()), name, order))) == \
+    assert _body(canonical_netlist(merge_fingers(ports_in_order(sanitize(alone.read_text()), name, order)), name)) == \
         _body(Path(nets[0]).read_text())
     assert re.search(r"(?m)^C", Path(nets[1]).read_text())          # parasitics are there
     assert not list(cwd.iterdir())
@@ -84,3 +84,80 @@ def test_ports_in_order_reorders_only_the_subckt_line():
     assert out.splitlines()[1:] == text.splitlines()[2:]
     with pytest.raises(ReskewError, match="not the schematic"):
         ports_in_order(text, "c", ["Y", "A", "B", "VDD", "VSS", "CLK"])
+
+
+CASES = Path(__file__).resolve().parent / "cases" / "netlists"
+
+
+def _shuffled(text: str, name: str, seed: str) -> str:
+    """The same circuit as KLayout might have numbered it: devices and capacitors in another order,
+    some MOS with source and drain (and their junction areas) swapped, internal nets renamed."""
+    import random
+
+    rng = random.Random(seed)
+    lines = text.splitlines()
+    head = next(i for i, l in enumerate(lines) if l.startswith(".SUBCKT"))
+    end = next(i for i, l in enumerate(lines) if l.startswith(".ENDS"))
+    ports = set(lines[head].split()[2:])
+    body = lines[head + 1:end]
+    inner = sorted({t for l in body for t in l.split()[1:5 if l.startswith("X") else 3]} - ports)
+    new = [f"n_{k}" for k in rng.sample(range(100, 100 + len(inner)), len(inner))]
+    rename = dict(zip(inner, new))
+    out = []
+    for l in body:
+        p = l.split()
+        if p[0].startswith("X"):
+            d, g, s_, b = (rename.get(t, t) for t in p[1:5])
+            kv = dict(x.split("=", 1) for x in p[6:])
+            if rng.random() < 0.5:
+                d, s_ = s_, d
+                kv["as"], kv["ad"], kv["ps"], kv["pd"] = kv["ad"], kv["as"], kv["pd"], kv["ps"]
+            out.append(f"X_{rng.randrange(10**6)} {d} {g} {s_} {b} {p[5]} " + " ".join(f"{k}={v}" for k, v in kv.items()))
+        else:
+            a, b = (rename.get(t, t) for t in p[1:3])
+            out.append(f"C_{rng.randrange(10**6)} {b} {a} {p[3]}" if rng.random() < 0.5 else f"C_x {a} {b} {p[3]}")
+    rng.shuffle(out)
+    return "\n".join(lines[:head + 1] + out + lines[end:]) + "\n"
+
+
+@pytest.mark.parametrize("name", ["rsm_oai22_hs2_x2", "rsm_nor6_ls2_x1"])
+@pytest.mark.parametrize("seed", ["a", "b", "c"])
+def test_canonical_netlist_does_not_follow_klayouts_order(name, seed):
+    """KLayout numbered rsm_oai22_hs2_x2's pmos in another order with 8 cores visible than with 2
+    (the netlist numbers the simulator's unknowns, and the Liberty's last digits followed).  Any
+    order, orientation and naming of the same circuit gives the same text; rsm_nor6_ls2_x1 has two
+    rows that nothing tells apart (a symmetry)."""
+    text = (CASES / f"{name}.kpex.spice").read_text()
+    want = canonical_netlist(text, name)
+    shuffled = _shuffled(text, name, seed)
+    assert shuffled != text
+    assert canonical_netlist(shuffled, name) == want
+    assert canonical_netlist(want, name) == want
+
+
+def test_canonical_netlist_keeps_the_circuit():
+    """Same devices (sizes, per-terminal junctions) and capacitances, only renamed and reordered."""
+    name = "rsm_oai22_hs2_x2"
+    text = (CASES / f"{name}.kpex.spice").read_text()
+    want = canonical_netlist(text, name)
+    models = lambda t: sorted((l.split()[5], l.split()[2]) for l in t.splitlines() if l.startswith("X"))
+    caps = lambda t: sorted(l.split()[3] for l in t.splitlines() if l.startswith("C"))
+    assert models(want) == models(text) and caps(want) == caps(text)
+    head = lambda t: next(l for l in t.splitlines() if l.startswith(".SUBCKT"))
+    assert head(want) == head(text)
+    # each port keeps its devices' junction area: the sum over the MOS terminals on it
+    def junction(t, port):
+        total = 0.0
+        for l in t.splitlines():
+            p = l.split()
+            if l.startswith("X"):
+                kv = dict(x.split("=", 1) for x in p[6:])
+                total += (float(kv["ad"]) if p[1] == port else 0) + (float(kv["as"]) if p[3] == port else 0)
+        return round(total, 20)
+    assert all(junction(want, p) == junction(text, p) for p in ("Y", "VDD", "VSS"))
+
+
+def test_canonical_netlist_refuses_a_line_it_does_not_know():
+    text = ".SUBCKT c A Y VDD VSS\nR1 A Y 10\n.ENDS c\n"
+    with pytest.raises(ReskewError, match="not understood"):
+        canonical_netlist(text, "c")

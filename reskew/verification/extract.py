@@ -31,7 +31,7 @@ from .. import ReskewError
 from .kit import kit_env, pdk_root, stdcell_gds
 
 KPEX_ARGS = ["--pdk", "ihp_sg13g2", "--2.5D"]
-NETLIST_FORM = "fingers merged, ports in schematic order v2"   # part of the cache key: a change here redoes the netlist
+NETLIST_FORM = "fingers merged, ports in schematic order, canonical order v3"   # part of the cache key: a change here redoes the netlist
 
 
 def _kpex() -> str:
@@ -108,6 +108,136 @@ def merge_fingers(text: str) -> str:
         n = len(fingers)
         out.append(f"{name} {d0} {item[0]} {s0} {item[1]} {item[2]} w={p0['w']} l={p0['l']} m={n} "
                    f"as={area[s0] / n:.6g} ad={area[d0] / n:.6g} ps={perim[s0] / n:.6g} pd={perim[d0] / n:.6g}")
+    return "\n".join(out) + "\n"
+
+
+_SD_PARAMS = {"ad": "as", "pd": "ps"}      # a MOS's drain-side parameters and their source-side twins
+
+
+def _refined(label: dict, inner: list, mos: list, caps: list) -> dict:
+    """Colour refinement: each internal net's label becomes a digest of its label and of what touches
+    it (device model, size, terminal, junction area of its side, the labels of the other terminals;
+    capacitor values and the labels at their other end), until no class splits any more."""
+    def size(d):
+        return tuple((k, v) for k, v in sorted(d["kv"].items()) if k not in ("as", "ad", "ps", "pd"))
+
+    while True:
+        new = {}
+        for n in inner:
+            items = []
+            for d in mos:
+                dr, g, sr, b = d["t"]
+                for role, t in (("drain", dr), ("source", sr), ("g", g), ("b", b)):
+                    if t != n:
+                        continue
+                    own = ((d["kv"].get("ad"), d["kv"].get("pd")) if role == "drain" else
+                           (d["kv"].get("as"), d["kv"].get("ps")) if role == "source" else ())
+                    items.append(repr((d["model"], size(d), "sd" if role in ("drain", "source") else role, own,
+                                       label[g], sorted([label[dr], label[sr]]), label[b])))
+            for a, b, v in caps:
+                if n in (a, b):
+                    items.append(repr(("C", v, label[b if a == n else a])))
+            new[n] = hashlib.sha256((label[n] + "\n" + "\n".join(sorted(items))).encode()).hexdigest()
+        done = len(set(new.values())) == len({label[n] for n in inner})
+        label = {**label, **new}
+        if done:
+            return label
+
+
+def _canonical_labels(inner: list, fixed: set, mos: list, caps: list, budget: list | None = None) -> dict:
+    """Labels of the internal nets that do not depend on their names: refinement, then, while two nets
+    are still alike (a symmetry, e.g. the two rows of a two-row cell), each of the first alike nets in
+    turn is singled out and refined on, and the branch whose circuit text is smallest is kept."""
+    budget = budget if budget is not None else [4096]
+    label = _refined({n: ("port " + n if n in fixed else "inner") for n in set(inner) | fixed
+                      | {t for d in mos for t in d["t"]} | {x for a, b, _v in caps for x in (a, b)}},
+                     inner, mos, caps)
+    return _split_ties(label, inner, mos, caps, budget)
+
+
+def _split_ties(label, inner, mos, caps, budget):
+    classes: dict = {}
+    for n in inner:
+        classes.setdefault(label[n], []).append(n)
+    tied = sorted((k for k, v in classes.items() if len(v) > 1))
+    if not tied:
+        return label
+    best, best_text = None, None
+    for n in classes[tied[0]]:
+        budget[0] -= 1
+        if budget[0] < 0:
+            raise ReskewError("extracted netlist: too many symmetric nets to put in a canonical order")
+        branch = _split_ties(_refined({**label, n: "singled " + label[n]}, inner, mos, caps), inner, mos, caps,
+                             budget)
+        text = _circuit_text(branch, inner, mos, caps)
+        if best_text is None or text < best_text:
+            best, best_text = branch, text
+    return best
+
+
+def _device_row(d: dict, name) -> str:
+    """One MOS line without its instance name, nets renamed by `name`, oriented with the lower-named of
+    source and drain as drain (its junction area and perimeter go with it)."""
+    dr, g, sr, b = (name(t) for t in d["t"])
+    kv = dict(d["kv"])
+    if sr < dr:
+        dr, sr = sr, dr
+        for a, b_ in _SD_PARAMS.items():
+            if a in kv or b_ in kv:
+                kv[a], kv[b_] = kv.get(b_), kv.get(a)
+    return f"{dr} {g} {sr} {b} {d['model']} " + " ".join(f"{k}={v}" for k, v in kv.items() if v is not None)
+
+
+def _rows(label, inner, mos, caps) -> tuple[list[str], list[str]]:
+    """Sorted device and capacitor lines with the internal nets named n_1.. in `label` order."""
+    rename = {n: f"n_{k + 1}" for k, n in enumerate(sorted(inner, key=label.get))}
+    name = lambda t: rename.get(t, t)
+    return (sorted(_device_row(d, name) for d in mos),
+            sorted(" ".join([*sorted([name(a), name(b)]), v]) for a, b, v in caps))
+
+
+def _circuit_text(label, inner, mos, caps) -> str:
+    devices, capacitors = _rows(label, inner, mos, caps)
+    return "\n".join(devices + capacitors)
+
+
+def canonical_netlist(text: str, name: str) -> str:
+    """The extracted `.SUBCKT name` in a form that does not depend on the order KLayout happened to
+    produce: KLayout's extraction numbers devices, orients source/drain and numbers unnamed nets in an
+    order that is not stable (measured: with 8 cores visible instead of 2, rsm_oai22_hs2_x2 came out
+    with three pmos in another order; the port order varied the same way), and that order numbers
+    the simulator's unknowns, so the last digits of a simulation, and now and then a printed Liberty
+    value, followed it.  Here every internal net is named by its place in the circuit (its devices,
+    their sizes and terminals, its capacitances, refined over the neighbouring nets), each MOS is
+    oriented with the lower-named of its source/drain as drain, and devices and capacitors are sorted
+    and numbered.  The circuit is the same (PSP is symmetric in source and drain; the junction
+    areas and perimeters move with their terminal).  Where the circuit has a symmetry (nets nothing
+    tells apart), the naming that gives the smallest text is taken, so the form is canonical there too."""
+    lines = _joined_lines(text)
+    start, end, ports, params = _subckt_header(lines, name)
+    stop = next((k for k in range(end, len(lines)) if lines[k].split()[:1] and lines[k].split()[0].upper() == ".ENDS"),
+                None)
+    if stop is None:
+        raise ReskewError(f"{name}: no .ENDS after .SUBCKT in the extracted netlist")
+    mos, caps = [], []
+    for line in lines[end:stop]:
+        parts = line.split()
+        if not parts or line.startswith("*"):
+            continue
+        if parts[0][:1].upper() == "X" and len(parts) >= 6 and parts[5].startswith("sg13_"):
+            kv = dict(p.split("=", 1) for p in parts[6:])
+            mos.append({"t": parts[1:5], "model": parts[5], "kv": kv})
+        elif parts[0][:1].upper() == "C" and len(parts) == 4:
+            caps.append((parts[1], parts[2], parts[3]))
+        else:
+            raise ReskewError(f"{name}: extracted netlist line not understood: {line}")
+    fixed = set(ports) | {"0"}
+    nets = {n for d in mos for n in d["t"]} | {n for a, b, _v in caps for n in (a, b)}
+    inner = sorted(nets - fixed)
+    devices, capacitors = _rows(_canonical_labels(inner, fixed, mos, caps), inner, mos, caps)
+    out = lines[:start] + [" ".join([lines[start].split()[0], name, *ports, *params])]
+    out += [f"X_{k + 1} {r}" for k, r in enumerate(devices)] + [f"Cext_{k + 1} {r}" for k, r in enumerate(capacitors)]
+    out += lines[stop:]
     return "\n".join(out) + "\n"
 
 
@@ -292,7 +422,7 @@ def extract_batch(items: list) -> list[str]:
             errors.append(f"{cell}: the extracted netlist has no transistors ({found[0]})")
             continue
         final = run / f"{cell}.pex.spice"
-        final.write_text(merge_fingers(text))
+        final.write_text(canonical_netlist(merge_fingers(text), cell))
         (run / "inputs.sha256").write_text(key)
         results[i] = str(final)
     if p.returncode != 0 and len(errors) == len(todo):
