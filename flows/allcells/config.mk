@@ -29,6 +29,10 @@ export CORE_AREA = 18.24 18.9 78.24 79.38
 
 export PLACE_DENSITY = 0.60
 
+# ORFS's only seed (the detailed router's, detail_route.tcl -or_seed): fixed, so that a run repeats.
+# block.py stops at the first ORFS step if it is not set, and prints it in its log and report.
+export OR_SEED = 42
+
 # pdngen drops a via stack (with a Metal2 pad) at every stripe/rail crossing and does not look at standard
 # cells; a two-row cell's output crosses its middle VDD rail on Metal2.  After the last placement change,
 # the stacks that would meet a cell's Metal2 are taken out (the report counts them).

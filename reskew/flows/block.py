@@ -21,6 +21,13 @@ its first error line, and everything written before it stays in place):
   sta       OpenSTA, typ and slow, with the flow's SPEF
 
 Nothing is hand-placed: the netlist only says which cells connect to which.
+
+Everything a run writes lands in its own folder (`out`): ORFS runs with its working folder and
+WORK_HOME in out/orfs (nothing under $FLOW_HOME), the kit DRC in out/drc, the kit LVS in out/lvs.
+The flow config sets OR_SEED (ORFS's only seed, the detailed router's), and a run stops at the
+first ORFS step if it is not set.  Every tool has a generous timeout that only guards against a
+hang (a step that does not exit in time fails as "hung"); how long a run takes is measured by
+benches/block_time.py, never judged here.
 """
 
 from __future__ import annotations
@@ -56,6 +63,9 @@ CLOCK_BUFFER = ("sg13g2_buf_2", "A", "X")       # the kit's, splits a clock net 
 # dont_touch (RSZ-3006, measured): the generator itself keeps every net at or below this fanout.
 MAX_FANOUT = 8
 ORFS_STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
+# Hang guards, not gates: a step that has not exited after this long is killed and fails as "hung".
+FLOW_HANG_S = 3600                              # one ORFS make target
+TOOL_HANG_S = 1800                              # one openroad / sta script
 STAGE_WIDTH = 10                                # cells per logic stage
 N_INPUTS = 16
 
@@ -356,10 +366,23 @@ def first_error(text: str) -> str:
     return tail[-1].strip() if tail else "(no output)"
 
 
-def run_step(step: str, cmd: list[str], log: Path, env=None, cwd=None) -> str:
+def run_step(step: str, cmd: list[str], log: Path, env=None, cwd=None, hang_s: float = TOOL_HANG_S) -> str:
+    """Run one tool to its log; a non-zero exit fails the step with the log's first error line.
+    hang_s only guards against a hang: the tool (its whole process group: make's children too)
+    is killed after that long and the step fails as "hung"."""
+    import signal
+
     log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as fh:
-        proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, text=True, env=env, cwd=cwd)
+        proc = subprocess.Popen(cmd, stdout=fh, stderr=subprocess.STDOUT, text=True, env=env, cwd=cwd,
+                                start_new_session=True)
+        try:
+            proc.wait(timeout=hang_s)
+        except subprocess.TimeoutExpired:
+            os.killpg(proc.pid, signal.SIGKILL)
+            proc.wait()
+            raise StepError(step, f"{Path(cmd[0]).name} hung (no exit after {hang_s:.0f} s): "
+                            f"{' '.join(cmd[-1:])}", log) from None
     text = log.read_text()
     if proc.returncode != 0:
         raise StepError(step, first_error(text), log)
@@ -396,6 +419,8 @@ class Result:
     sets: list = field(default_factory=list)        # the set files the cells came from
     stale_lib: list = field(default_factory=list)
     config: dict = field(default_factory=dict)
+    seed: str | None = None                         # OR_SEED of the flow config (ORFS's only seed)
+    out: Path | None = None                         # the run folder (everything the run wrote is under it)
     error: StepError | None = None
 
 
@@ -403,6 +428,31 @@ class Result:
 # the radix-4 P/G blocks (README, "Double-height cells").  Their LEF macros and Liberty cells join the
 # library's in one LEF and one Liberty per corner under the block's folder (step "check").
 EXTRA_SETS = ((ROOT / "cells_pg4.toml", LIB_DIR / "pg4"),)
+
+
+def missing_for_block(lib_dir: Path = LIB_DIR, extra_sets=EXTRA_SETS) -> list[str]:
+    """What the whole block run needs and does not find, one item each (empty: all there):
+    OpenROAD-flow-scripts (FLOW_HOME and its Makefile), the tools on PATH, the kit and the Python for
+    its DRC/LVS runners, and the views (LEF, typ and slow Liberty) of the library and of every extra set."""
+    missing = []
+    flow = os.environ.get("FLOW_HOME")
+    if not flow:
+        missing.append("FLOW_HOME is not set (OpenROAD-flow-scripts' flow folder)")
+    elif not (Path(flow) / "Makefile").is_file() or not (Path(flow) / "platforms" / PLATFORM).is_dir():
+        missing.append(f"FLOW_HOME={flow} has no Makefile or no platforms/{PLATFORM}")
+    for tool in ("make", "yosys", "openroad", "sta"):
+        if not shutil.which(tool):
+            missing.append(f"`{tool}` is not on PATH")
+    exe = os.environ.get("PYTHON_EXE")
+    if not exe or not Path(exe).exists():
+        missing.append("PYTHON_EXE (the Python with klayout for the kit's run_drc.py/run_lvs.py) is not set or missing")
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / PLATFORM).is_dir():
+        missing.append(f"the {PLATFORM} kit under PDK_ROOT={root}")
+    for d in [Path(lib_dir)] + [Path(v) for _s, v in extra_sets]:
+        missing += [f"view {d / f} (rerun `reskew lib --views all`)" for f in (LEF, TYP_LIB, SLOW_LIB)
+                    if not (d / f).is_file()]
+    return missing
 
 
 def combined_lef(main: str, extras: list[str]) -> str:
@@ -438,6 +488,8 @@ class Block:
         self.make_vars = make_vars or {}
         self.r = Result(cores=self.cores, config=config_values(self.config, self.make_vars),
                         sets=[Path(p).name if p else "cells.toml" for p, _d in self.sets])
+        self.r.seed = self.r.config.get("OR_SEED") or None
+        self.r.out = self.out
         self.work = self.out / "orfs"
         self.results = self.work / "results" / PLATFORM / DESIGN / "base"
         self.logs = self.out / "logs"
@@ -449,7 +501,14 @@ class Block:
             return fn()
         finally:
             self.r.times[name] = time.perf_counter() - t0
-            self.echo(f"block: {name:9s} {self.r.times[name]:7.1f} s")
+            self._say(f"block: {name:9s} {self.r.times[name]:7.1f} s")
+
+    def _say(self, line: str):
+        """A line to the caller's echo and to the run's own log (out/logs/block.log)."""
+        self.echo(line)
+        self.logs.mkdir(parents=True, exist_ok=True)
+        with open(self.logs / "block.log", "a") as fh:
+            fh.write(line + "\n")
 
     def step_check(self):
         for (_set, lib_dir), (cells, macros) in zip(self.sets, self.per_set):
@@ -485,15 +544,22 @@ class Block:
         (self.out / f"{DESIGN}.v").write_text(self.r.netlist.text)
 
     def _make(self, target: str):
+        """One ORFS stage: `make -f $FLOW_HOME/Makefile` run from the run's own folder (out/orfs, also
+        WORK_HOME), so that its logs, objects, results and reports land there and nothing under $FLOW_HOME."""
         flow = os.environ.get("FLOW_HOME")
         if not flow:
             raise StepError(target, "FLOW_HOME is not set (OpenROAD-flow-scripts)")
-        env = dict(os.environ, TMPDIR="/tmp")
-        vars_ = {"DESIGN_CONFIG": str(self.config), "WORK_HOME": str(self.work), "NUM_CORES": str(self.cores),
+        if not self.r.seed:
+            raise StepError(target, f"OR_SEED is not set in {self.config} (ORFS's seed: a run must be repeatable)")
+        env = dict(os.environ, TMPDIR="/tmp", FLOW_HOME=str(Path(flow).resolve()))
+        vars_ = {"DESIGN_CONFIG": str(self.config), "FLOW_HOME": str(Path(flow).resolve()),
+                 "WORK_HOME": str(self.work), "NUM_CORES": str(self.cores),
                  "RSM_BUILD": str(self.out), "RSM_LIB_DIR": str(self.lib_dir), "RSM_FLOW_DIR": str(FLOW_DIR)}
         vars_.update(self.make_vars)
-        cmd = ["make", "-f", str(Path(flow) / "Makefile"), *(f"{k}={v}" for k, v in vars_.items()), target]
-        run_step(target, cmd, self.logs / f"{target}.log", env=env, cwd=flow)
+        cmd = ["make", "-f", str(Path(flow).resolve() / "Makefile"),
+               *(f"{k}={v}" for k, v in vars_.items()), target]
+        self.work.mkdir(parents=True, exist_ok=True)
+        run_step(target, cmd, self.logs / f"{target}.log", env=env, cwd=self.work, hang_s=FLOW_HANG_S)
 
     def step_rows(self):
         """Every instance taller than a row must start on an R0 CoreSite row (VSS below)."""
@@ -518,7 +584,7 @@ class Block:
         script = self.out / f"{step}.tcl"
         script.write_text(tcl)
         return run_step(step, ["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                        self.logs / f"{step}.log", env=dict(os.environ, TMPDIR="/tmp"))
+                        self.logs / f"{step}.log", env=dict(os.environ, TMPDIR="/tmp"), cwd=self.out)
 
     def step_lvs(self):
         from ..verification.lvs import run_lvs
@@ -574,9 +640,9 @@ report_check_types -max_slew -max_capacitance -violators
             script = self.out / f"sta_{corner}.tcl"
             script.write_text(tcl)
             text = run_step("sta", ["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                            self.logs / f"sta_{corner}.log")
+                            self.logs / f"sta_{corner}.log", cwd=self.out)
             self.r.sta[corner] = parse_sta(text)
-            if self.r.sta[corner]["arrival"] is None:
+            if self.r.sta[corner]["arrival"] is None or self.r.sta[corner]["slack"] is None:
                 raise StepError("sta", f"no path reported at {corner}; see {self.logs / f'sta_{corner}.log'}")
 
     def router_violations(self) -> int | None:
@@ -603,8 +669,10 @@ report_check_types -max_slew -max_capacitance -violators
         for d in ("drc", "lvs"):
             if (self.out / d).exists():
                 shutil.rmtree(self.out / d)
+        (self.logs / "block.log").unlink(missing_ok=True)
         t0 = time.perf_counter()
         load0 = os.getloadavg()[0]
+        self._say(f"block: run folder {self.out}; ORFS OR_SEED = {self.r.seed}; {self.cores} cores")
         try:
             if signoff_only:
                 self.r.cells, self.macros = self._build_sets(None)
@@ -700,8 +768,10 @@ _PATH_LINE = re.compile(r"^\s*(-?[0-9.]+)\s+(?:-?[0-9.]+\s+)*?(-?[0-9.]+)\s+([\^
 
 
 def parse_sta(text: str) -> dict:
-    """Start, end, arrival, required, slack and the cells on the worst path (pins in order)."""
-    out = {"start": None, "end": None, "arrival": None, "required": None, "slack": None, "path": []}
+    """Start, end, arrival, required, slack (ns, of the worst path: report_checks) and the cells on the
+    worst path (pins in order); worst_slack is report_worst_slack's figure (the same, read twice)."""
+    out = {"start": None, "end": None, "arrival": None, "required": None, "slack": None, "worst_slack": None,
+           "path": []}
     m = re.search(r"Startpoint: (\S+)", text)
     out["start"] = m.group(1) if m else None
     m = re.search(r"Endpoint: (\S+)", text)
@@ -712,6 +782,8 @@ def parse_sta(text: str) -> dict:
     out["required"] = float(m.group(1)) if m else None
     m = re.search(r"^\s*(-?[0-9.]+)\s+slack", text, re.M)
     out["slack"] = float(m.group(1)) if m else None
+    m = re.search(r"^worst slack (-?[0-9.]+)", text, re.M)       # report_worst_slack: the same figure
+    out["worst_slack"] = float(m.group(1)) if m else None
     body = text.split("data arrival time")[0]
     seen = []
     for line in body.splitlines():
@@ -760,7 +832,7 @@ def report_text(r: Result, out: Path) -> str:
           f"through the kit's `sg13g2_inv_1`).",
           "- Flow: OpenROAD-flow-scripts, platform ihp-sg13g2, `flows/allcells/config.mk` "
           f"({_config_summary(r)}), our LEF, merged GDS, typ and slow Liberty; kit fill/decap; "
-          f"NUM_CORES = {r.cores}.",
+          f"NUM_CORES = {r.cores}, OR_SEED = {r.seed}.",
           ""]
     if d:
         L += [f"- Instances of our cells after routing: {sum(d['ours'].values())} "
@@ -830,6 +902,10 @@ def main(argv=None) -> int:
                     help="extra variable for the ORFS make command line (repeatable)")
     a = ap.parse_args(argv)
     extra = dict(v.split("=", 1) for v in a.make)
+    missing = missing_for_block(a.lib_dir, () if a.no_extra_sets else EXTRA_SETS)
+    if missing:
+        print("block: error: missing for the block run: " + "; ".join(missing), file=sys.stderr)
+        return 2
     exclude = [n for x in a.exclude for n in re.split(r"[,\s]+", x) if n]
     try:
         r = Block(a.out, a.lib_dir, a.set_path, a.cores, make_vars=extra, exclude=exclude,
