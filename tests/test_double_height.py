@@ -59,6 +59,9 @@ def test_lef_declares_the_two_row_site_and_the_dh_macros_name_it():
         assert f"  SITE {site} ;" in block, f"{name} does not name {site}"
 
 
+OPENROAD_HANG_S = 1800       # a guard against a hang only: a run normally takes seconds
+
+
 def _openroad(tmp_path, body: str) -> str:
     import subprocess
 
@@ -68,8 +71,11 @@ def _openroad(tmp_path, body: str) -> str:
     tcl = tmp_path / "run.tcl"
     tcl.write_text(f"read_lef {lefdir / 'sg13g2_tech.lef'}\nread_lef {lefdir / 'sg13g2_stdcell.lef'}\n"
                    f"read_lef {ROOT / 'lib' / 'rsm.lef'}\n{body}\nexit\n")
-    p = subprocess.run(["openroad", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                       timeout=300, cwd=tmp_path)
+    try:
+        p = subprocess.run(["openroad", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                           timeout=OPENROAD_HANG_S, cwd=tmp_path)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"openroad hung (no exit after {OPENROAD_HANG_S} s): {tcl}", pytrace=False)
     log = p.stdout + p.stderr
     assert p.returncode == 0, log
     return log
