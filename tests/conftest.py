@@ -79,3 +79,18 @@ def pytest_terminal_summary(terminalreporter):
         terminalreporter.section("sign-off stage times")
         for name, seconds in stages.items():
             terminalreporter.write_line(f"{seconds:8.1f} s  {name}")
+
+
+@pytest.fixture(scope="session")
+def block_run(tmp_path_factory):
+    """The all-cells block (reskew.flows.block: ORFS, kit DRC and LVS, OpenSTA typ and slow) run once
+    per session in its own folder under the session's temporary folder; the Result (r.sta[corner]
+    ["slack"]: the worst slack in ns, r.out: the run folder).  Fails, naming what is missing, when the
+    flow's tools or views are not there: never skipped."""
+    from reskew.flows import block as B
+
+    missing = B.missing_for_block()
+    if missing:
+        pytest.fail("the block flow cannot run: " + "; ".join(missing), pytrace=False)
+    out = tmp_path_factory.mktemp("block")
+    return B.Block(out / "run", ROOT / "lib", echo=lambda *_: None).run()
