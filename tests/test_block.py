@@ -234,10 +234,11 @@ Endpoint: dout[10] (output port clocked by vclk)
    4.799   data arrival time
    4.000   data required time
   -0.799   slack (VIOLATED)
-worst slack -0.799
+worst slack max -0.799
 """
     s = B.parse_sta(text)
     assert (s["arrival"], s["required"], s["slack"], s["worst_slack"]) == (4.799, 4.0, -0.799, -0.799)
+    assert B.parse_sta(text.replace("worst slack max", "worst slack"))["worst_slack"] == -0.799
 
 
 def test_flow_config_sets_the_seed():

@@ -782,7 +782,8 @@ def parse_sta(text: str) -> dict:
     out["required"] = float(m.group(1)) if m else None
     m = re.search(r"^\s*(-?[0-9.]+)\s+slack", text, re.M)
     out["slack"] = float(m.group(1)) if m else None
-    m = re.search(r"^worst slack (-?[0-9.]+)", text, re.M)       # report_worst_slack: the same figure
+    # report_worst_slack -max: "worst slack max -0.799" (this OpenSTA), "worst slack -0.799" (older ones)
+    m = re.search(r"^worst slack(?: max)? (-?[0-9.]+)", text, re.M)
     out["worst_slack"] = float(m.group(1)) if m else None
     body = text.split("data arrival time")[0]
     seen = []
