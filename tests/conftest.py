@@ -86,7 +86,7 @@ def block_run(tmp_path_factory):
     """The all-cells block (reskew.flows.block: ORFS, kit DRC and LVS, OpenSTA typ and slow) run once
     per session in its own folder under the session's temporary folder; the Result (r.sta[corner]
     ["slack"]: the worst slack in ns, r.out: the run folder).  Fails, naming what is missing, when the
-    flow's tools or views are not there: never skipped."""
+    flow's tools or views are not there: a failure, never a pass."""
     from reskew.flows import block as B
 
     missing = B.missing_for_block()

@@ -3,7 +3,7 @@
 The whole-flow test runs OpenROAD-flow-scripts, the kit's DRC and LVS and OpenSTA on every
 cell (one row or two) (several minutes, once per session: the `block_run` fixture of conftest.py);
 it needs FLOW_HOME, PDK_ROOT, PYTHON_EXE and the views in lib/ (LEF, typ and slow Liberty).  When
-one is missing these tests fail and say which: they are never skipped.  How long the run takes is
+one is missing these tests fail and say which, never pass quietly.  How long the run takes is
 measured by benches/block_time.py, not here.
 """
 
