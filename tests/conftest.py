@@ -121,3 +121,18 @@ def _print_unmet(terminalreporter):
     terminalreporter.section(f"unmet figures: {len(rows)} (reports/unmet.md)")
     for f, r in rows.items():
         terminalreporter.write_line(f"{f}: {r['measured']} (target {r['target']}; {r['issue']})")
+
+
+@pytest.fixture(scope="session")
+def block_run(tmp_path_factory):
+    """The all-cells block (reskew.flows.block: ORFS, kit DRC and LVS, OpenSTA typ and slow) run once
+    per session in its own folder under the session's temporary folder; the Result (r.sta[corner]
+    ["slack"]: the worst slack in ns, r.out: the run folder).  Fails, naming what is missing, when the
+    flow's tools or views are not there: a failure, never a pass."""
+    from reskew.flows import block as B
+
+    missing = B.missing_for_block()
+    if missing:
+        pytest.fail("the block flow cannot run: " + "; ".join(missing), pytrace=False)
+    out = tmp_path_factory.mktemp("block")
+    return B.Block(out / "run", ROOT / "lib", echo=lambda *_: None).run()
