@@ -14,6 +14,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from . import char as ch
+from .tools import run_tool
 from .verification import simulate as sim
 
 LE_FANOUTS = (1, 2, 3, 4, 5, 6)
@@ -111,7 +112,6 @@ def mapped_kit_timing(info: dict, slew: float, load: float, work: Path) -> dict:
     """Yosys-map the cell's logic onto the kit's typ Liberty; OpenSTA gives the
     worst arrival of the evaluate edge (LS: an output falling, HS: rising) at any
     output, inputs ramped with `slew`, every output loaded with `load` (pF)."""
-    import subprocess
 
     from .verification.kit import pdk_root
 
@@ -122,10 +122,10 @@ def mapped_kit_timing(info: dict, slew: float, load: float, work: Path) -> dict:
     (work / f"{name}.v").write_text(
         f"module {name}({', '.join(f'input {p}' for p in ins)}, {', '.join(f'output {p}' for p in outs)});\n"
         + "".join(f"assign {o} = {info['logic'][o]};\n" for o in outs) + "endmodule\n")
-    ys = subprocess.run(["yosys", "-q", "-p", f"read_verilog {work / name}.v; synth -top {name}; "
-                         f"abc -liberty {lib}; opt_clean; write_verilog -noattr {work / name}_mapped.v; "
-                         f"tee -o {work / name}_stat.txt stat -liberty {lib}"],
-                        capture_output=True, text=True, timeout=300)
+    ys = run_tool(["yosys", "-q", "-p", f"read_verilog {work / name}.v; synth -top {name}; "
+                   f"abc -liberty {lib}; opt_clean; write_verilog -noattr {work / name}_mapped.v; "
+                   f"tee -o {work / name}_stat.txt stat -liberty {lib}"])
+
     if ys.returncode:
         raise RuntimeError(f"yosys failed on {name}: {ys.stderr[-400:]}")
     cells = re.findall(r"(?m)^\s+(\d+)\s+[0-9.]+\s+(sg13g2_\w+)", (work / f"{name}_stat.txt").read_text())
@@ -137,7 +137,7 @@ def mapped_kit_timing(info: dict, slew: float, load: float, work: Path) -> dict:
                    f"set_load {load} [all_outputs]\n"
                    + "".join(f"puts \"ARRIVAL {o} [get_property [lindex [find_timing_paths -path_delay max "
                              f"-{ev}_to [get_ports {o}]] 0] slack]\"\n" for o in outs) + "exit\n")
-    sta = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
+    sta = run_tool(["sta", "-no_splash", "-exit", str(tcl)])
     # slack = period - arrival (output delay 0, inputs at 0)
     arrivals = {o: 100 - float(v) for o, v in re.findall(r"ARRIVAL (\w+) ([0-9.eE+-]+)", sta.stdout)}
     if set(arrivals) != set(outs):

@@ -7,12 +7,12 @@ The runner's exit code is not trusted: violations are counted from the
 from __future__ import annotations
 
 import re
-import subprocess
 import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
 from .. import ReskewError
+from ..tools import run_tool
 from .kit import kit_env, kit_python, tech
 
 
@@ -66,7 +66,7 @@ def run_drc(gds: Path, run_dir: Path, topcell: str | None = None, extra: tuple[s
            f"--run_dir={run_dir}", "--no_density", *extra]
     if topcell:
         cmd.append(f"--topcell={topcell}")
-    proc = subprocess.run(cmd, capture_output=True, text=True, env=kit_env(), cwd=run_dir)
+    proc = run_tool(cmd, env=kit_env(), cwd=run_dir)
     (run_dir / "drc.log").write_text(proc.stdout + proc.stderr)
     markers = markers_in(run_dir)
     if proc.returncode not in (0, 1):

@@ -24,10 +24,10 @@ import contextlib
 import hashlib
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 from .. import ReskewError
+from ..tools import run_tool
 from .kit import kit_env, pdk_root, stdcell_gds
 
 KPEX_ARGS = ["--pdk", "ihp_sg13g2", "--2.5D"]
@@ -402,7 +402,7 @@ def extract_batch(items: list) -> list[str]:
                             f"{r / 'input.cdl'}|{r / 'lvs.status'}\n" for _i, c, r, _k in todo))
     cmd = ["klayout", "-b", "-r", str(Path(__file__).with_name("pex_lvs_batch.rb")), "-rd", f"deck={_lvs_deck()}",
            "-rd", f"jobs={jobs}", "-rd", f"params={_lvs_params()}"]
-    p = subprocess.run(cmd, env=kit_env(), capture_output=True, text=True)
+    p = run_tool(cmd, env=kit_env())
     errors = []
     for i, cell, run, key in todo:
         (run / "lvs.log").write_text(p.stdout + p.stderr if len(todo) == 1 else f"(batch log in {jobs.parent})")

@@ -13,13 +13,13 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ReskewError
+from ..tools import run_tool
 from . import simulate as sim
 from .extract import subckt_ports
 
@@ -115,10 +115,10 @@ def icarus_outputs(models: Path, cases: list[tuple[str, list[str], list[str], Se
     (work / "tb.v").write_text("\n".join(tb) + "\n")
     cmd = ["iverilog", "-g2012", "-o", str(work / "tb.vvp")] + sum((["-s", t] for t in tops), []) + \
         [str(models), str(work / "tb.v")]
-    p = subprocess.run(cmd, capture_output=True, text=True)
+    p = run_tool(cmd)
     if p.returncode != 0:
         raise ReskewError(f"iverilog failed: {(p.stderr or p.stdout).strip().splitlines()[:3]}")
-    p = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True, text=True)
+    p = run_tool(["vvp", "-n", str(work / "tb.vvp")])
     if p.returncode != 0:
         raise ReskewError(f"vvp failed: {p.stderr.strip()[:300]}")
     out: dict = {}

@@ -10,11 +10,11 @@ summary also quotes errors from older logs left in its folder (measured).
 from __future__ import annotations
 
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from .kit import kit_env, kit_python, tech
+from ..tools import run_tool
 
 
 @dataclass(frozen=True)
@@ -33,7 +33,7 @@ def run_lvs(gds: Path, cdl: Path, run_dir: Path) -> LvsResult:
     run_dir.mkdir(parents=True)
     cmd = [kit_python(), str(tech() / "klayout/tech/lvs/run_lvs.py"), f"--layout={Path(gds).resolve()}",
            f"--netlist={Path(cdl).resolve()}", f"--run_dir={run_dir}", "--run_mode=deep"]
-    proc = subprocess.run(cmd, capture_output=True, text=True, env=kit_env(), cwd=run_dir)
+    proc = run_tool(cmd, env=kit_env(), cwd=run_dir)
     log = run_dir / "lvs.log"
     text = proc.stdout + proc.stderr
     log.write_text(text)

@@ -25,12 +25,12 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import ReskewError
+from ..tools import run_tool
 from .extract import subckt_ports
 from .kit import kit_env, tech
 
@@ -78,8 +78,7 @@ def run_ngspice(deck: str, out: Path, keep: bool = False) -> str:
     run = _run_dir(Path(out))
     (run / "bench.sp").write_text(deck)
     env = dict(kit_env(), OMP_NUM_THREADS="1")   # one core per run: runs go in parallel
-    p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=run, env=env,
-                       capture_output=True, text=True)
+    p = run_tool(["ngspice", "-b", "bench.sp"], cwd=run, env=env)
     log = p.stdout + "\n" + p.stderr
     (run / "bench.log").write_text(log)
     # a measure that finds no crossing is not an error of the run: the caller sees it missing

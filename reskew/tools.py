@@ -1,0 +1,21 @@
+"""Running the outside tools (KLayout, ngspice, Icarus, Yosys, OpenSTA) with a guard against a hang.
+
+The timeout is a guard, not a gate: it is far above any run's length here (the longest, the kit's DRC
+of the whole library chip, takes minutes), and a tool that passes it is reported as hung."""
+
+from __future__ import annotations
+
+import subprocess
+
+from . import ReskewError
+
+HANG_S = 3600
+
+
+def run_tool(cmd: list, hang_s: float = HANG_S, **kw) -> subprocess.CompletedProcess:
+    """subprocess.run(cmd, capture_output=True, text=True, **kw); a tool still running after `hang_s`
+    is killed and raises ReskewError("<tool> hung ...")."""
+    try:
+        return subprocess.run([str(c) for c in cmd], capture_output=True, text=True, timeout=hang_s, **kw)
+    except subprocess.TimeoutExpired:
+        raise ReskewError(f"{cmd[0]} hung (no exit after {hang_s:g} s): {' '.join(map(str, cmd))[:300]}") from None
