@@ -319,6 +319,15 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   net keeping its total junction area and perimeter: the same circuit for PSP (which scales currents, charges and
   junctions by m), and ngspice spends ~70 % of a bench evaluating PSP (`perf`). Over the library 1,220 devices
   become 736 (`tests/test_extract_merge.py` pins the junction sums and that both forms simulate alike).
+  **Canonical order** (`canonical_netlist`): KLayout's extraction does not number devices, orient source/drain or
+  number unnamed nets the same way every run (found for issue 13: with 8 cores visible, `rsm_oai22_hs2_x2`'s three
+  pmos came out in another order than with 2; the port order varied before), and that order numbers ngspice's
+  unknowns, so a Liberty value's last printed digit could follow it. The netlist is therefore rewritten in one
+  order: internal nets named by colour refinement over the circuit (a symmetry, such as the two rows of a two-row
+  cell, is split by taking the smallest text), each MOS with the lower-named of source/drain as drain (junctions
+  with it), devices and capacitors sorted. `tests/test_extract_batch.py` feeds shuffled, re-oriented, renamed
+  copies of two extracted cells and wants the same text; `tests/test_views_char.py` characterises two cells alone
+  (one process, their own extraction) and wants the text of the whole-library run.
 - **Benches** (`reskew/verification/simulate.py`): ngspice on the extracted netlist, ports by name, `PDK=ihp-sg13g2`,
   `OMP_NUM_THREADS=1` (runs go in parallel instead). Slews are the kit's 20-80 % index values (linear ramp of
   slew/0.6), delays 50-50 %. **One ngspice process per cell and corner** runs every arc at all 49 (slew, load)
