@@ -295,27 +295,23 @@ def _timings(out: Path) -> dict:
              "|---|---|---|---|---|---|---|---|"]
     extra += [f"| {r['cells']} | {r['corners']} | {r['workers']} | {r['cpus']} | {r['seconds']:.0f} | "
               f"{r.get('cpu_seconds', float('nan')):.0f} | {r['date']} | {r.get('note', '')} |" for r in recs]
-    two_core = [r for r in now if r["cpus"] == 2 and r["cells"] == best["cells"]
-                and "extraction included" in r.get("note", "")]
-    full = [r for r in now if r.get("cpu_seconds") and r["cells"] == best["cells"]]
-    if two_core:
-        r = two_core[-1]
-        verdict = "met" if r["seconds"] < 1200 else "NOT met"
-        extra += ["", f"Target: the whole library at both corners in under 20 minutes on 2 cores: **{verdict}** "
-                  f"on this run ({r['seconds']:.0f} s wall on 2 cores, {r.get('cpu_seconds', float('nan')):.0f} "
-                  f"CPU-s; {r.get('note', '')})."]
-    elif full:
-        cpu = full[0]["cpu_seconds"]
-        ext = [r for r in recs if r["corners"] == "(extraction only)" and r.get("cpu_seconds")]
-        plus = ""
-        if "cached, not included" in full[0].get("note", "") and ext:
-            cpu += ext[-1]["cpu_seconds"]
-            plus = f" (with the {ext[-1]['cpu_seconds']:.0f} CPU-seconds of the extractions it reused)"
-        verdict = "met" if cpu / 2 < 1200 else "NOT met"
-        extra += ["", f"Target: the whole library at both corners in under 20 minutes on 2 cores: **{verdict}**. "
-                  f"The whole-library run used {cpu:.0f} CPU-seconds{plus}, so 2 cores need at least {cpu / 2:.0f} s "
-                  f"({cpu / 2 / 3600:.1f} h) (an estimate: CPU time / 2, not a 2-core run of the whole library)."]
+    extra += ["", _target_line()]
     return {**best, "extra": extra}
+
+
+def _target_line() -> str:
+    """Issue 4's target, as benches/char_time.py measured it (a time is a bench's figure, never a
+    test's; a miss is a row of reports/unmet.md)."""
+    import yaml
+
+    f = Path(__file__).resolve().parents[1] / "benches" / "char_time.result.yaml"
+    if not f.is_file():
+        return "Target (the whole library at both corners in under 20 minutes on 2 cores): not measured yet (benches/char_time.py)."
+    r = yaml.safe_load(f.read_text())
+    verdict = "met" if r["measured_s"] < r["target_s"] else "NOT met (a row of reports/unmet.md)"
+    return (f"Target: the whole library at both corners in under {r['target_s'] / 60:g} minutes on 2 cores: **{verdict}**: "
+            f"{r['measured_s']:.0f} s on {r['cores']} cores, {r.get('cpu_seconds', float('nan')):.0f} CPU-s, "
+            f"{r['date']} (`benches/char_time.py`, `benches/char_time.result.yaml`).")
 
 
 def run_report(set_path, rules_path, out: Path, report: Path, echo=print) -> Path:
