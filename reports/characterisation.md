@@ -404,14 +404,13 @@ of the reference inverter. The library has no inverter of its own, so the refere
 ## Time
 
 Whole library (118 cells) at typ_1p20V_25C,slow_1p08V_125C, no cached results: extraction (unless the
-note says it was cached) + operating points + transient benches, **1137 s on 2 processes** (2 cores, x86_64; load average 5.3 at the start, 2.7 at the end (8-core machine shared with other sessions); extraction included; these step options, final code of this session, beside the run of the former options).
+note says it was cached) + operating points + transient benches, **387 s on 6 processes** (6 cores, x86_64; load average 3.2 at the start, 6.2 at the end (8-core machine shared with other sessions); extraction included).
 
 All fresh runs recorded (build/char/timing_*.json; CPU = user + system of the whole command, where measured with /usr/bin/time):
 
 | cells | corners | processes | cores visible | wall s | CPU s | date | note |
 |---|---|---|---|---|---|---|---|
-| 118 | typ_1p20V_25C,slow_1p08V_125C | 2 | 2 | 921 | 1818 | 2026-12-16 17:17 | load average 3.3 at the start, 8.8 at the end (8-core machine shared with other sessions); extraction included; these step options, before the netlists' ports were put in the schematic's order (the same benches), beside a 2-core CI run |
-| 118 | typ_1p20V_25C,slow_1p08V_125C | 2 | 2 | 1425 | 2820 | 2026-12-16 17:44 | load average 5.6 at the start, 5.9 at the end (8-core machine shared with other sessions); extraction included; the step options before 2026-12-16 (chgtol=1e-18 at every point), run beside the 17:47 run |
-| 118 | typ_1p20V_25C,slow_1p08V_125C | 2 | 2 | 1137 | 2238 | 2026-12-16 17:47 | load average 5.3 at the start, 2.7 at the end (8-core machine shared with other sessions); extraction included; these step options, final code of this session, beside the run of the former options |
+| 4 | typ_1p20V_25C,slow_1p08V_125C | 4 | 4 | 429 | 1612 | 2026-12-16 23:44 | load average 4.5 at the start, 5.7 at the end (8-core machine shared with other sessions); extraction included |
+| 118 | typ_1p20V_25C,slow_1p08V_125C | 6 | 6 | 387 | 2220 | 2026-12-16 23:34 | load average 3.2 at the start, 6.2 at the end (8-core machine shared with other sessions); extraction included |
 
-Target: the whole library at both corners in under 20 minutes on 2 cores: **met** on this run (1137 s wall on 2 cores, 2238 CPU-s; load average 5.3 at the start, 2.7 at the end (8-core machine shared with other sessions); extraction included; these step options, final code of this session, beside the run of the former options).
+Target: the whole library at both corners in under 20 minutes on 2 cores: **met**: 1058 s on 2 cores, 2072 CPU-s, 2026-12-16 (`benches/char_time.py`, `benches/char_time.result.yaml`).
