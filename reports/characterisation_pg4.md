@@ -65,4 +65,4 @@ All fresh runs recorded (build/char/timing_*.json; CPU = user + system of the wh
 | 4 | typ_1p20V_25C,slow_1p08V_125C | 4 | 4 | 429 | 1612 | 2026-12-16 23:44 | load average 4.5 at the start, 5.7 at the end (8-core machine shared with other sessions); extraction included |
 | 118 | typ_1p20V_25C,slow_1p08V_125C | 6 | 6 | 387 | 2220 | 2026-12-16 23:34 | load average 3.2 at the start, 6.2 at the end (8-core machine shared with other sessions); extraction included |
 
-Target (the whole library at both corners in under 20 minutes on 2 cores): not measured yet (benches/char_time.py).
+Target: the whole library at both corners in under 20 minutes on 2 cores: **met**: 1058 s on 2 cores, 2072 CPU-s, 2026-12-16 (`benches/char_time.py`, `benches/char_time.result.yaml`).
