@@ -1,9 +1,10 @@
 # Sign-off
 
-Written by `make test` (tests/signoff.py) on a full run. Per cell: the kit's DRC (`--no_density`, alone and
-in the abutment arrays), the kit's KLayout LVS against our CDL, the post-extraction function check (klayout-pex
-2.5D netlist in ngspice against the Verilog model in Icarus, every vector from reset, full swing) at typ
-(mos_tt, 1.20 V, 25 °C) and slow (mos_ss, 1.08 V, 125 °C), and the XOR against every kit cell of its size.
+Written by `make signoff` (pytest `--signoff-report`, tests/signoff.py) on a full run. Per cell: the
+kit's DRC (`--no_density`, alone and in the abutment arrays), the kit's KLayout LVS against our CDL, the
+post-extraction function check (klayout-pex 2.5D netlist in ngspice against the Verilog model in Icarus,
+every vector from reset, full swing) at typ (mos_tt, 1.20 V, 25 °C) and slow (mos_ss, 1.08 V, 125 °C), and
+the XOR against every kit cell of its size.
 
 Liberty/Verilog: the cell characterised fresh (extraction, every arc at all 49 points, typ and slow) prints
 exactly as the committed `lib/*.lib` and `lib/rsm.v`.
@@ -131,24 +132,24 @@ exactly as the committed `lib/*.lib` and `lib/rsm.v`.
 
 Totals (passing / cells): drc 118/118, lvs 118/118, lef 118/118, typ 118/118, slow 118/118, xor 118/118, lib 118/118
 
-## Damaged copies (seed 21416947232241, from the commit)
+## Damaged copies (commit seed 256068399151593; each test's own seed from it and its name)
 
-| damage | cell | check | caught |
-|---|---|---|---|
-| spacing cut below M1.b (Metal1 gap left 120 nm at (2400,400;2480,1180)) | rsm_aoi22_ls2_x1 | kit DRC M1.b | yes |
-| only contact of a node removed (gate contact at 3570,1435) | rsm_nor3_hs3_x2 | kit LVS | yes |
-| two inputs swapped (G1N <-> G0N) | rsm_pg2_hs3_x1 | kit LVS | yes |
-| inner node cut (poly break) (gate at x=2550 cut at y=1385 (nmos below the pad)) | rsm_nor3_hs3_x1 | kit LVS | yes |
-| inner node cut (poly break) (gate at x=510 cut at y=1290 (nmos below the pad)) | rsm_nor2_ls3c_x1 | post-extraction function (typ) | yes |
-| LEF pin moved off its Metal1 (pin Y shifted one site) | rsm_aoi21_hs2_x2 | LEF against GDS | yes |
-| Liberty delay halved (cell_fall of arc B->Y) | rsm_nor6_ls3_x1 | re-simulation (typ) | yes |
+| test | seed | damage | cell | check | caught |
+|---|---|---|---|---|---|
+| test_spacing_cut_fails_kit_drc | 9414962086117541268 | spacing cut below M1.b (Metal1 gap left 120 nm at (870,400;1050,760)) | rsm_nor2_hs3_x2 | kit DRC M1.b | yes |
+| test_removed_contact_fails_lvs | 8168315994706547136 | only contact of a node removed (gate contact at 510,1885) | rsm_nor2_ls3_x1 | kit LVS | yes |
+| test_swapped_inputs_fail_lvs | 14943777429300737836 | two inputs swapped (G1N <-> G0N) | rsm_pg2_hs3_x1 | kit LVS | yes |
+| test_cut_gate_fails_lvs | 17843263491455056851 | inner node cut (poly break) (gate at x=1020 cut at y=1935 (nmos below the pad)) | rsm_nand2_ls2_x2 | kit LVS | yes |
+| test_cut_gate_fails_the_post_extraction_function_check | 3342568981935647863 | inner node cut (poly break) (gate at x=1020 cut at y=1885 (nmos below the pad)) | rsm_aoi21_ls3_x1 | post-extraction function (typ) | yes |
+| test_moved_lef_pin_fails_the_lef_against_gds_check | 15125511790366258619 | LEF pin moved off its Metal1 (pin B shifted one site) | rsm_nor2_hs2_x2 | LEF against GDS | yes |
+| test_halved_liberty_delay_fails_the_resimulation_check | 7429596509083998765 | Liberty delay halved (cell_rise of arc C->Y) | rsm_nand3_s1_x2 | re-simulation (typ) | yes |
 
 ## Stage times (this run)
 
 | stage | seconds |
 |---|---|
-| build every cell, kit DRC (alone + arrays), kit LVS | 398.5 |
-| extraction (kpex) + function at typ and slow | 184.8 |
-| LEF against GDS | 0.3 |
-| characterisation of every cell, typ + slow, fresh; Liberty and Verilog compared | 605.4 |
-| XOR against the kit's cells | 0.3 |
+| build every cell, kit DRC (alone + arrays), kit LVS | 331.6 |
+| extraction (kpex) + function at typ and slow | 252.7 |
+| LEF against GDS | 0.6 |
+| characterisation of every cell, typ + slow, fresh; Liberty and Verilog compared | 1032.8 |
+| XOR against the kit's cells | 0.5 |
