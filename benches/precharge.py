@@ -45,7 +45,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -246,7 +246,7 @@ def measure(cells, run, tag=""):
         for mode in ("stack", "cell"):
             jobs.append((f"{cell}{tag}.{mode}", str(run), deck(cell, pins, cards, mode, skew)))
     res, errs = {}, {}
-    with ProcessPoolExecutor(max_workers=cores()) as ex:
+    with ThreadPoolExecutor(max_workers=cores()) as ex:   # each job is an ngspice process
         for key, meas, err in ex.map(simulate, jobs):
             if meas is None:
                 errs[key] = err

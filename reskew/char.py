@@ -21,11 +21,11 @@ import hashlib
 import json
 import re
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
 from . import ReskewError
+from .tools import process_pool
 from .verification import simulate as sim
 
 # The kit's NLDM index values (TIMING_DELAY_7x7ds1 / POWER_7x7ds1).
@@ -237,7 +237,7 @@ def _run(jobs, workers, label, progress, on_done=None, errors=None):
     if not jobs:
         return results
     task = progress.add_task(label, total=len(jobs)) if progress else None
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with process_pool(workers) as pool:
         futs = {pool.submit(fn, *args): i for i, (fn, args) in enumerate(jobs)}
         from concurrent.futures import as_completed
         for f in as_completed(futs):

@@ -19,3 +19,14 @@ def run_tool(cmd: list, hang_s: float = HANG_S, **kw) -> subprocess.CompletedPro
         return subprocess.run([str(c) for c in cmd], capture_output=True, text=True, timeout=hang_s, **kw)
     except subprocess.TimeoutExpired:
         raise ReskewError(f"{cmd[0]} hung (no exit after {hang_s:g} s): {' '.join(map(str, cmd))[:300]}") from None
+
+
+def process_pool(workers: int):
+    """A process pool whose workers start from a clean server process (forkserver), not as forks of
+    this one: a test session imports ihp-gdsfactory, whose JAX runs threads, and a fork of a process
+    with threads can deadlock (Python 3.12 warns of it at every fork).  Jobs must be module-level
+    functions of an importable module."""
+    import multiprocessing
+    from concurrent.futures import ProcessPoolExecutor
+
+    return ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("forkserver"))

@@ -23,7 +23,7 @@ SLOWEST = "rsm_nand2_ls2c_x1"
 def _bench():
     spec = importlib.util.spec_from_file_location("precharge_bench", BENCH)
     mod = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = mod  # worker processes unpickle functions by module name
+    sys.modules[spec.name] = mod
     spec.loader.exec_module(mod)
     return mod
 

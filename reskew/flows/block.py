@@ -39,11 +39,11 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ReskewError
+from ..tools import process_pool
 from ..views import lef as lef_views
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -142,7 +142,7 @@ def build_cells(set_path=None, out: Path | None = None, workers: int = 1,
 
     jobs = [(r, out) for r in load_set(set_path) if cell_name_for(r) not in exclude]
     if workers > 1:
-        with ProcessPoolExecutor(workers) as pool:
+        with process_pool(workers) as pool:
             res = list(pool.map(_build_one, jobs))
     else:
         res = [_build_one(j) for j in jobs]

@@ -27,7 +27,7 @@ import shutil
 from pathlib import Path
 
 from .. import ReskewError
-from ..tools import run_tool
+from ..tools import process_pool, run_tool
 from .kit import kit_env, pdk_root, stdcell_gds
 
 KPEX_ARGS = ["--pdk", "ihp_sg13g2", "--2.5D"]
@@ -436,7 +436,7 @@ def extract_many(items: list, workers: int = 1, progress=None) -> list[Path]:
     """extract_batch over `workers` processes, in batches of at most BATCH cells (a
     batch pays one KLayout start-up and one kpex import).  `progress(n)` is called
     with the number of cells of each batch as it ends."""
-    from concurrent.futures import ProcessPoolExecutor, as_completed
+    from concurrent.futures import as_completed
 
     items = [tuple(map(str, it)) for it in items]
     n = max(1, min(len(items), max(workers, -(-len(items) // BATCH))))
@@ -450,7 +450,7 @@ def extract_many(items: list, workers: int = 1, progress=None) -> list[Path]:
                 progress(len(ch))
         return out
     errors = []
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with process_pool(workers) as pool:
         futs = {pool.submit(extract_batch, [items[i] for i in ch]): ch for ch in chunks}
         for f in as_completed(futs):
             ch = futs[f]

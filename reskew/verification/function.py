@@ -14,12 +14,11 @@ from __future__ import annotations
 import re
 import shutil
 import tempfile
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ReskewError
-from ..tools import run_tool
+from ..tools import process_pool, run_tool
 from . import simulate as sim
 from .extract import subckt_ports
 
@@ -233,7 +232,7 @@ def check_function(built_cells: list, models: Path, corners=("typ", "slow"), out
     args = [(cases[k][0], str(nets[cases[k][0]]), corner, cases[k][1], cases[k][2], cases[k][3], str(work / "spice"))
             for k, corner in jobs]
     results = []
-    with ProcessPoolExecutor(max_workers=workers or sim.cpu_count()) as pool:
+    with process_pool(workers or sim.cpu_count()) as pool:
         for (k, corner), (samples, err) in zip(jobs, pool.map(_job, args)):
             cell, ins, outs, seq, pol = cases[k]
             if samples is None:

@@ -470,11 +470,10 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
   LEF vs GDS / function typ / slow / XOR / Liberty and Verilog against a fresh characterisation, damages, stage
   times); `make test` writes nothing into the checkout (its drawings, extractions and runs are in pytest's own
   temporary folders, the cell cache through `RESKEW_CELLCACHE`).
-- **Time on 2 cores** (clean clone, `CI=true taskset -c 2,3 bash .ci/run`, 2026-12-16, on the 8-core machine beside
-  other jobs): **36:07 wall, 473 passed, 0 failed** (commit 137a858, the code of this README): the fresh
-  characterisation of every cell 605 s, the cells' build + DRC + LVS 399 s, extraction + function 185 s, the block
-  (122 cells) 424 s. The run before it (c766050, `taskset -c 0,1`): 38:33, 471 passed, 1 failed (mended since); before
-  the whole library was compared (a 5-cell sample and a one-point run of every cell instead): 26:01.
+- **Time on 2 cores** (clean clone with `../shared` beside it, `HOME` an empty folder, `CI=true taskset -c 0,1 bash
+  .ci/run`, 2026-12-17, the 8-core machine otherwise nearly idle): **510 passed, 0 failed, 42:23 wall** (the venv
+  from an empty uv cache included; the fresh characterisation of every cell 1,026 s, the cells' build + DRC + LVS
+  332 s, extraction + function 241 s, the block 360 s). Earlier runs: `reports/signoff.md` and the session notes.
 
 ## Tests (`make test`)
 
