@@ -473,7 +473,7 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
 - **Time on 2 cores** (clean clone with `../shared` beside it, `HOME` an empty folder, `CI=true taskset -c 0,1 bash
   .ci/run`, 2026-12-17, the 8-core machine otherwise nearly idle): **510 passed, 0 failed, no warning, 41:08 wall**
   at 428e711 (the venv from an empty uv cache included; the fresh characterisation of every cell 987 s, the cells'
-  build + DRC + LVS 324 s, extraction + function 211 s); the run before it (5cbd5d6 line, forked pools): 42:23.
+  build + DRC + LVS 324 s, extraction + function 211 s); the run before it (e8e491f, forked pools, 21 fork warnings): 42:23.
 
 ## Tests (`make test`)
 
