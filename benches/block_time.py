@@ -29,11 +29,12 @@ def main() -> int:
     os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     sys.path.insert(0, str(ROOT))
     from reskew.flows import block as B
+    from reskew.tools import usable_cpus
 
     missing = B.missing_for_block()
     if missing:
         sys.exit("block_time: ERROR: the block flow cannot run: " + "; ".join(missing))
-    cores = sorted(os.sched_getaffinity(0))
+    cores = usable_cpus()
     with tempfile.TemporaryDirectory(prefix="block_time.") as tmp:
         os.environ["RESKEW_CELLCACHE"] = str(Path(tmp) / "cellcache")
         load0 = os.getloadavg()

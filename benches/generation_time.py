@@ -30,17 +30,12 @@ import tempfile
 import time
 from pathlib import Path
 
+from reskew.tools import usable_cpus
+
 HERE = Path(__file__).resolve().parent
 REPO = HERE.parent
 OUT = HERE / "generation_time.result.yaml"
 TARGET_S = 10.0
-
-
-def cores() -> list[int]:
-    try:
-        return sorted(os.sched_getaffinity(0))
-    except AttributeError:
-        return list(range(os.cpu_count() or 1))
 
 
 def one_run(out: Path) -> dict:
@@ -92,7 +87,7 @@ def main(argv=None) -> int:
     measured = statistics.median(r["total"] for r in runs)
     median_run = min(runs, key=lambda r: abs(r["total"] - measured))
     met = measured < TARGET_S
-    cpu = cores()
+    cpu = usable_cpus()
     for name, s in median_run["cells"].items():
         print(f"  {name:22} {s:.3f} s")
     print(f"20 NAND2/NOR2 cells: median total {measured:.3f} s over {len(runs)} runs, "

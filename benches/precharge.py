@@ -52,6 +52,8 @@ HERE = Path(__file__).resolve().parent
 REPO = HERE.parent
 sys.path.insert(0, str(REPO))
 
+from reskew.tools import usable_cpus  # noqa: E402
+
 OUT = HERE / "precharge.result.yaml"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 TECH = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -246,7 +248,7 @@ def measure(cells, run, tag=""):
         for mode in ("stack", "cell"):
             jobs.append((f"{cell}{tag}.{mode}", str(run), deck(cell, pins, cards, mode, skew)))
     res, errs = {}, {}
-    with ThreadPoolExecutor(max_workers=cores()) as ex:   # each job is an ngspice process
+    with ThreadPoolExecutor(max_workers=len(usable_cpus())) as ex:   # each job is an ngspice process
         for key, meas, err in ex.map(simulate, jobs):
             if meas is None:
                 errs[key] = err
@@ -276,13 +278,6 @@ def measure(cells, run, tag=""):
                           t_cell_ps=None if tb is None else round(tb, 1), ok=ok)
     return rows, errs
 
-
-def cores() -> int:
-    """Cores this process may use (taskset affinity), not the machine's count."""
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
 
 
 def ngspice_version():

@@ -26,18 +26,13 @@ import tempfile
 import time
 from pathlib import Path
 
+from reskew.tools import usable_cpus
+
 HERE = Path(__file__).resolve().parent
 REPO = HERE.parent
 OUT = HERE / "synth_time.result.yaml"
 TARGET_S = 1.0
 ARGS = ["synth", "nand2", "--skew", "ls", "--s", "2", "--drive", "1"]
-
-
-def cores() -> list[int]:
-    try:
-        return sorted(os.sched_getaffinity(0))
-    except AttributeError:
-        return list(range(os.cpu_count() or 1))
 
 
 def call(args: list[str], tmp: Path) -> tuple[float, subprocess.CompletedProcess]:
@@ -73,7 +68,7 @@ def main(argv=None) -> int:
             print(f"run {i + 1}: {wall:.3f} s", flush=True)
     measured = statistics.median(runs)
     met = measured < TARGET_S
-    cpu = cores()
+    cpu = usable_cpus()
     print(f"reskew {' '.join(ARGS)}: median {measured:.3f} s over {len(runs)} runs "
           f"(warm-up {warm:.3f} s), target < {TARGET_S} s: {'met' if met else 'NOT met'}; cores {cpu}")
     if not a.no_write:

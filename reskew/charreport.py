@@ -112,7 +112,6 @@ def mapped_kit_timing(info: dict, slew: float, load: float, work: Path) -> dict:
     """Yosys-map the cell's logic onto the kit's typ Liberty; OpenSTA gives the
     worst arrival of the evaluate edge (LS: an output falling, HS: rising) at any
     output, inputs ramped with `slew`, every output loaded with `load` (pF)."""
-
     from .verification.kit import pdk_root
 
     lib = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -125,7 +124,6 @@ def mapped_kit_timing(info: dict, slew: float, load: float, work: Path) -> dict:
     ys = run_tool(["yosys", "-q", "-p", f"read_verilog {work / name}.v; synth -top {name}; "
                    f"abc -liberty {lib}; opt_clean; write_verilog -noattr {work / name}_mapped.v; "
                    f"tee -o {work / name}_stat.txt stat -liberty {lib}"])
-
     if ys.returncode:
         raise RuntimeError(f"yosys failed on {name}: {ys.stderr[-400:]}")
     cells = re.findall(r"(?m)^\s+(\d+)\s+[0-9.]+\s+(sg13g2_\w+)", (work / f"{name}_stat.txt").read_text())

@@ -12,6 +12,16 @@ from . import ReskewError
 HANG_S = 3600
 
 
+def usable_cpus() -> list[int]:
+    """The cores this process may use (taskset/cgroup affinity), not the machine's count."""
+    import os
+
+    try:
+        return sorted(os.sched_getaffinity(0))
+    except AttributeError:
+        return list(range(os.cpu_count() or 1))
+
+
 def run_tool(cmd: list, hang_s: float = HANG_S, **kw) -> subprocess.CompletedProcess:
     """subprocess.run(cmd, capture_output=True, text=True, **kw); a tool still running after `hang_s`
     is killed and raises ReskewError("<tool> hung ...")."""

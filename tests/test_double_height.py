@@ -63,19 +63,14 @@ OPENROAD_HANG_S = 1800       # a guard against a hang only: a run normally takes
 
 
 def _openroad(tmp_path, body: str) -> str:
-    import subprocess
-
+    from reskew.tools import run_tool
     from reskew.verification.kit import pdk_root
 
     lefdir = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lef"
     tcl = tmp_path / "run.tcl"
     tcl.write_text(f"read_lef {lefdir / 'sg13g2_tech.lef'}\nread_lef {lefdir / 'sg13g2_stdcell.lef'}\n"
                    f"read_lef {ROOT / 'lib' / 'rsm.lef'}\n{body}\nexit\n")
-    try:
-        p = subprocess.run(["openroad", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                           timeout=OPENROAD_HANG_S, cwd=tmp_path)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"openroad hung (no exit after {OPENROAD_HANG_S} s): {tcl}", pytrace=False)
+    p = run_tool(["openroad", "-no_splash", "-exit", tcl], hang_s=OPENROAD_HANG_S, cwd=tmp_path)   # "hung" raises
     log = p.stdout + p.stderr
     assert p.returncode == 0, log
     return log

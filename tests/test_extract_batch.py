@@ -10,8 +10,8 @@ from pathlib import Path
 import pytest
 
 from reskew import ReskewError, synth
-from reskew.verification.extract import (KPEX_ARGS, _kpex, canonical_netlist, extract_batch, merge_fingers,
-                                         ports_in_order, sanitize, subckt_ports)
+from reskew.verification.extract import (KPEX_ARGS, _kpex, canonical_netlist, extract_batch, ports_in_order,
+                                         simulation_netlist, subckt_ports)
 from reskew.verification.kit import kit_env
 
 
@@ -41,8 +41,7 @@ def test_batch_equals_kpex_alone_and_names_a_bad_cell(tmp_path, monkeypatch):
     alone = sorted(run.glob(f"**/{name}_k25d_pex_netlist.spice"))[0]
     order = subckt_ports(Path(cdl).read_text(), name)
     assert subckt_ports(Path(nets[0]).read_text(), name) == order        # the schematic's port order
-    assert _body(canonical_netlist(merge_fingers(ports_in_order(sanitize(alone.read_text()), name, order)), name)) == \
-        _body(Path(nets[0]).read_text())
+    assert _body(simulation_netlist(alone.read_text(), name, order)) == _body(Path(nets[0]).read_text())
     assert re.search(r"(?m)^C", Path(nets[1]).read_text())          # parasitics are there
     assert not list(cwd.iterdir())
 

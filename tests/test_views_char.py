@@ -30,10 +30,9 @@ HANG_S = 1800       # a tool that has not exited by then is reported as hung (a 
 
 
 def run_tool(cmd, **kw):
-    try:
-        return subprocess.run(cmd, capture_output=True, text=True, timeout=HANG_S, **kw)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"{cmd[0]} hung (no exit after {HANG_S} s): {' '.join(map(str, cmd))}")
+    from reskew.tools import run_tool as run
+
+    return run(cmd, hang_s=HANG_S, **kw)
 
 
 @pytest.fixture(scope="module")

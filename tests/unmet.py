@@ -136,13 +136,14 @@ CLOCK_ARCS = "clocked cells with a clock arc in the typ Liberty"
 
 def missed_clock_arcs() -> dict[str, str]:
     """Issue 15: every clocked cell has a CLK -> Y (LS) or CLKN -> Y (HS) timing arc."""
-    from reskew.char import LIB_PREFIX
+    from reskew.char import library_name
     from reskew.library import load_set
     from reskew.synth import cell_name_for
     from reskew.verification.resim import cell_blocks
+    from reskew.verification.simulate import corner
 
     clocked = [cell_name_for(r) for r in load_set() if r.clocked]
-    blocks = cell_blocks((ROOT / "lib" / f"{LIB_PREFIX}_typ_1p20V_25C.lib").read_text())
+    blocks = cell_blocks((ROOT / "lib" / f"{library_name(corner('typ'))}.lib").read_text())
     with_arc = [n for n in clocked if re.search(r'related_pin : "CLKN?"', blocks[n])]
     return {} if len(with_arc) == len(clocked) else {CLOCK_ARCS: f"{len(with_arc)} of {len(clocked)}"}
 

@@ -43,7 +43,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ReskewError
-from ..tools import process_pool
+from ..tools import process_pool, usable_cpus
 from ..views import lef as lef_views
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -482,7 +482,7 @@ class Block:
         # reads combined views (written by step "check")
         self.sets = [(set_path, Path(lib_dir).resolve())] + [(Path(a), Path(b).resolve()) for a, b in extra_sets]
         self.lib_dir = self.out / "views" if len(self.sets) > 1 else self.sets[0][1]
-        self.cores = cores or len(os.sched_getaffinity(0))
+        self.cores = cores or len(usable_cpus())
         self.echo = echo
         self.config = Path(config).resolve()
         self.make_vars = make_vars or {}
@@ -551,12 +551,13 @@ class Block:
             raise StepError(target, "FLOW_HOME is not set (OpenROAD-flow-scripts)")
         if not self.r.seed:
             raise StepError(target, f"OR_SEED is not set in {self.config} (ORFS's seed: a run must be repeatable)")
-        env = dict(os.environ, TMPDIR="/tmp", FLOW_HOME=str(Path(flow).resolve()))
-        vars_ = {"DESIGN_CONFIG": str(self.config), "FLOW_HOME": str(Path(flow).resolve()),
+        flow = Path(flow).resolve()
+        env = dict(os.environ, TMPDIR="/tmp", FLOW_HOME=str(flow))
+        vars_ = {"DESIGN_CONFIG": str(self.config), "FLOW_HOME": str(flow),
                  "WORK_HOME": str(self.work), "NUM_CORES": str(self.cores),
                  "RSM_BUILD": str(self.out), "RSM_LIB_DIR": str(self.lib_dir), "RSM_FLOW_DIR": str(FLOW_DIR)}
         vars_.update(self.make_vars)
-        cmd = ["make", "-f", str(Path(flow).resolve() / "Makefile"),
+        cmd = ["make", "-f", str(flow / "Makefile"),
                *(f"{k}={v}" for k, v in vars_.items()), target]
         self.work.mkdir(parents=True, exist_ok=True)
         run_step(target, cmd, self.logs / f"{target}.log", env=env, cwd=self.work, hang_s=FLOW_HANG_S)

@@ -149,9 +149,7 @@ def _canonical_labels(inner: list, fixed: set, mos: list, caps: list, budget: li
     are still alike (a symmetry, e.g. the two rows of a two-row cell), each of the first alike nets in
     turn is singled out and refined on, and the branch whose circuit text is smallest is kept."""
     budget = budget if budget is not None else [4096]
-    label = _refined({n: ("port " + n if n in fixed else "inner") for n in set(inner) | fixed
-                      | {t for d in mos for t in d["t"]} | {x for a, b, _v in caps for x in (a, b)}},
-                     inner, mos, caps)
+    label = _refined({n: ("port " + n if n in fixed else "inner") for n in [*inner, *fixed]}, inner, mos, caps)
     return _split_ties(label, inner, mos, caps, budget)
 
 
@@ -239,6 +237,12 @@ def canonical_netlist(text: str, name: str) -> str:
     out += [f"X_{k + 1} {r}" for k, r in enumerate(devices)] + [f"Cext_{k + 1} {r}" for k, r in enumerate(capacitors)]
     out += lines[stop:]
     return "\n".join(out) + "\n"
+
+
+def simulation_netlist(kpex_text: str, cell: str, port_order: list[str]) -> str:
+    """kpex's netlist of `cell` as the benches read it: ngspice-safe names, the schematic's port
+    order, the fingers of a folded device merged, the canonical order."""
+    return canonical_netlist(merge_fingers(ports_in_order(sanitize(kpex_text), cell, port_order)), cell)
 
 
 def _subckt_header(lines: list[str], name: str) -> tuple[int, int, list[str], list[str]]:
@@ -416,13 +420,12 @@ def extract_batch(items: list) -> list[str]:
         if code != 0 or not found:
             errors.append(f"{cell}: kpex failed (exit {code}), see {run / 'kpex.stdout'}")
             continue
-        text = ports_in_order(sanitize(found[0].read_text()), cell,
-                              subckt_ports((run / "input.cdl").read_text(), cell))
+        text = simulation_netlist(found[0].read_text(), cell, subckt_ports((run / "input.cdl").read_text(), cell))
         if not re.search(r"(?m)^X\S*\s.*sg13_lv_[np]mos", text):
             errors.append(f"{cell}: the extracted netlist has no transistors ({found[0]})")
             continue
         final = run / f"{cell}.pex.spice"
-        final.write_text(canonical_netlist(merge_fingers(text), cell))
+        final.write_text(text)
         (run / "inputs.sha256").write_text(key)
         results[i] = str(final)
     if p.returncode != 0 and len(errors) == len(todo):

@@ -30,7 +30,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import ReskewError
-from ..tools import run_tool
+from ..tools import run_tool, usable_cpus
 from .extract import subckt_ports
 from .kit import kit_env, tech
 
@@ -393,8 +393,5 @@ def simulate_static(cell: str, netlist: Path, c: Corner, inputs: list, outputs: 
 
 
 def cpu_count() -> int:
-    """Cores this process may use (taskset/cgroup affinity), else os.cpu_count()."""
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
+    """How many cores this process may use (reskew.tools.usable_cpus)."""
+    return len(usable_cpus())
