@@ -76,13 +76,21 @@ def synth(function, skew, s, drive, rules_path, clocked, plan, out):
 
 
 def placement_text(built) -> str:
+    from .placement.euler import drawn_widths
+
     p = built.placement
-    lines = [f"  placement: fold x{p.fold}, {len(p.strips)} strip(s), width "
-             f"{built.geometry.width / 1000:.2f} um ({built.geometry.width // 480} sites)"]
+    drawn = drawn_widths(p.drawn)
+    lines = ["  width per device (planned: sizing; drawn: the CDL's fingers summed over every row)",
+             f"  {'device':6} {'planned':>8} {'drawn':>8} {'fingers':>7}"]
+    for d in built.spec.devices:
+        total, count = drawn.get(d.name, (0.0, 0))
+        lines.append(f"  {d.name:6} {d.width:8.3f} {total:8.3f} {count:7d}")
+    lines += [f"  placement: fold n x{p.n_fold}, p x{p.p_fold}, {len(p.strips)} strip(s), width "
+              f"{built.geometry.width / 1000:.2f} um ({built.geometry.width // 480} sites)"]
     for i, strip in enumerate(p.strips):
         lines.append(f"  strip {i}: gates {' '.join(g.input for g in strip.gates)}")
-        lines.append(f"    n diffusion: {' | '.join(strip.n_nets)}")
-        lines.append(f"    p diffusion: {' | '.join(strip.p_nets)}")
+        lines.append(f"    n diffusion: {' | '.join(n or '-' for n in strip.n_nets)}")
+        lines.append(f"    p diffusion: {' | '.join(n or '-' for n in strip.p_nets)}")
     lines += [f"  note: {n}" for n in p.notes]
     return "\n".join(lines)
 

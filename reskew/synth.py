@@ -136,7 +136,7 @@ def _narrowest(spec, rules: Rules, frame, template: RowTemplate):
     # Where the rows would fold, and fold less with the pmos lent the room a short
     # nmos row leaves (placement.row.lend_to_pmos), that frame is tried before the spread.
     modes = ((True, True), (True, False), (False, True), (False, False))
-    floor = rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_c)
+    floor = rules.contact_floor
     stages = [(frame, False)]
     lent = _lent_frame(spec, rules, frame, floor)
     if lent is not None:
@@ -173,22 +173,22 @@ def _narrowest(spec, rules: Rules, frame, template: RowTemplate):
 
 
 def _lent_frame(spec, rules: Rules, frame, floor: float):
-    """`lend_to_pmos` at the least fold that then fits, if that is less than the
-    frame's own fold; else None."""
-    from .placement.euler import MAX_FOLD
+    """The frame with the pmos lent the room a short nmos row leaves
+    (`lend_to_pmos`), if the p network then folds less; else None.  The nmos
+    row's height is its tallest finger, or the contact floor where a finger
+    under it is drawn as a dog-bone."""
+    from .placement.euler import finger_counts, network_folds
     from .placement.row import lend_to_pmos
 
-    max_n = max((d.width for d in spec.devices if d.kind == "n"), default=0)
-    max_p = max((d.width for d in spec.devices if d.kind == "p"), default=0)
-
-    def fits(f, fr):
-        return max_n / f <= fr.n_budget + 1e-9 and max_p / f <= fr.p_budget + 1e-9
-
-    own = next((f for f in range(1, MAX_FOLD + 1) if fits(f, frame)), None)
-    for f in range(1, (own or MAX_FOLD + 1)):
-        lent = lend_to_pmos(frame, rules, max(rules.snap_up(max_n / f), floor if max_n else 0))
-        if fits(f, lent):
-            return lent
+    p_fold = network_folds(spec, frame)[1]
+    counts = finger_counts(spec, frame, floor)
+    n_fingers = [rules.snap_up(d.width / counts[d.name]) for d in spec.devices if d.kind == "n"]
+    if p_fold == 1 or not n_fingers:
+        return None
+    n_extent = max(max(n_fingers), floor if min(n_fingers) < floor - 1e-9 else 0.0)
+    lent = lend_to_pmos(frame, rules, n_extent)
+    if lent is not frame and network_folds(spec, lent)[1] < p_fold:
+        return lent
     return None
 
 

@@ -1,6 +1,7 @@
 """The command line: outputs, plan, and one-line errors with exit status 2 that write nothing."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -36,7 +37,9 @@ def test_plan_prints_sizes_and_writes_nothing(tmp_path):
     p = run(["synth", "nor2", "--skew", "hs", "--s", "3", "--drive", "2", "--plan", "--out", str(tmp_path)])
     assert p.returncode == 0, p.stderr
     assert "rsm_nor2_hs3_x2" in p.stdout and "downsizing the reset network" in p.stdout
-    assert "MP0" in p.stdout and "fold x" in p.stdout
+    assert "MP0" in p.stdout and "fold n x1, p x2" in p.stdout
+    # planned and drawn total width per device: the reset nmos keeps its 0.270 um (not two 0.300 fingers)
+    assert re.search(r"^\s+MN0\s+0\.270\s+0\.270\s+1$", p.stdout, re.M), p.stdout
     assert not any(tmp_path.iterdir())
 
 

@@ -40,13 +40,26 @@ def test_skew_downsizes_the_reset_network(kit_rules):
     ls2 = widths(size_cell("nor2", "ls", 2, 1, kit_rules))
     hs2 = widths(size_cell("nor2", "hs", 2, 1, kit_rules))
     assert ls2["MN0"] == bal["MN0"] and ls2["MP0"] == pytest.approx(bal["MP0"] / 2, abs=0.005)
-    assert hs2["MP0"] == bal["MP0"] and hs2["MN0"] == pytest.approx(kit_rules.Cnt_a + 2 * kit_rules.Cnt_c)
+    assert hs2["MP0"] == bal["MP0"] and hs2["MN0"] == pytest.approx(bal["MN0"] / 2, abs=0.005)
+
+
+def test_reset_devices_go_under_the_contact_floor_to_the_kit_minimum(kit_rules):
+    """S = 3 plans under the contact floor and keeps that width (a dog-bone); only the kit's
+    minimum width (Act_a) binds, and the plan says the skew reached there."""
+    nand3 = size_cell("nand3", "ls", 3, 1, kit_rules)
+    mp0 = next(d for d in nand3.devices if d.name == "MP0")
+    assert kit_rules.Act_a < mp0.width < kit_rules.contact_floor
+    assert mp0.width == pytest.approx(mp0.ideal, abs=0.005)
+    nor2 = size_cell("nor2", "hs", 3, 1, kit_rules)
+    mn0 = next(d for d in nor2.devices if d.name == "MN0")
+    assert mn0.ideal < kit_rules.Act_a and mn0.width == kit_rules.Act_a
+    assert any("skew reached 2.67, not 3" in n for n in nor2.notes), nor2.notes
 
 
 def test_x2_doubles(kit_rules):
     x1, x2 = widths(size_cell("nand2", "hs", 2, 1, kit_rules)), widths(size_cell("nand2", "hs", 2, 2, kit_rules))
     for k in x1:
-        assert x2[k] == pytest.approx(2 * x1[k], abs=0.01) or x1[k] == pytest.approx(0.3)
+        assert x2[k] == pytest.approx(2 * x1[k], abs=0.01)
 
 
 def test_aoi21_stack_factors():

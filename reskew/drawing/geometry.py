@@ -298,14 +298,44 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
         first_pitch = _snap((r.Cnt_a + 2 * r.Cnt_f + first.length) * 1000, g)
         left_margin = max(left_margin, tie_piece + nm(r.Gat_d) + (nm(first.length) // 2) // g * g
                           + (nm(first.length) - (nm(first.length) // 2) // g * g) - first_pitch // 2)
+    # ---- which diffusion nets need contacts, and which of those are dog-bones ----
+    net_cols = {}
+    for si, strip in enumerate(placement.strips):
+        for row, nets in (("n", strip.n_nets), ("p", strip.p_nets)):
+            for j, net in enumerate(nets):
+                net_cols.setdefault(net, []).append((row, si, j))
+
+    def needs_contact(net):
+        return net is not None and (net in SUPPLIES or net in outputs or len(net_cols[net]) > 1)
+
+    floor = nm(r.contact_floor)
+
+    def row_width(gate, row):
+        return nm(gate.n_width if row == "n" else gate.p_width)
+
+    def bone(strip, row, j) -> bool:
+        """A contacted column whose narrower neighbouring finger is under the contact floor:
+        its Activ is widened to the floor around the contact only (a dog-bone)."""
+        nets = strip.n_nets if row == "n" else strip.p_nets
+        widths = [row_width(strip.gates[k], row) for k in (j - 1, j) if 0 <= k < len(strip.gates)]
+        widths = [w for w in widths if w > 0]
+        return needs_contact(nets[j]) and bool(widths) and min(widths) < floor
+
+    # A gate whose finger under the floor meets a dog-bone column moves Gat_d clear of the bone
+    # (the bone is Cnt_c beyond the contact, which is Cnt_f from the poly: Gat_d may want more).
+    bone_extra = max(0, nm(r.Gat_d) + cnt_enc - nm(r.Cnt_f))
+    bones = {"n": set(), "p": set()}          # (strip, column) of each dog-bone
     cols = []        # per strip: list of column x
+    centres = []     # per strip: list of gate centre x
     x = left_margin
     linked = set(_linked_inputs(placement)) if link_room else set()
     spread = []
     for k, strip in enumerate(placement.strips):
         if k:
             x += 2 * half_diff + nm(r.Act_b)
-        xs = [x]
+        for row in ("n", "p"):
+            bones[row] |= {(k, j) for j in range(len(strip.gates) + 1) if bone(strip, row, j)}
+        xs, gcs = [x], []
         for i, gate in enumerate(strip.gates):   # contacted pitch for each gate's own length
             pitch = _snap((r.Cnt_a + 2 * r.Cnt_f + gate.length) * 1000, g)
             # a gate beside one of another input, either linked: both gates take the stub pitch
@@ -315,8 +345,12 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
                 if _link_stub_pitch(r, g) > pitch:
                     spread.append(gate.input)
                 pitch = max(pitch, _link_stub_pitch(r, g))
-            xs.append(xs[-1] + pitch)
+            extra = [bone_extra if any((k, j) in bones[row] and 0 < row_width(gate, row) < floor
+                                       for row in ("n", "p")) else 0 for j in (i, i + 1)]
+            gcs.append(xs[-1] + extra[0] + pitch // 2)
+            xs.append(xs[-1] + pitch + extra[0] + extra[1])
         cols.append(xs)
+        centres.append(gcs)
         x = xs[-1]
     last_x = x
     if spread:
@@ -335,8 +369,9 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
     # ---- y positions ----
     yn0 = nm(frame.n_bottom)
     yp1 = nm(frame.p_top)
-    yn1_max = yn0 + nm(placement.n_height)
-    yp0_min = yp1 - nm(placement.p_height)
+    # the rows' Activ reaches the contact floor where a dog-bone is drawn
+    yn1_max = yn0 + max(nm(placement.n_height), floor if bones["n"] else 0)
+    yp0_min = yp1 - max(nm(placement.p_height), floor if bones["p"] else 0)
     pad_h_ = nm(frame.pad_h)
     pad_reach = _snap(r.M1_c1 * 1000 - r.Cnt_c * 1000 + r.M1_b * 1000, g) + pad_h_ - (pad_h_ // 2) // g * g
     lowest, highest = yn1_max + pad_reach, yp0_min - pad_reach
@@ -370,16 +405,6 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
     geo.add("pSD", (-psd_x, yp0_min - max(nm(r.pSD_i), nm(r.pSD_c)), W + psd_x, H - tie - nm(r.pSD_d1)))
     geo.add("prBoundary", (0, 0, W, H))
 
-    # ---- which diffusion nets need contacts ----
-    net_cols = {}
-    for si, strip in enumerate(placement.strips):
-        for row, nets in (("n", strip.n_nets), ("p", strip.p_nets)):
-            for j, net in enumerate(nets):
-                net_cols.setdefault(net, []).append((row, si, j))
-
-    def needs_contact(net):
-        return net is not None and (net in SUPPLIES or net in outputs or len(net_cols[net]) > 1)
-
     straps = {"n": [], "p": []}   # (net, x, y0, y1)
     gate_x = []                   # (input, x)
     poly_cols = []                # (x0, x1) of each gate's poly
@@ -387,7 +412,10 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
         xs = cols[si]
         for i, gate in enumerate(strip.gates):
             x0, x1 = xs[i], xs[i + 1]
+            gx = centres[si][i]
             gates = strip.gates
+            Lg = nm(gate.length)
+            poly_x0 = gx - (Lg // 2) // g * g
             for row, width in (("n", gate.n_width), ("p", gate.p_width)):
                 if not width:
                     continue          # a hole: no device of this row under this gate
@@ -397,16 +425,13 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
 
                 # beyond each gate edge: to the column, and at least Act_c at the
                 # gate's full width (the neighbour may be narrower)
-                gate_half = (nm(gate.length) // 2) // g * g
                 act_c = nm(r.Act_c)
-                ext_l = max(0 if has(i - 1) else half_diff, act_c - ((x1 - x0) // 2 - gate_half))
-                ext_r = max(0 if has(i + 1) else half_diff, act_c - ((x1 - x0) // 2 - gate_half))
+                ext_l = max(0 if has(i - 1) else half_diff, act_c - (poly_x0 - x0))
+                ext_r = max(0 if has(i + 1) else half_diff, act_c - (x1 - poly_x0 - Lg))
                 w = nm(width)
                 geo.add("Activ", (x0 - ext_l, yn0, x1 + ext_r, yn0 + w) if row == "n"
                         else (x0 - ext_l, yp1 - w, x1 + ext_r, yp1))
-            gx = (x0 + x1) // 2
             gate_x.append((gate.input, gx))
-            Lg = nm(gate.length)
             poly_half = (cnt + 2 * nm(r.Cnt_d)) // 2
             y_lo = yn0 - nm(r.Gat_c) if gate.n_width else y_pad - poly_half
             y_hi = yp1 + nm(r.Gat_c) if gate.p_width else y_pad + poly_half
@@ -415,7 +440,6 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
                     raise ReskewError(f"{placement.cell}: a gate without a pmos device cannot run through "
                                       "the shared rail")
                 y_hi = H                      # on through the rail into the mirrored row
-            poly_x0 = gx - (Lg // 2) // g * g
             poly_cols.append((poly_x0, poly_x0 + Lg))
             geo.add("GatPoly", (poly_x0, y_lo, poly_x0 + Lg, y_hi))
         for row, nets in (("n", strip.n_nets), ("p", strip.p_nets)):
@@ -426,6 +450,10 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
                           for k in (j - 1, j) if 0 <= k < len(strip.gates)]
                 widths = [w for w in widths if w > 0]
                 h = min(widths)
+                if (si, j) in bones[row]:
+                    h = floor     # the dog-bone: Activ to the contact floor around the contact only
+                    geo.add("Activ", (xs[j] - half_diff, yn0, xs[j] + half_diff, yn0 + h) if row == "n"
+                            else (xs[j] - half_diff, yp1 - h, xs[j] + half_diff, yp1))
                 lo = yn0 if row == "n" else yp1 - h
                 count = max(1, (h - 2 * cnt_enc + cnt_sp) // (cnt + cnt_sp))
                 span = count * cnt + (count - 1) * cnt_sp

@@ -11,8 +11,10 @@ keeps the balanced gate's size):
   LS (fast fall): the pull-down evaluates, so the pull-up is divided by S;
   HS (fast rise): the pull-up evaluates, so the pull-down is divided by S.
 This keeps input capacitance and area down, as in logical-effort skewed
-gates.  A reset device is never drawn narrower than one contact fits
-(Cnt_a + 2*Cnt_c); where that floor binds, the plan states the skew reached.
+gates.  A device is never sized under the kit's minimum transistor width
+(Act_a); where that floor binds, the plan states the skew reached.  A device
+under the contact floor (Cnt_a + 2*Cnt_c) keeps its width: the drawing widens
+its diffusion only where the contacts land (a dog-bone), so S = 3 is reached.
 x2 doubles every width.
 """
 
@@ -62,9 +64,10 @@ class SizedDevice:
     gate: str
     source: str
     drain: str
-    width: float       # total width, µm
+    width: float       # planned total width, µm (on the grid, at least the kit's minimum width)
     length: float      # µm
-    role: str          # 'evaluate', 'reset' or 'balanced'
+    role: str          # 'evaluate', 'reset', 'balanced' or 'precharge'
+    ideal: float = 0.0  # the equivalent-inverter width before the grid and the floor, µm
 
 
 @dataclass(frozen=True)
@@ -108,24 +111,28 @@ def size_cell(function: str, skew: str, s: int, drive: int, rules: Rules, clocke
     fn = check_request(function, skew, s, drive, clocked)
     ratio = inverter_ratio()
     length = max(rules.Gat_a1, rules.Gat_a2)
-    floor = rules.Cnt_a + 2 * rules.Cnt_c
+    floor = rules.min_device_width
     reset_kind = None if s == 1 else ("p" if skew == "ls" else "n")
     devices: list[SizedDevice] = []
     notes: list[str] = []
     transistors = [t for _, pdn, pun in cell_networks(fn) for t in pdn + pun]
     for t in transistors:
         unit = UNIT_NMOS_WIDTH * (1.0 if t.kind == "n" else ratio)
-        width = unit * t.stack * drive
+        ideal = unit * t.stack * drive
         role = "balanced"
         if reset_kind is not None:
             role = "reset" if t.kind == reset_kind else "evaluate"
             if role == "reset":
-                width /= s
-        width = rules.snap_up(width)
+                ideal /= s
+        width = rules.snap_up(ideal)
         if width < floor:
-            notes.append(f"{t.name} width {width:.3f} raised to the contact floor {floor:.3f}")
-            width = rules.snap_up(floor)
-        devices.append(SizedDevice(t.name, t.kind, t.gate, t.source, t.drain, width, length, role))
+            notes.append(f"{t.name} width {width:.3f} raised to the kit's minimum width {floor:.3f} (Act_a): "
+                         f"skew reached {s * ideal / floor:.2f}, not {s}")
+            width = floor
+        elif width < rules.contact_floor:
+            notes.append(f"{t.name} width {width:.3f} under the contact floor {rules.contact_floor:.3f}: "
+                         "drawn at that width, its diffusion widened only at the contacts (dog-bone)")
+        devices.append(SizedDevice(t.name, t.kind, t.gate, t.source, t.drain, width, length, role, ideal))
     inputs = fn.inputs
     if fn.clock:
         clk = fn.clock
@@ -134,7 +141,8 @@ def size_cell(function: str, skew: str, s: int, drive: int, rules: Rules, clocke
         width, factor = PRECHARGE_SIZE[clk.kind]
         for k in range(clk.stack):
             devices.append(SizedDevice(f"M{clk.kind.upper()}C{k}", clk.kind, clk.pin, nodes[k], nodes[k + 1],
-                                       rules.snap_up(width * drive), rules.snap_up(length * factor), "precharge"))
+                                       rules.snap_up(width * drive), rules.snap_up(length * factor), "precharge",
+                                       width * drive))
         inputs = inputs + (clk.pin,)
     return CellSpec(
         name=cell_name(function, skew, s, drive, clocked), function=function,
@@ -145,16 +153,17 @@ def size_cell(function: str, skew: str, s: int, drive: int, rules: Rules, clocke
 
 def split_rows(spec: CellSpec, rows: int, rules: Rules) -> CellSpec:
     """The share of a multi-row cell drawn in each row: every device at 1/rows
-    of its width (the rows are parallel copies), never under the contact floor."""
-    floor = rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_c)
+    of its width (the rows are parallel copies), never under the kit's minimum
+    width (under the contact floor it is drawn as a dog-bone)."""
+    floor = rules.min_device_width
     devices, notes = [], list(spec.notes)
     for d in spec.devices:
         w = rules.snap_up(d.width / rows)
         if w < floor:
-            notes.append(f"{d.name}: {rows} rows of {w:.3f} um raised to the contact floor {floor:.3f} "
+            notes.append(f"{d.name}: {rows} rows of {w:.3f} um raised to the kit's minimum width {floor:.3f} "
                          f"(drawn {rows * floor:.3f} um in all, sized {d.width:.3f})")
             w = floor
-        devices.append(replace(d, width=w))
+        devices.append(replace(d, width=w, ideal=d.ideal / rows))
     return replace(spec, devices=tuple(devices), notes=tuple(notes))
 
 

@@ -5,9 +5,15 @@ pull-up diffusion graph, so every poly gate is one straight vertical line
 crossing both diffusions and neighbours share diffusion.  Where no common
 trail exists the strip is broken (fewest breaks first) and the plan says so.
 
-Folding replicates the whole gate F times (each copy with widths / F),
-copies alternately reversed so that they share their end diffusion; the
-fold factor is the least F for which the widest n and p fingers fit the row.
+Each network folds by its own need: the n and p folds are the least that
+fit the widest n and p fingers into their rows, so a network that fits is not
+folded because the other one is.  'copies' replicates each network whole
+(copies alternately reversed so that they share their end diffusion) as often
+as its own fold; a column of a copy that one network does not reach has a hole
+in that row (its diffusion breaks or ends there, ungated).  'fingers' puts each
+device's fingers side by side.  Width is conserved: a device's fingers sum to
+its planned width (each finger rounded up to the grid); a device that folding
+would cut under the contact floor takes fewer fingers instead.
 """
 
 from __future__ import annotations
@@ -47,11 +53,13 @@ class Strip:
 class Placement:
     cell: str
     strips: tuple[Strip, ...]
-    fold: int
-    n_height: float          # Activ height of the nmos row
+    fold: int                # gate copies (the larger of the two networks' folds)
+    n_height: float          # Activ height of the nmos row (its widest finger)
     p_height: float
     drawn: list              # one card per drawn finger: (name, kind, gate, a, b, width, length)
     notes: tuple[str, ...]
+    n_fold: int = 1          # copies (or fingers) of the n network
+    p_fold: int = 1
 
 
 @dataclass(frozen=True)
@@ -89,26 +97,42 @@ def _joins(left_end, right_start):
     return left_end is None or right_start is None or left_end == right_start
 
 
-def _best_orders(cols: list[Column], limit: int = 24):
+def _group_ends(dev, flip, count: int, span: int):
+    """Left and right diffusion net of `count` fingers of one device side by
+    side, in a group of `span` gate columns (the rest holes: a right end of None)."""
+    if dev is None or count == 0:
+        return None, None
+    left, right = _ends(dev, flip)
+    if count % 2 == 0:
+        right = left
+    return left, (right if count == span else None)
+
+
+def _best_orders(cols: list[Column], limit: int = 24, counts=None):
     """Orders and orientations of columns with the fewest diffusion breaks.
 
     Exhaustive over orders (cells have few columns); per order a dynamic
     programme over device orientations keeps the cheapest path per end state.
     Returns (breaks, [paths]) with up to `limit` distinct cheapest paths, so
     that the router can try another where one does not route.
+    counts: per column (n fingers, p fingers) side by side ('fingers' style);
+    None: one finger each (a copy of the whole gate).
     """
     best_cost, paths = None, []
+    counts = counts or [(1 if c.n else 0, 1 if c.p else 0) for c in cols]
     for perm in permutations(range(len(cols))):
         states = {(None, None): (0, ())}
         first = True
         for idx in perm:
             col = cols[idx]
+            kn, kp = counts[idx]
+            span = max(kn, kp)
             nxt = {}
             for (n_end, p_end), (cost, path) in states.items():
                 for nf in ((False, True) if col.n else (False,)):
-                    n_l, n_r = _ends(col.n, nf)
+                    n_l, n_r = _group_ends(col.n, nf, kn, span)
                     for pf in ((False, True) if col.p else (False,)):
-                        p_l, p_r = _ends(col.p, pf)
+                        p_l, p_r = _group_ends(col.p, pf, kp, span)
                         joined = first or (_joins(n_end, n_l) and _joins(p_end, p_l))
                         c = cost + (0 if joined else 1)
                         key = (n_r, p_r)
@@ -153,10 +177,15 @@ def placements(spec: CellSpec, frame: RowFrame, finger_floor: float, rows: int =
         for n_breaks, path in crowding_orders(spec, frame, finger_floor, cols):
             yield place(spec, frame, finger_floor, cols, n_breaks, path, "group copies")
         return
-    candidates = []
+    candidates, finger_candidates = [], []
+    counts = finger_counts(spec, frame, finger_floor)
+    col_counts = [(counts[c.n.name] if c.n else 0, counts[c.p.name] if c.p else 0) for c in cols]
     if len(cols) <= 9:
         breaks, paths = _best_orders(cols)
         candidates = [(breaks, path) for path in paths]
+        if any(max(k) > 1 for k in col_counts):
+            fb, fpaths = _best_orders(cols, counts=col_counts)
+            finger_candidates = [(fb, path) for path in fpaths]
     elif len(spec.outputs) == 1 or any(
             sum(1 for c in cols if _output_of(c, spec) == out) > 9 for out in spec.outputs):
         raise ReskewError(f"{spec.name}: {len(cols)} gate columns are too many for the exhaustive Euler search")
@@ -173,11 +202,14 @@ def placements(spec: CellSpec, frame: RowFrame, finger_floor: float, rows: int =
             for right in groups[1]:
                 candidates.append((left[0] + right[0] + 1, left[1] + right[1]))
     for n_breaks, path in candidates:
-        for style in FOLD_STYLES:
-            p = place(spec, frame, finger_floor, cols, n_breaks, path, style)
-            yield p
-            if p.fold == 1:
-                break
+        yield place(spec, frame, finger_floor, cols, n_breaks, path, "copies")
+    if not any(max(k) > 1 for k in col_counts):
+        return                   # one finger a device: both styles are the same drawing
+    # the orders made for side-by-side fingers first, then the whole-gate orders again
+    # (fewer breaks is not always what routes: the fingers of a many-strip order
+    # leave more Metal2 room)
+    for n_breaks, path in finger_candidates + [c for c in candidates if c not in finger_candidates]:
+        yield place(spec, frame, finger_floor, cols, n_breaks, path, "fingers")
 
 
 def _output_of(col: Column, spec: CellSpec) -> str:
@@ -195,72 +227,120 @@ def _output_of(col: Column, spec: CellSpec) -> str:
     return spec.outputs[0]
 
 
-def _fold(spec: CellSpec, frame: RowFrame) -> int:
-    """The least fold for which the widest n and p fingers fit the row."""
+def network_folds(spec: CellSpec, frame: RowFrame) -> tuple[int, int]:
+    """(n fold, p fold): for each network the least fold for which its widest
+    finger fits its row.  A network that fits is not folded for the other's sake."""
     max_n = max((d.width for d in spec.devices if d.kind == "n"), default=0)
     max_p = max((d.width for d in spec.devices if d.kind == "p"), default=0)
-    fold = next((f for f in range(1, MAX_FOLD + 1)
-                 if max_n / f <= frame.n_budget + 1e-9 and max_p / f <= frame.p_budget + 1e-9), None)
-    if fold is None:
-        raise ReskewError(f"{spec.name}: widths n {max_n:.2f} / p {max_p:.2f} um do not fit "
-                          f"{MAX_FOLD} folds of the row (n {frame.n_budget:.2f}, p {frame.p_budget:.2f} um)")
-    return fold
+    folds = []
+    for widest, budget in ((max_n, frame.n_budget), (max_p, frame.p_budget)):
+        fold = next((f for f in range(1, MAX_FOLD + 1) if widest / f <= budget + 1e-9), None)
+        if fold is None:
+            raise ReskewError(f"{spec.name}: widths n {max_n:.2f} / p {max_p:.2f} um do not fit "
+                              f"{MAX_FOLD} folds of the row (n {frame.n_budget:.2f}, p {frame.p_budget:.2f} um)")
+        folds.append(fold)
+    return folds[0], folds[1]
+
+
+def _fold(spec: CellSpec, frame: RowFrame) -> int:
+    """Copies of the whole gate: the larger of the two networks' folds."""
+    return max(network_folds(spec, frame))
+
+
+def _snap_grid(w: float, grid: float) -> float:
+    return round(-(-round(w / grid, 6) // 1) * grid, 6)
+
+
+def finger_counts(spec: CellSpec, frame: RowFrame, contact_floor: float) -> dict[str, int]:
+    """Fingers per device: its network's fold, but fewer where the fold would cut
+    a finger under the contact floor (fewer fingers of a narrow device rather than
+    more fingers widened; one finger under the floor is drawn as a dog-bone)."""
+    folds = dict(zip("np", network_folds(spec, frame)))
+    out = {}
+    for d in spec.devices:
+        k = folds[d.kind]
+        while k > 1 and _snap_grid(d.width / k, frame.grid) < contact_floor - 1e-9:
+            k -= 1
+        out[d.name] = k
+    return out
+
+
+def _droppable(dev, shared) -> bool:
+    """A device between two nets that every copy shares (supplies, outputs): a copy
+    may leave it out without leaving anything of that copy dangling."""
+    return dev.source in shared and dev.drain in shared
 
 
 def place(spec: CellSpec, frame: RowFrame, finger_floor: float, cols=None, breaks=None, path=None,
           style: str = "copies") -> Placement:
-    """Order, fold and finger the cell; fingers never narrower than one contact fits."""
+    """Order, fold and finger the cell.  finger_floor: the contact floor, under which
+    folding never cuts a finger (the device takes fewer fingers instead)."""
     if cols is None:
         cols = columns(spec)
         breaks, paths = _best_orders(cols, limit=1)
         path = paths[0]
     max_n = max((d.width for d in spec.devices if d.kind == "n"), default=0)
     max_p = max((d.width for d in spec.devices if d.kind == "p"), default=0)
-    fold = _fold(spec, frame)
+    n_fold, p_fold = network_folds(spec, frame)
+    fold = max(n_fold, p_fold)
+    counts = finger_counts(spec, frame, finger_floor)
+    shared = set(spec.outputs) | {"VSS", "VDD"}
+    net_fold = {"n": n_fold, "p": p_fold}
+    # copies of each device in the copies styles: a copy is a whole network, so a device
+    # takes fewer copies than its network only where leaving it out strands nothing
+    copies_of = {d.name: (counts[d.name] if _droppable(d, shared) else net_fold[d.kind]) for d in spec.devices}
     notes = []
     if breaks:
         notes.append(f"no common Euler path: strip broken {breaks} time(s)")
     if fold > 1:
-        notes.append(f"folded x{fold}: widest n {max_n:.2f} / p {max_p:.2f} um exceed the row's "
-                     f"n {frame.n_budget:.2f} / p {frame.p_budget:.2f} um")
-    shared = set(spec.outputs) | {"VSS", "VDD"}
+        notes.append(f"folded: n x{n_fold}, p x{p_fold} (widest n {max_n:.2f} / p {max_p:.2f} um; "
+                     f"the row holds n {frame.n_budget:.2f} / p {frame.p_budget:.2f} um)")
     grid = frame.grid
 
-    def snap(w):
-        return round(-(-round(w / grid, 6) // 1) * grid, 6)
+    def finger_width(dev, k, name):
+        w = _snap_grid(dev.width / k, grid)
+        if w < frame.min_width - 1e-9:
+            # a device inside a copied stack, its network folded for a wider one
+            notes.append(f"{name} finger {w:.3f} um widened to the kit's minimum width {frame.min_width:.3f}")
+            w = frame.min_width
+        return w
 
-    def finger_width(w, device):
-        if w and snap(w) < finger_floor - 1e-9:
-            note = f"{device} fingers widened to the contact floor {finger_floor:.3f} um"
-            if note not in notes:
-                notes.append(note)
-            return finger_floor
-        return snap(w)
-
-    def finger(idx, nf, pf, copy):
-        """One copy's column; a copy's inner nodes are its own (a copy is a whole gate)."""
+    def finger(idx, nf, pf, copy, fingered=False):
+        """One copy's column; a copy's inner nodes are its own (a copy is a whole gate).
+        None where neither network has a finger in this copy."""
         col = cols[idx]
 
         def node(n):
             return n if n is None or fold == 1 or n in shared else f"{n}_{copy}"
 
-        def dev(d):
-            return None if d is None else (d.name if fold == 1 else f"{d.name}_{copy}")
+        def present(d):
+            return d is not None and copy < copies_of[d.name]
 
+        def dev(d):
+            return d.name if fold == 1 else f"{d.name}_{copy}"
+
+        n_in, p_in = present(col.n), present(col.p)
+        if not (n_in or p_in):
+            return None
         length = (col.n or col.p).length
-        g = Gate(col.input, finger_width(col.n.width / fold, dev(col.n)) if col.n else 0.0,
-                 finger_width(col.p.width / fold, dev(col.p)) if col.p else 0.0, dev(col.n), dev(col.p), length)
-        n_l, n_r = _ends(col.n, nf)
-        p_l, p_r = _ends(col.p, pf)
+        g = Gate(col.input,
+                 finger_width(col.n, copies_of[col.n.name], dev(col.n)) if n_in else 0.0,
+                 finger_width(col.p, copies_of[col.p.name], dev(col.p)) if p_in else 0.0,
+                 dev(col.n) if n_in else None, dev(col.p) if p_in else None, length)
+        n_l, n_r = _ends(col.n, nf) if n_in else (None, None)
+        p_l, p_r = _ends(col.p, pf) if p_in else (None, None)
         return g, node(n_l), node(n_r), node(p_l), node(p_r)
+
+    def copy_run(run, copy):
+        items = [it for it in (finger(*e, copy) for e in run) if it is not None]
+        if copy % 2:
+            items = [(g, nr, nl, pr, pl) for g, nl, nr, pl, pr in reversed(items)]
+        return items
 
     sequence = []
     if style == "copies":
         for copy in range(fold):
-            items = [finger(*e, copy) for e in path]
-            if copy % 2:
-                items = [(g, nr, nl, pr, pl) for g, nl, nr, pl, pr in reversed(items)]
-            sequence.extend(items)
+            sequence.extend(copy_run(path, copy))
     elif style == "group copies":
         # each output's run of columns folded on its own (its copies side by
         # side), so that an output's copies and their tracks stay together
@@ -272,21 +352,48 @@ def place(spec: CellSpec, frame: RowFrame, finger_floor: float, cols=None, break
             runs[-1][1].append(e)
         for _, run in runs:
             for copy in range(fold):
-                items = [finger(*e, copy) for e in run]
-                if copy % 2:
-                    items = [(g, nr, nl, pr, pl) for g, nl, nr, pl, pr in reversed(items)]
-                sequence.extend(items)
+                sequence.extend(copy_run(run, copy))
         if fold > 1:
             notes.append("each output's network folded as whole copies side by side")
     else:
         for idx, nf, pf in path:
-            for k in range(fold):
-                g, nl, nr, pl, pr = finger(idx, nf, pf, 0)
-                g = replace(g, n_device=g.n_device and f"{g.n_device.split('_')[0]}_{k}",
-                            p_device=g.p_device and f"{g.p_device.split('_')[0]}_{k}")
-                sequence.append((g, nr, nl, pr, pl) if k % 2 else (g, nl, nr, pl, pr))
-    if style == "fingers" and fold > 1:
-        notes.append("fingers of each device side by side")
+            col = cols[idx]
+            kn = counts[col.n.name] if col.n else 0
+            kp = counts[col.p.name] if col.p else 0
+            length = (col.n or col.p).length
+            for k in range(max(kn, kp)):
+                n_in, p_in = k < kn, k < kp
+
+                def name(d, kk, in_):
+                    return (d.name if kk == 1 else f"{d.name}_{k}") if in_ else None
+
+                g = Gate(col.input, finger_width(col.n, kn, col.n.name) if n_in else 0.0,
+                         finger_width(col.p, kp, col.p.name) if p_in else 0.0,
+                         name(col.n, kn, n_in), name(col.p, kp, p_in), length)
+                nl, nr = _ends(col.n, nf) if n_in else (None, None)
+                pl, pr = _ends(col.p, pf) if p_in else (None, None)
+                if k % 2:
+                    nl, nr, pl, pr = nr, nl, pr, pl
+                if fold > 1:
+                    nl, nr, pl, pr = (n if n is None or n in shared else f"{n}_0" for n in (nl, nr, pl, pr))
+                sequence.append((g, nl, nr, pl, pr))
+        if fold > 1:
+            notes.append("fingers of each device side by side")
+    role = {d.name: d.role for d in spec.devices}
+
+    def logic(name):
+        return name is not None and role[name.split("_")[0]] != "precharge"
+
+    holes = {"n": sum(1 for g, *_ in sequence if not g.n_device and logic(g.p_device)),
+             "p": sum(1 for g, *_ in sequence if not g.p_device and logic(g.n_device))}
+    for row, other in (("n", "p"), ("p", "n")):
+        if holes[row]:
+            notes.append(f"{holes[row]} gate column(s) carry a {other} finger only: the {row} diffusion "
+                         "is not gated there (it breaks or ends)")
+    narrow = sorted({d.name for d in spec.devices if d.width < finger_floor - 1e-9})
+    if narrow:
+        notes.append(f"{', '.join(narrow)} under the contact floor {finger_floor:.3f} um: one finger, "
+                     "diffusion widened only at its contacts (dog-bone)")
 
     strips, cur = [], None
     for g, nl, nr, pl, pr in sequence:
@@ -311,7 +418,21 @@ def place(spec: CellSpec, frame: RowFrame, finger_floor: float, cols=None, break
                 drawn.append((g.p_device, "p", g.input, s.p_nets[i], s.p_nets[i + 1], g.p_width, g.length))
     n_height = max(g.n_width for s in strips for g in s.gates)
     p_height = max(g.p_width for s in strips for g in s.gates)
-    return Placement(spec.name, strips, fold, n_height, p_height, drawn, tuple(notes))
+    return Placement(spec.name, strips, fold, n_height, p_height, drawn, tuple(notes), n_fold, p_fold)
+
+
+def device_of(finger: str) -> str:
+    """The sized device a drawn finger belongs to (MN0_1, MN0_r1 and MN0_1_r1 are MN0's)."""
+    return finger.split("_")[0]
+
+
+def drawn_widths(drawn) -> dict[str, tuple[float, int]]:
+    """Per sized device: (total drawn width µm, number of fingers), from the drawn cards."""
+    out: dict[str, tuple[float, int]] = {}
+    for name, _, _, _, _, width, _ in drawn:
+        total, count = out.get(device_of(name), (0.0, 0))
+        out[device_of(name)] = (round(total + width, 6), count + 1)
+    return out
 
 
 def stacked_placement(row: Placement, rows: int, spec: CellSpec, split_notes=()) -> Placement:

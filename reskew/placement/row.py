@@ -39,6 +39,7 @@ class RowFrame:
     strap_w: float           # Metal1 strap width over diffusion contacts
     pitch: float             # contacted gate pitch
     grid: float
+    min_width: float = 0.0   # the narrowest transistor (rules.min_device_width)
 
     @property
     def n_budget(self) -> float:
@@ -84,7 +85,7 @@ def row_frame(r: Rules) -> RowFrame:
     return RowFrame(
         height=r.row_height, tie_half=tie_half,
         n_bottom=r.snap_up(n_bottom), p_top=round(r.row_height - r.snap_up(r.row_height - p_top), 6),
-        n_top=n_top, p_bottom=round(p_bottom, 6), grid=r.grid,
+        n_top=n_top, p_bottom=round(p_bottom, 6), grid=r.grid, min_width=r.min_device_width,
         gap_min=r.snap_up(gap_min), pad_w=r.snap_up(pad_w), pad_h=pad_h,
         strap_w=r.snap_up(strap_w), pitch=r.snap_up(pitch))
 

@@ -60,6 +60,17 @@ class Rules:
         merged.update(changes)
         return Rules(merged, self.descriptions, self.source + " (modified)")
 
+    @property
+    def contact_floor(self) -> float:
+        """The narrowest diffusion a contact lands on: Cnt_a with Cnt_c each side."""
+        return self.snap_up(self.Cnt_a + 2 * self.Cnt_c)
+
+    @property
+    def min_device_width(self) -> float:
+        """The narrowest transistor drawn: Act_a.  Below the contact floor the diffusion is
+        widened only where the contacts land (a dog-bone, drawing/geometry.py)."""
+        return self.snap_up(self.Act_a)
+
     def snap_up(self, value: float) -> float:
         """Round a length up to the manufacturing grid."""
         g = self.grid

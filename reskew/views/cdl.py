@@ -15,14 +15,16 @@ def _um(v: float) -> str:
 
 
 def cdl_text(spec: CellSpec, drawn: list) -> str:
-    """One card per drawn finger (a folded gate is parallel copies of itself)."""
+    """One card per drawn finger (a folded gate is parallel copies of itself), named by
+    the finger (MN0_1: a finger of the sized device MN0), so that each device's drawn
+    total width can be read back from the CDL."""
     pins = list(spec.outputs) + list(spec.inputs) + ["VDD", "VSS"]
     info = " ".join([f"{p}:I" for p in spec.inputs] + [f"{p}:O" for p in spec.outputs] + ["VDD:B", "VSS:B"])
     lines = [f"* {spec.name}: {spec.function}, written by reskew-mill from its transistor description",
              f".SUBCKT {spec.name} {' '.join(pins)}", f"*.PININFO {info}"]
-    for k, (name, kind, gate, a, b, width, length) in enumerate(drawn):
+    for name, kind, gate, a, b, width, length in drawn:
         bulk = "VSS" if kind == "n" else "VDD"
-        lines.append(f"M{k} {b} {gate} {a} {bulk} {DEVICE[kind]} "
+        lines.append(f"{name} {b} {gate} {a} {bulk} {DEVICE[kind]} "
                      f"w={_um(width)} l={_um(length)} ng=1 m=1")
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
