@@ -57,10 +57,10 @@ $(UV): | python-base
 	$(SYSPATH) $(PYTHON_BASE) -m venv $(VENV)
 	$(SYSPATH) $(PY) -m pip install -q uv==$(UV_VERSION)
 
+# The views first: reports/cells.md reads the typ Liberty for its Cin column.
 lib: venv
-	$(VENV)/bin/reskew lib
-	$(VENV)/bin/reskew verify --report reports/cells.md
 	$(VENV)/bin/reskew lib --views all
+	$(VENV)/bin/reskew verify --report reports/cells.md
 
 # pytest's own exit status is recorded in build/pytest.rc (make itself would turn any failure into 2);
 # .ci/run exits with it (5, no test collected, included).  No byte-code and no .pytest_cache are written

@@ -69,6 +69,24 @@ def library_gds(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
+def library_built():
+    """Every cell of cells.toml built once for this session (synth's cache): name -> BuiltCell."""
+    from reskew.library import load_set
+    from reskew.synth import build_request
+
+    return {b.name: b for b in (build_request(r) for r in load_set())}
+
+
+@pytest.fixture(scope="session")
+def pg4_built():
+    """The radix-4 P/G cells of cells_pg4.toml built once for this session: name -> BuiltCell."""
+    from reskew.library import load_set
+    from reskew.synth import build_request
+
+    return {b.name: b for b in (build_request(r) for r in load_set(ROOT / "cells_pg4.toml"))}
+
+
+@pytest.fixture(scope="session")
 def library_signoff(tmp_path_factory):
     """Every cell of cells.toml built, kit DRC (alone and in every abutment array) and kit LVS,
     once per session (the library and the double-height tests read it)."""

@@ -9,16 +9,14 @@ from dataclasses import replace
 
 import pytest
 
-from reskew.library import load_set
-from reskew.synth import build_request
 from reskew.verification.devices import alike_cells, cdl_fingers, transistor_list, width_problems
 
 GRID = 0.005
 
 
 @pytest.fixture(scope="module")
-def library():
-    return {b.name: b for b in (build_request(r) for r in load_set())}
+def library(library_built):
+    return library_built
 
 
 def pins(b):

@@ -128,11 +128,8 @@ def test_pg4_refused_on_one_row_and_at_s1(kit_rules):
 PG4_SET = ROOT / "cells_pg4.toml"
 
 
-@pytest.fixture(scope="module")
-def pg4_built(kit_rules):
-    """The radix-4 P/G cells (their own set, cells_pg4.toml: see README); verify_library
-    gets the same drawings from synth's build cache."""
-    return {cell_name_for(r): build_request(r, kit_rules) for r in load_set(PG4_SET)}
+# pg4_built (conftest): the radix-4 P/G cells (their own set, cells_pg4.toml: see README);
+# verify_library gets the same drawings from synth's build cache.
 
 
 def test_pg4_route_notes_say_what_was_needed(pg4_built):

@@ -44,6 +44,26 @@ def test_cell_set_and_liberty_figures(listed):
     assert not problems, "\n".join(problems)
 
 
+def test_skew_and_input_capacitance_figures(listed, library_built, pg4_built):
+    """Issue 14: the skew each drawing reaches (cells.toml and cells_pg4.toml), and input capacitance
+    falling strictly from S = 1 to S = 2 to S = 3 in the committed typ Liberty (each exception listed
+    with its widths)."""
+    from reskew.char import library_name
+    from reskew.verification.simulate import corner
+
+    caps = U.pin_capacitances((U.ROOT / "lib" / f"{library_name(corner('typ'))}.lib").read_text())
+    assert set(library_built) <= set(caps), "cells missing from the committed typ Liberty"
+    problems = U.compare(listed, U.missed_skews([*library_built.values(), *pg4_built.values()]), U.SKEW)
+    problems += U.compare(listed, U.missed_cin_order(caps, library_built), U.CIN)
+    assert not problems, "\n".join(problems)
+
+
+def test_issue14_width_figures(listed, library_signoff):
+    problems = U.compare(listed, U.missed_sibling_widths(library_signoff.rows), U.SIBLING)
+    problems += U.compare(listed, U.missed_column_bounds(library_signoff.rows), U.BOUND)
+    assert not problems, "\n".join(problems)
+
+
 # ---- the comparison itself, just past its limits -----------------------------------------------------
 
 ROW = "| {f} | < 480 s | {m} | benches | #5 |"
@@ -96,3 +116,62 @@ def test_a_negative_slack_is_missed(slack, missed):
 def test_malformed_list_is_refused(text, message):
     with pytest.raises(ValueError, match=message):
         U.read_rows(text)
+
+
+# ---- issue 14's families, just past their limits -------------------------------------------------------
+
+def _row(name, width_nm, bound_nm=10**6):
+    from reskew.verification.signoff import CellRow, variant_of
+
+    _, fn, variant, drive = name.split("_")
+    return CellRow(name, fn, int(drive[1:]), width_nm, 3780, [], (), 0.0, variant=variant_of(name),
+                   column_bound_nm=bound_nm)
+
+
+@pytest.mark.parametrize("width, missed", [(1920, False), (2400, True), (1440, False)])
+def test_a_skewed_cell_one_site_wider_than_its_sibling_is_missed(width, missed):
+    rows = [_row("rsm_nand2_s1_x1", 1920), _row("rsm_nand2_ls3_x1", width), _row("rsm_nand2_ls3_x2", 9600)]
+    found = U.missed_sibling_widths(rows)
+    assert (f"{U.SIBLING}rsm_nand2_ls3_x1" in found) is missed
+    assert not any("x2" in f for f in found)           # the target is for x1 cells
+
+
+@pytest.mark.parametrize("width, missed", [(2009, False), (2010, False), (2011, True)])
+def test_a_cell_one_nm_past_its_column_bound_is_missed(width, missed):
+    assert (f"{U.BOUND}rsm_nor2_s1_x1" in U.missed_column_bounds([_row("rsm_nor2_s1_x1", width, 2010)])) is missed
+
+
+def _fake_cells(reset_drawn_um, ideal_um=0.2001, s=3, fingers=1):
+    """A built cell of one reset device planned at ideal_um and drawn at reset_drawn_um."""
+    from types import SimpleNamespace
+
+    from reskew.netlist.sizing import SizedDevice
+
+    dev = SizedDevice("MP0", "p", "A", "VDD", "Y", round(ideal_um + 0.004, 3), 0.13, "reset", ideal_um)
+    drawn = [(f"MP0_{k}", "p", "A", "VDD", "Y", round(reset_drawn_um / fingers, 3), 0.13) for k in range(fingers)]
+    spec = SimpleNamespace(name="rsm_x_ls3_x1", s=s, devices=(dev,))
+    return SimpleNamespace(name=spec.name, spec=spec, placement=SimpleNamespace(drawn=drawn))
+
+
+@pytest.mark.parametrize("drawn, missed", [(0.2, False), (0.205, False), (0.21, True), (0.3, True)])
+def test_a_reset_device_drawn_past_its_grid_rounding_misses_the_skew(drawn, missed):
+    found = U.missed_skews([_fake_cells(drawn)])
+    assert (f"{U.SKEW}rsm_x_ls3_x1" in found) is missed
+    if drawn == 0.3:
+        assert found[f"{U.SKEW}rsm_x_ls3_x1"] == "S = 2.00"
+
+
+@pytest.mark.parametrize("ls3, missed", [(2.599, False), (2.600, True), (2.601, True)])
+def test_input_capacitance_must_fall_strictly(ls3, missed):
+    caps = {"rsm_nand2_s1_x1": {"A": 0.0032, "B": 0.0032}, "rsm_nand2_ls2_x1": {"A": 0.0026, "B": 0.0026},
+            "rsm_nand2_ls3_x1": {"A": ls3 / 1000, "B": 0.0025}}
+    built = {n: _fake_cells(0.2) for n in caps}
+    found = U.missed_cin_order(caps, built)
+    assert (f"{U.CIN}nand2 x1 ls" in found) is missed
+    if missed:
+        assert found[f"{U.CIN}nand2 x1 ls"].startswith("A: s1 3.200 > ls2 2.600 > ls3")
+
+
+def test_a_clock_pin_is_not_a_skewed_input():
+    caps = {"rsm_nor2_ls2c_x1": {"A": 0.0024, "CLK": 0.0045}, "rsm_nor2_ls3c_x1": {"A": 0.0020, "CLK": 0.0045}}
+    assert U.missed_cin_order(caps, {n: _fake_cells(0.2) for n in caps}) == {}

@@ -148,4 +148,98 @@ def missed_clock_arcs() -> dict[str, str]:
     return {} if len(with_arc) == len(clocked) else {CLOCK_ARCS: f"{len(with_arc)} of {len(clocked)}"}
 
 
-FAMILIES = (WIDTH, BLOCK_SLACK, BENCH, PG4_X2, CLOCK_ARCS)
+# ---- issue 14: skew reached, input capacitance in order, widths against the S = 1 sibling and the bound ----
+
+SKEW = "skew not reached: "
+
+
+def missed_skews(built) -> dict[str, str]:
+    """Cells whose drawing does not reach their S (a reset device drawn wider than its
+    equivalent-inverter width beyond the grid, e.g. held at the kit's minimum width)."""
+    from reskew.verification.devices import skew_reached
+
+    out = {}
+    for b in built:
+        reached = skew_reached(b.spec, b.placement.drawn, GRID_UM)
+        if reached is not None and reached < b.spec.s:
+            out[f"{SKEW}{b.name}"] = f"S = {reached:.2f}"
+    return out
+
+
+GRID_UM = 0.005
+SIBLING = "wider than its S = 1 sibling: "
+
+
+def missed_sibling_widths(rows) -> dict[str, str]:
+    from reskew.verification.signoff import sibling_width_misses
+
+    return {f"{SIBLING}{c}": f"{sites} sites (S = 1: {sib} sites)" for c, sites, sib in sibling_width_misses(rows)}
+
+
+BOUND = "wider than its column bound: "
+
+
+def missed_column_bounds(rows) -> dict[str, str]:
+    from reskew.verification.signoff import column_bound_misses
+
+    return {f"{BOUND}{c}": f"{w / 1000:.2f} um (bound {b / 1000:.2f} um)" for c, w, b in column_bound_misses(rows)}
+
+
+CIN = "input capacitance not ordered: "
+
+
+def pin_capacitances(lib_text: str) -> dict[str, dict[str, float]]:
+    """cell -> {input pin: capacitance pF}, from a Liberty text (a pin without one: 0)."""
+    from reskew.verification.resim import input_capacitances
+
+    return input_capacitances(lib_text)
+
+
+def chains(names) -> list[tuple[str, list[str]]]:
+    """The cells that must be ordered by input capacitance: per function, drive and skew,
+    s1 > <skew>2 > <skew>3 (and <skew>2c > <skew>3c), each name present in `names`."""
+    out = []
+    by = {}
+    for n in names:
+        _, fn, variant, drive = n.split("_")
+        by.setdefault((fn, drive), set()).add(variant)
+    for (fn, drive), variants in sorted(by.items()):
+        for skew in ("ls", "hs"):
+            for clk in ("", "c"):
+                order = ([] if clk else ["s1"]) + [f"{skew}2{clk}", f"{skew}3{clk}"]
+                present = [v for v in order if v in variants]
+                if len(present) > 1:
+                    out.append((f"{fn} {drive} {skew}{'c' if clk else ''}",
+                                [f"rsm_{fn}_{v}_{drive}" for v in present]))
+    return out
+
+
+CLOCK_PINS = ("CLK", "CLKN")
+
+
+def missed_cin_order(caps: dict, built: dict) -> dict[str, str]:
+    """Chains (chains()) in which some data input's capacitance does not fall strictly from S = 1
+    to S = 2 to S = 3, from the committed typ Liberty; with each cell's reset widths planned/drawn.
+    (A clock pin's precharge devices are the same at every S: it is not a skewed input.)"""
+    from reskew.placement.euler import drawn_widths
+
+    out = {}
+    for label, cells in chains([c for c in caps if c in built]):
+        pins = [p for p in caps[cells[0]] if p not in CLOCK_PINS]
+        bad = [p for p in pins if not all(caps[a][p] > caps[b][p] for a, b in zip(cells, cells[1:]))]
+        if not bad:
+            continue
+        text = "; ".join(f"{p}: " + " > ".join(f"{c.split('_')[2]} {caps[c][p] * 1000:.3f}" for c in cells) + " fF"
+                         for p in bad)
+        widths = []
+        for c in cells:
+            drawn = drawn_widths(built[c].placement.drawn)
+            reset = [d for d in built[c].spec.devices if d.role == "reset"]
+            if reset:
+                widths.append(f"{c.split('_')[2]} " + ", ".join(
+                    f"{d.name} {d.width:.3f}/{drawn[d.name][0]:.3f}" for d in reset[:2]))
+        out[f"{CIN}{label}"] = text + (f" (reset W planned/drawn um: {'; '.join(widths)})" if widths else "")
+    return out
+
+
+FAMILIES = (WIDTH, BLOCK_SLACK, BENCH, PG4_X2, CLOCK_ARCS, SKEW, SIBLING, BOUND, CIN)

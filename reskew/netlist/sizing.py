@@ -27,7 +27,7 @@ import yaml
 
 from .. import ReskewError
 from ..rules import Rules
-from .topology import ONLY_SKEW, Function, Transistor, cell_networks, get_function
+from .topology import ONLY_SKEW, Function, Transistor, cell_networks, get_function, rows_of
 
 RATIO_RESULT = Path(__file__).resolve().parents[2] / "benches" / "inverter_ratio.result.yaml"
 
@@ -111,7 +111,8 @@ def size_cell(function: str, skew: str, s: int, drive: int, rules: Rules, clocke
     fn = check_request(function, skew, s, drive, clocked)
     ratio = inverter_ratio()
     length = max(rules.Gat_a1, rules.Gat_a2)
-    floor = rules.min_device_width
+    rows = rows_of(function)
+    floor = rules.snap_up(rules.min_device_width * rows)     # each row's copy at least Act_a
     reset_kind = None if s == 1 else ("p" if skew == "ls" else "n")
     devices: list[SizedDevice] = []
     notes: list[str] = []
@@ -126,7 +127,8 @@ def size_cell(function: str, skew: str, s: int, drive: int, rules: Rules, clocke
                 ideal /= s
         width = rules.snap_up(ideal)
         if width < floor:
-            notes.append(f"{t.name} width {width:.3f} raised to the kit's minimum width {floor:.3f} (Act_a): "
+            per_row = f" ({rows} rows of {rules.min_device_width:.3f})" if rows > 1 else ""
+            notes.append(f"{t.name} width {width:.3f} raised to the kit's minimum width {floor:.3f}{per_row} (Act_a): "
                          f"skew reached {s * ideal / floor:.2f}, not {s}")
             width = floor
         elif width < rules.contact_floor:

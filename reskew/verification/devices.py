@@ -102,3 +102,37 @@ def alike_cells(cells: dict[str, tuple[str, tuple]]) -> list[tuple[str, str]]:
         else:
             seen[key] = name
     return pairs
+
+
+def column_bound_um(spec, placement, rules) -> float:
+    """Issue 14's width bound: (gate columns + 1) contacted pitches plus one site, the columns
+    being the unfolded Euler path's (one per n/p device pair) times the larger of the n and
+    p finger counts; each column at the contacted pitch of its own gate length."""
+    from ..placement.euler import columns
+
+    def pitch(length):
+        return rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_f + length)
+
+    fold = max(placement.n_fold, placement.p_fold)
+    cols = columns(spec)
+    return round(sum(pitch((c.n or c.p).length) for c in cols) * fold
+                 + pitch(max(rules.Gat_a1, rules.Gat_a2)) + rules.site_width, 6)
+
+
+def skew_reached(spec, drawn, grid_um: float) -> float | None:
+    """The skew a cell's drawing reaches: S, unless a reset device is drawn wider than its
+    equivalent-inverter width (beyond the grid's rounding of each finger), then the least
+    S x ideal / drawn over the reset devices.  None for a balanced (S = 1) cell."""
+    from ..placement.euler import drawn_widths
+
+    reset = [d for d in spec.devices if d.role == "reset"]
+    if not reset:
+        return None
+    totals = drawn_widths(drawn)
+    reached = float(spec.s)
+    for d in reset:
+        total, count = totals[d.name]
+        rounded = -(-round(d.ideal / count / grid_um, 6) // 1) * grid_um * count
+        if total > rounded + 1e-9:
+            reached = min(reached, spec.s * d.ideal / total)
+    return round(reached, 2)

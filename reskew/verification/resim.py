@@ -61,6 +61,18 @@ def cell_blocks(text: str) -> dict:
     return {re.match(r"  cell \((\w+)\)", p).group(1): p.rstrip() for p in parts[1:]}
 
 
+def input_capacitances(text: str) -> dict[str, dict[str, float]]:
+    """cell -> {input pin: capacitance pF} of a Liberty text (an input without one: 0.0)."""
+    out = {}
+    for cell, block in cell_blocks(text).items():
+        out[cell] = {}
+        for m in re.finditer(r'pin \("?(\w+)"?\) \{([^{}]*)\}', block):
+            if 'direction : "input"' in m.group(2):
+                c = re.search(r"(?<![_a-z])capacitance : ([0-9.eE+-]+);", m.group(2))
+                out[cell][m.group(1)] = float(c.group(1)) if c else 0.0
+    return out
+
+
 def _values(group: str, kind: str, i: int, j: int) -> float:
     m = re.search(rf"{kind} \(\w+\) \{{.*?values \((.*?)\);", group, re.S)
     rows = re.findall(r'"([^"]+)"', m.group(1))

@@ -19,6 +19,7 @@ from .arrays import build_chip, write_chip
 from .drc import attribute, run_drc
 from .kit import pdk_root
 from .lvs import run_lvs
+from .devices import column_bound_um
 from .simulate import cpu_count
 
 
@@ -35,6 +36,9 @@ class CellRow:
     drc: dict = field(default_factory=dict)
     lvs: str = "not run"
     lvs_ok: bool = False
+    variant: str = ""            # s1, ls2, hs3c, ...
+    planned: dict = field(default_factory=dict)    # sized device -> planned width µm
+    column_bound_nm: int = 0     # issue 14's width bound (verification.devices.column_bound_um)
 
 
 @dataclass
@@ -110,6 +114,11 @@ def width_reason(row) -> str:
     return "; ".join(reasons) if reasons else "contacted gate pitch (Gat_a1 + 2 Cnt_f + Cnt_a) per gate plus the output bar"
 
 
+def variant_of(cell: str) -> str:
+    """'ls3' of rsm_nand2_ls3_x1, 's1' of rsm_nand2_s1_x1, 'hs2c' of rsm_nor2_hs2c_x2."""
+    return cell.split("_")[-2]
+
+
 def build_all(set_path, rules_path, out: Path):
     """Build every cell of the set (a cell built before comes from synth's cache) and
     write its GDS and CDL."""
@@ -126,7 +135,9 @@ def build_all(set_path, rules_path, out: Path):
         rows.append(CellRow(b.name, req.function, req.drive, b.geometry.width, b.geometry.height,
                             [(c[0], c[1], c[2], c[5], c[6], roles.get(c[0].split("_")[0], ""))
                              for c in b.placement.drawn],
-                            b.placement.notes + b.spec.notes, seconds))
+                            b.placement.notes + b.spec.notes, seconds,
+                            variant=variant_of(b.name), planned={d.name: d.width for d in b.spec.devices},
+                            column_bound_nm=round(column_bound_um(b.spec, b.placement, table) * 1000)))
         files.append((b.name, gds, cdl))
     return rows, files
 
@@ -145,7 +156,8 @@ def _single_neighbours(rows, rules_path, out: Path) -> list[Path]:
 
 
 def verify_library(set_path=None, rules_path=None, out: Path = Path("build"), report: Path | None = None,
-                   echo=print) -> LibraryResult:
+                   echo=print, liberty: Path | None = None) -> LibraryResult:
+    """liberty: the typ Liberty the report's Cin column reads (default: the library's, lib/)."""
     t_start = time.perf_counter()
     rows, files = build_all(set_path, rules_path, out)
     echo(f"built {len(rows)} cells in {sum(r.seconds for r in rows):.2f} s")
@@ -174,7 +186,10 @@ def verify_library(set_path=None, rules_path=None, out: Path = Path("build"), re
     for label, counts in arrays.items():
         echo(f"  {label:40} DRC {'clean' if not counts else counts}")
     if report:
-        write_report(result, report)
+        from ..char import LIB_DIR, library_name
+        from .simulate import corner
+
+        write_report(result, report, liberty or LIB_DIR / f"{library_name(corner('typ'))}.lib")
         echo(f"report written to {report}")
     return result
 
@@ -207,16 +222,73 @@ def width_misses(rows, kit=None) -> list[WidthMiss]:
     return out
 
 
-def write_report(result: LibraryResult, path: Path) -> None:
+def sibling_width_misses(rows) -> list[tuple[str, int, int]]:
+    """Issue 14: every S = 2/3 x1 cell no wider than its S = 1 sibling: (cell, sites, sibling's sites)."""
+    by_name = {r.name: r for r in rows}
+    site = round(load_rules().site_width * 1000)
+    out = []
+    for r in rows:
+        if r.drive != 1 or r.variant in ("s1",) or r.variant.endswith("c"):
+            continue
+        sibling = by_name.get(r.name.replace(f"_{r.variant}_", "_s1_"))
+        if sibling and r.width_nm > sibling.width_nm:
+            out.append((r.name, r.width_nm // site, sibling.width_nm // site))
+    return out
+
+
+def column_bound_misses(rows) -> list[tuple[str, int, int]]:
+    """Issue 14: no cell wider than its column bound: (cell, width nm, bound nm)."""
+    return [(r.name, r.width_nm, r.column_bound_nm) for r in rows if r.width_nm > r.column_bound_nm]
+
+
+CLOCK_PINS = ("CLK", "CLKN")
+
+
+def cin_ratios(caps: dict, names) -> dict[str, float]:
+    """cell -> its mean data-input capacitance over its S = 1 sibling's (committed typ Liberty);
+    cells without a sibling or a Liberty entry are left out."""
+    def mean(cell):
+        v = [c for p, c in caps[cell].items() if p not in CLOCK_PINS]
+        return sum(v) / len(v)
+
+    out = {}
+    for n in names:
+        sibling = n.replace(f"_{variant_of(n)}_", "_s1_")
+        if n in caps and sibling in caps and mean(sibling) > 0:
+            out[n] = mean(n) / mean(sibling)
+    return out
+
+
+def reset_widths(row) -> str:
+    """'planned/drawn' of the cell's reset devices (µm, drawn summed over fingers and rows)."""
+    drawn: dict[str, float] = {}
+    for name, _, _, w, _, role in row.devices:
+        if role == "reset":
+            base = name.split("_")[0]
+            drawn[base] = drawn.get(base, 0.0) + w
+    pairs = dict.fromkeys(f"{row.planned[d]:.3f}/{w:.3f}" for d, w in drawn.items())
+    return ", ".join(pairs) or "–"
+
+
+def write_report(result: LibraryResult, path: Path, liberty: Path | None = None) -> None:
+    """liberty: the typ Liberty whose input capacitances give the Cin column (None: the column says so)."""
+    from .resim import input_capacitances
+
+    caps = input_capacitances(liberty.read_text()) if liberty and liberty.is_file() else {}
+    ratios = cin_ratios(caps, [r.name for r in result.rows])
     kit = kit_cell_sizes()
     lines = ["# Cells", "",
              (f"Generated by `reskew verify --report {path}` (run by `make lib`). Widths in 0.48 µm sites;"
               if Path(path).name == "cells.md" else
               f"Generated by `reskew verify --set <set> --report {path}`. Widths in 0.48 µm sites;"),
              "area against the nearest kit cell (`sg13g2_<function>_<drive>`). DRC: the kit's `run_drc.py --no_density`",
-             "on the cell alone; LVS: the kit's `run_lvs.py --run_mode=deep` against our CDL.", "",
-             "| cell | sites | µm² | nearest kit cell | kit µm² | ratio | transistors (W µm per finger) | DRC | LVS | gen s |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "on the cell alone; LVS: the kit's `run_lvs.py --run_mode=deep` against our CDL. Reset W: the reset",
+             "devices' planned/drawn total width (µm; drawn summed over fingers and rows). Cin/S=1: mean data-input",
+             "capacitance over the S = 1 sibling's, from " + (f"`{liberty.name}`" if caps else "no Liberty (not characterised)")
+             + ".", "",
+             "| cell | sites | µm² | nearest kit cell | kit µm² | ratio | reset W planned/drawn | Cin/S=1 | "
+             "transistors (W µm per finger) | DRC | LVS | gen s |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     misses = [f"| {m.cell} | {m.sites} | {m.kit_cell} {m.kit_sites} | +{m.sites - m.allowed} | {m.reason} |"
               for m in width_misses(result.rows, kit)]
     for r in result.rows:
@@ -235,7 +307,9 @@ def write_report(result: LibraryResult, path: Path) -> None:
         devs = ", ".join(f"{k}:{g}={w:.3f}" + (f"/L{ln:.2f}" if role == "precharge" else "")
                          for _, k, g, w, ln, role in r.devices)
         drc = "0 errors" if not r.drc else " ".join(f"{k}:{v}" for k, v in r.drc.items())
-        lines.append(f"| {r.name} | {r.width_nm // 480} | {area:.3f} | {kit_cols} | {devs} | {drc} | "
+        cin = f"{ratios[r.name]:.3f}" if r.name in ratios else "–"
+        lines.append(f"| {r.name} | {r.width_nm // 480} | {area:.3f} | {kit_cols} | {reset_widths(r)} | {cin} | "
+                     f"{devs} | {drc} | "
                      f"{'PASS' if r.lvs_ok else 'FAIL: ' + r.lvs} | {r.seconds:.3f} |")
     lines += ["", "## Width targets missed", "",
               "Target: S = 1 x1 cells no wider than the nearest kit x1 cell, S = 2/3 x1 at most one site wider.",

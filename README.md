@@ -135,7 +135,8 @@ existing cell is of that kind), then `git revert 137a858` and cherry-pick 39abe9
   The lower row is drawn as a single-height row (same frame, same fixed NWell edge, same ties) and mirrored about the
   VDD rail into the upper row, so the cell meets single-height rows on both sides (R0 below, MX above) and is itself
   symmetric about its middle. The two rows are **parallel copies of the whole gate at half of every width**
-  (`sizing.split_rows`; a half under the contact floor is raised to it, and the plan says so), each row with its own
+  (`sizing.split_rows`; sizing plans no device under the kit's minimum width a row, and a half under the contact floor
+  is a dog-bone), each row with its own
   inner nodes. **Each poly gate runs straight on through the middle rail**, so an input is one poly line over both
   rows (pads in both gaps); the n+ well tie under the middle rail is cut Gat_d clear of every gate (pieces below Act_d
   between two gates are left out; the first and last gate keep Act_d of tie to the cell edge; contacts at the site
@@ -264,14 +265,24 @@ existing cell is of that kind), then `git revert 137a858` and cherry-pick 39abe9
    an FO4 chain at 1.2 V, typ, 25 °C, measured with ngspice by `benches/inverter_ratio.py` (result and sweep in
    `benches/inverter_ratio.result.yaml`). Each device is upsized by its series-stack factor.
    **Skew is made by downsizing the reset network by S** (the evaluation network keeps the balanced size):
-   LS divides the pull-up, HS the pull-down. A device is never drawn narrower than one contact needs
-   (Cnt_a + 2·Cnt_c = 0.30 µm); where that floor binds, the plan and the report say so. x2 doubles every width.
+   LS divides the pull-up, HS the pull-down. A device is never planned under the kit's minimum width (Act_a =
+   0.15 µm; on a two-row cell 0.15 µm a row); where that floor binds, the plan states the skew reached and the cell is
+   a row of `reports/unmet.md`. A device under the contact floor (Cnt_a + 2·Cnt_c = 0.30 µm) keeps its planned width:
+   its diffusion is widened to the floor only around each contact (a **dog-bone**), and the gate beside a bone moves
+   Gat_d clear of it (Gat_d + Cnt_c − Cnt_f = 0.03 µm a side). x2 doubles every width.
 3. **placement** (`reskew/placement`): gate columns pair each input's n and p device (a precharge device stands alone
    and leaves a hole in the other diffusion). One order of columns that is an Euler trail in both diffusion graphs
    (searched over all orders, fewest breaks first; a break is stated in the plan), so each poly gate is one straight
-   line over both diffusions and neighbours share diffusion. A gate too wide for the row is folded, in one of two
-   styles: the whole gate replicated (copies alternately reversed so they share their end diffusion) or each device's
-   fingers side by side. Every cheapest Euler path in both styles is a candidate; the narrowest that routes is kept. The row template (`RowTemplate`: rows, rails) is a
+   line over both diffusions and neighbours share diffusion. **Each network folds by its own need**: the n and p
+   folds are the least that fit each network's widest finger into its row, so a network that fits is not folded
+   because the other one is. Two styles: whole copies of the gate (alternately reversed so they share their end
+   diffusion; nand3's folded nmos is `VSS A n1 B n2 C Y C n2 B n1 A VSS` on one strip), each network in as many
+   copies as its own fold, so a column of a copy that one network does not reach has a hole in that row (its
+   diffusion ends or breaks there, ungated, and the plan says so); or each device's fingers side by side, on orders
+   searched for that. **Width is conserved**: a device's fingers sum to its planned width, each finger rounded up to
+   the grid (`reskew synth ... --plan` prints planned and drawn total width per device); a device that folding would
+   cut under the contact floor takes fewer fingers instead. Every cheapest Euler path in both styles is a candidate;
+   the narrowest that routes is kept. The row template (`RowTemplate`: rows, rails) is a
    parameter; the NWell edge is fixed library-wide (as the kit's), so every cell abuts every other and the kit's.
 4. **drawing** (`reskew/drawing`): geometry on the kit layers (Activ, GatPoly, Cont, Metal1, Via1, Metal2, pSD, NWell,
    prBoundary 189/4, Metal1 pin 8/2 and text 8/25). Metal1 rails centred on y = 0 (VSS) and 3.78 (VDD), substrate and
