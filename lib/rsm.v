@@ -10,9 +10,9 @@ module rsm_aoi21_hs2_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.1942, 0.2827);
-    (A2 -=> Y) = (0.1905, 0.2785);
-    (B1 -=> Y) = (0.1452, 0.1947);
+    (A1 -=> Y) = (0.1945, 0.2832);
+    (A2 -=> Y) = (0.1907, 0.2790);
+    (B1 -=> Y) = (0.1447, 0.2422);
   endspecify
 endmodule
 
@@ -25,9 +25,9 @@ module rsm_aoi21_hs2_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.1321, 0.1905);
-    (A2 -=> Y) = (0.1277, 0.1845);
-    (B1 -=> Y) = (0.0983, 0.1281);
+    (A1 -=> Y) = (0.1305, 0.1795);
+    (A2 -=> Y) = (0.1258, 0.1742);
+    (B1 -=> Y) = (0.0976, 0.1702);
   endspecify
 endmodule
 
@@ -40,9 +40,9 @@ module rsm_aoi21_hs3_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.1921, 0.3562);
-    (A2 -=> Y) = (0.1894, 0.3517);
-    (B1 -=> Y) = (0.1449, 0.1943);
+    (A1 -=> Y) = (0.1917, 0.3849);
+    (A2 -=> Y) = (0.1893, 0.3804);
+    (B1 -=> Y) = (0.1439, 0.2488);
   endspecify
 endmodule
 
@@ -55,9 +55,9 @@ module rsm_aoi21_hs3_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.1300, 0.2353);
-    (A2 -=> Y) = (0.1267, 0.2286);
-    (B1 -=> Y) = (0.0980, 0.1277);
+    (A1 -=> Y) = (0.1272, 0.2532);
+    (A2 -=> Y) = (0.1241, 0.2470);
+    (B1 -=> Y) = (0.0968, 0.2213);
   endspecify
 endmodule
 
@@ -85,9 +85,9 @@ module rsm_aoi21_ls2_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.2249, 0.1055);
-    (A2 -=> Y) = (0.2061, 0.1014);
-    (B1 -=> Y) = (0.1528, 0.1067);
+    (A1 -=> Y) = (0.2281, 0.1058);
+    (A2 -=> Y) = (0.2088, 0.1017);
+    (B1 -=> Y) = (0.1538, 0.1067);
   endspecify
 endmodule
 
@@ -115,9 +115,9 @@ module rsm_aoi21_ls3_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.3078, 0.1026);
-    (A2 -=> Y) = (0.2797, 0.0986);
-    (B1 -=> Y) = (0.2046, 0.1054);
+    (A1 -=> Y) = (0.3117, 0.1026);
+    (A2 -=> Y) = (0.2825, 0.0985);
+    (B1 -=> Y) = (0.2059, 0.1052);
   endspecify
 endmodule
 
@@ -145,9 +145,9 @@ module rsm_aoi21_s1_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 -=> Y) = (0.1410, 0.1146);
-    (A2 -=> Y) = (0.1319, 0.1103);
-    (B1 -=> Y) = (0.1003, 0.1107);
+    (A1 -=> Y) = (0.1396, 0.1137);
+    (A2 -=> Y) = (0.1304, 0.1093);
+    (B1 -=> Y) = (0.1001, 0.1104);
   endspecify
 endmodule
 
@@ -178,10 +178,10 @@ module rsm_aoi22_hs2_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.1231, 0.2151);
-    (A2 -=> Y) = (0.1198, 0.2090);
-    (B1 -=> Y) = (0.1069, 0.1766);
-    (B2 -=> Y) = (0.1041, 0.1709);
+    (A1 -=> Y) = (0.1213, 0.2013);
+    (A2 -=> Y) = (0.1177, 0.1961);
+    (B1 -=> Y) = (0.1062, 0.1671);
+    (B2 -=> Y) = (0.1031, 0.1623);
   endspecify
 endmodule
 
@@ -195,10 +195,10 @@ module rsm_aoi22_hs3_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.1676, 0.3833);
-    (A2 -=> Y) = (0.1654, 0.3788);
-    (B1 -=> Y) = (0.1502, 0.3344);
-    (B2 -=> Y) = (0.1481, 0.3292);
+    (A1 -=> Y) = (0.1674, 0.4147);
+    (A2 -=> Y) = (0.1654, 0.4102);
+    (B1 -=> Y) = (0.1497, 0.3599);
+    (B2 -=> Y) = (0.1477, 0.3548);
   endspecify
 endmodule
 
@@ -212,10 +212,10 @@ module rsm_aoi22_hs3_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.1211, 0.2666);
-    (A2 -=> Y) = (0.1186, 0.2599);
-    (B1 -=> Y) = (0.1051, 0.2152);
-    (B2 -=> Y) = (0.1031, 0.2092);
+    (A1 -=> Y) = (0.1182, 0.2857);
+    (A2 -=> Y) = (0.1159, 0.2795);
+    (B1 -=> Y) = (0.1035, 0.2313);
+    (B2 -=> Y) = (0.1015, 0.2256);
   endspecify
 endmodule
 
@@ -246,10 +246,10 @@ module rsm_aoi22_ls2_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.1992, 0.1132);
-    (A2 -=> Y) = (0.1850, 0.1091);
-    (B1 -=> Y) = (0.1782, 0.1047);
-    (B2 -=> Y) = (0.1655, 0.1008);
+    (A1 -=> Y) = (0.2009, 0.1132);
+    (A2 -=> Y) = (0.1863, 0.1090);
+    (B1 -=> Y) = (0.1786, 0.1043);
+    (B2 -=> Y) = (0.1660, 0.1004);
   endspecify
 endmodule
 
@@ -280,10 +280,10 @@ module rsm_aoi22_ls3_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.2662, 0.1087);
-    (A2 -=> Y) = (0.2449, 0.1047);
-    (B1 -=> Y) = (0.2407, 0.1027);
-    (B2 -=> Y) = (0.2218, 0.0990);
+    (A1 -=> Y) = (0.2677, 0.1082);
+    (A2 -=> Y) = (0.2455, 0.1041);
+    (B1 -=> Y) = (0.2413, 0.1021);
+    (B2 -=> Y) = (0.2218, 0.0984);
   endspecify
 endmodule
 
@@ -314,10 +314,10 @@ module rsm_aoi22_s1_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.1315, 0.1275);
-    (A2 -=> Y) = (0.1247, 0.1232);
-    (B1 -=> Y) = (0.1146, 0.1103);
-    (B2 -=> Y) = (0.1085, 0.1063);
+    (A1 -=> Y) = (0.1291, 0.1252);
+    (A2 -=> Y) = (0.1222, 0.1208);
+    (B1 -=> Y) = (0.1131, 0.1089);
+    (B2 -=> Y) = (0.1070, 0.1048);
   endspecify
 endmodule
 
@@ -370,8 +370,8 @@ module rsm_nand2_hs2c_x2 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1270, 0.1688);
-    (B -=> Y) = (0.1229, 0.1628);
+    (A -=> Y) = (0.1268, 0.1680);
+    (B -=> Y) = (0.1225, 0.1617);
   endspecify
 endmodule
 
@@ -383,8 +383,8 @@ module rsm_nand2_hs3_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1790, 0.3162);
-    (B -=> Y) = (0.1768, 0.3121);
+    (A -=> Y) = (0.1786, 0.3404);
+    (B -=> Y) = (0.1766, 0.3365);
   endspecify
 endmodule
 
@@ -410,8 +410,8 @@ module rsm_nand2_hs3c_x1 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1834, 0.3248);
-    (B -=> Y) = (0.1810, 0.3201);
+    (A -=> Y) = (0.1830, 0.3498);
+    (B -=> Y) = (0.1806, 0.3456);
   endspecify
 endmodule
 
@@ -424,8 +424,8 @@ module rsm_nand2_hs3c_x2 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1251, 0.2058);
-    (B -=> Y) = (0.1220, 0.1993);
+    (A -=> Y) = (0.1234, 0.2210);
+    (B -=> Y) = (0.1210, 0.2169);
   endspecify
 endmodule
 
@@ -450,8 +450,8 @@ module rsm_nand2_ls2_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.2048, 0.0979);
-    (B -=> Y) = (0.1877, 0.0940);
+    (A -=> Y) = (0.2072, 0.0977);
+    (B -=> Y) = (0.1895, 0.0939);
   endspecify
 endmodule
 
@@ -478,8 +478,8 @@ module rsm_nand2_ls2c_x2 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.2160, 0.1025);
-    (B -=> Y) = (0.1982, 0.0983);
+    (A -=> Y) = (0.2143, 0.1018);
+    (B -=> Y) = (0.1967, 0.0978);
   endspecify
 endmodule
 
@@ -491,8 +491,8 @@ module rsm_nand2_ls3_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.3266, 0.1418);
-    (B -=> Y) = (0.3114, 0.1389);
+    (A -=> Y) = (0.4203, 0.1413);
+    (B -=> Y) = (0.3995, 0.1383);
   endspecify
 endmodule
 
@@ -504,8 +504,8 @@ module rsm_nand2_ls3_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.2071, 0.0978);
-    (B -=> Y) = (0.1899, 0.0939);
+    (A -=> Y) = (0.2844, 0.0966);
+    (B -=> Y) = (0.2579, 0.0929);
   endspecify
 endmodule
 
@@ -518,8 +518,8 @@ module rsm_nand2_ls3c_x1 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.3353, 0.1454);
-    (B -=> Y) = (0.3199, 0.1424);
+    (A -=> Y) = (0.4318, 0.1449);
+    (B -=> Y) = (0.4105, 0.1418);
   endspecify
 endmodule
 
@@ -532,8 +532,8 @@ module rsm_nand2_ls3c_x2 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.2185, 0.1024);
-    (B -=> Y) = (0.2006, 0.0983);
+    (A -=> Y) = (0.3007, 0.1010);
+    (B -=> Y) = (0.2733, 0.0970);
   endspecify
 endmodule
 
@@ -558,8 +558,8 @@ module rsm_nand2_s1_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B);
   specify
-    (A -=> Y) = (0.1286, 0.1008);
-    (B -=> Y) = (0.1203, 0.0967);
+    (A -=> Y) = (0.1291, 0.1008);
+    (B -=> Y) = (0.1206, 0.0968);
   endspecify
 endmodule
 
@@ -587,9 +587,9 @@ module rsm_nand3_hs2_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C);
   specify
-    (A -=> Y) = (0.1330, 0.1667);
-    (B -=> Y) = (0.1278, 0.1617);
-    (C -=> Y) = (0.1213, 0.1507);
+    (A -=> Y) = (0.1342, 0.1679);
+    (B -=> Y) = (0.1290, 0.1630);
+    (C -=> Y) = (0.1223, 0.1518);
   endspecify
 endmodule
 
@@ -632,9 +632,9 @@ module rsm_nand3_ls2_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C);
   specify
-    (A -=> Y) = (0.2150, 0.1593);
-    (B -=> Y) = (0.2033, 0.1543);
-    (C -=> Y) = (0.1900, 0.1435);
+    (A -=> Y) = (0.3745, 0.1555);
+    (B -=> Y) = (0.3493, 0.1505);
+    (C -=> Y) = (0.3224, 0.1399);
   endspecify
 endmodule
 
@@ -647,9 +647,9 @@ module rsm_nand3_ls2_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C);
   specify
-    (A -=> Y) = (0.1833, 0.1068);
-    (B -=> Y) = (0.1688, 0.1031);
-    (C -=> Y) = (0.1517, 0.0941);
+    (A -=> Y) = (0.2521, 0.1054);
+    (B -=> Y) = (0.2287, 0.1017);
+    (C -=> Y) = (0.2021, 0.0929);
   endspecify
 endmodule
 
@@ -662,9 +662,9 @@ module rsm_nand3_ls3_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C);
   specify
-    (A -=> Y) = (0.2150, 0.1593);
-    (B -=> Y) = (0.2033, 0.1543);
-    (C -=> Y) = (0.1900, 0.1435);
+    (A -=> Y) = (0.4917, 0.1548);
+    (B -=> Y) = (0.4561, 0.1497);
+    (C -=> Y) = (0.4183, 0.1390);
   endspecify
 endmodule
 
@@ -677,9 +677,9 @@ module rsm_nand3_ls3_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C);
   specify
-    (A -=> Y) = (0.1833, 0.1068);
-    (B -=> Y) = (0.1688, 0.1031);
-    (C -=> Y) = (0.1517, 0.0941);
+    (A -=> Y) = (0.3516, 0.1040);
+    (B -=> Y) = (0.3153, 0.1003);
+    (C -=> Y) = (0.2752, 0.0916);
   endspecify
 endmodule
 
@@ -692,9 +692,9 @@ module rsm_nand3_s1_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C);
   specify
-    (A -=> Y) = (0.2126, 0.1594);
-    (B -=> Y) = (0.2010, 0.1544);
-    (C -=> Y) = (0.1880, 0.1436);
+    (A -=> Y) = (0.2159, 0.1596);
+    (B -=> Y) = (0.2041, 0.1547);
+    (C -=> Y) = (0.1906, 0.1438);
   endspecify
 endmodule
 
@@ -707,9 +707,9 @@ module rsm_nand3_s1_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C);
   specify
-    (A -=> Y) = (0.1495, 0.1085);
-    (B -=> Y) = (0.1392, 0.1047);
-    (C -=> Y) = (0.1265, 0.0957);
+    (A -=> Y) = (0.1519, 0.1095);
+    (B -=> Y) = (0.1413, 0.1058);
+    (C -=> Y) = (0.1283, 0.0967);
   endspecify
 endmodule
 
@@ -740,10 +740,10 @@ module rsm_nand4_hs2_x2 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.1489, 0.1796);
-    (B -=> Y) = (0.1432, 0.1746);
-    (C -=> Y) = (0.1359, 0.1649);
-    (D -=> Y) = (0.1268, 0.1487);
+    (A -=> Y) = (0.1495, 0.1793);
+    (B -=> Y) = (0.1439, 0.1746);
+    (C -=> Y) = (0.1368, 0.1656);
+    (D -=> Y) = (0.1277, 0.1497);
   endspecify
 endmodule
 
@@ -774,10 +774,10 @@ module rsm_nand4_hs3_x2 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.1385, 0.2433);
-    (B -=> Y) = (0.1350, 0.2377);
-    (C -=> Y) = (0.1305, 0.2273);
-    (D -=> Y) = (0.1242, 0.2089);
+    (A -=> Y) = (0.1391, 0.2429);
+    (B -=> Y) = (0.1356, 0.2378);
+    (C -=> Y) = (0.1311, 0.2279);
+    (D -=> Y) = (0.1250, 0.2104);
   endspecify
 endmodule
 
@@ -791,10 +791,10 @@ module rsm_nand4_ls2_x1 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.2470, 0.1706);
-    (B -=> Y) = (0.2332, 0.1655);
-    (C -=> Y) = (0.2171, 0.1558);
-    (D -=> Y) = (0.1983, 0.1400);
+    (A -=> Y) = (0.4355, 0.1645);
+    (B -=> Y) = (0.4046, 0.1594);
+    (C -=> Y) = (0.3730, 0.1509);
+    (D -=> Y) = (0.3350, 0.1352);
   endspecify
 endmodule
 
@@ -808,10 +808,10 @@ module rsm_nand4_ls2_x2 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.1813, 0.1254);
-    (B -=> Y) = (0.1689, 0.1207);
-    (C -=> Y) = (0.1539, 0.1115);
-    (D -=> Y) = (0.1354, 0.0962);
+    (A -=> Y) = (0.3155, 0.1204);
+    (B -=> Y) = (0.2859, 0.1156);
+    (C -=> Y) = (0.2537, 0.1070);
+    (D -=> Y) = (0.2145, 0.0919);
   endspecify
 endmodule
 
@@ -825,10 +825,10 @@ module rsm_nand4_ls3_x1 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.2470, 0.1706);
-    (B -=> Y) = (0.2332, 0.1655);
-    (C -=> Y) = (0.2171, 0.1558);
-    (D -=> Y) = (0.1983, 0.1400);
+    (A -=> Y) = (0.5766, 0.1640);
+    (B -=> Y) = (0.5325, 0.1587);
+    (C -=> Y) = (0.4881, 0.1500);
+    (D -=> Y) = (0.4348, 0.1342);
   endspecify
 endmodule
 
@@ -842,10 +842,10 @@ module rsm_nand4_ls3_x2 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.1813, 0.1254);
-    (B -=> Y) = (0.1689, 0.1207);
-    (C -=> Y) = (0.1539, 0.1115);
-    (D -=> Y) = (0.1354, 0.0962);
+    (A -=> Y) = (0.4482, 0.1186);
+    (B -=> Y) = (0.4012, 0.1139);
+    (C -=> Y) = (0.3512, 0.1053);
+    (D -=> Y) = (0.2919, 0.0904);
   endspecify
 endmodule
 
@@ -859,10 +859,10 @@ module rsm_nand4_s1_x1 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.2440, 0.1707);
-    (B -=> Y) = (0.2305, 0.1657);
-    (C -=> Y) = (0.2147, 0.1559);
-    (D -=> Y) = (0.1961, 0.1401);
+    (A -=> Y) = (0.2464, 0.1695);
+    (B -=> Y) = (0.2324, 0.1643);
+    (C -=> Y) = (0.2173, 0.1558);
+    (D -=> Y) = (0.1982, 0.1399);
   endspecify
 endmodule
 
@@ -876,10 +876,10 @@ module rsm_nand4_s1_x2 (Y, A, B, C, D, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.1793, 0.1256);
-    (B -=> Y) = (0.1671, 0.1208);
-    (C -=> Y) = (0.1524, 0.1117);
-    (D -=> Y) = (0.1341, 0.0963);
+    (A -=> Y) = (0.1826, 0.1252);
+    (B -=> Y) = (0.1701, 0.1208);
+    (C -=> Y) = (0.1547, 0.1117);
+    (D -=> Y) = (0.1361, 0.0967);
   endspecify
 endmodule
 
@@ -891,8 +891,8 @@ module rsm_nor2_hs2_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1851, 0.2053);
-    (B -=> Y) = (0.1815, 0.1957);
+    (A -=> Y) = (0.1842, 0.2565);
+    (B -=> Y) = (0.1804, 0.2432);
   endspecify
 endmodule
 
@@ -904,8 +904,8 @@ module rsm_nor2_hs2_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1217, 0.1394);
-    (B -=> Y) = (0.1167, 0.1285);
+    (A -=> Y) = (0.1198, 0.1870);
+    (B -=> Y) = (0.1149, 0.1697);
   endspecify
 endmodule
 
@@ -918,8 +918,8 @@ module rsm_nor2_hs2c_x1 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1894, 0.2094);
-    (B -=> Y) = (0.1857, 0.1997);
+    (A -=> Y) = (0.1885, 0.2619);
+    (B -=> Y) = (0.1846, 0.2484);
   endspecify
 endmodule
 
@@ -932,8 +932,8 @@ module rsm_nor2_hs2c_x2 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1276, 0.1451);
-    (B -=> Y) = (0.1221, 0.1338);
+    (A -=> Y) = (0.1253, 0.1954);
+    (B -=> Y) = (0.1202, 0.1777);
   endspecify
 endmodule
 
@@ -945,8 +945,8 @@ module rsm_nor2_hs3_x1 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1851, 0.2053);
-    (B -=> Y) = (0.1815, 0.1957);
+    (A -=> Y) = (0.1834, 0.2644);
+    (B -=> Y) = (0.1797, 0.2503);
   endspecify
 endmodule
 
@@ -958,8 +958,8 @@ module rsm_nor2_hs3_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1217, 0.1394);
-    (B -=> Y) = (0.1167, 0.1285);
+    (A -=> Y) = (0.1190, 0.2472);
+    (B -=> Y) = (0.1142, 0.2216);
   endspecify
 endmodule
 
@@ -972,8 +972,8 @@ module rsm_nor2_hs3c_x1 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1894, 0.2094);
-    (B -=> Y) = (0.1857, 0.1997);
+    (A -=> Y) = (0.1877, 0.2702);
+    (B -=> Y) = (0.1839, 0.2560);
   endspecify
 endmodule
 
@@ -986,8 +986,8 @@ module rsm_nor2_hs3c_x2 (Y, A, B, CLKN, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1276, 0.1451);
-    (B -=> Y) = (0.1221, 0.1338);
+    (A -=> Y) = (0.1245, 0.2592);
+    (B -=> Y) = (0.1194, 0.2325);
   endspecify
 endmodule
 
@@ -1040,8 +1040,8 @@ module rsm_nor2_ls2c_x2 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.2075, 0.1158);
-    (B -=> Y) = (0.2017, 0.1120);
+    (A -=> Y) = (0.2051, 0.1119);
+    (B -=> Y) = (0.1990, 0.1082);
   endspecify
 endmodule
 
@@ -1094,8 +1094,8 @@ module rsm_nor2_ls3c_x2 (Y, A, B, CLK, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.2826, 0.1129);
-    (B -=> Y) = (0.2758, 0.1104);
+    (A -=> Y) = (0.2792, 0.1092);
+    (B -=> Y) = (0.2720, 0.1066);
   endspecify
 endmodule
 
@@ -1120,8 +1120,8 @@ module rsm_nor2_s1_x2 (Y, A, B, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B);
   specify
-    (A -=> Y) = (0.1232, 0.1180);
-    (B -=> Y) = (0.1180, 0.1100);
+    (A -=> Y) = (0.1231, 0.1150);
+    (B -=> Y) = (0.1179, 0.1073);
   endspecify
 endmodule
 
@@ -1134,9 +1134,9 @@ module rsm_nor3_hs2_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.2109, 0.1429);
-    (B -=> Y) = (0.2062, 0.1368);
-    (C -=> Y) = (0.1904, 0.1283);
+    (A -=> Y) = (0.2032, 0.3019);
+    (B -=> Y) = (0.1985, 0.2807);
+    (C -=> Y) = (0.1830, 0.2557);
   endspecify
 endmodule
 
@@ -1149,9 +1149,9 @@ module rsm_nor3_hs2_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.1401, 0.1263);
-    (B -=> Y) = (0.1366, 0.1189);
-    (C -=> Y) = (0.1223, 0.1081);
+    (A -=> Y) = (0.1353, 0.2307);
+    (B -=> Y) = (0.1318, 0.2093);
+    (C -=> Y) = (0.1180, 0.1824);
   endspecify
 endmodule
 
@@ -1164,9 +1164,9 @@ module rsm_nor3_hs3_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.2109, 0.1429);
-    (B -=> Y) = (0.2062, 0.1368);
-    (C -=> Y) = (0.1904, 0.1283);
+    (A -=> Y) = (0.2022, 0.3123);
+    (B -=> Y) = (0.1976, 0.2899);
+    (C -=> Y) = (0.1820, 0.2637);
   endspecify
 endmodule
 
@@ -1179,9 +1179,9 @@ module rsm_nor3_hs3_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.1401, 0.1263);
-    (B -=> Y) = (0.1366, 0.1189);
-    (C -=> Y) = (0.1223, 0.1081);
+    (A -=> Y) = (0.1342, 0.3118);
+    (B -=> Y) = (0.1307, 0.2787);
+    (C -=> Y) = (0.1170, 0.2389);
   endspecify
 endmodule
 
@@ -1209,9 +1209,9 @@ module rsm_nor3_ls2_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.2148, 0.1206);
-    (B -=> Y) = (0.2101, 0.1165);
-    (C -=> Y) = (0.1941, 0.1102);
+    (A -=> Y) = (0.2156, 0.1177);
+    (B -=> Y) = (0.2110, 0.1139);
+    (C -=> Y) = (0.1949, 0.1079);
   endspecify
 endmodule
 
@@ -1254,9 +1254,9 @@ module rsm_nor3_s1_x1 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.2109, 0.1429);
-    (B -=> Y) = (0.2062, 0.1368);
-    (C -=> Y) = (0.1904, 0.1283);
+    (A -=> Y) = (0.2066, 0.1933);
+    (B -=> Y) = (0.2020, 0.1828);
+    (C -=> Y) = (0.1864, 0.1692);
   endspecify
 endmodule
 
@@ -1269,9 +1269,9 @@ module rsm_nor3_s1_x2 (Y, A, B, C, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C);
   specify
-    (A -=> Y) = (0.1401, 0.1263);
-    (B -=> Y) = (0.1366, 0.1189);
-    (C -=> Y) = (0.1223, 0.1081);
+    (A -=> Y) = (0.1399, 0.1347);
+    (B -=> Y) = (0.1364, 0.1264);
+    (C -=> Y) = (0.1221, 0.1143);
   endspecify
 endmodule
 
@@ -1287,12 +1287,12 @@ module rsm_nor6_ls2_x1 (Y, A, B, C, D, E, F, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C|D|E|F);
   specify
-    (A -=> Y) = (0.4557, 0.1594);
-    (B -=> Y) = (0.4535, 0.1584);
-    (C -=> Y) = (0.4436, 0.1557);
-    (D -=> Y) = (0.4255, 0.1512);
-    (E -=> Y) = (0.3989, 0.1448);
-    (F -=> Y) = (0.3589, 0.1366);
+    (A -=> Y) = (0.4481, 0.1981);
+    (B -=> Y) = (0.4458, 0.1954);
+    (C -=> Y) = (0.4355, 0.1906);
+    (D -=> Y) = (0.4168, 0.1835);
+    (E -=> Y) = (0.3893, 0.1741);
+    (F -=> Y) = (0.3486, 0.1627);
   endspecify
 endmodule
 
@@ -1308,12 +1308,12 @@ module rsm_nor6_ls2_x2 (Y, A, B, C, D, E, F, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C|D|E|F);
   specify
-    (A -=> Y) = (0.3337, 0.1234);
-    (B -=> Y) = (0.3309, 0.1234);
-    (C -=> Y) = (0.3194, 0.1219);
-    (D -=> Y) = (0.2983, 0.1183);
-    (E -=> Y) = (0.2678, 0.1122);
-    (F -=> Y) = (0.2212, 0.1031);
+    (A -=> Y) = (0.3137, 0.1659);
+    (B -=> Y) = (0.3109, 0.1640);
+    (C -=> Y) = (0.3010, 0.1599);
+    (D -=> Y) = (0.2796, 0.1520);
+    (E -=> Y) = (0.2521, 0.1421);
+    (F -=> Y) = (0.2059, 0.1275);
   endspecify
 endmodule
 
@@ -1329,12 +1329,12 @@ module rsm_nor6_ls3_x1 (Y, A, B, C, D, E, F, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~(A|B|C|D|E|F);
   specify
-    (A -=> Y) = (0.6106, 0.1472);
-    (B -=> Y) = (0.6085, 0.1468);
-    (C -=> Y) = (0.5985, 0.1453);
-    (D -=> Y) = (0.5805, 0.1425);
-    (E -=> Y) = (0.5543, 0.1384);
-    (F -=> Y) = (0.5150, 0.1331);
+    (A -=> Y) = (0.5984, 0.1801);
+    (B -=> Y) = (0.5960, 0.1787);
+    (C -=> Y) = (0.5857, 0.1759);
+    (D -=> Y) = (0.5672, 0.1714);
+    (E -=> Y) = (0.5400, 0.1653);
+    (F -=> Y) = (0.5000, 0.1579);
   endspecify
 endmodule
 
@@ -1383,9 +1383,9 @@ module rsm_oai21_hs2_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.1307, 0.1892);
-    (A2 -=> Y) = (0.1256, 0.1728);
-    (B1 -=> Y) = (0.1186, 0.1565);
+    (A1 -=> Y) = (0.1306, 0.1805);
+    (A2 -=> Y) = (0.1254, 0.1649);
+    (B1 -=> Y) = (0.1182, 0.1501);
   endspecify
 endmodule
 
@@ -1398,9 +1398,9 @@ module rsm_oai21_hs3_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.1899, 0.3513);
-    (A2 -=> Y) = (0.1863, 0.3320);
-    (B1 -=> Y) = (0.1774, 0.3131);
+    (A1 -=> Y) = (0.1898, 0.3798);
+    (A2 -=> Y) = (0.1859, 0.3580);
+    (B1 -=> Y) = (0.1775, 0.3376);
   endspecify
 endmodule
 
@@ -1413,9 +1413,9 @@ module rsm_oai21_hs3_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.1282, 0.2322);
-    (A2 -=> Y) = (0.1232, 0.2101);
-    (B1 -=> Y) = (0.1177, 0.1910);
+    (A1 -=> Y) = (0.1268, 0.2526);
+    (A2 -=> Y) = (0.1217, 0.2273);
+    (B1 -=> Y) = (0.1168, 0.2083);
   endspecify
 endmodule
 
@@ -1443,9 +1443,9 @@ module rsm_oai21_ls2_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.2271, 0.1071);
-    (A2 -=> Y) = (0.2209, 0.1038);
-    (B1 -=> Y) = (0.1892, 0.0943);
+    (A1 -=> Y) = (0.2288, 0.1068);
+    (A2 -=> Y) = (0.2220, 0.1032);
+    (B1 -=> Y) = (0.1924, 0.0946);
   endspecify
 endmodule
 
@@ -1458,9 +1458,9 @@ module rsm_oai21_ls3_x1 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.4954, 0.1480);
-    (A2 -=> Y) = (0.4910, 0.1461);
-    (B1 -=> Y) = (0.3108, 0.1381);
+    (A1 -=> Y) = (0.4964, 0.1483);
+    (A2 -=> Y) = (0.4920, 0.1463);
+    (B1 -=> Y) = (0.3991, 0.1376);
   endspecify
 endmodule
 
@@ -1473,9 +1473,9 @@ module rsm_oai21_ls3_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.3132, 0.1047);
-    (A2 -=> Y) = (0.3061, 0.1025);
-    (B1 -=> Y) = (0.1901, 0.0938);
+    (A1 -=> Y) = (0.3135, 0.1036);
+    (A2 -=> Y) = (0.3062, 0.1012);
+    (B1 -=> Y) = (0.2601, 0.0932);
   endspecify
 endmodule
 
@@ -1503,9 +1503,9 @@ module rsm_oai21_s1_x2 (Y, A1, A2, B1, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 -=> Y) = (0.1410, 0.1158);
-    (A2 -=> Y) = (0.1355, 0.1086);
-    (B1 -=> Y) = (0.1220, 0.0978);
+    (A1 -=> Y) = (0.1398, 0.1146);
+    (A2 -=> Y) = (0.1342, 0.1075);
+    (B1 -=> Y) = (0.1216, 0.0975);
   endspecify
 endmodule
 
@@ -1536,10 +1536,10 @@ module rsm_oai22_hs2_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.1385, 0.2016);
-    (A2 -=> Y) = (0.1335, 0.1853);
-    (B1 -=> Y) = (0.1302, 0.1871);
-    (B2 -=> Y) = (0.1254, 0.1717);
+    (A1 -=> Y) = (0.1375, 0.1910);
+    (A2 -=> Y) = (0.1322, 0.1753);
+    (B1 -=> Y) = (0.1289, 0.1776);
+    (B2 -=> Y) = (0.1240, 0.1630);
   endspecify
 endmodule
 
@@ -1553,10 +1553,10 @@ module rsm_oai22_hs3_x1 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.1951, 0.3623);
-    (A2 -=> Y) = (0.1916, 0.3432);
-    (B1 -=> Y) = (0.1896, 0.3488);
-    (B2 -=> Y) = (0.1858, 0.3293);
+    (A1 -=> Y) = (0.1950, 0.3919);
+    (A2 -=> Y) = (0.1913, 0.3703);
+    (B1 -=> Y) = (0.1897, 0.3775);
+    (B2 -=> Y) = (0.1857, 0.3555);
   endspecify
 endmodule
 
@@ -1570,10 +1570,10 @@ module rsm_oai22_hs3_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.1352, 0.2467);
-    (A2 -=> Y) = (0.1302, 0.2249);
-    (B1 -=> Y) = (0.1287, 0.2309);
-    (B2 -=> Y) = (0.1240, 0.2102);
+    (A1 -=> Y) = (0.1325, 0.2662);
+    (A2 -=> Y) = (0.1274, 0.2408);
+    (B1 -=> Y) = (0.1264, 0.2505);
+    (B2 -=> Y) = (0.1218, 0.2270);
   endspecify
 endmodule
 
@@ -1604,10 +1604,10 @@ module rsm_oai22_ls2_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.2468, 0.1143);
-    (A2 -=> Y) = (0.2409, 0.1111);
-    (B1 -=> Y) = (0.2138, 0.1035);
-    (B2 -=> Y) = (0.2082, 0.1005);
+    (A1 -=> Y) = (0.2461, 0.1131);
+    (A2 -=> Y) = (0.2393, 0.1095);
+    (B1 -=> Y) = (0.2148, 0.1034);
+    (B2 -=> Y) = (0.2086, 0.1000);
   endspecify
 endmodule
 
@@ -1638,10 +1638,10 @@ module rsm_oai22_ls3_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.3404, 0.1113);
-    (A2 -=> Y) = (0.3333, 0.1090);
-    (B1 -=> Y) = (0.2899, 0.1005);
-    (B2 -=> Y) = (0.2835, 0.0985);
+    (A1 -=> Y) = (0.3384, 0.1096);
+    (A2 -=> Y) = (0.3313, 0.1073);
+    (B1 -=> Y) = (0.2908, 0.0999);
+    (B2 -=> Y) = (0.2845, 0.0978);
   endspecify
 endmodule
 
@@ -1672,10 +1672,10 @@ module rsm_oai22_s1_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   inout VDD, VSS;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 -=> Y) = (0.1524, 0.1242);
-    (A2 -=> Y) = (0.1470, 0.1172);
-    (B1 -=> Y) = (0.1363, 0.1130);
-    (B2 -=> Y) = (0.1313, 0.1064);
+    (A1 -=> Y) = (0.1494, 0.1220);
+    (A2 -=> Y) = (0.1438, 0.1147);
+    (B1 -=> Y) = (0.1341, 0.1116);
+    (B2 -=> Y) = (0.1290, 0.1048);
   endspecify
 endmodule
 
@@ -1692,10 +1692,10 @@ module rsm_pg2_hs2_x1 (G, P, G1N, P1N, G0N, P0N, VDD, VSS);
   assign P = ~(P1N|P0N);
   specify
     (G1N -=> G) = (0.1862, 0.2618);
-    (P1N -=> G) = (0.1883, 0.2732);
+    (P1N -=> G) = (0.1884, 0.2732);
     (G0N -=> G) = (0.1849, 0.2591);
-    (P1N -=> P) = (0.1851, 0.2055);
-    (P0N -=> P) = (0.1816, 0.1958);
+    (P1N -=> P) = (0.1842, 0.2567);
+    (P0N -=> P) = (0.1805, 0.2432);
   endspecify
 endmodule
 
@@ -1711,11 +1711,11 @@ module rsm_pg2_hs2_x2 (G, P, G1N, P1N, G0N, P0N, VDD, VSS);
   assign G = ~(G1N&(P1N|G0N));
   assign P = ~(P1N|P0N);
   specify
-    (G1N -=> G) = (0.1272, 0.1707);
-    (P1N -=> G) = (0.1279, 0.1835);
-    (G0N -=> G) = (0.1226, 0.1669);
-    (P1N -=> P) = (0.1226, 0.1405);
-    (P0N -=> P) = (0.1174, 0.1293);
+    (G1N -=> G) = (0.1275, 0.1636);
+    (P1N -=> G) = (0.1280, 0.1764);
+    (G0N -=> G) = (0.1227, 0.1607);
+    (P1N -=> P) = (0.1210, 0.1893);
+    (P0N -=> P) = (0.1160, 0.1718);
   endspecify
 endmodule
 
@@ -1731,11 +1731,11 @@ module rsm_pg2_hs3_x1 (G, P, G1N, P1N, G0N, P0N, VDD, VSS);
   assign G = ~(G1N&(P1N|G0N));
   assign P = ~(P1N|P0N);
   specify
-    (G1N -=> G) = (0.1834, 0.3264);
-    (P1N -=> G) = (0.1868, 0.3437);
-    (G0N -=> G) = (0.1835, 0.3250);
-    (P1N -=> P) = (0.1851, 0.2055);
-    (P0N -=> P) = (0.1815, 0.1958);
+    (G1N -=> G) = (0.1831, 0.3520);
+    (P1N -=> G) = (0.1868, 0.3717);
+    (G0N -=> G) = (0.1833, 0.3505);
+    (P1N -=> P) = (0.1835, 0.2647);
+    (P0N -=> P) = (0.1797, 0.2504);
   endspecify
 endmodule
 
@@ -1751,11 +1751,11 @@ module rsm_pg2_hs3_x2 (G, P, G1N, P1N, G0N, P0N, VDD, VSS);
   assign G = ~(G1N&(P1N|G0N));
   assign P = ~(P1N|P0N);
   specify
-    (G1N -=> G) = (0.1244, 0.2064);
-    (P1N -=> G) = (0.1264, 0.2261);
-    (G0N -=> G) = (0.1212, 0.2037);
-    (P1N -=> P) = (0.1226, 0.1405);
-    (P0N -=> P) = (0.1174, 0.1293);
+    (G1N -=> G) = (0.1278, 0.2348);
+    (P1N -=> G) = (0.1214, 0.2383);
+    (G0N -=> G) = (0.1240, 0.2315);
+    (P1N -=> P) = (0.1236, 0.2581);
+    (P0N -=> P) = (0.1182, 0.2313);
   endspecify
 endmodule
 
@@ -1791,11 +1791,11 @@ module rsm_pg2_ls2_x2 (GN, PN, G1, P1, G0, P0, VDD, VSS);
   assign GN = ~(G1|(P1&G0));
   assign PN = ~(P1&P0);
   specify
-    (G1 -=> GN) = (0.1738, 0.1175);
-    (P1 -=> GN) = (0.2210, 0.1038);
-    (G0 -=> GN) = (0.2020, 0.0995);
-    (P1 -=> PN) = (0.2061, 0.0983);
-    (P0 -=> PN) = (0.1887, 0.0943);
+    (G1 -=> GN) = (0.1763, 0.1181);
+    (P1 -=> GN) = (0.2243, 0.1041);
+    (G0 -=> GN) = (0.2049, 0.0998);
+    (P1 -=> PN) = (0.2093, 0.0985);
+    (P0 -=> PN) = (0.1914, 0.0944);
   endspecify
 endmodule
 
@@ -1811,11 +1811,11 @@ module rsm_pg2_ls3_x1 (GN, PN, G1, P1, G0, P0, VDD, VSS);
   assign GN = ~(G1|(P1&G0));
   assign PN = ~(P1&P0);
   specify
-    (G1 -=> GN) = (0.3690, 0.1618);
+    (G1 -=> GN) = (0.3689, 0.1618);
     (P1 -=> GN) = (0.4819, 0.1439);
-    (G0 -=> GN) = (0.4574, 0.1408);
-    (P1 -=> PN) = (0.3267, 0.1418);
-    (P0 -=> PN) = (0.3117, 0.1389);
+    (G0 -=> GN) = (0.4573, 0.1408);
+    (P1 -=> PN) = (0.4205, 0.1413);
+    (P0 -=> PN) = (0.3994, 0.1382);
   endspecify
 endmodule
 
@@ -1831,10 +1831,10 @@ module rsm_pg2_ls3_x2 (GN, PN, G1, P1, G0, P0, VDD, VSS);
   assign GN = ~(G1|(P1&G0));
   assign PN = ~(P1&P0);
   specify
-    (G1 -=> GN) = (0.2291, 0.1129);
-    (P1 -=> GN) = (0.3034, 0.1017);
-    (G0 -=> GN) = (0.2747, 0.0976);
-    (P1 -=> PN) = (0.2085, 0.0983);
-    (P0 -=> PN) = (0.1908, 0.0943);
+    (G1 -=> GN) = (0.2421, 0.1164);
+    (P1 -=> GN) = (0.3184, 0.1037);
+    (G0 -=> GN) = (0.2891, 0.0997);
+    (P1 -=> PN) = (0.3015, 0.1009);
+    (P0 -=> PN) = (0.2705, 0.0959);
   endspecify
 endmodule

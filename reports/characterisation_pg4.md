@@ -19,13 +19,13 @@ plus one fall of the output, load included.
 
 | cell | source | area um2 | eval | d_eval ps | t_eval ps | d_reset ps | t_reset ps | Cin fF | leak pW | energy fJ |
 |---|---|---|---|---|---|---|---|---|---|---|
-| rsm_pg4_hs2_x1 | ours | 58.061 | rise | 241.2 | 255.0 | 338.7 | 358.8 | 13.848 | 231.3 | 89.00 |
+| rsm_pg4_hs2_x1 | ours | 61.690 | rise | 239.5 | 252.7 | 359.5 | 367.6 | 13.147 | 228.8 | 87.68 |
 | ↳ (no kit cell of this function) | | | | | | | | | | |
-| rsm_pg4_hs3_x1 | ours | 58.061 | rise | 237.7 | 250.5 | 430.9 | 466.1 | 13.417 | 228.7 | 88.58 |
+| rsm_pg4_hs3_x1 | ours | 61.690 | rise | 236.2 | 248.9 | 465.5 | 505.3 | 12.574 | 225.4 | 87.51 |
 | ↳ (no kit cell of this function) | | | | | | | | | | |
-| rsm_pg4_ls2_x1 | ours | 58.061 | fall | 188.7 | 175.9 | 465.0 | 526.3 | 11.620 | 120.3 | 58.54 |
+| rsm_pg4_ls2_x1 | ours | 61.690 | fall | 201.4 | 190.8 | 462.7 | 523.2 | 11.181 | 95.9 | 58.06 |
 | ↳ (no kit cell of this function) | | | | | | | | | | |
-| rsm_pg4_ls3_x1 | ours | 58.061 | fall | 181.6 | 167.4 | 620.7 | 732.2 | 10.967 | 100.8 | 57.88 |
+| rsm_pg4_ls3_x1 | ours | 61.690 | fall | 187.1 | 178.4 | 634.1 | 725.3 | 10.527 | 72.0 | 57.19 |
 | ↳ (no kit cell of this function) | | | | | | | | | | |
 
 ## Against the kit cells Yosys maps the same function to (typ, slew 0.0966 ns, load 0.0234 pF)
@@ -37,10 +37,10 @@ arrival of the evaluate edge at any output. Ours: worst arc from our benches on 
 
 | cell | area um2 | eval | eval delay ps | kit cells (Yosys/abc) | kit area um2 | kit eval delay ps | area ratio | delay ratio |
 |---|---|---|---|---|---|---|---|---|
-| rsm_pg4_hs2_x1 | 58.061 | rise | 241.2 | sg13g2_nand2b_1 + sg13g2_nand3_1 + sg13g2_nor4_1 + sg13g2_o21ai_1 + sg13g2_or4_1 | 52.618 | 408.7 | 1.10 | 0.59 |
-| rsm_pg4_hs3_x1 | 58.061 | rise | 237.7 | sg13g2_nand2b_1 + sg13g2_nand3_1 + sg13g2_nor4_1 + sg13g2_o21ai_1 + sg13g2_or4_1 | 52.618 | 408.7 | 1.10 | 0.58 |
-| rsm_pg4_ls2_x1 | 58.061 | fall | 188.7 | sg13g2_a21o_1 + sg13g2_a221oi_1 + sg13g2_and3_1 + sg13g2_nand2_1 | 47.174 | 307.4 | 1.23 | 0.61 |
-| rsm_pg4_ls3_x1 | 58.061 | fall | 181.6 | sg13g2_a21o_1 + sg13g2_a221oi_1 + sg13g2_and3_1 + sg13g2_nand2_1 | 47.174 | 307.4 | 1.23 | 0.59 |
+| rsm_pg4_hs2_x1 | 61.690 | rise | 239.5 | sg13g2_nand2b_1 + sg13g2_nand3_1 + sg13g2_nor4_1 + sg13g2_o21ai_1 + sg13g2_or4_1 | 52.618 | 408.7 | 1.17 | 0.59 |
+| rsm_pg4_hs3_x1 | 61.690 | rise | 236.2 | sg13g2_nand2b_1 + sg13g2_nand3_1 + sg13g2_nor4_1 + sg13g2_o21ai_1 + sg13g2_or4_1 | 52.618 | 408.7 | 1.17 | 0.58 |
+| rsm_pg4_ls2_x1 | 61.690 | fall | 201.4 | sg13g2_a21o_1 + sg13g2_a221oi_1 + sg13g2_and3_1 + sg13g2_nand2_1 | 47.174 | 307.4 | 1.31 | 0.66 |
+| rsm_pg4_ls3_x1 | 61.690 | fall | 187.1 | sg13g2_a21o_1 + sg13g2_a221oi_1 + sg13g2_and3_1 + sg13g2_nand2_1 | 47.174 | 307.4 | 1.31 | 0.61 |
 
 ## Logical effort of the S = 1 NAND2 and NOR2
 
@@ -55,14 +55,13 @@ of the reference inverter. The library has no inverter of its own, so the refere
 
 ## Time
 
-Whole library (118 cells) at typ_1p20V_25C,slow_1p08V_125C, no cached results: extraction (unless the
-note says it was cached) + operating points + transient benches, **387 s on 6 processes** (6 cores, x86_64; load average 3.2 at the start, 6.2 at the end (8-core machine shared with other sessions); extraction included).
+Whole library (4 cells) at typ_1p20V_25C,slow_1p08V_125C, no cached results: extraction (unless the
+note says it was cached) + operating points + transient benches, **1213 s on 2 processes** (8 cores, x86_64; load average 2.8 at the start, 2.9 at the end (8-core machine shared with other sessions); extraction included).
 
 All fresh runs recorded (build/char/timing_*.json; CPU = user + system of the whole command, where measured with /usr/bin/time):
 
 | cells | corners | processes | cores visible | wall s | CPU s | date | note |
 |---|---|---|---|---|---|---|---|
-| 4 | typ_1p20V_25C,slow_1p08V_125C | 4 | 4 | 429 | 1612 | 2026-12-16 23:44 | load average 4.5 at the start, 5.7 at the end (8-core machine shared with other sessions); extraction included |
-| 118 | typ_1p20V_25C,slow_1p08V_125C | 6 | 6 | 387 | 2220 | 2026-12-16 23:34 | load average 3.2 at the start, 6.2 at the end (8-core machine shared with other sessions); extraction included |
+| 4 | typ_1p20V_25C,slow_1p08V_125C | 2 | 8 | 1213 | 11 | 2026-12-17 04:21 | load average 2.8 at the start, 2.9 at the end (8-core machine shared with other sessions); extraction included |
 
 Target: the whole library at both corners in under 20 minutes on 2 cores: **met**: 1058 s on 2 cores, 2072 CPU-s, 2026-12-16 (`benches/char_time.py`, `benches/char_time.result.yaml`).
