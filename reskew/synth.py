@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ReskewError
-from .drawing.geometry import CellGeometry, draw
+from .drawing.geometry import CellGeometry, draw, drawn_width
 from .netlist.sizing import CellSpec, size_cell, split_rows
 from .netlist.topology import rows_of
 from .placement.euler import Placement, placements, stacked_placement
@@ -123,8 +123,9 @@ def _build(function: str, skew: str, s: int, drive: int, height: int | None, rul
 
 
 def _narrowest(spec, rules: Rules, frame, template: RowTemplate):
-    """Draw every candidate placement; keep the narrowest that routes and leaves every
-    input a Metal2 escape (drawing/access.py), else the narrowest that routes."""
+    """Keep the narrowest candidate placement that routes and leaves every input a Metal2
+    escape (drawing/access.py), else the narrowest that routes (among equal widths the
+    earlier candidate); candidates are drawn narrowest first and the search stops there."""
     from .drawing.access import pocketed_inputs
 
     last_error = None
@@ -142,13 +143,25 @@ def _narrowest(spec, rules: Rules, frame, template: RowTemplate):
     if lent is not None:
         stages += [(lent, False), (lent, True)]
     stages.append((frame, True))
-    cache = {}
+    cache, ranks = {}, {}
     for (use_frame, link_room), (both_ways, reserve_all) in ((st, m) for st in stages for m in modes):
         if id(use_frame) not in cache:
             cache[id(use_frame)] = list(placements(spec, use_frame, floor, template.rows))
-        candidates = cache[id(use_frame)]
-        drawn = []
-        for placement in candidates:
+        if (id(use_frame), link_room) not in ranks:
+            # A placement's width is fixed before routing (drawing.geometry.drawn_width): the
+            # candidates are drawn narrowest first (among equal widths in their own order), so the
+            # first that routes with every input a Metal2 escape is the one kept, and the wider
+            # ones need not be drawn at all.
+            ranked = []
+            for k, placement in enumerate(cache[id(use_frame)]):
+                try:
+                    ranked.append((drawn_width(placement, spec.outputs, rules, use_frame, template, link_room),
+                                   k, placement))
+                except ReskewError as exc:
+                    last_error = exc
+            ranks[(id(use_frame), link_room)] = [p for _, _, p in sorted(ranked, key=lambda t: t[:2])]
+        narrowest_pocketed = None
+        for placement in ranks[(id(use_frame), link_room)]:
             for bias in (0, 1, -1):
                 try:
                     geometry = draw(placement, spec.inputs, spec.outputs, rules, use_frame, template, bias,
@@ -160,15 +173,13 @@ def _narrowest(spec, rules: Rules, frame, template: RowTemplate):
                     geometry.notes.append(f"pmos diffusion down to {use_frame.p_bottom:.3f} um (NW_c inside the "
                                           f"well edge; the frame's {frame.p_bottom:.3f}): the short nmos row lends "
                                           "its room, so the pmos folds less")
-                drawn.append((placement, geometry))
-                break
-        if drawn:
-            # stable: among equal widths the first candidate, as before
-            drawn.sort(key=lambda pg: pg[1].width)
-            for placement, geometry in drawn:
                 if not pocketed_inputs(geometry, rules):
                     return placement, geometry
-            return drawn[0]
+                if narrowest_pocketed is None:
+                    narrowest_pocketed = (placement, geometry)
+                break
+        if narrowest_pocketed is not None:
+            return narrowest_pocketed
     raise last_error
 
 

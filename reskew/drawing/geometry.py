@@ -247,36 +247,37 @@ def _stack_mirrored(row: CellGeometry) -> CellGeometry:
     return geo
 
 
-def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame, pad_bias: int,
-              reserve_all_pads: bool, reserve_both_ways: bool, shared_top: bool,
-              link_inputs: set | None = None, link_room: bool = False) -> CellGeometry:
-    """One row.  shared_top: the row's VDD rail is shared with a mirrored copy
-    above (gates run through it, outputs rise over it on Metal2).  link_room:
-    see `draw` (every linked input of the placement counts, whichever row
-    draws its link, so that the two rows of a cell keep one set of columns)."""
-    global GRID_NM
+@dataclass
+class XLayout:
+    """Where things lie across a row, fixed before any routing: the cell width, the output
+    bars, each strip's column and gate-centre x, the dog-bone columns per row."""
+    width: int
+    bars: dict
+    cols: list
+    centres: list
+    bones: dict
+    needs_contact: object
+    floor: int
+    tie_piece: int
+    notes: list
+
+
+def _x_layout(placement: Placement, outputs, rules: Rules, frame: RowFrame, shared_top: bool,
+              link_room: bool) -> XLayout:
+    """The x positions of a row: [left output bar] strips of columns [right output bar]."""
     r = rules
     g = nm(r.grid)
-    GRID_NM = g
-    template = RowTemplate()
-    H = nm(r.row_height)
     site = nm(r.site_width)
     cnt = nm(r.Cnt_a)
-    cnt_sp = nm(r.Cnt_b)
     cnt_enc = nm(r.Cnt_c)
     strap_w = nm(frame.strap_w)
-    m1_end = nm(r.M1_c1)
     m1_sp = nm(r.M1_b)
     via = nm(r.V1_a)
-    via_end1 = nm(r.V1_c1)           # Metal1 endcap over Via1
     m2_w = max(nm(r.Mn_a), via + 2 * nm(r.Mn_c))
     m2_end = nm(r.Mn_c1)
     m2_sp = nm(r.Mn_b)
     half_diff = cnt // 2 + cnt_enc  # column centre to Activ end
-
-    geo = CellGeometry(placement.cell, 0, H)
-    rails = template.rails
-
+    tie_piece = 0
     # ---- x positions: [left output bar] strips of columns [right output bar] ----
     if len(outputs) > 2:
         raise ReskewError(f"{placement.cell}: {len(outputs)} outputs; at most two crossing bars fit a row")
@@ -353,9 +354,10 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
         centres.append(gcs)
         x = xs[-1]
     last_x = x
+    notes = []
     if spread:
-        geo.notes.append(f"{len(spread)} gates beside a linked input spread from the contacted pitch to "
-                         f"{_link_stub_pitch(r, g)} nm, the pitch of two link stubs (no Metal2 room otherwise)")
+        notes.append(f"{len(spread)} gates beside a linked input spread from the contacted pitch to "
+                     f"{_link_stub_pitch(r, g)} nm, the pitch of two link stubs (no Metal2 room otherwise)")
     bars[outputs[0]] = last_x + bar_gap
     right = max(bars[outputs[0]] + bar_edge, last_x + half_diff + _snap(r.Act_b / 2 * 1000, g))
     if shared_top:
@@ -363,6 +365,51 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
         last_pitch = _snap((r.Cnt_a + 2 * r.Cnt_f + last.length) * 1000, g)
         right = max(right, last_x - last_pitch // 2 + nm(last.length) + nm(r.Gat_d) + tie_piece)
     W = -(-right // site) * site
+    return XLayout(W, bars, cols, centres, bones, needs_contact, floor, tie_piece, notes)
+
+
+def drawn_width(placement: Placement, outputs, rules: Rules, frame: RowFrame,
+                template: RowTemplate = RowTemplate(), link_room: bool = False) -> int:
+    """The width (nm) `draw` gives this placement when it routes: the x layout is fixed
+    before routing, so candidates can be ranked by width without drawing them."""
+    return _x_layout(placement, outputs, rules, frame, template.rows == 2, link_room).width
+
+
+def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFrame, pad_bias: int,
+              reserve_all_pads: bool, reserve_both_ways: bool, shared_top: bool,
+              link_inputs: set | None = None, link_room: bool = False) -> CellGeometry:
+    """One row.  shared_top: the row's VDD rail is shared with a mirrored copy
+    above (gates run through it, outputs rise over it on Metal2).  link_room:
+    see `draw` (every linked input of the placement counts, whichever row
+    draws its link, so that the two rows of a cell keep one set of columns)."""
+    global GRID_NM
+    r = rules
+    g = nm(r.grid)
+    GRID_NM = g
+    template = RowTemplate()
+    H = nm(r.row_height)
+    site = nm(r.site_width)
+    cnt = nm(r.Cnt_a)
+    cnt_sp = nm(r.Cnt_b)
+    cnt_enc = nm(r.Cnt_c)
+    strap_w = nm(frame.strap_w)
+    m1_end = nm(r.M1_c1)
+    m1_sp = nm(r.M1_b)
+    via = nm(r.V1_a)
+    via_end1 = nm(r.V1_c1)           # Metal1 endcap over Via1
+    m2_w = max(nm(r.Mn_a), via + 2 * nm(r.Mn_c))
+    m2_end = nm(r.Mn_c1)
+    m2_sp = nm(r.Mn_b)
+    half_diff = cnt // 2 + cnt_enc  # column centre to Activ end
+
+    geo = CellGeometry(placement.cell, 0, H)
+    rails = template.rails
+
+    m2_margin = _snap(r.Mn_b / 2 * 1000, g)     # Metal2 keeps half a space from the cell edge
+    xl = _x_layout(placement, outputs, rules, frame, shared_top, link_room)
+    geo.notes += xl.notes
+    bars, cols, centres, bones = dict(xl.bars), xl.cols, xl.centres, xl.bones
+    needs_contact, floor, tie_piece, W = xl.needs_contact, xl.floor, xl.tie_piece, xl.width
     geo.width = W
     bar_x = bars[outputs[0]]
 

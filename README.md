@@ -191,7 +191,9 @@ existing cell is of that kind), then `git revert 137a858` and cherry-pick 39abe9
      crowding (per diffusion row the most multi-contact net spans over one column, plus the Metal2 links), then
      breaks; the best 6 are drawn (folded: each output's network as its own copies side by side). The track router now walks the net orders depth first, dropping an order's
      prefix once a net finds no track (the same first order as the full walk over every permutation, found sooner).
-  Result: `rsm_pg4_{ls2,ls3,hs2,hs3}_x1`, 16 sites (7.68 µm) x 7.56 µm = 58.06 µm², one diffusion break per row;
+  Result: `rsm_pg4_{ls2,ls3,hs2,hs3}_x1`, 17 sites (8.16 µm) x 7.56 µm = 61.69 µm² since issue 14 (16 sites before:
+  the devices then raised to the contact floor now keep their width as dog-bones, which cost a site), one diffusion
+  break per row;
   LS: the pmos row's p_2, p_3 on jumpers, P1 linked in the lower row and P2, P3 in the upper; HS: n_2, n_3 on jumpers
   in the upper row, the links shared the same way (each cell's notes: `reskew verify --set cells_pg4.toml`). Kit DRC 0 alone and
   in the arrays, kit LVS match, post-extraction function with all 256 vectors at typ and slow. With every gate pad
@@ -540,11 +542,12 @@ it); the rail keeps its other stacks and the ring at both ends. `reports/block.m
 removed. **A user placing our two-row cells under another grid needs the same step** (or a grid without stacks
 on the middle rails); the cell-side cure, joining the rows' outputs under the rail instead of over it (as the
 inputs' poly already is), is not built.
-Last run (`reports/block.md`, 2 cores by `taskset -c 2,3 python -m reskew.flows.block --report reports/block.md`,
-2026-12-16, beside a 2-core CI run and a helper's jobs): 122 cells (118 of `cells.toml` and the 4 pg4 x1 of
-`cells_pg4.toml`; 8 two-row), 1 grid via stack taken out (over `rsm_nor6_ls2_x1`'s Y, instance s12_ls_3), router 0
-violations, 8 of 8 two-row instances on VSS-below rows, kit DRC 0, kit LVS PASS, 332 s. The generated netlist has
-14 stages, and the worst path does not fit the SDC's 4 ns virtual clock (slack −0.799 ns typ, −3.782 ns slow; the
-block's gates do not include timing).
+Last run (`reports/block.md`, 2 cores by `taskset -c 0,1 make block`, 2026-12-17, beside benches on the other
+cores; the library after issue 14's per-network folds and dog-bones): 122 cells (118 of `cells.toml` and the 4 pg4 x1
+of `cells_pg4.toml`; 8 two-row), 2249.9 µm² of our cells (2391.4 before), 1 grid via stack taken out (over
+`rsm_nor6_ls2_x1`'s Y, instance s12_ls_3), router 0 violations, 8 of 8 two-row instances on VSS-below rows, kit DRC 0,
+kit LVS PASS, 478 s. An 8-core run gave the same slacks. The generated netlist has 14 stages, and the worst path does
+not fit the SDC's 4 ns virtual clock (slack −1.318 ns typ, −4.742 ns slow; −0.799/−3.782 before issue 14: the stronger
+skew makes the reset edges, which STA times too, slower; the block's gates do not include timing).
 Cells are drawn so that every input pad has a Metal2 escape (`reskew/drawing/access.py`), and the LEF carries
 the cells' Via1 cuts: both were needed for a clean route and a clean kit DRC of the routed block.

@@ -8,15 +8,15 @@ a test), the rest from the cell sets and the committed Liberty.
 
 | figure | target | measured | where measured | issue |
 |---|---|---|---|---|
-| width rsm_nand3_s1_x1 | ≤ 5 sites (sg13g2_nand3_1 5) | 11 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| width rsm_nand3_ls2_x1 | ≤ 6 sites (sg13g2_nand3_1 5 + 1) | 11 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| width rsm_nand3_ls3_x1 | ≤ 6 sites (sg13g2_nand3_1 5 + 1) | 11 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| width rsm_nand4_s1_x1 | ≤ 6 sites (sg13g2_nand4_1 6) | 14 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| width rsm_nand4_ls2_x1 | ≤ 7 sites (sg13g2_nand4_1 6 + 1) | 14 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| width rsm_nand4_ls3_x1 | ≤ 7 sites (sg13g2_nand4_1 6 + 1) | 14 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| width rsm_nor3_s1_x1 | ≤ 5 sites (sg13g2_nor3_1 5) | 11 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| width rsm_nor3_hs2_x1 | ≤ 6 sites (sg13g2_nor3_1 5 + 1) | 11 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| width rsm_nor3_hs3_x1 | ≤ 6 sites (sg13g2_nor3_1 5 + 1) | 11 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
+| width rsm_nand3_s1_x1 | ≤ 5 sites (sg13g2_nand3_1 5) | 10 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
+| width rsm_nand3_ls2_x1 | ≤ 6 sites (sg13g2_nand3_1 5 + 1) | 10 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
+| width rsm_nand3_ls3_x1 | ≤ 6 sites (sg13g2_nand3_1 5 + 1) | 10 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
+| width rsm_nand4_s1_x1 | ≤ 6 sites (sg13g2_nand4_1 6) | 12 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
+| width rsm_nand4_ls2_x1 | ≤ 7 sites (sg13g2_nand4_1 6 + 1) | 12 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
+| width rsm_nand4_ls3_x1 | ≤ 7 sites (sg13g2_nand4_1 6 + 1) | 12 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
+| width rsm_nor3_s1_x1 | ≤ 5 sites (sg13g2_nor3_1 5) | 10 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
+| width rsm_nor3_hs2_x1 | ≤ 6 sites (sg13g2_nor3_1 5 + 1) | 10 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
+| width rsm_nor3_hs3_x1 | ≤ 6 sites (sg13g2_nor3_1 5 + 1) | 10 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
 | width rsm_aoi22_s1_x1 | ≤ 6 sites (sg13g2_a22oi_1 6) | 7 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
 | width rsm_nand2_ls2c_x1 | ≤ 5 sites (sg13g2_nand2_1 4 + 1) | 7 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
 | width rsm_nand2_ls3c_x1 | ≤ 5 sites (sg13g2_nand2_1 4 + 1) | 7 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
@@ -26,7 +26,118 @@ a test), the rest from the cell sets and the committed Liberty.
 | width rsm_nor2_ls3c_x1 | ≤ 5 sites (sg13g2_nor2_1 4 + 1) | 7 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
 | width rsm_nor2_hs2c_x1 | ≤ 5 sites (sg13g2_nor2_1 4 + 1) | 7 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
 | width rsm_nor2_hs3c_x1 | ≤ 5 sites (sg13g2_nor2_1 4 + 1) | 7 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| all-cells block worst slack, typ | ≥ 0 ns at the 4 ns clock | -0.799 ns | all-cells block (`make block`, reports/block.md) | #5 |
-| all-cells block worst slack, slow | ≥ 0 ns at the 4 ns clock | -3.782 ns | all-cells block (`make block`, reports/block.md) | #5 |
+| all-cells block worst slack, typ | ≥ 0 ns at the 4 ns clock | -1.318 ns | all-cells block (`make block`, reports/block.md) | #5 |
+| all-cells block worst slack, slow | ≥ 0 ns at the 4 ns clock | -4.742 ns | all-cells block (`make block`, reports/block.md) | #5 |
 | pg4 x2 cells in cells_pg4.toml | 4 (ls2, ls3, hs2, hs3) | 0 of 4 | cells_pg4.toml | #7 |
 | clocked cells with a clock arc in the typ Liberty | 16 of 16 (CLK → Y, CLKN → Y) | 0 of 16 | lib/rsm_typ_1p20V_25C.lib | #15 |
+| wider than its S = 1 sibling: rsm_nand2_ls3_x1 | ≤ 4 sites (rsm_nand2_s1_x1) | 5 sites (S = 1: 4 sites) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its S = 1 sibling: rsm_nand2_hs3_x1 | ≤ 4 sites (rsm_nand2_s1_x1) | 5 sites (S = 1: 4 sites) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its S = 1 sibling: rsm_nor2_hs2_x1 | ≤ 4 sites (rsm_nor2_s1_x1) | 5 sites (S = 1: 4 sites) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its S = 1 sibling: rsm_nor2_hs3_x1 | ≤ 4 sites (rsm_nor2_s1_x1) | 5 sites (S = 1: 4 sites) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its S = 1 sibling: rsm_aoi21_hs2_x1 | ≤ 5 sites (rsm_aoi21_s1_x1) | 6 sites (S = 1: 5 sites) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its S = 1 sibling: rsm_aoi21_hs3_x1 | ≤ 5 sites (rsm_aoi21_s1_x1) | 6 sites (S = 1: 5 sites) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its S = 1 sibling: rsm_oai21_ls3_x1 | ≤ 5 sites (rsm_oai21_s1_x1) | 6 sites (S = 1: 5 sites) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its S = 1 sibling: rsm_oai21_hs3_x1 | ≤ 5 sites (rsm_oai21_s1_x1) | 6 sites (S = 1: 5 sites) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand2_s1_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand2_ls2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand2_ls3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 2.40 um (bound 2.01 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand2_ls3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand2_hs3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 2.40 um (bound 2.01 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_s1_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_hs2_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 2.40 um (bound 2.01 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_hs2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_hs3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 2.40 um (bound 2.01 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_hs3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand3_s1_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand3_s1_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.58 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand3_ls2_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand3_ls2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.58 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand3_ls3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand3_ls3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.58 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand3_hs2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand4_s1_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.07 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand4_s1_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 9.60 um (bound 9.15 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand4_ls2_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.07 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand4_ls2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 9.60 um (bound 9.15 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand4_ls3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.07 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand4_ls3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 9.60 um (bound 9.15 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand4_hs2_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand4_hs2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.07 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand4_hs3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand4_hs3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.07 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor3_s1_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor3_s1_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.58 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor3_ls2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor3_hs2_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor3_hs2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.58 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor3_hs3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor3_hs3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.58 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_aoi21_s1_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_aoi21_ls2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_aoi21_ls3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_aoi21_hs2_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 2.88 um (bound 2.52 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_aoi21_hs2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.32 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_aoi21_hs3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 2.88 um (bound 2.52 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_aoi21_hs3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.32 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_oai21_s1_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_oai21_ls2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.32 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_oai21_ls3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 2.88 um (bound 2.52 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_oai21_ls3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.32 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_oai21_hs2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_oai21_hs3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 2.88 um (bound 2.52 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_oai21_hs3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_aoi22_s1_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_aoi22_s1_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.07 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_aoi22_ls2_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_aoi22_ls2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.07 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_aoi22_ls3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_aoi22_ls3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.07 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_aoi22_hs2_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_aoi22_hs2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.28 um (bound 5.07 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_aoi22_hs3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_aoi22_hs3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.28 um (bound 5.07 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_oai22_s1_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_oai22_s1_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.07 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_oai22_ls2_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_oai22_ls2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.28 um (bound 5.07 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_oai22_ls3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_oai22_ls3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.28 um (bound 5.07 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_oai22_hs2_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_oai22_hs2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.07 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_oai22_hs3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_oai22_hs3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.07 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand2_ls2c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.11 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand2_ls2c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.23 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand2_ls3c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.11 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand2_ls3c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.28 um (bound 5.23 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand2_hs2c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.29 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand2_hs2c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 6.24 um (bound 5.59 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand2_hs3c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.29 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_ls2c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.11 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_ls2c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.23 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_ls3c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.11 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_ls3c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.23 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_hs2c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.29 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_hs2c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.59 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_hs3c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.29 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_hs3c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.59 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_pg2_ls2_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.32 um (bound 3.54 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_pg2_ls2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 8.64 um (bound 6.09 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_pg2_ls3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 3.54 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_pg2_ls3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 7.68 um (bound 6.09 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_pg2_hs2_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 3.54 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_pg2_hs2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 8.64 um (bound 6.09 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_pg2_hs3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 3.54 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_pg2_hs3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 7.68 um (bound 6.09 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor6_ls2_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor6_ls2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 8.16 um (bound 7.11 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor6_ls3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor6_ls3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.32 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| skew not reached: rsm_nor2_hs3_x1 | S = 3 | S = 2.67 | sizing at the kit's minimum width (`reskew synth ... --plan`) | #14 |
+| skew not reached: rsm_nor3_hs3_x1 | S = 3 | S = 2.67 | sizing at the kit's minimum width (`reskew synth ... --plan`) | #14 |
+| skew not reached: rsm_aoi21_hs3_x1 | S = 3 | S = 2.67 | sizing at the kit's minimum width (`reskew synth ... --plan`) | #14 |
+| skew not reached: rsm_nor2_hs3c_x1 | S = 3 | S = 2.67 | sizing at the kit's minimum width (`reskew synth ... --plan`) | #14 |
+| skew not reached: rsm_pg2_hs3_x1 | S = 3 | S = 2.67 | sizing at the kit's minimum width (`reskew synth ... --plan`) | #14 |
+| skew not reached: rsm_pg4_ls3_x1 | S = 3 | S = 2.01 | sizing at the kit's minimum width (`reskew synth ... --plan`) | #14 |
+| skew not reached: rsm_pg4_hs2_x1 | S = 2 | S = 1.33 | sizing at the kit's minimum width (`reskew synth ... --plan`) | #14 |
+| skew not reached: rsm_pg4_hs3_x1 | S = 3 | S = 1.33 | sizing at the kit's minimum width (`reskew synth ... --plan`) | #14 |
