@@ -25,7 +25,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from . import ReskewError
-from .tools import process_pool
+from .tools import process_pool, timed, untimed
 from .verification import simulate as sim
 
 # The kit's NLDM index values (TIMING_DELAY_7x7ds1 / POWER_7x7ds1).
@@ -219,12 +219,11 @@ def _source_digest() -> str:
 
 
 def _cpu_seconds() -> float:
-    """User + system time of this process and of every finished child (the worker pools,
-    and through them kpex and ngspice)."""
-    import resource
+    """User + system time of this process, its children and the pools' workers with the kpex and
+    ngspice runs they start (tools.cpu_seconds)."""
+    from .tools import cpu_seconds
 
-    return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
-                                                  resource.getrusage(resource.RUSAGE_CHILDREN)))
+    return cpu_seconds()
 
 
 def _run(jobs, workers, label, progress, on_done=None, errors=None):
@@ -238,12 +237,12 @@ def _run(jobs, workers, label, progress, on_done=None, errors=None):
         return results
     task = progress.add_task(label, total=len(jobs)) if progress else None
     with process_pool(workers) as pool:
-        futs = {pool.submit(fn, *args): i for i, (fn, args) in enumerate(jobs)}
+        futs = {pool.submit(timed, fn, *args): i for i, (fn, args) in enumerate(jobs)}
         from concurrent.futures import as_completed
         for f in as_completed(futs):
             i = futs[f]
             try:
-                results[i] = f.result()
+                results[i] = untimed(f.result())
             except Exception as exc:   # noqa: BLE001 - reported per job
                 if errors is None:
                     raise

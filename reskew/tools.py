@@ -31,6 +31,40 @@ def run_tool(cmd: list, hang_s: float = HANG_S, **kw) -> subprocess.CompletedPro
         raise ReskewError(f"{cmd[0]} hung (no exit after {hang_s:g} s): {' '.join(map(str, cmd))[:300]}") from None
 
 
+def cpu_seconds() -> float:
+    """User + system time of this process and of its finished children, plus what the jobs of
+    `process_pool` workers reported (`timed`): a forkserver's workers are not our children, so
+    getrusage alone does not see them (nor the kpex/ngspice runs they start)."""
+    import resource
+
+    return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
+                                                  resource.getrusage(resource.RUSAGE_CHILDREN))) + _POOL_CPU[0]
+
+
+_POOL_CPU = [0.0]
+
+
+def timed(fn, *args):
+    """Run a pool job and return (its result, the CPU seconds it took in the worker, its
+    subprocesses included); `untimed` unwraps it in the parent and counts the seconds."""
+    import resource
+
+    def now():
+        return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
+                                                      resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+    t0 = now()
+    result = fn(*args)
+    return result, now() - t0
+
+
+def untimed(pair):
+    """The result of a `timed` job, its CPU seconds added to `cpu_seconds`."""
+    result, seconds = pair
+    _POOL_CPU[0] += seconds
+    return result
+
+
 def process_pool(workers: int):
     """A process pool whose workers start from a clean server process (forkserver), not as forks of
     this one: a test session imports ihp-gdsfactory, whose JAX runs threads, and a fork of a process

@@ -18,6 +18,7 @@ import pytest
 
 from reskew.drawing.gds import add_to_layout, new_layout
 from reskew.library import load_set
+from reskew.rules import load_rules
 from reskew.synth import build_request
 from reskew.verification.arrays import build_chip, write_chip
 from reskew.verification.drc import attribute, run_drc
@@ -26,9 +27,12 @@ REQUESTS = load_set()
 
 
 def _has_dog_bone(r, rules) -> bool:
+    """A device under the contact floor in a row (a two-row cell draws each device at half its width)."""
     from reskew.netlist.sizing import size_cell
+    from reskew.netlist.topology import rows_of
 
-    return any(d.width < rules.contact_floor
+    rows = rows_of(r.function)
+    return any(rules.snap_up(d.width / rows) < rules.contact_floor
                for d in size_cell(r.function, r.skew, r.s, r.drive, rules, r.clocked).devices)
 
 
@@ -53,8 +57,13 @@ def build_set(rules, prefix="", requests=None):
     return cells
 
 
+ROW_NM = round(load_rules().row_height * 1000)
+
+
 def activ_extent(geo):
-    boxes = [b for b in geo.shapes["Activ"] if b[1] > 0 and b[3] < geo.height]   # not the ties
+    """The x extent of the transistors' Activ: every Activ but the ties, which straddle a rail
+    (a two-row cell's middle tie, cut into pieces between the gates, spans the cell too)."""
+    boxes = [b for b in geo.shapes["Activ"] if not any(b[1] < y < b[3] for y in range(0, geo.height + 1, ROW_NM))]
     return max(b[2] for b in boxes) - min(b[0] for b in boxes)
 
 

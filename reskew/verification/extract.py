@@ -27,7 +27,7 @@ import shutil
 from pathlib import Path
 
 from .. import ReskewError
-from ..tools import process_pool, run_tool
+from ..tools import process_pool, run_tool, timed, untimed
 from .kit import kit_env, pdk_root, stdcell_gds
 
 KPEX_ARGS = ["--pdk", "ihp_sg13g2", "--2.5D"]
@@ -454,11 +454,11 @@ def extract_many(items: list, workers: int = 1, progress=None) -> list[Path]:
         return out
     errors = []
     with process_pool(workers) as pool:
-        futs = {pool.submit(extract_batch, [items[i] for i in ch]): ch for ch in chunks}
+        futs = {pool.submit(timed, extract_batch, [items[i] for i in ch]): ch for ch in chunks}
         for f in as_completed(futs):
             ch = futs[f]
             try:
-                for i, path in zip(ch, f.result()):
+                for i, path in zip(ch, untimed(f.result())):
                     out[i] = Path(path)
             except ReskewError as exc:
                 errors.append(str(exc))

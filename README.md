@@ -491,9 +491,13 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
 ## Tests (`make test`)
 
 Gates: every cell clean in the kit's DRC alone and in every abutment array, and LVS PASS; tightening Cnt_f widens
-every cell's diffusion and stays DRC-clean; loosening Cnt_f or V1_b below the kit's value makes every cell fail the
-kit's DRC on that rule; each bad-input case (one line, exit 2, nothing written); LVS detects a wrong netlist; S = 1 x1
-NAND2/NOR2 no wider than the kit's x1 cell (1.92 µm). Nothing is skipped: a missing tool, variable or view is a
+every cell's diffusion and stays DRC-clean; loosening Cnt_f (every cell without a dog-bone) or Cnt_c (every cell)
+below the kit's value makes each fail the kit's DRC on that rule; Gat_d, which holds a gate clear of a dog-bone:
+tightened, every dog-bone cell widens and stays clean, loosened by one grid step, every one fails Gat.d; every
+device's total width in the CDL is its planned width (each finger rounded up to the grid: at most one grid step
+more per finger after the first; `tests/test_devices.py`, with a plan one grid step off on each side), and no two
+cells have the same transistor list (type, gate, W, L, terminals); each bad-input case (one line, exit 2, nothing
+written); LVS detects a wrong netlist; S = 1 x1 NAND2/NOR2 no wider than the kit's x1 cell (1.92 µm). Nothing is skipped: a missing tool, variable or view is a
 failure that names it. No test asserts a time: `reskew synth` (< 1 s), the 20 NAND2/NOR2 (< 10 s), the all-cells
 block (< 8 min on 2 cores) and the whole-library characterisation (< 20 min on 2 cores) are measured by
 `benches/{synth_time,generation_time,block_time,char_time}.py` into `benches/*.result.yaml`; a process timeout is
@@ -502,8 +506,10 @@ only a guard that reports "hung".
 **Unmet figures** (`reports/unmet.md`): every target not met today, with its measured value, where it is measured
 and its issue. `tests/test_unmet.py` measures each family (widths from the run's sign-off, the block's slack from
 the run's block, times from the bench results, which must be measured on the cores the target names, the pg4 x2
-set, the clocked cells' clock arcs in the typ Liberty) and fails on a figure met but listed or missed but not
-listed.
+set, the clocked cells' clock arcs in the typ Liberty; issue 14's: the skew each cell's drawing reaches, input
+capacitance falling strictly from S = 1 to S = 2 to S = 3 in the committed typ Liberty, S = 2/3 x1 cells no wider
+than their S = 1 sibling, and every cell within (gate columns x fold + 1) contacted pitches plus one site) and fails
+on a figure met but listed or missed but not listed.
 
 ## The all-cells block (`make block`, also in `make test`)
 
