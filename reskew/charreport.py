@@ -20,6 +20,11 @@ from .verification import simulate as sim
 LE_FANOUTS = (1, 2, 3, 4, 5, 6)
 
 
+def _cpu_text(record: dict) -> str:
+    """A timing record's CPU seconds, or a dash where the run did not count them."""
+    return f"{record['cpu_seconds']:.0f}" if "cpu_seconds" in record else "–"
+
+
 def _summary(r: dict) -> dict:
     """Worst (largest) over the arcs at the common point; eval/reset by the cell's skew."""
     info = r["info"]
@@ -292,7 +297,7 @@ def _timings(out: Path) -> dict:
              "| cells | corners | processes | cores visible | wall s | CPU s | date | note |",
              "|---|---|---|---|---|---|---|---|"]
     extra += [f"| {r['cells']} | {r['corners']} | {r['workers']} | {r['cpus']} | {r['seconds']:.0f} | "
-              f"{r.get('cpu_seconds', float('nan')):.0f} | {r['date']} | {r.get('note', '')} |" for r in recs]
+              f"{_cpu_text(r)} | {r['date']} | {r.get('note', '')} |" for r in recs]
     extra += ["", _target_line()]
     return {**best, "extra": extra}
 

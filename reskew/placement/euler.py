@@ -151,9 +151,6 @@ def _best_orders(cols: list[Column], limit: int = 24, counts=None):
     return best_cost, paths
 
 
-FOLD_STYLES = ("copies", "fingers")
-
-
 def placements(spec: CellSpec, frame: RowFrame, finger_floor: float, rows: int = 1):
     """Every candidate placement: each cheapest Euler path, each fold style.
 
@@ -305,7 +302,7 @@ def place(spec: CellSpec, frame: RowFrame, finger_floor: float, cols=None, break
             w = frame.min_width
         return w
 
-    def finger(idx, nf, pf, copy, fingered=False):
+    def finger(idx, nf, pf, copy):
         """One copy's column; a copy's inner nodes are its own (a copy is a whole gate).
         None where neither network has a finger in this copy."""
         col = cols[idx]

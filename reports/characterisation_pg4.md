@@ -56,12 +56,12 @@ of the reference inverter. The library has no inverter of its own, so the refere
 ## Time
 
 Whole library (4 cells) at typ_1p20V_25C,slow_1p08V_125C, no cached results: extraction (unless the
-note says it was cached) + operating points + transient benches, **1213 s on 2 processes** (8 cores, x86_64; load average 2.8 at the start, 2.9 at the end (8-core machine shared with other sessions); extraction included).
+note says it was cached) + operating points + transient benches, **1213 s on 2 processes** (8 cores, x86_64; load average 2.8 at the start, 2.9 at the end (8-core machine shared with other sessions); extraction included; CPU not counted (the pools' forkserver workers were not seen until 3c31bcd)).
 
 All fresh runs recorded (build/char/timing_*.json; CPU = user + system of the whole command, where measured with /usr/bin/time):
 
 | cells | corners | processes | cores visible | wall s | CPU s | date | note |
 |---|---|---|---|---|---|---|---|
-| 4 | typ_1p20V_25C,slow_1p08V_125C | 2 | 8 | 1213 | 11 | 2026-12-17 04:21 | load average 2.8 at the start, 2.9 at the end (8-core machine shared with other sessions); extraction included |
+| 4 | typ_1p20V_25C,slow_1p08V_125C | 2 | 8 | 1213 | – | 2026-12-17 04:21 | load average 2.8 at the start, 2.9 at the end (8-core machine shared with other sessions); extraction included; CPU not counted (the pools' forkserver workers were not seen until 3c31bcd) |
 
-Target: the whole library at both corners in under 20 minutes on 2 cores: **met**: 1058 s on 2 cores, 2072 CPU-s, 2026-12-16 (`benches/char_time.py`, `benches/char_time.result.yaml`).
+Target: the whole library at both corners in under 20 minutes on 2 cores: **met**: 1110 s on 2 cores, 2191 CPU-s, 2026-12-17 (`benches/char_time.py`, `benches/char_time.result.yaml`).
