@@ -11,145 +11,145 @@ exactly as the committed `lib/*.lib` and `lib/rsm.v`.
 
 | cell | DRC | LVS | LEF vs GDS | function typ | function slow | XOR vs kit | Liberty/Verilog vs fresh |
 |---|---|---|---|---|---|---|---|
-| rsm_aoi21_hs2_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_aoi21_hs2_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_aoi21_hs3_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_aoi21_hs3_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_aoi21_hs2_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_aoi21_hs2_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 5 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_aoi21_hs3_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_aoi21_hs3_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 5 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_aoi21_ls2_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_aoi21_ls2_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_aoi21_ls2_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_aoi21_ls3_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_aoi21_ls3_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_aoi21_ls3_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_aoi21_s1_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_aoi21_s1_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_aoi21_s1_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_aoi22_hs2_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_aoi22_hs2_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
+| rsm_aoi22_hs2_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_aoi22_hs3_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_aoi22_hs3_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
+| rsm_aoi22_hs3_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_aoi22_ls2_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_aoi22_ls2_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
+| rsm_aoi22_ls2_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_aoi22_ls3_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_aoi22_ls3_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
+| rsm_aoi22_ls3_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_aoi22_s1_x1 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_aoi22_s1_x2 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
+| rsm_aoi22_s1_x2 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand2_hs2_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand2_hs2_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand2_hs2c_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nand2_hs2c_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nand2_hs3_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nand2_hs2c_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 2 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nand2_hs3_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand2_hs3_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand2_hs3c_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nand2_hs3c_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nand2_hs3c_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand2_ls2_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nand2_ls2_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 13 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nand2_ls2_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand2_ls2c_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nand2_ls2c_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
-| rsm_nand2_ls3_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nand2_ls3_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 13 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nand2_ls2c_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nand2_ls3_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nand2_ls3_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand2_ls3c_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nand2_ls3c_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
+| rsm_nand2_ls3c_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand2_s1_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nand2_s1_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 13 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nand2_s1_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand3_hs2_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nand3_hs2_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nand3_hs2_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand3_hs3_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand3_hs3_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nand3_ls2_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nand3_ls2_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand3_ls2_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nand3_ls3_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nand3_ls3_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand3_ls3_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nand3_s1_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nand3_s1_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand3_s1_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand4_hs2_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nand4_hs2_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
+| rsm_nand4_hs2_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand4_hs3_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nand4_hs3_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
-| rsm_nand4_ls2_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
-| rsm_nand4_ls2_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nand4_ls3_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
-| rsm_nand4_ls3_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nand4_s1_x1 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
-| rsm_nand4_s1_x2 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nor2_hs2_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nor2_hs2_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 13 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nand4_hs3_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nand4_ls2_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nand4_ls2_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
+| rsm_nand4_ls3_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nand4_ls3_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
+| rsm_nand4_s1_x1 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nand4_s1_x2 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
+| rsm_nor2_hs2_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nor2_hs2_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nor2_hs2c_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nor2_hs2c_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nor2_hs3_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nor2_hs3_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 13 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nor2_hs2c_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nor2_hs3_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nor2_hs3_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nor2_hs3c_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nor2_hs3c_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nor2_hs3c_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nor2_ls2_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nor2_ls2_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nor2_ls2c_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nor2_ls2c_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
+| rsm_nor2_ls2c_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nor2_ls3_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nor2_ls3_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nor2_ls3c_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nor2_ls3c_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
+| rsm_nor2_ls3c_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nor2_s1_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nor2_s1_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 13 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nor3_hs2_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nor2_s1_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nor3_hs2_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nor3_hs2_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nor3_hs3_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nor3_hs3_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nor3_hs3_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nor3_ls2_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nor3_ls2_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nor3_ls2_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nor3_ls3_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nor3_ls3_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_nor3_s1_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_nor3_s1_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nor3_s1_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nor6_ls2_x1 | clean | PASS | matches GDS | PASS (128 samples) | PASS (128 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
 | rsm_nor6_ls2_x2 | clean | PASS | matches GDS | PASS (128 samples) | PASS (128 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
 | rsm_nor6_ls3_x1 | clean | PASS | matches GDS | PASS (128 samples) | PASS (128 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
 | rsm_nor6_ls3_x2 | clean | PASS | matches GDS | PASS (128 samples) | PASS (128 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
 | rsm_oai21_hs2_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_oai21_hs2_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_oai21_hs3_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_oai21_hs3_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_oai21_hs2_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_oai21_hs3_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_oai21_hs3_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_oai21_ls2_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_oai21_ls2_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_oai21_ls3_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_oai21_ls3_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_oai21_ls2_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 5 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_oai21_ls3_x1 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_oai21_ls3_x2 | clean | PASS | matches GDS | PASS (16 samples) | PASS (16 samples) | differs from 5 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_oai21_s1_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 10 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_oai21_s1_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_oai21_s1_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_oai22_hs2_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_oai22_hs2_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
+| rsm_oai22_hs2_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_oai22_hs3_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_oai22_hs3_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
+| rsm_oai22_hs3_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_oai22_ls2_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_oai22_ls2_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
+| rsm_oai22_ls2_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_oai22_ls3_x1 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_oai22_ls3_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
+| rsm_oai22_ls3_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_oai22_s1_x1 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_oai22_s1_x2 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | no kit cell of its size | equal (typ, slow, Verilog) |
-| rsm_pg2_hs2_x1 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 5 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_oai22_s1_x2 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_pg2_hs2_x1 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_pg2_hs2_x2 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_pg2_hs3_x1 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 5 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_pg2_hs3_x1 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_pg2_hs3_x2 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_pg2_ls2_x1 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 5 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_pg2_ls2_x2 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
-| rsm_pg2_ls3_x1 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 5 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_pg2_ls3_x1 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_pg2_ls3_x2 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 
 Totals (passing / cells): drc 118/118, lvs 118/118, lef 118/118, typ 118/118, slow 118/118, xor 118/118, lib 118/118
 
-## Damaged copies (commit seed 256068399151593; each test's own seed from it and its name)
+## Damaged copies (commit seed 21284597623389; each test's own seed from it and its name)
 
 | test | seed | damage | cell | check | caught |
 |---|---|---|---|---|---|
-| test_spacing_cut_fails_kit_drc | 9414962086117541268 | spacing cut below M1.b (Metal1 gap left 120 nm at (870,400;1050,760)) | rsm_nor2_hs3_x2 | kit DRC M1.b | yes |
-| test_removed_contact_fails_lvs | 8168315994706547136 | only contact of a node removed (gate contact at 510,1885) | rsm_nor2_ls3_x1 | kit LVS | yes |
-| test_swapped_inputs_fail_lvs | 14943777429300737836 | two inputs swapped (G1N <-> G0N) | rsm_pg2_hs3_x1 | kit LVS | yes |
-| test_cut_gate_fails_lvs | 17843263491455056851 | inner node cut (poly break) (gate at x=1020 cut at y=1935 (nmos below the pad)) | rsm_nand2_ls2_x2 | kit LVS | yes |
-| test_cut_gate_fails_the_post_extraction_function_check | 3342568981935647863 | inner node cut (poly break) (gate at x=1020 cut at y=1885 (nmos below the pad)) | rsm_aoi21_ls3_x1 | post-extraction function (typ) | yes |
-| test_moved_lef_pin_fails_the_lef_against_gds_check | 15125511790366258619 | LEF pin moved off its Metal1 (pin B shifted one site) | rsm_nor2_hs2_x2 | LEF against GDS | yes |
-| test_halved_liberty_delay_fails_the_resimulation_check | 7429596509083998765 | Liberty delay halved (cell_rise of arc C->Y) | rsm_nand3_s1_x2 | re-simulation (typ) | yes |
+| test_spacing_cut_fails_kit_drc | 10054565403801094086 | spacing cut below M1.b (Metal1 gap left 120 nm at (4130,3380;4340,3440)) | rsm_nor3_s1_x1 | kit DRC M1.b | yes |
+| test_removed_contact_fails_lvs | 5346023930121589538 | only contact of a node removed (gate contact at 3570,1885) | rsm_aoi22_ls3_x2 | kit LVS | yes |
+| test_swapped_inputs_fail_lvs | 3007353552592885667 | two inputs swapped (A1 <-> B2) | rsm_aoi22_s1_x1 | kit LVS | yes |
+| test_cut_gate_fails_lvs | 15265361409057370010 | inner node cut (poly break) (gate at x=510 cut at y=1685 (nmos below the pad)) | rsm_nor2_ls3_x1 | kit LVS | yes |
+| test_cut_gate_fails_the_post_extraction_function_check | 4477242587291621817 | inner node cut (poly break) (gate at x=1110 cut at y=1490 (nmos below the pad)) | rsm_nand2_ls3c_x1 | post-extraction function (typ) | yes |
+| test_moved_lef_pin_fails_the_lef_against_gds_check | 4317086461711747976 | LEF pin moved off its Metal1 (pin Y shifted one site) | rsm_nor3_hs3_x2 | LEF against GDS | yes |
+| test_halved_liberty_delay_fails_the_resimulation_check | 780376126534438966 | Liberty delay halved (cell_rise of arc A2->Y) | rsm_oai21_ls2_x2 | re-simulation (typ) | yes |
 
 ## Stage times (this run)
 
 | stage | seconds |
 |---|---|
-| build every cell, kit DRC (alone + arrays), kit LVS | 331.6 |
-| extraction (kpex) + function at typ and slow | 252.7 |
-| LEF against GDS | 0.6 |
-| characterisation of every cell, typ + slow, fresh; Liberty and Verilog compared | 1032.8 |
-| XOR against the kit's cells | 0.5 |
+| build every cell, kit DRC (alone + arrays), kit LVS | 377.1 |
+| extraction (kpex) + function at typ and slow | 262.5 |
+| LEF against GDS | 0.5 |
+| characterisation of every cell, typ + slow, fresh; Liberty and Verilog compared | 1059.8 |
+| XOR against the kit's cells | 0.6 |
