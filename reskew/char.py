@@ -25,7 +25,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from . import ReskewError
-from .tools import process_pool, timed, untimed
+from .tools import cpu_seconds, process_pool, timed, untimed
 from .verification import simulate as sim
 
 # The kit's NLDM index values (TIMING_DELAY_7x7ds1 / POWER_7x7ds1).
@@ -218,14 +218,6 @@ def _source_digest() -> str:
     return h.hexdigest()[:16]
 
 
-def _cpu_seconds() -> float:
-    """User + system time of this process, its children and the pools' workers with the kpex and
-    ngspice runs they start (tools.cpu_seconds)."""
-    from .tools import cpu_seconds
-
-    return cpu_seconds()
-
-
 def _run(jobs, workers, label, progress, on_done=None, errors=None):
     """jobs: list of (fn, args); returns results in order, with a progress bar.
 
@@ -266,7 +258,7 @@ def characterise(cells: list[dict], corners: list[sim.Corner], out: Path = Path(
     from rich.progress import BarColumn, Progress, TextColumn, TimeElapsedColumn
 
     workers = workers or sim.cpu_count()
-    cpu0 = _cpu_seconds()
+    cpu0 = cpu_seconds()
     grid = points is None
     points = [(s, l) for s in INDEX_SLEW for l in INDEX_LOAD] if grid else list(points)
     out = Path(out)
@@ -352,7 +344,7 @@ def characterise(cells: list[dict], corners: list[sim.Corner], out: Path = Path(
             raise ReskewError(f"characterisation failed for {len(failed)} cell-corner(s) (the others are "
                               f"cached under {out / 'char'}): " + " | ".join(msgs[:3]))
     results["_seconds"] = time.perf_counter() - t0
-    results["_cpu_seconds"] = _cpu_seconds() - cpu0
+    results["_cpu_seconds"] = cpu_seconds() - cpu0   # the pools' workers included (tools.timed)
     results["_fresh"] = len(todo)
     results["_workers"] = workers
     results["_extracted"] = extracted

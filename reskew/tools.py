@@ -31,14 +31,19 @@ def run_tool(cmd: list, hang_s: float = HANG_S, **kw) -> subprocess.CompletedPro
         raise ReskewError(f"{cmd[0]} hung (no exit after {hang_s:g} s): {' '.join(map(str, cmd))[:300]}") from None
 
 
+def _own_cpu() -> float:
+    """User + system time of this process and of its finished children."""
+    import resource
+
+    return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
+                                                  resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
 def cpu_seconds() -> float:
     """User + system time of this process and of its finished children, plus what the jobs of
     `process_pool` workers reported (`timed`): a forkserver's workers are not our children, so
     getrusage alone does not see them (nor the kpex/ngspice runs they start)."""
-    import resource
-
-    return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
-                                                  resource.getrusage(resource.RUSAGE_CHILDREN))) + _POOL_CPU[0]
+    return _own_cpu() + _POOL_CPU[0]
 
 
 _POOL_CPU = [0.0]
@@ -47,15 +52,9 @@ _POOL_CPU = [0.0]
 def timed(fn, *args):
     """Run a pool job and return (its result, the CPU seconds it took in the worker, its
     subprocesses included); `untimed` unwraps it in the parent and counts the seconds."""
-    import resource
-
-    def now():
-        return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
-                                                      resource.getrusage(resource.RUSAGE_CHILDREN)))
-
-    t0 = now()
+    t0 = _own_cpu()
     result = fn(*args)
-    return result, now() - t0
+    return result, _own_cpu() - t0
 
 
 def untimed(pair):

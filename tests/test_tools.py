@@ -16,31 +16,31 @@ def test_a_hung_tool_is_reported_as_hung():
         run_tool(["sleep", "30"], hang_s=1)
 
 
-def _busy_subprocess():
-    """A pool job whose CPU is spent in a subprocess (as kpex and ngspice are)."""
+def _job_with_subprocess(word):
+    """A pool job whose work is done by a subprocess (as kpex and ngspice are)."""
     import subprocess
 
-    subprocess.run(["sh", "-c", "i=0; while [ $i -lt 300000 ]; do i=$((i+1)); done"], check=True)
-    return "done"
+    return subprocess.run(["sh", "-c", f"echo {word}"], check=True, capture_output=True, text=True).stdout.strip()
 
 
-def test_pool_workers_cpu_is_counted():
-    """A forkserver's workers are not this process's children: without the jobs reporting their
-    own CPU (tools.timed), the characterisation's CPU-s missed everything they and their kpex and
-    ngspice runs spent (a 2,000 CPU-s library printed as 10 CPU-s)."""
-    import resource
+def test_pool_jobs_report_their_cpu_with_their_result():
+    """A forkserver's workers are not this process's children, so getrusage here never sees them (a
+    whole library's characterisation printed as 10 CPU-s): each job comes back through tools.timed as
+    (result, CPU seconds spent in the worker and its subprocesses).  No time is asserted here (the
+    figure itself is benches/char_time.py's): the result survives the wrapping, one number per job."""
+    from reskew.tools import process_pool, timed
 
-    from reskew.tools import cpu_seconds, process_pool, timed, untimed
-
-    def own():
-        return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
-                                                      resource.getrusage(resource.RUSAGE_CHILDREN)))
-
-    before, own_before = cpu_seconds(), own()
     with process_pool(2) as pool:
-        pairs = [f.result() for f in [pool.submit(timed, _busy_subprocess) for _ in range(2)]]
-    reported = sum(seconds for _, seconds in pairs)
-    assert [untimed(p) for p in pairs] == ["done", "done"]
-    assert reported > 0.05                       # the workers' subprocesses did run and were counted
-    assert own() - own_before < reported / 2     # getrusage in this process alone does not see them
-    assert cpu_seconds() - before >= reported - 1e-6
+        pairs = [f.result() for f in [pool.submit(timed, _job_with_subprocess, w) for w in ("a", "b", "c")]]
+    assert [result for result, _ in pairs] == ["a", "b", "c"]
+    assert all(isinstance(seconds, float) for _, seconds in pairs)
+
+
+def test_untimed_unwraps_and_adds_what_the_job_reported():
+    """The parent adds each job's reported seconds, exactly, to what tools.cpu_seconds returns."""
+    from reskew import tools
+
+    before = tools._POOL_CPU[0]
+    assert tools.untimed(("result", 2.5)) == "result"
+    assert tools.untimed(("other", 0.25)) == "other"
+    assert tools._POOL_CPU[0] - before == pytest.approx(2.75, abs=1e-9)

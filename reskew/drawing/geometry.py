@@ -258,7 +258,6 @@ class XLayout:
     bones: dict
     needs_contact: object
     floor: int
-    tie_piece: int
     notes: list
 
 
@@ -365,7 +364,7 @@ def _x_layout(placement: Placement, outputs, rules: Rules, frame: RowFrame, shar
         last_pitch = _snap((r.Cnt_a + 2 * r.Cnt_f + last.length) * 1000, g)
         right = max(right, last_x - last_pitch // 2 + nm(last.length) + nm(r.Gat_d) + tie_piece)
     W = -(-right // site) * site
-    return XLayout(W, bars, cols, centres, bones, needs_contact, floor, tie_piece, notes)
+    return XLayout(W, bars, cols, centres, bones, needs_contact, floor, notes)
 
 
 def drawn_width(placement: Placement, outputs, rules: Rules, frame: RowFrame,
@@ -409,9 +408,8 @@ def _draw_row(placement: Placement, inputs, outputs, rules: Rules, frame: RowFra
     xl = _x_layout(placement, outputs, rules, frame, shared_top, link_room)
     geo.notes += xl.notes
     bars, cols, centres, bones = dict(xl.bars), xl.cols, xl.centres, xl.bones
-    needs_contact, floor, tie_piece, W = xl.needs_contact, xl.floor, xl.tie_piece, xl.width
+    needs_contact, floor, W = xl.needs_contact, xl.floor, xl.width
     geo.width = W
-    bar_x = bars[outputs[0]]
 
     # ---- y positions ----
     yn0 = nm(frame.n_bottom)
