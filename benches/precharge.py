@@ -8,9 +8,10 @@ calls (the kit's FETs are subcircuits) and two transients are run at mos_tt,
 1.20 V, 25 C, with Y loaded by 0.0234 pF (the library's common
 characterisation point):
 
-  (a) stack: the precharge devices alone (the CDL lines whose gate is CLK or
-      CLKN) drive the load from the opposite rail (Y and the stack's inner
-      nodes start at 0 V for LS, at VDD for HS);
+  (a) stack: the precharge devices alone (the CDL lines of the precharge
+      stack, MPC*/MNC*: the clock's gates but the foot) drive the load from
+      the opposite rail (Y and the stack's inner nodes start at 0 V for LS,
+      at VDD for HS);
   (b) cell: the whole cell in a realistic sequence: precharged, clock goes
       to evaluate, inputs go to their evaluating values (LS high, HS low) and
       Y evaluates; then clock goes to precharge and the inputs return to
@@ -104,7 +105,8 @@ def clock_pin(pins):
 
 
 def precharge_devices(cards, clk):
-    return [t for t in cards if t[2] == clk]
+    """The precharge stack's cards (MPC0, MNC1_0 ...): the clock's gates but the foot (MNF/MPF)."""
+    return [t for t in cards if t[2] == clk and re.match(r"M[NP]C\d", t[0])]
 
 
 def wl(tok):

@@ -8,11 +8,13 @@ views (Liberty, Verilog, datasheet) are written from those dicts only.
 
 Arcs: every input pin to every output it can change.  The side inputs are the
 first vector (in binary order) that makes the output sensitive to the pin;
-the output function comes from CellSpec.logic; a pin absent from the logic
-(a clock) takes its function from the operating points of the extracted
-netlist (the DC truth table), so clocked cells get CLK/CLKN -> Y arcs.
-Every combinational truth table is also checked against those operating
-points: a cell whose extracted layout computes another function fails.
+the output function comes from CellSpec.logic, which for a clocked cell includes
+its clock (LS: Y = !CLK | f, HS: Y = !CLKN & f), so clocked cells get CLK/CLKN -> Y
+arcs with the data inputs at their evaluate values, and their data arcs have the
+clock at its evaluate level (written as the arc's `when`).  Every truth table is
+also checked against the operating points of the extracted netlist: a cell whose
+extracted layout computes another function, or gives an intermediate level in any
+input state, fails.
 """
 
 from __future__ import annotations
@@ -77,6 +79,9 @@ def cell_info(built) -> dict:
         [p for p, u in g.pin_use.items() if u == "output"]
     return {"name": spec.name, "function": spec.function, "skew": spec.skew, "s": spec.s,
             "drive": spec.drive, "inputs": inputs, "outputs": outputs, "logic": dict(spec.logic),
+            **({"clock": {"pin": spec.clock.pin, "evaluate": spec.clock.evaluate,
+                          "reset_level": spec.clock.reset_level},
+                "data_logic": dict(spec.data_logic)} if spec.clock else {}),
             "area": g.width * g.height / 1e6, "width": g.width / 1000, "height": g.height / 1000,
             "devices": [{"name": d.name, "kind": d.kind, "gate": d.gate, "source": d.source,
                          "drain": d.drain, "w": d.width, "l": d.length, "role": d.role}
@@ -84,46 +89,39 @@ def cell_info(built) -> dict:
 
 
 def clock_pins(info: dict) -> list[str]:
-    """Inputs that appear in no output's logic (CLK/CLKN of a clocked cell)."""
-    used = set()
-    for expr in info["logic"].values():
-        used |= set(variables(expr))
-    return [p for p in info["inputs"] if p not in used]
+    """The clock pin of a clocked cell (CLK/CLKN, named in its info), else none."""
+    clock = info.get("clock")
+    return [clock["pin"]] if clock else []
+
+
+def evaluate_when(info: dict, arc_related: str) -> str | None:
+    """The `when` of a clocked cell's data arc: its clock at the evaluate level."""
+    clock = info.get("clock")
+    if not clock or arc_related == clock["pin"]:
+        return None
+    return clock["pin"] if clock["evaluate"] else f"!{clock['pin']}"
 
 
 def truth_tables(info: dict, static: list[dict], vdd: float) -> dict:
-    """output -> list of (vector, value or None).
-
-    Without clock pins: the logic, checked against the DC levels of the
-    extracted netlist.  With clock pins: the DC levels (full swing only,
-    else None), and there must be a clock state in which they equal the
-    logic for every data vector (the evaluate phase)."""
-    clocks = clock_pins(info)
+    """output -> list of (vector, value): the logic (a clocked cell's includes its clock),
+    checked against the DC levels of the extracted netlist in every input state: each must be
+    a full-swing level (below 10 % or above 90 % of VDD) equal to the logic."""
     out = {}
     for o in info["outputs"]:
-        expr = info["logic"].get(o)
+        expr = info["logic"][o]
         rows = []
         for st in static:
             vec = st["vector"]
             lvl = st["levels"][o]
             dc = 1 if lvl > 0.9 * vdd else 0 if lvl < 0.1 * vdd else None
-            if expr and not clocks:
-                val = evaluate(expr, vec)
-                if dc is not None and dc != val:
-                    raise ReskewError(f"{info['name']}: extracted netlist gives {o}={dc} at "
-                                      f"{when_text(vec)}, the function {expr} gives {val}")
-            else:
-                val = dc
+            val = evaluate(expr, vec)
+            if dc is None:
+                raise ReskewError(f"{info['name']}: extracted netlist gives {o} = {lvl:.3f} V at "
+                                  f"{when_text(vec, info['inputs'])}, not a full-swing level")
+            if dc != val:
+                raise ReskewError(f"{info['name']}: extracted netlist gives {o}={dc} at "
+                                  f"{when_text(vec, info['inputs'])}, the function {expr} gives {val}")
             rows.append((vec, val))
-        if expr and clocks:
-            ok = False
-            for cs in vectors(clocks):
-                sel = [(v, val) for v, val in rows if all(v[c] == cs[c] for c in clocks)]
-                if all(val == evaluate(expr, v) for v, val in sel):
-                    ok = True
-            if not ok:
-                raise ReskewError(f"{info['name']}: in no state of {', '.join(clocks)} does the extracted "
-                                  f"netlist compute {o} = {expr}")
         out[o] = rows
     return out
 

@@ -247,17 +247,7 @@ def write_report(path: Path, ours: dict, kit_common: dict, fits: dict, timing: d
     noclk = [n for n, r in sorted(ours.items()) if ch.clock_pins(r["info"])
              and not any(e["related"] in ch.clock_pins(r["info"]) for e in r["arcs"])]
     if noclk:
-        L += ["", f"**Clocked cells without a clock arc ({len(noclk)}):** {', '.join(noclk)}. In every state in which the",
-              "clock changes the output, the extracted netlist's operating point is a contention state (precharge",
-              "fighting the evaluation network: output not at a rail, supply current > 1000 x the median leakage),",
-              "so no CLK/CLKN -> output arc is characterised; their data arcs are (clock in the evaluate state).",
-              "With the data inputs at their reset values the output is already at its precharge rail (the static",
-              "network holds it there), so the clock edge alone moves nothing; it only speeds the data inputs' own",
-              "reset edge when both switch together, a two-input event a one-input NLDM arc cannot state. Measured",
-              "(rsm_nand2_ls2c_x1, extracted, 0.0966 ns, 0.0234 pF): CLK falling with A = B = 1 leaves Y at 0.180 V",
-              "(typ; 0.169 V slow) drawing 84 uA (typ; 50 uA slow); A falling alone resets Y in 331 ps (typ; 511 ps",
-              "slow), A and CLK falling together in 178 ps (typ; 255 ps slow); CLK falling with A = B = 0: Y stays",
-              "at VDD. See README, Views and characterisation."]
+        L += ["", f"**Clocked cells without a clock arc ({len(noclk)}):** {', '.join(noclk)}."]
     L += ["", "## Logical effort of the S = 1 NAND2 and NOR2", "",
           f"Delay (mean of the rise and fall 50 % delays, input slew 0.0966 ns, typ) against electrical fanout",
           f"h = C_load / C_in for h = {', '.join(map(str, LE_FANOUTS))}, least-squares line per input; g = slope / slope",

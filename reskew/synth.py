@@ -109,7 +109,13 @@ def _build(function: str, skew: str, s: int, drive: int, height: int | None, rul
     rows = rows_of(function)
     if height is not None and height != rows:
         raise ReskewError(f"height {height}: {function} is drawn on {rows} row(s)")
-    spec = size_cell(function, skew, s, drive, rules, clocked)
+    return build_spec(size_cell(function, skew, s, drive, rules, clocked), rules)
+
+
+def build_spec(spec: CellSpec, rules: Rules) -> BuiltCell:
+    """Placement and drawing of a sized cell (no cache): for benches that size a cell
+    their own way, and for test copies of a spec."""
+    rows = rows_of(spec.function)
     frame = row_frame(rules)
     if rows == 1:
         placement, geometry = _narrowest(spec, rules, frame, RowTemplate())

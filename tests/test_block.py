@@ -241,6 +241,20 @@ worst slack max -0.799
     assert B.parse_sta(text.replace("worst slack max", "worst slack"))["worst_slack"] == -0.799
 
 
+def test_parse_sta_reads_a_path_through_a_clock_pin():
+    """The per-pin reports of step_sta: each after its own `reskew: through PIN` line."""
+    text = """Startpoint: clk (input port clocked by vclk)
+Endpoint: dout[3] (output port clocked by vclk)
+    0.051    0.100 ^ u_ck/A (sg13g2_buf_2)
+    0.070    0.210 ^ u_c7/CLK (rsm_nand2_ls2c_x1)
+    0.090    0.400 v u_c7/Y (rsm_nand2_ls2c_x1)
+   0.400   data arrival time
+"""
+    s = B.parse_sta(text)
+    assert s["start"] == "clk" and s["arrival"] == 0.4
+    assert [(p["inst"], p["pin"], p["cell"]) for p in s["path"]][1] == ("u_c7", "CLK", "rsm_nand2_ls2c_x1")
+
+
 def test_flow_config_sets_the_seed():
     """ORFS's only seed (the detailed router's) is fixed in the block's flow config."""
     assert B.config_values(B.FLOW_DIR / "config.mk", {}).get("OR_SEED", "").isdigit()
@@ -263,6 +277,12 @@ def test_block_routes_and_signs_off(block_run):
         assert s["arrival"] and s["arrival"] > 0
         assert isinstance(s["slack"], float) and s["slack"] == s["worst_slack"], s
         assert any(p["cell"].startswith("rsm_") for p in s["path"])
+        # issue 15: OpenSTA times a path through each clock pin (the CLK/CLKN -> Y arcs)
+        for pin in B.CLOCK_PINS:
+            t = s["through"][pin]
+            via = [p for p in t["path"] if p["pin"] == pin and re.fullmatch(r"rsm_\w+c_x[12]", p["cell"])]
+            assert via and t["arrival"] and t["arrival"] > 0, (corner, pin, t)
+            assert t["start"] == "clk", (corner, pin, t["start"])
     assert r.sta["slow"]["arrival"] > r.sta["typ"]["arrival"]
     assert r.sta["slow"]["slack"] < r.sta["typ"]["slack"]
 

@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 from reskew import char as ch
 
 
@@ -28,14 +30,39 @@ def test_dc_levels_disagreeing_with_the_function_fail():
         ch.truth_tables(info, static, 1.2)
 
 
-def test_clock_pin_gets_arcs_from_dc_levels():
-    info = {"name": "t", "inputs": ["A", "CLK"], "outputs": ["Y"], "logic": {"Y": "!A"}}
-    # precharged high while CLK = 0, evaluates !A while CLK = 1
+def test_clock_pin_gets_arcs_from_the_clocked_logic():
+    """A clocked LS cell's logic includes its clock (Y = !CLK | !A): the CLK arc has the data
+    input at its evaluate value, the data arc the clock at its evaluate level (its `when`)."""
+    info = {"name": "t", "inputs": ["A", "CLK"], "outputs": ["Y"], "logic": {"Y": "!CLK|(!A)"},
+            "clock": {"pin": "CLK", "evaluate": 1, "reset_level": 1}}
     static = [{"vector": v, "levels": {"Y": 1.2 if (not v["CLK"] or not v["A"]) else 0.0}}
               for v in ch.vectors(["A", "CLK"])]
     truth = ch.truth_tables(info, static, 1.2)
     arcs = {a.related: a for a in ch.find_arcs(info, truth)}
-    assert arcs["CLK"].side == (("A", 1),) and arcs["CLK"].out_at_high == 0
+    assert arcs["CLK"].side == (("A", 1),) and (arcs["CLK"].out_at_low, arcs["CLK"].out_at_high) == (1, 0)
+    assert arcs["A"].side == (("CLK", 1),)
+    assert ch.sense(info, truth, "CLK", "Y") == "negative_unate"
+    assert ch.evaluate_when(info, "A") == "CLK" and ch.evaluate_when(info, "CLK") is None
+    hs = {**info, "clock": {"pin": "CLKN", "evaluate": 0, "reset_level": 0}}
+    assert ch.evaluate_when(hs, "A") == "!CLKN"
+
+
+@pytest.mark.parametrize("level, fails", [(0.11 * 1.2, True), (0.09 * 1.2, False),
+                                          (0.89 * 1.2, True), (0.91 * 1.2, False)])
+def test_an_intermediate_dc_level_fails_the_truth_table(level, fails):
+    """A state whose DC level lies between 10 % and 90 % of VDD (a precharge fighting its
+    network) is refused, just past each threshold; just inside, the level counts."""
+    from reskew import ReskewError
+
+    info = {"name": "t", "inputs": ["A"], "outputs": ["Y"], "logic": {"Y": "!A" if level < 0.6 else "A"}}
+    # state A = 1 at `level`; A = 0 at the right rail
+    static = [{"vector": {"A": 0}, "levels": {"Y": 1.2 if level < 0.6 else 0.0}},
+              {"vector": {"A": 1}, "levels": {"Y": level}}]
+    if fails:
+        with pytest.raises(ReskewError, match="not a full-swing level"):
+            ch.truth_tables(info, static, 1.2)
+    else:
+        ch.truth_tables(info, static, 1.2)
 
 
 def _cli(*args):

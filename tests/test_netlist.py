@@ -92,6 +92,32 @@ def test_clocked_cells_add_a_longer_precharge_stack(kit_rules):
     assert pre[0].source == "VSS"
 
 
+@pytest.mark.parametrize("fn, skew, drive", [("nand2", "ls", 1), ("nor2", "ls", 2), ("nand2", "hs", 2),
+                                             ("nor2", "hs", 1)])
+def test_clocked_cells_cut_their_evaluation_network_off_its_rail(kit_rules, fn, skew, drive):
+    """LS: an nmos foot on CLK between VSS and the pull-down; HS: a pmos head on CLKN between VDD
+    and the pull-up.  No evaluating device touches the rail any more, the reset network still
+    does; the foot is benches/foot.py's units of unit devices x drive, at the logic length."""
+    from reskew.netlist.sizing import UNIT_NMOS_WIDTH, foot_units
+
+    spec = size_cell(fn, skew, 2, drive, kit_rules, clocked=True)
+    kind, rail, clk = ("n", "VSS", "CLK") if skew == "ls" else ("p", "VDD", "CLKN")
+    foot = [d for d in spec.devices if d.role == "foot"]
+    assert len(foot) == 1 and foot[0].kind == kind and foot[0].gate == clk and foot[0].source == rail
+    node = foot[0].drain
+    evaluating = [d for d in spec.devices if d.role == "evaluate"]
+    assert evaluating and all(d.kind == kind for d in evaluating)
+    assert not any(d.source == rail or d.drain == rail for d in evaluating)
+    assert any(d.source == node for d in evaluating)
+    assert any(d.source == {"n": "VDD", "p": "VSS"}[kind] for d in spec.devices if d.role == "reset")
+    unit = UNIT_NMOS_WIDTH * (1 if kind == "n" else spec.ratio)
+    assert foot[0].width == kit_rules.snap_up(foot_units()[kind] * unit * drive)
+    assert foot[0].length == max(kit_rules.Gat_a1, kit_rules.Gat_a2)
+    data = dict(size_cell(fn, skew, 2, drive, kit_rules).logic)["Y"]
+    assert dict(spec.data_logic)["Y"] == data
+    assert dict(spec.logic)["Y"] == (f"!CLK|({data})" if skew == "ls" else f"!CLKN&({data})")
+
+
 @pytest.mark.parametrize("args, kwargs, message", [
     (("pg2", "ls", 1, 1), {}, "offered at S = 2 and 3 only"),
     (("nand2", "ls", 1, 1), {"clocked": True}, "offered at S = 2 and 3 only"),

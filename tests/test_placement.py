@@ -45,12 +45,30 @@ def test_clocked_cell_has_a_diffusion_hole_under_the_precharge_gates(kit_rules):
     frame = row_frame(kit_rules)
     spec = size_cell("nand2", "ls", 2, 1, kit_rules, clocked=True)
     p = place(spec, frame, kit_rules.Cnt_a + 2 * kit_rules.Cnt_c)
-    clk = [g for s in p.strips for g in s.gates if g.input == "CLK"]
+    clk = [g for s in p.strips for g in s.gates if g.input == "CLK" and g.p_device]
     assert len(clk) == 2 and all(g.n_width == 0 and g.n_device is None for g in clk)
     from reskew.netlist.sizing import PRECHARGE_SIZE
 
     length = kit_rules.snap_up(PRECHARGE_SIZE["p"][1] * max(kit_rules.Gat_a1, kit_rules.Gat_a2))
     assert all(g.length == length > max(kit_rules.Gat_a1, kit_rules.Gat_a2) for g in clk)
+    # the foot's own columns: nmos only, at the logic length, its fingers summing to its width
+    foot = [g for s in p.strips for g in s.gates if g.input == "CLK" and g.n_device]
+    assert foot and all(g.p_device is None and g.length == max(kit_rules.Gat_a1, kit_rules.Gat_a2) for g in foot)
+    planned = next(d.width for d in spec.devices if d.role == "foot")
+    assert planned <= sum(g.n_width for g in foot) < planned + 0.005 * len(foot) + 1e-9
+
+
+def test_a_foot_wider_than_its_row_does_not_fold_its_network(kit_rules):
+    """rsm_nand2_ls2c_x1: the foot takes its own fingers; the pull-down keeps one finger a device."""
+    from reskew.placement.euler import finger_counts, network_folds
+
+    frame = row_frame(kit_rules)
+    spec = size_cell("nand2", "ls", 2, 1, kit_rules, clocked=True)
+    foot = next(d for d in spec.devices if d.role == "foot")
+    assert foot.width > frame.n_budget
+    counts = finger_counts(spec, frame, kit_rules.Cnt_a + 2 * kit_rules.Cnt_c)
+    assert network_folds(spec, frame)[0] == 1 and counts["MN0"] == counts["MN1"] == 1
+    assert counts[foot.name] * frame.n_budget >= foot.width > (counts[foot.name] - 1) * frame.n_budget
 
 
 def test_candidates_cover_both_fold_styles(kit_rules):

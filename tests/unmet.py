@@ -242,4 +242,61 @@ def missed_cin_order(caps: dict, built: dict) -> dict[str, str]:
     return out
 
 
-FAMILIES = (WIDTH, BLOCK_SLACK, BENCH, PG4_X2, CLOCK_ARCS, SKEW, SIBLING, BOUND, CIN)
+# ---- issue 15: the clocked foot's cost ----------------------------------------------------------------
+
+FOOT = "clocked evaluate delay over the unclocked cell: "
+
+
+def evaluate_delays(lib_text: str) -> dict[str, dict[str, float]]:
+    """cell -> {data input: its evaluate-edge delay (ns) at the common point}, for every skewed cell
+    of a Liberty text (LS: cell_fall, HS: cell_rise; index [1][1] is slew 0.0966 ns, load 0.0234 pF);
+    a clocked cell's clock arc is left out."""
+    from reskew.verification.resim import _values, cell_blocks
+
+    out = {}
+    for cell, block in cell_blocks(lib_text).items():
+        variant = cell.split("_")[2]
+        if variant[:2] not in ("ls", "hs"):
+            continue
+        kind = "cell_fall" if variant.startswith("ls") else "cell_rise"
+        out[cell] = {}
+        for m in re.finditer(r'timing \(\) \{\s*related_pin : "(\w+)";', block):
+            if m.group(1) in CLOCK_PINS:
+                continue
+            end = block.find("internal_power", m.end())
+            out[cell][m.group(1)] = _values(block[m.start():end], kind, 1, 1)
+    return out
+
+
+def foot_delay_misses(clocked: dict, plain: dict) -> dict[str, str]:
+    """Clocked cells whose worst evaluate-edge delay exceeds FOOT_DELAY_LIMIT x that of the
+    unclocked cell of the same function, S and drive (rsm_nand2_ls2c_x1 -> rsm_nand2_ls2_x1)."""
+    from reskew.netlist.sizing import FOOT_DELAY_LIMIT
+
+    out = {}
+    for cell, delays in sorted(clocked.items()):
+        sibling = re.sub(r"c_x(\d)$", r"_x\1", cell)
+        ours, theirs = max(delays.values()), max(plain[sibling].values())
+        if ours > FOOT_DELAY_LIMIT * theirs:
+            out[f"{FOOT}{cell}"] = f"{ours / theirs:.3f} ({ours * 1000:.1f} / {theirs * 1000:.1f} ps)"
+    return out
+
+
+def missed_foot_delays() -> dict[str, str]:
+    """From the committed typ Liberty: every clocked cell of cells.toml against its sibling."""
+    from reskew.char import library_name
+    from reskew.library import load_set
+    from reskew.synth import cell_name_for
+    from reskew.verification.simulate import corner
+
+    delays = evaluate_delays((ROOT / "lib" / f"{library_name(corner('typ'))}.lib").read_text())
+    clocked = {cell_name_for(r): delays[cell_name_for(r)] for r in load_set() if r.clocked}
+    return foot_delay_misses(clocked, delays)
+
+
+def same_ratio(listed: str, measured: str) -> bool:
+    """A listed ratio agrees with the measured one to its last printed digit."""
+    return listed.split()[0] == measured.split()[0]
+
+
+FAMILIES = (WIDTH, BLOCK_SLACK, BENCH, PG4_X2, CLOCK_ARCS, SKEW, SIBLING, BOUND, CIN, FOOT)

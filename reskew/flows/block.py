@@ -57,6 +57,7 @@ SITES = {ROW_HEIGHT_NM: lef_views.SITE, 2 * ROW_HEIGHT_NM: lef_views.DOUBLE_SITE
 TYP_LIB = "rsm_typ_1p20V_25C.lib"
 SLOW_LIB = "rsm_slow_1p08V_125C.lib"
 LEF = "rsm.lef"
+CLOCK_PINS = ("CLK", "CLKN")                       # our clocked cells' clock pins (LS, HS)
 CLOCK_INVERTER = ("sg13g2_inv_1", "A", "Y")     # the kit's, makes clkn for the HS clocked cells
 CLOCK_BUFFER = ("sg13g2_buf_2", "A", "X")       # the kit's, splits a clock net with too many loads
 # The kit's Liberty sets default_max_fanout : 8, and the resizer cannot buffer a net whose loads are all
@@ -92,10 +93,6 @@ class Cell:
     height_um: float
 
 
-def _variables(expr: str) -> set[str]:
-    return set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expr))
-
-
 def cell_of(built) -> Cell:
     return _cell(built.spec, built.geometry.width / 1000, built.geometry.height / 1000)
 
@@ -112,10 +109,8 @@ def spec_cells(set_path=None) -> list[Cell]:
 
 
 def _cell(spec, width_um: float, height_um: float) -> Cell:
-    logic = dict(spec.logic)
-    used = set().union(*(_variables(e) for e in logic.values()))
-    inputs = tuple(p for p in spec.inputs if p in used)
-    clocks = tuple(p for p in spec.inputs if p not in used)
+    clocks = (spec.clock.pin,) if spec.clock else ()
+    inputs = tuple(p for p in spec.inputs if p not in clocks)
     skew = "bal" if spec.s == 1 else spec.skew
     return Cell(spec.name, spec.function, skew, bool(clocks), inputs, clocks, tuple(spec.outputs),
                 width_um, height_um)
@@ -637,12 +632,17 @@ read_spef {self.results / '6_final.spef'}
 report_checks -path_delay max -group_path_count 1 -fields {{slew cap input_pins}} -digits 3
 report_worst_slack -max -digits 3
 report_check_types -max_slew -max_capacitance -violators
-"""
+""" + "".join(f"""puts "reskew: through {pin}"
+report_checks -path_delay max -through [get_pins */{pin}] -fields {{slew cap input_pins}} -digits 3
+""" for pin in CLOCK_PINS)
             script = self.out / f"sta_{corner}.tcl"
             script.write_text(tcl)
             text = run_step("sta", ["sta", "-no_init", "-no_splash", "-exit", str(script)],
                             self.logs / f"sta_{corner}.log", cwd=self.out)
-            self.r.sta[corner] = parse_sta(text)
+            main, *through = re.split(r"(?m)^reskew: through ", text)
+            self.r.sta[corner] = parse_sta(main)
+            # the worst path through the clocked cells' clock pins (their CLK/CLKN -> Y arcs)
+            self.r.sta[corner]["through"] = {part.split(None, 1)[0]: parse_sta(part) for part in through}
             if self.r.sta[corner]["arrival"] is None or self.r.sta[corner]["slack"] is None:
                 raise StepError("sta", f"no path reported at {corner}; see {self.logs / f'sta_{corner}.log'}")
 
@@ -870,6 +870,12 @@ def report_text(r: Result, out: Path) -> str:
               f"slack {s['slack']} ns.", "", "| pin | cell | arrival (ns) |", "|---|---|---|"]
         for p in s["path"]:
             L.append(f"| {p['inst']}/{p['pin']} | {p['cell']} | {p['time']} |")
+        L.append("")
+        for pin, t in s.get("through", {}).items():
+            via = next((p for p in t["path"] if p["pin"] == pin), None)
+            L.append(f"Worst path through a clock pin {pin} (`report_checks -through [get_pins */{pin}]`): "
+                     + (f"from `{t['start']}` through `{via['inst']}/{pin}` ({via['cell']}) to `{t['end']}`, "
+                        f"arrival {t['arrival']} ns, slack {t['slack']} ns." if via else "none reported."))
         L.append("")
     if r.stale_lib:
         L += ["## Stale Liberty", "",

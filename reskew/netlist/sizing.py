@@ -27,9 +27,10 @@ import yaml
 
 from .. import ReskewError
 from ..rules import Rules
-from .topology import ONLY_SKEW, Function, Transistor, cell_networks, get_function, rows_of
+from .topology import ONLY_SKEW, Clock, Function, Transistor, cell_networks, get_function, rows_of
 
 RATIO_RESULT = Path(__file__).resolve().parents[2] / "benches" / "inverter_ratio.result.yaml"
+FOOT_RESULT = Path(__file__).resolve().parents[2] / "benches" / "foot.result.yaml"
 
 # The x1 unit nmos width (µm).  Chosen so that the balanced x1 NAND2 and NOR2
 # (2 units of n in series / 2 * ratio units of p in series) fit one 3.78 µm
@@ -45,9 +46,27 @@ UNIT_NMOS_WIDTH = 0.40
 # shorter length than the NMOS stack (HS).
 PRECHARGE_SIZE = {"p": (1.20, 1.3), "n": (0.80, 2.0)}
 
+# The clocked device in series with the evaluation network of a clocked cell (LS: an nmos
+# foot on CLK; HS: a pmos head on CLKN), at the logic length.  Its width is a number of
+# unit devices of its kind (x drive), the least that benches/foot.py found to keep the
+# evaluate-edge delay at the common point within FOOT_DELAY_LIMIT of the unclocked cell of
+# the same S and drive, after extraction (result committed beside the bench): LS 7 units
+# for every cell; HS 9 for every x1 cell, while no head up to 11 units brings the HS x2
+# cells within it (rows of reports/unmet.md).
+FOOT_DELAY_LIMIT = 1.15
+FOOT_NODE = {"n": "foot", "p": "head"}     # the node between the clocked device and its network
+
 SKEWS = ("ls", "hs")
 STRENGTHS = (1, 2, 3)
 DRIVES = (1, 2)
+
+
+def foot_units() -> dict[str, float]:
+    """{'n': units of the LS foot, 'p': units of the HS head}, as measured by benches/foot.py."""
+    if not FOOT_RESULT.is_file():
+        raise ReskewError(f"foot size not measured: run benches/foot.py ({FOOT_RESULT} missing)")
+    units = yaml.safe_load(FOOT_RESULT.read_text())["units"]
+    return {"n": float(units["n"]), "p": float(units["p"])}
 
 
 def inverter_ratio() -> float:
@@ -66,7 +85,7 @@ class SizedDevice:
     drain: str
     width: float       # planned total width, µm (on the grid, at least the kit's minimum width)
     length: float      # µm
-    role: str          # 'evaluate', 'reset', 'balanced' or 'precharge'
+    role: str          # 'evaluate', 'reset', 'balanced', 'precharge' or 'foot' (a clocked cell's foot or head)
     ideal: float = 0.0  # the equivalent-inverter width before the grid and the floor, µm
 
 
@@ -84,6 +103,8 @@ class CellSpec:
     ratio: float
     logic: tuple[tuple[str, str], ...] = ()   # (output, boolean in Liberty syntax: ! & | and parentheses)
     notes: tuple[str, ...] = ()
+    clock: Clock | None = None                # a clocked cell's clock; `logic` then includes it
+    data_logic: tuple[tuple[str, str], ...] = ()   # a clocked cell's logic while it evaluates
 
 
 def cell_name(function: str, skew: str, s: int, drive: int, clocked: bool = False) -> str:
@@ -105,7 +126,10 @@ def check_request(function: str, skew: str, s: int, drive: int, clocked: bool = 
     return fn
 
 
-def size_cell(function: str, skew: str, s: int, drive: int, rules: Rules, clocked: bool = False) -> CellSpec:
+def size_cell(function: str, skew: str, s: int, drive: int, rules: Rules, clocked: bool = False,
+              foot: dict[str, float] | None = None) -> CellSpec:
+    """foot: units of the clocked foot/head per kind (default: benches/foot.py's result; the
+    bench passes its own while it searches)."""
     if skew not in SKEWS:
         raise ReskewError(f"skew '{skew}' is unknown (use ls or hs)")
     fn = check_request(function, skew, s, drive, clocked)
@@ -136,6 +160,7 @@ def size_cell(function: str, skew: str, s: int, drive: int, rules: Rules, clocke
                          "drawn at that width, its diffusion widened only at the contacts (dog-bone)")
         devices.append(SizedDevice(t.name, t.kind, t.gate, t.source, t.drain, width, length, role, ideal))
     inputs = fn.inputs
+    logic = fn.logic
     if fn.clock:
         clk = fn.clock
         supply = "VDD" if clk.kind == "p" else "VSS"
@@ -145,12 +170,31 @@ def size_cell(function: str, skew: str, s: int, drive: int, rules: Rules, clocke
             devices.append(SizedDevice(f"M{clk.kind.upper()}C{k}", clk.kind, clk.pin, nodes[k], nodes[k + 1],
                                        rules.snap_up(width * drive), rules.snap_up(length * factor), "precharge",
                                        width * drive))
+        devices = _with_foot(devices, clk, drive, ratio, length, rules, foot or foot_units())
         inputs = inputs + (clk.pin,)
+        logic = tuple((o, clk.logic(expr)) for o, expr in fn.logic)
     return CellSpec(
         name=cell_name(function, skew, s, drive, clocked), function=function,
         skew=None if s == 1 else skew, s=s, drive=drive,
         inputs=inputs, outputs=tuple(o for o, _ in fn.outputs), devices=tuple(devices),
-        ratio=ratio, logic=fn.logic, notes=tuple(notes))
+        ratio=ratio, logic=logic, notes=tuple(notes), clock=fn.clock,
+        data_logic=fn.logic if fn.clock else ())
+
+
+def _with_foot(devices: list[SizedDevice], clk: Clock, drive: int, ratio: float, length: float,
+               rules: Rules, units: dict[str, float]) -> list[SizedDevice]:
+    """The evaluation network moved off its rail onto a clocked device: LS, an nmos foot
+    (VSS -> foot) on CLK under the pull-down; HS, a pmos head (VDD -> head) on CLKN over
+    the pull-up.  The precharge stack is of the other kind, so the foot is `clk.kind`'s dual."""
+    kind = "n" if clk.kind == "p" else "p"
+    rail = "VSS" if kind == "n" else "VDD"
+    node = FOOT_NODE[kind]
+    unit = UNIT_NMOS_WIDTH * (1.0 if kind == "n" else ratio)
+    ideal = units[kind] * unit * drive
+    moved = [replace(d, source=node) if d.kind == kind and d.role != "precharge" and d.source == rail
+             else d for d in devices]
+    foot = SizedDevice(f"M{kind.upper()}F", kind, clk.pin, rail, node, rules.snap_up(ideal), length, "foot", ideal)
+    return moved + [foot]
 
 
 def split_rows(spec: CellSpec, rows: int, rules: Rules) -> CellSpec:
@@ -174,7 +218,9 @@ def plan_text(spec: CellSpec) -> str:
              f"{'balanced' if spec.s == 1 else spec.skew.upper()} S={spec.s}, drive x{spec.drive}",
              f"  unit inverter: Wn={UNIT_NMOS_WIDTH:.3f} um, Wp/Wn={spec.ratio:.3f} (benches/inverter_ratio.py)",
              "  skew by downsizing the reset network by S" + (
-                 "; precharge stack of two, longer L" if any(d.role == "precharge" for d in spec.devices) else ""),
+                 "; precharge stack of two, longer L; a clocked "
+                 + ("foot" if spec.clock and spec.clock.kind == "p" else "head") + " in series with the evaluation "
+                 "network (benches/foot.py)" if spec.clock else ""),
              f"  {'device':6} {'type':13} {'gate':5} {'source':6} {'drain':6} {'W/um':>6} {'L/um':>5}  role"]
     for d in spec.devices:
         dev = "sg13_lv_nmos" if d.kind == "n" else "sg13_lv_pmos"

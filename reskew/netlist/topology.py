@@ -16,14 +16,32 @@ from .. import ReskewError
 
 @dataclass(frozen=True)
 class Clock:
-    """A precharge network: a stack of `stack` devices on one clock pin.
+    """A clock pin with its two networks (the dissertation's clocked MS-CMOS gate, Fig. 5.4 b):
+    a precharge stack of `stack` devices, and one clocked device in series with the
+    evaluation network, so that in the reset phase the clock alone decides the output.
 
-    kind 'p': PMOS from VDD pulls the output high while the clock is 0 (LS);
-    kind 'n': NMOS to VSS pulls the output low while the clock is 1 (HS).
+    kind 'p' (LS, pin CLK): PMOS precharge from VDD pulls the output high while
+    CLK = 0; an NMOS foot between VSS and the pull-down opens it only while CLK = 1.
+    kind 'n' (HS, pin CLKN): NMOS precharge to VSS pulls the output low while
+    CLKN = 1; a PMOS head between VDD and the pull-up opens it only while CLKN = 0.
     """
     pin: str
     kind: str
     stack: int = 2
+
+    @property
+    def evaluate(self) -> int:
+        """The clock's level in the evaluate phase."""
+        return 1 if self.kind == "p" else 0
+
+    @property
+    def reset_level(self) -> int:
+        """The output's level in the reset phase (LS precharges high, HS low)."""
+        return 1 if self.kind == "p" else 0
+
+    def logic(self, data: str) -> str:
+        """The whole function: the data logic while evaluating, the reset level otherwise."""
+        return f"!{self.pin}|({data})" if self.kind == "p" else f"!{self.pin}&({data})"
 
 
 @dataclass(frozen=True)

@@ -198,7 +198,10 @@ def placements(spec: CellSpec, frame: RowFrame, finger_floor: float, rows: int =
         for left in groups[0]:
             for right in groups[1]:
                 candidates.append((left[0] + right[0] + 1, left[1] + right[1]))
-    for n_breaks, path in candidates:
+    folds = dict(zip("np", network_folds(spec, frame)))
+    own_fingers = any(d.role == "foot" and counts[d.name] > folds[d.kind] for d in spec.devices)
+    for n_breaks, path in ([] if own_fingers else candidates):
+        # (a foot with more fingers than its network's copies has no whole-copies drawing)
         yield place(spec, frame, finger_floor, cols, n_breaks, path, "copies")
     if not any(max(k) > 1 for k in col_counts):
         return                   # one finger a device: both styles are the same drawing
@@ -226,9 +229,11 @@ def _output_of(col: Column, spec: CellSpec) -> str:
 
 def network_folds(spec: CellSpec, frame: RowFrame) -> tuple[int, int]:
     """(n fold, p fold): for each network the least fold for which its widest
-    finger fits its row.  A network that fits is not folded for the other's sake."""
-    max_n = max((d.width for d in spec.devices if d.kind == "n"), default=0)
-    max_p = max((d.width for d in spec.devices if d.kind == "p"), default=0)
+    finger fits its row.  A network that fits is not folded for the other's sake.
+    A clocked cell's foot (or head) does not count: it takes its own fingers
+    (finger_counts), so that the one wide device does not fold its whole network."""
+    max_n = max((d.width for d in spec.devices if d.kind == "n" and d.role != "foot"), default=0)
+    max_p = max((d.width for d in spec.devices if d.kind == "p" and d.role != "foot"), default=0)
     folds = []
     for widest, budget in ((max_n, frame.n_budget), (max_p, frame.p_budget)):
         fold = next((f for f in range(1, MAX_FOLD + 1) if widest / f <= budget + 1e-9), None)
@@ -256,6 +261,9 @@ def finger_counts(spec: CellSpec, frame: RowFrame, contact_floor: float) -> dict
     out = {}
     for d in spec.devices:
         k = folds[d.kind]
+        if d.role == "foot":     # its own fold: the least number of fingers that fit its row
+            budget = frame.n_budget if d.kind == "n" else frame.p_budget
+            k = max(k, int(-(-round(d.width / budget, 6) // 1)))
         while k > 1 and _snap_grid(d.width / k, frame.grid) < contact_floor - 1e-9:
             k -= 1
         out[d.name] = k
@@ -376,7 +384,7 @@ def place(spec: CellSpec, frame: RowFrame, finger_floor: float, cols=None, break
                 sequence.append((g, nl, nr, pl, pr))
         if fold > 1:
             notes.append("fingers of each device side by side")
-    role = {d.name: d.role for d in spec.devices}
+    role = {d.name.split("_")[0]: d.role for d in spec.devices}    # a foot's parts: MNF_0 -> MNF
 
     def logic(name):
         return name is not None and role[name.split("_")[0]] != "precharge"

@@ -3,8 +3,9 @@ on the Verilog model, with the same vectors, at typ and slow.
 
 The vectors (tests/cases/vectors/<function>_<ls|hs>.txt) walk every input
 vector as an evaluation phase that starts from the inputs' reset values (and,
-for a clocked cell, from the clock's precharge phase), as the cells are used
-in monotonic logic.  At the end of every phase each output is sampled: the
+for a clocked cell, from the clock's precharge phase, the data inputs settling
+first while the clock still resets: every input state, clock included), as the
+cells are used in monotonic logic.  At the end of every phase each output is sampled: the
 analog value must be a full-swing logic level (below 10 % or above 90 % of
 VDD) and equal to what the Verilog model gives for the same inputs.
 """
@@ -221,7 +222,7 @@ def check_function(built_cells: list, models: Path, corners=("typ", "slow"), out
     for (name, *_), path in zip(to_extract, extract_many(to_extract, workers or sim.cpu_count())):
         nets[name] = Path(path)
     for b in built_cells:
-        clocked = any(d.role == "precharge" for d in b.spec.devices)
+        clocked = b.spec.clock is not None
         for pol in polarities(b):
             seq = read_sequence(vector_file(b.spec.function, pol, clocked))
             if set(seq.pins) != set(b.spec.inputs):

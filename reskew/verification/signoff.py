@@ -110,7 +110,10 @@ def width_reason(row) -> str:
     """What sets the cell's width, from its placement notes."""
     reasons = [n for n in row.notes if n.startswith(("folded", "no common Euler"))]
     if any(role == "precharge" for *_, role in row.devices):
-        reasons.append("two precharge gates (stack of two, 2x length) beside the logic gates")
+        reasons.append("two precharge gates (stack of two, longer L) beside the logic gates")
+    feet = sum(1 for *_, role in row.devices if role == "foot")
+    if feet:
+        reasons.append(f"the clocked foot's {feet} finger(s) in their own gate columns")
     return "; ".join(reasons) if reasons else "contacted gate pitch (Gat_a1 + 2 Cnt_f + Cnt_a) per gate plus the output bar"
 
 

@@ -92,7 +92,10 @@ def datasheet(result: dict, layout_png: Path, out: Path, kit: dict | None = None
     lines = [f"at slew {ch.COMMON[0]} ns, load {ch.COMMON[1]} pF:"]
     for e in result["arcs"]:
         p = ch.point(e, *ch.COMMON)
-        lines.append(f"  {e['related']}->{e['output']} ({e['sense'].split('_')[0]}): ")
+        when = ch.evaluate_when(info, e["related"])
+        lines.append(f"  {e['related']}->{e['output']} ({e['sense'].split('_')[0]}"
+                     + (f", when {when}" if when else ", the clock's arc" if e["related"] in ch.clock_pins(info)
+                        else "") + "):")
         lines.append(f"    eval ({ev}) {p[ev]['delay'] * 1000:.1f} ps, tr {p[ev]['transition'] * 1000:.1f} ps")
         lines.append(f"    reset ({rs}) {p[rs]['delay'] * 1000:.1f} ps, tr {p[rs]['transition'] * 1000:.1f} ps")
         lines.append(f"    internal energy rise/fall {p['rise']['energy'] * 1000:.2f}/{p['fall']['energy'] * 1000:.2f} fJ")

@@ -49,6 +49,12 @@ def liberty_function(expr: str) -> str:
     return expr.replace("&", "*").replace("|", "+")
 
 
+def sdf_cond(when: str) -> str:
+    """The SDF condition of a one-pin `when` (CLK -> CLK == 1'b1, !CLKN -> CLKN == 1'b0)."""
+    pin = when.lstrip("!")
+    return f"{pin} == 1'b{0 if when.startswith('!') else 1}"
+
+
 def cell_text(r: dict) -> list[str]:
     info = r["info"]
     name = r["cell"]
@@ -78,13 +84,15 @@ def cell_text(r: dict) -> list[str]:
             if e["output"] != o:
                 continue
             side = ", ".join(f"{k}={e['side'][k]}" for k in info["inputs"] if k in e["side"]) or "none"
+            when = ch.evaluate_when(info, e["related"])
+            cond = [f'  when : "{when}";', f'  sdf_cond : "{sdf_cond(when)}";'] if when else []
             t = [f"/* side inputs held at {side} */", "timing () {", f'  related_pin : "{e["related"]}";',
-                 f"  timing_sense : {e['sense']};", "  timing_type : combinational;"]
+                 f"  timing_sense : {e['sense']};", "  timing_type : combinational;"] + cond
             for kind, edge, q in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "transition"),
                                   ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "transition")):
                 t += _indent(_table(kind, TEMPLATE, ch.table(e, edge, q)), 2)
             t.append("}")
-            t += ["internal_power () {", f'  related_pin : "{e["related"]}";']
+            t += ["internal_power () {", f'  related_pin : "{e["related"]}";'] + cond[:1]
             for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
                 t += _indent(_table(kind, POWER_TEMPLATE, ch.table(e, edge, "energy")), 2)
             t.append("}")

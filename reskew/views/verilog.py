@@ -1,8 +1,8 @@
 """Verilog functional models with `specify` path delays from the typ Liberty.
 
 One module per cell: `assign` of each output's function (CellSpec.logic),
-VDD/VSS as inout ports, as in the kit's models; a pin absent from the logic
-(a clock) is a port with no effect on the function.  The specify block has
+VDD/VSS as inout ports, as in the kit's models; a clocked cell's is written with
+its clock: LS `Y = CLK ? f : 1'b1`, HS `Y = CLKN ? 1'b0 : f`.  The specify block has
 one path per characterised arc, delays (rise, fall) in ns at the report's
 common point (input slew 0.0966 ns, load 0.0234 pF) of the typ library.
 """
@@ -27,9 +27,15 @@ def module_text(result: dict) -> str:
     L = [f"// {name}: {info['function']}, skew {info.get('skew') or 'balanced'} S={info.get('s')}, "
          f"x{info.get('drive')}", f"module {name} ({', '.join(ports)});"]
     L += [f"  output {o};" for o in outs] + [f"  input {i};" for i in ins] + ["  inout VDD, VSS;"]
+    clock = info.get("clock")
     for o in outs:
         expr = info["logic"].get(o)
-        L.append(f"  assign {o} = {verilog_expr(expr)};" if expr else f"  assign {o} = 1'bx;")
+        if clock:    # the data logic while the clock evaluates, the reset level otherwise
+            data, pin, level = verilog_expr(info["data_logic"][o]), clock["pin"], f"1'b{clock['reset_level']}"
+            L.append(f"  assign {o} = {pin} ? {data} : {level};" if clock["evaluate"]
+                     else f"  assign {o} = {pin} ? {level} : {data};")
+        else:
+            L.append(f"  assign {o} = {verilog_expr(expr)};" if expr else f"  assign {o} = 1'bx;")
     if result["arcs"]:
         L.append("  specify")
         for e in result["arcs"]:

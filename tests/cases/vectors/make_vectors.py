@@ -4,7 +4,9 @@
 Monotonic use: every evaluation phase starts from the reset values of the
 inputs (LS: all low, its inputs rise; HS: all high, its inputs fall) and, for a
 clocked cell, from the precharge phase of the clock.  Each file walks every
-input vector as an evaluation phase, each preceded by a reset phase.
+input vector as an evaluation phase, each preceded by a reset phase; a clocked
+cell's data inputs first take their evaluation values while the clock still
+resets (a hold phase), so every input state, clock included, is sampled.
 
 Run from the repository root:  .venv/bin/python tests/cases/vectors/make_vectors.py
 """
@@ -37,6 +39,8 @@ def write(name: str, pins: list[str], polarity: str, clock: str | None = None):
         r = [reset] * len(pins) + ([clk_reset] if clock else [])
         e = list(vec) + ([clk_eval] if clock else [])
         lines.append("reset " + " ".join(r))
+        if clock:     # the inputs settle while the clock still resets: every state, clock included
+            lines.append("hold " + " ".join(list(vec) + [clk_reset]))
         lines.append("eval " + " ".join(e))
     (HERE / f"{name}_{polarity}.txt").write_text("\n".join(lines) + "\n")
 

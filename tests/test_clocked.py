@@ -1,0 +1,133 @@
+"""Gates of the clocked cells (issue 15): a clocked foot, the clock's own arcs, models with the clock.
+
+- Every clocked cell in every input state, clock included, at typ and slow after extraction is a
+  full-swing level equal to its model: tests/test_function_signoff.py runs the vectors
+  (tests/cases/vectors/*c_*.txt walk every state); here, the case just past it: a footless copy
+  fails, and the thresholds of the comparison one step either side.
+- The committed Liberty (typ and slow) has each clocked cell's CLK -> Y (LS) or CLKN -> Y (HS) arc,
+  combinational and negative_unate, and every data arc is conditioned on the clock's evaluate
+  level; lib/rsm.v models the clock.
+- The foot's cost: each clocked cell's evaluate-edge delay at the common point within 15 % of the
+  unclocked cell of the same function, S and drive (typ Liberty); a miss is a row of reports/unmet.md
+  (tests/unmet.py, family FOOT), and the limit is checked just past on each side.
+"""
+
+import re
+from dataclasses import replace
+
+import pytest
+
+import unmet as U
+from conftest import ROOT
+from reskew import char as ch
+from reskew.library import load_set
+from reskew.synth import cell_name_for
+from reskew.verification import simulate as sim
+from reskew.verification.function import compare
+from reskew.verification.resim import cell_blocks
+
+LIB = ROOT / "lib"
+CLOCKED = [r for r in load_set() if r.clocked]
+
+
+def _lib(corner: str) -> dict:
+    return cell_blocks((LIB / f"{ch.library_name(sim.corner(corner))}.lib").read_text())
+
+
+def footless(spec):
+    """A clocked cell's spec without its foot (or head): the evaluation network back on its rail,
+    as the clocked cells were drawn before issue 15."""
+    foot = next(d for d in spec.devices if d.role == "foot")
+    devices = tuple(replace(d, source=foot.source if d.source == foot.drain else d.source)
+                    for d in spec.devices if d is not foot)
+    return replace(spec, devices=devices)
+
+
+@pytest.mark.parametrize("name", ["rsm_nand2_ls2c_x1", "rsm_nor2_hs2c_x1"])
+def test_a_footless_copy_fails_the_function_check(name, work_dir, tmp_path):
+    """Just past the gate: the same cell drawn without its foot is checked like every cell (extracted,
+    every state of the committed vectors at typ, against lib/rsm.v) and must fail, in a reset state
+    with the data inputs at their evaluate values, at an intermediate level."""
+    from reskew.rules import load_rules
+    from reskew.synth import build_spec
+    from reskew.netlist.sizing import size_cell
+    from reskew.verification.function import check_function
+
+    req = next(r for r in CLOCKED if cell_name_for(r) == name)
+    rules = load_rules()
+    spec = footless(size_cell(req.function, req.skew, req.s, req.drive, rules, clocked=True))
+    assert not any(d.role == "foot" for d in spec.devices) and spec.name == name
+    built = build_spec(spec, rules)
+    res = check_function([built], LIB / "rsm.v", corners=("typ",), out=tmp_path)
+    assert len(res) == 1 and res[0].samples > 0
+    vdd = sim.corner("typ").vdd
+    middle = [f for f in res[0].failures if f[2] is not None and 0.1 * vdd < f[2] < 0.9 * vdd]
+    assert middle, f"{name} without its foot passed the function check: {res[0].failures}"
+
+
+@pytest.mark.parametrize("volts, expected, fails", [
+    (0.11, "0", True), (0.09, "0", False), (0.89, "1", True), (0.91, "1", False),
+    (0.0, "1", True), (1.0, "0", True)])
+def test_function_levels_just_past_each_threshold(volts, expected, fails):
+    """An output at 0.11 VDD where 0 is expected fails, at 0.09 VDD passes (and the same at 0.89 /
+    0.91 for 1); a full-swing level that is not the model's fails."""
+    c = sim.corner("typ")
+    r = compare("t", c, "ls", ["Y"], [[volts * c.vdd]], [["%s" % expected]])
+    assert r.samples == 1 and (not r.passed) is fails
+
+
+def _groups(block: str) -> list[tuple[str, str, str]]:
+    """(output pin, related pin, timing group text) of a cell block."""
+    pins = [(m.start(), m.group(1)) for m in re.finditer(r"(?m)^    pin \((\w+)\) \{", block)]
+    out = []
+    for m in re.finditer(r'timing \(\) \{\s*related_pin : "(\w+)";', block):
+        end = block.find("internal_power", m.end())
+        out.append(([n for p, n in pins if p < m.start()][-1], m.group(1), block[m.start():end]))
+    return out
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_liberty_has_the_clock_arcs_and_conditions_the_data_arcs(corner):
+    blocks = _lib(corner)
+    for r in CLOCKED:
+        name = cell_name_for(r)
+        clk, level = ("CLK", "CLK") if r.skew == "ls" else ("CLKN", "!CLKN")
+        groups = _groups(blocks[name])
+        clock = [g for o, rel, g in groups if rel == clk]
+        assert len(clock) == 1, f"{name} ({corner}): {len(clock)} {clk} -> Y arcs"
+        assert "timing_sense : negative_unate;" in clock[0] and "timing_type : combinational;" in clock[0]
+        assert "when :" not in clock[0]
+        assert "cell_rise" in clock[0] and "cell_fall" in clock[0]
+        data = [g for o, rel, g in groups if rel != clk]
+        assert {rel for o, rel, g in groups if rel != clk} == {"A", "B"}
+        for g in data:
+            assert f'when : "{level}";' in g, f"{name} ({corner}): a data arc without `when : {level}`"
+            assert f"sdf_cond : \"{level.lstrip('!')} == 1'b{0 if level.startswith('!') else 1}\";" in g
+        fn = re.search(r'function : "([^"]+)";', blocks[name]).group(1)
+        assert clk in fn, f"{name}: function {fn} does not name its clock"
+
+
+def test_verilog_models_have_the_clock():
+    text = (LIB / "rsm.v").read_text()
+    for r in CLOCKED:
+        name = cell_name_for(r)
+        module = re.search(rf"(?s)module {name} \(.*?endmodule", text).group(0)
+        data = "~(A&B)" if r.function == "nand2" else "~(A|B)"
+        want = f"assign Y = CLK ? {data} : 1'b1;" if r.skew == "ls" else f"assign Y = CLKN ? 1'b0 : {data};"
+        assert want in module, f"{name}: {module}"
+        assert re.search(rf"\({'CLK' if r.skew == 'ls' else 'CLKN'} -=> Y\) = \(", module), name
+
+
+def test_foot_delay_figures():
+    """Every clocked cell within the limit or listed in reports/unmet.md with its measured ratio."""
+    problems = U.compare(U.unmet_rows(), U.missed_foot_delays(), U.FOOT, U.same_ratio)
+    assert not problems, "\n".join(problems)
+
+
+@pytest.mark.parametrize("ratio, missed", [(1.15 * 1.005, True), (1.15 * 0.995, False), (1.15, False)])
+def test_a_foot_delay_just_past_its_limit_is_missed(ratio, missed):
+    """The same cell pair at a table value 0.5 % past the 15 % limit, and 0.5 % inside it."""
+    clocked = {"rsm_nand2_ls2c_x1": {"A": 0.100 * ratio, "B": 0.090}}
+    plain = {"rsm_nand2_ls2_x1": {"A": 0.100, "B": 0.095}}
+    found = U.foot_delay_misses(clocked, plain)
+    assert (f"{U.FOOT}rsm_nand2_ls2c_x1" in found) is missed
