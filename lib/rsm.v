@@ -354,10 +354,11 @@ module rsm_nand2_hs2c_x1 (Y, A, B, CLKN, VDD, VSS);
   input B;
   input CLKN;
   inout VDD, VSS;
-  assign Y = ~(A&B);
+  assign Y = CLKN ? 1'b0 : ~(A&B);
   specify
-    (A -=> Y) = (0.1854, 0.2592);
-    (B -=> Y) = (0.1818, 0.2548);
+    (A -=> Y) = (0.2059, 0.2659);
+    (B -=> Y) = (0.2020, 0.2616);
+    (CLKN -=> Y) = (0.1295, 0.2049);
   endspecify
 endmodule
 
@@ -368,10 +369,11 @@ module rsm_nand2_hs2c_x2 (Y, A, B, CLKN, VDD, VSS);
   input B;
   input CLKN;
   inout VDD, VSS;
-  assign Y = ~(A&B);
+  assign Y = CLKN ? 1'b0 : ~(A&B);
   specify
-    (A -=> Y) = (0.1268, 0.1680);
-    (B -=> Y) = (0.1225, 0.1617);
+    (A -=> Y) = (0.1397, 0.1739);
+    (B -=> Y) = (0.1348, 0.1676);
+    (CLKN -=> Y) = (0.0916, 0.1508);
   endspecify
 endmodule
 
@@ -408,10 +410,11 @@ module rsm_nand2_hs3c_x1 (Y, A, B, CLKN, VDD, VSS);
   input B;
   input CLKN;
   inout VDD, VSS;
-  assign Y = ~(A&B);
+  assign Y = CLKN ? 1'b0 : ~(A&B);
   specify
-    (A -=> Y) = (0.1830, 0.3498);
-    (B -=> Y) = (0.1806, 0.3456);
+    (A -=> Y) = (0.2033, 0.3598);
+    (B -=> Y) = (0.2007, 0.3551);
+    (CLKN -=> Y) = (0.1294, 0.2047);
   endspecify
 endmodule
 
@@ -422,10 +425,11 @@ module rsm_nand2_hs3c_x2 (Y, A, B, CLKN, VDD, VSS);
   input B;
   input CLKN;
   inout VDD, VSS;
-  assign Y = ~(A&B);
+  assign Y = CLKN ? 1'b0 : ~(A&B);
   specify
-    (A -=> Y) = (0.1234, 0.2210);
-    (B -=> Y) = (0.1210, 0.2169);
+    (A -=> Y) = (0.1365, 0.2308);
+    (B -=> Y) = (0.1338, 0.2268);
+    (CLKN -=> Y) = (0.0914, 0.1502);
   endspecify
 endmodule
 
@@ -462,10 +466,11 @@ module rsm_nand2_ls2c_x1 (Y, A, B, CLK, VDD, VSS);
   input B;
   input CLK;
   inout VDD, VSS;
-  assign Y = ~(A&B);
+  assign Y = CLK ? ~(A&B) : 1'b1;
   specify
-    (A -=> Y) = (0.3309, 0.1455);
-    (B -=> Y) = (0.3158, 0.1424);
+    (A -=> Y) = (0.3380, 0.1612);
+    (B -=> Y) = (0.3227, 0.1567);
+    (CLK -=> Y) = (0.3098, 0.1645);
   endspecify
 endmodule
 
@@ -476,10 +481,11 @@ module rsm_nand2_ls2c_x2 (Y, A, B, CLK, VDD, VSS);
   input B;
   input CLK;
   inout VDD, VSS;
-  assign Y = ~(A&B);
+  assign Y = CLK ? ~(A&B) : 1'b1;
   specify
-    (A -=> Y) = (0.2143, 0.1018);
-    (B -=> Y) = (0.1967, 0.0978);
+    (A -=> Y) = (0.2194, 0.1119);
+    (B -=> Y) = (0.1994, 0.1047);
+    (CLK -=> Y) = (0.2188, 0.1140);
   endspecify
 endmodule
 
@@ -516,10 +522,11 @@ module rsm_nand2_ls3c_x1 (Y, A, B, CLK, VDD, VSS);
   input B;
   input CLK;
   inout VDD, VSS;
-  assign Y = ~(A&B);
+  assign Y = CLK ? ~(A&B) : 1'b1;
   specify
-    (A -=> Y) = (0.4318, 0.1449);
-    (B -=> Y) = (0.4105, 0.1418);
+    (A -=> Y) = (0.4413, 0.1606);
+    (B -=> Y) = (0.4197, 0.1559);
+    (CLK -=> Y) = (0.3098, 0.1644);
   endspecify
 endmodule
 
@@ -530,10 +537,11 @@ module rsm_nand2_ls3c_x2 (Y, A, B, CLK, VDD, VSS);
   input B;
   input CLK;
   inout VDD, VSS;
-  assign Y = ~(A&B);
+  assign Y = CLK ? ~(A&B) : 1'b1;
   specify
-    (A -=> Y) = (0.3007, 0.1010);
-    (B -=> Y) = (0.2733, 0.0970);
+    (A -=> Y) = (0.3081, 0.1108);
+    (B -=> Y) = (0.2765, 0.1037);
+    (CLK -=> Y) = (0.2177, 0.1133);
   endspecify
 endmodule
 
@@ -916,10 +924,11 @@ module rsm_nor2_hs2c_x1 (Y, A, B, CLKN, VDD, VSS);
   input B;
   input CLKN;
   inout VDD, VSS;
-  assign Y = ~(A|B);
+  assign Y = CLKN ? 1'b0 : ~(A|B);
   specify
-    (A -=> Y) = (0.1885, 0.2619);
-    (B -=> Y) = (0.1846, 0.2484);
+    (A -=> Y) = (0.2118, 0.2695);
+    (B -=> Y) = (0.2056, 0.2557);
+    (CLKN -=> Y) = (0.2216, 0.2114);
   endspecify
 endmodule
 
@@ -930,10 +939,11 @@ module rsm_nor2_hs2c_x2 (Y, A, B, CLKN, VDD, VSS);
   input B;
   input CLKN;
   inout VDD, VSS;
-  assign Y = ~(A|B);
+  assign Y = CLKN ? 1'b0 : ~(A|B);
   specify
-    (A -=> Y) = (0.1253, 0.1954);
-    (B -=> Y) = (0.1202, 0.1777);
+    (A -=> Y) = (0.1408, 0.2032);
+    (B -=> Y) = (0.1326, 0.1842);
+    (CLKN -=> Y) = (0.1463, 0.1540);
   endspecify
 endmodule
 
@@ -970,10 +980,11 @@ module rsm_nor2_hs3c_x1 (Y, A, B, CLKN, VDD, VSS);
   input B;
   input CLKN;
   inout VDD, VSS;
-  assign Y = ~(A|B);
+  assign Y = CLKN ? 1'b0 : ~(A|B);
   specify
-    (A -=> Y) = (0.1877, 0.2702);
-    (B -=> Y) = (0.1839, 0.2560);
+    (A -=> Y) = (0.2108, 0.2782);
+    (B -=> Y) = (0.2047, 0.2636);
+    (CLKN -=> Y) = (0.2212, 0.2111);
   endspecify
 endmodule
 
@@ -984,10 +995,11 @@ module rsm_nor2_hs3c_x2 (Y, A, B, CLKN, VDD, VSS);
   input B;
   input CLKN;
   inout VDD, VSS;
-  assign Y = ~(A|B);
+  assign Y = CLKN ? 1'b0 : ~(A|B);
   specify
-    (A -=> Y) = (0.1245, 0.2592);
-    (B -=> Y) = (0.1194, 0.2325);
+    (A -=> Y) = (0.1399, 0.2704);
+    (B -=> Y) = (0.1317, 0.2419);
+    (CLKN -=> Y) = (0.1459, 0.1537);
   endspecify
 endmodule
 
@@ -1024,10 +1036,11 @@ module rsm_nor2_ls2c_x1 (Y, A, B, CLK, VDD, VSS);
   input B;
   input CLK;
   inout VDD, VSS;
-  assign Y = ~(A|B);
+  assign Y = CLK ? ~(A|B) : 1'b1;
   specify
-    (A -=> Y) = (0.3282, 0.1639);
-    (B -=> Y) = (0.3241, 0.1606);
+    (A -=> Y) = (0.3335, 0.1777);
+    (B -=> Y) = (0.3293, 0.1738);
+    (CLK -=> Y) = (0.2929, 0.1680);
   endspecify
 endmodule
 
@@ -1038,10 +1051,11 @@ module rsm_nor2_ls2c_x2 (Y, A, B, CLK, VDD, VSS);
   input B;
   input CLK;
   inout VDD, VSS;
-  assign Y = ~(A|B);
+  assign Y = CLK ? ~(A|B) : 1'b1;
   specify
-    (A -=> Y) = (0.2051, 0.1119);
-    (B -=> Y) = (0.1990, 0.1082);
+    (A -=> Y) = (0.2101, 0.1203);
+    (B -=> Y) = (0.2040, 0.1161);
+    (CLK -=> Y) = (0.2035, 0.1097);
   endspecify
 endmodule
 
@@ -1078,10 +1092,11 @@ module rsm_nor2_ls3c_x1 (Y, A, B, CLK, VDD, VSS);
   input B;
   input CLK;
   inout VDD, VSS;
-  assign Y = ~(A|B);
+  assign Y = CLK ? ~(A|B) : 1'b1;
   specify
-    (A -=> Y) = (0.4611, 0.1609);
-    (B -=> Y) = (0.4568, 0.1588);
+    (A -=> Y) = (0.4692, 0.1744);
+    (B -=> Y) = (0.4648, 0.1719);
+    (CLK -=> Y) = (0.2918, 0.1672);
   endspecify
 endmodule
 
@@ -1092,10 +1107,11 @@ module rsm_nor2_ls3c_x2 (Y, A, B, CLK, VDD, VSS);
   input B;
   input CLK;
   inout VDD, VSS;
-  assign Y = ~(A|B);
+  assign Y = CLK ? ~(A|B) : 1'b1;
   specify
-    (A -=> Y) = (0.2792, 0.1092);
-    (B -=> Y) = (0.2720, 0.1066);
+    (A -=> Y) = (0.2867, 0.1173);
+    (B -=> Y) = (0.2794, 0.1144);
+    (CLK -=> Y) = (0.2023, 0.1089);
   endspecify
 endmodule
 

@@ -74,10 +74,10 @@ Names: `rsm_<function>_<ls|hs><S>[c]_x<drive>`; at S = 1 LS and HS are the same 
 | oai21 | A1 A2 B1 → Y | Y = !((A1+A2)·B1) | s1 ls2 ls3 hs2 hs3 × x1 x2 |
 | aoi22 | A1 A2 B1 B2 → Y | Y = !(A1·A2 + B1·B2) | s1 ls2 ls3 hs2 hs3 × x1 x2 |
 | oai22 | A1 A2 B1 B2 → Y | Y = !((A1+A2)·(B1+B2)) | s1 ls2 ls3 hs2 hs3 × x1 x2 |
-| nand2 clocked LS | A B CLK → Y | Y = !(A·B); PMOS precharge stack pulls Y high while CLK = 0 | ls2c ls3c × x1 x2 |
-| nor2 clocked LS | A B CLK → Y | Y = !(A+B); PMOS precharge stack pulls Y high while CLK = 0 | ls2c ls3c × x1 x2 |
-| nand2 clocked HS | A B CLKN → Y | Y = !(A·B); NMOS precharge stack pulls Y low while CLKN = 1 | hs2c hs3c × x1 x2 |
-| nor2 clocked HS | A B CLKN → Y | Y = !(A+B); NMOS precharge stack pulls Y low while CLKN = 1 | hs2c hs3c × x1 x2 |
+| nand2 clocked LS | A B CLK → Y | Y = CLK ? !(A·B) : 1; PMOS precharge stack pulls Y high while CLK = 0, NMOS foot on CLK under the pull-down | ls2c ls3c × x1 x2 |
+| nor2 clocked LS | A B CLK → Y | Y = CLK ? !(A+B) : 1; PMOS precharge stack pulls Y high while CLK = 0, NMOS foot on CLK under the pull-down | ls2c ls3c × x1 x2 |
+| nand2 clocked HS | A B CLKN → Y | Y = CLKN ? 0 : !(A·B); NMOS precharge stack pulls Y low while CLKN = 1, PMOS head on CLKN over the pull-up | hs2c hs3c × x1 x2 |
+| nor2 clocked HS | A B CLKN → Y | Y = CLKN ? 0 : !(A+B); NMOS precharge stack pulls Y low while CLKN = 1, PMOS head on CLKN over the pull-up | hs2c hs3c × x1 x2 |
 | pg2 LS (`rsm_pg2_ls<S>_x<d>`) | G1 P1 G0 P0 → GN PN | GN = !(G1 + P1·G0), PN = !(P1·P0) | ls2 ls3 × x1 x2 |
 | pg2 HS (`rsm_pg2_hs<S>_x<d>`) | G1N P1N G0N P0N → G P | G = !(G1N·(P1N + G0N)), P = !(P1N + P0N) | hs2 hs3 × x1 x2 |
 | nor6 LS, two rows (`rsm_nor6_ls<S>_x<d>`) | A B C D E F → Y | Y = !(A+B+C+D+E+F) | ls2 ls3 × x1 x2 |
@@ -272,8 +272,9 @@ existing cell is of that kind), then `git revert 137a858` and cherry-pick 39abe9
    a row of `reports/unmet.md`. A device under the contact floor (Cnt_a + 2·Cnt_c = 0.30 µm) keeps its planned width:
    its diffusion is widened to the floor only around each contact (a **dog-bone**), and the gate beside a bone moves
    Gat_d clear of it (Gat_d + Cnt_c − Cnt_f = 0.03 µm a side). x2 doubles every width.
-3. **placement** (`reskew/placement`): gate columns pair each input's n and p device (a precharge device stands alone
-   and leaves a hole in the other diffusion). One order of columns that is an Euler trail in both diffusion graphs
+3. **placement** (`reskew/placement`): gate columns pair each input's n and p device (a precharge device or a clocked
+   foot stands alone and leaves a hole in the other diffusion; the foot takes its own fingers, so it does not fold
+   its network). One order of columns that is an Euler trail in both diffusion graphs
    (searched over all orders, fewest breaks first; a break is stated in the plan), so each poly gate is one straight
    line over both diffusions and neighbours share diffusion. **Each network folds by its own need**: the n and p
    folds are the least that fit each network's widest finger into its row, so a network that fits is not folded
@@ -382,17 +383,19 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   kit's `.spiceinit`): its default 2 spinning threads made parallel runs about 10x slower on a busy machine.
 - **Arcs** (`reskew/char.py`): every input to every output it can change, side inputs = the first vector (binary
   order) that sensitises it. The output functions are `CellSpec.logic`; a `.op` of every input vector on the
-  extracted netlist gives leakage per state and the DC truth table, which must equal the logic (a layout computing
-  another function fails characterisation). An input absent from the logic (CLK/CLKN) takes its truth table from the
-  DC levels (and there must be a clock state where the DC table equals the logic); states drawing a contention current
-  (> 1000 × the median leakage) sensitise no arc, which leaves clocked cells without CLK → Y arcs (see below).
+  extracted netlist gives leakage per state and the DC truth table, which must be full swing in every state and equal
+  the logic (a layout computing another function, or an intermediate level, fails characterisation). A clocked
+  cell's logic includes its clock (LS `!CLK | f`, HS `!CLKN & f`), so its CLK/CLKN → Y arc (combinational,
+  negative_unate) has the data inputs at their evaluate values, and its data arcs carry the clock's evaluate level
+  as `when` (`CLK` / `!CLKN`, with `sdf_cond`).
 - **Liberty** (`reskew/views/liberty.py`): the kit's units, thresholds and 7 × 7 index values; per arc
   `cell_rise/fall`, `rise/fall_transition`, `internal_power` (energy from VDD per output edge less the load's C·V²
   on a rise, less the static current), `leakage_power` per state with `when`, input pin capacitance
   (rise/fall, charge the input edge draws at 0.0966 ns / 23.4 fF over VDD), `function`, area. 5 significant digits.
   Corners: typ = mos_tt, VDD, 25 °C; slow = mos_ss, 0.9·VDD, 125 °C; named `rsm_<corner>_<V>V_<T>C` as the kit does.
-- **Verilog** (`reskew/views/verilog.py`): `assign` per output from `CellSpec.logic`, `specify` path delays
-  (rise, fall) from the typ results at 0.0966 ns / 23.4 fF.
+- **Verilog** (`reskew/views/verilog.py`): `assign` per output from `CellSpec.logic` (a clocked cell's with its
+  clock: LS `Y = CLK ? ~(A & B) : 1'b1`, HS `Y = CLKN ? 1'b0 : ~(A & B)`), `specify` path delays (rise, fall) of
+  every arc, the clock's included, from the typ results at 0.0966 ns / 23.4 fF.
 - **Datasheet** (`reskew/views/datasheet.py`): one PNG page per cell: layout picture, transistor table, truth table,
   area, pin capacitances, delay and transition against load at two slews, leakage per state, and a row against the
   nearest kit cell's Liberty.
@@ -455,7 +458,8 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
 
 - **Post-extraction function** (`reskew/verification/function.py`): each cell extracted with klayout-pex (2.5D), simulated
   in ngspice at typ (mos_tt, 1.20 V, 25 °C) and slow (mos_ss, 1.08 V, 125 °C) with every input vector, each from the
-  inputs' reset values and, for clocked cells, from the precharge phase (`tests/cases/vectors/`, written by
+  inputs' reset values and, for clocked cells, from the precharge phase with the data inputs settling while the clock
+  still resets, so every state, clock included, is sampled (`tests/cases/vectors/`, written by
   `make_vectors.py`); outputs sampled at full swing (< 10 % / > 90 % VDD) must equal Icarus on the Verilog models.
   The transient's step ceiling is 50 ps (every input corner is a breakpoint): against ngspice's default 10 ps it
   cut rsm_pg4_ls2_x1's typ run from 60.0 s to 17.6 s and moved no sampled level by more than 0.19 mV.
@@ -506,7 +510,8 @@ only a guard that reports "hung".
 **Unmet figures** (`reports/unmet.md`): every target not met today, with its measured value, where it is measured
 and its issue. `tests/test_unmet.py` measures each family (widths from the run's sign-off, the block's slack from
 the run's block, times from the bench results, which must be measured on the cores the target names, the pg4 x2
-set, the clocked cells' clock arcs in the typ Liberty; issue 14's: the skew each cell's drawing reaches, input
+set, the clocked cells' clock arcs in the typ Liberty, each clocked cell's evaluate delay within 1.15 × its unclocked
+sibling's (issue 15); issue 14's: the skew each cell's drawing reaches, input
 capacitance falling strictly from S = 1 to S = 2 to S = 3 in the committed typ Liberty, S = 2/3 x1 cells no wider
 than their S = 1 sibling, and every cell within (gate columns x fold + 1) contacted pitches plus one site) and fails
 on a figure met but listed or missed but not listed.

@@ -18,18 +18,17 @@ a test), the rest from the cell sets and the committed Liberty.
 | width rsm_nor3_hs2_x1 | ≤ 6 sites (sg13g2_nor3_1 5 + 1) | 10 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
 | width rsm_nor3_hs3_x1 | ≤ 6 sites (sg13g2_nor3_1 5 + 1) | 10 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
 | width rsm_aoi22_s1_x1 | ≤ 6 sites (sg13g2_a22oi_1 6) | 7 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| width rsm_nand2_ls2c_x1 | ≤ 5 sites (sg13g2_nand2_1 4 + 1) | 7 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| width rsm_nand2_ls3c_x1 | ≤ 5 sites (sg13g2_nand2_1 4 + 1) | 7 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| width rsm_nand2_hs2c_x1 | ≤ 5 sites (sg13g2_nand2_1 4 + 1) | 7 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| width rsm_nand2_hs3c_x1 | ≤ 5 sites (sg13g2_nand2_1 4 + 1) | 7 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| width rsm_nor2_ls2c_x1 | ≤ 5 sites (sg13g2_nor2_1 4 + 1) | 7 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| width rsm_nor2_ls3c_x1 | ≤ 5 sites (sg13g2_nor2_1 4 + 1) | 7 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| width rsm_nor2_hs2c_x1 | ≤ 5 sites (sg13g2_nor2_1 4 + 1) | 7 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| width rsm_nor2_hs3c_x1 | ≤ 5 sites (sg13g2_nor2_1 4 + 1) | 7 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
+| width rsm_nand2_ls2c_x1 | ≤ 5 sites (sg13g2_nand2_1 4 + 1) | 10 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
+| width rsm_nand2_ls3c_x1 | ≤ 5 sites (sg13g2_nand2_1 4 + 1) | 10 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
+| width rsm_nand2_hs2c_x1 | ≤ 5 sites (sg13g2_nand2_1 4 + 1) | 12 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
+| width rsm_nand2_hs3c_x1 | ≤ 5 sites (sg13g2_nand2_1 4 + 1) | 13 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
+| width rsm_nor2_ls2c_x1 | ≤ 5 sites (sg13g2_nor2_1 4 + 1) | 10 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
+| width rsm_nor2_ls3c_x1 | ≤ 5 sites (sg13g2_nor2_1 4 + 1) | 10 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
+| width rsm_nor2_hs2c_x1 | ≤ 5 sites (sg13g2_nor2_1 4 + 1) | 13 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
+| width rsm_nor2_hs3c_x1 | ≤ 5 sites (sg13g2_nor2_1 4 + 1) | 13 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
 | all-cells block worst slack, typ | ≥ 0 ns at the 4 ns clock | -1.318 ns | all-cells block (`make block`, reports/block.md) | #5 |
 | all-cells block worst slack, slow | ≥ 0 ns at the 4 ns clock | -4.742 ns | all-cells block (`make block`, reports/block.md) | #5 |
 | pg4 x2 cells in cells_pg4.toml | 4 (ls2, ls3, hs2, hs3) | 0 of 4 | cells_pg4.toml | #7 |
-| clocked cells with a clock arc in the typ Liberty | 16 of 16 (CLK → Y, CLKN → Y) | 0 of 16 | lib/rsm_typ_1p20V_25C.lib | #15 |
 | wider than its S = 1 sibling: rsm_nand2_ls3_x1 | ≤ 4 sites (rsm_nand2_s1_x1) | 5 sites (S = 1: 4 sites) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
 | wider than its S = 1 sibling: rsm_nand2_hs3_x1 | ≤ 4 sites (rsm_nand2_s1_x1) | 5 sites (S = 1: 4 sites) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
 | wider than its S = 1 sibling: rsm_nor2_hs2_x1 | ≤ 4 sites (rsm_nor2_s1_x1) | 5 sites (S = 1: 4 sites) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
@@ -141,3 +140,7 @@ a test), the rest from the cell sets and the committed Liberty.
 | skew not reached: rsm_pg4_ls3_x1 | S = 3 | S = 2.01 | sizing at the kit's minimum width (`reskew synth ... --plan`) | #14 |
 | skew not reached: rsm_pg4_hs2_x1 | S = 2 | S = 1.33 | sizing at the kit's minimum width (`reskew synth ... --plan`) | #14 |
 | skew not reached: rsm_pg4_hs3_x1 | S = 3 | S = 1.33 | sizing at the kit's minimum width (`reskew synth ... --plan`) | #14 |
+| clocked evaluate delay over the unclocked cell: rsm_nand2_hs2c_x2 | ≤ 1.15 × the unclocked cell's (worst data arc, 0.0966 ns / 0.0234 pF) | 1.163 (139.7 / 120.2 ps) | lib/rsm_typ_1p20V_25C.lib (benches/foot.py: no head up to 11 units meets it) | #15 |
+| clocked evaluate delay over the unclocked cell: rsm_nand2_hs3c_x2 | ≤ 1.15 × the unclocked cell's (worst data arc, 0.0966 ns / 0.0234 pF) | 1.161 (136.5 / 117.5 ps) | lib/rsm_typ_1p20V_25C.lib (benches/foot.py: no head up to 11 units meets it) | #15 |
+| clocked evaluate delay over the unclocked cell: rsm_nor2_hs2c_x2 | ≤ 1.15 × the unclocked cell's (worst data arc, 0.0966 ns / 0.0234 pF) | 1.175 (140.8 / 119.8 ps) | lib/rsm_typ_1p20V_25C.lib (benches/foot.py: no head up to 11 units meets it) | #15 |
+| clocked evaluate delay over the unclocked cell: rsm_nor2_hs3c_x2 | ≤ 1.15 × the unclocked cell's (worst data arc, 0.0966 ns / 0.0234 pF) | 1.176 (139.9 / 119.0 ps) | lib/rsm_typ_1p20V_25C.lib (benches/foot.py: no head up to 11 units meets it) | #15 |
