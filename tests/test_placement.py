@@ -1,5 +1,7 @@
 """Euler-path placement and folding."""
 
+import pytest
+
 from reskew.netlist.sizing import size_cell
 from reskew.placement.euler import place
 from reskew.placement.row import row_frame
@@ -78,3 +80,22 @@ def test_candidates_cover_both_fold_styles(kit_rules):
     styles = {("fingers of each device side by side" in p.notes) for p in
               placements(spec, row_frame(kit_rules), kit_rules.Cnt_a + 2 * kit_rules.Cnt_c)}
     assert styles == {True, False}
+
+
+def test_the_column_bound_counts_the_feet_own_fingers(kit_rules):
+    """Issue 14's bound (verification.devices.column_bound_um) for a clocked cell: the foot's column
+    counts the foot's fingers (3 of 0.935 um in rsm_nand2_ls2c_x1, whose networks fold once), each at
+    the logic gate's contacted pitch; without the foot the same cell's bound is three pitches less."""
+    from dataclasses import replace
+
+    from reskew.synth import build
+    from reskew.verification.devices import column_bound_um
+
+    b = build("nand2", "ls", 2, 1, rules=kit_rules, clocked=True)
+    foot = next(d for d in b.spec.devices if d.role == "foot")
+    fingers = sum(1 for c in b.placement.drawn if c[0].split("_")[0] == foot.name)
+    assert fingers == 3 and max(b.placement.n_fold, b.placement.p_fold) == 1
+    pitch = kit_rules.snap_up(kit_rules.Cnt_a + 2 * kit_rules.Cnt_f + max(kit_rules.Gat_a1, kit_rules.Gat_a2))
+    without = replace(b.spec, devices=tuple(d for d in b.spec.devices if d is not foot))
+    assert column_bound_um(b.spec, b.placement, kit_rules) == pytest.approx(
+        column_bound_um(without, b.placement, kit_rules) + fingers * pitch, abs=1e-9)

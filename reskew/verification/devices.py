@@ -107,15 +107,23 @@ def alike_cells(cells: dict[str, tuple[str, tuple]]) -> list[tuple[str, str]]:
 def column_bound_um(spec, placement, rules) -> float:
     """Issue 14's width bound: (gate columns + 1) contacted pitches plus one site, the columns
     being the unfolded Euler path's (one per n/p device pair) times the larger of the n and
-    p finger counts; each column at the contacted pitch of its own gate length."""
-    from ..placement.euler import columns
+    p finger counts; each column at the contacted pitch of its own gate length.  A clocked
+    cell's foot has fingers of its own (placement.euler.finger_counts): its column counts
+    them where they are more than the fold."""
+    from ..placement.euler import columns, drawn_widths
 
     def pitch(length):
         return rules.snap_up(rules.Cnt_a + 2 * rules.Cnt_f + length)
 
     fold = max(placement.n_fold, placement.p_fold)
+    fingers = drawn_widths(placement.drawn)
+
+    def times(c):
+        dev = c.n or c.p
+        return max(fold, fingers[dev.name][1]) if dev.role == "foot" else fold
+
     cols = columns(spec)
-    return round(sum(pitch((c.n or c.p).length) for c in cols) * fold
+    return round(sum(pitch((c.n or c.p).length) * times(c) for c in cols)
                  + pitch(max(rules.Gat_a1, rules.Gat_a2)) + rules.site_width, 6)
 
 

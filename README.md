@@ -87,10 +87,16 @@ Names: `rsm_<function>_<ls|hs><S>[c]_x<drive>`; at S = 1 LS and HS are the same 
 Precharge devices are a stack of two, longer than the logic devices (`PRECHARGE_SIZE` in `reskew/netlist/sizing.py`;
 the plan prints W and L): PMOS (LS) W = 1.20 µm, L = 0.17 µm; NMOS (HS) W = 0.80 µm, L = 0.26 µm per x1 device.
 `benches/precharge.py` shows in ngspice (typ, 1.2 V, 0.0234 pF, 1 GHz clock) that the stack alone precharges Y
-within the 500 ps reset half-period: worst 451 ps (LS x1) and 271 ps (HS x1); with the whole cell, worst 322 ps
-(`benches/precharge.result.yaml`). Results per cell (width, area against the nearest kit cell,
-transistor sizes, DRC, LVS, generation time, and every missed width target with what sets the width):
-`reports/cells.md`.
+within the 500 ps reset half-period: worst 451 ps (LS x1) and 271 ps (HS x1); with the whole cell, worst 326 ps
+(`benches/precharge.result.yaml`). A clocked device in series with the evaluation network (the dissertation's
+clocked MS-CMOS gate, Fig. 5.4 b) makes the clock alone decide the reset: LS an NMOS foot on CLK between VSS and the
+pull-down, HS a PMOS head on CLKN between VDD and the pull-up, at the logic length, in gate columns of its own.
+Its width is a number of unit devices × drive chosen by `benches/foot.py` (extracted layouts, typ): the least that
+keeps the evaluate delay at the common point within 1.15 × the unclocked cell of the same S and drive, 7 units for
+the foot (2.80 µm at x1), 9 for the head (5.42 µm at x1; `benches/foot.result.yaml`). The HS x2 cells stay at
+1.16–1.18 × with any head up to 11 units (rows of `reports/unmet.md`). Results per cell (width, area against the
+nearest kit cell, transistor sizes, DRC, LVS, generation time, and every missed width target with what sets the
+width): `reports/cells.md`.
 
 ## Double-height cells (issue 7)
 
@@ -421,17 +427,11 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   small difference of large numbers, and that point's table value went from 10.2 to 5.8 fJ. Recompiling the kit's
   own `psp103.va` with this machine's OpenVAF gave identical results 7 % faster (measured by the session before;
   not used: the kit's compiled model is what the kit ships).
-- **Clocked cells have no CLK/CLKN → Y arc, and none is added** (checked, measured on the extracted
-  rsm_nand2_ls2c_x1, slew 0.0966 ns, load 0.0234 pF). The precharge stack is in parallel with the static pull-up,
-  so the clock moves Y only when the evaluation network is on (A = B = 1): CLK falling then leaves Y at 0.180 V (typ;
-  0.169 V slow), drawing 84 µA (typ; 50 µA slow) — contention, not an edge. With the data inputs at their reset
-  values, as a monotonic pipeline precharges, Y is already high through the static network and CLK falling changes
-  nothing (Y stays at VDD). What the clock does is speed the data inputs' own reset: A falling alone resets Y in
-  331 ps (typ; 511 ps slow), A and CLK falling together in 178 ps (typ; 255 ps slow). That is a two-input event, and
-  a Liberty arc has one related pin: stating it as CLK → Y would describe an edge the clock alone cannot make. So only
-  the data arcs (clock in the evaluate state) are characterised, and the reset-edge tables of a clocked cell are
-  those without the clock's help (pessimistic). Runs use every core the process may use (`sched_getaffinity`, so
-  `taskset` is honoured) with a rich progress bar.
+- **Clocked cells**: with the foot, every input state is full swing (`rsm_nand2_ls2c_x1` at A = B = 1, CLK = 0:
+  0.180 V and 84 µA of contention before; now at VDD, 120 pW). The clock's arc is characterised like every other:
+  CLK → Y (LS) rises from the falling clock (the precharge) and falls from the rising clock (evaluation through the
+  foot), with the data inputs at their evaluate values; CLKN → Y (HS) the dual.
+- Runs use every core the process may use (`sched_getaffinity`, so `taskset` is honoured) with a rich progress bar.
 
 Gates in `make test` (`tests/test_views_char.py`):
 the committed LEF equals the one regenerated from the layouts (whole library, cheap); OpenROAD reads the kit's tech

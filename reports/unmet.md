@@ -26,8 +26,8 @@ a test), the rest from the cell sets and the committed Liberty.
 | width rsm_nor2_ls3c_x1 | ≤ 5 sites (sg13g2_nor2_1 4 + 1) | 10 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
 | width rsm_nor2_hs2c_x1 | ≤ 5 sites (sg13g2_nor2_1 4 + 1) | 13 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
 | width rsm_nor2_hs3c_x1 | ≤ 5 sites (sg13g2_nor2_1 4 + 1) | 13 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| all-cells block worst slack, typ | ≥ 0 ns at the 4 ns clock | -1.318 ns | all-cells block (`make block`, reports/block.md) | #5 |
-| all-cells block worst slack, slow | ≥ 0 ns at the 4 ns clock | -4.742 ns | all-cells block (`make block`, reports/block.md) | #5 |
+| all-cells block worst slack, typ | ≥ 0 ns at the 4 ns clock | -1.319 ns | all-cells block (`make block`, reports/block.md) | #5 |
+| all-cells block worst slack, slow | ≥ 0 ns at the 4 ns clock | -4.707 ns | all-cells block (`make block`, reports/block.md) | #5 |
 | pg4 x2 cells in cells_pg4.toml | 4 (ls2, ls3, hs2, hs3) | 0 of 4 | cells_pg4.toml | #7 |
 | wider than its S = 1 sibling: rsm_nand2_ls3_x1 | ≤ 4 sites (rsm_nand2_s1_x1) | 5 sites (S = 1: 4 sites) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
 | wider than its S = 1 sibling: rsm_nand2_hs3_x1 | ≤ 4 sites (rsm_nand2_s1_x1) | 5 sites (S = 1: 4 sites) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
@@ -105,21 +105,18 @@ a test), the rest from the cell sets and the committed Liberty.
 | wider than its column bound: rsm_oai22_hs2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.07 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
 | wider than its column bound: rsm_oai22_hs3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.03 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
 | wider than its column bound: rsm_oai22_hs3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.07 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
-| wider than its column bound: rsm_nand2_ls2c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.11 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
-| wider than its column bound: rsm_nand2_ls2c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.23 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
-| wider than its column bound: rsm_nand2_ls3c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.11 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
-| wider than its column bound: rsm_nand2_ls3c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.28 um (bound 5.23 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
-| wider than its column bound: rsm_nand2_hs2c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.29 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
-| wider than its column bound: rsm_nand2_hs2c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 6.24 um (bound 5.59 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
-| wider than its column bound: rsm_nand2_hs3c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.29 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
-| wider than its column bound: rsm_nor2_ls2c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.11 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
-| wider than its column bound: rsm_nor2_ls2c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.23 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
-| wider than its column bound: rsm_nor2_ls3c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.11 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
-| wider than its column bound: rsm_nor2_ls3c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.23 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
-| wider than its column bound: rsm_nor2_hs2c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.29 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
-| wider than its column bound: rsm_nor2_hs2c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.59 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
-| wider than its column bound: rsm_nor2_hs3c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 3.36 um (bound 3.29 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
-| wider than its column bound: rsm_nor2_hs3c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 5.76 um (bound 5.59 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand2_ls2c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.64 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand2_ls2c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 8.64 um (bound 8.29 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand2_ls3c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.64 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand2_ls3c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 8.64 um (bound 8.29 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nand2_hs3c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 6.24 um (bound 5.84 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_ls2c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.64 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_ls2c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 8.64 um (bound 8.29 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_ls3c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.64 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_ls3c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 8.64 um (bound 8.29 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_hs2c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 6.24 um (bound 5.84 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_hs3c_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 6.24 um (bound 5.84 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| wider than its column bound: rsm_nor2_hs3c_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 10.56 um (bound 10.18 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
 | wider than its column bound: rsm_pg2_ls2_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.32 um (bound 3.54 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
 | wider than its column bound: rsm_pg2_ls2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 8.64 um (bound 6.09 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
 | wider than its column bound: rsm_pg2_ls3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 3.54 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
