@@ -384,7 +384,7 @@ def place(spec: CellSpec, frame: RowFrame, finger_floor: float, cols=None, break
                 sequence.append((g, nl, nr, pl, pr))
         if fold > 1:
             notes.append("fingers of each device side by side")
-    role = {d.name.split("_")[0]: d.role for d in spec.devices}    # a foot's parts: MNF_0 -> MNF
+    role = {d.name: d.role for d in spec.devices}
 
     def logic(name):
         return name is not None and role[name.split("_")[0]] != "precharge"

@@ -553,12 +553,16 @@ it); the rail keeps its other stacks and the ring at both ends. `reports/block.m
 removed. **A user placing our two-row cells under another grid needs the same step** (or a grid without stacks
 on the middle rails); the cell-side cure, joining the rows' outputs under the rail instead of over it (as the
 inputs' poly already is), is not built.
-Last run (`reports/block.md`, 2 cores by `taskset -c 0,1 make block`, 2026-12-17, beside benches on the other
-cores; the library after issue 14's per-network folds and dog-bones): 122 cells (118 of `cells.toml` and the 4 pg4 x1
-of `cells_pg4.toml`; 8 two-row), 2249.9 µm² of our cells (2391.4 before), 1 grid via stack taken out (over
-`rsm_nor6_ls2_x1`'s Y, instance s12_ls_3), router 0 violations, 8 of 8 two-row instances on VSS-below rows, kit DRC 0,
-kit LVS PASS, 478 s. An 8-core run gave the same slacks. The generated netlist has 14 stages, and the worst path does
-not fit the SDC's 4 ns virtual clock (slack −1.318 ns typ, −4.742 ns slow; −0.799/−3.782 before issue 14: the stronger
-skew makes the reset edges, which STA times too, slower; the block's gates do not include timing).
+Last run (`reports/block.md`, 4 cores by `taskset -c 4-7 make block`, 2026-12-17, beside the block bench on two
+other cores; the library after issue 15's clocked feet): 122 cells (118 of `cells.toml` and the 4 pg4 x1 of
+`cells_pg4.toml`; 8 two-row), 2422.2 µm² of our cells (2249.9 before the feet), in a core grown with them to
+62.40 × 64.26 µm (61 % utilisation; at the former 60.00 × 60.48 µm, 68 %, the detailed router took 943 s on 2 cores
+over one Metal1 spacing between two aoi22 outputs), router 0 violations, 8 of 8 two-row instances on VSS-below rows,
+kit DRC 0, kit LVS PASS, 321 s; `benches/block_time.py` on 2 cores: 442.6 s. The generated netlist has 14 stages,
+and the worst path does not fit the SDC's 4 ns virtual clock (slack −1.386 ns typ, −4.817 ns slow; −1.318/−4.742 in
+the smaller core before the feet; −0.799/−3.782 before issue 14: the stronger skew makes the reset edges, which STA
+times too, slower; the block's gates do not include timing). OpenSTA also reports the worst path through a clocked
+cell's clock pin (`report_checks -through [get_pins */CLK]`, and `*/CLKN`): from `clk` through
+`rsm_nor2_ls2c_x1`'s CLK, slack 1.997 ns typ, and through `rsm_nand2_hs3c_x2`'s CLKN, 1.601 ns typ.
 Cells are drawn so that every input pad has a Metal2 escape (`reskew/drawing/access.py`), and the LEF carries
 the cells' Via1 cuts: both were needed for a clean route and a clean kit DRC of the routed block.

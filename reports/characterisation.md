@@ -85,10 +85,10 @@ plus one fall of the output, load included.
 | rsm_nand2_hs2_x2 | ours | 7.258 | rise | 120.2 | 105.0 | 150.9 | 134.2 | 4.384 | 63.0 | 41.86 |
 | ↳ sg13g2_nand2_2 | kit (ours) | 10.886 | rise | 90.2 | 65.2 | 110.9 | 81.0 | 8.138 | 116.5 | 46.45 |
 | ↳ sg13g2_nand2_2 | kit (lib) | 10.886 | rise | 133.5 | 115.5 | 170.2 | 151.7 | 5.713 | 160.6 | — |
-| rsm_nand2_hs2c_x1 | ours | 12.701 | rise | 185.4 | 196.1 | 259.2 | 277.1 | 2.372 | 55578783.5 | 39.54 |
+| rsm_nand2_hs2c_x1 | ours | 21.773 | rise | 205.9 | 223.9 | 265.9 | 285.8 | 15.728 | 159.7 | 48.71 |
 | ↳ sg13g2_nand2_1 | kit (ours) | 7.258 | rise | 123.3 | 108.9 | 156.9 | 141.9 | 4.238 | 58.6 | 40.47 |
 | ↳ sg13g2_nand2_1 | kit (lib) | 7.258 | rise | 133.5 | 115.4 | 165.6 | 146.4 | 2.978 | 81.2 | — |
-| rsm_nand2_hs2c_x2 | ours | 23.587 | rise | 126.8 | 113.3 | 168.0 | 153.3 | 4.556 | 110301963.6 | 45.38 |
+| rsm_nand2_hs2c_x2 | ours | 38.102 | rise | 139.7 | 130.6 | 173.9 | 160.7 | 31.241 | 314.4 | 62.16 |
 | ↳ sg13g2_nand2_2 | kit (ours) | 10.886 | rise | 90.2 | 65.2 | 110.9 | 81.0 | 8.138 | 116.5 | 46.45 |
 | ↳ sg13g2_nand2_2 | kit (lib) | 10.886 | rise | 133.5 | 115.5 | 170.2 | 151.7 | 5.713 | 160.6 | — |
 | rsm_nand2_hs3_x1 | ours | 9.072 | rise | 178.6 | 188.1 | 340.4 | 383.7 | 2.128 | 30.0 | 37.85 |
@@ -97,10 +97,10 @@ plus one fall of the output, load included.
 | rsm_nand2_hs3_x2 | ours | 7.258 | rise | 117.5 | 103.1 | 208.3 | 206.4 | 3.805 | 58.5 | 40.74 |
 | ↳ sg13g2_nand2_2 | kit (ours) | 10.886 | rise | 90.2 | 65.2 | 110.9 | 81.0 | 8.138 | 116.5 | 46.45 |
 | ↳ sg13g2_nand2_2 | kit (lib) | 10.886 | rise | 133.5 | 115.5 | 170.2 | 151.7 | 5.713 | 160.6 | — |
-| rsm_nand2_hs3c_x1 | ours | 12.701 | rise | 183.0 | 194.4 | 349.8 | 396.5 | 2.082 | 55578782.6 | 39.07 |
+| rsm_nand2_hs3c_x1 | ours | 23.587 | rise | 203.3 | 222.2 | 359.8 | 409.2 | 15.724 | 158.8 | 48.64 |
 | ↳ sg13g2_nand2_1 | kit (ours) | 7.258 | rise | 123.3 | 108.9 | 156.9 | 141.9 | 4.238 | 58.6 | 40.47 |
 | ↳ sg13g2_nand2_1 | kit (lib) | 7.258 | rise | 133.5 | 115.4 | 165.6 | 146.4 | 2.978 | 81.2 | — |
-| rsm_nand2_hs3c_x2 | ours | 19.958 | rise | 123.4 | 110.9 | 221.0 | 223.5 | 3.775 | 110301962.3 | 43.94 |
+| rsm_nand2_hs3c_x2 | ours | 34.474 | rise | 136.5 | 128.7 | 230.8 | 236.1 | 31.247 | 313.0 | 61.79 |
 | ↳ sg13g2_nand2_2 | kit (ours) | 10.886 | rise | 90.2 | 65.2 | 110.9 | 81.0 | 8.138 | 116.5 | 46.45 |
 | ↳ sg13g2_nand2_2 | kit (lib) | 10.886 | rise | 133.5 | 115.5 | 170.2 | 151.7 | 5.713 | 160.6 | — |
 | rsm_nand2_ls2_x1 | ours | 7.258 | fall | 141.9 | 127.1 | 322.4 | 370.2 | 2.747 | 23.8 | 39.16 |
@@ -109,10 +109,10 @@ plus one fall of the output, load included.
 | rsm_nand2_ls2_x2 | ours | 12.701 | fall | 97.7 | 70.7 | 207.2 | 210.9 | 5.264 | 49.9 | 43.79 |
 | ↳ sg13g2_nand2_2 | kit (ours) | 10.886 | fall | 110.9 | 81.0 | 90.2 | 65.2 | 8.138 | 116.5 | 46.45 |
 | ↳ sg13g2_nand2_2 | kit (lib) | 10.886 | fall | 170.2 | 151.7 | 133.5 | 115.5 | 5.713 | 160.6 | — |
-| rsm_nand2_ls2c_x1 | ours | 12.701 | fall | 145.5 | 131.6 | 330.9 | 383.0 | 2.703 | 12634691.2 | 40.48 |
+| rsm_nand2_ls2c_x1 | ours | 18.144 | fall | 164.5 | 151.6 | 338.0 | 392.2 | 11.634 | 52.6 | 47.71 |
 | ↳ sg13g2_nand2_1 | kit (ours) | 7.258 | fall | 156.9 | 141.9 | 123.3 | 108.9 | 4.238 | 58.6 | 40.47 |
 | ↳ sg13g2_nand2_1 | kit (lib) | 7.258 | fall | 165.6 | 146.4 | 133.5 | 115.4 | 2.978 | 81.2 | — |
-| rsm_nand2_ls2c_x2 | ours | 21.773 | fall | 101.8 | 75.0 | 214.3 | 217.2 | 5.313 | 25269382.4 | 46.83 |
+| rsm_nand2_ls2c_x2 | ours | 32.659 | fall | 114.0 | 84.5 | 219.4 | 222.4 | 23.268 | 105.2 | 60.12 |
 | ↳ sg13g2_nand2_2 | kit (ours) | 10.886 | fall | 110.9 | 81.0 | 90.2 | 65.2 | 8.138 | 116.5 | 46.45 |
 | ↳ sg13g2_nand2_2 | kit (lib) | 10.886 | fall | 170.2 | 151.7 | 133.5 | 115.5 | 5.713 | 160.6 | — |
 | rsm_nand2_ls3_x1 | ours | 9.072 | fall | 141.3 | 126.8 | 420.3 | 495.8 | 2.547 | 17.3 | 39.03 |
@@ -121,10 +121,10 @@ plus one fall of the output, load included.
 | rsm_nand2_ls3_x2 | ours | 12.701 | fall | 96.6 | 70.0 | 284.4 | 307.6 | 4.909 | 40.6 | 43.16 |
 | ↳ sg13g2_nand2_2 | kit (ours) | 10.886 | fall | 110.9 | 81.0 | 90.2 | 65.2 | 8.138 | 116.5 | 46.45 |
 | ↳ sg13g2_nand2_2 | kit (lib) | 10.886 | fall | 170.2 | 151.7 | 133.5 | 115.5 | 5.713 | 160.6 | — |
-| rsm_nand2_ls3c_x1 | ours | 12.701 | fall | 144.9 | 131.4 | 431.8 | 513.0 | 2.499 | 12634671.9 | 40.35 |
+| rsm_nand2_ls3c_x1 | ours | 18.144 | fall | 164.4 | 151.2 | 441.3 | 525.3 | 11.628 | 48.3 | 47.68 |
 | ↳ sg13g2_nand2_1 | kit (ours) | 7.258 | fall | 156.9 | 141.9 | 123.3 | 108.9 | 4.238 | 58.6 | 40.47 |
 | ↳ sg13g2_nand2_1 | kit (lib) | 7.258 | fall | 165.6 | 146.4 | 133.5 | 115.4 | 2.978 | 81.2 | — |
-| rsm_nand2_ls3c_x2 | ours | 19.958 | fall | 101.0 | 74.7 | 300.7 | 331.6 | 4.863 | 25269377.8 | 46.38 |
+| rsm_nand2_ls3c_x2 | ours | 32.659 | fall | 113.3 | 83.8 | 308.1 | 338.9 | 23.269 | 100.6 | 59.68 |
 | ↳ sg13g2_nand2_2 | kit (ours) | 10.886 | fall | 110.9 | 81.0 | 90.2 | 65.2 | 8.138 | 116.5 | 46.45 |
 | ↳ sg13g2_nand2_2 | kit (lib) | 10.886 | fall | 170.2 | 151.7 | 133.5 | 115.5 | 5.713 | 160.6 | — |
 | rsm_nand2_s1_x1 | ours | 7.258 | fall | 144.9 | 129.4 | 189.3 | 196.6 | 3.288 | 38.4 | 40.07 |
@@ -199,10 +199,10 @@ plus one fall of the output, load included.
 | rsm_nor2_hs2_x2 | ours | 12.701 | rise | 119.8 | 103.7 | 187.0 | 170.4 | 5.938 | 98.9 | 45.28 |
 | ↳ sg13g2_nor2_2 | kit (ours) | 10.886 | rise | 131.8 | 114.7 | 83.4 | 51.1 | 8.086 | 107.9 | 47.25 |
 | ↳ sg13g2_nor2_2 | kit (lib) | 10.886 | rise | 136.9 | 120.2 | 92.0 | 62.2 | 5.803 | 165.9 | — |
-| rsm_nor2_hs2c_x1 | ours | 12.701 | rise | 188.5 | 199.4 | 261.9 | 278.7 | 3.012 | 16656195.6 | 41.26 |
+| rsm_nor2_hs2c_x1 | ours | 23.587 | rise | 221.6 | 229.6 | 269.5 | 288.5 | 15.672 | 116.3 | 51.22 |
 | ↳ sg13g2_nor2_1 | kit (ours) | 7.258 | rise | 199.2 | 210.2 | 109.5 | 81.9 | 4.179 | 54.0 | 40.62 |
 | ↳ sg13g2_nor2_1 | kit (lib) | 7.258 | rise | 204.0 | 209.5 | 123.2 | 93.2 | 3.041 | 82.9 | — |
-| rsm_nor2_hs2c_x2 | ours | 21.773 | rise | 125.3 | 110.7 | 195.4 | 181.9 | 5.896 | 33312541.4 | 48.20 |
+| rsm_nor2_hs2c_x2 | ours | 38.102 | rise | 146.3 | 128.3 | 203.2 | 191.3 | 31.094 | 232.4 | 65.81 |
 | ↳ sg13g2_nor2_2 | kit (ours) | 10.886 | rise | 131.8 | 114.7 | 83.4 | 51.1 | 8.086 | 107.9 | 47.25 |
 | ↳ sg13g2_nor2_2 | kit (lib) | 10.886 | rise | 136.9 | 120.2 | 92.0 | 62.2 | 5.803 | 165.9 | — |
 | rsm_nor2_hs3_x1 | ours | 9.072 | rise | 183.4 | 193.2 | 264.4 | 279.2 | 2.945 | 49.1 | 40.00 |
@@ -211,10 +211,10 @@ plus one fall of the output, load included.
 | rsm_nor2_hs3_x2 | ours | 12.701 | rise | 119.0 | 103.3 | 247.2 | 244.4 | 5.661 | 97.2 | 44.98 |
 | ↳ sg13g2_nor2_2 | kit (ours) | 10.886 | rise | 131.8 | 114.7 | 83.4 | 51.1 | 8.086 | 107.9 | 47.25 |
 | ↳ sg13g2_nor2_2 | kit (lib) | 10.886 | rise | 136.9 | 120.2 | 92.0 | 62.2 | 5.803 | 165.9 | — |
-| rsm_nor2_hs3c_x1 | ours | 12.701 | rise | 187.7 | 199.0 | 270.2 | 287.3 | 2.901 | 16656195.5 | 41.12 |
+| rsm_nor2_hs3c_x1 | ours | 23.587 | rise | 221.2 | 228.9 | 278.2 | 297.1 | 15.672 | 116.2 | 51.13 |
 | ↳ sg13g2_nor2_1 | kit (ours) | 7.258 | rise | 199.2 | 210.2 | 109.5 | 81.9 | 4.179 | 54.0 | 40.62 |
 | ↳ sg13g2_nor2_1 | kit (lib) | 7.258 | rise | 204.0 | 209.5 | 123.2 | 93.2 | 3.041 | 82.9 | — |
-| rsm_nor2_hs3c_x2 | ours | 21.773 | rise | 124.5 | 110.1 | 259.2 | 260.9 | 5.610 | 33312540.6 | 47.89 |
+| rsm_nor2_hs3c_x2 | ours | 39.917 | rise | 145.9 | 127.6 | 270.4 | 274.4 | 31.092 | 231.5 | 65.62 |
 | ↳ sg13g2_nor2_2 | kit (ours) | 10.886 | rise | 131.8 | 114.7 | 83.4 | 51.1 | 8.086 | 107.9 | 47.25 |
 | ↳ sg13g2_nor2_2 | kit (lib) | 10.886 | rise | 136.9 | 120.2 | 92.0 | 62.2 | 5.803 | 165.9 | — |
 | rsm_nor2_ls2_x1 | ours | 7.258 | fall | 159.7 | 149.4 | 318.5 | 372.2 | 2.415 | 29.7 | 38.42 |
@@ -223,10 +223,10 @@ plus one fall of the output, load included.
 | rsm_nor2_ls2_x2 | ours | 7.258 | fall | 106.3 | 78.1 | 193.1 | 201.5 | 4.382 | 58.0 | 42.04 |
 | ↳ sg13g2_nor2_2 | kit (ours) | 10.886 | fall | 83.4 | 51.1 | 131.8 | 114.7 | 8.086 | 107.9 | 47.25 |
 | ↳ sg13g2_nor2_2 | kit (lib) | 10.886 | fall | 92.0 | 62.2 | 136.9 | 120.2 | 5.803 | 165.9 | — |
-| rsm_nor2_ls2c_x1 | ours | 12.701 | fall | 163.9 | 154.9 | 328.2 | 386.0 | 2.381 | 37937174.8 | 39.82 |
+| rsm_nor2_ls2c_x1 | ours | 18.144 | fall | 177.7 | 173.2 | 333.5 | 393.4 | 11.627 | 76.8 | 45.29 |
 | ↳ sg13g2_nor2_1 | kit (ours) | 7.258 | fall | 109.5 | 81.9 | 199.2 | 210.2 | 4.179 | 54.0 | 40.62 |
 | ↳ sg13g2_nor2_1 | kit (lib) | 7.258 | fall | 123.2 | 93.2 | 204.0 | 209.5 | 3.041 | 82.9 | — |
-| rsm_nor2_ls2c_x2 | ours | 21.773 | fall | 111.9 | 84.4 | 205.1 | 213.8 | 4.544 | 75967411.4 | 45.81 |
+| rsm_nor2_ls2c_x2 | ours | 32.659 | fall | 120.3 | 95.1 | 210.1 | 220.6 | 23.185 | 155.1 | 55.70 |
 | ↳ sg13g2_nor2_2 | kit (ours) | 10.886 | fall | 83.4 | 51.1 | 131.8 | 114.7 | 8.086 | 107.9 | 47.25 |
 | ↳ sg13g2_nor2_2 | kit (lib) | 10.886 | fall | 92.0 | 62.2 | 136.9 | 120.2 | 5.803 | 165.9 | — |
 | rsm_nor2_ls3_x1 | ours | 7.258 | fall | 156.7 | 147.0 | 447.0 | 541.7 | 2.053 | 21.3 | 37.66 |
@@ -235,10 +235,10 @@ plus one fall of the output, load included.
 | rsm_nor2_ls3_x2 | ours | 7.258 | fall | 103.6 | 76.3 | 262.5 | 293.3 | 3.655 | 43.6 | 40.58 |
 | ↳ sg13g2_nor2_2 | kit (ours) | 10.886 | fall | 83.4 | 51.1 | 131.8 | 114.7 | 8.086 | 107.9 | 47.25 |
 | ↳ sg13g2_nor2_2 | kit (lib) | 10.886 | fall | 92.0 | 62.2 | 136.9 | 120.2 | 5.803 | 165.9 | — |
-| rsm_nor2_ls3c_x1 | ours | 12.701 | fall | 160.9 | 152.6 | 461.1 | 562.4 | 2.011 | 37937169.5 | 39.05 |
+| rsm_nor2_ls3c_x1 | ours | 18.144 | fall | 174.4 | 170.7 | 469.2 | 573.1 | 11.628 | 70.5 | 45.06 |
 | ↳ sg13g2_nor2_1 | kit (ours) | 7.258 | fall | 109.5 | 81.9 | 199.2 | 210.2 | 4.179 | 54.0 | 40.62 |
 | ↳ sg13g2_nor2_1 | kit (lib) | 7.258 | fall | 123.2 | 93.2 | 204.0 | 209.5 | 3.041 | 82.9 | — |
-| rsm_nor2_ls3c_x2 | ours | 21.773 | fall | 109.2 | 82.5 | 279.2 | 309.2 | 3.817 | 75967401.0 | 44.33 |
+| rsm_nor2_ls3c_x2 | ours | 32.659 | fall | 117.3 | 93.0 | 286.7 | 319.0 | 23.185 | 142.5 | 55.20 |
 | ↳ sg13g2_nor2_2 | kit (ours) | 10.886 | fall | 83.4 | 51.1 | 131.8 | 114.7 | 8.086 | 107.9 | 47.25 |
 | ↳ sg13g2_nor2_2 | kit (lib) | 10.886 | fall | 92.0 | 62.2 | 136.9 | 120.2 | 5.803 | 165.9 | — |
 | rsm_nor2_s1_x1 | ours | 7.258 | fall | 168.4 | 156.0 | 186.8 | 195.5 | 3.508 | 51.7 | 40.62 |
@@ -370,18 +370,6 @@ common load; delays added. Evaluate edge: the LS NOR's output fall (one input ri
 | rsm_nor6_ls3_x2 | 32.659 | 141.4 | sg13g2_nor3_1 x2 + sg13g2_and2_1 (the same function (NOR6); output falls) | 27.216 | 191.3 (63.6 + 127.7) | 1.20 | 0.74 |
 | rsm_nor6_ls3_x2 | 32.659 | 141.4 | sg13g2_nor3_1 x2 + sg13g2_nand2_1 (the issue's alternative; it computes OR6, the complement; output rises) | 25.402 | 167.2 (64.9 + 102.3) | 1.29 | 0.85 |
 
-**Clocked cells without a clock arc (16):** rsm_nand2_hs2c_x1, rsm_nand2_hs2c_x2, rsm_nand2_hs3c_x1, rsm_nand2_hs3c_x2, rsm_nand2_ls2c_x1, rsm_nand2_ls2c_x2, rsm_nand2_ls3c_x1, rsm_nand2_ls3c_x2, rsm_nor2_hs2c_x1, rsm_nor2_hs2c_x2, rsm_nor2_hs3c_x1, rsm_nor2_hs3c_x2, rsm_nor2_ls2c_x1, rsm_nor2_ls2c_x2, rsm_nor2_ls3c_x1, rsm_nor2_ls3c_x2. In every state in which the
-clock changes the output, the extracted netlist's operating point is a contention state (precharge
-fighting the evaluation network: output not at a rail, supply current > 1000 x the median leakage),
-so no CLK/CLKN -> output arc is characterised; their data arcs are (clock in the evaluate state).
-With the data inputs at their reset values the output is already at its precharge rail (the static
-network holds it there), so the clock edge alone moves nothing; it only speeds the data inputs' own
-reset edge when both switch together, a two-input event a one-input NLDM arc cannot state. Measured
-(rsm_nand2_ls2c_x1, extracted, 0.0966 ns, 0.0234 pF): CLK falling with A = B = 1 leaves Y at 0.180 V
-(typ; 0.169 V slow) drawing 84 uA (typ; 50 uA slow); A falling alone resets Y in 331 ps (typ; 511 ps
-slow), A and CLK falling together in 178 ps (typ; 255 ps slow); CLK falling with A = B = 0: Y stays
-at VDD. See README, Views and characterisation.
-
 ## Logical effort of the S = 1 NAND2 and NOR2
 
 Delay (mean of the rise and fall 50 % delays, input slew 0.0966 ns, typ) against electrical fanout
@@ -404,12 +392,12 @@ of the reference inverter. The library has no inverter of its own, so the refere
 ## Time
 
 Whole library (118 cells) at typ_1p20V_25C,slow_1p08V_125C, no cached results: extraction (unless the
-note says it was cached) + operating points + transient benches, **670 s on 6 processes** (8 cores, x86_64; load average 3.3 at the start, 9.1 at the end (8-core machine shared with other sessions); extraction included; CPU not counted (the pools' forkserver workers were not seen until 3c31bcd)).
+note says it was cached) + operating points + transient benches, **435 s on 6 processes** (6 cores, x86_64; load average 0.6 at the start, 6.1 at the end (8-core machine shared with other sessions); extraction cached, not included).
 
 All fresh runs recorded (build/char/timing_*.json; CPU = user + system of the whole command, where measured with /usr/bin/time):
 
 | cells | corners | processes | cores visible | wall s | CPU s | date | note |
 |---|---|---|---|---|---|---|---|
-| 118 | typ_1p20V_25C,slow_1p08V_125C | 6 | 8 | 670 | – | 2026-12-17 04:12 | load average 3.3 at the start, 9.1 at the end (8-core machine shared with other sessions); extraction included; CPU not counted (the pools' forkserver workers were not seen until 3c31bcd) |
+| 118 | typ_1p20V_25C,slow_1p08V_125C | 6 | 6 | 435 | 2512 | 2026-12-17 10:48 | load average 0.6 at the start, 6.1 at the end (8-core machine shared with other sessions); extraction cached, not included |
 
 Target: the whole library at both corners in under 20 minutes on 2 cores: **met**: 1110 s on 2 cores, 2191 CPU-s, 2026-12-17 (`benches/char_time.py`, `benches/char_time.result.yaml`).
