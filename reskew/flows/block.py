@@ -87,7 +87,7 @@ class Cell:
     skew: str            # "ls", "hs" or "bal" (S = 1)
     clocked: bool
     inputs: tuple        # data inputs, in the spec's order
-    clocks: tuple        # CLK / CLKN (inputs absent from the logic)
+    clocks: tuple        # CLK / CLKN (a clocked cell's clock pin, CellSpec.clock)
     outputs: tuple
     width_um: float
     height_um: float

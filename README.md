@@ -488,9 +488,9 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
   times); `make test` writes nothing into the checkout (its drawings, extractions and runs are in pytest's own
   temporary folders, the cell cache through `RESKEW_CELLCACHE`).
 - **Time on 2 cores** (clean clone with `../shared` beside it, `HOME` an empty folder, `CI=true taskset -c 0,1 bash
-  .ci/run`, 2026-12-17, beside a 2-core bench on the same 8-core machine): **547 passed, 0 failed, no warning, 45:02
-  wall** at 3c31bcd (the venv from an empty uv cache included; the fresh characterisation of every cell 947 s, the
-  all-cells block 472 s, the cells' build + DRC + LVS 356 s); before issue 14: 510 passed, 41:08 at 428e711.
+  .ci/run`, 2026-12-17, beside `make signoff` on the other 6 cores for its first 29 minutes): **574 passed, 0 failed,
+  51:50 in pytest, 52:55 wall** at c6012bb (the venv from an empty uv cache included); before issue 15: 547 passed,
+  45:02 at 3c31bcd (beside a 2-core bench); before issue 14: 510 passed, 41:08 at 428e711.
 
 ## Tests (`make test`)
 
