@@ -28,12 +28,14 @@ def test_pool_jobs_report_their_cpu_with_their_result():
     whole library's characterisation printed as 10 CPU-s): each job comes back through tools.timed as
     (result, CPU seconds spent in the worker and its subprocesses).  No time is asserted here (the
     figure itself is benches/char_time.py's): the result survives the wrapping, one number per job."""
-    from reskew.tools import process_pool, timed
+    from reskew import tools
 
-    with process_pool(2) as pool:
-        pairs = [f.result() for f in [pool.submit(timed, _job_with_subprocess, w) for w in ("a", "b", "c")]]
-    assert [result for result, _ in pairs] == ["a", "b", "c"]
-    assert all(isinstance(seconds, float) for _, seconds in pairs)
+    with tools.process_pool(2) as pool:
+        pairs = [f.result() for f in [pool.submit(tools.timed, _job_with_subprocess, w) for w in ("a", "b", "c")]]
+    assert [len(pair) for pair in pairs] == [2, 2, 2]
+    before = tools._POOL_CPU[0]
+    assert [tools.untimed(pair) for pair in pairs] == ["a", "b", "c"]
+    assert tools._POOL_CPU[0] - before == pytest.approx(sum(reported for _, reported in pairs), abs=1e-12)
 
 
 def test_untimed_unwraps_and_adds_what_the_job_reported():
