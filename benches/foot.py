@@ -69,12 +69,7 @@ def eval_delay(job) -> tuple[float, str]:
     res = sim.simulate_arcs(name, Path(netlist), corner, arcs, [ch.COMMON], info["outputs"], Path(work),
                             strict_points=[ch.COMMON])
     edge = "fall" if skew == "ls" else "rise"
-    worst = max(((r[0][edge]["delay"], a.related) for a, r in zip(arcs, res)), key=lambda t: t[0])
-    return worst
-
-
-def info_of(built) -> dict:
-    return ch.cell_info(built)
+    return max(((r[0][edge]["delay"], a.related) for a, r in zip(arcs, res)), key=lambda t: t[0])
 
 
 def main() -> int:
@@ -104,22 +99,23 @@ def main() -> int:
         items.append((b.name, gds, cdl, folder))
     nets = extract_many(items, args.jobs)
     print(f"foot: {len(nets)} cells extracted", flush=True)
-    jobs = [(b.name, str(n), info_of(b), skew, str(folder / "sim")) for (_k, b, skew, folder), n in zip(cells, nets)]
+    jobs = [(b.name, str(n), ch.cell_info(b), skew, str(folder / "sim")) for (_k, b, skew, folder), n in zip(cells, nets)]
     with process_pool(args.jobs) as pool:
         delays = list(pool.map(eval_delay, jobs))
     plain = {k[0]: d for (k, *_), d in zip(cells, delays) if k[1] is None}
     table = {}   # cell -> {units: (ratio, delay, arc)}
-    widths = {}
+    request_of = {}
+    site_nm = round(rules.site_width * 1000)
     for ((r, u), b, skew, _f), (d, arc) in zip(cells, delays):
         if u is None:
             continue
         foot = next(x for x in b.spec.devices if x.role == "foot")
-        table.setdefault(b.name, {})[u] = (d / plain[r][0], d, arc, foot.width, b.geometry.width / 480)
-        widths[b.name] = (r, plain[r])
+        table.setdefault(b.name, {})[u] = (d / plain[r][0], d, arc, foot.width, b.geometry.width / site_nm)
+        request_of[b.name] = (r, plain[r])
     chosen, rule = {}, {}
     for kind in ("n", "p"):
-        names = [n for n, (r, _p) in widths.items() if foot_kind(r.skew) == kind]
-        x1 = [n for n in names if widths[n][0].drive == 1]
+        names = [n for n, (r, _p) in request_of.items() if foot_kind(r.skew) == kind]
+        x1 = [n for n in names if request_of[n][0].drive == 1]
         ok = [u for u in units if all(table[n][u][0] <= FOOT_DELAY_LIMIT for n in names)]
         ok_x1 = [u for u in units if all(table[n][u][0] <= FOOT_DELAY_LIMIT for n in x1)]
         if ok:
@@ -131,7 +127,7 @@ def main() -> int:
             chosen[kind] = None
     print(f"\n{'cell':22} {'unclocked ps':>12} " + " ".join(f"{'u=' + format(u, 'g'):>14}" for u in units))
     for n in sorted(table):
-        r, (pd, parc) = widths[n]
+        r, (pd, parc) = request_of[n]
         row = " ".join(f"{table[n][u][0]:6.3f} ({table[n][u][4]:3.0f}s)" for u in units)
         print(f"{n:22} {pd * 1000:12.1f} {row}")
     print(f"\nunits (limit {FOOT_DELAY_LIMIT}): n foot (LS) {chosen['n']} ({rule.get('n')}), "
@@ -151,7 +147,7 @@ def main() -> int:
                  f"limit: {FOOT_DELAY_LIMIT}", f"candidates: [{', '.join(f'{u:g}' for u in units)}]",
                  f'date: "{datetime.date.today().isoformat()}"', "cells:"]
         for n in sorted(table):
-            r, (pd, parc) = widths[n]
+            r, (pd, parc) = request_of[n]
             lines.append(f"  {n}:")
             lines.append(f"    unclocked_ps: {pd * 1000:.1f}   # worst arc {parc}")
             for u in units:

@@ -98,7 +98,7 @@ def test_clocked_cells_cut_their_evaluation_network_off_its_rail(kit_rules, fn, 
     """LS: an nmos foot on CLK between VSS and the pull-down; HS: a pmos head on CLKN between VDD
     and the pull-up.  No evaluating device touches the rail any more, the reset network still
     does; the foot is benches/foot.py's units of unit devices x drive, at the logic length."""
-    from reskew.netlist.sizing import UNIT_NMOS_WIDTH, foot_units
+    from reskew.netlist.sizing import foot_units, unit_width
 
     spec = size_cell(fn, skew, 2, drive, kit_rules, clocked=True)
     kind, rail, clk = ("n", "VSS", "CLK") if skew == "ls" else ("p", "VDD", "CLKN")
@@ -110,8 +110,7 @@ def test_clocked_cells_cut_their_evaluation_network_off_its_rail(kit_rules, fn, 
     assert not any(d.source == rail or d.drain == rail for d in evaluating)
     assert any(d.source == node for d in evaluating)
     assert any(d.source == {"n": "VDD", "p": "VSS"}[kind] for d in spec.devices if d.role == "reset")
-    unit = UNIT_NMOS_WIDTH * (1 if kind == "n" else spec.ratio)
-    assert foot[0].width == kit_rules.snap_up(foot_units()[kind] * unit * drive)
+    assert foot[0].width == kit_rules.snap_up(foot_units()[kind] * unit_width(kind, spec.ratio) * drive)
     assert foot[0].length == max(kit_rules.Gat_a1, kit_rules.Gat_a2)
     data = dict(size_cell(fn, skew, 2, drive, kit_rules).logic)["Y"]
     assert dict(spec.data_logic)["Y"] == data

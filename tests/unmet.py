@@ -9,6 +9,8 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+from reskew.netlist.topology import CLOCK_PINS
+
 ROOT = Path(__file__).resolve().parents[1]
 UNMET = ROOT / "reports" / "unmet.md"
 COLUMNS = ("figure", "target", "measured", "where measured", "issue")
@@ -212,9 +214,6 @@ def chains(names) -> list[tuple[str, list[str]]]:
                     out.append((f"{fn} {drive} {skew}{'c' if clk else ''}",
                                 [f"rsm_{fn}_{v}_{drive}" for v in present]))
     return out
-
-
-CLOCK_PINS = ("CLK", "CLKN")
 
 
 def missed_cin_order(caps: dict, built: dict) -> dict[str, str]:

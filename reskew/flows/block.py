@@ -43,6 +43,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ReskewError
+from ..netlist.topology import CLOCK_PINS
 from ..tools import process_pool, usable_cpus
 from ..views import lef as lef_views
 
@@ -57,7 +58,6 @@ SITES = {ROW_HEIGHT_NM: lef_views.SITE, 2 * ROW_HEIGHT_NM: lef_views.DOUBLE_SITE
 TYP_LIB = "rsm_typ_1p20V_25C.lib"
 SLOW_LIB = "rsm_slow_1p08V_125C.lib"
 LEF = "rsm.lef"
-CLOCK_PINS = ("CLK", "CLKN")                       # our clocked cells' clock pins (LS, HS)
 CLOCK_INVERTER = ("sg13g2_inv_1", "A", "Y")     # the kit's, makes clkn for the HS clocked cells
 CLOCK_BUFFER = ("sg13g2_buf_2", "A", "X")       # the kit's, splits a clock net with too many loads
 # The kit's Liberty sets default_max_fanout : 8, and the resizer cannot buffer a net whose loads are all

@@ -69,6 +69,11 @@ def foot_units() -> dict[str, float]:
     return {"n": float(units["n"]), "p": float(units["p"])}
 
 
+def unit_width(kind: str, ratio: float) -> float:
+    """The x1 unit device of a kind (µm): the unit nmos, or the unit pmos `ratio` times wider."""
+    return UNIT_NMOS_WIDTH * (1.0 if kind == "n" else ratio)
+
+
 def inverter_ratio() -> float:
     """Wp/Wn for equal rise/fall, as measured by the committed bench."""
     if not RATIO_RESULT.is_file():
@@ -142,8 +147,7 @@ def size_cell(function: str, skew: str, s: int, drive: int, rules: Rules, clocke
     notes: list[str] = []
     transistors = [t for _, pdn, pun in cell_networks(fn) for t in pdn + pun]
     for t in transistors:
-        unit = UNIT_NMOS_WIDTH * (1.0 if t.kind == "n" else ratio)
-        ideal = unit * t.stack * drive
+        ideal = unit_width(t.kind, ratio) * t.stack * drive
         role = "balanced"
         if reset_kind is not None:
             role = "reset" if t.kind == reset_kind else "evaluate"
@@ -189,10 +193,8 @@ def _with_foot(devices: list[SizedDevice], clk: Clock, drive: int, ratio: float,
     kind = "n" if clk.kind == "p" else "p"
     rail = "VSS" if kind == "n" else "VDD"
     node = FOOT_NODE[kind]
-    unit = UNIT_NMOS_WIDTH * (1.0 if kind == "n" else ratio)
-    ideal = units[kind] * unit * drive
-    moved = [replace(d, source=node) if d.kind == kind and d.role != "precharge" and d.source == rail
-             else d for d in devices]
+    ideal = units[kind] * unit_width(kind, ratio) * drive
+    moved = [replace(d, source=node) if d.role == "evaluate" and d.source == rail else d for d in devices]
     foot = SizedDevice(f"M{kind.upper()}F", kind, clk.pin, rail, node, rules.snap_up(ideal), length, "foot", ideal)
     return moved + [foot]
 
@@ -219,7 +221,7 @@ def plan_text(spec: CellSpec) -> str:
              f"  unit inverter: Wn={UNIT_NMOS_WIDTH:.3f} um, Wp/Wn={spec.ratio:.3f} (benches/inverter_ratio.py)",
              "  skew by downsizing the reset network by S" + (
                  "; precharge stack of two, longer L; a clocked "
-                 + ("foot" if spec.clock and spec.clock.kind == "p" else "head") + " in series with the evaluation "
+                 + ("foot" if spec.clock.kind == "p" else "head") + " in series with the evaluation "
                  "network (benches/foot.py)" if spec.clock else ""),
              f"  {'device':6} {'type':13} {'gate':5} {'source':6} {'drain':6} {'W/um':>6} {'L/um':>5}  role"]
     for d in spec.devices:

@@ -108,6 +108,10 @@ CLOCKED = {
 }
 
 
+# The clock pins of the clocked variants (LS CLK, HS CLKN).
+CLOCK_PINS = tuple(sorted({f.clock.pin for f in CLOCKED.values()}))
+
+
 def get_function(name: str, skew: str | None = None, clocked: bool = False) -> Function:
     if name in ("pg2", "pg4") and skew in ("ls", "hs"):
         name = f"{name}_{skew}"

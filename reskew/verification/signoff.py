@@ -14,6 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..library import load_set
+from ..netlist.topology import CLOCK_PINS
 from ..rules import load_rules
 from .arrays import build_chip, write_chip
 from .drc import attribute, run_drc
@@ -242,9 +243,6 @@ def sibling_width_misses(rows) -> list[tuple[str, int, int]]:
 def column_bound_misses(rows) -> list[tuple[str, int, int]]:
     """Issue 14: no cell wider than its column bound: (cell, width nm, bound nm)."""
     return [(r.name, r.width_nm, r.column_bound_nm) for r in rows if r.width_nm > r.column_bound_nm]
-
-
-CLOCK_PINS = ("CLK", "CLKN")
 
 
 def cin_ratios(caps: dict, names) -> dict[str, float]:
