@@ -24,7 +24,7 @@ from reskew.library import load_set
 from reskew.synth import cell_name_for
 from reskew.verification import simulate as sim
 from reskew.verification.function import compare
-from reskew.verification.resim import cell_blocks
+from reskew.verification.resim import cell_blocks, timing_groups
 
 LIB = ROOT / "lib"
 CLOCKED = [r for r in load_set() if r.clocked]
@@ -76,23 +76,13 @@ def test_function_levels_just_past_each_threshold(volts, expected, fails):
     assert r.samples == 1 and (not r.passed) is fails
 
 
-def _groups(block: str) -> list[tuple[str, str, str]]:
-    """(output pin, related pin, timing group text) of a cell block."""
-    pins = [(m.start(), m.group(1)) for m in re.finditer(r"(?m)^    pin \((\w+)\) \{", block)]
-    out = []
-    for m in re.finditer(r'timing \(\) \{\s*related_pin : "(\w+)";', block):
-        end = block.find("internal_power", m.end())
-        out.append(([n for p, n in pins if p < m.start()][-1], m.group(1), block[m.start():end]))
-    return out
-
-
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_liberty_has_the_clock_arcs_and_conditions_the_data_arcs(corner):
     blocks = _lib(corner)
     for r in CLOCKED:
         name = cell_name_for(r)
         clk, level = ("CLK", "CLK") if r.skew == "ls" else ("CLKN", "!CLKN")
-        groups = _groups(blocks[name])
+        groups = [(g["output"], g["related"], g["text"]) for g in timing_groups(blocks[name])]
         clock = [g for o, rel, g in groups if rel == clk]
         assert len(clock) == 1, f"{name} ({corner}): {len(clock)} {clk} -> Y arcs"
         assert "timing_sense : negative_unate;" in clock[0] and "timing_type : combinational;" in clock[0]

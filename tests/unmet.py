@@ -250,7 +250,7 @@ def evaluate_delays(lib_text: str) -> dict[str, dict[str, float]]:
     """cell -> {data input: its evaluate-edge delay (ns) at the common point}, for every skewed cell
     of a Liberty text (LS: cell_fall, HS: cell_rise; index [1][1] is slew 0.0966 ns, load 0.0234 pF);
     a clocked cell's clock arc is left out."""
-    from reskew.verification.resim import _values, cell_blocks
+    from reskew.verification.resim import _values, cell_blocks, timing_groups
 
     out = {}
     for cell, block in cell_blocks(lib_text).items():
@@ -258,12 +258,8 @@ def evaluate_delays(lib_text: str) -> dict[str, dict[str, float]]:
         if variant[:2] not in ("ls", "hs"):
             continue
         kind = "cell_fall" if variant.startswith("ls") else "cell_rise"
-        out[cell] = {}
-        for m in re.finditer(r'timing \(\) \{\s*related_pin : "(\w+)";', block):
-            if m.group(1) in CLOCK_PINS:
-                continue
-            end = block.find("internal_power", m.end())
-            out[cell][m.group(1)] = _values(block[m.start():end], kind, 1, 1)
+        out[cell] = {g["related"]: _values(g["text"], kind, 1, 1) for g in timing_groups(block)
+                     if g["related"] not in CLOCK_PINS}
     return out
 
 

@@ -79,17 +79,25 @@ def _values(group: str, kind: str, i: int, j: int) -> float:
     return float(rows[i].split(",")[j])
 
 
+def timing_groups(block: str) -> list[dict]:
+    """Every timing group of a cell block, in order: related pin, output pin, side inputs and its
+    text (from its side-input comment to the next one: the timing and internal_power groups)."""
+    groups = []
+    pins = [(m.start(), m.group(1)) for m in re.finditer(r"(?m)^    pin \((\w+)\) \{", block)]
+    for m in re.finditer(r"/\* side inputs held at (.*?) \*/\s*timing \(\) \{\s*related_pin : \"(\w+)\";", block):
+        end = block.find("/* side inputs held at", m.end())
+        groups.append({"related": m.group(2), "output": [name for pos, name in pins if pos < m.start()][-1],
+                       "side": tuple((p, int(v)) for p, v in re.findall(r"(\w+)=(\d)", m.group(1))),
+                       "text": block[m.start(): end if end > 0 else len(block)]})
+    return groups
+
+
 def arcs_of(block: str, info: dict) -> list[dict]:
     """Every timing group of a cell block: related, output, side, out_at_low/high, its text."""
     arcs = []
-    pins = [(m.start(), m.group(1)) for m in re.finditer(r"(?m)^    pin \((\w+)\) \{", block)]
-    for m in re.finditer(r"/\* side inputs held at (.*?) \*/\s*timing \(\) \{\s*related_pin : \"(\w+)\";", block):
-        side = tuple((p, int(v)) for p, v in re.findall(r"(\w+)=(\d)", m.group(1)))
-        out = [name for pos, name in pins if pos < m.start()][-1]
-        end = block.find("/* side inputs held at", m.end())
-        group = block[m.start(): end if end > 0 else len(block)]
+    for g in timing_groups(block):
+        side, out, rel, group = g["side"], g["output"], g["related"], g["text"]
         expr = info["logic"].get(out)
-        rel = m.group(2)
         if expr and rel in ch.variables(expr):
             lo = ch.evaluate(expr, {**dict(side), rel: 0})
             hi = ch.evaluate(expr, {**dict(side), rel: 1})
