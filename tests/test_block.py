@@ -255,6 +255,26 @@ Endpoint: dout[3] (output port clocked by vclk)
     assert [(p["inst"], p["pin"], p["cell"]) for p in s["path"]][1] == ("u_c7", "CLK", "rsm_nand2_ls2c_x1")
 
 
+def through_clock_pin(t: dict, pin: str) -> bool:
+    """A parsed path (parse_sta) from the port clk through a clocked cell's `pin`, with an arrival."""
+    via = [p for p in t["path"] if p["pin"] == pin and re.fullmatch(r"rsm_\w+c_x[12]", p["cell"])]
+    return bool(via) and bool(t["arrival"]) and t["arrival"] > 0 and t["start"] == "clk"
+
+
+def test_a_path_not_through_a_clocked_cells_clock_pin_is_refused():
+    text = """Startpoint: clk (input port clocked by vclk)
+Endpoint: dout[3] (output port clocked by vclk)
+    0.070    0.210 ^ u_c7/CLK (rsm_nand2_ls2c_x1)
+    0.090    0.400 v u_c7/Y (rsm_nand2_ls2c_x1)
+   0.400   data arrival time
+"""
+    assert through_clock_pin(B.parse_sta(text), "CLK")
+    assert not through_clock_pin(B.parse_sta(text), "CLKN")                                  # another pin
+    assert not through_clock_pin(B.parse_sta(text.replace("ls2c_x1", "ls2_x1")), "CLK")     # not clocked
+    assert not through_clock_pin(B.parse_sta(text.replace("Startpoint: clk", "Startpoint: din[0]")), "CLK")
+    assert not through_clock_pin(B.parse_sta(text.replace("0.400   data", "0.000   data")), "CLK")
+
+
 def test_flow_config_sets_the_seed():
     """ORFS's only seed (the detailed router's) is fixed in the block's flow config."""
     assert B.config_values(B.FLOW_DIR / "config.mk", {}).get("OR_SEED", "").isdigit()
@@ -279,10 +299,7 @@ def test_block_routes_and_signs_off(block_run):
         assert any(p["cell"].startswith("rsm_") for p in s["path"])
         # issue 15: OpenSTA times a path through each clock pin (the CLK/CLKN -> Y arcs)
         for pin in B.CLOCK_PINS:
-            t = s["through"][pin]
-            via = [p for p in t["path"] if p["pin"] == pin and re.fullmatch(r"rsm_\w+c_x[12]", p["cell"])]
-            assert via and t["arrival"] and t["arrival"] > 0, (corner, pin, t)
-            assert t["start"] == "clk", (corner, pin, t["start"])
+            assert through_clock_pin(s["through"][pin], pin), (corner, pin, s["through"][pin])
     assert r.sta["slow"]["arrival"] > r.sta["typ"]["arrival"]
     assert r.sta["slow"]["slack"] < r.sta["typ"]["slack"]
 

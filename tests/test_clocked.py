@@ -76,36 +76,93 @@ def test_function_levels_just_past_each_threshold(volts, expected, fails):
     assert r.samples == 1 and (not r.passed) is fails
 
 
+def clock_arc_problems(name: str, block: str, skew: str) -> list[str]:
+    """What a clocked cell's Liberty block lacks: one clock arc (negative_unate, combinational,
+    unconditioned, both edges), data arcs A and B each with the clock's evaluate level as `when`
+    and `sdf_cond`, and a function that names the clock."""
+    clk, level = ("CLK", "CLK") if skew == "ls" else ("CLKN", "!CLKN")
+    groups = timing_groups(block)
+    clock = [g["text"].split("internal_power")[0] for g in groups if g["related"] == clk]
+    if len(clock) != 1:
+        return [f"{name}: {len(clock)} {clk} -> Y arcs"]
+    problems = [f"{name}: the {clk} arc lacks `{want}`" for want in
+                ("timing_sense : negative_unate;", "timing_type : combinational;", "cell_rise", "cell_fall")
+                if want not in clock[0]]
+    if "when :" in clock[0]:
+        problems.append(f"{name}: the {clk} arc has a `when`")
+    data = [g for g in groups if g["related"] != clk]
+    if {g["related"] for g in data} != {"A", "B"}:
+        problems.append(f"{name}: data arcs {sorted(g['related'] for g in data)}")
+    cond = f"sdf_cond : \"{level.lstrip('!')} == 1'b{0 if level.startswith('!') else 1}\";"
+    for g in data:
+        timing, power = g["text"].split("internal_power")
+        for part, want in ((timing, f'when : "{level}";'), (timing, cond), (power, f'when : "{level}";')):
+            if want not in part:
+                where = "timing" if part is timing else "internal_power"
+                problems.append(f"{name}: the {g['related']} arc's {where} group lacks `{want}`")
+    fn = re.search(r'function : "([^"]+)";', block)
+    if not fn or clk not in fn.group(1):
+        problems.append(f"{name}: function {fn.group(1) if fn else None} does not name its clock")
+    return problems
+
+
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_liberty_has_the_clock_arcs_and_conditions_the_data_arcs(corner):
     blocks = _lib(corner)
-    for r in CLOCKED:
-        name = cell_name_for(r)
-        clk, level = ("CLK", "CLK") if r.skew == "ls" else ("CLKN", "!CLKN")
-        groups = [(g["output"], g["related"], g["text"]) for g in timing_groups(blocks[name])]
-        clock = [g for o, rel, g in groups if rel == clk]
-        assert len(clock) == 1, f"{name} ({corner}): {len(clock)} {clk} -> Y arcs"
-        assert "timing_sense : negative_unate;" in clock[0] and "timing_type : combinational;" in clock[0]
-        assert "when :" not in clock[0]
-        assert "cell_rise" in clock[0] and "cell_fall" in clock[0]
-        data = [g for o, rel, g in groups if rel != clk]
-        assert {rel for o, rel, g in groups if rel != clk} == {"A", "B"}
-        for g in data:
-            assert f'when : "{level}";' in g, f"{name} ({corner}): a data arc without `when : {level}`"
-            assert f"sdf_cond : \"{level.lstrip('!')} == 1'b{0 if level.startswith('!') else 1}\";" in g
-        fn = re.search(r'function : "([^"]+)";', blocks[name]).group(1)
-        assert clk in fn, f"{name}: function {fn} does not name its clock"
+    problems = [p for r in CLOCKED for p in clock_arc_problems(cell_name_for(r), blocks[cell_name_for(r)], r.skew)]
+    assert not problems, "\n".join(problems)
+
+
+@pytest.mark.parametrize("damage, arc, old, new", [
+    ("clock arc positive_unate", "CLK", "timing_sense : negative_unate;", "timing_sense : positive_unate;"),
+    ("clock arc conditioned", "CLK", "timing_type : combinational;", 'timing_type : combinational;\n when : "A";'),
+    ("a data arc's timing when dropped", "A", 'when : "CLK";', ""),
+    ("a data arc's sdf_cond dropped", "B", "sdf_cond", "sdf_kond"),
+    ("the clock arc renamed away", "CLK", 'related_pin : "CLK";', 'related_pin : "CLKX";'),
+])
+def test_a_damaged_clock_arc_is_found(damage, arc, old, new):
+    """Each kind of damage to one arc of rsm_nand2_ls2c_x1's committed typ block is a problem; the
+    block as committed has none."""
+    block = _lib("typ")["rsm_nand2_ls2c_x1"]
+    assert clock_arc_problems("rsm_nand2_ls2c_x1", block, "ls") == []
+    text = next(g["text"] for g in timing_groups(block) if g["related"] == arc)
+    assert old in text
+    damaged = block.replace(text, text.replace(old, new, 1))
+    assert clock_arc_problems("rsm_nand2_ls2c_x1", damaged, "ls"), damage
+
+
+def test_a_function_without_its_clock_is_found():
+    block = _lib("typ")["rsm_nand2_ls2c_x1"]
+    assert 'function : "!CLK+' in block
+    assert clock_arc_problems("rsm_nand2_ls2c_x1", block.replace('function : "!CLK+', 'function : "!CLX+'), "ls")
+
+
+def model_problems(name: str, module: str, function: str, skew: str) -> list[str]:
+    """What a clocked cell's Verilog model lacks: the assign with its clock, the clock's path."""
+    data = "~(A&B)" if function == "nand2" else "~(A|B)"
+    want = f"assign Y = CLK ? {data} : 1'b1;" if skew == "ls" else f"assign Y = CLKN ? 1'b0 : {data};"
+    problems = [] if want in module else [f"{name}: no `{want}`"]
+    if not re.search(rf"\({'CLK' if skew == 'ls' else 'CLKN'} -=> Y\) = \(", module):
+        problems.append(f"{name}: no specify path from its clock")
+    return problems
+
+
+def _module(name: str) -> str:
+    return re.search(rf"(?s)module {name} \(.*?endmodule", (LIB / "rsm.v").read_text()).group(0)
 
 
 def test_verilog_models_have_the_clock():
-    text = (LIB / "rsm.v").read_text()
-    for r in CLOCKED:
-        name = cell_name_for(r)
-        module = re.search(rf"(?s)module {name} \(.*?endmodule", text).group(0)
-        data = "~(A&B)" if r.function == "nand2" else "~(A|B)"
-        want = f"assign Y = CLK ? {data} : 1'b1;" if r.skew == "ls" else f"assign Y = CLKN ? 1'b0 : {data};"
-        assert want in module, f"{name}: {module}"
-        assert re.search(rf"\({'CLK' if r.skew == 'ls' else 'CLKN'} -=> Y\) = \(", module), name
+    problems = [p for r in CLOCKED for p in model_problems(cell_name_for(r), _module(cell_name_for(r)),
+                                                           r.function, r.skew)]
+    assert not problems, "\n".join(problems)
+
+
+@pytest.mark.parametrize("old, new", [("assign Y = CLKN ? 1'b0 : ~(A&B);", "assign Y = ~(A&B);"),
+                                      ("(CLKN -=> Y)", "(A -=> Y)")])
+def test_a_model_without_its_clock_is_found(old, new):
+    module = _module("rsm_nand2_hs2c_x1")
+    assert model_problems("rsm_nand2_hs2c_x1", module, "nand2", "hs") == [] and old in module
+    assert model_problems("rsm_nand2_hs2c_x1", module.replace(old, new), "nand2", "hs")
 
 
 def test_foot_delay_figures():
