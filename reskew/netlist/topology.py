@@ -62,6 +62,8 @@ def _gate(name, pulldown, inputs, logic, out="Y", clock=None):
 
 
 FUNCTIONS: dict[str, Function] = {
+    # The skewed inverter restores polarity where a signal of a monotonic chain skips a level.
+    "inv": _gate("inv", "A", ("A",), "!A"),
     "nand2": _gate("nand2", "A*B", ("A", "B"), "!(A&B)"),
     "nand3": _gate("nand3", "A*B*C", ("A", "B", "C"), "!(A&B&C)"),
     "nand4": _gate("nand4", "A*B*C*D", ("A", "B", "C", "D"), "!(A&B&C&D)"),

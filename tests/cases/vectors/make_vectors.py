@@ -17,7 +17,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 
 FUNCTIONS = {
-    "nand2": ["A", "B"], "nand3": ["A", "B", "C"], "nand4": ["A", "B", "C", "D"],
+    "inv": ["A"], "nand2": ["A", "B"], "nand3": ["A", "B", "C"], "nand4": ["A", "B", "C", "D"],
     "nor2": ["A", "B"], "nor3": ["A", "B", "C"], "aoi21": ["A1", "A2", "B1"], "oai21": ["A1", "A2", "B1"],
     "aoi22": ["A1", "A2", "B1", "B2"], "oai22": ["A1", "A2", "B1", "B2"],
 }
