@@ -462,7 +462,7 @@ def kit_liberty_cell(name: str, tag: str = "typ_1p20V_25C") -> dict:
 # ---- the views of a library --------------------------------------------------
 
 VIEWS = ("gds", "cdl", "lef", "pex", "lib", "v", "datasheet")
-KIT_FUNCTION = {"nand2": "nand2", "nor2": "nor2", "nand3": "nand3", "nand4": "nand4", "nor3": "nor3",
+KIT_FUNCTION = {"inv": "inv", "nand2": "nand2", "nor2": "nor2", "nand3": "nand3", "nand4": "nand4", "nor3": "nor3",
                 "aoi21": "a21oi", "oai21": "o21ai", "aoi22": "a22oi"}
 LIB_DIR = Path(__file__).resolve().parents[1] / "lib"
 

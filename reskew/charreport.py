@@ -248,16 +248,16 @@ def write_report(path: Path, ours: dict, kit_common: dict, fits: dict, timing: d
              and not any(e["related"] in ch.clock_pins(r["info"]) for e in r["arcs"])]
     if noclk:
         L += ["", f"**Clocked cells without a clock arc ({len(noclk)}):** {', '.join(noclk)}."]
-    L += ["", "## Logical effort of the S = 1 NAND2 and NOR2", "",
+    L += ["", "## Logical effort of the S = 1 inverter, NAND2 and NOR2", "",
           f"Delay (mean of the rise and fall 50 % delays, input slew 0.0966 ns, typ) against electrical fanout",
           f"h = C_load / C_in for h = {', '.join(map(str, LE_FANOUTS))}, least-squares line per input; g = slope / slope",
-          f"of the reference inverter. The library has no inverter of its own, so the reference is the kit's",
-          f"`{inv}` (Wp/Wn = 1.12/0.74 = 1.51, our sizing ratio is 1.505), extracted and simulated the same way.",
+          f"of the reference inverter, the kit's `{inv}` (Wp/Wn = 1.12/0.74 = 1.51, our sizing ratio is 1.505),",
+          f"extracted and simulated the same way; our own S = 1 inverter is measured against it like the gates.",
           "", "| cell | input | C_in fF | slope ps/h | parasitic ps | g measured | g textbook |", "|---|---|---|---|---|---|---|"]
     inv_fit = [f for (n, _p), f in fits.items() if n == inv]
     inv_slope = inv_fit[0]["slope"] if inv_fit else float("nan")
     for (n, p), f in sorted(fits.items()):
-        book = "1" if n == inv else "4/3" if "nand2" in n else "5/3" if "nor2" in n else ""
+        book = "1" if n == inv or "_inv_" in n else "4/3" if "nand2" in n else "5/3" if "nor2" in n else ""
         L.append(f"| {n} | {p} | {f['cin'] * 1e3:.3f} | {f['slope'] * 1e3:.2f} | {f['intercept'] * 1e3:.1f} | "
                  f"{f['slope'] / inv_slope:.3f} | {book} |")
     L += ["", "## Time", "",
@@ -316,7 +316,7 @@ def run_report(set_path, rules_path, out: Path, report: Path, echo=print) -> Pat
     inv = "sg13g2_inv_1"
     kit_entries = [ch.kit_cell_entry(n, out) for n in kit_names + [inv]]
     kit_common = ch.characterise(kit_entries, [c], out, points=[ch.COMMON], echo=echo)[c.tag]
-    le_common = {n: ours[n] for n in ("rsm_nand2_s1_x1", "rsm_nor2_s1_x1") if n in ours}
+    le_common = {n: ours[n] for n in ("rsm_inv_s1_x1", "rsm_nand2_s1_x1", "rsm_nor2_s1_x1") if n in ours}
     le_common.update({n: kit_common[n] for n in ("sg13g2_nand2_1", "sg13g2_nor2_1", inv) if n in kit_common})
     fits = logical_effort({}, le_common, out)
     write_report(report, ours, kit_common, fits, timing, inv)

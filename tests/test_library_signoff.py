@@ -33,12 +33,12 @@ def signoff(library_signoff):
 
 
 def test_the_set_holds_every_cell_of_the_issues():
-    # NAND2/NOR2 (20), NAND3/4, NOR3, AOI/OAI21/22 (70), clocked NAND2/NOR2 (16), PG2 blocks (8),
-    # double-height LS NOR6 (4): 118 when this was written; the count is the set file's own
+    # NAND2/NOR2 (20), NAND3/4, NOR3, AOI/OAI21/22 (70), skewed inverters (10), clocked NAND2/NOR2 (16),
+    # PG2 blocks (8), double-height LS NOR6 (4): 128 when this was written; the count is the set file's own
     expected = _groups_size(ROOT / "cells.toml")
-    assert expected >= 118
+    assert expected >= 128
     assert len(NAMES) == expected and len(set(NAMES)) == expected
-    for name in ("rsm_nand2_s1_x1", "rsm_nor2_hs3_x2", "rsm_oai22_ls3_x2", "rsm_nand2_ls2c_x1",
+    for name in ("rsm_inv_s1_x1", "rsm_inv_ls3_x1", "rsm_inv_hs3_x2", "rsm_nand2_s1_x1", "rsm_nor2_hs3_x2", "rsm_oai22_ls3_x2", "rsm_nand2_ls2c_x1",
                  "rsm_nor2_hs3c_x2", "rsm_pg2_ls2_x1", "rsm_pg2_hs3_x2", "rsm_nor6_ls2_x1", "rsm_nor6_ls3_x2"):
         assert name in NAMES
 

@@ -61,7 +61,7 @@ def kit_cell_sizes() -> dict[str, tuple[float, float]]:
 
 # The nearest sg13g2_stdcell cell per function (None: the kit has none).
 KIT_EQUIVALENT = {
-    "nand2": "nand2", "nor2": "nor2", "nand3": "nand3", "nand4": "nand4", "nor3": "nor3",
+    "inv": "inv", "nand2": "nand2", "nor2": "nor2", "nand3": "nand3", "nand4": "nand4", "nor3": "nor3",
     "aoi21": "a21oi", "oai21": "o21ai", "aoi22": "a22oi", "oai22": None, "pg2": None,
 }
 
