@@ -321,6 +321,116 @@ module rsm_aoi22_s1_x2 (Y, A1, A2, B1, B2, VDD, VSS);
   endspecify
 endmodule
 
+// rsm_inv_hs2_x1: inv, skew hs S=2, x1
+module rsm_inv_hs2_x1 (Y, A, VDD, VSS);
+  output Y;
+  input A;
+  inout VDD, VSS;
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.1724, 0.2307);
+  endspecify
+endmodule
+
+// rsm_inv_hs2_x2: inv, skew hs S=2, x2
+module rsm_inv_hs2_x2 (Y, A, VDD, VSS);
+  output Y;
+  input A;
+  inout VDD, VSS;
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.1114, 0.1579);
+  endspecify
+endmodule
+
+// rsm_inv_hs3_x1: inv, skew hs S=3, x1
+module rsm_inv_hs3_x1 (Y, A, VDD, VSS);
+  output Y;
+  input A;
+  inout VDD, VSS;
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.1716, 0.2370);
+  endspecify
+endmodule
+
+// rsm_inv_hs3_x2: inv, skew hs S=3, x2
+module rsm_inv_hs3_x2 (Y, A, VDD, VSS);
+  output Y;
+  input A;
+  inout VDD, VSS;
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.1109, 0.2051);
+  endspecify
+endmodule
+
+// rsm_inv_ls2_x1: inv, skew ls S=2, x1
+module rsm_inv_ls2_x1 (Y, A, VDD, VSS);
+  output Y;
+  input A;
+  inout VDD, VSS;
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.2946, 0.1515);
+  endspecify
+endmodule
+
+// rsm_inv_ls2_x2: inv, skew ls S=2, x2
+module rsm_inv_ls2_x2 (Y, A, VDD, VSS);
+  output Y;
+  input A;
+  inout VDD, VSS;
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.1779, 0.0987);
+  endspecify
+endmodule
+
+// rsm_inv_ls3_x1: inv, skew ls S=3, x1
+module rsm_inv_ls3_x1 (Y, A, VDD, VSS);
+  output Y;
+  input A;
+  inout VDD, VSS;
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.3818, 0.1507);
+  endspecify
+endmodule
+
+// rsm_inv_ls3_x2: inv, skew ls S=3, x2
+module rsm_inv_ls3_x2 (Y, A, VDD, VSS);
+  output Y;
+  input A;
+  inout VDD, VSS;
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.2414, 0.0979);
+  endspecify
+endmodule
+
+// rsm_inv_s1_x1: inv, skew balanced S=1, x1
+module rsm_inv_s1_x1 (Y, A, VDD, VSS);
+  output Y;
+  input A;
+  inout VDD, VSS;
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.1740, 0.1537);
+  endspecify
+endmodule
+
+// rsm_inv_s1_x2: inv, skew balanced S=1, x2
+module rsm_inv_s1_x2 (Y, A, VDD, VSS);
+  output Y;
+  input A;
+  inout VDD, VSS;
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.1133, 0.1007);
+  endspecify
+endmodule
+
 // rsm_nand2_hs2_x1: nand2, skew hs S=2, x1
 module rsm_nand2_hs2_x1 (Y, A, B, VDD, VSS);
   output Y;

@@ -314,7 +314,9 @@ def run_report(set_path, rules_path, out: Path, report: Path, echo=print) -> Pat
     ours = ch.characterise(cells, [c], out, echo=echo)[c.tag]
     kit_names = sorted({k for k in (ch.nearest_kit_cell(x["info"]) for x in cells) if k})
     inv = "sg13g2_inv_1"
-    kit_entries = [ch.kit_cell_entry(n, out) for n in kit_names + [inv]]
+    # the reference inverter once, also when it is some cell's nearest kit cell (a cell twice in one
+    # extraction would be two batches writing the same run folder)
+    kit_entries = [ch.kit_cell_entry(n, out) for n in sorted(set(kit_names) | {inv})]
     kit_common = ch.characterise(kit_entries, [c], out, points=[ch.COMMON], echo=echo)[c.tag]
     le_common = {n: ours[n] for n in ("rsm_inv_s1_x1", "rsm_nand2_s1_x1", "rsm_nor2_s1_x1") if n in ours}
     le_common.update({n: kit_common[n] for n in ("sg13g2_nand2_1", "sg13g2_nor2_1", inv) if n in kit_common})

@@ -79,6 +79,36 @@ plus one fall of the output, load included.
 | rsm_aoi22_s1_x2 | ours | 21.773 | fall | 125.2 | 92.4 | 129.1 | 100.1 | 8.674 | 196.8 | 60.88 |
 | ↳ sg13g2_a22oi_1 | kit (ours) | 10.849 | fall | 176.6 | 161.0 | 183.6 | 174.7 | 4.716 | 91.4 | 46.07 |
 | ↳ sg13g2_a22oi_1 | kit (lib) | 10.849 | fall | 181.7 | 161.0 | 226.0 | 232.9 | 3.104 | 138.9 | — |
+| rsm_inv_hs2_x1 | ours | 5.443 | rise | 172.4 | 180.6 | 230.7 | 247.9 | 1.962 | 23.7 | 36.19 |
+| ↳ sg13g2_inv_1 | kit (ours) | 5.443 | rise | 117.2 | 102.9 | 104.5 | 77.1 | 4.097 | 47.4 | 37.72 |
+| ↳ sg13g2_inv_1 | kit (lib) | 5.443 | rise | 127.4 | 110.2 | 117.8 | 88.9 | 2.867 | 63.0 | — |
+| rsm_inv_hs2_x2 | ours | 5.443 | rise | 111.4 | 96.5 | 157.9 | 145.2 | 3.476 | 44.6 | 37.56 |
+| ↳ sg13g2_inv_2 | kit (ours) | 7.258 | rise | 83.5 | 60.1 | 77.5 | 47.1 | 8.064 | 94.8 | 40.16 |
+| ↳ sg13g2_inv_2 | kit (lib) | 7.258 | rise | 126.7 | 109.3 | 117.2 | 88.3 | 5.675 | 126.0 | — |
+| rsm_inv_hs3_x1 | ours | 5.443 | rise | 171.6 | 180.9 | 237.0 | 255.5 | 1.854 | 23.6 | 36.09 |
+| ↳ sg13g2_inv_1 | kit (ours) | 5.443 | rise | 117.2 | 102.9 | 104.5 | 77.1 | 4.097 | 47.4 | 37.72 |
+| ↳ sg13g2_inv_1 | kit (lib) | 5.443 | rise | 127.4 | 110.2 | 117.8 | 88.9 | 2.867 | 63.0 | — |
+| rsm_inv_hs3_x2 | ours | 5.443 | rise | 110.9 | 96.5 | 205.1 | 207.9 | 3.193 | 42.9 | 37.35 |
+| ↳ sg13g2_inv_2 | kit (ours) | 7.258 | rise | 83.5 | 60.1 | 77.5 | 47.1 | 8.064 | 94.8 | 40.16 |
+| ↳ sg13g2_inv_2 | kit (lib) | 7.258 | rise | 126.7 | 109.3 | 117.2 | 88.3 | 5.675 | 126.0 | — |
+| rsm_inv_ls2_x1 | ours | 5.443 | fall | 151.5 | 141.2 | 294.6 | 345.1 | 1.861 | 14.6 | 35.99 |
+| ↳ sg13g2_inv_1 | kit (ours) | 5.443 | fall | 104.5 | 77.1 | 117.2 | 102.9 | 4.097 | 47.4 | 37.72 |
+| ↳ sg13g2_inv_1 | kit (lib) | 5.443 | fall | 117.8 | 88.9 | 127.4 | 110.2 | 2.867 | 63.0 | — |
+| rsm_inv_ls2_x2 | ours | 5.443 | fall | 98.7 | 71.8 | 177.9 | 184.3 | 3.261 | 32.5 | 37.34 |
+| ↳ sg13g2_inv_2 | kit (ours) | 7.258 | fall | 77.5 | 47.1 | 83.5 | 60.1 | 8.064 | 94.8 | 40.16 |
+| ↳ sg13g2_inv_2 | kit (lib) | 7.258 | fall | 117.2 | 88.3 | 126.7 | 109.3 | 5.675 | 126.0 | — |
+| rsm_inv_ls3_x1 | ours | 5.443 | fall | 150.7 | 141.0 | 381.8 | 461.6 | 1.677 | 9.2 | 35.86 |
+| ↳ sg13g2_inv_1 | kit (ours) | 5.443 | fall | 104.5 | 77.1 | 117.2 | 102.9 | 4.097 | 47.4 | 37.72 |
+| ↳ sg13g2_inv_1 | kit (lib) | 5.443 | fall | 117.8 | 88.9 | 127.4 | 110.2 | 2.867 | 63.0 | — |
+| rsm_inv_ls3_x2 | ours | 5.443 | fall | 97.9 | 71.5 | 241.4 | 270.6 | 2.904 | 25.3 | 36.98 |
+| ↳ sg13g2_inv_2 | kit (ours) | 7.258 | fall | 77.5 | 47.1 | 83.5 | 60.1 | 8.064 | 94.8 | 40.16 |
+| ↳ sg13g2_inv_2 | kit (lib) | 7.258 | fall | 117.2 | 88.3 | 126.7 | 109.3 | 5.675 | 126.0 | — |
+| rsm_inv_s1_x1 | ours | 5.443 | fall | 153.7 | 142.6 | 174.0 | 182.1 | 2.396 | 26.2 | 36.55 |
+| ↳ sg13g2_inv_1 | kit (ours) | 5.443 | fall | 104.5 | 77.1 | 117.2 | 102.9 | 4.097 | 47.4 | 37.72 |
+| ↳ sg13g2_inv_1 | kit (lib) | 5.443 | fall | 117.8 | 88.9 | 127.4 | 110.2 | 2.867 | 63.0 | — |
+| rsm_inv_s1_x2 | ours | 5.443 | fall | 100.7 | 72.6 | 113.3 | 97.6 | 4.341 | 50.9 | 38.33 |
+| ↳ sg13g2_inv_2 | kit (ours) | 7.258 | fall | 77.5 | 47.1 | 83.5 | 60.1 | 8.064 | 94.8 | 40.16 |
+| ↳ sg13g2_inv_2 | kit (lib) | 7.258 | fall | 117.2 | 88.3 | 126.7 | 109.3 | 5.675 | 126.0 | — |
 | rsm_nand2_hs2_x1 | ours | 7.258 | rise | 181.1 | 189.8 | 252.8 | 268.3 | 2.415 | 31.8 | 38.35 |
 | ↳ sg13g2_nand2_1 | kit (ours) | 7.258 | rise | 123.3 | 108.9 | 156.9 | 141.9 | 4.238 | 58.6 | 40.47 |
 | ↳ sg13g2_nand2_1 | kit (lib) | 7.258 | rise | 133.5 | 115.4 | 165.6 | 146.4 | 2.978 | 81.2 | — |
@@ -370,15 +400,16 @@ common load; delays added. Evaluate edge: the LS NOR's output fall (one input ri
 | rsm_nor6_ls3_x2 | 32.659 | 141.4 | sg13g2_nor3_1 x2 + sg13g2_and2_1 (the same function (NOR6); output falls) | 27.216 | 191.3 (63.6 + 127.7) | 1.20 | 0.74 |
 | rsm_nor6_ls3_x2 | 32.659 | 141.4 | sg13g2_nor3_1 x2 + sg13g2_nand2_1 (the issue's alternative; it computes OR6, the complement; output rises) | 25.402 | 167.2 (64.9 + 102.3) | 1.29 | 0.85 |
 
-## Logical effort of the S = 1 NAND2 and NOR2
+## Logical effort of the S = 1 inverter, NAND2 and NOR2
 
 Delay (mean of the rise and fall 50 % delays, input slew 0.0966 ns, typ) against electrical fanout
 h = C_load / C_in for h = 1, 2, 3, 4, 5, 6, least-squares line per input; g = slope / slope
-of the reference inverter. The library has no inverter of its own, so the reference is the kit's
-`sg13g2_inv_1` (Wp/Wn = 1.12/0.74 = 1.51, our sizing ratio is 1.505), extracted and simulated the same way.
+of the reference inverter, the kit's `sg13g2_inv_1` (Wp/Wn = 1.12/0.74 = 1.51, our sizing ratio is 1.505),
+extracted and simulated the same way; our own S = 1 inverter is measured against it like the gates.
 
 | cell | input | C_in fF | slope ps/h | parasitic ps | g measured | g textbook |
 |---|---|---|---|---|---|---|
+| rsm_inv_s1_x1 | A | 2.396 | 11.78 | 51.9 | 1.057 | 1 |
 | rsm_nand2_s1_x1 | A | 3.153 | 14.20 | 62.4 | 1.275 | 4/3 |
 | rsm_nand2_s1_x1 | B | 3.288 | 14.95 | 56.4 | 1.342 | 4/3 |
 | rsm_nor2_s1_x1 | A | 3.324 | 16.15 | 64.2 | 1.450 | 5/3 |
@@ -391,13 +422,13 @@ of the reference inverter. The library has no inverter of its own, so the refere
 
 ## Time
 
-Whole library (118 cells) at typ_1p20V_25C,slow_1p08V_125C, no cached results: extraction (unless the
-note says it was cached) + operating points + transient benches, **435 s on 6 processes** (6 cores, x86_64; load average 0.6 at the start, 6.1 at the end (8-core machine shared with other sessions); extraction cached, not included).
+Whole library (128 cells) at typ_1p20V_25C,slow_1p08V_125C, no cached results: extraction (unless the
+note says it was cached) + operating points + transient benches, **435 s on 5 processes** (5 cores, x86_64; load average 0.7 at the start, 6.6 at the end (8-core machine shared with other sessions); extraction included).
 
 All fresh runs recorded (build/char/timing_*.json; CPU = user + system of the whole command, where measured with /usr/bin/time):
 
 | cells | corners | processes | cores visible | wall s | CPU s | date | note |
 |---|---|---|---|---|---|---|---|
-| 118 | typ_1p20V_25C,slow_1p08V_125C | 6 | 6 | 435 | 2512 | 2026-12-17 10:48 | load average 0.6 at the start, 6.1 at the end (8-core machine shared with other sessions); extraction cached, not included |
+| 128 | typ_1p20V_25C,slow_1p08V_125C | 5 | 5 | 435 | 2069 | 2026-12-17 15:54 | load average 0.7 at the start, 6.6 at the end (8-core machine shared with other sessions); extraction included |
 
 Target: the whole library at both corners in under 20 minutes on 2 cores: **met**: 1110 s on 2 cores, 2191 CPU-s, 2026-12-17 (`benches/char_time.py`, `benches/char_time.result.yaml`).

@@ -129,6 +129,7 @@ a test), the rest from the cell sets and the committed Liberty.
 | wider than its column bound: rsm_nor6_ls2_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 8.16 um (bound 7.11 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
 | wider than its column bound: rsm_nor6_ls3_x1 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.80 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
 | wider than its column bound: rsm_nor6_ls3_x2 | ≤ (columns x fold + 1) contacted pitches + 1 site | 4.32 um (bound 4.05 um) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
+| skew not reached: rsm_inv_hs3_x1 | S = 3 | S = 2.67 | sizing at the kit's minimum width (`reskew synth ... --plan`) | #14 |
 | skew not reached: rsm_nor2_hs3_x1 | S = 3 | S = 2.67 | sizing at the kit's minimum width (`reskew synth ... --plan`) | #14 |
 | skew not reached: rsm_nor3_hs3_x1 | S = 3 | S = 2.67 | sizing at the kit's minimum width (`reskew synth ... --plan`) | #14 |
 | skew not reached: rsm_aoi21_hs3_x1 | S = 3 | S = 2.67 | sizing at the kit's minimum width (`reskew synth ... --plan`) | #14 |
