@@ -78,3 +78,4 @@ clean:
 	rm -rf build/
 
 include flows/block.mk
+include flows/adders.mk

@@ -154,3 +154,17 @@ def block_run(tmp_path_factory):
         pytest.fail("the block flow cannot run: " + "; ".join(missing), pytrace=False)
     out = tmp_path_factory.mktemp("block")
     return B.Block(out / "run", ROOT / "lib", echo=lambda *_: None).run()
+
+
+@pytest.fixture(scope="session")
+def adders_run(tmp_path_factory):
+    """Both 16-bit adders (reskew.flows.adders: ours and Yosys onto the kit; ORFS, kit DRC and LVS,
+    OpenSTA typ and slow) run once per session in their own folders under the session's temporary
+    folder; the Comparison.  Fails, naming what is missing, when the flow's tools or views are not there."""
+    from reskew.flows import adders as A
+    from reskew.flows import block as B
+
+    missing = B.missing_for_block(ROOT / "lib", ())
+    if missing:
+        pytest.fail("the adder flow cannot run: " + "; ".join(missing), pytrace=False)
+    return A.run_both(tmp_path_factory.mktemp("adders"), ROOT / "lib", echo=lambda *_: None)

@@ -175,3 +175,46 @@ def test_input_capacitance_must_fall_strictly(ls3, missed):
 def test_a_clock_pin_is_not_a_skewed_input():
     caps = {"rsm_nor2_ls2c_x1": {"A": 0.0024, "CLK": 0.0045}, "rsm_nor2_ls3c_x1": {"A": 0.0020, "CLK": 0.0045}}
     assert U.missed_cin_order(caps, {n: _fake_cells(0.2) for n in caps}) == {}
+
+
+# ---- the 16-bit adders ------------------------------------------------------------------------------
+
+def test_adder_figures(listed, adders_run):
+    c = adders_run
+    assert not c.errors, c.errors
+    missed = U.missed_adders(c.ms.sta["typ"]["evaluate"]["arrival"], c.kit.sta["typ"]["worst"]["arrival"],
+                             c.ms.area_um2, c.kit.area_um2)
+    problems = U.compare(listed, missed, U.ADDERS, U.same_ratio_within)
+    assert not problems, "\n".join(problems)
+
+
+@pytest.mark.parametrize("evaluate, missed", [(0.7501, True), (0.75, False), (0.7499, False), (0.8, True)])
+def test_an_evaluate_path_just_past_its_ratio_is_missed(evaluate, missed):
+    found = U.missed_adders(evaluate, 1.0, 1.0, 1.0)
+    assert (f"{U.ADDERS}evaluate path over the kit adder's worst path, typ" in found) is missed
+    assert not any("area" in f for f in found)
+
+
+@pytest.mark.parametrize("area, missed", [(1500.1, True), (1500.0, False), (1499.9, False)])
+def test_an_area_just_past_its_ratio_is_missed(area, missed):
+    found = U.missed_adders(0.1, 1.0, area, 1000.0)
+    assert (f"{U.ADDERS}cell area over the kit adder's" in found) is missed
+    assert not any("evaluate" in f for f in found)
+
+
+def test_the_adder_ratios_are_ours_over_the_kits():
+    """Ours and the kit's in the other order give the other verdict (a swap is caught)."""
+    assert not U.missed_adders(0.6, 1.0, 1.0, 1.0) and U.missed_adders(1.0, 0.6, 1.0, 1.0)
+    assert not U.missed_adders(0.1, 1.0, 600.0, 1000.0) and U.missed_adders(0.1, 1.0, 1000.0, 600.0)
+
+
+@pytest.mark.parametrize("kit_worst, kit_area", [(0.0, 1.0), (1.0, 0.0), (float("nan"), 1.0)])
+def test_a_kit_adder_without_figures_is_refused(kit_worst, kit_area):
+    with pytest.raises(ValueError, match="no measurement"):
+        U.missed_adders(0.5, kit_worst, 1.0, kit_area)
+
+
+@pytest.mark.parametrize("listed, ok", [("0.770 (x)", True), ("0.789 (x)", True), ("0.790 (x)", False),
+                                        ("0.749 (x)", True), ("0.748 (x)", False), ("n/a", False)])
+def test_adder_ratios_agree_within_two_hundredths(listed, ok):
+    assert U.same_ratio_within(listed, "0.769 (y)") is ok

@@ -295,3 +295,38 @@ def same_ratio(listed: str, measured: str) -> bool:
 
 
 FAMILIES = (WIDTH, BLOCK_SLACK, BENCH, PG4_X2, CLOCK_ARCS, SKEW, SIBLING, BOUND, CIN, FOOT)
+
+
+# ---- the 16-bit adders ------------------------------------------------------------------------------
+
+ADDERS = "adder16 radix-2 MS-CMOS: "
+
+
+def missed_adders(evaluate_ns: float, kit_worst_ns: float, area_um2: float, kit_area_um2: float) -> dict[str, str]:
+    """Our adder against the kit's, from one run of both (reskew.flows.adders): the evaluate path at typ
+    at most EVALUATE_RATIO x the kit adder's worst path, the cell area at most AREA_RATIO x its area."""
+    from reskew.flows.adders import AREA_RATIO, EVALUATE_RATIO
+
+    out = {}
+    if not kit_worst_ns > 0 or not kit_area_um2 > 0:
+        raise ValueError(f"the kit adder's figures are no measurement: {kit_worst_ns} ns, {kit_area_um2} µm²")
+    delay = evaluate_ns / kit_worst_ns
+    if delay > EVALUATE_RATIO:
+        out[f"{ADDERS}evaluate path over the kit adder's worst path, typ"] = \
+            f"{delay:.3f} ({evaluate_ns:.3f} / {kit_worst_ns:.3f} ns)"
+    area = area_um2 / kit_area_um2
+    if area > AREA_RATIO:
+        out[f"{ADDERS}cell area over the kit adder's"] = f"{area:.3f} ({area_um2:.1f} / {kit_area_um2:.1f} µm²)"
+    return out
+
+
+def same_ratio_within(listed: str, measured: str, tolerance: float = 0.02) -> bool:
+    """Two ratios written first in their text agree within `tolerance` (a routed block moves with the
+    router's thread count)."""
+    try:
+        return round(abs(float(listed.split()[0]) - float(measured.split()[0])) * 1000) <= round(tolerance * 1000)
+    except ValueError:
+        return False
+
+
+FAMILIES = FAMILIES + (ADDERS,)

@@ -470,8 +470,9 @@ def combined_liberty(main: str, extras: list[str]) -> str:
 class Block:
     def __init__(self, out: Path, lib_dir: Path = LIB_DIR, set_path=None, cores: int | None = None,
                  echo=print, config: Path = FLOW_DIR / "config.mk", make_vars: dict | None = None,
-                 exclude=(), extra_sets=EXTRA_SETS):
+                 exclude=(), extra_sets=EXTRA_SETS, design: str = DESIGN):
         self.exclude = set(exclude)
+        self.design = design
         self.out = Path(out).resolve()
         # (set file, its views folder) for the library and every extra set; with extra sets the flow
         # reads combined views (written by step "check")
@@ -486,7 +487,7 @@ class Block:
         self.r.seed = self.r.config.get("OR_SEED") or None
         self.r.out = self.out
         self.work = self.out / "orfs"
-        self.results = self.work / "results" / PLATFORM / DESIGN / "base"
+        self.results = self.work / "results" / PLATFORM / design / "base"
         self.logs = self.out / "logs"
 
     # -- steps --
@@ -536,7 +537,7 @@ class Block:
 
     def step_verilog(self):
         self.r.netlist = netlist(self.r.cells)
-        (self.out / f"{DESIGN}.v").write_text(self.r.netlist.text)
+        (self.out / f"{self.design}.v").write_text(self.r.netlist.text)
 
     def _make(self, target: str):
         """One ORFS stage: `make -f $FLOW_HOME/Makefile` run from the run's own folder (out/orfs, also
@@ -550,7 +551,7 @@ class Block:
         env = dict(os.environ, TMPDIR="/tmp", FLOW_HOME=str(flow))
         vars_ = {"DESIGN_CONFIG": str(self.config), "FLOW_HOME": str(flow),
                  "WORK_HOME": str(self.work), "NUM_CORES": str(self.cores),
-                 "RSM_BUILD": str(self.out), "RSM_LIB_DIR": str(self.lib_dir), "RSM_FLOW_DIR": str(FLOW_DIR)}
+                 "RSM_BUILD": str(self.out), "RSM_LIB_DIR": str(self.lib_dir), "RSM_FLOW_DIR": str(self.config.parent)}
         vars_.update(self.make_vars)
         cmd = ["make", "-f", str(flow / "Makefile"),
                *(f"{k}={v}" for k, v in vars_.items()), target]
@@ -570,7 +571,7 @@ class Block:
         from ..verification.drc import run_drc
 
         gds = self.results / "6_final.gds"
-        markers = run_drc(gds, self.out / "drc", topcell=DESIGN)
+        markers = run_drc(gds, self.out / "drc", topcell=self.design)
         counts: dict[str, int] = {}
         for rule, _, _ in markers:
             counts[rule] = counts.get(rule, 0) + 1
@@ -587,18 +588,19 @@ class Block:
 
         kit_cdl = kit_stdcell_cdl()
         ours = self.out / "rsm_cells.cdl"
-        flow_cdl = self.out / f"{DESIGN}_flow.cdl"
+        flow_cdl = self.out / f"{self.design}_flow.cdl"
         text = self._openroad("lvs_netlist", f"""
 read_db {self.results / '6_final.odb'}
 write_cdl -include_fillers -masters {{{kit_cdl} {ours}}} {flow_cdl}
 report_design_area
-set n 0
+puts "DBU [[ord::get_db_block] getDbUnitsPerMicron]"
 foreach inst [[ord::get_db_block] getInsts] {{
-  puts "INST [[$inst getMaster] getName]"
+  set m [$inst getMaster]
+  puts "INST [$m getName] [$m getWidth] [$m getHeight]"
 }}
 """)
         self._design_stats(text)
-        full = self.out / f"{DESIGN}_lvs.cdl"
+        full = self.out / f"{self.design}_lvs.cdl"
         full.write_text(flow_cdl.read_text() + "\n" + ours.read_text() + "\n" + kit_cdl.read_text())
         res = run_lvs(self.results / "6_final.gds", full, self.out / "lvs")
         self.r.lvs = "PASS" if res.passed else f"FAIL ({res.detail})"
@@ -608,14 +610,20 @@ foreach inst [[ord::get_db_block] getInsts] {{
     def _design_stats(self, text: str):
         m = re.search(r"Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization", text)
         masters: dict[str, int] = {}
+        area_of = {}                               # master -> its area (µm², from the database)
+        dbu = re.search(r"^DBU (\d+)", text, re.M)
+        if not dbu:
+            raise StepError("lvs", "the database's units per micron were not printed")
         for line in text.splitlines():
             if line.startswith("INST "):
-                masters[line[5:].strip()] = masters.get(line[5:].strip(), 0) + 1
+                _, name, w, h = line.split()
+                masters[name] = masters.get(name, 0) + 1
+                area_of[name] = int(w) * int(h) / int(dbu.group(1)) ** 2
         ours = {k: v for k, v in masters.items() if k.startswith("rsm_")}
         fill = {k: v for k, v in masters.items() if re.match(r"sg13g2_(fill|decap)", k)}
         kit = {k: v for k, v in masters.items() if k not in ours and k not in fill}
         self.r.design.update(area=float(m.group(1)) if m else None, util=float(m.group(2)) if m else None,
-                             ours=ours, kit=kit, fill=fill,
+                             ours=ours, kit=kit, fill=fill, area_of=area_of,
                              our_area=sum(c.width_um * c.height_um for c in self.r.cells))
 
     def step_sta(self):
@@ -626,7 +634,7 @@ foreach inst [[ord::get_db_block] getInsts] {{
 read_liberty {plat / 'lib' / kit_lib}
 read_liberty {self.lib_dir / our_lib}
 read_verilog {self.results / '6_final.v'}
-link_design {DESIGN}
+link_design {self.design}
 read_sdc {self.results / '6_final.sdc'}
 read_spef {self.results / '6_final.spef'}
 report_checks -path_delay max -group_path_count 1 -fields {{slew cap input_pins}} -digits 3
@@ -647,7 +655,7 @@ report_checks -path_delay max -through [get_pins */{pin}] -fields {{slew cap inp
                 raise StepError("sta", f"no path reported at {corner}; see {self.logs / f'sta_{corner}.log'}")
 
     def router_violations(self) -> int | None:
-        rpt = self.work / "reports" / PLATFORM / DESIGN / "base" / "5_route_drc.rpt"
+        rpt = self.work / "reports" / PLATFORM / self.design / "base" / "5_route_drc.rpt"
         if not rpt.exists():
             return None
         return sum(1 for l in rpt.read_text().splitlines() if l.startswith("violation type"))
@@ -655,7 +663,7 @@ report_checks -path_delay max -through [get_pins */{pin}] -fields {{slew cap inp
     def grid_stacks_removed(self) -> list | None:
         """The power-grid via stacks that flows/allcells/pdn_clear.tcl took out because they met a
         cell's Metal2 or Metal3 (pdngen does not look at standard cells)."""
-        log = self.work / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.log"
+        log = self.work / "logs" / PLATFORM / self.design / "base" / "5_2_route.log"
         if not log.exists():
             return None
         return [l.split("reskew: removed the ", 1)[1] for l in log.read_text().splitlines()
@@ -719,7 +727,7 @@ report_checks -path_delay max -through [get_pins */{pin}] -fields {{slew cap inp
                 raise exc
 
     def first_router_violation(self) -> str:
-        rpt = self.work / "reports" / PLATFORM / DESIGN / "base" / "5_route_drc.rpt"
+        rpt = self.work / "reports" / PLATFORM / self.design / "base" / "5_route_drc.rpt"
         lines = rpt.read_text().splitlines()
         return " ".join(l.strip() for l in lines[:3])
 
@@ -802,8 +810,12 @@ def parse_sta(text: str) -> dict:
 
 def config_values(config: Path, overrides: dict) -> dict:
     """The `export NAME = value` settings of the flow config, with the make-line overrides."""
+    text = config.read_text()
+    # a file the config includes from its own folder ($(RSM_FLOW_DIR)/...) counts as written in it
+    for m in re.finditer(r"^include\s+\$\(RSM_FLOW_DIR\)/(\S+)\s*$", text, re.M):
+        text = (config.parent / m.group(1)).read_text() + "\n" + text
     vals = {m.group(1): m.group(2).strip() for m in
-            re.finditer(r"^export\s+(\w+)\s*[:?+]?=\s*(.*)$", config.read_text(), re.M)}
+            re.finditer(r"^export\s+(\w+)\s*[:?+]?=\s*(.*)$", text, re.M)}
     vals.update(overrides)
     return vals
 
