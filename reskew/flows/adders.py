@@ -231,9 +231,16 @@ def run_both(out: Path, lib_dir: Path = LIB_DIR, cores: int | None = None, echo=
         if r.error:
             c.errors.append(f"{DESIGNS[k]}: {r.error}")
             continue
-        fig = figures(runs[k], r)
-        setattr(c, k, fig)
+        setattr(c, k, figures(runs[k], r))
+        picture(runs[k])
     return c
+
+
+def picture(run: AdderRun) -> Path:
+    """A PNG of the routed adder beside its run folder (out/<design>.png), in the kit's layer colours."""
+    from ..views.plot import plot_gds
+
+    return plot_gds(run.results / "6_final.gds", run.out / f"{run.design}.png", 900, 900)
 
 
 # ---- report --------------------------------------------------------------------------------------
@@ -304,7 +311,10 @@ def report_text(c: Comparison, run_line: str) -> str:
             L += [f"### {fig.design}, {name} path, {corner}", "", "| pin | cell | arrival (ns) |", "|---|---|---|"]
             L += [f"| {q['inst']}/{q['pin']} | {q['cell']} | {q['time']} |" for q in p["path"]]
             L.append("")
-    L += ["## Wall time per step", ""]
+    L += ["## Pictures", "",
+          "Each run draws its routed adder as a PNG in its run folder (`build/adders/ms/adder16_ms.png`, "
+          "`build/adders/kit/adder16_kit.png` for `make adders`; never committed).", "",
+          "## Wall time per step", ""]
     for k, r in c.results.items():
         L.append(f"- {DESIGNS[k]} on {r.cores} cores: " + ", ".join(f"{s} {t:.0f} s" for s, t in r.times.items()))
     L.append("")
