@@ -107,7 +107,7 @@ def test_a_net_over_the_fanout_limit_gets_a_second_gate():
         for p, n in g.pins:
             if p not in g.outputs:
                 loads[n] = loads.get(n, 0) + 1
-    assert loads["g_7_0"] + loads["g_7_0_d1"] == 9 and max(loads.values()) <= AN.MAX_FANOUT
+    assert (loads["g_7_0"], loads["g_7_0_d1"]) == (5, 4) and max(loads.values()) <= AN.MAX_FANOUT
 
 
 @pytest.mark.parametrize("bits", [12, 1, 0])

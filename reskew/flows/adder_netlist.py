@@ -5,18 +5,20 @@ Plain data in and out: `ms_adder()` gives the gates, `verilog()` the text, and t
 (`parse`, `alternation_problems`, `ms_nodes`) read a netlist's *text*, so that they judge a
 patched copy as they judge the generated one.
 
-The tree is Sklansky's (a radix-2 parallel prefix tree): log2(16) = 4 levels of lookahead
-blocks after the bit level, every bit's carry complete by the last level.  Why Sklansky:
-- an MS-CMOS adder pays for every level twice, on the evaluate path and again on the reset
-  path, where each gate switches through its weak (downsized) network; Sklansky has the
-  fewest levels a radix-2 tree can have (Brent-Kung needs 2 log2 n - 1 = 7);
-- it needs (n/2) log2 n = 32 blocks, Kogge-Stone (n log2 n - n + 1) = 49, with as many
-  wires again: area is a target next to the kit's adder;
-- its weakness, fanout growing to n/2 at the last level, is met by drive (x2) and, above
-  the kit Liberty's max fanout of 8, by a second copy of the driving block.
-The dissertation's radix-2 adder (its section 4.3.3, Figs 4.19-4.24) is drawn as the
-lookahead unit's binary tree of 15 blocks; that tree gives the carry out, and every bit's
-carry needs the blocks of the other spans as well, which Sklansky's tree holds.
+The tree is Brent-Kung's (a radix-2 parallel prefix tree): an up-sweep of 4 levels (8 + 4 + 2 + 1
+blocks: the dissertation's 16-bit radix-2 lookahead adder, its section 4.3.3 and Figs 4.19-4.24, is
+this binary tree of 15 lookahead blocks, which gives the carry out) and a down-sweep of 3 levels
+(1 + 3 + 7 grey blocks) that gives every other bit its carry.  Why Brent-Kung:
+- it is the dissertation's tree, completed for the carry into every bit;
+- it needs the fewest blocks of the radix-2 trees (26: 11 black, 15 grey; Sklansky 32 with 17 black,
+  Kogge-Stone 49), a fanout of at most 2 per block, and the fewest skewed inverters: a signal
+  that skips a level of its own producer's parity needs one, 5 here against 19 for Sklansky's
+  tree from this generator (`prefix_tree(16, "Sklansky")`).  Area is a target next to the kit's
+  adder: measured from the LEF, 1137.6 µm² against 1342.7 µm² for the Sklansky netlist;
+- its cost is depth: 2 log2 n - 1 = 7 levels against Sklansky's 4, paid on the evaluate path
+  and again on the reset path, where each gate switches through its weak (downsized) network.
+A net over the kit Liberty's max fanout of 8 (none in this tree; Sklansky's G[7:0] has 9) gets a
+second copy of its gate; a gate driving X2_FROM_LOADS inputs or more is drawn x2.
 
 Polarity: the bit level is LS (NAND2 for generate, NOR2 for propagate as OR, active-low
 outputs), level 1 HS, level 2 LS, ... strictly alternating: an LS gate is driven only by HS
@@ -211,7 +213,7 @@ def _loads(gates: list[Gate]) -> dict[str, int]:
 
 def _split_fanout(gates: list[Gate]) -> list[Gate]:
     """A net of a tree gate with more than MAX_FANOUT loads: the gate is copied (same inputs, outputs
-    suffixed _d<k>) and the loads shared between the copies, in their order."""
+    suffixed _d<k>) and the loads shared evenly between the copies, in their order."""
     while True:
         loads = _loads(gates)
         over = next(((g, net) for g in gates if g.skew for p, net in g.pins
@@ -226,7 +228,7 @@ def _split_fanout(gates: list[Gate]) -> list[Gate]:
             pins = []
             for p, n in h.pins:
                 if n == net and p not in h.outputs:
-                    k = seen // MAX_FANOUT
+                    k = seen * copies // loads[net]
                     seen += 1
                     n = net if k == 0 else f"{net}_d{k}"
                 pins.append((p, n))
