@@ -272,3 +272,83 @@ def test_the_report_holds_both_adders(adders_run):
                  "transistors", "kit LVS"):
         assert part in text, part
     assert "FAILED" not in text
+
+
+# ---- the flow's gates, given what they cannot use -----------------------------------------------------
+
+def test_an_unknown_adder_kind_is_refused(tmp_path):
+    from reskew.flows.adders import AdderRun
+
+    with pytest.raises(ReskewError, match="adder kind 'radix4'"):
+        AdderRun(tmp_path, "radix4")
+
+
+def test_our_adder_without_a_view_stops_at_check(tmp_path):
+    from reskew.flows.adders import AdderRun
+
+    lib = tmp_path / "lib"
+    shutil.copytree(AB.ROOT / "lib", lib, ignore=shutil.ignore_patterns("pg4", "rsm.lef"))
+    r = AdderRun(tmp_path / "run", "ms", lib, cores=1, echo=lambda *_: None).run()
+    assert r.error is not None and r.error.step == "check" and "no LEF" in r.error.line
+
+
+def test_a_netlist_breaking_the_ms_rules_stops_the_flow(tmp_path, monkeypatch):
+    from reskew.flows import adders as A
+
+    good = AN.verilog
+    monkeypatch.setattr(A.AN, "verilog", lambda a: good(a).replace("rsm_aoi21_ls2_x1 u_gn_5_0",
+                                                                    "rsm_aoi21_hs2_x1 u_gn_5_0"))
+    r = A.AdderRun(tmp_path / "run", "ms", cores=1, echo=lambda *_: None).run()
+    assert r.error is not None and r.error.step == "verilog" and "break(s) of the MS rules" in r.error.line
+
+
+def test_a_garbled_reference_rtl_stops_the_flow(tmp_path, monkeypatch):
+    from reskew.flows import adders as A
+
+    rtl = tmp_path / "adder16_kit.v"
+    rtl.write_text(A.RTL.read_text().replace("assign {cout, s} = a + b;", "assign {cout, s} = a + ;"))
+    monkeypatch.setattr(A, "RTL", rtl)
+    r = A.AdderRun(tmp_path / "run", "kit", cores=1, echo=lambda *_: None).run()
+    assert r.error is not None and r.error.step == "verilog"
+
+
+STA_TEXT = """reskew: section worst
+Startpoint: b[0] (input port clocked by vclk)
+Endpoint: s[15] (output port clocked by vclk)
+   0.100    0.500 ^ u1/X (sg13g2_xor2_1)
+           2.069   data arrival time
+reskew: section evaluate
+Startpoint: clk (input port clocked by vclk)
+Endpoint: s[15] (output port clocked by vclk)
+           1.339   data arrival time
+"""
+
+
+def test_sta_sections_are_read_by_name():
+    from reskew.flows.adders import sta_sections
+
+    got = sta_sections(STA_TEXT, ["worst", "evaluate"], "typ")
+    assert (got["worst"]["arrival"], got["evaluate"]["arrival"]) == (2.069, 1.339)
+    assert (got["evaluate"]["start"], got["worst"]["start"]) == ("clk", "b[0]")
+
+
+@pytest.mark.parametrize("text", [STA_TEXT.replace("reskew: section evaluate", "reskew: section other"),
+                                  STA_TEXT.replace("1.339   data arrival time", "data arrival time"), ""])
+def test_a_missing_or_garbled_sta_section_stops_the_step(text):
+    from reskew.flows.adders import sta_sections
+    from reskew.flows.block import StepError
+
+    with pytest.raises(StepError, match="no (evaluate|worst) path reported"):
+        sta_sections(text, ["worst", "evaluate"], "typ")
+
+
+def test_both_adders_share_the_sdc_die_core_and_seed():
+    """The flow settings that make the comparison fair come from one file for both adders."""
+    from reskew.flows import adders as A
+    from reskew.flows.block import config_values
+
+    ms, kit = (config_values(A.FLOW_DIR / f"{k}.mk", {}) for k in ("ms", "kit"))
+    for key in ("SDC_FILE", "DIE_AREA", "CORE_AREA", "PLACE_DENSITY", "OR_SEED", "DONT_BUFFER_PORTS", "FILL_CELLS"):
+        assert ms[key] == kit[key], key
+    assert "decap" not in ms["FILL_CELLS"]
+    assert ms["DESIGN_NAME"] == AN.DESIGN and kit["DESIGN_NAME"] == "adder16_kit"

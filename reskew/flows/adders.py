@@ -119,12 +119,19 @@ class AdderRun(Block):
             script.write_text(tcl)
             text = run_step("sta", ["sta", "-no_init", "-no_splash", "-exit", str(script)],
                             self.logs / f"sta_{corner}.log", cwd=self.out)
-            parts = dict(p.split("\n", 1) for p in re.split(r"(?m)^reskew: section ", text)[1:])
-            self.r.sta[corner] = {name: parse_sta(parts.get(name, "")) for name in sections}
-            for name in sections:
-                if self.r.sta[corner][name]["arrival"] is None:
-                    raise StepError("sta", f"no {name} path reported at {corner}; "
-                                           f"see {self.logs / f'sta_{corner}.log'}")
+            self.r.sta[corner] = sta_sections(text, list(sections), f"{corner}; see {self.logs / f'sta_{corner}.log'}")
+
+
+def sta_sections(text: str, names: list[str], where: str) -> dict:
+    """Each named section of an OpenSTA log (after its 'reskew: section NAME' line) read by parse_sta;
+    a section missing, or one without an arrival, stops the step."""
+    parts = dict(p.split("\n", 1) for p in re.split(r"(?m)^reskew: section ", text)[1:] if "\n" in p)
+    out = {}
+    for name in names:
+        out[name] = parse_sta(parts.get(name, ""))
+        if out[name]["arrival"] is None:
+            raise StepError("sta", f"no {name} path reported at {where}")
+    return out
 
 
 def clock_period_ns() -> float:
