@@ -61,10 +61,11 @@ draw and one test run builds the library several times.
 ## Cells
 
 Names: `rsm_<function>_<ls|hs><S>[c]_x<drive>`; at S = 1 LS and HS are the same balanced cell, `rsm_<function>_s1_x<drive>`;
-`c` marks the clocked-precharge variant. The set is `cells.toml` (118 cells: 114 of one row, 4 two-row NOR6); the four radix-4 P/G blocks (two rows) are their own set, `cells_pg4.toml` (see Double-height cells). Pins follow the kit's names.
+`c` marks the clocked-precharge variant. The set is `cells.toml` (128 cells: 124 of one row, 4 two-row NOR6); the four radix-4 P/G blocks (two rows) are their own set, `cells_pg4.toml` (see Double-height cells). Pins follow the kit's names.
 
 | function | inputs → outputs | logic | variants × drives |
 |---|---|---|---|
+| inv | A → Y | Y = !A | s1 ls2 ls3 hs2 hs3 × x1 x2 |
 | nand2 | A B → Y | Y = !(A·B) | s1 ls2 ls3 hs2 hs3 × x1 x2 |
 | nand3 | A B C → Y | Y = !(A·B·C) | s1 ls2 ls3 hs2 hs3 × x1 x2 |
 | nand4 | A B C D → Y | Y = !(A·B·C·D) | s1 ls2 ls3 hs2 hs3 × x1 x2 |
@@ -98,6 +99,22 @@ the foot (2.80 µm at x1), 9 for the head (5.42 µm at x1; `benches/foot.result.
 nearest kit cell, transistor sizes, DRC, LVS, generation time, and every missed width target with what sets the
 width): `reports/cells.md`.
 
+**Inverters** (`rsm_inv_*`, for restoring polarity between monotonic stages) are drawn by the same generator from
+the pull-down `A` (the pull-up is its dual), sized by the same rule: at x1 nmos 0.40 µm and pmos 0.605 µm at S = 1,
+the reset device divided by S (LS2/LS3 pmos 0.305/0.205 µm, HS2/HS3 nmos 0.200/0.150 µm; those under the contact
+floor are dog-bones). `rsm_inv_hs3_x1`'s nmos (0.135 µm by the rule) is held at the kit's minimum width 0.15 µm, so it
+reaches S = 2.67, not 3 (a row of `reports/unmet.md`). One gate column: each of the 10 is 3 sites, 1.44 × 3.78 µm
+= 5.443 µm², the size of `sg13g2_inv_1` (x2: 0.75 × `sg13g2_inv_2`); kit DRC clean alone and in every abutment
+array, kit LVS match (`reports/cells.md`). Measured (`reports/characterisation.md`; typ, slew 0.0966 ns, load
+0.0234 pF, extracted layouts), evaluation edge at x1: S1 153.7 ps (fall), LS2/LS3 151.5/150.7 ps (fall),
+HS2/HS3 172.4/171.6 ps (rise), against 104.5 ps fall / 117.2 ps rise of `sg13g2_inv_1` extracted and simulated
+by the same benches; at x2 97.9-111.4 ps against `sg13g2_inv_2`'s 77.5/83.5 ps. At that fixed load ours is
+slower because its input is smaller (x1: 2.40 fF against 4.10 fF; the unit inverter has Wn = 0.40 µm, the kit's
+inv_1 0.74 µm): the logical effort of `rsm_inv_s1_x1` against `sg13g2_inv_1` is g = 1.057 (same report). The
+reset edges are slower, as skewing intends: x1 LS2/LS3 294.6/381.8 ps (rise), HS2/HS3 230.7/237.0 ps (fall).
+Runs: `taskset -c 0-4 reskew lib --views all` and `reskew verify --report reports/cells.md` at eb88d62,
+`reskew char --jobs 5 --report reports/characterisation.md` at 27f28a6.
+
 ## Double-height cells (issue 7)
 
 Functions drawn on two rows (`DOUBLE_HEIGHT` in `reskew/netlist/topology.py`) are ordinary members of `cells.toml`
@@ -115,8 +132,8 @@ x1 route under Cnt_f - 0.05, Cnt_c - 0.04 and Cnt_f + 0.05, and `tests/test_rule
 cache). They stay their own set because their views would make CI's whole-library characterisation (every cell
 fresh at typ and slow, 842 s on 2 cores for the 118) much longer: the four pg4 x1 alone cost about 50 CPU-min with
 the former step options. **The all-cells block places them beside the library** (`EXTRA_SETS` in
-`reskew/flows/block.py`, `make block` and `tests/test_block.py`): 122 cells on 2 cores in 301-332 s, router 0,
-8/8 two-row instances on VSS-below rows, kit DRC 0, kit LVS PASS (`reports/block.md`).
+`reskew/flows/block.py`, `make block` and `tests/test_block.py`): then 122 cells on 2 cores in 301-332 s, router 0,
+8/8 two-row instances on VSS-below rows, kit DRC 0, kit LVS PASS; 132 cells with the inverters (`reports/block.md`).
 **pg4 x2 with Metal3 links (measured 2026-12-16, not landed).** A helper's branch (merged as 4f59362 and reverted
 in 137a858, so it is in the history) adds the kit's Via2/Metal3 rules to the rule table (`reskew rules
 --from-kit`), draws the six input links of a pg4 x2 on Metal3 (Via1 on the pad, a Metal2 stub, Via2, a Metal3
@@ -337,8 +354,9 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   batch is named while the others come out). The fingers of a
   folded transistor (same gate, bulk, W, L and the same two nets) are merged into one instance with `m = n`, each
   net keeping its total junction area and perimeter: the same circuit for PSP (which scales currents, charges and
-  junctions by m), and ngspice spends ~70 % of a bench evaluating PSP (`perf`). Over the library 1,220 devices
-  become 736 (`tests/test_extract_merge.py` pins the junction sums and that both forms simulate alike).
+  junctions by m), and ngspice spends ~70 % of a bench evaluating PSP (`perf`). Over the library (128 cells,
+  `build/pex/<cell>/<cell>.spice` against `<cell>.pex.spice` after `reskew lib --views all` at eb88d62) 1,220
+  devices become 844 (`tests/test_extract_merge.py` pins the junction sums and that both forms simulate alike).
   **Canonical order** (`canonical_netlist`): KLayout's extraction does not number devices, orient source/drain or
   number unnamed nets the same way every run (found for issue 13: with 8 cores visible, `rsm_oai22_hs2_x2`'s three
   pmos came out in another order than with 2; the port order varied before), and that order numbers ngspice's
@@ -410,13 +428,16 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   cache; a cell whose bench fails is reported and the others are kept.
 - **Measured** (`reports/characterisation.md`, regenerated by `reskew char --report ...`): the whole library
   (118 cells) at typ and slow, nothing cached (every netlist extracted again, `--fresh`), on **2 cores**
-  (`taskset -c 0,1 reskew char --fresh --jobs 2`, 2026-12-16, this 8-core machine shared with this session's own
-  jobs, load average 3-9): **1,137 s wall (19.0 min), 2,238 CPU-s** with the final code, and 921 s / 1,818 CPU-s
+  (`taskset -c 0,1 reskew char --fresh --jobs 2`, 2026-12-16, this 8-core machine shared with other jobs, load
+  average 3-9): **1,137 s wall (19.0 min), 2,238 CPU-s** with the final code, and 921 s / 1,818 CPU-s
   in an earlier run of the same step options (beside a 2-core CI run). **The 20-minute target is met**, with less
   margin than those numbers suggest on a busy machine. The former options (floor 1e-18 C at every point), run at the
-  same time on two other cores: 1,425 s / 2,820 CPU-s; on the machine of the session before, 1,780 s / 3,527 CPU-s
-  (load average 9). Earlier runs: 2,780 s / 5,442 CPU-s (114 cells, per-cell kpex, two-pass step control), about
-  6,960 CPU-s before the fingers were merged. What the time goes to: ~75 % of an ngspice run is the PSP model's
+  same time on two other cores: 1,425 s / 2,820 CPU-s; on an earlier machine, 1,780 s / 3,527 CPU-s
+  (load average 9). With the 10 inverters (128 cells), `taskset -c 2,3 benches/char_time.py` (2026-12-17, at a85b871,
+  beside other jobs on the other cores): **1,098.6 s wall, 2,168.8 CPU-s**, met; `taskset -c 0-4 reskew lib --views all`
+  (fresh, extraction included) took 435 s on 5 processes, 2,069 CPU-s. Earlier runs: 2,780 s / 5,442 CPU-s (114
+  cells, per-cell kpex, two-pass step control), about 6,960 CPU-s before the fingers were merged. What the time
+  goes to: ~75 % of an ngspice run is the PSP model's
   evaluation and the libm calls it makes (`perf`: `eval_0` 52 %, `pow`/`log`/`exp` 16 %), at ~2.6 Newton
   iterations per time point; the step options set the number of time points.
   **What the change of options did to the library** (the committed tables before and after, every table point):
@@ -553,16 +574,21 @@ it); the rail keeps its other stacks and the ring at both ends. `reports/block.m
 removed. **A user placing our two-row cells under another grid needs the same step** (or a grid without stacks
 on the middle rails); the cell-side cure, joining the rows' outputs under the rail instead of over it (as the
 inputs' poly already is), is not built.
-Last run (`reports/block.md`, 4 cores by `taskset -c 4-7 make block`, 2026-12-17, beside the block bench on two
-other cores; the library after issue 15's clocked feet): 122 cells (118 of `cells.toml` and the 4 pg4 x1 of
-`cells_pg4.toml`; 8 two-row), 2422.2 µm² of our cells (2249.9 before the feet), in a core grown with them to
-62.40 × 64.26 µm (61 % utilisation; at the former 60.00 × 60.48 µm, 68 %, the detailed router took 943 s on 2 cores
-over one Metal1 spacing between two aoi22 outputs), router 0 violations, 8 of 8 two-row instances on VSS-below rows,
-kit DRC 0, kit LVS PASS, 321 s; `benches/block_time.py` on 2 cores: 442.6 s. The generated netlist has 14 stages,
-and the worst path does not fit the SDC's 4 ns virtual clock (slack −1.386 ns typ, −4.817 ns slow; −1.318/−4.742 in
-the smaller core before the feet; −0.799/−3.782 before issue 14: the stronger skew makes the reset edges, which STA
-times too, slower; the block's gates do not include timing). OpenSTA also reports the worst path through a clocked
-cell's clock pin (`report_checks -through [get_pins */CLK]`, and `*/CLKN`): from `clk` through
-`rsm_nor2_ls2c_x1`'s CLK, slack 1.997 ns typ, and through `rsm_nand2_hs3c_x2`'s CLKN, 1.601 ns typ.
+Last run (`reports/block.md`, `taskset -c 0-4 make block` on 5 cores, 2026-12-17, with the config of 5cd59d2,
+beside other flow runs on the other cores; the library with the 10 inverters): 132 cells (128 of
+`cells.toml` and the 4 pg4 x1 of `cells_pg4.toml`; 8 two-row), 2476.7 µm² of our cells (2422.2 before the
+inverters, 2249.9 before the clocked feet), in a core grown with them to 64.32 × 64.26 µm (134 sites × 17 rows,
+61.0 % utilisation; in the former 62.40 × 64.26 µm, 63 %, the run was clean but the detailed router took 266.1 s
+and the whole run 474.3 s on 2 cores (`benches/block_time.py` on cores 0,1), against 173.2 s and 397.5 s in
+the grown core (`python -m reskew.flows.block --make DIE_AREA=... --make CORE_AREA=...` on cores 2,3 at the same
+time); at 60.00 × 60.48 µm and 68 %, before the inverters, the detailed router took 943 s on 2 cores over one
+Metal1 spacing between two aoi22 outputs), router 0 violations, one power-grid stack taken out, 8 of 8 two-row
+instances on VSS-below rows, kit DRC 0, kit LVS PASS, 240.4 s; `benches/block_time.py` on cores 0,1 (result
+committed in a85b871): 374.4 s. The generated netlist has 14 stages, and the worst path does not fit the SDC's 4 ns virtual clock (slack −1.086 ns typ, −4.337 ns slow, the
+same on 2 and 5 cores; −1.386/−4.817 before the inverters, which change the generated netlist and its stages;
+−0.799/−3.782 before issue 14: the stronger skew makes the reset edges, which STA times too, slower; the block's
+gates do not include timing). OpenSTA also reports the worst path through a clocked cell's clock pin
+(`report_checks -through [get_pins */CLK]`, and `*/CLKN`): from `clk` through `rsm_nand2_ls3c_x1`'s CLK, slack
+2.107 ns typ, and through `rsm_nand2_hs2c_x1`'s CLKN, 1.651 ns typ.
 Cells are drawn so that every input pad has a Metal2 escape (`reskew/drawing/access.py`), and the LEF carries
 the cells' Via1 cuts: both were needed for a clean route and a clean kit DRC of the routed block.

@@ -431,4 +431,4 @@ All fresh runs recorded (build/char/timing_*.json; CPU = user + system of the wh
 |---|---|---|---|---|---|---|---|
 | 128 | typ_1p20V_25C,slow_1p08V_125C | 5 | 5 | 435 | 2069 | 2026-12-17 15:54 | load average 0.7 at the start, 6.6 at the end (8-core machine shared with other sessions); extraction included |
 
-Target: the whole library at both corners in under 20 minutes on 2 cores: **met**: 1110 s on 2 cores, 2191 CPU-s, 2026-12-17 (`benches/char_time.py`, `benches/char_time.result.yaml`).
+Target: the whole library at both corners in under 20 minutes on 2 cores: **met**: 1099 s on 2 cores, 2169 CPU-s, 2026-12-17 (`benches/char_time.py`, `benches/char_time.result.yaml`).
