@@ -3,6 +3,8 @@
 A Python layout synthesiser for **monotonic static CMOS** (MS-CMOS) standard cells in the IHP SG13G2 open PDK:
 low-skewed (LS, fast fall) and high-skewed (HS, fast rise) gates at skew ratio S = 1, 2, 3 and drives x1/x2,
 generated from a rule table read from the kit and a transistor-level description. No hand-drawn cells.
+The proof: a 16-bit radix-2 MS-CMOS lookahead adder from these cells, placed and routed beside the same adder
+mapped by Yosys onto the kit's cells (`make adders`, `reports/adders.md`; see "The 16-bit adders").
 
 ## Two commands (fresh machine)
 
@@ -40,6 +42,8 @@ reskew synth nand2 --skew ls --s 2 --drive 1      # writes build/gds/rsm_nand2_l
 reskew synth nor2 --skew hs --s 3 --drive 2 --plan   # the sizing and placement plan; writes nothing
 reskew lib [--set cells.toml]                     # every cell of the set
 reskew verify --report reports/cells.md           # kit DRC (alone + abutment arrays) and kit LVS of every cell
+make block                                        # the all-cells block through ORFS, kit DRC/LVS, OpenSTA (reports/block.md)
+make adders                                       # our 16-bit MS-CMOS adder beside Yosys onto the kit (reports/adders.md)
 ```
 
 Every drawing command takes `--rules FILE` (default: the committed `rules/sg13g2.yaml`). Bad input (unknown
@@ -592,3 +596,62 @@ gates do not include timing). OpenSTA also reports the worst path through a cloc
 2.107 ns typ, and through `rsm_nand2_hs2c_x1`'s CLKN, 1.651 ns typ.
 Cells are drawn so that every input pad has a Metal2 escape (`reskew/drawing/access.py`), and the LEF carries
 the cells' Via1 cuts: both were needed for a clean route and a clean kit DRC of the routed block.
+
+## The 16-bit adders (`make adders`, also in `make test`)
+
+The proof of the library: a 16-bit radix-2 MS-CMOS lookahead adder built from our cells, placed and routed beside
+the same adder mapped by Yosys onto the kit's `sg13g2_stdcell`. `make adders` (`python -m reskew.flows.adders
+--report reports/adders.md`) runs both through the block flow of `reskew/flows/block.py`, side by side in
+`build/adders/{ms,kit}/`, and writes `reports/adders.md` (cells by type, transistors, area, tree levels, router
+violations, kit DRC, kit LVS, STA at typ and slow) with a PNG of each routed adder in its run folder.
+
+- **Our adder** (`adder16_ms`, ports `a[15:0] b[15:0] clk`, `s[15:0] cout`) is written by
+  `reskew/flows/adder_netlist.py` from `cells.toml` cells; the flow settings are in `flows/adders/`. Bit level:
+  generate `GN = NAND2(a, b)` and propagate `PN = NOR2(a, b)` (P as OR), LS. Tree: **Brent–Kung**, 7 levels
+  strictly alternating HS/LS (an LS gate driven only by HS gates or primary inputs, an HS gate only by LS gates):
+  its up-sweep is the dissertation's 15-block radix-2 lookahead tree (section 4.3.3, Figs 4.19–4.24), its
+  down-sweep gives every bit its carry; black nodes are `pg2`, grey nodes AOI21 (LS levels) and OAI21 (HS
+  levels), all at S = 2, x2 where a gate drives 4 or more inputs. A signal that skips a level goes through one of
+  our skewed inverters (5 of them, one of which drives `cout`). Why Brent–Kung and not Sklansky: 26 blocks and 5
+  inverters against 32 and 19 from the same generator, 1137.6 against 1342.7 µm² (LEF areas), and the kit adder's
+  area is a target; the price is 7 levels against 4, paid on both the evaluate and the reset path.
+- **The sum** `s_i = (a_i ^ b_i) ^ c_i` is not monotonic: it is formed after the tree by the kit's
+  `sg13g2_xor2_1` (`a ^ b`, and the sum where the carry is true) and `sg13g2_xnor2_1` (where the carry comes
+  active-low from an LS level), the only kit cells in our adder.
+- **Reset**: with `clk` low every input is 0, so every LS output is 1 and every HS output 0. The clocked-precharge
+  cells can only stand at the bit level (the tree's only NAND2/NOR2); they go to the 8 bit-level cells that start
+  the longest reset chains (most MS gates to an output, then most loads along the chain: `u_gn_0_0` … `u_gn_4_4`,
+  `u_pn_1_1` … `u_pn_3_3`), as many as the port `clk` drives without a buffer.
+- **The reference** (`adder16_kit`): `assign {cout, s} = a + b;` (`flows/adders/adder16_kit.v`), Yosys `synth
+  -flatten` and `abc -D` at the SDC's period onto the kit's `libs.ref` typ Liberty (`flows/adders/kit_synth.tcl`),
+  no clock.
+- **Both** take the same SDC (`flows/adders/constraint.sdc`), die, core, density and `OR_SEED`
+  (`flows/adders/common.mk`); ORFS takes each netlist as it is (`SYNTH_NETLIST_FILES`), buffers no port, and fills
+  with `sg13g2_fill_1/2` only (the flow places fill after detailed routing, and a decap's inner Metal1 met a
+  router's Via1 pad 0.165 µm away: kit DRC M1.b, measured on the kit adder). Sign-off: the kit's DRC
+  `--no_density` and LVS on `6_final.gds`; OpenSTA with the flow's SPEF, the kit's `libs.ref` Liberty for every kit
+  cell and `lib/` for ours. For ours the evaluate path (every input rising, `report_checks -rise_from`) and the
+  reset path (every input falling) are reported apart; for the kit adder its worst path.
+- **Targets** (rows of `reports/unmet.md` while missed, `tests/unmet.py`): our evaluate path ≤ 0.75 × the kit
+  adder's worst path at typ; our cell area ≤ 1.5 × the kit adder's.
+
+**The clocked bench** (`tests/test_adders.py`, `tests/adder16_tb.v`, `tests/adder_bench.py`): Icarus with
+`-gspecify`, our models (`lib/rsm.v`) and the kit's (the XOR2/XNOR2 modules read from the kit's Verilog at run
+time). Each cycle: precharge (`clk` low, inputs 0), at its end every MS node at its reset value; evaluate (`clk`
+high, operands applied), at its end `{cout, s} == a + b`, and no MS node changed more than once. Vectors:
+`tests/cases/adder16_vectors.txt`, written by `tests/cases/make_adder16_vectors.py` (seed 20261217, printed in
+the file): 148 corner vectors (every single-bit carry chain, all ones + 1, alternating patterns, max + max) and
+2,000 random pairs. Before the simulation the netlist's text is checked against the MS rules
+(`adder_netlist.alternation_problems`). The fixed list of planted faults, each a patch applied to a copy of the
+generated netlist (`tests/cases/adder_faults/`), must fail: one LS cell replaced by its HS twin (the structural
+check), two tree wires swapped (the sums), one reset value wrong (the reset check), one node that changes twice
+while evaluating (the monotonic check). The kit adder the flow placed is run through the same bench (sums only).
+
+Last run (`reports/adders.md`: `taskset -c 0-3 make adders` at fae45b7, 2026-12-17, each adder on 2 cores; the
+same figures came from a run on 1 core each): both adders router-clean, kit DRC 0, kit LVS PASS. Ours: 62 of our
+cells and 31 kit XOR2/XNOR2, 668 transistors, 1137.6 µm²; the kit's: 79 cells, 530 transistors, 814.7 µm²
+(area 1.396 ×, target ≤ 1.5: met). At typ our evaluate path is 1.339 ns (from `clk` through the clocked bit-level
+cell `u_gn_0_0` and six tree levels to `s[15]`), the kit adder's worst path 2.069 ns (`b[0]` → `s[15]`): 0.647 ×,
+target ≤ 0.75, met. Our reset path is 2.075 ns at typ (3.325 ns slow): the weak edges of the same chain, as long as
+the kit adder's worst path. Of our evaluate path, 0.29 ns is the port `clk` reaching the eight clocked cells' CLK
+pins from the SDC's `sg13g2_buf_1`.
