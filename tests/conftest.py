@@ -21,7 +21,7 @@ def pytest_configure(config):
 
 @pytest.fixture(scope="session", autouse=True)
 def _cell_cache_out_of_the_checkout(tmp_path_factory):
-    """Drawn cells are cached in this session's temporary folder (also for the CLI's
+    """Drawn cells are cached in the test session's temporary folder (also for the CLI's
     subprocesses, through the environment): a test run writes nothing into the checkout."""
     os.environ["RESKEW_CELLCACHE"] = str(tmp_path_factory.mktemp("cellcache"))
     yield
@@ -60,7 +60,7 @@ def pytest_sessionfinish(session, exitstatus):
 
 @pytest.fixture(scope="session")
 def library_gds(tmp_path_factory):
-    """Every cell of cells.toml built once from source for this session: name -> GDS path."""
+    """Every cell of cells.toml built once from source per test session: name -> GDS path."""
     from reskew.library import load_set
     from reskew.synth import build_request, write
 
@@ -70,7 +70,7 @@ def library_gds(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def library_built():
-    """Every cell of cells.toml built once for this session (synth's cache): name -> BuiltCell."""
+    """Every cell of cells.toml built once per test session (synth's cache): name -> BuiltCell."""
     from reskew.library import load_set
     from reskew.synth import build_request
 
@@ -79,7 +79,7 @@ def library_built():
 
 @pytest.fixture(scope="session")
 def pg4_built():
-    """The radix-4 P/G cells of cells_pg4.toml built once for this session: name -> BuiltCell."""
+    """The radix-4 P/G cells of cells_pg4.toml built once per test session: name -> BuiltCell."""
     from reskew.library import load_set
     from reskew.synth import build_request
 

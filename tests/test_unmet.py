@@ -118,7 +118,7 @@ def test_malformed_list_is_refused(text, message):
         U.read_rows(text)
 
 
-# ---- issue 14's families, just past their limits -------------------------------------------------------
+# ---- skew, input capacitance and width families, just past their limits -------------------------------------------------------
 
 def _row(name, width_nm, bound_nm=10**6):
     from reskew.verification.signoff import CellRow, variant_of

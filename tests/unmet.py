@@ -150,7 +150,7 @@ def missed_clock_arcs() -> dict[str, str]:
     return {} if len(with_arc) == len(clocked) else {CLOCK_ARCS: f"{len(with_arc)} of {len(clocked)}"}
 
 
-# ---- issue 14: skew reached, input capacitance in order, widths against the S = 1 sibling and the bound ----
+# ---- skew reached, input capacitance in order, widths against the S = 1 sibling and the bound ----
 
 SKEW = "skew not reached: "
 
@@ -241,7 +241,7 @@ def missed_cin_order(caps: dict, built: dict) -> dict[str, str]:
     return out
 
 
-# ---- issue 15: the clocked foot's cost ----------------------------------------------------------------
+# ---- the clocked foot's cost ----------------------------------------------------------------
 
 FOOT = "clocked evaluate delay over the unclocked cell: "
 

@@ -119,7 +119,7 @@ reset edges are slower, as skewing intends: x1 LS2/LS3 294.6/381.8 ps (rise), HS
 Runs: `taskset -c 0-4 reskew lib --views all` and `reskew verify --report reports/cells.md` at eb88d62,
 `reskew char --jobs 5 --report reports/characterisation.md` at 27f28a6.
 
-## Double-height cells (issue 7)
+## Double-height cells
 
 Functions drawn on two rows (`DOUBLE_HEIGHT` in `reskew/netlist/topology.py`) are ordinary members of `cells.toml`
 (the group `nor6` × `ls2 ls3` × `x1 x2`): `reskew lib`, `reskew verify`, `reskew char`, `make test` and `make block`
@@ -138,11 +138,11 @@ fresh at typ and slow, 842 s on 2 cores for the 118) much longer: the four pg4 x
 the former step options. **The all-cells block places them beside the library** (`EXTRA_SETS` in
 `reskew/flows/block.py`, `make block` and `tests/test_block.py`): then 122 cells on 2 cores in 301-332 s, router 0,
 8/8 two-row instances on VSS-below rows, kit DRC 0, kit LVS PASS; 132 cells with the inverters (`reports/block.md`).
-**pg4 x2 with Metal3 links (measured 2026-12-16, not landed).** A helper's branch (merged as 4f59362 and reverted
+**pg4 x2 with Metal3 links (measured 2026-12-16, not landed).** A branch (merged as 4f59362 and reverted
 in 137a858, so it is in the history) adds the kit's Via2/Metal3 rules to the rule table (`reskew rules
 --from-kit`), draws the six input links of a pg4 x2 on Metal3 (Via1 on the pad, a Metal2 stub, Via2, a Metal3
 line), tried only after every Metal2 stage fails (the 118 cells and the pg4 x1 hash identically), and teaches the
-LEF writer and the LEF-against-GDS check Via2/Metal3. The helper measured the four x2 kit-DRC clean alone and in the
+LEF writer and the LEF-against-GDS check Via2/Metal3. On that branch the four x2 measured kit-DRC clean alone and in the
 double-height array, kit LVS match and function at typ and slow (256 vectors; not rerun on main), 15.36 × 7.56 µm
 = 116.12 µm² each, evaluate-edge delay at typ LS2/LS3 148.8/142.7 ps, HS2/HS3 186.6/177.4 ps (its views and report
 are commits 39abe95..de5938f, kept in the history by merge ee55287 with the tree unchanged). Not landed because drawing them takes too long
@@ -218,7 +218,7 @@ existing cell is of that kind), then `git revert 137a858` and cherry-pick 39abe9
      crowding (per diffusion row the most multi-contact net spans over one column, plus the Metal2 links), then
      breaks; the best 6 are drawn (folded: each output's network as its own copies side by side). The track router now walks the net orders depth first, dropping an order's
      prefix once a net finds no track (the same first order as the full walk over every permutation, found sooner).
-  Result: `rsm_pg4_{ls2,ls3,hs2,hs3}_x1`, 17 sites (8.16 µm) x 7.56 µm = 61.69 µm² since issue 14 (16 sites before:
+  Result: `rsm_pg4_{ls2,ls3,hs2,hs3}_x1`, 17 sites (8.16 µm) x 7.56 µm = 61.69 µm² since each network folds by its own need (16 sites before:
   the devices then raised to the contact floor now keep their width as dog-bones, which cost a site), one diffusion
   break per row;
   LS: the pmos row's p_2, p_3 on jumpers, P1 linked in the lower row and P2, P3 in the upper; HS: n_2, n_3 on jumpers
@@ -271,7 +271,7 @@ existing cell is of that kind), then `git revert 137a858` and cherry-pick 39abe9
   into pieces between consecutive gates (12 pieces) and shared out greedily between the rows, no candidate routed
   (bias -1: "no Metal2 level for P3" after 30 s; bias 0: over 120 s), so that code was not kept. Ways on, not
   tried: Metal3 for the joins between the copies; the pieces assigned by a search rather than greedily.
-  **x2, measured again (this session, `benches/pg4x2_link_capacity.py`).** One row of the group-copies style
+  **x2, measured again (`benches/pg4x2_link_capacity.py`).** One row of the group-copies style
   (candidate 0, loosest access mode, shared top rail), every subset of the six links drawn: at most **two links
   fit a row** (ls2_x2 bias 0: any two, no three, 226 s; bias -1: one; hs2_x2 bias +1: two; ls3/hs3 the same), and
   no split of the six between the two rows routes. Also measured, no route: whole-gate copies with the path
@@ -362,7 +362,7 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   `build/pex/<cell>/<cell>.spice` against `<cell>.pex.spice` after `reskew lib --views all` at eb88d62) 1,220
   devices become 844 (`tests/test_extract_merge.py` pins the junction sums and that both forms simulate alike).
   **Canonical order** (`canonical_netlist`): KLayout's extraction does not number devices, orient source/drain or
-  number unnamed nets the same way every run (found for issue 13: with 8 cores visible, `rsm_oai22_hs2_x2`'s three
+  number unnamed nets the same way every run (found while making the extraction repeatable: with 8 cores visible, `rsm_oai22_hs2_x2`'s three
   pmos came out in another order than with 2; the port order varied before), and that order numbers ngspice's
   unknowns, so a Liberty value's last printed digit could follow it. The netlist is therefore rewritten in one
   order: internal nets named by colour refinement over the circuit (a symmetry, such as the two rows of a two-row
@@ -514,8 +514,8 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
   temporary folders, the cell cache through `RESKEW_CELLCACHE`).
 - **Time on 2 cores** (clean clone with `../shared` beside it, `HOME` an empty folder, `CI=true taskset -c 0,1 bash
   .ci/run`, 2026-12-17, beside `make signoff` on the other 6 cores for its first 29 minutes): **574 passed, 0 failed,
-  51:50 in pytest, 52:55 wall** at c6012bb (the venv from an empty uv cache included); before issue 15: 547 passed,
-  45:02 at 3c31bcd (beside a 2-core bench); before issue 14: 510 passed, 41:08 at 428e711.
+  51:50 in pytest, 52:55 wall** at c6012bb (the venv from an empty uv cache included); before the clocked feet: 547 passed,
+  45:02 at 3c31bcd (beside a 2-core bench); before the per-network folds: 510 passed, 41:08 at 428e711.
 
 ## Tests (`make test`)
 
@@ -536,7 +536,7 @@ only a guard that reports "hung".
 and its issue. `tests/test_unmet.py` measures each family (widths from the run's sign-off, the block's slack from
 the run's block, times from the bench results, which must be measured on the cores the target names, the pg4 x2
 set, the clocked cells' clock arcs in the typ Liberty, each clocked cell's evaluate delay within 1.15 × its unclocked
-sibling's (issue 15); issue 14's: the skew each cell's drawing reaches, input
+sibling's; the skew each cell's drawing reaches, input
 capacitance falling strictly from S = 1 to S = 2 to S = 3 in the committed typ Liberty, S = 2/3 x1 cells no wider
 than their S = 1 sibling, and every cell within (gate columns x fold + 1) contacted pitches plus one site) and fails
 on a figure met but listed or missed but not listed.
@@ -590,7 +590,7 @@ Metal1 spacing between two aoi22 outputs), router 0 violations, one power-grid s
 instances on VSS-below rows, kit DRC 0, kit LVS PASS, 240.4 s; `benches/block_time.py` on cores 0,1 (result
 committed in a85b871): 374.4 s. The generated netlist has 14 stages, and the worst path does not fit the SDC's 4 ns virtual clock (slack −1.086 ns typ, −4.337 ns slow, the
 same on 2 and 5 cores; −1.386/−4.817 before the inverters, which change the generated netlist and its stages;
-−0.799/−3.782 before issue 14: the stronger skew makes the reset edges, which STA times too, slower; the block's
+−0.799/−3.782 before the per-network folds and dog-bones: the stronger skew makes the reset edges, which STA times too, slower; the block's
 gates do not include timing). OpenSTA also reports the worst path through a clocked cell's clock pin
 (`report_checks -through [get_pins */CLK]`, and `*/CLKN`): from `clk` through `rsm_nand2_ls3c_x1`'s CLK, slack
 2.107 ns typ, and through `rsm_nand2_hs2c_x1`'s CLKN, 1.651 ns typ.
