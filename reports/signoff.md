@@ -31,6 +31,16 @@ exactly as the committed `lib/*.lib` and `lib/rsm.v`.
 | rsm_aoi22_ls3_x2 | clean | PASS | matches GDS | PASS (32 samples) | PASS (32 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_aoi22_s1_x1 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 7 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_aoi22_s1_x2 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_inv_hs2_x1 | clean | PASS | matches GDS | PASS (4 samples) | PASS (4 samples) | differs from 2 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_inv_hs2_x2 | clean | PASS | matches GDS | PASS (4 samples) | PASS (4 samples) | differs from 2 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_inv_hs3_x1 | clean | PASS | matches GDS | PASS (4 samples) | PASS (4 samples) | differs from 2 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_inv_hs3_x2 | clean | PASS | matches GDS | PASS (4 samples) | PASS (4 samples) | differs from 2 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_inv_ls2_x1 | clean | PASS | matches GDS | PASS (4 samples) | PASS (4 samples) | differs from 2 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_inv_ls2_x2 | clean | PASS | matches GDS | PASS (4 samples) | PASS (4 samples) | differs from 2 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_inv_ls3_x1 | clean | PASS | matches GDS | PASS (4 samples) | PASS (4 samples) | differs from 2 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_inv_ls3_x2 | clean | PASS | matches GDS | PASS (4 samples) | PASS (4 samples) | differs from 2 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_inv_s1_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 2 kit cell(s) | equal (typ, slow, Verilog) |
+| rsm_inv_s1_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 2 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand2_hs2_x1 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand2_hs2_x2 | clean | PASS | matches GDS | PASS (8 samples) | PASS (8 samples) | differs from 8 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_nand2_hs2c_x1 | clean | PASS | matches GDS | PASS (12 samples) | PASS (12 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
@@ -130,26 +140,26 @@ exactly as the committed `lib/*.lib` and `lib/rsm.v`.
 | rsm_pg2_ls3_x1 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 3 kit cell(s) | equal (typ, slow, Verilog) |
 | rsm_pg2_ls3_x2 | clean | PASS | matches GDS | PASS (64 samples) | PASS (64 samples) | differs from 1 kit cell(s) | equal (typ, slow, Verilog) |
 
-Totals (passing / cells): drc 118/118, lvs 118/118, lef 118/118, typ 118/118, slow 118/118, xor 118/118, lib 118/118
+Totals (passing / cells): drc 128/128, lvs 128/128, lef 128/128, typ 128/128, slow 128/128, xor 128/128, lib 128/128
 
-## Damaged copies (commit seed 217708330818370; each test's own seed from it and its name)
+## Damaged copies (commit seed 221292831090605; each test's own seed from it and its name)
 
 | test | seed | damage | cell | check | caught |
 |---|---|---|---|---|---|
-| test_spacing_cut_fails_kit_drc | 10089914301972095161 | spacing cut below M1.b (Metal1 gap left 120 nm at (3420,2545;3600,3145)) | rsm_nor3_ls2_x2 | kit DRC M1.b | yes |
-| test_removed_contact_fails_lvs | 11448636976732201700 | only contact of a node removed (gate contact at 510,1785) | rsm_nor2_ls2_x1 | kit LVS | yes |
-| test_swapped_inputs_fail_lvs | 12269452152377012063 | two inputs swapped (A1 <-> B1) | rsm_aoi21_hs2_x1 | kit LVS | yes |
-| test_cut_gate_fails_lvs | 5604610085826008163 | inner node cut (poly break) (gate at x=3060 cut at y=1355 (nmos below the pad)) | rsm_nand4_hs3_x2 | kit LVS | yes |
-| test_cut_gate_fails_the_post_extraction_function_check | 10274770944879738253 | inner node cut (poly break) (gate at x=1020 cut at y=1935 (nmos below the pad)) | rsm_nand2_ls2_x1 | post-extraction function (typ) | yes |
-| test_moved_lef_pin_fails_the_lef_against_gds_check | 4777323816679241594 | LEF pin moved off its Metal1 (pin B shifted one site) | rsm_nand4_ls3_x1 | LEF against GDS | yes |
-| test_halved_liberty_delay_fails_the_resimulation_check | 9281369417845221561 | Liberty delay halved (cell_fall of arc B->Y) | rsm_nor2_hs2_x1 | re-simulation (typ) | yes |
+| test_spacing_cut_fails_kit_drc | 14646733754377111734 | spacing cut below M1.b (Metal1 gap left 120 nm at (2700,3380;2910,3440)) | rsm_aoi21_hs2_x2 | kit DRC M1.b | yes |
+| test_removed_contact_fails_lvs | 9009315908115568529 | only contact of a node removed (gate contact at 510,1685) | rsm_inv_s1_x2 | kit LVS | yes |
+| test_swapped_inputs_fail_lvs | 9323856677492984993 | two inputs swapped (A1 <-> B1) | rsm_aoi21_ls3_x1 | kit LVS | yes |
+| test_cut_gate_fails_lvs | 14496539685511084521 | inner node cut (poly break) (gate at x=510 cut at y=1635 (nmos below the pad)) | rsm_nor3_ls2_x2 | kit LVS | yes |
+| test_cut_gate_fails_the_post_extraction_function_check | 6984687755726417330 | inner node cut (poly break) (gate at x=1020 cut at y=1785 (nmos below the pad)) | rsm_oai21_ls2_x1 | post-extraction function (typ) | yes |
+| test_moved_lef_pin_fails_the_lef_against_gds_check | 18254448048859997357 | LEF pin moved off its Metal1 (pin CLK shifted one site) | rsm_nor2_ls3c_x2 | LEF against GDS | yes |
+| test_halved_liberty_delay_fails_the_resimulation_check | 8960636954708059725 | Liberty delay halved (cell_rise of arc B->Y) | rsm_nor3_hs3_x1 | re-simulation (typ) | yes |
 
 ## Stage times (this run)
 
 | stage | seconds |
 |---|---|
-| build every cell, kit DRC (alone + arrays), kit LVS | 196.5 |
-| extraction (kpex) + function at typ and slow | 120.1 |
+| build every cell, kit DRC (alone + arrays), kit LVS | 181.9 |
+| extraction (kpex) + function at typ and slow | 120.8 |
 | LEF against GDS | 0.4 |
-| characterisation of every cell, typ + slow, fresh; Liberty and Verilog compared | 444.4 |
-| XOR against the kit's cells | 0.4 |
+| characterisation of every cell, typ + slow, fresh; Liberty and Verilog compared | 321.3 |
+| XOR against the kit's cells | 0.5 |
