@@ -538,7 +538,8 @@ the run's block, times from the bench results, which must be measured on the cor
 set, the clocked cells' clock arcs in the typ Liberty, each clocked cell's evaluate delay within 1.15 × its unclocked
 sibling's; the skew each cell's drawing reaches, input
 capacitance falling strictly from S = 1 to S = 2 to S = 3 in the committed typ Liberty, S = 2/3 x1 cells no wider
-than their S = 1 sibling, and every cell within (gate columns x fold + 1) contacted pitches plus one site) and fails
+than their S = 1 sibling, and every cell within (gate columns x fold + 1) contacted pitches plus one site; the 16-bit
+adders' two targets, our evaluate path and our cell area against the kit adder's, from the run's own adders) and fails
 on a figure met but listed or missed but not listed.
 
 ## The all-cells block (`make block`, also in `make test`)
