@@ -34,7 +34,7 @@ from pathlib import Path
 
 from .. import ReskewError
 from . import adder_netlist as AN
-from .block import (LIB_DIR, PLATFORM, ROOT, SLOW_LIB, TYP_LIB, Block, Result, StepError, missing_for_block,
+from .block import (LIB_DIR, ROOT, SLOW_LIB, TYP_LIB, Block, Result, StepError, missing_for_block,
                     parse_sta, platform_dir, run_step)
 
 FLOW_DIR = ROOT / "flows" / "adders"
