@@ -516,8 +516,8 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
   .ci/run`, 2026-12-17, beside `make adders` and `make signoff` on other cores): **674 passed, 0 failed, 45:54 in
   pytest, 46:46 wall** at a85b871 (the inverters and both 16-bit adders included; the venv from an empty uv cache
   included). Before them: 574 passed, 0 failed, 51:50 in pytest, 52:55 wall at c6012bb (`taskset -c 0,1`, beside
-  `make signoff` on the other 6 cores for its first 29 minutes) (the venv from an empty uv cache included); before the clocked feet: 547 passed,
-  45:02 at 3c31bcd (beside a 2-core bench); before the per-network folds: 510 passed, 41:08 at 428e711.
+  `make signoff` on the other 6 cores for its first 29 minutes); before the clocked feet: 547 passed, 45:02 at
+  3c31bcd (beside a 2-core bench); before the per-network folds: 510 passed, 41:08 at 428e711.
 
 ## Tests (`make test`)
 
