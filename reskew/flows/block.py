@@ -831,7 +831,7 @@ def _config_summary(r: Result) -> str:
 
 def report_text(r: Result, out: Path) -> str:
     d = r.design
-    L = ["# The all-cells block (issue 5)", "",
+    L = ["# The all-cells block", "",
          "Written by `make block` (`python -m reskew.flows.block --report reports/block.md`) from its own run; "
          "every number below comes from that run.", ""]
     if r.error:

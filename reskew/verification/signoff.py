@@ -39,7 +39,7 @@ class CellRow:
     lvs_ok: bool = False
     variant: str = ""            # s1, ls2, hs3c, ...
     planned: dict = field(default_factory=dict)    # sized device -> planned width µm
-    column_bound_nm: int = 0     # issue 14's width bound (verification.devices.column_bound_um)
+    column_bound_nm: int = 0     # the column width bound (verification.devices.column_bound_um)
 
 
 @dataclass
@@ -209,7 +209,7 @@ class WidthMiss:
 
 
 def width_misses(rows, kit=None) -> list[WidthMiss]:
-    """x1 cells wider than issue 3's target: S = 1 no wider than the nearest kit x1 cell, S = 2/3 at
+    """x1 cells wider than the width target: S = 1 no wider than the nearest kit x1 cell, S = 2/3 at
     most one site wider (reports/cells.md lists them; reports/unmet.md carries each as a row)."""
     kit = kit if kit is not None else kit_cell_sizes()
     site_um = load_rules().site_width

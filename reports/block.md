@@ -1,4 +1,4 @@
-# The all-cells block (issue 5)
+# The all-cells block
 
 Written by `make block` (`python -m reskew.flows.block --report reports/block.md`) from its own run; every number below comes from that run.
 
