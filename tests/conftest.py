@@ -111,7 +111,7 @@ def pytest_terminal_summary(terminalreporter):
 
     seeds = signoff.RESULTS["seeds"]
     if seeds:
-        terminalreporter.section(f"damage seeds (commit seed {signoff.RESULTS['commit_seed']})")
+        terminalreporter.section(f"damage seeds (fixed seed {signoff.RESULTS['damage_seed']})")
         for test, s in seeds.items():
             terminalreporter.write_line(f"{s['seed']:20d}  {test} -> {s.get('cell', '(no cell drawn)')}")
     stages = signoff.RESULTS["stages"]

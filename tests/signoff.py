@@ -13,7 +13,7 @@ RESULTS = {
     "cells": {},         # cell -> {"drc": ..., "lvs": ..., "typ": ..., "slow": ..., "xor": ...}
     "damage": [],        # (test, seed, damage, cell, check, caught)
     "stages": defaultdict(float),   # stage -> seconds
-    "commit_seed": None,  # damage.commit_seed() of this checkout
+    "damage_seed": None,  # damage.DAMAGE_SEED, the damage tests' fixed seed
     "seeds": {},         # damage test -> {"seed": its own seed, "cell": the cell it drew}
 }
 PARTS = ("drc", "lvs", "lef", "typ", "slow", "xor", "lib")
@@ -37,7 +37,7 @@ def cell(name):
 
 
 def missing() -> list[str]:
-    """What the sign-off lacks in this session (empty: the whole sign-off ran)."""
+    """What the sign-off lacks in this test session (empty: the whole sign-off ran)."""
     cells = RESULTS["cells"]
     gaps = [] if cells else ["no cell results"]
     for p in PARTS:
@@ -72,7 +72,7 @@ def write_report(path: Path):
         for p in PARTS:
             ok[p] += c.get(p, "").startswith(("PASS", "clean", "matches", "0 errors", "differs", "no kit cell", "equal"))
     lines += ["", "Totals (passing / cells): " + ", ".join(f"{p} {ok[p]}/{len(cells)}" for p in PARTS), "",
-              f"## Damaged copies (commit seed {RESULTS['commit_seed']}; each test's own seed from it and its name)",
+              f"## Damaged copies (fixed seed {RESULTS['damage_seed']}; each test's own seed from it and its name)",
               "", "| test | seed | damage | cell | check | caught |", "|---|---|---|---|---|---|"]
     lines += [f"| {t} | {seed} | {d} | {c} | {chk} | {'yes' if caught else 'NO'} |"
               for t, seed, d, c, chk, caught in RESULTS["damage"]]

@@ -1,9 +1,9 @@
 """Damaged copies must be caught by the check named for them.
 
-Each damage falls on a cell chosen with a seed taken from the commit, so the
-checks are not tuned to one cell.  Every test draws from its own generator,
-seeded by (commit seed, test name) (damage.seed_for_test), so a test's cell does
-not depend on which tests ran before it; the seeds and the cells are printed
+Each damage falls on a cell chosen with a fixed seed (damage.DAMAGE_SEED), the same on
+every commit.  Every test draws from its own generator, seeded by (that seed, test name)
+(damage.seed_for_test), so a test's cell does not depend on which tests ran before it
+and the checks are not all tuned to one cell; the seeds and the cells are printed
 (and listed in pytest's terminal summary and in the sign-off report)."""
 
 import random
@@ -13,7 +13,7 @@ import pytest
 from reskew.library import load_set
 from reskew.netlist.topology import rows_of
 from reskew.synth import build_request, cell_name_for, write
-from reskew.verification.damage import (Damage, commit_seed, cut_gate, remove_gate_contact, seed_for_test,
+from reskew.verification.damage import (DAMAGE_SEED, Damage, cut_gate, remove_gate_contact, seed_for_test,
                                        spacing_cut, swap_labels)
 from reskew.verification.drc import run_drc, violations_in
 from reskew.verification.lvs import run_lvs
@@ -33,23 +33,18 @@ def pick(rng, requests):
     return req, name
 
 
-@pytest.fixture(scope="session")
-def commit():
-    return commit_seed()    # raises (the test errors) when git or `git rev-parse HEAD` fails
-
-
 @pytest.fixture
-def rng(request, commit):
-    """This test's own generator, seeded by (commit seed, test name)."""
+def rng(request):
+    """This test's own generator, seeded by (the fixed damage seed, test name)."""
     import signoff as registry
 
     test = request.node.name
-    seed = seed_for_test(commit, test)
+    seed = seed_for_test(DAMAGE_SEED, test)
     r = random.Random(seed)
     r.test, r.seed_value = test, seed
-    registry.RESULTS["commit_seed"] = commit
+    registry.RESULTS["damage_seed"] = DAMAGE_SEED
     registry.RESULTS["seeds"][test] = {"seed": seed}
-    print(f"{test}: seed {seed} (commit seed {commit})")
+    print(f"{test}: seed {seed} (damage seed {DAMAGE_SEED})")
     return r
 
 

@@ -501,13 +501,14 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
 - **Re-simulation** (`reskew/verification/resim.py`): arcs read back from a Liberty file (related pin, output, the
   side inputs in the comment before each timing group), one table point simulated fresh, cell_rise/cell_fall within
   10 %. `make test` probes one arc of every cell; the damage test probes every arc of its cell.
-- **Damaged copies** (`reskew/verification/damage.py`, cells chosen by a seed from the commit, printed): a Metal1 gap cut
+- **Damaged copies** (`reskew/verification/damage.py`, cells chosen by a fixed seed, the same on every commit, printed): a Metal1 gap cut
   below M1.b → kit DRC M1.b; a gate's only contact removed, two inputs swapped, a gate cut → kit LVS fails; a gate cut
   → the function check fails; a LEF pin's PORT moved by one site → the LEF-against-GDS check fails; one delay table of
   one arc halved in a copy of the typ Liberty → the re-simulation check fails (and passes on the undamaged copy).
 - The test run ends with the damage tests' seeds and cells, the time each sign-off stage took, and the list of
-  unmet figures (`reports/unmet.md`). Each damage test draws from its own generator, seeded by the commit and the
-  test's name (no git: an error, not seed 0), so a test picks the same cell whatever ran before it.
+  unmet figures (`reports/unmet.md`). Each damage test draws from its own generator, seeded by the fixed seed
+  (`damage.DAMAGE_SEED`) and the test's name, so a test picks the same cell whatever ran before it and on every
+  commit; `reports/signoff.md` of c943c09 still names the commit seed its run used.
 - `make signoff` (pytest `--signoff-report reports/signoff.md`) writes `reports/signoff.md` (per cell DRC / LVS /
   LEF vs GDS / function typ / slow / XOR / Liberty and Verilog against a fresh characterisation, damages, stage
   times); `make test` writes nothing into the checkout (its drawings, extractions and runs are in pytest's own
