@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wall time of a whole-library characterisation (issue 4's target: under 20 minutes on 2 cores).
+"""Wall time of a whole-library characterisation (the target: under 20 minutes on 2 cores).
 
 Every cell of cells.toml is drawn, extracted (kpex 2.5D) and characterised at typ and slow with nothing
 taken from a cache, in a temporary folder, on the cores this process may use (run it under

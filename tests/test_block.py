@@ -1,4 +1,4 @@
-"""The all-cells block (issue 5): netlist generator, bad input, and the whole flow.
+"""The all-cells block: netlist generator, bad input, and the whole flow.
 
 The whole-flow test runs OpenROAD-flow-scripts, the kit's DRC and LVS and OpenSTA on every
 cell (one row or two) (several minutes, once per session: the `block_run` fixture of conftest.py);
@@ -280,7 +280,7 @@ def test_flow_config_sets_the_seed():
     assert B.config_values(B.FLOW_DIR / "config.mk", {}).get("OR_SEED", "").isdigit()
 
 
-# The whole target (issue 5): 0 router violations, 0 kit DRC errors, LVS PASS, a worst path through our
+# The whole target: 0 router violations, 0 kit DRC errors, LVS PASS, a worst path through our
 # cells at typ and slow.  Its time is benches/block_time.py's (target 480 s on 2 cores).
 
 def test_block_routes_and_signs_off(block_run):
@@ -297,7 +297,7 @@ def test_block_routes_and_signs_off(block_run):
         assert s["arrival"] and s["arrival"] > 0
         assert isinstance(s["slack"], float) and s["slack"] == s["worst_slack"], s
         assert any(p["cell"].startswith("rsm_") for p in s["path"])
-        # issue 15: OpenSTA times a path through each clock pin (the CLK/CLKN -> Y arcs)
+        # OpenSTA times a path through each clock pin (the CLK/CLKN -> Y arcs)
         for pin in B.CLOCK_PINS:
             assert through_clock_pin(s["through"][pin], pin), (corner, pin, s["through"][pin])
     assert r.sta["slow"]["arrival"] > r.sta["typ"]["arrival"]

@@ -1,4 +1,4 @@
-"""Gates of the clocked cells (issue 15): a clocked foot, the clock's own arcs, models with the clock.
+"""Gates of the clocked cells: a clocked foot, the clock's own arcs, models with the clock.
 
 - Every clocked cell in every input state, clock included, at typ and slow after extraction is a
   full-swing level equal to its model: tests/test_function_signoff.py runs the vectors
@@ -36,7 +36,7 @@ def _lib(corner: str) -> dict:
 
 def footless(spec):
     """A clocked cell's spec without its foot (or head): the evaluation network back on its rail,
-    as the clocked cells were drawn before issue 15."""
+    as the clocked cells were drawn before they had a foot."""
     foot = next(d for d in spec.devices if d.role == "foot")
     devices = tuple(replace(d, source=foot.source if d.source == foot.drain else d.source)
                     for d in spec.devices if d is not foot)

@@ -1,4 +1,4 @@
-"""Gates on the transistors each cell's CDL delivers (issue 14).
+"""Gates on the transistors each cell's CDL delivers.
 
 Width conserved: every sized device's fingers sum to its planned width, each finger rounded
 up to the grid (so at most one grid step more per finger after the first); never the floor

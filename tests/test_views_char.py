@@ -1,4 +1,4 @@
-"""Views and characterisation gates (issues 4 and 6).
+"""Views and characterisation gates.
 
 The committed Liberty (typ and slow) and lib/rsm.v must equal a FRESH
 characterisation of EVERY cell of the set: extraction (shared with the function

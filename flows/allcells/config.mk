@@ -25,7 +25,7 @@ export PRE_FLOORPLAN_TCL = $(RSM_FLOW_DIR)/dont_touch.tcl
 
 # A core narrower than ~55-60 um fails the power grid (PDN-0185); rings need ~18 um around the core.
 # The core is sized to the cells, for about 61 % utilisation: 64.32 x 64.26 um (134 sites x 17 rows) in a
-# 100.80 x 102.06 um die.  (At 60.00 x 60.48 um the library after issue 15, 68 % utilisation, routed in
+# 100.80 x 102.06 um die.  (At 60.00 x 60.48 um the library with the clocked feet, 68 % utilisation, routed in
 # 943 s on 2 cores, one Metal1 spacing between two aoi22 outputs taking 14 router iterations; at
 # 62.40 x 64.26 um in 201 s.  With the 10 inverters, 63 % in that core: route 266.1 s, the whole run
 # 474.3 s on 2 cores (benches/block_time.py); at this size route 173.2 s, the run 397.5 s, 2 cores.)
