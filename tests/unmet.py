@@ -330,3 +330,43 @@ def same_ratio_within(listed: str, measured: str, tolerance: float = 0.02) -> bo
 
 
 FAMILIES = FAMILIES + (ADDERS,)
+
+
+# ---- the 16-bit adders after extraction ------------------------------------------------------------
+
+ADDERS_PEX = "adder16 radix-2 MS-CMOS after extraction: "
+PEX_REPORT = ROOT / "reports" / "adders_pex.json"
+
+
+def missed_adders_pex(summary: dict) -> dict[str, str]:
+    """The four targets of the extracted adders (reskew.flows.adders_pex), from one run's summary
+    (reports/adders_pex.json): each ratio recomputed from the figures, not read from the summary."""
+    import math
+
+    from reskew.flows.adders_pex import ENERGY_RATIO, EVALUATE_RATIO_PEX, LEAKAGE_RATIO
+
+    f = summary["figures"]
+    pairs = {"evaluate": ("ms.evaluate.worst_ns", "kit.vector.worst_ns"),
+             "energy": ("ms.random.op_fj", "kit.row.op_fj"),
+             "leakage": ("ms.standby.mean_nw", "kit.standby.mean_nw")}
+    values = {k: (f[a], f[b]) for k, (a, b) in pairs.items()}
+    precharge = summary["conditions"]["precharge_ns"]
+    numbers = [x for ab in values.values() for x in ab] + [f["ms.reset.worst_ns"], precharge]
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in numbers):
+        raise ValueError(f"the extracted adders' figures are no measurement: {numbers}")
+    out = {}
+    targets = {"evaluate": (EVALUATE_RATIO_PEX, "evaluate delay over the kit adder's worst case", "ns", "{:.3f}"),
+               "energy": (ENERGY_RATIO, "energy per operation over the kit adder's random-pair figure", "fJ",
+                          "{:.1f}"),
+               "leakage": (LEAKAGE_RATIO, "evaluate-true standby leakage over the kit adder's", "nW", "{:.2f}")}
+    for k, (limit, name, unit, fmt) in targets.items():
+        ours, kit = values[k]
+        if ours / kit > limit:
+            out[f"{ADDERS_PEX}{name}"] = (f"{ours / kit:.3f} ({fmt.format(ours)} / {fmt.format(kit)} {unit})")
+    if f["ms.reset.worst_ns"] > precharge:
+        out[f"{ADDERS_PEX}reset wave over the precharge half-cycle"] = \
+            f"{f['ms.reset.worst_ns']:.3f} ns (half-cycle {precharge:g} ns)"
+    return out
+
+
+FAMILIES = FAMILIES + (ADDERS_PEX,)

@@ -46,6 +46,7 @@ CORNERS = {"typ": ("sg13g2_stdcell_typ_1p20V_25C.lib", TYP_LIB),
            "slow": ("sg13g2_stdcell_slow_1p08V_125C.lib", SLOW_LIB)}
 FILL = re.compile(r"sg13g2_(fill|decap)")
 INPUTS = "{a[*] b[*] clk}"
+AFTER_EXTRACTION = "## After extraction"    # the heading of `make adders-pex`'s part of the report
 
 
 def kit_liberty(corner: str) -> Path:
@@ -353,7 +354,11 @@ def main(argv=None) -> int:
         return 2
     if a.report:
         a.report.parent.mkdir(parents=True, exist_ok=True)
-        a.report.write_text(report_text(c, a.run_line or f"run folder {a.out}"))
+        text = report_text(c, a.run_line or f"run folder {a.out}")
+        old = a.report.read_text() if a.report.is_file() else ""
+        if AFTER_EXTRACTION in old:     # `make adders-pex`'s part, from its own run, kept as it is
+            text = text.rstrip("\n") + "\n\n" + AFTER_EXTRACTION + old.split(AFTER_EXTRACTION, 1)[1]
+        a.report.write_text(text)
         print(f"adders: report {a.report}")
     if c.errors:
         print("adders: " + "; ".join(c.errors), file=sys.stderr)
