@@ -4,7 +4,8 @@ A Python layout synthesiser for **monotonic static CMOS** (MS-CMOS) standard cel
 low-skewed (LS, fast fall) and high-skewed (HS, fast rise) gates at skew ratio S = 1, 2, 3 and drives x1/x2,
 generated from a rule table read from the kit and a transistor-level description. No hand-drawn cells.
 The proof: a 16-bit radix-2 MS-CMOS lookahead adder from these cells, placed and routed beside the same adder
-mapped by Yosys onto the kit's cells (`make adders`, `reports/adders.md`; see "The 16-bit adders").
+mapped by Yosys onto the kit's cells (`make adders`, `reports/adders.md`; see "The 16-bit adders"), and both after
+extraction in ngspice (`make adders-pex`: delay, energy per evaluate/reset window, standby leakage, noise).
 
 ## Two commands (fresh machine)
 
@@ -44,6 +45,7 @@ reskew lib [--set cells.toml]                     # every cell of the set
 reskew verify --report reports/cells.md           # kit DRC (alone + abutment arrays) and kit LVS of every cell
 make block                                        # the all-cells block through ORFS, kit DRC/LVS, OpenSTA (reports/block.md)
 make adders                                       # our 16-bit MS-CMOS adder beside Yosys onto the kit (reports/adders.md)
+make adders-pex                                   # both adders extracted (kpex) and simulated: delay, energy, leakage, noise (reports/adders.md)
 ```
 
 Every drawing command takes `--rules FILE` (default: the committed `rules/sg13g2.yaml`). Bad input (unknown
@@ -659,3 +661,32 @@ cell `u_gn_0_0` and six tree levels to `s[15]`), the kit adder's worst path 2.06
 target ≤ 0.75, met. Our reset path is 2.075 ns at typ (3.325 ns slow): the weak edges of the same chain, as long as
 the kit adder's worst path. Of our evaluate path, 0.29 ns is the port `clk` reaching the eight clocked cells' CLK
 pins from the SDC's `sg13g2_buf_1`.
+
+### After extraction (`make adders-pex`, not in `make test`)
+
+`make adders-pex` (`python -m reskew.flows.adders_pex --report`; tens of minutes) takes both routed adders of
+`make adders` (run first when their GDS is missing), flattens each `6_final.gds` with the cells' own labels
+removed (../shared/KIT-NOTES.md: kpex on the hierarchical GDS keys a cell's inner nets by their local names),
+extracts both with kpex 2.5D (capacitance only) and simulates them in ngspice (`reskew/flows/adder_spice.py`), one
+thread per run, the runs in parallel: the same drivers and loads for both (ideal sources with 100 ps edges on
+every input, 5 fF on every output). Delay over the 32 single carry chains and the dissertation's worst-case
+vectors (section 5.3.2); energy per evaluate and reset window over 40 random pairs (seed 20261217), the kit adder
+in a row and with a return to 0+0, the input sources' charge beside; standby leakage at the DC operating point in
+evaluate-true and in reset, also with the precharge devices at logic length; the noise k-sweep of NAND2/NOR2 (LS,
+HS, S = 1 and the kit's, `reskew/flows/noise.py`). Every figure is checked by a second bench that shares no code
+with the first (`reskew/verification/adder_recheck.py`, `noise_recheck.py`: ngspice's own `.meas`, bisection on
+k); the run writes the extraction part of `reports/adders.md` and `reports/adders_pex.json`, and
+`tests/test_adders_pex.py` (in `make test`) checks that the committed report is the one its figures write, that
+every figure agrees with its check (3 % delay, 5 % energy, charge and leakage) and that `reports/unmet.md` holds
+each missed target.
+
+Last run (`taskset -c 0-7 make adders-pex` at fe18438, 2026-12-17, on the routed adders of the run above; 2170 s):
+our evaluate wave 0.997 ns (FFFF+0001), the kit adder's worst 2.173 ns (FFFF+0001): 0.459 ×,
+target ≤ 0.70, met; our reset wave 0.715 ns, inside the 2 ns precharge half of the flow's
+4 ns clock. Energy per operation 1089 fJ (evaluate 378 + reset 711) against the kit adder's
+510 fJ in a row (993 fJ with a return to 0+0): 2.137 ×, target ≤ 0.60, **missed** (a row of
+`reports/unmet.md`): each operation of ours is an evaluate and a reset window, and the reset window costs the
+more; the input sources deliver 409 fC per operation to ours (`clk` included) against 149 fC to the kit
+adder. Standby leakage in evaluate-true 8.89 nW against the kit adder's 9.40 nW (mean over the same 13 states): 0.946 ×, target ≤ 0.40, **missed**; with the precharge devices at logic
+length 8.91 nW. Noise: every gate's output crosses VDD/2 only at k between 0.90 and 0.97 with the
+victim input held by `sg13g2_inv_1` (table in the report).

@@ -4,7 +4,8 @@ The one list of targets not met today, each with its measured value. `make test`
 measures (`tests/test_unmet.py`): a figure that is met but still listed, or missed and not listed, fails; every CI
 log ends with this list. No release is tagged while it holds a row. Widths are measured by the run's sign-off of
 every cell, the block's slack by the run's all-cells block, times by the benches (`benches/*.result.yaml`, never in
-a test), the rest from the cell sets and the committed Liberty.
+a test), the extracted adders' figures from the committed `reports/adders_pex.json` (written by `make adders-pex`, which
+no test runs), the rest from the cell sets and the committed Liberty.
 
 | figure | target | measured | where measured | issue |
 |---|---|---|---|---|
@@ -142,3 +143,5 @@ a test), the rest from the cell sets and the committed Liberty.
 | clocked evaluate delay over the unclocked cell: rsm_nand2_hs3c_x2 | ≤ 1.15 × the unclocked cell's (worst data arc, 0.0966 ns / 0.0234 pF) | 1.161 (136.5 / 117.5 ps) | lib/rsm_typ_1p20V_25C.lib (benches/foot.py: no head up to 11 units meets it) | #15 |
 | clocked evaluate delay over the unclocked cell: rsm_nor2_hs2c_x2 | ≤ 1.15 × the unclocked cell's (worst data arc, 0.0966 ns / 0.0234 pF) | 1.175 (140.8 / 119.8 ps) | lib/rsm_typ_1p20V_25C.lib (benches/foot.py: no head up to 11 units meets it) | #15 |
 | clocked evaluate delay over the unclocked cell: rsm_nor2_hs3c_x2 | ≤ 1.15 × the unclocked cell's (worst data arc, 0.0966 ns / 0.0234 pF) | 1.176 (139.9 / 119.0 ps) | lib/rsm_typ_1p20V_25C.lib (benches/foot.py: no head up to 11 units meets it) | #15 |
+| adder16 radix-2 MS-CMOS after extraction: energy per operation over the kit adder's random-pair figure | ≤ 0.60 × the kit adder's random-pair figure (evaluate + reset, typ, extracted) | 2.137 (1089.0 / 509.7 fJ) | `make adders-pex` (reports/adders_pex.json, reports/adders.md) | #26 |
+| adder16 radix-2 MS-CMOS after extraction: evaluate-true standby leakage over the kit adder's | ≤ 0.40 × the kit adder's (logic only, typ, extracted) | 0.946 (8.89 / 9.40 nW) | `make adders-pex` (reports/adders_pex.json, reports/adders.md) | #26 |
