@@ -515,10 +515,10 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
   LEF vs GDS / function typ / slow / XOR / Liberty and Verilog against a fresh characterisation, damages, stage
   times); `make test` writes nothing into the checkout (its drawings, extractions and runs are in pytest's own
   temporary folders, the cell cache through `RESKEW_CELLCACHE`).
-- **Time on 2 cores** (clean clone with `../shared` beside it, `HOME` an empty folder, `CI=true taskset -c 5,6 bash
-  .ci/run`, 2026-12-17, beside `make adders` and `make signoff` on other cores): **674 passed, 0 failed, 45:54 in
-  pytest, 46:46 wall** at a85b871 (the inverters and both 16-bit adders included; the venv from an empty uv cache
-  included). Before them: 574 passed, 0 failed, 51:50 in pytest, 52:55 wall at c6012bb (`taskset -c 0,1`, beside
+- **Time on 2 cores** (clean clone with `../shared` beside it, `HOME` an empty folder, `CI=true taskset -c 0,1 bash
+  .ci/run`, 2026-12-17, beside a clean-clone `make adders-pex` on the other 6 cores): **805 passed, 0 failed, 43:51
+  in pytest, 45:06 wall** at 7a953cc (the extracted adders' report tests included; the venv from an empty uv cache
+  included). Before them: 674 passed, 45:54 in pytest at a85b871 (the inverters and both 16-bit adders). Before those: 574 passed, 0 failed, 51:50 in pytest, 52:55 wall at c6012bb (`taskset -c 0,1`, beside
   `make signoff` on the other 6 cores for its first 29 minutes); before the clocked feet: 547 passed, 45:02 at
   3c31bcd (beside a 2-core bench); before the per-network folds: 510 passed, 41:08 at 428e711.
 
