@@ -470,3 +470,17 @@ def test_the_standby_deck_holds_every_input_at_its_level():
     assert "\nop\n" in deck and "print v(cout)" in deck and "PWL" not in deck
     reset = S.op_deck(b, S.Wave("r", "reset", 0, 0, 0, 0.0, 1))
     assert all(l.split()[-1] == "0" for l in reset.splitlines() if l.startswith("Vin_"))
+
+
+def test_the_report_keeps_the_part_it_is_not_given(tmp_path):
+    from reskew.flows.adders import write_report
+
+    report = tmp_path / "adders.md"
+    write_report(report, head="# adders\n\nfigures of make adders\n")
+    write_report(report, extraction=f"{P.AFTER_EXTRACTION}\n\nfigures of make adders-pex\n")
+    assert report.read_text() == ("# adders\n\nfigures of make adders\n\n"
+                                  f"{P.AFTER_EXTRACTION}\n\nfigures of make adders-pex\n")
+    write_report(report, head="# adders\n\nnew figures\n")
+    assert report.read_text().endswith(f"new figures\n\n{P.AFTER_EXTRACTION}\n\nfigures of make adders-pex\n")
+    write_report(report, extraction=f"{P.AFTER_EXTRACTION}\n\nnew pex figures\n")
+    assert report.read_text() == f"# adders\n\nnew figures\n\n{P.AFTER_EXTRACTION}\n\nnew pex figures\n"

@@ -29,14 +29,16 @@ simulate is the stable state the dissertation measures (section 5.1.1); the oper
 
 from __future__ import annotations
 
+import os
 import random
 import re
-import shutil
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ReskewError
+from ..verification.extract import subckt_ports
+from ..verification.simulate import read_raw, run_ngspice
 
 VECTOR_SEED = 20261217         # the random operand pairs
 RANDOM_PAIRS = 40
@@ -146,10 +148,10 @@ def prepared_netlist(kpex_text: str, design: str) -> tuple[str, list[str]]:
 
     text = sanitize(kpex_text)
     text = re.sub(r"\[(\d+)\]", r"_\1", text)
-    m = re.search(rf"(?mi)^\.subckt\s+{re.escape(design)}\b((?:.*\n)(?:\+.*\n)*)", text)
-    if not m:
-        raise ReskewError(f"the extracted netlist has no subcircuit {design}")
-    ports = m.group(1).replace("\n+", " ").split()
+    try:
+        ports = subckt_ports(text, design)
+    except ReskewError:
+        raise ReskewError(f"the extracted netlist has no subcircuit {design}") from None
     if not re.search(r"(?m)^X\S*\s.*sg13_lv_[np]mos", text):
         raise ReskewError(f"the extracted netlist of {design} has no transistors")
     on_devices, on_caps = set(ports), set()
@@ -248,50 +250,20 @@ class Bench:
 # ---- ngspice and its raw file ---------------------------------------------------------------------
 
 def run_bench(bench: Bench, out: Path, keep: bool = False):
-    """Run one bench in its own folder under `out` (the kit's .spiceinit, one thread); returns the
-    raw file's vectors as {name: numpy array}."""
-    from ..tools import run_tool
-    from ..verification.kit import kit_env, tech
-
+    """Run one bench in its own folder under `out` (simulate.run_ngspice: the kit's .spiceinit, one
+    thread); returns the raw file's vectors as {name: numpy array}."""
     out.mkdir(parents=True, exist_ok=True)
-    run = Path(tempfile.mkdtemp(prefix=f"{bench.design}.", dir=out))
-    (run / ".spiceinit").write_text("set num_threads=1\n" + (tech() / "ngspice" / ".spiceinit").read_text())
-    raw = run / "bench.raw"
-    (run / "bench.sp").write_text(bench.deck(raw))
-    p = run_tool(["ngspice", "-b", "bench.sp"], cwd=run, env=dict(kit_env(), OMP_NUM_THREADS="1"))
-    log = p.stdout + "\n" + p.stderr
-    (run / "bench.log").write_text(log)
-    bad = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)
-           or re.search(r"\b(singular|timestep too small)\b", line, re.I)]
-    if p.returncode != 0 or bad or not raw.is_file():
-        raise ReskewError(f"ngspice failed on {bench.design} (rc {p.returncode}) in {run}: {'; '.join(bad[:3])}")
-    data = read_raw(raw)
-    if not keep:
-        shutil.rmtree(run)
-    return data
-
-
-def read_raw(path: Path) -> dict:
-    """An ngspice binary raw file (real, one plot) -> {vector name (lower case): numpy array}."""
-    import numpy as np
-
-    blob = path.read_bytes()
-    head_end = blob.find(b"Binary:\n")
-    if head_end < 0:
-        raise ReskewError(f"{path}: not a binary ngspice raw file")
-    head = blob[:head_end].decode("latin-1")
-    nvars = int(re.search(r"No\. Variables:\s*(\d+)", head).group(1))
-    npts = int(re.search(r"No\. Points:\s*(\d+)", head).group(1))
-    if "complex" in re.search(r"Flags:\s*(.*)", head).group(1):
-        raise ReskewError(f"{path}: complex data, not a transient")
-    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+\s*$", head.split("Variables:", 1)[1])
-    if len(names) != nvars:
-        raise ReskewError(f"{path}: {len(names)} variable names for {nvars} variables")
-    body = np.frombuffer(blob[head_end + 8:], dtype="<f8")
-    if body.size != nvars * npts:
-        raise ReskewError(f"{path}: {body.size} values for {nvars} x {npts}")
-    arr = body.reshape(npts, nvars)
-    return {n.lower(): arr[:, i].copy() for i, n in enumerate(names)}
+    fd, name = tempfile.mkstemp(prefix=f"{bench.design}.", suffix=".raw", dir=out)
+    os.close(fd)
+    raw = Path(name)
+    try:
+        run_ngspice(bench.deck(raw), out, keep)
+        if raw.stat().st_size == 0:
+            raise ReskewError(f"ngspice wrote no raw file for {bench.design} ({raw})")
+        return read_raw(raw)
+    finally:
+        if not keep:
+            raw.unlink(missing_ok=True)
 
 
 # ---- measuring ------------------------------------------------------------------------------------
@@ -402,28 +374,15 @@ def op_deck(bench: Bench, wave: Wave) -> str:
 
 def run_op(bench: Bench, wave: Wave, out: Path) -> dict:
     """The standby power (nW) of one state and the outputs that are not the state's sum."""
-    from ..tools import run_tool
-    from ..verification.kit import kit_env, tech
-
-    out.mkdir(parents=True, exist_ok=True)
-    run = Path(tempfile.mkdtemp(prefix=f"{bench.design}.op.", dir=out))
-    (run / ".spiceinit").write_text("set num_threads=1\n" + (tech() / "ngspice" / ".spiceinit").read_text())
-    (run / "op.sp").write_text(op_deck(bench, wave))
-    p = run_tool(["ngspice", "-b", "op.sp"], cwd=run, env=dict(kit_env(), OMP_NUM_THREADS="1"))
-    log = p.stdout + "\n" + p.stderr
-    (run / "op.log").write_text(log)
+    log = run_ngspice(op_deck(bench, wave), out)
     values = {m.group(1).lower(): float(m.group(2))
               for m in re.finditer(r"(?m)^\s*(standby_w|v\(\w+\))\s*=\s*([-+0-9.eE]+)\s*$", log)}
-    bad = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)
-           or re.search(r"\b(singular|timestep too small)\b", line, re.I)]
     missing = [k for k in ["standby_w", *(f"v({q})" for q in bench.outputs())] if k not in values]
-    if p.returncode != 0 or bad or missing:
-        raise ReskewError(f"ngspice .op failed on {bench.design} {wave.name} (rc {p.returncode}) in {run}: "
-                          f"{'; '.join(bad[:2]) or 'no ' + ', '.join(missing[:3])}")
+    if missing:
+        raise ReskewError(f"ngspice .op on {bench.design} {wave.name} printed no {', '.join(missing[:3])}")
     wrong = []
     for q, want in wave.expected().items():
         v = values.get(f"v({q})")
         if v is not None and ((want and v < 0.9 * bench.vdd) or (not want and v > 0.1 * bench.vdd)):
             wrong.append(f"{q}={v:.2f} V")
-    shutil.rmtree(run)
     return {"leak_nw": values["standby_w"] * 1e9, "wrong": wrong}

@@ -335,6 +335,17 @@ def _drc(d: dict | None) -> str:
     return f"{sum(d.values())} errors" + (f" ({', '.join(f'{k}: {v}' for k, v in sorted(d.items()))})" if d else "")
 
 
+def write_report(report: Path, head: str | None = None, extraction: str | None = None) -> None:
+    """reports/adders.md holds two parts from two runs: `make adders`'s (`head`) and, from its heading
+    AFTER_EXTRACTION on, `make adders-pex`'s (`extraction`).  Writes the part given; the other is kept
+    as it stands."""
+    old = report.read_text() if report.is_file() else ""
+    old_head, found, old_tail = old.partition(AFTER_EXTRACTION)
+    head = (old_head if head is None else head).rstrip("\n")
+    tail = (AFTER_EXTRACTION + old_tail if found else "") if extraction is None else extraction
+    report.write_text(head + "\n\n" + tail if head and tail else (head + "\n" if head else tail))
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m reskew.flows.adders", description=__doc__.split("\n")[0])
     ap.add_argument("--out", type=Path, default=ROOT / "build" / "adders")
@@ -354,11 +365,7 @@ def main(argv=None) -> int:
         return 2
     if a.report:
         a.report.parent.mkdir(parents=True, exist_ok=True)
-        text = report_text(c, a.run_line or f"run folder {a.out}")
-        old = a.report.read_text() if a.report.is_file() else ""
-        if AFTER_EXTRACTION in old:     # `make adders-pex`'s part, from its own run, kept as it is
-            text = text.rstrip("\n") + "\n\n" + AFTER_EXTRACTION + old.split(AFTER_EXTRACTION, 1)[1]
-        a.report.write_text(text)
+        write_report(a.report, head=report_text(c, a.run_line or f"run folder {a.out}"))
         print(f"adders: report {a.report}")
     if c.errors:
         print("adders: " + "; ".join(c.errors), file=sys.stderr)

@@ -35,7 +35,8 @@ from pathlib import Path
 
 from .. import ReskewError
 from . import adder_spice as S
-from .adders import AFTER_EXTRACTION
+from .adders import AFTER_EXTRACTION, write_report
+from .adders import clock_period_ns
 from .block import ROOT
 
 EVALUATE_RATIO_PEX = 0.70
@@ -45,12 +46,6 @@ DESIGNS = {"ms": "adder16_ms", "kit": "adder16_kit"}
 CHUNK = {"delay": 5, "energy": 10}       # operations per ngspice run
 VDD = 1.2
 REPORT_JSON = ROOT / "reports" / "adders_pex.json"
-
-
-def clock_ns() -> float:
-    from .adders import clock_period_ns
-
-    return clock_period_ns()
 
 
 def output_load_ff() -> float:
@@ -153,7 +148,7 @@ def _chunks(items: list, n: int) -> list[list]:
 def plan(nets: dict) -> list[dict]:
     """Every bench of the run as plain data: id, purpose, design, netlist, ports, conditions, the state
     before its first wave, its waves."""
-    period = clock_ns()
+    period = clock_period_ns()
     half = period / 2
     load = output_load_ff()
     delay_cases = S.carry_cases() + S.worst_vectors()
@@ -348,7 +343,7 @@ def summary(nets: dict, results: dict, fig: dict, check: dict | None, noise: dic
     """Everything the report shows, as plain data (reports/adders_pex.json)."""
     from ..verification.adder_recheck import compare, compare_cases
 
-    clock = clock_ns()
+    clock = clock_period_ns()
     cases = case_rows(results)
     return {"run": run_line,
             "conditions": {"vdd": VDD, "model": "mos_tt", "temp_c": 25.0, "edge_ns": S.EDGE_NS,
@@ -513,13 +508,6 @@ def report_part(sm: dict) -> str:
     return "\n".join(L) + "\n"
 
 
-def write_report(report: Path, part: str) -> None:
-    """reports/adders.md up to its extraction part (kept from `make adders`), then `part`."""
-    text = report.read_text() if report.is_file() else ""
-    head = text.split(AFTER_EXTRACTION, 1)[0].rstrip("\n")
-    report.write_text((head + "\n\n" if head else "") + part)
-
-
 # ---- command line ---------------------------------------------------------------------------------
 
 def _cached(path: Path, key: str):
@@ -608,7 +596,7 @@ def main(argv=None) -> int:
     sm["wall_s"] = round(time.monotonic() - t0)
     if a.report:
         REPORT_JSON.write_text(json.dumps(sm, indent=1) + "\n")
-        write_report(ROOT / "reports" / "adders.md", report_part(sm))
+        write_report(ROOT / "reports" / "adders.md", extraction=report_part(sm))
         print(f"adders-pex: report reports/adders.md, figures {REPORT_JSON}")
     r = sm["ratios"]
     print(f"adders-pex: evaluate {r['evaluate']:.3f} (target <= {EVALUATE_RATIO_PEX}), energy {r['energy']:.3f} "

@@ -223,32 +223,6 @@ def noise_deck(cell: str, netlist: Path, function: str, sense: str, cpara: float
     return "\n".join(lines) + "\n"
 
 
-def read_raw(path: Path) -> dict:
-    """ngspice's binary raw file of a real analysis -> {vector name (lower case): numpy array}."""
-    import numpy as np
-
-    data = Path(path).read_bytes()
-    mark = data.find(b"Binary:\n")
-    if mark < 0:
-        raise ReskewError(f"noise: {path} is not a binary ngspice raw file")
-    head = data[:mark].decode(errors="replace").splitlines()
-    try:
-        nvar = int(next(l for l in head if l.startswith("No. Variables:")).split(":")[1])
-        npts = int(next(l for l in head if l.startswith("No. Points:")).split(":")[1])
-        flags = next((l for l in head if l.startswith("Flags:")), "Flags: real")
-        start = head.index("Variables:") + 1
-    except (StopIteration, ValueError):
-        raise ReskewError(f"noise: the header of {path} is not understood") from None
-    if "complex" in flags:
-        raise ReskewError(f"noise: {path} holds complex data, a transient was expected")
-    names = [head[start + j].split()[1].lower() for j in range(nvar)]
-    values = np.frombuffer(data[mark + 8: mark + 8 + 8 * nvar * npts], dtype="<f8")
-    if values.size != nvar * npts:
-        raise ReskewError(f"noise: {path} holds {values.size} values, its header promises {nvar * npts}")
-    table = values.reshape(npts, nvar)
-    return {n: table[:, j] for j, n in enumerate(names)}
-
-
 def _noise_job(cell: str, netlist: str, function: str, sense: str, cpara: float, out: str) -> list[float]:
     """Run one deck (window doubled while an output has not settled); the output extreme per grid k."""
     import numpy as np
@@ -265,7 +239,7 @@ def _noise_job(cell: str, netlist: str, function: str, sense: str, cpara: float,
         sim.run_ngspice(noise_deck(cell, Path(netlist), function, sense, cpara, window, raw, holder), run)
         if not raw.is_file():
             raise ReskewError(f"noise: {cell} {sense}: ngspice wrote no raw file ({raw})")
-        data = read_raw(raw)
+        data = sim.read_raw(raw)
         t = data.get("time")
         if t is None or len(t) < 10 or t[-1] < 0.99 * window * 1e-9:
             raise ReskewError(f"noise: {cell} {sense}: the transient did not reach {window:g} ns")

@@ -92,6 +92,32 @@ def run_ngspice(deck: str, out: Path, keep: bool = False) -> str:
     return log
 
 
+def read_raw(path: Path) -> dict:
+    """ngspice's binary raw file of a real analysis -> {vector name (lower case): numpy array}."""
+    import numpy as np
+
+    data = Path(path).read_bytes()
+    mark = data.find(b"Binary:\n")
+    if mark < 0:
+        raise ReskewError(f"{path} is not a binary ngspice raw file")
+    head = data[:mark].decode(errors="replace").splitlines()
+    try:
+        nvar = int(next(l for l in head if l.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(l for l in head if l.startswith("No. Points:")).split(":")[1])
+        flags = next((l for l in head if l.startswith("Flags:")), "Flags: real")
+        start = head.index("Variables:") + 1
+    except (StopIteration, ValueError):
+        raise ReskewError(f"the header of {path} is not understood") from None
+    if "complex" in flags:
+        raise ReskewError(f"{path} holds complex data, a transient was expected")
+    names = [head[start + j].split()[1].lower() for j in range(nvar)]
+    values = np.frombuffer(data[mark + 8: mark + 8 + 8 * nvar * npts], dtype="<f8")
+    if values.size != nvar * npts:
+        raise ReskewError(f"{path} holds {values.size} values, its header promises {nvar * npts}")
+    table = values.reshape(npts, nvar)
+    return {n: table[:, j] for j, n in enumerate(names)}
+
+
 def _header(netlist: Path, c: Corner, title: str) -> list[str]:
     return [f"* {title}", f".include {Path(netlist).resolve()}", f".lib cornerMOSlv.lib {c.model}",
             f".temp {c.temp:g}", f".param vdd={c.vdd}", "Vhi vhi 0 {vdd}", "Vlo vlo 0 0"]
