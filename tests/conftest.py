@@ -105,15 +105,15 @@ def library_signoff(tmp_path_factory):
 
 
 def pytest_terminal_summary(terminalreporter):
-    """Print the damage tests' seeds and cells, and the time each sign-off stage took
-    (both also in the sign-off report), and whether the report was written."""
+    """Print the fault table (tests/test_faults.py: fault x cell -> the checks that caught it) and
+    the time each sign-off stage took (both also in the sign-off report), and whether the report
+    was written."""
     import signoff
 
-    seeds = signoff.RESULTS["seeds"]
-    if seeds:
-        terminalreporter.section(f"damage seeds (fixed seed {signoff.RESULTS['damage_seed']})")
-        for test, s in seeds.items():
-            terminalreporter.write_line(f"{s['seed']:20d}  {test} -> {s.get('cell', '(no cell drawn)')}")
+    if signoff.RESULTS["faults"]:
+        terminalreporter.section("fault table (tests/faults/faults.toml): fault x cell -> the checks that caught it")
+        for line in signoff.fault_table(signoff.RESULTS["faults"]):
+            terminalreporter.write_line(line)
     stages = signoff.RESULTS["stages"]
     if stages:
         terminalreporter.section("sign-off stage times")

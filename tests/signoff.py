@@ -11,10 +11,8 @@ from pathlib import Path
 
 RESULTS = {
     "cells": {},         # cell -> {"drc": ..., "lvs": ..., "typ": ..., "slow": ..., "xor": ...}
-    "damage": [],        # (test, seed, damage, cell, check, caught)
+    "faults": None,      # tests/test_faults.py: faults, targets, caught {(fault, cell, check): bool}, ...
     "stages": defaultdict(float),   # stage -> seconds
-    "damage_seed": None,  # damage.DAMAGE_SEED, the damage tests' fixed seed
-    "seeds": {},         # damage test -> {"seed": its own seed, "cell": the cell it drew}
 }
 PARTS = ("drc", "lvs", "lef", "typ", "slow", "xor", "lib")
 
@@ -44,8 +42,8 @@ def missing() -> list[str]:
         lacking = sorted(n for n, c in cells.items() if p not in c)
         if lacking:
             gaps.append(f"{p} for {len(lacking)} cells (e.g. {lacking[0]})")
-    if not RESULTS["damage"]:
-        gaps.append("no damaged copies")
+    if not RESULTS["faults"]:
+        gaps.append("no fault table (tests/test_faults.py did not run)")
     return gaps
 
 
@@ -72,10 +70,37 @@ def write_report(path: Path):
         for p in PARTS:
             ok[p] += c.get(p, "").startswith(("PASS", "clean", "matches", "0 errors", "differs", "no kit cell", "equal"))
     lines += ["", "Totals (passing / cells): " + ", ".join(f"{p} {ok[p]}/{len(cells)}" for p in PARTS), "",
-              f"## Damaged copies (fixed seed {RESULTS['damage_seed']}; each test's own seed from it and its name)",
-              "", "| test | seed | damage | cell | check | caught |", "|---|---|---|---|---|---|"]
-    lines += [f"| {t} | {seed} | {d} | {c} | {chk} | {'yes' if caught else 'NO'} |"
-              for t, seed, d, c, chk, caught in RESULTS["damage"]]
+              "## Faults (tests/faults/faults.toml)", "",
+              "Each fault planted on a copy of every cell it applies to; the checks named for it run once over",
+              "all the copies (tests/test_faults.py). Per cell, the checks that caught each fault (`-`: the fault",
+              "does not apply; `ESCAPED`: a named check passed the damaged copy, a row of reports/unmet.md).", "",
+              "```"] + fault_table(RESULTS["faults"]) + ["```"]
     lines += ["", "## Stage times (this run)", "", "| stage | seconds |", "|---|---|"]
     lines += [f"| {s} | {t:.1f} |" for s, t in RESULTS["stages"].items()]
     path.write_text("\n".join(lines) + "\n")
+
+
+SHORT = {"kit DRC M1.b": "DRC", "kit LVS": "LVS", "function after extraction (typ)": "fn", "LEF against GDS": "LEF",
+         "re-simulation (typ)": "resim"}
+
+
+def fault_table(results: dict) -> list[str]:
+    """The fault table: a header, a legend, one line per cell with, per fault, the checks that caught it."""
+    faults, caught = results["faults"], results["caught"]
+    width = max(len(c) for c in results["targets"])
+    cols = [max(len(f.id), 12) for f in faults]
+    lines = [f"{'cell':{width}}  " + "  ".join(f"{f.id:{w}}" for f, w in zip(faults, cols)),
+             "checks: " + ", ".join(f"{v} = {k}" for k, v in SHORT.items())]
+    for cell in results["targets"]:
+        row = []
+        for f, w in zip(faults, cols):
+            verdicts = [(chk, caught.get((f.id, cell, chk))) for chk in f.checks]
+            if all(v is None for _c, v in verdicts):
+                text = "-"
+            elif all(verdicts_ok for _c, verdicts_ok in verdicts):
+                text = "+".join(SHORT[c] for c, _v in verdicts)
+            else:
+                text = "ESCAPED " + "+".join(SHORT[c] for c, v in verdicts if not v)
+            row.append(f"{text:{w}}")
+        lines.append(f"{cell:{width}}  " + "  ".join(row))
+    return lines

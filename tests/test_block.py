@@ -186,19 +186,17 @@ def test_rows_check_finds_a_two_row_instance_off_a_vss_below_row():
     assert bad == [("u3", 22680, "MX")]
 
 
-def test_cell_of_a_height_without_rows_stops_the_run(monkeypatch, tmp_path):
-    """A cell the flow has no rows for is an error, never left out of the block."""
+def test_cell_of_a_height_without_rows_stops_the_run(tmp_path):
+    """A cell the flow has no rows for is an error, never left out of the block: the heights of the
+    small set as drawn pass, a copy with one cell three rows tall stops the run."""
     s = tmp_path / "cells.toml"
     s.write_text(SMALL_SET)
-    real = B._build_one
-
-    def three_rows(args):
-        cell, height, macro = real(args)
-        return cell, 3 * B.ROW_HEIGHT_NM if cell.name == "rsm_nor2_hs2_x1" else height, macro
-
-    monkeypatch.setattr(B, "_build_one", three_rows)
+    cells, macros = B.build_cells(s)
+    heights = {c.name: round(float(re.search(r"SIZE\s+\S+\s+BY\s+(\S+)", macros[c.name]).group(1)) * 1000)
+               for c in cells}
+    B.check_heights(heights)
     with pytest.raises(B.StepError, match="rsm_nor2_hs2_x1 \\(11340 nm\\)"):
-        B.build_cells(s)
+        B.check_heights({**heights, "rsm_nor2_hs2_x1": 3 * B.ROW_HEIGHT_NM})
 
 
 def test_extra_sets_join_the_library_views():

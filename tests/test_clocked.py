@@ -51,14 +51,14 @@ def test_a_footless_copy_fails_the_function_check(name, work_dir, tmp_path):
     from reskew.rules import load_rules
     from reskew.synth import build_spec
     from reskew.netlist.sizing import size_cell
-    from reskew.verification.function import check_function
+    from reskew.verification.function import check_function, function_cells
 
     req = next(r for r in CLOCKED if cell_name_for(r) == name)
     rules = load_rules()
     spec = footless(size_cell(req.function, req.skew, req.s, req.drive, rules, clocked=True))
     assert not any(d.role == "foot" for d in spec.devices) and spec.name == name
     built = build_spec(spec, rules)
-    res = check_function([built], LIB / "rsm.v", corners=("typ",), out=tmp_path)
+    res = check_function(function_cells([built], tmp_path), LIB / "rsm.v", corners=("typ",), out=tmp_path)
     assert len(res) == 1 and res[0].samples > 0
     vdd = sim.corner("typ").vdd
     middle = [f for f in res[0].failures if f[2] is not None and 0.1 * vdd < f[2] < 0.9 * vdd]

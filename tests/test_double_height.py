@@ -143,7 +143,7 @@ def test_pg4_drc_lvs_and_function_after_extraction(tmp_path, pg4_built):
     """The pg4 set: kit DRC alone and in the double-height arrays, kit LVS, and the
     post-extraction function with all 256 vectors at typ and slow against Icarus."""
     from reskew.char import cell_info
-    from reskew.verification.function import check_function
+    from reskew.verification.function import check_function, function_cells
     from reskew.verification.signoff import verify_library
     from reskew.views.verilog import module_text
 
@@ -155,7 +155,7 @@ def test_pg4_drc_lvs_and_function_after_extraction(tmp_path, pg4_built):
     models = tmp_path / "models.v"
     models.write_text("`timescale 1ns/1ps\n" + "".join(
         module_text({"cell": b.name, "info": cell_info(b), "arcs": []}) for b in cells))
-    found = check_function(cells, models, corners=("typ", "slow"), out=tmp_path / "f")
+    found = check_function(function_cells(cells, tmp_path / "f"), models, corners=("typ", "slow"), out=tmp_path / "f")
     assert {(r.cell, r.corner) for r in found} == {(b.name, c) for b in cells for c in ("typ", "slow")}
     for r in found:
         assert r.passed, f"{r.cell} {r.corner}: {r.failures[:4]}"

@@ -1,9 +1,10 @@
 """Gate: every cell works after extraction, at typ and slow.
 
-klayout-pex (2.5D) netlist of each cell in ngspice, every input vector from
-reset (tests/cases/vectors), outputs sampled at full swing, against Icarus on
-the committed Verilog models lib/rsm.v with the same vectors.  A missing
-lib/rsm.v is a failure (run make lib); GDS, CDL, extractions and benches go
+klayout-pex (2.5D) netlist of each cell in ngspice, every input vector from reset and from the
+all-evaluated state (tests/cases/vectors), outputs sampled at full swing, against Icarus on the
+committed Verilog models lib/rsm.v with the same vectors; then every arc of the committed Liberty
+of the corner replayed, each output edge within function.TIME_FACTOR x the Liberty's delay.  A
+missing lib/rsm.v or Liberty is a failure (run make lib); GDS, CDL, extractions and benches go
 into the session's work_dir, never into the checkout."""
 
 import pytest
@@ -11,7 +12,7 @@ import pytest
 from conftest import ROOT
 from reskew.library import load_set
 from reskew.synth import build_request, cell_name_for
-from reskew.verification.function import check_function
+from reskew.verification.function import check_function, function_cells
 
 MODELS = ROOT / "lib" / "rsm.v"
 NAMES = [cell_name_for(r) for r in load_set()]
@@ -25,7 +26,7 @@ def results(work_dir):
         pytest.fail(f"lib/rsm.v missing: run make lib (looked for {MODELS})", pytrace=False)
     cells = [build_request(r) for r in load_set()]
     with registry.stage("extraction (kpex) + function at typ and slow"):
-        res = check_function(cells, MODELS, corners=("typ", "slow"), out=work_dir)
+        res = check_function(function_cells(cells, work_dir), MODELS, corners=("typ", "slow"), out=work_dir)
     for name in NAMES:
         for corner in ("typ", "slow"):
             mine = [r for r in res if r.cell == name and r.corner == corner]

@@ -21,3 +21,79 @@ def test_lvs_fails_on_a_wrong_netlist(tmp_path):
     assert run_lvs(gds, cdl, tmp_path / "good").passed
     res = run_lvs(gds, bad, tmp_path / "bad")
     assert not res.passed and res.detail == "netlists do not match"
+
+
+def _scaled(text: str, card: int, key: str, factor: float = 1.0, add_um: float = 0.0) -> str:
+    """The CDL with one device card's `key` (w or l) scaled and/or stepped, written to 7 decimals."""
+    import re
+
+    lines = text.splitlines()
+    i = [k for k, line in enumerate(lines) if line[:1] == "M"][card]
+    lines[i] = re.sub(rf"\b{key}=([0-9.]+)u",
+                      lambda m: f"{key}={float(m.group(1)) * factor + add_um:.7f}u", lines[i])
+    return "\n".join(lines) + "\n"
+
+
+def test_cell_lvs_just_inside_and_just_past_the_decks_w_and_l_tolerance(tmp_path):
+    """The kit's deck compares MOS W and L at KLayout's default tolerance (1e-6 relative): W or L
+    5e-7 relative off passes, 1 nm off (the least step the CDL writes) fails; a port swap in the
+    .SUBCKT line fails.  Each verdict is the same with the layout extracted in the job and with the
+    layout netlist an earlier job extracted (the deck's layout_netlist mode, used for CDL faults)."""
+    from reskew.verification.lvs import LvsJob, run_lvs_many
+
+    built = build("aoi21", "ls", 2, 1)
+    gds, cdl = write(built, tmp_path)
+    text = cdl.read_text()
+    cases = {"undamaged": (text, True),
+             "w-inside": (_scaled(text, 0, "w", factor=1 + 5e-7), True),
+             "w-past": (_scaled(text, 0, "w", add_um=0.001), False),
+             "l-inside": (_scaled(text, 1, "l", factor=1 + 5e-7), True),
+             "l-past": (_scaled(text, 1, "l", add_um=0.001), False),
+             "ports-swapped": (text.replace(f".SUBCKT {built.name} Y A1 ", f".SUBCKT {built.name} A1 Y ", 1), False)}
+    assert cases["ports-swapped"][0] != text
+    files = {}
+    for tag, (t, _ok) in cases.items():
+        files[tag] = tmp_path / f"{tag}.cdl"
+        files[tag].write_text(t)
+    full = run_lvs_many([LvsJob(built.name, gds, files[t], built.spec.ports, t) for t in cases], tmp_path / "full",
+                        workers=2)
+    layout_netlist = full[0].extracted
+    assert layout_netlist and layout_netlist.is_file()
+    quick = run_lvs_many([LvsJob(built.name, gds, files[t], built.spec.ports, t, layout_netlist) for t in cases],
+                         tmp_path / "quick", workers=2)
+    for res in (full, quick):
+        assert {r.tag: r.passed for r in res} == {t: ok for t, (_t, ok) in cases.items()}, \
+            [(r.tag, r.detail) for r in res]
+
+
+def test_the_kit_runner_alone_matches_a_swapped_subckt_line_the_harness_does_not(tmp_path):
+    """Why the cell LVS uses a harness: KLayout matches a top circuit's pins by name, so the kit's
+    run_lvs.py on the cell alone passes a CDL whose .SUBCKT line lists two ports swapped; the harness,
+    which instantiates the cell by position in its declared port order, fails it."""
+    from reskew.verification.lvs import run_cell_lvs
+
+    built = build("aoi21", "ls", 2, 1)
+    gds, cdl = write(built, tmp_path)
+    swapped = tmp_path / "swapped.cdl"
+    swapped.write_text(cdl.read_text().replace(f".SUBCKT {built.name} Y A1 ", f".SUBCKT {built.name} A1 Y ", 1))
+    assert swapped.read_text() != cdl.read_text()
+    assert run_lvs(gds, swapped, tmp_path / "alone").passed
+    assert run_cell_lvs(gds, cdl, tmp_path / "harness-good", built.spec.ports).passed
+    res = run_cell_lvs(gds, swapped, tmp_path / "harness-bad", built.spec.ports)
+    assert not res.passed and res.detail == "netlists do not match"
+
+
+def test_a_job_the_deck_cannot_run_fails_and_the_others_go_on(tmp_path):
+    """In a batch, a job whose schematic the deck cannot read is a failure naming its folder; the
+    next job in the same KLayout process still gets its own verdict."""
+    from reskew.verification.lvs import LvsJob, run_lvs_many
+
+    built = build("nand2", "ls", 2, 1)
+    gds, cdl = write(built, tmp_path)
+    garbled = tmp_path / "garbled.cdl"
+    garbled.write_text(cdl.read_text().replace(" w=", " w=(", 1))
+    res = run_lvs_many([LvsJob(built.name, gds, garbled, built.spec.ports, "garbled"),
+                        LvsJob(built.name, gds, cdl, built.spec.ports, "good")], tmp_path / "lvs")
+    assert [r.tag for r in res] == ["garbled", "good"]
+    assert not res[0].passed and "did not complete" in res[0].detail, res[0].detail
+    assert res[1].passed, res[1].detail

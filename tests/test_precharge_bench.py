@@ -1,14 +1,11 @@
 """Precharge of one clocked cell finishes within half a 1 GHz period (ngspice).
 
-Runs benches/precharge.py for one cell: by default the slowest one measured
-(rsm_nand2_ls2c_x1: the LS PMOS stack is the weak case).  Another cell is
-chosen with the environment variable PRECHARGE_CELL=NAME (a pytest option
-would need conftest.py); the bench itself takes `--cell NAME`.  A missing
-ngspice or kit is a failure.  The runs go under the test's own tmp_path, one
+Runs benches/precharge.py for the slowest cell measured (rsm_nand2_ls2c_x1:
+the LS PMOS stack is the weak case); the bench itself takes `--cell NAME` for
+any other.  A missing ngspice or kit is a failure.  The runs go under the test's own tmp_path, one
 folder per ngspice run.
 """
 import importlib.util
-import os
 import shutil
 import sys
 from pathlib import Path
@@ -34,7 +31,7 @@ def test_precharge_within_half_period(tmp_path):
     bench = _bench()
     if not (bench.TECH / ".spiceinit").is_file():
         pytest.fail(f"IHP kit not found: no {bench.TECH / '.spiceinit'} (PDK_ROOT={bench.PDK_ROOT})", pytrace=False)
-    cell = os.environ.get("PRECHARGE_CELL", SLOWEST)
+    cell = SLOWEST
     cells = bench.build_cells({cell})
     run = bench.make_run_dir(tmp_path)    # one folder per ngspice run under it
     rows, errs = bench.measure(cells, run)

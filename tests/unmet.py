@@ -370,3 +370,21 @@ def missed_adders_pex(summary: dict) -> dict[str, str]:
 
 
 FAMILIES = FAMILIES + (ADDERS_PEX,)
+
+
+# ---- the fixed list of faults -------------------------------------------------------------------------
+
+FAULTS = "fault escapes its check: "
+
+
+def fault_family(fault: str) -> str:
+    """The figures of one fault of tests/faults/faults.toml."""
+    return f"{FAULTS}{fault} on "
+
+
+def fault_figure(fault: str, cell: str, check: str) -> str:
+    """One (fault, cell, check) that did not catch it (tests/test_faults.py measures them)."""
+    return f"{fault_family(fault)}{cell} ({check})"
+
+
+FAMILIES = FAMILIES + (FAULTS,)

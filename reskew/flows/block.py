@@ -141,11 +141,16 @@ def build_cells(set_path=None, out: Path | None = None, workers: int = 1,
             res = list(pool.map(_build_one, jobs))
     else:
         res = [_build_one(j) for j in jobs]
-    odd = [f"{c.name} ({h} nm)" for c, h, _ in res if h not in SITES]
+    check_heights({c.name: h for c, h, _ in res})
+    return [c for c, _, _ in res], {c.name: m for c, _, m in res}
+
+
+def check_heights(heights: dict[str, int]) -> None:
+    """Stops the run at a cell (name -> height nm) of a height the flow has no rows for."""
+    odd = [f"{name} ({h} nm)" for name, h in heights.items() if h not in SITES]
     if odd:
         raise StepError("cells", f"no rows of the height of {', '.join(odd)}: the flow has rows of "
                         f"{', '.join(f'{h} nm ({s})' for h, s in SITES.items())}")
-    return [c for c, _, _ in res], {c.name: m for c, _, m in res}
 
 
 # ---- the netlist ---------------------------------------------------------------------------------

@@ -111,6 +111,16 @@ class CellSpec:
     clock: Clock | None = None                # a clocked cell's clock; `logic` then includes it
     data_logic: tuple[tuple[str, str], ...] = ()   # a clocked cell's logic while it evaluates
 
+    @property
+    def ports(self) -> tuple[str, ...]:
+        """The declared port order: outputs, inputs, VDD, VSS (the Verilog module's and the
+        CDL's `.SUBCKT` line's; the LVS harness instantiates the cell in it)."""
+        return port_order(self.outputs, self.inputs)
+
+
+def port_order(outputs, inputs) -> tuple[str, ...]:
+    return (*outputs, *inputs, "VDD", "VSS")
+
 
 def cell_name(function: str, skew: str, s: int, drive: int, clocked: bool = False) -> str:
     tag = "s1" if s == 1 else f"{skew}{s}"

@@ -1,21 +1,35 @@
 """Post-extraction function: ngspice on the klayout-pex netlist against Icarus
 on the Verilog model, with the same vectors, at typ and slow.
 
-The vectors (tests/cases/vectors/<function>_<ls|hs>.txt) walk every input
-vector as an evaluation phase that starts from the inputs' reset values (and,
-for a clocked cell, from the clock's precharge phase, the data inputs settling
-first while the clock still resets: every input state, clock included), as the
-cells are used in monotonic logic.  At the end of every phase each output is sampled: the
-analog value must be a full-swing logic level (below 10 % or above 90 % of
-VDD) and equal to what the Verilog model gives for the same inputs.
+The vectors (tests/cases/vectors/<function>[c]_<ls|hs>.txt, make_vectors.py) walk
+every input vector as an evaluation phase twice: from the inputs' reset values
+(and, for a clocked cell, from the clock's precharge phase, the data inputs
+settling first while the clock still resets), and from the all-evaluated state
+(every input at its evaluate value, the clock in evaluate), so that each device
+of the reset network as well as of the evaluation network is, for some vector,
+the only path that moves the output.  At the end of every phase each output is
+sampled: the analog value must be a full-swing logic level (below 10 % or above
+90 % of VDD) and equal to what the Verilog model gives for the same inputs.
+
+Edge times (a dead finger of a folded device, or a dead copy in one row of a
+two-row cell, leaves its twin to do the work: the levels are right, only slower).
+After the walk, the same ngspice run plays every timing arc of the cell's
+committed Liberty (lib/**/rsm_<corner>.lib, characterised on the healthy
+layout, not on the unit under test) as it was characterised: the arc's side
+inputs held, its input settled low, toggled high and back, at the table point
+ARC_SLEW_NS / ARC_LOAD_PF, each phase long enough for the slowest edge of the
+cell to settle.  Both output edges of each arc are sampled like any phase, and
+each one's 50 % delay must be within TIME_FACTOR times the Liberty's delay at
+that point; an edge that never comes, or an arc missing from the run, fails.
+The arcs run once per cell (with its first polarity's walk).
 """
 
 from __future__ import annotations
 
+import math
 import re
-import shutil
-import tempfile
 from dataclasses import dataclass, field
+from functools import lru_cache
 from pathlib import Path
 
 from .. import ReskewError
@@ -24,6 +38,7 @@ from . import simulate as sim
 from .extract import subckt_ports
 
 VECTORS = Path(__file__).resolve().parents[2] / "tests" / "cases" / "vectors"
+LIB_DIR = Path(__file__).resolve().parents[2] / "lib"
 PHASE_NS = 2.0      # length of each reset/evaluate phase
 EDGE_NS = 0.05      # input edges
 SAMPLE_NS = 0.1     # sample this long before a phase ends
@@ -34,12 +49,27 @@ LOAD_FF = 5.0       # a small load (about one input of a neighbour)
 # sampled level moved by more than 0.19 mV (a 200 ps ceiling: 10.5 s, 4.9 mV) against
 # the 120 mV between a full-swing level and its 10 % / 90 % threshold.
 STEP_CEILING_NS = 0.05
+# The arcs: one point of the Liberty's tables (both are index values, so the reference is a
+# table entry, not an interpolation): the library's common slew and a load heavy enough that
+# the output's own drive sets the delay.  Measured over the 132 cells (cells.toml and
+# cells_pg4.toml; 892 arc edges a corner; 50 % delay / Liberty delay): healthy 0.974-1.009 at
+# typ, 0.978-1.010 at slow.  With one nmos gate cut (tests/faults/gds_gate_cut.py: pad 0 of
+# every cell, every pad of eight) that the sampled levels do not see, i.e. a finger of a folded
+# device or a device in one row of a two-row cell: two fingers or two rows 1.22 or more at typ
+# (1.23 at slow), three fingers (nand3 x2) 1.13 (1.14), four (nand4 x2) 1.06 (1.07), which no
+# bound tells from a healthy cell.  At the walk's own point (30 ps, 5 fF, interpolated) the
+# healthy cells spread over 0.87-1.05 and the damaged ones began at 1.02.
+ARC_SLEW_NS = 0.0966
+ARC_LOAD_PF = 0.108
+ARC_SETTLE = 3.0    # an arc phase lasts the cell's slowest Liberty delay + ARC_SETTLE x its transition
+TIME_FACTOR = 1.10  # an arc edge's 50 % delay may be at most this times the Liberty's (9 % over the
+                    # healthy worst at both corners, 3 % under the three-finger case)
 
 
 @dataclass(frozen=True)
 class Sequence:
     pins: tuple[str, ...]
-    phases: tuple[tuple[str, tuple[int, ...]], ...]   # (reset|eval, values)
+    phases: tuple[tuple[str, tuple[int, ...]], ...]   # (reset|hold|eval|all|arc, values)
 
 
 @dataclass
@@ -49,6 +79,9 @@ class FunctionResult:
     polarity: str
     samples: int = 0
     failures: list = field(default_factory=list)    # (phase index, output, volts, expected)
+    # every Liberty arc edge of the run: (phase, output, related input, rise|fall, 50 % delay in ns after
+    # the input's 50 % point or None if the output never crossed, Liberty delay in ns)
+    edges: list = field(default_factory=list)
 
     @property
     def passed(self) -> bool:
@@ -75,6 +108,8 @@ def read_sequence(path: Path) -> Sequence:
         parts = line.split()
         if not parts or parts[0].startswith("#"):
             continue
+        if parts[0] == "arc":
+            raise ReskewError(f"{path}: phase name 'arc' is the check's own (the Liberty arcs)")
         phases.append((parts[0], tuple(int(v) for v in parts[1:])))
         if len(phases[-1][1]) != len(pins):
             raise ReskewError(f"{path}: '{line}' does not give one value per pin")
@@ -86,6 +121,112 @@ def polarities(built) -> list[str]:
     if built.spec.skew is None:
         return ["ls", "hs"]
     return [built.spec.skew]
+
+
+# ---- the committed Liberty: the arcs and their delays ----------------------
+
+@lru_cache(maxsize=None)
+def _liberty_file(path: str) -> tuple[dict, dict]:
+    """({template: (index_1, index_2)}, {cell: body text}) of one Liberty file."""
+    text = Path(path).read_text()
+    templates = {}
+    for m in re.finditer(r'(?s)lu_table_template \((\w+)\) \{(.*?)\}', text):
+        i1 = re.search(r'index_1 \("([^"]+)"\)', m.group(2))
+        i2 = re.search(r'index_2 \("([^"]+)"\)', m.group(2))
+        if i1 and i2:
+            templates[m.group(1)] = ([float(x) for x in i1.group(1).split(",")],
+                                     [float(x) for x in i2.group(1).split(",")])
+    cells = {}
+    starts = [(m.group(1), m.start(), m.end()) for m in re.finditer(r"(?m)^  cell \((\w+)\) \{", text)]
+    for k, (name, _a, b) in enumerate(starts):
+        cells[name] = text[b: starts[k + 1][1] if k + 1 < len(starts) else len(text)]
+    return templates, cells
+
+
+def _entry(ix1: list, ix2: list, table: list, x1: float, x2: float, where: str) -> float:
+    """The table's entry at (x1, x2), which must be index values: an interpolated reference
+    would carry the tables' own error (measured: healthy cells spread twice as wide)."""
+    try:
+        i = next(n for n, x in enumerate(ix1) if abs(x - x1) < 1e-9)
+        j = next(n for n, x in enumerate(ix2) if abs(x - x2) < 1e-9)
+    except StopIteration:
+        raise ReskewError(f"{where}: ({x1}, {x2}) is not a point of the tables ({ix1}; {ix2})") from None
+    return table[i][j]
+
+
+@dataclass(frozen=True)
+class LibertyArc:
+    """One timing arc of the committed Liberty: its input toggled with the other inputs
+    held at `side`; `times` {rise|fall: (delay, transition)} of the output, ns, at one
+    slew and load."""
+    related: str
+    output: str
+    side: tuple[tuple[str, int], ...]
+    times: dict
+
+
+def liberty_arcs(cell: str, corner: sim.Corner, slew_ns: float = ARC_SLEW_NS, load_pf: float = ARC_LOAD_PF,
+                 lib_dir: Path | None = None) -> list[LibertyArc]:
+    """Every timing arc of `cell` in the committed Liberty of `corner` (lib/**/rsm_<corner tag>.lib),
+    its delays and transitions at a point of the tables."""
+    lib_dir = Path(lib_dir or LIB_DIR)
+    files = sorted(lib_dir.glob(f"**/rsm_{corner.tag}.lib"))
+    for f in files:
+        templates, cells = _liberty_file(str(f))
+        if cell not in cells:
+            continue
+        body, arcs = cells[cell], []
+        for pm in re.finditer(r"(?m)^    pin \((\w+)\) \{", body):
+            nxt = re.search(r"(?m)^    pin \(", body[pm.end():])
+            pb = body[pm.end(): pm.end() + nxt.start() if nxt else len(body)]
+            for tm in re.finditer(r'(?s)/\* side inputs held at ([^*]*?) \*/\s*timing \(\) \{\s*'
+                                  r'related_pin : "(\w+)";(.*?)\n      \}', pb):
+                side = () if tm.group(1).strip() == "none" else tuple(
+                    (k.strip(), int(v)) for k, v in (x.split("=") for x in tm.group(1).split(",")))
+                times = {}
+                for edge in ("rise", "fall"):
+                    got = []
+                    for q in (f"cell_{edge}", f"{edge}_transition"):
+                        qm = re.search(rf"(?s){q} \((\w+)\) \{{.*?values \((.*?)\);", tm.group(3))
+                        if not qm or qm.group(1) not in templates:
+                            raise ReskewError(f"{f}: {cell} {tm.group(2)} -> {pm.group(1)}: no {q} table")
+                        rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]+)"', qm.group(2))]
+                        got.append(_entry(*templates[qm.group(1)], rows, slew_ns, load_pf, f"{f}: {cell}"))
+                    times[edge] = tuple(got)
+                arcs.append(LibertyArc(tm.group(2), pm.group(1), side, times))
+        if not arcs:
+            raise ReskewError(f"{f}: {cell} has no timing arc")
+        return arcs
+    raise ReskewError(f"{cell}: not in any committed Liberty for {corner.tag} "
+                      f"({', '.join(str(f) for f in files) or f'no rsm_{corner.tag}.lib under {lib_dir}'})")
+
+
+def with_arc_phases(seq: Sequence, arcs: list[LibertyArc]) -> tuple[Sequence, list]:
+    """The walk, then each arc of the Liberty as it was characterised: its side values with
+    the input at 0 (settled), the input toggled to 1 and back ("arc" phases, at the end).
+    Returns the longer sequence and [(phase, related, side)] of every toggle."""
+    phases, toggles, seen = list(seq.phases), [], set()
+    for a in arcs:
+        key = (a.related, a.side)
+        if key in seen:
+            continue
+        seen.add(key)
+        vals = dict(a.side)
+        if set(vals) | {a.related} != set(seq.pins) or a.related in vals:
+            raise ReskewError(f"Liberty arc {a.related} -> {a.output} (side {a.side}) does not name the pins "
+                              f"{seq.pins}")
+        for v in (0, 1, 0):
+            vals[a.related] = v
+            phases.append(("arc", tuple(vals[p] for p in seq.pins)))
+        n = len(phases)
+        toggles += [(n - 2, a.related, a.side), (n - 1, a.related, a.side)]
+    return Sequence(seq.pins, tuple(phases)), toggles
+
+
+def arc_phase_ns(arcs: list[LibertyArc]) -> float:
+    """How long each arc phase lasts: the slowest edge of the cell settles (at least PHASE_NS)."""
+    need = max(d + ARC_SETTLE * t for a in arcs for d, t in a.times.values())
+    return max(PHASE_NS, math.ceil(need / 0.5) * 0.5)
 
 
 # ---- Icarus on the Verilog models -----------------------------------------
@@ -137,33 +278,64 @@ def icarus_outputs(models: Path, cases: list[tuple[str, list[str], list[str], Se
 
 # ---- ngspice on the extracted netlist -------------------------------------
 
+def _pwl(values: list[int], vdd: float, phase: float, edge: float, param: bool) -> str:
+    pts = []
+    for i, v in enumerate(values):
+        level = f"{{{v}*vdd}}" if param else f"{v * vdd:g}"
+        pts.append(f"{i * phase + (edge if i else 0):.4f}n {level}")
+        pts.append(f"{(i + 1) * phase:.4f}n {level}")
+    return " ".join(pts)
+
+
 def spice_samples(cell: str, netlist: Path, corner: sim.Corner, ins: list[str], outs: list[str],
-                  seq: Sequence, work: Path) -> list[list[float]]:
+                  seq: Sequence, work: Path, arc_phase: float | None = None, edges: list | None = None):
+    """The sampled output levels of every phase.  The "arc" phases at the end of `seq` run as a
+    second transient in the same ngspice process, each `arc_phase` ns long, with ARC_SLEW_NS input
+    edges and ARC_LOAD_PF loads; with `edges` [(phase, output index, rise|fall)] also returns each
+    edge's 50 % delay (ns after the input edge's 50 % point, None if the output never crossed):
+    (samples, delays)."""
     ports = subckt_ports(netlist.read_text(), cell)
     conn = {"VDD": "vdd", "VSS": "0"}
     lines = sim._header(netlist, corner, f"function of {cell}") + ["Vdd vdd 0 {vdd}"]
-    values = {p: [] for p in seq.pins}
-    for i, (_, vals) in enumerate(seq.phases):
-        for p, v in zip(seq.pins, vals):
-            values[p].append(v)
+    walk = [ph for ph in seq.phases if ph[0] != "arc"]
+    arcs = seq.phases[len(walk):]
+    if any(ph[0] != "arc" for ph in arcs):
+        raise ReskewError(f"{cell}: the arc phases must close the sequence")
+    if arcs and not arc_phase or edges and not arcs:
+        raise ReskewError(f"{cell}: arc phases need their length and the timed edges arc phases")
+    arc_edge = ARC_SLEW_NS / (sim.SLEW_HI - sim.SLEW_LO)    # 0-100 % of the linear ramp
+    values = {p: [vals[j] for _, vals in walk] for j, p in enumerate(seq.pins)}
+    arc_values = {p: [vals[j] for _, vals in arcs] for j, p in enumerate(seq.pins)}
     for p in ins:
         conn[p] = f"in_{p}"
-        pts = []
-        for i, v in enumerate(values[p]):
-            t0 = i * PHASE_NS
-            pts.append(f"{t0 + (EDGE_NS if i else 0):.3f}n {{{v}*vdd}}")
-            pts.append(f"{t0 + PHASE_NS:.3f}n {{{v}*vdd}}")
-        lines.append(f"V{p} in_{p} 0 PWL(" + " ".join(pts) + ")")
+        lines.append(f"V{p} in_{p} 0 PWL(" + _pwl(values[p], corner.vdd, PHASE_NS, EDGE_NS, True) + ")")
     for o in outs:
         conn[o] = f"out_{o}"
         lines.append(f"C{o} out_{o} 0 {LOAD_FF}f")
     lines.append(sim._instance("dut", cell, ports, conn))
-    stop = len(seq.phases) * PHASE_NS
+    stop = len(walk) * PHASE_NS
     lines += [f".tran 10p {stop:.3f}n 0 {STEP_CEILING_NS}n", ".control", "run"]
-    for i in range(len(seq.phases)):
+    for i in range(len(walk)):
         t = (i + 1) * PHASE_NS - SAMPLE_NS
         for k, o in enumerate(outs):
             lines.append(f"meas tran s_{i}_{k} find v(out_{o}) at={t:.3f}n")
+    if arcs:
+        for p in ins:
+            lines.append(f"alter @v{p.lower()}[pwl] = [ "
+                         + _pwl(arc_values[p], corner.vdd, arc_phase, arc_edge, False) + " ]")
+        for o in outs:
+            lines.append(f"alter c{o.lower()} = {ARC_LOAD_PF}p")
+        lines.append(f"tran 10p {len(arcs) * arc_phase:.3f}n 0 {STEP_CEILING_NS}n")
+        for j in range(len(arcs)):
+            t = (j + 1) * arc_phase - SAMPLE_NS
+            for k, o in enumerate(outs):
+                lines.append(f"meas tran s_{len(walk) + j}_{k} find v(out_{o}) at={t:.3f}n")
+        for i, k, edge in edges or []:
+            j = i - len(walk)
+            if j < 1:
+                raise ReskewError(f"{cell}: edge {i} is not an arc toggle")
+            lines.append(f"meas tran h_{i}_{k} when v(out_{outs[k]})={0.5 * corner.vdd:.4f} {edge}=1 "
+                         f"td={j * arc_phase:.3f}n")
     lines += [".endc", ".end"]
     log = sim.run_ngspice("\n".join(lines) + "\n", work)
     meas = sim._measures(log)
@@ -176,7 +348,14 @@ def spice_samples(cell: str, netlist: Path, corner: sim.Corner, ins: list[str], 
                 raise ReskewError(f"{cell} ({corner.name}): ngspice gave no sample {key}")
             row.append(meas[key])
         samples.append(row)
-    return samples
+    if edges is None:
+        return samples
+    delays = []
+    for i, k, _edge in edges:
+        t = meas.get(f"h_{i}_{k}")
+        j = i - len(walk)
+        delays.append(None if t is None else round(t * 1e9 - j * arc_phase - arc_edge / 2, 5))
+    return samples, delays
 
 
 def compare(cell: str, corner: sim.Corner, polarity: str, outs: list[str], samples, expected) -> FunctionResult:
@@ -195,53 +374,123 @@ def compare(cell: str, corner: sim.Corner, polarity: str, outs: list[str], sampl
 
 
 def _job(args):
-    cell, netlist, corner_name, ins, outs, seq, work = args
+    cell, netlist, corner_name, ins, outs, seq, work, arc_phase, edges = args
     corner = sim.corner(corner_name)
     try:
-        return spice_samples(cell, Path(netlist), corner, ins, outs, seq, Path(work)), ""
+        return spice_samples(cell, Path(netlist), corner, ins, outs, seq, Path(work), arc_phase, edges), ""
     except ReskewError as exc:
         return None, str(exc)
 
 
-def check_function(built_cells: list, models: Path, corners=("typ", "slow"), out: Path = Path("build"),
-                   workers: int | None = None, progress=None, layouts: dict | None = None) -> list[FunctionResult]:
-    """Every cell x polarity x corner: extracted netlist in ngspice against the model in Icarus.
+@dataclass(frozen=True)
+class FunctionCell:
+    """One cell as the function check reads it: its layout and netlist files, its pins,
+    and the folder its extraction goes to (pex/<cell> under it)."""
+    name: str
+    gds: Path
+    cdl: Path
+    function: str
+    polarities: tuple[str, ...]
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    clocked: bool
+    out: Path
 
-    `layouts` maps a cell name to another GDS to extract (a damaged copy)."""
+
+def function_cells(built_cells: list, out: Path) -> list[FunctionCell]:
+    """Write each built cell's GDS and CDL under `out` and describe it for check_function."""
     from ..synth import write
 
-    work = Path(out) / "function"
-    cases, nets, to_extract = [], {}, []
+    cells = []
     for b in built_cells:
         gds, cdl = write(b, Path(out))
-        gds = Path((layouts or {}).get(b.name, gds))
-        to_extract.append((b.name, str(gds), str(cdl),
-                           str(Path(out) / ("damaged" if layouts and b.name in layouts else ""))))
+        cells.append(FunctionCell(b.name, Path(gds), Path(cdl), b.spec.function, tuple(polarities(b)),
+                                  tuple(b.spec.inputs), tuple(b.spec.outputs), b.spec.clock is not None, Path(out)))
+    return cells
+
+
+def check_function(cells: list[FunctionCell], models: Path, corners=("typ", "slow"), out: Path = Path("build"),
+                   workers: int | None = None, progress=None) -> list[FunctionResult]:
+    """Every cell x polarity x corner: extracted netlist in ngspice against the model in Icarus,
+    and the cell's Liberty arcs timed against the committed Liberty (with its first polarity).
+    `out` holds the benches; each cell's extraction goes under its own `out` folder."""
     from .extract import extract_many
 
-    for (name, *_), path in zip(to_extract, extract_many(to_extract, workers or sim.cpu_count())):
-        nets[name] = Path(path)
-    for b in built_cells:
-        clocked = b.spec.clock is not None
-        for pol in polarities(b):
-            seq = read_sequence(vector_file(b.spec.function, pol, clocked))
-            if set(seq.pins) != set(b.spec.inputs):
-                raise ReskewError(f"{b.name}: vectors name {seq.pins}, the cell has {b.spec.inputs}")
-            cases.append((b.name, list(b.spec.inputs), list(b.spec.outputs), seq, pol))
+    work = Path(out) / "function"
+    cases = []      # (cell, inputs, outputs, sequence, polarity, netlist, {corner: arcs | why none}, toggles)
+    to_extract = [(c.name, str(c.gds), str(c.cdl), str(c.out)) for c in cells]
+    nets = [Path(p) for p in extract_many(to_extract, workers or sim.cpu_count())]
+    for c, net in zip(cells, nets):
+        for n, pol in enumerate(c.polarities):
+            seq = read_sequence(vector_file(c.function, pol, c.clocked))
+            if set(seq.pins) != set(c.inputs):
+                raise ReskewError(f"{c.name}: vectors name {seq.pins}, the cell has {c.inputs}")
+            found, toggles = {}, []
+            if n == 0:
+                for corner in corners:
+                    try:
+                        found[corner] = liberty_arcs(c.name, sim.corner(corner))
+                    except ReskewError as exc:
+                        found[corner] = str(exc)
+                arcs = [a for corner in corners if not isinstance(found[corner], str) for a in found[corner]]
+                try:
+                    seq, toggles = with_arc_phases(seq, arcs)
+                except ReskewError as exc:
+                    found = {corner: f"{c.name}: {exc}" for corner in corners}
+            cases.append((c.name, list(c.inputs), list(c.outputs), seq, pol, net, found, toggles))
     expected = icarus_outputs(models, [c[:4] for c in cases], work / "icarus")
+    timed = []      # per case: [(phase, output index, rise|fall, related, side)] of the arc toggles
+    for k, case in enumerate(cases):
+        outs, exp = case[2], expected[k]
+        timed.append([(i, o, "rise" if exp[i][o] == "1" else "fall", rel, side)
+                      for i, rel, side in case[7] for o in range(len(outs))
+                      if exp[i - 1] is not None and exp[i] is not None and {exp[i - 1][o], exp[i][o]} == {"0", "1"}])
     jobs = [(k, corner) for k in range(len(cases)) for corner in corners]
-    args = [(cases[k][0], str(nets[cases[k][0]]), corner, cases[k][1], cases[k][2], cases[k][3], str(work / "spice"))
-            for k, corner in jobs]
+    args = []
+    for k, corner in jobs:
+        cell, ins, outs, seq, _pol, net, found, toggles = cases[k]
+        arcs = found.get(corner)
+        if toggles and isinstance(arcs, str):     # no arcs at this corner: its run goes without them
+            seq = Sequence(seq.pins, tuple(ph for ph in seq.phases if ph[0] != "arc"))
+        have = toggles and not isinstance(arcs, str)
+        args.append((cell, str(net), corner, ins, outs, seq, str(work / "spice"),
+                     arc_phase_ns(arcs) if have else None, [e[:3] for e in timed[k]] if have else None))
     results = []
     with process_pool(workers or sim.cpu_count()) as pool:
-        for (k, corner), (samples, err) in zip(jobs, pool.map(_job, args)):
-            cell, ins, outs, seq, pol = cases[k]
-            if samples is None:
+        for (k, corner), a, (got, err) in zip(jobs, args, pool.map(_job, args)):
+            cell, ins, outs, seq, pol, _net, found, _toggles = cases[k]
+            if got is None:
                 r = FunctionResult(cell, corner, pol)
                 r.failures.append((None, "*", None, err))
             else:
-                r = compare(cell, sim.corner(corner), pol, outs, samples, expected[k])
+                samples, delays = got if a[8] is not None else (got, [])
+                r = compare(cell, sim.corner(corner), pol, outs, samples, expected[k][:len(samples)])
+                if corner in found:
+                    edge_times(r, found[corner], timed[k], delays, outs)
             results.append(r)
             if progress:
                 progress(r)
     return results
+
+
+def edge_times(r: FunctionResult, arcs, timed: list, delays: list, outs: list[str]) -> None:
+    """Each arc of the Liberty against its toggle in the run: both output edges must be there,
+    each within TIME_FACTOR x the Liberty's delay; the delays go to r.edges."""
+    if isinstance(arcs, str):                 # no Liberty for this cell and corner: the check cannot run
+        r.failures.append((None, "*", None, arcs))
+        return
+    measured = {(rel, side, outs[o], edge): (i, t) for (i, o, edge, rel, side), t in zip(timed, delays)}
+    for a in arcs:
+        for edge in ("rise", "fall"):
+            hit = measured.get((a.related, a.side, a.output, edge))
+            if hit is None:
+                r.failures.append((None, a.output, None, f"no {edge} of {a.output} in the run for the Liberty "
+                                   f"arc from {a.related} (side {a.side})"))
+                continue
+            i, t = hit
+            d = a.times[edge][0]
+            r.edges.append((i, a.output, a.related, edge, t, round(d, 5)))
+            if t is None or t > TIME_FACTOR * d:
+                got = "never" if t is None else f"{t:.4f} ns"
+                r.failures.append((i, a.output, None, f"{edge} from {a.related}: 50 % at {got}, over "
+                                   f"{TIME_FACTOR} x the Liberty's {d:.4f} ns"))

@@ -150,24 +150,3 @@ def check_lef(lef_text: str, gds_of: dict[str, Path]) -> dict[str, list[str]]:
         gds = gds_of.get(name)
         out[name] = check_macro(macro, gds) if gds else [f"{name}: no GDS for this macro"]
     return out
-
-
-def move_pin(lef_text: str, cell: str, pin: str, dx_um: float) -> str:
-    """A damaged copy of the LEF: every PORT RECT of `pin` in `cell` shifted by dx_um."""
-    out, in_macro, in_pin = [], False, False
-    for line in lef_text.splitlines(keepends=True):
-        tok = line.split()
-        if tok[:2] == ["MACRO", cell]:
-            in_macro = True
-        elif in_macro and tok[:2] == ["END", cell]:
-            in_macro = False
-        elif in_macro and tok[:2] == ["PIN", pin]:
-            in_pin = True
-        elif in_pin and tok[:2] == ["END", pin]:
-            in_pin = False
-        elif in_pin and tok and tok[0] == "RECT":
-            x0, y0, x1, y1 = (float(v) for v in tok[1:5])
-            indent = re.match(r"\s*", line).group(0)
-            line = f"{indent}RECT {x0 + dx_um:.3f} {y0:.3f} {x1 + dx_um:.3f} {y1:.3f} ;\n"
-        out.append(line)
-    return "".join(out)

@@ -125,36 +125,33 @@ def probes(lib_text: str, cells: list[dict], every_arc: bool = False) -> list[Pr
     return out
 
 
-def resimulate(lib_text: str, cells: list[dict], corner: sim.Corner, build: Path, out: Path,
-               every_arc: bool = False, workers: int | None = None) -> list[Finding]:
-    """Fresh single-point runs of the probes; a Finding per delay compared."""
+def simulate_probes(ps: list[Probe], cells: list[dict], corner: sim.Corner, build: Path, out: Path,
+                    workers: int | None = None) -> list[dict]:
+    """Fresh single-point runs of the probes on the extracted netlists: per probe
+    {"rise": {"delay": ns, ...}, "fall": {...}}.  They read nothing of the Liberty
+    but the point (slew and load index) and the arc."""
     workers = workers or sim.cpu_count()
     nets = ch.extract_cells(cells, build, workers)
     net_of = {x["name"]: n for x, n in zip(cells, nets)}
     outputs_of = {x["name"]: x["info"]["outputs"] for x in cells}
-    ps = probes(lib_text, cells, every_arc)
     jobs = [(ch._job_arc, (p.cell, net_of[p.cell], ch.asdict(corner),
                            (p.related, p.output, p.side, p.out_at_low, p.out_at_high),
                            [(ch.INDEX_SLEW[p.i], ch.INDEX_LOAD[p.j])], outputs_of[p.cell], str(out)))
             for p in ps]
-    res = ch._run(jobs, workers, "re-simulate", None)
+    return [r[0] for r in ch._run(jobs, workers, "re-simulate", None)]
+
+
+def judge(ps: list[Probe], fresh: list[dict]) -> list[Finding]:
+    """A Finding per delay compared: the table's value against the fresh run's."""
     findings = []
-    for p, r in zip(ps, res):
+    for p, r in zip(ps, fresh, strict=True):
         for kind, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
-            findings.append(Finding(p, kind, p.table[kind], r[0][edge]["delay"]))
+            findings.append(Finding(p, kind, p.table[kind], r[edge]["delay"]))
     return findings
 
 
-def halve_delay_table(lib_text: str, cell: str, arc_index: int, kind: str) -> str:
-    """A damaged copy: every value of one delay table (`kind` of the cell's
-    arc number `arc_index`) halved."""
-    blocks = cell_blocks(lib_text)
-    block = blocks[cell]
-    starts = [m.start() for m in re.finditer(r"/\* side inputs held at", block)]
-    a = starts[arc_index]
-    b = starts[arc_index + 1] if arc_index + 1 < len(starts) else len(block)
-    group = block[a:b]
-    m = re.search(rf"{kind} \(\w+\) \{{.*?values \((.*?)\);", group, re.S)
-    halved = re.sub(r"[-+0-9.eE]+", lambda v: f"{float(v.group(0)) / 2:.5g}", m.group(1))
-    group = group[:m.start(1)] + halved + group[m.end(1):]
-    return lib_text.replace(block, block[:a] + group + block[b:], 1)
+def resimulate(lib_text: str, cells: list[dict], corner: sim.Corner, build: Path, out: Path,
+               every_arc: bool = False, workers: int | None = None) -> list[Finding]:
+    """Fresh single-point runs of the probes; a Finding per delay compared."""
+    ps = probes(lib_text, cells, every_arc)
+    return judge(ps, simulate_probes(ps, cells, corner, build, out, workers))

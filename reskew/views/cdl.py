@@ -18,7 +18,7 @@ def cdl_text(spec: CellSpec, drawn: list) -> str:
     """One card per drawn finger (a folded gate is parallel copies of itself), named by
     the finger (MN0_1: a finger of the sized device MN0), so that each device's drawn
     total width can be read back from the CDL."""
-    pins = list(spec.outputs) + list(spec.inputs) + ["VDD", "VSS"]
+    pins = spec.ports
     info = " ".join([f"{p}:I" for p in spec.inputs] + [f"{p}:O" for p in spec.outputs] + ["VDD:B", "VSS:B"])
     lines = [f"* {spec.name}: {spec.function}, written by reskew-mill from its transistor description",
              f".SUBCKT {spec.name} {' '.join(pins)}", f"*.PININFO {info}"]

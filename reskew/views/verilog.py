@@ -12,6 +12,7 @@ from __future__ import annotations
 import re
 
 from .. import char as ch
+from ..netlist.sizing import port_order
 
 
 def verilog_expr(expr: str) -> str:
@@ -23,7 +24,7 @@ def module_text(result: dict) -> str:
     info = result["info"]
     name = result["cell"]
     ins, outs = info["inputs"], info["outputs"]
-    ports = outs + ins + ["VDD", "VSS"]
+    ports = port_order(outs, ins)
     L = [f"// {name}: {info['function']}, skew {info.get('skew') or 'balanced'} S={info.get('s')}, "
          f"x{info.get('drive')}", f"module {name} ({', '.join(ports)});"]
     L += [f"  output {o};" for o in outs] + [f"  input {i};" for i in ins] + ["  inout VDD, VSS;"]

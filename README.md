@@ -194,12 +194,12 @@ existing cell is of that kind), then `git revert 137a858` and cherry-pick 39abe9
   in the sign-off, rails VSS/VDD/VSS (one cell per function), NOR6 refused as HS and on one row, the LEF's two-row
   site named by exactly the two-row macros, and OpenROAD placing all of them (with kit inv_1/nand2_1) on VSS-below
   rows with `check_placement` clean (the same check as the block's step `rows`).
-- **Damage test**: `damage.cut_gate` cuts a gate between its pad and the pad's own nmos, the nearest nmos gate along
-  the unbroken poly line (`damage.nmos_gate_pads`): below the pad in a single row and in the lower row of a two-row
-  cell, above it in the upper (mirrored) row; on the 114 single-height cells it picks exactly the pads the earlier
-  "nmos below" rule picked. The post-extraction function variant of that damage picks only unfolded single-row cells
-  (in a folded or two-row cell the cut copy's twin still does the work). The label swap picks only the functions in
-  `ASYMMETRIC` (not NOR6, which is symmetric in its inputs).
+- **Faults on two-row cells** (the fixed list, see "Sign-off checks"): the gate cut (`tests/faults/gds_gate_cut.py`)
+  falls between a pad and the pad's own nmos, the nearest nmos gate along the unbroken poly line: below the pad in
+  a single row and in the lower row of a two-row cell, above it in the upper (mirrored) row. A two-row cell's gate
+  runs through both rows with a pad in each, so no gate contact is the only one of its node there; the contact
+  fault removes the only contact of a source/drain diffusion instead. NOR6 is symmetric in its inputs and takes no
+  input swap.
 - **pg4 (x1 built; x2 not built, see below).** In the plain two-copies scheme each row must route GN, PN, the inner
   nodes of the factored network (LS nmos: n_1, n_2; LS pmos: p_1, p_2, p_3; HS the other way round) and three
   Metal2 links (P3, P2, P1 each drive a gate of the GN and of the PN network), and about two Metal2 tracks fit per
@@ -484,10 +484,19 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
 ## Sign-off checks (in `make test`)
 
 - **Post-extraction function** (`reskew/verification/function.py`): each cell extracted with klayout-pex (2.5D), simulated
-  in ngspice at typ (mos_tt, 1.20 V, 25 °C) and slow (mos_ss, 1.08 V, 125 °C) with every input vector, each from the
-  inputs' reset values and, for clocked cells, from the precharge phase with the data inputs settling while the clock
-  still resets, so every state, clock included, is sampled (`tests/cases/vectors/`, written by
-  `make_vectors.py`); outputs sampled at full swing (< 10 % / > 90 % VDD) must equal Icarus on the Verilog models.
+  in ngspice at typ (mos_tt, 1.20 V, 25 °C) and slow (mos_ss, 1.08 V, 125 °C) with every input vector twice: from
+  the inputs' reset values (for clocked cells from the precharge phase, the data inputs settling while the clock
+  still resets) and from the all-evaluated state (every input at its evaluate value, the clock in evaluate), so
+  that each device of the reset network as well as of the evaluation network is, for some vector, the only path
+  that moves the output (`tests/cases/vectors/`, written by `make_vectors.py`; a partial reset occurs in use, as
+  inputs return at different times); outputs sampled at full swing (< 10 % / > 90 % VDD) must equal Icarus on the
+  Verilog models. Then, in the same ngspice run, every arc of the cell's committed Liberty at that corner is
+  replayed as it was characterised (side inputs held, input toggled, slew 0.0966 ns, load 0.108 pF: a point of the
+  tables), and each output edge's 50 % delay must be within 1.10 x the Liberty's: a dead finger of a folded device,
+  or a dead device in one row of a two-row cell, leaves the levels right and only the time wrong. Measured over
+  the 132 cells (892 arc edges a corner): healthy 0.974–1.009 at typ, 0.978–1.010 at slow; with one nmos gate cut
+  that the levels do not see, two fingers or two rows ≥ 1.22, three fingers (nand3 x2) 1.13, four fingers (nand4
+  x2) 1.06, which no bound tells from a healthy cell (those three cells are rows of `reports/unmet.md`).
   The transient's step ceiling is 50 ps (every input corner is a breakpoint): against ngspice's default 10 ps it
   cut rsm_pg4_ls2_x1's typ run from 60.0 s to 17.6 s and moved no sampled level by more than 0.19 mV.
 - **Every view rebuilt and compared** (`tests/test_views_char.py`): every cell's GDS and CDL are rebuilt from source
@@ -502,17 +511,40 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
   the other metal only, SIZE equal to the prBoundary. Independent of the LEF writer, which works on the drawing's data.
 - **Re-simulation** (`reskew/verification/resim.py`): arcs read back from a Liberty file (related pin, output, the
   side inputs in the comment before each timing group), one table point simulated fresh, cell_rise/cell_fall within
-  10 %. `make test` probes one arc of every cell; the damage test probes every arc of its cell.
-- **Damaged copies** (`reskew/verification/damage.py`, cells chosen by a fixed seed, the same on every commit, printed): a Metal1 gap cut
-  below M1.b → kit DRC M1.b; a gate's only contact removed, two inputs swapped, a gate cut → kit LVS fails; a gate cut
-  → the function check fails; a LEF pin's PORT moved by one site → the LEF-against-GDS check fails; one delay table of
-  one arc halved in a copy of the typ Liberty → the re-simulation check fails (and passes on the undamaged copy).
-- The test run ends with the damage tests' seeds and cells, the time each sign-off stage took, and the list of
-  unmet figures (`reports/unmet.md`). Each damage test draws from its own generator, seeded by the fixed seed
-  (`damage.DAMAGE_SEED`) and the test's name, so a test picks the same cell whatever ran before it and on every
-  commit; `reports/signoff.md` of c943c09 still names the commit seed its run used.
+  10 %. `make test` probes one arc of every cell; the fault gate probes every arc of every cell.
+- **Kit LVS, port order included** (`reskew/verification/lvs.py`): KLayout matches the pins of the top circuit by
+  name and those of a subcircuit by what they connect to, so the kit's `run_lvs.py` on a cell alone passes a CDL
+  whose `.SUBCKT` line lists two ports swapped (measured: `tests/test_lvs_detects.py`), while every consumer that
+  connects the cell by position connects the wrong pins. Each cell is therefore compared inside a harness: a top
+  cell `<cell>__ports` holding the cell with a top-level label on each port, against a schematic that instantiates
+  the cell by position in its declared port order (the Verilog module's, `lib/rsm.v`; the CDL writer's is the
+  same). The LVS compares every device (type, W and L at the deck's tolerance, KLayout's default 1e-6 relative:
+  1 nm, the least step the CDL writes, fails; 5e-7 relative passes), every net, and which position of the
+  `.SUBCKT` line each port takes. The kit's deck (`sg13g2.lvs`, deep mode, `run_lvs.py`'s default switches) runs
+  for many cells in one KLayout process (`kit_lvs_batch.rb`; 1.15 s a cell against 3.2 s for `run_lvs.py`); a
+  damaged CDL is compared against the layout netlist the deck extracted from the undamaged layout (the deck's
+  `layout_netlist` mode, 0.18 s a cell; the same verdicts as with extraction, `tests/test_lvs_detects.py`). The
+  routed blocks go through `run_lvs.py` whole (their top circuit's pins are matched by name).
+- **The fixed list of faults** (`tests/faults/faults.toml`, `tests/test_faults.py`): nine faults, each a patch in
+  `tests/faults/` (a KLayout script on a copy of the GDS, or a text edit of a copy of the CDL, LEF or typ Liberty)
+  whose first lines say it is a deliberate test bug and what it breaks, planted at a fixed place on every cell of
+  both sets it applies to (132 cells; the input swap on the 46 cells whose function or clock makes two inputs
+  differ): a Metal1 gap one grid step below M1.b → kit DRC M1.b; the only contact of a node removed, two inputs'
+  labels swapped, an nmos gate cut off its pad → kit LVS; the gate cut → the post-extraction function check (typ);
+  a LEF pin's rectangles one site off → LEF against GDS; one delay table halved → the re-simulation of every arc
+  (typ); one device's W +1 nm, another's L +1 nm, the first two ports of the `.SUBCKT` line swapped → kit LVS.
+  Each check runs once over all the copies and its verdict is read per cell: one kit DRC run (`--run_mode=flat`:
+  the same rules; deep mode took 148 s on these 264 small cells, flat 16 s) over one layout holding every damaged
+  and every undamaged copy, the LVS in batches, one extraction batch for the function check, one damaged copy of
+  the LEF and of the Liberty (the re-simulation's fresh runs serve the undamaged and the damaged copy). The
+  undamaged copies must pass each check. The run prints the fault table (fault x cell -> the checks that caught
+  it); each (fault, cell, check) that is not caught is a row of `reports/unmet.md`; the three CDL faults may not
+  escape on any cell. No fault code is in `reskew/`: the product has no switch, parameter or variable that plants
+  one.
+- The test run ends with the fault table, the time each sign-off stage took, and the list of unmet figures
+  (`reports/unmet.md`).
 - `make signoff` (pytest `--signoff-report reports/signoff.md`) writes `reports/signoff.md` (per cell DRC / LVS /
-  LEF vs GDS / function typ / slow / XOR / Liberty and Verilog against a fresh characterisation, damages, stage
+  LEF vs GDS / function typ / slow / XOR / Liberty and Verilog against a fresh characterisation, the fault table, stage
   times); `make test` writes nothing into the checkout (its drawings, extractions and runs are in pytest's own
   temporary folders, the cell cache through `RESKEW_CELLCACHE`).
 - **Time on 2 cores** (clean clone with `../shared` beside it, `HOME` an empty folder, `CI=true taskset -c 0,1 bash

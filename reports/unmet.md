@@ -5,7 +5,8 @@ measures (`tests/test_unmet.py`): a figure that is met but still listed, or miss
 log ends with this list. No release is tagged while it holds a row. Widths are measured by the run's sign-off of
 every cell, the block's slack by the run's all-cells block, times by the benches (`benches/*.result.yaml`, never in
 a test), the extracted adders' figures from the committed `reports/adders_pex.json` (written by `make adders-pex`, which
-no test runs), the rest from the cell sets and the committed Liberty.
+no test runs), a fault's escape from the run's fault gate (`tests/test_faults.py`: the fixed list
+tests/faults/faults.toml planted on every cell), the rest from the cell sets and the committed Liberty.
 
 | figure | target | measured | where measured | issue |
 |---|---|---|---|---|
@@ -145,3 +146,6 @@ no test runs), the rest from the cell sets and the committed Liberty.
 | clocked evaluate delay over the unclocked cell: rsm_nor2_hs3c_x2 | ≤ 1.15 × the unclocked cell's (worst data arc, 0.0966 ns / 0.0234 pF) | 1.176 (139.9 / 119.0 ps) | lib/rsm_typ_1p20V_25C.lib (benches/foot.py: no head up to 11 units meets it) | #15 |
 | adder16 radix-2 MS-CMOS after extraction: energy per operation over the kit adder's random-pair figure | ≤ 0.60 × the kit adder's random-pair figure (evaluate + reset, typ, extracted) | 2.137 (1089.0 / 509.7 fJ) | `make adders-pex` (reports/adders_pex.json, reports/adders.md) | #26 |
 | adder16 radix-2 MS-CMOS after extraction: evaluate-true standby leakage over the kit adder's | ≤ 0.40 × the kit adder's (logic only, typ, extracted) | 0.946 (8.89 / 9.40 nW) | `make adders-pex` (reports/adders_pex.json, reports/adders.md) | #26 |
+| fault escapes its check: gate-cut on rsm_nand4_s1_x2 (function after extraction (typ)) | caught: a failing sample, or an arc edge past 1.10 × its Liberty delay | passed at typ: no failing sample; worst arc edge 1.06 x its Liberty delay (bound 1.10) | fault gate (`tests/test_faults.py`, tests/faults/faults.toml; every run) | #27 |
+| fault escapes its check: gate-cut on rsm_nand4_ls2_x2 (function after extraction (typ)) | caught: a failing sample, or an arc edge past 1.10 × its Liberty delay | passed at typ: no failing sample; worst arc edge 1.06 x its Liberty delay (bound 1.10) | fault gate (`tests/test_faults.py`, tests/faults/faults.toml; every run) | #27 |
+| fault escapes its check: gate-cut on rsm_nand4_ls3_x2 (function after extraction (typ)) | caught: a failing sample, or an arc edge past 1.10 × its Liberty delay | passed at typ: no failing sample; worst arc edge 1.06 x its Liberty delay (bound 1.10) | fault gate (`tests/test_faults.py`, tests/faults/faults.toml; every run) | #27 |
