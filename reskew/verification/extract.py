@@ -376,7 +376,7 @@ def _logging_kept():
 def extract_batch(items: list) -> list[str]:
     """kpex --2.5D on several cells: items are (cell, gds, cdl, out).  Cached cells are
     returned as they are; the others get kpex's PEX-LVS deck in ONE KLayout process
-    (pex_lvs_batch.rb, the parameters kpex itself passes) and then kpex on each database
+    (deck_batch.rb, the parameters kpex itself passes) and then kpex on each database
     (--lvsdb), in this process.  Same netlists as one kpex run per cell, in about half the
     time.  Returns the netlist paths (build/pex/<cell>/<cell>.pex.spice) in order;
     raises on the first cell that failed, after the others are done."""
@@ -402,9 +402,10 @@ def extract_batch(items: list) -> list[str]:
     if not todo:
         return results
     jobs = todo[0][2] / "lvs_batch.txt"
-    jobs.write_text("".join(f"{r / 'input.gds'}|{r / f'{c}.lvsdb.gz'}|{r / f'{c}_extracted.cir'}|"
-                            f"{r / 'input.cdl'}|{r / 'lvs.status'}\n" for _i, c, r, _k in todo))
-    cmd = ["klayout", "-b", "-r", str(Path(__file__).with_name("pex_lvs_batch.rb")), "-rd", f"deck={_lvs_deck()}",
+    jobs.write_text("".join(f"{r / 'lvs.status'}|input={r / 'input.gds'};report={r / f'{c}.lvsdb.gz'};"
+                            f"target_netlist={r / f'{c}_extracted.cir'};schematic={r / 'input.cdl'}\n"
+                            for _i, c, r, _k in todo))
+    cmd = ["klayout", "-b", "-r", str(Path(__file__).with_name("deck_batch.rb")), "-rd", f"deck={_lvs_deck()}",
            "-rd", f"jobs={jobs}", "-rd", f"params={_lvs_params()}"]
     p = run_tool(cmd, env=kit_env())
     errors = []

@@ -11,7 +11,7 @@ against a schematic whose harness circuit instantiates the cell by position in t
 declared port order (the Verilog module's).  The harness's pins are matched by name;
 a port swapped in the `.SUBCKT` line lands on the other net and fails.
 
-The deck runs in one KLayout process for many cells (kit_lvs_batch.rb) with the
+The deck runs in one KLayout process for many cells (deck_batch.rb) with the
 switches the kit's run_lvs.py passes by default; run_lvs.py exits 0 even when the
 netlists differ, and (measured here) its summary can say "Status PASS" then, so the
 verdict is read from the deck's own comparison line in each cell's log: PASS only
@@ -116,7 +116,7 @@ def verdict(log_text: str) -> tuple[bool, str]:
 
 def _run_chunk(jobs_file: Path) -> str:
     params = ";".join(f"{k}={v}" for k, v in DECK_SWITCHES.items())
-    cmd = ["klayout", "-b", "-r", str(Path(__file__).with_name("kit_lvs_batch.rb")), "-rd", f"deck={deck()}",
+    cmd = ["klayout", "-b", "-r", str(Path(__file__).with_name("deck_batch.rb")), "-rd", f"deck={deck()}",
            "-rd", f"jobs={jobs_file}", "-rd", f"params={params}"]
     p = run_tool(cmd, env=kit_env(), cwd=jobs_file.parent)
     (jobs_file.with_suffix(".log")).write_text(p.stdout + p.stderr)
@@ -140,8 +140,10 @@ def run_lvs_many(jobs: list[LvsJob], run_dir: Path, workers: int = 1) -> list[Lv
         top = j.cell + HARNESS_SUFFIX
         gds = harness_gds(Path(j.gds), j.cell, j.ports, folder / f"{top}.gds")
         cdl = harness_cdl(Path(j.cdl), j.cell, j.ports, folder / f"{top}.cdl")
-        lines.append("|".join(str(v) for v in (gds, top, cdl, folder / f"{top}.lvsdb", folder / f"{top}_extracted.cir",
-                                               folder / "lvs.log", folder / "status", j.layout_netlist or "")))
+        own = {"input": gds, "topcell": top, "schematic": cdl, "report": folder / f"{top}.lvsdb",
+               "target_netlist": folder / f"{top}_extracted.cir", "log": folder / "lvs.log",
+               "layout_netlist": j.layout_netlist or ""}
+        lines.append(f"{folder / 'status'}|" + ";".join(f"{k}={v}" for k, v in own.items()))
     n = max(1, min(workers, len(jobs)))
     chunks = [run_dir / f"jobs_{k}.txt" for k in range(n)]
     for k, f in enumerate(chunks):

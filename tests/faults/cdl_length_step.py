@@ -5,12 +5,8 @@
 """Which device: the second device card of the cell's .SUBCKT (another device than
 the width step's)."""
 
-from cdl_width_step import STEP_UM, device_lines, step
+from cdl_width_step import step_card
 
 
 def plant(text: str, cell: str) -> tuple[str, str]:
-    lines = text.splitlines()
-    i = device_lines(text, cell)[1]
-    old = lines[i]
-    lines[i] = step(old, "l", STEP_UM)
-    return "\n".join(lines) + "\n", f"{old.split()[0]}: l +{STEP_UM * 1000:.0f} nm"
+    return step_card(text, cell, 1, "l")

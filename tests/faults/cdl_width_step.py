@@ -23,9 +23,14 @@ def step(line: str, key: str, step_um: float) -> str:
     return new
 
 
-def plant(text: str, cell: str) -> tuple[str, str]:
+def step_card(text: str, cell: str, card: int, key: str) -> tuple[str, str]:
+    """The CDL with device card number `card` of the cell's `key` (w or l) one step larger."""
     lines = text.splitlines()
-    i = device_lines(text, cell)[0]
+    i = device_lines(text, cell)[card]
     old = lines[i]
-    lines[i] = step(old, "w", STEP_UM)
-    return "\n".join(lines) + "\n", f"{old.split()[0]}: w +{STEP_UM * 1000:.0f} nm"
+    lines[i] = step(old, key, STEP_UM)
+    return "\n".join(lines) + "\n", f"{old.split()[0]}: {key} +{STEP_UM * 1000:.0f} nm"
+
+
+def plant(text: str, cell: str) -> tuple[str, str]:
+    return step_card(text, cell, 0, "w")

@@ -353,7 +353,7 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   `build/pex/<cell>/`, names made ngspice-safe (`$`), skipped when GDS and CDL are unchanged. **In batches**
   (`extract_many`, up to 8 cells a batch, one batch per core at a time): kpex's own PEX-LVS deck
   (`klayout_pex/pdk/ihp-sg13g2/.../sg13g2.lvs`, with the script parameters kpex itself passes, read from kpex's
-  `LVSRunner`) runs for every cell of the batch in ONE KLayout process (`pex_lvs_batch.rb`), and kpex then runs
+  `LVSRunner`) runs for every cell of the batch in ONE KLayout process (`deck_batch.rb`), and kpex then runs
   in-process on each database (`--lvsdb`). kpex run once per cell started KLayout twice and imported itself each
   time: ~6 s a cell on an idle core, of which the LVS subprocess was 4.4 s; batched, ~2.4 s a cell. The netlists are
   the same (`tests/test_extract_batch.py` compares one against a plain `kpex` run, and checks that a bad cell of a
@@ -521,7 +521,7 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
   same). The LVS compares every device (type, W and L at the deck's tolerance, KLayout's default 1e-6 relative:
   1 nm, the least step the CDL writes, fails; 5e-7 relative passes), every net, and which position of the
   `.SUBCKT` line each port takes. The kit's deck (`sg13g2.lvs`, deep mode, `run_lvs.py`'s default switches) runs
-  for many cells in one KLayout process (`kit_lvs_batch.rb`; 1.15 s a cell against 3.2 s for `run_lvs.py`); a
+  for many cells in one KLayout process (`deck_batch.rb`, shared with the extraction; 1.15 s a cell against 3.2 s for `run_lvs.py`); a
   damaged CDL is compared against the layout netlist the deck extracted from the undamaged layout (the deck's
   `layout_netlist` mode, 0.18 s a cell; the same verdicts as with extraction, `tests/test_lvs_detects.py`). The
   routed blocks go through `run_lvs.py` whole (their top circuit's pins are matched by name).
