@@ -1,5 +1,5 @@
 # Deliberate test bug: shifts every PORT rectangle of one pin of a cell's LEF macro by
-# one placement site, off the pin's metal in the layout.
+# one placement site, so that it no longer matches the pin's metal in the layout.
 # It breaks the abstract a router connects to; the LEF-against-GDS check must fail.
 """Which pin: the first signal pin of the macro (USE SIGNAL)."""
 
