@@ -51,16 +51,33 @@ def complete() -> bool:
     return not missing()
 
 
+def run_identity() -> str:
+    """The commit the run was made at (and whether the checkout had uncommitted changes), for the report."""
+    import subprocess
+
+    def git(*args):
+        return subprocess.run(["git", *args], capture_output=True, text=True, cwd=Path(__file__).parent).stdout.strip()
+
+    commit = git("rev-parse", "--short", "HEAD") or "an unknown commit"
+    dirty = git("status", "--porcelain", "--untracked-files=no")
+    return f"{commit}{' with uncommitted changes' if dirty else ''}, {time.strftime('%Y-%m-%d')}"
+
+
+def header(identity: str) -> list[str]:
+    return ["# Sign-off", "",
+            f"Written by `make signoff` (pytest `--signoff-report`, tests/signoff.py) on a full run at {identity}.",
+            "Per cell: the kit's DRC (`--no_density`, alone and in the abutment arrays), the kit's LVS deck against",
+            "our CDL with the cell in its port-order harness, the post-extraction function check (klayout-pex 2.5D",
+            "netlist in ngspice against the Verilog model in Icarus, every vector from reset and from the",
+            "all-evaluated state, full swing, and every Liberty arc within 1.10 x its delay) at typ (mos_tt, 1.20 V,",
+            "25 °C) and slow (mos_ss, 1.08 V, 125 °C), and the XOR against every kit cell of its size.", "",
+            "Liberty/Verilog: the cell characterised fresh (extraction, every arc at all 49 points, typ and slow) prints",
+            "exactly as the committed `lib/*.lib` and `lib/rsm.v`.", ""]
+
+
 def write_report(path: Path):
     cells = RESULTS["cells"]
-    lines = ["# Sign-off", "",
-             "Written by `make signoff` (pytest `--signoff-report`, tests/signoff.py) on a full run. Per cell: the",
-             "kit's DRC (`--no_density`, alone and in the abutment arrays), the kit's KLayout LVS against our CDL, the",
-             "post-extraction function check (klayout-pex 2.5D netlist in ngspice against the Verilog model in Icarus,",
-             "every vector from reset, full swing) at typ (mos_tt, 1.20 V, 25 °C) and slow (mos_ss, 1.08 V, 125 °C), and",
-             "the XOR against every kit cell of its size.", "",
-             "Liberty/Verilog: the cell characterised fresh (extraction, every arc at all 49 points, typ and slow) prints",
-             "exactly as the committed `lib/*.lib` and `lib/rsm.v`.", "",
+    lines = header(run_identity()) + [
              "| cell | DRC | LVS | LEF vs GDS | function typ | function slow | XOR vs kit | Liberty/Verilog vs fresh |",
              "|---|---|---|---|---|---|---|---|"]
     ok = defaultdict(int)
