@@ -97,8 +97,7 @@ def write_report(path: Path):
     path.write_text("\n".join(lines) + "\n")
 
 
-SHORT = {"kit DRC M1.b": "DRC", "kit LVS": "LVS", "function after extraction (typ)": "fn", "LEF against GDS": "LEF",
-         "re-simulation (typ)": "resim"}
+SHORT = {"kit DRC M1.b": "DRC", "kit LVS": "LVS", "function after extraction (typ)": "fn", "LEF against GDS": "LEF"}
 
 
 def fault_table(results: dict) -> list[str]:

@@ -4,10 +4,12 @@ Each fault is a patch (tests/faults/*.py) planted on a copy of every cell of bot
 sets (cells.toml, cells_pg4.toml) it applies to, at a fixed place: the same faults
 on the same cells on every run.  Each check runs once over all the damaged copies
 and its verdict is read per cell: one kit DRC run over one layout holding every
-damaged copy and every undamaged one, the kit's LVS deck in batches (each cell in
-its port-order harness, reskew.verification.lvs), one extraction batch for the
-function check, the LEF check and the re-simulation of every arc over one damaged
-copy of each view.  The undamaged copies go through the same runs and must pass.
+damaged copy and every undamaged one; the kit's LVS deck once over every damaged
+and undamaged layout (each under its own name), and through each cell's port-order
+harness for what only names show (reskew.verification.lvs); one extraction batch for
+the function check of the damaged layouts, one function run of the undamaged cells
+against the damaged Liberty; the LEF check over one damaged LEF.  The undamaged
+copies go through the same runs and must pass.
 
 A fault a check does not catch on a cell is a row of reports/unmet.md (family
 unmet.FAULTS); the three faults that LVS alone must see may not escape at all.
@@ -31,6 +33,8 @@ SETS = ((ROOT / "cells.toml", ROOT / "lib"), (ROOT / "cells_pg4.toml", ROOT / "l
 SPECIFIED = ("metal1-spacing-cut", "gate-contact-removed", "inputs-swapped", "gate-cut", "lef-pin-moved",
              "liberty-delay-halved", "cdl-width-step", "cdl-length-step", "subckt-ports-swapped")
 LVS_ALONE = ("cdl-width-step", "cdl-length-step", "subckt-ports-swapped")
+NAME_MATCHED = ("inputs-swapped", "subckt-ports-swapped")   # only the port-order harness sees them
+P_LIB = ROOT / "lib"
 CHIP_SPACING_NM = 5000      # between the copies in the DRC layout: past every spacing rule
 
 
@@ -96,8 +100,7 @@ def fault_run(tmp_path_factory, library_built, pg4_built, kit_rules, work_dir):
     from reskew.verification.drc import attribute, run_drc
     from reskew.verification.function import TIME_FACTOR, check_function, function_cells
     from reskew.verification.lefcheck import check_lef
-    from reskew.verification.lvs import LvsJob, run_lvs_many
-    from reskew.verification.resim import judge, probes, simulate_probes
+    from reskew.verification.lvs import LvsJob, TogetherJob, run_lvs_many, run_lvs_together
 
     out = tmp_path_factory.mktemp("faults")
     run = FaultRun()
@@ -166,40 +169,64 @@ def fault_run(tmp_path_factory, library_built, pg4_built, kit_rules, work_dir):
                 _judge(run, fid, cell, "kit DRC M1.b", counts.get("M1.b", 0) > 0,
                        f"kit DRC: {dict(counts) or 'clean'}")
 
-    # ---- kit LVS: each copy in its port-order harness --------------------------------------------------
-    with registry.stage("faults: kit LVS (undamaged and damaged layouts)"):
+    # ---- kit LVS --------------------------------------------------------------------------------------
+    # The faults that only a comparison of names can see (a port in the wrong place of the .SUBCKT
+    # line, two input labels swapped) go through each cell's port-order harness, one deck run each;
+    # the others are compared in one deck run with every undamaged copy, each under its own name.
+    with registry.stage("faults: kit LVS, every copy in one run"):
+        together = [TogetherJob(f"{name}__undamaged", name, t.gds, t.cdl) for name, t in targets.items()]
+        together += [TogetherJob(f"{cell}__{fid.replace('-', '_')}", cell, gds, targets[cell].cdl)
+                     for (fid, cell), gds in damaged_gds.items()
+                     if "kit LVS" in faults[fid].checks and fid not in NAME_MATCHED]
+        for j, r in zip(together, run_lvs_together(together, out / "lvs-together")):
+            fid = next((f for f in faults if j.name == f"{j.cell}__{f.replace('-', '_')}"), None)
+            if fid is None:
+                run.control[("kit LVS (together)", j.cell)] = (r.passed, r.detail)
+            else:
+                _judge(run, fid, j.cell, "kit LVS", not r.passed, f"kit LVS: {r.detail}")
+    with registry.stage("faults: kit LVS, port-order harness (undamaged, labels swapped)"):
         jobs = [LvsJob(t.name, t.gds, t.cdl, t.ports, "undamaged") for t in targets.values()]
         jobs += [LvsJob(cell, gds, targets[cell].cdl, targets[cell].ports, fid)
-                 for (fid, cell), gds in damaged_gds.items() if "kit LVS" in faults[fid].checks]
-        results = run_lvs_many(jobs, out / "lvs-layouts", workers=workers)
+                 for (fid, cell), gds in damaged_gds.items() if fid in NAME_MATCHED]
         extracted = {}
-        for r in results:
+        for r in run_lvs_many(jobs, out / "lvs-harness", workers=workers):
             if r.tag == "undamaged":
                 run.control[("kit LVS", r.cell)] = (r.passed, r.detail)
                 extracted[r.cell] = r.extracted
             else:
                 _judge(run, r.tag, r.cell, "kit LVS", not r.passed, f"kit LVS: {r.detail}")
-    with registry.stage("faults: kit LVS (damaged CDL against the extracted layout)"):
+    with registry.stage("faults: kit LVS, damaged CDL against the extracted layout"):
         jobs = [LvsJob(cell, targets[cell].gds, cdl, targets[cell].ports, fid, extracted.get(cell))
                 for (fid, cell), cdl in damaged_cdl.items()]
-        missing = [j.cell for j in jobs if j.layout_netlist is None]
         for j in jobs:
             if j.layout_netlist is None:
                 _judge(run, j.tag, j.cell, "kit LVS", False, "kit LVS: no extracted layout netlist to compare")
-        for r in run_lvs_many([j for j in jobs if j.cell not in missing], out / "lvs-cdl", workers=workers):
+        for r in run_lvs_many([j for j in jobs if j.layout_netlist is not None], out / "lvs-cdl", workers=workers):
             _judge(run, r.tag, r.cell, "kit LVS", not r.passed, f"kit LVS: {r.detail}")
 
-    # ---- the function check after extraction, typ -----------------------------------------------------
+    # ---- the function check after extraction, typ ------------------------------------------------------
+    # A damaged layout is timed against the committed Liberty; the undamaged cells against a damaged
+    # copy of it.  The undamaged cells' extraction is the sign-off's (work_dir: cached by content).
     check = "function after extraction (typ)"
-    fids = [fid for fid in faults if check in faults[fid].checks]
-    with registry.stage("faults: extraction + function check of the damaged copies (typ)"):
-        healthy = {c.name: c for c in function_cells(list(built.values()), out / "fn-cells")}
-        for fid in fids:
-            cells = [replace(healthy[cell], gds=gds, out=out / f"fn-{fid}")
-                     for (f2, cell), gds in damaged_gds.items() if f2 == fid]
-            models = out / "models.v"
-            models.write_text("".join((lib / "rsm.v").read_text() for _s, lib in SETS))
-            res = check_function(cells, models, corners=("typ",), out=out / f"fn-{fid}", workers=workers)
+    models = out / "models.v"
+    models.write_text("".join((lib / "rsm.v").read_text() for _s, lib in SETS))
+    healthy = {c.name: c for c in function_cells(list(built.values()), work_dir)}
+    for fid in [fid for fid in faults if check in faults[fid].checks]:
+        with registry.stage(f"faults: extraction + function check, {fid} (typ)"):
+            if faults[fid].view == "gds":
+                cells = [replace(healthy[cell], gds=gds, out=out / f"fn-{fid}")
+                         for (f2, cell), gds in damaged_gds.items() if f2 == fid]
+                liberty = P_LIB
+            else:
+                liberty = out / fid / "lib"
+                for (f2, lib), (view, text) in damaged_text.items():
+                    if f2 == fid:
+                        copy = liberty / view.relative_to(P_LIB)
+                        copy.parent.mkdir(parents=True, exist_ok=True)
+                        copy.write_text(text)
+                cells = [healthy[cell] for (f2, cell) in run.planted if f2 == fid]
+            res = check_function(cells, models, corners=("typ",), out=out / f"fn-{fid}", workers=workers,
+                                 liberty_dir=liberty)
             by_cell = defaultdict(list)
             for r in res:
                 by_cell[r.cell].append(r)
@@ -227,28 +254,6 @@ def fault_run(tmp_path_factory, library_built, pg4_built, kit_rules, work_dir):
                 if f2 == fid and cell in found:
                     _judge(run, fid, cell, "LEF against GDS", bool(found[cell]),
                            f"LEF check: {found[cell][:1] or 'no problem found'}")
-
-    # ---- re-simulation of every arc, typ: one set of fresh runs serves both Liberty copies ---------
-    check = "re-simulation (typ)"
-    with registry.stage("faults: re-simulation of every arc (typ)"):
-        corner = sim.corner("typ")
-        for (fid, lib), (view, text) in damaged_text.items():
-            if check not in faults[fid].checks:
-                continue
-            cells = [{"name": n, "gds": targets[n].gds, "cdl": targets[n].cdl, "info": ch.cell_info(built[n])}
-                     for n in built if _set_of(n, pg4_built) == lib]
-            good = probes(view.read_text(), cells, every_arc=True)
-            bad = probes(text, cells, every_arc=True)
-            assert [(p.cell, p.related, p.output, p.side, p.i, p.j) for p in good] == \
-                [(p.cell, p.related, p.output, p.side, p.i, p.j) for p in bad], "the copies' arcs differ"
-            fresh = simulate_probes(good, cells, corner, work_dir, out / "resim", workers)
-            for name in {c["name"] for c in cells}:
-                mine_good = [x for x in judge(good, fresh) if x.probe.cell == name]
-                mine_bad = [x for x in judge(bad, fresh) if x.probe.cell == name]
-                off = [str(x) for x in mine_good if not x.ok]
-                run.control[(check, name)] = (bool(mine_good) and not off, off[:2] or f"{len(mine_good)} delays within")
-                wrong = [str(x) for x in mine_bad if not x.ok]
-                _judge(run, fid, name, check, bool(wrong), f"re-simulation: {wrong[:1] or 'every delay within'}")
 
     registry.RESULTS["faults"] = {"faults": list(faults.values()), "targets": list(targets),
                                   "caught": dict(run.caught), "planted": dict(run.planted),
@@ -312,8 +317,9 @@ def test_every_fault_is_planted_on_every_cell_it_applies_to(fault_run):
 
 
 def test_the_undamaged_copies_pass_every_check(fault_run):
-    checks = {chk for f in P.load_faults() for chk in f.checks} - {"function after extraction (typ)"}
-    for chk in checks:
+    """Every undamaged copy passes each check the gate runs (the function check's undamaged run, against
+    the committed Liberty, is the sign-off's: tests/test_function_signoff.py, test_double_height.py)."""
+    for chk in ("kit DRC M1.b", "kit LVS", "kit LVS (together)", "LEF against GDS"):
         for name in fault_run.targets:
             passed, said = fault_run.control.get((chk, name), (False, "not run"))
             assert passed, f"undamaged {name} fails {chk}: {said}"

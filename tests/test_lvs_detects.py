@@ -1,6 +1,9 @@
 """The LVS verdict can fail: a CDL with one gate moved to the other input
 must be reported as a mismatch (the kit runner itself exits 0 then)."""
 
+import pytest
+
+from reskew import ReskewError
 from reskew.synth import build, write
 from reskew.verification.lvs import run_lvs
 
@@ -97,3 +100,20 @@ def test_a_job_the_deck_cannot_run_fails_and_the_others_go_on(tmp_path):
     assert [r.tag for r in res] == ["garbled", "good"]
     assert not res[0].passed and "did not complete" in res[0].detail, res[0].detail
     assert res[1].passed, res[1].detail
+
+
+def test_many_layouts_in_one_run_get_a_verdict_each(tmp_path):
+    """run_lvs_together: an undamaged copy matches and a copy whose CDL has one device 1 nm wider does
+    not, in the same deck run; a circuit name that is not a word is refused."""
+    from reskew.verification.lvs import TogetherJob, run_lvs_together
+
+    built = build("aoi21", "ls", 2, 1)
+    gds, cdl = write(built, tmp_path)
+    wider = tmp_path / "wider.cdl"
+    wider.write_text(_scaled(cdl.read_text(), 0, "w", add_um=0.001))
+    res = run_lvs_together([TogetherJob("a__good", built.name, gds, cdl), TogetherJob("a__wider", built.name, gds, wider),
+                            TogetherJob("b__good", built.name, gds, cdl)], tmp_path / "lvs")
+    assert [(r.tag, r.passed) for r in res] == [("a__good", True), ("a__wider", False), ("b__good", True)], \
+        [r.detail for r in res]
+    with pytest.raises(ReskewError, match="distinct words"):
+        run_lvs_together([TogetherJob("a-b", built.name, gds, cdl)], tmp_path / "lvs2")

@@ -410,10 +410,11 @@ def function_cells(built_cells: list, out: Path) -> list[FunctionCell]:
 
 
 def check_function(cells: list[FunctionCell], models: Path, corners=("typ", "slow"), out: Path = Path("build"),
-                   workers: int | None = None, progress=None) -> list[FunctionResult]:
+                   workers: int | None = None, progress=None, liberty_dir: Path = LIB_DIR) -> list[FunctionResult]:
     """Every cell x polarity x corner: extracted netlist in ngspice against the model in Icarus,
-    and the cell's Liberty arcs timed against the committed Liberty (with its first polarity).
-    `out` holds the benches; each cell's extraction goes under its own `out` folder."""
+    and the cell's Liberty arcs timed against the Liberty files under `liberty_dir` (the committed
+    ones by default), with its first polarity.  `out` holds the benches; each cell's extraction
+    goes under its own `out` folder."""
     from .extract import extract_many
 
     work = Path(out) / "function"
@@ -429,7 +430,7 @@ def check_function(cells: list[FunctionCell], models: Path, corners=("typ", "slo
             if n == 0:
                 for corner in corners:
                     try:
-                        found[corner] = liberty_arcs(c.name, sim.corner(corner))
+                        found[corner] = liberty_arcs(c.name, sim.corner(corner), lib_dir=liberty_dir)
                     except ReskewError as exc:
                         found[corner] = str(exc)
                 arcs = [a for corner in corners if not isinstance(found[corner], str) for a in found[corner]]

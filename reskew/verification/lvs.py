@@ -165,6 +165,90 @@ def run_lvs_many(jobs: list[LvsJob], run_dir: Path, workers: int = 1) -> list[Lv
     return results
 
 
+@dataclass(frozen=True)
+class TogetherJob:
+    name: str      # the circuit's own name in the run (letters, digits, underscores)
+    cell: str      # the cell the layout and the CDL hold
+    gds: Path
+    cdl: Path
+
+
+def run_lvs_together(jobs: list[TogetherJob], run_dir: Path, spacing_nm: int = 5000) -> list[LvsResult]:
+    """Many layouts against their CDL in ONE deck run: each layout under its own circuit name,
+    placed apart under one top cell (a label per port, unique to the instance), each CDL's
+    circuit renamed alike.  The verdict per circuit is read from the LVS database's cross-
+    reference (Match, or not).  A circuit under the top is matched to its schematic by what
+    its pins connect to, not by their names, so port order and swapped labels are not seen
+    here: run_lvs_many compares those."""
+    run_dir = Path(run_dir).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    names = [j.name for j in jobs]
+    if len(set(n.upper() for n in names)) != len(names) or not all(re.fullmatch(r"\w+", n) for n in names):
+        raise ReskewError("circuit names of run_lvs_together must be distinct words")
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("RESKEW_LVS_TOGETHER")
+    text_li = layout.layer(*LAYERS["Metal1.text"])
+    cdl, instances, pins, x = [], [], [], 0
+    for k, j in enumerate(jobs):
+        src = kdb.Layout()
+        src.read(str(j.gds))
+        if src.cell(j.cell) is None:
+            raise ReskewError(f"{j.gds}: no cell {j.cell}")
+        cell = layout.create_cell(j.name)
+        cell.copy_tree(src.cell(j.cell))
+        box = cell.bbox()
+        place = kdb.Trans(x - box.left, -box.bottom)
+        top.insert(kdb.CellInstArray(cell.cell_index(), place))
+        x += box.width() + spacing_nm
+        text = Path(j.cdl).read_text()
+        m = re.search(rf"(?im)^\.SUBCKT\s+{re.escape(j.cell)}\s+(.*)$", text)
+        if not m:
+            raise ReskewError(f"{j.cdl}: no .SUBCKT {j.cell}")
+        ports = m.group(1).split()
+        labelled = set()
+        for shape in cell.shapes(text_li).each():
+            if shape.is_text() and shape.text_string in ports:
+                label = shape.text.dup()
+                label.string = f"c{k}_{shape.text_string}"
+                top.shapes(text_li).insert(label.transformed(place))
+                labelled.add(shape.text_string)
+        if labelled != set(ports):
+            raise ReskewError(f"{j.name}: no label for port(s) {sorted(set(ports) - labelled)}")
+        cdl.append(re.sub(rf"(?im)^(\.SUBCKT\s+){re.escape(j.cell)}\b", rf"\g<1>{j.name}", text).rstrip())
+        instances.append(f"X{k} " + " ".join(f"c{k}_{p}" for p in ports) + f" {j.name}")
+        pins += [f"c{k}_{p}" for p in ports]
+    layout.write(str(run_dir / "together.gds"))
+    (run_dir / "together.cdl").write_text("\n".join(cdl) + f"\n\n.SUBCKT {top.name} {' '.join(pins)}\n"
+                                          + "\n".join(instances) + "\n.ENDS\n")
+    own = {"input": run_dir / "together.gds", "topcell": top.name, "schematic": run_dir / "together.cdl",
+           "report": run_dir / "together.lvsdb", "target_netlist": run_dir / "together_extracted.cir",
+           "log": run_dir / "lvs.log", "layout_netlist": ""}
+    jobs_file = run_dir / "jobs.txt"
+    jobs_file.write_text(f"{run_dir / 'status'}|" + ";".join(f"{k}={v}" for k, v in own.items()) + "\n")
+    _run_chunk(jobs_file)
+    status = (run_dir / "status").read_text().strip() if (run_dir / "status").is_file() else "not run"
+    if not status.startswith("ok") or not (run_dir / "together.lvsdb").is_file():
+        return [LvsResult(j.cell, False, f"LVS did not complete ({status}); see {run_dir}", run_dir / "lvs.log",
+                          j.name) for j in jobs]
+    lvsdb = kdb.LayoutVsSchematic()
+    lvsdb.read(str(run_dir / "together.lvsdb"))
+    found = {}
+    for pair in lvsdb.xref().each_circuit_pair():
+        for c in (pair.first(), pair.second()):
+            if c is not None:
+                found.setdefault(c.name.upper(), set()).add(str(pair.status()).split(".")[-1])
+    results = []
+    for j in jobs:
+        said = found.get(j.name.upper(), {"not compared"})
+        passed = said == {"Match"}
+        results.append(LvsResult(j.cell, passed, "netlists match" if passed else
+                                 f"netlists do not match ({', '.join(sorted(said))})", run_dir / "lvs.log", j.name))
+    return results
+
+
 def run_cell_lvs(gds: Path, cdl: Path, run_dir: Path, ports, cell: str | None = None) -> LvsResult:
     """One cell in its harness: its layout against its CDL, in the declared port order `ports`."""
     cell = cell or Path(gds).stem

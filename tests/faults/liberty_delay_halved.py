@@ -1,6 +1,6 @@
 # Deliberate test bug: halves every value of one delay table of a cell in a Liberty file.
-# It breaks the timing that STA reads; the re-simulation check (every arc of the cell,
-# fresh ngspice runs on the extracted netlist) must fail.
+# It breaks the timing that STA reads; the function check, which replays every arc of
+# the Liberty it is given on the extracted cell (at most 1.10 x its delay), must fail.
 """Which table: cell_rise of the cell's first timing group."""
 
 import re

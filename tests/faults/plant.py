@@ -16,7 +16,7 @@ import klayout.db as kdb
 FAULTS_DIR = Path(__file__).resolve().parent
 LIST = FAULTS_DIR / "faults.toml"
 VIEWS = ("gds", "cdl", "lef", "liberty")
-CHECKS = ("kit DRC M1.b", "kit LVS", "function after extraction (typ)", "LEF against GDS", "re-simulation (typ)")
+CHECKS = ("kit DRC M1.b", "kit LVS", "function after extraction (typ)", "LEF against GDS")
 DELIBERATE = "# Deliberate test bug:"
 
 

@@ -511,7 +511,7 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
   the other metal only, SIZE equal to the prBoundary. Independent of the LEF writer, which works on the drawing's data.
 - **Re-simulation** (`reskew/verification/resim.py`): arcs read back from a Liberty file (related pin, output, the
   side inputs in the comment before each timing group), one table point simulated fresh, cell_rise/cell_fall within
-  10 %. `make test` probes one arc of every cell; the fault gate probes every arc of every cell.
+  10 %. `make test` probes one arc of every cell.
 - **Kit LVS, port order included** (`reskew/verification/lvs.py`): KLayout matches the pins of the top circuit by
   name and those of a subcircuit by what they connect to, so the kit's `run_lvs.py` on a cell alone passes a CDL
   whose `.SUBCKT` line lists two ports swapped (measured: `tests/test_lvs_detects.py`), while every consumer that
@@ -531,16 +531,18 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
   both sets it applies to (132 cells; the input swap on the 46 cells whose function or clock makes two inputs
   differ): a Metal1 gap one grid step below M1.b → kit DRC M1.b; the only contact of a node removed, two inputs'
   labels swapped, an nmos gate cut off its pad → kit LVS; the gate cut → the post-extraction function check (typ);
-  a LEF pin's rectangles one site off → LEF against GDS; one delay table halved → the re-simulation of every arc
-  (typ); one device's W +1 nm, another's L +1 nm, the first two ports of the `.SUBCKT` line swapped → kit LVS.
-  Each check runs once over all the copies and its verdict is read per cell: one kit DRC run (`--run_mode=flat`:
-  the same rules; deep mode took 148 s on these 264 small cells, flat 16 s) over one layout holding every damaged
-  and every undamaged copy, the LVS in batches, one extraction batch for the function check, one damaged copy of
-  the LEF and of the Liberty (the re-simulation's fresh runs serve the undamaged and the damaged copy). The
-  undamaged copies must pass each check. The run prints the fault table (fault x cell -> the checks that caught
-  it); each (fault, cell, check) that is not caught is a row of `reports/unmet.md`; the three CDL faults may not
-  escape on any cell. No fault code is in `reskew/`: the product has no switch, parameter or variable that plants
-  one.
+  a LEF pin's rectangles one site off → LEF against GDS; one delay table halved → the function check of the
+  undamaged cell timed against that Liberty copy (typ); one device's W +1 nm, another's L +1 nm, the first two
+  ports of the `.SUBCKT` line swapped → kit LVS. Each check runs once over all the copies and its verdict is read
+  per cell: one kit DRC run (`--run_mode=flat`: the same rules; deep mode took 148 s on these 264 small cells,
+  flat 16 s) over one layout holding every damaged and every undamaged copy; one deck run over every damaged and
+  undamaged layout, each under its own circuit name, the verdict per circuit read from the LVS database
+  (`lvs.run_lvs_together`), and the port-order harness for the faults only names show (swapped labels, swapped
+  `.SUBCKT` ports) and for the CDL faults (against the extracted layout netlist); one extraction batch for the
+  function check of the damaged layouts; one damaged copy of the LEF and of the Liberty. The undamaged copies
+  must pass each check. The run prints the fault table (fault x cell -> the checks that caught it); each (fault,
+  cell, check) that is not caught is a row of `reports/unmet.md`; the three CDL faults may not escape on any cell.
+  No fault code is in `reskew/`: the product has no switch, parameter or variable that plants one.
 - The test run ends with the fault table, the time each sign-off stage took, and the list of unmet figures
   (`reports/unmet.md`).
 - `make signoff` (pytest `--signoff-report reports/signoff.md`) writes `reports/signoff.md` (per cell DRC / LVS /
