@@ -550,11 +550,14 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
   times); `make test` writes nothing into the checkout (its drawings, extractions and runs are in pytest's own
   temporary folders, the cell cache through `RESKEW_CELLCACHE`).
 - **Time on 2 cores** (clean clone with `../shared` beside it, `HOME` an empty folder, `CI=true taskset -c 0,1 bash
-  .ci/run`, 2026-12-17, beside a clean-clone `make adders-pex` on the other 6 cores): **805 passed, 0 failed, 43:51
-  in pytest, 45:06 wall** at 7a953cc (the extracted adders' report tests included; the venv from an empty uv cache
-  included). Before them: 674 passed, 45:54 in pytest at a85b871 (the inverters and both 16-bit adders). Before those: 574 passed, 0 failed, 51:50 in pytest, 52:55 wall at c6012bb (`taskset -c 0,1`, beside
-  `make signoff` on the other 6 cores for its first 29 minutes); before the clocked feet: 547 passed, 45:02 at
-  3c31bcd (beside a 2-core bench); before the per-network folds: 510 passed, 41:08 at 428e711.
+  .ci/run`, 2026-12-18, alone on the machine): **826 passed, 0 failed, 47:47 in pytest, 48:30 wall** at 9048b43.
+  The fault gate (`tests/test_faults.py`) is 849 s of it: kit DRC 18 s, kit LVS 37 s in one run + 169 s in the
+  port-order harness + 34 s for the CDL faults, the function check of the gate-cut copies 311 s (their
+  extraction included) and of the undamaged cells against the damaged Liberty 277 s (the undamaged cells'
+  extraction included, which the sign-off's function check then reuses). Before the fixed list of faults:
+  806 passed, 32:27 in pytest, 33:06 wall at cc6f448 (alone). Earlier runs beside other work on the other 6
+  cores: 805 passed, 43:51 in pytest at 7a953cc; 674 passed, 45:54 at a85b871; 574 passed, 51:50 at c6012bb;
+  547 passed, 45:02 at 3c31bcd; 510 passed, 41:08 at 428e711.
 
 ## Tests (`make test`)
 

@@ -1,6 +1,6 @@
 # Sign-off
 
-Written by `make signoff` (pytest `--signoff-report`, tests/signoff.py) on a full run at c8efc0c with uncommitted changes (the wording of two comments in tests/faults/), 2026-12-18, on 6 cores (`taskset -c 2-7`) beside a 2-core CI run.
+Written by `make signoff` (pytest `--signoff-report`, tests/signoff.py) on a full run at 9048b43 with uncommitted changes (README.md only), 2026-12-18, on 8 cores, alone.
 Per cell: the kit's DRC (`--no_density`, alone and in the abutment arrays), the kit's LVS deck against
 our CDL with the cell in its port-order harness, the post-extraction function check (klayout-pex 2.5D
 netlist in ngspice against the Verilog model in Icarus, every vector from reset and from the
@@ -151,154 +151,155 @@ does not apply; `ESCAPED`: a named check passed the damaged copy, a row of repor
 
 ```
 cell               metal1-spacing-cut  gate-contact-removed  inputs-swapped  gate-cut      lef-pin-moved  liberty-delay-halved  cdl-width-step  cdl-length-step  subckt-ports-swapped
-checks: DRC = kit DRC M1.b, LVS = kit LVS, fn = function after extraction (typ), LEF = LEF against GDS, resim = re-simulation (typ)
-rsm_nand2_s1_x1    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand2_s1_x2    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand2_ls2_x1   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand2_ls2_x2   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand2_ls3_x1   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand2_ls3_x2   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand2_hs2_x1   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand2_hs2_x2   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand2_hs3_x1   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand2_hs3_x2   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor2_s1_x1     DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor2_s1_x2     DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor2_ls2_x1    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor2_ls2_x2    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor2_ls3_x1    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor2_ls3_x2    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor2_hs2_x1    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor2_hs2_x2    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor2_hs3_x1    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor2_hs3_x2    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand3_s1_x1    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand3_s1_x2    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand3_ls2_x1   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand3_ls2_x2   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand3_ls3_x1   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand3_ls3_x2   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand3_hs2_x1   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand3_hs2_x2   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand3_hs3_x1   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand3_hs3_x2   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand4_s1_x1    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand4_s1_x2    DRC                 LVS                   -               ESCAPED fn    LEF            resim                 LVS             LVS              LVS                 
-rsm_nand4_ls2_x1   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand4_ls2_x2   DRC                 LVS                   -               ESCAPED fn    LEF            resim                 LVS             LVS              LVS                 
-rsm_nand4_ls3_x1   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand4_ls3_x2   DRC                 LVS                   -               ESCAPED fn    LEF            resim                 LVS             LVS              LVS                 
-rsm_nand4_hs2_x1   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand4_hs2_x2   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand4_hs3_x1   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand4_hs3_x2   DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor3_s1_x1     DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor3_s1_x2     DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor3_ls2_x1    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor3_ls2_x2    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor3_ls3_x1    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor3_ls3_x2    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor3_hs2_x1    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor3_hs2_x2    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor3_hs3_x1    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor3_hs3_x2    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi21_s1_x1    DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi21_s1_x2    DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi21_ls2_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi21_ls2_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi21_ls3_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi21_ls3_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi21_hs2_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi21_hs2_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi21_hs3_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi21_hs3_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai21_s1_x1    DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai21_s1_x2    DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai21_ls2_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai21_ls2_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai21_ls3_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai21_ls3_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai21_hs2_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai21_hs2_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai21_hs3_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai21_hs3_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi22_s1_x1    DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi22_s1_x2    DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi22_ls2_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi22_ls2_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi22_ls3_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi22_ls3_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi22_hs2_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi22_hs2_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi22_hs3_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_aoi22_hs3_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai22_s1_x1    DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai22_s1_x2    DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai22_ls2_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai22_ls2_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai22_ls3_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai22_ls3_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai22_hs2_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai22_hs2_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai22_hs3_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_oai22_hs3_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_inv_s1_x1      DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_inv_s1_x2      DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_inv_ls2_x1     DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_inv_ls2_x2     DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_inv_ls3_x1     DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_inv_ls3_x2     DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_inv_hs2_x1     DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_inv_hs2_x2     DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_inv_hs3_x1     DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_inv_hs3_x2     DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand2_ls2c_x1  DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand2_ls2c_x2  DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand2_ls3c_x1  DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand2_ls3c_x2  DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand2_hs2c_x1  DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand2_hs2c_x2  DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand2_hs3c_x1  DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nand2_hs3c_x2  DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor2_ls2c_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor2_ls2c_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor2_ls3c_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor2_ls3c_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor2_hs2c_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor2_hs2c_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor2_hs3c_x1   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor2_hs3c_x2   DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_pg2_ls2_x1     DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_pg2_ls2_x2     DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_pg2_ls3_x1     DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_pg2_ls3_x2     DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_pg2_hs2_x1     DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_pg2_hs2_x2     DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_pg2_hs3_x1     DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_pg2_hs3_x2     DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor6_ls2_x1    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor6_ls2_x2    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor6_ls3_x1    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_nor6_ls3_x2    DRC                 LVS                   -               LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_pg4_ls2_x1     DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_pg4_ls3_x1     DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_pg4_hs2_x1     DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
-rsm_pg4_hs3_x1     DRC                 LVS                   LVS             LVS+fn        LEF            resim                 LVS             LVS              LVS                 
+checks: DRC = kit DRC M1.b, LVS = kit LVS, fn = function after extraction (typ), LEF = LEF against GDS
+rsm_nand2_s1_x1    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand2_s1_x2    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand2_ls2_x1   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand2_ls2_x2   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand2_ls3_x1   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand2_ls3_x2   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand2_hs2_x1   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand2_hs2_x2   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand2_hs3_x1   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand2_hs3_x2   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor2_s1_x1     DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor2_s1_x2     DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor2_ls2_x1    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor2_ls2_x2    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor2_ls3_x1    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor2_ls3_x2    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor2_hs2_x1    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor2_hs2_x2    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor2_hs3_x1    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor2_hs3_x2    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand3_s1_x1    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand3_s1_x2    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand3_ls2_x1   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand3_ls2_x2   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand3_ls3_x1   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand3_ls3_x2   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand3_hs2_x1   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand3_hs2_x2   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand3_hs3_x1   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand3_hs3_x2   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand4_s1_x1    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand4_s1_x2    DRC                 LVS                   -               ESCAPED fn    LEF            fn                    LVS             LVS              LVS                 
+rsm_nand4_ls2_x1   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand4_ls2_x2   DRC                 LVS                   -               ESCAPED fn    LEF            fn                    LVS             LVS              LVS                 
+rsm_nand4_ls3_x1   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand4_ls3_x2   DRC                 LVS                   -               ESCAPED fn    LEF            fn                    LVS             LVS              LVS                 
+rsm_nand4_hs2_x1   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand4_hs2_x2   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand4_hs3_x1   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand4_hs3_x2   DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor3_s1_x1     DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor3_s1_x2     DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor3_ls2_x1    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor3_ls2_x2    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor3_ls3_x1    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor3_ls3_x2    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor3_hs2_x1    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor3_hs2_x2    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor3_hs3_x1    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor3_hs3_x2    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi21_s1_x1    DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi21_s1_x2    DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi21_ls2_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi21_ls2_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi21_ls3_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi21_ls3_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi21_hs2_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi21_hs2_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi21_hs3_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi21_hs3_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai21_s1_x1    DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai21_s1_x2    DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai21_ls2_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai21_ls2_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai21_ls3_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai21_ls3_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai21_hs2_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai21_hs2_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai21_hs3_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai21_hs3_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi22_s1_x1    DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi22_s1_x2    DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi22_ls2_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi22_ls2_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi22_ls3_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi22_ls3_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi22_hs2_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi22_hs2_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi22_hs3_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_aoi22_hs3_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai22_s1_x1    DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai22_s1_x2    DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai22_ls2_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai22_ls2_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai22_ls3_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai22_ls3_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai22_hs2_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai22_hs2_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai22_hs3_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_oai22_hs3_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_inv_s1_x1      DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_inv_s1_x2      DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_inv_ls2_x1     DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_inv_ls2_x2     DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_inv_ls3_x1     DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_inv_ls3_x2     DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_inv_hs2_x1     DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_inv_hs2_x2     DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_inv_hs3_x1     DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_inv_hs3_x2     DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand2_ls2c_x1  DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand2_ls2c_x2  DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand2_ls3c_x1  DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand2_ls3c_x2  DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand2_hs2c_x1  DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand2_hs2c_x2  DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand2_hs3c_x1  DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nand2_hs3c_x2  DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor2_ls2c_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor2_ls2c_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor2_ls3c_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor2_ls3c_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor2_hs2c_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor2_hs2c_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor2_hs3c_x1   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor2_hs3c_x2   DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_pg2_ls2_x1     DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_pg2_ls2_x2     DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_pg2_ls3_x1     DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_pg2_ls3_x2     DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_pg2_hs2_x1     DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_pg2_hs2_x2     DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_pg2_hs3_x1     DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_pg2_hs3_x2     DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor6_ls2_x1    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor6_ls2_x2    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor6_ls3_x1    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_nor6_ls3_x2    DRC                 LVS                   -               LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_pg4_ls2_x1     DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_pg4_ls3_x1     DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_pg4_hs2_x1     DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
+rsm_pg4_hs3_x1     DRC                 LVS                   LVS             LVS+fn        LEF            fn                    LVS             LVS              LVS                 
 ```
 
 ## Stage times (this run)
 
 | stage | seconds |
 |---|---|
-| build every cell, kit DRC (alone + arrays), kit LVS | 103.3 |
-| faults: plant every fault on every cell | 2.4 |
-| faults: kit DRC over one layout of every copy | 21.2 |
-| faults: kit LVS (undamaged and damaged layouts) | 122.1 |
-| faults: kit LVS (damaged CDL against the extracted layout) | 10.1 |
-| faults: extraction + function check of the damaged copies (typ) | 113.8 |
-| faults: LEF against GDS | 1.1 |
-| faults: re-simulation of every arc (typ) | 85.2 |
-| extraction (kpex) + function at typ and slow | 25.2 |
+| build every cell, kit DRC (alone + arrays), kit LVS | 81.2 |
+| faults: plant every fault on every cell | 2.0 |
+| faults: kit DRC over one layout of every copy | 17.4 |
+| faults: kit LVS, every copy in one run | 40.2 |
+| faults: kit LVS, port-order harness (undamaged, labels swapped) | 33.0 |
+| faults: kit LVS, damaged CDL against the extracted layout | 8.2 |
+| faults: extraction + function check, gate-cut (typ) | 92.1 |
+| faults: extraction + function check, liberty-delay-halved (typ) | 95.8 |
+| faults: LEF against GDS | 0.8 |
+| extraction (kpex) + function at typ and slow | 21.3 |
 | LEF against GDS | 0.3 |
-| characterisation of every cell, typ + slow, fresh; Liberty and Verilog compared | 242.2 |
+| characterisation of every cell, typ + slow, fresh; Liberty and Verilog compared | 181.5 |
 | XOR against the kit's cells | 0.3 |
