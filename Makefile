@@ -69,10 +69,13 @@ test: venv
 	@mkdir -p build; rm -f build/pytest.rc
 	PYTHONDONTWRITEBYTECODE=1 $(PYTEST) $(TESTS); rc=$$?; echo $$rc > build/pytest.rc; exit $$rc
 
-# The whole suite, also rewriting reports/signoff.md (the only way that committed file is rewritten).
+# The whole suite, also rewriting reports/signoff.md (the only way that committed file is rewritten).  The
+# report names the run that made it: the commit checked out (and whether the checkout had changes) and the date.
+# (`git describe --dirty`: "-dirty" after the commit when the checkout had changes.)
+SIGNOFF_RUN = $(shell git describe --always --dirty --abbrev=7 2>/dev/null || echo "an unknown commit"), $(shell date +%F)
 signoff: venv
 	@mkdir -p build; rm -f build/pytest.rc
-	PYTHONDONTWRITEBYTECODE=1 $(PYTEST) --signoff-report reports/signoff.md tests; rc=$$?; echo $$rc > build/pytest.rc; exit $$rc
+	PYTHONDONTWRITEBYTECODE=1 $(PYTEST) --signoff-report reports/signoff.md --signoff-run "$(SIGNOFF_RUN)" tests; rc=$$?; echo $$rc > build/pytest.rc; exit $$rc
 
 clean:
 	rm -rf build/

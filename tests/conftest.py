@@ -50,11 +50,14 @@ def pytest_sessionfinish(session, exitstatus):
     if path is None:
         return
     gaps = signoff.missing()
+    run = session.config.getoption("--signoff-run")
+    if not run:
+        gaps.append("--signoff-run (what made the run) not given")
     if gaps:
         signoff.RESULTS["report"] = f"NOT written to {path}: the sign-off is incomplete: " + "; ".join(gaps)
         session.exitstatus = pytest.ExitCode.TESTS_FAILED
         return
-    signoff.write_report(Path(path))
+    signoff.write_report(Path(path), run)
     signoff.RESULTS["report"] = f"written to {path}"
 
 

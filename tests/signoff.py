@@ -51,18 +51,6 @@ def complete() -> bool:
     return not missing()
 
 
-def run_identity() -> str:
-    """The commit the run was made at (and whether the checkout had uncommitted changes), for the report."""
-    import subprocess
-
-    def git(*args):
-        return subprocess.run(["git", *args], capture_output=True, text=True, cwd=Path(__file__).parent).stdout.strip()
-
-    commit = git("rev-parse", "--short", "HEAD") or "an unknown commit"
-    dirty = git("status", "--porcelain", "--untracked-files=no")
-    return f"{commit}{' with uncommitted changes' if dirty else ''}, {time.strftime('%Y-%m-%d')}"
-
-
 def header(identity: str) -> list[str]:
     return ["# Sign-off", "",
             f"Written by `make signoff` (pytest `--signoff-report`, tests/signoff.py) on a full run at {identity}.",
@@ -75,9 +63,10 @@ def header(identity: str) -> list[str]:
             "exactly as the committed `lib/*.lib` and `lib/rsm.v`.", ""]
 
 
-def write_report(path: Path):
+def write_report(path: Path, run: str):
+    """run: what made it (the commit checked out and the date, from make signoff)."""
     cells = RESULTS["cells"]
-    lines = header(run_identity()) + [
+    lines = header(run) + [
              "| cell | DRC | LVS | LEF vs GDS | function typ | function slow | XOR vs kit | Liberty/Verilog vs fresh |",
              "|---|---|---|---|---|---|---|---|"]
     ok = defaultdict(int)

@@ -35,7 +35,6 @@ SPECIFIED = ("metal1-spacing-cut", "gate-contact-removed", "inputs-swapped", "ga
 LVS_ALONE = ("cdl-width-step", "cdl-length-step", "subckt-ports-swapped")
 NAME_MATCHED = ("inputs-swapped", "subckt-ports-swapped")   # only the port-order harness sees them
 P_LIB = ROOT / "lib"
-CHIP_SPACING_NM = 5000      # between the copies in the DRC layout: past every spacing rule
 
 
 @dataclass
@@ -67,26 +66,6 @@ def _targets(library_built, pg4_built, out: Path) -> dict:
     return targets
 
 
-def drc_layout(copies: list[tuple[str, Path]], path: Path) -> tuple[Path, str, list]:
-    """One layout holding every copy, each under its own name and region, in a row."""
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("RESKEW_FAULTS_DRC")
-    regions, x = [], 0
-    for label, gds in copies:
-        src = kdb.Layout()
-        src.read(str(gds))
-        cell = layout.create_cell(label)
-        cell.copy_tree(src.top_cell())
-        box = cell.bbox()
-        top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(x - box.left, -box.bottom)))
-        regions.append((label, kdb.Box(x - 500, -500, x + box.width() + 500, box.height() + 500)))
-        x += box.width() + CHIP_SPACING_NM
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return path, top.name, regions
-
-
 def _judge(run: FaultRun, fault: str, cell: str, check: str, caught: bool, note: str):
     run.caught[(fault, cell, check)] = caught
     run.notes[(fault, cell, check)] = note
@@ -97,6 +76,7 @@ def fault_run(tmp_path_factory, library_built, pg4_built, kit_rules, work_dir):
     import signoff as registry
     from reskew import char as ch
     from reskew.verification import simulate as sim
+    from reskew.verification.arrays import copies_in_a_row, write_chip
     from reskew.verification.drc import attribute, run_drc
     from reskew.verification.function import TIME_FACTOR, check_function, function_cells
     from reskew.verification.lefcheck import check_lef
@@ -156,10 +136,11 @@ def fault_run(tmp_path_factory, library_built, pg4_built, kit_rules, work_dir):
         copies = [(f"{name}__undamaged", t.gds) for name, t in targets.items()]
         copies += [(f"{cell}__{fid}", gds) for (fid, cell), gds in damaged_gds.items()
                    if "kit DRC M1.b" in faults[fid].checks]
-        chip, top, regions = drc_layout(copies, out / "drc" / "faults.gds")
+        chip = copies_in_a_row(copies, "RESKEW_FAULTS_DRC")
+        gds = write_chip(chip, out / "drc" / "faults.gds")
         # flat mode: the same rules; the deep mode's per-cell overhead made it 148 s against 16 s for
         # these 264 small cells (measured here)
-        per_region = attribute(run_drc(chip, chip.parent, top, extra=("--run_mode=flat",)), regions)
+        per_region = attribute(run_drc(gds, gds.parent, chip.top.name, extra=("--run_mode=flat",)), chip.regions)
         for name in targets:
             counts = per_region[f"{name}__undamaged"]
             run.control[("kit DRC M1.b", name)] = (not counts, dict(counts) or "clean")

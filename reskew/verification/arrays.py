@@ -24,6 +24,7 @@ class TestChip:
     layout: kdb.Layout
     top: kdb.Cell
     regions: list = field(default_factory=list)   # (label, kdb.Box) for attributing violations
+    placements: list = field(default_factory=list)   # (label, kdb.Cell, kdb.Trans) of copies_in_a_row
 
 
 def _import_cell(target: kdb.Layout, source: kdb.Layout, name: str) -> kdb.Cell:
@@ -34,6 +35,28 @@ def _import_cell(target: kdb.Layout, source: kdb.Layout, name: str) -> kdb.Cell:
     new = target.create_cell(name)
     new.copy_tree(src)
     return new
+
+
+def copies_in_a_row(copies: list[tuple[str, Path]], top_name: str, spacing_nm: int = SPACING) -> TestChip:
+    """Each (name, GDS) copy's top cell under its own name, side by side SPACING apart under one
+    top cell; regions: (name, the copy's box with a margin) for attributing violations, and
+    placements: (name, its cell, its Trans) for what goes on top of each."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    chip = TestChip(layout, layout.create_cell(top_name))
+    x = 0
+    for name, gds in copies:
+        src = kdb.Layout()
+        src.read(str(gds))
+        cell = layout.create_cell(name)
+        cell.copy_tree(src.top_cell())
+        box = cell.bbox()
+        place = kdb.Trans(x - box.left, -box.bottom)
+        chip.top.insert(kdb.CellInstArray(cell.cell_index(), place))
+        chip.regions.append((name, kdb.Box(x - 500, -500, x + box.width() + 500, box.height() + 500)))
+        chip.placements.append((name, cell, place))
+        x += box.width() + spacing_nm
+    return chip
 
 
 def build_chip(gds_files: list[Path], arrays: bool = True, single_neighbours: list[Path] = ()) -> TestChip:

@@ -29,6 +29,7 @@ from pathlib import Path
 from .. import ReskewError
 from ..tools import process_pool, run_tool, timed, untimed
 from .kit import kit_env, pdk_root, stdcell_gds
+from .lvs import deck_job
 
 KPEX_ARGS = ["--pdk", "ihp_sg13g2", "--2.5D"]
 NETLIST_FORM = "fingers merged, ports in schematic order, canonical order v3"   # part of the cache key: a change here redoes the netlist
@@ -402,8 +403,8 @@ def extract_batch(items: list) -> list[str]:
     if not todo:
         return results
     jobs = todo[0][2] / "lvs_batch.txt"
-    jobs.write_text("".join(f"{r / 'lvs.status'}|input={r / 'input.gds'};report={r / f'{c}.lvsdb.gz'};"
-                            f"target_netlist={r / f'{c}_extracted.cir'};schematic={r / 'input.cdl'}\n"
+    jobs.write_text("".join(deck_job(r / "lvs.status", input=r / "input.gds", report=r / f"{c}.lvsdb.gz",
+                                     target_netlist=r / f"{c}_extracted.cir", schematic=r / "input.cdl") + "\n"
                             for _i, c, r, _k in todo))
     cmd = ["klayout", "-b", "-r", str(Path(__file__).with_name("deck_batch.rb")), "-rd", f"deck={_lvs_deck()}",
            "-rd", f"jobs={jobs}", "-rd", f"params={_lvs_params()}"]

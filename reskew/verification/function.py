@@ -126,32 +126,21 @@ def polarities(built) -> list[str]:
 # ---- the committed Liberty: the arcs and their delays ----------------------
 
 @lru_cache(maxsize=None)
-def _liberty_file(path: str) -> tuple[dict, dict]:
-    """({template: (index_1, index_2)}, {cell: body text}) of one Liberty file."""
-    text = Path(path).read_text()
-    templates = {}
-    for m in re.finditer(r'(?s)lu_table_template \((\w+)\) \{(.*?)\}', text):
-        i1 = re.search(r'index_1 \("([^"]+)"\)', m.group(2))
-        i2 = re.search(r'index_2 \("([^"]+)"\)', m.group(2))
-        if i1 and i2:
-            templates[m.group(1)] = ([float(x) for x in i1.group(1).split(",")],
-                                     [float(x) for x in i2.group(1).split(",")])
-    cells = {}
-    starts = [(m.group(1), m.start(), m.end()) for m in re.finditer(r"(?m)^  cell \((\w+)\) \{", text)]
-    for k, (name, _a, b) in enumerate(starts):
-        cells[name] = text[b: starts[k + 1][1] if k + 1 < len(starts) else len(text)]
-    return templates, cells
+def _liberty_cells(path: str) -> dict:
+    """{cell: its block} of one Liberty file (resim.cell_blocks, read once a run)."""
+    from .resim import cell_blocks
+
+    return cell_blocks(Path(path).read_text())
 
 
-def _entry(ix1: list, ix2: list, table: list, x1: float, x2: float, where: str) -> float:
-    """The table's entry at (x1, x2), which must be index values: an interpolated reference
-    would carry the tables' own error (measured: healthy cells spread twice as wide)."""
-    try:
-        i = next(n for n, x in enumerate(ix1) if abs(x - x1) < 1e-9)
-        j = next(n for n, x in enumerate(ix2) if abs(x - x2) < 1e-9)
-    except StopIteration:
-        raise ReskewError(f"{where}: ({x1}, {x2}) is not a point of the tables ({ix1}; {ix2})") from None
-    return table[i][j]
+def _point(index: tuple, x: float, where: str) -> int:
+    """The position of x among a table index: the reference must be a table entry, not an
+    interpolation, which would carry the tables' own error (measured: healthy cells spread
+    twice as wide)."""
+    for n, v in enumerate(index):
+        if abs(v - x) < 1e-9:
+            return n
+    raise ReskewError(f"{where}: {x} is not a point of the tables ({index})")
 
 
 @dataclass(frozen=True)
@@ -168,32 +157,26 @@ class LibertyArc:
 def liberty_arcs(cell: str, corner: sim.Corner, slew_ns: float = ARC_SLEW_NS, load_pf: float = ARC_LOAD_PF,
                  lib_dir: Path | None = None) -> list[LibertyArc]:
     """Every timing arc of `cell` in the committed Liberty of `corner` (lib/**/rsm_<corner tag>.lib),
-    its delays and transitions at a point of the tables."""
+    its delays and transitions at a point of the tables (read with resim's Liberty readers)."""
+    from .. import char as ch
+    from .resim import _values, timing_groups
+
     lib_dir = Path(lib_dir or LIB_DIR)
     files = sorted(lib_dir.glob(f"**/rsm_{corner.tag}.lib"))
     for f in files:
-        templates, cells = _liberty_file(str(f))
-        if cell not in cells:
+        blocks = _liberty_cells(str(f))
+        if cell not in blocks:
             continue
-        body, arcs = cells[cell], []
-        for pm in re.finditer(r"(?m)^    pin \((\w+)\) \{", body):
-            nxt = re.search(r"(?m)^    pin \(", body[pm.end():])
-            pb = body[pm.end(): pm.end() + nxt.start() if nxt else len(body)]
-            for tm in re.finditer(r'(?s)/\* side inputs held at ([^*]*?) \*/\s*timing \(\) \{\s*'
-                                  r'related_pin : "(\w+)";(.*?)\n      \}', pb):
-                side = () if tm.group(1).strip() == "none" else tuple(
-                    (k.strip(), int(v)) for k, v in (x.split("=") for x in tm.group(1).split(",")))
-                times = {}
-                for edge in ("rise", "fall"):
-                    got = []
-                    for q in (f"cell_{edge}", f"{edge}_transition"):
-                        qm = re.search(rf"(?s){q} \((\w+)\) \{{.*?values \((.*?)\);", tm.group(3))
-                        if not qm or qm.group(1) not in templates:
-                            raise ReskewError(f"{f}: {cell} {tm.group(2)} -> {pm.group(1)}: no {q} table")
-                        rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]+)"', qm.group(2))]
-                        got.append(_entry(*templates[qm.group(1)], rows, slew_ns, load_pf, f"{f}: {cell}"))
-                    times[edge] = tuple(got)
-                arcs.append(LibertyArc(tm.group(2), pm.group(1), side, times))
+        i, j = _point(ch.INDEX_SLEW, slew_ns, f"{f}: {cell}"), _point(ch.INDEX_LOAD, load_pf, f"{f}: {cell}")
+        arcs = []
+        for g in timing_groups(blocks[cell]):
+            try:
+                times = {edge: (_values(g["text"], f"cell_{edge}", i, j), _values(g["text"], f"{edge}_transition", i, j))
+                         for edge in ("rise", "fall")}
+            except (AttributeError, IndexError, ValueError):
+                raise ReskewError(f"{f}: {cell} {g['related']} -> {g['output']}: a delay or transition table "
+                                  "is missing or malformed") from None
+            arcs.append(LibertyArc(g["related"], g["output"], g["side"], times))
         if not arcs:
             raise ReskewError(f"{f}: {cell} has no timing arc")
         return arcs

@@ -31,6 +31,7 @@ import klayout.db as kdb
 from .. import ReskewError
 from ..drawing.layers import LAYERS
 from ..tools import run_tool
+from .arrays import copies_in_a_row
 from .kit import kit_env, kit_python, tech
 
 HARNESS_SUFFIX = "__ports"
@@ -76,15 +77,7 @@ def harness_gds(gds: Path, cell: str, ports, out: Path) -> Path:
         raise ReskewError(f"{gds}: no cell {cell}")
     top = layout.create_cell(cell + HARNESS_SUFFIX)
     top.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans()))
-    placed = set()
-    for name in LABEL_LAYERS:
-        li = layout.find_layer(*LAYERS[name])
-        if li is None:
-            continue
-        for shape in child.shapes(li).each():
-            if shape.is_text() and shape.text_string in ports:
-                top.shapes(li).insert(shape.text)
-                placed.add(shape.text_string)
+    placed = _label_ports(child, top, ports)
     missing = [p for p in ports if p not in placed]
     if missing:
         raise ReskewError(f"{cell}: no label for port(s) {', '.join(missing)} in {gds}")
@@ -102,6 +95,32 @@ def harness_cdl(cdl: Path, cell: str, ports, out: Path) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text.rstrip() + f"\n\n.SUBCKT {cell}{HARNESS_SUFFIX} {pins}\nX0 {pins} {cell}\n.ENDS\n")
     return out
+
+
+def deck_job(status: Path, **variables) -> str:
+    """One line of deck_batch.rb's job file: the job's status file and its script variables."""
+    return f"{status}|" + ";".join(f"{k}={'' if v is None else v}" for k, v in variables.items())
+
+
+def _status(path: Path) -> str:
+    return path.read_text().strip() if path.is_file() else "not run"
+
+
+def _label_ports(child: kdb.Cell, top: kdb.Cell, ports, place: kdb.Trans = kdb.Trans(), rename=str) -> set:
+    """Each of the child's port labels put on the top cell too (at `place`, named rename(port)):
+    the top-level nets that make the child's ports pins.  Returns the ports labelled."""
+    layout, placed = child.layout(), set()
+    for name in LABEL_LAYERS:
+        li = layout.find_layer(*LAYERS[name])
+        if li is None:
+            continue
+        for shape in child.shapes(li).each():
+            if shape.is_text() and shape.text_string in ports:
+                label = shape.text.dup()
+                label.string = rename(shape.text_string)
+                top.shapes(li).insert(label.transformed(place))
+                placed.add(shape.text_string)
+    return placed
 
 
 def verdict(log_text: str) -> tuple[bool, str]:
@@ -140,10 +159,9 @@ def run_lvs_many(jobs: list[LvsJob], run_dir: Path, workers: int = 1) -> list[Lv
         top = j.cell + HARNESS_SUFFIX
         gds = harness_gds(Path(j.gds), j.cell, j.ports, folder / f"{top}.gds")
         cdl = harness_cdl(Path(j.cdl), j.cell, j.ports, folder / f"{top}.cdl")
-        own = {"input": gds, "topcell": top, "schematic": cdl, "report": folder / f"{top}.lvsdb",
-               "target_netlist": folder / f"{top}_extracted.cir", "log": folder / "lvs.log",
-               "layout_netlist": j.layout_netlist or ""}
-        lines.append(f"{folder / 'status'}|" + ";".join(f"{k}={v}" for k, v in own.items()))
+        lines.append(deck_job(folder / "status", input=gds, topcell=top, schematic=cdl,
+                              report=folder / f"{top}.lvsdb", target_netlist=folder / f"{top}_extracted.cir",
+                              log=folder / "lvs.log", layout_netlist=j.layout_netlist))
     n = max(1, min(workers, len(jobs)))
     chunks = [run_dir / f"jobs_{k}.txt" for k in range(n)]
     for k, f in enumerate(chunks):
@@ -153,7 +171,7 @@ def run_lvs_many(jobs: list[LvsJob], run_dir: Path, workers: int = 1) -> list[Lv
     results = []
     for j, folder in zip(jobs, folders):
         log = folder / "lvs.log"
-        status = (folder / "status").read_text().strip() if (folder / "status").is_file() else "not run"
+        status = _status(folder / "status")
         passed, detail = verdict(log.read_text() if log.is_file() else "")
         if not status.startswith("ok"):
             passed, detail = False, f"LVS did not complete ({status}); see {folder}"
@@ -187,49 +205,30 @@ def run_lvs_together(jobs: list[TogetherJob], run_dir: Path, spacing_nm: int = 5
     names = [j.name for j in jobs]
     if len(set(n.upper() for n in names)) != len(names) or not all(re.fullmatch(r"\w+", n) for n in names):
         raise ReskewError("circuit names of run_lvs_together must be distinct words")
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("RESKEW_LVS_TOGETHER")
-    text_li = layout.layer(*LAYERS["Metal1.text"])
-    cdl, instances, pins, x = [], [], [], 0
-    for k, j in enumerate(jobs):
-        src = kdb.Layout()
-        src.read(str(j.gds))
-        if src.cell(j.cell) is None:
-            raise ReskewError(f"{j.gds}: no cell {j.cell}")
-        cell = layout.create_cell(j.name)
-        cell.copy_tree(src.cell(j.cell))
-        box = cell.bbox()
-        place = kdb.Trans(x - box.left, -box.bottom)
-        top.insert(kdb.CellInstArray(cell.cell_index(), place))
-        x += box.width() + spacing_nm
+    chip = copies_in_a_row([(j.name, j.gds) for j in jobs], "RESKEW_LVS_TOGETHER", spacing_nm)
+    cdl, instances, pins = [], [], []
+    for k, (j, (_name, cell, place)) in enumerate(zip(jobs, chip.placements)):
         text = Path(j.cdl).read_text()
         m = re.search(rf"(?im)^\.SUBCKT\s+{re.escape(j.cell)}\s+(.*)$", text)
         if not m:
             raise ReskewError(f"{j.cdl}: no .SUBCKT {j.cell}")
         ports = m.group(1).split()
-        labelled = set()
-        for shape in cell.shapes(text_li).each():
-            if shape.is_text() and shape.text_string in ports:
-                label = shape.text.dup()
-                label.string = f"c{k}_{shape.text_string}"
-                top.shapes(text_li).insert(label.transformed(place))
-                labelled.add(shape.text_string)
+        labelled = _label_ports(cell, chip.top, ports, place, lambda p, k=k: f"c{k}_{p}")
         if labelled != set(ports):
             raise ReskewError(f"{j.name}: no label for port(s) {sorted(set(ports) - labelled)}")
         cdl.append(re.sub(rf"(?im)^(\.SUBCKT\s+){re.escape(j.cell)}\b", rf"\g<1>{j.name}", text).rstrip())
         instances.append(f"X{k} " + " ".join(f"c{k}_{p}" for p in ports) + f" {j.name}")
         pins += [f"c{k}_{p}" for p in ports]
-    layout.write(str(run_dir / "together.gds"))
+    top = chip.top
+    chip.layout.write(str(run_dir / "together.gds"))
     (run_dir / "together.cdl").write_text("\n".join(cdl) + f"\n\n.SUBCKT {top.name} {' '.join(pins)}\n"
                                           + "\n".join(instances) + "\n.ENDS\n")
-    own = {"input": run_dir / "together.gds", "topcell": top.name, "schematic": run_dir / "together.cdl",
-           "report": run_dir / "together.lvsdb", "target_netlist": run_dir / "together_extracted.cir",
-           "log": run_dir / "lvs.log", "layout_netlist": ""}
     jobs_file = run_dir / "jobs.txt"
-    jobs_file.write_text(f"{run_dir / 'status'}|" + ";".join(f"{k}={v}" for k, v in own.items()) + "\n")
+    jobs_file.write_text(deck_job(run_dir / "status", input=run_dir / "together.gds", topcell=top.name,
+                                  schematic=run_dir / "together.cdl", report=run_dir / "together.lvsdb",
+                                  target_netlist=run_dir / "together_extracted.cir", log=run_dir / "lvs.log") + "\n")
     _run_chunk(jobs_file)
-    status = (run_dir / "status").read_text().strip() if (run_dir / "status").is_file() else "not run"
+    status = _status(run_dir / "status")
     if not status.startswith("ok") or not (run_dir / "together.lvsdb").is_file():
         return [LvsResult(j.cell, False, f"LVS did not complete ({status}); see {run_dir}", run_dir / "lvs.log",
                           j.name) for j in jobs]

@@ -125,33 +125,21 @@ def probes(lib_text: str, cells: list[dict], every_arc: bool = False) -> list[Pr
     return out
 
 
-def simulate_probes(ps: list[Probe], cells: list[dict], corner: sim.Corner, build: Path, out: Path,
-                    workers: int | None = None) -> list[dict]:
-    """Fresh single-point runs of the probes on the extracted netlists: per probe
-    {"rise": {"delay": ns, ...}, "fall": {...}}.  They read nothing of the Liberty
-    but the point (slew and load index) and the arc."""
+def resimulate(lib_text: str, cells: list[dict], corner: sim.Corner, build: Path, out: Path,
+               every_arc: bool = False, workers: int | None = None) -> list[Finding]:
+    """Fresh single-point runs of the probes; a Finding per delay compared."""
     workers = workers or sim.cpu_count()
     nets = ch.extract_cells(cells, build, workers)
     net_of = {x["name"]: n for x, n in zip(cells, nets)}
     outputs_of = {x["name"]: x["info"]["outputs"] for x in cells}
+    ps = probes(lib_text, cells, every_arc)
     jobs = [(ch._job_arc, (p.cell, net_of[p.cell], ch.asdict(corner),
                            (p.related, p.output, p.side, p.out_at_low, p.out_at_high),
                            [(ch.INDEX_SLEW[p.i], ch.INDEX_LOAD[p.j])], outputs_of[p.cell], str(out)))
             for p in ps]
-    return [r[0] for r in ch._run(jobs, workers, "re-simulate", None)]
-
-
-def judge(ps: list[Probe], fresh: list[dict]) -> list[Finding]:
-    """A Finding per delay compared: the table's value against the fresh run's."""
+    res = ch._run(jobs, workers, "re-simulate", None)
     findings = []
-    for p, r in zip(ps, fresh, strict=True):
+    for p, r in zip(ps, res):
         for kind, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
-            findings.append(Finding(p, kind, p.table[kind], r[edge]["delay"]))
+            findings.append(Finding(p, kind, p.table[kind], r[0][edge]["delay"]))
     return findings
-
-
-def resimulate(lib_text: str, cells: list[dict], corner: sim.Corner, build: Path, out: Path,
-               every_arc: bool = False, workers: int | None = None) -> list[Finding]:
-    """Fresh single-point runs of the probes; a Finding per delay compared."""
-    ps = probes(lib_text, cells, every_arc)
-    return judge(ps, simulate_probes(ps, cells, corner, build, out, workers))

@@ -545,7 +545,8 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
   No fault code is in `reskew/`: the product has no switch, parameter or variable that plants one.
 - The test run ends with the fault table, the time each sign-off stage took, and the list of unmet figures
   (`reports/unmet.md`).
-- `make signoff` (pytest `--signoff-report reports/signoff.md`) writes `reports/signoff.md` (per cell DRC / LVS /
+- `make signoff` (pytest `--signoff-report reports/signoff.md --signoff-run "<commit>, <date>"`, the commit from
+  `git describe --dirty`) writes `reports/signoff.md` (per cell DRC / LVS /
   LEF vs GDS / function typ / slow / XOR / Liberty and Verilog against a fresh characterisation, the fault table, stage
   times); `make test` writes nothing into the checkout (its drawings, extractions and runs are in pytest's own
   temporary folders, the cell cache through `RESKEW_CELLCACHE`).
