@@ -551,7 +551,9 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
   times); `make test` writes nothing into the checkout (its drawings, extractions and runs are in pytest's own
   temporary folders, the cell cache through `RESKEW_CELLCACHE`).
 - **Time on 2 cores** (clean clone with `../shared` beside it, `HOME` an empty folder, `CI=true taskset -c 0,1 bash
-  .ci/run`, 2026-12-18, alone on the machine): **826 passed, 0 failed, 47:47 in pytest, 48:30 wall** at 9048b43.
+  .ci/run`, 2026-12-18, alone on the machine): **826 passed, 0 failed, 47:47 in pytest, 48:30 wall** at 9048b43;
+  at c3413ab (the same tests after a clean-up of the change) 826 passed, 45:41 in pytest, 46:20 wall, its first 12
+  minutes beside a 6-core test run.
   The fault gate (`tests/test_faults.py`) is 849 s of it: kit DRC 18 s, kit LVS 37 s in one run + 169 s in the
   port-order harness + 34 s for the CDL faults, the function check of the gate-cut copies 311 s (their
   extraction included) and of the undamaged cells against the damaged Liberty 277 s (the undamaged cells'
