@@ -54,10 +54,12 @@ def _kit_present():
 @click.option("--s", "s", type=int, default=1, show_default=True, help="Skew ratio S, 1..3.")
 @click.option("--drive", type=int, default=1, show_default=True, help="Drive, 1 or 2.")
 @click.option("--rules", "rules_path", type=str, default=None, help="Rule table (default: rules/sg13g2.yaml).")
+@click.option("--height", type=int, default=None,
+              help="Rows the cell spans: the function's own (nor6 and pg4: 2, the others: 1); another is refused.")
 @click.option("--clocked", is_flag=True, help="Clocked-precharge variant (pin CLK for LS, CLKN for HS).")
 @click.option("--plan", is_flag=True, help="Print the sizing and placement plan, write nothing.")
 @click.option("--out", type=click.Path(path_type=Path), default=Path("build"), show_default=True)
-def synth(function, skew, s, drive, rules_path, clocked, plan, out):
+def synth(function, skew, s, drive, height, rules_path, clocked, plan, out):
     """Generate one cell: build/gds/<cell>.gds and build/cdl/<cell>.cdl."""
     from .netlist.sizing import plan_text
     from .rules import load_rules
@@ -65,7 +67,7 @@ def synth(function, skew, s, drive, rules_path, clocked, plan, out):
 
     _kit_present()
     table = load_rules(rules_path)
-    built = build(function.lower(), skew.lower(), s, drive, rules=table, clocked=clocked)
+    built = build(function.lower(), skew.lower(), s, drive, height, rules=table, clocked=clocked)
     if plan:
         click.echo(plan_text(built.spec))
         click.echo(placement_text(built))

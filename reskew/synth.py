@@ -85,11 +85,16 @@ def _cache_key(*request, rules: Rules) -> str:
 
 def build(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: int | None = None,
           rules: Rules | None = None, clocked: bool = False) -> BuiltCell:
-    """height: rows the cell spans; None takes the function's own (rows_of)."""
+    """height: rows the cell spans; None takes the function's own (rows_of), any other is refused."""
     import os
     import pickle
 
     rules = rules or load_rules()
+    if height is not None:
+        # An unknown or impossible request is refused for what it is before its height is judged.
+        size_cell(function, skew, s, drive, rules, clocked)
+        check_height(function, height)
+        height = None     # the function's own rows: one cache entry however the height was asked
     path = cache_dir() / f"{_cache_key(function, skew, s, drive, height, clocked, rules=rules)}.pkl"
     if path.is_file():
         try:
@@ -104,11 +109,17 @@ def build(function: str, skew: str = "ls", s: int = 1, drive: int = 1, height: i
     return built
 
 
+def check_height(function: str, height: int) -> None:
+    """A cell is drawn on its function's own number of rows (rows_of); another height is refused."""
+    rows = rows_of(function)
+    if height != rows:
+        raise ReskewError(f"height {height}: {function} is drawn on {rows} row{'s' if rows > 1 else ''} only")
+
+
 def _build(function: str, skew: str, s: int, drive: int, height: int | None, rules: Rules,
            clocked: bool) -> BuiltCell:
-    rows = rows_of(function)
-    if height is not None and height != rows:
-        raise ReskewError(f"height {height}: {function} is drawn on {rows} row(s)")
+    if height is not None:
+        check_height(function, height)
     return build_spec(size_cell(function, skew, s, drive, rules, clocked), rules)
 
 

@@ -33,6 +33,32 @@ def test_synth_writes_gds_and_cdl_and_prints_paths(tmp_path):
     assert ".SUBCKT rsm_nand2_ls2_x1 Y A B VDD VSS" in text and "sg13_lv_nmos" in text and "sg13_lv_pmos" in text
 
 
+@pytest.mark.parametrize("args, cell", [
+    (["nor6", "--skew", "ls", "--s", "2", "--height", "2"], "rsm_nor6_ls2_x1"),
+    (["nand3", "--skew", "hs", "--s", "3", "--drive", "1", "--height", "1"], "rsm_nand3_hs3_x1"),
+])
+def test_synth_height_of_the_function_writes_the_cell(tmp_path, args, cell):
+    """--height names the rows the cell spans; the function's own height draws the same cell as no
+    height at all (the same CDL text, and GDS files whose layouts KLayout finds identical: the
+    files' own bytes differ by their time stamps)."""
+    import klayout.db as kdb
+
+    with_h, without = tmp_path / "with", tmp_path / "without"
+    p = run(["synth", *args, "--out", str(with_h)])
+    assert p.returncode == 0, p.stderr
+    i = args.index("--height")
+    q = run(["synth", *args[:i], *args[i + 2:], "--out", str(without)])
+    assert q.returncode == 0, q.stderr
+    a, b = with_h / "cdl" / f"{cell}.cdl", without / "cdl" / f"{cell}.cdl"
+    assert f".SUBCKT {cell} " in a.read_text() and a.read_text() == b.read_text()
+    layouts = []
+    for folder in (with_h, without):
+        layouts.append(kdb.Layout())
+        layouts[-1].read(str(folder / "gds" / f"{cell}.gds"))
+    assert layouts[0].top_cell().name == cell
+    assert kdb.LayoutDiff().compare(layouts[0], layouts[1])
+
+
 def test_plan_prints_sizes_and_writes_nothing(tmp_path):
     p = run(["synth", "nor2", "--skew", "hs", "--s", "3", "--drive", "2", "--plan", "--out", str(tmp_path)])
     assert p.returncode == 0, p.stderr
@@ -68,6 +94,14 @@ def _rules_lacking(tmp_path, name):
     (["synth", "nand2"], {"PDK_ROOT": None}, "PDK_ROOT is not set"),
     (["synth", "nand2"], {"PDK_ROOT": "/nonexistent/pdk"}, "ihp-sg13g2 kit not found under PDK_ROOT=/nonexistent/pdk"),
     (["lib", "--set", "/nonexistent/cells.toml"], None, "cell set file not found"),
+    # a height other than the function's own rows, on either side of it
+    (["synth", "nor6", "--skew", "ls", "--s", "2", "--height", "1"], None, "height 1: nor6 is drawn on 2 rows only"),
+    (["synth", "nor6", "--skew", "ls", "--s", "2", "--height", "3"], None, "height 3: nor6 is drawn on 2 rows only"),
+    (["synth", "nand2", "--height", "2"], None, "height 2: nand2 is drawn on 1 row only"),
+    (["synth", "nand2", "--height", "0"], None, "height 0: nand2 is drawn on 1 row only"),
+    # the request itself is judged first
+    (["synth", "nand5", "--height", "2"], None, "unknown cell function 'nand5'"),
+    (["synth", "nor6", "--skew", "hs", "--s", "2", "--height", "2"], None, "nor6 is offered as LS only"),
 ])
 def test_bad_input_one_line_exit_2_nothing_written(tmp_path, args, env, message):
     out = tmp_path / "out"

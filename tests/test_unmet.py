@@ -40,6 +40,7 @@ def test_bench_figures(listed):
 
 def test_cell_set_and_liberty_figures(listed):
     problems = U.compare(listed, U.missed_pg4_x2(), U.PG4_X2)
+    problems += U.compare(listed, U.missed_adders_built(), U.NOT_BUILT)
     problems += U.compare(listed, U.missed_clock_arcs(), U.CLOCK_ARCS)
     assert not problems, "\n".join(problems)
 
@@ -218,3 +219,11 @@ def test_a_kit_adder_without_figures_is_refused(kit_worst, kit_area):
                                         ("0.749 (x)", True), ("0.748 (x)", False), ("n/a", False)])
 def test_adder_ratios_agree_within_two_hundredths(listed, ok):
     assert U.same_ratio_within(listed, "0.769 (y)") is ok
+
+
+# ---- deliverables not built ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("built, missing", [((2,), [4]), ((4,), [2]), ((2, 4), []), ((), [2, 4])])
+def test_each_adder_of_the_proof_not_built_is_missed(built, missing):
+    found = U.missed_adders_built(built)
+    assert sorted(found) == [f"{U.NOT_BUILT}16-bit radix-{r} MS-CMOS lookahead adder" for r in missing]

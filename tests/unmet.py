@@ -388,3 +388,26 @@ def fault_figure(fault: str, cell: str, check: str) -> str:
 
 
 FAMILIES = FAMILIES + (FAULTS,)
+
+
+# ---- deliverables of the specification that are not built ----------------------------------------
+
+NOT_BUILT = "not built: "
+# The proof: 16-bit lookahead adders of both radices from the cells, placed and routed, each compared
+# after extraction with the same function mapped by Yosys onto sg13g2_stdcell.
+PROOF_ADDER_RADICES = (2, 4)
+
+
+def missed_adders_built(built_radices=None) -> dict[str, str]:
+    """The proof's adders that no flow builds: each radix against the one the adder netlist
+    writes (reskew.flows.adder_netlist.RADIX, the only MS-CMOS adder `make adders` and
+    `make adders-pex` run)."""
+    from reskew.flows import adder_netlist as AN
+
+    built = {AN.RADIX} if built_radices is None else set(built_radices)
+    have = ", ".join(f"radix-{r}" for r in sorted(built)) or "none"
+    return {f"{NOT_BUILT}16-bit radix-{r} MS-CMOS lookahead adder": f"not built (the adder flows build {have} only)"
+            for r in PROOF_ADDER_RADICES if r not in built}
+
+
+FAMILIES = FAMILIES + (NOT_BUILT,)

@@ -57,6 +57,7 @@ KIT_CELLS = {"sg13g2_xor2_1": (("A", "B"), "X"), "sg13g2_xnor2_1": (("A", "B"), 
 KIT_XOR, KIT_XNOR = "sg13g2_xor2_1", "sg13g2_xnor2_1"
 CLOCK_PORT = "clk"
 TREE = "Brent-Kung"
+RADIX = 2                      # the prefix tree combines two groups a block (pg2, AOI21/OAI21)
 
 
 @dataclass(frozen=True)

@@ -6,6 +6,8 @@ generated from a rule table read from the kit and a transistor-level description
 The proof: a 16-bit radix-2 MS-CMOS lookahead adder from these cells, placed and routed beside the same adder
 mapped by Yosys onto the kit's cells (`make adders`, `reports/adders.md`; see "The 16-bit adders"), and both after
 extraction in ngspice (`make adders-pex`: delay, energy per evaluate/reset window, standby leakage, noise).
+**The radix-4 16-bit adder of the proof is not built**: no flow writes, routes or extracts it (a row of
+`reports/unmet.md`, family "not built").
 
 ## Two commands (fresh machine)
 
@@ -41,6 +43,7 @@ folders under `build/verify/`).
 reskew rules --from-kit > rules/sg13g2.yaml       # the rule table, read from the kit
 reskew synth nand2 --skew ls --s 2 --drive 1      # writes build/gds/rsm_nand2_ls2_x1.gds and build/cdl/..., prints the paths
 reskew synth nor2 --skew hs --s 3 --drive 2 --plan   # the sizing and placement plan; writes nothing
+reskew synth nor6 --skew ls --s 2 --height 2    # --height: the rows the cell spans (nor6, pg4: 2; the rest: 1)
 reskew lib [--set cells.toml]                     # every cell of the set
 reskew verify --report reports/cells.md           # kit DRC (alone + abutment arrays) and kit LVS of every cell
 make block                                        # the all-cells block through ORFS, kit DRC/LVS, OpenSTA (reports/block.md)
@@ -49,7 +52,7 @@ make adders-pex                                   # both adders extracted (kpex)
 ```
 
 Every drawing command takes `--rules FILE` (default: the committed `rules/sg13g2.yaml`). Bad input (unknown
-function, S outside 1..3, drive not 1 or 2, a rules file that is missing, malformed or lacks a needed rule, a
+function, S outside 1..3, drive not 1 or 2, a `--height` other than the function's own rows (`--height 1` for nor6), a rules file that is missing, malformed or lacks a needed rule, a
 missing `$PDK_ROOT`) gives one line on stderr naming the problem, exit status 2, and nothing written.
 
 From Python:
@@ -584,7 +587,8 @@ set, the clocked cells' clock arcs in the typ Liberty, each clocked cell's evalu
 sibling's; the skew each cell's drawing reaches, input
 capacitance falling strictly from S = 1 to S = 2 to S = 3 in the committed typ Liberty, S = 2/3 x1 cells no wider
 than their S = 1 sibling, and every cell within (gate columns x fold + 1) contacted pitches plus one site; the 16-bit
-adders' two targets, our evaluate path and our cell area against the kit adder's, from the run's own adders) and fails
+adders' two targets, our evaluate path and our cell area against the kit adder's, from the run's own adders; the
+proof's adders that no flow builds, "not built", from the radix the adder netlist writes) and fails
 on a figure met but listed or missed but not listed.
 
 ## The all-cells block (`make block`, also in `make test`)
@@ -650,6 +654,12 @@ the same adder mapped by Yosys onto the kit's `sg13g2_stdcell`. `make adders` (`
 --report reports/adders.md`) runs both through the block flow of `reskew/flows/block.py`, side by side in
 `build/adders/{ms,kit}/`, and writes `reports/adders.md` (cells by type, transistors, area, tree levels, router
 violations, kit DRC, kit LVS, STA at typ and slow) with a PNG of each routed adder in its run folder.
+
+**Not built: the 16-bit radix-4 lookahead adder** (the proof names both radices). The pg4 blocks it
+would use exist at x1 only (`cells_pg4.toml`; x2 is not built, see Double-height cells), and no netlist
+writer, flow or extraction run exists for it: `reskew.flows.adder_netlist` writes the radix-2 tree alone
+(`RADIX = 2`). It is a row of `reports/unmet.md` (family "not built", measured by `tests/unmet.py` from
+that constant), so the list does not read as complete while it is missing.
 
 - **Our adder** (`adder16_ms`, ports `a[15:0] b[15:0] clk`, `s[15:0] cout`) is written by
   `reskew/flows/adder_netlist.py` from `cells.toml` cells; the flow settings are in `flows/adders/`. Bit level:

@@ -6,7 +6,7 @@ log ends with this list. No release is tagged while it holds a row. Widths are m
 every cell, the block's slack by the run's all-cells block, times by the benches (`benches/*.result.yaml`, never in
 a test), the extracted adders' figures from the committed `reports/adders_pex.json` (written by `make adders-pex`, which
 no test runs), a fault's escape from the run's fault gate (`tests/test_faults.py`: the fixed list
-tests/faults/faults.toml planted on every cell), the rest from the cell sets and the committed Liberty.
+tests/faults/faults.toml planted on every cell), a deliverable not built ("not built") from what the flows build, the rest from the cell sets and the committed Liberty.
 
 | figure | target | measured | where measured | issue |
 |---|---|---|---|---|
@@ -149,3 +149,4 @@ tests/faults/faults.toml planted on every cell), the rest from the cell sets and
 | fault escapes its check: gate-cut on rsm_nand4_s1_x2 (function after extraction (typ)) | caught: a failing sample, or an arc edge past 1.10 × its Liberty delay | passed at typ: no failing sample; worst arc edge 1.06 x its Liberty delay (bound 1.10) | fault gate (`tests/test_faults.py`, tests/faults/faults.toml; every run) | #27 |
 | fault escapes its check: gate-cut on rsm_nand4_ls2_x2 (function after extraction (typ)) | caught: a failing sample, or an arc edge past 1.10 × its Liberty delay | passed at typ: no failing sample; worst arc edge 1.06 x its Liberty delay (bound 1.10) | fault gate (`tests/test_faults.py`, tests/faults/faults.toml; every run) | #27 |
 | fault escapes its check: gate-cut on rsm_nand4_ls3_x2 (function after extraction (typ)) | caught: a failing sample, or an arc edge past 1.10 × its Liberty delay | passed at typ: no failing sample; worst arc edge 1.06 x its Liberty delay (bound 1.10) | fault gate (`tests/test_faults.py`, tests/faults/faults.toml; every run) | #27 |
+| not built: 16-bit radix-4 MS-CMOS lookahead adder | built from the cells (pg4 blocks), placed, routed and compared after extraction with the same adder mapped by Yosys onto sg13g2_stdcell, like the radix-2 one | not built (the adder flows build radix-2 only) | reskew.flows.adder_netlist (RADIX) | #42 |
