@@ -6,12 +6,19 @@ parallel (one process per core this process may use, rich progress bar) and retu
 dict per cell and corner, cached as JSON under build/char/<library>/.  The
 views (Liberty, Verilog, datasheet) are written from those dicts only.
 
-Arcs: every input pin to every output it can change.  The side inputs are the
-first vector (in binary order) that makes the output sensitive to the pin;
-the output function comes from CellSpec.logic, which for a clocked cell includes
-its clock (LS: Y = !CLK | f, HS: Y = !CLKN & f), so clocked cells get CLK/CLKN -> Y
-arcs with the data inputs at their evaluate values, and their data arcs have the
-clock at its evaluate level (written as the arc's `when`).  Every truth table is
+Arcs: every input pin to every output it can change, in EVERY side state that
+makes the output sensitive to the pin: a side state changes which devices of the
+output's networks conduct and which inner nodes hang on the output, so one arc's
+delay differs from state to state (up to 43 % measured on aoi21), and an
+unconditioned table of one state is not an upper bound for STA.  The states run
+over the inputs of the output's own function (its networks: own_inputs); an input
+that gates none of its devices is held at 0 (ideal sources: its value cannot move
+the arc).  The states are in binary order, the first one first (the state the
+library named before).  The output function comes from CellSpec.logic, which for a
+clocked cell includes its clock (LS: Y = !CLK | f, HS: Y = !CLKN & f), so clocked
+cells get CLK/CLKN -> Y arcs with the data inputs at their evaluate values, and
+their data arcs have the clock at its evaluate level (written as the arc's `when`,
+with the state where an arc has several: arc_when).  Every truth table is
 also checked against the operating points of the extracted netlist: a cell whose
 extracted layout computes another function, or gives an intermediate level in any
 input state, fails.
@@ -126,11 +133,19 @@ def truth_tables(info: dict, static: list[dict], vdd: float) -> dict:
     return out
 
 
+def own_inputs(info: dict, output: str) -> list[str]:
+    """The inputs of an output's own function (its logic's variables, the clock's included), in
+    the cell's pin order: the inputs that gate its networks.  Another output's inputs gate only
+    that output's devices (tests/test_side_states.py ties this to every cell's transistors)."""
+    names = set(variables(info["logic"][output]))
+    return [p for p in info["inputs"] if p in names]
+
+
 def find_arcs(info: dict, truth: dict, static: list[dict] | None = None) -> list[sim.Arc]:
-    """The first sensitising side vector (binary order) per input and output,
-    skipping vectors in which either state draws a contention current (more
-    than 1000 x the median leakage: a clocked cell's precharge fighting its
-    evaluation network)."""
+    """Every sensitising side state per input and output: the states of the output's other own
+    inputs in binary order (the inputs outside its function held at 0), skipping states in which
+    either input value draws a contention current (more than 1000 x the median leakage: a clocked
+    cell's precharge fighting its evaluation network)."""
     fight = set()
     if static:
         leaks = sorted(st["leakage"] for st in static)
@@ -140,15 +155,33 @@ def find_arcs(info: dict, truth: dict, static: list[dict] | None = None) -> list
     arcs = []
     for o in info["outputs"]:
         table = {tuple(sorted(v.items())): val for v, val in truth[o]}
+        own = own_inputs(info, o)
         for p in info["inputs"]:
+            if p not in own:
+                continue
             others = [q for q in info["inputs"] if q != p]
-            for side in vectors(others):
+            for state in vectors([q for q in own if q != p]):
+                side = {q: state.get(q, 0) for q in others}
                 k0, k1 = tuple(sorted({**side, p: 0}.items())), tuple(sorted({**side, p: 1}.items()))
                 lo, hi = table[k0], table[k1]
                 if lo is not None and hi is not None and lo != hi and k0 not in fight and k1 not in fight:
                     arcs.append(sim.Arc(p, o, tuple(side.items()), lo, hi))
-                    break
     return arcs
+
+
+def arc_when(info: dict, entry: dict, arcs: list[dict]) -> str | None:
+    """The `when` of one arc entry among a cell's `arcs`: a clocked cell's data arc carries its
+    clock's evaluate level; an arc characterised in more than one side state carries its state
+    (the output's own inputs but the related one, in pin order).  A single-state arc of an
+    unclocked cell has none."""
+    clock = evaluate_when(info, entry["related"])
+    states = sum(1 for e in arcs if e["related"] == entry["related"] and e["output"] == entry["output"])
+    terms = [clock] if clock else []
+    if states > 1:
+        clock_pin = (info.get("clock") or {}).get("pin")
+        own = [p for p in own_inputs(info, entry["output"]) if p != entry["related"] and p != clock_pin]
+        terms += [p if entry["side"][p] else f"!{p}" for p in own]
+    return "&".join(terms) or None
 
 
 def sense(info: dict, truth: dict, pin: str, out: str) -> str:
@@ -207,7 +240,7 @@ def _netlist_content(net) -> str:
 
 # Bump when the choice of arcs, vectors or points changes (the bench code itself,
 # simulate.py, is hashed whole).
-CHAR_VERSION = "4"
+CHAR_VERSION = "5"
 
 
 def _source_digest() -> str:
@@ -313,10 +346,13 @@ def characterise(cells: list[dict], corners: list[sim.Corner], out: Path = Path(
 
         def done(i, res):
             name, tag, arcs = owners[i]
-            for a, pts in zip(arcs, res):
-                for entry in results[tag][name]["arcs"]:
-                    if entry["related"] == a.related and entry["output"] == a.output:
-                        entry["points"] += pts
+            entries = results[tag][name]["arcs"]     # one per arc and side state, in the arcs' order
+            if len(entries) != len(arcs) or len(res) != len(arcs):
+                raise ReskewError(f"{name} at {tag}: {len(res)} results for {len(arcs)} arcs")
+            for a, entry, pts in zip(arcs, entries, res):
+                if (entry["related"], entry["output"], tuple(entry["side"].items())) != (a.related, a.output, a.side):
+                    raise ReskewError(f"{name} at {tag}: result of {a.related}->{a.output} {a.side} out of order")
+                entry["points"] += pts
             save(tag, name)
 
         # The longest sessions first, so that no core is left with one long cell at the end
@@ -358,21 +394,38 @@ def point(entry: dict, slew: float, load: float) -> dict:
     raise KeyError((slew, load))
 
 
+def _arc_caps(entry: dict, vdd: float) -> tuple[float, float]:
+    """(rise, fall) input capacitance of one arc entry, pF: the charge each input edge draws at
+    the common point (slew 0.0966 ns, load 0.0234 pF), over VDD."""
+    try:
+        p = point(entry, *COMMON)
+    except KeyError:
+        p = entry["points"][0]
+    by_in = {p[e]["input_edge"]: p[e]["input_charge"] for e in ("rise", "fall")}
+    return by_in["rise"] / vdd * 1e12, by_in["fall"] / vdd * 1e12
+
+
 def pin_caps(result: dict) -> dict:
-    """pin -> (rise, fall) input capacitance, pF: the charge each input edge
-    draws at the common point (slew 0.0966 ns, load 0.0234 pF), over VDD."""
+    """pin -> (rise, fall) input capacitance, pF, in the pin's first arc (its first output, first
+    side state): the value the Liberty's `capacitance` has always named."""
     vdd = result["corner"]["vdd"]
     caps = {}
     for entry in result["arcs"]:
-        if entry["related"] in caps:
-            continue
-        try:
-            p = point(entry, *COMMON)
-        except KeyError:
-            p = entry["points"][0]
-        by_in = {p[e]["input_edge"]: p[e]["input_charge"] for e in ("rise", "fall")}
-        caps[entry["related"]] = (by_in["rise"] / vdd * 1e12, by_in["fall"] / vdd * 1e12)
+        if entry["related"] not in caps:
+            caps[entry["related"]] = _arc_caps(entry, vdd)
     return caps
+
+
+def pin_cap_ranges(result: dict) -> dict:
+    """pin -> ((least rise, greatest rise), (least fall, greatest fall)) input capacitance, pF,
+    over every arc of the pin (every output and side state: the Miller charge differs with the
+    state)."""
+    vdd = result["corner"]["vdd"]
+    seen: dict = {}
+    for entry in result["arcs"]:
+        seen.setdefault(entry["related"], []).append(_arc_caps(entry, vdd))
+    return {pin: ((min(r for r, _ in cs), max(r for r, _ in cs)), (min(f for _, f in cs), max(f for _, f in cs)))
+            for pin, cs in seen.items()}
 
 
 def table(entry: dict, edge: str, quantity: str) -> list[list[float]]:

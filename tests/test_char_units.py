@@ -133,3 +133,115 @@ def test_each_transient_runs_with_its_points_step_options():
                           sim.corner("typ"), [(work[0][0], [work[0][1][1]])], ["Y"]).splitlines()
     i = next(i for i, l in enumerate(one) if l.startswith("tran "))
     assert one[i - 1] == f"option {sim.STRICT_OPTIONS}" and one[i] == deck[trans[1]]
+
+
+# ---- every sensitising side state ------------------------------------------------------------------
+
+def _truth(info):
+    return {o: [(v, ch.evaluate(e, v)) for v in ch.vectors(info["inputs"])] for o, e in info["logic"].items()}
+
+
+def test_an_arc_is_found_in_every_sensitising_side_state_first_state_first():
+    """aoi21 B1 moves Y in three states of (A1, A2), in binary order; A1 and A2 in one each."""
+    info = {"name": "t", "inputs": ["A1", "A2", "B1"], "outputs": ["Y"], "logic": {"Y": "!((A1&A2)|B1)"}}
+    arcs = [(a.related, dict(a.side)) for a in ch.find_arcs(info, _truth(info))]
+    assert arcs == [("A1", {"A2": 1, "B1": 0}), ("A2", {"A1": 1, "B1": 0}),
+                    ("B1", {"A1": 0, "A2": 0}), ("B1", {"A1": 0, "A2": 1}), ("B1", {"A1": 1, "A2": 0})]
+
+
+def test_the_states_run_over_the_outputs_own_inputs_only():
+    """pg2 LS: GN = !(G1 | P1&G0), PN = !(P1&P0).  P0 gates no device of GN (and G1, G0 none of
+    PN): held at 0, its two values are not two states of a GN arc."""
+    info = {"name": "t", "inputs": ["G1", "P1", "G0", "P0"], "outputs": ["GN", "PN"],
+            "logic": {"GN": "!(G1|(P1&G0))", "PN": "!(P1&P0)"}}
+    assert ch.own_inputs(info, "GN") == ["G1", "P1", "G0"] and ch.own_inputs(info, "PN") == ["P1", "P0"]
+    arcs = ch.find_arcs(info, _truth(info))
+    g1 = [dict(a.side) for a in arcs if (a.related, a.output) == ("G1", "GN")]
+    assert g1 == [{"P1": 0, "G0": 0, "P0": 0}, {"P1": 0, "G0": 1, "P0": 0}, {"P1": 1, "G0": 0, "P0": 0}]
+    p0 = [dict(a.side) for a in arcs if (a.related, a.output) == ("P0", "PN")]
+    assert p0 == [{"G1": 0, "P1": 1, "G0": 0}]
+    assert not [a for a in arcs if a.related == "P0" and a.output == "GN"]
+
+
+def test_when_names_the_state_only_where_an_arc_has_several():
+    info = {"name": "t", "inputs": ["A1", "A2", "B1"], "outputs": ["Y"], "logic": {"Y": "!((A1&A2)|B1)"}}
+    arcs = [{"related": a.related, "output": a.output, "side": dict(a.side)} for a in ch.find_arcs(info, _truth(info))]
+    assert [ch.arc_when(info, e, arcs) for e in arcs] == [None, None, "!A1&!A2", "!A1&A2", "A1&!A2"]
+
+
+def test_a_clocked_cells_when_carries_its_clock_and_the_clock_arc_its_data_state():
+    """LS NOR2 with its clock: Y = !CLK | !(A|B).  The clock moves Y in three data states (each a
+    `when`, never the clock itself); a data arc in one state carries the clock's level alone."""
+    info = {"name": "t", "inputs": ["A", "B", "CLK"], "outputs": ["Y"], "logic": {"Y": "!CLK|!(A|B)"},
+            "clock": {"pin": "CLK", "evaluate": 1, "reset_level": 1}}
+    arcs = [{"related": a.related, "output": a.output, "side": dict(a.side)} for a in ch.find_arcs(info, _truth(info))]
+    got = [(e["related"], ch.arc_when(info, e, arcs)) for e in arcs]
+    assert got == [("A", "CLK"), ("B", "CLK"), ("CLK", "!A&B"), ("CLK", "A&!B"), ("CLK", "A&B")]
+
+
+def _entry(related, caps):
+    """An arc entry whose common point drew input charges for (rise, fall) pF at 1 V."""
+    p = {"slew": ch.COMMON[0], "load": ch.COMMON[1], "rise": {"input_edge": "rise", "input_charge": caps[0] * 1e-12},
+         "fall": {"input_edge": "fall", "input_charge": caps[1] * 1e-12}}
+    return {"related": related, "output": "Y", "side": {}, "points": [p]}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_pin_capacitance_ranges_are_least_and_greatest_over_the_states(order):
+    """Unequal capacitances in every order: the range is (least, greatest) whatever the order, and
+    `capacitance` stays the pin's first arc's."""
+    values = [(0.003, 0.0031), (0.0034, 0.0029), (0.0032, 0.0033)]
+    result = {"corner": {"vdd": 1.0}, "arcs": [_entry("B1", values[k]) for k in order]}
+    (rlo, rhi), (flo, fhi) = ch.pin_cap_ranges(result)["B1"]
+    assert (rlo, rhi) == pytest.approx((0.003, 0.0034)) and (flo, fhi) == pytest.approx((0.0029, 0.0033))
+    assert ch.pin_caps(result)["B1"] == pytest.approx(values[order[0]])
+
+
+# ---- max_capacitance: the greatest load within max_transition ------------------------------------------
+
+def _rows(per_row):
+    """7 x 7 transition tables: every slew row the same, linear in load at `per_row` ns/pF from 0.01 ns."""
+    return [[0.01 + per_row * l for l in ch.INDEX_LOAD] for _ in ch.INDEX_SLEW]
+
+
+def test_max_load_is_the_least_crossing_rounded_down():
+    from reskew.views.liberty import max_load
+
+    # 10 ns/pF: 0.01 + 10 L = 2.5074 at L = 0.24974 pF -> 0.2497
+    assert max_load([_rows(10.0)], 2.5074) == pytest.approx(0.2497)
+    # never crossing within the table: the table's last load
+    assert max_load([_rows(1.0)], 2.5074) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_max_load_takes_the_steepest_of_unequal_tables_in_either_order(order):
+    from reskew.views.liberty import max_load
+
+    tables = [_rows(10.0), _rows(20.0)]
+    # 20 ns/pF: 0.01 + 20 L = 2.5074 at L = 0.12487 -> 0.1248
+    assert max_load([tables[k] for k in order], 2.5074) == pytest.approx(0.1248)
+
+
+@pytest.mark.parametrize("slope, bound", [(10.0, 0.2497), (10.05, 0.2484)])
+def test_one_row_just_past_the_limit_lowers_the_bound(slope, bound):
+    """One slew row of one table slightly steeper: the bound follows that row alone (as steep as
+    the others: unchanged)."""
+    from reskew.views.liberty import max_load
+
+    t = _rows(10.0)
+    t[3] = [0.01 + slope * l for l in ch.INDEX_LOAD]
+    assert max_load([_rows(10.0), t], 2.5074) == pytest.approx(bound, abs=1e-4)
+    # the bound's own transition is within the limit on every row (STA interpolates linearly)
+    for row in t:
+        j = next(j for j in range(6) if ch.INDEX_LOAD[j + 1] >= bound)
+        f = (bound - ch.INDEX_LOAD[j]) / (ch.INDEX_LOAD[j + 1] - ch.INDEX_LOAD[j])
+        assert row[j] + f * (row[j + 1] - row[j]) <= 2.5074
+
+
+def test_a_transition_over_the_limit_at_the_least_load_is_refused():
+    from reskew.views.liberty import max_load
+
+    t = _rows(10.0)
+    t[6][0] = 2.6
+    with pytest.raises(ValueError, match="at the least load"):
+        max_load([t], 2.5074)

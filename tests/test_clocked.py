@@ -76,20 +76,34 @@ def test_function_levels_just_past_each_threshold(volts, expected, fails):
     assert r.samples == 1 and (not r.passed) is fails
 
 
+def clock_states(function: str, skew: str) -> list[str]:
+    """The data states (A, B) in which the clock moves Y, as `when` texts in binary order: the
+    clock's arc is characterised in each (LS Y = !CLK | f, HS Y = !CLKN & f, f = !(A&B) or !(A|B))."""
+    f = (lambda a, b: not (a and b)) if function == "nand2" else (lambda a, b: not (a or b))
+    live = [(a, b) for a in (0, 1) for b in (0, 1) if (f(a, b) if skew == "hs" else not f(a, b))]
+    return [f"{'' if a else '!'}A&{'' if b else '!'}B" for a, b in live]
+
+
 def clock_arc_problems(name: str, block: str, skew: str) -> list[str]:
-    """What a clocked cell's Liberty block lacks: one clock arc (negative_unate, combinational,
-    unconditioned, both edges), data arcs A and B each with the clock's evaluate level as `when`
-    and `sdf_cond`, and a function that names the clock."""
+    """What a clocked cell's Liberty block lacks: the clock's arc (negative_unate, combinational, both
+    edges) once per data state that lets the clock move Y, unconditioned where there is one such
+    state and conditioned on that state (never on the clock) where there are several; data arcs A
+    and B each with the clock's evaluate level as `when` and `sdf_cond`; a function that names the
+    clock."""
     clk, level = ("CLK", "CLK") if skew == "ls" else ("CLKN", "!CLKN")
+    states = clock_states(name.split("_")[1], skew)
     groups = timing_groups(block)
     clock = [g["text"].split("internal_power")[0] for g in groups if g["related"] == clk]
-    if len(clock) != 1:
-        return [f"{name}: {len(clock)} {clk} -> Y arcs"]
-    problems = [f"{name}: the {clk} arc lacks `{want}`" for want in
+    if len(clock) != len(states):
+        return [f"{name}: {len(clock)} {clk} -> Y arcs, {len(states)} data states move Y"]
+    problems = [f"{name}: a {clk} arc lacks `{want}`" for want in
                 ("timing_sense : negative_unate;", "timing_type : combinational;", "cell_rise", "cell_fall")
-                if want not in clock[0]]
-    if "when :" in clock[0]:
-        problems.append(f"{name}: the {clk} arc has a `when`")
+                for text in clock if want not in text]
+    whens = [re.findall(r'when : "([^"]*)";', text) for text in clock]
+    if len(states) == 1 and whens != [[]]:
+        problems.append(f"{name}: the {clk} arc has a `when` ({whens})")
+    if len(states) > 1 and whens != [[s] for s in states]:
+        problems.append(f"{name}: the {clk} arcs are conditioned on {whens}, not on the data states {states}")
     data = [g for g in groups if g["related"] != clk]
     if {g["related"] for g in data} != {"A", "B"}:
         problems.append(f"{name}: data arcs {sorted(g['related'] for g in data)}")
@@ -116,6 +130,8 @@ def test_liberty_has_the_clock_arcs_and_conditions_the_data_arcs(corner):
 @pytest.mark.parametrize("damage, arc, old, new", [
     ("clock arc positive_unate", "CLK", "timing_sense : negative_unate;", "timing_sense : positive_unate;"),
     ("clock arc conditioned", "CLK", "timing_type : combinational;", 'timing_type : combinational;\n when : "A";'),
+    ("the clock arc conditioned on its clock", "CLK", "timing_type : combinational;",
+     'timing_type : combinational;\n when : "CLK";'),
     ("a data arc's timing when dropped", "A", 'when : "CLK";', ""),
     ("a data arc's sdf_cond dropped", "B", "sdf_cond", "sdf_kond"),
     ("the clock arc renamed away", "CLK", 'related_pin : "CLK";', 'related_pin : "CLKX";'),

@@ -248,8 +248,9 @@ FOOT = "clocked evaluate delay over the unclocked cell: "
 
 def evaluate_delays(lib_text: str) -> dict[str, dict[str, float]]:
     """cell -> {data input: its evaluate-edge delay (ns) at the common point}, for every skewed cell
-    of a Liberty text (LS: cell_fall, HS: cell_rise; index [1][1] is slew 0.0966 ns, load 0.0234 pF);
-    a clocked cell's clock arc is left out."""
+    of a Liberty text (LS: cell_fall, HS: cell_rise; index [1][1] is slew 0.0966 ns, load 0.0234 pF):
+    the greatest over the input's timing groups (its side states, as STA takes them); a clocked
+    cell's clock arc is left out."""
     from reskew.verification.resim import _values, cell_blocks, timing_groups
 
     out = {}
@@ -258,8 +259,12 @@ def evaluate_delays(lib_text: str) -> dict[str, dict[str, float]]:
         if variant[:2] not in ("ls", "hs"):
             continue
         kind = "cell_fall" if variant.startswith("ls") else "cell_rise"
-        out[cell] = {g["related"]: _values(g["text"], kind, 1, 1) for g in timing_groups(block)
-                     if g["related"] not in CLOCK_PINS}
+        delays: dict[str, float] = {}
+        for g in timing_groups(block):
+            if g["related"] not in CLOCK_PINS:
+                v = _values(g["text"], kind, 1, 1)
+                delays[g["related"]] = max(delays.get(g["related"], v), v)
+        out[cell] = delays
     return out
 
 

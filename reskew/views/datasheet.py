@@ -92,7 +92,7 @@ def datasheet(result: dict, layout_png: Path, out: Path, kit: dict | None = None
     lines = [f"at slew {ch.COMMON[0]} ns, load {ch.COMMON[1]} pF:"]
     for e in result["arcs"]:
         p = ch.point(e, *ch.COMMON)
-        when = ch.evaluate_when(info, e["related"])
+        when = ch.arc_when(info, e, result["arcs"])
         lines.append(f"  {e['related']}->{e['output']} ({e['sense'].split('_')[0]}"
                      + (f", when {when}" if when else ", the clock's arc" if e["related"] in ch.clock_pins(info)
                         else "") + "):")

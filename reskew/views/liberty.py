@@ -10,6 +10,7 @@ changes from run to run is `date`.
 from __future__ import annotations
 
 import datetime
+import math
 
 from .. import char as ch
 
@@ -50,9 +51,33 @@ def liberty_function(expr: str) -> str:
 
 
 def sdf_cond(when: str) -> str:
-    """The SDF condition of a one-pin `when` (CLK -> CLK == 1'b1, !CLKN -> CLKN == 1'b0)."""
-    pin = when.lstrip("!")
-    return f"{pin} == 1'b{0 if when.startswith('!') else 1}"
+    """The SDF condition of a `when` that is a product of pins (CLK&!A -> CLK == 1'b1 && A == 1'b0)."""
+    terms = [w.strip() for w in when.split("&")]
+    return " && ".join(f"{w.lstrip('!')} == 1'b{0 if w.startswith('!') else 1}" for w in terms)
+
+
+def max_load(tables, limit: float, slews=ch.INDEX_SLEW, loads=ch.INDEX_LOAD) -> float:
+    """The greatest load (pF) at which none of `tables` (7 x 7 output transitions, ns: every arc,
+    side state and edge of one output) exceeds `limit` at any input slew up to `limit`.  Along a
+    slew row a transition is linear between two table loads (as STA interpolates it), so the
+    bound is the least crossing of `limit` over every row, rounded down to 0.1 fF; the last
+    table load where no row crosses.  A row already over `limit` at the first load has no such
+    load: refused."""
+    bound = loads[-1]
+    for table in tables:
+        for i, s in enumerate(slews):
+            if s > limit + 1e-12:
+                continue
+            row = table[i]
+            if row[0] > limit:
+                raise ValueError(f"an output transition of {row[0]} ns at {loads[0]} pF (input slew {s} ns) is "
+                                 f"over max_transition {limit} ns at the least load")
+            for j in range(len(loads) - 1):
+                if row[j + 1] > limit >= row[j]:
+                    cross = loads[j] + (limit - row[j]) / (row[j + 1] - row[j]) * (loads[j + 1] - loads[j])
+                    bound = min(bound, cross)
+                    break
+    return math.floor(bound * 1e4 + 1e-9) / 1e4 if bound < loads[-1] else loads[-1]
 
 
 def cell_text(r: dict) -> list[str]:
@@ -61,6 +86,7 @@ def cell_text(r: dict) -> list[str]:
     vdd = r["corner"]["vdd"]
     leaks = [(s["vector"], s["leakage"]) for s in r["static"]]
     caps = ch.pin_caps(r)
+    ranges = ch.pin_cap_ranges(r)
     L = [f"cell ({name}) {{", f"  area : {num(info['area'])};",
          f'  cell_footprint : "{info["function"]}";',
          f"  cell_leakage_power : {num(sum(v for _, v in leaks) / len(leaks))};"]
@@ -73,18 +99,24 @@ def cell_text(r: dict) -> list[str]:
         L += [f"  pin ({p}) {{", '    direction : "input";', '    related_power_pin : "VDD";',
               '    related_ground_pin : "VSS";', f"    max_transition : {num(ch.INDEX_SLEW[-1])};",
               f"    capacitance : {num((cr + cf) / 2)};", f"    rise_capacitance : {num(cr)};",
-              f"    fall_capacitance : {num(cf)};", "  }"]
+              f"    fall_capacitance : {num(cf)};"]
+        if p in ranges:     # the least and greatest over the pin's arcs and side states (the kit's form)
+            (rlo, rhi), (flo, fhi) = ranges[p]
+            L += [f"    rise_capacitance_range ({num(rlo)}, {num(rhi)});",
+                  f"    fall_capacitance_range ({num(flo)}, {num(fhi)});"]
+        L.append("  }")
     for o in info["outputs"]:
         L += [f"  pin ({o}) {{", '    direction : "output";', '    related_power_pin : "VDD";',
               '    related_ground_pin : "VSS";']
         if info["logic"].get(o):
             L.append(f'    function : "{liberty_function(info["logic"][o])}";')
-        L += [f"    min_capacitance : {num(ch.INDEX_LOAD[0])};", f"    max_capacitance : {num(ch.INDEX_LOAD[-1])};"]
-        for e in r["arcs"]:
-            if e["output"] != o:
-                continue
+        mine = [e for e in r["arcs"] if e["output"] == o]
+        cap = max_load([ch.table(e, edge, "transition") for e in mine for edge in ("rise", "fall")],
+                       ch.INDEX_SLEW[-1])
+        L += [f"    min_capacitance : {num(ch.INDEX_LOAD[0])};", f"    max_capacitance : {num(cap)};"]
+        for e in mine:
             side = ", ".join(f"{k}={e['side'][k]}" for k in info["inputs"] if k in e["side"]) or "none"
-            when = ch.evaluate_when(info, e["related"])
+            when = ch.arc_when(info, e, r["arcs"])
             cond = [f'  when : "{when}";', f'  sdf_cond : "{sdf_cond(when)}";'] if when else []
             t = [f"/* side inputs held at {side} */", "timing () {", f'  related_pin : "{e["related"]}";',
                  f"  timing_sense : {e['sense']};", "  timing_type : combinational;"] + cond

@@ -3,8 +3,13 @@
 One module per cell: `assign` of each output's function (CellSpec.logic),
 VDD/VSS as inout ports, as in the kit's models; a clocked cell's is written with
 its clock: LS `Y = CLK ? f : 1'b1`, HS `Y = CLKN ? 1'b0 : f`.  The specify block has
-one path per characterised arc, delays (rise, fall) in ns at the report's
-common point (input slew 0.0966 ns, load 0.0234 pF) of the typ library.
+one path per input and output, delays (rise, fall) in ns at the report's
+common point (input slew 0.0966 ns, load 0.0234 pF) of the typ library, from
+the arc's first side state: the first timing group of that input in the
+Liberty.  An arc characterised in several side states has a `when` group per
+state in the Liberty, and STA takes the slowest; the specify path is that first
+state's (gate-level simulation here is for function with typical delays, not
+for timing sign-off, which is STA's on the Liberty).
 """
 
 from __future__ import annotations
@@ -39,7 +44,11 @@ def module_text(result: dict) -> str:
             L.append(f"  assign {o} = {verilog_expr(expr)};" if expr else f"  assign {o} = 1'bx;")
     if result["arcs"]:
         L.append("  specify")
+        done = set()
         for e in result["arcs"]:
+            if (e["related"], e["output"]) in done:    # its first side state only
+                continue
+            done.add((e["related"], e["output"]))
             try:
                 p = ch.point(e, *ch.COMMON)
             except KeyError:
