@@ -414,21 +414,39 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   the load's C·V² on a rise. An output that has not settled (2 % of VDD) before the next edge or the end reruns that
   point with a window twice as long (at most 3 times). Each ngspice runs on one thread (`set num_threads=1` before the
   kit's `.spiceinit`): its default 2 spinning threads made parallel runs about 10x slower on a busy machine.
-- **Arcs** (`reskew/char.py`): every input to every output it can change, side inputs = the first vector (binary
-  order) that sensitises it. The output functions are `CellSpec.logic`; a `.op` of every input vector on the
+- **Arcs** (`reskew/char.py`): every input to every output it can change, **in every side state that sensitises
+  it**: the states of the output's other own inputs (the variables of its function, the clock's included), in
+  binary order; an input that gates none of the output's devices (a pg block's other output's inputs) is held at
+  0, since with ideal sources its value cannot move the arc (`tests/test_side_states.py` ties the own inputs to
+  every cell's transistors). A side state decides which devices conduct and which inner nodes hang on the
+  output, so one arc's delay differs from state to state: on aoi21_ls3_x2 B1 -> Y rise 0.2059 ns with A1 = A2 = 0
+  and 0.2947 ns with A1 = 0, A2 = 1 (typ, 0.0966 ns, 23.4 fF). Until 2026-12-18 only the first sensitising state
+  was characterised, and the unconditioned table of that state, often the fastest, was what STA took (up to 43 %
+  optimistic); now an arc with several states has a timing group per state, each with its `when` and
+  `sdf_cond`, and STA takes the slowest. The output functions are `CellSpec.logic`; a `.op` of every input vector on the
   extracted netlist gives leakage per state and the DC truth table, which must be full swing in every state and equal
   the logic (a layout computing another function, or an intermediate level, fails characterisation). A clocked
   cell's logic includes its clock (LS `!CLK | f`, HS `!CLKN & f`), so its CLK/CLKN → Y arc (combinational,
-  negative_unate) has the data inputs at their evaluate values, and its data arcs carry the clock's evaluate level
+  negative_unate) has the data inputs at their evaluate values (one group per data state that lets the clock move
+  Y, conditioned on that state where there are several), and its data arcs carry the clock's evaluate level
   as `when` (`CLK` / `!CLKN`, with `sdf_cond`).
-- **Liberty** (`reskew/views/liberty.py`): the kit's units, thresholds and 7 × 7 index values; per arc
-  `cell_rise/fall`, `rise/fall_transition`, `internal_power` (energy from VDD per output edge less the load's C·V²
-  on a rise, less the static current), `leakage_power` per state with `when`, input pin capacitance
-  (rise/fall, charge the input edge draws at 0.0966 ns / 23.4 fF over VDD), `function`, area. 5 significant digits.
+- **Liberty** (`reskew/views/liberty.py`): the kit's units, thresholds and 7 × 7 index values; per arc and side
+  state `cell_rise/fall`, `rise/fall_transition`, `internal_power` (energy from VDD per output edge less the load's
+  C·V² on a rise, less the static current), `leakage_power` per state with `when`, input pin capacitance
+  (rise/fall, charge the input edge draws at 0.0966 ns / 23.4 fF over VDD, in the pin's first arc and state, with
+  `rise/fall_capacitance_range` over all its arcs and states, as the kit writes them), `function`, area. 5
+  significant digits. **Each output's `max_capacitance`** is the greatest load at which none of its transition
+  tables (every arc, state and edge, at every input slew up to `max_transition`, linear between table loads as
+  STA interpolates) exceeds `max_transition` (2.5074 ns), rounded down to 0.1 fF (`liberty.max_load`): the kit
+  sets it per pin so, while this library wrote 0.3 pF on every pin until 2026-12-18, where a weak LS3 x1 reset
+  edge reached 6.7 ns at typ and 10.5 ns at slow.
   Corners: typ = mos_tt, VDD, 25 °C; slow = mos_ss, 0.9·VDD, 125 °C; named `rsm_<corner>_<V>V_<T>C` as the kit does.
 - **Verilog** (`reskew/views/verilog.py`): `assign` per output from `CellSpec.logic` (a clocked cell's with its
-  clock: LS `Y = CLK ? ~(A & B) : 1'b1`, HS `Y = CLKN ? 1'b0 : ~(A & B)`), `specify` path delays (rise, fall) of
-  every arc, the clock's included, from the typ results at 0.0966 ns / 23.4 fF.
+  clock: LS `Y = CLK ? ~(A & B) : 1'b1`, HS `Y = CLKN ? 1'b0 : ~(A & B)`), one `specify` path (rise, fall) per
+  input and output, the clock's included, from the typ results at 0.0966 ns / 23.4 fF of the arc's **first side
+  state** (the first timing group of that input in the typ Liberty). Where an arc has several states the path is
+  not the slowest: gate-level simulation here checks function with typical delays (the adder bench); timing is
+  signed off by STA on the Liberty, which holds every state. State-dependent paths (`if (...)`) are not written.
 - **Datasheet** (`reskew/views/datasheet.py`): one PNG page per cell: layout picture, transistor table, truth table,
   area, pin capacitances, delay and transition against load at two slews, leakage per state, and a row against the
   nearest kit cell's Liberty.
