@@ -238,6 +238,14 @@ def _netlist_content(net) -> str:
     return "\n".join(l for l in Path(net).read_text().splitlines() if not l.startswith("*"))
 
 
+# Arcs (each in one side state) of one cell and corner that one ngspice session runs: a two-row pg4
+# block has 87-89, which in one session took over half an hour a corner on one core; split, they
+# run on every core.  Each transient starts from its own operating point with its own sources,
+# load and step options, so a value does not depend on the session it ran in
+# (tests/test_views_char.py: a cell split finer prints the same).  A single-row cell (at most 12)
+# stays in one session.
+ARCS_PER_SESSION = 12
+
 # Bump when the choice of arcs, vectors or points changes (the bench code itself,
 # simulate.py, is hashed whole).
 CHAR_VERSION = "5"
@@ -318,15 +326,18 @@ def characterise(cells: list[dict], corners: list[sim.Corner], out: Path = Path(
         statics = _run([(_job_static, (cell["name"], net, asdict(c), cell["info"]["inputs"],
                                        cell["info"]["outputs"], str(out / "sim")))
                         for cell, net, c, _k, _p in todo], workers, "operating points", progress)
-        jobs, owners = [], []
+        jobs, owners, pending = [], [], {}
         for (cell, net, c, key, path), static in zip(todo, statics):
             info = cell["info"]
             truth = truth_tables(info, static, c.vdd)
             arcs = find_arcs(info, truth, static)
-            jobs.append((_job_arcs, (cell["name"], net, asdict(c),
-                                     [(a.related, a.output, a.side, a.out_at_low, a.out_at_high) for a in arcs],
-                                     points, info["outputs"], str(out / "sim"))))
-            owners.append((cell["name"], c.tag, arcs))
+            for start in range(0, len(arcs), ARCS_PER_SESSION):
+                chunk = arcs[start:start + ARCS_PER_SESSION]
+                jobs.append((_job_arcs, (cell["name"], net, asdict(c),
+                                         [(a.related, a.output, a.side, a.out_at_low, a.out_at_high) for a in chunk],
+                                         points, info["outputs"], str(out / "sim"))))
+                owners.append((cell["name"], c.tag, start, chunk))
+                pending[(c.tag, cell["name"])] = pending.get((c.tag, cell["name"]), 0) + 1
             results[c.tag][cell["name"]] = {
                 "key": key, "cell": cell["name"], "corner": asdict(c), "info": info, "static": static,
                 "truth": {o: [[v, val] for v, val in rows] for o, rows in truth.items()},
@@ -345,19 +356,22 @@ def characterise(cells: list[dict], corners: list[sim.Corner], out: Path = Path(
                 Path(path).write_text(json.dumps(r, indent=1, sort_keys=True))
 
         def done(i, res):
-            name, tag, arcs = owners[i]
-            entries = results[tag][name]["arcs"]     # one per arc and side state, in the arcs' order
+            name, tag, start, arcs = owners[i]
+            # one entry per arc and side state, in the arcs' order; this session ran arcs[start:]
+            entries = results[tag][name]["arcs"][start:start + len(arcs)]
             if len(entries) != len(arcs) or len(res) != len(arcs):
                 raise ReskewError(f"{name} at {tag}: {len(res)} results for {len(arcs)} arcs")
             for a, entry, pts in zip(arcs, entries, res):
                 if (entry["related"], entry["output"], tuple(entry["side"].items())) != (a.related, a.output, a.side):
                     raise ReskewError(f"{name} at {tag}: result of {a.related}->{a.output} {a.side} out of order")
                 entry["points"] += pts
-            save(tag, name)
+            pending[(tag, name)] -= 1
+            if not pending[(tag, name)]:      # cached only whole: every session of the cell and corner
+                save(tag, name)
 
         # The longest sessions first, so that no core is left with one long cell at the end
         # (cost ~ arcs x devices; the netlist's size stands for its devices).
-        order = sorted(range(len(jobs)), key=lambda i: -len(owners[i][2]) * Path(jobs[i][1][1]).stat().st_size)
+        order = sorted(range(len(jobs)), key=lambda i: -len(owners[i][3]) * Path(jobs[i][1][1]).stat().st_size)
         jobs, owners = [jobs[i] for i in order], [owners[i] for i in order]
         errors, failed = [], set()
 

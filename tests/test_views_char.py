@@ -156,6 +156,20 @@ def test_a_cell_alone_prints_as_inside_the_whole_run(cells, fresh, name, tmp_pat
         assert a == b, f"{c.tag}: {first_difference(a, b)}"
 
 
+def test_a_cell_split_into_more_sessions_prints_the_same(cells, fresh, tmp_path, monkeypatch):
+    """A cell's arcs and side states split over several ngspice sessions (as a pg4's are, 12 a session)
+    give the same Liberty block as in one: rsm_aoi22_ls2_x1's 12 arc states run 5 a session here, at typ."""
+    from reskew.views.liberty import cell_text, first_difference
+
+    name = "rsm_aoi22_ls2_x1"
+    cell = next(c for c in cells if c["name"] == name)
+    assert len(fresh[CORNERS[0].tag][name]["arcs"]) == 12 <= ch.ARCS_PER_SESSION
+    monkeypatch.setattr(ch, "ARCS_PER_SESSION", 5)
+    split = ch.characterise([cell], CORNERS[:1], tmp_path, fresh=True, cache=False)
+    a, b = "\n".join(cell_text(fresh[CORNERS[0].tag][name])), "\n".join(cell_text(split[CORNERS[0].tag][name]))
+    assert a == b, first_difference(a, b)
+
+
 def test_one_arc_per_cell_resimulated_within_10_percent(cells, work_dir, out):
     """Every cell: one arc (rotating), one table point (rotating), fresh single-point run, typ."""
     from reskew.verification.resim import resimulate
