@@ -194,3 +194,21 @@ def test_a_foot_delay_just_past_its_limit_is_missed(ratio, missed):
     plain = {"rsm_nand2_ls2_x1": {"A": 0.100, "B": 0.095}}
     found = U.foot_delay_misses(clocked, plain)
     assert (f"{U.FOOT}rsm_nand2_ls2c_x1" in found) is missed
+
+
+def _tiny_liberty(fall_by_state: list[float]) -> str:
+    """A Liberty text of one LS cell whose input A has one timing group per value (side states),
+    cell_fall at index [1][1] (the common point) = that value."""
+    def table(v):
+        rows = ", ".join(f'"{", ".join("%.4f" % (v if (i, j) == (1, 1) else 9.0) for j in range(7))}"' for i in range(7))
+        return f"cell_fall (T) {{\n values ({rows});\n}}"
+    groups = "".join(f'/* side inputs held at B={k % 2}, C={k // 2} */\ntiming () {{\n related_pin : "A";\n'
+                     f'{table(v)}\n}}\n' for k, v in enumerate(fall_by_state))
+    return "library (x) {\n  cell (rsm_nand3_ls2_x1) {\n    pin (Y) {\n" + groups + "    }\n  }\n}\n"
+
+
+@pytest.mark.parametrize("values", [[0.10, 0.13, 0.11], [0.13, 0.10, 0.11], [0.11, 0.10, 0.13]])
+def test_the_evaluate_delay_of_an_input_is_its_slowest_side_state(values):
+    """Unequal delays in several side states of one input, in any order: the figure judged against the
+    unclocked sibling is the greatest (STA's), not the first or the least."""
+    assert U.evaluate_delays(_tiny_liberty(values)) == {"rsm_nand3_ls2_x1": {"A": pytest.approx(0.13)}}
