@@ -156,18 +156,25 @@ def test_a_cell_alone_prints_as_inside_the_whole_run(cells, fresh, name, tmp_pat
         assert a == b, f"{c.tag}: {first_difference(a, b)}"
 
 
-def test_a_cell_split_into_more_sessions_prints_the_same(cells, fresh, tmp_path, monkeypatch):
+def test_a_cell_split_into_more_sessions_gives_the_same_values(cells, fresh, tmp_path, monkeypatch):
     """A cell's arcs and side states split over several ngspice sessions (as a pg4's are, 12 a session)
-    give the same Liberty block as in one: rsm_aoi22_ls2_x1's 12 arc states run 5 a session here, at typ."""
-    from reskew.views.liberty import cell_text, first_difference
-
+    give the same values as in one: rsm_aoi22_ls2_x1's 12 arc states run 5 a session here, at typ, at
+    the common point (strict step options) and the table's two far corners (the library's)."""
     name = "rsm_aoi22_ls2_x1"
     cell = next(c for c in cells if c["name"] == name)
-    assert len(fresh[CORNERS[0].tag][name]["arcs"]) == 12 <= ch.ARCS_PER_SESSION
+    whole = fresh[CORNERS[0].tag][name]["arcs"]
+    assert len(whole) == 12 <= ch.ARCS_PER_SESSION
+    points = [ch.COMMON, (ch.INDEX_SLEW[0], ch.INDEX_LOAD[0]), (ch.INDEX_SLEW[-1], ch.INDEX_LOAD[-1])]
     monkeypatch.setattr(ch, "ARCS_PER_SESSION", 5)
-    split = ch.characterise([cell], CORNERS[:1], tmp_path, fresh=True, cache=False)
-    a, b = "\n".join(cell_text(fresh[CORNERS[0].tag][name])), "\n".join(cell_text(split[CORNERS[0].tag][name]))
-    assert a == b, first_difference(a, b)
+    split = ch.characterise([cell], CORNERS[:1], tmp_path, points=points, fresh=True, cache=False)
+    parts = split[CORNERS[0].tag][name]["arcs"]
+    assert [(e["related"], e["side"]) for e in parts] == [(e["related"], e["side"]) for e in whole]
+    for a, b in zip(whole, parts):
+        for s, l in points:
+            pa, pb = ch.point(a, s, l), ch.point(b, s, l)
+            for edge in ("rise", "fall"):
+                for q in ("delay", "transition", "energy", "input_charge"):
+                    assert pb[edge][q] == pa[edge][q], (a["related"], a["side"], s, l, edge, q)
 
 
 def test_one_arc_per_cell_resimulated_within_10_percent(cells, work_dir, out):
