@@ -55,7 +55,9 @@ def foot_kind(skew: str) -> str:
 
 
 def data_arcs(info: dict) -> list[sim.Arc]:
-    """The data inputs' arcs (first sensitising side vector, the clock at its evaluate level)."""
+    """The data inputs' arcs in every sensitising side state (the clock at its evaluate level).  The
+    committed result (foot.result.yaml) was measured when only the first state was characterised;
+    for the NAND2/NOR2 data inputs it judges there is one state each, so the worst delay is the same."""
     truth = {o: [(v, ch.evaluate(e, v)) for v in ch.vectors(info["inputs"])] for o, e in info["logic"].items()}
     clock = (info.get("clock") or {}).get("pin")
     return [a for a in ch.find_arcs(info, truth) if a.related != clock]

@@ -729,6 +729,12 @@ cell `u_gn_0_0` and six tree levels to `s[15]`), the kit adder's worst path 2.06
 target ≤ 0.75, met. Our reset path is 2.075 ns at typ (3.325 ns slow): the weak edges of the same chain, as long as
 the kit adder's worst path. Of our evaluate path, 0.29 ns is the port `clk` reaching the eight clocked cells' CLK
 pins from the SDC's `sg13g2_buf_1`.
+With the Liberty of every side state (cd36b6c), `make adders` at 8d996ef (2026-12-18, `taskset -c 6,7`, each
+adder on 1 core, beside other runs) gave: both router-clean, kit DRC 0, kit LVS PASS, our evaluate path 1.328 ns
+against the kit adder's 2.069 ns (0.642 ×), reset path 2.060 ns typ (3.304 ns slow), area unchanged; the path
+runs through single-state arcs (the A2 inputs of AOI21/OAI21, the clocked cell's CLK), whose tables did not
+change; each stage's delay moved by 1-2 ps with the new run's loads (its own placement and routing). `reports/adders.md` stays the run at fae45b7, since
+its extraction part was measured on that run's routed adders.
 
 ### After extraction (`make adders-pex`, not in `make test`)
 
