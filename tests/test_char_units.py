@@ -245,3 +245,19 @@ def test_a_transition_over_the_limit_at_the_least_load_is_refused():
     t[6][0] = 2.6
     with pytest.raises(ValueError, match="at the least load"):
         max_load([t], 2.5074)
+
+
+def test_max_load_follows_the_tables_as_printed():
+    """At 5 significant digits 2.399996 ns prints as 2.4: the crossing of the printed values
+    (0.20149999 pF) lies under 0.2015 pF, that of the unrounded ones (0.2015006 pF) over it.  The
+    bound follows what STA reads, 0.2014 pF, and the printed row interpolated there is within the limit."""
+    from reskew.views.liberty import max_load, num
+
+    limit = 2.50749995
+    row = [0.01, 0.5, 0.8, 1.2, 1.8, 2.399996, 3.0]
+    assert num(row[5]) == "2.4"
+    bound = max_load([[row] * 7], limit)
+    assert bound == pytest.approx(0.2014)
+    printed = [float(num(v)) for v in row]
+    at = printed[5] + (bound - 0.18) / 0.12 * (printed[6] - printed[5])
+    assert at <= limit

@@ -61,14 +61,15 @@ def max_load(tables, limit: float, slews=ch.INDEX_SLEW, loads=ch.INDEX_LOAD) -> 
     side state and edge of one output) exceeds `limit` at any input slew up to `limit`.  Along a
     slew row a transition is linear between two table loads (as STA interpolates it), so the
     bound is the least crossing of `limit` over every row, rounded down to 0.1 fF; the last
-    table load where no row crosses.  A row already over `limit` at the first load has no such
-    load: refused."""
+    table load where no row crosses.  The tables are taken as the file prints them (`num`): a
+    crossing of the unrounded values could lie a hair past the printed ones'.  A row already over
+    `limit` at the first load has no such load: refused."""
     bound = loads[-1]
     for table in tables:
         for i, s in enumerate(slews):
             if s > limit + 1e-12:
                 continue
-            row = table[i]
+            row = [float(num(v)) for v in table[i]]
             if row[0] > limit:
                 raise ValueError(f"an output transition of {row[0]} ns at {loads[0]} pF (input slew {s} ns) is "
                                  f"over max_transition {limit} ns at the least load")
@@ -77,7 +78,8 @@ def max_load(tables, limit: float, slews=ch.INDEX_SLEW, loads=ch.INDEX_LOAD) -> 
                     cross = loads[j] + (limit - row[j]) / (row[j + 1] - row[j]) * (loads[j + 1] - loads[j])
                     bound = min(bound, cross)
                     break
-    return math.floor(bound * 1e4 + 1e-9) / 1e4 if bound < loads[-1] else loads[-1]
+    # rounded down (a float a hair under a whole 0.1 fF goes one step lower, never higher)
+    return math.floor(bound * 1e4) / 1e4 if bound < loads[-1] else loads[-1]
 
 
 def cell_text(r: dict) -> list[str]:
