@@ -495,6 +495,8 @@ def parse_verilog(text: str) -> dict[str, Module]:
             raise ViewError(f"module {name} given twice")
         ports = [p.strip() for p in m.group(2).split(",") if p.strip()]
         body = m.group(3)
+        if re.search(r"\bmodule\b", body):
+            raise ViewError(f"module {name} has no endmodule before the next module")
         body_line = clean.count("\n", 0, m.start(3)) + 1
         dirs: dict[str, str] = {}
         paths = []
@@ -958,8 +960,8 @@ def check_limits(liberty) -> Outcome:
                     continue
                 res.judged += 1
                 if worst > mt:
-                    res.fail(f"{where}: {_num(worst)} ns > max_transition {_num(mt)} ns within max_capacitance {_num(mc)} pF "
-                             f"({at})")
+                    res.fail(f"{where}: {_num(worst)} ns > max_transition {_num(mt)} ns within max_capacitance "
+                             f"{_num(mc)} pF ({at})")
         except (ViewError, ValueError) as e:
             res.fail(f"{cell.name}: {e}")
     return res
