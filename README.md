@@ -524,6 +524,25 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
   (the DRC/LVS stage), the LEF is regenerated whole, and every cell is characterised fresh (extraction, operating
   points, every arc at all 49 points, typ and slow): both Liberty files and `lib/rsm.v` must print exactly as
   committed (all but the date line). One column of `reports/signoff.md` per cell; its time is a stage there.
+- **The views against each other** (`reskew/verification/viewcheck.py`, `tests/test_view_checks.py`; its own
+  Liberty parser, function evaluator and Verilog reader, nothing of `reskew/views`, `char.py` or `resim.py`, so a
+  writer's fault is not read back by the same code): (a) every output `function` of each of the four Liberty files,
+  evaluated on every input vector, equals its `rsm.v` module in Icarus (one testbench per file walks every module
+  through every vector with VDD 1, VSS 0; an X/Z level, a missing module, output or vector, or a function that does
+  not parse fails); with the function check after extraction this ties layout, Verilog and Liberty together. (b)
+  every specify path of `lib/rsm.v` and `lib/pg4/rsm.v` equals the typ Liberty's cell_rise / cell_fall of the first
+  timing group of its arc at 0.0966 ns / 0.0234 pF within 6e-5 ns (the 4 printed decimals), with the sign of its
+  timing_sense; every arc has exactly one path and every path an arc; each group's timing_sense is its function's
+  unateness in the related pin in the group's `when` state, which must move the output, and every input the
+  function depends on has a group. (c) within a Liberty file's own limits (input slew up to the related input's
+  max_transition, load up to the output's max_capacitance, each else the library's default) no rise/fall
+  transition exceeds the output's max_transition, the tables read as STA does: linearly interpolated at exactly
+  max_capacitance and at exactly the slew bound; compared exactly (decimal values as written, no rounding). The kit's
+  own sg13g2_stdcell typ and slow files do not meet (c): 23 and 27 of their 81 timed outputs exceed 2.5074 ns at an
+  input slew of 2.5074 ns and a load of max_capacitance (sg13g2_nor2_1 Y 2.696 ns at typ); the test pins that list.
+  Each check is shown to fail on damaged copies of the committed files and on small Liberty texts just past its
+  limits. `tests/test_shared_cases.py` runs the known-answer cases of `../shared/cases` (beside the checkout) with
+  a fixed list of commands; each must exit 0, and a missing case fails.
 - **No cell equals a kit cell** (`reskew/verification/xor.py`): XOR of Activ, GatPoly, Metal1 against every kit cell of
   the same outline; a copied kit cell is shown to be caught.
 - **LEF against GDS** (`reskew/verification/lefcheck.py`): the GDS rebuilt from source is read with KLayout, its nets
