@@ -171,6 +171,18 @@ def test_function_model_output_x_or_z(views, tmp_path, drive, level):
     assert f"gives '{level}'" in res.failures[0]
 
 
+def test_function_cell_missing_or_without_function(views, tmp_path):
+    i, j = cell_span(views["pg4typ"], "rsm_pg4_hs2_x1")
+    res = vc.check_functions(write(tmp_path, "a.lib", views["pg4typ"][:i] + views["pg4typ"][j:]),
+                             SETS["pg4"] / "rsm.v", tmp_path / "w")
+    assert res.failures == ["rsm_pg4_hs2_x1: a Verilog module with no Liberty cell"] and res.judged == 6, \
+        res.summary()
+    lib = edit(views["pg4typ"], cell_span(views["pg4typ"], "rsm_pg4_ls3_x1"),
+               '      function : "!(P3*P2*P1*P0)";\n', "")
+    res = vc.check_functions(write(tmp_path, "b.lib", lib), SETS["pg4"] / "rsm.v", tmp_path / "w")
+    assert res.failures == ["rsm_pg4_ls3_x1 PN: no function"], res.summary()
+
+
 def test_function_model_that_icarus_refuses(views, tmp_path):
     v = edit(views["pg4v"], module_span(views["pg4v"], "rsm_pg4_ls2_x1"), "assign PN = ~(P3&P2&P1&P0);",
              "assign PN = ~(P3&P2&P1&;")

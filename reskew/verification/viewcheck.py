@@ -556,7 +556,12 @@ def read_verilog(path) -> dict[str, Module]:
 # ---- (a) Liberty function against the Verilog model --------------------------
 
 def _cell_outputs(cell: Group) -> tuple[list[str], list[Group]]:
+    """The cell's input pin names and output pin groups (internal pins aside); a pin of another
+    direction or none is a ViewError."""
     ps = pins(cell)
+    for p in ps:
+        if direction(p) not in ("input", "output", "internal"):
+            raise ViewError(f"{cell.name}: pin {p.name} has direction {direction(p)!r}, not judged here")
     ins = [p.name for p in ps if direction(p) == "input"]
     outs = [p for p in ps if direction(p) == "output"]
     return ins, outs
@@ -634,7 +639,7 @@ def check_functions(liberty, verilog, work=None) -> Outcome:
     except ViewError as e:
         res.fail(str(e))
         return res
-    jobs = []  # (cell, module, [(output, tree | None)])
+    jobs = []  # (cell, module, [(output, function text, function tree)])
     lib_cells = cells(lib)
     if not lib_cells:
         res.fail(f"{liberty}: no cell")
@@ -720,7 +725,7 @@ def _point(t: Table, slew: Fraction, load: Fraction, where: str) -> tuple[int, i
     try:
         i, j = t.axes[ks][1].index(slew), t.axes[kl][1].index(load)
     except ValueError:
-        raise ViewError(f"{where}: no index point at {slew} ns / {load} pF") from None
+        raise ViewError(f"{where}: no index point at {_num(slew)} ns / {_num(load)} pF") from None
     return (i, j) if ks == 0 else (j, i)
 
 
