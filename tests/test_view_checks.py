@@ -257,6 +257,23 @@ def test_specify_every_path_from_the_next_load_column(views, tmp_path):
     assert n > 300 and len(res.failures) == n, res.summary()
 
 
+def test_specify_path_from_a_later_state(views, tmp_path):
+    """rsm_aoi21_hs2_x1 B1 -> Y has one group per sensitising side state: its path taken from the
+    second group's values instead of the first's fails (that path alone)."""
+    lib = vc.parse_liberty(views["typ"])
+    cell = next(c for c in vc.cells(lib) if c.name == "rsm_aoi21_hs2_x1")
+    y = next(p for p in vc.pins(cell) if p.name == "Y")
+    groups = [t for t in y.sub("timing") if vc.related_pins(t) == ["B1"]]
+    assert len(groups) >= 2 and all(t.attr("when") for t in groups), "the typ Liberty has one group per state"
+    vals = [[vc.table(t.sub(e)[0], vc.templates(lib)).values[1][1] for e in ("cell_rise", "cell_fall")]
+            for t in groups]
+    assert [f"{float(x):.4f}" for x in vals[0]] != [f"{float(x):.4f}" for x in vals[1]]
+    v = edit_module(views["v"], "rsm_aoi21_hs2_x1", lambda m: re.sub(
+        r"\(B1 -=> Y\) = \([^)]*\);", f"(B1 -=> Y) = ({float(vals[1][0]):.4f}, {float(vals[1][1]):.4f});", m))
+    res = vc.check_specify(write(tmp_path, "a.v", v), SETS["cells"] / TYP)
+    assert len(res.failures) == 1 and res.failures[0].startswith("rsm_aoi21_hs2_x1 (B1 -=> Y)"), res.summary()
+
+
 def test_specify_rise_and_fall_swapped_in_one_path(views, tmp_path):
     where = module_span(views["pg4v"], "rsm_pg4_hs3_x1")
     m = re.search(r"\(P2N -=> G\) = \(([\d.]+), ([\d.]+)\);", views["pg4v"][slice(*where)])
