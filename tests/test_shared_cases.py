@@ -56,3 +56,14 @@ def test_shared_case(case, tmp_path):
         pytest.fail(f"{name}/{script} {' '.join(args)}: no exit after {HANG_S} s")
     assert p.returncode == 0, (f"{name}/{script} {' '.join(args)}: exit {p.returncode}\n"
                                f"{p.stdout[-3000:]}\n{p.stderr[-2000:]}")
+
+
+@pytest.mark.parametrize("missing", ["folder", "file"])
+def test_missing_case_fails(missing, tmp_path, monkeypatch):
+    """Without the cases folder, or with a case folder missing its file, the case test fails."""
+    cases = tmp_path / "cases"
+    if missing == "file":
+        (cases / "c-liberty-function").mkdir(parents=True)
+    monkeypatch.setattr(sys.modules[__name__], "SHARED", cases)
+    with pytest.raises(AssertionError, match=f"no case{' file' if missing == 'file' else 's folder'}"):
+        test_shared_case(CASES[0], tmp_path)
