@@ -171,3 +171,40 @@ def adders_run(tmp_path_factory):
     if missing:
         pytest.fail("the adder flow cannot run: " + "; ".join(missing), pytrace=False)
     return A.run_both(tmp_path_factory.mktemp("adders"), ROOT / "lib", echo=lambda *_: None)
+
+
+# The committed Liberty files the independent check (reskew.verification.libcheck) measures.
+LIBERTY_FILES = ("lib/rsm_typ_1p20V_25C.lib", "lib/rsm_slow_1p08V_125C.lib",
+                 "lib/pg4/rsm_typ_1p20V_25C.lib", "lib/pg4/rsm_slow_1p08V_125C.lib")
+
+
+@pytest.fixture(scope="session")
+def cell_netlists(work_dir, library_built, pg4_built):
+    """The kpex netlist of every cell of both sets in the session's work_dir: the same GDS/CDL files
+    and extraction (cached by content) as the function check's."""
+    from reskew.tools import usable_cpus
+    from reskew.verification.extract import extract_many
+    from reskew.verification.function import function_cells
+
+    cells = function_cells(list(library_built.values()) + list(pg4_built.values()), work_dir)
+    paths = extract_many([(c.name, c.gds, c.cdl, c.out) for c in cells], len(usable_cpus()))
+    return {c.name: p for c, p in zip(cells, paths)}
+
+
+@pytest.fixture(scope="session")
+def liberty_texts():
+    missing = [f for f in LIBERTY_FILES if not (ROOT / f).is_file()]
+    if missing:
+        pytest.fail(f"committed Liberty missing: {missing} (run make lib)", pytrace=False)
+    return {f: (ROOT / f).read_text() for f in LIBERTY_FILES}
+
+
+@pytest.fixture(scope="session")
+def liberty_measured(liberty_texts, cell_netlists, work_dir):
+    """Each committed Liberty file measured once by the independent benches (one ngspice process
+    per cell and corner); the independent check and the fault gate judge texts against it."""
+    import signoff as registry
+    from reskew.verification import libcheck as lc
+
+    with registry.stage("independent Liberty check: every timing group, pin and leakage state of the 4 files"):
+        return {f: lc.measure(liberty_texts[f], cell_netlists, work_dir / "libcheck") for f in LIBERTY_FILES}

@@ -86,7 +86,9 @@ def write_report(path: Path, run: str):
     path.write_text("\n".join(lines) + "\n")
 
 
-SHORT = {"kit DRC M1.b": "DRC", "kit LVS": "LVS", "function after extraction (typ)": "fn", "LEF against GDS": "LEF"}
+SHORT = {"kit DRC M1.b": "DRC", "kit LVS": "LVS", "function after extraction (typ)": "fn", "LEF against GDS": "LEF",
+         "independent Liberty check (typ)": "lib", "Liberty function against the Verilog model": "fnV",
+         "Verilog paths against the typ Liberty": "path"}
 
 
 def fault_table(results: dict) -> list[str]:

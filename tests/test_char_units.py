@@ -100,18 +100,6 @@ def test_input_ramp_corners_lie_on_the_ramp_and_fit_an_alter_line():
     assert max(len(l) for l in deck.splitlines()) < 4000
 
 
-def test_resimulation_tolerance_holds_for_negative_delays():
-    """A fast output under a slow input ramp has a negative 50-50 % delay: the same value
-    fresh must pass, and half of it must not."""
-    from reskew.verification.resim import Finding, Probe
-
-    probe = Probe("c", "A", "Y", (), 0, 1, 6, 0, {})
-    assert Finding(probe, "cell_fall", -0.010664, -0.010664).ok
-    assert Finding(probe, "cell_fall", -0.010664, -0.0105).ok
-    assert not Finding(probe, "cell_fall", -0.010664 / 2, -0.010664).ok
-    assert not Finding(probe, "cell_fall", 0.2, 0.1).ok and Finding(probe, "cell_fall", 0.2, 0.21).ok
-
-
 def test_each_transient_runs_with_its_points_step_options():
     """The table points run with STEP_OPTIONS and the strict points (the common point, where pin
     capacitances come from) with STRICT_OPTIONS; `option` holds until changed, so every transient

@@ -31,7 +31,9 @@ from faults import plant as P
 
 SETS = ((ROOT / "cells.toml", ROOT / "lib"), (ROOT / "cells_pg4.toml", ROOT / "lib" / "pg4"))
 SPECIFIED = ("metal1-spacing-cut", "gate-contact-removed", "inputs-swapped", "gate-cut", "lef-pin-moved",
-             "liberty-delay-halved", "cdl-width-step", "cdl-length-step", "subckt-ports-swapped")
+             "liberty-delay-halved", "cdl-width-step", "cdl-length-step", "subckt-ports-swapped",
+             "liberty-transitions-scaled", "liberty-function-swapped", "verilog-delays-scaled")
+TEXT_VIEWS = {"lef": "rsm.lef", "verilog": "rsm.v"}      # else the typ Liberty
 LVS_ALONE = ("cdl-width-step", "cdl-length-step", "subckt-ports-swapped")
 NAME_MATCHED = ("inputs-swapped", "subckt-ports-swapped")   # only the port-order harness sees them
 P_LIB = ROOT / "lib"
@@ -72,7 +74,7 @@ def _judge(run: FaultRun, fault: str, cell: str, check: str, caught: bool, note:
 
 
 @pytest.fixture(scope="module")
-def fault_run(tmp_path_factory, library_built, pg4_built, kit_rules, work_dir):
+def fault_run(tmp_path_factory, library_built, pg4_built, kit_rules, work_dir, liberty_measured):
     import signoff as registry
     from reskew import char as ch
     from reskew.verification import simulate as sim
@@ -120,7 +122,7 @@ def fault_run(tmp_path_factory, library_built, pg4_built, kit_rules, work_dir):
                     damaged_cdl[(f.id, t.name)] = path
             else:
                 for cell_set, lib in SETS:
-                    view = lib / ("rsm.lef" if f.view == "lef" else f"{ch.library_name(sim.corner('typ'))}.lib")
+                    view = lib / TEXT_VIEWS.get(f.view, f"{ch.library_name(sim.corner('typ'))}.lib")
                     text = view.read_text()
                     names = [t.name for t in applies(f) if t.name in built and _set_of(t.name, pg4_built) == lib]
                     params = {"dx_um": kit_rules.site_width} if f.view == "lef" else {}
@@ -236,6 +238,58 @@ def fault_run(tmp_path_factory, library_built, pg4_built, kit_rules, work_dir):
                     _judge(run, fid, cell, "LEF against GDS", bool(found[cell]),
                            f"LEF check: {found[cell][:1] or 'no problem found'}")
 
+    # ---- the views against each other: Liberty functions against the models, paths against the typ Liberty --
+    from reskew.verification import viewcheck as vc
+
+    def per_cell(outcome, names):
+        """cell -> its failures in a view check's outcome (a failure names its cell first)."""
+        return {n: [f for f in outcome.failures if f.startswith((f"{n} ", f"{n}:"))] for n in names}
+
+    with registry.stage("faults: Liberty functions and Verilog paths against the other view"):
+        typ_name = f"{ch.library_name(sim.corner('typ'))}.lib"
+        for _set, lib in SETS:
+            names = [n for n in targets if _set_of(n, pg4_built) == lib]
+            for chk, outcome in (
+                    ("Liberty function against the Verilog model",
+                     vc.check_functions(lib / typ_name, lib / "rsm.v", out / "views" / lib.name / "function")),
+                    ("Verilog paths against the typ Liberty", vc.check_specify(lib / "rsm.v", lib / typ_name))):
+                for name, bad in per_cell(outcome, names).items():
+                    run.control[(chk, name)] = (outcome.judged > 0 and not bad, bad[:2] or "agrees")
+        for (fid, lib), (view, text) in damaged_text.items():
+            chk = faults[fid].checks[0] if faults[fid].view in ("liberty", "verilog") else None
+            if chk not in ("Liberty function against the Verilog model", "Verilog paths against the typ Liberty"):
+                continue
+            copy = out / fid / lib.name / view.name
+            copy.parent.mkdir(parents=True, exist_ok=True)
+            copy.write_text(text)
+            outcome = (vc.check_functions(copy, lib / "rsm.v", copy.parent / "function")
+                       if chk.startswith("Liberty function") else vc.check_specify(copy, lib / typ_name))
+            planted = [c for (f2, c) in run.planted if f2 == fid and _set_of(c, pg4_built) == lib]
+            for cell, bad in per_cell(outcome, planted).items():
+                _judge(run, fid, cell, chk, bool(bad), f"{chk}: {bad[0] if bad else 'no failure'}")
+
+    # ---- the independent Liberty check: damaged copies judged against the one measurement of the committed
+    # typ file (the simulation depends on the file's structure, groups and states, which no patch changes)
+    from reskew.verification import libcheck as lc
+
+    chk = "independent Liberty check (typ)"
+    with registry.stage("faults: independent Liberty check of the damaged typ Liberty copies"):
+        typ_name = f"{ch.library_name(sim.corner('typ'))}.lib"
+        for _set, lib in SETS:
+            key = str((lib / typ_name).relative_to(ROOT))
+            failed = lc.compare((lib / typ_name).read_text(), liberty_measured[key]).failed_cells()
+            for name in (n for n in targets if _set_of(n, pg4_built) == lib):
+                run.control[(chk, name)] = (name not in failed and "*" not in failed, "agrees" if name not in failed
+                                            else "fails on the committed file")
+        for (fid, lib), (_view, text) in damaged_text.items():
+            if chk not in faults[fid].checks:
+                continue
+            result = lc.compare(text, liberty_measured[str((lib / typ_name).relative_to(ROOT))])
+            for (f2, cell) in run.planted:
+                if f2 == fid and _set_of(cell, pg4_built) == lib:
+                    bad = [str(v) for v in result.failures if v.cell in (cell, "*")]
+                    _judge(run, fid, cell, chk, bool(bad), f"{chk}: {bad[0] if bad else 'no failure'}")
+
     registry.RESULTS["faults"] = {"faults": list(faults.values()), "targets": list(targets),
                                   "caught": dict(run.caught), "planted": dict(run.planted),
                                   "errors": list(run.errors)}
@@ -300,7 +354,9 @@ def test_every_fault_is_planted_on_every_cell_it_applies_to(fault_run):
 def test_the_undamaged_copies_pass_every_check(fault_run):
     """Every undamaged copy passes each check the gate runs (the function check's undamaged run, against
     the committed Liberty, is the sign-off's: tests/test_function_signoff.py, test_double_height.py)."""
-    for chk in ("kit DRC M1.b", "kit LVS", "kit LVS (together)", "LEF against GDS"):
+    for chk in ("kit DRC M1.b", "kit LVS", "kit LVS (together)", "LEF against GDS",
+                "Liberty function against the Verilog model", "Verilog paths against the typ Liberty",
+                "independent Liberty check (typ)"):
         for name in fault_run.targets:
             passed, said = fault_run.control.get((chk, name), (False, "not run"))
             assert passed, f"undamaged {name} fails {chk}: {said}"

@@ -3,12 +3,12 @@
 The committed Liberty (typ and slow) and lib/rsm.v must equal a FRESH
 characterisation of EVERY cell of the set: extraction (shared with the function
 check), operating points and every arc at all 49 table points at both corners,
-printed by the writers (all but the date line).  With the library's step
-options (simulate.STEP_OPTIONS, the common point strict) that is about 2,200
-CPU-s, the largest part of CI on 2 cores.  The LEF is regenerated whole (no
-simulation needed).  One arc of EVERY cell is re-simulated at one rotating
-point of its table (typ) and must agree within 10 % (the re-simulation check
-that the damage test also exercises).
+printed by the writers (all but the date line): every arc in every side state
+(634 arc states a corner), with the library's step options
+(simulate.STEP_OPTIONS, the common point strict), the largest part of CI on 2 cores.  The LEF is regenerated whole (no
+simulation needed).  Whether the Liberty tells the truth about the cells is
+judged apart, by benches that share no code with the characteriser
+(tests/test_liberty_independent.py).
 """
 
 import re
@@ -175,16 +175,6 @@ def test_a_cell_split_into_more_sessions_gives_the_same_values(cells, fresh, tmp
             for edge in ("rise", "fall"):
                 for q in ("delay", "transition", "energy", "input_charge"):
                     assert pb[edge][q] == pa[edge][q], (a["related"], a["side"], s, l, edge, q)
-
-
-def test_one_arc_per_cell_resimulated_within_10_percent(cells, work_dir, out):
-    """Every cell: one arc (rotating), one table point (rotating), fresh single-point run, typ."""
-    from reskew.verification.resim import resimulate
-
-    findings = resimulate(_lib_path(CORNERS[0]).read_text(), cells, CORNERS[0], work_dir, out / "sim")
-    assert {f.probe.cell for f in findings} == {c["name"] for c in cells}
-    bad = [str(f) for f in findings if not f.ok]
-    assert not bad, "\n".join(bad)
 
 
 def test_icarus_and_yosys_read_verilog(out):

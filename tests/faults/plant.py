@@ -15,8 +15,10 @@ import klayout.db as kdb
 
 FAULTS_DIR = Path(__file__).resolve().parent
 LIST = FAULTS_DIR / "faults.toml"
-VIEWS = ("gds", "cdl", "lef", "liberty")
-CHECKS = ("kit DRC M1.b", "kit LVS", "function after extraction (typ)", "LEF against GDS")
+VIEWS = ("gds", "cdl", "lef", "liberty", "verilog")
+CHECKS = ("kit DRC M1.b", "kit LVS", "function after extraction (typ)", "LEF against GDS",
+          "independent Liberty check (typ)", "Liberty function against the Verilog model",
+          "Verilog paths against the typ Liberty")
 DELIBERATE = "# Deliberate test bug:"
 
 
@@ -90,7 +92,7 @@ def plant_gds(fault: Fault, t: Target, out: Path, **params) -> tuple[Path, str]:
 
 
 def plant_text(fault: Fault, text: str, cell: str, **params) -> tuple[str, str]:
-    """A damaged copy of a view's text (CDL, LEF or Liberty) for one cell."""
+    """A damaged copy of a view's text (CDL, LEF, Liberty or Verilog) for one cell."""
     if fault.view == "gds":
         raise ValueError(f"{fault.id} patches a GDS, not a text")
     new, detail = module(fault).plant(text, cell, **params)

@@ -486,12 +486,20 @@ the committed LEF equals the one regenerated from the layouts (whole library, ch
 and cell LEF and ours with no warning; OpenSTA reads both Liberty files with no error or warning and sees every cell;
 each committed Liberty lists exactly the cells of `cells.toml`; Icarus (with and without `-gspecify`) and Yosys read
 `lib/rsm.v`, which has a path for every arc of the typ Liberty. **The committed Liberty files and `lib/rsm.v` are
-compared with a fresh characterisation of every cell** (`--fresh`: nothing from `build/char`; every arc at all 49
-points, leakage per state, pin capacitances, typ and slow; every cell block and the header, all but the date line;
-the whole Verilog file). Each cell's outcome is a column of `reports/signoff.md`; the run's time is a stage there.
-This replaced, on 2026-12-16, a five-cell sample plus a one-point run of every cell, which were what fitted CI's
-60 minutes while the library took ~30 min on 2 cores. **One arc of every cell** (rotating arc and table point) is
-re-simulated fresh at typ and must agree with the committed table within 10 %.
+compared with a fresh characterisation of every cell** (`--fresh`: nothing from `build/char`; every arc in every
+side state at all 49 points, leakage per state, pin capacitances, typ and slow; every cell block and the header, all
+but the date line; the whole Verilog file); `rsm_aoi22_ls2_x1` split over more sessions gives the same values. Each
+cell's outcome is a column of `reports/signoff.md`; the run's time is a stage there. This replaced, on 2026-12-16, a
+five-cell sample plus a one-point run of every cell, which were what fitted CI's 60 minutes while the library took
+~30 min on 2 cores. That comparison only shows that the files are what this code writes today.
+**Whether they tell the truth is judged by benches that share no code with the characteriser**
+(`reskew/verification/libcheck.py`, `tests/test_liberty_independent.py`; see "Sign-off checks"). Until
+2026-12-18 one arc a cell was re-simulated with the characteriser's own bench, which repeats whatever that bench
+measures (a 10-90 % transition measure passed CI); that re-simulation is gone.
+**The pg4 set's Liberty files (`lib/pg4/`) are not characterised afresh in CI**: their 356 arc states a corner took
+12,913 CPU-s (3,268 s on 4 processes, 18d19e8), more than CI's whole 60 minutes on 2 cores. They are judged by the
+independent check (every timing group, pin and leakage state), by the view checks, and by the function check's
+replay of every arc at typ and slow; a stale entry that none of those points reaches would pass.
 
 ## Traps in the kit's tools (measured here)
 
@@ -565,21 +573,27 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
   damaged CDL is compared against the layout netlist the deck extracted from the undamaged layout (the deck's
   `layout_netlist` mode, 0.18 s a cell; the same verdicts as with extraction, `tests/test_lvs_detects.py`). The
   routed blocks go through `run_lvs.py` whole (their top circuit's pins are matched by name).
-- **The fixed list of faults** (`tests/faults/faults.toml`, `tests/test_faults.py`): nine faults, each a patch in
-  `tests/faults/` (a KLayout script on a copy of the GDS, or a text edit of a copy of the CDL, LEF or typ Liberty)
+- **The fixed list of faults** (`tests/faults/faults.toml`, `tests/test_faults.py`): twelve faults, each a patch in
+  `tests/faults/` (a KLayout script on a copy of the GDS, or a text edit of a copy of the CDL, LEF, typ Liberty or
+  Verilog)
   whose first lines say it is a deliberate test bug and what it breaks, planted at a fixed place on every cell of
   both sets it applies to (132 cells; the input swap on the 46 cells whose function or clock makes two inputs
   differ): a Metal1 gap one grid step below M1.b → kit DRC M1.b; the only contact of a node removed, two inputs'
   labels swapped, an nmos gate cut off its pad → kit LVS; the gate cut → the post-extraction function check (typ);
-  a LEF pin's rectangles one site off → LEF against GDS; one delay table halved → the function check of the
-  undamaged cell timed against that Liberty copy (typ); one device's W +1 nm, another's L +1 nm, the first two
-  ports of the `.SUBCKT` line swapped → kit LVS. Each check runs once over all the copies and its verdict is read
+  a LEF pin's rectangles one site off → LEF against GDS; one delay table halved, and every transition table of the
+  cell x1.35 (what a 10-90 % measure writes) → the independent Liberty check (typ), judged against its one
+  measurement of the committed file; AND and OR exchanged in the first output's function (an inverter's negated)
+  → the Liberty function against the Verilog model; every specify delay of the cell x1.3 → the Verilog paths
+  against the typ Liberty; one device's W +1 nm, another's L +1 nm, the first two ports of the `.SUBCKT` line
+  swapped → kit LVS. (Until 2026-12-18 the halved delay was judged by the function check re-run on every undamaged
+  cell against the damaged Liberty; the independent check now compares every table entry kind, and the re-run is
+  gone.) Each check runs once over all the copies and its verdict is read
   per cell: one kit DRC run (`--run_mode=flat`: the same rules; deep mode took 148 s on these 264 small cells,
   flat 16 s) over one layout holding every damaged and every undamaged copy; one deck run over every damaged and
   undamaged layout, each under its own circuit name, the verdict per circuit read from the LVS database
   (`lvs.run_lvs_together`), and the port-order harness for the faults only names show (swapped labels, swapped
   `.SUBCKT` ports) and for the CDL faults (against the extracted layout netlist); one extraction batch for the
-  function check of the damaged layouts; one damaged copy of the LEF and of the Liberty. The undamaged copies
+  function check of the damaged layouts; one damaged copy of the LEF, of the Liberty and of the Verilog. The undamaged copies
   must pass each check. The run prints the fault table (fault x cell -> the checks that caught it); each (fault,
   cell, check) that is not caught is a row of `reports/unmet.md`; the three CDL faults may not escape on any cell.
   No fault code is in `reskew/`: the product has no switch, parameter or variable that plants one.
