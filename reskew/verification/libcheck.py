@@ -823,7 +823,7 @@ def measure_cell(job: dict) -> dict:
         folder = Path(tempfile.mkdtemp(prefix=f"{cell}.", dir=base))
         try:
             vals = _run_ngspice(_deck(job, runs, [] if leak_done else vectors), folder)
-        except ReskewError as exc:           # a failed or hung run, ports that do not match
+        except (ReskewError, OSError) as exc:    # a failed or hung run, no ngspice, ports that do not match
             res["error"] = str(exc)
             return res
         if not leak_done:

@@ -551,7 +551,25 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
   the other metal only, SIZE equal to the prBoundary. Independent of the LEF writer, which works on the drawing's data.
 - **Re-simulation** (`reskew/verification/resim.py`): arcs read back from a Liberty file (related pin, output, the
   side inputs in the comment before each timing group), one table point simulated fresh, cell_rise/cell_fall within
-  10 %. `make test` probes one arc of every cell.
+  10 %. `make test` probes one arc of every cell. It runs the characteriser's own bench, so it repeats whatever
+  that bench measures.
+- **Liberty against independent benches** (`reskew/verification/libcheck.py`, `tests/test_liberty_independent.py`):
+  its own Liberty reader, ngspice decks with `.meas`, `.SUBCKT` port reader and log parsing, sharing no code with
+  `char.py`, `simulate.py` or `resim.py`, on the session's kpex netlists. Every timing group of the four committed
+  files (every arc and side state) at one table point (the file's k-th group at slew index k mod 7, load index
+  (k div 7 + k) mod 7; each pin's first group also at the common point): delays and transitions within
+  max(5 %, 2 ps), internal energy within 10 % + 0.2 fJ (+ 2 % of C·VDD² on a rising output), timing_sense; every
+  pin's rise/fall capacitance (5 %, their difference 1 % of the mean) and capacitance ranges; every leakage state
+  and the cell's mean (5 %). Charges are read from meters (a source's current integrated into a capacitor by the
+  simulator itself), not from `.meas integ` of the sampled current. The tests judge damaged copies of the
+  committed text against the one measurement: each tolerance just inside and just past on each side, a factor of
+  2 on each kind of entry, rise and fall swapped, timing_sense flipped, another side state's tables, transitions
+  x1.35 (10-90 % instead of 20-80 %), a stale table x1.5, a garbled or missing text, a group missing from the
+  measurement or the text, one cell failing among many. Measured agreement, the bench's accuracy against a 2 ps
+  step and the cost (192.7 s wall, 372 CPU-s for the four files on 2 cores) are in the module's docstring. Found
+  with it: the committed internal energies at the fastest slew into heavy loads are off by up to 7.1 fJ (27 %,
+  rsm_pg4_hs3_x1 slow, 0.0186 ns / 0.3 pF; 2.0 % of the load's C·V²), where this bench and its 2 ps reference agree
+  to 0.001 fJ.
 - **Kit LVS, port order included** (`reskew/verification/lvs.py`): KLayout matches the pins of the top circuit by
   name and those of a subcircuit by what they connect to, so the kit's `run_lvs.py` on a cell alone passes a CDL
   whose `.SUBCKT` line lists two ports swapped (measured: `tests/test_lvs_detects.py`), while every consumer that
