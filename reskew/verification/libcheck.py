@@ -159,6 +159,10 @@ SETTLE_NS_PER_PF = 100.0
 SLOW_SETTLE = 1.6           # x at the slow model
 SETTLED = 0.01              # the output within this fraction of VDD of its rail at a window's end
 MAX_RERUNS = 2              # window doublings for a point whose output has not settled
+# ngspice's error control for the transients.  Against the 2 ps reference (module docstring):
+# these, delays 0.36 % / transitions 1.0 %; trtol=2 (chgtol 1e-17) 0.49 % / 1.2 % and 1.8 ps at the
+# slowest slew and least load (the 2 ps floor); chgtol=1e-17 (trtol 1) the same as these at 1.4 x
+# the CPU time; chgtol=1e-15 2.3 % on transitions.
 STEP_OPTIONS = "reltol=2e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-16 trtol=1"
 OP_OPTIONS = "noopiter gminsteps=3"   # the leakage operating points (after every transient)
 WINDOW_STEPS = 40           # step ceiling: the window / WINDOW_STEPS
@@ -208,20 +212,22 @@ _TOKENS = re.compile(r"""
   | (?P<string>"[^"\n]*")
   | (?P<punct>[(){}:;,])
   | (?P<word>[A-Za-z0-9_.+\-!&|*'\[\]]+)
+  | (?P<bad>.)
 """, re.S | re.X)
 
 
 def _tokens(text: str) -> list[tuple[str, str, int]]:
-    out, pos, line = [], 0, 1
-    while pos < len(text):
-        m = _TOKENS.match(text, pos)
-        if not m:
-            raise LibcheckError(f"Liberty: text not understood at line {line}: {text[pos:pos + 40]!r}")
+    """(kind, text, line) of every token but white space; raises on a character no token takes."""
+    out, line, last = [], 1, 0
+    for m in _TOKENS.finditer(text):
         kind = m.lastgroup
-        if kind != "space":
-            out.append((kind, m.group(), line))
-        line += m.group().count("\n")
-        pos = m.end()
+        if kind == "space":
+            continue
+        line += text.count("\n", last, m.start())
+        last = m.start()
+        if kind == "bad":
+            raise LibcheckError(f"Liberty: text not understood at line {line}: {text[m.start():m.start() + 40]!r}")
+        out.append((kind, m.group(), line))
     return out
 
 
@@ -310,7 +316,13 @@ def _number(text: str, where: str) -> float:
 
 
 def _numbers(args: list, where: str) -> list[float]:
-    return [_number(x.strip(), where) for a in args for x in a.split(",") if x.strip()]
+    try:
+        values = [float(x) for a in args for x in a.split(",") if x.strip()]
+    except ValueError:
+        values = [_number(x.strip(), where) for a in args for x in a.split(",") if x.strip()]
+    if not all(map(math.isfinite, values)):
+        raise LibcheckError(f"{where}: a value is not a finite number")
+    return values
 
 
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -568,7 +580,6 @@ def _read_cell(c: Node, index: tuple, k0: int) -> Cell:
                 problem(LibcheckError(f"{where}: internal_power of {key[0]} (when {key[1]}) has no timing group"))
         else:
             problem(LibcheckError(f"{where}: direction '{direction}'"))
-    cell.groups = [g for g in cell.groups]
     return cell
 
 
@@ -1021,7 +1032,6 @@ def compare(lib_text: str, measured: dict) -> CheckResult:
     for name in mcells:
         if name not in lib.cells:
             fail(name, "cell", "measured but not in the text")
-    vdd = lib.vdd
     for name, cell in lib.cells.items():
         for p in cell.problems:
             fail(name, "text", p)
@@ -1039,7 +1049,6 @@ def compare(lib_text: str, measured: dict) -> CheckResult:
         _compare_groups(lib, cell, m, out, fail)
         _compare_pins(lib, cell, m, out, fail)
         _compare_leakage(cell, m, out, fail)
-    del vdd
     return CheckResult(out)
 
 
