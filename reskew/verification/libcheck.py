@@ -111,13 +111,16 @@ points, on one fall_power table at 81.3 % (the rest have |E| under about 0.22 fJ
 factor of 2 on every table of a cell: every cell-corner for rise_power, 255 of 264 for
 fall_power; rise_power and fall_power swapped: every point.
 
-Cost (`python -m reskew.verification.libcheck`, the four committed files, the
-extraction cached): `taskset -c 4,6 .venv/bin/python -m reskew.verification.libcheck
-lib/rsm_typ_1p20V_25C.lib lib/rsm_slow_1p08V_125C.lib lib/pg4/rsm_typ_1p20V_25C.lib
-lib/pg4/rsm_slow_1p08V_125C.lib --pex build/pex` on 2 cores of this 8-core machine
-(other jobs on four other cores) on 2026-12-18: 192.7 s wall, 372 CPU-s (lib/ typ
-68 CPU-s, slow 67, lib/pg4/ typ 112, slow 112).  benches/libcheck_time.py measures it
-with the extraction done first.
+Cost, the four committed files, the extraction done before (in `make test` the function
+check's), on 2 cores of this 8-core machine with other jobs on four other cores,
+2026-12-18:
+  `taskset -c 4,6 .venv/bin/python -m reskew.verification.libcheck lib/rsm_typ_1p20V_25C.lib
+  lib/rsm_slow_1p08V_125C.lib lib/pg4/rsm_typ_1p20V_25C.lib lib/pg4/rsm_slow_1p08V_125C.lib
+  --pex PEX` (PEX: <cell>/<cell>.pex.spice of every cell): 192.7 s wall, 372 CPU-s (lib/
+  typ 68 CPU-s, slow 67, lib/pg4/ typ 112, slow 112; the 256 leakage states of a pg4 cell
+  about 10 CPU-s of its 28);
+  `taskset -c 4,6 .venv/bin/python benches/libcheck_time.py --pex PEX` (load average 3.4
+  to 6.5 during the run): 234.5 s wall, 438.6 CPU-s (benches/libcheck_time.result.yaml).
 """
 
 from __future__ import annotations

@@ -566,7 +566,10 @@ re-simulated fresh at typ and must agree with the committed table within 10 %.
   2 on each kind of entry, rise and fall swapped, timing_sense flipped, another side state's tables, transitions
   x1.35 (10-90 % instead of 20-80 %), a stale table x1.5, a garbled or missing text, a group missing from the
   measurement or the text, one cell failing among many. Measured agreement, the bench's accuracy against a 2 ps
-  step and the cost (192.7 s wall, 372 CPU-s for the four files on 2 cores) are in the module's docstring. Found
+  step and the cost (the four files on 2 cores: 192.7 s wall / 372 CPU-s, and 234.5 s / 438.6 CPU-s on a busier
+  machine, `benches/libcheck_time.py`) are in the module's docstring; `make test TESTS=tests/test_liberty_independent.py`
+  on 3 cores: 81 passed in 662 s, of which drawing and extracting every cell and the measurement (212.6 s) are the
+  setup and the 80 judgements of damaged copies about 74 s. Found
   with it: the committed internal energies at the fastest slew into heavy loads are off by up to 7.1 fJ (27 %,
   rsm_pg4_hs3_x1 slow, 0.0186 ns / 0.3 pF; 2.0 % of the load's C·V²), where this bench and its 2 ps reference agree
   to 0.001 fJ.
