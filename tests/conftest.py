@@ -207,4 +207,4 @@ def liberty_measured(liberty_texts, cell_netlists, work_dir):
     from reskew.verification import libcheck as lc
 
     with registry.stage("independent Liberty check: every timing group, pin and leakage state of the 4 files"):
-        return {f: lc.measure(liberty_texts[f], cell_netlists, work_dir / "libcheck") for f in LIBERTY_FILES}
+        return lc.measure_all(dict(liberty_texts), cell_netlists, work_dir / "libcheck")

@@ -35,33 +35,23 @@ INSIDE, PAST = 0.99, 1.01         # of a tolerance: just inside it, just past it
 # ---- the one measurement ------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def netlists(work_dir, library_built, pg4_built):
-    """The kpex netlist of every cell of both sets, from the session's work_dir: the same
-    GDS/CDL files and extraction (cached by content) as the function check's."""
-    from reskew.tools import usable_cpus
-    from reskew.verification.extract import extract_many
-    from reskew.verification.function import function_cells
-
-    cells = function_cells(list(library_built.values()) + list(pg4_built.values()), work_dir)
-    paths = extract_many([(c.name, c.gds, c.cdl, c.out) for c in cells], len(usable_cpus()))
-    return {c.name: p for c, p in zip(cells, paths)}
+def netlists(cell_netlists):
+    """The kpex netlist of every cell of both sets: the session's (conftest.cell_netlists), the same
+    extraction as the function check's."""
+    return cell_netlists
 
 
 @pytest.fixture(scope="module")
-def texts():
-    missing = [f for f in FILES if not (ROOT / f).is_file()]
-    if missing:
-        pytest.fail(f"committed Liberty missing: {missing} (run make lib)", pytrace=False)
-    return {f: (ROOT / f).read_text() for f in FILES}
+def texts(liberty_texts):
+    assert tuple(liberty_texts) == FILES
+    return liberty_texts
 
 
 @pytest.fixture(scope="module")
-def measured(texts, netlists, work_dir):
-    """Each committed file measured once (one ngspice process per cell and corner)."""
-    import signoff as registry
-
-    with registry.stage("independent Liberty check: every timing group, pin and leakage state of the 4 files"):
-        return {f: lc.measure(texts[f], netlists, work_dir / "libcheck") for f in FILES}
+def measured(liberty_measured):
+    """Each committed file measured once (conftest.liberty_measured: one ngspice process per cell and
+    corner), the measurement the fault gate judges its damaged copies against too."""
+    return liberty_measured
 
 
 @pytest.fixture(scope="module")

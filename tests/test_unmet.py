@@ -227,3 +227,43 @@ def test_adder_ratios_agree_within_two_hundredths(listed, ok):
 def test_each_adder_of_the_proof_not_built_is_missed(built, missing):
     found = U.missed_adders_built(built)
     assert sorted(found) == [f"{U.NOT_BUILT}16-bit radix-{r} MS-CMOS lookahead adder" for r in missing]
+
+
+# ---- internal energies against the independent benches ------------------------------------------------
+
+def test_energy_figures(listed, liberty_texts, liberty_measured):
+    problems = U.compare(listed, U.missed_energies(liberty_texts, liberty_measured), U.ENERGY)
+    assert not problems, "\n".join(problems)
+
+
+def _energy_case(liberty_pj, measured_pj):
+    """A committed file judged against a measurement that differs in one fall_power entry."""
+    from types import SimpleNamespace
+
+    from reskew.verification import libcheck as lc
+
+    v = lc.Verdict("fall_power", "rsm_x", "Y<-A at [0][6]", liberty_pj, measured_pj, 1.0, True)
+    return SimpleNamespace(verdicts=[v])
+
+
+@pytest.mark.parametrize("liberty_fj, missed", [(11.21, True), (11.19, False), (8.79, True), (8.81, False)])
+def test_an_energy_just_past_ten_percent_and_a_fifth_of_a_fj_is_missed(monkeypatch, liberty_fj, missed):
+    """Simulated 10 fJ: the bound is 1.0 + 0.2 fJ on each side (greater and less)."""
+    from reskew.verification import libcheck as lc
+
+    monkeypatch.setattr(lc, "compare", lambda text, m: _energy_case(liberty_fj / 1000, 0.010))
+    found = U.missed_energies({"lib/x.lib": ""}, {"lib/x.lib": {}})
+    assert (f"{U.ENERGY}lib/x.lib" in found) is missed
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_worst_energy_entry_is_the_largest_difference_in_either_order(monkeypatch, order):
+    from types import SimpleNamespace
+
+    from reskew.verification import libcheck as lc
+
+    vs = [lc.Verdict("rise_power", "rsm_a", "p", 0.013, 0.010, 1.0, True),
+          lc.Verdict("fall_power", "rsm_b", "q", 0.0205, 0.010, 1.0, True)]
+    monkeypatch.setattr(lc, "compare", lambda text, m: SimpleNamespace(verdicts=[vs[k] for k in order]))
+    found = U.missed_energies({"lib/x.lib": ""}, {"lib/x.lib": {}})
+    assert found == {f"{U.ENERGY}lib/x.lib": "2 of 2 entries past 10 % + 0.2 fJ; worst 10.5 fJ (rsm_b fall_power q)"}

@@ -562,10 +562,6 @@ replay of every arc at typ and slow; a stale entry that none of those points rea
   extracted (`LayoutToNetlist`: diffusion, GatPoly, Cont, Metal1, Via1, Metal2, names from the Metal1 labels), and
   every macro of the committed `lib/rsm.lef` must match: each PIN's PORT equal to its net's metal per layer, OBS on
   the other metal only, SIZE equal to the prBoundary. Independent of the LEF writer, which works on the drawing's data.
-- **Re-simulation** (`reskew/verification/resim.py`): arcs read back from a Liberty file (related pin, output, the
-  side inputs in the comment before each timing group), one table point simulated fresh, cell_rise/cell_fall within
-  10 %. `make test` probes one arc of every cell. It runs the characteriser's own bench, so it repeats whatever
-  that bench measures.
 - **Liberty against independent benches** (`reskew/verification/libcheck.py`, `tests/test_liberty_independent.py`):
   its own Liberty reader, ngspice decks with `.meas`, `.SUBCKT` port reader and log parsing, sharing no code with
   `char.py`, `simulate.py` or `resim.py`, on the session's kpex netlists. Every timing group of the four committed
@@ -585,7 +581,13 @@ replay of every arc at typ and slow; a stale entry that none of those points rea
   setup and the 80 judgements of damaged copies about 74 s. Found
   with it: the committed internal energies at the fastest slew into heavy loads are off by up to 7.1 fJ (27 %,
   rsm_pg4_hs3_x1 slow, 0.0186 ns / 0.3 pF; 2.0 % of the load's C·V²), where this bench and its 2 ps reference agree
-  to 0.001 fJ.
+  to 0.001 fJ. **Not mended**: the characteriser takes the supply's charge by `.meas integ` of the sampled current;
+  a meter as here would mend it, but every table would move and the library take a fresh characterisation
+  (about 18,000 CPU-s with the pg4 set), which did not fit the session that found it. Until then the energy
+  tolerance carries its term of 2 % of C·VDD², and a factor of 2 on an internal energy under about 0.22 fJ is not
+  told from the truth (caught at 96 % of checked points for rise_power, 81 % for fall_power). Also found: the
+  reset delay of rsm_nor6_ls2_x2 (slow) grows with how long its input was held, 0.235 to 0.261 ns for 3.4 to 103 ns;
+  the table's 0.2406 ns holds for the characteriser's window, so STA is optimistic after a long hold.
 - **Kit LVS, port order included** (`reskew/verification/lvs.py`): KLayout matches the pins of the top circuit by
   name and those of a subcircuit by what they connect to, so the kit's `run_lvs.py` on a cell alone passes a CDL
   whose `.SUBCKT` line lists two ports swapped (measured: `tests/test_lvs_detects.py`), while every consumer that
