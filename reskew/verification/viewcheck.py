@@ -208,16 +208,21 @@ def parse_liberty(text: str) -> Group:
     return lib
 
 
-def read_liberty(path) -> Group:
+def _read(path, parse):
+    """A view file parsed, every failure (unreadable, unparsed) a ViewError naming the file."""
     path = Path(path)
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as e:
         raise ViewError(f"cannot read {path}: {e}") from None
     try:
-        return parse_liberty(text)
+        return parse(text)
     except ViewError as e:
         raise ViewError(f"{path}: {e}") from None
+
+
+def read_liberty(path) -> Group:
+    return _read(path, parse_liberty)
 
 
 # ---- Liberty: boolean functions ----------------------------------------------
@@ -542,15 +547,7 @@ def parse_verilog(text: str) -> dict[str, Module]:
 
 
 def read_verilog(path) -> dict[str, Module]:
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as e:
-        raise ViewError(f"cannot read {path}: {e}") from None
-    try:
-        return parse_verilog(text)
-    except ViewError as e:
-        raise ViewError(f"{path}: {e}") from None
+    return _read(path, parse_verilog)
 
 
 # ---- (a) Liberty function against the Verilog model --------------------------
