@@ -156,8 +156,11 @@ class LibertyArc:
 
 def liberty_arcs(cell: str, corner: sim.Corner, slew_ns: float = ARC_SLEW_NS, load_pf: float = ARC_LOAD_PF,
                  lib_dir: Path | None = None) -> list[LibertyArc]:
-    """Every timing arc of `cell` in the committed Liberty of `corner` (lib/**/rsm_<corner tag>.lib),
-    its delays and transitions at a point of the tables (read with resim's Liberty readers)."""
+    """Every timing arc of `cell` in the committed Liberty of `corner` (lib/**/rsm_<corner tag>.lib), in
+    its first side state (the arc's first timing group), its delays and transitions at a point of the
+    tables (read with resim's Liberty readers).  The other states' groups are judged by the independent
+    Liberty check (libcheck): replaying all 87-89 of a pg4 made its run 2,048 ns long, and from the
+    first replayed phase on no sampled level followed the inputs (measured at typ and slow)."""
     from .. import char as ch
     from .resim import _values, timing_groups
 
@@ -168,8 +171,11 @@ def liberty_arcs(cell: str, corner: sim.Corner, slew_ns: float = ARC_SLEW_NS, lo
         if cell not in blocks:
             continue
         i, j = _point(ch.INDEX_SLEW, slew_ns, f"{f}: {cell}"), _point(ch.INDEX_LOAD, load_pf, f"{f}: {cell}")
-        arcs = []
+        arcs, seen = [], set()
         for g in timing_groups(blocks[cell]):
+            if (g["related"], g["output"]) in seen:
+                continue
+            seen.add((g["related"], g["output"]))
             try:
                 times = {edge: (_values(g["text"], f"cell_{edge}", i, j), _values(g["text"], f"{edge}_transition", i, j))
                          for edge in ("rise", "fall")}

@@ -528,8 +528,10 @@ replay of every arc at typ and slow; a stale entry that none of those points rea
   replayed as it was characterised (side inputs held, input toggled, slew 0.0966 ns, load 0.108 pF: a point of the
   tables), and each output edge's 50 % delay must be within 1.10 x the Liberty's: a dead finger of a folded device,
   or a dead device in one row of a two-row cell, leaves the levels right and only the time wrong. Measured over
-  the 132 cells (892 arc edges a corner, when the Liberty held one side state an arc; every state is replayed now,
-  990 arc states a corner): healthy 0.974–1.009 at typ, 0.978–1.010 at slow; with one nmos gate cut
+  the 132 cells (892 arc edges a corner; each arc is replayed in its first side state, the Liberty's first group
+  of it: replaying all 87-89 states of a pg4 made its run 2,048 ns long, and from the first replayed phase on
+  no sampled level followed the inputs, measured 2026-12-18; the other states are judged by the independent
+  check): healthy 0.974–1.009 at typ, 0.978–1.010 at slow; with one nmos gate cut
   that the levels do not see, two fingers or two rows ≥ 1.22, three fingers (nand3 x2) 1.13, four fingers (nand4
   x2) 1.06, which no bound tells from a healthy cell (those three cells are rows of `reports/unmet.md`).
   The transient's step ceiling is 50 ps (every input corner is a breakpoint): against ngspice's default 10 ps it
