@@ -357,7 +357,7 @@ def characterise(cells: list[dict], corners: list[sim.Corner], out: Path = Path(
 
         def done(i, res):
             name, tag, start, arcs = owners[i]
-            # one entry per arc and side state, in the arcs' order; this session ran arcs[start:]
+            # one entry per arc and side state, in the arcs' order; this ngspice run held arcs[start:]
             entries = results[tag][name]["arcs"][start:start + len(arcs)]
             if len(entries) != len(arcs) or len(res) != len(arcs):
                 raise ReskewError(f"{name} at {tag}: {len(res)} results for {len(arcs)} arcs")
