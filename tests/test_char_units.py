@@ -78,26 +78,56 @@ def test_bad_views_and_corners_are_one_line_exit_2():
 
 
 def test_input_ramp_corners_lie_on_the_ramp_and_fit_an_alter_line():
-    """The related input's PWL: RAMP_DIV + 1 corners on each linear ramp (they bound the
-    step along it) and strictly increasing times; ngspice silently ignores a much longer
-    `alter` line (measured: one of 6,500 characters did not take)."""
+    """The related input's PWL of each transient: its start level, then RAMP_DIV + 1 corners on
+    one linear ramp (they bound the step along it), strictly increasing times; ngspice silently
+    ignores a much longer `alter` line (measured: one of 6,500 characters did not take)."""
     import pytest
 
     from reskew.verification import simulate as sim
 
     pt = sim._Point(0.6408, 0.0234, 5.0)
-    pwl = sim._input_pwl(pt, 1.2)
-    times = [t for t, _ in pwl]
-    assert all(b > a for a, b in zip(times, times[1:]))
-    assert len(pwl) == 2 * (sim.RAMP_DIV + 1) + 1
-    for t, x in pwl:
-        if sim.T1 <= t <= sim.T1 + pt.ramp:
-            assert x == pytest.approx(1.2 * (t - sim.T1) / pt.ramp, abs=1e-9)
-        elif pt.t2 <= t <= pt.t2 + pt.ramp:
-            assert x == pytest.approx(1.2 * (1 - (t - pt.t2) / pt.ramp), abs=1e-9)
+    for edge, (start, end) in (("rise", (0.0, 1.2)), ("fall", (1.2, 0.0))):
+        pwl = sim._input_pwl(pt, 1.2, edge)
+        times = [t for t, _ in pwl]
+        assert all(b > a for a, b in zip(times, times[1:]))
+        assert len(pwl) == sim.RAMP_DIV + 2
+        assert pwl[0] == (0.0, start) and pwl[-1] == pytest.approx((sim.T1 + pt.ramp, end))
+        for t, x in pwl[1:]:
+            assert x == pytest.approx(start + (end - start) * (t - sim.T1) / pt.ramp, abs=1e-9)
     deck = sim.arc_session("folded_inv", Path(__file__).parent / "cases" / "netlists" / "folded_inv.spice", sim.corner("typ"),
                            [(sim.Arc("A", "Y", (), 1, 0), [pt])], ["Y"])
     assert max(len(l) for l in deck.splitlines()) < 4000
+
+
+def test_each_edge_starts_from_the_operating_point_of_its_own_state():
+    """Two transients a point, one an input edge; each input source starts at its edge's start
+    level (so the transient's operating point is the settled state before the edge), and every
+    operating point is reached by gmin stepping (OP_OPTIONS) before the first one."""
+    from reskew.verification import simulate as sim
+
+    pt = sim._Point(0.0966, 0.0234, 5.0)
+    deck = sim.arc_session("folded_inv", Path(__file__).parent / "cases" / "netlists" / "folded_inv.spice",
+                           sim.corner("typ"), [(sim.Arc("A", "Y", (), 1, 0), [pt])], ["Y"]).splitlines()
+    trans = [i for i, l in enumerate(deck) if l.startswith("tran ")]
+    assert len(trans) == 2
+    alters = [next(l for l in reversed(deck[:i]) if l.startswith("alter @vin_A[pwl]")) for i in trans]
+    assert alters[0].startswith("alter @vin_A[pwl] = [ 0n 0 ") and alters[1].startswith("alter @vin_A[pwl] = [ 0n 1.2 ")
+    assert deck.index(f"option {sim.OP_OPTIONS}") < deck.index("op")
+    assert not any(" integ " in l for l in deck), "charges come from the meters, not from .meas integ"
+
+
+def test_a_meter_reading_takes_its_resistors_share_out():
+    """The charge into a meter: its capacitor's change plus the mean reading over its resistor."""
+    import pytest
+
+    from reskew.verification import simulate as sim
+
+    i_static = 2e-9                                   # A held through the resistor: V = I R
+    v0 = i_static * sim.METER_OHM
+    ns, q = 40.0, 3e-14
+    v1 = v0 + q / sim.METER_FARAD                     # 30 fC more on the capacitor
+    assert sim._meter_charge(v0, v1, ns) == pytest.approx(q + (v0 + v1) / 2 / sim.METER_OHM * ns * 1e-9, rel=1e-12)
+    assert sim._meter_charge(v0, v0, ns) == pytest.approx(i_static * ns * 1e-9, rel=1e-9)
 
 
 def test_each_transient_runs_with_its_points_step_options():
@@ -114,13 +144,13 @@ def test_each_transient_runs_with_its_points_step_options():
     deck = sim.arc_session("folded_inv", Path(__file__).parent / "cases" / "netlists" / "folded_inv.spice",
                            sim.corner("typ"), work, ["Y"]).splitlines()
     trans = [i for i, l in enumerate(deck) if l.startswith("tran ")]
-    assert len(trans) == 3
-    assert [deck[i - 1] for i in trans] == [f"option {sim.STEP_OPTIONS}", f"option {sim.STRICT_OPTIONS}",
-                                            f"option {sim.STEP_OPTIONS}"]
+    assert len(trans) == 6              # two a point, one an input edge
+    assert [deck[i - 1] for i in trans] == [f"option {sim.STEP_OPTIONS}"] * 2 + [f"option {sim.STRICT_OPTIONS}"] * 2 \
+        + [f"option {sim.STEP_OPTIONS}"] * 2
     one = sim.arc_session("folded_inv", Path(__file__).parent / "cases" / "netlists" / "folded_inv.spice",
                           sim.corner("typ"), [(work[0][0], [work[0][1][1]])], ["Y"]).splitlines()
     i = next(i for i, l in enumerate(one) if l.startswith("tran "))
-    assert one[i - 1] == f"option {sim.STRICT_OPTIONS}" and one[i] == deck[trans[1]]
+    assert one[i - 1] == f"option {sim.STRICT_OPTIONS}" and one[i] == deck[trans[2]]
 
 
 # ---- every sensitising side state ------------------------------------------------------------------

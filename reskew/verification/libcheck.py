@@ -641,12 +641,13 @@ def _pwl(points: list) -> str:
 
 @dataclass
 class _Run:
-    """One transient: a group at one table point."""
+    """A group at one table point: two transients, one an input edge (1: the related input
+    rises, 2: it falls), each from the operating point of the state before its edge."""
     group: int          # position in the job's groups
     point: tuple        # (i, j)
     slew: float
     load: float
-    settle: float       # ns after each ramp
+    settle: float       # ns after the ramp
     tag: str = ""
 
     @property
@@ -654,18 +655,14 @@ class _Run:
         return self.slew * RAMP_PER_SLEW
 
     @property
-    def t_fall(self) -> float:
+    def t_end(self) -> float:
         return T0_NS + self.ramp + self.settle
 
     @property
-    def t_end(self) -> float:
-        return self.t_fall + self.ramp + self.settle
-
-    @property
     def marks(self) -> tuple:
-        """ns: where each window starts and ends: the rise starts, the fall starts, the end
-        (END_GAP_NS before the transient's last point)."""
-        return T0_NS, self.t_fall, self.t_end - END_GAP_NS
+        """ns: where each transient's window starts (its ramp) and ends (END_GAP_NS before
+        the transient's last point)."""
+        return T0_NS, self.t_end - END_GAP_NS
 
 
 def _vector_name(vec: dict, order: list) -> str:
@@ -702,7 +699,12 @@ def _deck(job: dict, runs: list, vectors: list) -> str:
     # the meter at the operating point's current (V = I R), a constant the reading takes out.
     for src, m in [("vsup", "m_sup")] + [(f"vi_{p.lower()}", f"m_{p.lower()}") for p in inputs]:
         lines += [f"f{m} 0 {m} {src} 1", f"c{m} {m} 0 {METER_C:g}", f"r{m} {m} 0 {METER_R:g}"]
-    lines += [".control", "set numdgt=9"]
+    # Every operating point (each transient's start and the leakage states) by gmin stepping
+    # (noopiter) rather than by Newton from the previous solution: in some states the
+    # leakage-set inner nodes of rsm_pg4_hs3_x1 (slow) have two solutions, and Newton from the
+    # state before stopped on the other one (5.8 % more leakage, reltol 1e-6 or 2e-4 alike); a
+    # fresh ngspice's op, and these, agree within 1e-5 whatever the order.
+    lines += [".control", "set numdgt=9", f"option {OP_OPTIONS}"]
 
     def hold(pin, val):
         return f"alter @vi_{pin.lower()}[pwl] = [ 0 {_fmt(val * v)} 1n {_fmt(val * v)} ]"
@@ -714,30 +716,25 @@ def _deck(job: dict, runs: list, vectors: list) -> str:
         lines += [hold(p, val) for p, val in g["side"]]
         lines += [f"alter cl_{o.lower()} = {_fmt(least)}p" for o in outputs if o != g["output"]]
         lines.append(f"alter cl_{out} = {_fmt(r.load)}p")
-        wave = [(0, 0), (T0_NS, 0), (T0_NS + r.ramp, v), (r.t_fall, v), (r.t_fall + r.ramp, 0), (r.t_end, 0)]
-        lines.append(f"alter @vi_{rel}[pwl] = [ {_pwl(wave)} ]")
-        tmax = r.t_end / WINDOW_STEPS
-        lines.append(f"tran {_fmt(min(tmax, r.ramp) / 20)}n {_fmt(r.t_end)}n 0 {_fmt(tmax)}n")
         t = r.tag
         i_in, o_v = f"v(in_{rel})", f"v(out_{out})"
-        for e, edge in enumerate(("rise", "fall"), 1):
+        for e, edge in ((1, "rise"), (2, "fall")):
+            start, end = (0.0, v) if edge == "rise" else (v, 0.0)
+            wave = [(0, start), (T0_NS, start), (T0_NS + r.ramp, end), (r.t_end, end)]
+            lines.append(f"alter @vi_{rel}[pwl] = [ {_pwl(wave)} ]")
+            tmax = r.t_end / WINDOW_STEPS
+            lines.append(f"tran {_fmt(min(tmax, r.ramp) / 20)}n {_fmt(r.t_end)}n 0 {_fmt(tmax)}n")
             a, b = (lo, hi) if edge == "rise" else (hi, lo)
             lines += [
                 f"meas tran s{e}_{t} trig {i_in} val={_fmt(a)} {edge}=1 targ {i_in} val={_fmt(b)} {edge}=1",
-                f"meas tran d{e}_{t} trig {i_in} val={_fmt(mid)} {edge}=1 targ {o_v} val={_fmt(mid)} cross={e}",
-                f"meas tran x{e}_{t} trig {o_v} val={_fmt(lo)} cross={e} targ {o_v} val={_fmt(hi)} cross={e}"]
-        for n, at in enumerate(r.marks):
-            lines += [f"meas tran v{n}_{t} find {o_v} at={_fmt(at)}n",
-                      f"meas tran q{n}_{t} find v(m_sup) at={_fmt(at)}n",
-                      f"meas tran c{n}_{t} find v(m_{rel}) at={_fmt(at)}n"]
-        lines.append("destroy all")
-    # Leakage: an operating point per input state, each reached by gmin stepping (noopiter) rather
-    # than by Newton from the previous state's solution: in some states the leakage-set inner nodes
-    # of rsm_pg4_hs3_x1 (slow) have two solutions, and Newton from the state before stopped on
-    # the other one (5.8 % more leakage, reltol 1e-6 or 2e-4 alike); a fresh ngspice's op, and
-    # these, agree within 1e-5 whatever the order.
-    if vectors:
-        lines.append(f"option {OP_OPTIONS}")
+                f"meas tran d{e}_{t} trig {i_in} val={_fmt(mid)} {edge}=1 targ {o_v} val={_fmt(mid)} cross=1",
+                f"meas tran x{e}_{t} trig {o_v} val={_fmt(lo)} cross=1 targ {o_v} val={_fmt(hi)} cross=1"]
+            for n, at in zip("ab", r.marks):
+                lines += [f"meas tran v{n}{e}_{t} find {o_v} at={_fmt(at)}n",
+                          f"meas tran q{n}{e}_{t} find v(m_sup) at={_fmt(at)}n",
+                          f"meas tran c{n}{e}_{t} find v(m_{rel}) at={_fmt(at)}n"]
+            lines.append("destroy all")
+    # Leakage: an operating point per input state.
     for n, vec in enumerate(vectors):
         lines += [hold(p, vec[p]) for p in inputs]
         lines += ["op", f"let lk_{n} = -i(vsup)", f"print lk_{n}", "destroy all"]
@@ -771,37 +768,44 @@ def _run_ngspice(deck: str, folder: Path) -> dict:
 
 
 def _edge_results(vals: dict, r: _Run, vdd: float, static: tuple, job: dict) -> dict:
-    """The output edges of one run: {'rise'|'fall': {delay, transition, energy}, 'charge':
-    {'rise'|'fall': C}, 'direction'}; raises LibcheckError on a missing or wrong result."""
+    """The output edges of one run (its two transients): {'rise'|'fall': {delay, transition,
+    energy}, 'charge': {'rise'|'fall': C}, 'direction'}; raises LibcheckError on a missing or
+    wrong result.  `static`: the supply's static current after the input rose, after it fell."""
     t = r.tag
-    need = [f"{q}{e}_{t}" for q in "sdx" for e in (1, 2)] + [f"{q}{n}_{t}" for q in "vqc" for n in range(3)]
+    need = [f"{q}{e}_{t}" for q in "sdx" for e in (1, 2)] + [f"{q}{n}{e}_{t}" for q in "vqc" for n in "ab"
+                                                             for e in (1, 2)]
     miss = [n for n in need if n not in vals]
     if miss:
         raise LibcheckError(f"no result {', '.join(miss[:4])} (the output may not switch)")
-    level = [vals[f"v{n}_{t}"] for n in range(3)]
+    # the output at the start and the end of transient 1 (input rises) and 2 (input falls)
+    level = {(n, e): vals[f"v{n}{e}_{t}"] for n in "ab" for e in (1, 2)}
     rail = lambda x: 1 if x > (1 - SETTLED) * vdd else 0 if x < SETTLED * vdd else None
-    if None in map(rail, level):
-        raise _Unsettled("output at " + " / ".join(f"{x:.4f}" for x in level) + " V at the windows' ends")
-    if rail(level[0]) == rail(level[1]) or rail(level[2]) != rail(level[0]):
+    if None in (rail(level["a", 1]), rail(level["a", 2])):
+        raise LibcheckError(f"the operating point before an edge holds the output at {level['a', 1]:.4f} / "
+                            f"{level['a', 2]:.4f} V, not at a rail")
+    if None in (rail(level["b", 1]), rail(level["b", 2])):
+        raise _Unsettled(f"output at {level['b', 1]:.4f} / {level['b', 2]:.4f} V at the windows' ends")
+    if (rail(level["a", 1]) == rail(level["b", 1]) or rail(level["a", 2]) != rail(level["b", 1])
+            or rail(level["b", 2]) != rail(level["a", 1])):
         raise LibcheckError("the output does not follow the input (levels "
-                            + ", ".join(f"{x:.3f}" for x in level) + " V)")
+                            + ", ".join(f"{level[n, e]:.3f}" for e in (1, 2) for n in "ab") + " V)")
     for e in (1, 2):
         if abs(vals[f"s{e}_{t}"] * 1e9 - r.slew) > 1e-3 * r.slew + 1e-6:
             raise LibcheckError(f"input slew {vals[f's{e}_{t}'] * 1e9:.6g} ns, {r.slew} wanted (an alter that did "
                                 "not take)")
-    first = "rise" if level[1] > level[0] else "fall"
+    first = "rise" if level["b", 1] > level["a", 1] else "fall"
     out = {"direction": first, "charge": {}}
+    window = r.marks[1] - r.marks[0]
     for e, edge_in in ((1, "rise"), (2, "fall")):
-        a, b = r.marks[e - 1], r.marks[e]
         edge_out = first if e == 1 else ("fall" if first == "rise" else "rise")
-        drawn = -_metered(vals[f"q{e - 1}_{t}"], vals[f"q{e}_{t}"], b - a)   # C, from the supply
-        drawn -= static[e - 1] * (b - a) * 1e-9                          # less the static current after the edge
+        drawn = -_metered(vals[f"qa{e}_{t}"], vals[f"qb{e}_{t}"], window)   # C, from the supply
+        drawn -= static[e - 1] * window * 1e-9                           # less the static current after the edge
         energy = drawn * vdd
         if edge_out == "rise":
-            energy -= r.load * 1e-12 * (level[e] - level[e - 1]) * vdd  # less the load's charge x VDD
+            energy -= r.load * 1e-12 * (level["b", e] - level["a", e]) * vdd  # less the load's charge x VDD
         out[edge_out] = {"delay": vals[f"d{e}_{t}"] * 1e9, "transition": abs(vals[f"x{e}_{t}"]) * 1e9,
                          "energy": energy * 1e12}
-        out["charge"][edge_in] = abs(_metered(vals[f"c{e - 1}_{t}"], vals[f"c{e}_{t}"], b - a))
+        out["charge"][edge_in] = abs(_metered(vals[f"ca{e}_{t}"], vals[f"cb{e}_{t}"], window))
     return out
 
 

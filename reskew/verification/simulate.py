@@ -7,13 +7,15 @@ each copy's own supply source.  Ports of the extracted netlist are connected
 by name (kpex reorders them).
 
 `simulate_arc` runs every (slew, load) point of an arc in ONE ngspice process
-(`arc_session`): one copy of the cell, its load and input ramp altered
+(`arc_session`): one copy of the cell, its load and input source altered
 between transients, so the models load once per arc and every point gets its
-own window and steps.  The input rises at T1 and falls at T2, so both output
-edges of the arc come from one transient.  Steps: see EDGE_DIV below (fine
-only around the output edges, located by a first coarse pass).  The window
-is checked: if an output has not settled to within 2 % of its rail before
-the next edge or the end, that point is rerun with a window twice as long.
+own window and steps.  Each point runs two transients, one an input edge, each
+starting from the DC operating point of the state before its edge (an input
+held for ever: the inner nodes of a series stack where leakage leaves them).
+Charges (supply, input) come from charge meters the simulator integrates, not
+from `.meas integ` (see METER_FARAD).  Steps: ngspice's error control with the
+options below.  The window is checked: if an output has not settled to within
+2 % of its rail by the end, that point is rerun with a window twice as long.
 
 `static_bench` is one `.op` with one copy per input vector: leakage from each
 copy's VDD source and the DC output levels (the cell's truth table as the
@@ -191,7 +193,7 @@ class _Point:
     """One (slew, load) point of an arc."""
     slew: float
     load: float
-    settle: float                 # ns after each input ramp
+    settle: float                 # ns after the input ramp
     tries: int = 0                # settle-window doublings
     result: dict | None = None
     fixed_step: float | None = None   # reference runs: this ceiling everywhere, default options
@@ -199,7 +201,7 @@ class _Point:
 
     @property
     def options(self) -> str | None:
-        """The step options of this point's transient (None: ngspice's defaults)."""
+        """The step options of this point's transients (None: ngspice's defaults)."""
         if self.fixed_step:
             return None
         return STRICT_OPTIONS if self.strict else STEP_OPTIONS
@@ -209,34 +211,57 @@ class _Point:
         return self.slew / (SLEW_HI - SLEW_LO)
 
     @property
-    def t2(self) -> float:
-        return T1 + self.ramp + self.settle
-
-    @property
     def tend(self) -> float:
-        return self.t2 + self.ramp + self.settle
+        """ns: the end of each of the point's two transients (one input edge each)."""
+        return T1 + self.ramp + self.settle
 
     @property
     def tmax(self) -> float:
         return self.fixed_step or self.tend / IDLE_STEPS
 
 
-def _input_pwl(pt: _Point, v: float) -> list[tuple[float, float]]:
-    """The related input: low, a linear rise at T1, high, a linear fall at t2; each ramp
-    with RAMP_DIV corners on its line (breakpoints that bound the step along it)."""
-    pairs = [(0.0, 0.0)]
-    for t0, a, b in ((T1, 0.0, v), (pt.t2, v, 0.0)):
-        for i in range(int(RAMP_DIV) + 1):
-            f = i / RAMP_DIV
-            pairs.append((t0 + f * pt.ramp, a + (b - a) * f))
+def _input_pwl(pt: _Point, v: float, edge: str) -> list[tuple[float, float]]:
+    """The related input of one transient: held at its start level (the operating point the
+    transient starts from), then ONE linear ramp at T1 ('rise': 0 -> v, 'fall': v -> 0) with
+    RAMP_DIV corners on its line (breakpoints that bound the step along it)."""
+    a, b = (0.0, v) if edge == "rise" else (v, 0.0)
+    pairs = [(0.0, a)]
+    for i in range(int(RAMP_DIV) + 1):
+        f = i / RAMP_DIV
+        pairs.append((T1 + f * pt.ramp, a + (b - a) * f))
     return pairs
+
+
+# Charge meters.  The charge a source delivers over a window is read from a capacitor that a
+# current-controlled current source charges with that source's current: the simulator integrates
+# it step by step with the circuit's own integration method, so the meter holds what the
+# circuit's capacitances received.  `.meas integ` of the sampled current does not (it joins the
+# time points by straight lines): with this bench's coarse steps away from the edges it put
+# rsm_pg4_hs3_x1's P3N->G rise energy (slow, 0.0186 ns / 0.3 pF) 7 fJ off.  The resistor gives
+# the meter node a DC path (the operating point puts it at I x METER_OHM); `_meter_charge` takes
+# the resistor's share out.
+METER_FARAD, METER_OHM = 1e-12, 1e9     # 1 V a pC; time constant 1 ms, far beyond a window
+END_NS = 0.001                          # end readings this long before the transient's end
+# Every operating point (the static currents and the start of each transient) by gmin stepping
+# rather than by Newton from the previous solution: a state whose inner nodes are set by
+# leakage alone can have two solutions, and which one Newton finds would then depend on the
+# transient before (the session's order).
+OP_OPTIONS = "noopiter gminsteps=3"
 
 
 def arc_session(cell: str, netlist: Path, c: Corner, work: list, outputs: list) -> str:
     """ONE deck (one ngspice process) for several arcs of a cell: `work` is a list of
     (arc, points).  Every input has its own source and every output its own load;
     between transients the sources of the arc's inputs, the load and the step options
-    are altered, so the models load once per cell and corner."""
+    are altered, so the models load once per cell and corner.
+
+    Each point runs two transients, one a input edge, each from the DC operating point of
+    the state before its edge (the related input held at its start level for ever, as an
+    input of a block that has been steady): a series stack's inner nodes are then where
+    leakage leaves them.  A single transient whose input rises and, some nanoseconds later,
+    falls again starts the second edge from a state that depends on that hold (the reset
+    edge of rsm_nor6_ls2_x1, typ, 0.0186 ns / 1 fF: 0.176 ns after a 4 ns hold, 0.203 ns
+    from the operating point)."""
     text = Path(netlist).read_text()
     ports = subckt_ports(text, cell)
     v = c.vdd
@@ -245,16 +270,21 @@ def arc_session(cell: str, netlist: Path, c: Corner, work: list, outputs: list) 
     conn = {"VSS": "0", "VDD": "vdd0"}
     for p in inputs:
         conn[p] = f"in_{p}"
-        lines.append(f"Vin_{p} in_{p} 0 PWL(0 0 1n 0 2n {v})")
+        lines.append(f"Vin_{p} in_{p} 0 PWL(0 0 1n 0)")
     for o in outputs:
         conn[o] = f"out_{o}"
         lines.append(f"Cl_{o} out_{o} 0 1f")
     lines += ["Vdd0 vdd0 0 {vdd}", _instance("dut0", cell, ports, conn)]
+    # charge meters of the supply and of every input source (current out of the source's +
+    # terminal into the meter node)
+    for name, src in [("vdd", "Vdd0")] + [(f"in_{p}", f"Vin_{p}") for p in inputs]:
+        lines += [f"Fq_{name} 0 q_{name} {src} -1", f"Cq_{name} q_{name} 0 {METER_FARAD:g}",
+                  f"Rq_{name} q_{name} 0 {METER_OHM:g}"]
     # Operating points converge under reltol, which both settings share; each transient
     # sets its own step options (the last `option` holds until changed).
     if not all(pt.fixed_step for _a, pts in work for pt in pts):
         lines.append(f".option {STEP_OPTIONS}")
-    lines.append(".control")
+    lines += [".control", "set numdgt=10", f"option {OP_OPTIONS}"]
     lo, hi, mid = SLEW_LO * v, SLEW_HI * v, 0.5 * v
     for j, (arc, pts) in enumerate(work):
         src, out = f"vin_{arc.related}", f"out_{arc.output}"
@@ -270,24 +300,33 @@ def arc_session(cell: str, netlist: Path, c: Corner, work: list, outputs: list) 
                   f"alter @{src}[pwl] = [ 0 0 1n 0 ]", "op", f"let ilow_{j} = i(vdd0)", f"print ilow_{j}",
                   "destroy all"]
         for k, pt in enumerate(pts):
-            t2, tend = pt.t2, pt.tend
-            pwl = " ".join(f"{t:.7g}n {x:.6g}" for t, x in _input_pwl(pt, v))
-            lines += [f"alter cl_{arc.output} = {pt.load}p", f"alter @{src}[pwl] = [ {pwl} ]"]
-            if pt.options:
-                lines.append(f"option {pt.options}")
-            lines += [f"tran {pt.tmax / 10:.5g}n {tend:.7g}n 0 {pt.tmax:.5g}n"]
-            for n, (ein, eout, t0, t1) in enumerate((("rise", e1, T1, t2), ("fall", e2, t2, tend)), 1):
+            lines.append(f"alter cl_{arc.output} = {pt.load}p")
+            for n, (ein, eout) in enumerate((("rise", e1), ("fall", e2)), 1):
+                pwl = " ".join(f"{t:.7g}n {x:.6g}" for t, x in _input_pwl(pt, v, ein))
+                lines.append(f"alter @{src}[pwl] = [ {pwl} ]")
+                if pt.options:
+                    lines.append(f"option {pt.options}")
+                lines.append(f"tran {pt.tmax / 10:.5g}n {pt.tend:.7g}n 0 {pt.tmax:.5g}n")
                 a, b = (lo, hi) if eout == "rise" else (hi, lo)
+                t0, t1 = T1, pt.tend - END_NS
                 tag = f"{n}_{j}_{k}"
                 lines += [f"meas tran d{tag} trig v(in_{arc.related}) val={mid} {ein}=1 targ v({out}) val={mid} {eout}=1",
                           f"meas tran t{tag} trig v({out}) val={a} {eout}=1 targ v({out}) val={b} {eout}=1",
-                          f"meas tran q{tag} integ i(Vdd0) from={t0:.7g}n to={t1:.7g}n",
-                          f"meas tran qi{tag} integ i({src}) from={t0:.7g}n to={t1:.7g}n",
-                          f"meas tran v{tag} find v({out}) at={t1 - 0.001:.7g}n",
-                          f"meas tran w{tag} find v({out}) at={t0:.7g}n"]
-            lines.append("destroy all")
+                          f"meas tran qa{tag} find v(q_vdd) at={t0:.7g}n",
+                          f"meas tran qb{tag} find v(q_vdd) at={t1:.7g}n",
+                          f"meas tran ia{tag} find v(q_in_{arc.related}) at={t0:.7g}n",
+                          f"meas tran ib{tag} find v(q_in_{arc.related}) at={t1:.7g}n",
+                          f"meas tran v{tag} find v({out}) at={t1:.7g}n",
+                          f"meas tran w{tag} find v({out}) at={t0:.7g}n",
+                          "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def _meter_charge(v_start: float, v_end: float, ns: float) -> float:
+    """C: the charge into a meter between two readings `ns` apart: its capacitor's change and,
+    through its resistor, the mean of the two readings over the time."""
+    return METER_FARAD * (v_end - v_start) + 0.5 * (v_start + v_end) / METER_OHM * ns * 1e-9
 
 
 def point_key(slew: float, load: float) -> tuple[float, float]:
@@ -320,19 +359,30 @@ def simulate_arcs(cell: str, netlist: Path, c: Corner, arcs: list, points: list,
         log = run_ngspice(arc_session(cell, netlist, c, todo, outputs), out)
         m = _measures(log)
         rows = [int(x) for x in re.findall(r"No\. of Data Rows : (\d+)", log)]
-        want = sum(2 + len(pts) for _a, pts in todo)
+        want = sum(2 + 2 * len(pts) for _a, pts in todo)    # two operating points, two transients a point
         if len(rows) != want:
             raise ReskewError(f"{cell}: {len(rows)} analyses ran for {want} ({c.tag})")
         i = 0
         for j, (arc, pts) in enumerate(todo):
-            tran_rows, i = rows[i + 2:i + 2 + len(pts)], i + 2 + len(pts)
+            tran_rows, i = rows[i + 2:i + 2 + 2 * len(pts)], i + 2 + 2 * len(pts)
             e1_rise = arc.out_at_high > arc.out_at_low
-            for k, (pt, n_rows) in enumerate(zip(pts, tran_rows)):
-                if n_rows < len(_input_pwl(pt, v)):      # an alter that did not take
-                    raise ReskewError(f"{cell}: {n_rows} time points for the {len(_input_pwl(pt, v))} corners "
-                                      f"of the input (slew {pt.slew}, load {pt.load}, {c.tag})")
-                settled = all(f"v{n}_{j}_{k}" in m and abs(m[f"v{n}_{j}_{k}"] - want_v) <= 0.02 * v
-                              for n, want_v in ((1, v if e1_rise else 0.0), (2, 0.0 if e1_rise else v)))
+            for k, pt in enumerate(pts):
+                for n, n_rows in enumerate(tran_rows[2 * k:2 * k + 2], 1):
+                    if n_rows < len(_input_pwl(pt, v, "rise")):      # an alter that did not take
+                        raise ReskewError(f"{cell}: {n_rows} time points for the {len(_input_pwl(pt, v, 'rise'))} "
+                                          f"corners of the input (slew {pt.slew}, load {pt.load}, {c.tag})")
+                # output levels: (start, end) of transient 1 (input rises) and 2 (input falls)
+                want_levels = {1: (0.0, v) if e1_rise else (v, 0.0), 2: (v, 0.0) if e1_rise else (0.0, v)}
+                miss = [f"{q}{n}_{j}_{k}" for q in ("d", "t", "qa", "qb", "ia", "ib", "v", "w") for n in (1, 2)
+                        if f"{q}{n}_{j}_{k}" not in m]
+                started = all(f"w{n}_{j}_{k}" in m and abs(m[f"w{n}_{j}_{k}"] - want_levels[n][0]) <= 0.02 * v
+                              for n in (1, 2))
+                if not started:
+                    raise ReskewError(f"{cell}: {arc.related}->{arc.output} at {c.tag} (slew {pt.slew}, load "
+                                      f"{pt.load}): the operating point before an edge does not hold the output "
+                                      f"at its rail")
+                settled = all(f"v{n}_{j}_{k}" in m and abs(m[f"v{n}_{j}_{k}"] - want_levels[n][1]) <= 0.02 * v
+                              for n in (1, 2))
                 if not settled:
                     if pt.tries >= MAX_SETTLE_TRIES:
                         raise ReskewError(f"{cell}: {arc.related}->{arc.output} output never settles at {c.tag} "
@@ -340,8 +390,6 @@ def simulate_arcs(cell: str, netlist: Path, c: Corner, arcs: list, points: list,
                     pt.settle *= 2
                     pt.tries += 1
                     continue
-                miss = [f"{q}{n}_{j}_{k}" for q in ("d", "t", "q", "qi", "v", "w") for n in (1, 2)
-                        if f"{q}{n}_{j}_{k}" not in m]
                 if miss:
                     raise ReskewError(f"{cell}: measure(s) {miss} failed for {arc.related}->{arc.output} "
                                       f"at slew {pt.slew}, load {pt.load}, {c.tag}")
@@ -360,19 +408,21 @@ def simulate_arc(cell: str, netlist: Path, c: Corner, arc: Arc, points: list, ou
 def _point_result(m: dict, k: str, pt: _Point, e1_rise: bool, v: float, static: tuple) -> dict:
     """static: VDD source current (A, ngspice's sign) with the input high, low."""
     edges = {}
-    for n, (t0, t1) in ((1, (T1, pt.t2)), (2, (pt.t2, pt.tend))):
+    window = pt.tend - END_NS - T1            # ns, the same in both transients
+    for n in (1, 2):
         eout = ("rise" if e1_rise else "fall") if n == 1 else ("fall" if e1_rise else "rise")
         # Charge drawn from VDD in the window, less the static current of the state after
         # the edge (an operating point: the current at the window's end would still hold
-        # the tail of a slow edge)
-        q = -(m[f"q{n}_{k}"] - static[n - 1] * (t1 - t0) * 1e-9)
+        # the tail of a slow edge; ngspice's sign: negative out of the supply)
+        q = _meter_charge(m[f"qa{n}_{k}"], m[f"qb{n}_{k}"], window) + static[n - 1] * window * 1e-9
         energy = q * v * 1e12                      # pJ
         if eout == "rise":
             # the charge that went into the load (its C V^2 is switching power); the
             # swing actually reached in the window, so a not quite settled edge is fair
             energy -= pt.load * (m[f"v{n}_{k}"] - m[f"w{n}_{k}"]) * v
         edges[eout] = {"delay": m[f"d{n}_{k}"] * 1e9, "transition": m[f"t{n}_{k}"] * 1e9,
-                       "energy": energy, "input_charge": abs(m[f"qi{n}_{k}"]),
+                       "energy": energy,
+                       "input_charge": abs(_meter_charge(m[f"ia{n}_{k}"], m[f"ib{n}_{k}"], window)),
                        "input_edge": "rise" if n == 1 else "fall"}
     return {"slew": pt.slew, "load": pt.load, **edges}
 
