@@ -15,8 +15,7 @@ large numbers at heavy loads), and in fJ; input charge relative.
 
     .venv/bin/python benches/char_accuracy.py [--jobs N]
 (the reference runs take most of the time; they are cached under build/char_accuracy/
-by netlist and step, so a change of the fast settings re-runs only the fast side; delete
-that folder when settle_window changes)
+by netlist, step and the bench's source (simulate.py), so a change of the bench re-runs both sides)
 """
 import argparse
 import hashlib
@@ -64,9 +63,10 @@ def _case(cell, corner_name, mode):
     arc = ch.find_arcs(info, ch.truth_tables(info, static, c.vdd), static)[0]
     points = [(s, l) for s in ch.INDEX_SLEW for l in ch.INDEX_LOAD]
     cache = OUT / "char_accuracy" / f"{cell['name']}_{c.tag}_{arc.related}{arc.output}_ref.json"
-    key = hashlib.sha256((net.read_text() + json.dumps(REFERENCE_STEP)).encode()).hexdigest()
+    key = hashlib.sha256((net.read_text() + json.dumps(REFERENCE_STEP)).encode()
+                         + Path(sim.__file__).read_bytes()).hexdigest()
     if mode == "ref" and cache.is_file() and json.loads(cache.read_text())["key"] == key:
-        return json.loads(cache.read_text())["result"]     # the reference depends on the netlist only
+        return json.loads(cache.read_text())["result"]     # the reference depends on the netlist and the bench
     t = time.perf_counter()
     if mode == "fast":
         res = sim.simulate_arc(cell["name"], net, c, arc, points, info["outputs"], OUT / "sim",

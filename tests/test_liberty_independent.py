@@ -194,7 +194,7 @@ def _boundary(text, lib, measured, kind, pick):
             if not pick(mv, lib.index_2[j]):
                 continue
             tol = (lc.time_tolerance(mv) if kind in TIMING_KINDS
-                   else lc.energy_tolerance(mv, lib.index_2[j], lib.vdd, edge))
+                   else lc.energy_tolerance(mv))
             small, m, _names = first_cells(text, measured, k + 1, lib)
             out = []
             for sign in (+1, -1):
@@ -357,7 +357,7 @@ def test_a_factor_of_2_on_one_table_fails_where_the_value_is_above_the_floor(tex
             i, j = point_of(lib, cell.name, n)
             mv = m["cells"][cell.name]["groups"][g.key]["points"][f"{i},{j}"][edge][q]
             floor = (lc.TIME_ABS_NS if kind in TIMING_KINDS
-                     else lc.energy_tolerance(0.0, lib.index_2[j], lib.vdd, edge))
+                     else lc.energy_tolerance(0.0))
             if abs(mv) > 2 * floor:
                 res = lc.compare(scale_table(texts[TYP], cell.name, n, kind, 2.0), m)
                 assert res.failures and {(v.kind, v.cell, v.where.split(" at [")[0]) for v in res.failures} == \

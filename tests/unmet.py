@@ -416,30 +416,3 @@ def missed_adders_built(built_radices=None) -> dict[str, str]:
 
 
 FAMILIES = FAMILIES + (NOT_BUILT,)
-
-
-# ---- the characteriser's internal energies against the independent benches ------------------------
-
-ENERGY = "internal energy against the independent bench: "
-
-
-def missed_energies(texts: dict, measured: dict) -> dict[str, str]:
-    """Per committed Liberty file: the internal-energy entries (rise_power, fall_power at the points
-    reskew.verification.libcheck checks) that differ from its benches by more than ENERGY_REL of the
-    simulated energy + ENERGY_ABS_PJ, the check's tolerance without its allowance of a share of the
-    load's C V^2 (which the characteriser's `.meas integ` of the supply current needs)."""
-    from reskew.verification import libcheck as lc
-
-    out = {}
-    for f, text in sorted(texts.items()):
-        vs = [v for v in lc.compare(text, measured[f]).verdicts
-              if v.kind in ("rise_power", "fall_power") and v.liberty is not None and v.measured is not None]
-        bad = [v for v in vs if abs(v.liberty - v.measured) > lc.ENERGY_REL * abs(v.measured) + lc.ENERGY_ABS_PJ]
-        if bad:
-            w = max(bad, key=lambda v: abs(v.liberty - v.measured))
-            out[f"{ENERGY}{f}"] = (f"{len(bad)} of {len(vs)} entries past 10 % + 0.2 fJ; worst "
-                                   f"{abs(w.liberty - w.measured) * 1000:.1f} fJ ({w.cell} {w.kind} {w.where})")
-    return out
-
-
-FAMILIES = FAMILIES + (ENERGY,)

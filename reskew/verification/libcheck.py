@@ -55,12 +55,17 @@ the cells of all the files given in one pool of processes (`measure_all`), one t
 each (`set num_threads=1` before the kit's .spiceinit, OMP_NUM_THREADS=1), each in its
 own run folder.  Every input has its own source, the side inputs held at the comment's
 values; the group's output carries the point's load, every other output the least
-table load (index_2[0]).  The related input rises at T0_NS and falls once the output
-has settled, so one transient gives both output edges.  Windows: each ramp is followed
-by SETTLE_NS + SETTLE_NS_PER_PF x load (x SLOW_SETTLE at mos_ss); the output must be
-within 1 % of its rail at the end of each window, else the point runs again with the
-windows doubled (at most MAX_RERUNS times).  Steps: ngspice's own error control with
-STEP_OPTIONS, the step ceiling the transient's length / WINDOW_STEPS, the ramps'
+table load (index_2[0]).  Two transients a point, one an input edge: the related
+input held at its start level (low, then high) rises or falls once at T0_NS, and each
+transient starts from the DC operating point of that state, the state of an input held
+for ever (Static timing takes a table for every edge whatever the input's history; the
+inner nodes of a series stack settle by leakage while an input is held, and the reset
+edge of a NOR6 after a few nanoseconds' hold is up to 15 % faster than from the settled
+state).  Window: the ramp is followed by SETTLE_NS + SETTLE_NS_PER_PF x load (x
+SLOW_SETTLE at mos_ss); the output must be at its rail (within 1 %) at the window's end
+and at the other rail at its start, else the point runs again with the window doubled
+(at most MAX_RERUNS times) or fails.  Steps: ngspice's own error control with
+STEP_OPTIONS, the step ceiling the transient's length / WINDOW_STEPS, the ramp's
 corners as breakpoints.  Charges come from meters (each source's current into a
 capacitor the simulator integrates step by step), not from `.meas integ` of the
 sampled current.  Internal energy of an output edge: the charge the supply delivers
@@ -69,58 +74,49 @@ over the edge's window, less the supply's static current in the state after the 
 load's charge over the swing reached in the window (load x swing x VDD).  Leakage:
 an operating point per input state, reached by gmin stepping (OP_OPTIONS).
 
-Accuracy of the bench, against the same bench with a 2 ps step ceiling and reltol 1e-5
-(chgtol 1e-18 or 1e-19): 29 groups of 6 cell-corners (rsm_nor3_ls3_x1 at typ and slow,
-rsm_aoi21_ls3_x2, rsm_nor6_ls2_x1 and rsm_nand2_hs3c_x1 at slow, rsm_pg4_ls2_x1 at typ;
-each group at its check point and at the common point, 58 points): delays within
-0.36 %, transitions within 1.0 %, internal energy within 0.002 fJ, input charge within
-0.005 %; rsm_nor3_hs2_x1 C->Y (typ) at 1.263 and 2.5074 ns / 1 fF, where the 2 ps floor
-holds: within 0.74 ps.
+Accuracy of the bench: benches/libcheck_accuracy.py runs a few cell-corners' groups with
+these settings and with a 2 ps step ceiling and reltol 1e-5, chgtol 1e-18 (its result
+file has the figures).  Before every edge started from its own operating point (until
+2026-12-18), the same comparison on 29 groups of 6 cell-corners gave delays within
+0.36 %, transitions 1.0 %, internal energy 0.002 fJ, input charge 0.005 %.
 
-Agreement with the committed files (the characteriser's benches; every group of the
-four files of 2026-12-18 at its check point: 2 x 634 groups of lib/, 2 x 356 of
-lib/pg4/; 2,816 points an entry kind), the greatest relative difference where the
-relative part of the tolerance governs, and the entry nearest its tolerance:
-  cell_rise        2.21 % (rsm_nor6_ls2_x2 C->Y, slow, 0.0186 ns / 1 fF); 0.44 x its tolerance
-  cell_fall        0.59 %; 0.14 x
-  rise_transition  2.04 % (rsm_pg4_hs2_x1 G3N->G, slow, 0.3294 ns / 1 fF); 0.41 x
-  fall_transition  0.96 %; 0.19 x
-  capacitance      1.56 % (a range's greatest, from check-point charges), rise and fall
-                   0.28 %; 0.31 x; rise - fall 0.25 % of the mean (0.25 x)
+Agreement with the committed files (the characteriser's benches of 2026-12-18, every edge
+from its operating point, charges from meters; every group of the four files at its check
+point: 2 x 634 groups of lib/, 2 x 356 of lib/pg4/; 2,816 points an entry kind; measured
+by this module's measure_all on the kpex netlists of a build of those files' layouts), the
+greatest relative difference where the relative part of the tolerance governs, and the
+entry nearest its tolerance:
+  cell_rise        1.01 % (rsm_nor3_hs2_x1 C->Y, slow, 2.5074 ns / 1 fF); 0.33 x its tolerance
+  cell_fall        0.45 %; 0.14 x
+  rise_transition  0.98 % (rsm_inv_ls2_x1, slow, 2.5074 ns / 39 fF); 0.20 x
+  fall_transition  1.05 % (rsm_aoi22_ls3_x1 A2->Y, slow, 2.5074 ns / 39 fF); 0.21 x
+  capacitance      rise - fall 0.28 x its tolerance (rsm_nand4_ls3_x1 A, slow)
   leakage          2.60 % (rsm_pg4_hs3_x1, slow, a state whose inner nodes are set by
                    leakage alone); 0.52 x
-  rise_power       7.09 fJ (27 %) the most (rsm_pg4_hs3_x1 P3N->G, slow, 0.0186 ns /
-                   0.3 pF); 0.72 x
-  fall_power       0.57 fJ the most (rsm_nand2_hs3c_x2, typ, 0.6408 ns / 0.18 pF); 0.68 x
-The rsm_nor6_ls2_x2 rise is the reset edge after the input was held high for a window:
-its stack's inner nodes settle by leakage, so that delay grows with the hold (0.2354,
-0.2423, 0.2517, 0.2608 ns for the windows of 3.4, 8, 23, 103 ns; the Liberty's
-0.2406 ns is the characteriser's window's).
+  rise_power       0.515 fJ (2.1 %) the most (rsm_nand4_ls2_x2 A->Y, slow); 0.20 x
+  fall_power       0.222 fJ the most (rsm_pg4_hs2_x1 P3N->G, slow); 0.78 x (the same
+                   cell's 0.214 fJ against 0.090 fJ at 0.0186 ns / 1 fF, where the two
+                   benches' windows differ and the inner nodes still move by leakage)
+Before (the characteriser's `.meas integ` and a reset edge after a window's hold): rise
+energies up to 7.09 fJ off (27 %, rsm_pg4_hs3_x1 P3N->G, slow, 0.0186 ns / 0.3 pF), and the
+rsm_nor6_ls2_x2 reset delay grew with the hold (0.2354 to 0.2608 ns for 3.4 to 103 ns).
 
-Internal energy tolerance (`energy_tolerance`): ENERGY_REL of the simulated energy +
-ENERGY_ABS_PJ, + on a rising output ENERGY_LOAD_FRAC of the load's C VDD^2.  The
-internal energy of a rising output is the small difference between what the supply
-delivered and the load's C V^2; where the two benches disagree most (the fastest slew
-into the heaviest loads) this bench agrees with its 2 ps reference to 0.001 fJ while the
-committed table differs by up to 7.09 fJ = 2.0 % of C V^2 (1.22 % beyond the relative
-and absolute parts): the characteriser integrates the sampled supply current.  So: 10 %
-+ 0.2 fJ + 2 % of C V^2 on a rise (the worst point at 0.72 of it), 10 % + 0.2 fJ on a
-fall (no load charge through the supply; the worst at 0.68).  What it still catches,
-over the same 2,816 points: a factor of 2 on one rise_power table at 96.2 % of the
-points, on one fall_power table at 81.3 % (the rest have |E| under about 0.22 fJ); a
-factor of 2 on every table of a cell: every cell-corner for rise_power, 255 of 264 for
-fall_power; rise_power and fall_power swapped: every point.
+Internal energy tolerance (`energy_tolerance`): ENERGY_REL (10 %) of the simulated energy
++ ENERGY_ABS_PJ (0.15 fJ), on every edge and load (until 2026-12-18 a rising output also
+had 2 % of the load's C VDD^2, which the characteriser's `.meas integ` needed: up to 7 fJ
+at 0.3 pF).  The absolute part covers where the two benches' windows differ on an edge
+whose inner nodes still settle by leakage (the 0.12 fJ above); measured over the 5,632
+energy entries of the four files, the least absolute part that passes them all with the
+10 % is 0.115 fJ.  What it does not catch: a factor of 2 on an entry |E| <= 0.167 fJ
+(401 of the 5,632) and a factor of 1/2 on an entry |E| <= 0.375 fJ (802); every other
+entry is caught either way.
 
 Cost, the four committed files, the extraction done before (in `make test` the function
-check's), on 2 cores of this 8-core machine with other jobs on four other cores,
-2026-12-18:
-  `taskset -c 4,6 .venv/bin/python -m reskew.verification.libcheck lib/rsm_typ_1p20V_25C.lib
-  lib/rsm_slow_1p08V_125C.lib lib/pg4/rsm_typ_1p20V_25C.lib lib/pg4/rsm_slow_1p08V_125C.lib
-  --pex PEX` (PEX: <cell>/<cell>.pex.spice of every cell): 192.7 s wall, 372 CPU-s (lib/
-  typ 68 CPU-s, slow 67, lib/pg4/ typ 112, slow 112; the 256 leakage states of a pg4 cell
-  about 10 CPU-s of its 28);
-  `taskset -c 4,6 .venv/bin/python benches/libcheck_time.py --pex PEX` (load average 3.4
-  to 6.5 during the run): 234.5 s wall, 438.6 CPU-s (benches/libcheck_time.result.yaml).
+check's), measure_all and compare called from a script on this 8-core machine beside other
+jobs, 2026-12-18, with two transients a point: lib/ typ + slow on 2 cores 79.7 s wall,
+154 CPU-s; lib/pg4/ typ + slow on 4 cores 62.2 s wall, 242 CPU-s.  With one transient a
+point (before): `benches/libcheck_time.py` 234.5 s wall, 438.6 CPU-s on 2 cores
+(benches/libcheck_time.result.yaml).
 """
 
 from __future__ import annotations
@@ -151,8 +147,7 @@ CAP_REL = 0.05                        # input capacitances
 CAP_DIFF_REL = 0.01                   # rise_capacitance - fall_capacitance, of their mean
 LEAK_REL = 0.05                       # leakage per state and its mean
 ENERGY_REL = 0.10                     # internal energy: see energy_tolerance
-ENERGY_ABS_PJ = 0.0002
-ENERGY_LOAD_FRAC = 0.02
+ENERGY_ABS_PJ = 0.00015
 
 # ---- bench settings -----------------------------------------------------------
 
@@ -1006,12 +1001,10 @@ def time_tolerance(measured: float) -> float:
     return max(TIME_REL * abs(measured), TIME_ABS_NS)
 
 
-def energy_tolerance(measured: float, load_pf: float, vdd: float, edge: str) -> float:
-    """pJ: ENERGY_REL of the simulated internal energy, plus ENERGY_ABS_PJ, plus on a rising output
-    ENERGY_LOAD_FRAC of the load's C V^2 (the charge the supply puts into the load, which a bench
-    subtracts from what it measured: see the module docstring)."""
-    load_part = ENERGY_LOAD_FRAC * load_pf * vdd * vdd if edge == "rise" else 0.0
-    return ENERGY_REL * abs(measured) + ENERGY_ABS_PJ + load_part
+def energy_tolerance(measured: float) -> float:
+    """pJ: ENERGY_REL of the simulated internal energy plus ENERGY_ABS_PJ, on every edge and load
+    (see the module docstring)."""
+    return ENERGY_REL * abs(measured) + ENERGY_ABS_PJ
 
 
 def compare(lib_text: str, measured: dict) -> CheckResult:
@@ -1101,7 +1094,7 @@ def _compare_groups(lib: Library, cell: Cell, m: dict, out: list, fail) -> None:
                 out.append(Verdict(table, cell.name, at, lv, mv, tol, abs(lv - mv) <= tol))
             for table, edge in (("rise_power", "rise"), ("fall_power", "fall")):
                 lv, mv = g.tables[table][i][j], p[edge]["energy"]
-                tol = energy_tolerance(mv, lib.index_2[j], lib.vdd, edge)
+                tol = energy_tolerance(mv)
                 out.append(Verdict(table, cell.name, at, lv, mv, tol, abs(lv - mv) <= tol))
     for key in m["groups"]:
         if key not in seen:

@@ -380,7 +380,15 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   slew/0.6), delays 50-50 %. **One ngspice process per cell and corner** runs every arc at all 49 (slew, load)
   points, one transient at a time: every input has its own source and every output its own load, changed by
   `alter` between transients (the models load once per cell and corner; each point has its own window and steps).
-  The related input rises then falls, so both output edges (evaluation and reset) come from one transient.
+  **Each point is two transients, one an input edge, each from the DC operating point of the state before its
+  edge** (the related input held at its start level for ever, as an input of a block that has been steady):
+  until 2026-12-18 one transient gave both edges, the input rising and, a window later, falling, so the reset
+  edge started from a state that depended on that window: the inner nodes of a series stack settle by leakage
+  while the input is held, and the NOR6 LS reset tables were up to 15 % faster than the edge after a long hold
+  (rsm_nor6_ls2_x1 typ A->Y, 0.0186 ns / 1 fF: 0.176 ns in the table, 0.203 ns from the operating point), which
+  made STA optimistic (issue #46). Every operating point is reached by gmin stepping (`noopiter gminsteps=3`),
+  not by Newton from the solution before, so that a state with two solutions of its leakage-set nodes gives the
+  same one whatever ran before it.
   **Steps: ngspice's own truncation-error control, made strict, in two settings** (each transient sets its own
   with `option`): every table point with `STEP_OPTIONS` (`chgtol=1e-16 trtol=0.5 reltol=2e-4`), the common point
   (0.0966 ns, 23.4 fF: pin capacitances, the Verilog delays and the report come from it) with `STRICT_OPTIONS`
@@ -403,15 +411,19 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   points as its input has corners, else the run fails (an `alter` that did not take).
   **Accuracy** (`benches/char_accuracy.py` → `benches/char_accuracy.result.md`): against a 0.49 ps step ceiling
   over the same windows (0.5 ps stops ngspice 45 with "Timestep too small" on one ramp corner), all 49 points of one
-  arc of 6 cell-corners (x1 and x2, LS3/HS3 slow reset edges, a clocked cell, typ and slow), worst: delay 0.63 %,
-  transition 0.79 %, energy 0.84 % of one output cycle's energy (≤ 0.92 fJ), input charge at the common point
-  0.04 %; with the strict floor everywhere (the library before): 0.40 %, 0.48 %, 0.08 %, 0.04 %. The windows matter
+  arc of 6 cell-corners (x1 and x2, LS3/HS3 slow reset edges, a clocked cell, typ and slow), worst, with the
+  two-transient benches and charge meters (`.venv/bin/python benches/char_accuracy.py --jobs 2` at 6bc3c84,
+  2026-12-18): delay 0.63 %, transition 0.87 %, energy 0.16 % of one output cycle's energy (≤ 0.04 fJ), input
+  charge at the common point 0.04 %; with one transient a point and `.meas integ`: 0.63 %, 0.79 %, 0.84 % (≤ 0.92
+  fJ), 0.04 %; with the strict floor everywhere (the library before 2026-12-16): 0.40 %, 0.48 %, 0.08 %, 0.04 %. The windows matter
   on their own: with the windows of the previous benches (half of today's) delays moved by up to 1.1 % at 1 fF
   (the stack nodes of rsm_nor2_hs3_x2 not yet settled at the second edge), so they were doubled (the steps away from
   the edges are window/30 whatever the window, so this costs little). Energy (`internal_power`): charge drawn from VDD over
-  the window less the static current of the state after the edge (from two operating points in the same session:
+  the window, read from a **charge meter** (a current-controlled source charging a capacitor with the supply's
+  current, integrated by the simulator with the circuit; until 2026-12-18 `.meas integ` of the sampled current,
+  whose straight lines between coarse time points put rise energies up to 7 fJ off at heavy loads, issue #47), less the static current of the state after the edge (from two operating points in the same session:
   the current at the window's end, used before, still held the tail of a slow edge: 5 fJ off on a 0.3 pF reset), less
-  the load's C·V² on a rise. An output that has not settled (2 % of VDD) before the next edge or the end reruns that
+  the load's C·V² on a rise. An output that has not settled (2 % of VDD) by the end of its transient reruns that
   point with a window twice as long (at most 3 times). Each ngspice runs on one thread (`set num_threads=1` before the
   kit's `.spiceinit`): its default 2 spinning threads made parallel runs about 10x slower on a busy machine.
 - **Arcs** (`reskew/char.py`): every input to every output it can change, **in every side state that sensitises
@@ -570,7 +582,7 @@ replay of every arc at typ and slow; a stale entry that none of those points rea
   `char.py`, `simulate.py` or `resim.py`, on the session's kpex netlists. Every timing group of the four committed
   files (every arc and side state) at one table point (the file's k-th group at slew index k mod 7, load index
   (k div 7 + k) mod 7; each pin's first group also at the common point): delays and transitions within
-  max(5 %, 2 ps), internal energy within 10 % + 0.2 fJ (+ 2 % of C·VDD² on a rising output), timing_sense; every
+  max(5 %, 2 ps), internal energy within 10 % + 0.15 fJ (every edge and load), timing_sense; every
   pin's rise/fall capacitance (5 %, their difference 1 % of the mean) and capacitance ranges; every leakage state
   and the cell's mean (5 %). Charges are read from meters (a source's current integrated into a capacitor by the
   simulator itself), not from `.meas integ` of the sampled current. The tests judge damaged copies of the
@@ -581,16 +593,26 @@ replay of every arc at typ and slow; a stale entry that none of those points rea
   step and the cost (the four files on 2 cores: 192.7 s wall / 372 CPU-s, and 234.5 s / 438.6 CPU-s on a busier
   machine, `benches/libcheck_time.py`) are in the module's docstring; `make test TESTS=tests/test_liberty_independent.py`
   on 3 cores: 81 passed in 662 s, of which drawing and extracting every cell and the measurement (212.6 s) are the
-  setup and the 80 judgements of damaged copies about 74 s. Found
-  with it: the committed internal energies at the fastest slew into heavy loads are off by up to 7.1 fJ (27 %,
-  rsm_pg4_hs3_x1 slow, 0.0186 ns / 0.3 pF; 2.0 % of the load's C·V²), where this bench and its 2 ps reference agree
-  to 0.001 fJ. **Not mended**: the characteriser takes the supply's charge by `.meas integ` of the sampled current;
-  a meter as here would mend it, but every table would move and the library take a fresh characterisation
-  (about 18,000 CPU-s with the pg4 set), which did not fit the session that found it. Until then the energy
-  tolerance carries its term of 2 % of C·VDD², and a factor of 2 on an internal energy under about 0.22 fJ is not
-  told from the truth (caught at 96 % of checked points for rise_power, 81 % for fall_power). Also found: the
-  reset delay of rsm_nor6_ls2_x2 (slow) grows with how long its input was held, 0.235 to 0.261 ns for 3.4 to 103 ns;
-  the table's 0.2406 ns holds for the characteriser's window, so STA is optimistic after a long hold.
+  setup and the 80 judgements of damaged copies about 74 s (before the two-transient benches). Each edge of the
+  check's bench starts, like the characteriser's, from the DC operating point of its own state (an input held for
+  ever), so a table measured after a short hold is judged against the settled edge. **Found with it, and mended on
+  2026-12-18**: (1) the committed internal energies at the fastest slew into heavy loads were off by up to 7.1 fJ
+  (27 %, rsm_pg4_hs3_x1 slow, 0.0186 ns / 0.3 pF), because the characteriser took the supply's charge by `.meas
+  integ` of the sampled current; the check then carried a term of 2 % of C·VDD² to let them pass; (2) the reset
+  edge of a NOR6 depended on how long its input had been held (rsm_nor6_ls2_x2 slow 0.235 to 0.261 ns for 3.4 to
+  103 ns), and the tables held for the characteriser's window only, so STA was optimistic after a long hold.
+  Both benches now start every edge from its own operating point and read charges from meters; the library was
+  characterised again (`lib/` and `lib/pg4/`, commands and CPU time in the commit messages) and the C·VDD² term is
+  gone. Measured on the four new files (every group at its check point, 2,816 points an entry kind): 0 failures;
+  delays within 1.01 %, transitions 1.05 %, rise energies within 0.52 fJ (2.1 %), fall energies within 0.22 fJ
+  (the nearest entry at 0.78 of its tolerance), leakage 2.6 %. **What the energy check still does not tell**: its
+  absolute part (0.15 fJ; the four files need 0.115 fJ, where the two benches' windows differ on an edge whose inner
+  nodes still settle by leakage) hides a factor of 2 on an entry of at most 0.167 fJ (401 of the 5,632 checked
+  entries) and a factor of 1/2 on one of at most 0.375 fJ (802). The outside cases `c-liberty-settled-reset` (26
+  reset arcs, typ and slow) and `c-liberty-energy` (14 entries, all four files) pass on the new files; the
+  latter's pg4 rise energies at 0.3 pF are of edges after an 8 or 20 ns hold: from the settled state the
+  independent bench gives 35.6-35.8 fJ for rsm_pg4_hs3_x1 P3N->G typ in its first state (table 35.74 fJ), and the
+  one-transient bench of before, with the same meters, reproduces the case's 32.49 / 32.99 fJ for those holds.
 - **Kit LVS, port order included** (`reskew/verification/lvs.py`): KLayout matches the pins of the top circuit by
   name and those of a subcircuit by what they connect to, so the kit's `run_lvs.py` on a cell alone passes a CDL
   whose `.SUBCKT` line lists two ports swapped (measured: `tests/test_lvs_detects.py`), while every consumer that

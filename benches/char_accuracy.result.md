@@ -5,11 +5,11 @@ Worst difference over the 98 edges: delay and transition relative to the referen
 
 | cell | corner | arc | delay | transition | energy (fJ) | input charge | s fast | s ref |
 |---|---|---|---|---|---|---|---|---|
-| rsm_nand2_ls2_x1 | typ | A->Y | 0.63 % at (2.5074, 0.001) fall | 0.79 % at (0.6408, 0.001) rise | 0.31 % (0.02) at (0.0966, 0.001) rise | 0.03 % at (0.0966, 0.0234) | 1.4 | 172.2 |
-| rsm_nand2_ls2_x1 | slow | A->Y | 0.25 % at (0.0186, 0.108) fall | 0.72 % at (2.5074, 0.0648) fall | 0.35 % (0.02) at (0.174, 0.001) rise | 0.04 % at (0.0966, 0.0234) | 1.4 | 251.7 |
-| rsm_nor2_hs3_x2 | typ | A->Y | 0.16 % at (0.0186, 0.3) rise | 0.73 % at (0.6408, 0.001) fall | 0.84 % (0.59) at (0.0186, 0.039) rise | 0.02 % at (0.0966, 0.0234) | 1.5 | 171.8 |
-| rsm_nor2_hs3_x2 | slow | A->Y | 0.14 % at (0.174, 0.3) rise | 0.58 % at (1.263, 0.0648) rise | 0.67 % (0.92) at (0.0966, 0.108) rise | 0.02 % at (0.0966, 0.0234) | 1.4 | 253.5 |
-| rsm_aoi21_ls3_x1 | slow | A1->Y | 0.12 % at (2.5074, 0.001) fall | 0.79 % at (2.5074, 0.001) rise | 0.68 % (0.04) at (0.0966, 0.001) rise | 0.03 % at (0.0966, 0.0234) | 2.1 | 326.6 |
-| rsm_nand2_ls2c_x1 | typ | A->Y | 0.25 % at (2.5074, 0.001) fall | 0.79 % at (2.5074, 0.001) rise | 0.30 % (0.02) at (0.0966, 0.001) rise | 0.02 % at (0.0966, 0.0234) | 1.9 | 214.2 |
+| rsm_nand2_ls2_x1 | typ | A->Y | 0.63 % at (2.5074, 0.001) fall | 0.78 % at (0.6408, 0.001) rise | 0.13 % (0.02) at (2.5074, 0.001) rise | 0.02 % at (0.0966, 0.0234) | 2.4 | 184.5 |
+| rsm_nand2_ls2_x1 | slow | A->Y | 0.33 % at (0.0186, 0.0648) fall | 0.73 % at (2.5074, 0.0648) fall | 0.09 % (0.01) at (1.263, 0.001) rise | 0.03 % at (0.0966, 0.0234) | 1.7 | 249.0 |
+| rsm_nor2_hs3_x2 | typ | A->Y | 0.16 % at (0.0186, 0.0648) rise | 0.64 % at (1.263, 0.001) fall | 0.16 % (0.04) at (2.5074, 0.001) fall | 0.04 % at (0.0966, 0.0234) | 1.7 | 178.6 |
+| rsm_nor2_hs3_x2 | slow | A->Y | 0.19 % at (0.0186, 0.18) rise | 0.66 % at (1.263, 0.0648) rise | 0.09 % (0.01) at (2.5074, 0.001) fall | 0.02 % at (0.0966, 0.0234) | 1.7 | 247.1 |
+| rsm_aoi21_ls3_x1 | slow | A1->Y | 0.12 % at (2.5074, 0.001) fall | 0.87 % at (1.263, 0.001) rise | 0.03 % (0.00) at (2.5074, 0.001) rise | 0.02 % at (0.0966, 0.0234) | 2.3 | 353.4 |
+| rsm_nand2_ls2c_x1 | typ | A->Y | 0.18 % at (2.5074, 0.001) fall | 0.75 % at (0.174, 0.001) rise | 0.11 % (0.02) at (2.5074, 0.001) rise | 0.01 % at (0.0966, 0.0234) | 2.6 | 265.3 |
 
-Worst over all cases: delay 0.63 %, transition 0.79 %, energy 0.84 %, input_charge 0.04 %
+Worst over all cases: delay 0.63 %, transition 0.87 %, energy 0.16 %, input_charge 0.04 %

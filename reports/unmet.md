@@ -151,6 +151,3 @@ tests/faults/faults.toml planted on every cell), a deliverable not built ("not b
 | fault escapes its check: gate-cut on rsm_nand4_ls2_x2 (function after extraction (typ)) | caught: a failing sample, or an arc edge past 1.10 × its Liberty delay | passed at typ: no failing sample; worst arc edge 1.06 x its Liberty delay (bound 1.10) | fault gate (`tests/test_faults.py`, tests/faults/faults.toml; every run) | #27 |
 | fault escapes its check: gate-cut on rsm_nand4_ls3_x2 (function after extraction (typ)) | caught: a failing sample, or an arc edge past 1.10 × its Liberty delay | passed at typ: no failing sample; worst arc edge 1.06 x its Liberty delay (bound 1.10) | fault gate (`tests/test_faults.py`, tests/faults/faults.toml; every run) | #27 |
 | not built: 16-bit radix-4 MS-CMOS lookahead adder | built from the cells (pg4 blocks), placed, routed and compared after extraction with the same adder mapped by Yosys onto sg13g2_stdcell, like the radix-2 one | not built (the adder flows build radix-2 only) | reskew.flows.adder_netlist (RADIX) | #42 |
-| internal energy against the independent bench: lib/pg4/rsm_slow_1p08V_125C.lib | every checked rise_power/fall_power entry within 10 % + 0.2 fJ of the independent benches | 2 of 776 entries past 10 % + 0.2 fJ; worst 7.1 fJ (rsm_pg4_hs3_x1 rise_power P3N->G [G0N=0,G1N=0,G2N=0,G3N=1,P0N=0,P1N=0,P2N=1] (group 140) at [0][6] (0.0186 ns, 0.3 pF)) | independent Liberty check (`reskew.verification.libcheck`, every run; the characteriser's `.meas integ` of the supply current) | #39 |
-| internal energy against the independent bench: lib/rsm_slow_1p08V_125C.lib | every checked rise_power/fall_power entry within 10 % + 0.2 fJ of the independent benches | 3 of 2040 entries past 10 % + 0.2 fJ; worst 1.8 fJ (rsm_nor3_hs3_x2 rise_power B->Y [A=0,C=0] (group 364) at [0][3] (0.0186 ns, 0.0648 pF)) | independent Liberty check (`reskew.verification.libcheck`, every run; the characteriser's `.meas integ` of the supply current) | #39 |
-| internal energy against the independent bench: lib/rsm_typ_1p20V_25C.lib | every checked rise_power/fall_power entry within 10 % + 0.2 fJ of the independent benches | 2 of 2040 entries past 10 % + 0.2 fJ; worst 3.7 fJ (rsm_pg2_hs2_x1 rise_power P1N->G [G0N=0,G1N=1,P0N=0] (group 581) at [0][6] (0.0186 ns, 0.3 pF)) | independent Liberty check (`reskew.verification.libcheck`, every run; the characteriser's `.meas integ` of the supply current) | #39 |
