@@ -3,12 +3,15 @@ Liberty and Verilog readers), and each check shown to fail on damaged copies.
 
 (a) every Liberty file's output functions against its rsm.v in Icarus; (b) each rsm.v's specify
 paths against its typ Liberty; (c) every Liberty file's output transitions within its own limits,
-also on the kit's typ and slow Liberty files.  The faults are text edits of copies (or small
-Liberty texts written here), never a switch of the checks."""
+and each max_capacitance the greatest such load (one 0.1 fF step above it a transition exceeds
+max_transition), also on the kit's typ and slow Liberty files; (d) every timing group's sdf_cond
+against its when; (e) every cell's area against its LEF SIZE.  The faults are text edits of copies
+(or small Liberty texts written here), never a switch of the checks."""
 
 from __future__ import annotations
 
 import itertools
+import math
 import re
 from fractions import Fraction
 from pathlib import Path
@@ -515,12 +518,19 @@ def limits(tmp_path: Path, cells: str, name: str = "m.lib", **kw) -> vc.Outcome:
     return vc.check_limits(write(tmp_path, name, mini_lib(cells, **{**LIMIT_INDEX, **kw})))
 
 
-@pytest.mark.parametrize("cap,ok", [("0.225", True), ("0.2251", False), ("0.2249", True), ("0.3", False),
-                                    ("0.1", True)])
-def test_limits_max_capacitance_either_side_of_the_crossing(tmp_path, cap, ok):
-    """Interpolated at exactly max_capacitance: at or inside the crossing passes, just past fails."""
+@pytest.mark.parametrize("cap,ok,side", [("0.225", True, None), ("0.2251", False, "above"),
+                                         ("0.2249", False, "below"), ("0.3", False, "above"),
+                                         ("0.1", False, "below")])
+def test_limits_max_capacitance_either_side_of_the_crossing(tmp_path, cap, ok, side):
+    """Interpolated at exactly max_capacitance: at the crossing (0.225 pF, on the 0.1 fF grid) passes,
+    one step past fails from above; one step inside fails from below, since at 0.225 pF the worst
+    transition is exactly 2.0 ns, not over max_transition (0.225 pF is the greatest load)."""
     res = limits(tmp_path, inv_cell(y_extra=f"      max_capacitance : {cap};\n"))
     assert res.judged == 1 and res.ok is ok, res.summary()
+    if side == "above":
+        assert len(res.failures) == 1 and "> max_transition" in res.failures[0], res.summary()
+    if side == "below":
+        assert len(res.failures) == 1 and "is not the greatest" in res.failures[0], res.summary()
 
 
 @pytest.mark.parametrize("slew,ok", [("1.4", True), ("1.4001", False), ("1.3999", True), ("1.0", True),
@@ -560,13 +570,13 @@ def test_limits_worst_of_two_arcs_in_either_order(tmp_path, worst_first):
             + "    }\n  }\n")
     res = limits(tmp_path, cell)
     assert len(res.failures) == 1 and "rise_transition of A" in res.failures[0], res.summary()
-    res = limits(tmp_path, cell.replace('function : "!(A*B)";', 'function : "!(A*B)";\n      max_capacitance : 0.2;'),
+    res = limits(tmp_path, cell.replace('function : "!(A*B)";', 'function : "!(A*B)";\n      max_capacitance : 0.225;'),
                  name="n.lib")
     assert res.ok, res.summary()
 
 
 def test_limits_one_pin_of_several(tmp_path):
-    good = "      max_capacitance : 0.2;\n"
+    good = "      max_capacitance : 0.225;\n"
     cells = inv_cell("m_inv1", good) + inv_cell("m_inv2", "      max_capacitance : 0.2251;\n") + \
         inv_cell("m_inv3", good)
     res = limits(tmp_path, cells)
@@ -589,7 +599,7 @@ def test_limits_output_without_timing(tmp_path):
     """A constant output (a tie cell) has nothing to judge; any other output without timing fails."""
     tie = ('  cell (m_tie) {\n    pin (Y) {\n      direction : "output";\n      function : "1";\n    }\n  }\n')
     res = limits(tmp_path, inv_cell() + tie, defaults="  default_max_transition : 2.0;\n"
-                 "  default_max_capacitance : 0.2;")
+                 "  default_max_capacitance : 0.225;")
     assert res.ok and res.judged == 1 and res.notes, res.summary()
     a_pin = '    pin (A) {\n      direction : "input";\n    }\n'
     untimed = tie.replace('"1"', '"!A"').replace("    pin (Y)", a_pin + "    pin (Y)")
@@ -612,7 +622,7 @@ def test_limits_committed_copy_one_pin_raised(tmp_path):
 
 
 def test_limits_garbled_or_missing_files(tmp_path):
-    good = mini_lib(inv_cell(y_extra="      max_capacitance : 0.2;\n"), **LIMIT_INDEX)
+    good = mini_lib(inv_cell(y_extra="      max_capacitance : 0.225;\n"), **LIMIT_INDEX)
     assert vc.check_limits(write(tmp_path, "good.lib", good)).ok
     for p in (write(tmp_path, "cut.lib", good[:len(good) // 2]), tmp_path / "none.lib",
               write(tmp_path, "nan.lib", good.replace('"0.4, 1.0, 2.6"', '"0.4, x, 2.6"')),
@@ -620,6 +630,187 @@ def test_limits_garbled_or_missing_files(tmp_path):
               write(tmp_path, "notemp.lib", good.replace("fall_transition (T3)", "fall_transition (T9)"))):
         res = vc.check_limits(p)
         assert not res.ok and len(res.failures) == 1, res.summary()
+
+
+# ---- (c) from below: max_capacitance the greatest load -------------------------
+
+# Output max_transition 2.0004 ns: at input slew 2.0 the rise transition crosses it at 0.22505 pF
+# (1.0 + 1.6 x (0.22505 - 0.1) / 0.2), so on the writer's 0.1 fF grid the greatest load is 0.225 pF
+# (2.0 ns there); at 0.2251 pF it is 2.0008 ns, at 0.2249 pF one step above is 0.225 pF, within.
+OFF_GRID = "      max_transition : 2.0004;\n"
+
+
+@pytest.mark.parametrize("cap,side", [("0.225", None), ("0.2251", "above"), ("0.2249", "below"),
+                                      ("0.2", "below")])
+def test_limits_greatest_load_off_the_grid(tmp_path, cap, side):
+    res = limits(tmp_path, inv_cell(y_extra=OFF_GRID + f"      max_capacitance : {cap};\n"))
+    assert res.judged == 1 and res.ok is (side is None), res.summary()
+    if side == "above":
+        assert res.failures == ["m_inv Y: 2.0008 ns > max_transition 2.0004 ns within max_capacitance 0.2251 pF "
+                                "(rise_transition of A at line 25, slew 2 load 0.2251 (interpolated))"], res.summary()
+    if side == "below":
+        assert len(res.failures) == 1 and res.failures[0].startswith(
+            f"m_inv Y: max_capacitance {float(cap):g} pF is not the greatest: within "
+            f"{float(Fraction(cap) + Fraction('0.0001')):g} pF the worst transition is"), res.summary()
+
+
+@pytest.mark.parametrize("cap,ok", [("0.3", True), ("0.2999", False), ("0.5", True)])
+def test_limits_last_load_of_tables_that_never_cross(tmp_path, cap, ok):
+    """Transitions that stay within max_transition over the whole table: max_capacitance at (or past)
+    the tables' last load (0.3 pF) is the greatest the tables state; one step below it fails."""
+    res = limits(tmp_path, inv_cell(rise=FALL, y_extra=f"      max_capacitance : {cap};\n"))
+    assert res.judged == 1 and res.ok is ok, res.summary()
+    if ok:
+        assert any("the tables' last load 0.3 pF" in n for n in res.notes), res.notes
+    else:
+        assert "is not the greatest" in res.failures[0], res.summary()
+
+
+@pytest.mark.parametrize("cap,side", [("225", None), ("225.1", "above"), ("224.9", "below")])
+def test_limits_step_in_the_library_load_unit(tmp_path, cap, side):
+    """The same cell with loads in fF (capacitive_load_unit (1,ff)): the step is 0.1 of the unit."""
+    text = mini_lib(inv_cell(y_extra=OFF_GRID + f"      max_capacitance : {cap};\n"),
+                    defaults="  default_max_transition : 2.0;\n  default_max_capacitance : 300;",
+                    **{**LIMIT_INDEX, "index_2": "10, 100, 300"})
+    text = text.replace("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);")
+    res = vc.check_limits(write(tmp_path, "ff.lib", text))
+    assert res.judged == 1 and res.ok is (side is None), res.summary()
+    if side == "below":
+        assert "within 225 pF" in res.failures[0], res.summary()
+
+
+@pytest.mark.parametrize("unit", ["", "  capacitive_load_unit (1,nf);\n", "  capacitive_load_unit (x,pf);\n"])
+def test_limits_load_unit_missing_or_unread(tmp_path, unit):
+    """Without a load unit it reads, the step is unknown: the check fails, judging nothing."""
+    text = mini_lib(inv_cell(y_extra="      max_capacitance : 0.225;\n"), **LIMIT_INDEX)
+    text = text.replace("  capacitive_load_unit (1,pf);\n", unit)
+    res = vc.check_limits(write(tmp_path, "u.lib", text))
+    assert not res.ok and res.judged == 0 and "capacitive_load_unit" in res.failures[0], res.summary()
+
+
+def test_limits_one_output_of_several_from_below(tmp_path):
+    cells = inv_cell("m_inv1", "      max_capacitance : 0.225;\n") + \
+        inv_cell("m_inv2", "      max_capacitance : 0.2249;\n") + inv_cell("m_inv3", "      max_capacitance : 0.225;\n")
+    res = limits(tmp_path, cells)
+    assert res.judged == 3 and len(res.failures) == 1 and \
+        res.failures[0].startswith("m_inv2 Y: max_capacitance 0.2249 pF is not the greatest"), res.summary()
+
+
+STEP = Fraction("0.0001")
+
+
+def maxcaps(text: str) -> dict[tuple[str, str], tuple[Fraction, Fraction]]:
+    """(cell, output) -> (max_capacitance, its tables' last load) of a Liberty text."""
+    lib = vc.parse_liberty(text)
+    temps = vc.templates(lib)
+    out = {}
+    for c in vc.cells(lib):
+        for p in vc.pins(c):
+            if vc.direction(p) == "output":
+                last = max(vc.table(g, temps).axes[1][1][-1] for tg in p.sub("timing") for g in tg.groups
+                           if g.kind.endswith("_transition"))
+                out[(c.name, p.name)] = (Fraction(p.attr("max_capacitance")), last)
+    return out
+
+
+def set_maxcap(text: str, cell: str, pin: str, value: Fraction) -> str:
+    """`text` with the max_capacitance of `cell`'s output `pin` written as `value`."""
+    i, j = pin_span(text, cell, pin)
+    m = re.compile(r"max_capacitance : ([\d.]+);").search(text, i, j)
+    return text[:m.start(1)] + f"{float(value):g}" + text[m.end(1):]
+
+
+@pytest.mark.parametrize("cellset,corner", LIBERTY)
+@pytest.mark.parametrize("move", ["lowered", "raised"])
+def test_limits_committed_copy_one_output_one_step(cellset, corner, move, tmp_path):
+    """A copy of a committed Liberty with one output's max_capacitance one 0.1 fF step below its value
+    (it is no longer the greatest) or above it (a transition then exceeds max_transition): that
+    output alone fails, on the side moved.  The committed value (the one just inside) passes."""
+    text = (SETS[cellset] / corner).read_text()
+    caps = maxcaps(text)
+    (cell, pin), (cap, _last) = next((k, v) for k, v in sorted(caps.items()) if v[0] < v[1])
+    new = cap - STEP if move == "lowered" else cap + STEP
+    res = vc.check_limits(write(tmp_path, "a.lib", set_maxcap(text, cell, pin, new)))
+    assert res.judged == len(caps) and len(res.failures) == 1, res.summary()
+    assert res.failures[0].startswith(f"{cell} {pin}: " + ("max_capacitance " if move == "lowered" else "")), \
+        res.summary()
+    assert ("is not the greatest" in res.failures[0]) is (move == "lowered"), res.summary()
+
+
+@pytest.mark.parametrize("corner", [TYP, SLOW])
+def test_limits_committed_copy_output_at_the_last_load_lowered(corner, tmp_path):
+    """An output whose max_capacitance is the tables' last load (0.3 pF) written one step lower fails."""
+    text = (SETS["cells"] / corner).read_text()
+    caps = maxcaps(text)
+    (cell, pin), (cap, last) = next((k, v) for k, v in sorted(caps.items()) if v[0] == v[1])
+    res = vc.check_limits(write(tmp_path, "a.lib", set_maxcap(text, cell, pin, cap - STEP)))
+    assert len(res.failures) == 1 and res.failures[0].startswith(
+        f"{cell} {pin}: max_capacitance 0.2999 pF is not the greatest"), res.summary()
+
+
+def greatest_load(tables: list[vc.Table], limit: Fraction) -> Fraction:
+    """The writer's definition, computed here to damage copies: the least crossing of `limit` over
+    every row with input slew <= `limit`, linear between loads, rounded down to 0.1 fF; the last load
+    where no row crosses."""
+    loads = tables[0].axes[1][1]
+    bound = loads[-1]
+    for t in tables:
+        assert [a[0] for a in t.axes] == [vc.SLEW_VARIABLE, vc.LOAD_VARIABLE] and t.axes[1][1] == loads
+        for s, row in zip(t.axes[0][1], t.values):
+            if s > limit:
+                continue
+            assert row[0] <= limit
+            for j in range(len(loads) - 1):
+                if row[j + 1] > limit >= row[j]:
+                    bound = min(bound, loads[j] + (limit - row[j]) / (row[j + 1] - row[j]) * (loads[j + 1] - loads[j]))
+                    break
+    return Fraction(math.floor(bound / STEP)) * STEP if bound < loads[-1] else loads[-1]
+
+
+def rewritten_maxcaps(text: str, limit: Fraction, first_state_only: bool) -> tuple[str, set[str]]:
+    """The text with every output's max_capacitance as a faulty writer computes it (against `limit`,
+    or from each arc's first group alone), and the outputs whose value that changes."""
+    lib = vc.parse_liberty(text)
+    temps = vc.templates(lib)
+    changed = set()
+    for c in vc.cells(lib):
+        for p in vc.pins(c):
+            if vc.direction(p) != "output":
+                continue
+            seen, tabs = set(), []
+            for tg in p.sub("timing"):
+                rel = tg.attr("related_pin")
+                if first_state_only and rel in seen:
+                    continue
+                seen.add(rel)
+                tabs += [vc.table(g, temps) for g in tg.groups if g.kind.endswith("_transition")]
+            new = greatest_load(tabs, limit)
+            if new != Fraction(p.attr("max_capacitance")):
+                changed.add(f"{c.name} {p.name}")
+                text = set_maxcap(text, c.name, p.name, new)
+    return text, changed
+
+
+@pytest.mark.parametrize("cellset,corner", LIBERTY)
+def test_limits_writer_bound_against_the_next_to_last_slew(cellset, corner, tmp_path):
+    """#49's writer: each output's bound computed against 1.263 ns (the next-to-last slew index)
+    instead of max_transition; about half the greatest load (typ: 126 of 136 outputs change, slow all
+    136).  Every output it changes fails from below."""
+    text, changed = rewritten_maxcaps((SETS[cellset] / corner).read_text(), Fraction("1.263"), False)
+    res = vc.check_limits(write(tmp_path, "a.lib", text))
+    assert len(changed) >= 0.9 * res.judged and over(res) == changed, res.summary()
+    assert all("is not the greatest" in f for f in res.failures), res.summary()
+
+
+@pytest.mark.parametrize("cellset,corner", LIBERTY)
+def test_limits_writer_bound_from_the_first_side_state_only(cellset, corner, tmp_path):
+    """A writer that bounds each output by each arc's first side state only: a bound too large where a
+    later state's transition is slower (typ: 15 of 136 outputs, slow 28; pg4 1 and 2 of 8).  Every
+    output it changes fails from above."""
+    text, changed = rewritten_maxcaps((SETS[cellset] / corner).read_text(), Fraction("2.5074"), True)
+    res = vc.check_limits(write(tmp_path, "a.lib", text))
+    assert over(res) == changed, res.summary()
+    assert changed and all("> max_transition" in f for f in res.failures), res.summary()
 
 
 # ---- the kit's Liberty files -------------------------------------------------
@@ -652,8 +843,10 @@ def test_limits_on_the_kit_liberty(corner):
     res = vc.check_limits(kit_liberty(corner))
     assert res.judged == 81 and over(res) == KIT_OVER[corner], res.summary()
     assert all(", slew 2.5074 load " in f for f in res.failures), res.summary()
-    assert sorted(n.split(":")[0] for n in res.notes) == ["sg13g2_sighold SH", "sg13g2_tiehi L_HI",
-                                                          "sg13g2_tielo L_LO"]
+    assert sorted(n.split(":")[0] for n in res.notes if "no timing" in n) == \
+        ["sg13g2_sighold SH", "sg13g2_tiehi L_HI", "sg13g2_tielo L_LO"]
+    # from below: every output that passes from above has max_capacitance at its tables' last load
+    assert len([n for n in res.notes if "the tables' last load" in n]) == 81 - len(KIT_OVER[corner]), res.notes
     nor2 = next(f for f in res.failures if f.startswith("sg13g2_nor2_1 Y:"))
     if corner == "typ_1p20V_25C":
         assert nor2.startswith("sg13g2_nor2_1 Y: 2.6959 ns > max_transition 2.5074 ns within max_capacitance 0.3 pF "
@@ -668,14 +861,282 @@ def kit_pin_span(text: str, cell: str, pin: str) -> tuple[int, int]:
 
 def test_limits_kit_copy_one_pin_raised_one_lowered(tmp_path):
     """A copy of the kit's typ Liberty: sg13g2_inv_1 Y's max_capacitance raised to 1.0 pF (beyond its
-    table) adds that pin; sg13g2_nor2_1 Y's lowered to 0.1 pF takes that pin out; the rest stay."""
+    table) adds that pin; the rest stay."""
     text = kit_liberty("typ_1p20V_25C").read_text()
     raised = edit(text, kit_pin_span(text, "sg13g2_inv_1", "Y"), "max_capacitance : 0.3;", "max_capacitance : 1.0;")
     res = vc.check_limits(write(tmp_path, "raised.lib", raised))
     assert res.judged == 81 and over(res) == KIT_TYP_OVER | {"sg13g2_inv_1 Y"}, res.summary()
-    lowered = edit(text, kit_pin_span(text, "sg13g2_nor2_1", "Y"), "max_capacitance : 0.3;", "max_capacitance : 0.1;")
+
+
+@pytest.mark.parametrize("cap,side", [("0.2732", None), ("0.2733", "above"), ("0.2731", "below"), ("0.1", "below")])
+def test_limits_kit_copy_nor2_lowered(tmp_path, cap, side):
+    """sg13g2_nor2_1 Y in a copy of the kit's typ Liberty, its max_capacitance lowered from 0.3 pF: its
+    transitions (rise from B at the 2.5074 ns row) stay within 2.5074 ns up to 0.2732 pF (2.50704 ns) and
+    exceed it at 0.2733 pF (2.50775 ns).  At 0.2732 pF the pin leaves the list of the outputs over; one
+    0.1 fF step above fails from above, one step below (or 0.1 pF) fails from below; the rest stay."""
+    text = kit_liberty("typ_1p20V_25C").read_text()
+    lowered = edit(text, kit_pin_span(text, "sg13g2_nor2_1", "Y"), "max_capacitance : 0.3;",
+                   f"max_capacitance : {cap};")
     res = vc.check_limits(write(tmp_path, "lowered.lib", lowered))
-    assert res.judged == 81 and over(res) == KIT_TYP_OVER - {"sg13g2_nor2_1 Y"}, res.summary()
+    want = KIT_TYP_OVER - {"sg13g2_nor2_1 Y"} if side is None else KIT_TYP_OVER
+    assert res.judged == 81 and over(res) == want, res.summary()
+    nor2 = [f for f in res.failures if f.startswith("sg13g2_nor2_1 Y:")]
+    if side == "above":
+        assert "2.507745" in nor2[0] and "> max_transition 2.5074 ns" in nor2[0], nor2
+    if side == "below":
+        assert "is not the greatest" in nor2[0], nor2
+
+
+# ---- (d) sdf_cond against when -----------------------------------------------
+
+@pytest.mark.parametrize("cellset,corner", LIBERTY)
+def test_sdf_cond_of_committed_liberty(cellset, corner):
+    """(d) every timing group's sdf_cond names its when's state; groups without when have none."""
+    text = (SETS[cellset] / corner).read_text()
+    res = vc.check_conditions(SETS[cellset] / corner)
+    assert res.ok, res.summary()
+    assert res.judged == text.count("timing () {")
+    assert res.notes == [f"{res.judged} timing groups, {text.count('sdf_cond :')} with when"]
+    assert text.count("sdf_cond :") > 300
+
+
+def group_span(lib: str, cell: str, rel: str, when: str) -> tuple[int, int]:
+    """The timing group of `cell` related to `rel` in state `when` (exactly one)."""
+    i, j = cell_span(lib, cell)
+    heads = [m.start() for m in re.finditer(r"\n      timing \(\) \{\n        related_pin : \"%s\";" % rel, lib[i:j])]
+    hits = [i + h for h in heads if f'when : "{when}";' in lib[i + h:lib.index("\n      }", i + h)]]
+    assert len(hits) == 1, hits
+    return hits[0], lib.index("\n      }", hits[0])
+
+
+def test_sdf_cond_one_level_flipped(views, tmp_path):
+    """The case's copy: rsm_aoi21_hs2_x1 B1 when "!A1&A2" given sdf_cond "A1 == 1'b0 && A2 == 1'b0"."""
+    lib = edit(views["typ"], group_span(views["typ"], "rsm_aoi21_hs2_x1", "B1", "!A1&A2"),
+               "sdf_cond : \"A1 == 1'b0 && A2 == 1'b1\";", "sdf_cond : \"A1 == 1'b0 && A2 == 1'b0\";")
+    res = vc.check_conditions(write(tmp_path, "a.lib", lib))
+    assert len(res.failures) == 1 and res.failures[0].startswith("rsm_aoi21_hs2_x1 B1->Y at line ") and \
+        "when '!A1&A2' (A1=0 A2=1)" in res.failures[0] and "differs in A2" in res.failures[0], res.summary()
+    assert res.judged == views["typ"].count("timing () {")
+
+
+def test_sdf_cond_one_level_flipped_in_pg4(views, tmp_path):
+    text = views["pg4typ"]
+    i, j = cell_span(text, "rsm_pg4_hs3_x1")
+    m = re.search(r"sdf_cond : \"([^\"]*1'b1[^\"]*)\";", text[i:j])
+    k = i + m.start(1) + m.group(1).index("1'b1")
+    lib = text[:k] + "1'b0" + text[k + 4:]
+    res = vc.check_conditions(write(tmp_path, "a.lib", lib))
+    assert len(res.failures) == 1 and res.failures[0].startswith("rsm_pg4_hs3_x1 "), res.summary()
+
+
+def first_state_conditions(text: str) -> tuple[str, int]:
+    """#48's writer: every timing group of an arc given the sdf_cond of the arc's first group (its
+    when, comment and tables left right); with the number of groups whose sdf_cond that changes."""
+    out, first, changed = [], {}, 0
+    cell = pin = rel = None
+    for line in text.split("\n"):
+        m = re.match(r"  cell \((\w+)\) \{$", line) or re.match(r"    pin \((\w+)\) \{$", line)
+        if m and line.startswith("  cell"):
+            cell = m.group(1)
+        elif m:
+            pin = m.group(1)
+        r = re.match(r'        related_pin : "(\w+)";$', line)
+        rel = r.group(1) if r else rel
+        s = re.match(r'(        sdf_cond : )"([^"]*)";$', line)
+        if s:
+            want = first.setdefault((cell, pin, rel), s.group(2))
+            if want != s.group(2):
+                changed += 1
+                line = f'{s.group(1)}"{want}";'
+        out.append(line)
+    return "\n".join(out), changed
+
+
+@pytest.mark.parametrize("cellset,corner", LIBERTY)
+def test_sdf_cond_of_the_arcs_first_state_everywhere(cellset, corner, tmp_path):
+    """Every group of a multi-state arc given the arc's first sdf_cond: each group it changes fails (232
+    groups a corner in lib/, #48), and no other."""
+    text, changed = first_state_conditions((SETS[cellset] / corner).read_text())
+    res = vc.check_conditions(write(tmp_path, "a.lib", text))
+    assert changed > 200 and len(res.failures) == changed, res.summary()
+    assert all("names another state" in f for f in res.failures)
+
+
+def test_sdf_cond_added_to_a_group_without_when(views, tmp_path):
+    text = views["typ"]
+    where = pin_span(text, "rsm_nand2_ls2_x1", "Y")
+    head = '        related_pin : "A";\n        timing_sense : negative_unate;\n'
+    lib = edit(text, where, head, head + "        sdf_cond : \"B == 1'b1\";\n")
+    res = vc.check_conditions(write(tmp_path, "a.lib", lib))
+    assert len(res.failures) == 1 and res.failures[0].startswith("rsm_nand2_ls2_x1 A->Y at line ") and \
+        "sdf_cond \"B == 1'b1\" in a group without when" in res.failures[0], res.summary()
+
+
+def test_sdf_cond_removed_from_one_group(views, tmp_path):
+    lib = edit(views["slow"], group_span(views["slow"], "rsm_aoi21_hs2_x1", "B1", "A1&!A2"),
+               "        sdf_cond : \"A1 == 1'b1 && A2 == 1'b0\";\n", "")
+    res = vc.check_conditions(write(tmp_path, "a.lib", lib))
+    assert len(res.failures) == 1 and res.failures[0].endswith("when 'A1&!A2': no sdf_cond"), res.summary()
+
+
+@pytest.mark.parametrize("cond", ["A1 == 1'b0 & A2 == 1'b1", "A1 == 0 && A2 == 1'b1", "A1 == 1'b0 &&",
+                                  "A1 == 1'b0 || A2 == 1'b1", "A1 == 1'b0 && A1 == 1'b0 && A2 == 1'b1",
+                                  "(A1 == 1'b0 && A2 == 1'b1", "", "!A1 && A2"])
+def test_sdf_cond_unparsable_fails(views, tmp_path, cond):
+    """An sdf_cond the reader cannot read fails (it is never taken as agreeing)."""
+    lib = edit(views["typ"], group_span(views["typ"], "rsm_aoi21_hs2_x1", "B1", "!A1&A2"),
+               "sdf_cond : \"A1 == 1'b0 && A2 == 1'b1\";", f'sdf_cond : "{cond}";')
+    res = vc.check_conditions(write(tmp_path, "a.lib", lib))
+    assert len(res.failures) == 1 and res.failures[0].startswith("rsm_aoi21_hs2_x1 Y timing group at line ") and \
+        "sdf_cond" in res.failures[0], res.summary()
+
+
+@pytest.mark.parametrize("cond,ok", [("A2 == 1'b1 && A1 == 1'b0", True), ("  A1==1'b0&&A2 ==  1'b1 ", True),
+                                     ("(A1 == 1'b0 && A2 == 1'b1)", True), ("(A1 == 1'b0) && (A2 == 1'b1)", True),
+                                     ("A1 == 1'b0", False), ("A1 == 1'b0 && A2 == 1'b1 && B1 == 1'b0", False),
+                                     ("A1 == 1'b0 && A3 == 1'b1", False), ("A1 == 1'b1 && A2 == 1'b0", False)])
+def test_sdf_cond_same_state_in_any_form(tmp_path, cond, ok):
+    """Any order, spacing and parentheses name the same state; a pin missing, added, renamed or at
+    another level names another."""
+    g = aoi21_group("B1", "0.15", "0.25", "!A1&A2").replace(
+        '        when : "!A1&A2";\n', f'        when : "!A1&A2";\n        sdf_cond : "{cond}";\n')
+    res = vc.check_conditions(write(tmp_path, "m.lib", mini_lib(aoi21_cell(g)).replace(
+        '        when : "A2&!B1";\n', "        when : \"A2&!B1\";\n        sdf_cond : \"A2 == 1'b1 && B1 == 1'b0\";\n")
+        .replace('        when : "A1&!B1";\n', "        when : \"A1&!B1\";\n        sdf_cond : \"A1 == 1'b1 && B1 == 1'b0\";\n")))
+    assert res.judged == 3 and res.ok is ok, res.summary()
+
+
+@pytest.mark.parametrize("when", ["A1|!A2", "!(A1&A2)", "A1^A2", "1", "A1&A1", "A1&"])
+def test_sdf_cond_when_not_a_product_of_pins_fails(tmp_path, when):
+    g = aoi21_group("B1", "0.15", "0.25", when).replace(
+        f'        when : "{when}";\n', f'        when : "{when}";\n        sdf_cond : "A1 == 1\'b1";\n')
+    res = vc.check_conditions(write(tmp_path, "m.lib", mini_lib(aoi21_cell(g)).replace(
+        '        when : "A2&!B1";\n', '').replace('        when : "A1&!B1";\n', '')))
+    assert len(res.failures) == 1 and f"when {when!r}" in res.failures[0], res.summary()
+
+
+def test_sdf_cond_garbled_or_missing_files(views, tmp_path):
+    cut = write(tmp_path, "cut.lib", views["pg4typ"][:len(views["pg4typ"]) // 3])
+    for p in (cut, tmp_path / "none.lib", write(tmp_path, "empty.lib", "library (x) {\n}\n")):
+        res = vc.check_conditions(p)
+        assert not res.ok and res.judged == 0 and len(res.failures) == 1, res.summary()
+
+
+@pytest.mark.parametrize("corner", KIT_CORNERS)
+def test_sdf_cond_on_the_kit_liberty(corner):
+    """The kit's own files (written by another tool, the whole condition in parentheses) agree."""
+    res = vc.check_conditions(kit_liberty(corner))
+    assert res.ok and res.notes == ["384 timing groups, 70 with when"], res.summary()
+
+
+# ---- (e) area against the LEF ------------------------------------------------
+
+LEF = {"cells": ROOT / "lib" / "rsm.lef", "pg4": ROOT / "lib" / "pg4" / "rsm.lef"}
+TWO_ROW_NOR6 = ("rsm_nor6_ls2_x1", "rsm_nor6_ls2_x2", "rsm_nor6_ls3_x1", "rsm_nor6_ls3_x2")
+
+
+def kit_lef() -> Path:
+    return pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+
+
+@pytest.mark.parametrize("cellset,corner", LIBERTY)
+def test_area_of_committed_liberty(cellset, corner):
+    """(e) every cell's area = its LEF SIZE width x height to the printed precision."""
+    res = vc.check_area(SETS[cellset] / corner, LEF[cellset])
+    assert res.ok, res.summary()
+    assert res.judged == (SETS[cellset] / corner).read_text().count("\n  cell (") == \
+        LEF[cellset].read_text().count("\nMACRO ")
+
+
+def set_area(text: str, cell: str, value: str) -> str:
+    where = cell_span(text, cell)
+    m = re.search(r"area : ([\d.]+);", text[slice(*where)])
+    return edit(text, where, m.group(0), f"area : {value};")
+
+
+def test_area_two_row_nor6_given_one_rows_area(views, tmp_path):
+    """#50's writer: width x one row's height; the four two-row NOR6 cells carry half their area."""
+    text = views["typ"]
+    assert all(f"\nMACRO {c}\n" in LEF["cells"].read_text() for c in TWO_ROW_NOR6)
+    for c in TWO_ROW_NOR6:
+        area = Fraction(re.search(r"area : ([\d.]+);", text[slice(*cell_span(text, c))]).group(1))
+        text = set_area(text, c, f"{float(area / 2):.5g}")
+    res = vc.check_area(write(tmp_path, "a.lib", text), LEF["cells"])
+    assert sorted(f.split(":")[0] for f in res.failures) == sorted(TWO_ROW_NOR6), res.summary()
+    assert res.judged == 128
+
+
+# rsm_nor6_ls2_x2: SIZE 8.16 BY 7.56 = 61.6896 um^2, printed 61.69; the tolerance is half a unit of the
+# 5th significant digit, 0.0005.  rsm_aoi21_ls2_x1 (a small one): 2.4 x 3.78 = 9.072 um^2, tolerance 0.00005.
+@pytest.mark.parametrize("cell,area,ok", [
+    ("rsm_nor6_ls2_x2", "61.69", True), ("rsm_nor6_ls2_x2", "61.6901", True), ("rsm_nor6_ls2_x2", "61.68911", True),
+    ("rsm_nor6_ls2_x2", "61.69011", False), ("rsm_nor6_ls2_x2", "61.6891", True), ("rsm_nor6_ls2_x2", "61.68909", False),
+    ("rsm_nor6_ls2_x2", "61.689", False), ("rsm_nor6_ls2_x2", "61.691", False),
+    ("rsm_aoi21_ls2_x1", "9.07205", True), ("rsm_aoi21_ls2_x1", "9.072051", False),
+    ("rsm_aoi21_ls2_x1", "9.07195", True), ("rsm_aoi21_ls2_x1", "9.071949", False)])
+def test_area_either_side_of_the_printed_precision(views, tmp_path, cell, area, ok):
+    lef = LEF["cells"].read_text()
+    size = re.search(r"\nMACRO %s\n.*?SIZE ([\d.]+) BY ([\d.]+) ;" % cell, lef, re.S)
+    assert cell != "rsm_aoi21_ls2_x1" or Fraction(size.group(1)) * Fraction(size.group(2)) == Fraction("9.072")
+    res = vc.check_area(write(tmp_path, "a.lib", set_area(views["typ"], cell, area)), LEF["cells"])
+    assert res.judged == 128 and res.ok is ok, res.summary()
+    if not ok:
+        assert len(res.failures) == 1 and res.failures[0].startswith(f"{cell}: area {area} um^2"), res.summary()
+
+
+def macro_span(lef: str, cell: str) -> tuple[int, int]:
+    i, j = span(lef, f"\nMACRO {cell}\n", f"\nEND {cell}\n")
+    return i, j + len(f"\nEND {cell}")
+
+
+def test_area_cell_missing_in_either_file(views, tmp_path):
+    lef = LEF["pg4"].read_text()
+    i, j = macro_span(lef, "rsm_pg4_hs2_x1")
+    res = vc.check_area(SETS["pg4"] / TYP, write(tmp_path, "a.lef", lef[:i] + lef[j:]))
+    assert res.failures == [f"rsm_pg4_hs2_x1: no MACRO rsm_pg4_hs2_x1 in {tmp_path / 'a.lef'}"] and res.judged == 3, \
+        res.summary()
+    i, j = cell_span(views["pg4typ"], "rsm_pg4_hs3_x1")
+    res = vc.check_area(write(tmp_path, "a.lib", views["pg4typ"][:i] + views["pg4typ"][j:]), LEF["pg4"])
+    assert res.failures == ["rsm_pg4_hs3_x1: a LEF MACRO with no Liberty cell"] and res.judged == 3, res.summary()
+    lib = edit(views["pg4typ"], cell_span(views["pg4typ"], "rsm_pg4_ls2_x1"), "    area : 61.69;\n", "")
+    res = vc.check_area(write(tmp_path, "b.lib", lib), LEF["pg4"])
+    assert res.failures == ["rsm_pg4_ls2_x1: no area"], res.summary()
+
+
+def test_area_unreadable_lef_fails(tmp_path):
+    lef = LEF["pg4"].read_text()
+    where = macro_span(lef, "rsm_pg4_ls3_x1")
+    size = re.search(r"  SIZE [\d.]+ BY [\d.]+ ;\n", lef[slice(*where)]).group(0)
+    bad = [lef[:len(lef) // 2],                                           # cut: a MACRO not closed
+           edit(lef, where, size, size.replace(" BY ", " X ")),            # a SIZE not read
+           edit(lef, where, size, ""),                                     # no SIZE
+           edit(lef, where, size, size + size),                            # SIZE twice
+           lef + lef[slice(*where)] + "\n",                                # a MACRO twice
+           "VERSION 5.7 ;\n"]                                              # no MACRO
+    for k, text in enumerate(bad):
+        res = vc.check_area(SETS["pg4"] / TYP, write(tmp_path, f"{k}.lef", text))
+        assert not res.ok and res.judged == 0 and len(res.failures) == 1, (k, res.summary())
+    res = vc.check_area(SETS["pg4"] / TYP, tmp_path / "none.lef")
+    assert not res.ok and res.judged == 0 and "cannot read" in res.failures[0], res.summary()
+    res = vc.check_area(tmp_path / "none.lib", LEF["pg4"])
+    assert not res.ok and res.judged == 0, res.summary()
+
+
+@pytest.mark.parametrize("corner", KIT_CORNERS)
+def test_area_on_the_kit_liberty(corner):
+    """The kit's own Liberty against its own LEF (read whole, PROPERTYDEFINITIONS and all): 84 cells,
+    two differ: sg13g2_a22oi_1 area 10.8486 um^2 against SIZE 2.88 x 3.78 = 10.8864 um^2, and
+    sg13g2_sdfrbpq_2 72.576 um^2 against 17.28 x 3.78 = 65.3184 um^2."""
+    res = vc.check_area(kit_liberty(corner), kit_lef())
+    assert res.judged == 84 and sorted(f.split(":")[0] for f in res.failures) == ["sg13g2_a22oi_1", "sg13g2_sdfrbpq_2"], \
+        res.summary()
+    assert "area 10.8486 um^2, LEF SIZE 2.88 x 3.78 = 10.8864 um^2" in res.failures[0]
+
+
+@pytest.mark.parametrize("area,tol", [("61.6896", "0.0005"), ("9.072", "0.00005"), ("100", "0.005"),
+                                      ("99.999", "0.0005"), ("0.5", "0.000005")])
+def test_area_tolerance(area, tol):
+    assert vc.area_tolerance(Fraction(area)) == Fraction(tol)
 
 
 # ---- the readers -------------------------------------------------------------

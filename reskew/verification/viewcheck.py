@@ -24,7 +24,19 @@ resim), so that a fault of the writers is not read back by the same code:
   output's max_transition, load <= its max_capacitance, each the pin's own, else
   the library's default) no rise/fall_transition table entry of an output exceeds
   max_transition; neither may the table linearly interpolated (as STA does) at
-  exactly max_capacitance (and at exactly max_transition in input slew).
+  exactly max_capacitance (and at exactly max_transition in input slew).  And from
+  below: max_capacitance is the greatest such load on the writer's 0.1 fF grid (it
+  rounds down to MAXCAP_STEP_FF), so with the load bound at max_capacitance + 0.1 fF
+  some transition must exceed max_transition, unless max_capacitance is already
+  the tables' last load.
+- `check_conditions(liberty)`: every timing group's `sdf_cond` (read by its own
+  parser: `PIN == 1'b0 && PIN == 1'b1 ...`) states the same pins at the same levels
+  as the group's `when` (a product of pins, read by the function parser); a group
+  without `when` has no sdf_cond.
+- `check_area(liberty, lef)`: every cell's `area` equals the SIZE width x height of
+  the MACRO of the same name in the LEF (read by a small LEF reader of its own)
+  within half a unit of the 5th significant digit (the writer prints 5); a cell in
+  one file and not the other fails.
 
 Each returns an `Outcome`: what was judged and every failure.  A check that
 cannot run (missing or unreadable file, a line the readers do not parse, a tool
@@ -51,6 +63,13 @@ LOAD_VARIABLE = "total_output_net_capacitance"
 SENSE_SIGN = {"negative_unate": "-", "positive_unate": "+", "non_unate": ""}
 POWER_PINS = {"VDD": 1, "VSS": 0}
 ICARUS_HANG_S = 300
+# The Liberty writer rounds each output's max_capacitance down to 0.1 fF (README, Liberty); the
+# check from below looks one such step above the written value.
+MAXCAP_STEP_FF = Fraction("0.1")
+LOAD_UNITS_FF = {"ff": Fraction(1), "pf": Fraction(1000)}
+# The Liberty writer prints numbers with 5 significant digits (README, Liberty): the area is
+# judged to that precision, half a unit of its 5th significant digit.
+AREA_DIGITS = 5
 VECTOR_NS = 10
 
 
@@ -898,17 +917,36 @@ def worst_transition(t: Table, max_slew: Fraction, max_capacitance: Fraction) ->
     return worst, where
 
 
+def load_step(lib: Group) -> Fraction:
+    """MAXCAP_STEP_FF in the library's capacitive_load_unit; ViewError when the unit is not stated
+    or not read here."""
+    unit = lib.complex_attr("capacitive_load_unit")
+    if unit is None or len(unit) != 2 or unit[1].strip().lower() not in LOAD_UNITS_FF:
+        raise ViewError(f"capacitive_load_unit {unit!r}: not one of (N, {'|'.join(LOAD_UNITS_FF)})")
+    try:
+        scale = Fraction(unit[0].strip())
+    except ValueError:
+        raise ViewError(f"capacitive_load_unit {unit!r}: not a number") from None
+    if scale <= 0:
+        raise ViewError(f"capacitive_load_unit {unit!r}: not a positive number")
+    return MAXCAP_STEP_FF / (scale * LOAD_UNITS_FF[unit[1].strip().lower()])
+
+
 def check_limits(liberty) -> Outcome:
     """(c): no output transition beyond max_transition within the file's own limits.  The
     output's limit is its max_transition (else default_max_transition), the load bound its
     max_capacitance (else default_max_capacitance); the input slews of an arc are bounded by its
-    related input pin's max_transition (else default_max_transition)."""
+    related input pin's max_transition (else default_max_transition).  And from below: with the
+    load bound one writer's rounding step (MAXCAP_STEP_FF) above max_capacitance some transition
+    must exceed max_transition (max_capacitance is the greatest load on that grid), unless
+    max_capacitance is at or past the greatest last load of the output's transition tables."""
     res = Outcome("limits", str(liberty))
     try:
         lib = read_liberty(liberty)
         temps = templates(lib)
         dmt = library_limit(lib, "default_max_transition")
         dmc = library_limit(lib, "default_max_capacitance")
+        step = load_step(lib)
     except (ViewError, ValueError) as e:
         res.fail(str(e))
         return res
@@ -939,6 +977,7 @@ def check_limits(liberty) -> Outcome:
                     res.fail(f"{where}: no max_transition or max_capacitance (neither the pin's nor a default)")
                     continue
                 worst, at, tabs = None, "", 0
+                above, above_at, last = None, "", None
                 for tg in timings:
                     bound = None
                     for rel in related_pins(tg):
@@ -953,10 +992,18 @@ def check_limits(liberty) -> Outcome:
                         if g.kind not in ("rise_transition", "fall_transition"):
                             continue
                         tabs += 1
-                        w, wat = worst_transition(table(g, temps), bound, mc)
+                        t = table(g, temps)
+                        rel = tg.attr("related_pin")
+                        w, wat = worst_transition(t, bound, mc)
                         if worst is None or w > worst:
-                            rel = tg.attr("related_pin")
                             worst, at = w, f"{g.kind} of {rel} at line {g.line}, {wat}"
+                        kl = t.axis(LOAD_VARIABLE)
+                        if kl is not None:
+                            end = t.axes[kl][1][-1]
+                            last = end if last is None else max(last, end)
+                        w, wat = worst_transition(t, bound, mc + step)
+                        if above is None or w > above:
+                            above, above_at = w, f"{g.kind} of {rel} at line {g.line}, {wat}"
                 if not tabs:
                     res.fail(f"{where}: timing groups without any transition table")
                     continue
@@ -964,6 +1011,263 @@ def check_limits(liberty) -> Outcome:
                 if worst > mt:
                     res.fail(f"{where}: {_num(worst)} ns > max_transition {_num(mt)} ns within max_capacitance "
                              f"{_num(mc)} pF ({at})")
+                elif last is None:
+                    res.fail(f"{where}: no transition table over load: max_capacitance {_num(mc)} pF cannot be "
+                             f"judged from below")
+                elif mc >= last:
+                    res.notes.append(f"{where}: max_capacitance {_num(mc)} pF is the tables' last load "
+                                     f"{_num(last)} pF (judged from above only)")
+                elif above <= mt:
+                    res.fail(f"{where}: max_capacitance {_num(mc)} pF is not the greatest: within "
+                             f"{_num(mc + step)} pF the worst transition is {_num(above)} ns <= max_transition "
+                             f"{_num(mt)} ns ({above_at})")
         except (ViewError, ValueError) as e:
             res.fail(f"{cell.name}: {e}")
+    return res
+
+
+# ---- (d) sdf_cond against when -------------------------------------------------
+
+_SDF_TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<level>1'b[01])|(?P<op>&&|==|[()]))")
+
+
+def parse_sdf_cond(text: str) -> dict[str, int]:
+    """The state an `sdf_cond` names, {pin: level}: terms `PIN == 1'b0` / `PIN == 1'b1` joined by
+    `&&` (any spacing; the whole or any part may be in parentheses, as the kit writes it).  Anything
+    else (another operator, a missing term, a pin named twice) is a ViewError: it is never judged
+    as if it agreed."""
+    toks = []
+    pos, src = 0, text.rstrip()
+    while pos < len(src):
+        m = _SDF_TOKEN.match(src, pos)
+        if not m:
+            raise ViewError(f"sdf_cond {text!r}: unparsed at {src[pos:].strip()!r}")
+        toks.append((m.lastgroup, m.group(m.lastgroup)))
+        pos = m.end()
+    state: dict[str, int] = {}
+    i = 0
+
+    def peek():
+        return toks[i] if i < len(toks) else ("end", "")
+
+    def eat(kind, value=None):
+        nonlocal i
+        t = peek()
+        if t[0] != kind or (value is not None and t[1] != value):
+            raise ViewError(f"sdf_cond {text!r}: {value or kind} expected, found {t[1] or 'the end'!r}")
+        i += 1
+        return t[1]
+
+    def atom():
+        if peek() == ("op", "("):
+            eat("op", "(")
+            conj()
+            eat("op", ")")
+            return
+        pin = eat("name")
+        eat("op", "==")
+        level = eat("level")
+        if pin in state:
+            raise ViewError(f"sdf_cond {text!r}: pin {pin} named twice")
+        state[pin] = int(level[-1])
+
+    def conj():
+        atom()
+        while peek() == ("op", "&&"):
+            eat("op", "&&")
+            atom()
+
+    if not toks:
+        raise ViewError(f"sdf_cond {text!r}: empty")
+    conj()
+    if i != len(toks):
+        raise ViewError(f"sdf_cond {text!r}: unparsed from {' '.join(v for _, v in toks[i:])!r}")
+    return state
+
+
+def when_state(text: str) -> dict[str, int]:
+    """The state a `when` names, {pin: level}, read by parse_function: a product (AND) of pins and
+    negated pins.  Anything else (an OR, an XOR, a constant, a pin named twice) is a ViewError."""
+    state: dict[str, int] = {}
+
+    def walk(t):
+        if t[0] == "and":
+            walk(t[1])
+            walk(t[2])
+            return
+        if t[0] == "var":
+            pin, level = t[1], 1
+        elif t[0] == "not" and t[1][0] == "var":
+            pin, level = t[1][1], 0
+        else:
+            raise ViewError(f"when {text!r}: not a product of pins")
+        if pin in state:
+            raise ViewError(f"when {text!r}: pin {pin} named twice")
+        state[pin] = level
+
+    try:
+        tree = parse_function(text)
+    except ViewError as e:
+        raise ViewError(f"when {text!r}: {e}") from None
+    walk(tree)
+    return state
+
+
+def _state_text(state: dict[str, int]) -> str:
+    return " ".join(f"{p}={v}" for p, v in sorted(state.items()))
+
+
+def check_conditions(liberty) -> Outcome:
+    """(d): every timing group's sdf_cond against its when: the same pins at the same levels; a
+    group without when has no sdf_cond.  Each timing group of every pin is judged."""
+    res = Outcome("sdf_cond", str(liberty))
+    try:
+        lib = read_liberty(liberty)
+    except ViewError as e:
+        res.fail(str(e))
+        return res
+    lib_cells = cells(lib)
+    if not lib_cells:
+        res.fail(f"{liberty}: no cell")
+    n_when = 0
+    for cell in lib_cells:
+        try:
+            cell_pins = pins(cell)
+        except ViewError as e:
+            res.fail(f"{cell.name}: {e}")
+            continue
+        for pin in cell_pins:
+            for tg in pin.sub("timing"):
+                res.judged += 1
+                try:
+                    rel = " ".join(related_pins(tg))
+                    w, s = tg.attr("when"), tg.attr("sdf_cond")
+                    where = f"{cell.name} {rel}->{pin.name} at line {tg.line}"
+                    if w is None:
+                        if s is not None:
+                            res.fail(f"{where}: sdf_cond {s!r} in a group without when")
+                        continue
+                    n_when += 1
+                    if s is None:
+                        res.fail(f"{where} when {w!r}: no sdf_cond")
+                        continue
+                    ws, ss = when_state(w), parse_sdf_cond(s)
+                    if ws != ss:
+                        differ = sorted(set(ws) ^ set(ss) | {p for p in set(ws) & set(ss) if ws[p] != ss[p]})
+                        res.fail(f"{where} when {w!r} ({_state_text(ws)}): sdf_cond {s!r} ({_state_text(ss)}) "
+                                 f"names another state (differs in {', '.join(differ)})")
+                except ViewError as e:
+                    res.fail(f"{cell.name} {pin.name} timing group at line {tg.line}: {e}")
+    res.notes.append(f"{res.judged} timing groups, {n_when} with when")
+    return res
+
+
+# ---- (e) Liberty area against the LEF's SIZE ------------------------------------
+
+_LEF_NUM = r"(\d+(?:\.\d*)?|\.\d+)"
+_LEF_SIZE = re.compile(r"SIZE\s+" + _LEF_NUM + r"\s+BY\s+" + _LEF_NUM + r"\s*;")
+
+
+def parse_lef_sizes(text: str) -> dict[str, tuple[Fraction, Fraction]]:
+    """{macro: (width, height)} in um, exact as written, from each MACRO's SIZE statement.  A
+    MACRO not closed by `END name` before the next MACRO or the end of the text, given twice, with
+    no SIZE or two, or a SIZE line not `SIZE w BY h ;` is a ViewError, as is a text with no MACRO."""
+    sizes: dict[str, tuple[Fraction, Fraction]] = {}
+    macro, size, line0 = None, None, 0
+    props = False
+    for k, raw in enumerate(text.splitlines(), 1):
+        tok = raw.split("#", 1)[0].split()
+        if not tok:
+            continue
+        if props:       # PROPERTYDEFINITIONS ... END PROPERTYDEFINITIONS: its lines name object types
+            props = tok != ["END", "PROPERTYDEFINITIONS"]
+            continue
+        if tok == ["PROPERTYDEFINITIONS"] and macro is None:
+            props = True
+            continue
+        if tok[0] == "MACRO":
+            if macro is not None:
+                raise ViewError(f"line {k}: MACRO inside MACRO {macro} (line {line0}), which has no END {macro}")
+            if len(tok) != 2:
+                raise ViewError(f"line {k}: unparsed MACRO line {raw.strip()!r}")
+            macro, size, line0 = tok[1], None, k
+            if macro in sizes:
+                raise ViewError(f"line {k}: MACRO {macro} given twice")
+        elif macro is None:
+            continue
+        elif tok[0] == "SIZE":
+            m = _LEF_SIZE.fullmatch(raw.strip())
+            if not m:
+                raise ViewError(f"line {k}: MACRO {macro}: unparsed SIZE line {raw.strip()!r}")
+            if size is not None:
+                raise ViewError(f"line {k}: MACRO {macro}: SIZE given twice")
+            size = (Fraction(m.group(1)), Fraction(m.group(2)))
+        elif tok == ["END", macro]:
+            if size is None:
+                raise ViewError(f"line {k}: MACRO {macro} (line {line0}) has no SIZE")
+            sizes[macro] = size
+            macro = None
+    if props:
+        raise ViewError("PROPERTYDEFINITIONS is not closed")
+    if macro is not None:
+        raise ViewError(f"MACRO {macro} (line {line0}) is not closed by END {macro}")
+    if not sizes:
+        raise ViewError("no MACRO")
+    return sizes
+
+
+def read_lef_sizes(path) -> dict[str, tuple[Fraction, Fraction]]:
+    return _read(path, parse_lef_sizes)
+
+
+def area_tolerance(area: Fraction) -> Fraction:
+    """Half a unit of the AREA_DIGITS-th significant digit of `area` (> 0)."""
+    e = 0
+    while area >= Fraction(10) ** (e + 1):
+        e += 1
+    while area < Fraction(10) ** e:
+        e -= 1
+    return Fraction(10) ** (e - AREA_DIGITS + 1) / 2
+
+
+def check_area(liberty, lef) -> Outcome:
+    """(e): every cell's Liberty `area` against the SIZE (width x height, um^2) of the MACRO of the
+    same name in the LEF, within area_tolerance of the LEF's; a cell with no macro, a macro with no
+    cell, a cell without area fail."""
+    res = Outcome("area", f"{liberty} against {lef}")
+    try:
+        lib = read_liberty(liberty)
+        sizes = read_lef_sizes(lef)
+    except ViewError as e:
+        res.fail(str(e))
+        return res
+    lib_cells = cells(lib)
+    if not lib_cells:
+        res.fail(f"{liberty}: no cell")
+    for cell in lib_cells:
+        try:
+            a = cell.attr("area")
+            if a is None:
+                res.fail(f"{cell.name}: no area")
+                continue
+            try:
+                area = Fraction(a)
+            except ValueError:
+                res.fail(f"{cell.name}: area {a!r} is not a number")
+                continue
+            if cell.name not in sizes:
+                res.fail(f"{cell.name}: no MACRO {cell.name} in {lef}")
+                continue
+            w, h = sizes[cell.name]
+            res.judged += 1
+            want = w * h
+            if want <= 0:
+                res.fail(f"{cell.name}: LEF SIZE {_num(w)} BY {_num(h)} has no area")
+            elif abs(area - want) > area_tolerance(want):
+                res.fail(f"{cell.name}: area {a} um^2, LEF SIZE {_num(w)} x {_num(h)} = {_num(want)} um^2 "
+                         f"(differs by {_num(abs(area - want))}, more than {_num(area_tolerance(want))})")
+        except ViewError as e:
+            res.fail(f"{cell.name}: {e}")
+    for name in sorted(set(sizes) - {c.name for c in lib_cells}):
+        res.fail(f"{name}: a LEF MACRO with no Liberty cell")
     return res
