@@ -88,7 +88,8 @@ def write_report(path: Path, run: str):
 
 SHORT = {"kit DRC M1.b": "DRC", "kit LVS": "LVS", "function after extraction (typ)": "fn", "LEF against GDS": "LEF",
          "independent Liberty check (typ)": "lib", "Liberty function against the Verilog model": "fnV",
-         "Verilog paths against the typ Liberty": "path"}
+         "Verilog paths against the typ Liberty": "path", "Liberty limits, both sides": "lim",
+         "Liberty sdf_cond against when": "sdf", "Liberty area against the LEF": "area"}
 
 
 def fault_table(results: dict) -> list[str]:

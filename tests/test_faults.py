@@ -8,7 +8,9 @@ damaged copy and every undamaged one; the kit's LVS deck once over every damaged
 and undamaged layout (each under its own name), and through each cell's port-order
 harness for what only names show (reskew.verification.lvs); one extraction batch for
 the function check of the damaged layouts, one function run of the undamaged cells
-against the damaged Liberty; the LEF check over one damaged LEF.  The undamaged
+against the damaged Liberty; the LEF check over one damaged LEF; each view check (the
+Liberty's functions, Verilog paths, limits from both sides, sdf_cond, area against the LEF)
+over one damaged copy of the typ Liberty or the Verilog.  The undamaged
 copies go through the same runs and must pass.
 
 A fault a check does not catch on a cell is a row of reports/unmet.md (family
@@ -32,7 +34,8 @@ from faults import plant as P
 SETS = ((ROOT / "cells.toml", ROOT / "lib"), (ROOT / "cells_pg4.toml", ROOT / "lib" / "pg4"))
 SPECIFIED = ("metal1-spacing-cut", "gate-contact-removed", "inputs-swapped", "gate-cut", "lef-pin-moved",
              "liberty-delay-halved", "cdl-width-step", "cdl-length-step", "subckt-ports-swapped",
-             "liberty-transitions-scaled", "liberty-function-swapped", "verilog-delays-scaled")
+             "liberty-transitions-scaled", "liberty-function-swapped", "verilog-delays-scaled",
+             "liberty-maxcap-lowered", "liberty-area-halved")
 TEXT_VIEWS = {"lef": "rsm.lef", "verilog": "rsm.v"}      # else the typ Liberty
 LVS_ALONE = ("cdl-width-step", "cdl-length-step", "subckt-ports-swapped")
 NAME_MATCHED = ("inputs-swapped", "subckt-ports-swapped")   # only the port-order harness sees them
@@ -245,25 +248,38 @@ def fault_run(tmp_path_factory, library_built, pg4_built, kit_rules, work_dir, l
         """cell -> its failures in a view check's outcome (a failure names its cell first)."""
         return {n: [f for f in outcome.failures if f.startswith((f"{n} ", f"{n}:"))] for n in names}
 
-    with registry.stage("faults: Liberty functions and Verilog paths against the other view"):
+    view_checks = ("Liberty function against the Verilog model", "Verilog paths against the typ Liberty",
+                   "Liberty limits, both sides", "Liberty sdf_cond against when", "Liberty area against the LEF")
+
+    def view_check(chk, liberty, verilog, lib, work):
+        """One view check of a typ Liberty and a Verilog file (either a damaged copy) of the set in `lib`."""
+        if chk == "Liberty function against the Verilog model":
+            return vc.check_functions(liberty, verilog, work / "function")
+        if chk == "Verilog paths against the typ Liberty":
+            return vc.check_specify(verilog, liberty)
+        if chk == "Liberty limits, both sides":
+            return vc.check_limits(liberty)
+        if chk == "Liberty sdf_cond against when":
+            return vc.check_conditions(liberty)
+        return vc.check_area(liberty, lib / "rsm.lef")
+
+    with registry.stage("faults: the view checks (Liberty against Verilog and LEF, limits, sdf_cond)"):
         typ_name = f"{ch.library_name(sim.corner('typ'))}.lib"
         for _set, lib in SETS:
             names = [n for n in targets if _set_of(n, pg4_built) == lib]
-            for chk, outcome in (
-                    ("Liberty function against the Verilog model",
-                     vc.check_functions(lib / typ_name, lib / "rsm.v", out / "views" / lib.name / "function")),
-                    ("Verilog paths against the typ Liberty", vc.check_specify(lib / "rsm.v", lib / typ_name))):
+            for chk in view_checks:
+                outcome = view_check(chk, lib / typ_name, lib / "rsm.v", lib, out / "views" / lib.name)
                 for name, bad in per_cell(outcome, names).items():
                     run.control[(chk, name)] = (outcome.judged > 0 and not bad, bad[:2] or "agrees")
         for (fid, lib), (view, text) in damaged_text.items():
             chk = faults[fid].checks[0] if faults[fid].view in ("liberty", "verilog") else None
-            if chk not in ("Liberty function against the Verilog model", "Verilog paths against the typ Liberty"):
+            if chk not in view_checks:
                 continue
             copy = out / fid / lib.name / view.name
             copy.parent.mkdir(parents=True, exist_ok=True)
             copy.write_text(text)
-            outcome = (vc.check_functions(copy, lib / "rsm.v", copy.parent / "function")
-                       if chk.startswith("Liberty function") else vc.check_specify(copy, lib / typ_name))
+            outcome = (view_check(chk, lib / typ_name, copy, lib, copy.parent) if faults[fid].view == "verilog"
+                       else view_check(chk, copy, lib / "rsm.v", lib, copy.parent))
             planted = [c for (f2, c) in run.planted if f2 == fid and _set_of(c, pg4_built) == lib]
             for cell, bad in per_cell(outcome, planted).items():
                 _judge(run, fid, cell, chk, bool(bad), f"{chk}: {bad[0] if bad else 'no failure'}")
@@ -356,6 +372,7 @@ def test_the_undamaged_copies_pass_every_check(fault_run):
     the committed Liberty, is the sign-off's: tests/test_function_signoff.py, test_double_height.py)."""
     for chk in ("kit DRC M1.b", "kit LVS", "kit LVS (together)", "LEF against GDS",
                 "Liberty function against the Verilog model", "Verilog paths against the typ Liberty",
+                "Liberty limits, both sides", "Liberty sdf_cond against when", "Liberty area against the LEF",
                 "independent Liberty check (typ)"):
         for name in fault_run.targets:
             passed, said = fault_run.control.get((chk, name), (False, "not run"))

@@ -18,7 +18,8 @@ LIST = FAULTS_DIR / "faults.toml"
 VIEWS = ("gds", "cdl", "lef", "liberty", "verilog")
 CHECKS = ("kit DRC M1.b", "kit LVS", "function after extraction (typ)", "LEF against GDS",
           "independent Liberty check (typ)", "Liberty function against the Verilog model",
-          "Verilog paths against the typ Liberty")
+          "Verilog paths against the typ Liberty", "Liberty limits, both sides", "Liberty sdf_cond against when",
+          "Liberty area against the LEF")
 DELIBERATE = "# Deliberate test bug:"
 
 

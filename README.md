@@ -439,7 +439,8 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   tables (every arc, state and edge, at every input slew up to `max_transition`, linear between table loads as
   STA interpolates) exceeds `max_transition` (2.5074 ns), rounded down to 0.1 fF (`liberty.max_load`): the kit
   sets it per pin so, while this library wrote 0.3 pF on every pin until 2026-12-18, where a weak LS3 x1 reset
-  edge reached 6.7 ns at typ and 10.5 ns at slow.
+  edge reached 6.7 ns at typ and 10.5 ns at slow. The view checks judge this value from both sides, each
+  timing group's `sdf_cond` against its `when`, and each cell's area against its LEF SIZE (see "Sign-off checks").
   Corners: typ = mos_tt, VDD, 25 °C; slow = mos_ss, 0.9·VDD, 125 °C; named `rsm_<corner>_<V>V_<T>C` as the kit does.
 - **Verilog** (`reskew/views/verilog.py`): `assign` per output from `CellSpec.logic` (a clocked cell's with its
   clock: LS `Y = CLK ? ~(A & B) : 1'b1`, HS `Y = CLKN ? 1'b0 : ~(A & B)`), one `specify` path (rise, fall) per
@@ -553,9 +554,28 @@ replay of every arc at typ and slow; a stale entry that none of those points rea
   function depends on has a group. (c) within a Liberty file's own limits (input slew up to the related input's
   max_transition, load up to the output's max_capacitance, each else the library's default) no rise/fall
   transition exceeds the output's max_transition, the tables read as STA does: linearly interpolated at exactly
-  max_capacitance and at exactly the slew bound; compared exactly (decimal values as written, no rounding). The kit's
+  max_capacitance and at exactly the slew bound; compared exactly (decimal values as written, no rounding). And
+  from below: max_capacitance must be the greatest such load on the writer's 0.1 fF grid, so with the load bound
+  one 0.1 fF step above it some transition must exceed max_transition, unless max_capacitance is already the
+  tables' last load (0.3 pF here). Until 2026-12-18 nothing judged it from below (#49). The tests rewrite copies
+  as a writer bounding every output against the 1.263 ns slew row would (about half the load; 126 of 136 typ
+  outputs change, all 136 slow, 8 of 8 in each pg4 file): each changed output fails, as does one output written
+  one step lower; one written one step higher fails from above. The kit's
   own sg13g2_stdcell typ and slow files do not meet (c): 23 and 27 of their 81 timed outputs exceed 2.5074 ns at an
   input slew of 2.5074 ns and a load of max_capacitance (sg13g2_nor2_1 Y 2.696 ns at typ); the test pins that list.
+  From below they raise nothing: each of their outputs that passes from above is at its tables' last load.
+  (d) every timing group's `sdf_cond` in the four Liberty files (read by a parser of its own: `PIN == 1'b0/1'b1`
+  terms joined by `&&`) names the same pins at the same levels as its `when` (a product of pins), and a group
+  without `when` has none; an `sdf_cond` or `when` it cannot read fails. Until 2026-12-18 nothing checked it
+  (#48); a copy giving every group of a multi-state arc its first state's `sdf_cond` (232 groups a corner in
+  `lib/`, 312 in `lib/pg4/`) now fails on each of those groups. (e)
+  every cell's `area` in the four Liberty files equals the SIZE width x height of the MACRO of the same name in
+  `lib/rsm.lef` or `lib/pg4/rsm.lef` (read by a LEF reader of its own; the LEF check ties SIZE to the drawn
+  boundary) within half a unit of the 5th significant digit, the precision the writer prints; a cell missing in
+  either file, or a LEF it cannot read, fails. Until 2026-12-18 nothing checked it (#50); a copy with the four
+  two-row NOR6 cells given one row's area now fails on those four. The kit's own files fail (e) on two of 84
+  cells (sg13g2_a22oi_1 10.8486 µm² against its LEF's 2.88 x 3.78 = 10.8864 µm²; sg13g2_sdfrbpq_2 72.576 against
+  17.28 x 3.78 = 65.3184 µm²) and pass (d); the tests pin both.
   Each check is shown to fail on damaged copies of the committed files and on small Liberty texts just past its
   limits. `tests/test_shared_cases.py` runs the known-answer cases of `../shared/cases` (beside the checkout) with
   a fixed list of commands; each must exit 0, and a missing case fails.
@@ -604,7 +624,7 @@ replay of every arc at typ and slow; a stale entry that none of those points rea
   damaged CDL is compared against the layout netlist the deck extracted from the undamaged layout (the deck's
   `layout_netlist` mode, 0.18 s a cell; the same verdicts as with extraction, `tests/test_lvs_detects.py`). The
   routed blocks go through `run_lvs.py` whole (their top circuit's pins are matched by name).
-- **The fixed list of faults** (`tests/faults/faults.toml`, `tests/test_faults.py`): twelve faults, each a patch in
+- **The fixed list of faults** (`tests/faults/faults.toml`, `tests/test_faults.py`): fourteen faults, each a patch in
   `tests/faults/` (a KLayout script on a copy of the GDS, or a text edit of a copy of the CDL, LEF, typ Liberty or
   Verilog)
   whose first lines say it is a deliberate test bug and what it breaks, planted at a fixed place on every cell of
@@ -615,7 +635,8 @@ replay of every arc at typ and slow; a stale entry that none of those points rea
   cell x1.35 (what a 10-90 % measure writes) → the independent Liberty check (typ), judged against its one
   measurement of the committed file; AND and OR exchanged in the first output's function (an inverter's negated)
   → the Liberty function against the Verilog model; every specify delay of the cell x1.3 → the Verilog paths
-  against the typ Liberty; one device's W +1 nm, another's L +1 nm, the first two ports of the `.SUBCKT` line
+  against the typ Liberty; every output's max_capacitance one 0.1 fF step low → the limits check from below; the
+  cell's area halved (a two-row cell given one row's height) → the area against the LEF; one device's W +1 nm, another's L +1 nm, the first two ports of the `.SUBCKT` line
   swapped → kit LVS. (Until 2026-12-18 the halved delay was judged by the function check re-run on every undamaged
   cell against the damaged Liberty; the independent check now compares every table entry kind, and the re-run is
   gone.) Each check runs once over all the copies and its verdict is read
