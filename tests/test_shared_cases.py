@@ -27,6 +27,8 @@ CASES = [
     *[("c-liberty-maxcap-greatest", "check.py", [lib]) for lib in LIBERTY],
     *[("c-liberty-area", "check.py", [lib, str(Path(lib).parent / "rsm.lef")]) for lib in LIBERTY],
     ("c-liberty-side-state", "check.py", ["lib/rsm_typ_1p20V_25C.lib"]),
+    *[("c-liberty-settled-reset", "check.py", [lib]) for lib in LIBERTY[:2]],   # its rows are of lib/ cells
+    *[("c-liberty-energy", "check.py", [lib]) for lib in LIBERTY],
     ("c-liberty-known-values", "check.py", []),
     ("c-radix4-listed", "run.sh", []),
     ("c-synth-height", "run.sh", []),
