@@ -454,6 +454,9 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   edge reached 6.7 ns at typ and 10.5 ns at slow. The view checks judge this value from both sides, each
   timing group's `sdf_cond` against its `when`, and each cell's area against its LEF SIZE (see "Sign-off checks").
   Corners: typ = mos_tt, VDD, 25 °C; slow = mos_ss, 0.9·VDD, 125 °C; named `rsm_<corner>_<V>V_<T>C` as the kit does.
+  **Size**: `lib/rsm_typ_1p20V_25C.lib` and `lib/rsm_slow_1p08V_125C.lib` are 3.0 MB each since every side state has
+  its own groups (634 timing groups a corner), over the 2 MiB under which this project has kept its committed files;
+  they stay one file a corner, the form OpenSTA, ORFS and the outside cases read (`lib/pg4/`: 1.6 MB each).
 - **Verilog** (`reskew/views/verilog.py`): `assign` per output from `CellSpec.logic` (a clocked cell's with its
   clock: LS `Y = CLK ? ~(A & B) : 1'b1`, HS `Y = CLKN ? 1'b0 : ~(A & B)`), one `specify` path (rise, fall) per
   input and output, the clock's included, from the typ results at 0.0966 ns / 23.4 fF of the arc's **first side
