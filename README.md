@@ -104,7 +104,8 @@ pull-down, HS a PMOS head on CLKN between VDD and the pull-up, at the logic leng
 Its width is a number of unit devices × drive chosen by `benches/foot.py` (extracted layouts, typ): the least that
 keeps the evaluate delay at the common point within 1.15 × the unclocked cell of the same S and drive, 7 units for
 the foot (2.80 µm at x1), 9 for the head (5.42 µm at x1; `benches/foot.result.yaml`). The HS x2 cells stay at
-1.16–1.18 × with any head up to 11 units (rows of `reports/unmet.md`). Results per cell (width, area against the
+1.16–1.18 × with any head up to 11 units, and `rsm_nor2_hs2c_x1` is at 1.15001 since its evaluate (rise) edge is
+taken from the settled state (2026-12-18) (rows of `reports/unmet.md`). Results per cell (width, area against the
 nearest kit cell, transistor sizes, DRC, LVS, generation time, and every missed width target with what sets the
 width): `reports/cells.md`.
 

@@ -143,8 +143,9 @@ tests/faults/faults.toml planted on every cell), a deliverable not built ("not b
 | skew not reached: rsm_pg4_hs3_x1 | S = 3 | S = 1.33 | sizing at the kit's minimum width (`reskew synth ... --plan`) | #14 |
 | clocked evaluate delay over the unclocked cell: rsm_nand2_hs2c_x2 | ≤ 1.15 × the unclocked cell's (worst data arc, 0.0966 ns / 0.0234 pF) | 1.163 (139.7 / 120.2 ps) | lib/rsm_typ_1p20V_25C.lib (benches/foot.py: no head up to 11 units meets it) | #15 |
 | clocked evaluate delay over the unclocked cell: rsm_nand2_hs3c_x2 | ≤ 1.15 × the unclocked cell's (worst data arc, 0.0966 ns / 0.0234 pF) | 1.161 (136.5 / 117.5 ps) | lib/rsm_typ_1p20V_25C.lib (benches/foot.py: no head up to 11 units meets it) | #15 |
-| clocked evaluate delay over the unclocked cell: rsm_nor2_hs2c_x2 | ≤ 1.15 × the unclocked cell's (worst data arc, 0.0966 ns / 0.0234 pF) | 1.175 (140.8 / 119.8 ps) | lib/rsm_typ_1p20V_25C.lib (benches/foot.py: no head up to 11 units meets it) | #15 |
-| clocked evaluate delay over the unclocked cell: rsm_nor2_hs3c_x2 | ≤ 1.15 × the unclocked cell's (worst data arc, 0.0966 ns / 0.0234 pF) | 1.176 (139.9 / 119.0 ps) | lib/rsm_typ_1p20V_25C.lib (benches/foot.py: no head up to 11 units meets it) | #15 |
+| clocked evaluate delay over the unclocked cell: rsm_nor2_hs2c_x2 | ≤ 1.15 × the unclocked cell's (worst data arc, 0.0966 ns / 0.0234 pF) | 1.177 (142.9 / 121.5 ps) | lib/rsm_typ_1p20V_25C.lib (benches/foot.py: no head up to 11 units meets it) | #15 |
+| clocked evaluate delay over the unclocked cell: rsm_nor2_hs3c_x2 | ≤ 1.15 × the unclocked cell's (worst data arc, 0.0966 ns / 0.0234 pF) | 1.176 (142.0 / 120.8 ps) | lib/rsm_typ_1p20V_25C.lib (benches/foot.py: no head up to 11 units meets it) | #15 |
+| clocked evaluate delay over the unclocked cell: rsm_nor2_hs2c_x1 | ≤ 1.15 × the unclocked cell's (worst data arc, 0.0966 ns / 0.0234 pF) | 1.150 (213.4 / 185.6 ps; 1.15001) | lib/rsm_typ_1p20V_25C.lib (the evaluate edge from the settled state, characterised 2026-12-18; benches/foot.py sized the head to 1.15 with the edge after a window's hold) | #15 |
 | adder16 radix-2 MS-CMOS after extraction: energy per operation over the kit adder's random-pair figure | ≤ 0.60 × the kit adder's random-pair figure (evaluate + reset, typ, extracted) | 2.137 (1089.0 / 509.7 fJ) | `make adders-pex` (reports/adders_pex.json, reports/adders.md) | #26 |
 | adder16 radix-2 MS-CMOS after extraction: evaluate-true standby leakage over the kit adder's | ≤ 0.40 × the kit adder's (logic only, typ, extracted) | 0.946 (8.89 / 9.40 nW) | `make adders-pex` (reports/adders_pex.json, reports/adders.md) | #26 |
 | fault escapes its check: gate-cut on rsm_nand4_s1_x2 (function after extraction (typ)) | caught: a failing sample, or an arc edge past 1.10 × its Liberty delay | passed at typ: no failing sample; worst arc edge 1.06 x its Liberty delay (bound 1.10) | fault gate (`tests/test_faults.py`, tests/faults/faults.toml; every run) | #27 |
