@@ -629,20 +629,22 @@ def test_a_measurement_with_no_verdict_does_not_pass():
 # ---- the bench's own gates, on its parsed numbers ---------------------------------------
 
 def _vals(levels, slew_ns=0.0966, tag="t"):
-    vals = {f"v{n}_{tag}": x for n, x in enumerate(levels)}
-    vals.update({f"q{n}_{tag}": 0.0 for n in range(3)})
-    vals.update({f"c{n}_{tag}": 0.0 for n in range(3)})
+    """A run's results: `levels` are the output at the start and end of transient 1 (the input rises)
+    and at the start and end of transient 2 (it falls)."""
+    names = ["va1", "vb1", "va2", "vb2"]
+    vals = {f"{n}_{tag}": x for n, x in zip(names, levels)}
+    vals.update({f"{q}{n}{e}_{tag}": 0.0 for q in "qc" for n in "ab" for e in (1, 2)})
     for e in (1, 2):
         vals.update({f"s{e}_{tag}": slew_ns * 1e-9, f"d{e}_{tag}": 1e-11, f"x{e}_{tag}": 2e-11})
     return vals
 
 
-@pytest.mark.parametrize("where", [0, 1, 2])
-def test_an_output_not_within_1_percent_of_its_rail_is_unsettled(where):
+@pytest.mark.parametrize("where", [1, 3])
+def test_an_output_not_within_1_percent_of_its_rail_at_a_windows_end_is_unsettled(where):
     run = lc._Run(0, (1, 1), 0.0966, 0.0234, 2.0, "t")
     vdd = 1.2
     for gap, settled in ((0.99, True), (1.01, False)):
-        levels = [vdd, 0.0, vdd]
+        levels = [vdd, 0.0, 0.0, vdd]
         levels[where] += (-1 if levels[where] else 1) * gap * lc.SETTLED * vdd
         if settled:
             lc._edge_results(_vals(levels), run, vdd, (0.0, 0.0), {})
@@ -651,21 +653,54 @@ def test_an_output_not_within_1_percent_of_its_rail_is_unsettled(where):
                 lc._edge_results(_vals(levels), run, vdd, (0.0, 0.0), {})
 
 
+@pytest.mark.parametrize("where", [0, 2])
+def test_an_operating_point_that_does_not_hold_the_output_at_a_rail_fails(where):
+    """The start of each transient is its state's operating point: an output off its rail there is a
+    wrong start (not a window too short), a failure just past 1 %, a pass just inside."""
+    run = lc._Run(0, (1, 1), 0.0966, 0.0234, 2.0, "t")
+    vdd = 1.2
+    for gap, ok in ((0.99, True), (1.01, False)):
+        levels = [vdd, 0.0, 0.0, vdd]
+        levels[where] += (-1 if levels[where] else 1) * gap * lc.SETTLED * vdd
+        if ok:
+            lc._edge_results(_vals(levels), run, vdd, (0.0, 0.0), {})
+        else:
+            with pytest.raises(lc.LibcheckError, match="operating point") as info:
+                lc._edge_results(_vals(levels), run, vdd, (0.0, 0.0), {})
+            assert not isinstance(info.value, lc._Unsettled)
+
+
 def test_an_input_ramp_other_than_the_slew_asked_for_fails():
     run = lc._Run(0, (1, 1), 0.0966, 0.0234, 2.0, "t")
-    lc._edge_results(_vals([1.2, 0, 1.2], 0.0966 * 1.0009), run, 1.2, (0.0, 0.0), {})
+    lc._edge_results(_vals([1.2, 0, 0, 1.2], 0.0966 * 1.0009), run, 1.2, (0.0, 0.0), {})
     with pytest.raises(lc.LibcheckError, match="input slew"):
-        lc._edge_results(_vals([1.2, 0, 1.2], 0.0966 * 1.0011), run, 1.2, (0.0, 0.0), {})
+        lc._edge_results(_vals([1.2, 0, 0, 1.2], 0.0966 * 1.0011), run, 1.2, (0.0, 0.0), {})
 
 
 def test_a_missing_result_or_an_output_that_does_not_switch_fails():
     run = lc._Run(0, (1, 1), 0.0966, 0.0234, 2.0, "t")
-    vals = _vals([1.2, 0, 1.2])
+    vals = _vals([1.2, 0, 0, 1.2])
     del vals["d2_t"]
     with pytest.raises(lc.LibcheckError, match="no result"):
         lc._edge_results(vals, run, 1.2, (0.0, 0.0), {})
-    with pytest.raises(lc.LibcheckError, match="does not follow"):
-        lc._edge_results(_vals([1.2, 1.2, 1.2]), run, 1.2, (0.0, 0.0), {})
+    for levels in ([1.2, 1.2, 1.2, 1.2], [1.2, 0, 1.2, 1.2], [1.2, 0, 0, 0]):
+        with pytest.raises(lc.LibcheckError, match="does not follow"):
+            lc._edge_results(_vals(levels), run, 1.2, (0.0, 0.0), {})
+
+
+def test_each_edge_of_the_check_starts_from_its_states_operating_point():
+    """Two transients a run, each input source starting at its edge's start level (the operating point
+    the transient starts from is then the settled state before the edge)."""
+    job = {"vdd": 1.2, "cell": "folded_inv", "inputs": ["A"], "outputs": ["Y"], "least_load": 0.001,
+           "library": "t", "model": "mos_tt", "temp": 25.0,
+           "netlist": str(ROOT / "tests" / "cases" / "netlists" / "folded_inv.spice"),
+           "groups": [{"related": "A", "output": "Y", "side": []}]}
+    deck = lc._deck(job, [lc._Run(0, (1, 1), 0.0966, 0.0234, 2.0, "t")], []).splitlines()
+    trans = [i for i, l in enumerate(deck) if l.startswith("tran ")]
+    assert len(trans) == 2
+    waves = [deck[i - 1] for i in trans]
+    assert waves[0].startswith("alter @vi_a[pwl] = [ 0n 0 ") and waves[1].startswith("alter @vi_a[pwl] = [ 0n 1.2 ")
+    assert deck.index(f"option {lc.OP_OPTIONS}") < trans[0]
 
 
 def test_the_check_points_walk_the_whole_grid_in_49_groups():
