@@ -28,8 +28,8 @@ tests/faults/faults.toml planted on every cell), a deliverable not built ("not b
 | width rsm_nor2_ls3c_x1 | ≤ 5 sites (sg13g2_nor2_1 4 + 1) | 10 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
 | width rsm_nor2_hs2c_x1 | ≤ 5 sites (sg13g2_nor2_1 4 + 1) | 13 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
 | width rsm_nor2_hs3c_x1 | ≤ 5 sites (sg13g2_nor2_1 4 + 1) | 13 sites | sign-off of every cell (`reskew verify`, reports/cells.md) | #3 |
-| all-cells block worst slack, typ | ≥ 0 ns at the 4 ns clock | -1.095 ns | all-cells block (`make block`, reports/block.md) | #5 |
-| all-cells block worst slack, slow | ≥ 0 ns at the 4 ns clock | -4.364 ns | all-cells block (`make block`, reports/block.md) | #5 |
+| all-cells block worst slack, typ | ≥ 0 ns at the 4 ns clock | -1.187 ns | all-cells block (`make block`, reports/block.md) | #5 |
+| all-cells block worst slack, slow | ≥ 0 ns at the 4 ns clock | -4.481 ns | all-cells block (`make block`, reports/block.md) | #5 |
 | time: whole-library characterisation | < 1200 s on 2 cores | 2459.5 s | benches/char_time.py (benches/char_time.result.yaml: every arc in every side state, 634 a corner, typ and slow, nothing cached; taskset -c 0,1 at 7319f0c, beside other runs) | #38 |
 | pg4 x2 cells in cells_pg4.toml | 4 (ls2, ls3, hs2, hs3) | 0 of 4 | cells_pg4.toml | #7 |
 | wider than its S = 1 sibling: rsm_nand2_ls3_x1 | ≤ 4 sites (rsm_nand2_s1_x1) | 5 sites (S = 1: 4 sites) | sign-off of every cell (`reskew verify`, reports/cells.md) | #14 |
