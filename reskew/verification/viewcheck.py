@@ -644,21 +644,33 @@ def icarus_truth_tables(verilog: Path, modules: list[Module], work: Path) -> dic
     return out
 
 
+def _open_views(res: "Outcome", liberty, **others):
+    """The Liberty file read, its cells and each other view read by its reader ({name: (reader,
+    path)}), or None when one cannot be read (recorded in `res`: a view that cannot be read fails);
+    a Liberty file without a cell fails too."""
+    try:
+        lib = read_liberty(liberty)
+        views = {name: reader(path) for name, (reader, path) in others.items()}
+    except ViewError as e:
+        res.fail(str(e))
+        return None
+    lib_cells = cells(lib)
+    if not lib_cells:
+        res.fail(f"{liberty}: no cell")
+    return lib, lib_cells, views
+
+
 def check_functions(liberty, verilog, work=None) -> Outcome:
     """(a): every cell's every output `function` of the Liberty file, on every input vector,
     against the cell's Verilog model in Icarus.  `work`: a folder for the testbench (a temporary
     one when not given)."""
     res = Outcome("function", f"{liberty} against {verilog}")
-    try:
-        lib = read_liberty(liberty)
-        mods = read_verilog(verilog)
-    except ViewError as e:
-        res.fail(str(e))
+    opened = _open_views(res, liberty, mods=(read_verilog, verilog))
+    if opened is None:
         return res
+    lib, lib_cells, views = opened
+    mods = views["mods"]
     jobs = []  # (cell, module, [(output, function text, function tree)])
-    lib_cells = cells(lib)
-    if not lib_cells:
-        res.fail(f"{liberty}: no cell")
     for cell in lib_cells:
         try:
             ins, outs = _cell_outputs(cell)
@@ -749,16 +761,16 @@ def check_specify(verilog, liberty_typ) -> Outcome:
     """(b): the specify paths of the Verilog file against the typ Liberty, and each timing
     group's timing_sense against its output's function."""
     res = Outcome("specify", f"{verilog} against {liberty_typ}")
+    opened = _open_views(res, liberty_typ, mods=(read_verilog, verilog))
+    if opened is None:
+        return res
+    lib, lib_cells, views = opened
+    mods = views["mods"]
     try:
-        lib = read_liberty(liberty_typ)
-        mods = read_verilog(verilog)
         temps = templates(lib)
     except ViewError as e:
         res.fail(str(e))
         return res
-    lib_cells = cells(lib)
-    if not lib_cells:
-        res.fail(f"{liberty_typ}: no cell")
     for name in sorted(set(mods) - {c.name for c in lib_cells}):
         res.fail(f"{name}: a Verilog module with no Liberty cell")
     for cell in lib_cells:
@@ -1121,14 +1133,10 @@ def check_conditions(liberty) -> Outcome:
     """(d): every timing group's sdf_cond against its when: the same pins at the same levels; a
     group without when has no sdf_cond.  Each timing group of every pin is judged."""
     res = Outcome("sdf_cond", str(liberty))
-    try:
-        lib = read_liberty(liberty)
-    except ViewError as e:
-        res.fail(str(e))
+    opened = _open_views(res, liberty)
+    if opened is None:
         return res
-    lib_cells = cells(lib)
-    if not lib_cells:
-        res.fail(f"{liberty}: no cell")
+    _lib, lib_cells, _views = opened
     n_when = 0
     for cell in lib_cells:
         try:
@@ -1235,15 +1243,11 @@ def check_area(liberty, lef) -> Outcome:
     same name in the LEF, within area_tolerance of the LEF's; a cell with no macro, a macro with no
     cell, a cell without area fail."""
     res = Outcome("area", f"{liberty} against {lef}")
-    try:
-        lib = read_liberty(liberty)
-        sizes = read_lef_sizes(lef)
-    except ViewError as e:
-        res.fail(str(e))
+    opened = _open_views(res, liberty, sizes=(read_lef_sizes, lef))
+    if opened is None:
         return res
-    lib_cells = cells(lib)
-    if not lib_cells:
-        res.fail(f"{liberty}: no cell")
+    _lib, lib_cells, views = opened
+    sizes = views["sizes"]
     for cell in lib_cells:
         try:
             a = cell.attr("area")
