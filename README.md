@@ -760,9 +760,11 @@ it); the rail keeps its other stacks and the ring at both ends. `reports/block.m
 removed. **A user placing our two-row cells under another grid needs the same step** (or a grid without stacks
 on the middle rails); the cell-side cure, joining the rows' outputs under the rail instead of over it (as the
 inputs' poly already is), is not built.
-Last run (`reports/block.md`): `python -m reskew.flows.block --report` at 18d19e8 (the Liberty of every side
-state and per-output max_capacitance) on cores 0-3, 2026-12-18, beside other runs: router 0, kit DRC 0, kit LVS
-PASS, two power-grid stacks taken out, worst slack −1.095 ns typ, −4.364 ns slow, 369.8 s. The run before
+Last run (`reports/block.md`): `taskset -c 0-5 make block` at e885d4b (the Liberty characterised with every edge
+from its own operating point), 2026-12-18, beside other runs: router 0, kit DRC 0, kit LVS PASS, one power-grid stack
+taken out, worst slack
+−1.187 ns typ, −4.481 ns slow, 695.0 s. Before it (at 18d19e8, the Liberty of every side state and per-output
+max_capacitance, cores 0-3): two power-grid stacks taken out, −1.095 ns typ, −4.364 ns slow, 369.8 s. The run before
 (`taskset -c 0-4 make block` on 5 cores, 2026-12-17, with the config of 5cd59d2,
 beside other flow runs on the other cores; the library with the 10 inverters): 132 cells (128 of
 `cells.toml` and the 4 pg4 x1 of `cells_pg4.toml`; 8 two-row), 2476.7 µm² of our cells (2422.2 before the
