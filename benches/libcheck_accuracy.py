@@ -28,7 +28,7 @@ RESULT = HERE / "libcheck_accuracy.result.md"
 CASES = [("lib/rsm_typ_1p20V_25C.lib", "rsm_nor3_ls3_x1"), ("lib/rsm_slow_1p08V_125C.lib", "rsm_nor3_ls3_x1"),
          ("lib/rsm_slow_1p08V_125C.lib", "rsm_aoi21_ls3_x2"), ("lib/rsm_slow_1p08V_125C.lib", "rsm_nor6_ls2_x1"),
          ("lib/rsm_slow_1p08V_125C.lib", "rsm_nand2_hs3c_x1"), ("lib/pg4/rsm_typ_1p20V_25C.lib", "rsm_pg4_ls2_x1")]
-REFERENCE_STEP_NS = 0.002
+REFERENCE_STEP_NS = 0.0019
 REFERENCE_OPTIONS = "reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-18 trtol=1"
 GROUPS_PER_CASE = 12          # the first groups of a cell in the file's order (a pg4 has 87-89)
 
@@ -75,7 +75,8 @@ def main() -> int:
         pex = (args.pex_pg4 or args.pex) if "/pg4/" in lib_path else args.pex
         for mode in ("check", "reference"):
             work.append((lib_path, cell, str(pex.resolve()), mode, str(args.out / mode)))
-    with ProcessPoolExecutor(args.jobs) as pool:
+    # one process a job: the reference mode changes the module's settings in the process it runs in
+    with ProcessPoolExecutor(args.jobs, max_tasks_per_child=1) as pool:
         got = list(pool.map(_measure, work))
     rows, worst = [], {}
     for n in range(0, len(got), 2):
@@ -96,13 +97,13 @@ def main() -> int:
                 for e in ("rise", "fall"):
                     for q in ("delay", "transition"):
                         d = abs(fp[e][q] - rp[e][q]) / rp[e][q]
-                        if d > w.get(q, (0,))[0]:
+                        if d >= w.get(q, (-1,))[0]:
                             w[q] = (d, f"{100 * d:.2f} % ({g['related']} {e}, {fp['slew']} ns / {fp['load']} pF)")
                     d = abs(fp[e]["energy"] - rp[e]["energy"]) * 1000
-                    if d > w.get("energy", (0,))[0]:
+                    if d >= w.get("energy", (-1,))[0]:
                         w["energy"] = (d, f"{d:.4f} fJ ({g['related']} {e}, {fp['slew']} ns / {fp['load']} pF)")
                     d = abs(fp["charge"][e] - rp["charge"][e]) / rp["charge"][e]
-                    if d > w.get("charge", (0,))[0]:
+                    if d >= w.get("charge", (-1,))[0]:
                         w["charge"] = (d, f"{100 * d:.3f} % ({g['related']} {e})")
         for q, v in w.items():
             worst[q] = max(worst.get(q, (0, "")), v)

@@ -74,11 +74,15 @@ over the edge's window, less the supply's static current in the state after the 
 load's charge over the swing reached in the window (load x swing x VDD).  Leakage:
 an operating point per input state, reached by gmin stepping (OP_OPTIONS).
 
-Accuracy of the bench: benches/libcheck_accuracy.py runs a few cell-corners' groups with
-these settings and with a 2 ps step ceiling and reltol 1e-5, chgtol 1e-18 (its result
-file has the figures).  Before every edge started from its own operating point (until
-2026-12-18), the same comparison on 29 groups of 6 cell-corners gave delays within
-0.36 %, transitions 1.0 %, internal energy 0.002 fJ, input charge 0.005 %.
+Accuracy of the bench (benches/libcheck_accuracy.py -> benches/libcheck_accuracy.result.md):
+these settings against the same bench with a 1.9 ps step ceiling and reltol 1e-5, chgtol
+1e-18 (2 ps stops ngspice with "Timestep too small" on rsm_nor3_ls3_x1), the first 12
+groups of 6 cell-corners (rsm_nor3_ls3_x1 typ and slow, rsm_aoi21_ls3_x2, rsm_nor6_ls2_x1,
+rsm_nand2_hs3c_x1 slow, rsm_pg4_ls2_x1 typ; 53 points), 2026-12-18: delays within 0.43 %,
+transitions 1.18 %, internal energy 0.081 fJ (rsm_pg4_ls2_x1 G3 fall at 2.5074 ns / 108 fF;
+the others within 0.029 fJ), input charge 0.001 %.  Before every edge started from its own
+operating point, a comparison of this kind on 29 groups gave delays within 0.36 %,
+transitions 1.0 %, internal energy 0.002 fJ, input charge 0.005 %.
 
 Agreement with the committed files (the characteriser's benches of 2026-12-18, every edge
 from its operating point, charges from meters; every group of the four files at its check
