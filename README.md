@@ -616,9 +616,10 @@ replay of every arc at typ and slow; a stale entry that none of those points rea
   committed text against the one measurement: each tolerance just inside and just past on each side, a factor of
   2 on each kind of entry, rise and fall swapped, timing_sense flipped, another side state's tables, transitions
   x1.35 (10-90 % instead of 20-80 %), a stale table x1.5, a garbled or missing text, a group missing from the
-  measurement or the text, one cell failing among many. Measured agreement, the bench's accuracy against a 2 ps
-  step and the cost (the four files on 2 cores: 192.7 s wall / 372 CPU-s, and 234.5 s / 438.6 CPU-s on a busier
-  machine, `benches/libcheck_time.py`) are in the module's docstring; `make test TESTS=tests/test_liberty_independent.py`
+  measurement or the text, one cell failing among many. Measured agreement, the bench's accuracy against a 1.9 ps
+  step (`benches/libcheck_accuracy.py`: delays 0.43 %, transitions 1.18 %, energy 0.081 fJ) and the cost (with two
+  transients a point: lib/ on 2 cores 79.7 s wall / 154 CPU-s, lib/pg4/ on 4 cores 62.2 s / 242 CPU-s; with one,
+  `benches/libcheck_time.py` 234.5 s / 438.6 CPU-s on 2 cores) are in the module's docstring; `make test TESTS=tests/test_liberty_independent.py`
   on 3 cores: 81 passed in 662 s, of which drawing and extracting every cell and the measurement (212.6 s) are the
   setup and the 80 judgements of damaged copies about 74 s (before the two-transient benches). Each edge of the
   check's bench starts, like the characteriser's, from the DC operating point of its own state (an input held for
