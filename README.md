@@ -519,7 +519,7 @@ five-cell sample plus a one-point run of every cell, which were what fitted CI's
 ~30 min on 2 cores. That comparison only shows that the files are what this code writes today. **CI's 60 minutes on
 2 cores are not met**: a clean-clone `CI=true HOME=<empty> bash .ci/run` at e63f873 on this 8-core machine (nothing
 else running) took about 3,570 s wall, 3,197.6 s of it pytest (1184 passed); this fresh characterisation is
-~620 s of that on 8 cores and about 4,300 CPU-s, so on 2 cores the suite would take well over an hour (not run).
+627 s of that on 8 cores and about 4,300 CPU-s, so on 2 cores the suite would take well over an hour (not run).
 **Whether they tell the truth is judged by benches that share no code with the characteriser**
 (`reskew/verification/libcheck.py`, `tests/test_liberty_independent.py`; see "Sign-off checks"). Until
 2026-12-18 one arc a cell was re-simulated with the characteriser's own bench, which repeats whatever that bench
