@@ -793,7 +793,7 @@ def rewritten_maxcaps(text: str, limit: Fraction, first_state_only: bool) -> tup
 
 @pytest.mark.parametrize("cellset,corner", LIBERTY)
 def test_limits_writer_bound_against_the_next_to_last_slew(cellset, corner, tmp_path):
-    """#49's writer: each output's bound computed against 1.263 ns (the next-to-last slew index)
+    """A writer that bounds too low: each output's bound computed against 1.263 ns (the next-to-last slew index)
     instead of max_transition; about half the greatest load (typ: 126 of 136 outputs change, slow all
     136).  Every output it changes fails from below."""
     text, changed = rewritten_maxcaps((SETS[cellset] / corner).read_text(), Fraction("1.263"), False)
@@ -930,7 +930,7 @@ def test_sdf_cond_one_level_flipped_in_pg4(views, tmp_path):
 
 
 def first_state_conditions(text: str) -> tuple[str, int]:
-    """#48's writer: every timing group of an arc given the sdf_cond of the arc's first group (its
+    """A writer of stale conditions: every timing group of an arc given the sdf_cond of the arc's first group (its
     when, comment and tables left right); with the number of groups whose sdf_cond that changes."""
     out, first, changed = [], {}, 0
     cell = pin = rel = None
@@ -955,7 +955,7 @@ def first_state_conditions(text: str) -> tuple[str, int]:
 @pytest.mark.parametrize("cellset,corner", LIBERTY)
 def test_sdf_cond_of_the_arcs_first_state_everywhere(cellset, corner, tmp_path):
     """Every group of a multi-state arc given the arc's first sdf_cond: each group it changes fails (232
-    groups a corner in lib/, #48), and no other."""
+    groups a corner in lib/), and no other."""
     text, changed = first_state_conditions((SETS[cellset] / corner).read_text())
     res = vc.check_conditions(write(tmp_path, "a.lib", text))
     assert changed > 200 and len(res.failures) == changed, res.summary()
@@ -1055,7 +1055,7 @@ def set_area(text: str, cell: str, value: str) -> str:
 
 
 def test_area_two_row_nor6_given_one_rows_area(views, tmp_path):
-    """#50's writer: width x one row's height; the four two-row NOR6 cells carry half their area."""
+    """A writer taking one row's height: width x one row's height; the four two-row NOR6 cells carry half their area."""
     text = views["typ"]
     assert all(f"\nMACRO {c}\n" in LEF["cells"].read_text() for c in TWO_ROW_NOR6)
     for c in TWO_ROW_NOR6:

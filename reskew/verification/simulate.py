@@ -245,7 +245,7 @@ END_NS = 0.001                          # end readings this long before the tran
 # Every operating point (the static currents and the start of each transient) by gmin stepping
 # rather than by Newton from the previous solution: a state whose inner nodes are set by
 # leakage alone can have two solutions, and which one Newton finds would then depend on the
-# transient before (the session's order).
+# transient before (the order of the transients in one ngspice run).
 OP_OPTIONS = "noopiter gminsteps=3"
 
 

@@ -1,5 +1,5 @@
 # Deliberate test bug: writes a cell's area at half its footprint, as a writer taking one row's
-# height (#50: width x 3.78 um) writes every two-row cell: synthesis and STA report area from the
+# height (width x 3.78 um) writes every two-row cell: synthesis and STA report area from the
 # Liberty.  The area check, which judges every cell's area against its LEF SIZE (width x height),
 # must fail.
 """Which value: the cell's `area`."""

@@ -1,6 +1,6 @@
 # Deliberate test bug: writes every output's max_capacitance of a cell one rounding step (0.1 fF)
 # below the value in the file, as a writer that rounds the greatest load down once too often, or
-# bounds it against a lower transition (#49: against the 1.263 ns slew index, about half), would:
+# bounds it against a lower transition (against the 1.263 ns slew index, about half), would:
 # synthesis and STA would refuse loads the cell drives within max_transition.  The limits check,
 # which judges max_capacitance from below too (one step above it a transition must exceed
 # max_transition, unless it is the tables' last load), must fail.

@@ -387,7 +387,7 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   edge started from a state that depended on that window: the inner nodes of a series stack settle by leakage
   while the input is held, and the NOR6 LS reset tables were up to 15 % faster than the edge after a long hold
   (rsm_nor6_ls2_x1 typ A->Y, 0.0186 ns / 1 fF: 0.176 ns in the table, 0.203 ns from the operating point), which
-  made STA optimistic (issue #46). Every operating point is reached by gmin stepping (`noopiter gminsteps=3`),
+  made STA optimistic. Every operating point is reached by gmin stepping (`noopiter gminsteps=3`),
   not by Newton from the solution before, so that a state with two solutions of its leakage-set nodes gives the
   same one whatever ran before it.
   **Steps: ngspice's own truncation-error control, made strict, in two settings** (each transient sets its own
@@ -422,7 +422,7 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   the edges are window/30 whatever the window, so this costs little). Energy (`internal_power`): charge drawn from VDD over
   the window, read from a **charge meter** (a current-controlled source charging a capacitor with the supply's
   current, integrated by the simulator with the circuit; until 2026-12-18 `.meas integ` of the sampled current,
-  whose straight lines between coarse time points put rise energies up to 7 fJ off at heavy loads, issue #47), less the static current of the state after the edge (from two operating points in the same session:
+  whose straight lines between coarse time points put rise energies up to 7 fJ off at heavy loads), less the static current of the state after the edge (from two operating points in the same ngspice run:
   the current at the window's end, used before, still held the tail of a slow edge: 5 fJ off on a 0.3 pF reset), less
   the load's C·V² on a rise. An output that has not settled (2 % of VDD) by the end of its transient reruns that
   point with a window twice as long (at most 3 times). Each ngspice runs on one thread (`set num_threads=1` before the
@@ -579,7 +579,7 @@ replay of every arc at typ and slow; a stale entry that none of those points rea
   max_capacitance and at exactly the slew bound; compared exactly (decimal values as written, no rounding). And
   from below: max_capacitance must be the greatest such load on the writer's 0.1 fF grid, so with the load bound
   one 0.1 fF step above it some transition must exceed max_transition, unless max_capacitance is already the
-  tables' last load (0.3 pF here). Until 2026-12-18 nothing judged it from below (#49). The tests rewrite copies
+  tables' last load (0.3 pF here). Until 2026-12-18 nothing judged it from below. The tests rewrite copies
   as a writer bounding every output against the 1.263 ns slew row would (about half the load; 126 of 136 typ
   outputs change, all 136 slow, 8 of 8 in each pg4 file): each changed output fails, as does one output written
   one step lower; one written one step higher fails from above. The kit's
@@ -588,13 +588,13 @@ replay of every arc at typ and slow; a stale entry that none of those points rea
   From below they raise nothing: each of their outputs that passes from above is at its tables' last load.
   (d) every timing group's `sdf_cond` in the four Liberty files (read by a parser of its own: `PIN == 1'b0/1'b1`
   terms joined by `&&`) names the same pins at the same levels as its `when` (a product of pins), and a group
-  without `when` has none; an `sdf_cond` or `when` it cannot read fails. Until 2026-12-18 nothing checked it
-  (#48); a copy giving every group of a multi-state arc its first state's `sdf_cond` (232 groups a corner in
+  without `when` has none; an `sdf_cond` or `when` it cannot read fails. Until 2026-12-18 nothing checked it;
+  a copy giving every group of a multi-state arc its first state's `sdf_cond` (232 groups a corner in
   `lib/`, 312 in `lib/pg4/`) now fails on each of those groups. (e)
   every cell's `area` in the four Liberty files equals the SIZE width x height of the MACRO of the same name in
   `lib/rsm.lef` or `lib/pg4/rsm.lef` (read by a LEF reader of its own; the LEF check ties SIZE to the drawn
   boundary) within half a unit of the 5th significant digit, the precision the writer prints; a cell missing in
-  either file, or a LEF it cannot read, fails. Until 2026-12-18 nothing checked it (#50); a copy with the four
+  either file, or a LEF it cannot read, fails. Until 2026-12-18 nothing checked it; a copy with the four
   two-row NOR6 cells given one row's area now fails on those four. The kit's own files fail (e) on two of 84
   cells (sg13g2_a22oi_1 10.8486 µm² against its LEF's 2.88 x 3.78 = 10.8864 µm²; sg13g2_sdfrbpq_2 72.576 against
   17.28 x 3.78 = 65.3184 µm²) and pass (d); the tests pin both.
