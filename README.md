@@ -458,6 +458,10 @@ output, simulator run folders, datasheets (`build/datasheets/<cell>.png`).
   **Size**: `lib/rsm_typ_1p20V_25C.lib` and `lib/rsm_slow_1p08V_125C.lib` are 3.0 MB each since every side state has
   its own groups (634 timing groups a corner), over the 2 MiB under which this project has kept its committed files;
   they stay one file a corner, the form OpenSTA, ORFS and the outside cases read (`lib/pg4/`: 1.6 MB each).
+  **Not mended**: the most compact form those cases' parsers still read (each table's rows on one line, no space
+  after commas, 4 significant digits instead of 5) measures 2.25 MB on the typ file (a transform of the committed
+  text, 2026-12-18), still over 2 MiB; smaller needs the indentation the cases' parsers match on, 3 significant
+  digits, or fewer side states.
 - **Verilog** (`reskew/views/verilog.py`): `assign` per output from `CellSpec.logic` (a clocked cell's with its
   clock: LS `Y = CLK ? ~(A & B) : 1'b1`, HS `Y = CLKN ? 1'b0 : ~(A & B)`), one `specify` path (rise, fall) per
   input and output, the clock's included, from the typ results at 0.0966 ns / 23.4 fF of the arc's **first side
